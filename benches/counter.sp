@@ -1,0 +1,146 @@
+counter: DCO cycles per reference period against the edges of ck_cnt
+
+.param fck=4.5e9 fref=250e6 tedge=25p tref=0.6n
+
+* SUPPLY
+* The supply ramps from zero, so the first point is the trivial one. The TSPC nodes
+* float at DC and the operating point with a running clock does not converge.
+vsup vdd 0 pwl(0 0 50p {vdd})
+vgnd vss 0 0
+
+* CLOCK, A DCO TAP STAND-IN
+vck ck_src 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {0.5/fck-tedge} {1/fck})
+Nck_p ck_cnt ck_src vdd vdd pmos_rvt l=20n nfin=4
+Nck_n ck_cnt ck_src vss vss nmos_rvt l=20n nfin=4
+Cw_ck_cnt ck_cnt vss {cwire}
+
+* REFERENCE, A SAMPLER OUTPUT STAND-IN
+vref ref_src 0 pulse({vdd} 0 {tref} 20p 20p {0.5/fref-20p} {1/fref})
+Nref_p ref_clk ref_src vdd vdd pmos_rvt l=20n nfin=4
+Nref_n ref_clk ref_src vss vss nmos_rvt l=20n nfin=4
+Cw_ref_clk ref_clk vss {cwire}
+
+xdut vdd vss ck_cnt ref_clk count0 count1 count2 count3 count4 count5 counter
+
+* LOGIC INPUT LOAD
+Cl0 count0 vss {1f*cscale}
+Cl1 count1 vss {1f*cscale}
+Cl2 count2 vss {1f*cscale}
+Cl3 count3 vss {1f*cscale}
+Cl4 count4 vss {1f*cscale}
+Cl5 count5 vss {1f*cscale}
+
+* Plain trap stopped with a time step too small at ff; xmu=0.4 damps its ringing.
+.options method=trap xmu=0.4
+.csparam vsupply={vdd}
+.csparam tref_c={tref}
+.csparam fref_c={fref}
+
+.control
+* Values that must outlast a run are kept in variables: each tran opens a new plot,
+* and a vector made there is gone after the next one.
+let half = vsupply/2
+let margin = 0.4*vsupply
+let periods = 6
+let tstop = tref_c + periods/fref_c + 0.3n
+* one step limit for every frequency, 1/50 of the 6.1 GHz period
+let maxstep = 3.3p
+set errors = 0
+set fmax_ok = 0
+
+* 4.5 GHz is the lock point at N = 18, and 4.53 GHz walks the retimer through the DCO period.
+foreach freq 2.6e9 4.5e9 4.53e9 6.1e9
+  alterparam fck = $freq
+  reset
+  tran $&maxstep $&tstop 0 $&maxstep
+  let bad = 0
+  let last = time[length(time)-1]
+  if last lt tstop - 1p
+    echo counter run at $freq stopped at $&last
+    let bad = bad + 1000
+  end
+
+  * the first falling edge of ck_cnt is the origin of the edge index
+  let tck = 1/$freq
+  let tfall0 = -1
+  meas tran tfall0 when v(ck_cnt)=half fall=1
+  if tfall0 lt 0
+    let bad = bad + 1000
+  end
+  let previous = -1
+  let previous_edge = -1
+  let k = 2
+  while k le periods
+    * read count where the logic registers it, on the falling edge of ref_clk
+    let tsample = -1
+    let tcapture = -1
+    meas tran tsample when v(ref_clk)=half fall=$&k
+    let tsearch = tsample - 0.75/fref_c
+    meas tran tcapture when v(xdut.cap)=half rise=1 td=$&tsearch
+    if tsample lt 0 or tcapture lt tsearch
+      echo counter at $freq has no capture in period $&k
+      let bad = bad + 1
+    end
+    meas tran b0 find v(count0) at=$&tsample
+    meas tran b1 find v(count1) at=$&tsample
+    meas tran b2 find v(count2) at=$&tsample
+    meas tran b3 find v(count3) at=$&tsample
+    meas tran b4 find v(count4) at=$&tsample
+    meas tran b5 find v(count5) at=$&tsample
+    let value = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half) + 32*(b5 gt half)
+    let weak = (abs(b0 - half) lt margin) + (abs(b1 - half) lt margin) + (abs(b2 - half) lt margin)
+    let weak = weak + (abs(b3 - half) lt margin) + (abs(b4 - half) lt margin) + (abs(b5 - half) lt margin)
+    if weak gt 0
+      echo counter at $freq period $&k has $&weak bits more than 10 percent from the rails
+      let bad = bad + 1
+    end
+    * index of the ck_cnt falling edge on which the retimer sampled
+    let edge = floor((tcapture - tfall0 - 5p)/tck)
+    if previous ge 0
+      let counted = value - previous
+      if counted lt 0
+        let counted = counted + 64
+      end
+      let expected = edge - previous_edge
+      echo counter at $freq period $&k counted $&counted expected $&expected
+      if counted ne expected
+        let bad = bad + 1
+      end
+    end
+    let previous = value
+    let previous_edge = edge
+    let k = k + 1
+  end
+
+  * capture timing against the earliest counter output, at the last capture
+  let tprev = -1
+  let tnext = -1
+  let tbefore = tcapture - tck
+  meas tran tprev when v(xdut.qb0)=half cross=1 td=$&tbefore
+  meas tran tnext when v(xdut.qb0)=half cross=1 td=$&tcapture
+  if tprev lt 0 or tnext lt 0
+    let bad = bad + 1
+  end
+  let setup_ps = (tcapture - tprev)*1e12
+  let hold_ps = (tnext - tcapture)*1e12
+  echo counter at $freq captures $&setup_ps ps after a counter change and $&hold_ps ps before the next
+  set capture_setup = $&setup_ps
+  set capture_hold = $&hold_ps
+
+  if bad eq 0
+    set fmax_ok = $freq
+  end
+  let sum = $errors + bad
+  set errors = $&sum
+end
+
+let count_ok = $errors eq 0
+let fmax_ok_ghz = $fmax_ok/1e9
+echo count_ok = $&count_ok
+echo count_errors = $errors
+echo fmax_ok_ghz = $&fmax_ok_ghz
+echo capture_setup_ps = $capture_setup
+echo capture_hold_ps = $capture_hold
+.endc
+
+.end

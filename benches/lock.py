@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from echlock import lock, waves  # noqa: E402
+
+F_REF = 250e6
+RATIO = 18
+CYCLES = 95             # reference cycles after the first sampling edge
+HOLD_CYCLES = 32
+LEAD_UI = 0.28          # initial phase error, DCO ahead of the reference
+SAMPLER_DELAY = 26e-12  # reference input to sampling instant, from the first tt loop run
+START_STOP = 3.0e-9     # start-up run, reference held low
+MAX_STEP = 4e-12
+SETTINGS = {"K_P": 224, "K_I": 16, "M": 8, "THRESHOLD": 6, "W_PRESET": 16}
+
+
+class RunFailed(Exception):
+    pass
+
+
+def ngspice(folder, deck):
+    """Run one deck in batch mode with one thread; the log must show the analysis finished."""
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / "deck.sp").write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0 or "run simulation(s) aborted" in log or "simulation interrupted" in log.lower():
+        raise RunFailed(f"ngspice failed in {folder}, see ngspice.log")
+    if "lock_run_done" not in log:
+        raise RunFailed(f"ngspice did not reach the end of the run in {folder}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def frequency(run, header, netlist, vdd, band, fine):
+    return 1 / start_run(run, header, netlist, vdd, band, fine)[1]
+
+
+def presets(run, header, netlist, vdd):
+    """Band and fine code for RATIO * F_REF, from start-up runs of the whole loop.
+
+    A binary search over the band bits at mid fine code, as the sequencer does it,
+    then the fine slope of the chosen band from two more codes.
+    """
+    target = RATIO * F_REF
+    measure = lambda band, fine: frequency(run, header, netlist, vdd, band, fine)  # noqa: E731
+    band = 0
+    for bit in reversed(range(7)):
+        if measure(band | 1 << bit, 32) <= target:
+            band |= 1 << bit
+    middle = measure(band, 32)
+    if band < 127:
+        above = measure(band + 1, 32)
+        if above - target < target - middle:
+            band, middle = band + 1, above
+    slope = (measure(band, 48) - measure(band, 16)) / 32
+    if slope <= 0:
+        raise RunFailed(f"band {band} does not tune up with the fine code")
+    return band, 32 + (target - middle) / slope, slope
+
+
+def compile_logic(folder, band, fine):
+    f_preset = int(round(fine * 256))
+    parameters = dict(SETTINGS, N=RATIO, BAND=band, F_PRESET=f_preset)
+    command = ["iverilog", "-g2012", "-o", str(folder / "loop.vvp")]
+    command += [f"-Pcosim_loop.{name}={value}" for name, value in parameters.items()]
+    command += [str(ROOT / "rtl" / "loop_filter.sv"), str(ROOT / "rtl" / "cosim_loop.sv")]
+    subprocess.run(command, check=True)
+    return parameters
+
+
+def loop_deck(header, netlist, t_ref, t_stop, vdd):
+    bits = [f"fine{k}" for k in reversed(range(63))]
+    band_bits = [f"band{k}" for k in reversed(range(7))]
+    w_bits = [f"w{k}" for k in reversed(range(5))]
+    counts = [f"count{k}" for k in reversed(range(6))]
+    analog = " ".join([f"band{k}" for k in range(7)] + [f"fine{k}" for k in range(63)])
+    wires = ["ref_clk", "early", "clk_out", *counts, *band_bits, *bits]
+    lines = [
+        "closed loop on transistors, logic co-simulated",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'echlock_analog.sp'}",
+        "",
+        "* SUPPLY AND START",
+        "vsupply vdd 0 pwl(0 0 20p {vdd})",
+        "ven en_src 0 pwl(0 0 50p 0 70p {vdd})",
+        "ren en_src en {100*rscale}",
+        "vreset rst_src 0 pwl(0 0 200p 0 220p {vdd})",
+        "",
+        "* REFERENCE",
+        f"vref ref_src 0 pulse(0 {{vdd}} {t_ref:.6e} 20p 20p {0.5 / F_REF - 20e-12:.6e} {1 / F_REF:.6e})",
+        "rref ref_src ref {100*rscale}",
+        "",
+        "* ANALOG",
+        f"xanalog vdd 0 ref en {analog} ref_clk early {' '.join(reversed(counts))} clk_out echlock_analog",
+        "cload clk_out 0 {20f*cscale}",
+        *[f"cw_{net} {net} 0 {{cwire}}" for net in wires],
+        "",
+        "* LOGIC",
+        f"aadc [rst_src ref_clk early {' '.join(counts)}] [d_rst d_ref d_early {' '.join('d_' + c for c in counts)}] to_logic",
+        f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)",
+        f"alogic [d_rst d_ref d_early {' '.join('d_' + c for c in counts)}] "
+        f"[{' '.join('d_' + w for w in w_bits)} {' '.join('d_' + b for b in band_bits)} {' '.join('d_' + b for b in bits)}] loop_logic",
+        '.model loop_logic d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=5e-12',
+        f"adac [{' '.join('d_' + w for w in w_bits)} {' '.join('d_' + b for b in band_bits)} {' '.join('d_' + b for b in bits)}] "
+        f"[{' '.join(w_bits)} {' '.join(band_bits)} {' '.join(bits)}] from_logic",
+        f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=15p t_fall=15p)",
+        *[f"rw_{w} {w} 0 1meg" for w in w_bits],
+        "",
+        ".options method=trap klu",
+        f".tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e} uic",
+        ".control",
+        "run",
+        "set numdgt=12",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata waves.txt v(clk_out) v(ref) v(early) v(xanalog.ck_smp)",
+        "echo lock_run_done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def finished(table, t_stop):
+    """ngspice can print its closing lines after a run that stopped early."""
+    if table["time"][-1] < t_stop - 1e-12:
+        raise RunFailed(f"the run stopped at {table['time'][-1]:.4e} s, short of {t_stop:.4e} s")
+    return table
+
+
+def edges(table, name, vdd, edge="rise"):
+    return waves.crossings(table["time"], table[name], vdd / 2, edge)
+
+
+def start_run(run, header, netlist, vdd, band, fine):
+    """The same deck with the reference held low: the DCO's start-up phase and its frequency at the preset code."""
+    folder = run / "start"
+    folder.mkdir(exist_ok=True)
+    compile_logic(folder, band, fine)
+    ngspice(folder, loop_deck(header, netlist, 1e-6, START_STOP, vdd))
+    table = finished(waves.read_table(folder / "waves.txt"), START_STOP)
+    rising = edges(table, "v(xanalog.ck_smp)", vdd)
+    rising = rising[rising > 0.4 * START_STOP]
+    if len(rising) < 2:
+        raise RunFailed("the DCO did not start in the start-up run")
+    return rising[-1], float(np.mean(np.diff(rising)))
+
+
+def refine(run, header, netlist, vdd, band, fine, slope):
+    """Correct the preset from the DCO's frequency with every real load on it.
+
+    Before the first reference edge the fine bank sits at F's integer part, so the
+    start run measures that code; the tuning scan's slope gives the rest.
+    """
+    target = RATIO * F_REF
+    for _ in range(3):
+        last_edge, period = start_run(run, header, netlist, vdd, band, fine)
+        code = int(fine)
+        corrected = code + (target - 1 / period) / slope
+        if not 0 <= corrected <= 63:
+            raise RunFailed(f"preset code {corrected:.2f} is outside the fine bank")
+        # a code's worth of difference moves the start-up phase by under 0.01 UI
+        if abs(corrected - code) <= 1.5:
+            return corrected, last_edge, period
+        fine = corrected
+    raise RunFailed("the fine preset did not settle in three start runs")
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cycles = CYCLES
+
+    band, fine, slope = presets(run, header, netlist, vdd)
+    fine, last_edge, period = refine(run, header, netlist, vdd, band, fine, slope)
+    folder = run / "loop"
+    folder.mkdir(exist_ok=True)
+    compile_logic(folder, band, fine)
+
+    # first sampling instant LEAD_UI after a DCO rising edge, about 3.2 ns in
+    k = int(np.ceil((3.2e-9 - last_edge) / period))
+    t_ref = last_edge + k * period + LEAD_UI * period - SAMPLER_DELAY
+
+    t_stop = t_ref + (cycles + 0.75) / F_REF
+    seconds = ngspice(folder, loop_deck(header, netlist, t_ref, t_stop, vdd))
+    table = finished(waves.read_table(folder / "waves.txt"), t_stop)
+    out_edges = edges(table, "v(clk_out)", vdd)
+    ref_edges = edges(table, "v(ref)", vdd)
+    ref_edges = ref_edges[ref_edges < t_stop - 0.75 / F_REF]
+    # early is retimed on the reference's falling edge, so it is read a quarter period later
+    early = waves.levels_at(table["time"], table["v(early)"], ref_edges + 0.75 / F_REF, vdd / 2)
+    figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=HOLD_CYCLES)
+
+    np.savetxt(folder / "phase.txt", np.column_stack([np.arange(len(figures["phase"])), figures["phase"]]),
+               header="cycle phase_ui", fmt=["%d", "%.6f"])
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine:.3f}")
+    print(f"start_period_ps = {period * 1e12:.3f}")
+    print(f"initial_phase_error_ui = {figures['initial_phase_error_ui']:.4f}")
+    print(f"cycles = {figures['cycles']}")
+    print(f"settle_cycles = {figures['settle_cycles']}")
+    print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
+    print(f"ref_spur_dbc = {figures['ref_spur_dbc']:.2f}")
+    print(f"cpu_s_per_cycle = {seconds / cycles:.2f}")
+    if abs(figures["initial_phase_error_ui"]) < 0.25:
+        figures["locked"] = 0
+        figures["failed"].append("initial phase error under a quarter output period")
+    for reason in figures["failed"]:
+        print(f"not locked: {reason}", file=sys.stderr)
+    print(f"locked = {int(figures['locked'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RunFailed, ValueError, subprocess.CalledProcessError) as error:
+        print(f"lock bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

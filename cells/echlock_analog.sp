@@ -1,0 +1,27 @@
+.subckt echlock_analog vdd vss ref en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20
++ fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33
++ fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46
++ fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59
++ fine60 fine61 fine62
++ ref_clk early count0 count1 count2 count3 count4 count5 clk_out
+
+* BLOCKS
+xbias vdd vss en vbp bias
+xdco vdd vss vbp en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20
++ fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33
++ fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46
++ fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59
++ fine60 fine61 fine62
++ ck_out ck_smp ck_cnt dco
+xsampler vdd vss ref ck_smp ref_clk early sampler
+xcounter vdd vss ck_cnt ref_clk count0 count1 count2 count3 count4 count5 counter
+xoutbuf vdd vss ck_out clk_out outbuf
+
+* WIRES
+Cw_vbp vbp vss {cwire}
+Cw_ck_out ck_out vss {cwire}
+Cw_ck_smp ck_smp vss {cwire}
+Cw_ck_cnt ck_cnt vss {cwire}
+.ends echlock_analog

@@ -1,0 +1,58 @@
+# echlock
+
+echlock is a clock generator IP for the PHY of a wide stacked-memory interface. It multiplies a 250 MHz reference by an integer ratio N of 12 to 18 and delivers 3.0 to 4.5 GHz into a 20 fF load, on ASAP7 at 0.7 V. It is a bang-bang digital PLL: a TSPC flop samples a three-stage ring DCO directly with the reference, so the phase path has no divider, and a TSPC counter counts DCO cycles in each reference period for a frequency loop. The loop logic moves the loop from the frequency loop to the bang-bang phase loop in weight steps of one sixteenth while the total proportional gain stays constant, and moves it back at once when the counter shows a cycle slip.
+
+The analog blocks are hand-written SPICE on the kit's BSIM-CMG devices, simulated in ngspice. The loop logic is synthesisable SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Icarus.
+
+## Block diagram
+
+```
+                 +-------------+   ref_clk               +-----------------------+
+ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz  |
+                 |  TSPC flop, |   early                 |  PI filter, handover  |
+                 |  retiming   |------------------------>|  weight, delta-sigma  |
+                 +-------------+                         |  thermometer decoder  |
+                        ^ ck_smp        count[5:0]       |                       |
+                        |          +-------------+------>|                       |
++------+  vbp   +---------------+  |   counter   |       +-----------------------+
+| bias |------->|      DCO      |->| retimer,    |             |           |
++------+        | 3-stage ring, |  | 6-bit TSPC, |             | band[6:0] | fine[62:0]
+                | 7-bit bands,  |  | capture     |             v           v
+                | 63-unit fine  |  +-------------+        (DCO code inputs, one driver each)
+                +---------------+  ck_cnt
+                        | ck_out
+                        v
+                 +-------------+
+                 |   outbuf    |----> clk_out (20 fF)
+                 +-------------+
+```
+
+| block | file | what it holds |
+|---|---|---|
+| bias | `cells/bias.sp` | current mirror from a resistor, feeding the ring's PMOS header |
+| dco | `cells/dco.sp` | three lightly starved stages, 7-bit binary band bank of MOS capacitors, 63-unit fine bank through a resistor DAC into varactors, three equal taps |
+| sampler | `cells/sampler.sp` | reference buffer, TSPC sampling flop on the reference's rising edge, retiming flop on its falling edge |
+| counter | `cells/counter.sp` | reference retimed on the DCO's falling edge, free-running 6-bit synchronous TSPC counter, capture register |
+| outbuf | `cells/outbuf.sp` | four tapered inverters into 20 fF |
+| analog top | `cells/echlock_analog.sp` | the five blocks wired together |
+| loop logic | `rtl/loop_filter.sv` | loop filter with the handover weighting, delta-sigma modulator and thermometer decoder |
+| co-simulation wrapper | `rtl/cosim_loop.sv` | the loop logic with its settings as parameters, for d_cosim |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with OSDI, Icarus, Verilator and the ASAP7 kit under `$PDK_ROOT`), including a Python virtual environment with numpy, scipy, control, matplotlib, pytest and cocotb from PyPI:
+
+- `make lock` runs the closed loop on transistors at tt, N = 18, and writes the lock transient plot `doc/img/lock_tt.png`.
+- `make test` passes the tests: the measurement code's unit tests, the RTL testbench and the tuning-table reader.
+
+`make dco` runs the DCO bench at tt and redraws `doc/img/dco_tuning_tt.png`, and `make behavioural` closes the loop on behavioural blocks with the real RTL in about a minute.
+
+## Sign-off
+
+The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
+
+The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.
