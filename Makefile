@@ -13,12 +13,17 @@ venv: .venv/stamp
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-build: venv build/rtl/loop.vvp
+build: venv build/rtl/loop.vvp build/rtl/loop_filter.json
 
 build/rtl/loop.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDPARAM $(RTL) --top-module cosim_loop
+
+# generic synthesis, to keep the loop logic synthesisable
+build/rtl/loop_filter.json: rtl/loop_filter.sv
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/loop_filter.sv; synth -top echlock_loop_filter; check -assert; write_json $@"
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -38,8 +39,10 @@ def ngspice(folder, deck):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0 or "run simulation(s) aborted" in log or "simulation interrupted" in log.lower():
-        raise RunFailed(f"ngspice failed in {folder}, see ngspice.log")
+    # d_cosim only warns when it cannot load its image, and the run goes on without the logic
+    broken = re.search(r"(?mi)^\s*error\b|simulation\(s\) aborted|simulation interrupted|unable to open|mismatched", log)
+    if result.returncode != 0 or broken:
+        raise RunFailed(f"ngspice failed in {folder} ({broken[0].strip() if broken else result.returncode}), see ngspice.log")
     if "lock_run_done" not in log:
         raise RunFailed(f"ngspice did not reach the end of the run in {folder}")
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

@@ -52,88 +52,111 @@ Nt2nc ck_cnt u_ck_cnt vss vss nmos_lvt l=20n nfin=4
 * fins fewer than its binary share, which keeps the major carries monotonic. MOS capacitors
 * are used because their capacitance tracks the ring's own gate load over the corners,
 * which an ideal capacitor with a 20 % spread does not. A bit at 1 turns its switches off.
+* A keeper then holds the capacitor's node at vdd. Left floating at ss and 125 C, the
+* node leaked down by 0.3 V in 34 ns and the ring drifted faster than the loop's integral path.
 Nbdp0 xb0 band0 vdd vdd pmos_rvt l=20n nfin=1    ; input driver, sized to the switch gates
 Nbdn0 xb0 band0 vss vss nmos_rvt l=20n nfin=1
 Cw_xb0 xb0 vss {cwire}
 Nbs0n1 n1 xb0 mb0n1 vss nmos_slvt l=20n nfin=2
+Nbk0n1 mb0n1 xb0 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc0n1 vdd mb0n1 vdd vdd pmos_lvt l=20n nfin=6
 Cw_mb0n1 mb0n1 vss {cwire}
 Nbs0n2 n2 xb0 mb0n2 vss nmos_slvt l=20n nfin=2
+Nbk0n2 mb0n2 xb0 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc0n2 vdd mb0n2 vdd vdd pmos_lvt l=20n nfin=6
 Cw_mb0n2 mb0n2 vss {cwire}
 Nbs0n3 n3 xb0 mb0n3 vss nmos_slvt l=20n nfin=2
+Nbk0n3 mb0n3 xb0 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc0n3 vdd mb0n3 vdd vdd pmos_lvt l=20n nfin=6
 Cw_mb0n3 mb0n3 vss {cwire}
 Nbdp1 xb1 band1 vdd vdd pmos_rvt l=20n nfin=1
 Nbdn1 xb1 band1 vss vss nmos_rvt l=20n nfin=1
 Cw_xb1 xb1 vss {cwire}
 Nbs1n1 n1 xb1 mb1n1 vss nmos_slvt l=20n nfin=4
+Nbk1n1 mb1n1 xb1 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc1n1 vdd mb1n1 vdd vdd pmos_lvt l=20n nfin=15
 Cw_mb1n1 mb1n1 vss {cwire}
 Nbs1n2 n2 xb1 mb1n2 vss nmos_slvt l=20n nfin=4
+Nbk1n2 mb1n2 xb1 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc1n2 vdd mb1n2 vdd vdd pmos_lvt l=20n nfin=15
 Cw_mb1n2 mb1n2 vss {cwire}
 Nbs1n3 n3 xb1 mb1n3 vss nmos_slvt l=20n nfin=4
+Nbk1n3 mb1n3 xb1 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc1n3 vdd mb1n3 vdd vdd pmos_lvt l=20n nfin=15
 Cw_mb1n3 mb1n3 vss {cwire}
 Nbdp2 xb2 band2 vdd vdd pmos_rvt l=20n nfin=1
 Nbdn2 xb2 band2 vss vss nmos_rvt l=20n nfin=1
 Cw_xb2 xb2 vss {cwire}
 Nbs2n1 n1 xb2 mb2n1 vss nmos_slvt l=20n nfin=7
+Nbk2n1 mb2n1 xb2 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc2n1 vdd mb2n1 vdd vdd pmos_lvt l=20n nfin=32
 Cw_mb2n1 mb2n1 vss {cwire}
 Nbs2n2 n2 xb2 mb2n2 vss nmos_slvt l=20n nfin=7
+Nbk2n2 mb2n2 xb2 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc2n2 vdd mb2n2 vdd vdd pmos_lvt l=20n nfin=32
 Cw_mb2n2 mb2n2 vss {cwire}
 Nbs2n3 n3 xb2 mb2n3 vss nmos_slvt l=20n nfin=7
+Nbk2n3 mb2n3 xb2 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc2n3 vdd mb2n3 vdd vdd pmos_lvt l=20n nfin=32
 Cw_mb2n3 mb2n3 vss {cwire}
 Nbdp3 xb3 band3 vdd vdd pmos_rvt l=20n nfin=2
 Nbdn3 xb3 band3 vss vss nmos_rvt l=20n nfin=2
 Cw_xb3 xb3 vss {cwire}
 Nbs3n1 n1 xb3 mb3n1 vss nmos_slvt l=20n nfin=14
+Nbk3n1 mb3n1 xb3 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc3n1 vdd mb3n1 vdd vdd pmos_lvt l=20n nfin=66
 Cw_mb3n1 mb3n1 vss {cwire}
 Nbs3n2 n2 xb3 mb3n2 vss nmos_slvt l=20n nfin=14
+Nbk3n2 mb3n2 xb3 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc3n2 vdd mb3n2 vdd vdd pmos_lvt l=20n nfin=66
 Cw_mb3n2 mb3n2 vss {cwire}
 Nbs3n3 n3 xb3 mb3n3 vss nmos_slvt l=20n nfin=14
+Nbk3n3 mb3n3 xb3 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc3n3 vdd mb3n3 vdd vdd pmos_lvt l=20n nfin=66
 Cw_mb3n3 mb3n3 vss {cwire}
 Nbdp4 xb4 band4 vdd vdd pmos_rvt l=20n nfin=4
 Nbdn4 xb4 band4 vss vss nmos_rvt l=20n nfin=4
 Cw_xb4 xb4 vss {cwire}
 Nbs4n1 n1 xb4 mb4n1 vss nmos_slvt l=20n nfin=29
+Nbk4n1 mb4n1 xb4 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc4n1 vdd mb4n1 vdd vdd pmos_lvt l=20n nfin=134
 Cw_mb4n1 mb4n1 vss {cwire}
 Nbs4n2 n2 xb4 mb4n2 vss nmos_slvt l=20n nfin=29
+Nbk4n2 mb4n2 xb4 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc4n2 vdd mb4n2 vdd vdd pmos_lvt l=20n nfin=134
 Cw_mb4n2 mb4n2 vss {cwire}
 Nbs4n3 n3 xb4 mb4n3 vss nmos_slvt l=20n nfin=29
+Nbk4n3 mb4n3 xb4 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc4n3 vdd mb4n3 vdd vdd pmos_lvt l=20n nfin=134
 Cw_mb4n3 mb4n3 vss {cwire}
 Nbdp5 xb5 band5 vdd vdd pmos_rvt l=20n nfin=8
 Nbdn5 xb5 band5 vss vss nmos_rvt l=20n nfin=8
 Cw_xb5 xb5 vss {cwire}
 Nbs5n1 n1 xb5 mb5n1 vss nmos_slvt l=20n nfin=58
+Nbk5n1 mb5n1 xb5 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc5n1 vdd mb5n1 vdd vdd pmos_lvt l=20n nfin=271
 Cw_mb5n1 mb5n1 vss {cwire}
 Nbs5n2 n2 xb5 mb5n2 vss nmos_slvt l=20n nfin=58
+Nbk5n2 mb5n2 xb5 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc5n2 vdd mb5n2 vdd vdd pmos_lvt l=20n nfin=271
 Cw_mb5n2 mb5n2 vss {cwire}
 Nbs5n3 n3 xb5 mb5n3 vss nmos_slvt l=20n nfin=58
+Nbk5n3 mb5n3 xb5 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc5n3 vdd mb5n3 vdd vdd pmos_lvt l=20n nfin=271
 Cw_mb5n3 mb5n3 vss {cwire}
 Nbdp6 xb6 band6 vdd vdd pmos_rvt l=20n nfin=16
 Nbdn6 xb6 band6 vss vss nmos_rvt l=20n nfin=16
 Cw_xb6 xb6 vss {cwire}
 Nbs6n1 n1 xb6 mb6n1 vss nmos_slvt l=20n nfin=115
+Nbk6n1 mb6n1 xb6 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc6n1 vdd mb6n1 vdd vdd pmos_lvt l=20n nfin=544
 Cw_mb6n1 mb6n1 vss {cwire}
 Nbs6n2 n2 xb6 mb6n2 vss nmos_slvt l=20n nfin=115
+Nbk6n2 mb6n2 xb6 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc6n2 vdd mb6n2 vdd vdd pmos_lvt l=20n nfin=544
 Cw_mb6n2 mb6n2 vss {cwire}
 Nbs6n3 n3 xb6 mb6n3 vss nmos_slvt l=20n nfin=115
+Nbk6n3 mb6n3 xb6 vdd vdd pmos_rvt l=20n nfin=1    ; holds the node at vdd while the switch is off
 Nbc6n3 vdd mb6n3 vdd vdd pmos_lvt l=20n nfin=544
 Cw_mb6n3 mb6n3 vss {cwire}
 

@@ -42,6 +42,21 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 
 RESULTS_TABLE
 
+## Benches
+
+| bench | file | what it shows |
+|---|---|---|
+| dco | `benches/dco.sp`, `benches/dco_post.py` | one transient through every band at fine 0 and fine 63, 2.4 ns a point; the range, the least band overlap, the fine step at 4.5 GHz and the fine span over a band step |
+| lock | `benches/lock.py` | the whole loop on transistors with the logic co-simulated, N = 18, from a phase error of at least a quarter output period, in the phase loop |
+| sampler, counter, outbuf | `benches/*.sp` | each block on its own, for design (no row of the specification uses them) |
+
+The lock bench first finds its presets on the corner's transistors. Start-up runs of the whole loop with the reference held low measure the DCO frequency with every real load on it, a binary search over the band bits at fine code 32 picks the band, two more codes give the fine slope, and one or two more runs correct the fine preset. It then starts the reference so that the DCO leads the sampling instant by about 0.28 UI and runs 95 reference cycles at a 4 ps step. From the output and reference edges it prints:
+
+- `locked` = 1 when, over the last 32 reference cycles, every cycle holds exactly 18 output edges (counted in windows whose edges sit half an output period from the lock point), the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins; and when the measured initial phase error is at least 0.25 UI.
+- `settle_cycles`, the first cycle after which the phase stays within 0.05 UI of its mean over the last 32 cycles.
+- `dj_pp_ps`, the peak-to-peak time interval error of the output edges over the last 32 cycles against an ideal 4.5 GHz clock. The run is noiseless, so this is deterministic jitter only.
+- `ref_spur_dbc`, the phase modulation of the output edges at 250 MHz over the same window, as a single-sideband level.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with OSDI, Icarus, Verilator and the ASAP7 kit under `$PDK_ROOT`), including a Python virtual environment with numpy, scipy, control, matplotlib, pytest and cocotb from PyPI:

@@ -25,6 +25,15 @@ A maximum step of 8 ps was tried to halve the cost. The counter's dynamic nodes 
 - **One Icarus co-simulation per ngspice process.** A second one ends in a segmentation fault, so the behavioural loop's counter is built from XSPICE flops and only the loop logic is co-simulated.
 - **A mid-edge bridge sample latched X into F** in the behavioural loop. The input bridges now switch at one threshold, vdd/2, and the behavioural bench fails on any unknown code.
 
+- **The first lock at ss slipped 1.7 UI.** In the first whole `signoff run`, the ss loop started 0.3 UI ahead, and the DCO then kept running slow while F climbed seven codes over 96 cycles. A 40 ns run of the loop at ss with the reference held low showed why. The band bank's switched-off MOS capacitors float, and at 125 C their nodes leaked from 0.53 V down to 0.23 V in 34 ns, slowing the ring by 1.5 MHz in that time, about 0.2 MHz a reference cycle. The integral path moves F by a sixteenth of a code a cycle, about 0.12 MHz, so it could not follow. A PMOS keeper on each switched node now holds it at vdd while its switch is off (21 devices). The fine preset at ss had also landed at code 52, where the fine curve flattens (2.4 MHz a code near code 16, 1.0 MHz near code 60, from start-up runs at band 114).
+- **The lock bench cannot run at ff.** The start-up runs of the whole loop stop with 'timestep too small' a few hundred picoseconds to 2.8 ns in, with a singular matrix at the internal drain nodes of the DCO's MOS capacitors (and at counter nodes). Attempts, each on the same start-up decks:
+  1. 4 ps step, trap, supply ramped from 0 V with `uic`: stops at 0.37 ns.
+  2. 3 ps step: one deck ran to 3 ns, the next stopped at 1.33 ns.
+  3. 4 ps step with `xmu=0.4`, with `gmin=1e-10`, with `rshunt=1e10`, with gear integration, with a 200 ps supply ramp, with en high from the start, with the fixed MOS loads split in four, and with the band keepers: every one stopped before 3 ns. Without `uic` the operating point fails in gmin stepping.
+  4. 2 ps step: one deck ran to 3 ns, but at that step the 95-cycle loop run would take about 50 minutes.
+
+  The rows lock, dj_limit_cycle and ref_spur therefore stay pending at ff.
+
 ## Counter
 
 - **Miscount at ss and 6.1 GHz** (30 to 15, then 16 to 49). The toggle select was a pass gate, which shared charge with the flop output while that output floats in the clock-low phase. The select logic moved into the flop's first stage as gates, and the ss run at 6.1 GHz then counted 78 edges with no error.
