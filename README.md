@@ -40,7 +40,31 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistor-level schematics (no layout is drawn), in runs of `signoff sim signoff/echlock.toml BENCH --corner C` on this design. The lock runs are noiseless, so their jitter is deterministic jitter only. Rows that need the z-domain model, the mismatch bench, the power bench or the rest of the logic are not built yet and stand in `signoff/pending`.
+
+| row of the specification | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| lowest frequency of the slowest band | at most 2.9 GHz | 1.957 | 1.442 | 2.526 | dco |
+| highest frequency of the fastest band | at least 4.6 GHz | 7.829 | 5.822 | 10.18 | dco |
+| least overlap of adjacent bands | at least 10 % | 40.3 | 28.7 | 49.5 | dco |
+| lock on transistors from a preset phase error | locked | locked | not settled in 95 cycles | does not run | lock |
+| deterministic jitter in lock | at most 10 ps p-p | 9.80 | 38.1 (not settled) | none | lock |
+| reference spur in lock | at most -35 dBc | -67.8 | -59.0 (not settled) | none | lock |
+
+| other figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| fine step at 4.5 GHz (plan: 0.5 to 1.5 MHz) | 1.80 MHz | 2.09 MHz | 1.62 MHz | dco |
+| least fine span over a band step (plan: at least 1.33) | 1.67 | 1.40 | 1.98 | dco |
+| initial phase error, DCO ahead | 0.285 UI | 0.350 UI | | lock |
+| cycles to settle within 0.05 UI | 40 | | | lock |
+| lock preset (band, fine) | 95, 25.43 | 114, 54.86 | | lock |
+| CPU time a reference cycle, whole loop | 17.4 s | 14.7 s | | lock |
+
+The lock at tt runs the whole loop on transistors (bias, DCO, sampler, counter and output buffer, 464 devices) with the loop logic in d_cosim, from a lead of 0.285 UI in the phase loop. It settles in 40 reference cycles and then holds a six-cycle limit cycle. The ss and ff lock runs are open, with their reasons in `signoff/pending` and `doc/design_notes.md`.
+
+![DCO tuning at tt](doc/img/dco_tuning_tt.png)
+
+![Lock transient at tt](doc/img/lock_tt.png)
 
 ## Benches
 

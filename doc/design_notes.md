@@ -9,7 +9,7 @@ The cost of one BSIM-CMG evaluation sets every bench's length, so the first runs
 | run | what was simulated | CPU time | note |
 |---|---|---|---|
 | ring probe, tt | three inverters with 130 loads (266 devices), 10 ns at a 2 ps step | 19 s | 13,787 Newton iterations, 17.5 s of it in device evaluation, about 5 us per device and iteration |
-| 2-point DCO run, tt | bias and DCO (212 devices), two codes, 4 ps step | DCO_2PT | |
+| 2-point DCO run, tt | bias and DCO (212 devices), two codes of 2.4 ns, 4 ps step | 7.0 s | about 2.9 s a point, so 256 points take 11 to 14 minutes a corner |
 | 2-cycle closed loop, tt | every analog block (443 devices) with the logic in d_cosim, 3.0 ns start and 2.75 reference cycles, 4 ps step | 53 s | 4,002 time points, 15,783 iterations, 48 s in device evaluation |
 | 20-cycle closed loop, tt | as above, 20 reference cycles | 337 s | about 16 s a reference cycle |
 
@@ -19,6 +19,10 @@ A maximum step of 8 ps was tried to halve the cost. The counter's dynamic nodes 
 
 ## Closed loop
 
+The loop was first closed on behavioural blocks (`benches/behavioural/`): a phase-integrator DCO with a 1.2 MHz fine step, XSPICE flops for the sampler and counter, and the real RTL in d_cosim. From 0.35 UI in the phase loop it locked in 93 cycles with 4.9 ps of deterministic jitter, and from the frequency loop with the DCO 20 codes off it locked in 266 cycles while w climbed to 16 (behavioural run, noiseless, 0.33 to 0.43 s of CPU a reference cycle). The transistor blocks then went into the loop together rather than one at a time, because each transistor run costs about half an hour and every block had passed its own bench at the three corners first.
+
+Gains for the transistor loop came from a cycle-by-cycle sketch of the bang-bang loop in a scratch script that was not kept (sign with its two-cycle latency, fine step 2.1 MHz, preset error up to a third of a code). K_P = 288 and K_I = 32 (in 1/256 of a code) had settled fastest on the behavioural DCO. In a 60-cycle transistor run at tt they overshot the lock point by 0.12 UI and had not settled by the end, with a limit cycle of 0.035 UI (8 ps) at the reference edges. With K_P = 224 and K_I = 16 the sketch gave 41 to 54 cycles from 0.28 UI and about 7 ps of limit cycle.
+
 - **No operating point for the whole loop.** With a band bit set, the band bank's switched MOS capacitors float, and the TSPC nodes of the counter and sampler float too, so gmin and source stepping failed at tt. The lock bench now starts from `uic` with the supply ramped from 0 V in 20 ps and the DCO enabled at 70 ps, which is also how the chip starts.
 - **First tt loop run slipped a cycle.** The fine preset came from the DCO bench, whose taps carry 0.5 fF stand-in loads. With the real sampler, counter and buffer on the taps the DCO ran 11 MHz (about five codes) fast. From a lead of 0.37 UI the phase drifted 0.02 UI a cycle, crossed the sampler's other transition half a period from the lock point, and the loop slipped. The bench now runs the whole loop with the reference held low for 3 ns, measures the DCO period at the preset code with every real load on it, and corrects the preset from the tuning slope before the locking run.
 - **d_cosim ports wider than 32 bits stall** with Icarus. The wrapper has three output ports of at most 32 bits, which a SPICE port list still reads as one vector.
@@ -26,6 +30,8 @@ A maximum step of 8 ps was tried to halve the cost. The counter's dynamic nodes 
 - **A mid-edge bridge sample latched X into F** in the behavioural loop. The input bridges now switch at one threshold, vdd/2, and the behavioural bench fails on any unknown code.
 
 - **The first lock at ss slipped 1.7 UI.** In the first whole `signoff run`, the ss loop started 0.3 UI ahead, and the DCO then kept running slow while F climbed seven codes over 96 cycles. A 40 ns run of the loop at ss with the reference held low showed why. The band bank's switched-off MOS capacitors float, and at 125 C their nodes leaked from 0.53 V down to 0.23 V in 34 ns, slowing the ring by 1.5 MHz in that time, about 0.2 MHz a reference cycle. The integral path moves F by a sixteenth of a code a cycle, about 0.12 MHz, so it could not follow. A PMOS keeper on each switched node now holds it at vdd while its switch is off (21 devices). The fine preset at ss had also landed at code 52, where the fine curve flattens (2.4 MHz a code near code 16, 1.0 MHz near code 60, from start-up runs at band 114).
+- **The second lock at ss, with the keepers, had not settled after 95 cycles.** A 76 ns run at band 114 and code 55 with the reference held low now holds 4.4993 GHz within 0.5 MHz, so the drift is gone. The band search had picked band 114, whose code-32 frequency lay 38 MHz below 4.5 GHz against 45 MHz above for band 115, and the preset landed at fine code 55. There the fine curve gives 1.0 to 1.5 MHz a code against 2.4 MHz near code 16, so the proportional step was half its size at tt. The phase crossed the lock point after 21 cycles, overshot it by about 0.14 UI, and was still returning 0.01 UI a cycle when the run ended. The next attempt is to take the band that puts the preset in the steep lower half of the fine curve, with K_P lowered so that the larger step there keeps the limit cycle within 10 ps, and a longer run.
+- **The deterministic jitter at tt is 9.80 ps against the 10 ps row** (lock run at tt with the keepers). The plan's budget was 6 ps. The proportional step is 0.875 of a code, 2.0 MHz at band 95 and code 25 where the fine curve is steepest, and the limit cycle spans 0.04 UI at the reference edges. A smaller K_P or a finer fine step (the 8-bit band bank) is the way to margin.
 - **The lock bench cannot run at ff.** The start-up runs of the whole loop stop with 'timestep too small' a few hundred picoseconds to 2.8 ns in, with a singular matrix at the internal drain nodes of the DCO's MOS capacitors (and at counter nodes). Attempts, each on the same start-up decks:
   1. 4 ps step, trap, supply ramped from 0 V with `uic`: stops at 0.37 ns.
   2. 3 ps step: one deck ran to 3 ns, the next stopped at 1.33 ns.
