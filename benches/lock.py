@@ -15,13 +15,14 @@ from echlock import lock, waves  # noqa: E402
 
 F_REF = 250e6
 RATIO = 18
-CYCLES = 95             # reference cycles after the first sampling edge
+CYCLES = 110            # reference cycles after the first sampling edge
 HOLD_CYCLES = 32
 LEAD_UI = 0.28          # initial phase error, DCO ahead of the reference
 SAMPLER_DELAY = 26e-12  # reference input to sampling instant, from the first tt loop run
 START_STOP = 3.0e-9     # start-up run, reference held low
+STEEP_CODE = 24
 MAX_STEP = 4e-12
-SETTINGS = {"K_P": 224, "K_I": 16, "M": 8, "THRESHOLD": 6, "W_PRESET": 16}
+SETTINGS = {"K_P": 192, "K_I": 16, "M": 8, "THRESHOLD": 6, "W_PRESET": 16}
 
 
 class RunFailed(Exception):
@@ -56,7 +57,9 @@ def presets(run, header, netlist, vdd):
     """Band and fine code for RATIO * F_REF, from start-up runs of the whole loop.
 
     A binary search over the band bits at mid fine code, as the sequencer does it,
-    then the fine slope of the chosen band from two more codes.
+    then the fine slope of the two bands around the target. The fine curve flattens
+    in its upper half, where a code moves the DCO by half as much, so the band that
+    needs a code nearest STEEP_CODE is taken.
     """
     target = RATIO * F_REF
     measure = lambda band, fine: frequency(run, header, netlist, vdd, band, fine)  # noqa: E731
@@ -64,15 +67,21 @@ def presets(run, header, netlist, vdd):
     for bit in reversed(range(7)):
         if measure(band | 1 << bit, 32) <= target:
             band |= 1 << bit
-    middle = measure(band, 32)
-    if band < 127:
-        above = measure(band + 1, 32)
-        if above - target < target - middle:
-            band, middle = band + 1, above
-    slope = (measure(band, 48) - measure(band, 16)) / 32
-    if slope <= 0:
-        raise RunFailed(f"band {band} does not tune up with the fine code")
-    return band, 32 + (target - middle) / slope, slope
+    candidates = []
+    for choice in (band, band + 1):
+        if choice > 127:
+            continue
+        low, high = measure(choice, 16), measure(choice, 48)
+        if high <= low:
+            raise RunFailed(f"band {choice} does not tune up with the fine code")
+        slope = (high - low) / 32
+        code = 16 + (target - low) / slope
+        if 0 <= code <= 63:
+            candidates.append((abs(code - STEEP_CODE), choice, code, slope))
+    if not candidates:
+        raise RunFailed(f"no band reaches {target / 1e9:.3f} GHz within its fine range")
+    _, band, code, slope = min(candidates)
+    return band, code, slope
 
 
 def compile_logic(folder, band, fine):
@@ -177,8 +186,10 @@ def refine(run, header, netlist, vdd, band, fine, slope):
         corrected = code + (target - 1 / period) / slope
         if not 0 <= corrected <= 63:
             raise RunFailed(f"preset code {corrected:.2f} is outside the fine bank")
-        # a code's worth of difference moves the start-up phase by under 0.01 UI
         if abs(corrected - code) <= 1.5:
+            if int(corrected) != code:
+                # the locking run starts at the corrected code, so its phase must come from there
+                last_edge, period = start_run(run, header, netlist, vdd, band, corrected)
             return corrected, last_edge, period
         fine = corrected
     raise RunFailed("the fine preset did not settle in three start runs")
