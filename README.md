@@ -40,27 +40,27 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 
 ## Results
 
-Every figure below comes from transistor-level schematics (no layout is drawn), in runs of `signoff sim signoff/echlock.toml BENCH --corner C` on this design. The lock runs are noiseless, so their jitter is deterministic jitter only. Rows that need the z-domain model, the mismatch bench, the power bench or the rest of the logic are not built yet and stand in `signoff/pending`.
+Every figure below comes from transistor-level schematics (no layout is drawn). The dco figures come from runs of `signoff sim signoff/echlock.toml dco --corner C`, and the lock figures from the lock bench in a whole `signoff run` of this design on a clean clone. The lock runs are noiseless, so their jitter is deterministic jitter only. Rows that need the z-domain model, the mismatch bench, the power bench or the rest of the logic are not built yet and stand in `signoff/pending`.
 
 | row of the specification | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | lowest frequency of the slowest band | at most 2.9 GHz | 1.957 | 1.442 | 2.526 | dco |
 | highest frequency of the fastest band | at least 4.6 GHz | 7.829 | 5.822 | 10.18 | dco |
 | least overlap of adjacent bands | at least 10 % | 40.3 | 28.7 | 49.5 | dco |
-| lock on transistors from a preset phase error | locked | locked | not settled in 95 cycles | does not run | lock |
-| deterministic jitter in lock | at most 10 ps p-p | 9.80 | 38.1 (not settled) | none | lock |
-| reference spur in lock | at most -35 dBc | -67.8 | -59.0 (not settled) | none | lock |
+| lock on transistors from a preset phase error | locked | locked | locked | does not run | lock |
+| deterministic jitter in lock | at most 10 ps p-p | 6.91 | 8.34 | none | lock |
+| reference spur in lock | at most -35 dBc | -70.7 | -72.1 | none | lock |
 
 | other figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | fine step at 4.5 GHz (plan: 0.5 to 1.5 MHz) | 1.80 MHz | 2.09 MHz | 1.62 MHz | dco |
 | least fine span over a band step (plan: at least 1.33) | 1.67 | 1.40 | 1.98 | dco |
-| initial phase error, DCO ahead | 0.285 UI | 0.350 UI | | lock |
-| cycles to settle within 0.05 UI | 40 | | | lock |
-| lock preset (band, fine) | 95, 25.43 | 114, 54.86 | | lock |
-| CPU time a reference cycle, whole loop | 17.4 s | 14.7 s | | lock |
+| initial phase error, DCO ahead | 0.275 UI | 0.294 UI | | lock |
+| cycles to settle within 0.05 UI | 50 | 50 | | lock |
+| lock preset (band, fine) | 95, 25.20 | 115, 14.59 | | lock |
+| CPU time a reference cycle, whole loop | 17.5 s | 14.7 s | | lock |
 
-The lock at tt runs the whole loop on transistors (bias, DCO, sampler, counter and output buffer, 464 devices) with the loop logic in d_cosim, from a lead of 0.285 UI in the phase loop. It settles in 40 reference cycles and then holds a six-cycle limit cycle. The ss and ff lock runs are open, with their reasons in `signoff/pending` and `doc/design_notes.md`.
+The lock at tt runs the whole loop on transistors (bias, DCO, sampler, counter and output buffer, 464 devices) with the loop logic in d_cosim, from a lead of 0.275 UI in the phase loop. It settles in 50 reference cycles and then holds a limit cycle of six to seven cycles. The ss run locks the same way. At ff the lock bench cannot run yet (ngspice stops in the start-up runs), and its rows stand in `signoff/pending` with the attempts in `doc/design_notes.md`.
 
 ![DCO tuning at tt](doc/img/dco_tuning_tt.png)
 
@@ -74,7 +74,7 @@ The lock at tt runs the whole loop on transistors (bias, DCO, sampler, counter a
 | lock | `benches/lock.py` | the whole loop on transistors with the logic co-simulated, N = 18, from a phase error of at least a quarter output period, in the phase loop |
 | sampler, counter, outbuf | `benches/*.sp` | each block on its own, for design (no row of the specification uses them) |
 
-The lock bench first finds its presets on the corner's transistors. Start-up runs of the whole loop with the reference held low measure the DCO frequency with every real load on it, a binary search over the band bits at fine code 32 picks the band, two more codes give the fine slope, and one or two more runs correct the fine preset. It then starts the reference so that the DCO leads the sampling instant by about 0.28 UI and runs 95 reference cycles at a 4 ps step. From the output and reference edges it prints:
+The lock bench first finds its presets on the corner's transistors. Start-up runs of the whole loop with the reference held low measure the DCO frequency with every real load on it, a binary search over the band bits at fine code 32 finds the two bands around 4.5 GHz, fine codes 16 and 48 give each one's slope, and the band whose preset lies nearest code 24 is taken, because the fine curve is steepest in its lower half. One or two more runs correct the fine preset. It then starts the reference so that the DCO leads the sampling instant by about 0.28 UI and runs 110 reference cycles at a 4 ps step, with K_P = 192 and K_I = 16 (in 1/256 of a fine code). From the output and reference edges it prints:
 
 - `locked` = 1 when, over the last 32 reference cycles, every cycle holds exactly 18 output edges (counted in windows whose edges sit half an output period from the lock point), the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins; and when the measured initial phase error is at least 0.25 UI.
 - `settle_cycles`, the first cycle after which the phase stays within 0.05 UI of its mean over the last 32 cycles.

@@ -13,7 +13,7 @@ The cost of one BSIM-CMG evaluation sets every bench's length, so the first runs
 | 2-cycle closed loop, tt | every analog block (443 devices) with the logic in d_cosim, 3.0 ns start and 2.75 reference cycles, 4 ps step | 53 s | 4,002 time points, 15,783 iterations, 48 s in device evaluation |
 | 20-cycle closed loop, tt | as above, 20 reference cycles | 337 s | about 16 s a reference cycle |
 
-The closed loop costs about 16 s of CPU a reference cycle at tt. A lock run of 90 cycles after the start-up runs therefore takes about 25 minutes a corner, under the 30 minutes that the specification allows before the lock must be split into a behavioural settling run and a short transistor run. The three corners run side by side in `signoff run`.
+The closed loop costs about 16 s of CPU a reference cycle at tt. The lock bench's 110 cycles therefore take about 30 minutes a corner, and its start-up runs (band search and preset) about 8 minutes more. That is at the 30 minutes past which the specification lets the lock be split into a behavioural settling run and a short transistor run. We keep the whole transistor run, because it is the stronger evidence and fits the bench's hour, and the three corners run side by side in `signoff run`.
 
 A maximum step of 8 ps was tried to halve the cost. The counter's dynamic nodes then gave a singular matrix 33 ps into the run, and ngspice still printed its closing lines. The lock bench now checks that each run reached its stop time, and the step stays at 4 ps.
 
@@ -30,15 +30,16 @@ Gains for the transistor loop came from a cycle-by-cycle sketch of the bang-bang
 - **A mid-edge bridge sample latched X into F** in the behavioural loop. The input bridges now switch at one threshold, vdd/2, and the behavioural bench fails on any unknown code.
 
 - **The first lock at ss slipped 1.7 UI.** In the first whole `signoff run`, the ss loop started 0.3 UI ahead, and the DCO then kept running slow while F climbed seven codes over 96 cycles. A 40 ns run of the loop at ss with the reference held low showed why. The band bank's switched-off MOS capacitors float, and at 125 C their nodes leaked from 0.53 V down to 0.23 V in 34 ns, slowing the ring by 1.5 MHz in that time, about 0.2 MHz a reference cycle. The integral path moves F by a sixteenth of a code a cycle, about 0.12 MHz, so it could not follow. A PMOS keeper on each switched node now holds it at vdd while its switch is off (21 devices). The fine preset at ss had also landed at code 52, where the fine curve flattens (2.4 MHz a code near code 16, 1.0 MHz near code 60, from start-up runs at band 114).
-- **The second lock at ss, with the keepers, had not settled after 95 cycles.** A 76 ns run at band 114 and code 55 with the reference held low now holds 4.4993 GHz within 0.5 MHz, so the drift is gone. The band search had picked band 114, whose code-32 frequency lay 38 MHz below 4.5 GHz against 45 MHz above for band 115, and the preset landed at fine code 55. There the fine curve gives 1.0 to 1.5 MHz a code against 2.4 MHz near code 16, so the proportional step was half its size at tt. The phase crossed the lock point after 21 cycles, overshot it by about 0.14 UI, and was still returning 0.01 UI a cycle when the run ended. The next attempt is to take the band that puts the preset in the steep lower half of the fine curve, with K_P lowered so that the larger step there keeps the limit cycle within 10 ps, and a longer run.
-- **The deterministic jitter at tt is 9.80 ps against the 10 ps row** (lock run at tt with the keepers). The plan's budget was 6 ps. The proportional step is 0.875 of a code, 2.0 MHz at band 95 and code 25 where the fine curve is steepest, and the limit cycle spans 0.04 UI at the reference edges. A smaller K_P or a finer fine step (the 8-bit band bank) is the way to margin.
+- **The second lock at ss, with the keepers, had not settled after 95 cycles.** A 76 ns run at band 114 and code 55 with the reference held low now holds 4.4993 GHz within 0.5 MHz, so the drift is gone. The band search had picked band 114, whose code-32 frequency lay 38 MHz below 4.5 GHz against 45 MHz above for band 115, and the preset landed at fine code 55. There the fine curve gives 1.0 to 1.5 MHz a code against 2.4 MHz near code 16, so the proportional step was half its size at tt. The phase crossed the lock point after 21 cycles, overshot it by about 0.14 UI, and was still returning 0.01 UI a cycle when the run ended.
+- **Third lock attempt at ss.** A scratch driver built from the lock bench's own functions took band 115 instead, where the preset lands at code 14.6 on the steep part of the curve, lowered K_P from 224 to 192 so that the larger step there keeps the limit cycle within 10 ps, and ran 110 cycles. It locked from 0.294 UI in 50 cycles with 8.34 ps of deterministic jitter and a reference spur of -72.1 dBc. The lock bench now does the same: of the two bands around the target it takes the one whose preset lies nearest code 24, with K_P = 192 and 110 cycles.
+- **The deterministic jitter at tt was 9.80 ps against the 10 ps row** (lock run at tt with the keepers, K_P = 224). The plan's budget was 6 ps. The proportional step is 0.875 of a code, 2.0 MHz at band 95 and code 25 where the fine curve is steepest, and the limit cycle spans 0.04 UI at the reference edges. K_P = 192 with the preset rules above gives 6.91 ps at tt and 8.34 ps at ss (lock runs of the whole `signoff run` on a clean clone). A finer fine step (the 8-bit band bank) is the way to more margin.
 - **The lock bench cannot run at ff.** The start-up runs of the whole loop stop with 'timestep too small' a few hundred picoseconds to 2.8 ns in, with a singular matrix at the internal drain nodes of the DCO's MOS capacitors (and at counter nodes). Attempts, each on the same start-up decks:
   1. 4 ps step, trap, supply ramped from 0 V with `uic`: stops at 0.37 ns.
   2. 3 ps step: one deck ran to 3 ns, the next stopped at 1.33 ns.
   3. 4 ps step with `xmu=0.4`, with `gmin=1e-10`, with `rshunt=1e10`, with gear integration, with a 200 ps supply ramp, with en high from the start, with the fixed MOS loads split in four, and with the band keepers: every one stopped before 3 ns. Without `uic` the operating point fails in gmin stepping.
   4. 2 ps step: one deck ran to 3 ns, but at that step the 95-cycle loop run would take about 50 minutes.
 
-  The rows lock, dj_limit_cycle and ref_spur therefore stay pending at ff.
+  The rows lock, dj_limit_cycle and ref_spur therefore stay pending at ff. A 2 ps step would also need the 110-cycle run to take about an hour.
 
 ## Counter
 
@@ -51,7 +52,7 @@ Gains for the transistor loop came from a cycle-by-cycle sketch of the bang-bang
 - **One varactor a fine bit cost 189 devices.** The fine bank is now a resistor DAC. Each thermometer bit drives an inverter and a 126 kOhm resistor into one node, a 5 kOhm pull-up keeps that node between 0.2 and 0.7 V, and three varactors turn it into capacitance. That is 129 devices for the 63 bits.
 - **Banks on one or two nodes stopped the ring swinging.** With most of the load on one node, that node swung only 0.27 to 0.33 V and the header's output sagged to 0.47 V. With the load on two nodes, the third swung 0.19 to 0.40 V at ss. Every bit now switches equal loads on all three nodes, with a larger header and a 100 fF decoupling capacitor under it.
 - **Band carries went the wrong way.** Band 63 to 64 fell by 10.8 MHz at tt, and bands 31, 63 and 95 stepped down at ss, because each bit carries a fixed overhead of about 0.23 of a unit (switch and wire capacitance). Removing 2.4 capacitor fins from each bit made the bands monotonic at tt, ss and ff.
-- **Band order breaks with doubled wire loads.** With `--at cwire=0.3e-15` at tt, band 63 to 64 steps down by 17.3 MHz, 95 by 7.1 MHz and 31 by 3.8 MHz, because the wire capacitance on each switch's inner node is about half a unit. The range and overlap rows still hold there. Not fixed yet; putting bits 0 to 2 on one node each with a larger unit is the next attempt.
+- **Band order breaks with doubled wire loads.** With `--at cwire=0.3e-15` at tt (a dco bench run before the band keepers were added), band 63 to 64 steps down by 17.3 MHz, 95 by 7.1 MHz and 31 by 3.8 MHz, because the wire capacitance on each switch's inner node is about half a unit. The range and overlap rows still hold there. Not fixed yet; putting bits 0 to 2 on one node each with a larger unit is the next attempt.
 - **A 1.8 ns point held only two edges** at the slowest bands. Points are now 2.4 ns long, with the first 0.25 ns skipped.
 - **Start-up.** The ring took about 2 ns to leave its balanced operating point at ss, and with en low at t = 0 the operating point failed at ff. The dco bench holds en high and starts from `.ic` with n1 low.
 - **Fine step over its budget.** The fine step at 4.5 GHz is 1.62 to 2.09 MHz over the corners against the plan's 0.5 to 1.5 MHz. Covering 2.6 to 5.1 GHz at every corner with seven band bits needs a tt period span of about 375 ps with MOS capacitors, while a 1.5 MHz step at ss allows about 305 ps. No row of the specification binds the fine step; it raises the limit cycle, and the lock runs show it against the deterministic-jitter row. The plan's fallback is an 8-bit band bank.
