@@ -1,0 +1,250 @@
+import math
+
+import numpy as np
+import pytest
+
+from echlock import linear, model
+
+# tt figures from the design notes, for tests only: 4.5 GHz near code 32 of a band,
+# 2.4 MHz a code near code 16 falling to 1.0 MHz near code 60
+F_OUT = 4.5e9
+
+
+def typed_parameters():
+    codes = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+    slope = np.interp(np.arange(63) + 0.5, [0, 16, 60, 63], [2.6e6, 2.4e6, 1.0e6, 0.95e6])
+    frequency = 4.45e9 + np.concatenate([[0.0], np.cumsum(slope)]) - 40e6
+    period = 1 / frequency
+    return {
+        "corner": "tt",
+        "dco": {
+            "period_s": float(period[0]) + 7e-12 * 127 / 2,
+            "band_period_s": [-7e-12 * 2 ** k / 2 for k in range(7)],
+            "fine_codes": codes,
+            "fine_period_s": [float(period[c] - period[0]) for c in codes],
+            "fit_error_mhz": 3.1,
+        },
+        "sampler": {"delay_s": 14.7e-12, "offset_s": 0.0, "noise_rms_s": 2e-13},
+        "noise": {"white_dbc_1mhz": -100.0, "flicker_dbc_1mhz": -110.0, "sources": {}},
+    }
+
+
+# LINEAR LOOP
+
+def test_first_order_bandwidth_by_hand():
+    # L = K z^-1 / (1 - z^-1): |H|^2 = K^2 / (1 - 2 (1 - K) cos w + (1 - K)^2)
+    gain = 0.1
+    loop = linear.LinearLoop(k_bb=1.0, k_p=gain, k_i=0.0, k_dco_hz=250e6, f_ref_hz=250e6, latency=0)
+    cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))
+    expected = math.acos(cosine) / (2 * math.pi) * 250e6
+    assert expected == pytest.approx(4.1960e6, rel=1e-4)
+    assert loop.bandwidth_hz() == pytest.approx(expected, rel=1e-5)
+
+
+def test_bandwidth_scales_with_gain():
+    # twice the detector gain must not read as the same bandwidth
+    one = linear.LinearLoop(1.0, 0.05, 0.0, 250e6, 250e6, latency=0).bandwidth_hz()
+    two = linear.LinearLoop(2.0, 0.05, 0.0, 250e6, 250e6, latency=0).bandwidth_hz()
+    assert two / one == pytest.approx(2.0, rel=0.05)
+
+
+def test_unstable_loop_has_no_bandwidth():
+    loop = linear.LinearLoop(k_bb=1.0, k_p=1.5, k_i=0.0, k_dco_hz=250e6, f_ref_hz=250e6, latency=1)
+    assert not loop.stable()
+    with pytest.raises(ValueError):
+        loop.bandwidth_hz()
+
+
+def test_bang_bang_gain():
+    assert linear.bang_bang_gain(0.01) == pytest.approx(79.79, rel=1e-3)
+    for bad in (0.0, -0.01, float("nan")):
+        with pytest.raises(ValueError):
+            linear.bang_bang_gain(bad)
+
+
+# JITTER INTEGRATION
+
+def test_flat_spectrum_integrates_by_hand():
+    f = linear.noise_grid()
+    jitter = linear.integrated_jitter_s(f, np.full(f.size, -100.0), F_OUT)
+    expected = math.sqrt(2 * 1e-10 * (100e6 - 10e3)) / (2 * math.pi * F_OUT)
+    assert jitter == pytest.approx(expected, rel=1e-4)
+    assert jitter == pytest.approx(5.0015e-12, rel=1e-3)
+
+
+def test_falling_spectrum_integrates_by_hand():
+    # L = h / f^2 integrates to 2 h (1 / f1 - 1 / f2)
+    f = linear.noise_grid()
+    level = -100 + 20 * np.log10(1e6 / f)
+    jitter = linear.integrated_jitter_s(f, level, F_OUT)
+    expected = math.sqrt(2 * 1e-10 * 1e12 * (1 / 10e3 - 1 / 100e6)) / (2 * math.pi * F_OUT)
+    assert jitter == pytest.approx(expected, rel=1e-3)
+
+
+def test_spectrum_short_of_the_band_fails():
+    f = np.geomspace(100e3, 100e6, 100)
+    with pytest.raises(ValueError):
+        linear.integrated_jitter_s(f, np.full(f.size, -100.0), F_OUT)
+    g = linear.noise_grid()
+    level = np.full(g.size, -100.0)
+    level[7] = np.nan
+    with pytest.raises(ValueError):
+        linear.integrated_jitter_s(g, level, F_OUT)
+
+
+def test_white_sampler_noise_level():
+    # 1 ps rms at 4.5 GHz, sampled at 250 MHz: (2 pi 4.5e9 1e-12)^2 / 250e6
+    level = linear.white_phase_dbc(2 * math.pi * F_OUT * 1e-12, 250e6)
+    assert level == pytest.approx(10 * math.log10((2 * math.pi * 4.5e-3) ** 2 / 250e6), abs=1e-9)
+
+
+# RELOCK COUNTING
+
+def test_relock_on_a_synthetic_trace():
+    w = [16] * 10 + [0] * 30 + list(range(1, 17)) + [16] * 30
+    lock = [1] * 10 + [0] * 66 + [1] * 10
+    cycles, handovers = model.relock_events(w, lock, jump=10)
+    assert cycles == 66
+    assert handovers == 2
+
+
+def test_relock_counts_every_handover():
+    # a second slip during the handover gives two more
+    w = [16] * 5 + [0] * 10 + [1, 2, 3] + [0] * 5 + list(range(1, 17)) + [16] * 30
+    lock = [1] * 5 + [0] * 60 + [1] * 4
+    cycles, handovers = model.relock_events(w, lock, jump=5)
+    assert (cycles, handovers) == (60, 3)
+    w2 = [16] * 5 + [0] * 10 + list(range(1, 17)) + [0] * 5 + list(range(1, 17)) + [16] * 20
+    lock2 = [1] * 5 + [0] * 65 + [1] * 2
+    assert model.relock_events(w2, lock2, jump=5) == (65, 4)
+
+
+def test_relock_that_never_returns():
+    w = [16] * 5 + [0] * 50
+    lock = [1] * 5 + [0] * 50
+    assert model.relock_events(w, lock, jump=5) == (None, 1)
+
+
+def test_relock_garbled_trace_fails():
+    with pytest.raises(ValueError):
+        model.relock_events([16] * 5, [1] * 4, jump=2)
+    with pytest.raises(ValueError):
+        model.relock_events([16, 17, 16], [1, 1, 1], jump=1)
+    with pytest.raises(ValueError):
+        model.relock_events([16, 16, 16], [1, 2, 1], jump=1)
+    with pytest.raises(ValueError):
+        model.relock_events([16, 16, 16], [0, 0, 0], jump=1)
+    with pytest.raises(ValueError):
+        model.relock_events([16, 16, 16], [1, 1, 1], jump=3)
+
+
+# WORST CASE
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_either_order(order):
+    cases = [{"name": "a", "cycles": 310}, {"name": "b", "cycles": 455}][::order]
+    assert model.worst(cases, "cycles")["name"] == "b"
+    assert model.worst(cases, "cycles", largest=False)["name"] == "a"
+
+
+def test_worst_of_nothing_or_a_missing_value_fails():
+    with pytest.raises(ValueError):
+        model.worst([], "cycles")
+    with pytest.raises(ValueError):
+        model.worst([{"cycles": 300}, {"cycles": None}], "cycles")
+    with pytest.raises(ValueError):
+        model.worst([{"cycles": 300}, {"other": 1}], "cycles")
+
+
+# GAIN MEASUREMENT
+
+def open_filter_record(w, freq_scale, cycles=4096, half_period=32, seed=3):
+    """F from the loop filter driven by signs that follow a square wave with dither."""
+    rng = np.random.default_rng(seed)
+    square = np.where((np.arange(cycles) // half_period) % 2 == 0, 1.0, -1.0)
+    sign = np.where(0.6 * square + rng.normal(0, 1, cycles) > 0, 1, -1)
+    loop_filter = model.LoopFilter(18, 32.0, freq_scale=freq_scale)
+    f = []
+    for s in sign:
+        loop_filter.update(int(s), 0, w)
+        f.append(loop_filter.f_code)
+    return sign, np.array(f)
+
+
+@pytest.mark.parametrize("w", [0, 4, 8, 12, 16])
+def test_gain_of_the_filter_as_built(w):
+    sign, f = open_filter_record(w, 1)
+    assert abs(model.gain_ratio(sign, f, 32) - 1) < 0.1
+
+
+@pytest.mark.parametrize("w", [0, 4])
+def test_gain_catches_a_doubled_frequency_path(w):
+    sign, f = open_filter_record(w, 2)
+    assert abs(model.gain_ratio(sign, f, 32) - 1) > 0.2
+
+
+def test_gain_of_a_record_that_is_not_whole_periods_fails():
+    sign, f = open_filter_record(16, 1)
+    with pytest.raises(ValueError):
+        model.gain_ratio(sign[:-5], f[:-5], 32)
+    with pytest.raises(ValueError):
+        model.gain_ratio(np.ones(4096), f, 32)
+    bad = f.copy()
+    bad[9] = np.nan
+    with pytest.raises(ValueError):
+        model.gain_ratio(sign, bad, 32)
+
+
+# LOOP FILTER
+
+def test_filter_terms_by_hand():
+    loop_filter = model.LoopFilter(18, 32.0)
+    start = loop_filter.f
+    # phase path only: K_P (s - s[n-1]) + K_I s with s[n-1] = 1
+    loop_filter.update(-1, 0, 16)
+    assert loop_filter.f - start == 4 * 16 * 192 * (-2) + 64 * 16 * (-1)
+    # a count error of one takes w to 0 and adds 2 K_P (N - c)
+    loop_filter = model.LoopFilter(18, 32.0)
+    loop_filter.update(1, 1, 16)
+    assert loop_filter.f - start == 16 * 192 * 8 + 64 * 16
+    # a count error of three is a jump: no count term
+    loop_filter = model.LoopFilter(18, 32.0)
+    loop_filter.update(1, 3, 16)
+    assert loop_filter.f - start == 64 * 16
+
+
+def test_delta_sigma_averages_the_fraction():
+    loop_filter = model.LoopFilter(18, 20.25, k_p=0, k_i=0)
+    codes = [loop_filter.update(1, 0, 16) for _ in range(256)]
+    assert np.mean(codes) == pytest.approx(20.25, abs=1 / 256)
+    assert set(codes) == {20, 21}
+
+
+# PARAMETERS
+
+def test_parameters_typed_in_are_accepted():
+    parameters = typed_parameters()
+    model.check_parameters(parameters)
+    band = model.nearest_band(parameters, 18)
+    assert 1 / model.dco_period(parameters, band, 0) < 4.5e9 < 1 / model.dco_period(parameters, band, 63)
+    moved = model.centred(parameters, band, 12.5, 18)
+    assert 1 / model.dco_period(moved, band, 12.5) == pytest.approx(4.5e9, rel=1e-12)
+    assert model.fine_gain_hz(parameters, band, 16) == pytest.approx(2.4e6, rel=0.1)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda p: p.pop("sampler"),
+    lambda p: p["dco"].pop("fine_codes"),
+    lambda p: p["dco"].update(period_s="220p"),
+    lambda p: p["dco"].update(period_s=float("nan")),
+    lambda p: p["dco"].update(band_period_s=[0.0] * 6),
+    lambda p: p["dco"].update(fine_codes=[0, 8, 16, 24, 32, 40, 48, 56, 62]),
+    lambda p: p["dco"].update(fine_period_s=[0.0] * 9),
+    lambda p: p["sampler"].update(noise_rms_s=-1e-13),
+    lambda p: p["noise"].update(white_dbc_1mhz=None),
+])
+def test_garbled_parameters_fail(damage):
+    parameters = typed_parameters()
+    damage(parameters)
+    with pytest.raises(ValueError):
+        model.check_parameters(parameters)
