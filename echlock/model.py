@@ -231,3 +231,274 @@ def gain_ratio(sign, f_code, half_period, k_p=K_P, k_i=K_I):
     z = np.exp(2j * np.pi / period)
     target = (k_p + k_i / (1 - 1 / z)) / 256
     return abs(control / decision) / abs(target)
+
+
+# SAMPLED LOOP
+
+class HeldLoop:
+    """The plant in lock with the loop filter equation at a held weight.
+
+    The reference can be moved by a phase (UI) at every cycle, which is how the gain
+    steps are injected. phase holds the DCO's lag behind the reference at each
+    sampling instant, in UI, from the lock point.
+    """
+
+    def __init__(self, parameters, ratio, band, code, w, seed=1, noise=True, freq_scale=1):
+        from echlock.plant import Plant
+
+        self.ratio, self.band, self.w = ratio, band, w
+        self.plant = Plant(parameters, ratio, seed=seed, noise=noise, band=band, code=int(code))
+        self.filter = LoopFilter(ratio, code, freq_scale=freq_scale)
+        self.plant.code = self.filter.code
+
+    def run(self, cycles, reference_ui=None):
+        phase, sign, f_code = np.zeros(cycles), np.zeros(cycles, dtype=int), np.zeros(cycles)
+        moved = 0.0
+        for n in range(cycles):
+            early, count = self.plant.sample()
+            phase[n] = self.ratio * n - self.plant.theta
+            sign[n] = -1 if early else 1
+            error = self.ratio - (count if count < 32 else count - 64)
+            code = self.filter.update(int(sign[n]), error, self.w)
+            f_code[n] = self.filter.f_code
+            shift = 0.0 if reference_ui is None else reference_ui[n] - moved
+            moved += shift
+            self.plant.advance(self.band, code, jump_ui=-shift)
+        return {"phase": phase - np.round(np.median(phase)), "sign": sign, "f": f_code}
+
+
+# LOCK STATISTICS
+
+NOISE_CODES = (8.0, 20.0, 32.0, 44.0, 56.0)
+
+
+def lock_noise(parameters, ratio, code, seed):
+    """Jitter at the sampler in lock, with every noise source on, and its linearised loop."""
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, code, ratio)
+    record = HeldLoop(placed, ratio, band, code, 16, seed=seed).run(NOISE_SETTLE + NOISE_CYCLES)
+    sigma = float(np.std(record["phase"][NOISE_SETTLE:]))
+    k_dco = fine_gain_hz(placed, band, code)
+    from echlock import linear
+    loop = linear.LinearLoop(linear.bang_bang_gain(sigma), K_P / 256, K_I / 256, k_dco, F_REF_HZ, latency=1)
+    f_out = ratio * F_REF_HZ
+    sources = {
+        "dco_white_dbc_1mhz": parameters["noise"]["white_dbc_1mhz"],
+        "dco_flicker_dbc_1mhz": parameters["noise"]["flicker_dbc_1mhz"],
+        "sampler_rms_s": parameters["sampler"]["noise_rms_s"],
+        "reference_floor_dbc": REFERENCE_FLOOR_DBC,
+        "k_dco_hz": k_dco,
+        "f_out_hz": f_out,
+    }
+    grid = linear.noise_grid()
+    parts = linear.output_noise(loop, grid, sources, ratio)
+    total = 10 * np.log10(sum(10 ** (level / 10) for level in parts.values()))
+    at_1mhz = {name: float(np.interp(np.log(1e6), np.log(grid), level)) for name, level in parts.items()}
+    return {
+        "ratio": ratio, "code": code, "band": band, "sigma_ui": sigma,
+        "sigma_ps": sigma / f_out * 1e12, "k_bb": loop.k_bb, "k_dco_mhz": k_dco / 1e6,
+        "bandwidth_mhz": loop.bandwidth_hz() / 1e6, "peaking_db": loop.peaking_db(),
+        "jitter_rms_ps": linear.integrated_jitter_s(grid, total, f_out) * 1e12,
+        "at_1mhz": at_1mhz,
+    }
+
+
+def deterministic_jitter(parameters, ratio, code):
+    """Peak-to-peak phase at the reference edges in a noiseless lock (ps)."""
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, code, ratio)
+    record = HeldLoop(placed, ratio, band, code, 16, noise=False).run(DJ_CYCLES)
+    settled = record["phase"][DJ_CYCLES // 2:]
+    return {"ratio": ratio, "code": code, "dj_pp_ps": float(np.ptp(settled)) / (ratio * F_REF_HZ) * 1e12}
+
+
+# LOOP GAIN
+
+GAIN_CODE = 32.0
+
+
+def gain_case(parameters, ratio, w, seed=1, freq_scale=1):
+    """Total loop gain at a held weight, by 0.02 UI steps of the reference, against its target."""
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, GAIN_CODE, ratio)
+    cycles = GAIN_SETTLE + 2 * GAIN_HALF_PERIOD * GAIN_PERIODS
+    reference = square_steps(cycles, GAIN_SETTLE, GAIN_HALF_PERIOD, GAIN_STEP_UI)
+    record = HeldLoop(placed, ratio, band, GAIN_CODE, w, seed=seed, freq_scale=freq_scale).run(cycles, reference)
+    used = slice(GAIN_SETTLE, cycles)
+    ratio_to_target = gain_ratio(record["sign"][used], record["f"][used], GAIN_HALF_PERIOD)
+    return {"ratio": ratio, "w": w, "gain_error_pct": 100 * (ratio_to_target - 1)}
+
+
+# WHOLE LOOP
+
+class Loop:
+    """The plant closed around the logic's twin, one reference cycle a step."""
+
+    def __init__(self, parameters, ratio, seed=1, noise=True, **registers):
+        from echlock.plant import Plant
+        from echlock.twin import LogicTwin
+
+        self.ratio = ratio
+        self.plant = Plant(parameters, ratio, seed=seed, noise=noise)
+        self.logic = LogicTwin(ratio=ratio, **registers)
+        self.band, self.code = 64, 32
+
+    def step(self, jump_ui=0.0):
+        early, count = self.plant.sample()
+        out = self.logic.step(early, count)
+        self.plant.advance(out["band"], out["fine_code"], jump_ui=jump_ui)
+        return out
+
+    def phase_ui(self, cycle):
+        return cycle * self.ratio - self.plant.theta
+
+
+def relock_case(parameters, ratio, code, jump_ui, seed=1):
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, code, ratio)
+    loop = Loop(placed, ratio, seed=seed, enable=1, mode=1, band_override=band,
+                fine_override=int(round(code * 256)), w_start=16)
+    w, lock = [], []
+    for n in range(LOCK_WAIT):
+        out = loop.step()
+        w.append(out["w"])
+        lock.append(out["lock"])
+        if n >= 16 and all(lock[-16:]):
+            break
+    else:
+        raise RuntimeError(f"no lock within {LOCK_WAIT} cycles from presets at N = {ratio}, code {code}")
+    jump = len(w)
+    for n in range(RELOCK_LIMIT):
+        out = loop.step(jump_ui=jump_ui if n == 0 else 0.0)
+        w.append(out["w"])
+        lock.append(out["lock"])
+        if n > 8 and all(lock[-8:]) and not all(lock[jump:]):
+            break
+    cycles, handovers = relock_events(w, lock, jump)
+    return {"ratio": ratio, "code": code, "jump_ui": jump_ui,
+            "relock_cycles": RELOCK_LIMIT if cycles is None else cycles,
+            "relocked": cycles is not None, "relock_handovers": handovers}
+
+
+def coldstart_case(parameters, ratio, position, seed=1):
+    """Reset to lock, with the target a share position of the way from code 32 of one band to the next."""
+    band = nearest_band(parameters, ratio)
+    if band >= 127:
+        band = 126
+    target = (1 - position) * dco_period(parameters, band, 32) + position * dco_period(parameters, band + 1, 32)
+    placed = {key: value for key, value in parameters.items()}
+    placed["dco"] = dict(parameters["dco"])
+    placed["dco"]["period_s"] = parameters["dco"]["period_s"] + 1 / (ratio * F_REF_HZ) - target
+    loop = Loop(placed, ratio, seed=seed, enable=1, mode=0)
+    for n in range(COLD_LIMIT):
+        out = loop.step()
+        if out["lock"]:
+            return {"ratio": ratio, "position": position, "coldstart_cycles": n + 1, "locked": True,
+                    "band": out["band"], "code": out["fine_code"]}
+    return {"ratio": ratio, "position": position, "coldstart_cycles": COLD_LIMIT, "locked": False,
+            "band": out["band"], "code": out["fine_code"]}
+
+
+# REPLAY OF THE TRANSISTOR LOCK RUN
+
+def replay(parameters, start):
+    """Output phase (UI, positive when the DCO lags) at each reference edge of the lock run.
+
+    The model starts from the run's presets and initial phase error, noiseless, with
+    its period model offset so that the DCO runs at the frequency that the start-up
+    run measured at band and dco_code.
+    """
+    check_parameters(parameters)
+    try:
+        ratio, band, fine = int(start["ratio"]), int(start["band"]), float(start["fine"])
+        cycles = int(start["cycles"])
+        registers = {
+            "enable": 1, "mode": 1, "band_override": band, "fine_override": int(round(fine * 256)),
+            "k_p": int(start["k_p"]), "k_i": int(start["k_i"]), "m": int(start["m"]),
+            "threshold": int(start["threshold"]), "w_start": int(start["w_start"]),
+        }
+        initial = float(start["initial_phase_ui"])
+        code, frequency = float(start["dco_code"]), float(start["dco_frequency_hz"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"replay start is not usable: {error}") from None
+    if not (12 <= ratio <= 18 and 0 <= band <= 127 and 0 <= fine <= 63 and cycles > 0):
+        raise ValueError(f"replay start out of range: {start}")
+    if not (math.isfinite(initial) and abs(initial) < 0.5 and frequency > 0):
+        raise ValueError(f"replay start out of range: {start}")
+
+    placed = dict(parameters)
+    placed["dco"] = dict(parameters["dco"])
+    placed["dco"]["period_s"] = parameters["dco"]["period_s"] + 1 / frequency - dco_period(parameters, band, code)
+    loop = Loop(placed, ratio, noise=False, **registers)
+    loop.plant.theta = -initial
+    phase = []
+    for n in range(cycles):
+        phase.append(loop.phase_ui(n))
+        loop.step()
+    return phase
+
+
+# ROWS
+
+def rows(parameters, seed=1):
+    """Every figure of the model bench, worst over its cases, with information lines."""
+    check_parameters(parameters)
+    figures = {}
+
+    # LOCK NOISE, BANDWIDTH AND JITTER
+    noise = [lock_noise(parameters, ratio, code, seed) for ratio in RELOCK_RATIOS for code in NOISE_CODES]
+    jitter = worst(noise, "jitter_rms_ps")
+    bandwidth = worst(noise, "bandwidth_mhz")
+    figures["jitter_rms_ps"] = round(jitter["jitter_rms_ps"], 3)
+    figures["jitter_note"] = ("model estimate from simulated DCO and sampler noise sensitivities through the "
+                              "linearised loop; reference taken as a clean source with a -150 dBc/Hz floor")
+    figures["jitter_worst_ratio"] = jitter["ratio"]
+    figures["jitter_worst_code"] = jitter["code"]
+    for name, level in jitter["at_1mhz"].items():
+        figures[f"pn_1mhz_{name}_dbc"] = round(level, 1)
+    figures["pn_1mhz_dco_free_dbc"] = round(float(parameters["noise"]["white_dbc_1mhz"]), 1)
+    figures["bandwidth_mhz"] = round(bandwidth["bandwidth_mhz"], 2)
+    figures["bandwidth_worst_ratio"] = bandwidth["ratio"]
+    figures["bandwidth_worst_code"] = bandwidth["code"]
+    figures["bandwidth_peaking_db"] = round(bandwidth["peaking_db"], 2)
+    figures["sampler_jitter_ps"] = round(bandwidth["sigma_ps"], 3)
+    figures["bang_bang_gain_per_ui"] = round(bandwidth["k_bb"], 1)
+
+    # DETERMINISTIC JITTER
+    deterministic = [deterministic_jitter(parameters, ratio, code) for ratio in RELOCK_RATIOS for code in DJ_CODES]
+    dj = worst(deterministic, "dj_pp_ps")
+    figures["dj_pp_ps_model"] = round(dj["dj_pp_ps"], 3)
+    figures["dj_worst_ratio"] = dj["ratio"]
+    figures["dj_worst_code"] = dj["code"]
+
+    # RELOCK
+    relock = [relock_case(parameters, ratio, code, jump, seed)
+              for ratio in RELOCK_RATIOS for code in RELOCK_CODES for jump in RELOCK_JUMPS_UI]
+    slowest = worst(relock, "relock_cycles")
+    fewest = worst(relock, "relock_handovers", largest=False)
+    figures["relock_cycles"] = slowest["relock_cycles"]
+    figures["relock_handovers"] = fewest["relock_handovers"]
+    figures["relock_worst_ratio"] = slowest["ratio"]
+    figures["relock_worst_code"] = slowest["code"]
+    figures["relock_worst_jump_ui"] = slowest["jump_ui"]
+    figures["relock_misses"] = sum(not case["relocked"] for case in relock)
+    figures["relock_cases"] = len(relock)
+
+    # LOOP GAIN
+    gains = [gain_case(parameters, ratio, w, seed) for ratio in GAIN_RATIOS for w in range(17)]
+    for case in gains:
+        case["deviation"] = abs(case["gain_error_pct"])
+    gain = worst(gains, "deviation")
+    figures["gain_error_pct"] = round(gain["deviation"], 2)
+    figures["gain_worst_ratio"] = gain["ratio"]
+    figures["gain_worst_w"] = gain["w"]
+
+    # COLD START
+    starts = [coldstart_case(parameters, ratio, position / COLD_POSITIONS, seed)
+              for ratio in COLD_RATIOS for position in range(COLD_POSITIONS)]
+    cold = worst(starts, "coldstart_cycles")
+    figures["coldstart_cycles"] = cold["coldstart_cycles"]
+    figures["coldstart_worst_ratio"] = cold["ratio"]
+    figures["coldstart_worst_position"] = cold["position"]
+    figures["coldstart_misses"] = sum(not case["locked"] for case in starts)
+    return figures
