@@ -1,4 +1,5 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -8,6 +9,7 @@ F_LIMIT = 63 << FRACTION_BITS
 FINE_TOP = 63
 K_P, K_I = 192, 16                  # 1/256 of a fine code
 M_HOLD, THRESHOLD = 8, 6
+LATENCY = 1                         # cycles from the sampler's decision to F, beyond the DCO's own
 
 # RELOCK
 RELOCK_RATIOS = (12, 15, 18)
@@ -111,47 +113,66 @@ def nearest_band(parameters, n_ratio):
     return min(range(128), key=lambda band: abs(dco_period(parameters, band, 32) - target))
 
 
-# LOOP FILTER
+# LOOP EQUATION
 
-class LoopFilter:
-    """The update of F, term by term as in the loop equation, with the weight given.
+class Outputs(NamedTuple):
+    band: int
+    fine_code: int
+    f: int              # F in 2^-14 of a code
+    w: int
+    lock: int
+    en: int
 
-    Integer arithmetic in units of 2^-14 of a fine code, as the RTL holds F, so it
-    matches the logic bit for bit. A count error of two or more is a phase jump and
-    adds no count term. freq_scale multiplies the frequency path and is 1 in the
-    product.
+
+class EquationLogic:
+    """The loop update at a held weight, written as the loop equation.
+
+    F is an integral part, which takes the count path 2 K_P (1 - w) (N - c) and
+    K_I s, plus a proportional part K_P ((1 - w) (mean of the last four s) + w s).
+    K_I is four times larger at w = 0, and a count error of two or more is a phase
+    jump that adds no count term. Integers are those of the RTL, in 2^-14 of a code,
+    so this matches the twin bit for bit at a held weight. freq_scale multiplies
+    the frequency path and is 1 in the product.
     """
 
-    def __init__(self, n_ratio, f_code, k_p=K_P, k_i=K_I, freq_scale=1):
-        self.n_ratio = n_ratio
+    def __init__(self, ratio, band, f_code, w, k_p=K_P, k_i=K_I, freq_scale=1):
+        self.ratio, self.band, self.w = ratio, band, w
         self.k_p, self.k_i = k_p, k_i
         self.freq_scale = freq_scale
-        self.f = int(round(f_code * (1 << FRACTION_BITS)))
-        self.signs = [1, 1, 1, 1]   # s[n-1] to s[n-4]
+        self.integral = int(round(f_code * 256)) << (FRACTION_BITS - 8)
+        self.proportional = 0
+        self.signs = []
+        self.count_last = None
+        self.big_last = False
         self.sigma = 0
-        self.code = min(self.f >> FRACTION_BITS, FINE_TOP)
+        self.fine_code = self.integral >> FRACTION_BITS
 
     @property
-    def f_code(self):
-        return self.f / (1 << FRACTION_BITS)
+    def f(self):
+        return min(max(self.integral + self.proportional, 0), F_LIMIT)
 
-    def update(self, sign, count_error, w):
-        if count_error != 0:
-            w = 0
-        count_term = count_error if abs(count_error) < 2 else 0
-        last, fourth = self.signs[0], self.signs[3]
+    def step(self, early, count):
+        sign = -1 if early else 1
+        error = 0 if self.count_last is None else self.ratio - (count - self.count_last) % 64
+        big = abs(error) >= 2
+        jump = big and not self.big_last
+        self.count_last = count
+        self.big_last = big
+        w = 0 if error else self.w
+        gear = 4 if self.w == 0 else 1
+        self.signs = ([sign] + self.signs)[:4]
+        sign_four = sum(self.signs) + (4 - len(self.signs))
 
-        frequency = self.freq_scale * (16 - w) * self.k_p * (8 * count_term + sign - fourth)
-        phase = 4 * w * self.k_p * (sign - last)
-        integral = 64 * self.k_i * sign
-        self.f = min(max(self.f + frequency + phase + integral, 0), F_LIMIT)
-        self.signs = [sign] + self.signs[:3]
+        # INTEGRAL AND PROPORTIONAL PARTS
+        count_term = 0 if jump else self.freq_scale * (16 - w) * self.k_p * 8 * error
+        self.integral = min(max(self.integral + count_term + 64 * gear * self.k_i * sign, 0), F_LIMIT)
+        self.proportional = self.k_p * (self.freq_scale * (16 - w) * sign_four + 4 * w * sign)
 
-        # first-order delta-sigma on F's top eight fraction bits
+        # DELTA-SIGMA
         total = self.sigma + ((self.f >> (FRACTION_BITS - 8)) & 0xFF)
         self.sigma = total & 0xFF
-        self.code = min((self.f >> FRACTION_BITS) + (total >> 8), FINE_TOP)
-        return self.code
+        self.fine_code = min((self.f >> FRACTION_BITS) + (total >> 8), FINE_TOP)
+        return Outputs(self.band, self.fine_code, self.f, self.w, 0, 1)
 
 
 # MEASUREMENTS
@@ -208,11 +229,14 @@ def square_steps(cycles, start, half_period, step_ui):
 
 
 def gain_ratio(sign, f_code, half_period, k_p=K_P, k_i=K_I):
-    """Sign-to-F gain at the injected steps' fundamental, over its target.
+    """Proportional gain from the sampler's decision to F at the steps' fundamental, over its target.
 
-    The target is the phase loop's own path, K_P + K_I / (1 - z^-1), at the same
-    frequency. sign and f_code cover whole periods of the steps. The sampler and the
-    DCO are common to both paths, so this ratio is the total loop gain's ratio.
+    The gain is the part of F's response in phase with the decisions. The integral
+    path adds exactly K_I / 2 to it at any frequency, so a change of K_I, such as
+    its gear at w = 0, barely moves it, while the proportional paths, whose sum the
+    handover must hold, set it. The target is the phase loop's own K_P + K_I / 2.
+    The sampler and the DCO are common to both paths, so this ratio is the total
+    loop gain's. sign and f_code cover whole periods of the steps.
     """
     sign = np.asarray(sign, dtype=float)
     f_code = np.asarray(f_code, dtype=float)
@@ -228,43 +252,70 @@ def gain_ratio(sign, f_code, half_period, k_p=K_P, k_i=K_I):
     control = np.sum((f_code - np.mean(f_code)) * rotation)
     if abs(decision) < 1e-3 * sign.size:
         raise ValueError("the steps left no trace in the sampler's decisions")
-    z = np.exp(2j * np.pi / period)
-    target = (k_p + k_i / (1 - 1 / z)) / 256
-    return abs(control / decision) / abs(target)
+    return float((control / decision).real / ((k_p + k_i / 2) / 256))
 
 
 # SAMPLED LOOP
 
-class HeldLoop:
-    """The plant in lock with the loop filter equation at a held weight.
+def lag_ui(plant, cycle):
+    """The DCO's lag behind the reference at the sampling instant of edge cycle, in UI."""
+    return cycle * plant.ratio - plant.phase - plant.delay * plant.ratio * plant.f_ref
 
-    The reference can be moved by a phase (UI) at every cycle, which is how the gain
-    steps are injected. phase holds the DCO's lag behind the reference at each
-    sampling instant, in UI, from the lock point.
+
+class Loop:
+    """The plant closed around the logic's twin, one reference cycle a step.
+
+    Step k is the logic's rising edge at reference edge k, on the decision and count
+    made at edge k - 1 (edge 0 reuses its own), and the DCO from edge k to k + 1.
     """
 
-    def __init__(self, parameters, ratio, band, code, w, seed=1, noise=True, freq_scale=1):
+    def __init__(self, parameters, ratio, seed=1, noise=True, phase_ui=0.0, logic=None, **registers):
         from echlock.plant import Plant
+        from echlock.twin import LogicTwin
 
-        self.ratio, self.band, self.w = ratio, band, w
-        self.plant = Plant(parameters, ratio, seed=seed, noise=noise, band=band, code=int(code))
-        self.filter = LoopFilter(ratio, code, freq_scale=freq_scale)
-        self.plant.code = self.filter.code
+        self.ratio = ratio
+        self.plant = Plant(parameters, ratio, seed=seed, phase_ui=phase_ui, noise=noise)
+        self.logic = LogicTwin(ratio=ratio, **registers) if logic is None else logic
+        self.held_w = None
+        self.cycle = 0
+        self.pins = self.plant.pins()
 
-    def run(self, cycles, reference_ui=None):
-        phase, sign, f_code = np.zeros(cycles), np.zeros(cycles, dtype=int), np.zeros(cycles)
-        moved = 0.0
-        for n in range(cycles):
-            early, count = self.plant.sample()
-            phase[n] = self.ratio * n - self.plant.theta
-            sign[n] = -1 if early else 1
-            error = self.ratio - (count if count < 32 else count - 64)
-            code = self.filter.update(int(sign[n]), error, self.w)
-            f_code[n] = self.filter.f_code
-            shift = 0.0 if reference_ui is None else reference_ui[n] - moved
-            moved += shift
-            self.plant.advance(self.band, code, jump_ui=-shift)
-        return {"phase": phase - np.round(np.median(phase)), "sign": sign, "f": f_code}
+    def lag(self):
+        return lag_ui(self.plant, self.cycle)
+
+    def step(self, jump_ui=0.0):
+        if self.held_w is not None:
+            self.logic.w = self.held_w
+        early, count = self.pins
+        out = self.logic.step(early, count)
+        if jump_ui:
+            self.plant.jump(jump_ui)
+        self.pins = self.plant.step(out.band, out.fine_code, out.en)
+        self.cycle += 1
+        return out, early
+
+
+def held_loop(parameters, ratio, band, code, w, seed=1, noise=True, k_p=K_P, k_i=K_I, logic=None):
+    """The loop in manual mode from presets, with the twin's weight held at w."""
+    loop = Loop(parameters, ratio, seed=seed, noise=noise, logic=logic, enable=1, mode=1,
+                band_override=band, fine_override=int(round(code * 256)), w_start=w,
+                k_p=k_p, k_i=k_i, enable_wait=0)
+    loop.held_w = w
+    return loop
+
+
+def run_held(loop, cycles, reference_ui=None):
+    """Lag (UI), sign and F (codes) at every cycle; reference_ui moves the reference."""
+    lag, sign, f_code = np.zeros(cycles), np.zeros(cycles, dtype=int), np.zeros(cycles)
+    moved = 0.0
+    for n in range(cycles):
+        shift = 0.0 if reference_ui is None else reference_ui[n] - moved
+        moved += shift
+        out, early = loop.step(jump_ui=-shift)
+        lag[n] = loop.lag()
+        sign[n] = -1 if early else 1
+        f_code[n] = out.f / (1 << FRACTION_BITS)
+    return {"lag": lag, "sign": sign, "f": f_code}
 
 
 # LOCK STATISTICS
@@ -272,15 +323,16 @@ class HeldLoop:
 NOISE_CODES = (8.0, 20.0, 32.0, 44.0, 56.0)
 
 
-def lock_noise(parameters, ratio, code, seed):
+def lock_noise(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
     """Jitter at the sampler in lock, with every noise source on, and its linearised loop."""
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, code, ratio)
-    record = HeldLoop(placed, ratio, band, code, 16, seed=seed).run(NOISE_SETTLE + NOISE_CYCLES)
-    sigma = float(np.std(record["phase"][NOISE_SETTLE:]))
+    loop = held_loop(placed, ratio, band, code, 16, seed=seed, k_p=k_p, k_i=k_i)
+    record = run_held(loop, NOISE_SETTLE + NOISE_CYCLES)
+    sigma = float(np.std(record["lag"][NOISE_SETTLE:]))
     k_dco = fine_gain_hz(placed, band, code)
     from echlock import linear
-    loop = linear.LinearLoop(linear.bang_bang_gain(sigma), K_P / 256, K_I / 256, k_dco, F_REF_HZ, latency=1)
+    loop = linear.LinearLoop(linear.bang_bang_gain(sigma), k_p / 256, k_i / 256, k_dco, F_REF_HZ, latency=LATENCY)
     f_out = ratio * F_REF_HZ
     sources = {
         "dco_white_dbc_1mhz": parameters["noise"]["white_dbc_1mhz"],
@@ -303,12 +355,12 @@ def lock_noise(parameters, ratio, code, seed):
     }
 
 
-def deterministic_jitter(parameters, ratio, code):
+def deterministic_jitter(parameters, ratio, code, k_p=K_P, k_i=K_I):
     """Peak-to-peak phase at the reference edges in a noiseless lock (ps)."""
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, code, ratio)
-    record = HeldLoop(placed, ratio, band, code, 16, noise=False).run(DJ_CYCLES)
-    settled = record["phase"][DJ_CYCLES // 2:]
+    record = run_held(held_loop(placed, ratio, band, code, 16, noise=False, k_p=k_p, k_i=k_i), DJ_CYCLES)
+    settled = record["lag"][DJ_CYCLES // 2:]
     return {"ratio": ratio, "code": code, "dj_pp_ps": float(np.ptp(settled)) / (ratio * F_REF_HZ) * 1e12}
 
 
@@ -317,61 +369,40 @@ def deterministic_jitter(parameters, ratio, code):
 GAIN_CODE = 32.0
 
 
-def gain_case(parameters, ratio, w, seed=1, freq_scale=1):
+def gain_case(parameters, ratio, w, seed=1, k_p=K_P, k_i=K_I, logic=None):
     """Total loop gain at a held weight, by 0.02 UI steps of the reference, against its target."""
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, GAIN_CODE, ratio)
     cycles = GAIN_SETTLE + 2 * GAIN_HALF_PERIOD * GAIN_PERIODS
     reference = square_steps(cycles, GAIN_SETTLE, GAIN_HALF_PERIOD, GAIN_STEP_UI)
-    record = HeldLoop(placed, ratio, band, GAIN_CODE, w, seed=seed, freq_scale=freq_scale).run(cycles, reference)
+    loop = held_loop(placed, ratio, band, GAIN_CODE, w, seed=seed, k_p=k_p, k_i=k_i, logic=logic)
+    record = run_held(loop, cycles, reference)
     used = slice(GAIN_SETTLE, cycles)
-    ratio_to_target = gain_ratio(record["sign"][used], record["f"][used], GAIN_HALF_PERIOD)
+    ratio_to_target = gain_ratio(record["sign"][used], record["f"][used], GAIN_HALF_PERIOD, k_p, k_i)
     return {"ratio": ratio, "w": w, "gain_error_pct": 100 * (ratio_to_target - 1)}
 
 
-# WHOLE LOOP
+# RELOCK AND COLD START
 
-class Loop:
-    """The plant closed around the logic's twin, one reference cycle a step."""
-
-    def __init__(self, parameters, ratio, seed=1, noise=True, **registers):
-        from echlock.plant import Plant
-        from echlock.twin import LogicTwin
-
-        self.ratio = ratio
-        self.plant = Plant(parameters, ratio, seed=seed, noise=noise)
-        self.logic = LogicTwin(ratio=ratio, **registers)
-        self.band, self.code = 64, 32
-
-    def step(self, jump_ui=0.0):
-        early, count = self.plant.sample()
-        out = self.logic.step(early, count)
-        self.plant.advance(out["band"], out["fine_code"], jump_ui=jump_ui)
-        return out
-
-    def phase_ui(self, cycle):
-        return cycle * self.ratio - self.plant.theta
-
-
-def relock_case(parameters, ratio, code, jump_ui, seed=1):
+def relock_case(parameters, ratio, code, jump_ui, seed=1, k_p=K_P, k_i=K_I):
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, code, ratio)
     loop = Loop(placed, ratio, seed=seed, enable=1, mode=1, band_override=band,
-                fine_override=int(round(code * 256)), w_start=16)
+                fine_override=int(round(code * 256)), w_start=16, k_p=k_p, k_i=k_i, enable_wait=0)
     w, lock = [], []
     for n in range(LOCK_WAIT):
-        out = loop.step()
-        w.append(out["w"])
-        lock.append(out["lock"])
+        out, _ = loop.step()
+        w.append(out.w)
+        lock.append(out.lock)
         if n >= 16 and all(lock[-16:]):
             break
     else:
         raise RuntimeError(f"no lock within {LOCK_WAIT} cycles from presets at N = {ratio}, code {code}")
     jump = len(w)
     for n in range(RELOCK_LIMIT):
-        out = loop.step(jump_ui=jump_ui if n == 0 else 0.0)
-        w.append(out["w"])
-        lock.append(out["lock"])
+        out, _ = loop.step(jump_ui=jump_ui if n == 0 else 0.0)
+        w.append(out.w)
+        lock.append(out.lock)
         if n > 8 and all(lock[-8:]) and not all(lock[jump:]):
             break
     cycles, handovers = relock_events(w, lock, jump)
@@ -380,7 +411,7 @@ def relock_case(parameters, ratio, code, jump_ui, seed=1):
             "relocked": cycles is not None, "relock_handovers": handovers}
 
 
-def coldstart_case(parameters, ratio, position, seed=1):
+def coldstart_case(parameters, ratio, position, seed=1, k_p=K_P, k_i=K_I):
     """Reset to lock, with the target a share position of the way from code 32 of one band to the next."""
     band = nearest_band(parameters, ratio)
     if band >= 127:
@@ -389,14 +420,14 @@ def coldstart_case(parameters, ratio, position, seed=1):
     placed = {key: value for key, value in parameters.items()}
     placed["dco"] = dict(parameters["dco"])
     placed["dco"]["period_s"] = parameters["dco"]["period_s"] + 1 / (ratio * F_REF_HZ) - target
-    loop = Loop(placed, ratio, seed=seed, enable=1, mode=0)
+    loop = Loop(placed, ratio, seed=seed, enable=1, mode=0, k_p=k_p, k_i=k_i)
     for n in range(COLD_LIMIT):
-        out = loop.step()
-        if out["lock"]:
+        out, _ = loop.step()
+        if out.lock:
             return {"ratio": ratio, "position": position, "coldstart_cycles": n + 1, "locked": True,
-                    "band": out["band"], "code": out["fine_code"]}
+                    "band": out.band, "code": out.fine_code}
     return {"ratio": ratio, "position": position, "coldstart_cycles": COLD_LIMIT, "locked": False,
-            "band": out["band"], "code": out["fine_code"]}
+            "band": out.band, "code": out.fine_code}
 
 
 # REPLAY OF THE TRANSISTOR LOCK RUN
@@ -429,13 +460,12 @@ def replay(parameters, start):
     placed = dict(parameters)
     placed["dco"] = dict(parameters["dco"])
     placed["dco"]["period_s"] = parameters["dco"]["period_s"] + 1 / frequency - dco_period(parameters, band, code)
-    loop = Loop(placed, ratio, noise=False, **registers)
-    loop.plant.theta = -initial
-    phase = []
-    for n in range(cycles):
-        phase.append(loop.phase_ui(n))
+    loop = Loop(placed, ratio, noise=False, phase_ui=-initial, enable_wait=0, **registers)
+    lag = []
+    for _ in range(cycles):
+        lag.append(loop.lag())
         loop.step()
-    return phase
+    return lag
 
 
 # ROWS

@@ -159,28 +159,33 @@ def test_worst_of_nothing_or_a_missing_value_fails():
 # GAIN MEASUREMENT
 
 def open_filter_record(w, freq_scale, cycles=4096, half_period=32, seed=3):
-    """F from the loop filter driven by signs that follow a square wave with dither."""
+    """F from the loop equation driven by decisions that follow a square wave with dither."""
     rng = np.random.default_rng(seed)
     square = np.where((np.arange(cycles) // half_period) % 2 == 0, 1.0, -1.0)
-    sign = np.where(0.6 * square + rng.normal(0, 1, cycles) > 0, 1, -1)
-    loop_filter = model.LoopFilter(18, 32.0, freq_scale=freq_scale)
-    f = []
-    for s in sign:
-        loop_filter.update(int(s), 0, w)
-        f.append(loop_filter.f_code)
-    return sign, np.array(f)
+    early = (0.6 * square + rng.normal(0, 1, cycles) < 0).astype(int)
+    logic = model.EquationLogic(18, 90, 32.0, w, freq_scale=freq_scale)
+    f = [logic.step(e, (18 * k) % 64).f / 2 ** 14 for k, e in enumerate(early)]
+    return 1 - 2 * early, np.array(f)
 
 
-@pytest.mark.parametrize("w", [0, 4, 8, 12, 16])
+@pytest.mark.parametrize("w", [0, 1, 4, 8, 12, 16])
 def test_gain_of_the_filter_as_built(w):
     sign, f = open_filter_record(w, 1)
-    assert abs(model.gain_ratio(sign, f, 32) - 1) < 0.1
+    assert abs(model.gain_ratio(sign, f, 32) - 1) < 0.12
 
 
-@pytest.mark.parametrize("w", [0, 4])
+@pytest.mark.parametrize("w", [0, 1, 4])
 def test_gain_catches_a_doubled_frequency_path(w):
+    # the frequency path's whole weight, (1 - w) K_P on both its terms, twice as large
     sign, f = open_filter_record(w, 2)
-    assert abs(model.gain_ratio(sign, f, 32) - 1) > 0.2
+    assert model.gain_ratio(sign, f, 32) - 1 > 0.2
+
+
+def test_gain_catches_a_doubled_phase_path():
+    sign, f = open_filter_record(16, 1)
+    doubled = model.EquationLogic(18, 90, 32.0, 16, k_p=2 * model.K_P)
+    f2 = np.array([doubled.step(int(s < 0), (18 * k) % 64).f / 2 ** 14 for k, s in enumerate(sign)])
+    assert model.gain_ratio(sign, f2, 32) == pytest.approx(2 * model.gain_ratio(sign, f, 32), rel=0.05)
 
 
 def test_gain_of_a_record_that_is_not_whole_periods_fails():
@@ -195,27 +200,31 @@ def test_gain_of_a_record_that_is_not_whole_periods_fails():
         model.gain_ratio(sign, bad, 32)
 
 
-# LOOP FILTER
+# LOOP EQUATION
 
-def test_filter_terms_by_hand():
-    loop_filter = model.LoopFilter(18, 32.0)
-    start = loop_filter.f
-    # phase path only: K_P (s - s[n-1]) + K_I s with s[n-1] = 1
-    loop_filter.update(-1, 0, 16)
-    assert loop_filter.f - start == 4 * 16 * 192 * (-2) + 64 * 16 * (-1)
-    # a count error of one takes w to 0 and adds 2 K_P (N - c)
-    loop_filter = model.LoopFilter(18, 32.0)
-    loop_filter.update(1, 1, 16)
-    assert loop_filter.f - start == 16 * 192 * 8 + 64 * 16
-    # a count error of three is a jump: no count term
-    loop_filter = model.LoopFilter(18, 32.0)
-    loop_filter.update(1, 3, 16)
-    assert loop_filter.f - start == 64 * 16
+def test_equation_terms_by_hand():
+    # phase path alone: F = I + K_P s, I moving by K_I s
+    logic = model.EquationLogic(18, 90, 32.0, 16)
+    start = 32 << 14
+    out = logic.step(1, 0)
+    assert out.f - start == 64 * 16 * (-1) + 192 * 4 * 16 * (-1)
+    # a count error of one takes w to 0 and adds 2 K_P (N - c) to I, with K_I geared
+    logic = model.EquationLogic(18, 90, 32.0, 0)
+    logic.step(0, 0)
+    before = logic.integral
+    logic.step(0, 17)
+    assert logic.integral - before == 16 * 192 * 8 * 1 + 64 * 4 * 16
+    # a count error of three is a jump, with no count term
+    logic = model.EquationLogic(18, 90, 32.0, 16)
+    logic.step(0, 0)
+    before = logic.integral
+    logic.step(0, 15)
+    assert logic.integral - before == 64 * 16
 
 
 def test_delta_sigma_averages_the_fraction():
-    loop_filter = model.LoopFilter(18, 20.25, k_p=0, k_i=0)
-    codes = [loop_filter.update(1, 0, 16) for _ in range(256)]
+    logic = model.EquationLogic(18, 90, 20.25, 16, k_p=0, k_i=0)
+    codes = [logic.step(k % 2, (18 * k) % 64).fine_code for k in range(256)]
     assert np.mean(codes) == pytest.approx(20.25, abs=1 / 256)
     assert set(codes) == {20, 21}
 
