@@ -22,7 +22,7 @@ LOCK_WAIT = 600                     # cycles allowed for the first lock from pre
 GAIN_RATIOS = (12, 15, 18)
 GAIN_STEP_UI = 0.02
 GAIN_HALF_PERIOD = 32               # cycles between the injected steps
-GAIN_PERIODS = 48
+GAIN_PERIODS = 128
 GAIN_SETTLE = 256
 
 # COLD START
@@ -257,9 +257,9 @@ def gain_ratio(sign, f_code, half_period, k_p=K_P, k_i=K_I):
 
 # SAMPLED LOOP
 
-def lag_ui(plant, cycle):
+def lag_ui(plant, cycle, period):
     """The DCO's lag behind the reference at the sampling instant of edge cycle, in UI."""
-    return cycle * plant.ratio - plant.phase - plant.delay * plant.ratio * plant.f_ref
+    return cycle * plant.ratio - plant.phase - plant.delay / period
 
 
 class Loop:
@@ -269,19 +269,23 @@ class Loop:
     made at edge k - 1 (edge 0 reuses its own), and the DCO from edge k to k + 1.
     """
 
-    def __init__(self, parameters, ratio, seed=1, noise=True, phase_ui=0.0, logic=None, **registers):
+    def __init__(self, parameters, ratio, seed=1, noise=True, lag=0.0, logic=None, **registers):
         from echlock.plant import Plant
         from echlock.twin import LogicTwin
 
         self.ratio = ratio
-        self.plant = Plant(parameters, ratio, seed=seed, phase_ui=phase_ui, noise=noise)
+        self.plant = Plant(parameters, ratio, seed=seed, noise=noise)
         self.logic = LogicTwin(ratio=ratio, **registers) if logic is None else logic
         self.held_w = None
         self.cycle = 0
-        self.pins = self.plant.pins()
+
+        # place the first sampling instant at the given lag, at the reset codes
+        self.period = self.plant.period(self.logic.band, self.logic.fine_code)
+        self.plant.phase = -lag - self.plant.delay / self.period
+        self.pins = self.plant.sample(self.period)
 
     def lag(self):
-        return lag_ui(self.plant, self.cycle)
+        return lag_ui(self.plant, self.cycle, self.period)
 
     def step(self, jump_ui=0.0):
         if self.held_w is not None:
@@ -291,6 +295,7 @@ class Loop:
         if jump_ui:
             self.plant.jump(jump_ui)
         self.pins = self.plant.step(out.band, out.fine_code, out.en)
+        self.period = self.plant.period(out.band, out.fine_code)
         self.cycle += 1
         return out, early
 
@@ -452,6 +457,8 @@ def replay(parameters, start):
         code, frequency = float(start["dco_code"]), float(start["dco_frequency_hz"])
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"replay start is not usable: {error}") from None
+    if any(isinstance(start[key], (str, bool)) for key in start):
+        raise ValueError(f"replay start holds text or a flag where a number belongs: {start}")
     if not (12 <= ratio <= 18 and 0 <= band <= 127 and 0 <= fine <= 63 and cycles > 0):
         raise ValueError(f"replay start out of range: {start}")
     if not (math.isfinite(initial) and abs(initial) < 0.5 and frequency > 0):
@@ -460,7 +467,7 @@ def replay(parameters, start):
     placed = dict(parameters)
     placed["dco"] = dict(parameters["dco"])
     placed["dco"]["period_s"] = parameters["dco"]["period_s"] + 1 / frequency - dco_period(parameters, band, code)
-    loop = Loop(placed, ratio, noise=False, phase_ui=-initial, enable_wait=0, **registers)
+    loop = Loop(placed, ratio, noise=False, lag=initial, enable_wait=0, **registers)
     lag = []
     for _ in range(cycles):
         lag.append(loop.lag())
