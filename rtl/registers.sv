@@ -66,12 +66,14 @@ module echlock_registers #(
   // replay an access.
   logic p_cross_rst_n;     // pclk domain
   logic ref_cross_rst_n;   // ref_clk domain
+  logic ref_up_p;          // ref_clk side out of reset, pclk domain
   logic both_rst_n;
 
   assign both_rst_n = p_rst_n & ref_rst_n;
 
   echlock_reset_sync p_cross_sync   (.clk(pclk),    .arst_n(both_rst_n), .rst_n(p_cross_rst_n));
   echlock_reset_sync ref_cross_sync (.clk(ref_clk), .arst_n(both_rst_n), .rst_n(ref_cross_rst_n));
+  echlock_reset_sync ref_into_pclk  (.clk(pclk),    .arst_n(ref_rst_n),  .rst_n(ref_up_p));
 
   // HANDSHAKE SIGNALS
   logic        request;        // pclk domain
@@ -93,11 +95,14 @@ module echlock_registers #(
   // can move them while the ref_clk side may still be sampling them.
   logic [1:0] link_sync;
   logic       link_up;         // handshake out of reset on the pclk side
+  logic [1:0] ref_ready_sync;
+  logic       ref_ready;
   logic       access_done;
   logic       access_phase;
   logic       launch;
 
   assign link_up      = link_sync[1];
+  assign ref_ready    = ref_ready_sync[1];
   assign access_phase = psel && penable && !access_done;
   assign launch       = access_phase && link_up && !request && !ack_p;
 
@@ -124,18 +129,22 @@ module echlock_registers #(
     end
   end
 
-  // An access made while the handshake is held in reset completes at once
-  // with no effect and reads 0.
+  // An access made while the ref_clk side is in reset completes at once with
+  // no effect and reads 0. After a reset of the pclk side alone the access
+  // waits for the handshake instead, so that it is not lost. ref_ready_sync
+  // therefore resets to 1, and a real 0 reaches it two cycles later.
   always_ff @(posedge pclk or negedge p_rst_n) begin
     if (!p_rst_n) begin
-      access_done <= 1'b0;
-      prdata      <= '0;
+      ref_ready_sync <= 2'b11;
+      access_done    <= 1'b0;
+      prdata         <= '0;
     end else begin
-      access_done <= 1'b0;
+      ref_ready_sync <= {ref_ready_sync[0], ref_up_p};
+      access_done    <= 1'b0;
       if (request && ack_p) begin
         access_done <= 1'b1;
         prdata      <= read_hold;
-      end else if (access_phase && !link_up && !request) begin
+      end else if (access_phase && !ref_ready && !request) begin
         access_done <= 1'b1;
         prdata      <= '0;
       end
