@@ -82,13 +82,14 @@ module echlock_registers #(
   logic [1:0]  request_sync;   // ref_clk domain
   logic        acknowledge;
   logic        serve;
+  logic        serving;        // one cycle, ref_clk domain
   logic        hold_write;     // pclk domain, stable while request is high
   logic [5:0]  hold_addr;
   logic [15:0] hold_data;
   logic [15:0] read_hold;      // ref_clk domain, stable while acknowledge is high
 
   assign ack_p = ack_sync[1];
-  assign serve = request_sync[1] && !acknowledge;
+  assign serve = request_sync[1] && !acknowledge && !serving;
 
   // PCLK SIDE
   // The access is held in data flops without reset, so that neither reset
@@ -154,17 +155,28 @@ module echlock_registers #(
   assign pready = access_done;
 
   // REF_CLK SIDE
+  // The access is carried out one cycle after the request is seen, from
+  // serving, which only the ref_clk side's own reset clears. A pclk reset that
+  // clears the crossing on the edge of a write then leaves the write whole or
+  // not done, never torn across the register bits.
   always_ff @(posedge ref_clk or negedge ref_cross_rst_n) begin
     if (!ref_cross_rst_n) begin
       request_sync <= 2'b00;
       acknowledge  <= 1'b0;
     end else begin
       request_sync <= {request_sync[0], request};
-      if (serve)
+      if (serving)
         acknowledge <= 1'b1;
       else if (!request_sync[1])
         acknowledge <= 1'b0;
     end
+  end
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      serving <= 1'b0;
+    else
+      serving <= serve;
   end
 
   // REGISTER FILE
@@ -177,11 +189,11 @@ module echlock_registers #(
   logic        ctrl_restart;
   logic        auto_mode;
 
-  assign write_ctrl     = serve && hold_write && (hold_addr == ADDR_CTRL);
-  assign write_gain     = serve && hold_write && (hold_addr == ADDR_GAIN);
-  assign write_handover = serve && hold_write && (hold_addr == ADDR_HANDOVER);
-  assign write_band     = serve && hold_write && (hold_addr == ADDR_BAND);
-  assign write_fine     = serve && hold_write && (hold_addr == ADDR_FINE);
+  assign write_ctrl     = serving && hold_write && (hold_addr == ADDR_CTRL);
+  assign write_gain     = serving && hold_write && (hold_addr == ADDR_GAIN);
+  assign write_handover = serving && hold_write && (hold_addr == ADDR_HANDOVER);
+  assign write_band     = serving && hold_write && (hold_addr == ADDR_BAND);
+  assign write_fine     = serving && hold_write && (hold_addr == ADDR_FINE);
 
   assign auto_mode    = (mode == 2'd0) || (mode == 2'd3);
   assign ctrl_restart = hold_data[8] || (hold_data[2:1] != mode) || (hold_data[7:3] != ratio);
@@ -242,7 +254,7 @@ module echlock_registers #(
   end
 
   always_ff @(posedge ref_clk) begin
-    if (serve)
+    if (serving)
       read_hold <= hold_write ? 16'd0 : read_value;
   end
 
