@@ -1,6 +1,8 @@
 PYTHON := .venv/bin/python
 SIGNOFF := PATH="$(CURDIR)/.venv/bin:$$PATH" signoff
-RTL := rtl/loop_filter.sv rtl/cosim_loop.sv
+LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer.sv \
+	rtl/lock_detector.sv rtl/echlock_logic.sv
+RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
 .PHONY: all venv build test lock dco behavioural signoff clean
 
@@ -13,17 +15,18 @@ venv: .venv/stamp
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-build: venv build/rtl/loop.vvp build/rtl/loop_filter.json
+build: venv build/rtl/loop.vvp build/rtl/echlock_logic.json
 
 build/rtl/loop.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $(RTL)
+	iverilog -g2012 -Wall -s cosim_loop -o $@ $(RTL)
+	verilator --lint-only -Wall -Wno-DECLFILENAME $(LOGIC_RTL) --top-module echlock_logic
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDPARAM $(RTL) --top-module cosim_loop
 
 # generic synthesis, to keep the loop logic synthesisable
-build/rtl/loop_filter.json: rtl/loop_filter.sv
+build/rtl/echlock_logic.json: $(LOGIC_RTL)
 	mkdir -p build/rtl
-	yosys -q -l build/rtl/synth.log -p "read_slang rtl/loop_filter.sv; synth -top echlock_loop_filter; check -assert; write_json $@"
+	yosys -q -l build/rtl/synth.log -p "read_slang $(LOGIC_RTL); synth -top echlock_logic; check -assert; write_json $@"
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -2,30 +2,59 @@
 `timescale 1ps/1ps
 `default_nettype none
 
-module echlock_loop_filter (
+module echlock_loop_filter #(
+  parameter logic [13:0] F_RESET = 14'h2000     // 6.8, F while in reset
+) (
   input  logic        ref_clk,
   input  logic        rst_n,
-  input  logic        early,        // DCO led the reference
-  input  logic [5:0]  count,        // counter capture register, DCO domain
+  input  logic        early,          // DCO led the reference
+  input  logic [5:0]  count,          // counter capture register, DCO domain
   input  logic [4:0]  ratio,
-  input  logic [9:0]  k_p,          // LSBs of F's fraction
-  input  logic [9:0]  k_i,
+  input  logic [7:0]  k_p,            // 1/256 of a fine code
+  input  logic [7:0]  k_i,
+  input  logic [1:0]  k_i_shift,      // integral gear
   input  logic [5:0]  m,
   input  logic [4:0]  threshold,
-  input  logic [6:0]  band_preset,
-  input  logic [13:0] f_preset,     // 6.8 unsigned
-  input  logic [4:0]  w_preset,     // sixteenths
-  output logic [6:0]  band,
-  output logic [62:0] fine,
-  output logic [4:0]  w
+  input  logic        hold,           // F and w take f_load and w_load
+  input  logic        land,           // integral takes f_load, the rest updates
+  input  logic [13:0] f_load,         // 6.8
+  input  logic [4:0]  w_load,
+  input  logic        weight_zero,
+  input  logic        jump_check,
+  output logic [5:0]  count_delta,    // c
+  output logic        count_valid,
+  output logic        slip,
+  output logic        count_slow,     // c < N, not a jump
+  output logic        count_fast,     // c > N, not a jump
+  output logic        clip_high,
+  output logic        clip_low,
+  output logic [13:0] integral,       // 6.8
+  output logic [13:0] f_current,      // 6.8
+  output logic [4:0]  w,
+  output logic [62:0] fine
 );
 
-  // F is held with six fraction bits below its own LSB. Every term of the
-  // update is then an exact integer, so no step smaller than one LSB is lost.
+  // F is held with six guard bits below its 6.8 LSB, so every term of the
+  // update is an exact integer. F is the integral part plus the proportional
+  // part. For a constant w, F[n+1] - F[n] is exactly the update equation, and
+  // the integral part alone shows when the loop has run out of fine range.
   localparam int EXTRA = 6;
   localparam int FW = 14 + EXTRA;
   localparam int DW = 26;
   localparam logic signed [DW-1:0] F_MAX = DW'(63) <<< (8 + EXTRA);
+
+  function automatic logic [FW-1:0] f_word(input logic [13:0] value);
+    logic [FW-1:0] wide;
+    wide = {value, {EXTRA{1'b0}}};
+    return (wide > F_MAX[FW-1:0]) ? F_MAX[FW-1:0] : wide;
+  endfunction
+
+  function automatic logic [62:0] thermometer(input logic [5:0] code);
+    for (int k = 0; k < 63; k++) thermometer[k] = (code > 6'(k));
+  endfunction
+
+  localparam logic [FW-1:0] I_RESET = f_word(F_RESET);
+  localparam logic [62:0] FINE_RESET = thermometer(I_RESET[FW-1 -: 6]);
 
   // COUNT RETIMING
   // The capture register moves 100 to 200 ps after the rising edge, so it is
@@ -44,51 +73,45 @@ module echlock_loop_filter (
   end
 
   // STATE
-  logic            loaded;          // presets replaced by the registers
-  logic [5:0]      count_prev;
-  logic            count_prev_valid;
-  logic [14:0]     early_history;   // bit 0 is the previous cycle
-  logic [FW-1:0]   f_state;
-  logic [4:0]      w_state;
-  logic [5:0]      hold_timer;
-  logic [7:0]      sigma_delta;
-  logic [62:0]     fine_q;
-  logic [6:0]      band_q;
-
-  // PRESETS
-  // Reset clears every flop to a constant. Until the first rising edge the
-  // presets drive the datapath and the outputs directly, which avoids flops
-  // with an asynchronous load of a data input.
-  logic [4:0]    w_reset;
-  logic [FW-1:0] f_current;
-  logic [4:0]    w_current;
-
-  assign w_reset   = (w_preset > 5'd16) ? 5'd16 : w_preset;
-  assign f_current = loaded ? f_state : {f_preset, {EXTRA{1'b0}}};
-  assign w_current = loaded ? w_state : w_reset;
+  logic [5:0]              count_prev;
+  logic                    count_prev_valid;
+  logic                    big_last;        // previous count at least 2 from N
+  logic [14:0]             early_history;   // bit 0 is the previous cycle
+  logic [FW-1:0]           i_state;
+  logic signed [15:0]      p_state;
+  logic [4:0]              w_state;
+  logic [5:0]              hold_timer;
+  logic [7:0]              sigma_delta;
+  logic [62:0]             fine_q;
 
   // COUNT ERROR
-  logic [5:0]        count_delta;
   logic signed [7:0] count_error;   // N - c
-  logic              slip;
+  logic              big;
 
   assign count_delta = count_fall - count_prev;
-  assign count_error = (count_fall_valid && count_prev_valid)
-                     ? $signed({3'b000, ratio}) - $signed({2'b00, count_delta})
-                     : 8'sd0;
-  assign slip = (count_error != 8'sd0);
+  assign count_valid = count_fall_valid && count_prev_valid;
+  assign count_error = count_valid ? $signed({3'b000, ratio}) - $signed({2'b00, count_delta}) : 8'sd0;
+  assign slip        = (count_error != 8'sd0);
+  assign big         = (count_error >= 8'sd2) || (count_error <= -8'sd2);
+
+  // A count at least two from N cannot come from a frequency error once the
+  // band is set, so it is taken as a phase jump and gives no count term. Two
+  // in a row are a frequency error after all, which keeps a wrong preset from
+  // disabling the frequency loop.
+  logic jump;
+
+  assign jump       = jump_check && big && !big_last;
+  assign count_slow = slip && !jump && (count_error > 8'sd0);
+  assign count_fast = slip && !jump && (count_error < 8'sd0);
 
   // SIGNS
-  logic signed [2:0] sign_now, sign_last, sign_fourth;
-  logic signed [2:0] sign_diff_last, sign_diff_fourth;
+  logic signed [4:0] sign_four;       // s[n] + s[n-1] + s[n-2] + s[n-3]
   logic signed [6:0] sign_sum;
+  logic [2:0]        early_four;
   logic [4:0]        early_total;
 
-  assign sign_now    = early ? -3'sd1 : 3'sd1;
-  assign sign_last   = early_history[0] ? -3'sd1 : 3'sd1;
-  assign sign_fourth = early_history[3] ? -3'sd1 : 3'sd1;
-  assign sign_diff_last   = sign_now - sign_last;
-  assign sign_diff_fourth = sign_now - sign_fourth;
+  assign early_four = 3'(early) + 3'(early_history[0]) + 3'(early_history[1]) + 3'(early_history[2]);
+  assign sign_four  = 5'sd4 - $signed({1'b0, early_four, 1'b0});
 
   always_comb begin
     early_total = {4'd0, early};
@@ -97,29 +120,43 @@ module echlock_loop_filter (
   assign sign_sum = 7'sd16 - $signed({1'b0, early_total, 1'b0});
 
   // F UPDATE
-  // In units of 2^-14: the frequency path is (16 - w) k_p (8 (N - c) + s[n] - s[n-4]),
-  // the phase path 4 w k_p (s[n] - s[n-1]) and the integral 64 k_i s[n].
-  // A slip takes the weight to zero in its own update.
+  // In units of 2^-14 of a code: the count term (16 - w) k_p 8 (N - c) and
+  // the integral 64 k_i s[n] go to the integral part, and the proportional
+  // part is k_p ((16 - w) (s[n] + ... + s[n-3]) + 4 w s[n]).
   logic [4:0]           w_active;
-  logic signed [DW-1:0] error_wide, diff_last_wide, diff_fourth_wide, sign_wide;
-  logic signed [DW-1:0] gain_frequency, gain_phase, gain_integral;
-  logic signed [DW-1:0] f_delta, f_sum;
-  logic [FW-1:0]        f_next;
+  logic [12:0]          count_gain;     // (16 - w) k_p
+  logic signed [21:0]   count_product;
+  logic signed [7:0]    proportional_factor;
+  logic signed [DW-1:0] count_term, integral_term, i_sum, f_sum;
+  logic [FW-1:0]        i_next;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [FW-1:0]        f_next;         // guard bits stay out of the delta-sigma
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic signed [15:0]   p_next, p_update;
+  logic [9:0]           k_i_geared;
 
-  assign w_active         = slip ? 5'd0 : w_current;
-  assign error_wide       = DW'(count_error);
-  assign diff_last_wide   = DW'(sign_diff_last);
-  assign diff_fourth_wide = DW'(sign_diff_fourth);
-  assign sign_wide        = DW'(sign_now);
-  assign gain_frequency   = DW'(5'd16 - w_active) * DW'(k_p);
-  assign gain_phase       = DW'(w_active) * DW'(k_p);
-  assign gain_integral    = DW'(k_i);
+  assign w_active      = (slip || weight_zero) ? 5'd0 : w_state;
+  assign count_gain    = 13'(5'd16 - w_active) * 13'(k_p);
+  assign count_product = $signed({1'b0, count_gain}) * count_error;
+  assign count_term    = jump ? '0 : DW'(count_product) <<< 3;
+  assign k_i_geared    = {2'b00, k_i} << k_i_shift;
+  assign integral_term = early ? -(DW'(k_i_geared) <<< 6) : (DW'(k_i_geared) <<< 6);
+  assign i_sum         = DW'(i_state) + count_term + integral_term;
 
-  assign f_delta = gain_frequency * ((error_wide <<< 3) + diff_fourth_wide)
-                 + ((gain_phase * diff_last_wide) <<< 2)
-                 + ((gain_integral * sign_wide) <<< 6);
-  assign f_sum   = f_delta + DW'(f_current);
+  assign clip_high = !hold && !land && (i_sum > F_MAX);
+  assign clip_low  = !hold && !land && (i_sum < 0);
 
+  assign i_next = (hold || land)   ? f_word(f_load)
+                : (i_sum < 0)     ? '0
+                : (i_sum > F_MAX) ? F_MAX[FW-1:0]
+                :                   i_sum[FW-1:0];
+
+  assign proportional_factor = $signed({3'b000, 5'd16 - w_active}) * 8'(sign_four)
+                             + (early ? -$signed({1'b0, w_active, 2'b00}) : $signed({1'b0, w_active, 2'b00}));
+  assign p_update = $signed({8'd0, k_p}) * 16'(proportional_factor);
+  assign p_next   = hold ? 16'sd0 : p_update;
+
+  assign f_sum  = DW'(i_next) + DW'(p_next);
   assign f_next = (f_sum < 0)     ? '0
                 : (f_sum > F_MAX) ? F_MAX[FW-1:0]
                 :                   f_sum[FW-1:0];
@@ -128,18 +165,10 @@ module echlock_loop_filter (
   logic [8:0]  sigma_sum;
   logic [6:0]  code_sum;
   logic [5:0]  fine_code;
-  logic [62:0] fine_next, fine_reset;
 
   assign sigma_sum = {1'b0, sigma_delta} + {1'b0, f_next[EXTRA +: 8]};
   assign code_sum  = {1'b0, f_next[FW-1 -: 6]} + {6'd0, sigma_sum[8]};
   assign fine_code = code_sum[6] ? 6'd63 : code_sum[5:0];
-
-  function automatic logic [62:0] thermometer(input logic [5:0] code);
-    for (int k = 0; k < 63; k++) thermometer[k] = (code > 6'(k));
-  endfunction
-
-  assign fine_next  = thermometer(fine_code);
-  assign fine_reset = thermometer(f_preset[13:8]);
 
   // HANDOVER
   logic       quiet;
@@ -150,13 +179,15 @@ module echlock_loop_filter (
                        && (-sign_sum <= $signed({2'b00, threshold}));
 
   always_comb begin
-    w_next     = w_current;
+    w_next     = w_state;
     timer_next = '0;
-    if (slip) begin
+    if (hold) begin
+      w_next = (w_load > 5'd16) ? 5'd16 : w_load;
+    end else if (slip || weight_zero) begin
       w_next = 5'd0;
     end else if (quiet) begin
       if (hold_timer + 6'd1 >= m) begin
-        if (w_current < 5'd16) w_next = w_current + 5'd1;
+        if (w_state < 5'd16) w_next = w_state + 5'd1;
       end else begin
         timer_next = hold_timer + 6'd1;
       end
@@ -166,34 +197,42 @@ module echlock_loop_filter (
   // REGISTERS
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      loaded           <= 1'b0;
       count_prev       <= '0;
       count_prev_valid <= 1'b0;
+      big_last         <= 1'b0;
       early_history    <= '0;
-      f_state          <= '0;
+      i_state          <= I_RESET;
+      p_state          <= '0;
       w_state          <= '0;
       hold_timer       <= '0;
       sigma_delta      <= '0;
-      fine_q           <= '0;
-      band_q           <= '0;
+      fine_q           <= FINE_RESET;
     end else begin
-      loaded           <= 1'b1;
       count_prev       <= count_fall;
       count_prev_valid <= count_fall_valid;
+      big_last         <= count_valid && big;
       early_history    <= {early_history[13:0], early};
-      f_state          <= f_next;
+      i_state          <= i_next;
+      p_state          <= p_next;
       w_state          <= w_next;
       hold_timer       <= timer_next;
       sigma_delta      <= sigma_sum[7:0];
-      fine_q           <= fine_next;
-      band_q           <= band_preset;
+      fine_q           <= thermometer(fine_code);
     end
   end
 
   // OUTPUTS
-  assign fine = loaded ? fine_q : fine_reset;
-  assign band = loaded ? band_q : band_preset;
-  assign w    = w_current;
+  logic signed [DW-1:0] f_now;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [FW-1:0]        f_full;         // guard bits for the co-simulation trace
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign f_now     = DW'(i_state) + DW'(p_state);
+  assign f_full    = (f_now < 0) ? '0 : (f_now > F_MAX) ? F_MAX[FW-1:0] : f_now[FW-1:0];
+  assign f_current = f_full[FW-1 -: 14];
+  assign integral  = i_state[FW-1 -: 14];
+  assign w         = w_state;
+  assign fine      = fine_q;
 
 endmodule
 

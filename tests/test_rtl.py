@@ -8,6 +8,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+LOGIC_RTL = [ROOT / "rtl" / name for name in (
+    "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
+    "echlock_logic.sv")]
 SOURCES = [ROOT / "rtl" / "loop_filter.sv", ROOT / "tests" / "cases" / "tb_loop_filter.sv"]
 
 
@@ -48,7 +51,7 @@ def test_wrapper_elaborates(tmp_path):
     compiled = subprocess.run(
         [tool("iverilog"), "-g2012", "-P", "cosim_loop.N=12", "-P", "cosim_loop.W_PRESET=0",
          "-s", "cosim_loop", "-o", str(image),
-         str(ROOT / "rtl" / "loop_filter.sv"), str(ROOT / "rtl" / "cosim_loop.sv")],
+         *map(str, LOGIC_RTL), str(ROOT / "rtl" / "cosim_loop.sv")],
         capture_output=True, text=True, timeout=120,
     )
     assert compiled.returncode == 0, compiled.stderr

@@ -51,7 +51,7 @@ aloop [rst_d ref_d early count5 count4 count3 count2 count1 count0]
 + fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32
 + fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19
 + fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5
-+ fine4 fine3 fine2 fine1 fine0]
++ fine4 fine3 fine2 fine1 fine0 lock en]
 + loop_model
 
 * CODES

@@ -15,7 +15,9 @@ sys.path.insert(0, str(ROOT))
 from echlock import lock, waves  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-RTL = [ROOT / "rtl" / "loop_filter.sv", ROOT / "rtl" / "cosim_loop.sv"]
+RTL = [ROOT / "rtl" / name for name in (
+    "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
+    "echlock_logic.sv", "cosim_loop.sv")]
 MARKER = ".behavioural_run"
 COMPLETE = "behavioural loop run complete"
 FAILURE_PATTERNS = ("timestep too small", "aborted", "unable to open", "mismatched",
@@ -35,8 +37,8 @@ MAX_STEP = 2e-12
 
 # LOOP SETTINGS
 RATIO = 18
-K_P = 288
-K_I = 32
+K_P = 192
+K_I = 16
 
 CASES = {
     # phase loop from a preset 1.4 codes low and 0.35 UI early

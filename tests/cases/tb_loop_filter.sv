@@ -5,21 +5,27 @@
 module tb_loop_filter;
 
   localparam int PERIOD = 4000;
-  localparam real LSB = 1.0 / 16384.0;    // f_state units
+  localparam real LSB = 1.0 / 16384.0;    // F units
 
   logic        ref_clk = 1'b0;
   logic        rst_n;
   logic        early = 1'b0;
   logic [5:0]  count = '0;
   logic [4:0]  ratio = 5'd18;
-  logic [9:0]  k_p = '0;
-  logic [9:0]  k_i = '0;
+  logic [7:0]  k_p = '0;
+  logic [7:0]  k_i = '0;
+  logic [1:0]  k_i_shift = '0;
   logic [5:0]  m = 6'd8;
   logic [4:0]  threshold = 5'd6;
-  logic [6:0]  band_preset = 7'd64;
-  logic [13:0] f_preset = 14'd8192;
-  logic [4:0]  w_preset = 5'd16;
-  logic [6:0]  band;
+  logic        hold = 1'b0;
+  logic        land = 1'b0;
+  logic [13:0] f_load = 14'd8192;
+  logic [4:0]  w_load = 5'd16;
+  logic        weight_zero = 1'b0;
+  logic        jump_check = 1'b0;
+  logic [5:0]  count_delta;
+  logic        count_valid, slip, count_slow, count_fast, clip_high, clip_low;
+  logic [13:0] integral, f_current;
   logic [62:0] fine;
   logic [4:0]  w;
 
@@ -43,7 +49,7 @@ module tb_loop_filter;
   // Icarus returns a wrong $isunknown for some wide concatenations, so the
   // outputs are checked through a reduction instead.
   function automatic bit outputs_known();
-    return (^{band, fine, w}) !== 1'bx;
+    return (^{fine, w, f_current}) !== 1'bx;
   endfunction
 
   function automatic logic [62:0] thermometer(input int code);
@@ -67,7 +73,11 @@ module tb_loop_filter;
   endfunction
 
   function automatic real f_value();
-    return real'(dut.f_state) * LSB;
+    return real'(dut.f_full) * LSB;
+  endfunction
+
+  function automatic real i_value();
+    return real'(dut.i_state) * LSB;
   endfunction
 
   // One reference cycle: the capture register moves 150 ps after the rising
@@ -83,49 +93,58 @@ module tb_loop_filter;
     #(10);
   endtask
 
-  // Reset with the given settings, then two cycles with c = N and early = 0
-  // so that the count difference is valid and the sign history is +1.
+  // Reset, load F and w for one cycle, then three cycles with c = N and
+  // early = 0 so that the count difference is valid and the sign history is +1.
   task automatic restart(input int f_word, input int w_start, input int kp, input int ki);
     @(negedge ref_clk);
     rst_n = 1'b0;
-    f_preset = 14'(f_word);
-    w_preset = 5'(w_start);
-    k_p = 10'(kp);
-    k_i = 10'(ki);
+    k_p = 8'(kp);
+    k_i = 8'(ki);
     early = 1'b0;
     #(PERIOD / 4);
     check(outputs_known(), "no unknown output in reset");
-    check(fine == thermometer(f_word / 256), "fine follows the preset in reset");
-    check(w == 5'(w_start), "w follows the preset in reset");
+    check(fine == thermometer(32), "fine follows F_RESET in reset");
+    check(w == 5'd0, "w is 0 in reset");
     rst_n = 1'b1;
+    f_load = 14'(f_word);
+    w_load = 5'(w_start);
+    hold = 1'b1;
     @(posedge ref_clk);
     #(10);
+    hold = 1'b0;
+    check(fine == thermometer(f_word / 256), "fine follows the load");
+    check(w == ((w_start > 16) ? 5'd16 : 5'(w_start)), "w follows the load");
     repeat (3) cycle(1'b0, ratio);
   endtask
 
   // Random signs and counts near N, each update compared with the update
-  // equation evaluated in real arithmetic
+  // equation evaluated in real arithmetic, as an integral and a proportional part
   task automatic random_updates(input int kp, input int ki, input int w_start);
     int sign_history [4];
     int s, c, w_used, n_ratio;
     logic e;
-    real expected;
+    real expected, part_integral, part_proportional;
 
     restart(32 * 256, w_start, kp, ki);
     n_ratio = ratio;
+    part_integral = i_value();
     for (int k = 0; k < 4; k++) sign_history[k] = 1;
     for (int k = 0; k < 300; k++) begin
       e = random_draw(2);
       c = n_ratio + ((random_draw(5) == 0) ? random_draw(3) - 1 : 0);
       s = e ? -1 : 1;
       w_used = (c != n_ratio) ? 0 : w;
-      expected = f_value()
-               + (16 - w_used) / 16.0 * 2 * kp / 256.0 * ((n_ratio - c) + (s - sign_history[3]) / 8.0)
-               + w_used / 16.0 * kp / 256.0 * (s - sign_history[0])
-               + ki / 256.0 * s;
+      part_integral = part_integral + (16 - w_used) / 16.0 * 2 * kp / 256.0 * (n_ratio - c) + ki / 256.0 * s;
+      if (part_integral < 0.0) part_integral = 0.0;
+      if (part_integral > 63.0) part_integral = 63.0;
+      part_proportional = kp / 256.0 * ((16 - w_used) / 16.0 * (s + sign_history[0] + sign_history[1] + sign_history[2]) / 4.0
+                                        + w_used / 16.0 * s);
+      expected = part_integral + part_proportional;
       if (expected < 0.0) expected = 0.0;
       if (expected > 63.0) expected = 63.0;
       cycle(e, c);
+      check(i_value() == part_integral,
+            $sformatf("random cycle %0d, gains %0d %0d: integral %f, model %f", k, kp, ki, i_value(), part_integral));
       check(f_value() == expected,
             $sformatf("random cycle %0d, gains %0d %0d: F %f, model %f", k, kp, ki, f_value(), expected));
       sign_history[3] = sign_history[2];
@@ -146,12 +165,12 @@ module tb_loop_filter;
 
     #(PERIOD / 3);
     check(outputs_known(), "no unknown output at time zero in reset");
-    check(band == 7'd64, "band preset in reset");
+    check(fine == thermometer(32), "fine at F_RESET in reset");
     rst_n = 1'b1;
     @(posedge ref_clk);
     #(10);
     check(outputs_known(), "no unknown output after reset");
-    check((^dut.f_state) !== 1'bx, "F known after reset");
+    check((^dut.i_state) !== 1'bx, "F known after reset");
 
     // FIRST DIFFERENCE IS IGNORED
     // The counter holds an arbitrary value out of reset.
@@ -162,9 +181,9 @@ module tb_loop_filter;
     rst_n = 1'b1;
     @(posedge ref_clk);
     #(10);
-    previous = f_value();
+    previous = i_value();
     repeat (2) cycle(1'b0, ratio);
-    check(f_value() == previous, "first count difference after reset does not act");
+    check(i_value() == previous, "first count difference after reset does not act");
     check(w == 5'd0, "no slip seen on the first difference");
 
     // THERMOMETER
@@ -244,20 +263,21 @@ module tb_loop_filter;
 
     // CLIPPING
     // The largest gains and count errors must clip, never wrap.
-    restart(63 * 256, 0, 1023, 0);
+    restart(63 * 256, 0, 255, 0);
     repeat (3) cycle(1'b0, ratio - 5);
-    check(dut.f_state == 20'(63 * 16384), "F clips at 63.0");
+    check(dut.i_state == 20'(63 * 16384) && dut.f_full == 20'(63 * 16384), "F clips at 63.0");
     check(fine == thermometer(63), "fine code 63 at the top");
-    restart(32 * 256, 0, 1023, 1023);
+    restart(32 * 256, 0, 255, 255);
     cycle(1'b0, 0);
-    check(dut.f_state == 20'(63 * 16384), "largest count error below N clips at 63.0");
-    restart(0, 0, 1023, 0);
-    repeat (3) cycle(1'b0, ratio + 5);
-    check(dut.f_state == 0, "F clips at zero");
+    check(dut.i_state == 20'(63 * 16384) && dut.f_full == 20'(63 * 16384), "largest count error below N clips at 63.0");
+    restart(0, 0, 255, 0);
+    // early signs make the proportional part negative, so F itself reaches zero
+    repeat (4) cycle(1'b1, ratio + 5);
+    check(dut.i_state == 0 && dut.f_full == 0, "F clips at zero");
     check(fine == '0, "fine code 0 at the bottom");
-    restart(32 * 256, 0, 1023, 1023);
-    cycle(1'b1, 63);
-    check(dut.f_state == 0, "largest count error above N clips at zero");
+    restart(32 * 256, 0, 255, 255);
+    repeat (4) cycle(1'b1, 63);
+    check(dut.i_state == 0 && dut.f_full == 0, "largest count error above N clips at zero");
 
     // HANDOVER
     // Alternating signs keep the 16-cycle sum within the threshold once the
@@ -305,7 +325,7 @@ module tb_loop_filter;
 
     // RANDOM UPDATES AGAINST A REAL-VALUED MODEL
     random_updates(7, 3, 8);
-    random_updates(700, 300, 16);
+    random_updates(250, 200, 16);
 
     $display("RESULT checks=%0d failures=%0d", checks, failures);
     $finish;

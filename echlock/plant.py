@@ -1,0 +1,187 @@
+"""Sampled plant of the loop: DCO, sampler and counter, one step a reference cycle.
+
+Timing against the reference, whose rising edges are at t_k = k T:
+
+* The codes that the logic puts out at its rising edge t_k set the DCO period
+  from t_k to t_{k+1}. ``step(band, fine_code, en)`` integrates the DCO phase
+  over that period.
+* The sampler takes the DCO at t_k + delay + offset + noise. ``early`` is 1
+  when the DCO's rising edge came before that instant (the DCO led). Its
+  retiming flop moves on the reference's falling edge, so the logic samples
+  that decision at its rising edge t_{k+1}.
+* The counter retimes the reference on the DCO's falling edge and captures
+  its free-running count there, 100 to 200 ps after t_k. The logic takes the
+  capture on its falling edge and uses it at t_{k+1}. With the DCO phase phi
+  in cycles (rising edges at whole cycles), the capture is floor(phi + 0.5)
+  mod 64, so the count boundary lies half a DCO period from the lock point.
+
+``step`` therefore returns the sampler decision and the count capture made at
+the reference edge t_k that began the step, which are the pin values that the
+logic samples at its rising edge t_{k+1}; the values made at t_{k+1} come out
+of the next step. ``pins`` gives the values for the logic's next edge without
+stepping. In the cocotb harness, drive ``count`` before the falling edge of
+ref_clk and ``early`` after it, both from the same ``step``.
+"""
+
+import math
+
+import numpy as np
+
+F_REF = 250e6
+BLOCK = 4096
+
+# Typed-in corner figures from the transistor dco bench (range in GHz, fine step
+# at 4.5 GHz in MHz a code, least overlap of adjacent bands). The sampler and
+# noise figures are placeholders until the block benches give them.
+TYPED_IN = {
+    "tt": {"f_low": 1.957e9, "f_high": 7.829e9, "fine_step": 1.80e6, "overlap": 0.403},
+    "ss": {"f_low": 1.442e9, "f_high": 5.822e9, "fine_step": 2.09e6, "overlap": 0.287},
+    "ff": {"f_low": 2.526e9, "f_high": 10.18e9, "fine_step": 1.62e6, "overlap": 0.495},
+}
+FINE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+SLOPE_RATIO = 2.4           # fine slope near code 16 over that near code 60
+SAMPLER_DELAY = 14.7e-12    # reference to sampling instant at tt
+
+
+def typed_in_parameters(corner="tt"):
+    """Plant parameters of a corner, built from the typed-in dco bench figures.
+
+    The fine curve's slope falls linearly with the code, 2.4 times from code 16
+    to code 60, and averages the fine step at 4.5 GHz. The band bank is binary
+    with one unit, except that the MSB carry (band 63 to 64) gives the least
+    overlap. The range spans exactly f_low (band 0, code 0) to f_high (band 127,
+    code 63).
+    """
+    figures = TYPED_IN[corner]
+    f_mid = 4.5e9
+    fine_span = 63 * figures["fine_step"] / f_mid ** 2
+    carry_step = fine_span * (1 - figures["overlap"])
+    total = 1 / figures["f_low"] - 1 / figures["f_high"]
+    unit = (total - fine_span - carry_step) / 126
+    band_period = [-unit * 2 ** k for k in range(6)] + [-(63 * unit + carry_step)]
+
+    # slope a (1 - b code) with a (1 - 16 b) = 2.4 a (1 - 60 b)
+    b = (SLOPE_RATIO - 1) / (60 * SLOPE_RATIO - 16)
+    shape = [c - b * c * c / 2 for c in FINE_CODES]
+    fine_period = [-fine_span * value / shape[-1] for value in shape]
+    return {
+        "corner": corner,
+        "dco": {
+            "period_s": 1 / figures["f_low"],
+            "band_period_s": band_period,
+            "fine_codes": list(FINE_CODES),
+            "fine_period_s": fine_period,
+            "fit_error_mhz": 0.0,
+        },
+        "sampler": {"delay_s": SAMPLER_DELAY, "offset_s": 0.0, "noise_rms_s": 2e-13},
+        "noise": {"white_dbc_1mhz": -100.0, "flicker_dbc_1mhz": -110.0, "sources": {}},
+    }
+
+
+def period_table(dco):
+    """DCO period in seconds for every band (rows) and fine code (columns)."""
+    bands = np.arange(128)
+    bits = (bands[:, None] >> np.arange(7)[None, :]) & 1
+    band_part = bits @ np.asarray(dco["band_period_s"], dtype=float)
+    codes = np.asarray(dco["fine_codes"], dtype=float)
+    fine = np.asarray(dco["fine_period_s"], dtype=float)
+    if codes[0] != 0 or codes[-1] != 63 or np.any(np.diff(codes) <= 0) or len(codes) != len(fine):
+        raise ValueError("fine_codes must rise from 0 to 63, one period change each")
+    fine_part = np.interp(np.arange(64), codes, fine)
+    table = dco["period_s"] + band_part[:, None] + fine_part[None, :]
+    if np.any(table <= 0):
+        raise ValueError("the DCO parameters give a period of zero or less")
+    return table
+
+
+class Plant:
+    """DCO, sampler and counter around the loop logic, one reference cycle a step.
+
+    ``params`` is a plant parameter dict (see :func:`typed_in_parameters`).
+    ``phase_ui`` is the DCO phase at the first sampling instant in DCO cycles
+    (positive: the DCO leads). ``noise=False`` gives a noiseless plant.
+    ``frequency_shift`` (relative, positive faster) and :meth:`jump` can be
+    changed between steps for drift and phase-jump cases.
+    """
+
+    def __init__(self, params, ratio, seed=0, phase_ui=0.0, noise=True, f_ref=F_REF):
+        self.params = params
+        self.ratio = ratio
+        self.f_ref = f_ref
+        self.t_ref = 1 / f_ref
+        self.table = period_table(params["dco"])
+        self.cycles = (self.t_ref / self.table).tolist()   # DCO cycles a reference period
+        sampler = params["sampler"]
+        self.delay = sampler["delay_s"] + sampler["offset_s"]
+        self.frequency_shift = 0.0
+        self.rng = np.random.default_rng(seed)
+        self.noise = noise
+        f0 = ratio * f_ref
+
+        # white FM: phase variance f0^2 c T a step with c = L(fm) fm^2 / f0^2
+        level = params["noise"]
+        self.white_rms = math.sqrt(10 ** (level["white_dbc_1mhz"] / 10) * 1e12 * self.t_ref) if noise else 0.0
+        # flicker FM as one first-order process a decade from 10 kHz to 100 MHz
+        h_flicker = 2 * 10 ** (level["flicker_dbc_1mhz"] / 10) * 1e18 / f0 ** 2
+        self.flicker_poles = [math.exp(-2 * math.pi * f * self.t_ref) for f in (1e4, 1e5, 1e6, 1e7, 1e8)]
+        sigma = math.sqrt(h_flicker * math.log(10)) if noise else 0.0
+        self.flicker_drive = [sigma * math.sqrt(1 - a * a) for a in self.flicker_poles]
+        self.flicker = [0.0] * len(self.flicker_poles)
+        self.sampler_rms = sampler["noise_rms_s"] if noise else 0.0
+        self.f0 = f0
+        self.buffer = np.zeros((0, 7))
+        self.index = 0
+
+        # phase at the reference edge t_0, from the phase at the sampling instant
+        period = self.table[64, 32]
+        self.phase = phase_ui - self.delay / period
+        self.pending = self.sample(period)
+        self.next = self.pending
+
+    def draws(self):
+        if self.index >= len(self.buffer):
+            self.buffer = self.rng.standard_normal((BLOCK, 7)).tolist()
+            self.index = 0
+        row = self.buffer[self.index]
+        self.index += 1
+        return row
+
+    def sample(self, period):
+        """Sampler decision and count capture at the current reference edge."""
+        instant = self.delay
+        if self.sampler_rms:
+            instant += self.sampler_rms * self.draws()[6]
+        phase = self.phase + instant / period
+        early = 1 if phase - math.floor(phase) < 0.5 else 0
+        count = math.floor(self.phase + 0.5) % 64
+        return early, count
+
+    def pins(self):
+        """(early, count) that the logic samples at its next rising edge."""
+        return self.next
+
+    def period(self, band, fine_code):
+        return self.table[band, fine_code] / (1 + self.frequency_shift)
+
+    def jump(self, ui):
+        """Move the DCO phase by ui cycles against the reference (positive: DCO ahead)."""
+        self.phase += ui
+
+    def step(self, band, fine_code, en=1):
+        """Run the DCO one reference period with these codes; returns the next pins."""
+        self.next = self.pending
+        if en:
+            cycles = self.cycles[band][fine_code] * (1 + self.frequency_shift)
+            if self.noise:
+                row = self.draws()
+                y = 0.0
+                for k, pole in enumerate(self.flicker_poles):
+                    self.flicker[k] = pole * self.flicker[k] + self.flicker_drive[k] * row[k]
+                    y += self.flicker[k]
+                cycles += self.white_rms * row[5] + cycles * y
+            self.phase += cycles
+            period = self.t_ref / cycles
+        else:
+            period = self.table[band, fine_code]
+        self.pending = self.sample(period)
+        return self.next

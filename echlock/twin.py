@@ -1,0 +1,526 @@
+"""Bit-exact, cycle-by-cycle twin of the ref_clk side of the loop logic.
+
+The twin follows rtl/loop_filter.sv, rtl/sequencer.sv and rtl/lock_detector.sv
+register by register, with the register block's outputs given as attributes.
+Its integers are the RTL's: F and the integral part are in 2^-14 of a fine
+code, K_P and K_I in 1/256 of a code, w in sixteenths.
+
+Pin timing, as the RTL samples it:
+
+* ``count`` is taken on the falling edge of ref_clk and used at the next
+  rising edge, so ``step(early, count)`` is given the capture register's value
+  at the falling edge just before the rising edge that it models.
+* ``early`` is sampled on the rising edge itself. The sampler retimes its
+  decision on the reference's falling edge, so the value at a rising edge is
+  the decision taken at the previous rising edge of the reference.
+* The outputs (band, fine, en, lock) change on the rising edge and hold until
+  the next one.
+
+The first ``step`` models the first rising edge after the one at which the
+synchronised reset is released (the second rising edge after rst_n rises when
+ref_clk runs), so a falling edge with the logic out of reset comes before it.
+The first count difference after reset is never used.
+
+Example, closed around :class:`echlock.plant.Plant`::
+
+    twin = LogicTwin(ratio=15, enable=1)
+    early, count = plant.pins()
+    for _ in range(2000):
+        out = twin.step(early, count)
+        early, count = plant.step(out.band, out.fine_code, out.en)
+"""
+
+from typing import NamedTuple
+
+EXTRA = 6
+F_MAX = 63 << (8 + EXTRA)
+CODE_MAX = 63 * 256
+
+DISABLED, WAIT, MEASURE, SOLVE, TRACK, STEP, FAIL, OPEN = range(8)
+STATE_NAMES = ("disabled", "wait", "measure", "solve", "track", "step", "fail", "open")
+STAGE_TARGET, STAGE_SEARCH, STAGE_LAND = range(3)
+
+TRIAL_CYCLES = 66
+LAST_TRIAL = 10
+CLIP_LIMIT = 16
+ERROR_LIMIT = 4
+GEAR_SHIFT = 2
+GEAR_CYCLES = 48
+TOP_NEAR = 61 * 256
+BOTTOM_NEAR = 2 * 256
+LOCK_CYCLES = 64
+HISTORY_TOP = 1 << 63
+HISTORY_MASK = (1 << 64) - 1
+
+
+class Outputs(NamedTuple):
+    band: int
+    fine_code: int
+    f: int              # F in 2^-14 of a code
+    w: int
+    lock: int
+    en: int
+    cal_done: int
+    cal_fail: int
+    band_steps: int
+    slip_count: int
+    state: str
+
+
+def f_word(value):
+    """A 6.8 register value as F, limited to code 63.0."""
+    return min(value << EXTRA, F_MAX)
+
+
+def trial_band(trial, base):
+    if trial <= 6:
+        return base | (1 << (6 - trial))
+    if trial == 8:
+        return base if base == 127 else base + 1
+    return base
+
+
+def trial_code(trial):
+    return 16 if trial == 9 else 48 if trial == 10 else 32
+
+
+class LogicTwin:
+    """The ref_clk side of echlock_logic, one rising edge of ref_clk a step.
+
+    The keyword arguments are the register fields as the core sees them
+    (CTRL, GAIN, HANDOVER, BAND and FINE), and can be changed between steps as
+    attributes. ``band_reset`` and ``fine_reset`` are the top's BAND_RESET and
+    FINE_RESET parameters, which set the codes in reset; they default to the
+    register values. ``enable_wait`` is the top's ENABLE_WAIT parameter.
+    """
+
+    def __init__(self, ratio=18, k_p=192, k_i=16, m=8, threshold=6, w_start=0,
+                 band_override=64, fine_override=0x2000, mode=0, enable=0,
+                 enable_wait=16, band_reset=None, fine_reset=None):
+        self.enable = enable
+        self.mode = mode
+        self.ratio = ratio
+        self.k_p = k_p
+        self.k_i = k_i
+        self.m = m
+        self.threshold = threshold
+        self.w_start = w_start
+        self.band_override = band_override
+        self.fine_override = fine_override
+        self.enable_wait = enable_wait
+        self.wait_last = enable_wait - 1 if enable_wait > 0 else 0
+        band_reset = band_override if band_reset is None else band_reset
+        fine_reset = fine_override if fine_reset is None else fine_reset
+
+        # loop filter
+        self.count_fall = 0
+        self.count_fall_valid = 0
+        self.count_prev = 0
+        self.count_prev_valid = 0
+        self.big_last = 0
+        self.early_history = 0          # bit 0 is the previous cycle, 15 bits
+        self.early_ones = 0
+        self.integral = f_word(fine_reset)
+        self.proportional = 0
+        self.w = 0
+        self.hold_timer = 0
+        self.sigma = 0
+        self.fine_code = self.integral >> (8 + EXTRA)
+
+        # sequencer
+        self.state = DISABLED
+        self.entry = 0
+        self.manual = 0
+        self.timer = 0
+        self.trial = 0
+        self.band = band_reset & 127
+        self.base = 0
+        self.code = 32
+        self.sum = 0
+        self.sum_band = 0
+        self.sum16 = 0
+        self.sum32 = 0
+        self.sum48 = 0
+        self.delta = 0
+        self.en = 0
+        self.stage = STAGE_TARGET
+        self.bit = 0
+        self.x = 0
+        self.target = 0
+        self.up = 0
+        self.clip_high_history = 0
+        self.clip_low_history = 0
+        self.slow_history = 0
+        self.fast_history = 0
+        self.clip_high_total = 0
+        self.clip_low_total = 0
+        self.slow_total = 0
+        self.fast_total = 0
+        self.steps = 0
+        self.record_valid = 0
+        self.record_low = 0
+        self.record_high = 0
+        self.gear = 0
+
+        # lock detector
+        self.run = 0
+        self.lock = 0
+        self.slip_count = 0
+
+        # last edge, for traces
+        self.count_delta = 0
+        self.count_valid = 0
+        self.slip = 0
+        self.jump = 0
+
+    # OUTPUTS
+
+    @property
+    def f(self):
+        value = self.integral + self.proportional
+        return 0 if value < 0 else F_MAX if value > F_MAX else value
+
+    @property
+    def state_name(self):
+        return STATE_NAMES[self.state]
+
+    @property
+    def cal_done(self):
+        return int(self.state in (TRACK, STEP, FAIL))
+
+    @property
+    def cal_fail(self):
+        return int(self.state == FAIL)
+
+    def outputs(self):
+        return Outputs(self.band, self.fine_code, self.f, self.w, self.lock, self.en,
+                       self.cal_done, self.cal_fail, self.steps, self.slip_count,
+                       STATE_NAMES[self.state])
+
+    # FINE CURVE
+
+    def curve(self):
+        """Linear and curvature terms of the fine curve, as the RTL limits them."""
+        linear = self.sum48 - self.sum16
+        if linear <= 0:
+            linear = 1
+        curvature = self.sum48 + self.sum16 - 2 * self.sum32
+        limit = linear >> 2
+        if curvature > limit:
+            curvature = limit
+        elif curvature < -limit:
+            curvature = -limit
+        return linear, curvature
+
+    def q_value(self, x):
+        """Twice the 64-cycle count sum at code x / 256, times 2^24."""
+        linear, curvature = self.curve()
+        u = x - 8192
+        return (self.sum32 << 25) + ((linear * u) << 12) + curvature * u * u
+
+    # STEP
+
+    def step(self, early, count, restart=False):
+        """One rising edge of ref_clk; returns the outputs after it."""
+        self.advance(early, count, restart)
+        return self.outputs()
+
+    def advance(self, early, count, restart=False):
+        """One rising edge of ref_clk; returns (band, fine code) after it."""
+        early = 1 if early else 0
+        restart = bool(restart)
+        state = self.state
+        w_state = self.w
+        k_p = self.k_p
+        ratio = self.ratio
+
+        # falling edge before this rising edge
+        self.count_fall = count & 63
+        self.count_fall_valid = 1
+
+        # SEQUENCER CONTROLS
+        hold = 1
+        land = 0
+        f_load = self.fine_override
+        w_load = 0
+        if state == MEASURE or state == SOLVE:
+            f_load = self.code << 8
+        elif state == TRACK:
+            hold = self.entry
+            if hold:
+                if self.manual:
+                    w_load = self.w_start
+                else:
+                    f_load = min(self.x, CODE_MAX)
+        elif state == STEP:
+            hold = 0
+            land = self.stage == STAGE_LAND
+            f_load = min(self.x, CODE_MAX)
+        elif state == FAIL:
+            hold = 0
+        tracking = (state == TRACK and not self.entry) or state == STEP
+        jump_check = tracking or state == FAIL
+        weight_zero = state == FAIL
+        k_i_shift = GEAR_SHIFT if jump_check and (w_state == 0 or self.gear) else 0
+
+        # COUNT ERROR
+        count_delta = (self.count_fall - self.count_prev) & 63
+        count_valid = self.count_prev_valid
+        error = ratio - count_delta if count_valid else 0
+        slip = error != 0
+        big = error >= 2 or error <= -2
+        jump = jump_check and big and not self.big_last
+        count_slow = slip and not jump and error > 0
+        count_fast = slip and not jump and error < 0
+
+        # F UPDATE
+        history = self.early_history
+        early_four = early + (history & 1) + ((history >> 1) & 1) + ((history >> 2) & 1)
+        sign_four = 4 - 2 * early_four
+        sign_sum = 16 - 2 * (early + self.early_ones)
+        w_active = 0 if slip or weight_zero else w_state
+        count_term = 0 if jump else (16 - w_active) * k_p * error * 8
+        integral_term = (self.k_i << k_i_shift) << 6
+        if early:
+            integral_term = -integral_term
+        i_sum = self.integral + count_term + integral_term
+        clip_high = not hold and not land and i_sum > F_MAX
+        clip_low = not hold and not land and i_sum < 0
+        if hold or land:
+            i_next = f_word(f_load)
+        elif i_sum < 0:
+            i_next = 0
+        elif i_sum > F_MAX:
+            i_next = F_MAX
+        else:
+            i_next = i_sum
+        if hold:
+            p_next = 0
+        else:
+            p_next = k_p * ((16 - w_active) * sign_four + (-4 * w_active if early else 4 * w_active))
+        f_next = i_next + p_next
+        if f_next < 0:
+            f_next = 0
+        elif f_next > F_MAX:
+            f_next = F_MAX
+
+        # DELTA-SIGMA
+        sigma_sum = self.sigma + ((f_next >> EXTRA) & 255)
+        fine_code = (f_next >> (8 + EXTRA)) + (sigma_sum >> 8)
+        if fine_code > 63:
+            fine_code = 63
+
+        # HANDOVER
+        timer_next = 0
+        if hold:
+            w_next = 16 if w_load > 16 else w_load
+        elif slip or weight_zero:
+            w_next = 0
+        elif -self.threshold <= sign_sum <= self.threshold:
+            w_next = w_state
+            if self.hold_timer + 1 >= self.m:
+                if w_state < 16:
+                    w_next = w_state + 1
+            else:
+                timer_next = self.hold_timer + 1
+        else:
+            w_next = w_state
+
+        # LOCK DETECTOR
+        lock = self.lock
+        if tracking and not slip and w_state == 16:
+            run_next = self.run if self.run == LOCK_CYCLES else self.run + 1
+        else:
+            run_next = 0
+        if restart:
+            self.slip_count = 0
+        elif lock and slip and self.slip_count != 31:
+            self.slip_count += 1
+        self.run = run_next
+        self.lock = 1 if run_next == LOCK_CYCLES else 0
+
+        # SEQUENCER
+        self.sequence(state, restart, count_delta, count_valid, count_slow, count_fast,
+                      clip_high, clip_low, lock, ratio)
+
+        # FILTER REGISTERS
+        self.count_prev = self.count_fall
+        self.count_prev_valid = self.count_fall_valid
+        self.big_last = 1 if count_valid and big else 0
+        self.early_ones += early - ((history >> 14) & 1)
+        self.early_history = ((history << 1) | early) & 0x7FFF
+        self.integral = i_next
+        self.proportional = p_next
+        self.w = w_next
+        self.hold_timer = timer_next
+        self.sigma = sigma_sum & 255
+        self.fine_code = fine_code
+
+        self.count_delta = count_delta
+        self.count_valid = count_valid
+        self.slip = int(slip)
+        self.jump = int(jump)
+        return self.band, fine_code
+
+    def clear_histories(self):
+        self.clip_high_history = self.clip_low_history = 0
+        self.slow_history = self.fast_history = 0
+        self.clip_high_total = self.clip_low_total = 0
+        self.slow_total = self.fast_total = 0
+
+    def sequence(self, state, restart, count_delta, count_valid, count_slow, count_fast,
+                 clip_high, clip_low, lock, ratio):
+        if not self.enable or restart or state == DISABLED or state == WAIT:
+            self.band = self.band_override & 127
+            self.entry = 0
+            timer = self.timer
+            self.timer = 0
+            self.clear_histories()
+            self.steps = 0
+            self.record_valid = 0
+            self.gear = 0
+            if not self.enable:
+                self.state = DISABLED
+                self.en = 0
+            elif (state == WAIT and not restart and timer == self.wait_last) or self.enable_wait == 0:
+                start = TRACK if self.mode == 1 else OPEN if self.mode == 2 else MEASURE
+                self.state = start
+                self.en = 1
+                self.entry = int(start == TRACK)
+                self.manual = int(start == TRACK)
+                self.trial = 0
+                self.base = 0
+                self.sum = 0
+                self.code = 32
+                if start == MEASURE:
+                    self.band = trial_band(0, 0)
+            else:
+                self.state = WAIT
+                self.en = 1
+                self.timer = (timer + 1) & 255 if state == WAIT and not restart else 0
+            return
+
+        if state == TRACK:
+            entry = self.entry
+            self.entry = 0
+            if self.gear:
+                self.gear -= 1
+            if not self.manual and not entry:
+                top = HISTORY_TOP
+                clip_high_total = self.clip_high_total + clip_high - (1 if self.clip_high_history & top else 0)
+                clip_low_total = self.clip_low_total + clip_low - (1 if self.clip_low_history & top else 0)
+                slow_total = self.slow_total + count_slow - (1 if self.slow_history & top else 0)
+                fast_total = self.fast_total + count_fast - (1 if self.fast_history & top else 0)
+                self.clip_high_history = ((self.clip_high_history << 1) | clip_high) & HISTORY_MASK
+                self.clip_low_history = ((self.clip_low_history << 1) | clip_low) & HISTORY_MASK
+                self.slow_history = ((self.slow_history << 1) | count_slow) & HISTORY_MASK
+                self.fast_history = ((self.fast_history << 1) | count_fast) & HISTORY_MASK
+                self.clip_high_total = clip_high_total
+                self.clip_low_total = clip_low_total
+                self.slow_total = slow_total
+                self.fast_total = fast_total
+                integral = self.integral >> EXTRA
+                saturate_up = (clip_high_total >= CLIP_LIMIT
+                               or (slow_total >= ERROR_LIMIT and fast_total == 0 and integral >= TOP_NEAR))
+                saturate_down = (clip_low_total >= CLIP_LIMIT
+                                 or (fast_total >= ERROR_LIMIT and slow_total == 0 and integral <= BOTTOM_NEAR))
+                if saturate_up or saturate_down:
+                    band = self.band
+                    low = self.record_low if self.record_valid and self.record_low < band else band
+                    high = self.record_high if self.record_valid and self.record_high > band else band
+                    fail = ((band == 127) if saturate_up else (band == 0)) or high - low >= 2 or self.steps == 4
+                    self.record_valid = 1
+                    self.record_low = low
+                    self.record_high = high
+                    if fail:
+                        self.state = FAIL
+                    else:
+                        self.state = STEP
+                        self.stage = STAGE_TARGET
+                        self.up = int(saturate_up)
+                        self.steps += 1
+                    return
+            if lock:
+                self.steps = 0
+                self.record_valid = 0
+            return
+
+        if state == MEASURE:
+            timer = self.timer
+            sum_add = self.sum + count_delta if timer >= 2 and count_valid else self.sum
+            if timer != TRIAL_CYCLES - 1:
+                self.timer = timer + 1
+                self.sum = sum_add
+                return
+            trial = self.trial
+            base = self.base
+            target_sum = ratio << 6
+            base_new = base
+            if trial <= 6:
+                if sum_add <= target_sum:
+                    base_new = trial_band(trial, base)
+            elif trial == 7:
+                self.sum_band = sum_add
+            elif trial == 8:
+                choose = abs(sum_add - target_sum) < abs(self.sum_band - target_sum) and base != 127
+                self.delta = sum_add - self.sum_band
+                self.sum32 = sum_add if choose else self.sum_band
+                if choose:
+                    base_new = base + 1
+            elif trial == 9:
+                self.sum16 = sum_add
+            else:
+                self.sum48 = sum_add
+            self.base = base_new
+            self.timer = 0
+            self.sum = 0
+            if trial == LAST_TRIAL:
+                self.state = SOLVE
+                self.stage = STAGE_SEARCH
+                self.bit = 13
+                self.x = 0
+                self.target = ratio << 31
+            else:
+                self.trial = trial + 1
+                self.band = trial_band(trial + 1, base_new)
+                self.code = trial_code(trial + 1)
+            return
+
+        if state == SOLVE:
+            x_eval = self.x | (1 << self.bit)
+            if self.q_value(x_eval) <= self.target:
+                self.x = x_eval
+            if self.bit == 0:
+                self.state = TRACK
+                self.entry = 1
+            else:
+                self.bit -= 1
+            return
+
+        if state == STEP:
+            if self.gear:
+                self.gear -= 1
+            if self.stage == STAGE_TARGET:
+                offset = (self.delta if self.delta > 0 else 1) << 25
+                value = self.q_value(self.integral >> EXTRA)
+                self.target = value - offset if self.up else value + offset
+                self.stage = STAGE_SEARCH
+                self.bit = 13
+                self.x = 0
+            elif self.stage == STAGE_SEARCH:
+                x_eval = self.x | (1 << self.bit)
+                if self.q_value(x_eval) <= self.target:
+                    self.x = x_eval
+                if self.bit == 0:
+                    self.stage = STAGE_LAND
+                else:
+                    self.bit -= 1
+            else:
+                self.state = TRACK
+                self.band = self.band + 1 if self.up else self.band - 1
+                self.gear = GEAR_CYCLES
+                self.clear_histories()
+            return
+
+        if state == OPEN:
+            self.band = self.band_override & 127

@@ -1,0 +1,108 @@
+// Loop logic of echlock: registers, sequencer, loop filter and lock detector.
+`timescale 1ps/1ps
+`default_nettype none
+
+module echlock_logic #(
+  parameter logic [15:0] CTRL_RESET     = 16'h0090,  // enable 0, auto, N 18
+  parameter logic [15:0] GAIN_RESET     = 16'h10C0,  // K_I 16, K_P 192
+  parameter logic [15:0] HANDOVER_RESET = 16'h0188,  // start weight 0, threshold 6, M 8
+  parameter logic [15:0] BAND_RESET     = 16'h0040,
+  parameter logic [15:0] FINE_RESET     = 16'h2000,
+  parameter int          ENABLE_WAIT    = 16
+) (
+  // analog side
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        early,
+  input  logic [5:0]  count,
+  output logic [6:0]  band,
+  output logic [62:0] fine,
+  output logic        en,
+  output logic        lock,
+
+  // APB
+  input  logic        pclk,
+  input  logic        presetn,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [15:0] pwdata,
+  output logic [15:0] prdata,
+  output logic        pready
+);
+
+  // RESETS
+  logic ref_rst_n, p_rst_n;
+
+  echlock_reset_sync ref_reset (.clk(ref_clk), .arst_n(rst_n),   .rst_n(ref_rst_n));
+  echlock_reset_sync apb_reset (.clk(pclk),    .arst_n(presetn), .rst_n(p_rst_n));
+
+  // REGISTERS
+  logic        enable, restart;
+  logic [1:0]  mode;
+  logic [4:0]  ratio, threshold, w_start;
+  logic [7:0]  k_p, k_i;
+  logic [5:0]  m;
+  logic [6:0]  band_override;
+  logic [13:0] fine_override;
+  logic        cal_done, cal_fail;
+  logic [4:0]  w, slip_count;
+  logic [2:0]  band_steps;
+  logic [13:0] f_current;
+
+  echlock_registers #(
+    .CTRL_RESET     (CTRL_RESET),
+    .GAIN_RESET     (GAIN_RESET),
+    .HANDOVER_RESET (HANDOVER_RESET),
+    .BAND_RESET     (BAND_RESET),
+    .FINE_RESET     (FINE_RESET)
+  ) registers (
+    .pclk, .p_rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+    .ref_clk, .ref_rst_n,
+    .enable, .mode, .ratio, .k_p, .k_i, .m, .threshold, .w_start, .band_override,
+    .fine_override, .restart,
+    .lock, .cal_done, .cal_fail, .w, .band_steps, .slip_count, .band, .f_current
+  );
+
+  // SEQUENCER
+  logic [5:0]  count_delta;
+  logic        count_valid, slip, count_slow, count_fast, clip_high, clip_low;
+  logic [13:0] integral;
+  logic        hold, land, weight_zero, jump_check, tracking;
+  logic [13:0] f_load;
+  logic [4:0]  w_load;
+  logic [1:0]  k_i_shift;
+
+  echlock_sequencer #(
+    .ENABLE_WAIT (ENABLE_WAIT),
+    .BAND_RESET  (BAND_RESET[6:0])
+  ) sequencer (
+    .ref_clk, .rst_n(ref_rst_n),
+    .enable, .mode, .ratio, .w_start, .band_override, .fine_override, .restart,
+    .count_delta, .count_valid, .count_slow, .count_fast, .clip_high, .clip_low,
+    .integral, .w, .lock,
+    .band, .en, .hold, .land, .f_load, .w_load, .weight_zero, .jump_check, .k_i_shift,
+    .tracking, .cal_done, .cal_fail, .band_steps
+  );
+
+  // LOOP FILTER
+  echlock_loop_filter #(
+    .F_RESET (FINE_RESET[13:0])
+  ) filter (
+    .ref_clk, .rst_n(ref_rst_n), .early, .count,
+    .ratio, .k_p, .k_i, .k_i_shift, .m, .threshold,
+    .hold, .land, .f_load, .w_load, .weight_zero, .jump_check,
+    .count_delta, .count_valid, .slip, .count_slow, .count_fast,
+    .clip_high, .clip_low, .integral, .f_current, .w, .fine
+  );
+
+  // LOCK DETECTOR
+  echlock_lock_detector detector (
+    .ref_clk, .rst_n(ref_rst_n), .tracking, .clear(restart), .slip, .w,
+    .lock, .slip_count
+  );
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,444 @@
+// Start-up sequencer: band search, fine curve, tracking, band steps and cal_fail.
+`timescale 1ps/1ps
+`default_nettype none
+
+module echlock_sequencer #(
+  parameter int         ENABLE_WAIT = 16,
+  parameter logic [6:0] BAND_RESET  = 7'd64
+) (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+
+  // registers
+  input  logic        enable,
+  input  logic [1:0]  mode,
+  input  logic [4:0]  ratio,
+  input  logic [4:0]  w_start,
+  input  logic [6:0]  band_override,
+  input  logic [13:0] fine_override,
+  input  logic        restart,
+
+  // loop filter
+  input  logic [5:0]  count_delta,
+  input  logic        count_valid,
+  input  logic        count_slow,
+  input  logic        count_fast,
+  input  logic        clip_high,
+  input  logic        clip_low,
+  input  logic [13:0] integral,
+  input  logic [4:0]  w,
+  input  logic        lock,
+
+  output logic [6:0]  band,
+  output logic        en,
+  output logic        hold,
+  output logic        land,
+  output logic [13:0] f_load,
+  output logic [4:0]  w_load,
+  output logic        weight_zero,
+  output logic        jump_check,
+  output logic [1:0]  k_i_shift,
+  output logic        tracking,
+  output logic        cal_done,
+  output logic        cal_fail,
+  output logic [2:0]  band_steps
+);
+
+  localparam logic [2:0] DISABLED = 3'd0;
+  localparam logic [2:0] WAIT     = 3'd1;
+  localparam logic [2:0] MEASURE  = 3'd2;
+  localparam logic [2:0] SOLVE    = 3'd3;
+  localparam logic [2:0] TRACK    = 3'd4;
+  localparam logic [2:0] STEP     = 3'd5;
+  localparam logic [2:0] FAIL     = 3'd6;
+  localparam logic [2:0] OPEN     = 3'd7;
+
+  localparam logic [1:0] STAGE_TARGET = 2'd0;
+  localparam logic [1:0] STAGE_SEARCH = 2'd1;
+  localparam logic [1:0] STAGE_LAND   = 2'd2;
+
+  localparam int         TRIAL_CYCLES = 66;      // 2 to settle, 64 summed
+  localparam int         LAST_TRIAL   = 10;
+  localparam int         CLIP_LIMIT   = 16;      // of the last 64 cycles
+  localparam int         ERROR_LIMIT  = 4;
+  localparam logic [1:0] GEAR_SHIFT   = 2'd2;    // K_I times 4
+  localparam int         GEAR_CYCLES  = 48;      // after a band step
+  localparam logic [13:0] TOP_NEAR    = 14'(61 * 256);
+  localparam logic [13:0] BOTTOM_NEAR = 14'(2 * 256);
+  localparam logic [13:0] CODE_MAX    = 14'(63 * 256);
+  localparam int         QW = 46;
+  localparam logic [7:0] WAIT_LAST    = (ENABLE_WAIT > 0) ? 8'(ENABLE_WAIT - 1) : 8'd0;
+
+  // STATE
+  logic [2:0]  state_q;
+  logic        entry_q;           // first TRACK cycle loads the filter
+  logic        manual_q;
+  logic [7:0]  timer_q;
+  logic [3:0]  trial_q;
+  logic [6:0]  band_q;
+  logic [6:0]  base_q;
+  logic [5:0]  code_q;
+  logic [11:0] sum_q;
+  logic [11:0] sum_band_q;        // band b at code 32
+  logic [11:0] sum16_q, sum32_q, sum48_q;
+  logic signed [12:0] delta_q;    // band b + 1 minus band b at code 32
+  logic        en_q;
+
+  // solver
+  logic [1:0]  stage_q;
+  logic [3:0]  bit_q;
+  logic [13:0] x_q;
+  logic signed [QW-1:0] target_q;
+  logic        up_q;
+
+  // saturation record
+  logic [63:0] clip_high_history, clip_low_history, slow_history, fast_history;
+  logic [6:0]  clip_high_total, clip_low_total, slow_total, fast_total;
+  logic [2:0]  steps_q;
+  logic        record_valid;
+  logic [6:0]  record_low, record_high;
+  logic [5:0]  gear_q;
+
+  // TRIALS
+  // Trials 0 to 6 set the band bits MSB first at code 32, 7 and 8 measure
+  // bands b and b + 1, and 9 and 10 measure codes 16 and 48 in the chosen band.
+  function automatic logic [6:0] trial_band(input logic [3:0] trial, input logic [6:0] base);
+    if (trial <= 4'd6)      return base | (7'd1 << (4'd6 - trial));
+    else if (trial == 4'd8) return (base == 7'd127) ? base : base + 7'd1;
+    else                    return base;
+  endfunction
+
+  function automatic logic [5:0] trial_code(input logic [3:0] trial);
+    if (trial == 4'd9)       return 6'd16;
+    else if (trial == 4'd10) return 6'd48;
+    else                     return 6'd32;
+  endfunction
+
+  // FINE CURVE
+  // The count sums at codes 16, 32 and 48 give a parabola in u = (X - 32.0) / 16.
+  // Q(X) is twice the 64-cycle sum times 2^24, exact in integers. The
+  // curvature is limited so that the curve rises over the whole fine range.
+  logic signed [13:0]   curve_linear, linear_positive;
+  logic signed [14:0]   curve_raw, curve_limit, curvature;
+  logic [13:0]          x_eval;
+  logic signed [14:0]   u;
+  logic [13:0]          u_magnitude;
+  logic [27:0]          u_square;
+  logic signed [28:0]   linear_term;
+  logic signed [43:0]   curve_term;
+  logic signed [QW-1:0] q_value;
+
+  assign curve_linear    = $signed({2'b00, sum48_q}) - $signed({2'b00, sum16_q});
+  assign linear_positive = (curve_linear > 14'sd0) ? curve_linear : 14'sd1;
+  assign curve_raw       = $signed({3'b000, sum48_q}) + $signed({3'b000, sum16_q})
+                         - $signed({2'b00, sum32_q, 1'b0});
+  assign curve_limit     = 15'(linear_positive >>> 2);
+  assign curvature       = (curve_raw > curve_limit) ? curve_limit
+                         : (curve_raw < -curve_limit) ? -curve_limit
+                         : curve_raw;
+
+  assign x_eval      = (stage_q == STAGE_TARGET) ? integral : (x_q | (14'd1 << bit_q));
+  assign u           = $signed({1'b0, x_eval}) - 15'sd8192;
+  assign u_magnitude = u[14] ? 14'(-u) : u[13:0];
+  assign u_square    = u_magnitude * u_magnitude;
+  assign linear_term = linear_positive * u;
+  assign curve_term  = curvature * $signed({1'b0, u_square});
+  assign q_value     = (QW'($signed({1'b0, sum32_q})) <<< 25) + (QW'(linear_term) <<< 12) + QW'(curve_term);
+
+  logic signed [QW-1:0] band_offset;
+  logic                 q_below;
+
+  assign band_offset = QW'((delta_q > 13'sd0) ? delta_q : 13'sd1) <<< 25;
+  assign q_below     = (q_value <= target_q);
+
+  // SATURATION
+  logic        tracking_auto;
+  logic [6:0]  clip_high_next, clip_low_next, slow_next, fast_next;
+  logic        saturate_up, saturate_down, saturate;
+  logic [6:0]  low_next, high_next;
+  logic        step_fail;
+
+  assign tracking_auto = (state_q == TRACK) && !entry_q && !manual_q;
+
+  assign clip_high_next = clip_high_total + 7'(clip_high) - 7'(clip_high_history[63]);
+  assign clip_low_next  = clip_low_total + 7'(clip_low) - 7'(clip_low_history[63]);
+  assign slow_next      = slow_total + 7'(count_slow) - 7'(slow_history[63]);
+  assign fast_next      = fast_total + 7'(count_fast) - 7'(fast_history[63]);
+
+  assign saturate_up   = (clip_high_next >= 7'(CLIP_LIMIT))
+                      || (slow_next >= 7'(ERROR_LIMIT) && fast_next == 7'd0 && integral >= TOP_NEAR);
+  assign saturate_down = (clip_low_next >= 7'(CLIP_LIMIT))
+                      || (fast_next >= 7'(ERROR_LIMIT) && slow_next == 7'd0 && integral <= BOTTOM_NEAR);
+  assign saturate      = tracking_auto && (saturate_up || saturate_down);
+
+  assign low_next  = (record_valid && record_low < band_q) ? record_low : band_q;
+  assign high_next = (record_valid && record_high > band_q) ? record_high : band_q;
+  assign step_fail = (saturate_up ? (band_q == 7'd127) : (band_q == 7'd0))
+                  || (high_next - low_next >= 7'd2)
+                  || (steps_q == 3'd4);
+
+  // START
+  logic [2:0] start_state;
+
+  always_comb begin
+    case (mode)
+      2'd1:    start_state = TRACK;
+      2'd2:    start_state = OPEN;
+      default: start_state = MEASURE;
+    endcase
+  end
+
+  // SEQUENCE
+  logic [11:0] sum_add, target_sum;
+  logic [12:0] error_band, error_next;
+  logic        choose_next;
+
+  assign sum_add    = (timer_q >= 8'd2 && count_valid) ? sum_q + 12'(count_delta) : sum_q;
+  assign target_sum = {1'b0, ratio, 6'd0};
+  assign error_band = (sum_band_q > target_sum) ? 13'(sum_band_q - target_sum) : 13'(target_sum - sum_band_q);
+  assign error_next = (sum_add > target_sum) ? 13'(sum_add - target_sum) : 13'(target_sum - sum_add);
+  assign choose_next = (error_next < error_band) && (base_q != 7'd127);
+
+  logic [6:0] base_new;
+
+  always_comb begin
+    base_new = base_q;
+    if (trial_q <= 4'd6) begin
+      if (sum_add <= target_sum) base_new = trial_band(trial_q, base_q);
+    end else if (trial_q == 4'd8 && choose_next) begin
+      base_new = base_q + 7'd1;
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q           <= DISABLED;
+      entry_q           <= 1'b0;
+      manual_q          <= 1'b0;
+      timer_q           <= '0;
+      trial_q           <= '0;
+      band_q            <= BAND_RESET;
+      base_q            <= '0;
+      code_q            <= 6'd32;
+      sum_q             <= '0;
+      sum_band_q        <= '0;
+      sum16_q           <= '0;
+      sum32_q           <= '0;
+      sum48_q           <= '0;
+      delta_q           <= '0;
+      en_q              <= 1'b0;
+      stage_q           <= STAGE_TARGET;
+      bit_q             <= '0;
+      x_q               <= '0;
+      target_q          <= '0;
+      up_q              <= 1'b0;
+      clip_high_history <= '0;
+      clip_low_history  <= '0;
+      slow_history      <= '0;
+      fast_history      <= '0;
+      clip_high_total   <= '0;
+      clip_low_total    <= '0;
+      slow_total        <= '0;
+      fast_total        <= '0;
+      steps_q           <= '0;
+      record_valid      <= 1'b0;
+      record_low        <= '0;
+      record_high       <= '0;
+      gear_q            <= '0;
+    end else if (!enable || restart || state_q == DISABLED || state_q == WAIT) begin
+      // DISABLED, WAIT AND RESTART
+      band_q            <= band_override;
+      entry_q           <= 1'b0;
+      timer_q           <= '0;
+      clip_high_history <= '0;
+      clip_low_history  <= '0;
+      slow_history      <= '0;
+      fast_history      <= '0;
+      clip_high_total   <= '0;
+      clip_low_total    <= '0;
+      slow_total        <= '0;
+      fast_total        <= '0;
+      steps_q           <= '0;
+      record_valid      <= 1'b0;
+      gear_q            <= '0;
+      if (!enable) begin
+        state_q <= DISABLED;
+        en_q    <= 1'b0;
+      end else if ((state_q == WAIT && !restart && timer_q == WAIT_LAST)
+                   || ENABLE_WAIT == 0) begin
+        state_q  <= start_state;
+        en_q     <= 1'b1;
+        entry_q  <= (start_state == TRACK);
+        manual_q <= (start_state == TRACK);
+        trial_q  <= '0;
+        base_q   <= '0;
+        sum_q    <= '0;
+        code_q   <= 6'd32;
+        if (start_state == MEASURE) band_q <= trial_band(4'd0, 7'd0);
+      end else begin
+        state_q <= WAIT;
+        en_q    <= 1'b1;
+        timer_q <= (state_q == WAIT && !restart) ? timer_q + 8'd1 : 8'd0;
+      end
+    end else begin
+      case (state_q)
+
+        // BAND SEARCH AND FINE CURVE
+        MEASURE: begin
+          if (timer_q == 8'(TRIAL_CYCLES - 1)) begin
+            if (trial_q == 4'd7) begin
+              sum_band_q <= sum_add;
+            end else if (trial_q == 4'd8) begin
+              delta_q <= $signed({1'b0, sum_add}) - $signed({1'b0, sum_band_q});
+              sum32_q <= choose_next ? sum_add : sum_band_q;
+            end else if (trial_q == 4'd9) begin
+              sum16_q <= sum_add;
+            end else if (trial_q == 4'd10) begin
+              sum48_q <= sum_add;
+            end
+            base_q  <= base_new;
+            timer_q <= '0;
+            sum_q   <= '0;
+            if (trial_q == 4'(LAST_TRIAL)) begin
+              state_q  <= SOLVE;
+              stage_q  <= STAGE_SEARCH;
+              bit_q    <= 4'd13;
+              x_q      <= '0;
+              target_q <= QW'(ratio) <<< 31;
+            end else begin
+              trial_q <= trial_q + 4'd1;
+              band_q  <= trial_band(trial_q + 4'd1, base_new);
+              code_q  <= trial_code(trial_q + 4'd1);
+            end
+          end else begin
+            timer_q <= timer_q + 8'd1;
+            sum_q   <= sum_add;
+          end
+        end
+
+        // START CODE
+        SOLVE: begin
+          if (q_below) x_q <= x_eval;
+          if (bit_q == 4'd0) begin
+            state_q <= TRACK;
+            entry_q <= 1'b1;
+          end else begin
+            bit_q <= bit_q - 4'd1;
+          end
+        end
+
+        // TRACKING
+        TRACK: begin
+          entry_q <= 1'b0;
+          if (gear_q != 6'd0) gear_q <= gear_q - 6'd1;
+          if (tracking_auto) begin
+            clip_high_history <= {clip_high_history[62:0], clip_high};
+            clip_low_history  <= {clip_low_history[62:0], clip_low};
+            slow_history      <= {slow_history[62:0], count_slow};
+            fast_history      <= {fast_history[62:0], count_fast};
+            clip_high_total   <= clip_high_next;
+            clip_low_total    <= clip_low_next;
+            slow_total        <= slow_next;
+            fast_total        <= fast_next;
+          end
+          if (saturate) begin
+            record_valid <= 1'b1;
+            record_low   <= low_next;
+            record_high  <= high_next;
+            if (step_fail) begin
+              state_q <= FAIL;
+            end else begin
+              state_q <= STEP;
+              stage_q <= STAGE_TARGET;
+              up_q    <= saturate_up;
+              steps_q <= steps_q + 3'd1;
+            end
+          end else if (lock) begin
+            steps_q      <= '0;
+            record_valid <= 1'b0;
+          end
+        end
+
+        // BAND STEP
+        // The integral's frequency on the fine curve, less one band step,
+        // gives the landing code in the new band. The loop keeps running.
+        STEP: begin
+          if (gear_q != 6'd0) gear_q <= gear_q - 6'd1;
+          case (stage_q)
+            STAGE_TARGET: begin
+              target_q <= up_q ? q_value - band_offset : q_value + band_offset;
+              stage_q  <= STAGE_SEARCH;
+              bit_q    <= 4'd13;
+              x_q      <= '0;
+            end
+            STAGE_SEARCH: begin
+              if (q_below) x_q <= x_eval;
+              if (bit_q == 4'd0) stage_q <= STAGE_LAND;
+              else               bit_q <= bit_q - 4'd1;
+            end
+            default: begin
+              state_q           <= TRACK;
+              band_q            <= up_q ? band_q + 7'd1 : band_q - 7'd1;
+              gear_q            <= 6'(GEAR_CYCLES);
+              clip_high_history <= '0;
+              clip_low_history  <= '0;
+              slow_history      <= '0;
+              fast_history      <= '0;
+              clip_high_total   <= '0;
+              clip_low_total    <= '0;
+              slow_total        <= '0;
+              fast_total        <= '0;
+            end
+          endcase
+        end
+
+        // FAIL holds the loop at w = 0 and OPEN holds the registers' codes
+        OPEN: band_q <= band_override;
+
+        default: ;
+      endcase
+    end
+  end
+
+  // OUTPUTS
+  logic [13:0] x_landing;
+
+  assign x_landing = (x_q > CODE_MAX) ? CODE_MAX : x_q;
+
+  always_comb begin
+    hold   = 1'b1;
+    land   = 1'b0;
+    f_load = fine_override;
+    w_load = 5'd0;
+    case (state_q)
+      MEASURE, SOLVE: f_load = {code_q, 8'd0};
+      TRACK: begin
+        hold = entry_q;
+        if (entry_q) begin
+          f_load = manual_q ? fine_override : x_landing;
+          w_load = manual_q ? w_start : 5'd0;
+        end
+      end
+      STEP: begin
+        hold   = 1'b0;
+        land   = (stage_q == STAGE_LAND);
+        f_load = x_landing;
+      end
+      FAIL: hold = 1'b0;
+      default: ;
+    endcase
+  end
+
+  assign tracking    = (state_q == TRACK && !entry_q) || state_q == STEP;
+  assign jump_check  = tracking || state_q == FAIL;
+  assign weight_zero = (state_q == FAIL);
+  assign k_i_shift   = (jump_check && (w == 5'd0 || gear_q != 6'd0)) ? GEAR_SHIFT : 2'd0;
+  assign band        = band_q;
+  assign en          = en_q;
+  assign cal_done    = (state_q == TRACK || state_q == STEP || state_q == FAIL);
+  assign cal_fail    = (state_q == FAIL);
+  assign band_steps  = steps_q;
+
+endmodule
+
+`default_nettype wire

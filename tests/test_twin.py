@@ -1,0 +1,201 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from echlock.plant import Plant, period_table, typed_in_parameters  # noqa: E402
+from echlock.twin import F_MAX, STATE_NAMES, LogicTwin  # noqa: E402
+
+LOGIC_RTL = [ROOT / "rtl" / name for name in (
+    "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
+    "echlock_logic.sv")]
+TRACE_BENCH = ROOT / "tests" / "cases" / "tb_logic_trace.sv"
+
+
+def closed_loop(twin, plant, cycles, action=None):
+    """Twin and plant in a loop; returns the pins given and the outputs after each edge."""
+    pins, outputs = [], []
+    early, count = plant.pins()
+    for k in range(cycles):
+        if action:
+            action(k, twin, plant)
+        pins.append((early, count))
+        out = twin.step(early, count)
+        outputs.append(out)
+        early, count = plant.step(out.band, out.fine_code, out.en)
+    return pins, outputs
+
+
+# KNOWN ANSWERS
+
+def test_delta_sigma_mean_in_open_loop():
+    twin = LogicTwin(mode=2, enable=1, enable_wait=0, fine_override=20 * 256 + 77)
+    codes = [twin.step(0, 0).fine_code for _ in range(257)]
+    assert set(codes[1:]) == {20, 21}
+    assert sum(codes[1:]) == 256 * 20 + 77
+
+
+def test_disabled_outputs_follow_the_registers():
+    twin = LogicTwin(band_override=17, fine_override=40 * 256 + 128)
+    for _ in range(5):
+        out = twin.step(1, 5)
+    assert (out.en, out.band, out.w, out.lock, out.state) == (0, 17, 0, 0, "disabled")
+    assert out.f == (40 * 256 + 128) << 6
+
+
+def test_frequency_path_step():
+    # w = 0, k_p = 16: a count one above N moves F by -2 K_P = -32/256 of a code
+    twin = LogicTwin(mode=1, enable=1, enable_wait=0, ratio=18, k_p=16, k_i=0, w_start=0)
+    count = 0
+    for _ in range(6):
+        count = (count + 18) % 64
+        twin.step(0, count)
+    before = twin.integral
+    count = (count + 19) % 64
+    twin.step(0, count)
+    assert twin.integral - before == -32 * 64
+
+
+def test_search_ends_on_the_nearest_band():
+    params = typed_in_parameters("tt")
+    table = period_table(params["dco"])
+    for ratio in (12, 15, 18):
+        twin = LogicTwin(ratio=ratio, enable=1)
+        plant = Plant(params, ratio, seed=5, noise=False)
+        closed_loop(twin, plant, 16 + 11 * 66 + 16)
+        target = ratio * 250e6
+        at_32 = 1 / table[:, 32]
+        below = int(np.flatnonzero(at_32 <= target)[-1])
+        nearest = min((below, below + 1), key=lambda band: abs(at_32[band] - target))
+        assert twin.band == nearest, ratio
+        assert twin.state_name == "track"
+        # The start code comes from 64-cycle sums, each good to 3.9 MHz, so the
+        # DCO must start within two sums' resolution of the target.
+        start = np.interp(twin.integral / 16384, np.arange(64), 1 / table[nearest])
+        assert abs(start - target) < 2 * 250e6 / 64, (ratio, twin.integral / 16384)
+
+
+@pytest.mark.parametrize("ratio", [12, 18])
+def test_cold_start_locks(ratio):
+    twin = LogicTwin(ratio=ratio, enable=1)
+    plant = Plant(typed_in_parameters("ss"), ratio, seed=2, phase_ui=0.4)
+    _, outputs = closed_loop(twin, plant, 2000)
+    locked = [k for k, out in enumerate(outputs) if out.lock]
+    assert locked and locked[0] < 1500
+    assert all(out.lock for out in outputs[locked[0]:])
+
+
+@pytest.mark.parametrize("jump", [3.0, -3.0])
+def test_phase_jump_takes_no_count_term(jump):
+    twin = LogicTwin(ratio=15, enable=1)
+    plant = Plant(typed_in_parameters("tt"), 15, seed=1, noise=False)
+    closed_loop(twin, plant, 1600)
+    assert twin.lock
+    plant.jump(jump)
+    early, count = plant.pins()
+    for _ in range(3):
+        before = twin.integral
+        out = twin.step(early, count)
+        early, count = plant.step(out.band, out.fine_code, out.en)
+        if twin.jump:
+            break
+    assert twin.jump == 1 and twin.w == 0 and twin.lock == 0
+    assert abs(twin.count_delta - 15) == 3
+    assert abs(twin.integral - before) == twin.k_i * 64
+
+
+def test_two_large_count_errors_in_a_row_act():
+    twin = LogicTwin(mode=1, enable=1, enable_wait=0, ratio=15, k_p=16, k_i=0, w_start=0)
+    count = 0
+    for _ in range(6):
+        count = (count + 15) % 64
+        twin.step(0, count)
+    before = twin.integral
+    count = (count + 12) % 64
+    twin.step(0, count)
+    assert twin.jump == 1 and twin.integral == before
+    count = (count + 12) % 64
+    twin.step(0, count)
+    assert twin.jump == 0 and twin.integral - before == 16 * 16 * 8 * 3
+
+
+def test_unreachable_target_ends_in_cal_fail():
+    # N = 18 asks for 4.5 GHz, which the DCO at ss with every band reaches,
+    # so the DCO here is slowed by half to leave the target out of reach.
+    twin = LogicTwin(ratio=18, enable=1)
+    plant = Plant(typed_in_parameters("ss"), 18, seed=3, noise=False)
+    plant.frequency_shift = -0.5
+    _, outputs = closed_loop(twin, plant, 3000)
+    assert outputs[-1].cal_fail == 1
+    assert outputs[-1].lock == 0 and outputs[-1].w == 0
+    assert all(out.f <= F_MAX for out in outputs)
+
+
+# AGAINST THE RTL
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def rtl_outputs(tmp_path, pins, ctrl, extra=()):
+    image = tmp_path / "trace.vvp"
+    command = [tool("iverilog"), "-g2012", "-s", "tb_logic_trace", "-o", str(image),
+               f"-Ptb_logic_trace.CTRL_RESET={ctrl}", *extra, *map(str, LOGIC_RTL), str(TRACE_BENCH)]
+    compiled = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    (tmp_path / "stimulus.txt").write_text("".join(f"{e} {c}\n" for e, c in pins))
+    run = subprocess.run([tool("vvp"), "-n", str(image)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=600)
+    assert run.returncode == 0, run.stderr
+    assert f"RESULT cycles={len(pins)}" in run.stdout, run.stdout[-2000:]
+    rows = [tuple(int(v) for v in line.split()) for line in (tmp_path / "outputs.txt").read_text().splitlines()]
+    assert len(rows) == len(pins)
+    return rows
+
+
+def twin_rows(outputs):
+    return [(o.band, o.fine_code, o.f, o.w, o.lock, o.en, o.cal_done, o.cal_fail, o.band_steps,
+             o.slip_count, STATE_NAMES.index(o.state)) for o in outputs]
+
+
+def assert_same(rows, outputs):
+    expected = twin_rows(outputs)
+    for k, (rtl, twin) in enumerate(zip(rows, expected)):
+        assert rtl == twin, f"cycle {k}: rtl {rtl}, twin {twin}"
+
+
+@pytest.mark.parametrize("corner, ratio, jump_at", [("ss", 12, 1700), ("ff", 18, None)])
+def test_rtl_matches_twin_in_auto_mode(tmp_path, corner, ratio, jump_at):
+    twin = LogicTwin(ratio=ratio, enable=1)
+    plant = Plant(typed_in_parameters(corner), ratio, seed=11, phase_ui=0.3)
+
+    def action(k, twin, plant):
+        if k == jump_at:
+            plant.jump(3.0)
+
+    pins, outputs = closed_loop(twin, plant, 2200, action)
+    assert any(out.lock for out in outputs)
+    rows = rtl_outputs(tmp_path, pins, 1 | ratio << 3)
+    assert_same(rows, outputs)
+
+
+def test_rtl_matches_twin_in_manual_mode(tmp_path):
+    settings = dict(ratio=18, band_override=96, fine_override=27 * 256 + 100, w_start=16,
+                    k_p=192, k_i=16, mode=1, enable=1, enable_wait=0)
+    twin = LogicTwin(**settings)
+    plant = Plant(typed_in_parameters("tt"), 18, seed=4, phase_ui=0.28)
+    pins, outputs = closed_loop(twin, plant, 400)
+    handover = 8 | 6 << 6 | 16 << 11
+    rows = rtl_outputs(tmp_path, pins, 1 | 1 << 1 | 18 << 3, [
+        "-Ptb_logic_trace.BAND_RESET=96", f"-Ptb_logic_trace.FINE_RESET={27 * 256 + 100}",
+        f"-Ptb_logic_trace.HANDOVER_RESET={handover}", "-Ptb_logic_trace.ENABLE_WAIT=0"])
+    assert_same(rows, outputs)
