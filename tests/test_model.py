@@ -257,3 +257,81 @@ def test_garbled_parameters_fail(damage):
     damage(parameters)
     with pytest.raises(ValueError):
         model.check_parameters(parameters)
+
+
+# LOOP AROUND THE PLANT AND THE TWIN
+
+def twin_parameters():
+    from echlock.plant import typed_in_parameters
+    return typed_in_parameters("tt")
+
+
+@pytest.mark.parametrize("w", [0, 5, 16])
+def test_equation_matches_the_twin_at_a_held_weight(w):
+    from echlock.twin import LogicTwin
+
+    rng = np.random.default_rng(5)
+    twin = LogicTwin(ratio=15, enable=1, mode=1, band_override=80, fine_override=int(30.3 * 256),
+                     w_start=w, enable_wait=0)
+    equation = model.EquationLogic(15, 80, 30.3, w)
+    capture = 0
+    for k in range(2000):
+        early = int(rng.random() < 0.5)
+        capture = (capture + 15 + int(rng.choice([0] * 40 + [1, -1, 3]))) % 64
+        twin.w = w
+        expected = twin.step(early, capture)
+        got = equation.step(early, capture)
+        if k == 1:
+            # the twin loads its presets in its first two edges
+            equation.integral, equation.sigma = twin.integral, twin.sigma
+        elif k > 1:
+            assert (got.f, got.fine_code) == (expected.f, expected.fine_code), k
+
+
+def test_loop_gain_row_as_built_and_with_a_doubled_frequency_path():
+    parameters = twin_parameters()
+    band = model.nearest_band(parameters, 15)
+    for w in (0, 8, 16):
+        assert abs(model.gain_case(parameters, 15, w)["gain_error_pct"]) < 20
+    doubled = model.EquationLogic(15, band, model.GAIN_CODE, 0, freq_scale=2)
+    assert model.gain_case(parameters, 15, 0, logic=doubled)["gain_error_pct"] > 20
+
+
+def test_replay_starts_from_the_initial_phase():
+    parameters = twin_parameters()
+    band = model.nearest_band(parameters, 18)
+    placed = model.centred(parameters, band, 25.3, 18)
+    start = {"ratio": 18, "band": band, "fine": 25.3, "k_p": 192, "k_i": 16, "m": 8, "threshold": 6,
+             "w_start": 16, "initial_phase_ui": -0.28, "dco_code": 25,
+             "dco_frequency_hz": 1 / model.dco_period(placed, band, 25), "cycles": 110}
+    lag = model.replay(parameters, start)
+    assert len(lag) == 110
+    assert lag[0] == pytest.approx(-0.28, abs=1e-9)
+    # the loop pulls the DCO back: the lag rises towards the lock point and settles
+    assert np.ptp(lag[-32:]) < 0.1
+    assert abs(np.mean(lag[-32:]) - round(np.mean(lag[-32:]))) < 0.05
+    assert lag[10] > lag[0]
+
+
+@pytest.mark.parametrize("damage", [
+    lambda s: s.pop("band"),
+    lambda s: s.update(initial_phase_ui="0.3"),
+    lambda s: s.update(initial_phase_ui=float("nan")),
+    lambda s: s.update(ratio=30),
+    lambda s: s.update(dco_frequency_hz=0.0),
+])
+def test_garbled_replay_start_fails(damage):
+    parameters = twin_parameters()
+    start = {"ratio": 18, "band": 90, "fine": 25.0, "k_p": 192, "k_i": 16, "m": 8, "threshold": 6,
+             "w_start": 16, "initial_phase_ui": -0.28, "dco_code": 25, "dco_frequency_hz": 4.5e9,
+             "cycles": 20}
+    damage(start)
+    with pytest.raises(ValueError):
+        model.replay(parameters, start)
+
+
+def test_relock_case_counts_two_handovers():
+    case = model.relock_case(twin_parameters(), 18, 32.5, 3.0)
+    assert case["relocked"]
+    assert case["relock_handovers"] == 2
+    assert 150 < case["relock_cycles"] < model.RELOCK_LIMIT
