@@ -195,25 +195,53 @@ def refine(run, header, netlist, vdd, band, fine, slope):
     raise RunFailed("the fine preset did not settle in three start runs")
 
 
-def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    cycles = CYCLES
+def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES):
+    """Lock the whole loop on transistors at one corner and replay it in the model.
 
-    band, fine, slope = presets(run, header, netlist, vdd)
-    fine, last_edge, period = refine(run, header, netlist, vdd, band, fine, slope)
-    folder = run / "loop"
-    folder.mkdir(exist_ok=True)
-    compile_logic(folder, band, fine)
+    folder     run folder (Path or str); the start-up runs go to folder/start and the
+               locking run to folder/loop
+    header     signoff's header for the corner ($SIGNOFF_HEADER)
+    netlist    signoff's netlist of the cells ($SIGNOFF_NETLIST)
+    vdd        supply in volts ($SIGNOFF_VDD)
+    parameters plant parameters at the corner from echlock.blocks.measure, in the
+               layout of the plant parameter dict; the presets come from its DCO fit
+               through echlock.model.dco_period(parameters, band, code) and the
+               sampling instant from parameters["sampler"]["delay_s"]
+    replay     the model's replay entry point, called once as replay(parameters, start)
+               with start a dict of:
+                 ratio, band, fine (preset F in fine codes, float),
+                 k_p, k_i (1/256 of a fine code), m, threshold, w_start (sixteenths),
+                 initial_phase_ui: output phase at the first reference edge at which
+                   the logic acts, less the lock point, in UI, positive when the DCO lags,
+                 dco_frequency_hz: DCO frequency at the preset band and fine code from
+                   the last start-up run,
+                 cycles: reference edges to return;
+               it returns a sequence of cycles floats, the output phase at each of
+               those reference edges (UI, same sign, element 0 at the start edge, any
+               constant offset)
+    cycles     reference cycles of the locking run
+
+    Prints every figure of the lock bench as "name = value" lines on stdout (locked,
+    settle_cycles, dj_pp_ps, ref_spur_dbc, initial_phase_error_ui, step_error_pct,
+    preset_band, preset_fine, start_runs, cpu_s_per_cycle and the hold checks), so the
+    caller prints none of these itself, and returns the same figures in a dict.
+    Raises RunFailed (or ValueError from a measurement) when a run fails, stops short
+    or leaves a record that cannot be read; the caller must then exit non-zero.
+    """
+    run_folder = Path(folder)
+    band, fine, slope = presets(run_folder, header, netlist, vdd)
+    fine, last_edge, period = refine(run_folder, header, netlist, vdd, band, fine, slope)
+    loop_folder = run_folder / "loop"
+    loop_folder.mkdir(exist_ok=True)
+    compile_logic(loop_folder, band, fine)
 
     # first sampling instant LEAD_UI after a DCO rising edge, about 3.2 ns in
     k = int(np.ceil((3.2e-9 - last_edge) / period))
     t_ref = last_edge + k * period + LEAD_UI * period - SAMPLER_DELAY
 
     t_stop = t_ref + (cycles + 0.75) / F_REF
-    seconds = ngspice(folder, loop_deck(header, netlist, t_ref, t_stop, vdd))
-    table = finished(waves.read_table(folder / "waves.txt"), t_stop)
+    seconds = ngspice(loop_folder, loop_deck(header, netlist, t_ref, t_stop, vdd))
+    table = finished(waves.read_table(loop_folder / "waves.txt"), t_stop)
     out_edges = edges(table, "v(clk_out)", vdd)
     ref_edges = edges(table, "v(ref)", vdd)
     ref_edges = ref_edges[ref_edges < t_stop - 0.75 / F_REF]
@@ -221,23 +249,35 @@ def main():
     early = waves.levels_at(table["time"], table["v(early)"], ref_edges + 0.75 / F_REF, vdd / 2)
     figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=HOLD_CYCLES)
 
-    np.savetxt(folder / "phase.txt", np.column_stack([np.arange(len(figures["phase"])), figures["phase"]]),
+    np.savetxt(loop_folder / "phase.txt", np.column_stack([np.arange(len(figures["phase"])), figures["phase"]]),
                header="cycle phase_ui", fmt=["%d", "%.6f"])
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine:.3f}")
-    print(f"start_period_ps = {period * 1e12:.3f}")
-    print(f"initial_phase_error_ui = {figures['initial_phase_error_ui']:.4f}")
-    print(f"cycles = {figures['cycles']}")
-    print(f"settle_cycles = {figures['settle_cycles']}")
-    print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
-    print(f"ref_spur_dbc = {figures['ref_spur_dbc']:.2f}")
-    print(f"cpu_s_per_cycle = {seconds / cycles:.2f}")
     if abs(figures["initial_phase_error_ui"]) < 0.25:
         figures["locked"] = 0
         figures["failed"].append("initial phase error under a quarter output period")
+    printed = {
+        "preset_band": band,
+        "preset_fine": round(fine, 3),
+        "start_period_ps": round(period * 1e12, 3),
+        "initial_phase_error_ui": round(figures["initial_phase_error_ui"], 4),
+        "cycles": figures["cycles"],
+        "settle_cycles": figures["settle_cycles"],
+        "dj_pp_ps": round(figures["dj_pp_ps"], 3),
+        "ref_spur_dbc": round(figures["ref_spur_dbc"], 2),
+        "cpu_s_per_cycle": round(seconds / cycles, 2),
+        "locked": int(figures["locked"]),
+    }
     for reason in figures["failed"]:
         print(f"not locked: {reason}", file=sys.stderr)
-    print(f"locked = {int(figures['locked'])}")
+    for name, value in printed.items():
+        print(f"{name} = {value}")
+    return printed
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    run(folder, header, netlist, vdd, None, None)
     return 0
 
 
