@@ -1,6 +1,8 @@
 import math
+from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 LOCK_PHASE_PP_UI = 0.1      # peak-to-peak phase in the hold window
 LONGEST_EARLY_RUN = 8       # equal sampler decisions in a row
@@ -147,3 +149,155 @@ def _reference_spur(times, n_ratio):
     if amplitude <= 0:
         return SPUR_FLOOR_DBC
     return max(20 * math.log10(amplitude / 2), SPUR_FLOOR_DBC)
+
+
+# PRESETS
+
+def choose_preset(period, ratio, f_ref, steep_code=24):
+    """Band and fine code that give ratio * f_ref, from a period model period(band, code) in s.
+
+    The band bits are searched at code 32, MSB first, as the sequencer does it.
+    Of the two bands around the target, the one that needs a code nearest
+    steep_code is taken, because the fine curve is steepest in its lower half.
+    Returns (band, code, slope), slope in Hz a code at that code.
+    """
+    target = ratio * f_ref
+    if not target > 0:
+        raise ValueError("ratio and f_ref must be positive")
+
+    def frequency(band, code):
+        value = period(band, code)
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"period model gives {value!r} at band {band}, code {code}")
+        return 1 / value
+
+    band = 0
+    for bit in reversed(range(7)):
+        if frequency(band | 1 << bit, 32) <= target:
+            band |= 1 << bit
+
+    candidates = []
+    for choice in (band, band + 1):
+        if choice > 127:
+            continue
+        curve = np.array([frequency(choice, code) for code in range(64)])
+        if np.any(np.diff(curve) <= 0):
+            raise ValueError(f"band {choice} does not tune up with the fine code")
+        if not curve[0] <= target <= curve[-1]:
+            continue
+        code = float(optimize.brentq(lambda x: frequency(choice, x) - target, 0, 63, xtol=1e-6))
+        low, high = max(code - 0.5, 0.0), min(code + 0.5, 63.0)
+        slope = (frequency(choice, high) - frequency(choice, low)) / (high - low)
+        candidates.append((abs(code - steep_code), choice, code, slope))
+    if not candidates:
+        raise ValueError(f"no band reaches {target / 1e9:.4f} GHz within its fine range")
+    _, band, code, slope = min(candidates)
+    return band, code, slope
+
+
+# LOGIC TRACE
+
+TRACE_COLUMNS = ("time_ps", "f", "w", "fine", "band", "capture", "count", "early", "lock")
+
+
+def read_trace(path):
+    """The co-simulated logic's trace: one line per ref_clk rising edge, TRACE_COLUMNS as integers."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no logic trace")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(TRACE_COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(TRACE_COLUMNS)}")
+        try:
+            rows.append([int(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not an integer in {fields}") from None
+    if not rows:
+        raise ValueError(f"{path}: empty logic trace")
+    data = np.array(rows, dtype=np.int64)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: trace times are not strictly increasing")
+    return {name: data[:, column].copy() for column, name in enumerate(TRACE_COLUMNS)}
+
+
+def hold_checks(trace, ref_edges, first, stop, ratio, weight=16):
+    """Counts and weight that the logic used in reference cycles first to stop - 1.
+
+    Cycle k takes the trace line whose ref_clk edge falls in [ref_edges[k],
+    ref_edges[k + 1]), and exactly one line must fall there. Every count must be
+    ratio and every w must be weight; lock is returned for information.
+    """
+    ref = _edges(ref_edges, "ref_edges")
+    if not 0 <= first < stop < ref.size:
+        raise ValueError(f"hold window {first} to {stop} outside the {ref.size} reference edges")
+    for name in ("time_ps", "count", "w", "lock"):
+        if name not in trace or np.ndim(trace[name]) != 1 or len(trace[name]) != len(trace["time_ps"]):
+            raise ValueError(f"logic trace has no proper {name} column")
+    times = np.asarray(trace["time_ps"], dtype=float) * 1e-12
+    opens = np.searchsorted(times, ref[first:stop], side="left")
+    closes = np.searchsorted(times, ref[first + 1:stop + 1], side="left")
+    lines = closes - opens
+    if np.any(lines != 1):
+        cycle = first + int(np.argmax(lines != 1))
+        raise ValueError(f"the logic trace holds {lines[cycle - first]} lines in reference cycle {cycle}, needs 1")
+    counts = np.asarray(trace["count"])[opens]
+    weights = np.asarray(trace["w"])[opens]
+    locks = np.asarray(trace["lock"])[opens]
+
+    failed = []
+    if np.any(counts != ratio):
+        failed.append("logic count")
+    if np.any(weights != weight):
+        failed.append("weight")
+    return {
+        "failed": failed,
+        "count_errors": int(np.count_nonzero(counts != ratio)),
+        "counts": [int(count) for count in counts],
+        "w_min": int(weights.min()),
+        "w_max": int(weights.max()),
+        "lock_cycles": int(np.count_nonzero(locks == 1)),
+    }
+
+
+# MODEL AGREEMENT
+
+def step_error_pct(measured, replayed, settle_cycles, hold_cycles):
+    """Largest difference of two phase trajectories over the settling, in percent of the initial error.
+
+    measured and replayed hold the output phase (UI) at the same reference edges,
+    element 0 at the start edge. Each is taken from its own mean over the last
+    hold_cycles edges of measured, and the difference is searched over edges 0
+    to settle_cycles. The initial error is measured[0] so taken.
+    """
+    measured = _trajectory(measured, "measured")
+    replayed = _trajectory(replayed, "replayed")
+    if isinstance(hold_cycles, bool) or int(hold_cycles) != hold_cycles or not 0 < hold_cycles < measured.size:
+        raise ValueError(f"hold_cycles must lie between 1 and {measured.size - 1}, not {hold_cycles!r}")
+    if isinstance(settle_cycles, bool) or int(settle_cycles) != settle_cycles \
+            or not 0 < settle_cycles <= measured.size - hold_cycles:
+        raise ValueError(f"settle_cycles must lie between 1 and {measured.size - hold_cycles}, not {settle_cycles!r}")
+    if replayed.size < measured.size:
+        raise ValueError(f"the replay holds {replayed.size} edges, the run {measured.size}")
+    hold = slice(measured.size - int(hold_cycles), measured.size)
+    measured = measured - np.mean(measured[hold])
+    replayed = replayed[:measured.size] - np.mean(replayed[hold])
+    initial = abs(measured[0])
+    if initial == 0:
+        raise ValueError("no initial phase error")
+    window = slice(0, int(settle_cycles) + 1)
+    return float(100 * np.max(np.abs(measured[window] - replayed[window])) / initial)
+
+
+def _trajectory(values, name):
+    if values is None:
+        raise ValueError(f"no {name} trajectory")
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError(f"{name} must be a 1-D trajectory of at least 2 edges")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds non-finite values")
+    return values

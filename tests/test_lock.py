@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from echlock.lock import lock_figures
+from echlock.lock import choose_preset, hold_checks, lock_figures, read_trace, step_error_pct
 
 N = 18
 F_REF = 250e6
@@ -224,3 +224,192 @@ def test_rejects_bad_input():
     for arguments in cases:
         with pytest.raises(ValueError):
             lock_figures(*arguments)
+
+
+# PRESETS
+
+BAND_STEP = 40e6
+
+
+def fine_curve(code):
+    # 2.4 MHz a code at code 0, falling to 0.89 MHz at code 63
+    return 2.4e6 * code - 0.012e6 * code ** 2
+
+
+def period_model(base):
+    return lambda band, code: 1 / (base + band * BAND_STEP + fine_curve(code))
+
+
+def code_for(base, band, target=N * F_REF):
+    # root of -0.012e6 x^2 + 2.4e6 x - (target - base - band * BAND_STEP)
+    rest = target - base - band * BAND_STEP
+    return (2.4e6 - math.sqrt(2.4e6 ** 2 - 4 * 0.012e6 * rest)) / (2 * 0.012e6)
+
+
+@pytest.mark.parametrize("offset, chosen", [(-25e6, 61), (-3e6, 60)])
+def test_preset_takes_band_nearest_code_24(offset, chosen):
+    # band 60 at code 32 gives the target plus offset, so the search stops at 60
+    base = N * F_REF - 60 * BAND_STEP - fine_curve(32) + offset
+    band, code, slope = choose_preset(period_model(base), N, F_REF)
+    assert band == chosen
+    assert code == pytest.approx(code_for(base, band), abs=1e-4)
+    other = code_for(base, 121 - chosen)
+    assert abs(code - 24) < abs(other - 24)
+    assert slope == pytest.approx(2.4e6 - 0.024e6 * code, rel=1e-3)
+
+
+def test_preset_out_of_reach():
+    base = N * F_REF + 10e6
+    with pytest.raises(ValueError):
+        choose_preset(period_model(base), N, F_REF)
+
+
+def test_preset_rejects_fine_curve_going_down():
+    model = lambda band, code: 1 / (4.3e9 + band * BAND_STEP - 2e6 * code)
+    with pytest.raises(ValueError):
+        choose_preset(model, N, F_REF)
+    with pytest.raises(ValueError):
+        choose_preset(lambda band, code: float("nan"), N, F_REF)
+
+
+# LOGIC TRACE AND HOLD CHECKS
+
+REF_EDGES = START + np.arange(41) * 4e-9
+
+
+def write_trace(path, counts=None, weights=None, lines=None):
+    cycles = REF_EDGES.size - 1
+    counts = [N] * cycles if counts is None else counts
+    weights = [16] * cycles if weights is None else weights
+    rows = []
+    for k in range(cycles):
+        # ref_clk trails the reference by the sampler's delay
+        time = int(round((REF_EDGES[k] + 35e-12) * 1e12))
+        rows.append(f"{time} {8300 + k} {weights[k]} 32 95 {(N * k) % 64} {counts[k]} {k % 2} {int(k > 20)}")
+    if lines is not None:
+        rows = lines(rows)
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_hold_checks_known_trace(tmp_path):
+    trace = read_trace(write_trace(tmp_path / "loop_trace.txt"))
+    assert trace["capture"][3] == 3 * N % 64
+    result = hold_checks(trace, REF_EDGES, 8, 40, N)
+    assert result["failed"] == []
+    assert result["counts"] == [N] * 32
+    assert result["count_errors"] == 0
+    assert result["w_min"] == result["w_max"] == 16
+    assert result["lock_cycles"] == 19
+
+
+@pytest.mark.parametrize("cycle", [8, 39])
+@pytest.mark.parametrize("count", [N - 1, N + 1, 2 * N])
+def test_one_wrong_count_fails(tmp_path, cycle, count):
+    counts = [N] * 40
+    counts[cycle] = count
+    trace = read_trace(write_trace(tmp_path / "loop_trace.txt", counts=counts))
+    result = hold_checks(trace, REF_EDGES, 8, 40, N)
+    assert result["failed"] == ["logic count"]
+    assert result["count_errors"] == 1
+    assert result["counts"][cycle - 8] == count
+
+
+def test_wrong_count_before_window_passes(tmp_path):
+    counts = [N] * 40
+    counts[7] = N + 1
+    trace = read_trace(write_trace(tmp_path / "loop_trace.txt", counts=counts))
+    assert hold_checks(trace, REF_EDGES, 8, 40, N)["failed"] == []
+
+
+def test_weight_below_16_fails(tmp_path):
+    weights = [16] * 40
+    weights[20] = 15
+    trace = read_trace(write_trace(tmp_path / "loop_trace.txt", weights=weights))
+    result = hold_checks(trace, REF_EDGES, 8, 40, N)
+    assert result["failed"] == ["weight"]
+    assert result["w_min"] == 15
+
+
+@pytest.mark.parametrize("damage", [
+    lambda rows: rows[:30],                                   # stops short
+    lambda rows: rows[:20] + rows[21:],                       # a cycle missing
+    lambda rows: rows[:20] + [rows[20], rows[20]] + rows[21:],  # a line twice
+    lambda rows: rows[:20] + [rows[20] + " 0"] + rows[21:],   # extra field
+    lambda rows: rows[:20] + [rows[20].replace(" 18 ", " x ", 1)] + rows[21:],
+    lambda rows: rows[:20] + [rows[20].rsplit(" ", 1)[0]] + rows[21:],
+    lambda rows: [],
+])
+def test_garbled_trace_fails(tmp_path, damage):
+    path = write_trace(tmp_path / "loop_trace.txt", lines=damage)
+    with pytest.raises(ValueError):
+        hold_checks(read_trace(path), REF_EDGES, 8, 40, N)
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(ValueError):
+        read_trace(tmp_path / "loop_trace.txt")
+
+
+# MODEL AGREEMENT
+
+EDGES = np.arange(110)
+
+
+def decay(start, tau):
+    # settled to exactly zero well before the hold window
+    return start * np.exp(-EDGES / tau) * (EDGES < 70)
+
+
+@pytest.mark.parametrize("scale, expected", [(0.9, 10.0), (0.8, 20.0), (0.5, 50.0), (2.0, 100.0)])
+def test_step_error_known_scale(scale, expected):
+    measured = decay(0.3, 12)
+    assert step_error_pct(measured, scale * measured, 60, 32) == pytest.approx(expected, rel=1e-6)
+
+
+def test_step_error_known_time_constants():
+    measured, replayed = decay(0.3, 10), decay(0.3, 20)
+    # the difference e^-k/20 - e^-k/10 peaks at k = 20 ln 2, where it is 1/4
+    assert step_error_pct(measured, replayed, 60, 32) == pytest.approx(25.0, abs=0.3)
+
+
+def test_step_error_ignores_offsets_and_sign():
+    measured = decay(-0.28, 10) + 0.4
+    replayed = decay(-0.28, 10) * 0.9 - 0.1
+    assert step_error_pct(measured, replayed, 60, 32) == pytest.approx(10.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(3, 30), (30, 3)])
+def test_step_error_takes_the_worst_edge(first, second):
+    measured = decay(0.3, 10)
+    replayed = measured.copy()
+    replayed[first] += 0.06
+    replayed[second] -= 0.03
+    assert step_error_pct(measured, replayed, 60, 32) == pytest.approx(20.0, abs=1e-6)
+    assert step_error_pct(replayed, measured, 60, 32) == pytest.approx(20.0, abs=1e-6)
+
+
+def test_step_error_window_ends_at_settling():
+    measured = decay(0.3, 10)
+    replayed = measured.copy()
+    replayed[41] += 0.15
+    assert step_error_pct(measured, replayed, 40, 32) == pytest.approx(0.0, abs=1e-9)
+    assert step_error_pct(measured, replayed, 41, 32) == pytest.approx(50.0, abs=1e-6)
+
+
+def test_step_error_bad_input():
+    measured = decay(0.3, 10)
+    cases = [
+        (None, measured, 40, 32),
+        (measured, None, 40, 32),
+        (measured, [], 40, 32),
+        (measured, measured[:100], 40, 32),
+        (measured, np.where(EDGES == 5, np.nan, measured), 40, 32),
+        (measured, measured, 0, 32),
+        (measured, measured, 90, 32),
+        (measured, measured, 40, 0),
+        (np.zeros(110), measured, 40, 32),
+    ]
+    for arguments in cases:
+        with pytest.raises(ValueError):
+            step_error_pct(*arguments)
