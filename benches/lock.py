@@ -18,7 +18,9 @@ RATIO = 18
 CYCLES = 110            # reference cycles after the first sampling edge
 HOLD_CYCLES = 32
 LEAD_UI = 0.28          # initial phase error, DCO ahead of the reference
-SAMPLER_DELAY = 26e-12  # reference input to sampling instant, from the first tt loop run
+TYPED_SAMPLER_DELAY = 14.7e-12  # sampler bench at tt, for work without the block fit
+FIRST_ACTIVE_EDGE = 2   # reference edges that pass while the logic's reset is released
+START_RUNS = 3
 START_STOP = 3.0e-9     # start-up run, reference held low
 STEEP_CODE = 24
 MAX_STEP = 4e-12
@@ -49,20 +51,37 @@ def ngspice(folder, deck):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def frequency(run, header, netlist, vdd, band, fine):
-    return 1 / start_run(run, header, netlist, vdd, band, fine)[1]
+class StartRuns:
+    """Start-up runs of the whole loop with the reference held low, counted."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = folder / "start"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header, self.netlist, self.vdd = header, netlist, vdd
+        self.count = 0
+        self.seconds = 0.0
+
+    def __call__(self, band, fine):
+        """The DCO's last rising edge at ck_smp and its mean period, with F held at fine."""
+        compile_logic(self.folder, band, fine)
+        self.seconds += ngspice(self.folder, loop_deck(self.header, self.netlist, 1e-6, START_STOP, self.vdd))
+        self.count += 1
+        table = finished(waves.read_table(self.folder / "waves.txt"), START_STOP)
+        rising = edges(table, "v(xanalog.ck_smp)", self.vdd)
+        rising = rising[rising > 0.4 * START_STOP]
+        if len(rising) < 2:
+            raise RunFailed(f"the DCO did not start in the start-up run at band {band}, code {fine:.2f}")
+        return rising[-1], float(np.mean(np.diff(rising)))
 
 
-def presets(run, header, netlist, vdd):
-    """Band and fine code for RATIO * F_REF, from start-up runs of the whole loop.
+def searched_presets(start):
+    """Band and fine code from start-up runs alone, for work without the block fit.
 
-    A binary search over the band bits at mid fine code, as the sequencer does it,
-    then the fine slope of the two bands around the target. The fine curve flattens
-    in its upper half, where a code moves the DCO by half as much, so the band that
-    needs a code nearest STEEP_CODE is taken.
+    A binary search over the band bits at code 32, then codes 16 and 48 of the two
+    bands around the target for a chord slope, and the band rule of choose_preset.
     """
     target = RATIO * F_REF
-    measure = lambda band, fine: frequency(run, header, netlist, vdd, band, fine)  # noqa: E731
+    measure = lambda band, fine: 1 / start(band, fine)[1]  # noqa: E731
     band = 0
     for bit in reversed(range(7)):
         if measure(band | 1 << bit, 32) <= target:
@@ -81,7 +100,41 @@ def presets(run, header, netlist, vdd):
     if not candidates:
         raise RunFailed(f"no band reaches {target / 1e9:.3f} GHz within its fine range")
     _, band, code, slope = min(candidates)
+    return band, code, lambda _code: slope
+
+
+def fitted_presets(parameters):
+    """Band and fine code from the block fit through the model's period model."""
+    from echlock import model
+
+    period = lambda band, code: model.dco_period(parameters, band, code)  # noqa: E731
+    band, code, _ = lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)
+
+    def slope(code):
+        low, high = max(code - 0.5, 0.0), min(code + 0.5, 63.0)
+        return (1 / period(band, high) - 1 / period(band, low)) / (high - low)
+
     return band, code, slope
+
+
+def refine(start, band, fine, slope):
+    """Correct the fine preset from the DCO's frequency with every real load on it.
+
+    Before the logic acts, the fine bank sits at F's integer part, so a start run
+    measures that code and the slope gives the fraction. The preset stands once it
+    falls within a quarter code of the code just measured.
+    """
+    target = RATIO * F_REF
+    for _ in range(START_RUNS):
+        last_edge, period = start(band, fine)
+        code = int(fine)
+        corrected = code + (target - 1 / period) / slope(code)
+        if not 0 <= corrected < 63:
+            raise RunFailed(f"preset code {corrected:.2f} is outside the fine bank")
+        if code - 0.25 <= corrected < code + 1.25:
+            return corrected, last_edge, period, code
+        fine = corrected
+    raise RunFailed(f"the fine preset did not settle in {START_RUNS} start runs (last {fine:.2f})")
 
 
 def compile_logic(folder, band, fine):
@@ -131,7 +184,7 @@ def loop_deck(header, netlist, t_ref, t_stop, vdd):
         f"adac [{' '.join('d_' + w for w in w_bits)} {' '.join('d_' + b for b in band_bits)} {' '.join('d_' + b for b in bits)}] "
         f"[{' '.join(w_bits)} {' '.join(band_bits)} {' '.join(bits)}] from_logic",
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=15p t_fall=15p)",
-        *[f"rw_{w} {w} 0 1meg" for w in w_bits],
+        *[f"rw_{w} {w} 0 {{1e6*rscale}}" for w in w_bits],
         "",
         ".options method=trap klu",
         f".tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e} uic",
@@ -159,43 +212,7 @@ def edges(table, name, vdd, edge="rise"):
     return waves.crossings(table["time"], table[name], vdd / 2, edge)
 
 
-def start_run(run, header, netlist, vdd, band, fine):
-    """The same deck with the reference held low: the DCO's start-up phase and its frequency at the preset code."""
-    folder = run / "start"
-    folder.mkdir(exist_ok=True)
-    compile_logic(folder, band, fine)
-    ngspice(folder, loop_deck(header, netlist, 1e-6, START_STOP, vdd))
-    table = finished(waves.read_table(folder / "waves.txt"), START_STOP)
-    rising = edges(table, "v(xanalog.ck_smp)", vdd)
-    rising = rising[rising > 0.4 * START_STOP]
-    if len(rising) < 2:
-        raise RunFailed("the DCO did not start in the start-up run")
-    return rising[-1], float(np.mean(np.diff(rising)))
-
-
-def refine(run, header, netlist, vdd, band, fine, slope):
-    """Correct the preset from the DCO's frequency with every real load on it.
-
-    Before the first reference edge the fine bank sits at F's integer part, so the
-    start run measures that code; the tuning scan's slope gives the rest.
-    """
-    target = RATIO * F_REF
-    for _ in range(3):
-        last_edge, period = start_run(run, header, netlist, vdd, band, fine)
-        code = int(fine)
-        corrected = code + (target - 1 / period) / slope
-        if not 0 <= corrected <= 63:
-            raise RunFailed(f"preset code {corrected:.2f} is outside the fine bank")
-        if abs(corrected - code) <= 1.5:
-            if int(corrected) != code:
-                # the locking run starts at the corrected code, so its phase must come from there
-                last_edge, period = start_run(run, header, netlist, vdd, band, corrected)
-            return corrected, last_edge, period
-        fine = corrected
-    raise RunFailed("the fine preset did not settle in three start runs")
-
-
-def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES):
+def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cycles=HOLD_CYCLES):
     """Lock the whole loop on transistors at one corner and replay it in the model.
 
     folder     run folder (Path or str); the start-up runs go to folder/start and the
@@ -213,13 +230,15 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES):
                  k_p, k_i (1/256 of a fine code), m, threshold, w_start (sixteenths),
                  initial_phase_ui: output phase at the first reference edge at which
                    the logic acts, less the lock point, in UI, positive when the DCO lags,
-                 dco_frequency_hz: DCO frequency at the preset band and fine code from
-                   the last start-up run,
+                 dco_code, dco_frequency_hz: the DCO frequency measured in the last
+                   start-up run, in the preset band with the fine bank held at the
+                   integer code dco_code (the model offsets its period model to match),
                  cycles: reference edges to return;
                it returns a sequence of cycles floats, the output phase at each of
                those reference edges (UI, same sign, element 0 at the start edge, any
                constant offset)
     cycles     reference cycles of the locking run
+    hold_cycles reference cycles at its end in which lock must hold
 
     Prints every figure of the lock bench as "name = value" lines on stdout (locked,
     settle_cycles, dj_pp_ps, ref_spur_dbc, initial_phase_error_ui, step_error_pct,
@@ -228,48 +247,108 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES):
     Raises RunFailed (or ValueError from a measurement) when a run fails, stops short
     or leaves a record that cannot be read; the caller must then exit non-zero.
     """
-    run_folder = Path(folder)
-    band, fine, slope = presets(run_folder, header, netlist, vdd)
-    fine, last_edge, period = refine(run_folder, header, netlist, vdd, band, fine, slope)
-    loop_folder = run_folder / "loop"
-    loop_folder.mkdir(exist_ok=True)
+    folder = Path(folder)
+    start = StartRuns(folder, header, netlist, vdd)
+
+    # PRESETS
+    if parameters is None:
+        band, fine, slope = searched_presets(start)
+        sampler_delay = TYPED_SAMPLER_DELAY
+    else:
+        band, fine, slope = fitted_presets(parameters)
+        sampler_delay = float(parameters["sampler"]["delay_s"])
+        if not 0 < sampler_delay < 0.25 / F_REF:
+            raise RunFailed(f"sampler delay {sampler_delay!r} s from the block bench is not usable")
+    fine, last_edge, period, measured_code = refine(start, band, fine, slope)
+
+    # LOCKING RUN
+    # The logic's reset is released synchronously, so the loop first acts at
+    # reference edge FIRST_ACTIVE_EDGE. That edge's sampling instant is placed
+    # LEAD_UI after a DCO rising edge, about 3.2 ns in.
+    loop_folder = folder / "loop"
+    loop_folder.mkdir(parents=True, exist_ok=True)
     compile_logic(loop_folder, band, fine)
-
-    # first sampling instant LEAD_UI after a DCO rising edge, about 3.2 ns in
-    k = int(np.ceil((3.2e-9 - last_edge) / period))
-    t_ref = last_edge + k * period + LEAD_UI * period - SAMPLER_DELAY
-
+    t_ref = 3.2e-9
+    k = int(np.ceil((t_ref + FIRST_ACTIVE_EDGE / F_REF - last_edge) / period))
+    t_ref = last_edge + (k + LEAD_UI) * period - sampler_delay - FIRST_ACTIVE_EDGE / F_REF
     t_stop = t_ref + (cycles + 0.75) / F_REF
     seconds = ngspice(loop_folder, loop_deck(header, netlist, t_ref, t_stop, vdd))
+
+    # OUTPUT EDGES
     table = finished(waves.read_table(loop_folder / "waves.txt"), t_stop)
     out_edges = edges(table, "v(clk_out)", vdd)
     ref_edges = edges(table, "v(ref)", vdd)
     ref_edges = ref_edges[ref_edges < t_stop - 0.75 / F_REF]
     # early is retimed on the reference's falling edge, so it is read a quarter period later
     early = waves.levels_at(table["time"], table["v(early)"], ref_edges + 0.75 / F_REF, vdd / 2)
-    figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=HOLD_CYCLES)
-
-    np.savetxt(loop_folder / "phase.txt", np.column_stack([np.arange(len(figures["phase"])), figures["phase"]]),
+    figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=hold_cycles)
+    phase = np.array(figures["phase"])
+    np.savetxt(loop_folder / "phase.txt", np.column_stack([np.arange(phase.size), phase]),
                header="cycle phase_ui", fmt=["%d", "%.6f"])
+    failed = list(figures["failed"])
     if abs(figures["initial_phase_error_ui"]) < 0.25:
-        figures["locked"] = 0
-        figures["failed"].append("initial phase error under a quarter output period")
+        failed.append("initial phase error under a quarter output period")
+
+    # LOGIC TRACE
+    trace = lock.read_trace(loop_folder / "loop_trace.txt")
+    used = figures["cycles"]
+    hold = lock.hold_checks(trace, ref_edges, used - hold_cycles, used, RATIO, weight=SETTINGS["W_PRESET"])
+    failed += hold["failed"]
+
+    # REPLAY
+    # The model starts at the first edge at which the logic acts, from the phase
+    # error there and the DCO frequency that the start run measured.
+    measured = phase[FIRST_ACTIVE_EDGE:]
+    start_state = {
+        "ratio": RATIO,
+        "band": band,
+        "fine": fine,
+        "k_p": SETTINGS["K_P"],
+        "k_i": SETTINGS["K_I"],
+        "m": SETTINGS["M"],
+        "threshold": SETTINGS["THRESHOLD"],
+        "w_start": SETTINGS["W_PRESET"],
+        "initial_phase_ui": float(measured[0] - figures["phase_lock_ui"]),
+        "dco_code": measured_code,
+        "dco_frequency_hz": 1 / period,
+        "cycles": int(measured.size),
+    }
+    step_error = None
+    if replay is not None:
+        replayed = np.asarray(replay(parameters, start_state), dtype=float)
+        if replayed.ndim == 1:
+            np.savetxt(loop_folder / "replay.txt",
+                       np.column_stack([np.arange(replayed.size) + FIRST_ACTIVE_EDGE, replayed]),
+                       header="cycle phase_ui", fmt=["%d", "%.6f"])
+        settle = max(figures["settle_cycles"] - FIRST_ACTIVE_EDGE, 1)
+        step_error = round(lock.step_error_pct(measured, replayed, settle, hold_cycles), 2)
+
+    # FIGURES
     printed = {
         "preset_band": band,
         "preset_fine": round(fine, 3),
+        "start_runs": start.count,
         "start_period_ps": round(period * 1e12, 3),
         "initial_phase_error_ui": round(figures["initial_phase_error_ui"], 4),
         "cycles": figures["cycles"],
         "settle_cycles": figures["settle_cycles"],
         "dj_pp_ps": round(figures["dj_pp_ps"], 3),
         "ref_spur_dbc": round(figures["ref_spur_dbc"], 2),
+        "hold_count_errors": hold["count_errors"],
+        "hold_w_min": hold["w_min"],
+        "hold_lock_cycles": hold["lock_cycles"],
+        "step_error_pct": step_error,
         "cpu_s_per_cycle": round(seconds / cycles, 2),
-        "locked": int(figures["locked"]),
+        "start_cpu_s": round(start.seconds, 1),
+        "locked": int(not failed),
     }
-    for reason in figures["failed"]:
+    for reason in failed:
         print(f"not locked: {reason}", file=sys.stderr)
     for name, value in printed.items():
-        print(f"{name} = {value}")
+        if value is not None:
+            print(f"{name} = {value}")
+    if step_error is None:
+        raise RunFailed("no model replay, so no step_error_pct")
     return printed
 
 
@@ -277,7 +356,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    run(folder, header, netlist, vdd, None, None)
+    try:
+        from echlock import blocks, model
+    except ImportError:
+        parameters, replay = None, None
+    else:
+        parameters, replay = blocks.measure(folder / "blocks"), model.replay
+    run(folder, header, netlist, vdd, parameters, replay)
     return 0
 
 
