@@ -1,0 +1,504 @@
+import math
+
+import numpy as np
+
+F_REF_HZ = 250e6
+FRACTION_BITS = 14                  # F in units of 2^-14 of a fine code
+F_LIMIT = 63 << FRACTION_BITS
+FINE_TOP = 63
+K_P, K_I = 192, 16                  # 1/256 of a fine code
+M_HOLD, THRESHOLD = 8, 6
+
+# RELOCK
+RELOCK_RATIOS = (12, 15, 18)
+RELOCK_JUMPS_UI = (2.7, -2.7, 3.0, -3.0, 3.3, -3.3)
+RELOCK_CODES = (6.4, 19.6, 32.5, 45.3, 57.7)
+RELOCK_LIMIT = 2000                 # cycles after the jump before a case counts as not relocked
+LOCK_WAIT = 600                     # cycles allowed for the first lock from presets
+
+# GAIN
+GAIN_RATIOS = (12, 15, 18)
+GAIN_STEP_UI = 0.02
+GAIN_HALF_PERIOD = 32               # cycles between the injected steps
+GAIN_PERIODS = 48
+GAIN_SETTLE = 256
+
+# COLD START
+COLD_RATIOS = tuple(range(12, 19))
+COLD_POSITIONS = 8                  # target positions across one band step
+COLD_LIMIT = 4000
+
+# LOCK STATISTICS
+NOISE_CYCLES = 8192
+NOISE_SETTLE = 512
+DJ_CODES = tuple(range(2, 62, 4))
+DJ_CYCLES = 768
+REFERENCE_FLOOR_DBC = -150.0
+
+
+# DCO
+
+def dco_period(parameters, band, code):
+    """DCO period (s) at a band and a fine code, code real between 0 and 63."""
+    dco = parameters["dco"]
+    period = float(dco["period_s"])
+    for bit, change in enumerate(dco["band_period_s"]):
+        if (int(band) >> bit) & 1:
+            period += float(change)
+    return period + float(np.interp(code, dco["fine_codes"], dco["fine_period_s"]))
+
+
+def fine_gain_hz(parameters, band, code):
+    """DCO frequency change for one fine code around code (Hz a code)."""
+    low, high = max(code - 0.5, 0.0), min(code + 0.5, float(FINE_TOP))
+    return (1 / dco_period(parameters, band, high) - 1 / dco_period(parameters, band, low)) / (high - low)
+
+
+def check_parameters(parameters):
+    """Reject a parameter dict that the model cannot use, naming the field."""
+    try:
+        dco = parameters["dco"]
+        sampler = parameters["sampler"]
+        noise = parameters["noise"]
+        values = {
+            "dco.period_s": dco["period_s"],
+            "sampler.delay_s": sampler["delay_s"],
+            "sampler.offset_s": sampler["offset_s"],
+            "sampler.noise_rms_s": sampler["noise_rms_s"],
+            "noise.white_dbc_1mhz": noise["white_dbc_1mhz"],
+            "noise.flicker_dbc_1mhz": noise["flicker_dbc_1mhz"],
+        }
+        bands = np.asarray(dco["band_period_s"], dtype=float)
+        codes = np.asarray(dco["fine_codes"], dtype=float)
+        fine = np.asarray(dco["fine_period_s"], dtype=float)
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"plant parameters lack {error}") from None
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"plant parameter {name} is {value!r}, not a number")
+    if not values["dco.period_s"] > 0:
+        raise ValueError("dco.period_s must be positive")
+    if values["sampler.noise_rms_s"] < 0:
+        raise ValueError("sampler.noise_rms_s must not be negative")
+    if bands.shape != (7,) or not np.all(np.isfinite(bands)):
+        raise ValueError("dco.band_period_s needs 7 finite values")
+    if codes.ndim != 1 or codes.size < 2 or codes.shape != fine.shape:
+        raise ValueError("dco.fine_codes and dco.fine_period_s must be equal lists of at least 2")
+    if codes[0] != 0 or codes[-1] != FINE_TOP or np.any(np.diff(codes) <= 0):
+        raise ValueError("dco.fine_codes must rise from 0 to 63")
+    if not np.all(np.isfinite(fine)) or fine[0] != 0 or np.any(np.diff(fine) >= 0):
+        raise ValueError("dco.fine_period_s must start at 0 and fall with the code")
+    if dco_period(parameters, 127, FINE_TOP) <= 0:
+        raise ValueError("the DCO period model goes negative")
+
+
+def centred(parameters, band, code, n_ratio):
+    """Parameters with the DCO period offset so that n_ratio * f_ref sits at band and code.
+
+    This stands for a process or temperature shift of the whole DCO. It places the
+    lock point wherever a case needs it.
+    """
+    moved = {key: value for key, value in parameters.items()}
+    moved["dco"] = dict(parameters["dco"])
+    moved["dco"]["period_s"] = parameters["dco"]["period_s"] + (
+        1 / (n_ratio * F_REF_HZ) - dco_period(parameters, band, code))
+    return moved
+
+
+def nearest_band(parameters, n_ratio):
+    """The band whose code 32 lies nearest n_ratio * f_ref."""
+    target = 1 / (n_ratio * F_REF_HZ)
+    return min(range(128), key=lambda band: abs(dco_period(parameters, band, 32) - target))
+
+
+# LOOP FILTER
+
+class LoopFilter:
+    """The update of F, term by term as in the loop equation, with the weight given.
+
+    Integer arithmetic in units of 2^-14 of a fine code, as the RTL holds F, so it
+    matches the logic bit for bit. A count error of two or more is a phase jump and
+    adds no count term. freq_scale multiplies the frequency path and is 1 in the
+    product.
+    """
+
+    def __init__(self, n_ratio, f_code, k_p=K_P, k_i=K_I, freq_scale=1):
+        self.n_ratio = n_ratio
+        self.k_p, self.k_i = k_p, k_i
+        self.freq_scale = freq_scale
+        self.f = int(round(f_code * (1 << FRACTION_BITS)))
+        self.signs = [1, 1, 1, 1]   # s[n-1] to s[n-4]
+        self.sigma = 0
+        self.code = min(self.f >> FRACTION_BITS, FINE_TOP)
+
+    @property
+    def f_code(self):
+        return self.f / (1 << FRACTION_BITS)
+
+    def update(self, sign, count_error, w):
+        if count_error != 0:
+            w = 0
+        count_term = count_error if abs(count_error) < 2 else 0
+        last, fourth = self.signs[0], self.signs[3]
+
+        frequency = self.freq_scale * (16 - w) * self.k_p * (8 * count_term + sign - fourth)
+        phase = 4 * w * self.k_p * (sign - last)
+        integral = 64 * self.k_i * sign
+        self.f = min(max(self.f + frequency + phase + integral, 0), F_LIMIT)
+        self.signs = [sign] + self.signs[:3]
+
+        # first-order delta-sigma on F's top eight fraction bits
+        total = self.sigma + ((self.f >> (FRACTION_BITS - 8)) & 0xFF)
+        self.sigma = total & 0xFF
+        self.code = min((self.f >> FRACTION_BITS) + (total >> 8), FINE_TOP)
+        return self.code
+
+
+# MEASUREMENTS
+
+def relock_events(w, lock, jump):
+    """Cycles from a phase jump to lock asserted again, and the handovers between.
+
+    w and lock hold the logic's weight and lock output at every cycle, and jump is the
+    cycle at which the jump reaches the sampler. A handover is w falling to 0 from
+    above, or w reaching 16 from below. Returns (cycles, handovers), with cycles None
+    when lock does not fall and return within the record.
+    """
+    w = np.asarray(w)
+    lock = np.asarray(lock)
+    if w.ndim != 1 or w.shape != lock.shape:
+        raise ValueError("w and lock must be equal 1-D records")
+    if not 0 < jump < w.size:
+        raise ValueError(f"the jump at cycle {jump} lies outside the record of {w.size}")
+    if np.any((w < 0) | (w > 16)) or not np.all((lock == 0) | (lock == 1)):
+        raise ValueError("w must lie in 0 to 16 and lock must be 0 or 1")
+    if not lock[jump - 1]:
+        raise ValueError("the loop was not locked when the jump came")
+
+    dropped = np.flatnonzero(lock[jump:] == 0)
+    if dropped.size == 0:
+        return None, 0
+    back = np.flatnonzero(lock[jump + dropped[0]:] == 1)
+    end = w.size if back.size == 0 else jump + dropped[0] + back[0] + 1
+    span = w[jump - 1:end].astype(int)
+    handovers = int(np.sum((span[1:] == 0) & (span[:-1] > 0)) + np.sum((span[1:] == 16) & (span[:-1] < 16)))
+    cycles = None if back.size == 0 else int(end - 1 - jump)
+    return cycles, handovers
+
+
+def worst(cases, key, largest=True):
+    """The case with the largest (or smallest) value of key; a case lacking it fails."""
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no cases ran")
+    for case in cases:
+        value = case.get(key)
+        if value is None or isinstance(value, bool) or not math.isfinite(value):
+            raise ValueError(f"case {case} has no usable {key}")
+    pick = max if largest else min
+    return pick(cases, key=lambda case: case[key])
+
+
+def square_steps(cycles, start, half_period, step_ui):
+    """Reference phase (UI) that steps by step_ui, up and down, every half_period cycles."""
+    phase = np.zeros(cycles)
+    k = np.arange(start, cycles)
+    phase[start:] = np.where(((k - start) // half_period) % 2 == 0, step_ui / 2, -step_ui / 2)
+    return phase
+
+
+def gain_ratio(sign, f_code, half_period, k_p=K_P, k_i=K_I):
+    """Sign-to-F gain at the injected steps' fundamental, over its target.
+
+    The target is the phase loop's own path, K_P + K_I / (1 - z^-1), at the same
+    frequency. sign and f_code cover whole periods of the steps. The sampler and the
+    DCO are common to both paths, so this ratio is the total loop gain's ratio.
+    """
+    sign = np.asarray(sign, dtype=float)
+    f_code = np.asarray(f_code, dtype=float)
+    period = 2 * half_period
+    if sign.ndim != 1 or sign.shape != f_code.shape:
+        raise ValueError("sign and f_code must be equal 1-D records")
+    if sign.size < period or sign.size % period:
+        raise ValueError(f"the record of {sign.size} cycles is not whole periods of {period}")
+    if not np.all(np.isfinite(f_code)) or not np.all(np.abs(sign) == 1):
+        raise ValueError("sign must be +1 or -1 and f_code finite")
+    rotation = np.exp(-2j * np.pi * np.arange(sign.size) / period)
+    decision = np.sum(sign * rotation)
+    control = np.sum((f_code - np.mean(f_code)) * rotation)
+    if abs(decision) < 1e-3 * sign.size:
+        raise ValueError("the steps left no trace in the sampler's decisions")
+    z = np.exp(2j * np.pi / period)
+    target = (k_p + k_i / (1 - 1 / z)) / 256
+    return abs(control / decision) / abs(target)
+
+
+# SAMPLED LOOP
+
+class HeldLoop:
+    """The plant in lock with the loop filter equation at a held weight.
+
+    The reference can be moved by a phase (UI) at every cycle, which is how the gain
+    steps are injected. phase holds the DCO's lag behind the reference at each
+    sampling instant, in UI, from the lock point.
+    """
+
+    def __init__(self, parameters, ratio, band, code, w, seed=1, noise=True, freq_scale=1):
+        from echlock.plant import Plant
+
+        self.ratio, self.band, self.w = ratio, band, w
+        self.plant = Plant(parameters, ratio, seed=seed, noise=noise, band=band, code=int(code))
+        self.filter = LoopFilter(ratio, code, freq_scale=freq_scale)
+        self.plant.code = self.filter.code
+
+    def run(self, cycles, reference_ui=None):
+        phase, sign, f_code = np.zeros(cycles), np.zeros(cycles, dtype=int), np.zeros(cycles)
+        moved = 0.0
+        for n in range(cycles):
+            early, count = self.plant.sample()
+            phase[n] = self.ratio * n - self.plant.theta
+            sign[n] = -1 if early else 1
+            error = self.ratio - (count if count < 32 else count - 64)
+            code = self.filter.update(int(sign[n]), error, self.w)
+            f_code[n] = self.filter.f_code
+            shift = 0.0 if reference_ui is None else reference_ui[n] - moved
+            moved += shift
+            self.plant.advance(self.band, code, jump_ui=-shift)
+        return {"phase": phase - np.round(np.median(phase)), "sign": sign, "f": f_code}
+
+
+# LOCK STATISTICS
+
+NOISE_CODES = (8.0, 20.0, 32.0, 44.0, 56.0)
+
+
+def lock_noise(parameters, ratio, code, seed):
+    """Jitter at the sampler in lock, with every noise source on, and its linearised loop."""
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, code, ratio)
+    record = HeldLoop(placed, ratio, band, code, 16, seed=seed).run(NOISE_SETTLE + NOISE_CYCLES)
+    sigma = float(np.std(record["phase"][NOISE_SETTLE:]))
+    k_dco = fine_gain_hz(placed, band, code)
+    from echlock import linear
+    loop = linear.LinearLoop(linear.bang_bang_gain(sigma), K_P / 256, K_I / 256, k_dco, F_REF_HZ, latency=1)
+    f_out = ratio * F_REF_HZ
+    sources = {
+        "dco_white_dbc_1mhz": parameters["noise"]["white_dbc_1mhz"],
+        "dco_flicker_dbc_1mhz": parameters["noise"]["flicker_dbc_1mhz"],
+        "sampler_rms_s": parameters["sampler"]["noise_rms_s"],
+        "reference_floor_dbc": REFERENCE_FLOOR_DBC,
+        "k_dco_hz": k_dco,
+        "f_out_hz": f_out,
+    }
+    grid = linear.noise_grid()
+    parts = linear.output_noise(loop, grid, sources, ratio)
+    total = 10 * np.log10(sum(10 ** (level / 10) for level in parts.values()))
+    at_1mhz = {name: float(np.interp(np.log(1e6), np.log(grid), level)) for name, level in parts.items()}
+    return {
+        "ratio": ratio, "code": code, "band": band, "sigma_ui": sigma,
+        "sigma_ps": sigma / f_out * 1e12, "k_bb": loop.k_bb, "k_dco_mhz": k_dco / 1e6,
+        "bandwidth_mhz": loop.bandwidth_hz() / 1e6, "peaking_db": loop.peaking_db(),
+        "jitter_rms_ps": linear.integrated_jitter_s(grid, total, f_out) * 1e12,
+        "at_1mhz": at_1mhz,
+    }
+
+
+def deterministic_jitter(parameters, ratio, code):
+    """Peak-to-peak phase at the reference edges in a noiseless lock (ps)."""
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, code, ratio)
+    record = HeldLoop(placed, ratio, band, code, 16, noise=False).run(DJ_CYCLES)
+    settled = record["phase"][DJ_CYCLES // 2:]
+    return {"ratio": ratio, "code": code, "dj_pp_ps": float(np.ptp(settled)) / (ratio * F_REF_HZ) * 1e12}
+
+
+# LOOP GAIN
+
+GAIN_CODE = 32.0
+
+
+def gain_case(parameters, ratio, w, seed=1, freq_scale=1):
+    """Total loop gain at a held weight, by 0.02 UI steps of the reference, against its target."""
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, GAIN_CODE, ratio)
+    cycles = GAIN_SETTLE + 2 * GAIN_HALF_PERIOD * GAIN_PERIODS
+    reference = square_steps(cycles, GAIN_SETTLE, GAIN_HALF_PERIOD, GAIN_STEP_UI)
+    record = HeldLoop(placed, ratio, band, GAIN_CODE, w, seed=seed, freq_scale=freq_scale).run(cycles, reference)
+    used = slice(GAIN_SETTLE, cycles)
+    ratio_to_target = gain_ratio(record["sign"][used], record["f"][used], GAIN_HALF_PERIOD)
+    return {"ratio": ratio, "w": w, "gain_error_pct": 100 * (ratio_to_target - 1)}
+
+
+# WHOLE LOOP
+
+class Loop:
+    """The plant closed around the logic's twin, one reference cycle a step."""
+
+    def __init__(self, parameters, ratio, seed=1, noise=True, **registers):
+        from echlock.plant import Plant
+        from echlock.twin import LogicTwin
+
+        self.ratio = ratio
+        self.plant = Plant(parameters, ratio, seed=seed, noise=noise)
+        self.logic = LogicTwin(ratio=ratio, **registers)
+        self.band, self.code = 64, 32
+
+    def step(self, jump_ui=0.0):
+        early, count = self.plant.sample()
+        out = self.logic.step(early, count)
+        self.plant.advance(out["band"], out["fine_code"], jump_ui=jump_ui)
+        return out
+
+    def phase_ui(self, cycle):
+        return cycle * self.ratio - self.plant.theta
+
+
+def relock_case(parameters, ratio, code, jump_ui, seed=1):
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, code, ratio)
+    loop = Loop(placed, ratio, seed=seed, enable=1, mode=1, band_override=band,
+                fine_override=int(round(code * 256)), w_start=16)
+    w, lock = [], []
+    for n in range(LOCK_WAIT):
+        out = loop.step()
+        w.append(out["w"])
+        lock.append(out["lock"])
+        if n >= 16 and all(lock[-16:]):
+            break
+    else:
+        raise RuntimeError(f"no lock within {LOCK_WAIT} cycles from presets at N = {ratio}, code {code}")
+    jump = len(w)
+    for n in range(RELOCK_LIMIT):
+        out = loop.step(jump_ui=jump_ui if n == 0 else 0.0)
+        w.append(out["w"])
+        lock.append(out["lock"])
+        if n > 8 and all(lock[-8:]) and not all(lock[jump:]):
+            break
+    cycles, handovers = relock_events(w, lock, jump)
+    return {"ratio": ratio, "code": code, "jump_ui": jump_ui,
+            "relock_cycles": RELOCK_LIMIT if cycles is None else cycles,
+            "relocked": cycles is not None, "relock_handovers": handovers}
+
+
+def coldstart_case(parameters, ratio, position, seed=1):
+    """Reset to lock, with the target a share position of the way from code 32 of one band to the next."""
+    band = nearest_band(parameters, ratio)
+    if band >= 127:
+        band = 126
+    target = (1 - position) * dco_period(parameters, band, 32) + position * dco_period(parameters, band + 1, 32)
+    placed = {key: value for key, value in parameters.items()}
+    placed["dco"] = dict(parameters["dco"])
+    placed["dco"]["period_s"] = parameters["dco"]["period_s"] + 1 / (ratio * F_REF_HZ) - target
+    loop = Loop(placed, ratio, seed=seed, enable=1, mode=0)
+    for n in range(COLD_LIMIT):
+        out = loop.step()
+        if out["lock"]:
+            return {"ratio": ratio, "position": position, "coldstart_cycles": n + 1, "locked": True,
+                    "band": out["band"], "code": out["fine_code"]}
+    return {"ratio": ratio, "position": position, "coldstart_cycles": COLD_LIMIT, "locked": False,
+            "band": out["band"], "code": out["fine_code"]}
+
+
+# REPLAY OF THE TRANSISTOR LOCK RUN
+
+def replay(parameters, start):
+    """Output phase (UI, positive when the DCO lags) at each reference edge of the lock run.
+
+    The model starts from the run's presets and initial phase error, noiseless, with
+    its period model offset so that the DCO runs at the frequency that the start-up
+    run measured at band and dco_code.
+    """
+    check_parameters(parameters)
+    try:
+        ratio, band, fine = int(start["ratio"]), int(start["band"]), float(start["fine"])
+        cycles = int(start["cycles"])
+        registers = {
+            "enable": 1, "mode": 1, "band_override": band, "fine_override": int(round(fine * 256)),
+            "k_p": int(start["k_p"]), "k_i": int(start["k_i"]), "m": int(start["m"]),
+            "threshold": int(start["threshold"]), "w_start": int(start["w_start"]),
+        }
+        initial = float(start["initial_phase_ui"])
+        code, frequency = float(start["dco_code"]), float(start["dco_frequency_hz"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"replay start is not usable: {error}") from None
+    if not (12 <= ratio <= 18 and 0 <= band <= 127 and 0 <= fine <= 63 and cycles > 0):
+        raise ValueError(f"replay start out of range: {start}")
+    if not (math.isfinite(initial) and abs(initial) < 0.5 and frequency > 0):
+        raise ValueError(f"replay start out of range: {start}")
+
+    placed = dict(parameters)
+    placed["dco"] = dict(parameters["dco"])
+    placed["dco"]["period_s"] = parameters["dco"]["period_s"] + 1 / frequency - dco_period(parameters, band, code)
+    loop = Loop(placed, ratio, noise=False, **registers)
+    loop.plant.theta = -initial
+    phase = []
+    for n in range(cycles):
+        phase.append(loop.phase_ui(n))
+        loop.step()
+    return phase
+
+
+# ROWS
+
+def rows(parameters, seed=1):
+    """Every figure of the model bench, worst over its cases, with information lines."""
+    check_parameters(parameters)
+    figures = {}
+
+    # LOCK NOISE, BANDWIDTH AND JITTER
+    noise = [lock_noise(parameters, ratio, code, seed) for ratio in RELOCK_RATIOS for code in NOISE_CODES]
+    jitter = worst(noise, "jitter_rms_ps")
+    bandwidth = worst(noise, "bandwidth_mhz")
+    figures["jitter_rms_ps"] = round(jitter["jitter_rms_ps"], 3)
+    figures["jitter_note"] = ("model estimate from simulated DCO and sampler noise sensitivities through the "
+                              "linearised loop; reference taken as a clean source with a -150 dBc/Hz floor")
+    figures["jitter_worst_ratio"] = jitter["ratio"]
+    figures["jitter_worst_code"] = jitter["code"]
+    for name, level in jitter["at_1mhz"].items():
+        figures[f"pn_1mhz_{name}_dbc"] = round(level, 1)
+    figures["pn_1mhz_dco_free_dbc"] = round(float(parameters["noise"]["white_dbc_1mhz"]), 1)
+    figures["bandwidth_mhz"] = round(bandwidth["bandwidth_mhz"], 2)
+    figures["bandwidth_worst_ratio"] = bandwidth["ratio"]
+    figures["bandwidth_worst_code"] = bandwidth["code"]
+    figures["bandwidth_peaking_db"] = round(bandwidth["peaking_db"], 2)
+    figures["sampler_jitter_ps"] = round(bandwidth["sigma_ps"], 3)
+    figures["bang_bang_gain_per_ui"] = round(bandwidth["k_bb"], 1)
+
+    # DETERMINISTIC JITTER
+    deterministic = [deterministic_jitter(parameters, ratio, code) for ratio in RELOCK_RATIOS for code in DJ_CODES]
+    dj = worst(deterministic, "dj_pp_ps")
+    figures["dj_pp_ps_model"] = round(dj["dj_pp_ps"], 3)
+    figures["dj_worst_ratio"] = dj["ratio"]
+    figures["dj_worst_code"] = dj["code"]
+
+    # RELOCK
+    relock = [relock_case(parameters, ratio, code, jump, seed)
+              for ratio in RELOCK_RATIOS for code in RELOCK_CODES for jump in RELOCK_JUMPS_UI]
+    slowest = worst(relock, "relock_cycles")
+    fewest = worst(relock, "relock_handovers", largest=False)
+    figures["relock_cycles"] = slowest["relock_cycles"]
+    figures["relock_handovers"] = fewest["relock_handovers"]
+    figures["relock_worst_ratio"] = slowest["ratio"]
+    figures["relock_worst_code"] = slowest["code"]
+    figures["relock_worst_jump_ui"] = slowest["jump_ui"]
+    figures["relock_misses"] = sum(not case["relocked"] for case in relock)
+    figures["relock_cases"] = len(relock)
+
+    # LOOP GAIN
+    gains = [gain_case(parameters, ratio, w, seed) for ratio in GAIN_RATIOS for w in range(17)]
+    for case in gains:
+        case["deviation"] = abs(case["gain_error_pct"])
+    gain = worst(gains, "deviation")
+    figures["gain_error_pct"] = round(gain["deviation"], 2)
+    figures["gain_worst_ratio"] = gain["ratio"]
+    figures["gain_worst_w"] = gain["w"]
+
+    # COLD START
+    starts = [coldstart_case(parameters, ratio, position / COLD_POSITIONS, seed)
+              for ratio in COLD_RATIOS for position in range(COLD_POSITIONS)]
+    cold = worst(starts, "coldstart_cycles")
+    figures["coldstart_cycles"] = cold["coldstart_cycles"]
+    figures["coldstart_worst_ratio"] = cold["ratio"]
+    figures["coldstart_worst_position"] = cold["position"]
+    figures["coldstart_misses"] = sum(not case["locked"] for case in starts)
+    return figures
