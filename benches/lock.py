@@ -17,7 +17,8 @@ F_REF = 250e6
 RATIO = 18
 CYCLES = 110            # reference cycles after the first sampling edge
 HOLD_CYCLES = 32
-LEAD_UI = 0.28          # initial phase error, DCO ahead of the reference
+LEAD_UI = 0.30          # initial phase error, DCO ahead of the reference
+REF_EDGE = 20e-12       # reference source's rise and fall
 TYPED_SAMPLER_DELAY = 14.7e-12  # sampler bench at tt, for work without the block fit
 FIRST_ACTIVE_EDGE = 2   # reference edges that pass while the logic's reset is released
 START_RUNS = 3
@@ -167,7 +168,7 @@ def loop_deck(header, netlist, t_ref, t_stop, vdd):
         "vreset rst_src 0 pwl(0 0 200p 0 220p {vdd})",
         "",
         "* REFERENCE",
-        f"vref ref_src 0 pulse(0 {{vdd}} {t_ref:.6e} 20p 20p {0.5 / F_REF - 20e-12:.6e} {1 / F_REF:.6e})",
+        f"vref ref_src 0 pulse(0 {{vdd}} {t_ref:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {0.5 / F_REF - REF_EDGE:.6e} {1 / F_REF:.6e})",
         "rref ref_src ref {100*rscale}",
         "",
         "* ANALOG",
@@ -264,13 +265,14 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     # LOCKING RUN
     # The logic's reset is released synchronously, so the loop first acts at
     # reference edge FIRST_ACTIVE_EDGE. That edge's sampling instant is placed
-    # LEAD_UI after a DCO rising edge, about 3.2 ns in.
+    # LEAD_UI after a DCO rising edge, about 3.2 ns in. The sampler's delay runs
+    # from the reference's mid-swing crossing, half a source edge after t_ref.
     loop_folder = folder / "loop"
     loop_folder.mkdir(parents=True, exist_ok=True)
     compile_logic(loop_folder, band, fine)
     t_ref = 3.2e-9
     k = int(np.ceil((t_ref + FIRST_ACTIVE_EDGE / F_REF - last_edge) / period))
-    t_ref = last_edge + (k + LEAD_UI) * period - sampler_delay - FIRST_ACTIVE_EDGE / F_REF
+    t_ref = last_edge + (k + LEAD_UI) * period - sampler_delay - REF_EDGE / 2 - FIRST_ACTIVE_EDGE / F_REF
     t_stop = t_ref + (cycles + 0.75) / F_REF
     seconds = ngspice(loop_folder, loop_deck(header, netlist, t_ref, t_stop, vdd))
 
@@ -361,7 +363,7 @@ def main():
     except ImportError:
         parameters, replay = None, None
     else:
-        parameters, replay = blocks.measure(folder / "blocks"), model.replay
+        parameters, replay = blocks.measure(folder / "blocks", header, netlist, vdd), model.replay
     run(folder, header, netlist, vdd, parameters, replay)
     return 0
 
