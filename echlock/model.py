@@ -27,7 +27,7 @@ GAIN_SETTLE = 256
 
 # COLD START
 COLD_RATIOS = tuple(range(12, 19))
-COLD_POSITIONS = 8                  # target positions across one band step
+COLD_POSITIONS = 8                  # DCO positions across one band step
 COLD_LIMIT = 4000
 
 # LOCK STATISTICS
@@ -417,14 +417,14 @@ def relock_case(parameters, ratio, code, jump_ui, seed=1, k_p=K_P, k_i=K_I):
 
 
 def coldstart_case(parameters, ratio, position, seed=1, k_p=K_P, k_i=K_I):
-    """Reset to lock, with the target a share position of the way from code 32 of one band to the next."""
-    band = nearest_band(parameters, ratio)
-    if band >= 127:
-        band = 126
-    target = (1 - position) * dco_period(parameters, band, 32) + position * dco_period(parameters, band + 1, 32)
-    placed = {key: value for key, value in parameters.items()}
+    """Reset to lock, with the DCO moved by position (-0.5 to 0.5) of the band bank's least step.
+
+    The moves sweep the target once across a band boundary and across the fine
+    codes that the search can land on.
+    """
+    placed = dict(parameters)
     placed["dco"] = dict(parameters["dco"])
-    placed["dco"]["period_s"] = parameters["dco"]["period_s"] + 1 / (ratio * F_REF_HZ) - target
+    placed["dco"]["period_s"] = parameters["dco"]["period_s"] + position * abs(parameters["dco"]["band_period_s"][0])
     loop = Loop(placed, ratio, seed=seed, enable=1, mode=0, k_p=k_p, k_i=k_i)
     for n in range(COLD_LIMIT):
         out, _ = loop.step()
@@ -531,7 +531,7 @@ def rows(parameters, seed=1):
     figures["gain_worst_w"] = gain["w"]
 
     # COLD START
-    starts = [coldstart_case(parameters, ratio, position / COLD_POSITIONS, seed)
+    starts = [coldstart_case(parameters, ratio, position / COLD_POSITIONS - 0.5, seed)
               for ratio in COLD_RATIOS for position in range(COLD_POSITIONS)]
     cold = worst(starts, "coldstart_cycles")
     figures["coldstart_cycles"] = cold["coldstart_cycles"]

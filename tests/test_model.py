@@ -335,3 +335,14 @@ def test_relock_case_counts_two_handovers():
     assert case["relocked"]
     assert case["relock_handovers"] == 2
     assert 150 < case["relock_cycles"] < model.RELOCK_LIMIT
+
+
+def test_cold_start_locks_and_a_band_gap_stops_it():
+    parameters = twin_parameters()
+    case = model.coldstart_case(parameters, 12, 0.0)
+    assert case["locked"] and case["coldstart_cycles"] < 2000
+    # bit 5 of the band bank at half its weight leaves 2.73 to 3.12 GHz unreached at tt
+    parameters["dco"]["band_period_s"] = list(parameters["dco"]["band_period_s"])
+    parameters["dco"]["band_period_s"][5] *= 134 / 271
+    case = model.coldstart_case(parameters, 12, 0.0)
+    assert not case["locked"] and case["coldstart_cycles"] == model.COLD_LIMIT
