@@ -1,0 +1,180 @@
+sampler timing: sampling instant after each previous decision, slews and noise at the switching points
+
+.include @HEADER@
+.include @NETLIST@
+
+.param fck=4.5e9 tedge=25p tref=1n shift=0 prior=0.25
+.param tgap={3/fck - prior/fck}
+
+* SUPPLY
+* The ramp from 0 V gives the transient a trivial first point, because the TSPC nodes
+* float at DC. vsupply_dc is stepped to vdd for the operating points of the noise runs.
+vsupply vdd_ramp 0 pwl(0 0 50p {vdd})
+vsupply_dc vdd vdd_ramp 0
+vgnd vss 0 0
+
+* REFERENCE, 20 ps edges behind the source impedance
+* The edge at tref - tgap sets the previous decision, with ck_smp a quarter period
+* ahead of (prior = 0.25) or behind (prior = -0.25) its position at the edge at tref.
+vref ref_pulse 0 pulse(0 {vdd} {tref - tgap} 20p 20p {tgap/2 - 20p} {tgap})
+vref_dc ref_src ref_pulse dc 0 ac 1
+rref ref_src ref {100*rscale} noisy=0
+cw_ref ref vss {cwire}
+
+* CLOCK, A DCO TAP STAND-IN
+* The source falls at tref + shift, and ck_smp rises one inverter later.
+vck ck_pulse 0 pulse({vdd} 0 {tref + shift - 4/fck} {tedge} {tedge} {0.5/fck - tedge} {1/fck})
+nck_p ck_smp ck_pulse vdd vdd pmos_rvt l=20n nfin=4
+nck_n ck_smp ck_pulse vss vss nmos_rvt l=20n nfin=4
+cw_ck_smp ck_smp vss {cwire}
+
+xdut vdd vss ref ck_smp ref_clk early sampler
+
+* LOADS
+* ref_clk drives a copy of the counter retimer input, early a logic input.
+nload_p load_b ref_clk vdd vdd pmos_rvt l=20n nfin=2
+nload_n load_b ref_clk vss vss nmos_rvt l=20n nfin=2
+cw_ref_clk ref_clk vss {cwire}
+cw_load_b load_b vss {cwire}
+cearly early vss {1f*cscale}
+
+* HOLDS FOR THE NOISE RUNS
+* Open in the transients. A noise run closes one of them to put a stage at its trip
+* point: refb for the second buffer stage, ck_smp for the data stage of the flop.
+vhold_refb hold_refb 0 dc 0 ac 1
+rhold_refb hold_refb xdut.refb 1e12 noisy=0
+vhold_ck hold_ck 0 dc 0 ac 1
+rhold_ck hold_ck ck_smp 1e12 noisy=0
+
+.options method=trap sparse
+.csparam vsupply_c={vdd}
+.csparam tref_c={tref}
+.csparam tgap_c={tgap}
+
+.control
+let half = vsupply_c/2
+let maxstep = @STEP@
+set failures = 0
+
+* SAMPLING INSTANT AFTER EACH PREVIOUS DECISION
+* sample = 1 when ck_smp rises well before the sampling instant (DCO leads). It is
+* read 100 ps after the reference edge, the previous decision just before that edge.
+foreach side 0.25 -0.25
+  alterparam prior = $side
+  set lead = -20e-12
+  set lag = 50e-12
+  repeat @ITERATIONS@
+    let mid = ($lead + $lag)/2
+    alterparam shift = $&mid
+    reset
+    let tstop = tref_c + 100p
+    tran $&maxstep $&tstop 0 $&maxstep
+    let last = time[length(time)-1]
+    let tread = tstop - 1p
+    let tprevious = tref_c - 100p
+    let vnow = -1
+    let vprevious = -1
+    meas tran vnow find v(xdut.sample) at=$&tread
+    meas tran vprevious find v(xdut.sample) at=$&tprevious
+    if last lt tstop - 1p or vnow lt -0.1 or vprevious lt -0.1
+      let sum = $failures + 1
+      set failures = $&sum
+    end
+    let want = $side gt 0
+    if (want and vprevious lt 0.9*vsupply_c) or ((not want) and vprevious gt 0.1*vsupply_c)
+      let sum = $failures + 1
+      set failures = $&sum
+    end
+    if vnow gt half
+      set lead = $&mid
+    else
+      set lag = $&mid
+    end
+  end
+  let middle = ($lead + $lag)/2
+  if $side gt 0
+    set threshold_high = $&middle
+  else
+    set threshold_low = $&middle
+  end
+end
+
+* INSTANT, SLEWS AND TRIP VOLTAGES AT THE THRESHOLD
+* The trip voltages are read where each stage's output crosses mid-rail. The data
+* stage of the flop is read on the DCO edge before, while ref_smp is still low.
+alterparam prior = 0.25
+alterparam shift = $threshold_high
+reset
+let tstop = tref_c + 100p
+tran $&maxstep $&tstop 0 $&maxstep
+let tlow = tref_c - 100p
+let tref_edge = -1
+let tck_edge = -1
+let refb_fall = -1
+let smp_rise = -1
+let x_cross = -1
+meas tran tref_edge when v(ref)=half rise=1 td=$&tlow
+meas tran tck_edge when v(ck_smp)=half rise=1 td=$&tlow
+meas tran refb_fall when v(xdut.refb)=half fall=1 td=$&tlow
+meas tran smp_rise when v(xdut.ref_smp)=half rise=1 td=$&tlow
+let tx_low = tck_edge - 1/4.5e9 - 20p
+meas tran x_cross when v(xdut.xsample.x)=half fall=1 td=$&tx_low
+let drefb = deriv(v(xdut.refb))
+let dsmp = deriv(v(xdut.ref_smp))
+let dx = deriv(v(xdut.xsample.x))
+let slew_refb = 1
+let slew_smp = -1
+let slew_x = 1
+let trip_ref = -1
+let trip_refb = -1
+let trip_ck = -1
+meas tran slew_refb find drefb at=$&refb_fall
+meas tran slew_smp find dsmp at=$&smp_rise
+meas tran slew_x find dx at=$&x_cross
+meas tran trip_ref find v(ref) at=$&refb_fall
+meas tran trip_refb find v(xdut.refb) at=$&smp_rise
+meas tran trip_ck find v(ck_smp) at=$&x_cross
+if tref_edge lt 0 or tck_edge lt 0 or refb_fall lt 0 or smp_rise lt 0 or x_cross lt 0
+  let sum = $failures + 1
+  set failures = $&sum
+end
+if slew_refb ge 0 or slew_smp le 0 or slew_x ge 0 or trip_ref le 0 or trip_refb le 0 or trip_ck le 0
+  let sum = $failures + 1
+  set failures = $&sum
+end
+let delay = tck_edge - tref_edge
+echo sampler_delay = $&delay
+echo sampler_threshold_high = $threshold_high
+echo sampler_threshold_low = $threshold_low
+echo sampler_slew_refb = $&slew_refb
+echo sampler_slew_ref_smp = $&slew_smp
+echo sampler_slew_x = $&slew_x
+set trip_ref_v = $&trip_ref
+set trip_refb_v = $&trip_refb
+set trip_ck_v = $&trip_ck
+set vsupply_v = $&vsupply_c
+
+* NOISE AT THE SWITCHING POINTS
+* Supply at vdd and one stage at its trip point in each. The integral runs from
+* 10 kHz to 100 GHz, beyond every node's own pole.
+alter vsupply_dc dc = $vsupply_v
+alter vref_dc dc = $trip_ref_v
+noise v(xdut.refb) vref_dc dec 10 1e4 1e11
+echo sampler_noise_refb = $&onoise_total
+alter vref_dc dc = 0
+alter vhold_refb dc = $trip_refb_v
+alter rhold_refb = 1e-3
+noise v(xdut.ref_smp) vhold_refb dec 10 1e4 1e11
+echo sampler_noise_ref_smp = $&onoise_total
+alter rhold_refb = 1e12
+alter vhold_ck dc = $trip_ck_v
+alter rhold_ck = 1e-3
+noise v(xdut.xsample.x) vhold_ck dec 10 1e4 1e11
+echo sampler_noise_x = $&onoise_total
+
+echo sampler_failures = $failures
+echo sampler_done
+quit 0
+.endc
+
+.end

@@ -1,0 +1,310 @@
+import numpy as np
+import pytest
+
+from echlock import blocks, noise
+
+VDD = 0.7
+
+# A DCO with known parameters, close to the tt figures
+KNOWN = {
+    "period_s": 505e-12,
+    "band_period_s": [-2.8e-12, -5.8e-12, -11.5e-12, -23e-12, -46e-12, -95e-12, -186e-12],
+    "fine_codes": blocks.FIT_FINE_CODES,
+    "fine_period_s": [0.0, -0.9e-12, -1.8e-12, -2.7e-12, -3.6e-12, -4.3e-12, -4.9e-12, -5.4e-12, -5.6e-12],
+}
+
+
+def schedule_periods(dco=KNOWN):
+    fit, checks, _, _ = blocks.dco_schedule()
+    return fit, checks, [blocks.period_model(dco, *point) for point in fit]
+
+
+# DCO FIT
+
+def test_fit_recovers_known_dco():
+    fit, _, periods = schedule_periods()
+    dco = blocks.fit_dco(fit, periods, blocks.FIT_FINE_CODES)
+    assert dco["period_s"] == pytest.approx(KNOWN["period_s"], rel=1e-9)
+    assert np.allclose(dco["band_period_s"], KNOWN["band_period_s"], rtol=1e-9)
+    assert np.allclose(dco["fine_period_s"], KNOWN["fine_period_s"], atol=1e-20)
+    assert dco["fine_codes"] == blocks.FIT_FINE_CODES
+
+
+def test_fit_keeps_sign_and_scale_of_each_weight():
+    doubled = dict(KNOWN, period_s=1.2e-9, band_period_s=[2 * w for w in KNOWN["band_period_s"]])
+    doubled["band_period_s"][3] = -doubled["band_period_s"][3]
+    fit, _, periods = schedule_periods(doubled)
+    dco = blocks.fit_dco(fit, periods, blocks.FIT_FINE_CODES)
+    assert dco["band_period_s"][0] == pytest.approx(-5.6e-12, rel=1e-6)
+    assert dco["band_period_s"][3] == pytest.approx(+46e-12, rel=1e-6)
+
+
+def test_fit_error_at_check_points():
+    _, checks, _ = schedule_periods()
+    periods = [blocks.period_model(KNOWN, *point) for point in checks]
+    assert blocks.fit_error_mhz(KNOWN, checks, periods) == pytest.approx(0, abs=1e-6)
+    # one check point 10 MHz slow, another 4 MHz fast: the larger one is reported, in either order
+    shifted = [1 / (1 / periods[0] - 10e6), 1 / (1 / periods[1] + 4e6)] + periods[2:]
+    assert blocks.fit_error_mhz(KNOWN, checks, shifted) == pytest.approx(10, rel=1e-3)
+    assert blocks.fit_error_mhz(KNOWN, checks[::-1], shifted[::-1]) == pytest.approx(10, rel=1e-3)
+
+
+def test_fit_refuses_bad_input():
+    fit, _, periods = schedule_periods()
+    with pytest.raises(ValueError):
+        blocks.fit_dco(fit[:-1], periods, blocks.FIT_FINE_CODES)
+    with pytest.raises(ValueError):
+        blocks.fit_dco(fit, periods[:-1] + [float("nan")], blocks.FIT_FINE_CODES)
+    with pytest.raises(ValueError):
+        blocks.fit_dco(fit[1:], periods[1:], blocks.FIT_FINE_CODES)   # fine sweep incomplete
+    with pytest.raises(ValueError):
+        blocks.fit_dco([p for p in fit if p[1] != 32 or p[0] == 96], periods[:9] + periods[9:10],
+                       blocks.FIT_FINE_CODES)
+
+
+def test_codes_for_target():
+    band, code = blocks.codes_for(KNOWN, 4.5e9)
+    assert 1 / blocks.period_model(KNOWN, band, code) == pytest.approx(4.5e9, abs=3e6)
+    with pytest.raises(blocks.RunFailed):
+        blocks.codes_for(KNOWN, 20e9)
+
+
+# CODE SOURCES
+
+def test_code_levels_round_trip():
+    points = [(96, 0), (5, 63), (127, 8), (0, 60)]
+    starts = blocks.START_TIME + np.arange(len(points)) * 1e-9
+    stops = starts + 1e-9
+    band_levels, fine_levels = blocks.code_levels(points)
+    t = np.linspace(0, stops[-1], 4001)
+    table = {"time": t}
+    for bit, levels in enumerate(band_levels):
+        table[f"v(band{bit})"] = pwl_values(blocks.pwl(levels, starts, VDD), t)
+    for group, levels in enumerate(fine_levels):
+        table[f"v(f{group})"] = pwl_values(blocks.pwl(levels, starts, VDD), t)
+    assert blocks.read_codes(table, (starts + stops) / 2, VDD) == points
+
+
+def test_code_levels_refuse_codes_outside_the_groups():
+    with pytest.raises(ValueError):
+        blocks.code_levels([(96, 7)])
+    with pytest.raises(ValueError):
+        blocks.code_levels([(128, 0)])
+
+
+def pwl_values(text, t):
+    numbers = np.array(text.split(), dtype=float).reshape(-1, 2)
+    return np.interp(t, numbers[:, 0], numbers[:, 1])
+
+
+def test_point_periods():
+    starts = blocks.START_TIME + np.array([0, 1e-9])
+    stops = starts + 1e-9
+    frequencies = [4.5e9, 3.1e9]
+    t = np.arange(0, stops[-1], 0.5e-12)
+    phase = np.cumsum(np.where(t < stops[0], frequencies[0], frequencies[1])) * 0.5e-12
+    table = {"time": t, "v(xanalog.ck_smp)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
+    periods = blocks.point_periods(table, starts, stops, VDD)
+    assert np.allclose(1 / periods, frequencies, rtol=1e-3)
+    table["v(xanalog.ck_smp)"] = np.full_like(t, VDD)
+    with pytest.raises(ValueError):
+        blocks.point_periods(table, starts, stops, VDD)
+
+
+def test_fill(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\n.include @HEADER@\nv1 a 0 {vdd}\n")
+    assert ".include h.sp" in blocks.fill(template, {"HEADER": "h.sp"})
+    with pytest.raises(ValueError):
+        blocks.fill(template, {})
+    with pytest.raises(ValueError):
+        blocks.fill(template, {"HEADER": "h.sp", "NETLIST": "n.sp"})
+
+
+# SAMPLER
+
+SAMPLER_LOG = """sampler_delay = 1.54E-11
+sampler_threshold_high = 6.6E-12
+sampler_threshold_low = 5.8E-12
+sampler_slew_refb = -1.0E+11
+sampler_slew_ref_smp = 1.5E+11
+sampler_slew_x = -1.2E+11
+sampler_noise_refb = 0.001
+sampler_noise_ref_smp = 0.003
+sampler_noise_x = 0.0024
+sampler_failures = 0
+"""
+
+
+def test_sampler_figures():
+    values = blocks.echoed(SAMPLER_LOG, "sampler", blocks.SAMPLER_FIGURES)
+    sampler, parts = blocks.sampler_figures(values)
+    assert sampler["delay_s"] == pytest.approx(15.0e-12)
+    assert sampler["offset_s"] == pytest.approx(0.4e-12)
+    assert parts["refb"] == pytest.approx(1e-14)
+    assert sampler["noise_rms_s"] == pytest.approx(np.sqrt(1e-14**2 + 2e-14**2 + 2e-14**2))
+
+
+def test_sampler_offset_follows_the_previous_decision():
+    swapped = SAMPLER_LOG.replace("high = 6.6E-12", "high = 5.8E-12").replace("low = 5.8E-12", "low = 6.6E-12")
+    sampler, _ = blocks.sampler_figures(blocks.echoed(swapped, "sampler", blocks.SAMPLER_FIGURES))
+    assert sampler["offset_s"] == pytest.approx(-0.4e-12)
+    assert sampler["delay_s"] == pytest.approx(15.8e-12)
+
+
+def test_sampler_refuses_failures_and_missing_lines():
+    failed = SAMPLER_LOG.replace("failures = 0", "failures = 2")
+    with pytest.raises(blocks.RunFailed):
+        blocks.sampler_figures(blocks.echoed(failed, "sampler", blocks.SAMPLER_FIGURES))
+    with pytest.raises(blocks.RunFailed):
+        blocks.echoed(SAMPLER_LOG.replace("sampler_noise_x = 0.0024\n", ""), "sampler", blocks.SAMPLER_FIGURES)
+    with pytest.raises(blocks.RunFailed):
+        blocks.echoed(SAMPLER_LOG.replace("0.0024", "nan"), "sampler", blocks.SAMPLER_FIGURES)
+    with pytest.raises(blocks.RunFailed):
+        blocks.echoed(SAMPLER_LOG.replace("0.0024", "0.0024V"), "sampler", blocks.SAMPLER_FIGURES)
+    with pytest.raises(blocks.RunFailed):
+        blocks.echoed(SAMPLER_LOG + "sampler_delay = 1E-11\n", "sampler", blocks.SAMPLER_FIGURES)
+
+
+# IMPULSE SENSITIVITY
+
+def test_edge_shifts_recover_each_kick():
+    period = 220e-12
+    kicks = blocks.kick_times(period, kicks=6)
+    steps = np.array([0.5, -1.2, 0.0, 0.8, -0.3, 1.1]) * 1e-12
+    edges = 0.3e-9 + np.arange(120) * period
+    edges = edges + np.array([np.sum(steps[kicks < edge]) for edge in edges])
+    found, found_period = blocks.edge_shifts(edges, kicks, 1.2 * period)
+    assert np.allclose(found, steps, atol=1e-16)
+    assert found_period == pytest.approx(period)
+    phases = blocks.kick_phases(edges, kicks, period)
+    assert np.all((phases >= 0) & (phases < 1))
+    assert np.mod(phases[1] - phases[0], 1) == pytest.approx(np.mod(blocks.KICK_SPACING, 1), abs=0.01)
+
+
+def test_edge_shifts_need_edges_between_kicks():
+    period = 220e-12
+    kicks = blocks.kick_times(period, kicks=6)
+    edges = 0.3e-9 + np.arange(120) * period
+    with pytest.raises(ValueError):
+        blocks.edge_shifts(edges[edges < kicks[3]], kicks, 1.2 * period)
+    with pytest.raises(ValueError):
+        blocks.edge_shifts(edges, kicks, 4 * period)
+
+
+def test_cycle_charge():
+    t = np.linspace(0, 1e-9, 1001)
+    assert blocks.cycle_charge(t, np.full_like(t, -2e-4), 0.2e-9, 0.7e-9) == pytest.approx(1e-13)
+    with pytest.raises(ValueError):
+        blocks.cycle_charge(t, np.full_like(t, -2e-4), 0.2e-9, 0.2e-9)
+
+
+# DEVICE NOISE
+
+def raw_text(names, rows):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.10e}")
+        lines += [f"\t{value:.10e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_spectrum",
+               "onoise_n.xdco.nn2", "onoise_n.xdco.nn2_1overf", "onoise_n.xdco.nn2_id", "onoise_n.xdco.nn2_id",
+               "onoise_n.xdco.nhead", "onoise_n.xdco.nhead_1overf",
+               "onoise_nsmp_p", "onoise_nsmp_p_1overf"]
+
+
+def noise_row(frequency, ring=(3e-12, 2e-12), header=(1e-12, 1e-12)):
+    ring_total = np.hypot(*ring)
+    header_total = np.hypot(*header)
+    taps = (1e-15, 1e-16)
+    total = np.sqrt(ring_total**2 + header_total**2 + taps[0]**2)
+    return [frequency, 1.0, total, ring_total, ring[1], 1e-12, 1e-12, header_total, header[1], taps[0], taps[1]]
+
+
+def test_group_noise_from_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(NOISE_NAMES, [noise_row(1e6), noise_row(1e7)]))
+    groups = blocks.group_noise(blocks.read_raw(path))
+    assert groups["ring nmos"][0] == pytest.approx(9e-24)
+    assert groups["ring nmos"][1] == pytest.approx(4e-24)
+    assert groups["header and bias"] == pytest.approx([1e-24, 1e-24])
+    assert groups["ring pmos"] == [0.0, 0.0]
+
+
+def test_group_noise_refuses_strangers_and_a_bad_sum(tmp_path):
+    path = tmp_path / "noise.raw"
+    stranger = [name.replace("xdco.nhead", "xdco.qq") for name in NOISE_NAMES]
+    path.write_text(raw_text(stranger, [noise_row(1e6)]))
+    with pytest.raises(ValueError):
+        blocks.group_noise(blocks.read_raw(path))
+    row = noise_row(1e6)
+    row[2] *= 2
+    path.write_text(raw_text(NOISE_NAMES, [row]))
+    with pytest.raises(ValueError):
+        blocks.group_noise(blocks.read_raw(path))
+
+
+def test_read_raw_refuses_garbled_files(tmp_path):
+    path = tmp_path / "noise.raw"
+    text = raw_text(NOISE_NAMES, [noise_row(1e6)])
+    path.write_text(text.replace("No. Points: 1", "No. Points: 2"))
+    with pytest.raises(ValueError):
+        blocks.read_raw(path)
+    path.write_text(text.replace("Values:", "Data:"))
+    with pytest.raises(ValueError):
+        blocks.read_raw(path)
+    with pytest.raises(ValueError):
+        blocks.read_raw(tmp_path / "missing.raw")
+
+
+def test_phase_noise_of_constant_sensitivity():
+    phases = np.arange(12) / 12
+    h = 2e13
+    white, flicker = 4e-23, 1e-23
+    sensitivity = {1: (phases, np.full(12, h))}
+    sources = {(1, "ring nmos"): (phases, np.full(12, white), np.full(12, flicker))}
+    total_white, total_flicker, groups = noise.phase_noise(sensitivity, sources, 1e6)
+    omega = 2 * np.pi * 1e6
+    assert total_white == pytest.approx(h**2 * white / omega**2 / 2)
+    assert total_flicker == pytest.approx(h**2 * flicker / omega**2 / 2)
+    assert groups["ring nmos thermal"] == pytest.approx(total_white)
+
+    # a sensitivity with no dc part upconverts no flicker noise, and doubling h adds 6 dB
+    odd = {1: (phases, h * np.sin(2 * np.pi * phases))}
+    assert noise.phase_noise(odd, sources, 1e6)[1] == pytest.approx(0, abs=1e-12 * total_flicker)
+    doubled = {1: (phases, np.full(12, 2 * h))}
+    assert noise.dbc(noise.phase_noise(doubled, sources, 1e6)[0]) - noise.dbc(total_white) == pytest.approx(6.02, abs=0.01)
+
+
+def test_phase_noise_weights_noise_by_its_phase():
+    phases = np.arange(12) / 12
+    peak = np.where(phases == 0.5, 1.0, 0.0)
+    sensitivity = {1: (phases, 1e13 * peak)}
+    aligned = {(1, "g"): (phases, 1e-22 * peak, 0 * peak)}
+    apart = {(1, "g"): (phases, 1e-22 * np.roll(peak, 6), 0 * peak)}
+    assert noise.phase_noise(sensitivity, aligned, 1e6)[0] > 10 * noise.phase_noise(sensitivity, apart, 1e6)[0]
+
+
+def test_phase_noise_refuses_bad_input():
+    phases = np.arange(12) / 12
+    sensitivity = {1: (phases, np.ones(12))}
+    with pytest.raises(ValueError):
+        noise.phase_noise(sensitivity, {(2, "g"): (phases, np.ones(12), np.ones(12))}, 1e6)
+    with pytest.raises(ValueError):
+        noise.phase_noise(sensitivity, {(1, "g"): (phases, -np.ones(12), np.ones(12))}, 1e6)
+    with pytest.raises(ValueError):
+        noise.phase_noise(sensitivity, {}, 1e6)
+    with pytest.raises(ValueError):
+        noise.gamma_stats(phases + 1, np.ones(12))
+
+
+def test_gamma_stats():
+    phases = np.arange(36) / 36
+    rms, dc = noise.gamma_stats(phases, 0.2 + np.cos(2 * np.pi * phases))
+    assert dc == pytest.approx(0.2, abs=1e-3)
+    assert rms == pytest.approx(np.sqrt(0.04 + 0.5), rel=1e-2)
