@@ -1,4 +1,5 @@
 import math
+import re
 from typing import NamedTuple
 
 import numpy as np
@@ -494,6 +495,8 @@ def rows(parameters, seed=1):
     for name, level in jitter["at_1mhz"].items():
         figures[f"pn_1mhz_{name}_dbc"] = round(level, 1)
     figures["pn_1mhz_dco_free_dbc"] = round(float(parameters["noise"]["white_dbc_1mhz"]), 1)
+    for name, level in parameters["noise"].get("sources", {}).items():
+        figures["pn_1mhz_dco_" + re.sub(r"\W+", "_", name).strip("_").lower() + "_dbc"] = round(float(level), 1)
     figures["bandwidth_mhz"] = round(bandwidth["bandwidth_mhz"], 2)
     figures["bandwidth_worst_ratio"] = bandwidth["ratio"]
     figures["bandwidth_worst_code"] = bandwidth["code"]
