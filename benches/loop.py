@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import sys
+import time
 import traceback
 from pathlib import Path
 
@@ -55,7 +56,10 @@ def main(argv):
     model.check_parameters(parameters)
 
     if mode == "model":
-        print_figures(model.rows(parameters))
+        start = time.process_time()
+        figures = model.rows(parameters)
+        figures["model_cpu_s"] = round(time.process_time() - start, 1)
+        print_figures(figures)
         return 0
 
     # TRANSISTOR LOOP AND ITS REPLAY
