@@ -346,3 +346,41 @@ def test_cold_start_locks_and_a_band_gap_stops_it():
     parameters["dco"]["band_period_s"][5] *= 134 / 271
     case = model.coldstart_case(parameters, 12, 0.0)
     assert not case["locked"] and case["coldstart_cycles"] == model.COLD_LIMIT
+
+
+# BENCH SCRIPT
+
+def run_bench(arguments, environment):
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[1]
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(environment)
+    return subprocess.run([sys.executable, str(root / "benches" / "loop.py"), *arguments],
+                          cwd=root, env=env, capture_output=True, text=True, timeout=120)
+
+
+def test_bench_without_its_environment_fails():
+    result = run_bench(["model"], {})
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_bench_with_a_garbled_environment_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    result = run_bench(["model"], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                                   "SIGNOFF_NETLIST": str(tmp_path / "missing.spice"), "SIGNOFF_VDD": "0.7"})
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    result = run_bench(["model"], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                                   "SIGNOFF_NETLIST": str(header), "SIGNOFF_VDD": "0,7"})
+    assert result.returncode != 0
+
+
+def test_bench_with_an_unknown_mode_fails():
+    assert run_bench(["agree"], {}).returncode != 0
+    assert run_bench([], {}).returncode != 0
