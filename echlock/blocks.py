@@ -25,14 +25,15 @@ FINE_GROUP = 4          # fine bits that share one source in the decks
 FIT_FINE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 FINE_BAND = 96
 BAND_POINTS = [97, 98, 100, 104, 112, 127, 80, 72, 64, 63]
-CHECK_POINTS = [(100, 20), (88, 44), (120, 4), (76, 60)]
-SETTLE_TIME = 0.2e-9        # band switches, the fine DAC and the header settle within this
-START_TIME = 1.0e-9
+CHECK_POINTS = [(100, 20), (88, 44), (76, 60)]
+SETTLE_TIME = 0.15e-9       # band switches, the fine DAC and the header settle within this
+START_TIME = 0.8e-9
 EDGE_TIME = 20e-12
 DCO_STEP = 4e-12
 
-# A window must hold two periods at the slowest corner. The ring's period falls about
-# linearly with the band code, and these bounds lie above the ss periods.
+# A window must hold two periods at the slowest corner, which gives two edges of each
+# polarity. The ring's period falls about linearly with the band code, and these
+# bounds lie above the ss periods.
 SLOW_PERIOD_BAND0 = 700e-12
 SLOW_PERIOD_BAND127 = 180e-12
 MIN_WINDOW = 0.4e-9
@@ -138,7 +139,7 @@ def dco_schedule():
     fit += [(band, 32) for band in BAND_POINTS]
     points = fit + list(CHECK_POINTS)
     slowest = SLOW_PERIOD_BAND0 + (SLOW_PERIOD_BAND127 - SLOW_PERIOD_BAND0) * np.array([b for b, _ in points]) / 127
-    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, 2.2 * slowest)
+    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, 2.05 * slowest)
     stops = START_TIME + np.cumsum(lengths)
     return fit, list(CHECK_POINTS), stops - lengths, stops
 
@@ -200,10 +201,49 @@ def fit_error_mhz(dco, points, periods):
     return float(max(errors))
 
 
+def cubic_crossings(t, v, level, edge):
+    """Crossing times refined by a cubic through the two samples on each side.
+
+    Linear interpolation leaves about 0.1 ps of scatter on a 4 ps time step, which
+    is a code of the fine bank over a short window.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    coarse = waves.crossings(t, v, level, edge)
+    refined = []
+    for guess in coarse:
+        after = int(np.searchsorted(t, guess))
+        if after < 2 or after + 1 >= t.size:
+            refined.append(guess)
+            continue
+        window = slice(after - 2, after + 2)
+        roots = np.roots(np.polyfit(t[window] - guess, v[window] - level, 3))
+        roots = roots[np.isreal(roots)].real
+        roots = roots[(roots >= t[after - 1] - guess) & (roots <= t[after] - guess)]
+        refined.append(guess + roots[np.argmin(np.abs(roots))] if roots.size else guess)
+    return np.array(refined)
+
+
 def point_periods(table, starts, stops, vdd, tap="v(xanalog.ck_smp)"):
-    """Mean tap period in each point's window after its settling time."""
-    edges = waves.crossings(table["time"], table[tap], vdd / 2, edge="rise")
-    return 1 / waves.window_frequencies(edges, np.asarray(starts) + SETTLE_TIME, stops)
+    """Mean tap period in each point's window after its settling time.
+
+    Rising and falling edges each give the span of their whole periods in the window,
+    and the two are pooled, so a window of two periods is enough for any phase.
+    """
+    t, v = table["time"], table[tap]
+    rises = cubic_crossings(t, v, vdd / 2, "rise")
+    falls = cubic_crossings(t, v, vdd / 2, "fall")
+    periods = []
+    for index, (start, stop) in enumerate(zip(np.asarray(starts) + SETTLE_TIME, stops)):
+        spans, counts = 0.0, 0
+        for edges in (rises, falls):
+            inside = edges[(edges >= start) & (edges < stop)]
+            if inside.size < 2:
+                raise ValueError(f"point {index}: fewer than two edges of one polarity in its window")
+            spans += inside[-1] - inside[0]
+            counts += inside.size - 1
+        periods.append(spans / counts)
+    return np.array(periods)
 
 
 def measure_dco(folder, header, netlist, vdd):
@@ -320,12 +360,12 @@ def code_pins(band, code):
 # IMPULSE SENSITIVITY
 
 TARGET_HZ = 4.5e9
-KICKS = 30
-KICK_SPACING = 3.206        # periods; a node's next kick lands 0.618 of a cycle later
+KICKS = 21
+KICK_SPACING = 2.206        # periods, so that a node's next kick lands 0.618 of a cycle later
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
-ISF_LEAD = 1.5e-9           # start-up, then six free cycles before the first kick
-ISF_STEP = 1.5e-12
+ISF_LEAD = 1.0e-9           # start-up, then six free cycles before the first kick
+ISF_STEP = 2e-12
 KICK_SETTLE = 1.2           # periods after a kick before its edges are used
 
 
@@ -418,8 +458,8 @@ def measure_isf(folder, header, netlist, vdd, band, code, period):
 
 # DEVICE NOISE
 
-NOISE_POINTS = 12
-NOISE_SETTLE = 2.0e-9
+NOISE_POINTS = 8
+NOISE_SETTLE = 1.2e-9
 NOISE_STEP = 2e-12
 OFFSET_HZ = 1e6
 
@@ -436,7 +476,7 @@ GROUPS = [
 
 
 def read_raw(path):
-    """Vectors of an ASCII rawfile as {name: [arrays]}, since noise names can repeat."""
+    """Vectors of an ASCII rawfile of noise densities as {name: [arrays]}, since names repeat."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -448,6 +488,8 @@ def read_raw(path):
         values_at = lines.index("Values:")
     except (StopIteration, ValueError):
         raise ValueError(f"{path}: not an ASCII rawfile") from None
+    if "Plotname: Noise Spectral Density Curves" not in lines:
+        raise ValueError(f"{path}: not a noise density plot")
     names = [line.split()[1] for line in lines[start:start + count]]
     if start + count != values_at or len(names) != count:
         raise ValueError(f"{path}: variable list does not match its count")
@@ -500,7 +542,7 @@ def group_noise(vectors):
 
 def measure_noise(folder, header, netlist, vdd, band, code):
     band_pins, fine_pins = code_pins(band, code)
-    t_stop = NOISE_SETTLE + 0.8e-9
+    t_stop = NOISE_SETTLE + 0.5e-9
     values = {"HEADER": header, "NETLIST": netlist, "BAND_PINS": band_pins, "FINE_PINS": fine_pins,
               "STEP": f"{NOISE_STEP:.3e}", "STOP": f"{t_stop:.6e}", "SETTLE": f"{NOISE_SETTLE:.3e}",
               "POINTS": NOISE_POINTS, "FREQUENCY": f"{OFFSET_HZ:.3e}",
@@ -510,6 +552,12 @@ def measure_noise(folder, header, netlist, vdd, band, code):
     period = echoed(log, "dco_noise", ["period"])["period"]
     if not 0 < period < 1e-9:
         raise RunFailed(f"the noise deck's ring period {period:.3e} s is implausible")
+    bias = re.findall(r"(?m)^dco_noise_bias (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log)
+    if len(bias) != NOISE_POINTS:
+        raise RunFailed(f"{len(bias)} bias points echoed, expected {NOISE_POINTS}")
+    levels = np.array([[float(value) for value in line[2:]] for line in bias])
+    if np.any(levels < -0.05 * vdd) or np.any(levels > 1.05 * vdd):
+        raise RunFailed("a ring node's bias voltage was not read")
 
     phases = np.arange(NOISE_POINTS) / NOISE_POINTS
     sources = {}

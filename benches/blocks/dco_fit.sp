@@ -86,6 +86,8 @@ cl_count5 count5 0 {1f*cscale}
 cw_ref ref 0 {cwire}
 cw_clk_out clk_out 0 {cwire}
 
+.save v(xanalog.ck_smp) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6)
++ v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
 .options method=trap klu
 .tran @STEP@ @STOP@ 0 @STEP@ uic
 

@@ -43,6 +43,7 @@ ikick3 0 xdco.n3 pwl(@KICK3@)
 
 * Start the ring from a forced node, as the dco bench does.
 .ic v(xdco.n1)=0
+.save v(xdco.n1) v(xdco.n2) v(xdco.n3) i(vsupply)
 .options method=trap klu
 .tran @STEP@ @STOP@ 0 @STEP@
 

@@ -68,7 +68,6 @@ let rise0 = -1
 let rise1 = -1
 meas tran rise0 when v(xdco.n1)=half rise=1 td=$&tstart
 meas tran rise1 when v(xdco.n1)=half rise=2 td=$&tstart
-wrdata dco_noise_cycle.txt v(xdco.n1) v(xdco.n2) v(xdco.n3)
 let period = rise1 - rise0
 echo dco_noise_rise = $&rise0
 echo dco_noise_period = $&period
@@ -78,7 +77,6 @@ echo dco_noise_last = $&last
 * Instants at equal steps of the cycle from the rising edge of n1.
 set points = @POINTS@
 let index = 0
-let spectrum = 1
 while index lt $points
   let at = rise0 + index*period/$points
   let v1 = -1
@@ -100,12 +98,12 @@ while index lt $points
   alter rhold2 = 1e-3
   alter rhold3 = 1e-3
   foreach node 1 2 3
-    set density_plot = noise$&spectrum
     noise v(sense$node) vhold1 dec 1 @FREQUENCY@ @FREQUENCY_HIGH@ 1
-    setplot $density_plot
+    * The integrated plot comes last, and the densities are current once it is gone.
+    destroy $curplot
     write dco_noise_{$point}_{$node}.raw
+    destroy $curplot
     setplot $tran_plot
-    let spectrum = spectrum + 2
   end
   alter rhold1 = 1e12
   alter rhold2 = 1e12
