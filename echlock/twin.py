@@ -44,8 +44,9 @@ TRIAL_CYCLES = 66
 LAST_TRIAL = 10
 CLIP_LIMIT = 16
 ERROR_LIMIT = 4
-GEAR_SHIFT = 2
-GEAR_CYCLES = 48
+ACQUIRE_SHIFT = 4
+ACQUIRE_CYCLES = 48
+RUN_MIN = 3
 TOP_NEAR = 61 * 256
 BOTTOM_NEAR = 2 * 256
 LOCK_CYCLES = 64
@@ -118,6 +119,7 @@ class LogicTwin:
         self.count_prev = 0
         self.count_prev_valid = 0
         self.big_last = 0
+        self.integral_hold = 0
         self.early_history = 0          # bit 0 is the previous cycle, 15 bits
         self.early_ones = 0
         self.integral = f_word(fine_reset)
@@ -137,6 +139,7 @@ class LogicTwin:
         self.base = 0
         self.code = 32
         self.sum = 0
+        self.early_start = 0
         self.sum_band = 0
         self.sum16 = 0
         self.sum32 = 0
@@ -161,6 +164,8 @@ class LogicTwin:
         self.record_low = 0
         self.record_high = 0
         self.gear = 0
+        self.early_last = 0
+        self.run_length = 0
 
         # lock detector
         self.run = 0
@@ -213,7 +218,7 @@ class LogicTwin:
         return linear, curvature
 
     def q_value(self, x):
-        """Twice the 64-cycle count sum at code x / 256, times 2^24."""
+        """Twice the 64-cycle sum in half DCO cycles at code x / 256, times 2^24."""
         linear, curvature = self.curve()
         u = x - 8192
         return (self.sum32 << 25) + ((linear * u) << 12) + curvature * u * u
@@ -252,6 +257,11 @@ class LogicTwin:
                     w_load = self.w_start
                 else:
                     f_load = min(self.x, CODE_MAX)
+            elif self.gear and early != self.early_last and self.run_length >= RUN_MIN:
+                # half way from the landing code, see the sequencer's acquisition
+                land = 1
+                middle = ((min(self.x, CODE_MAX) + (self.integral >> EXTRA)) >> 1) + (self.proportional >> EXTRA)
+                f_load = 0 if middle < 0 else CODE_MAX if middle > CODE_MAX else middle
         elif state == STEP:
             hold = 0
             land = self.stage == STAGE_LAND
@@ -261,7 +271,7 @@ class LogicTwin:
         tracking = (state == TRACK and not self.entry) or state == STEP
         jump_check = tracking or state == FAIL
         weight_zero = state == FAIL
-        k_i_shift = GEAR_SHIFT if jump_check and (w_state == 0 or self.gear) else 0
+        k_i_shift = ACQUIRE_SHIFT if jump_check and self.gear else 0
 
         # COUNT ERROR
         count_delta = (self.count_fall - self.count_prev) & 63
@@ -280,9 +290,13 @@ class LogicTwin:
         sign_sum = 16 - 2 * (early + self.early_ones)
         w_active = 0 if slip or weight_zero else w_state
         count_term = 0 if jump else (16 - w_active) * k_p * error * 8
-        integral_term = (self.k_i << k_i_shift) << 6
-        if early:
-            integral_term = -integral_term
+        integral_quiet = jump or (self.integral_hold and early == (history & 1))
+        if integral_quiet:
+            integral_term = 0
+        else:
+            integral_term = (self.k_i << k_i_shift) << 6
+            if early:
+                integral_term = -integral_term
         i_sum = self.integral + count_term + integral_term
         clip_high = not hold and not land and i_sum > F_MAX
         clip_low = not hold and not land and i_sum < 0
@@ -340,13 +354,16 @@ class LogicTwin:
         self.lock = 1 if run_next == LOCK_CYCLES else 0
 
         # SEQUENCER
-        self.sequence(state, restart, count_delta, count_valid, count_slow, count_fast,
-                      clip_high, clip_low, lock, ratio)
+        self.sequence(state, restart, early, count_delta, count_valid, count_slow, count_fast,
+                      clip_high, clip_low, lock, ratio, land)
+        self.run_length = 0 if early != self.early_last or state == STEP else min(self.run_length + 1, 7)
+        self.early_last = early
 
         # FILTER REGISTERS
         self.count_prev = self.count_fall
         self.count_prev_valid = self.count_fall_valid
         self.big_last = 1 if count_valid and big else 0
+        self.integral_hold = 1 if not hold and integral_quiet else 0
         self.early_ones += early - ((history >> 14) & 1)
         self.early_history = ((history << 1) | early) & 0x7FFF
         self.integral = i_next
@@ -368,8 +385,8 @@ class LogicTwin:
         self.clip_high_total = self.clip_low_total = 0
         self.slow_total = self.fast_total = 0
 
-    def sequence(self, state, restart, count_delta, count_valid, count_slow, count_fast,
-                 clip_high, clip_low, lock, ratio):
+    def sequence(self, state, restart, early, count_delta, count_valid, count_slow, count_fast,
+                 clip_high, clip_low, lock, ratio, land=0):
         if not self.enable or restart or state == DISABLED or state == WAIT:
             self.band = self.band_override & 127
             self.entry = 0
@@ -403,7 +420,9 @@ class LogicTwin:
         if state == TRACK:
             entry = self.entry
             self.entry = 0
-            if self.gear:
+            if land:
+                self.gear = 0
+            elif self.gear:
                 self.gear -= 1
             if not self.manual and not entry:
                 top = HISTORY_TOP
@@ -449,28 +468,32 @@ class LogicTwin:
             timer = self.timer
             sum_add = self.sum + count_delta if timer >= 2 and count_valid else self.sum
             if timer != TRIAL_CYCLES - 1:
+                if timer == 1:
+                    self.early_start = early
                 self.timer = timer + 1
                 self.sum = sum_add
                 return
+            # in half DCO cycles, from the sampler's decisions at both ends
+            total = max(2 * sum_add + early - self.early_start, 0)
             trial = self.trial
             base = self.base
-            target_sum = ratio << 6
+            target_sum = ratio << 7
             base_new = base
             if trial <= 6:
-                if sum_add <= target_sum:
+                if total <= target_sum:
                     base_new = trial_band(trial, base)
             elif trial == 7:
-                self.sum_band = sum_add
+                self.sum_band = total
             elif trial == 8:
-                choose = abs(sum_add - target_sum) < abs(self.sum_band - target_sum) and base != 127
-                self.delta = sum_add - self.sum_band
-                self.sum32 = sum_add if choose else self.sum_band
+                choose = abs(total - target_sum) < abs(self.sum_band - target_sum) and base != 127
+                self.delta = total - self.sum_band
+                self.sum32 = total if choose else self.sum_band
                 if choose:
                     base_new = base + 1
             elif trial == 9:
-                self.sum16 = sum_add
+                self.sum16 = total
             else:
-                self.sum48 = sum_add
+                self.sum48 = total
             self.base = base_new
             self.timer = 0
             self.sum = 0
@@ -479,7 +502,7 @@ class LogicTwin:
                 self.stage = STAGE_SEARCH
                 self.bit = 13
                 self.x = 0
-                self.target = ratio << 31
+                self.target = ratio << 32
             else:
                 self.trial = trial + 1
                 self.band = trial_band(trial + 1, base_new)
@@ -518,7 +541,7 @@ class LogicTwin:
             else:
                 self.state = TRACK
                 self.band = self.band + 1 if self.up else self.band - 1
-                self.gear = GEAR_CYCLES
+                self.gear = ACQUIRE_CYCLES
                 self.clear_histories()
             return
 

@@ -72,7 +72,8 @@ module echlock_logic #(
   logic        hold, land, weight_zero, jump_check, tracking;
   logic [13:0] f_load;
   logic [4:0]  w_load;
-  logic [1:0]  k_i_shift;
+  logic [2:0]  k_i_shift;
+  logic signed [9:0] proportional;
 
   echlock_sequencer #(
     .ENABLE_WAIT (ENABLE_WAIT),
@@ -81,7 +82,7 @@ module echlock_logic #(
     .ref_clk, .rst_n(ref_rst_n),
     .enable, .mode, .ratio, .w_start, .band_override, .fine_override, .restart,
     .count_delta, .count_valid, .count_slow, .count_fast, .clip_high, .clip_low,
-    .integral, .w, .lock,
+    .integral, .proportional, .lock, .early,
     .band, .en, .hold, .land, .f_load, .w_load, .weight_zero, .jump_check, .k_i_shift,
     .tracking, .cal_done, .cal_fail, .band_steps
   );
@@ -94,7 +95,7 @@ module echlock_logic #(
     .ratio, .k_p, .k_i, .k_i_shift, .m, .threshold,
     .hold, .land, .f_load, .w_load, .weight_zero, .jump_check,
     .count_delta, .count_valid, .slip, .count_slow, .count_fast,
-    .clip_high, .clip_low, .integral, .f_current, .w, .fine
+    .clip_high, .clip_low, .integral, .proportional, .f_current, .w, .fine
   );
 
   // LOCK DETECTOR

@@ -12,7 +12,7 @@ module echlock_loop_filter #(
   input  logic [4:0]  ratio,
   input  logic [7:0]  k_p,            // 1/256 of a fine code
   input  logic [7:0]  k_i,
-  input  logic [1:0]  k_i_shift,      // integral gear
+  input  logic [2:0]  k_i_shift,      // integral gear
   input  logic [5:0]  m,
   input  logic [4:0]  threshold,
   input  logic        hold,           // F and w take f_load and w_load
@@ -29,6 +29,7 @@ module echlock_loop_filter #(
   output logic        clip_high,
   output logic        clip_low,
   output logic [13:0] integral,       // 6.8
+  output logic signed [9:0] proportional,  // 6.8
   output logic [13:0] f_current,      // 6.8
   output logic [4:0]  w,
   output logic [62:0] fine
@@ -76,6 +77,7 @@ module echlock_loop_filter #(
   logic [5:0]              count_prev;
   logic                    count_prev_valid;
   logic                    big_last;        // previous count at least 2 from N
+  logic                    integral_hold;   // since a phase jump
   logic [14:0]             early_history;   // bit 0 is the previous cycle
   logic [FW-1:0]           i_state;
   logic signed [15:0]      p_state;
@@ -133,14 +135,21 @@ module echlock_loop_filter #(
   logic [FW-1:0]        f_next;         // guard bits stay out of the delta-sigma
   /* verilator lint_on UNUSEDSIGNAL */
   logic signed [15:0]   p_next, p_update;
-  logic [9:0]           k_i_geared;
+  logic [14:0]          k_i_geared;
 
   assign w_active      = (slip || weight_zero) ? 5'd0 : w_state;
   assign count_gain    = 13'(5'd16 - w_active) * 13'(k_p);
   assign count_product = $signed({1'b0, count_gain}) * count_error;
   assign count_term    = jump ? '0 : DW'(count_product) <<< 3;
-  assign k_i_geared    = {2'b00, k_i} << k_i_shift;
-  assign integral_term = early ? -(DW'(k_i_geared) <<< 6) : (DW'(k_i_geared) <<< 6);
+  assign k_i_geared    = {7'd0, k_i} << k_i_shift;
+  // A phase jump leaves the frequency right, so the integral rests from the
+  // jump until the sign first changes. The proportional part alone brings the
+  // phase back, and the integral does not overshoot.
+  logic integral_quiet;
+
+  assign integral_quiet = jump || (integral_hold && early == early_history[0]);
+  assign integral_term  = integral_quiet ? '0
+                        : early ? -(DW'(k_i_geared) <<< 6) : (DW'(k_i_geared) <<< 6);
   assign i_sum         = DW'(i_state) + count_term + integral_term;
 
   assign clip_high = !hold && !land && (i_sum > F_MAX);
@@ -200,6 +209,7 @@ module echlock_loop_filter #(
       count_prev       <= '0;
       count_prev_valid <= 1'b0;
       big_last         <= 1'b0;
+      integral_hold    <= 1'b0;
       early_history    <= '0;
       i_state          <= I_RESET;
       p_state          <= '0;
@@ -211,6 +221,7 @@ module echlock_loop_filter #(
       count_prev       <= count_fall;
       count_prev_valid <= count_fall_valid;
       big_last         <= count_valid && big;
+      integral_hold    <= !hold && integral_quiet;
       early_history    <= {early_history[13:0], early};
       i_state          <= i_next;
       p_state          <= p_next;
@@ -231,6 +242,7 @@ module echlock_loop_filter #(
   assign f_full    = (f_now < 0) ? '0 : (f_now > F_MAX) ? F_MAX[FW-1:0] : f_now[FW-1:0];
   assign f_current = f_full[FW-1 -: 14];
   assign integral  = i_state[FW-1 -: 14];
+  assign proportional = p_state[15:6];
   assign w         = w_state;
   assign fine      = fine_q;
 

@@ -26,8 +26,9 @@ module echlock_sequencer #(
   input  logic        clip_high,
   input  logic        clip_low,
   input  logic [13:0] integral,
-  input  logic [4:0]  w,
+  input  logic signed [9:0] proportional,  // 6.8
   input  logic        lock,
+  input  logic        early,
 
   output logic [6:0]  band,
   output logic        en,
@@ -37,7 +38,7 @@ module echlock_sequencer #(
   output logic [4:0]  w_load,
   output logic        weight_zero,
   output logic        jump_check,
-  output logic [1:0]  k_i_shift,
+  output logic [2:0]  k_i_shift,
   output logic        tracking,
   output logic        cal_done,
   output logic        cal_fail,
@@ -61,8 +62,9 @@ module echlock_sequencer #(
   localparam int         LAST_TRIAL   = 10;
   localparam int         CLIP_LIMIT   = 16;      // of the last 64 cycles
   localparam int         ERROR_LIMIT  = 4;
-  localparam logic [1:0] GEAR_SHIFT   = 2'd2;    // K_I times 4
-  localparam int         GEAR_CYCLES  = 48;      // after a band step
+  localparam logic [2:0] ACQUIRE_SHIFT  = 3'd4;  // K_I times 16
+  localparam int         ACQUIRE_CYCLES = 48;    // after a band step
+  localparam logic [2:0] RUN_MIN        = 3'd3;
   localparam logic [13:0] TOP_NEAR    = 14'(61 * 256);
   localparam logic [13:0] BOTTOM_NEAR = 14'(2 * 256);
   localparam logic [13:0] CODE_MAX    = 14'(63 * 256);
@@ -79,9 +81,10 @@ module echlock_sequencer #(
   logic [6:0]  base_q;
   logic [5:0]  code_q;
   logic [11:0] sum_q;
-  logic [11:0] sum_band_q;        // band b at code 32
-  logic [11:0] sum16_q, sum32_q, sum48_q;
-  logic signed [12:0] delta_q;    // band b + 1 minus band b at code 32
+  logic        early_start;
+  logic [12:0] sum_band_q;        // band b at code 32, half DCO cycles
+  logic [12:0] sum16_q, sum32_q, sum48_q;
+  logic signed [13:0] delta_q;    // band b + 1 minus band b at code 32
   logic        en_q;
 
   // solver
@@ -97,7 +100,9 @@ module echlock_sequencer #(
   logic [2:0]  steps_q;
   logic        record_valid;
   logic [6:0]  record_low, record_high;
-  logic [5:0]  gear_q;
+  logic [5:0]  gear_q;            // acquisition after a band step
+  logic        early_last;
+  logic [2:0]  run_length;        // equal signs since the last change
 
   // TRIALS
   // Trials 0 to 6 set the band bits MSB first at code 32, 7 and 8 measure
@@ -128,10 +133,10 @@ module echlock_sequencer #(
   logic signed [43:0]   curve_term;
   logic signed [QW-1:0] q_value;
 
-  assign curve_linear    = $signed({2'b00, sum48_q}) - $signed({2'b00, sum16_q});
+  assign curve_linear    = $signed({1'b0, sum48_q}) - $signed({1'b0, sum16_q});
   assign linear_positive = (curve_linear > 14'sd0) ? curve_linear : 14'sd1;
-  assign curve_raw       = $signed({3'b000, sum48_q}) + $signed({3'b000, sum16_q})
-                         - $signed({2'b00, sum32_q, 1'b0});
+  assign curve_raw       = $signed({2'b00, sum48_q}) + $signed({2'b00, sum16_q})
+                         - $signed({1'b0, sum32_q, 1'b0});
   assign curve_limit     = 15'(linear_positive >>> 2);
   assign curvature       = (curve_raw > curve_limit) ? curve_limit
                          : (curve_raw < -curve_limit) ? -curve_limit
@@ -148,7 +153,7 @@ module echlock_sequencer #(
   logic signed [QW-1:0] band_offset;
   logic                 q_below;
 
-  assign band_offset = QW'((delta_q > 13'sd0) ? delta_q : 13'sd1) <<< 25;
+  assign band_offset = QW'((delta_q > 14'sd0) ? delta_q : 14'sd1) <<< 25;
   assign q_below     = (q_value <= target_q);
 
   // SATURATION
@@ -177,6 +182,35 @@ module echlock_sequencer #(
                   || (high_next - low_next >= 7'd2)
                   || (steps_q == 3'd4);
 
+  // ACQUISITION
+  // After a band step K_I is geared up until the sign changes after a run
+  // of equal signs. The phase has then returned to where it was at the step,
+  // so the mean of F over that time, half way from the landing code, is the
+  // code that holds the frequency.
+  logic [13:0]        x_landing;
+  logic [14:0]        landing_sum;
+  logic signed [15:0] middle;
+  logic [13:0]        middle_code;
+  logic               acquire_land;
+
+  assign x_landing    = (x_q > CODE_MAX) ? CODE_MAX : x_q;
+  assign landing_sum  = {1'b0, x_landing} + {1'b0, integral};
+  assign middle       = $signed({1'b0, landing_sum >> 1}) + 16'(proportional);
+  assign middle_code  = (middle < 0) ? 14'd0 : (middle > $signed({2'b00, CODE_MAX})) ? CODE_MAX : middle[13:0];
+  assign acquire_land = (state_q == TRACK) && !entry_q && (gear_q != 6'd0)
+                     && (early != early_last) && (run_length >= RUN_MIN);
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      early_last <= 1'b0;
+      run_length <= '0;
+    end else begin
+      early_last <= early;
+      run_length <= (early != early_last || state_q == STEP) ? 3'd0
+                  : (run_length == 3'd7) ? run_length : run_length + 3'd1;
+    end
+  end
+
   // START
   logic [2:0] start_state;
 
@@ -189,14 +223,21 @@ module echlock_sequencer #(
   end
 
   // SEQUENCE
-  logic [11:0] sum_add, target_sum;
+  logic [11:0] sum_add;
+  logic [13:0] total_wide;
+  logic [12:0] total, target_sum;
   logic [12:0] error_band, error_next;
   logic        choose_next;
 
   assign sum_add    = (timer_q >= 8'd2 && count_valid) ? sum_q + 12'(count_delta) : sum_q;
-  assign target_sum = {1'b0, ratio, 6'd0};
-  assign error_band = (sum_band_q > target_sum) ? 13'(sum_band_q - target_sum) : 13'(target_sum - sum_band_q);
-  assign error_next = (sum_add > target_sum) ? 13'(sum_add - target_sum) : 13'(target_sum - sum_add);
+  assign target_sum = {1'b0, ratio, 7'd0};
+
+  // The sum in half DCO cycles: the sampler's decision at either end of the
+  // window tells in which half of a DCO cycle the count was captured.
+  assign total_wide = {1'b0, sum_add, 1'b0} + 14'(early) - 14'(early_start);
+  assign total      = total_wide[13] ? 13'd0 : total_wide[12:0];
+  assign error_band = (sum_band_q > target_sum) ? sum_band_q - target_sum : target_sum - sum_band_q;
+  assign error_next = (total > target_sum) ? total - target_sum : target_sum - total;
   assign choose_next = (error_next < error_band) && (base_q != 7'd127);
 
   logic [6:0] base_new;
@@ -204,7 +245,7 @@ module echlock_sequencer #(
   always_comb begin
     base_new = base_q;
     if (trial_q <= 4'd6) begin
-      if (sum_add <= target_sum) base_new = trial_band(trial_q, base_q);
+      if (total <= target_sum) base_new = trial_band(trial_q, base_q);
     end else if (trial_q == 4'd8 && choose_next) begin
       base_new = base_q + 7'd1;
     end
@@ -221,6 +262,7 @@ module echlock_sequencer #(
       base_q            <= '0;
       code_q            <= 6'd32;
       sum_q             <= '0;
+      early_start       <= 1'b0;
       sum_band_q        <= '0;
       sum16_q           <= '0;
       sum32_q           <= '0;
@@ -287,14 +329,14 @@ module echlock_sequencer #(
         MEASURE: begin
           if (timer_q == 8'(TRIAL_CYCLES - 1)) begin
             if (trial_q == 4'd7) begin
-              sum_band_q <= sum_add;
+              sum_band_q <= total;
             end else if (trial_q == 4'd8) begin
-              delta_q <= $signed({1'b0, sum_add}) - $signed({1'b0, sum_band_q});
-              sum32_q <= choose_next ? sum_add : sum_band_q;
+              delta_q <= $signed({1'b0, total}) - $signed({1'b0, sum_band_q});
+              sum32_q <= choose_next ? total : sum_band_q;
             end else if (trial_q == 4'd9) begin
-              sum16_q <= sum_add;
+              sum16_q <= total;
             end else if (trial_q == 4'd10) begin
-              sum48_q <= sum_add;
+              sum48_q <= total;
             end
             base_q  <= base_new;
             timer_q <= '0;
@@ -304,13 +346,14 @@ module echlock_sequencer #(
               stage_q  <= STAGE_SEARCH;
               bit_q    <= 4'd13;
               x_q      <= '0;
-              target_q <= QW'(ratio) <<< 31;
+              target_q <= QW'(ratio) <<< 32;
             end else begin
               trial_q <= trial_q + 4'd1;
               band_q  <= trial_band(trial_q + 4'd1, base_new);
               code_q  <= trial_code(trial_q + 4'd1);
             end
           end else begin
+            if (timer_q == 8'd1) early_start <= early;
             timer_q <= timer_q + 8'd1;
             sum_q   <= sum_add;
           end
@@ -330,7 +373,8 @@ module echlock_sequencer #(
         // TRACKING
         TRACK: begin
           entry_q <= 1'b0;
-          if (gear_q != 6'd0) gear_q <= gear_q - 6'd1;
+          if (acquire_land)        gear_q <= '0;
+          else if (gear_q != 6'd0) gear_q <= gear_q - 6'd1;
           if (tracking_auto) begin
             clip_high_history <= {clip_high_history[62:0], clip_high};
             clip_low_history  <= {clip_low_history[62:0], clip_low};
@@ -379,7 +423,7 @@ module echlock_sequencer #(
             default: begin
               state_q           <= TRACK;
               band_q            <= up_q ? band_q + 7'd1 : band_q - 7'd1;
-              gear_q            <= 6'(GEAR_CYCLES);
+              gear_q            <= 6'(ACQUIRE_CYCLES);
               clip_high_history <= '0;
               clip_low_history  <= '0;
               slow_history      <= '0;
@@ -401,9 +445,6 @@ module echlock_sequencer #(
   end
 
   // OUTPUTS
-  logic [13:0] x_landing;
-
-  assign x_landing = (x_q > CODE_MAX) ? CODE_MAX : x_q;
 
   always_comb begin
     hold   = 1'b1;
@@ -414,9 +455,12 @@ module echlock_sequencer #(
       MEASURE, SOLVE: f_load = {code_q, 8'd0};
       TRACK: begin
         hold = entry_q;
+        land = acquire_land;
         if (entry_q) begin
           f_load = manual_q ? fine_override : x_landing;
           w_load = manual_q ? w_start : 5'd0;
+        end else if (acquire_land) begin
+          f_load = middle_code;
         end
       end
       STEP: begin
@@ -432,7 +476,7 @@ module echlock_sequencer #(
   assign tracking    = (state_q == TRACK && !entry_q) || state_q == STEP;
   assign jump_check  = tracking || state_q == FAIL;
   assign weight_zero = (state_q == FAIL);
-  assign k_i_shift   = (jump_check && (w == 5'd0 || gear_q != 6'd0)) ? GEAR_SHIFT : 2'd0;
+  assign k_i_shift   = (jump_check && gear_q != 6'd0) ? ACQUIRE_SHIFT : 3'd0;
   assign band        = band_q;
   assign en          = en_q;
   assign cal_done    = (state_q == TRACK || state_q == STEP || state_q == FAIL);

@@ -107,7 +107,8 @@ def test_phase_jump_takes_no_count_term(jump):
             break
     assert twin.jump == 1 and twin.w == 0 and twin.lock == 0
     assert abs(twin.count_delta - 15) == 3
-    assert abs(twin.integral - before) == twin.k_i * 64
+    # no count term, and the integral rests until the sign changes
+    assert twin.integral == before
 
 
 def test_two_large_count_errors_in_a_row_act():
@@ -185,6 +186,35 @@ def test_rtl_matches_twin_in_auto_mode(tmp_path, corner, ratio, jump_at):
     pins, outputs = closed_loop(twin, plant, 2200, action)
     assert any(out.lock for out in outputs)
     rows = rtl_outputs(tmp_path, pins, 1 | ratio << 3)
+    assert_same(rows, outputs)
+
+
+def test_rtl_matches_twin_through_band_steps(tmp_path):
+    # fast drift down in frequency, so that F reaches its top end twice
+    params = typed_in_parameters("ss")
+    twin = LogicTwin(ratio=12, enable=1)
+    plant = Plant(params, 12, seed=6)
+    table = period_table(params["dco"])
+    rate = -(table[88, 32] / table[89, 32] - 1) / 3000
+
+    def action(k, twin, plant):
+        if k > 1200:
+            plant.frequency_shift += rate
+
+    pins, outputs = closed_loop(twin, plant, 8000, action)
+    bands = {out.band for out in outputs[1200:]}
+    assert len(bands) >= 3 and any(out.state == "step" for out in outputs)
+    rows = rtl_outputs(tmp_path, pins, 1 | 12 << 3)
+    assert_same(rows, outputs)
+
+
+def test_rtl_matches_twin_into_cal_fail(tmp_path):
+    twin = LogicTwin(ratio=18, enable=1)
+    plant = Plant(typed_in_parameters("ss"), 18, seed=3)
+    plant.frequency_shift = -0.5
+    pins, outputs = closed_loop(twin, plant, 2500)
+    assert outputs[-1].cal_fail == 1
+    rows = rtl_outputs(tmp_path, pins, 1 | 18 << 3)
     assert_same(rows, outputs)
 
 

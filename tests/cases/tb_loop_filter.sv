@@ -14,7 +14,7 @@ module tb_loop_filter;
   logic [4:0]  ratio = 5'd18;
   logic [7:0]  k_p = '0;
   logic [7:0]  k_i = '0;
-  logic [1:0]  k_i_shift = '0;
+  logic [2:0]  k_i_shift = '0;
   logic [5:0]  m = 6'd8;
   logic [4:0]  threshold = 5'd6;
   logic        hold = 1'b0;
@@ -26,6 +26,7 @@ module tb_loop_filter;
   logic [5:0]  count_delta;
   logic        count_valid, slip, count_slow, count_fast, clip_high, clip_low;
   logic [13:0] integral, f_current;
+  logic signed [9:0] proportional;
   logic [62:0] fine;
   logic [4:0]  w;
 
