@@ -119,7 +119,6 @@ class LogicTwin:
         self.count_prev = 0
         self.count_prev_valid = 0
         self.big_last = 0
-        self.integral_hold = 0
         self.early_history = 0          # bit 0 is the previous cycle, 15 bits
         self.early_ones = 0
         self.integral = f_word(fine_reset)
@@ -164,6 +163,8 @@ class LogicTwin:
         self.record_low = 0
         self.record_high = 0
         self.gear = 0
+        self.restore = 0
+        self.saved = 0
         self.early_last = 0
         self.run_length = 0
 
@@ -257,11 +258,15 @@ class LogicTwin:
                     w_load = self.w_start
                 else:
                     f_load = min(self.x, CODE_MAX)
-            elif self.gear and early != self.early_last and self.run_length >= RUN_MIN:
-                # half way from the landing code, see the sequencer's acquisition
+            elif self.gear and ((early != self.early_last and self.run_length >= RUN_MIN)
+                                or (self.restore and self.gear == 1)):
+                # see the sequencer's acquisition
                 land = 1
-                middle = ((min(self.x, CODE_MAX) + (self.integral >> EXTRA)) >> 1) + (self.proportional >> EXTRA)
-                f_load = 0 if middle < 0 else CODE_MAX if middle > CODE_MAX else middle
+                if self.restore:
+                    f_load = self.saved
+                else:
+                    middle = ((min(self.x, CODE_MAX) + (self.integral >> EXTRA)) >> 1) + (self.proportional >> EXTRA)
+                    f_load = 0 if middle < 0 else CODE_MAX if middle > CODE_MAX else middle
         elif state == STEP:
             hold = 0
             land = self.stage == STAGE_LAND
@@ -290,13 +295,9 @@ class LogicTwin:
         sign_sum = 16 - 2 * (early + self.early_ones)
         w_active = 0 if slip or weight_zero else w_state
         count_term = 0 if jump else (16 - w_active) * k_p * error * 8
-        integral_quiet = jump or (self.integral_hold and early == (history & 1))
-        if integral_quiet:
-            integral_term = 0
-        else:
-            integral_term = (self.k_i << k_i_shift) << 6
-            if early:
-                integral_term = -integral_term
+        integral_term = (self.k_i << k_i_shift) << 6
+        if early:
+            integral_term = -integral_term
         i_sum = self.integral + count_term + integral_term
         clip_high = not hold and not land and i_sum > F_MAX
         clip_low = not hold and not land and i_sum < 0
@@ -355,15 +356,17 @@ class LogicTwin:
 
         # SEQUENCER
         self.sequence(state, restart, early, count_delta, count_valid, count_slow, count_fast,
-                      clip_high, clip_low, lock, ratio, land)
-        self.run_length = 0 if early != self.early_last or state == STEP else min(self.run_length + 1, 7)
+                      clip_high, clip_low, lock, ratio, land, jump)
+        if early != self.early_last or state == STEP or jump:
+            self.run_length = 0
+        elif self.run_length < 7:
+            self.run_length += 1
         self.early_last = early
 
         # FILTER REGISTERS
         self.count_prev = self.count_fall
         self.count_prev_valid = self.count_fall_valid
         self.big_last = 1 if count_valid and big else 0
-        self.integral_hold = 1 if not hold and integral_quiet else 0
         self.early_ones += early - ((history >> 14) & 1)
         self.early_history = ((history << 1) | early) & 0x7FFF
         self.integral = i_next
@@ -386,7 +389,7 @@ class LogicTwin:
         self.slow_total = self.fast_total = 0
 
     def sequence(self, state, restart, early, count_delta, count_valid, count_slow, count_fast,
-                 clip_high, clip_low, lock, ratio, land=0):
+                 clip_high, clip_low, lock, ratio, land=0, jump=0):
         if not self.enable or restart or state == DISABLED or state == WAIT:
             self.band = self.band_override & 127
             self.entry = 0
@@ -419,12 +422,19 @@ class LogicTwin:
 
         if state == TRACK:
             entry = self.entry
+            gear = self.gear
             self.entry = 0
             if land:
                 self.gear = 0
+            elif jump and not entry:
+                self.gear = ACQUIRE_CYCLES
+                self.restore = 1
+                self.saved = self.integral >> EXTRA
             elif self.gear:
                 self.gear -= 1
             if not self.manual and not entry:
+                if gear:
+                    clip_high = clip_low = False
                 top = HISTORY_TOP
                 clip_high_total = self.clip_high_total + clip_high - (1 if self.clip_high_history & top else 0)
                 clip_low_total = self.clip_low_total + clip_low - (1 if self.clip_low_history & top else 0)
@@ -542,6 +552,7 @@ class LogicTwin:
                 self.state = TRACK
                 self.band = self.band + 1 if self.up else self.band - 1
                 self.gear = ACQUIRE_CYCLES
+                self.restore = 0
                 self.clear_histories()
             return
 

@@ -67,7 +67,7 @@ module echlock_logic #(
 
   // SEQUENCER
   logic [5:0]  count_delta;
-  logic        count_valid, slip, count_slow, count_fast, clip_high, clip_low;
+  logic        count_valid, slip, jump, count_slow, count_fast, clip_high, clip_low;
   logic [13:0] integral;
   logic        hold, land, weight_zero, jump_check, tracking;
   logic [13:0] f_load;
@@ -81,7 +81,7 @@ module echlock_logic #(
   ) sequencer (
     .ref_clk, .rst_n(ref_rst_n),
     .enable, .mode, .ratio, .w_start, .band_override, .fine_override, .restart,
-    .count_delta, .count_valid, .count_slow, .count_fast, .clip_high, .clip_low,
+    .count_delta, .count_valid, .jump, .count_slow, .count_fast, .clip_high, .clip_low,
     .integral, .proportional, .lock, .early,
     .band, .en, .hold, .land, .f_load, .w_load, .weight_zero, .jump_check, .k_i_shift,
     .tracking, .cal_done, .cal_fail, .band_steps
@@ -94,7 +94,7 @@ module echlock_logic #(
     .ref_clk, .rst_n(ref_rst_n), .early, .count,
     .ratio, .k_p, .k_i, .k_i_shift, .m, .threshold,
     .hold, .land, .f_load, .w_load, .weight_zero, .jump_check,
-    .count_delta, .count_valid, .slip, .count_slow, .count_fast,
+    .count_delta, .count_valid, .slip, .jump, .count_slow, .count_fast,
     .clip_high, .clip_low, .integral, .proportional, .f_current, .w, .fine
   );
 

@@ -24,6 +24,7 @@ module echlock_loop_filter #(
   output logic [5:0]  count_delta,    // c
   output logic        count_valid,
   output logic        slip,
+  output logic        jump,
   output logic        count_slow,     // c < N, not a jump
   output logic        count_fast,     // c > N, not a jump
   output logic        clip_high,
@@ -77,7 +78,6 @@ module echlock_loop_filter #(
   logic [5:0]              count_prev;
   logic                    count_prev_valid;
   logic                    big_last;        // previous count at least 2 from N
-  logic                    integral_hold;   // since a phase jump
   logic [14:0]             early_history;   // bit 0 is the previous cycle
   logic [FW-1:0]           i_state;
   logic signed [15:0]      p_state;
@@ -100,8 +100,6 @@ module echlock_loop_filter #(
   // band is set, so it is taken as a phase jump and gives no count term. Two
   // in a row are a frequency error after all, which keeps a wrong preset from
   // disabling the frequency loop.
-  logic jump;
-
   assign jump       = jump_check && big && !big_last;
   assign count_slow = slip && !jump && (count_error > 8'sd0);
   assign count_fast = slip && !jump && (count_error < 8'sd0);
@@ -142,14 +140,7 @@ module echlock_loop_filter #(
   assign count_product = $signed({1'b0, count_gain}) * count_error;
   assign count_term    = jump ? '0 : DW'(count_product) <<< 3;
   assign k_i_geared    = {7'd0, k_i} << k_i_shift;
-  // A phase jump leaves the frequency right, so the integral rests from the
-  // jump until the sign first changes. The proportional part alone brings the
-  // phase back, and the integral does not overshoot.
-  logic integral_quiet;
-
-  assign integral_quiet = jump || (integral_hold && early == early_history[0]);
-  assign integral_term  = integral_quiet ? '0
-                        : early ? -(DW'(k_i_geared) <<< 6) : (DW'(k_i_geared) <<< 6);
+  assign integral_term = early ? -(DW'(k_i_geared) <<< 6) : (DW'(k_i_geared) <<< 6);
   assign i_sum         = DW'(i_state) + count_term + integral_term;
 
   assign clip_high = !hold && !land && (i_sum > F_MAX);
@@ -209,7 +200,6 @@ module echlock_loop_filter #(
       count_prev       <= '0;
       count_prev_valid <= 1'b0;
       big_last         <= 1'b0;
-      integral_hold    <= 1'b0;
       early_history    <= '0;
       i_state          <= I_RESET;
       p_state          <= '0;
@@ -221,7 +211,6 @@ module echlock_loop_filter #(
       count_prev       <= count_fall;
       count_prev_valid <= count_fall_valid;
       big_last         <= count_valid && big;
-      integral_hold    <= !hold && integral_quiet;
       early_history    <= {early_history[13:0], early};
       i_state          <= i_next;
       p_state          <= p_next;

@@ -21,6 +21,7 @@ module echlock_sequencer #(
   // loop filter
   input  logic [5:0]  count_delta,
   input  logic        count_valid,
+  input  logic        jump,
   input  logic        count_slow,
   input  logic        count_fast,
   input  logic        clip_high,
@@ -100,7 +101,9 @@ module echlock_sequencer #(
   logic [2:0]  steps_q;
   logic        record_valid;
   logic [6:0]  record_low, record_high;
-  logic [5:0]  gear_q;            // acquisition after a band step
+  logic [5:0]  gear_q;            // acquisition after a band step or a phase jump
+  logic        restore_q;         // after a phase jump
+  logic [13:0] saved_q;           // integral at the phase jump
   logic        early_last;
   logic [2:0]  run_length;        // equal signs since the last change
 
@@ -165,8 +168,13 @@ module echlock_sequencer #(
 
   assign tracking_auto = (state_q == TRACK) && !entry_q && !manual_q;
 
-  assign clip_high_next = clip_high_total + 7'(clip_high) - 7'(clip_high_history[63]);
-  assign clip_low_next  = clip_low_total + 7'(clip_low) - 7'(clip_low_history[63]);
+  // clipping while K_I is geared up says nothing about the band
+  logic clip_high_counted, clip_low_counted;
+
+  assign clip_high_counted = clip_high && gear_q == 6'd0;
+  assign clip_low_counted  = clip_low && gear_q == 6'd0;
+  assign clip_high_next = clip_high_total + 7'(clip_high_counted) - 7'(clip_high_history[63]);
+  assign clip_low_next  = clip_low_total + 7'(clip_low_counted) - 7'(clip_low_history[63]);
   assign slow_next      = slow_total + 7'(count_slow) - 7'(slow_history[63]);
   assign fast_next      = fast_total + 7'(count_fast) - 7'(fast_history[63]);
 
@@ -183,10 +191,11 @@ module echlock_sequencer #(
                   || (steps_q == 3'd4);
 
   // ACQUISITION
-  // After a band step K_I is geared up until the sign changes after a run
-  // of equal signs. The phase has then returned to where it was at the step,
-  // so the mean of F over that time, half way from the landing code, is the
-  // code that holds the frequency.
+  // After a band step or a phase jump K_I is geared up until the sign changes
+  // after a run of equal signs. The phase has then returned to where it was.
+  // After a band step the mean of F over that time, half way from the landing
+  // code, holds the frequency. A phase jump leaves the frequency right, so the
+  // integral goes back to its value at the jump, also when the gear runs out.
   logic [13:0]        x_landing;
   logic [14:0]        landing_sum;
   logic signed [15:0] middle;
@@ -198,7 +207,7 @@ module echlock_sequencer #(
   assign middle       = $signed({1'b0, landing_sum >> 1}) + 16'(proportional);
   assign middle_code  = (middle < 0) ? 14'd0 : (middle > $signed({2'b00, CODE_MAX})) ? CODE_MAX : middle[13:0];
   assign acquire_land = (state_q == TRACK) && !entry_q && (gear_q != 6'd0)
-                     && (early != early_last) && (run_length >= RUN_MIN);
+                     && ((early != early_last && run_length >= RUN_MIN) || (restore_q && gear_q == 6'd1));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -206,7 +215,7 @@ module echlock_sequencer #(
       run_length <= '0;
     end else begin
       early_last <= early;
-      run_length <= (early != early_last || state_q == STEP) ? 3'd0
+      run_length <= (early != early_last || state_q == STEP || jump) ? 3'd0
                   : (run_length == 3'd7) ? run_length : run_length + 3'd1;
     end
   end
@@ -287,6 +296,8 @@ module echlock_sequencer #(
       record_low        <= '0;
       record_high       <= '0;
       gear_q            <= '0;
+      restore_q         <= 1'b0;
+      saved_q           <= '0;
     end else if (!enable || restart || state_q == DISABLED || state_q == WAIT) begin
       // DISABLED, WAIT AND RESTART
       band_q            <= band_override;
@@ -373,11 +384,18 @@ module echlock_sequencer #(
         // TRACKING
         TRACK: begin
           entry_q <= 1'b0;
-          if (acquire_land)        gear_q <= '0;
-          else if (gear_q != 6'd0) gear_q <= gear_q - 6'd1;
+          if (acquire_land) begin
+            gear_q <= '0;
+          end else if (jump) begin
+            gear_q    <= 6'(ACQUIRE_CYCLES);
+            restore_q <= 1'b1;
+            saved_q   <= integral;
+          end else if (gear_q != 6'd0) begin
+            gear_q <= gear_q - 6'd1;
+          end
           if (tracking_auto) begin
-            clip_high_history <= {clip_high_history[62:0], clip_high};
-            clip_low_history  <= {clip_low_history[62:0], clip_low};
+            clip_high_history <= {clip_high_history[62:0], clip_high_counted};
+            clip_low_history  <= {clip_low_history[62:0], clip_low_counted};
             slow_history      <= {slow_history[62:0], count_slow};
             fast_history      <= {fast_history[62:0], count_fast};
             clip_high_total   <= clip_high_next;
@@ -424,6 +442,7 @@ module echlock_sequencer #(
               state_q           <= TRACK;
               band_q            <= up_q ? band_q + 7'd1 : band_q - 7'd1;
               gear_q            <= 6'(ACQUIRE_CYCLES);
+              restore_q         <= 1'b0;
               clip_high_history <= '0;
               clip_low_history  <= '0;
               slow_history      <= '0;
@@ -460,7 +479,7 @@ module echlock_sequencer #(
           f_load = manual_q ? fine_override : x_landing;
           w_load = manual_q ? w_start : 5'd0;
         end else if (acquire_land) begin
-          f_load = middle_code;
+          f_load = restore_q ? saved_q : middle_code;
         end
       end
       STEP: begin

@@ -107,8 +107,18 @@ def test_phase_jump_takes_no_count_term(jump):
             break
     assert twin.jump == 1 and twin.w == 0 and twin.lock == 0
     assert abs(twin.count_delta - 15) == 3
-    # no count term, and the integral rests until the sign changes
-    assert twin.integral == before
+    # no count term in that cycle
+    assert abs(twin.integral - before) == twin.k_i * 64
+    assert twin.gear == 48
+
+    # K_I geared up until the phase is back, then the integral from before the jump
+    for _ in range(48):
+        out = twin.step(early, count)
+        early, count = plant.step(out.band, out.fine_code, out.en)
+        if twin.gear == 0:
+            break
+    assert twin.gear == 0
+    assert twin.integral == (before >> 6) << 6
 
 
 def test_two_large_count_errors_in_a_row_act():

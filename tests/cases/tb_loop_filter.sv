@@ -24,7 +24,7 @@ module tb_loop_filter;
   logic        weight_zero = 1'b0;
   logic        jump_check = 1'b0;
   logic [5:0]  count_delta;
-  logic        count_valid, slip, count_slow, count_fast, clip_high, clip_low;
+  logic        count_valid, slip, jump, count_slow, count_fast, clip_high, clip_low;
   logic [13:0] integral, f_current;
   logic signed [9:0] proportional;
   logic [62:0] fine;
