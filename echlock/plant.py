@@ -156,6 +156,13 @@ class Plant:
         count = math.floor(self.phase + 0.5) % 64
         return early, count
 
+    def set_phase(self, phase_ui, band, fine_code):
+        """Place the DCO phase at the next sampling instant, in DCO cycles, and redo the pins."""
+        period = self.period(band, fine_code)
+        self.phase = phase_ui - self.delay / period
+        self.pending = self.sample(period)
+        self.next = self.pending
+
     def pins(self):
         """(early, count) that the logic samples at its next rising edge."""
         return self.next

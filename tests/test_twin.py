@@ -148,6 +148,52 @@ def test_unreachable_target_ends_in_cal_fail():
     assert all(out.f <= F_MAX for out in outputs)
 
 
+def test_lock_after_64_cycles_at_full_weight_and_slip_count():
+    twin = LogicTwin(ratio=15, enable=1)
+    plant = Plant(typed_in_parameters("tt"), 15, seed=8, noise=False)
+    _, outputs = closed_loop(twin, plant, 1800)
+    first_lock = next(k for k, out in enumerate(outputs) if out.lock)
+    full = next(k for k, out in enumerate(outputs) if out.w == 16)
+    assert first_lock == full + 64
+    assert outputs[-1].slip_count == 0
+    plant.jump(-2.7)
+    _, outputs = closed_loop(twin, plant, 600)
+    assert outputs[-1].slip_count == 1
+    assert not all(out.lock for out in outputs) and outputs[-1].lock
+
+
+def test_ratio_write_restarts_the_search():
+    twin = LogicTwin(ratio=18, enable=1)
+    plant = Plant(typed_in_parameters("tt"), 18, seed=2)
+    closed_loop(twin, plant, 1600)
+    assert twin.lock
+    twin.ratio = 12
+    out = twin.step(*plant.pins(), restart=True)
+    assert (out.state, out.lock, out.w, out.band_steps) == ("wait", 0, 0, 0)
+    plant.step(out.band, out.fine_code, out.en)
+    _, outputs = closed_loop(twin, plant, 2000)
+    assert outputs[-1].lock or outputs[-1].cal_fail
+    assert outputs[-1].band < 64
+
+
+def test_manual_mode_never_steps_the_band():
+    # the preset band is two bands too slow for N = 18, so F runs to code 63
+    twin = LogicTwin(ratio=18, enable=1, mode=1, enable_wait=0, band_override=94, fine_override=32 * 256)
+    plant = Plant(typed_in_parameters("tt"), 18, seed=4)
+    _, outputs = closed_loop(twin, plant, 3000)
+    assert {out.band for out in outputs} == {94}
+    assert all(out.state == "track" and not out.cal_fail for out in outputs[2:])
+    assert outputs[-1].fine_code == 63
+
+
+def test_open_loop_holds_the_codes():
+    twin = LogicTwin(ratio=18, enable=1, mode=2, band_override=50, fine_override=10 * 256)
+    plant = Plant(typed_in_parameters("tt"), 18, seed=4)
+    _, outputs = closed_loop(twin, plant, 300)
+    assert {(out.band, out.fine_code, out.lock, out.w) for out in outputs[20:]} == {(50, 10, 0, 0)}
+    assert outputs[-1].state == "open" and outputs[-1].en == 1
+
+
 # AGAINST THE RTL
 
 def tool(name):
@@ -225,6 +271,15 @@ def test_rtl_matches_twin_into_cal_fail(tmp_path):
     pins, outputs = closed_loop(twin, plant, 2500)
     assert outputs[-1].cal_fail == 1
     rows = rtl_outputs(tmp_path, pins, 1 | 18 << 3)
+    assert_same(rows, outputs)
+
+
+def test_rtl_matches_twin_in_open_loop(tmp_path):
+    twin = LogicTwin(ratio=18, enable=1, mode=2, band_override=96, fine_override=27 * 256 + 77)
+    plant = Plant(typed_in_parameters("tt"), 18, seed=4)
+    pins, outputs = closed_loop(twin, plant, 300)
+    rows = rtl_outputs(tmp_path, pins, 1 | 2 << 1 | 18 << 3, [
+        "-Ptb_logic_trace.BAND_RESET=96", f"-Ptb_logic_trace.FINE_RESET={27 * 256 + 77}"])
     assert_same(rows, outputs)
 
 
