@@ -26,6 +26,7 @@ ref_clk and ``early`` after it, both from the same ``step``.
 import math
 
 import numpy as np
+from scipy.signal import lfilter
 
 F_REF = 250e6
 BLOCK = 4096
@@ -129,8 +130,8 @@ class Plant:
         self.flicker = [0.0] * len(self.flicker_poles)
         self.sampler_rms = sampler["noise_rms_s"] if noise else 0.0
         self.f0 = f0
-        self.buffer = np.zeros((0, 7))
-        self.index = 0
+        self.noise_rows = []
+        self.index = BLOCK
 
         # phase at the reference edge t_0, from the phase at the sampling instant
         period = self.table[64, 32]
@@ -138,20 +139,21 @@ class Plant:
         self.pending = self.sample(period)
         self.next = self.pending
 
-    def draws(self):
-        if self.index >= len(self.buffer):
-            self.buffer = self.rng.standard_normal((BLOCK, 7)).tolist()
-            self.index = 0
-        row = self.buffer[self.index]
-        self.index += 1
-        return row
+    def refill(self):
+        """Noise for the next BLOCK steps: frequency error, white phase and sampler instant."""
+        white = self.rng.standard_normal((len(self.flicker_poles) + 2, BLOCK))
+        y = np.zeros(BLOCK)
+        for k, (pole, drive) in enumerate(zip(self.flicker_poles, self.flicker_drive)):
+            part, _ = lfilter([drive], [1.0, -pole], white[k], zi=[pole * self.flicker[k]])
+            self.flicker[k] = part[-1]
+            y += part
+        self.noise_rows = list(zip(y.tolist(), (self.white_rms * white[-2]).tolist(),
+                                   (self.sampler_rms * white[-1]).tolist()))
+        self.index = 0
 
-    def sample(self, period):
+    def sample(self, period, instant_noise=0.0):
         """Sampler decision and count capture at the current reference edge."""
-        instant = self.delay
-        if self.sampler_rms:
-            instant += self.sampler_rms * self.draws()[6]
-        phase = self.phase + instant / period
+        phase = self.phase + (self.delay + instant_noise) / period
         early = 1 if phase - math.floor(phase) < 0.5 else 0
         count = math.floor(self.phase + 0.5) % 64
         return early, count
@@ -177,18 +179,18 @@ class Plant:
     def step(self, band, fine_code, en=1):
         """Run the DCO one reference period with these codes; returns the next pins."""
         self.next = self.pending
+        instant_noise = 0.0
         if en:
             cycles = self.cycles[band][fine_code] * (1 + self.frequency_shift)
             if self.noise:
-                row = self.draws()
-                y = 0.0
-                for k, pole in enumerate(self.flicker_poles):
-                    self.flicker[k] = pole * self.flicker[k] + self.flicker_drive[k] * row[k]
-                    y += self.flicker[k]
-                cycles += self.white_rms * row[5] + cycles * y
+                if self.index >= BLOCK:
+                    self.refill()
+                y, white, instant_noise = self.noise_rows[self.index]
+                self.index += 1
+                cycles += white + cycles * y
             self.phase += cycles
             period = self.t_ref / cycles
         else:
             period = self.table[band, fine_code]
-        self.pending = self.sample(period)
+        self.pending = self.sample(period, instant_noise)
         return self.next

@@ -435,24 +435,30 @@ class LogicTwin:
             if not self.manual and not entry:
                 if gear:
                     clip_high = clip_low = False
-                top = HISTORY_TOP
-                clip_high_total = self.clip_high_total + clip_high - (1 if self.clip_high_history & top else 0)
-                clip_low_total = self.clip_low_total + clip_low - (1 if self.clip_low_history & top else 0)
-                slow_total = self.slow_total + count_slow - (1 if self.slow_history & top else 0)
-                fast_total = self.fast_total + count_fast - (1 if self.fast_history & top else 0)
-                self.clip_high_history = ((self.clip_high_history << 1) | clip_high) & HISTORY_MASK
-                self.clip_low_history = ((self.clip_low_history << 1) | clip_low) & HISTORY_MASK
-                self.slow_history = ((self.slow_history << 1) | count_slow) & HISTORY_MASK
-                self.fast_history = ((self.fast_history << 1) | count_fast) & HISTORY_MASK
-                self.clip_high_total = clip_high_total
-                self.clip_low_total = clip_low_total
-                self.slow_total = slow_total
-                self.fast_total = fast_total
-                integral = self.integral >> EXTRA
-                saturate_up = (clip_high_total >= CLIP_LIMIT
-                               or (slow_total >= ERROR_LIMIT and fast_total == 0 and integral >= TOP_NEAR))
-                saturate_down = (clip_low_total >= CLIP_LIMIT
-                                 or (fast_total >= ERROR_LIMIT and slow_total == 0 and integral <= BOTTOM_NEAR))
+                # nothing to record and nothing in the window is the usual case in lock
+                if (clip_high or clip_low or count_slow or count_fast or self.clip_high_history
+                        or self.clip_low_history or self.slow_history or self.fast_history):
+                    top = HISTORY_TOP
+                    clip_high_total = self.clip_high_total + clip_high - (1 if self.clip_high_history & top else 0)
+                    clip_low_total = self.clip_low_total + clip_low - (1 if self.clip_low_history & top else 0)
+                    slow_total = self.slow_total + count_slow - (1 if self.slow_history & top else 0)
+                    fast_total = self.fast_total + count_fast - (1 if self.fast_history & top else 0)
+                    self.clip_high_history = ((self.clip_high_history << 1) | clip_high) & HISTORY_MASK
+                    self.clip_low_history = ((self.clip_low_history << 1) | clip_low) & HISTORY_MASK
+                    self.slow_history = ((self.slow_history << 1) | count_slow) & HISTORY_MASK
+                    self.fast_history = ((self.fast_history << 1) | count_fast) & HISTORY_MASK
+                    self.clip_high_total = clip_high_total
+                    self.clip_low_total = clip_low_total
+                    self.slow_total = slow_total
+                    self.fast_total = fast_total
+                    integral = self.integral >> EXTRA
+                    saturate_up = (clip_high_total >= CLIP_LIMIT
+                                   or (slow_total >= ERROR_LIMIT and fast_total == 0 and integral >= TOP_NEAR))
+                    saturate_down = (clip_low_total >= CLIP_LIMIT
+                                     or (fast_total >= ERROR_LIMIT and slow_total == 0
+                                         and integral <= BOTTOM_NEAR))
+                else:
+                    saturate_up = saturate_down = False
                 if saturate_up or saturate_down:
                     band = self.band
                     low = self.record_low if self.record_valid and self.record_low < band else band

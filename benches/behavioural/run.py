@@ -37,8 +37,8 @@ MAX_STEP = 2e-12
 
 # LOOP SETTINGS
 RATIO = 18
-K_P = 192
-K_I = 16
+K_P = 255
+K_I = 32
 
 CASES = {
     # phase loop from a preset 1.4 codes low and 0.35 UI early
