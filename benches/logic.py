@@ -50,6 +50,13 @@ SUITES = [
         + per_pclk("reg_rst_n_access")
         + per_pclk("reg_access_in_ref_reset"),
     ),
+    Suite(
+        name="logic",
+        toplevel="echlock_logic",
+        sources=LOGIC_RTL,
+        module="cases_logic",
+        cases=[f"cold_start/corner={corner}/ratio={ratio}" for corner in ("tt", "ss", "ff") for ratio in (12, 15, 18)],
+    ),
 ]
 
 

@@ -1,0 +1,184 @@
+import random
+
+import cocotb
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
+
+from apb import CTRL, PCLK_PERIOD_PS, REF_PERIOD_PS, ApbMaster, start_clocks
+from echlock.plant import Plant, typed_in_parameters
+from echlock.twin import LogicTwin
+
+BAND_RESET = 64
+FINE_RESET = 0x2000
+
+REGISTER_OUTPUTS = ("enable", "mode", "ratio", "k_p", "k_i", "m", "threshold", "w_start",
+                    "band_override", "fine_override")
+COMPARED = ("band", "fine_code", "f_current", "w", "lock", "en", "cal_done", "cal_fail",
+            "band_steps", "slip_count")
+
+
+def ctrl_word(ratio, enable=1, mode=0, restart=0):
+    return (restart << 8) | (ratio << 3) | (mode << 1) | enable
+
+
+class LoopBench:
+    """echlock_logic closed around the sampled plant, held against the twin every cycle."""
+
+    def __init__(self, dut, corner="tt", ratio=18, seed=1, pclk_mhz=100, noise=True, phase_ui=None):
+        self.dut = dut
+        self.rng = random.Random(seed)
+        self.pclk_mhz = pclk_mhz
+        if phase_ui is None:
+            phase_ui = self.rng.uniform(-0.5, 0.5)
+        self.plant = Plant(typed_in_parameters(corner), ratio, seed=seed, phase_ui=phase_ui, noise=noise)
+        self.twin = None
+        self.twin_output = None
+        self.cycle = 0
+        self.twin_cycles = 0
+        self.mismatches = 0
+        self.first_mismatches = []
+        self.reset_output_errors = 0
+        self.thermometer_errors = 0
+        self.trace = []             # (cycle, rtl outputs) of every cycle
+        self.master = None
+        self.errors = []
+        self.tick = Event()
+
+    # SET-UP
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.presetn.value = 0
+        dut.early.value = 0
+        dut.count.value = 0
+        self.master = ApbMaster(dut)
+        await start_clocks(dut, self.pclk_mhz, self.rng.randrange(1 << 30))
+        await Timer(3 * REF_PERIOD_PS + 2 * PCLK_PERIOD_PS[self.pclk_mhz], unit="ps")
+        dut.rst_n.value = 1
+        dut.presetn.value = 1
+        cocotb.start_soon(self.loop())
+        await self.cycles(4)
+
+    # CYCLE LOOP
+
+    def rtl_outputs(self):
+        dut = self.dut
+        fine = int(dut.fine.value)
+        code = bin(fine).count("1")
+        if fine != (1 << code) - 1:
+            self.thermometer_errors += 1
+        return {
+            "band": int(dut.band.value),
+            "fine_code": code,
+            "f_current": int(dut.f_current.value),
+            "w": int(dut.w.value),
+            "lock": int(dut.lock.value),
+            "en": int(dut.en.value),
+            "cal_done": int(dut.cal_done.value),
+            "cal_fail": int(dut.cal_fail.value),
+            "band_steps": int(dut.band_steps.value),
+            "slip_count": int(dut.slip_count.value),
+        }
+
+    def compare(self, rtl):
+        twin = self.twin_output
+        expected = {
+            "band": twin.band, "fine_code": twin.fine_code, "f_current": twin.f >> 6,
+            "w": twin.w, "lock": twin.lock, "en": twin.en, "cal_done": twin.cal_done,
+            "cal_fail": twin.cal_fail, "band_steps": twin.band_steps, "slip_count": twin.slip_count,
+        }
+        wrong = [name for name in COMPARED if rtl[name] != expected[name]]
+        if wrong:
+            self.mismatches += 1
+            if len(self.first_mismatches) < 3:
+                detail = ", ".join(f"{name} {rtl[name]} against {expected[name]}" for name in wrong)
+                self.first_mismatches.append(f"cycle {self.cycle} ({twin.state}): {detail}")
+
+    def new_twin(self):
+        registers = self.dut.registers
+        values = {name: int(getattr(registers, name).value) for name in REGISTER_OUTPUTS}
+        return LogicTwin(**values, band_reset=BAND_RESET, fine_reset=FINE_RESET)
+
+    async def loop(self):
+        # The count for the next rising edge is driven at this rising edge,
+        # and early at the falling edge. No flop samples either pin on the
+        # edge at which it changes.
+        dut = self.dut
+        registers = dut.registers
+        while True:
+            await RisingEdge(dut.ref_clk)
+            dut.count.value = self.plant.pending[1]
+
+            await FallingEdge(dut.ref_clk)
+            self.cycle += 1
+            rtl = self.rtl_outputs()
+            self.trace.append(rtl)
+            in_reset = not int(dut.ref_rst_n.value)
+
+            if in_reset:
+                self.twin = None
+                if rtl["en"] or rtl["lock"] or rtl["w"]:
+                    self.reset_output_errors += 1
+            elif self.twin is None:
+                # the last rising edge released the reset; the twin models the next one
+                self.twin = self.new_twin()
+                self.twin_output = None
+            elif self.twin_output is not None:
+                self.compare(rtl)
+                self.twin_cycles += 1
+
+            early, count = self.plant.step(rtl["band"], rtl["fine_code"], rtl["en"])
+            dut.early.value = early
+
+            if self.twin is not None:
+                for name in REGISTER_OUTPUTS:
+                    setattr(self.twin, name, int(getattr(registers, name).value))
+                restart = int(registers.restart.value)
+                self.twin_output = self.twin.step(early, count, restart)
+
+            tick, self.tick = self.tick, Event()
+            tick.set()
+
+    # CASE HELPERS
+
+    def check(self, condition, message):
+        if not condition:
+            self.errors.append(message)
+
+    async def cycles(self, count):
+        target = self.cycle + count
+        while self.cycle < target:
+            await self.tick.wait()
+
+    async def wait_for(self, name, value, limit):
+        """Cycles until output name takes value, or None after limit cycles."""
+        begin = self.cycle
+        while self.cycle - begin < limit:
+            await self.cycles(1)
+            if self.trace[-1][name] == value:
+                return self.cycle - begin
+        return None
+
+    def held(self, name, value, since):
+        """True when output name kept value in every cycle after cycle since."""
+        return all(entry[name] == value for entry in self.trace[since:])
+
+    async def enable(self, ratio, mode=0):
+        await self.master.write(CTRL, ctrl_word(ratio, mode=mode))
+
+    async def lock_in(self, ratio, limit=2000):
+        """Enables at ratio and waits for lock; returns the cycles taken, or None."""
+        await self.enable(ratio)
+        taken = await self.wait_for("lock", 1, limit)
+        self.check(taken is not None, f"no lock within {limit} cycles of enable at N {ratio}")
+        return taken
+
+    def finish(self):
+        self.check(self.twin_cycles > 0, "twin never compared")
+        if self.mismatches:
+            self.errors.append(f"{self.mismatches} cycles differ from the twin, first "
+                               + "; ".join(self.first_mismatches))
+        self.check(self.reset_output_errors == 0, f"{self.reset_output_errors} reset cycles with en, lock or w")
+        self.check(self.thermometer_errors == 0, f"{self.thermometer_errors} cycles with a broken thermometer code")
+        if self.errors:
+            raise AssertionError("; ".join(self.errors[:6]))
