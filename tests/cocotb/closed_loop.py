@@ -57,7 +57,11 @@ class LoopBench:
         dut.rst_n.value = 1
         dut.presetn.value = 1
         cocotb.start_soon(self.loop())
-        await self.cycles(4)
+
+        # An access reaches the registers only once the pclk side has seen the
+        # ref_clk side leave reset, two ref_clk and four pclk cycles after rst_n.
+        await Timer(3 * REF_PERIOD_PS + 6 * PCLK_PERIOD_PS[self.pclk_mhz], unit="ps")
+        await self.cycles(1)
 
     # CYCLE LOOP
 
@@ -130,10 +134,11 @@ class LoopBench:
             early, count = self.plant.step(rtl["band"], rtl["fine_code"], rtl["en"])
             dut.early.value = early
 
+            restart = int(registers.restart.value)
+            rtl["restart"] = restart
             if self.twin is not None:
                 for name in REGISTER_OUTPUTS:
                     setattr(self.twin, name, int(getattr(registers, name).value))
-                restart = int(registers.restart.value)
                 self.twin_output = self.twin.step(early, count, restart)
 
             tick, self.tick = self.tick, Event()
@@ -152,12 +157,20 @@ class LoopBench:
 
     async def wait_for(self, name, value, limit):
         """Cycles until output name takes value, or None after limit cycles."""
+        return await self.wait_until(lambda outputs: outputs[name] == value, limit)
+
+    async def wait_until(self, condition, limit):
+        """Cycles until condition(outputs) holds, or None after limit cycles."""
         begin = self.cycle
         while self.cycle - begin < limit:
             await self.cycles(1)
-            if self.trace[-1][name] == value:
+            if condition(self.trace[-1]):
                 return self.cycle - begin
         return None
+
+    def registers(self):
+        registers = self.dut.registers
+        return {name: int(getattr(registers, name).value) for name in REGISTER_OUTPUTS}
 
     def held(self, name, value, since):
         """True when output name kept value in every cycle after cycle since."""
@@ -172,6 +185,20 @@ class LoopBench:
         taken = await self.wait_for("lock", 1, limit)
         self.check(taken is not None, f"no lock within {limit} cycles of enable at N {ratio}")
         return taken
+
+    async def ramp(self, rate, band_changes, limit):
+        """Shifts the DCO by rate a cycle until the band has moved band_changes times."""
+        changes = 0
+        band = self.trace[-1]["band"]
+        for _ in range(limit):
+            self.plant.frequency_shift += rate
+            await self.cycles(1)
+            if self.trace[-1]["band"] != band:
+                band = self.trace[-1]["band"]
+                changes += 1
+                if changes == band_changes:
+                    break
+        return changes
 
     def finish(self):
         self.check(self.twin_cycles > 0, "twin never compared")
