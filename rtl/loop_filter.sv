@@ -12,7 +12,7 @@ module echlock_loop_filter #(
   input  logic [4:0]  ratio,
   input  logic [7:0]  k_p,            // 1/256 of a fine code
   input  logic [7:0]  k_i,
-  input  logic [1:0]  k_i_shift,      // integral gear
+  input  logic [2:0]  k_i_shift,      // integral gear
   input  logic [5:0]  m,
   input  logic [4:0]  threshold,
   input  logic        hold,           // F and w take f_load and w_load
@@ -24,11 +24,13 @@ module echlock_loop_filter #(
   output logic [5:0]  count_delta,    // c
   output logic        count_valid,
   output logic        slip,
+  output logic        jump,
   output logic        count_slow,     // c < N, not a jump
   output logic        count_fast,     // c > N, not a jump
   output logic        clip_high,
   output logic        clip_low,
   output logic [13:0] integral,       // 6.8
+  output logic signed [9:0] proportional,  // 6.8
   output logic [13:0] f_current,      // 6.8
   output logic [4:0]  w,
   output logic [62:0] fine
@@ -98,8 +100,6 @@ module echlock_loop_filter #(
   // band is set, so it is taken as a phase jump and gives no count term. Two
   // in a row are a frequency error after all, which keeps a wrong preset from
   // disabling the frequency loop.
-  logic jump;
-
   assign jump       = jump_check && big && !big_last;
   assign count_slow = slip && !jump && (count_error > 8'sd0);
   assign count_fast = slip && !jump && (count_error < 8'sd0);
@@ -133,13 +133,13 @@ module echlock_loop_filter #(
   logic [FW-1:0]        f_next;         // guard bits stay out of the delta-sigma
   /* verilator lint_on UNUSEDSIGNAL */
   logic signed [15:0]   p_next, p_update;
-  logic [9:0]           k_i_geared;
+  logic [14:0]          k_i_geared;
 
   assign w_active      = (slip || weight_zero) ? 5'd0 : w_state;
   assign count_gain    = 13'(5'd16 - w_active) * 13'(k_p);
   assign count_product = $signed({1'b0, count_gain}) * count_error;
   assign count_term    = jump ? '0 : DW'(count_product) <<< 3;
-  assign k_i_geared    = {2'b00, k_i} << k_i_shift;
+  assign k_i_geared    = {7'd0, k_i} << k_i_shift;
   assign integral_term = early ? -(DW'(k_i_geared) <<< 6) : (DW'(k_i_geared) <<< 6);
   assign i_sum         = DW'(i_state) + count_term + integral_term;
 
@@ -231,6 +231,7 @@ module echlock_loop_filter #(
   assign f_full    = (f_now < 0) ? '0 : (f_now > F_MAX) ? F_MAX[FW-1:0] : f_now[FW-1:0];
   assign f_current = f_full[FW-1 -: 14];
   assign integral  = i_state[FW-1 -: 14];
+  assign proportional = p_state[15:6];
   assign w         = w_state;
   assign fine      = fine_q;
 
