@@ -20,11 +20,14 @@ HOLD_CYCLES = 32
 LEAD_UI = 0.30          # initial phase error, DCO ahead of the reference
 REF_EDGE = 20e-12       # reference source's rise and fall
 TYPED_SAMPLER_DELAY = 14.7e-12  # sampler bench at tt, for work without the block fit
-FIRST_ACTIVE_EDGE = 2   # reference edges that pass while the logic's reset is released
+RESET_EDGES = 2         # reference edges that release the logic's synchronised reset
+FIRST_DECISION = 3      # first reference edge whose sampler decision moves F
 START_RUNS = 3
 START_STOP = 3.0e-9     # start-up run, reference held low
 STEEP_CODE = 24
 MAX_STEP = 4e-12
+RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
+       "echlock_logic.sv", "cosim_loop.sv"]
 SETTINGS = {"K_P": 192, "K_I": 16, "M": 8, "THRESHOLD": 6, "W_PRESET": 16}
 
 
@@ -141,9 +144,9 @@ def refine(start, band, fine, slope):
 def compile_logic(folder, band, fine):
     f_preset = int(round(fine * 256))
     parameters = dict(SETTINGS, N=RATIO, BAND=band, F_PRESET=f_preset)
-    command = ["iverilog", "-g2012", "-o", str(folder / "loop.vvp")]
+    command = ["iverilog", "-g2012", "-s", "cosim_loop", "-o", str(folder / "loop.vvp")]
     command += [f"-Pcosim_loop.{name}={value}" for name, value in parameters.items()]
-    command += [str(ROOT / "rtl" / "loop_filter.sv"), str(ROOT / "rtl" / "cosim_loop.sv")]
+    command += [str(ROOT / "rtl" / name) for name in RTL]
     subprocess.run(command, check=True)
     return parameters
 
@@ -153,8 +156,12 @@ def loop_deck(header, netlist, t_ref, t_stop, vdd):
     band_bits = [f"band{k}" for k in reversed(range(7))]
     w_bits = [f"w{k}" for k in reversed(range(5))]
     counts = [f"count{k}" for k in reversed(range(6))]
+    observed = [*w_bits, "lock", "en_logic"]
+    logic_out = [*w_bits, *band_bits, *bits, "lock", "en_logic"]
+    logic_in = ["rst_src", "ref_clk", "early", *counts]
     analog = " ".join([f"band{k}" for k in range(7)] + [f"fine{k}" for k in range(63)])
     wires = ["ref_clk", "early", "clk_out", *counts, *band_bits, *bits]
+    digital = lambda nets: " ".join("d_" + net for net in nets)  # noqa: E731
     lines = [
         "closed loop on transistors, logic co-simulated",
         f".include {header}",
@@ -162,6 +169,8 @@ def loop_deck(header, netlist, t_ref, t_stop, vdd):
         f".include {ROOT / 'cells' / 'echlock_analog.sp'}",
         "",
         "* SUPPLY AND START",
+        # The DCO is enabled from here, not by the logic's en, because the start-up
+        # runs hold the reference low and the logic leaves reset only on its edges.
         "vsupply vdd 0 pwl(0 0 20p {vdd})",
         "ven en_src 0 pwl(0 0 50p 0 70p {vdd})",
         "ren en_src en {100*rscale}",
@@ -177,15 +186,13 @@ def loop_deck(header, netlist, t_ref, t_stop, vdd):
         *[f"cw_{net} {net} 0 {{cwire}}" for net in wires],
         "",
         "* LOGIC",
-        f"aadc [rst_src ref_clk early {' '.join(counts)}] [d_rst d_ref d_early {' '.join('d_' + c for c in counts)}] to_logic",
+        f"aadc [{' '.join(logic_in)}] [{digital(logic_in)}] to_logic",
         f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)",
-        f"alogic [d_rst d_ref d_early {' '.join('d_' + c for c in counts)}] "
-        f"[{' '.join('d_' + w for w in w_bits)} {' '.join('d_' + b for b in band_bits)} {' '.join('d_' + b for b in bits)}] loop_logic",
+        f"alogic [{digital(logic_in)}] [{digital(logic_out)}] loop_logic",
         '.model loop_logic d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=5e-12',
-        f"adac [{' '.join('d_' + w for w in w_bits)} {' '.join('d_' + b for b in band_bits)} {' '.join('d_' + b for b in bits)}] "
-        f"[{' '.join(w_bits)} {' '.join(band_bits)} {' '.join(bits)}] from_logic",
+        f"adac [{digital(logic_out)}] [{' '.join(logic_out)}] from_logic",
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=15p t_fall=15p)",
-        *[f"rw_{w} {w} 0 {{1e6*rscale}}" for w in w_bits],
+        *[f"r_{net} {net} 0 {{1e6*rscale}}" for net in observed],
         "",
         ".options method=trap klu",
         f".tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e} uic",
@@ -263,16 +270,17 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     fine, last_edge, period, measured_code = refine(start, band, fine, slope)
 
     # LOCKING RUN
-    # The logic's reset is released synchronously, so the loop first acts at
-    # reference edge FIRST_ACTIVE_EDGE. That edge's sampling instant is placed
-    # LEAD_UI after a DCO rising edge, about 3.2 ns in. The sampler's delay runs
-    # from the reference's mid-swing crossing, half a source edge after t_ref.
+    # The reset synchroniser, the registers and the sequencer let the first edges
+    # pass, and the first decision that moves F is taken at edge FIRST_DECISION.
+    # Its sampling instant is placed LEAD_UI after a DCO rising edge, about 3.2 ns
+    # in. The sampler's delay runs from the reference's mid-swing crossing, half a
+    # source edge after t_ref.
     loop_folder = folder / "loop"
     loop_folder.mkdir(parents=True, exist_ok=True)
     compile_logic(loop_folder, band, fine)
     t_ref = 3.2e-9
-    k = int(np.ceil((t_ref + FIRST_ACTIVE_EDGE / F_REF - last_edge) / period))
-    t_ref = last_edge + (k + LEAD_UI) * period - sampler_delay - REF_EDGE / 2 - FIRST_ACTIVE_EDGE / F_REF
+    k = int(np.ceil((t_ref + FIRST_DECISION / F_REF - last_edge) / period))
+    t_ref = last_edge + (k + LEAD_UI) * period - sampler_delay - REF_EDGE / 2 - FIRST_DECISION / F_REF
     t_stop = t_ref + (cycles + 0.75) / F_REF
     seconds = ngspice(loop_folder, loop_deck(header, netlist, t_ref, t_stop, vdd))
 
@@ -296,11 +304,13 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     used = figures["cycles"]
     hold = lock.hold_checks(trace, ref_edges, used - hold_cycles, used, RATIO, weight=SETTINGS["W_PRESET"])
     failed += hold["failed"]
+    first_move = lock.first_update(trace, ref_edges)
 
     # REPLAY
-    # The model starts at the first edge at which the logic acts, from the phase
-    # error there and the DCO frequency that the start run measured.
-    measured = phase[FIRST_ACTIVE_EDGE:]
+    # The model's logic twin takes its first step at the first edge after the
+    # reset is released, so the replay starts there, from the phase error at that
+    # edge and the DCO frequency that the start run measured.
+    measured = phase[RESET_EDGES:]
     start_state = {
         "ratio": RATIO,
         "band": band,
@@ -320,9 +330,9 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         replayed = np.asarray(replay(parameters, start_state), dtype=float)
         if replayed.ndim == 1:
             np.savetxt(loop_folder / "replay.txt",
-                       np.column_stack([np.arange(replayed.size) + FIRST_ACTIVE_EDGE, replayed]),
+                       np.column_stack([np.arange(replayed.size) + RESET_EDGES, replayed]),
                        header="cycle phase_ui", fmt=["%d", "%.6f"])
-        settle = max(figures["settle_cycles"] - FIRST_ACTIVE_EDGE, 1)
+        settle = max(figures["settle_cycles"] - RESET_EDGES, 1)
         step_error = round(lock.step_error_pct(measured, replayed, settle, hold_cycles), 2)
 
     # FIGURES
@@ -339,6 +349,7 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         "hold_count_errors": hold["count_errors"],
         "hold_w_min": hold["w_min"],
         "hold_lock_cycles": hold["lock_cycles"],
+        "first_update_edge": first_move,
         "step_error_pct": step_error,
         "cpu_s_per_cycle": round(seconds / cycles, 2),
         "start_cpu_s": round(start.seconds, 1),

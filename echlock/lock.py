@@ -263,6 +263,19 @@ def hold_checks(trace, ref_edges, first, stop, ratio, weight=16):
     }
 
 
+def first_update(trace, ref_edges):
+    """Reference cycle of the first ref_clk edge at which the logic moved F."""
+    ref = _edges(ref_edges, "ref_edges")
+    f = np.asarray(trace["f"])
+    moved = np.flatnonzero(np.diff(f) != 0)
+    if moved.size == 0:
+        raise ValueError("F never moves in the logic trace")
+    time = trace["time_ps"][moved[0]] * 1e-12
+    if not ref[0] <= time < ref[-1]:
+        raise ValueError(f"the first update at {time:.4e} s lies outside the reference edges")
+    return int(np.searchsorted(ref, time, side="right") - 1)
+
+
 # MODEL AGREEMENT
 
 def step_error_pct(measured, replayed, settle_cycles, hold_cycles):

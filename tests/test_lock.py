@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from echlock.lock import choose_preset, hold_checks, lock_figures, read_trace, step_error_pct
+from echlock.lock import choose_preset, first_update, hold_checks, lock_figures, read_trace, step_error_pct
 
 N = 18
 F_REF = 250e6
@@ -344,6 +344,26 @@ def test_garbled_trace_fails(tmp_path, damage):
     path = write_trace(tmp_path / "loop_trace.txt", lines=damage)
     with pytest.raises(ValueError):
         hold_checks(read_trace(path), REF_EDGES, 8, 40, N)
+
+
+@pytest.mark.parametrize("cycle", [0, 4, 38])
+def test_first_update(tmp_path, cycle):
+    def held(rows):
+        # F stands still up to cycle, then moves at every edge
+        fields = [row.split() for row in rows]
+        for k, row in enumerate(fields):
+            row[1] = str(8000 + max(k - cycle, 0))
+        return [" ".join(row) for row in fields]
+    trace = read_trace(write_trace(tmp_path / "loop_trace.txt", lines=held))
+    assert first_update(trace, REF_EDGES) == cycle
+
+
+def test_first_update_needs_a_move(tmp_path):
+    def frozen(rows):
+        return [" ".join([row.split()[0], "8000", *row.split()[2:]]) for row in rows]
+    trace = read_trace(write_trace(tmp_path / "loop_trace.txt", lines=frozen))
+    with pytest.raises(ValueError):
+        first_update(trace, REF_EDGES)
 
 
 def test_missing_trace_fails(tmp_path):
