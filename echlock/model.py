@@ -130,10 +130,11 @@ class EquationLogic:
 
     F is an integral part, which takes the count path 2 K_P (1 - w) (N - c) and
     K_I s, plus a proportional part K_P ((1 - w) (mean of the last four s) + w s).
-    K_I is four times larger at w = 0, and a count error of two or more is a phase
-    jump that adds no count term. Integers are those of the RTL, in 2^-14 of a code,
-    so this matches the twin bit for bit at a held weight. freq_scale multiplies
-    the frequency path and is 1 in the product.
+    A count error of two or more is a phase jump that adds no count term. Integers
+    are those of the RTL, in 2^-14 of a code, so this matches the twin bit for bit
+    at a held weight while no jump or band step has started the sequencer's
+    acquisition, which is left out. freq_scale multiplies the frequency path and is
+    1 in the product.
     """
 
     def __init__(self, ratio, band, f_code, w, k_p=K_P, k_i=K_I, freq_scale=1):
@@ -160,13 +161,12 @@ class EquationLogic:
         self.count_last = count
         self.big_last = big
         w = 0 if error else self.w
-        gear = 4 if self.w == 0 else 1
         self.signs = ([sign] + self.signs)[:4]
         sign_four = sum(self.signs) + (4 - len(self.signs))
 
         # INTEGRAL AND PROPORTIONAL PARTS
         count_term = 0 if jump else self.freq_scale * (16 - w) * self.k_p * 8 * error
-        self.integral = min(max(self.integral + count_term + 64 * gear * self.k_i * sign, 0), F_LIMIT)
+        self.integral = min(max(self.integral + count_term + 64 * self.k_i * sign, 0), F_LIMIT)
         self.proportional = self.k_p * (self.freq_scale * (16 - w) * sign_four + 4 * w * sign)
 
         # DELTA-SIGMA
@@ -233,9 +233,8 @@ def gain_ratio(sign, f_code, half_period, k_p=K_P, k_i=K_I):
     """Proportional gain from the sampler's decision to F at the steps' fundamental, over its target.
 
     The gain is the part of F's response in phase with the decisions. The integral
-    path adds exactly K_I / 2 to it at any frequency, so a change of K_I, such as
-    its gear at w = 0, barely moves it, while the proportional paths, whose sum the
-    handover must hold, set it. The target is the phase loop's own K_P + K_I / 2.
+    path adds exactly K_I / 2 to it at any frequency, so the proportional paths,
+    whose sum the handover must hold, set it. The target is the phase loop's own K_P + K_I / 2.
     The sampler and the DCO are common to both paths, so this ratio is the total
     loop gain's. sign and f_code cover whole periods of the steps.
     """

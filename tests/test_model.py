@@ -208,12 +208,12 @@ def test_equation_terms_by_hand():
     start = 32 << 14
     out = logic.step(1, 0)
     assert out.f - start == 64 * 16 * (-1) + 192 * 4 * 16 * (-1)
-    # a count error of one takes w to 0 and adds 2 K_P (N - c) to I, with K_I geared
-    logic = model.EquationLogic(18, 90, 32.0, 0)
+    # a count error of one takes w to 0 and adds 2 K_P (N - c) to I
+    logic = model.EquationLogic(18, 90, 32.0, 16)
     logic.step(0, 0)
     before = logic.integral
     logic.step(0, 17)
-    assert logic.integral - before == 16 * 192 * 8 * 1 + 64 * 4 * 16
+    assert logic.integral - before == 16 * 192 * 8 * 1 + 64 * 16
     # a count error of three is a jump, with no count term
     logic = model.EquationLogic(18, 90, 32.0, 16)
     logic.step(0, 0)
@@ -277,7 +277,7 @@ def test_equation_matches_the_twin_at_a_held_weight(w):
     capture = 0
     for k in range(2000):
         early = int(rng.random() < 0.5)
-        capture = (capture + 15 + int(rng.choice([0] * 40 + [1, -1, 3]))) % 64
+        capture = (capture + 15 + int(rng.choice([0] * 40 + [1, -1]))) % 64
         twin.w = w
         expected = twin.step(early, capture)
         got = equation.step(early, capture)
