@@ -520,6 +520,8 @@ def rows(parameters, seed=1):
     figures["relock_worst_ratio"] = slowest["ratio"]
     figures["relock_worst_code"] = slowest["code"]
     figures["relock_worst_jump_ui"] = slowest["jump_ui"]
+    figures["relock_worst_fine_gain_mhz"] = round(
+        fine_gain_hz(parameters, nearest_band(parameters, slowest["ratio"]), slowest["code"]) / 1e6, 3)
     figures["relock_misses"] = sum(not case["relocked"] for case in relock)
     figures["relock_cases"] = len(relock)
 
@@ -539,5 +541,7 @@ def rows(parameters, seed=1):
     figures["coldstart_cycles"] = cold["coldstart_cycles"]
     figures["coldstart_worst_ratio"] = cold["ratio"]
     figures["coldstart_worst_position"] = cold["position"]
+    figures["coldstart_worst_band"] = cold["band"]
+    figures["coldstart_worst_code"] = cold["code"]
     figures["coldstart_misses"] = sum(not case["locked"] for case in starts)
     return figures
