@@ -29,7 +29,7 @@ CHECK_POINTS = [(100, 20), (88, 44), (76, 60)]
 SETTLE_TIME = 0.15e-9       # band switches, the fine DAC and the header settle within this
 START_TIME = 0.8e-9
 EDGE_TIME = 20e-12
-DCO_STEP = 4e-12
+DCO_STEPS = [4e-12, 3e-12]   # the second where the first stops short, as it does at ff
 
 # A window must hold two periods at the slowest corner, which gives two edges of each
 # polarity. The ring's period falls about linearly with the band code, and these
@@ -40,7 +40,9 @@ MIN_WINDOW = 0.4e-9
 
 
 class RunFailed(Exception):
-    pass
+    def __init__(self, message, cpu_s=0.0):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 # DECKS
@@ -78,12 +80,13 @@ def ngspice(folder, deck, name, done):
     log = log_path.read_text()
     broken = re.search(r"(?mi)^\s*error\b|simulation\(s\) aborted|simulation interrupted|"
                        r"timestep too small|unable to open", log)
+    seconds = usage.ru_utime + usage.ru_stime
     if process.returncode != 0 or broken:
         reason = broken[0].strip() if broken else f"exit code {process.returncode}"
-        raise RunFailed(f"ngspice failed on {name} ({reason}), see {log_path}")
+        raise RunFailed(f"ngspice failed on {name} ({reason}), see {log_path}", seconds)
     if not re.search(rf"(?m)^{done}\s*$", log):
-        raise RunFailed(f"{name} did not reach its end, see {log_path}")
-    return usage.ru_utime + usage.ru_stime
+        raise RunFailed(f"{name} did not reach its end, see {log_path}", seconds)
+    return seconds
 
 
 def finished(table, t_stop):
@@ -251,11 +254,19 @@ def measure_dco(folder, header, netlist, vdd):
     points = fit_points + check_points
     band_levels, fine_levels = code_levels(points)
     t_stop = stops[-1]
-    values = {"HEADER": header, "NETLIST": netlist, "CELLS": ROOT / "cells",
-              "STEP": f"{DCO_STEP:.3e}", "STOP": f"{t_stop:.6e}"}
+    values = {"HEADER": header, "NETLIST": netlist, "CELLS": ROOT / "cells", "STOP": f"{t_stop:.6e}"}
     values.update({f"BAND{bit}": pwl(levels, starts, vdd) for bit, levels in enumerate(band_levels)})
     values.update({f"FINE{group}": pwl(levels, starts, vdd) for group, levels in enumerate(fine_levels)})
-    seconds = ngspice(folder, fill(DECKS / "dco_fit.sp", values), "dco_fit", "dco_fit_done")
+    seconds = 0.0
+    for step in DCO_STEPS:
+        try:
+            seconds += ngspice(folder, fill(DECKS / "dco_fit.sp", dict(values, STEP=f"{step:.3e}")),
+                               "dco_fit", "dco_fit_done")
+            break
+        except RunFailed as error:
+            seconds += error.cpu_s
+            if "imestep too small" not in str(error) or step == DCO_STEPS[-1]:
+                raise
 
     table = finished(waves.read_table(Path(folder) / "dco_fit.txt"), t_stop)
     held = read_codes(table, (starts + stops) / 2, vdd)
@@ -267,7 +278,7 @@ def measure_dco(folder, header, netlist, vdd):
     fit = len(fit_points)
     dco = fit_dco(fit_points, periods[:fit], FIT_FINE_CODES)
     dco["fit_error_mhz"] = fit_error_mhz(dco, check_points, periods[fit:])
-    return dco, {"points": points, "periods_s": [float(p) for p in periods], "cpu_s": seconds}
+    return dco, {"points": points, "periods_s": [float(p) for p in periods], "step_s": step, "cpu_s": seconds}
 
 
 # SAMPLER
@@ -635,6 +646,7 @@ def measure(folder, header, netlist, vdd):
         "ring_frequency_hz": 1 / isf_info["period_s"],
         "gamma": isf_info["gamma"],
         "sampler_noise_parts_s": sampler_info["noise_parts_s"],
+        "dco_step_s": dco_info["step_s"],
         "cpu_s": {"dco_fit": dco_info["cpu_s"], "sampler": sampler_info["cpu_s"],
                   "dco_isf": isf_info["cpu_s"], "dco_noise": noise_info["cpu_s"]},
     }

@@ -5,10 +5,8 @@ dco fit: tap period at a list of band and fine codes, every tap on its real load
 .include @CELLS@/echlock_analog.sp
 
 * SUPPLY AND ENABLE
-* The TSPC nodes of the sampler and counter float at DC, so the run starts from uic
-* with the supply ramped from 0 V.
-vsupply vdd 0 pwl(0 0 20p {vdd})
-ven en_src 0 pwl(0 0 50p 0 70p {vdd})
+vsupply vdd 0 {vdd}
+ven en_src 0 {vdd}
 ren en_src en {100*rscale}
 
 * REFERENCE HELD LOW
@@ -88,8 +86,13 @@ cw_clk_out clk_out 0 {cwire}
 
 .save v(xanalog.ck_smp) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6)
 + v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
-.options method=trap klu
-.tran @STEP@ @STOP@ 0 @STEP@ uic
+* Start from the operating point with n1 forced low, as the dco bench does. The TSPC
+* nodes of the sampler and counter float at DC, so rshunt adds 1 GOhm from every node
+* to give them a path. That moves a floating node by under 1 mV/ns. A start from uic
+* with the supply ramped stopped with a time step too small at ff.
+.ic v(xanalog.xdco.n1)=0
+.options method=trap klu rshunt=1e9
+.tran @STEP@ @STOP@ 0 @STEP@
 
 .control
 run

@@ -49,9 +49,12 @@ hsense1 sense1 0 vhold1 1
 hsense2 sense2 0 vhold2 1
 hsense3 sense3 0 vhold3 1
 
-* KLU gives wrong noise results, so this deck uses the sparse solver throughout.
+* KLU gives wrong noise results, so this deck uses the sparse solver throughout. With
+* the ring nodes held, the internal nodes of the switched-off MOS capacitors have no
+* DC path, and the operating point failed at ff. rshunt adds 1 GOhm from every node,
+* whose current noise lies far below every device's.
 .ic v(xdco.n1)=0
-.options method=trap sparse
+.options method=trap sparse rshunt=1e9
 .csparam vsupply_c={vdd}
 
 .control

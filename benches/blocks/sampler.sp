@@ -46,7 +46,10 @@ rhold_refb hold_refb xdut.refb 1e12 noisy=0
 vhold_ck hold_ck 0 dc 0 ac 1
 rhold_ck hold_ck ck_smp 1e12 noisy=0
 
-.options method=trap sparse
+* The TSPC nodes float at DC, and the operating points of the noise runs do not
+* converge at ff without a path to ground. rshunt adds 1 GOhm from every node, which
+* moves a node by under 1 mV/ns and adds current noise far below every device's.
+.options method=trap sparse rshunt=1e9
 .csparam vsupply_c={vdd}
 .csparam tref_c={tref}
 .csparam tgap_c={tgap}
@@ -156,21 +159,28 @@ set vsupply_v = $&vsupply_c
 
 * NOISE AT THE SWITCHING POINTS
 * Supply at vdd and one stage at its trip point in each. The integral runs from
-* 10 kHz to 100 GHz, beyond every node's own pole.
+* 10 kHz to 100 GHz, beyond every node's own pole. Both noise plots are destroyed
+* after each run, so that a run that fails leaves no old total to be read.
 alter vsupply_dc dc = $vsupply_v
 alter vref_dc dc = $trip_ref_v
 noise v(xdut.refb) vref_dc dec 10 1e4 1e11
 echo sampler_noise_refb = $&onoise_total
+destroy $curplot
+destroy $curplot
 alter vref_dc dc = 0
 alter vhold_refb dc = $trip_refb_v
 alter rhold_refb = 1e-3
 noise v(xdut.ref_smp) vhold_refb dec 10 1e4 1e11
 echo sampler_noise_ref_smp = $&onoise_total
+destroy $curplot
+destroy $curplot
 alter rhold_refb = 1e12
 alter vhold_ck dc = $trip_ck_v
 alter rhold_ck = 1e-3
 noise v(xdut.xsample.x) vhold_ck dec 10 1e4 1e11
 echo sampler_noise_x = $&onoise_total
+destroy $curplot
+destroy $curplot
 
 echo sampler_failures = $failures
 echo sampler_done
