@@ -25,15 +25,16 @@ FINE_GROUP = 4          # fine bits that share one source in the decks
 FIT_FINE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 FINE_BAND = 96
 BAND_POINTS = [97, 98, 100, 104, 112, 127, 80, 72, 64, 63]
-CHECK_POINTS = [(100, 20), (88, 44), (76, 60)]
+CHECK_POINTS = [(112, 12), (88, 44), (76, 60)]
 SETTLE_TIME = 0.15e-9       # band switches, the fine DAC and the header settle within this
-START_TIME = 0.8e-9
+START_TIME = 0.5e-9
 EDGE_TIME = 20e-12
 DCO_STEPS = [4e-12, 3e-12]   # the second where the first stops short, as it does at ff
 
-# A window must hold two periods at the slowest corner, which gives two edges of each
-# polarity. The ring's period falls about linearly with the band code, and these
-# bounds lie above the ss periods.
+# A band point's window holds two periods at the slowest corner, which gives two edges
+# of each polarity, and a fine sweep point's three, which gives three rising edges.
+# The ring's period falls about linearly with the band code, and these bounds lie
+# above the ss periods.
 SLOW_PERIOD_BAND0 = 700e-12
 SLOW_PERIOD_BAND127 = 180e-12
 MIN_WINDOW = 0.4e-9
@@ -142,7 +143,8 @@ def dco_schedule():
     fit += [(band, 32) for band in BAND_POINTS]
     points = fit + list(CHECK_POINTS)
     slowest = SLOW_PERIOD_BAND0 + (SLOW_PERIOD_BAND127 - SLOW_PERIOD_BAND0) * np.array([b for b, _ in points]) / 127
-    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, 2.05 * slowest)
+    periods = np.where([band == FINE_BAND for band, _ in points], 3.05, 2.05)
+    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, periods * slowest)
     stops = START_TIME + np.cumsum(lengths)
     return fit, list(CHECK_POINTS), stops - lengths, stops
 
@@ -230,22 +232,21 @@ def cubic_crossings(t, v, level, edge):
 def point_periods(table, starts, stops, vdd, tap="v(xanalog.ck_smp)"):
     """Mean tap period in each point's window after its settling time.
 
-    Rising and falling edges each give the span of their whole periods in the window,
-    and the two are pooled, so a window of two periods is enough for any phase.
+    Three or more rising edges give the span of their whole periods. A shorter
+    window pools the rising and the falling edges, whose crossings scatter about
+    0.15 ps against 0.01 ps for the rising ones.
     """
     t, v = table["time"], table[tap]
     rises = cubic_crossings(t, v, vdd / 2, "rise")
     falls = cubic_crossings(t, v, vdd / 2, "fall")
     periods = []
     for index, (start, stop) in enumerate(zip(np.asarray(starts) + SETTLE_TIME, stops)):
-        spans, counts = 0.0, 0
-        for edges in (rises, falls):
-            inside = edges[(edges >= start) & (edges < stop)]
-            if inside.size < 2:
-                raise ValueError(f"point {index}: fewer than two edges of one polarity in its window")
-            spans += inside[-1] - inside[0]
-            counts += inside.size - 1
-        periods.append(spans / counts)
+        inside = [edges[(edges >= start) & (edges < stop)] for edges in (rises, falls)]
+        if inside[0].size >= 3:
+            inside = inside[:1]
+        if any(edges.size < 2 for edges in inside):
+            raise ValueError(f"point {index}: fewer than two edges of one polarity in its window")
+        periods.append(sum(edges[-1] - edges[0] for edges in inside) / sum(edges.size - 1 for edges in inside))
     return np.array(periods)
 
 
