@@ -18,13 +18,12 @@ FINE_GROUP = 4          # fine bits that share one source in the decks
 
 # DCO FIT SCHEDULE
 # The fine sweep is in band 96, and every low band bit is toggled on top of it, where
-# the loop works. Bits 3 and 4 are toggled on band 64 as well, because a bit's weight
-# moves by a few percent over the range. Bands 64 and 63 separate bit 6 from the
-# period at band 0, and 127 ties the top in. Check points that the fit never sees
-# come last.
+# the loop works. Bit 4 is toggled on band 64 as well, because a bit's weight moves by
+# a few percent over the range. Bands 64 and 63 separate bit 6 from the period at
+# band 0, and 127 ties the top in. Check points that the fit never sees come last.
 FIT_FINE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 FINE_BAND = 96
-BAND_POINTS = [97, 98, 100, 104, 112, 127, 80, 72, 64, 63]
+BAND_POINTS = [97, 98, 100, 104, 112, 127, 80, 64, 63]
 CHECK_POINTS = [(112, 12), (88, 44), (76, 60)]
 SETTLE_TIME = 0.15e-9       # band switches, the fine DAC and the header settle within this
 START_TIME = 0.5e-9
@@ -143,8 +142,8 @@ def dco_schedule():
     fit += [(band, 32) for band in BAND_POINTS]
     points = fit + list(CHECK_POINTS)
     slowest = SLOW_PERIOD_BAND0 + (SLOW_PERIOD_BAND127 - SLOW_PERIOD_BAND0) * np.array([b for b, _ in points]) / 127
-    periods = np.where([band == FINE_BAND for band, _ in points], 3.05, 2.05)
-    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, periods * slowest)
+    spans = np.where([band == FINE_BAND for band, _ in points], 3.05, 2.05)
+    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, spans * slowest)
     stops = START_TIME + np.cumsum(lengths)
     return fit, list(CHECK_POINTS), stops - lengths, stops
 
@@ -377,7 +376,7 @@ KICK_SPACING = 2.206        # periods, so that a node's next kick lands 0.618 of
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 ISF_LEAD = 1.0e-9           # start-up, then six free cycles before the first kick
-ISF_STEP = 2e-12
+ISF_STEP = 2.5e-12
 KICK_SETTLE = 1.2           # periods after a kick before its edges are used
 
 

@@ -106,9 +106,23 @@ def test_point_periods():
     table = {"time": t, "v(xanalog.ck_smp)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
     periods = blocks.point_periods(table, starts, stops, VDD)
     assert np.allclose(1 / periods, frequencies, rtol=1e-3)
+    # windows of 2.2 periods fall back on both polarities
+    short = starts + blocks.SETTLE_TIME + 2.2 / np.array(frequencies)
+    assert np.allclose(1 / blocks.point_periods(table, starts, short, VDD), frequencies, rtol=1e-3)
     table["v(xanalog.ck_smp)"] = np.full_like(t, VDD)
     with pytest.raises(ValueError):
         blocks.point_periods(table, starts, stops, VDD)
+
+
+def test_cubic_crossings():
+    t = np.arange(0, 2e-9, 4e-12)
+    v = VDD / 2 * (1 + np.sin(2 * np.pi * 4.5e9 * t + 0.3))
+    exact = (np.arange(1, 10) - 0.3 / (2 * np.pi)) / 4.5e9
+    rises = blocks.cubic_crossings(t, v, VDD / 2, "rise")
+    assert np.allclose(rises, exact, rtol=0, atol=2e-15)
+    falls = blocks.cubic_crossings(t, v, VDD / 2, "fall")
+    assert np.allclose(np.diff(falls), 1 / 4.5e9, rtol=0, atol=2e-15)
+    assert np.all(np.abs(falls[:, None] - exact[None, :]).min(axis=1) > 100e-12)
 
 
 def test_fill(tmp_path):
