@@ -447,7 +447,7 @@ def measure_isf(folder, header, netlist, vdd, band, code, period):
     seconds = ngspice(folder, fill(DECKS / "dco_isf.sp", values), "dco_isf", "dco_isf_done")
 
     table = finished(waves.read_table(Path(folder) / "dco_isf.txt"), t_stop)
-    edges = waves.crossings(table["time"], table["v(xdco.n1)"], vdd / 2, edge="rise")
+    edges = cubic_crossings(table["time"], table["v(xdco.n1)"], vdd / 2, "rise")
     edges = edges[edges > ISF_LEAD]
     shifts, ring_period = edge_shifts(edges, times, KICK_SETTLE * period)
     phases = kick_phases(edges, times, ring_period)
