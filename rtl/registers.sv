@@ -76,6 +76,9 @@ module echlock_registers #(
   echlock_reset_sync ref_into_pclk  (.clk(pclk),    .arst_n(ref_rst_n),  .rst_n(ref_up_p));
 
   // HANDSHAKE SIGNALS
+  // hold_* and read_hold cross between the clocks without synchronisers. They
+  // are stable whenever the other side samples them, so pclk and ref_clk must
+  // be asynchronous clock groups in the timing constraints.
   logic        request;        // pclk domain
   logic [1:0]  ack_sync;
   logic        ack_p;

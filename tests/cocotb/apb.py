@@ -1,8 +1,7 @@
 import random
-
-import cocotb
 from dataclasses import dataclass, field
 
+import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
@@ -133,6 +132,21 @@ class ApbMaster:
 
     async def read(self, addr):
         return await self.access(False, addr)
+
+
+class PreadyWatch:
+    """Counts pready seen outside an access phase."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.spurious = 0
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.pclk)
+            if int(dut.pready.value) and not (int(dut.psel.value) and int(dut.penable.value)):
+                self.spurious += 1
 
 
 @dataclass

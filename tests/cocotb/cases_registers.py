@@ -1,13 +1,13 @@
 import random
 
 import cocotb
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
 from apb import (
     ABORTED, BAND, CTRL, FINE, GAIN, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, RESET_VALUES, STATUS,
-    ApbMaster, RegisterMonitor, gives_restart, start_clocks, stored_value,
+    ApbMaster, PreadyWatch, RegisterMonitor, gives_restart, start_clocks, stored_value,
 )
-from cocotb.simtime import get_sim_time
 
 PCLK_MHZ = [10, 100, 500]
 
@@ -36,21 +36,6 @@ async def swap_core_inputs(dut):
         await FallingEdge(dut.ref_clk)
         phase ^= 1
         drive_core(dut, phase)
-
-
-class PreadyWatch:
-    """Counts pready seen outside an access phase."""
-
-    def __init__(self, dut):
-        self.dut = dut
-        self.spurious = 0
-
-    async def run(self):
-        dut = self.dut
-        while True:
-            await FallingEdge(dut.pclk)
-            if int(dut.pready.value) and not (int(dut.psel.value) and int(dut.penable.value)):
-                self.spurious += 1
 
 
 class Bench:

@@ -3,7 +3,7 @@ import random
 import cocotb
 from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
-from apb import CTRL, PCLK_PERIOD_PS, REF_PERIOD_PS, ApbMaster, start_clocks
+from apb import CTRL, PCLK_PERIOD_PS, REF_PERIOD_PS, ApbMaster, PreadyWatch, start_clocks
 from echlock.plant import Plant, typed_in_parameters
 from echlock.twin import LogicTwin
 
@@ -40,6 +40,7 @@ class LoopBench:
         self.thermometer_errors = 0
         self.trace = []             # (cycle, rtl outputs) of every cycle
         self.master = None
+        self.watch = None
         self.errors = []
         self.tick = Event()
 
@@ -52,7 +53,9 @@ class LoopBench:
         dut.early.value = 0
         dut.count.value = 0
         self.master = ApbMaster(dut)
+        self.watch = PreadyWatch(dut)
         await start_clocks(dut, self.pclk_mhz, self.rng.randrange(1 << 30))
+        cocotb.start_soon(self.watch.run())
         await Timer(3 * REF_PERIOD_PS + 2 * PCLK_PERIOD_PS[self.pclk_mhz], unit="ps")
         dut.rst_n.value = 1
         dut.presetn.value = 1
@@ -206,6 +209,7 @@ class LoopBench:
             self.errors.append(f"{self.mismatches} cycles differ from the twin, first "
                                + "; ".join(self.first_mismatches))
         self.check(self.reset_output_errors == 0, f"{self.reset_output_errors} reset cycles with en, lock or w")
+        self.check(self.watch.spurious == 0, f"{self.watch.spurious} pready outside an access")
         self.check(self.thermometer_errors == 0, f"{self.thermometer_errors} cycles with a broken thermometer code")
         if self.errors:
             raise AssertionError("; ".join(self.errors[:6]))
