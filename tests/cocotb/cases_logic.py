@@ -136,9 +136,14 @@ async def drift(dut, corner, ratio, rate):
         bench.check(down == 10 and up == 10, f"{down} band steps one way and {up} the other, not 10")
         bench.check(bench.held("lock", 1, since), "lock dropped during the drift")
         bench.check(bench.held("cal_fail", 0, since), "cal_fail during the drift")
-        drops = sum(1 for k in range(since, len(bench.trace)) if not bench.trace[k]["lock"])
+        unlocked = [k for k in range(since, len(bench.trace)) if not bench.trace[k]["lock"]]
         dut._log.info("drift at %s N %d: band %d to %d and back to %d, %d cycles, %d without lock",
-                      corner, ratio, band, low, bench.trace[-1]["band"], bench.cycle - since, drops)
+                      corner, ratio, band, low, bench.trace[-1]["band"], bench.cycle - since, len(unlocked))
+        if unlocked:
+            first = unlocked[0]
+            bands = [entry["band"] for entry in bench.trace[first - 200:first + 1]]
+            dut._log.info("first loss of lock %d cycles into the drift, band %d, bands before it %s",
+                          first - since, bench.trace[first]["band"], sorted(set(bands)))
     bench.finish()
 
 
