@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -7,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build" / "logic_bench"
+BUILD = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "logic_bench"
 COCOTB_DIR = ROOT / "tests" / "cocotb"
 
 LOGIC_RTL = [
@@ -178,7 +179,10 @@ def run_reset_test():
     )
     if compiled.returncode != 0:
         raise BenchError(f"reset test does not compile: {compiled.stderr.strip()[:500]}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    try:
+        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError("reset test timed out") from error
     if run.returncode != 0:
         raise BenchError(f"reset test exited with {run.returncode}")
     return parse_reset_unknowns(run.stdout)
@@ -194,10 +198,13 @@ def main():
     for suite in SUITES:
         try:
             outcomes = run_suite(suite)
-        except (BenchError, Exception) as error:
-            broken.append(f"{suite.name}: {one_line(error)}")
+        except (Exception, SystemExit) as error:
+            broken.append(f"{suite.name}: {one_line(error) or type(error).__name__}")
             outcomes = {}
-        for name, passed, reason in judge(suite.cases, outcomes):
+        lines = judge(suite.cases, outcomes)
+        if outcomes and any(reason == "did not run" for _, _, reason in lines):
+            broken.append(f"{suite.name}: the simulation stopped before its last case")
+        for name, passed, reason in lines:
             if passed:
                 print(f"case {name} pass")
             else:
@@ -206,8 +213,8 @@ def main():
 
     try:
         unknowns = run_reset_test()
-        print(f"case reset_test pass, {unknowns} unknown outputs")
-    except BenchError as error:
+        print(f"reset test ran, {unknowns} outputs unknown after reset")
+    except (BenchError, OSError) as error:
         broken.append(f"reset test: {one_line(error)}")
         unknowns = None
 

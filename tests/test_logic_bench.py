@@ -96,3 +96,31 @@ def test_missing_sources_make_the_bench_fail(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "failures = 2" in out
     assert "reset_unknowns" not in out
+
+
+def test_a_simulation_that_stops_short_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "BUILD", tmp_path / "build")
+    suite = bench.Suite("probe", "top", [], "cases", ["one", "two", "three"])
+    monkeypatch.setattr(bench, "SUITES", [suite])
+    monkeypatch.setattr(bench, "run_suite", lambda _: {"one": (True, ""), "two": (False, "lock dropped")})
+    monkeypatch.setattr(bench, "run_reset_test", lambda: 0)
+    assert bench.main() == 1
+    out = capsys.readouterr().out
+    assert "case one pass" in out
+    assert "case two FAIL lock dropped" in out
+    assert "case three FAIL did not run" in out
+    assert "failures = 2" in out
+    assert "reset_unknowns = 0" in out
+
+
+def test_a_complete_run_counts_failures_and_passes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "BUILD", tmp_path / "build")
+    suite = bench.Suite("probe", "top", [], "cases", ["one", "two"])
+    monkeypatch.setattr(bench, "SUITES", [suite])
+    monkeypatch.setattr(bench, "run_suite", lambda _: {"one": (True, ""), "two": (False, "x = 3")})
+    monkeypatch.setattr(bench, "run_reset_test", lambda: 2)
+    assert bench.main() == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "failures = 1" in out
+    assert "reset_unknowns = 2" in out
+    assert sum("=" in line for line in out) == 2
