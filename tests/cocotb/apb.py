@@ -75,6 +75,7 @@ class ApbMaster:
         self.limit = limit
         self.accesses = 0
         self.resets = 0
+        self.cycles = []          # pclk cycles of each completed access, setup to pready
         self.idle()
         cocotb.start_soon(self.count_resets())
 
@@ -114,13 +115,14 @@ class ApbMaster:
 
         # access phase
         dut.penable.value = 1
-        for _ in range(self.limit):
+        for cycle in range(self.limit):
             await FallingEdge(dut.pclk)
             if self.in_reset(resets):
                 self.idle()
                 return ABORTED
             if int(dut.pready.value):
                 value = int(dut.prdata.value)
+                self.cycles.append(cycle + 2)
                 await FallingEdge(dut.pclk)
                 self.idle()
                 return value

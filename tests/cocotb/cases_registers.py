@@ -192,6 +192,9 @@ async def reg_stream(dut, pclk_mhz):
         bench.check(seen == expected[addr], f"{addr:#04x} took {seen}, written {expected[addr]}")
     seen = bench.monitor.restarts_since(t0)
     bench.check(seen == restarts, f"{seen} restart pulses for {restarts} restarting writes")
+    cycles = bench.master.cycles
+    dut._log.info("pclk %d MHz: %d to %d pclk cycles an access, setup to pready, mean %.1f",
+                  pclk_mhz, min(cycles), max(cycles), sum(cycles) / len(cycles))
     bench.finish()
 
 
