@@ -45,7 +45,7 @@ LAST_TRIAL = 10
 CLIP_LIMIT = 16
 ERROR_LIMIT = 4
 ACQUIRE_SHIFT = 4
-ACQUIRE_CYCLES = 48
+ACQUIRE_CYCLES = 63
 RUN_MIN = 3
 TOP_NEAR = 61 * 256
 BOTTOM_NEAR = 2 * 256
@@ -165,6 +165,8 @@ class LogicTwin:
         self.gear = 0
         self.restore = 0
         self.saved = 0
+        self.armed = 0
+        self.start = 0
         self.early_last = 0
         self.run_length = 0
 
@@ -258,14 +260,15 @@ class LogicTwin:
                     w_load = self.w_start
                 else:
                     f_load = min(self.x, CODE_MAX)
-            elif self.gear and ((early != self.early_last and self.run_length >= RUN_MIN)
+            elif self.gear and ((early != self.early_last and self.run_length >= RUN_MIN
+                                 and (self.restore or self.armed))
                                 or (self.restore and self.gear == 1)):
                 # see the sequencer's acquisition
                 land = 1
                 if self.restore:
                     f_load = self.saved
                 else:
-                    middle = ((min(self.x, CODE_MAX) + (self.integral >> EXTRA)) >> 1) + (self.proportional >> EXTRA)
+                    middle = ((self.start + (self.integral >> EXTRA)) >> 1) + (self.proportional >> EXTRA)
                     f_load = 0 if middle < 0 else CODE_MAX if middle > CODE_MAX else middle
         elif state == STEP:
             hold = 0
@@ -424,6 +427,9 @@ class LogicTwin:
             entry = self.entry
             gear = self.gear
             self.entry = 0
+            if gear and early != self.early_last:
+                self.armed = 1
+                self.start = self.integral >> EXTRA
             if land:
                 self.gear = 0
             elif jump and not entry:
@@ -559,6 +565,7 @@ class LogicTwin:
                 self.band = self.band + 1 if self.up else self.band - 1
                 self.gear = ACQUIRE_CYCLES
                 self.restore = 0
+                self.armed = 0
                 self.clear_histories()
             return
 

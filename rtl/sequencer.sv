@@ -64,7 +64,7 @@ module echlock_sequencer #(
   localparam int         CLIP_LIMIT   = 16;      // of the last 64 cycles
   localparam int         ERROR_LIMIT  = 4;
   localparam logic [2:0] ACQUIRE_SHIFT  = 3'd4;  // K_I times 16
-  localparam int         ACQUIRE_CYCLES = 48;    // after a band step
+  localparam int         ACQUIRE_CYCLES = 63;
   localparam logic [2:0] RUN_MIN        = 3'd3;
   localparam logic [13:0] TOP_NEAR    = 14'(61 * 256);
   localparam logic [13:0] BOTTOM_NEAR = 14'(2 * 256);
@@ -104,6 +104,8 @@ module echlock_sequencer #(
   logic [5:0]  gear_q;            // acquisition after a band step or a phase jump
   logic        restore_q;         // after a phase jump
   logic [13:0] saved_q;           // integral at the phase jump
+  logic        armed_q;           // sign changed since the band step
+  logic [13:0] start_q;           // integral at the last sign change
   logic        early_last;
   logic [2:0]  run_length;        // equal signs since the last change
 
@@ -192,22 +194,25 @@ module echlock_sequencer #(
 
   // ACQUISITION
   // After a band step or a phase jump K_I is geared up until the sign changes
-  // after a run of equal signs. The phase has then returned to where it was.
-  // After a band step the mean of F over that time, half way from the landing
-  // code, holds the frequency. A phase jump leaves the frequency right, so the
-  // integral goes back to its value at the jump, also when the gear runs out.
+  // after a run of equal signs. A phase jump leaves the frequency right, so
+  // the integral then goes back to its value at the jump, also when the gear
+  // runs out. After a band step the run must also have begun with a sign
+  // change, because the phase can still lag from the saturation at the
+  // landing. The phase is then back where the run began, and the mean of F
+  // over the run, half way from the integral at its start, holds the frequency.
   logic [13:0]        x_landing;
-  logic [14:0]        landing_sum;
+  logic [14:0]        run_sum;
   logic signed [15:0] middle;
   logic [13:0]        middle_code;
   logic               acquire_land;
 
   assign x_landing    = (x_q > CODE_MAX) ? CODE_MAX : x_q;
-  assign landing_sum  = {1'b0, x_landing} + {1'b0, integral};
-  assign middle       = $signed({1'b0, landing_sum >> 1}) + 16'(proportional);
+  assign run_sum  = {1'b0, start_q} + {1'b0, integral};
+  assign middle       = $signed({1'b0, run_sum >> 1}) + 16'(proportional);
   assign middle_code  = (middle < 0) ? 14'd0 : (middle > $signed({2'b00, CODE_MAX})) ? CODE_MAX : middle[13:0];
   assign acquire_land = (state_q == TRACK) && !entry_q && (gear_q != 6'd0)
-                     && ((early != early_last && run_length >= RUN_MIN) || (restore_q && gear_q == 6'd1));
+                     && ((early != early_last && run_length >= RUN_MIN && (restore_q || armed_q))
+                         || (restore_q && gear_q == 6'd1));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -298,6 +303,8 @@ module echlock_sequencer #(
       gear_q            <= '0;
       restore_q         <= 1'b0;
       saved_q           <= '0;
+      armed_q           <= 1'b0;
+      start_q           <= '0;
     end else if (!enable || restart || state_q == DISABLED || state_q == WAIT) begin
       // DISABLED, WAIT AND RESTART
       band_q            <= band_override;
@@ -384,6 +391,10 @@ module echlock_sequencer #(
         // TRACKING
         TRACK: begin
           entry_q <= 1'b0;
+          if (gear_q != 6'd0 && early != early_last) begin
+            armed_q <= 1'b1;
+            start_q <= integral;
+          end
           if (acquire_land) begin
             gear_q <= '0;
           end else if (jump) begin
@@ -443,6 +454,7 @@ module echlock_sequencer #(
               band_q            <= up_q ? band_q + 7'd1 : band_q - 7'd1;
               gear_q            <= 6'(ACQUIRE_CYCLES);
               restore_q         <= 1'b0;
+              armed_q           <= 1'b0;
               clip_high_history <= '0;
               clip_low_history  <= '0;
               slow_history      <= '0;

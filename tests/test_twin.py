@@ -109,10 +109,10 @@ def test_phase_jump_takes_no_count_term(jump):
     assert abs(twin.count_delta - 15) == 3
     # no count term in that cycle
     assert abs(twin.integral - before) == twin.k_i * 64
-    assert twin.gear == 48
+    assert twin.gear == 63
 
     # K_I geared up until the phase is back, then the integral from before the jump
-    for _ in range(48):
+    for _ in range(63):
         out = twin.step(early, count)
         early, count = plant.step(out.band, out.fine_code, out.en)
         if twin.gear == 0:
