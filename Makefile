@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test lock dco behavioural signoff clean
+.PHONY: all venv build test lock dco behavioural logic-checks signoff clean
 
 all: build test
 
@@ -42,6 +42,10 @@ dco: build
 
 behavioural: build
 	$(PYTHON) benches/behavioural/run.py build/behavioural
+
+# quick loop checks of the logic's twin on typed-in plants
+logic-checks: venv
+	$(PYTHON) scripts/logic_checks.py all
 
 signoff: build
 	$(SIGNOFF) run signoff/echlock.toml

@@ -59,18 +59,18 @@ module echlock_sequencer #(
   localparam logic [1:0] STAGE_SEARCH = 2'd1;
   localparam logic [1:0] STAGE_LAND   = 2'd2;
 
-  localparam int         TRIAL_CYCLES = 66;      // 2 to settle, 64 summed
-  localparam int         LAST_TRIAL   = 10;
-  localparam int         CLIP_LIMIT   = 16;      // of the last 64 cycles
-  localparam int         ERROR_LIMIT  = 4;
-  localparam logic [2:0] ACQUIRE_SHIFT  = 3'd4;  // K_I times 16
-  localparam int         ACQUIRE_CYCLES = 63;
-  localparam logic [2:0] RUN_MIN        = 3'd3;
-  localparam logic [13:0] TOP_NEAR    = 14'(61 * 256);
-  localparam logic [13:0] BOTTOM_NEAR = 14'(2 * 256);
-  localparam logic [13:0] CODE_MAX    = 14'(63 * 256);
-  localparam int         QW = 46;
-  localparam logic [7:0] WAIT_LAST    = (ENABLE_WAIT > 0) ? 8'(ENABLE_WAIT - 1) : 8'd0;
+  localparam int          TRIAL_CYCLES   = 66;     // 2 to settle, 64 summed
+  localparam int          LAST_TRIAL     = 10;
+  localparam int          CLIP_LIMIT     = 16;     // of the last 64 cycles
+  localparam int          ERROR_LIMIT    = 4;
+  localparam logic [2:0]  ACQUIRE_SHIFT  = 3'd4;   // K_I times 16
+  localparam int          ACQUIRE_CYCLES = 63;
+  localparam logic [2:0]  RUN_MIN        = 3'd3;
+  localparam logic [13:0] TOP_NEAR       = 14'(61 * 256);
+  localparam logic [13:0] BOTTOM_NEAR    = 14'(2 * 256);
+  localparam logic [13:0] CODE_MAX       = 14'(63 * 256);
+  localparam int          QW             = 46;
+  localparam logic [7:0]  WAIT_LAST      = (ENABLE_WAIT > 0) ? 8'(ENABLE_WAIT - 1) : 8'd0;
 
   // STATE
   logic [2:0]  state_q;
@@ -125,9 +125,9 @@ module echlock_sequencer #(
   endfunction
 
   // FINE CURVE
-  // The count sums at codes 16, 32 and 48 give a parabola in u = (X - 32.0) / 16.
-  // Q(X) is twice the 64-cycle sum times 2^24, exact in integers. The
-  // curvature is limited so that the curve rises over the whole fine range.
+  // The sums at codes 16, 32 and 48 give a parabola in u = (X - 32.0) / 16.
+  // Q(X) is twice the parabola times 2^24, exact in integers. The curvature
+  // is limited so that the curve rises over the whole fine range.
   logic signed [13:0]   curve_linear, linear_positive;
   logic signed [14:0]   curve_raw, curve_limit, curvature;
   logic [13:0]          x_eval;
@@ -207,7 +207,7 @@ module echlock_sequencer #(
   logic               acquire_land;
 
   assign x_landing    = (x_q > CODE_MAX) ? CODE_MAX : x_q;
-  assign run_sum  = {1'b0, start_q} + {1'b0, integral};
+  assign run_sum      = {1'b0, start_q} + {1'b0, integral};
   assign middle       = $signed({1'b0, run_sum >> 1}) + 16'(proportional);
   assign middle_code  = (middle < 0) ? 14'd0 : (middle > $signed({2'b00, CODE_MAX})) ? CODE_MAX : middle[13:0];
   assign acquire_land = (state_q == TRACK) && !entry_q && (gear_q != 6'd0)

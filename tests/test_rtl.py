@@ -58,6 +58,32 @@ def test_wrapper_elaborates(tmp_path):
     assert image.stat().st_size > 0
 
 
+def test_wrapper_trace_and_first_update(tmp_path):
+    image = tmp_path / "cosim_start.vvp"
+    compiled = subprocess.run(
+        [tool("iverilog"), "-g2012", "-s", "tb_cosim_start", "-o", str(image),
+         *map(str, LOGIC_RTL), str(ROOT / "rtl" / "cosim_loop.sv"),
+         str(ROOT / "tests" / "cases" / "tb_cosim_start.sv")],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(image)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    assert "codes w=16 band=95 status=01" in run.stdout
+    rows = [[int(v) for v in line.split()] for line in (tmp_path / "loop_trace.txt").read_text().splitlines()]
+    assert len(rows) == 10 and all(len(row) == 9 for row in rows)
+    f = [row[1] for row in rows]
+    # two edges for the reset synchroniser, one to leave reset, one to load the
+    # presets, and the fifth edge makes the first update
+    assert f[:5] == [(25 * 256 + 51) << 6] * 5
+    assert f[5] == f[4] - 16 * 64 - 192 * 64
+    assert [row[2] for row in rows[:6]] == [0, 0, 0, 0, 16, 16]
+    assert all(row[4] == 95 for row in rows)
+    assert [row[6] for row in rows[3:]] == [18] * 7
+    assert all(row[7] == 1 for row in rows)
+
+
 # BEHAVIOURAL LOOP MEASUREMENT
 
 def load_runner():
