@@ -1,28 +1,3 @@
-"""Sampled plant of the loop: DCO, sampler and counter, one step a reference cycle.
-
-Timing against the reference, whose rising edges are at t_k = k T:
-
-* The codes that the logic puts out at its rising edge t_k set the DCO period
-  from t_k to t_{k+1}. ``step(band, fine_code, en)`` integrates the DCO phase
-  over that period.
-* The sampler takes the DCO at t_k + delay + offset + noise. ``early`` is 1
-  when the DCO's rising edge came before that instant (the DCO led). Its
-  retiming flop moves on the reference's falling edge, so the logic samples
-  that decision at its rising edge t_{k+1}.
-* The counter retimes the reference on the DCO's falling edge and captures
-  its free-running count there, 100 to 200 ps after t_k. The logic takes the
-  capture on its falling edge and uses it at t_{k+1}. With the DCO phase phi
-  in cycles (rising edges at whole cycles), the capture is floor(phi + 0.5)
-  mod 64, so the count boundary lies half a DCO period from the lock point.
-
-``step`` therefore returns the sampler decision and the count capture made at
-the reference edge t_k that began the step, which are the pin values that the
-logic samples at its rising edge t_{k+1}; the values made at t_{k+1} come out
-of the next step. ``pins`` gives the values for the logic's next edge without
-stepping. In the cocotb harness, drive ``count`` before the falling edge of
-ref_clk and ``early`` after it, both from the same ``step``.
-"""
-
 import math
 
 import numpy as np
@@ -103,7 +78,32 @@ class Plant:
     (positive: the DCO leads). ``noise=False`` gives a noiseless plant.
     ``frequency_shift`` (relative, positive faster) and :meth:`jump` can be
     changed between steps for drift and phase-jump cases.
+
+    Timing against the reference, whose rising edges are at t_k = k T:
+
+    * The codes that the logic puts out at its rising edge t_k set the DCO
+      period from t_k to t_{k+1}. ``step(band, fine_code, en)`` integrates the
+      DCO phase over that period.
+    * The sampler takes the DCO at t_k + delay + offset + noise. ``early`` is 1
+      when the DCO's rising edge came before that instant (the DCO led). Its
+      retiming flop moves on the reference's falling edge, so the logic
+      samples that decision at its rising edge t_{k+1}.
+    * The counter retimes the reference on the DCO's falling edge and captures
+      its free-running count there, 100 to 200 ps after t_k. The logic takes
+      the capture on its falling edge and uses it at t_{k+1}. With the DCO
+      phase phi in cycles (rising edges at whole cycles), the capture is
+      floor(phi + 0.5) mod 64, so the count boundary lies half a DCO period
+      from the lock point.
+
+    ``step`` therefore returns the sampler decision and the count capture made
+    at the reference edge t_k that began the step, which are the pin values
+    that the logic samples at its rising edge t_{k+1}. The values made at
+    t_{k+1} are held in ``pending`` and come out of the next step. ``pins``
+    gives the values for the logic's next edge without stepping. A harness of
+    the RTL can drive ``count`` from ``pending`` at a rising edge and ``early``
+    from the next step's result after the falling edge.
     """
+
 
     def __init__(self, params, ratio, seed=0, phase_ui=0.0, noise=True, f_ref=F_REF):
         self.params = params

@@ -1,35 +1,3 @@
-"""Bit-exact, cycle-by-cycle twin of the ref_clk side of the loop logic.
-
-The twin follows rtl/loop_filter.sv, rtl/sequencer.sv and rtl/lock_detector.sv
-register by register, with the register block's outputs given as attributes.
-Its integers are the RTL's: F and the integral part are in 2^-14 of a fine
-code, K_P and K_I in 1/256 of a code, w in sixteenths.
-
-Pin timing, as the RTL samples it:
-
-* ``count`` is taken on the falling edge of ref_clk and used at the next
-  rising edge, so ``step(early, count)`` is given the capture register's value
-  at the falling edge just before the rising edge that it models.
-* ``early`` is sampled on the rising edge itself. The sampler retimes its
-  decision on the reference's falling edge, so the value at a rising edge is
-  the decision taken at the previous rising edge of the reference.
-* The outputs (band, fine, en, lock) change on the rising edge and hold until
-  the next one.
-
-The first ``step`` models the first rising edge after the one at which the
-synchronised reset is released (the second rising edge after rst_n rises when
-ref_clk runs), so a falling edge with the logic out of reset comes before it.
-The first count difference after reset is never used.
-
-Example, closed around :class:`echlock.plant.Plant`::
-
-    twin = LogicTwin(ratio=15, enable=1)
-    early, count = plant.pins()
-    for _ in range(2000):
-        out = twin.step(early, count)
-        early, count = plant.step(out.band, out.fine_code, out.en)
-"""
-
 from typing import NamedTuple
 
 EXTRA = 6
@@ -86,13 +54,41 @@ def trial_code(trial):
 
 
 class LogicTwin:
-    """The ref_clk side of echlock_logic, one rising edge of ref_clk a step.
+    """Bit-exact twin of the ref_clk side of echlock_logic, one rising edge of ref_clk a step.
+
+    It follows rtl/loop_filter.sv, rtl/sequencer.sv and rtl/lock_detector.sv
+    register by register. Its integers are the RTL's: F and its integral part
+    in 2^-14 of a fine code, K_P and K_I in 1/256 of a code, w in sixteenths.
 
     The keyword arguments are the register fields as the core sees them
     (CTRL, GAIN, HANDOVER, BAND and FINE), and can be changed between steps as
     attributes. ``band_reset`` and ``fine_reset`` are the top's BAND_RESET and
     FINE_RESET parameters, which set the codes in reset; they default to the
     register values. ``enable_wait`` is the top's ENABLE_WAIT parameter.
+
+    Pin timing, as the RTL samples it:
+
+    * ``count`` is taken on the falling edge of ref_clk and used at the next
+      rising edge, so ``step(early, count)`` is given the capture register's
+      value at the falling edge just before the rising edge that it models.
+    * ``early`` is sampled on the rising edge itself. The sampler retimes its
+      decision on the reference's falling edge, so the value at a rising edge
+      is the decision taken at the previous rising edge of the reference.
+    * The outputs (band, fine, en, lock) change on the rising edge and hold
+      until the next one.
+
+    The first ``step`` models the first rising edge after the one at which the
+    synchronised reset is released (the third rising edge after rst_n rises
+    while ref_clk is stopped), so a falling edge with the logic out of reset
+    comes before it. The first count difference after reset is never used.
+
+    Closed around :class:`echlock.plant.Plant`::
+
+        twin = LogicTwin(ratio=15, enable=1)
+        early, count = plant.pins()
+        for _ in range(2000):
+            out = twin.step(early, count)
+            early, count = plant.step(out.band, out.fine_code, out.en)
     """
 
     def __init__(self, ratio=18, k_p=192, k_i=16, m=8, threshold=6, w_start=0,
