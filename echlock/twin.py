@@ -15,6 +15,7 @@ ERROR_LIMIT = 4
 ACQUIRE_SHIFT = 4
 ACQUIRE_CYCLES = 63
 RUN_MIN = 3
+CURVE_SHIFT = 3
 TOP_NEAR = 61 * 256
 BOTTOM_NEAR = 2 * 256
 LOCK_CYCLES = 64
@@ -209,7 +210,7 @@ class LogicTwin:
         if linear <= 0:
             linear = 1
         curvature = self.sum48 + self.sum16 - 2 * self.sum32
-        limit = linear >> 2
+        limit = linear >> CURVE_SHIFT
         if curvature > limit:
             curvature = limit
         elif curvature < -limit:

@@ -127,7 +127,9 @@ module echlock_sequencer #(
   // FINE CURVE
   // The sums at codes 16, 32 and 48 give a parabola in u = (X - 32.0) / 16.
   // Q(X) is twice the parabola times 2^24, exact in integers. The curvature
-  // is limited so that the curve rises over the whole fine range.
+  // is limited to an eighth of the linear term, which is about the fine
+  // curve's own, because the sums resolve it poorly where the curve is flat
+  // and a larger one folds the parabola near the ends of the fine range.
   logic signed [13:0]   curve_linear, linear_positive;
   logic signed [14:0]   curve_raw, curve_limit, curvature;
   logic [13:0]          x_eval;
@@ -142,7 +144,7 @@ module echlock_sequencer #(
   assign linear_positive = (curve_linear > 14'sd0) ? curve_linear : 14'sd1;
   assign curve_raw       = $signed({2'b00, sum48_q}) + $signed({2'b00, sum16_q})
                          - $signed({1'b0, sum32_q, 1'b0});
-  assign curve_limit     = 15'(linear_positive >>> 2);
+  assign curve_limit     = 15'(linear_positive >>> 3);
   assign curvature       = (curve_raw > curve_limit) ? curve_limit
                          : (curve_raw < -curve_limit) ? -curve_limit
                          : curve_raw;
