@@ -60,7 +60,9 @@ module echlock_loop_filter #(
 
   // COUNT RETIMING
   // The capture register moves 100 to 200 ps after the rising edge, so it is
-  // taken on the falling edge and used at the next rising edge.
+  // taken on the falling edge and used at the next rising edge. Paths from
+  // count_fall, and from early, which the sampler retimes on the reference's
+  // falling edge, have half a reference period.
   logic [5:0] count_fall;
   logic       count_fall_valid;
 
