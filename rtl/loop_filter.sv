@@ -58,27 +58,7 @@ module echlock_loop_filter #(
   localparam logic [FW-1:0] I_RESET = f_word(F_RESET);
   localparam logic [62:0] FINE_RESET = thermometer(I_RESET[FW-1 -: 6]);
 
-  // COUNT RETIMING
-  // The capture register moves 100 to 200 ps after the rising edge, so it is
-  // taken on the falling edge and used at the next rising edge. Paths from
-  // count_fall, and from early, which the sampler retimes on the reference's
-  // falling edge, have half a reference period.
-  logic [5:0] count_fall;
-  logic       count_fall_valid;
-
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      count_fall       <= '0;
-      count_fall_valid <= 1'b0;
-    end else begin
-      count_fall       <= count;
-      count_fall_valid <= 1'b1;
-    end
-  end
-
   // STATE
-  logic [5:0]              count_prev;
-  logic                    count_prev_valid;
   logic                    big_last;        // previous count at least 2 from N
   logic [14:0]             early_history;   // bit 0 is the previous cycle
   logic [FW-1:0]           i_state;
@@ -89,62 +69,110 @@ module echlock_loop_filter #(
   logic [62:0]             fine_q;
 
   // COUNT ERROR
-  logic signed [7:0] count_error;   // N - c
-  logic              big;
+  // The capture register moves 100 to 200 ps after the rising edge, so it is
+  // taken on the falling edge and used at the next rising edge. Everything
+  // that follows from the count, and both values of every term that depends
+  // on early, are also taken on the falling edge, so early only selects
+  // between them. The sampler retimes early on the reference's falling edge,
+  // so paths from early and from the falling-edge flops have half a period.
+  logic [5:0]        count_fall;
+  logic              count_fall_valid;
+  logic [5:0]        delta_now;
+  logic signed [7:0] error_now;       // N - c
+  logic              slip_now, big_now, jump_now;
 
-  assign count_delta = count_fall - count_prev;
-  assign count_valid = count_fall_valid && count_prev_valid;
-  assign count_error = count_valid ? $signed({3'b000, ratio}) - $signed({2'b00, count_delta}) : 8'sd0;
-  assign slip        = (count_error != 8'sd0);
-  assign big         = (count_error >= 8'sd2) || (count_error <= -8'sd2);
+  assign delta_now = count - count_fall;
+  assign error_now = count_fall_valid ? $signed({3'b000, ratio}) - $signed({2'b00, delta_now}) : 8'sd0;
+  assign slip_now  = (error_now != 8'sd0);
+  assign big_now   = (error_now >= 8'sd2) || (error_now <= -8'sd2);
 
   // A count at least two from N cannot come from a frequency error once the
   // band is set, so it is taken as a phase jump and gives no count term. Two
   // in a row are a frequency error after all, which keeps a wrong preset from
   // disabling the frequency loop.
-  assign jump       = jump_check && big && !big_last;
-  assign count_slow = slip && !jump && (count_error > 8'sd0);
-  assign count_fast = slip && !jump && (count_error < 8'sd0);
-
-  // SIGNS
-  logic signed [4:0] sign_four;       // s[n] + s[n-1] + s[n-2] + s[n-3]
-  logic signed [6:0] sign_sum;
-  logic [2:0]        early_four;
-  logic [4:0]        early_total;
-
-  assign early_four = 3'(early) + 3'(early_history[0]) + 3'(early_history[1]) + 3'(early_history[2]);
-  assign sign_four  = 5'sd4 - $signed({1'b0, early_four, 1'b0});
-
-  always_comb begin
-    early_total = {4'd0, early};
-    for (int k = 0; k < 15; k++) early_total = early_total + {4'd0, early_history[k]};
-  end
-  assign sign_sum = 7'sd16 - $signed({1'b0, early_total, 1'b0});
+  assign jump_now = jump_check && big_now && !big_last;
 
   // F UPDATE
   // In units of 2^-14 of a code: the count term (16 - w) k_p 8 (N - c) and
   // the integral 64 k_i s[n] go to the integral part, and the proportional
   // part is k_p ((16 - w) (s[n] + ... + s[n-3]) + 4 w s[n]).
   logic [4:0]           w_active;
-  logic [12:0]          count_gain;     // (16 - w) k_p
-  logic signed [21:0]   count_product;
-  logic signed [7:0]    proportional_factor;
-  logic signed [DW-1:0] count_term, integral_term, i_sum, f_sum;
+  logic signed [16:0]   count_product;
+  logic signed [DW-1:0] count_term, integral_step, i_base;
+  logic [14:0]          k_i_geared;
+  logic signed [4:0]    sign_three;     // s[n-1] + s[n-2] + s[n-3] + 1
+  logic signed [7:0]    factor_late, factor_early;
+
+  // Any count error is a slip, which takes w to 0, so the count term is
+  // 128 k_p (N - c) whenever it is not zero.
+  assign w_active      = (slip_now || weight_zero) ? 5'd0 : w_state;
+  assign count_product = $signed({1'b0, k_p}) * error_now;
+  assign count_term    = jump_now ? '0 : DW'(count_product) <<< 7;
+  assign k_i_geared    = {7'd0, k_i} << k_i_shift;
+  assign integral_step = DW'(k_i_geared) <<< 6;
+  assign i_base        = DW'(i_state) + count_term;
+
+  assign sign_three   = 5'sd4 - $signed({1'b0, 3'(early_history[0]) + 3'(early_history[1])
+                                                + 3'(early_history[2]), 1'b0});
+  assign factor_late  = $signed({3'b000, 5'd16 - w_active}) * 8'(sign_three)
+                      + $signed({1'b0, w_active, 2'b00});
+  assign factor_early = $signed({3'b000, 5'd16 - w_active}) * 8'(sign_three - 5'sd2)
+                      - $signed({1'b0, w_active, 2'b00});
+
+  // FALLING EDGE
+  logic [5:0]           count_delta_q;
+  logic                 count_valid_q, slip_q, big_q, jump_q, slow_q, fast_q;
+  logic signed [DW-1:0] i_sum_late, i_sum_early;
+  logic signed [15:0]   p_late, p_early;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count_fall       <= '0;
+      count_fall_valid <= 1'b0;
+      count_delta_q    <= '0;
+      count_valid_q    <= 1'b0;
+      slip_q           <= 1'b0;
+      big_q            <= 1'b0;
+      jump_q           <= 1'b0;
+      slow_q           <= 1'b0;
+      fast_q           <= 1'b0;
+      i_sum_late       <= '0;
+      i_sum_early      <= '0;
+      p_late           <= '0;
+      p_early          <= '0;
+    end else begin
+      count_fall       <= count;
+      count_fall_valid <= 1'b1;
+      count_delta_q    <= delta_now;
+      count_valid_q    <= count_fall_valid;
+      slip_q           <= slip_now;
+      big_q            <= big_now;
+      jump_q           <= jump_now;
+      slow_q           <= slip_now && !jump_now && (error_now > 8'sd0);
+      fast_q           <= slip_now && !jump_now && (error_now < 8'sd0);
+      i_sum_late       <= i_base + integral_step;
+      i_sum_early      <= i_base - integral_step;
+      p_late           <= $signed({8'd0, k_p}) * 16'(factor_late);
+      p_early          <= $signed({8'd0, k_p}) * 16'(factor_early);
+    end
+  end
+
+  // RISING EDGE
+  logic signed [DW-1:0] i_sum, f_sum;
   logic [FW-1:0]        i_next;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [FW-1:0]        f_next;         // guard bits stay out of the delta-sigma
   /* verilator lint_on UNUSEDSIGNAL */
-  logic signed [15:0]   p_next, p_update;
-  logic [14:0]          k_i_geared;
+  logic signed [15:0]   p_next;
 
-  assign w_active      = (slip || weight_zero) ? 5'd0 : w_state;
-  assign count_gain    = 13'(5'd16 - w_active) * 13'(k_p);
-  assign count_product = $signed({1'b0, count_gain}) * count_error;
-  assign count_term    = jump ? '0 : DW'(count_product) <<< 3;
-  assign k_i_geared    = {7'd0, k_i} << k_i_shift;
-  assign integral_term = early ? -(DW'(k_i_geared) <<< 6) : (DW'(k_i_geared) <<< 6);
-  assign i_sum         = DW'(i_state) + count_term + integral_term;
+  assign count_delta = count_delta_q;
+  assign count_valid = count_valid_q;
+  assign slip        = slip_q;
+  assign jump        = jump_q;
+  assign count_slow  = slow_q;
+  assign count_fast  = fast_q;
 
+  assign i_sum     = early ? i_sum_early : i_sum_late;
   assign clip_high = !hold && !land && (i_sum > F_MAX);
   assign clip_low  = !hold && !land && (i_sum < 0);
 
@@ -153,15 +181,22 @@ module echlock_loop_filter #(
                 : (i_sum > F_MAX) ? F_MAX[FW-1:0]
                 :                   i_sum[FW-1:0];
 
-  assign proportional_factor = $signed({3'b000, 5'd16 - w_active}) * 8'(sign_four)
-                             + (early ? -$signed({1'b0, w_active, 2'b00}) : $signed({1'b0, w_active, 2'b00}));
-  assign p_update = $signed({8'd0, k_p}) * 16'(proportional_factor);
-  assign p_next   = hold ? 16'sd0 : p_update;
+  assign p_next = hold ? 16'sd0 : early ? p_early : p_late;
 
   assign f_sum  = DW'(i_next) + DW'(p_next);
   assign f_next = (f_sum < 0)     ? '0
                 : (f_sum > F_MAX) ? F_MAX[FW-1:0]
                 :                   f_sum[FW-1:0];
+
+  // SIGNS
+  logic signed [6:0] sign_sum;
+  logic [4:0]        early_total;
+
+  always_comb begin
+    early_total = {4'd0, early};
+    for (int k = 0; k < 15; k++) early_total = early_total + {4'd0, early_history[k]};
+  end
+  assign sign_sum = 7'sd16 - $signed({1'b0, early_total, 1'b0});
 
   // DELTA-SIGMA AND THERMOMETER
   logic [8:0]  sigma_sum;
@@ -199,8 +234,6 @@ module echlock_loop_filter #(
   // REGISTERS
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      count_prev       <= '0;
-      count_prev_valid <= 1'b0;
       big_last         <= 1'b0;
       early_history    <= '0;
       i_state          <= I_RESET;
@@ -210,9 +243,7 @@ module echlock_loop_filter #(
       sigma_delta      <= '0;
       fine_q           <= FINE_RESET;
     end else begin
-      count_prev       <= count_fall;
-      count_prev_valid <= count_fall_valid;
-      big_last         <= count_valid && big;
+      big_last         <= big_q;
       early_history    <= {early_history[13:0], early};
       i_state          <= i_next;
       p_state          <= p_next;
