@@ -1,8 +1,7 @@
 import random
-
-import cocotb
 from dataclasses import dataclass, field
 
+import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
@@ -76,6 +75,7 @@ class ApbMaster:
         self.limit = limit
         self.accesses = 0
         self.resets = 0
+        self.cycles = []          # pclk cycles of each completed access, setup to pready
         self.idle()
         cocotb.start_soon(self.count_resets())
 
@@ -115,13 +115,14 @@ class ApbMaster:
 
         # access phase
         dut.penable.value = 1
-        for _ in range(self.limit):
+        for cycle in range(self.limit):
             await FallingEdge(dut.pclk)
             if self.in_reset(resets):
                 self.idle()
                 return ABORTED
             if int(dut.pready.value):
                 value = int(dut.prdata.value)
+                self.cycles.append(cycle + 2)
                 await FallingEdge(dut.pclk)
                 self.idle()
                 return value
@@ -133,6 +134,21 @@ class ApbMaster:
 
     async def read(self, addr):
         return await self.access(False, addr)
+
+
+class PreadyWatch:
+    """Counts pready seen outside an access phase."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.spurious = 0
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.pclk)
+            if int(dut.pready.value) and not (int(dut.psel.value) and int(dut.penable.value)):
+                self.spurious += 1
 
 
 @dataclass
