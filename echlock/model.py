@@ -4,12 +4,13 @@ from typing import NamedTuple
 
 import numpy as np
 
+from echlock import linear
+
 F_REF_HZ = 250e6
 FRACTION_BITS = 14                  # F in units of 2^-14 of a fine code
 F_LIMIT = 63 << FRACTION_BITS
 FINE_TOP = 63
 K_P, K_I = 192, 16                  # 1/256 of a fine code
-M_HOLD, THRESHOLD = 8, 6
 LATENCY = 1                         # cycles from the sampler's decision to F, beyond the DCO's own
 
 # RELOCK
@@ -22,6 +23,7 @@ LOCK_WAIT = 600                     # cycles allowed for the first lock from pre
 # GAIN
 GAIN_RATIOS = (12, 15, 18)
 GAIN_STEP_UI = 0.02
+GAIN_CODE = 32.0
 GAIN_HALF_PERIOD = 32               # cycles between the injected steps
 GAIN_PERIODS = 128
 GAIN_SETTLE = 256
@@ -32,6 +34,7 @@ COLD_POSITIONS = 8                  # DCO positions across one band step
 COLD_LIMIT = 4000
 
 # LOCK STATISTICS
+NOISE_CODES = (8.0, 20.0, 32.0, 44.0, 56.0)
 NOISE_CYCLES = 8192
 NOISE_SETTLE = 512
 DJ_CODES = tuple(range(2, 62, 4))
@@ -101,7 +104,7 @@ def centred(parameters, band, code, n_ratio):
     This stands for a process or temperature shift of the whole DCO. It places the
     lock point wherever a case needs it.
     """
-    moved = {key: value for key, value in parameters.items()}
+    moved = dict(parameters)
     moved["dco"] = dict(parameters["dco"])
     moved["dco"]["period_s"] = parameters["dco"]["period_s"] + (
         1 / (n_ratio * F_REF_HZ) - dco_period(parameters, band, code))
@@ -234,9 +237,9 @@ def gain_ratio(sign, f_code, half_period, k_p=K_P, k_i=K_I):
 
     The gain is the part of F's response in phase with the decisions. The integral
     path adds exactly K_I / 2 to it at any frequency, so the proportional paths,
-    whose sum the handover must hold, set it. The target is the phase loop's own K_P + K_I / 2.
-    The sampler and the DCO are common to both paths, so this ratio is the total
-    loop gain's. sign and f_code cover whole periods of the steps.
+    whose sum the handover must hold, set it. The target is the phase loop's own
+    K_P + K_I / 2. The sampler and the DCO are common to both paths, so this ratio
+    is the total loop gain's. sign and f_code cover whole periods of the steps.
     """
     sign = np.asarray(sign, dtype=float)
     f_code = np.asarray(f_code, dtype=float)
@@ -325,18 +328,14 @@ def run_held(loop, cycles, reference_ui=None):
 
 # LOCK STATISTICS
 
-NOISE_CODES = (8.0, 20.0, 32.0, 44.0, 56.0)
-
-
 def lock_noise(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
     """Jitter at the sampler in lock, with every noise source on, and its linearised loop."""
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, code, ratio)
-    loop = held_loop(placed, ratio, band, code, 16, seed=seed, k_p=k_p, k_i=k_i)
-    record = run_held(loop, NOISE_SETTLE + NOISE_CYCLES)
+    record = run_held(held_loop(placed, ratio, band, code, 16, seed=seed, k_p=k_p, k_i=k_i),
+                      NOISE_SETTLE + NOISE_CYCLES)
     sigma = float(np.std(record["lag"][NOISE_SETTLE:]))
     k_dco = fine_gain_hz(placed, band, code)
-    from echlock import linear
     loop = linear.LinearLoop(linear.bang_bang_gain(sigma), k_p / 256, k_i / 256, k_dco, F_REF_HZ, latency=LATENCY)
     f_out = ratio * F_REF_HZ
     sources = {
@@ -370,8 +369,6 @@ def deterministic_jitter(parameters, ratio, code, k_p=K_P, k_i=K_I):
 
 
 # LOOP GAIN
-
-GAIN_CODE = 32.0
 
 
 def gain_case(parameters, ratio, w, seed=1, k_p=K_P, k_i=K_I, logic=None):
