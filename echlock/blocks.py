@@ -28,7 +28,7 @@ CHECK_POINTS = [(112, 12), (88, 44), (76, 60)]
 SETTLE_TIME = 0.15e-9       # band switches, the fine DAC and the header settle within this
 START_TIME = 0.5e-9
 EDGE_TIME = 20e-12
-DCO_STEPS = [4e-12, 3e-12]   # the second where the first stops short, as it does at ff
+DCO_STEPS = [4e-12, 2.5e-12, 2e-12]   # each where the one before stops short, as 4 ps does at ff
 
 # A band point's window holds two periods at the slowest corner, which gives two edges
 # of each polarity, and a fine sweep point's three, which gives three rising edges.
