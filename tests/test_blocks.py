@@ -322,3 +322,69 @@ def test_gamma_stats():
     rms, dc = noise.gamma_stats(phases, 0.2 + np.cos(2 * np.pi * phases))
     assert dc == pytest.approx(0.2, abs=1e-3)
     assert rms == pytest.approx(np.sqrt(0.04 + 0.5), rel=1e-2)
+
+
+# RUNS
+
+def fake_dco_run(tmp_path, monkeypatch, failures):
+    """measure_dco with ngspice replaced: each step in failures stops short, the next writes a table."""
+    fit, checks, starts, stops = blocks.dco_schedule()
+    points = fit + checks
+    steps = []
+
+    def run(folder, deck, name, done):
+        step = float(deck.split(".tran ")[1].split()[0])
+        steps.append(step)
+        if step in failures:
+            raise blocks.RunFailed(failures[step], 1.0)
+        t = np.arange(0, stops[-1] + 2e-12, 2e-12)
+        index = np.clip(np.searchsorted(stops, t, side="right"), 0, len(points) - 1)
+        frequency = np.array([1 / blocks.period_model(KNOWN, *points[i]) for i in index])
+        phase = np.cumsum(frequency) * 2e-12
+        band_levels, fine_levels = blocks.code_levels(points)
+        columns = {"time": t, "v(xanalog.ck_smp)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
+        for bit, levels in enumerate(band_levels):
+            columns[f"v(band{bit})"] = VDD * np.array(levels)[index]
+        for group, levels in enumerate(fine_levels):
+            columns[f"v(f{group})"] = VDD * np.array(levels)[index]
+        with open(tmp_path / "dco_fit.txt", "w") as stream:
+            stream.write(" ".join(columns) + "\n")
+            np.savetxt(stream, np.column_stack(list(columns.values())), fmt="%.12e")
+        return 10.0
+
+    monkeypatch.setattr(blocks, "ngspice", run)
+    return steps
+
+
+def test_dco_fit_falls_back_on_a_shorter_step(tmp_path, monkeypatch):
+    steps = fake_dco_run(tmp_path, monkeypatch, {4e-12: "ngspice failed on dco_fit (Timestep too small)"})
+    dco, information = blocks.measure_dco(tmp_path, "h.sp", "n.sp", VDD)
+    assert steps == [4e-12, 2.5e-12]
+    assert information["step_s"] == 2.5e-12
+    assert information["cpu_s"] == pytest.approx(11.0)
+    assert np.allclose(dco["fine_period_s"], KNOWN["fine_period_s"], atol=0.02e-12)
+    assert dco["fit_error_mhz"] < 1
+
+
+def test_dco_fit_stops_on_other_failures(tmp_path, monkeypatch):
+    steps = fake_dco_run(tmp_path, monkeypatch, {4e-12: "ngspice failed on dco_fit (exit code 1)"})
+    with pytest.raises(blocks.RunFailed):
+        blocks.measure_dco(tmp_path, "h.sp", "n.sp", VDD)
+    assert steps == [4e-12]
+    failing = {step: "ngspice failed on dco_fit (Timestep too small)" for step in blocks.DCO_STEPS}
+    steps = fake_dco_run(tmp_path, monkeypatch, failing)
+    with pytest.raises(blocks.RunFailed):
+        blocks.measure_dco(tmp_path, "h.sp", "n.sp", VDD)
+    assert steps == blocks.DCO_STEPS
+
+
+def test_measure_needs_its_inputs(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(blocks.RunFailed):
+        blocks.measure(tmp_path, tmp_path / "missing.spice", tmp_path / "missing.spice", VDD)
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 125\n")
+    assert blocks.corner_name(header) == "ss"
+    header.write_text(".temp 125\n")
+    with pytest.raises(blocks.RunFailed):
+        blocks.corner_name(header)
