@@ -560,7 +560,10 @@ def measure_noise(folder, header, netlist, vdd, band, code):
               "FREQUENCY_HIGH": f"{10 * OFFSET_HZ:.3e}"}
     seconds = ngspice(folder, fill(DECKS / "dco_noise.sp", values), "dco_noise", "dco_noise_done")
     log = (Path(folder) / "dco_noise.log").read_text()
-    period = echoed(log, "dco_noise", ["period"])["period"]
+    figures = echoed(log, "dco_noise", ["period", "last"])
+    period = figures["period"]
+    if figures["last"] < t_stop - 1e-12:
+        raise RunFailed(f"the noise deck's transient stopped at {figures['last']:.4e} s")
     if not 0 < period < 1e-9:
         raise RunFailed(f"the noise deck's ring period {period:.3e} s is implausible")
     bias = re.findall(r"(?m)^dco_noise_bias (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log)

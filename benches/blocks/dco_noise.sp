@@ -59,8 +59,6 @@ hsense3 sense3 0 vhold3 1
 
 .control
 set filetype=ascii
-set wr_singlescale
-set wr_vecnames
 let half = vsupply_c/2
 
 * FREE-RUNNING CYCLE
