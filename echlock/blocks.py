@@ -384,7 +384,7 @@ def kick_times(period, kicks=KICKS):
     return ISF_LEAD + 6 * period + np.arange(kicks) * KICK_SPACING * period
 
 
-def kick_pwl(times, charge=KICK_CHARGE, width=KICK_WIDTH):
+def kick_pwl(times, charge, width):
     """Triangular current pulses, each carrying charge, centred on times."""
     peak = 2 * charge / width
     corners = [(0.0, 0.0)]
@@ -443,7 +443,7 @@ def measure_isf(folder, header, netlist, vdd, band, code, period):
     band_pins, fine_pins = code_pins(band, code)
     values = {"HEADER": header, "NETLIST": netlist, "BAND_PINS": band_pins, "FINE_PINS": fine_pins,
               "CHARGE": f"{KICK_CHARGE:.3e}", "STEP": f"{ISF_STEP:.3e}", "STOP": f"{t_stop:.6e}"}
-    values.update({f"KICK{node}": kick_pwl(times[nodes == node]) for node in (1, 2, 3)})
+    values.update({f"KICK{node}": kick_pwl(times[nodes == node], KICK_CHARGE, KICK_WIDTH) for node in (1, 2, 3)})
     seconds = ngspice(folder, fill(DECKS / "dco_isf.sp", values), "dco_isf", "dco_isf_done")
 
     table = finished(waves.read_table(Path(folder) / "dco_isf.txt"), t_stop)

@@ -206,6 +206,12 @@ def test_edge_shifts_need_edges_between_kicks():
         blocks.edge_shifts(edges, kicks, 4 * period)
 
 
+def test_kick_pwl_carries_its_charge():
+    corners = np.array(blocks.kick_pwl([1e-9, 2e-9], 0.5e-15, 2e-12).split(), dtype=float).reshape(-1, 2)
+    assert np.trapezoid(corners[:, 1], corners[:, 0]) == pytest.approx(1e-15)
+    assert corners[:, 1].max() == pytest.approx(0.5e-3)
+
+
 def test_cycle_charge():
     t = np.linspace(0, 1e-9, 1001)
     assert blocks.cycle_charge(t, np.full_like(t, -2e-4), 0.2e-9, 0.7e-9) == pytest.approx(1e-13)
