@@ -284,7 +284,7 @@ def measure_dco(folder, header, netlist, vdd):
 # SAMPLER
 
 SAMPLER_STEP = 1e-12
-SAMPLER_ITERATIONS = 8      # 0.27 ps from a 70 ps bracket
+SAMPLER_ITERATIONS = 10     # 0.07 ps from a 70 ps bracket
 SAMPLER_FIGURES = ["delay", "threshold_high", "threshold_low", "slew_refb", "slew_ref_smp",
                    "slew_x", "noise_refb", "noise_ref_smp", "noise_x", "failures"]
 
