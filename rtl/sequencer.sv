@@ -1,0 +1,521 @@
+// Start-up sequencer: band search, fine curve, tracking, band steps and cal_fail.
+`timescale 1ps/1ps
+`default_nettype none
+
+module echlock_sequencer #(
+  parameter int         ENABLE_WAIT = 16,
+  parameter logic [6:0] BAND_RESET  = 7'd64
+) (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+
+  // registers
+  input  logic        enable,
+  input  logic [1:0]  mode,
+  input  logic [4:0]  ratio,
+  input  logic [4:0]  w_start,
+  input  logic [6:0]  band_override,
+  input  logic [13:0] fine_override,
+  input  logic        restart,
+
+  // loop filter
+  input  logic [5:0]  count_delta,
+  input  logic        count_valid,
+  input  logic        jump,
+  input  logic        count_slow,
+  input  logic        count_fast,
+  input  logic        clip_high,
+  input  logic        clip_low,
+  input  logic [13:0] integral,
+  input  logic signed [9:0] proportional,  // 6.8
+  input  logic        lock,
+  input  logic        early,
+
+  output logic [6:0]  band,
+  output logic        en,
+  output logic        hold,
+  output logic        land,
+  output logic [13:0] f_load,
+  output logic [4:0]  w_load,
+  output logic        weight_zero,
+  output logic        jump_check,
+  output logic [2:0]  k_i_shift,
+  output logic        tracking,
+  output logic        cal_done,
+  output logic        cal_fail,
+  output logic [2:0]  band_steps
+);
+
+  localparam logic [2:0] DISABLED = 3'd0;
+  localparam logic [2:0] WAIT     = 3'd1;
+  localparam logic [2:0] MEASURE  = 3'd2;
+  localparam logic [2:0] SOLVE    = 3'd3;
+  localparam logic [2:0] TRACK    = 3'd4;
+  localparam logic [2:0] STEP     = 3'd5;
+  localparam logic [2:0] FAIL     = 3'd6;
+  localparam logic [2:0] OPEN     = 3'd7;
+
+  localparam logic [1:0] STAGE_TARGET = 2'd0;
+  localparam logic [1:0] STAGE_SEARCH = 2'd1;
+  localparam logic [1:0] STAGE_LAND   = 2'd2;
+
+  localparam int          TRIAL_CYCLES   = 66;     // 2 to settle, 64 summed
+  localparam int          LAST_TRIAL     = 10;
+  localparam int          CLIP_LIMIT     = 16;     // of the last 64 cycles
+  localparam int          ERROR_LIMIT    = 4;
+  localparam logic [2:0]  ACQUIRE_SHIFT  = 3'd4;   // K_I times 16
+  localparam int          ACQUIRE_CYCLES = 63;
+  localparam logic [2:0]  RUN_MIN        = 3'd3;
+  localparam logic [13:0] TOP_NEAR       = 14'(61 * 256);
+  localparam logic [13:0] BOTTOM_NEAR    = 14'(2 * 256);
+  localparam logic [13:0] CODE_MAX       = 14'(63 * 256);
+  localparam int          QW             = 46;
+  localparam logic [7:0]  WAIT_LAST      = (ENABLE_WAIT > 0) ? 8'(ENABLE_WAIT - 1) : 8'd0;
+
+  // STATE
+  logic [2:0]  state_q;
+  logic        entry_q;           // first TRACK cycle loads the filter
+  logic        manual_q;
+  logic [7:0]  timer_q;
+  logic [3:0]  trial_q;
+  logic [6:0]  band_q;
+  logic [6:0]  base_q;
+  logic [5:0]  code_q;
+  logic [11:0] sum_q;
+  logic        early_start;
+  logic [12:0] sum_band_q;        // band b at code 32, half DCO cycles
+  logic [12:0] sum16_q, sum32_q, sum48_q;
+  logic signed [13:0] delta_q;    // band b + 1 minus band b at code 32
+  logic        en_q;
+
+  // solver
+  logic [1:0]  stage_q;
+  logic [3:0]  bit_q;
+  logic [13:0] x_q;
+  logic signed [QW-1:0] target_q;
+  logic        up_q;
+
+  // saturation record
+  logic [63:0] clip_high_history, clip_low_history, slow_history, fast_history;
+  logic [6:0]  clip_high_total, clip_low_total, slow_total, fast_total;
+  logic [2:0]  steps_q;
+  logic        record_valid;
+  logic [6:0]  record_low, record_high;
+  logic [5:0]  gear_q;            // acquisition after a band step or a phase jump
+  logic        restore_q;         // after a phase jump
+  logic [13:0] saved_q;           // integral at the phase jump
+  logic        armed_q;           // sign changed since the band step
+  logic [13:0] start_q;           // integral at the last sign change
+  logic        early_last;
+  logic [2:0]  run_length;        // equal signs since the last change
+
+  // TRIALS
+  // Trials 0 to 6 set the band bits MSB first at code 32, 7 and 8 measure
+  // bands b and b + 1, and 9 and 10 measure codes 16 and 48 in the chosen band.
+  function automatic logic [6:0] trial_band(input logic [3:0] trial, input logic [6:0] base);
+    if (trial <= 4'd6)      return base | (7'd1 << (4'd6 - trial));
+    else if (trial == 4'd8) return (base == 7'd127) ? base : base + 7'd1;
+    else                    return base;
+  endfunction
+
+  function automatic logic [5:0] trial_code(input logic [3:0] trial);
+    if (trial == 4'd9)       return 6'd16;
+    else if (trial == 4'd10) return 6'd48;
+    else                     return 6'd32;
+  endfunction
+
+  // FINE CURVE
+  // The sums at codes 16, 32 and 48 give a parabola in u = (X - 32.0) / 16.
+  // Q(X) is twice the parabola times 2^24, exact in integers. The curvature
+  // is limited to an eighth of the linear term, which is about the fine
+  // curve's own, because the sums resolve it poorly where the curve is flat
+  // and a larger one folds the parabola near the ends of the fine range.
+  logic signed [13:0]   curve_linear, linear_positive;
+  logic signed [14:0]   curve_raw, curve_limit, curvature;
+  logic [13:0]          x_eval;
+  logic signed [14:0]   u;
+  logic [13:0]          u_magnitude;
+  logic [27:0]          u_square;
+  logic signed [28:0]   linear_term;
+  logic signed [43:0]   curve_term;
+  logic signed [QW-1:0] q_value;
+
+  assign curve_linear    = $signed({1'b0, sum48_q}) - $signed({1'b0, sum16_q});
+  assign linear_positive = (curve_linear > 14'sd0) ? curve_linear : 14'sd1;
+  assign curve_raw       = $signed({2'b00, sum48_q}) + $signed({2'b00, sum16_q})
+                         - $signed({1'b0, sum32_q, 1'b0});
+  assign curve_limit     = 15'(linear_positive >>> 3);
+  assign curvature       = (curve_raw > curve_limit) ? curve_limit
+                         : (curve_raw < -curve_limit) ? -curve_limit
+                         : curve_raw;
+
+  assign x_eval      = (stage_q == STAGE_TARGET) ? integral : (x_q | (14'd1 << bit_q));
+  assign u           = $signed({1'b0, x_eval}) - 15'sd8192;
+  assign u_magnitude = u[14] ? 14'(-u) : u[13:0];
+  assign u_square    = u_magnitude * u_magnitude;
+  assign linear_term = linear_positive * u;
+  assign curve_term  = curvature * $signed({1'b0, u_square});
+  assign q_value     = (QW'($signed({1'b0, sum32_q})) <<< 25) + (QW'(linear_term) <<< 12) + QW'(curve_term);
+
+  logic signed [QW-1:0] band_offset;
+  logic                 q_below;
+
+  assign band_offset = QW'((delta_q > 14'sd0) ? delta_q : 14'sd1) <<< 25;
+  assign q_below     = (q_value <= target_q);
+
+  // SATURATION
+  logic        tracking_auto;
+  logic [6:0]  clip_high_next, clip_low_next, slow_next, fast_next;
+  logic        saturate_up, saturate_down, saturate;
+  logic [6:0]  low_next, high_next;
+  logic        step_fail;
+
+  assign tracking_auto = (state_q == TRACK) && !entry_q && !manual_q;
+
+  // clipping while K_I is geared up says nothing about the band
+  logic clip_high_counted, clip_low_counted;
+
+  assign clip_high_counted = clip_high && gear_q == 6'd0;
+  assign clip_low_counted  = clip_low && gear_q == 6'd0;
+  assign clip_high_next = clip_high_total + 7'(clip_high_counted) - 7'(clip_high_history[63]);
+  assign clip_low_next  = clip_low_total + 7'(clip_low_counted) - 7'(clip_low_history[63]);
+  assign slow_next      = slow_total + 7'(count_slow) - 7'(slow_history[63]);
+  assign fast_next      = fast_total + 7'(count_fast) - 7'(fast_history[63]);
+
+  assign saturate_up   = (clip_high_next >= 7'(CLIP_LIMIT))
+                      || (slow_next >= 7'(ERROR_LIMIT) && fast_next == 7'd0 && integral >= TOP_NEAR);
+  assign saturate_down = (clip_low_next >= 7'(CLIP_LIMIT))
+                      || (fast_next >= 7'(ERROR_LIMIT) && slow_next == 7'd0 && integral <= BOTTOM_NEAR);
+  assign saturate      = tracking_auto && (saturate_up || saturate_down);
+
+  assign low_next  = (record_valid && record_low < band_q) ? record_low : band_q;
+  assign high_next = (record_valid && record_high > band_q) ? record_high : band_q;
+  assign step_fail = (saturate_up ? (band_q == 7'd127) : (band_q == 7'd0))
+                  || (high_next - low_next >= 7'd2)
+                  || (steps_q == 3'd4);
+
+  // ACQUISITION
+  // After a band step or a phase jump K_I is geared up until the sign changes
+  // after a run of equal signs. A phase jump leaves the frequency right, so
+  // the integral then goes back to its value at the jump, also when the gear
+  // runs out. After a band step the run must also have begun with a sign
+  // change, because the phase can still lag from the saturation at the
+  // landing. The phase is then back where the run began, and the mean of F
+  // over the run, half way from the integral at its start, holds the frequency.
+  logic [13:0]        x_landing;
+  logic [14:0]        run_sum;
+  logic signed [15:0] middle;
+  logic [13:0]        middle_code;
+  logic               acquire_land;
+
+  assign x_landing    = (x_q > CODE_MAX) ? CODE_MAX : x_q;
+  assign run_sum      = {1'b0, start_q} + {1'b0, integral};
+  assign middle       = $signed({1'b0, run_sum >> 1}) + 16'(proportional);
+  assign middle_code  = (middle < 0) ? 14'd0 : (middle > $signed({2'b00, CODE_MAX})) ? CODE_MAX : middle[13:0];
+  assign acquire_land = (state_q == TRACK) && !entry_q && (gear_q != 6'd0)
+                     && ((early != early_last && run_length >= RUN_MIN && (restore_q || armed_q))
+                         || (restore_q && gear_q == 6'd1));
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      early_last <= 1'b0;
+      run_length <= '0;
+    end else begin
+      early_last <= early;
+      run_length <= (early != early_last || state_q == STEP || jump) ? 3'd0
+                  : (run_length == 3'd7) ? run_length : run_length + 3'd1;
+    end
+  end
+
+  // START
+  logic [2:0] start_state;
+
+  always_comb begin
+    case (mode)
+      2'd1:    start_state = TRACK;
+      2'd2:    start_state = OPEN;
+      default: start_state = MEASURE;
+    endcase
+  end
+
+  // SEQUENCE
+  logic [11:0] sum_add;
+  logic [13:0] total_wide;
+  logic [12:0] total, target_sum;
+  logic [12:0] error_band, error_next;
+  logic        choose_next;
+
+  assign sum_add    = (timer_q >= 8'd2 && count_valid) ? sum_q + 12'(count_delta) : sum_q;
+  assign target_sum = {1'b0, ratio, 7'd0};
+
+  // The sum in half DCO cycles: the sampler's decision at either end of the
+  // window tells in which half of a DCO cycle the count was captured.
+  assign total_wide = {1'b0, sum_add, 1'b0} + 14'(early) - 14'(early_start);
+  assign total      = total_wide[13] ? 13'd0 : total_wide[12:0];
+  assign error_band = (sum_band_q > target_sum) ? sum_band_q - target_sum : target_sum - sum_band_q;
+  assign error_next = (total > target_sum) ? total - target_sum : target_sum - total;
+  assign choose_next = (error_next < error_band) && (base_q != 7'd127);
+
+  logic [6:0] base_new;
+
+  always_comb begin
+    base_new = base_q;
+    if (trial_q <= 4'd6) begin
+      if (total <= target_sum) base_new = trial_band(trial_q, base_q);
+    end else if (trial_q == 4'd8 && choose_next) begin
+      base_new = base_q + 7'd1;
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q           <= DISABLED;
+      entry_q           <= 1'b0;
+      manual_q          <= 1'b0;
+      timer_q           <= '0;
+      trial_q           <= '0;
+      band_q            <= BAND_RESET;
+      base_q            <= '0;
+      code_q            <= 6'd32;
+      sum_q             <= '0;
+      early_start       <= 1'b0;
+      sum_band_q        <= '0;
+      sum16_q           <= '0;
+      sum32_q           <= '0;
+      sum48_q           <= '0;
+      delta_q           <= '0;
+      en_q              <= 1'b0;
+      stage_q           <= STAGE_TARGET;
+      bit_q             <= '0;
+      x_q               <= '0;
+      target_q          <= '0;
+      up_q              <= 1'b0;
+      clip_high_history <= '0;
+      clip_low_history  <= '0;
+      slow_history      <= '0;
+      fast_history      <= '0;
+      clip_high_total   <= '0;
+      clip_low_total    <= '0;
+      slow_total        <= '0;
+      fast_total        <= '0;
+      steps_q           <= '0;
+      record_valid      <= 1'b0;
+      record_low        <= '0;
+      record_high       <= '0;
+      gear_q            <= '0;
+      restore_q         <= 1'b0;
+      saved_q           <= '0;
+      armed_q           <= 1'b0;
+      start_q           <= '0;
+    end else if (!enable || restart || state_q == DISABLED || state_q == WAIT) begin
+      // DISABLED, WAIT AND RESTART
+      band_q            <= band_override;
+      entry_q           <= 1'b0;
+      timer_q           <= '0;
+      clip_high_history <= '0;
+      clip_low_history  <= '0;
+      slow_history      <= '0;
+      fast_history      <= '0;
+      clip_high_total   <= '0;
+      clip_low_total    <= '0;
+      slow_total        <= '0;
+      fast_total        <= '0;
+      steps_q           <= '0;
+      record_valid      <= 1'b0;
+      gear_q            <= '0;
+      if (!enable) begin
+        state_q <= DISABLED;
+        en_q    <= 1'b0;
+      end else if ((state_q == WAIT && !restart && timer_q == WAIT_LAST)
+                   || ENABLE_WAIT == 0) begin
+        state_q  <= start_state;
+        en_q     <= 1'b1;
+        entry_q  <= (start_state == TRACK);
+        manual_q <= (start_state == TRACK);
+        trial_q  <= '0;
+        base_q   <= '0;
+        sum_q    <= '0;
+        code_q   <= 6'd32;
+        if (start_state == MEASURE) band_q <= trial_band(4'd0, 7'd0);
+      end else begin
+        state_q <= WAIT;
+        en_q    <= 1'b1;
+        timer_q <= (state_q == WAIT && !restart) ? timer_q + 8'd1 : 8'd0;
+      end
+    end else begin
+      case (state_q)
+
+        // BAND SEARCH AND FINE CURVE
+        MEASURE: begin
+          if (timer_q == 8'(TRIAL_CYCLES - 1)) begin
+            if (trial_q == 4'd7) begin
+              sum_band_q <= total;
+            end else if (trial_q == 4'd8) begin
+              delta_q <= $signed({1'b0, total}) - $signed({1'b0, sum_band_q});
+              sum32_q <= choose_next ? total : sum_band_q;
+            end else if (trial_q == 4'd9) begin
+              sum16_q <= total;
+            end else if (trial_q == 4'd10) begin
+              sum48_q <= total;
+            end
+            base_q  <= base_new;
+            timer_q <= '0;
+            sum_q   <= '0;
+            if (trial_q == 4'(LAST_TRIAL)) begin
+              state_q  <= SOLVE;
+              stage_q  <= STAGE_SEARCH;
+              bit_q    <= 4'd13;
+              x_q      <= '0;
+              target_q <= QW'(ratio) <<< 32;
+            end else begin
+              trial_q <= trial_q + 4'd1;
+              band_q  <= trial_band(trial_q + 4'd1, base_new);
+              code_q  <= trial_code(trial_q + 4'd1);
+            end
+          end else begin
+            if (timer_q == 8'd1) early_start <= early;
+            timer_q <= timer_q + 8'd1;
+            sum_q   <= sum_add;
+          end
+        end
+
+        // START CODE
+        SOLVE: begin
+          if (q_below) x_q <= x_eval;
+          if (bit_q == 4'd0) begin
+            state_q <= TRACK;
+            entry_q <= 1'b1;
+          end else begin
+            bit_q <= bit_q - 4'd1;
+          end
+        end
+
+        // TRACKING
+        TRACK: begin
+          entry_q <= 1'b0;
+          if (gear_q != 6'd0 && early != early_last) begin
+            armed_q <= 1'b1;
+            start_q <= integral;
+          end
+          if (acquire_land) begin
+            gear_q <= '0;
+          end else if (jump) begin
+            gear_q    <= 6'(ACQUIRE_CYCLES);
+            restore_q <= 1'b1;
+            saved_q   <= integral;
+          end else if (gear_q != 6'd0) begin
+            gear_q <= gear_q - 6'd1;
+          end
+          if (tracking_auto) begin
+            clip_high_history <= {clip_high_history[62:0], clip_high_counted};
+            clip_low_history  <= {clip_low_history[62:0], clip_low_counted};
+            slow_history      <= {slow_history[62:0], count_slow};
+            fast_history      <= {fast_history[62:0], count_fast};
+            clip_high_total   <= clip_high_next;
+            clip_low_total    <= clip_low_next;
+            slow_total        <= slow_next;
+            fast_total        <= fast_next;
+          end
+          if (saturate) begin
+            record_valid <= 1'b1;
+            record_low   <= low_next;
+            record_high  <= high_next;
+            if (step_fail) begin
+              state_q <= FAIL;
+            end else begin
+              state_q <= STEP;
+              stage_q <= STAGE_TARGET;
+              up_q    <= saturate_up;
+              steps_q <= steps_q + 3'd1;
+            end
+          end else if (lock) begin
+            steps_q      <= '0;
+            record_valid <= 1'b0;
+          end
+        end
+
+        // BAND STEP
+        // The integral's frequency on the fine curve, less one band step,
+        // gives the landing code in the new band. The loop keeps running.
+        STEP: begin
+          if (gear_q != 6'd0) gear_q <= gear_q - 6'd1;
+          case (stage_q)
+            STAGE_TARGET: begin
+              target_q <= up_q ? q_value - band_offset : q_value + band_offset;
+              stage_q  <= STAGE_SEARCH;
+              bit_q    <= 4'd13;
+              x_q      <= '0;
+            end
+            STAGE_SEARCH: begin
+              if (q_below) x_q <= x_eval;
+              if (bit_q == 4'd0) stage_q <= STAGE_LAND;
+              else               bit_q <= bit_q - 4'd1;
+            end
+            default: begin
+              state_q           <= TRACK;
+              band_q            <= up_q ? band_q + 7'd1 : band_q - 7'd1;
+              gear_q            <= 6'(ACQUIRE_CYCLES);
+              restore_q         <= 1'b0;
+              armed_q           <= 1'b0;
+              clip_high_history <= '0;
+              clip_low_history  <= '0;
+              slow_history      <= '0;
+              fast_history      <= '0;
+              clip_high_total   <= '0;
+              clip_low_total    <= '0;
+              slow_total        <= '0;
+              fast_total        <= '0;
+            end
+          endcase
+        end
+
+        // FAIL holds the loop at w = 0 and OPEN holds the registers' codes
+        OPEN: band_q <= band_override;
+
+        default: ;
+      endcase
+    end
+  end
+
+  // OUTPUTS
+
+  always_comb begin
+    hold   = 1'b1;
+    land   = 1'b0;
+    f_load = fine_override;
+    w_load = 5'd0;
+    case (state_q)
+      MEASURE, SOLVE: f_load = {code_q, 8'd0};
+      TRACK: begin
+        hold = entry_q;
+        land = acquire_land;
+        if (entry_q) begin
+          f_load = manual_q ? fine_override : x_landing;
+          w_load = manual_q ? w_start : 5'd0;
+        end else if (acquire_land) begin
+          f_load = restore_q ? saved_q : middle_code;
+        end
+      end
+      STEP: begin
+        hold   = 1'b0;
+        land   = (stage_q == STAGE_LAND);
+        f_load = x_landing;
+      end
+      FAIL: hold = 1'b0;
+      default: ;
+    endcase
+  end
+
+  assign tracking    = (state_q == TRACK && !entry_q) || state_q == STEP;
+  assign jump_check  = tracking || state_q == FAIL;
+  assign weight_zero = (state_q == FAIL);
+  assign k_i_shift   = (jump_check && gear_q != 6'd0) ? ACQUIRE_SHIFT : 3'd0;
+  assign band        = band_q;
+  assign en          = en_q;
+  assign cal_done    = (state_q == TRACK || state_q == STEP || state_q == FAIL);
+  assign cal_fail    = (state_q == FAIL);
+  assign band_steps  = steps_q;
+
+endmodule
+
+`default_nettype wire
