@@ -57,7 +57,10 @@ SUITES = [
         sources=LOGIC_RTL,
         module="cases_logic",
         cases=[f"cold_start/corner={corner}/ratio={ratio}" for corner in ("tt", "ss", "ff") for ratio in (12, 15, 18)]
-        + ["cal_fail/corner=tt/ratio=4", "cal_fail/corner=ss/ratio=31",
+        + ["placed_target/corner=tt/ratio=15/band_offset=0.0/code_offset=0.5",
+           "placed_target/corner=ss/ratio=12/band_offset=0.7/code_offset=0.0",
+           "placed_target/corner=ff/ratio=12/band_offset=0.7/code_offset=0.0",
+           "cal_fail/corner=tt/ratio=4", "cal_fail/corner=ss/ratio=31",
            "jump_3ui", "jump_3ui_fine_high", "ratio_18_to_12",
            "drift/corner=ss/ratio=18/rate=6e-06", "drift/corner=ff/ratio=12/rate=3e-06",
            "presetn_in_lock", "presetn_during_access", "rst_n_in_lock"]

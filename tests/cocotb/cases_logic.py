@@ -47,6 +47,34 @@ async def cold_start(dut, corner, ratio):
     bench.finish()
 
 
+def place_target(plant, ratio, band_offset=0.0, code_offset=0.0):
+    """Shifts the DCO so that N f_ref lies at a chosen point of the band nearest to it at code 32."""
+    frequency = 1 / plant.table
+    target = ratio * plant.f_ref
+    band = min(range(127), key=lambda b: abs(frequency[b, 32] - target))
+    point = (frequency[band, 32] + band_offset * (frequency[band + 1, 32] - frequency[band, 32])
+             + code_offset * (frequency[band, 33] - frequency[band, 32]))
+    plant.frequency_shift = target / point - 1
+    return band
+
+
+@cocotb.test()
+@cocotb.parametrize((("corner", "ratio", "band_offset", "code_offset"),
+                     [("tt", 15, 0.0, 0.5), ("ss", 12, 0.7, 0.0), ("ff", 12, 0.7, 0.0)]))
+async def placed_target(dut, corner, ratio, band_offset, code_offset):
+    bench = LoopBench(dut, corner=corner, ratio=ratio, seed=60 + ratio)
+    band = place_target(bench.plant, ratio, band_offset, code_offset)
+    await bench.start()
+    taken = await bench.lock_in(ratio)
+    if taken is not None:
+        since = bench.cycle
+        await bench.cycles(200)
+        bench.check(bench.held("lock", 1, since), "lock dropped in the 200 cycles after lock")
+    dut._log.info("target at band %d + %.1f band, code 32 + %.1f, %s N %d: lock after %s cycles in band %d",
+                  band, band_offset, code_offset, corner, ratio, taken, bench.trace[-1]["band"])
+    bench.finish()
+
+
 # CALIBRATION THAT CANNOT SUCCEED
 
 @cocotb.test()
