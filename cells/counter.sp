@@ -1,17 +1,21 @@
 * Positive-edge TSPC flip-flop, output inverted
 .subckt counter_dff d ck qb vdd vss
+* Every source and drain carries its junction, nfin fin pitches of 27 nm wide and half a
+* 54 nm gate pitch long. Without it a node between devices has no diode to the substrate and
+* only {cwire}, and at ff the Newton iterates there ran far past the rails until the gate
+* current overflowed and the matrix went singular.
 * stage 1, transparent while ck is low
-Nd1 a d vdd vdd pmos_rvt l=20n nfin=2         $ two fins against the series clock device
-Nc1 x ck a vdd pmos_rvt l=20n nfin=2          $ next to x so the held x never shares charge with a
-Nd2 x d vss vss nmos_rvt l=20n nfin=1         $ one fin keeps the load on d low
+Nd1 a d vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n         $ two fins against the series clock device
+Nc1 x ck a vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n          $ next to x so the held x never shares charge with a
+Nd2 x d vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n         $ one fin keeps the load on d low
 * stage 2, precharged while ck is low
-Nc2 y ck vdd vdd pmos_rvt l=20n nfin=1        $ precharge has half a period
-Nx1 y x b vss nmos_rvt l=20n nfin=2
-Nc3 b ck vss vss nmos_rvt l=20n nfin=2
+Nc2 y ck vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n        $ precharge has half a period
+Nx1 y x b vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nc3 b ck vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 * stage 3
-Ny1 qb y vdd vdd pmos_rvt l=20n nfin=2
-Nc4 qb ck c vss nmos_rvt l=20n nfin=2         $ clock device next to qb so the held qb never shares charge with c
-Ny2 c y vss vss nmos_rvt l=20n nfin=2
+Ny1 qb y vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nc4 qb ck c vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n         $ clock device next to qb so the held qb never shares charge with c
+Ny2 c y vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 Cw_a a vss {cwire}
 Cw_x x vss {cwire}
 Cw_y y vss {cwire}
@@ -21,16 +25,16 @@ Cw_c c vss {cwire}
 
 * Inverter
 .subckt counter_inv in out vdd vss
-Np out in vdd vdd pmos_rvt l=20n nfin=2
-Nn out in vss vss nmos_rvt l=20n nfin=2
+Np out in vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nn out in vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 .ends counter_inv
 
 * Two-input NAND
 .subckt counter_nand a b out vdd vss
-Npa out a vdd vdd pmos_rvt l=20n nfin=2
-Npb out b vdd vdd pmos_rvt l=20n nfin=2
-Nna out a s vss nmos_rvt l=20n nfin=2
-Nnb s b vss vss nmos_rvt l=20n nfin=2
+Npa out a vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Npb out b vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nna out a s vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nnb s b vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 Cw_s s vss {cwire}
 .ends counter_nand
 
@@ -38,23 +42,23 @@ Cw_s s vss {cwire}
 * The first stage holds the select logic as gates only. A pass-gate select would share
 * charge with qb, which floats while ck is low.
 .subckt counter_tff t tb ck qb q vdd vss
-Npt p1 t vdd vdd pmos_rvt l=20n nfin=2        $ three in series with the clock device: two fins each
-Npqb p1 qb vdd vdd pmos_rvt l=20n nfin=2
-Nptb p2 tb p1 vdd pmos_rvt l=20n nfin=2
-Npq p2 q p1 vdd pmos_rvt l=20n nfin=2
-Nc1 x ck p2 vdd pmos_rvt l=20n nfin=2
-Nnt x t m1 vss nmos_rvt l=20n nfin=2
-Nnqb m1 qb vss vss nmos_rvt l=20n nfin=2
-Nntb x tb m2 vss nmos_rvt l=20n nfin=2
-Nnq m2 q vss vss nmos_rvt l=20n nfin=2
-Nc2 y ck vdd vdd pmos_rvt l=20n nfin=1
-Nx1 y x b vss nmos_rvt l=20n nfin=2
-Nc3 b ck vss vss nmos_rvt l=20n nfin=2
-Ny1 qb y vdd vdd pmos_rvt l=20n nfin=2
-Nc4 qb ck c vss nmos_rvt l=20n nfin=2         $ clock device next to qb, as in counter_dff
-Ny2 c y vss vss nmos_rvt l=20n nfin=2
-Nqp q qb vdd vdd pmos_rvt l=20n nfin=2
-Nqn q qb vss vss nmos_rvt l=20n nfin=2
+Npt p1 t vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n        $ three in series with the clock device: two fins each
+Npqb p1 qb vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nptb p2 tb p1 vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Npq p2 q p1 vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nc1 x ck p2 vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nnt x t m1 vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nnqb m1 qb vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nntb x tb m2 vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nnq m2 q vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nc2 y ck vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n
+Nx1 y x b vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nc3 b ck vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Ny1 qb y vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nc4 qb ck c vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n         $ clock device next to qb, as in counter_dff
+Ny2 c y vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nqp q qb vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nqn q qb vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 Cw_p1 p1 vss {cwire}
 Cw_p2 p2 vss {cwire}
 Cw_m1 m1 vss {cwire}
@@ -67,12 +71,12 @@ Cw_c c vss {cwire}
 
 * Three-input NAND
 .subckt counter_nand3 a b c out vdd vss
-Npa out a vdd vdd pmos_rvt l=20n nfin=2
-Npb out b vdd vdd pmos_rvt l=20n nfin=2
-Npc out c vdd vdd pmos_rvt l=20n nfin=2
-Nna out a s1 vss nmos_rvt l=20n nfin=3        $ three fins for the three-high stack
-Nnb s1 b s2 vss nmos_rvt l=20n nfin=3
-Nnc s2 c vss vss nmos_rvt l=20n nfin=3
+Npa out a vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Npb out b vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Npc out c vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nna out a s1 vss nmos_rvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n        $ three fins for the three-high stack
+Nnb s1 b s2 vss nmos_rvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nnc s2 c vss vss nmos_rvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
 Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
 .ends counter_nand3
@@ -81,15 +85,15 @@ Cw_s2 s2 vss {cwire}
 
 * CLOCK
 * ckb clocks the retimer on the falling edge of ck_cnt, ck clocks the counter on the rising edge.
-Nckb_p ckb ck_cnt vdd vdd pmos_rvt l=20n nfin=2   $ two fins: small load on the DCO tap
-Nckb_n ckb ck_cnt vss vss nmos_rvt l=20n nfin=2
-Nck_p ck ckb vdd vdd pmos_rvt l=20n nfin=6        $ six fins drive the 42 clock fins of the counter
-Nck_n ck ckb vss vss nmos_rvt l=20n nfin=6
+Nckb_p ckb ck_cnt vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n   $ two fins: small load on the DCO tap
+Nckb_n ckb ck_cnt vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nck_p ck ckb vdd vdd pmos_rvt l=20n nfin=6 asej=4.37e-15 adej=4.37e-15 psej=378n pdej=378n        $ six fins drive the 42 clock fins of the counter
+Nck_n ck ckb vss vss nmos_rvt l=20n nfin=6 asej=4.37e-15 adej=4.37e-15 psej=378n pdej=378n
 
 * RETIMER
 xretime ref_clk ckb refr_b vdd vss counter_dff
-Ncap_p cap refr_b vdd vdd pmos_rvt l=20n nfin=4   $ four fins drive the 42 clock fins of the capture register
-Ncap_n cap refr_b vss vss nmos_rvt l=20n nfin=4
+Ncap_p cap refr_b vdd vdd pmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n   $ four fins drive the 42 clock fins of the capture register
+Ncap_n cap refr_b vss vss nmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 
 * COUNTER
 xbit0 qb0 ck qb0 vdd vss counter_dff

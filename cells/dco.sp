@@ -29,21 +29,24 @@ Nfix3 vdd n3 vdd vdd pmos_lvt l=20n nfin=240
 
 * TAPS
 * Three equal two-inverter buffers on n1, the ring node with the sharpest edges.
-Nt1po u_ck_out n1 vdd vdd pmos_lvt l=20n nfin=2    ; small, loads the ring lightly
-Nt1no u_ck_out n1 vss vss nmos_lvt l=20n nfin=2
+* Their sources and drains carry junctions as in the counter. The lightly loaded tap outputs
+* stopped the ff start-up without them. The ring and the banks carry none, because their
+* junctions would move the tuning table.
+Nt1po u_ck_out n1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n    ; small, loads the ring lightly
+Nt1no u_ck_out n1 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 Cw_u_ck_out u_ck_out vss {cwire}
-Nt2po ck_out u_ck_out vdd vdd pmos_lvt l=20n nfin=4    ; drives a flop or counter clock
-Nt2no ck_out u_ck_out vss vss nmos_lvt l=20n nfin=4
-Nt1ps u_ck_smp n1 vdd vdd pmos_lvt l=20n nfin=2
-Nt1ns u_ck_smp n1 vss vss nmos_lvt l=20n nfin=2
+Nt2po ck_out u_ck_out vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n    ; drives a flop or counter clock
+Nt2no ck_out u_ck_out vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
+Nt1ps u_ck_smp n1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nt1ns u_ck_smp n1 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 Cw_u_ck_smp u_ck_smp vss {cwire}
-Nt2ps ck_smp u_ck_smp vdd vdd pmos_lvt l=20n nfin=4
-Nt2ns ck_smp u_ck_smp vss vss nmos_lvt l=20n nfin=4
-Nt1pc u_ck_cnt n1 vdd vdd pmos_lvt l=20n nfin=2
-Nt1nc u_ck_cnt n1 vss vss nmos_lvt l=20n nfin=2
+Nt2ps ck_smp u_ck_smp vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
+Nt2ns ck_smp u_ck_smp vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
+Nt1pc u_ck_cnt n1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nt1nc u_ck_cnt n1 vss vss nmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 Cw_u_ck_cnt u_ck_cnt vss {cwire}
-Nt2pc ck_cnt u_ck_cnt vdd vdd pmos_lvt l=20n nfin=4
-Nt2nc ck_cnt u_ck_cnt vss vss nmos_lvt l=20n nfin=4
+Nt2pc ck_cnt u_ck_cnt vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
+Nt2nc ck_cnt u_ck_cnt vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 
 * BAND BANK
 * Bit b switches 2^b units on each ring node. A unit is a PMOS MOS capacitor of 8.5 fins
