@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
-specification and the plan, and again later by a second reading of the plan. Each
+specification and the plan, again later by a second reading of the plan, and once more
+after the first closed loop, when the plan was revised. Each
 finding below is a failing case that the review showed, with its severity, what we
 changed, and the test or run that covers it. Where that test is not built yet it is
 named as pending, and the matching item stands in ``signoff/pending``.
@@ -28,15 +29,16 @@ First review
        with K_F = 2 K_P, so its staircase has its steps at the lock points and matches the
        phase path within half a UI. The integral path stays at full weight. The sign term
        is averaged over four cycles (case 4 of the second review).
-     - The RTL testbench checks the sign and size of each path's update.
-       Pending: model cold start and relock over N = 12 to 18 at every corner, and the
-       logic-bench case with the target between two codes.
+     - The RTL testbench checks the sign and size of each path's update. The model
+       bench's cold-start and relock rows at every corner, and the logic bench's case
+       ``placed_target`` with the target midway between codes 32 and 33.
    * - R2
      - A 3-UI phase jump in lock parks the phase on a count boundary, half a UI from the
        lock point, and none of the cases relocks within 500 cycles.
      - blocking
      - R1's detector.
-     - Pending: the model's relock row over seeds and over the fraction of the code.
+     - The model bench's relock row over N = 12, 15 and 18, codes across the fine range
+       and jumps of 2.7, 3 and 3.3 UI, and the logic bench's ``jump_3ui`` cases.
    * - R3
      - With the counter as a quantiser the total gain at small w was 6 % of its target,
        and the proportional step at small w was lost to truncation of F.
@@ -44,14 +46,14 @@ First review
      - R1's detector, and F's fraction reaches the DCO through a first-order
        delta-sigma modulator on the fine bank. F keeps extra fraction bits so that no
        weighted step is truncated.
-     - The RTL testbench checks the modulator's sum over 256 cycles. Pending: the
-       model's loop-gain row, measured by a 0.02 UI phase step at each held w.
+     - The RTL testbench checks the modulator's sum over 256 cycles. The model bench's
+       loop-gain row, measured by a 0.02 UI phase step at each held w.
    * - R4
      - One K_F per corner: the bang-bang gain moves by 1.5 to 2.25 times between N = 12
        and N = 18, so the total gain moves by 50 to 125 % through a handover.
      - major
      - R1's detector makes the match independent of the bang-bang gain.
-     - Pending: the loop-gain row at N = 12, 15 and 18, with and without noise.
+     - The model bench's loop-gain row at N = 12, 15 and 18.
    * - R5
      - ss, N = 18: covering the range at every corner with 64 bands needs a fine step of
        2.1 to 3.3 MHz, which gives 7 to 12 ps of limit cycle.
@@ -65,14 +67,16 @@ First review
      - blocking
      - Longer sums for the low band bits, the nearer of the last two candidates kept,
        saturation handling and a bounded cal_fail rule in the sequencer.
-     - Pending: the sequencer is not built yet. Model cold start at ss and ff across a
-       band boundary, and the logic-bench case 0.7 band steps from mid-code.
+     - The model bench's cold-start row with targets across a band boundary at every
+       corner, and the logic bench's ``placed_target`` cases 0.7 band steps from mid-code
+       at ss and ff, N = 12.
    * - R7
      - A write of the ratio from 18 to 12 in lock leaves F at 0 with no flag raised.
      - major
      - A ratio or band-override write restarts the search, saturation at any w steps the
        band, and cal_fail follows a bounded number of retries.
-     - Pending: the sequencer and its cocotb cases.
+     - The logic bench's ``ratio_18_to_12`` (lock again within 2,000 cycles) and
+       ``jump_3ui_fine_high`` cases, and its ``cal_fail`` cases.
    * - R8
      - CPU time: the planned benches added up to 340 to 430 CPU-minutes.
      - major
@@ -101,14 +105,17 @@ Second review
      - The sequencer will use 64-cycle sums for all seven bits (224 cycles more) and
        will detect saturation from repeated clipping of F or persistent same-sign count
        errors, not from 16 consecutive cycles at one end.
-     - Not built yet. Listed in ``signoff/pending`` with the sequencer.
+     - Built as planned, with each sum taken in half DCO cycles (the sampler's decision
+       at both ends of the window refines the count). The logic bench's ``placed_target``
+       and ``cold_start`` cases, and the model bench's cold-start row.
    * - C2
      - A slow drift after lock uses up the four band steps and ends in a permanent
        cal_fail, although the next band would work.
      - major
      - The band-step count and the saturation record will be cleared whenever lock is
        asserted. A logic-bench case will drift across ten bands in both directions.
-     - Not built yet. Listed in ``signoff/pending`` with the sequencer.
+     - Built: lock clears the step count and the saturation record. The logic bench's
+       ``drift`` cases cross ten band boundaries each way.
    * - C3
      - A band step in lock recentres F and moves the DCO by 10 MHz, which the phase loop
        cannot follow, so lock drops for hundreds of cycles.
@@ -116,7 +123,8 @@ Second review
      - On a band step F will move by the fine-code equivalent of one band, measured
        during calibration, instead of being recentred. A drift case must hold lock
        through the step.
-     - Not built yet. Listed in ``signoff/pending`` with the sequencer.
+     - Superseded by R11: F moves to the code of equal frequency from the measured fine
+       curve. The logic bench's ``drift`` cases hold lock through every step.
    * - C4
      - With the plain detector the weight w drops out of the update whenever c = N, and
        a slip sets w = 0 at once, so the handover changes nothing and the loop-gain row
@@ -127,8 +135,8 @@ Second review
        while the total proportional gain stays K_P.
      - The RTL testbench (``tests/cases/tb_loop_filter.sv``, run by ``tests/test_rtl.py``)
        turns the sign with c = N at w = 16, where F moves by 2 K_P at once, and at w = 0,
-       where it moves by K_P / 2 in each of four cycles, the same total. Pending: the
-       model's loop-gain row while w moves, with a mis-scaled K_F that must fail it.
+       where it moves by K_P / 2 in each of four cycles, the same total. The model
+       bench's loop-gain row, whose test shows that a frequency path scaled by two fails it.
    * - C5
      - The APB port has no clock and no pready, so an asynchronous bus can write a mix
        of old and new bits or lose a write.
@@ -136,4 +144,64 @@ Second review
      - The register block will take pclk and pready and pass each access to the
        ref_clk domain through a synchronised handshake, tested with slower and faster
        asynchronous bus clocks.
-     - Not built yet. Listed in ``signoff/pending`` with the register block.
+     - Built as R13 below. The logic bench's register cases at pclk of 10, 100 and 500 MHz.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - ss, N = 12, 3-UI jump in lock: the count term kicks F by 4.5 codes, the integral
+       overshoots and lock returns after 519 cycles; 19 of 72 cases exceed 500 at ss and
+       37 at ff.
+     - blocking
+     - After the search a count with \|N - c\| >= 2 is a phase jump: w = 0 and no count
+       term in that cycle. Two such counts in a row are taken as a frequency error, so a
+       wrong manual preset still reaches the frequency loop. After a jump K_I is geared up
+       until the phase returns, and the integral is then restored to its value at the jump.
+     - The model bench's relock and relock_handover rows at every corner, the logic
+       bench's ``jump_3ui`` cases (RTL against the twin), and ``tests/test_twin.py``.
+   * - R10
+     - ss, N = 18: near fine codes 0 to 16 the limit cycle reaches 9 to 11 ps, and drift
+       walks F there while the lock bench measures one preset near code 24.
+     - major
+     - Linearise the fine bank and run the transistor lock at the steepest code in use.
+     - Open. The fine bank is not linearised yet. The model bench prints the
+       deterministic jitter across the fine range as information.
+   * - R11
+     - Slow drift at ss, N = 18: a band step from the chord between codes 16 and 48 lands
+       12 to 15 MHz off and lock drops; saturation also fired in steady lock above code 62.
+     - major
+     - F moves to the code of equal frequency on the fine curve measured through codes 16,
+       32 and 48, with its curvature limited to an eighth of its slope. Saturation is judged
+       on F's integral part. After a step K_I is geared up until the phase returns, and F
+       then takes the midpoint of that excursion.
+     - The logic bench's ``drift`` cases across ten band boundaries both ways at ss, N = 18,
+       and ff, N = 12, and ``make logic-checks`` (twin, drift at tt, ss and ff, N = 12 and 18).
+   * - R12
+     - The search takes 742 cycles, and tracking from code 32 leaves up to 22 MHz for the
+       count path, so 1 or 2 of 200 cold starts took over 2,000 cycles.
+     - major
+     - Tracking starts at the code interpolated from the sums at codes 16, 32 and 48.
+     - The model bench's cold-start row at every corner, and the logic bench's
+       ``cold_start`` cases at tt, ss and ff, N = 12, 15 and 18.
+   * - R13
+     - After one write, presetn alone made the ref_clk side see a request edge and write
+       0x0000 to CTRL, and rst_n alone replayed the last write at its release.
+     - major
+     - A four-phase level handshake whose idle state is both sides' reset state, both
+       crossings cleared by either reset, and an access made during the ref_clk reset
+       completed with pready and no effect.
+     - The logic bench's register cases (``reg_presetn_idle``, ``reg_presetn_access``,
+       ``reg_rst_n_idle``, ``reg_rst_n_access``, ``reg_access_in_ref_reset``,
+       ``reg_stream``) at pclk of 10, 100 and 500 MHz, and its closed-loop cases
+       ``presetn_in_lock``, ``presetn_during_access``, ``rst_n_in_lock`` and
+       ``rst_n_during_access``.
