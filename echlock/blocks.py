@@ -25,8 +25,8 @@ FIT_FINE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 FINE_BAND = 96
 BAND_POINTS = [97, 98, 100, 104, 112, 127, 80, 64, 63]
 CHECK_POINTS = [(112, 12), (88, 44), (76, 60)]
-SETTLE_TIME = 0.15e-9       # band switches, the fine DAC and the header settle within this
-START_TIME = 0.5e-9
+SETTLE_TIME = 0.25e-9       # band switches, the fine DAC and the header settle within this
+START_TIME = 0.8e-9
 EDGE_TIME = 20e-12
 DCO_STEPS = [4e-12, 2.5e-12, 2e-12]   # each where the one before stops short, as 4 ps does at ff
 
@@ -149,7 +149,7 @@ def dco_schedule():
 
 
 def period_model(dco, band, code):
-    """Tap period at a band and fine code from the fitted parameters."""
+    """DCO period at a band and fine code from the fitted parameters."""
     bits = [(band >> bit) & 1 for bit in range(BAND_BITS)]
     return (dco["period_s"] + float(np.dot(bits, dco["band_period_s"]))
             + float(np.interp(code, dco["fine_codes"], dco["fine_period_s"])))
@@ -228,12 +228,12 @@ def cubic_crossings(t, v, level, edge):
     return np.array(refined)
 
 
-def point_periods(table, starts, stops, vdd, tap="v(xanalog.ck_smp)"):
-    """Mean tap period in each point's window after its settling time.
+def point_periods(table, starts, stops, vdd, tap="v(xanalog.xdco.n1)"):
+    """Mean ring period in each point's window after its settling time.
 
-    Three or more rising edges give the span of their whole periods. A shorter
-    window pools the rising and the falling edges, whose crossings scatter about
-    0.15 ps against 0.01 ps for the rising ones.
+    The edges are read on ring node n1, whose crossings scatter by under 0.01 ps,
+    where the tap's scatter by up to 0.3 ps. Three or more rising edges give the
+    span of their whole periods, and a shorter window pools both polarities.
     """
     t, v = table["time"], table[tap]
     rises = cubic_crossings(t, v, vdd / 2, "rise")

@@ -103,13 +103,13 @@ def test_point_periods():
     frequencies = [4.5e9, 3.1e9]
     t = np.arange(0, stops[-1], 0.5e-12)
     phase = np.cumsum(np.where(t < stops[0], frequencies[0], frequencies[1])) * 0.5e-12
-    table = {"time": t, "v(xanalog.ck_smp)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
+    table = {"time": t, "v(xanalog.xdco.n1)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
     periods = blocks.point_periods(table, starts, stops, VDD)
     assert np.allclose(1 / periods, frequencies, rtol=1e-3)
     # windows of 2.2 periods fall back on both polarities
     short = starts + blocks.SETTLE_TIME + 2.2 / np.array(frequencies)
     assert np.allclose(1 / blocks.point_periods(table, starts, short, VDD), frequencies, rtol=1e-3)
-    table["v(xanalog.ck_smp)"] = np.full_like(t, VDD)
+    table["v(xanalog.xdco.n1)"] = np.full_like(t, VDD)
     with pytest.raises(ValueError):
         blocks.point_periods(table, starts, stops, VDD)
 
@@ -348,7 +348,7 @@ def fake_dco_run(tmp_path, monkeypatch, failures):
         frequency = np.array([1 / blocks.period_model(KNOWN, *points[i]) for i in index])
         phase = np.cumsum(frequency) * 2e-12
         band_levels, fine_levels = blocks.code_levels(points)
-        columns = {"time": t, "v(xanalog.ck_smp)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
+        columns = {"time": t, "v(xanalog.xdco.n1)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
         for bit, levels in enumerate(band_levels):
             columns[f"v(band{bit})"] = VDD * np.array(levels)[index]
         for group, levels in enumerate(fine_levels):

@@ -1,12 +1,14 @@
-dco fit: tap period at a list of band and fine codes, every tap on its real load
+dco fit: ring period at a list of band and fine codes, every tap on its real load
 
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@/echlock_analog.sp
 
 * SUPPLY AND ENABLE
-vsupply vdd 0 {vdd}
-ven en_src 0 {vdd}
+* The TSPC nodes of the sampler and counter float at DC, so the run starts from uic
+* with the supply ramped from 0 V, as the chip does.
+vsupply vdd 0 pwl(0 0 20p {vdd})
+ven en_src 0 pwl(0 0 50p 0 70p {vdd})
 ren en_src en {100*rscale}
 
 * REFERENCE HELD LOW
@@ -84,21 +86,27 @@ cl_count5 count5 0 {1f*cscale}
 cw_ref ref 0 {cwire}
 cw_clk_out clk_out 0 {cwire}
 
-.save v(xanalog.ck_smp) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6)
+.save v(xanalog.xdco.n1) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6)
 + v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
-* Start from the operating point with n1 forced low, as the dco bench does. The TSPC
-* nodes of the sampler and counter float at DC, so rshunt adds 1 GOhm from every node
-* to give them a path. That moves a floating node by under 1 mV/ns. A start from uic
-* with the supply ramped stopped with a time step too small at ff.
-.ic v(xanalog.xdco.n1)=0
-.options method=trap klu rshunt=1e9
-.tran @STEP@ @STOP@ 0 @STEP@
+.options method=trap klu
+.tran @STEP@ @STOP@ 0 @STEP@ uic
+
+* Switched-off band capacitors start at vdd, where their keepers hold them. From 0 V
+* the keepers take nanoseconds to charge them, and the ring drifts meanwhile.
+.ic
++ v(xanalog.xdco.mb0n1)={vdd} v(xanalog.xdco.mb0n2)={vdd} v(xanalog.xdco.mb0n3)={vdd}
++ v(xanalog.xdco.mb1n1)={vdd} v(xanalog.xdco.mb1n2)={vdd} v(xanalog.xdco.mb1n3)={vdd}
++ v(xanalog.xdco.mb2n1)={vdd} v(xanalog.xdco.mb2n2)={vdd} v(xanalog.xdco.mb2n3)={vdd}
++ v(xanalog.xdco.mb3n1)={vdd} v(xanalog.xdco.mb3n2)={vdd} v(xanalog.xdco.mb3n3)={vdd}
++ v(xanalog.xdco.mb4n1)={vdd} v(xanalog.xdco.mb4n2)={vdd} v(xanalog.xdco.mb4n3)={vdd}
++ v(xanalog.xdco.mb5n1)={vdd} v(xanalog.xdco.mb5n2)={vdd} v(xanalog.xdco.mb5n3)={vdd}
++ v(xanalog.xdco.mb6n1)={vdd} v(xanalog.xdco.mb6n2)={vdd} v(xanalog.xdco.mb6n3)={vdd}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata dco_fit.txt v(xanalog.ck_smp) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
+wrdata dco_fit.txt v(xanalog.xdco.n1) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
 echo dco_fit_done
 .endc
 .end
