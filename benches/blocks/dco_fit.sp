@@ -91,8 +91,8 @@ cw_clk_out clk_out 0 {cwire}
 .options method=trap klu
 .tran @STEP@ @STOP@ 0 @STEP@ uic
 
-* Switched-off band capacitors start at vdd, where their keepers hold them. From 0 V
-* the keepers take nanoseconds to charge them, and the ring drifts meanwhile.
+* Switched-off band capacitors start at vdd, where their keepers hold them, because a
+* one-fin keeper needs about a nanosecond to charge the largest from 0 V.
 .ic
 + v(xanalog.xdco.mb0n1)={vdd} v(xanalog.xdco.mb0n2)={vdd} v(xanalog.xdco.mb0n3)={vdd}
 + v(xanalog.xdco.mb1n1)={vdd} v(xanalog.xdco.mb1n2)={vdd} v(xanalog.xdco.mb1n3)={vdd}
