@@ -19,7 +19,6 @@ CYCLES = 110            # reference cycles after the first sampling edge
 HOLD_CYCLES = 32
 LEAD_UI = 0.30          # initial phase error, DCO ahead of the reference
 REF_EDGE = 20e-12       # reference source's rise and fall
-TYPED_SAMPLER_DELAY = 14.7e-12  # sampler bench at tt, for work without the block fit
 RESET_EDGES = 2         # reference edges that release the logic's synchronised reset
 FIRST_DECISION = 3      # first reference edge whose sampler decision moves F
 START_RUNS = 3
@@ -78,67 +77,35 @@ class StartRuns:
         return rising[-1], float(np.mean(np.diff(rising)))
 
 
-def searched_presets(start):
-    """Band and fine code from start-up runs alone, for work without the block fit.
+def presets(start, parameters):
+    """Band and fine preset from the block fit, corrected by start-up runs of the whole loop.
 
-    A binary search over the band bits at code 32, then codes 16 and 48 of the two
-    bands around the target for a chord slope, and the band rule of choose_preset.
+    The fit's DCO has each tap loaded by its next stage but not the whole loop
+    around it, so each start run moves the period model by the difference it
+    measured at the code it held, and the band rule is applied again. The preset
+    stands once the band is kept and the code lies within a quarter code of the
+    one just measured.
     """
-    target = RATIO * F_REF
-    measure = lambda band, fine: 1 / start(band, fine)[1]  # noqa: E731
-    band = 0
-    for bit in reversed(range(7)):
-        if measure(band | 1 << bit, 32) <= target:
-            band |= 1 << bit
-    candidates = []
-    for choice in (band, band + 1):
-        if choice > 127:
-            continue
-        low, high = measure(choice, 16), measure(choice, 48)
-        if high <= low:
-            raise RunFailed(f"band {choice} does not tune up with the fine code")
-        slope = (high - low) / 32
-        code = 16 + (target - low) / slope
-        if 0 <= code <= 63:
-            candidates.append((abs(code - STEEP_CODE), choice, code, slope))
-    if not candidates:
-        raise RunFailed(f"no band reaches {target / 1e9:.3f} GHz within its fine range")
-    _, band, code, slope = min(candidates)
-    return band, code, lambda _code: slope
-
-
-def fitted_presets(parameters):
-    """Band and fine code from the block fit through the model's period model."""
     from echlock import model
 
-    period = lambda band, code: model.dco_period(parameters, band, code)  # noqa: E731
-    band, code, _ = lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)
+    offset = 0.0
 
-    def slope(code):
-        low, high = max(code - 0.5, 0.0), min(code + 0.5, 63.0)
-        return (1 / period(band, high) - 1 / period(band, low)) / (high - low)
+    def period(band, code):
+        return model.dco_period(parameters, band, code) + offset
 
-    return band, code, slope
-
-
-def refine(start, band, fine, slope):
-    """Correct the fine preset from the DCO's frequency with every real load on it.
-
-    Before the logic acts, the fine bank sits at F's integer part, so a start run
-    measures that code and the slope gives the fraction. The preset stands once it
-    falls within a quarter code of the code just measured.
-    """
-    target = RATIO * F_REF
+    band, fine, _ = lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)
     for _ in range(START_RUNS):
-        last_edge, period = start(band, fine)
+        last_edge, measured = start(band, fine)
         code = int(fine)
-        corrected = code + (target - 1 / period) / slope(code)
-        if not 0 <= corrected < 63:
-            raise RunFailed(f"preset code {corrected:.2f} is outside the fine bank")
-        if code - 0.25 <= corrected < code + 1.25:
-            return corrected, last_edge, period, code
-        fine = corrected
-    raise RunFailed(f"the fine preset did not settle in {START_RUNS} start runs (last {fine:.2f})")
+        offset += measured - period(band, code)
+        try:
+            chosen, corrected, _ = lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)
+        except ValueError as error:
+            raise RunFailed(f"after the start run at band {band}, code {code}: {error}") from None
+        if chosen == band and code - 0.25 <= corrected < code + 1.25:
+            return band, corrected, last_edge, measured, code
+        band, fine = chosen, corrected
+    raise RunFailed(f"the preset did not settle in {START_RUNS} start runs (last band {band}, code {fine:.2f})")
 
 
 def compile_logic(folder, band, fine):
@@ -259,15 +226,10 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     start = StartRuns(folder, header, netlist, vdd)
 
     # PRESETS
-    if parameters is None:
-        band, fine, slope = searched_presets(start)
-        sampler_delay = TYPED_SAMPLER_DELAY
-    else:
-        band, fine, slope = fitted_presets(parameters)
-        sampler_delay = float(parameters["sampler"]["delay_s"])
-        if not 0 < sampler_delay < 0.25 / F_REF:
-            raise RunFailed(f"sampler delay {sampler_delay!r} s from the block bench is not usable")
-    fine, last_edge, period, measured_code = refine(start, band, fine, slope)
+    sampler_delay = float(parameters["sampler"]["delay_s"])
+    if not 0 < sampler_delay < 0.25 / F_REF:
+        raise RunFailed(f"sampler delay {sampler_delay!r} s from the block bench is not usable")
+    band, fine, last_edge, period, measured_code = presets(start, parameters)
 
     # LOCKING RUN
     # The reset synchroniser, the registers and the sequencer let the first edges
@@ -366,16 +328,14 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
 
 
 def main():
+    from echlock import blocks, model
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        from echlock import blocks, model
-    except ImportError:
-        parameters, replay = None, None
-    else:
-        parameters, replay = blocks.measure(folder / "blocks", header, netlist, vdd), model.replay
-    run(folder, header, netlist, vdd, parameters, replay)
+    parameters = blocks.measure(folder / "blocks", header, netlist, vdd)
+    model.check_parameters(parameters)
+    run(folder / "lock", header, netlist, vdd, parameters, model.replay)
     return 0
 
 
