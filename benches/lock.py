@@ -22,6 +22,8 @@ REF_EDGE = 20e-12       # reference source's rise and fall
 RESET_EDGES = 2         # reference edges that release the logic's synchronised reset
 FIRST_DECISION = 3      # first reference edge whose sampler decision moves F
 START_RUNS = 3
+CODE_TOLERANCE = 2.0    # fine codes between a start run's code and the preset it gives
+LAST_CODE_TOLERANCE = 8.0
 START_STOP = 3.0e-9     # start-up run, reference held low
 STEEP_CODE = 24
 MAX_STEP = 4e-12
@@ -81,29 +83,42 @@ def presets(start, parameters):
     """Band and fine preset from the block fit, corrected by start-up runs of the whole loop.
 
     The fit's DCO has each tap loaded by its next stage but not the whole loop
-    around it, so each start run moves the period model by the difference it
-    measured at the code it held, and the band rule is applied again. The preset
-    stands once the band is kept and the code lies within a quarter code of the
-    one just measured.
+    around it, so each start run moves the period model of its band by the
+    difference it measured at the code it held, and the band rule is applied again.
+    The preset stands once it falls in a band already measured, within
+    CODE_TOLERANCE of the code measured there (LAST_CODE_TOLERANCE after the last
+    run, where the fit's slope carries the rest). Returns the band, the fine
+    preset, the code that the start run held there with the period it measured,
+    and the period and the last DCO edge before 3 ns at the preset's integer code,
+    where the DCO waits for the logic to leave reset.
     """
     from echlock import model
 
-    offset = 0.0
+    offsets = {}
 
     def period(band, code):
+        # a band not measured yet takes the latest run's difference
+        offset = offsets.get(band, offsets[latest] if offsets else 0.0)
         return model.dco_period(parameters, band, code) + offset
 
     band, fine, _ = lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)
-    for _ in range(START_RUNS):
+    runs = {}
+    for run_index in range(START_RUNS):
         last_edge, measured = start(band, fine)
         code = int(fine)
-        offset += measured - period(band, code)
+        latest = band
+        offsets[band] = measured - model.dco_period(parameters, band, code)
+        runs[band] = {"band": band, "last_edge": last_edge, "code": code, "measured": measured}
         try:
             chosen, corrected, _ = lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)
         except ValueError as error:
             raise RunFailed(f"after the start run at band {band}, code {code}: {error}") from None
-        if chosen == band and code - 0.25 <= corrected < code + 1.25:
-            return band, corrected, last_edge, measured, code
+        tolerance = CODE_TOLERANCE if run_index < START_RUNS - 1 else LAST_CODE_TOLERANCE
+        if chosen in runs and abs(corrected - runs[chosen]["code"]) <= tolerance:
+            waiting = period(chosen, int(corrected))
+            # edges from the DCO's start scale with its period when the code moved
+            return dict(runs[chosen], fine=corrected, waiting=waiting,
+                        last_edge=runs[chosen]["last_edge"] * waiting / runs[chosen]["measured"])
         band, fine = chosen, corrected
     raise RunFailed(f"the preset did not settle in {START_RUNS} start runs (last band {band}, code {fine:.2f})")
 
@@ -229,7 +244,8 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     sampler_delay = float(parameters["sampler"]["delay_s"])
     if not 0 < sampler_delay < 0.25 / F_REF:
         raise RunFailed(f"sampler delay {sampler_delay!r} s from the block bench is not usable")
-    band, fine, last_edge, period, measured_code = presets(start, parameters)
+    preset = presets(start, parameters)
+    band, fine, last_edge, period = preset["band"], preset["fine"], preset["last_edge"], preset["waiting"]
 
     # LOCKING RUN
     # The reset synchroniser, the registers and the sequencer let the first edges
@@ -283,8 +299,8 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         "threshold": SETTINGS["THRESHOLD"],
         "w_start": SETTINGS["W_PRESET"],
         "initial_phase_ui": float(measured[0] - figures["phase_lock_ui"]),
-        "dco_code": measured_code,
-        "dco_frequency_hz": 1 / period,
+        "dco_code": preset["code"],
+        "dco_frequency_hz": 1 / preset["measured"],
         "cycles": int(measured.size),
     }
     step_error = None
@@ -302,7 +318,8 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         "preset_band": band,
         "preset_fine": round(fine, 3),
         "start_runs": start.count,
-        "start_period_ps": round(period * 1e12, 3),
+        "start_code": preset["code"],
+        "start_period_ps": round(preset["measured"] * 1e12, 3),
         "initial_phase_error_ui": round(figures["initial_phase_error_ui"], 4),
         "cycles": figures["cycles"],
         "settle_cycles": figures["settle_cycles"],

@@ -433,3 +433,59 @@ def test_step_error_bad_input():
     for arguments in cases:
         with pytest.raises(ValueError):
             step_error_pct(*arguments)
+
+
+# PRESETS FROM START RUNS
+
+def plant_parameters():
+    # binary band bank of 2.5 ps a unit, fine curve 5.6 ps over the bank
+    codes = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+    fine = [-5.6e-12 * (1 - (1 - code / 63) ** 1.6) for code in codes]
+    return {"dco": {"period_s": 5.0e-10, "band_period_s": [-2.5e-12 * 2 ** bit for bit in range(7)],
+                    "fine_codes": codes, "fine_period_s": fine}}
+
+
+@pytest.mark.parametrize("shift, band_error, runs", [
+    (0.0, 0.0, 1),
+    (0.1e-12, 0.0, 1),      # about a code
+    (1.5e-12, 0.0, 2),
+    (3e-12, 0.3e-12, 3),    # the fit's error changes from band to band
+])
+def test_presets_follow_the_start_runs(shift, band_error, runs):
+    from benches import lock as bench
+    from echlock import model
+
+    parameters = plant_parameters()
+    held = []
+
+    def dco(band, code):
+        return model.dco_period(parameters, band, code) + shift + band_error * (band % 4)
+
+    def start(band, fine):
+        held.append((band, int(fine)))
+        return 1e-9, dco(band, int(fine))
+
+    preset = bench.presets(start, parameters)
+    assert len(held) == runs
+    assert (preset["band"], preset["code"]) in held
+    assert preset["measured"] == dco(preset["band"], preset["code"])
+    assert abs(preset["fine"] - preset["code"]) <= (2 if runs < 3 else 8)
+    assert 1 / dco(preset["band"], preset["fine"]) == pytest.approx(N * F_REF, abs=0.2e6)
+    assert preset["waiting"] == pytest.approx(dco(preset["band"], int(preset["fine"])), abs=0.02e-12)
+
+
+def test_presets_give_up_after_three_runs():
+    from benches import lock as bench
+    from echlock import model
+
+    parameters = plant_parameters()
+    held = []
+
+    def start(band, fine):
+        # the DCO moves by several codes after every run
+        held.append(band)
+        return 1e-9, model.dco_period(parameters, band, int(fine)) + 0.6e-12 * len(held)
+
+    with pytest.raises(bench.RunFailed):
+        bench.presets(start, parameters)
+    assert len(held) == 3
