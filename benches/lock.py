@@ -218,8 +218,9 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
                with start a dict of:
                  ratio, band, fine (preset F in fine codes, float),
                  k_p, k_i (1/256 of a fine code), m, threshold, w_start (sixteenths),
-                 initial_phase_ui: output phase at the first reference edge at which
-                   the logic acts, less the lock point, in UI, positive when the DCO lags,
+                 initial_phase_ui: output phase at the first reference edge after
+                   the logic's reset is released (the twin's first step), less the
+                   lock point, in UI, positive when the DCO lags,
                  dco_code, dco_frequency_hz: the DCO frequency measured in the last
                    start-up run, in the preset band with the fine bank held at the
                    integer code dco_code (the model offsets its period model to match),
@@ -237,6 +238,8 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     Raises RunFailed (or ValueError from a measurement) when a run fails, stops short
     or leaves a record that cannot be read; the caller must then exit non-zero.
     """
+    if parameters is None or replay is None:
+        raise RunFailed("the lock bench needs the block parameters and the model's replay")
     folder = Path(folder)
     start = StartRuns(folder, header, netlist, vdd)
 
@@ -303,15 +306,12 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         "dco_frequency_hz": 1 / preset["measured"],
         "cycles": int(measured.size),
     }
-    step_error = None
-    if replay is not None:
-        replayed = np.asarray(replay(parameters, start_state), dtype=float)
-        if replayed.ndim == 1:
-            np.savetxt(loop_folder / "replay.txt",
-                       np.column_stack([np.arange(replayed.size) + RESET_EDGES, replayed]),
-                       header="cycle phase_ui", fmt=["%d", "%.6f"])
-        settle = max(figures["settle_cycles"] - RESET_EDGES, 1)
-        step_error = round(lock.step_error_pct(measured, replayed, settle, hold_cycles), 2)
+    replayed = np.asarray(replay(parameters, start_state), dtype=float)
+    if replayed.ndim == 1:
+        np.savetxt(loop_folder / "replay.txt", np.column_stack([np.arange(replayed.size) + RESET_EDGES, replayed]),
+                   header="cycle phase_ui", fmt=["%d", "%.6f"])
+    settle = max(figures["settle_cycles"] - RESET_EDGES, 1)
+    step_error = lock.step_error_pct(measured, replayed, settle, hold_cycles)
 
     # FIGURES
     printed = {
@@ -329,18 +329,17 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         "hold_w_min": hold["w_min"],
         "hold_lock_cycles": hold["lock_cycles"],
         "first_update_edge": first_move,
-        "step_error_pct": step_error,
+        "replay_start_phase_ui": round(start_state["initial_phase_ui"], 4),
+        "step_error_pct": round(step_error, 2),
         "cpu_s_per_cycle": round(seconds / cycles, 2),
         "start_cpu_s": round(start.seconds, 1),
+        "lock_cpu_s": round(start.seconds + seconds, 1),
         "locked": int(not failed),
     }
     for reason in failed:
         print(f"not locked: {reason}", file=sys.stderr)
     for name, value in printed.items():
-        if value is not None:
-            print(f"{name} = {value}")
-    if step_error is None:
-        raise RunFailed("no model replay, so no step_error_pct")
+        print(f"{name} = {value}")
     return printed
 
 
