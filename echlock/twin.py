@@ -1,35 +1,3 @@
-"""Bit-exact, cycle-by-cycle twin of the ref_clk side of the loop logic.
-
-The twin follows rtl/loop_filter.sv, rtl/sequencer.sv and rtl/lock_detector.sv
-register by register, with the register block's outputs given as attributes.
-Its integers are the RTL's: F and the integral part are in 2^-14 of a fine
-code, K_P and K_I in 1/256 of a code, w in sixteenths.
-
-Pin timing, as the RTL samples it:
-
-* ``count`` is taken on the falling edge of ref_clk and used at the next
-  rising edge, so ``step(early, count)`` is given the capture register's value
-  at the falling edge just before the rising edge that it models.
-* ``early`` is sampled on the rising edge itself. The sampler retimes its
-  decision on the reference's falling edge, so the value at a rising edge is
-  the decision taken at the previous rising edge of the reference.
-* The outputs (band, fine, en, lock) change on the rising edge and hold until
-  the next one.
-
-The first ``step`` models the first rising edge after the one at which the
-synchronised reset is released (the second rising edge after rst_n rises when
-ref_clk runs), so a falling edge with the logic out of reset comes before it.
-The first count difference after reset is never used.
-
-Example, closed around :class:`echlock.plant.Plant`::
-
-    twin = LogicTwin(ratio=15, enable=1)
-    early, count = plant.pins()
-    for _ in range(2000):
-        out = twin.step(early, count)
-        early, count = plant.step(out.band, out.fine_code, out.en)
-"""
-
 from typing import NamedTuple
 
 EXTRA = 6
@@ -45,8 +13,9 @@ LAST_TRIAL = 10
 CLIP_LIMIT = 16
 ERROR_LIMIT = 4
 ACQUIRE_SHIFT = 4
-ACQUIRE_CYCLES = 48
+ACQUIRE_CYCLES = 63
 RUN_MIN = 3
+CURVE_SHIFT = 3
 TOP_NEAR = 61 * 256
 BOTTOM_NEAR = 2 * 256
 LOCK_CYCLES = 64
@@ -86,13 +55,41 @@ def trial_code(trial):
 
 
 class LogicTwin:
-    """The ref_clk side of echlock_logic, one rising edge of ref_clk a step.
+    """Bit-exact twin of the ref_clk side of echlock_logic, one rising edge of ref_clk a step.
+
+    It follows rtl/loop_filter.sv, rtl/sequencer.sv and rtl/lock_detector.sv
+    register by register. Its integers are the RTL's: F and its integral part
+    in 2^-14 of a fine code, K_P and K_I in 1/256 of a code, w in sixteenths.
 
     The keyword arguments are the register fields as the core sees them
     (CTRL, GAIN, HANDOVER, BAND and FINE), and can be changed between steps as
     attributes. ``band_reset`` and ``fine_reset`` are the top's BAND_RESET and
     FINE_RESET parameters, which set the codes in reset; they default to the
     register values. ``enable_wait`` is the top's ENABLE_WAIT parameter.
+
+    Pin timing, as the RTL samples it:
+
+    * ``count`` is taken on the falling edge of ref_clk and used at the next
+      rising edge, so ``step(early, count)`` is given the capture register's
+      value at the falling edge just before the rising edge that it models.
+    * ``early`` is sampled on the rising edge itself. The sampler retimes its
+      decision on the reference's falling edge, so the value at a rising edge
+      is the decision taken at the previous rising edge of the reference.
+    * The outputs (band, fine, en, lock) change on the rising edge and hold
+      until the next one.
+
+    The first ``step`` models the first rising edge after the one at which the
+    synchronised reset is released (the third rising edge after rst_n rises
+    while ref_clk is stopped), so a falling edge with the logic out of reset
+    comes before it. The first count difference after reset is never used.
+
+    Closed around :class:`echlock.plant.Plant`::
+
+        twin = LogicTwin(ratio=15, enable=1)
+        early, count = plant.pins()
+        for _ in range(2000):
+            out = twin.step(early, count)
+            early, count = plant.step(out.band, out.fine_code, out.en)
     """
 
     def __init__(self, ratio=18, k_p=192, k_i=16, m=8, threshold=6, w_start=0,
@@ -165,6 +162,8 @@ class LogicTwin:
         self.gear = 0
         self.restore = 0
         self.saved = 0
+        self.armed = 0
+        self.start = 0
         self.early_last = 0
         self.run_length = 0
 
@@ -211,7 +210,7 @@ class LogicTwin:
         if linear <= 0:
             linear = 1
         curvature = self.sum48 + self.sum16 - 2 * self.sum32
-        limit = linear >> 2
+        limit = linear >> CURVE_SHIFT
         if curvature > limit:
             curvature = limit
         elif curvature < -limit:
@@ -258,14 +257,15 @@ class LogicTwin:
                     w_load = self.w_start
                 else:
                     f_load = min(self.x, CODE_MAX)
-            elif self.gear and ((early != self.early_last and self.run_length >= RUN_MIN)
+            elif self.gear and ((early != self.early_last and self.run_length >= RUN_MIN
+                                 and (self.restore or self.armed))
                                 or (self.restore and self.gear == 1)):
                 # see the sequencer's acquisition
                 land = 1
                 if self.restore:
                     f_load = self.saved
                 else:
-                    middle = ((min(self.x, CODE_MAX) + (self.integral >> EXTRA)) >> 1) + (self.proportional >> EXTRA)
+                    middle = ((self.start + (self.integral >> EXTRA)) >> 1) + (self.proportional >> EXTRA)
                     f_load = 0 if middle < 0 else CODE_MAX if middle > CODE_MAX else middle
         elif state == STEP:
             hold = 0
@@ -424,6 +424,9 @@ class LogicTwin:
             entry = self.entry
             gear = self.gear
             self.entry = 0
+            if gear and early != self.early_last:
+                self.armed = 1
+                self.start = self.integral >> EXTRA
             if land:
                 self.gear = 0
             elif jump and not entry:
@@ -559,6 +562,7 @@ class LogicTwin:
                 self.band = self.band + 1 if self.up else self.band - 1
                 self.gear = ACQUIRE_CYCLES
                 self.restore = 0
+                self.armed = 0
                 self.clear_histories()
             return
 
