@@ -83,44 +83,83 @@ def presets(start, parameters):
     """Band and fine preset from the block fit, corrected by start-up runs of the whole loop.
 
     The fit's DCO has each tap loaded by its next stage but not the whole loop
-    around it, so each start run moves the period model of its band by the
-    difference it measured at the code it held, and the band rule is applied again.
-    The preset stands once it falls in a band already measured, within
-    CODE_TOLERANCE of the code measured there (LAST_CODE_TOLERANCE after the last
-    run, where the fit's slope carries the rest). Returns the band, the fine
-    preset, the code that the start run held there with the period it measured,
-    and the period and the last DCO edge before 3 ns at the preset's integer code,
-    where the DCO waits for the logic to leave reset.
+    around it, and its band weights miss by up to its fit error, so each start run
+    moves the period model of its band by the difference it measured at the code
+    it held. The first run takes the fit's preset. While the other band around the
+    target is not measured and may reach it, the next run measures it there, so
+    that the band rule compares two measured bands. The preset stands once it
+    falls in a measured band within CODE_TOLERANCE of the code measured there
+    (LAST_CODE_TOLERANCE after the last run, where the fit's slope carries the
+    rest). Returns the band, the fine preset, the code that the start run held
+    there with the period it measured, and the period and the last DCO edge
+    before 3 ns at the preset's integer code, where the DCO waits for the logic
+    to leave reset.
     """
     from echlock import model
 
-    offsets = {}
+    target = RATIO * F_REF
+    margin = float(parameters["dco"]["fit_error_mhz"]) * 1e6
+    offsets, runs = {}, {}
+    latest = None
 
     def period(band, code):
         # a band not measured yet takes the latest run's difference
-        offset = offsets.get(band, offsets[latest] if offsets else 0.0)
+        offset = offsets.get(band, offsets.get(latest, 0.0))
         return model.dco_period(parameters, band, code) + offset
 
-    band, fine, _ = lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)
-    runs = {}
-    for run_index in range(START_RUNS):
+    def measure(band, fine):
+        nonlocal latest
         last_edge, measured = start(band, fine)
         code = int(fine)
         latest = band
         offsets[band] = measured - model.dco_period(parameters, band, code)
         runs[band] = {"band": band, "last_edge": last_edge, "code": code, "measured": measured}
+
+    def rule():
         try:
-            chosen, corrected, _ = lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)
+            return lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)[:2]
         except ValueError as error:
-            raise RunFailed(f"after the start run at band {band}, code {code}: {error}") from None
-        tolerance = CODE_TOLERANCE if run_index < START_RUNS - 1 else LAST_CODE_TOLERANCE
-        if chosen in runs and abs(corrected - runs[chosen]["code"]) <= tolerance:
-            waiting = period(chosen, int(corrected))
-            # edges from the DCO's start scale with its period when the code moved
-            return dict(runs[chosen], fine=corrected, waiting=waiting,
-                        last_edge=runs[chosen]["last_edge"] * waiting / runs[chosen]["measured"])
-        band, fine = chosen, corrected
-    raise RunFailed(f"the preset did not settle in {START_RUNS} start runs (last band {band}, code {fine:.2f})")
+            raise RunFailed(f"after the start run in band {latest}: {error}") from None
+
+    def unmeasured():
+        # the other band around the target, with the code where the fit puts it
+        lower = lock.search_band(period, RATIO, F_REF)
+        for band in (lower, lower + 1):
+            if band in runs or band > 127:
+                continue
+            low, high = 1 / period(band, 0), 1 / period(band, 63)
+            if low - margin <= target <= high + margin:
+                codes = np.linspace(0, 63, 631)
+                frequencies = np.array([1 / period(band, code) for code in codes])
+                return band, float(np.clip(np.interp(target, frequencies, codes), 0, 63))
+        return None
+
+    measure(*lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)[:2])
+    for run_index in range(1, START_RUNS):
+        chosen, corrected = rule()
+        other = unmeasured()
+        if other is None and chosen in runs and abs(corrected - runs[chosen]["code"]) <= CODE_TOLERANCE:
+            break
+        measure(*(other if other is not None else (chosen, corrected)))
+    chosen, corrected = rule()
+    tolerance = CODE_TOLERANCE if start.count < START_RUNS else LAST_CODE_TOLERANCE
+    if chosen not in runs or abs(corrected - runs[chosen]["code"]) > tolerance:
+        # the bands measured so far, each from its own run, by the same rule
+        found = []
+        for band, record in runs.items():
+            codes = np.linspace(0, 63, 631)
+            frequencies = np.array([1 / period(band, code) for code in codes])
+            if frequencies[0] <= target <= frequencies[-1]:
+                code = float(np.interp(target, frequencies, codes))
+                if abs(code - record["code"]) <= tolerance:
+                    found.append((abs(code - STEEP_CODE), band, code))
+        if not found:
+            raise RunFailed(f"the preset did not settle in {START_RUNS} start runs (band {chosen}, code {corrected:.2f})")
+        _, chosen, corrected = min(found)
+    waiting = period(chosen, int(corrected))
+    # edges from the DCO's start scale with its period when the code moved
+    return dict(runs[chosen], fine=corrected, waiting=waiting,
+                last_edge=runs[chosen]["last_edge"] * waiting / runs[chosen]["measured"])
 
 
 def compile_logic(folder, band, fine):

@@ -153,6 +153,19 @@ def _reference_spur(times, n_ratio):
 
 # PRESETS
 
+def search_band(period, ratio, f_ref):
+    """The band that the sequencer's search would find: bits MSB first, each kept while code 32 stays at or below the target."""
+    target = ratio * f_ref
+    band = 0
+    for bit in reversed(range(7)):
+        value = period(band | 1 << bit, 32)
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"period model gives {value!r} at band {band | 1 << bit}, code 32")
+        if 1 / value <= target:
+            band |= 1 << bit
+    return band
+
+
 def choose_preset(period, ratio, f_ref, steep_code=24):
     """Band and fine code that give ratio * f_ref, from a period model period(band, code) in s.
 
@@ -171,11 +184,7 @@ def choose_preset(period, ratio, f_ref, steep_code=24):
             raise ValueError(f"period model gives {value!r} at band {band}, code {code}")
         return 1 / value
 
-    band = 0
-    for bit in reversed(range(7)):
-        if frequency(band | 1 << bit, 32) <= target:
-            band |= 1 << bit
-
+    band = search_band(period, ratio, f_ref)
     candidates = []
     for choice in (band, band + 1):
         if choice > 127:

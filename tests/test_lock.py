@@ -442,14 +442,15 @@ def plant_parameters():
     codes = [0, 8, 16, 24, 32, 40, 48, 56, 63]
     fine = [-5.6e-12 * (1 - (1 - code / 63) ** 1.6) for code in codes]
     return {"dco": {"period_s": 5.0e-10, "band_period_s": [-2.5e-12 * 2 ** bit for bit in range(7)],
-                    "fine_codes": codes, "fine_period_s": fine}}
+                    "fine_codes": codes, "fine_period_s": fine, "fit_error_mhz": 5.0}}
 
 
 @pytest.mark.parametrize("shift, band_error, runs", [
-    (0.0, 0.0, 1),
-    (0.1e-12, 0.0, 1),      # about a code
+    (0.0, 0.0, 2),          # the other band is measured too
     (1.5e-12, 0.0, 2),
-    (3e-12, 0.3e-12, 3),    # the fit's error changes from band to band
+    (-1e-12, 0.0, 3),       # the other band wins, then its code is measured
+    (-3e-12, -0.5e-12, 3),  # the fit's error changes from band to band
+    (-4e-12, -0.5e-12, 3),  # the last run's band falls out, an earlier one stands
 ])
 def test_presets_follow_the_start_runs(shift, band_error, runs):
     from benches import lock as bench
@@ -461,11 +462,15 @@ def test_presets_follow_the_start_runs(shift, band_error, runs):
     def dco(band, code):
         return model.dco_period(parameters, band, code) + shift + band_error * (band % 4)
 
-    def start(band, fine):
-        held.append((band, int(fine)))
-        return 1e-9, dco(band, int(fine))
+    class Start:
+        count = 0
 
-    preset = bench.presets(start, parameters)
+        def __call__(self, band, fine):
+            self.count += 1
+            held.append((band, int(fine)))
+            return 1e-9, dco(band, int(fine))
+
+    preset = bench.presets(Start(), parameters)
     assert len(held) == runs
     assert (preset["band"], preset["code"]) in held
     assert preset["measured"] == dco(preset["band"], preset["code"])
@@ -481,11 +486,15 @@ def test_presets_give_up_after_three_runs():
     parameters = plant_parameters()
     held = []
 
-    def start(band, fine):
-        # the DCO moves by several codes after every run
-        held.append(band)
-        return 1e-9, model.dco_period(parameters, band, int(fine)) + 0.6e-12 * len(held)
+    class Start:
+        count = 0
+
+        def __call__(self, band, fine):
+            # the DCO moves by about twenty codes after every run
+            self.count += 1
+            held.append(band)
+            return 1e-9, model.dco_period(parameters, band, int(fine)) + 2e-12 * len(held)
 
     with pytest.raises(bench.RunFailed):
-        bench.presets(start, parameters)
+        bench.presets(Start(), parameters)
     assert len(held) == 3
