@@ -76,7 +76,9 @@ class StartRuns:
         rising = rising[rising > 0.4 * START_STOP]
         if len(rising) < 2:
             raise RunFailed(f"the DCO did not start in the start-up run at band {band}, code {fine:.2f}")
-        return rising[-1], float(np.mean(np.diff(rising)))
+        period = float(np.mean(np.diff(rising)))
+        print(f"# start run {self.count}: band {band}, code {int(fine)}, {1e-9 / period:.5f} GHz", flush=True)
+        return rising[-1], period
 
 
 def presets(start, parameters):
@@ -85,9 +87,10 @@ def presets(start, parameters):
     The fit's DCO has each tap loaded by its next stage but not the whole loop
     around it, and its band weights miss by up to its fit error, so each start run
     moves the period model of its band by the difference it measured at the code
-    it held. The first run takes the fit's preset. While the other band around the
-    target is not measured and may reach it, the next run measures it there, so
-    that the band rule compares two measured bands. The preset stands once it
+    it held. The first run takes the fit's preset. A run then goes to the band
+    rule's choice where its code is not measured yet, or else to the rule's other
+    band around the target while that is not measured and may reach it, so that
+    the rule compares two measured bands. The preset stands once it
     falls in a measured band within CODE_TOLERANCE of the code measured there
     (LAST_CODE_TOLERANCE after the last run, where the fit's slope carries the
     rest). Returns the band, the fine preset, the code that the start run held
@@ -121,26 +124,27 @@ def presets(start, parameters):
         except ValueError as error:
             raise RunFailed(f"after the start run in band {latest}: {error}") from None
 
-    def unmeasured():
-        # the other band around the target, with the code where the fit puts it
+    def other_band(chosen):
+        # the rule's other band around the target, where the fit puts its code
         lower = lock.search_band(period, RATIO, F_REF)
-        for band in (lower, lower + 1):
-            if band in runs or band > 127:
-                continue
-            low, high = 1 / period(band, 0), 1 / period(band, 63)
-            if low - margin <= target <= high + margin:
-                codes = np.linspace(0, 63, 631)
-                frequencies = np.array([1 / period(band, code) for code in codes])
-                return band, float(np.clip(np.interp(target, frequencies, codes), 0, 63))
-        return None
+        band = lower + 1 if chosen == lower else lower
+        if band in runs or not 0 <= band <= 127:
+            return None
+        if not 1 / period(band, 0) - margin <= target <= 1 / period(band, 63) + margin:
+            return None
+        codes = np.linspace(0, 63, 631)
+        frequencies = np.array([1 / period(band, code) for code in codes])
+        return band, float(np.clip(np.interp(target, frequencies, codes), 0, 63))
 
-    measure(*lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)[:2])
-    for run_index in range(1, START_RUNS):
+    measure(*rule())
+    for _ in range(1, START_RUNS):
         chosen, corrected = rule()
-        other = unmeasured()
-        if other is None and chosen in runs and abs(corrected - runs[chosen]["code"]) <= CODE_TOLERANCE:
+        if chosen not in runs or abs(corrected - runs[chosen]["code"]) > CODE_TOLERANCE:
+            measure(chosen, corrected)
+        elif other_band(chosen) is not None:
+            measure(*other_band(chosen))
+        else:
             break
-        measure(*(other if other is not None else (chosen, corrected)))
     chosen, corrected = rule()
     tolerance = CODE_TOLERANCE if start.count < START_RUNS else LAST_CODE_TOLERANCE
     if chosen not in runs or abs(corrected - runs[chosen]["code"]) > tolerance:
