@@ -15,7 +15,7 @@ from echlock import lock, waves  # noqa: E402
 
 F_REF = 250e6
 RATIO = 18
-CYCLES = 90             # reference cycles after the first sampling edge
+CYCLES = 104            # reference cycles after the first sampling edge
 HOLD_CYCLES = 32
 LEAD_UI = 0.30          # initial phase error, DCO ahead of the reference
 REF_EDGE = 20e-12       # reference source's rise and fall
