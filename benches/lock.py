@@ -15,14 +15,15 @@ from echlock import lock, waves  # noqa: E402
 
 F_REF = 250e6
 RATIO = 18
-CYCLES = 110            # reference cycles after the first sampling edge
+CYCLES = 104            # reference cycles after the first sampling edge
 HOLD_CYCLES = 32
 LEAD_UI = 0.30          # initial phase error, DCO ahead of the reference
 REF_EDGE = 20e-12       # reference source's rise and fall
-TYPED_SAMPLER_DELAY = 14.7e-12  # sampler bench at tt, for work without the block fit
 RESET_EDGES = 2         # reference edges that release the logic's synchronised reset
 FIRST_DECISION = 3      # first reference edge whose sampler decision moves F
 START_RUNS = 3
+CODE_TOLERANCE = 2.0    # fine codes between a start run's code and the preset it gives
+LAST_CODE_TOLERANCE = 8.0
 START_STOP = 3.0e-9     # start-up run, reference held low
 STEEP_CODE = 24
 MAX_STEP = 4e-12
@@ -75,70 +76,94 @@ class StartRuns:
         rising = rising[rising > 0.4 * START_STOP]
         if len(rising) < 2:
             raise RunFailed(f"the DCO did not start in the start-up run at band {band}, code {fine:.2f}")
-        return rising[-1], float(np.mean(np.diff(rising)))
+        period = float(np.mean(np.diff(rising)))
+        print(f"# start run {self.count}: band {band}, code {int(fine)}, {1e-9 / period:.5f} GHz", flush=True)
+        return rising[-1], period
 
 
-def searched_presets(start):
-    """Band and fine code from start-up runs alone, for work without the block fit.
+def presets(start, parameters):
+    """Band and fine preset from the block fit, corrected by start-up runs of the whole loop.
 
-    A binary search over the band bits at code 32, then codes 16 and 48 of the two
-    bands around the target for a chord slope, and the band rule of choose_preset.
+    The fit's DCO has each tap loaded by its next stage but not the whole loop
+    around it, and its band weights miss by up to its fit error, so each start run
+    moves the period model of its band by the difference it measured at the code
+    it held. The first run takes the fit's preset. A run then goes to the band
+    rule's choice where its code is not measured yet, or else to the rule's other
+    band around the target while that is not measured and may reach it, so that
+    the rule compares two measured bands. The preset stands once it
+    falls in a measured band within CODE_TOLERANCE of the code measured there
+    (LAST_CODE_TOLERANCE after the last run, where the fit's slope carries the
+    rest). Returns the band, the fine preset, the code that the start run held
+    there with the period it measured, and the period and the last DCO edge
+    before 3 ns at the preset's integer code, where the DCO waits for the logic
+    to leave reset.
     """
-    target = RATIO * F_REF
-    measure = lambda band, fine: 1 / start(band, fine)[1]  # noqa: E731
-    band = 0
-    for bit in reversed(range(7)):
-        if measure(band | 1 << bit, 32) <= target:
-            band |= 1 << bit
-    candidates = []
-    for choice in (band, band + 1):
-        if choice > 127:
-            continue
-        low, high = measure(choice, 16), measure(choice, 48)
-        if high <= low:
-            raise RunFailed(f"band {choice} does not tune up with the fine code")
-        slope = (high - low) / 32
-        code = 16 + (target - low) / slope
-        if 0 <= code <= 63:
-            candidates.append((abs(code - STEEP_CODE), choice, code, slope))
-    if not candidates:
-        raise RunFailed(f"no band reaches {target / 1e9:.3f} GHz within its fine range")
-    _, band, code, slope = min(candidates)
-    return band, code, lambda _code: slope
-
-
-def fitted_presets(parameters):
-    """Band and fine code from the block fit through the model's period model."""
     from echlock import model
 
-    period = lambda band, code: model.dco_period(parameters, band, code)  # noqa: E731
-    band, code, _ = lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)
-
-    def slope(code):
-        low, high = max(code - 0.5, 0.0), min(code + 0.5, 63.0)
-        return (1 / period(band, high) - 1 / period(band, low)) / (high - low)
-
-    return band, code, slope
-
-
-def refine(start, band, fine, slope):
-    """Correct the fine preset from the DCO's frequency with every real load on it.
-
-    Before the logic acts, the fine bank sits at F's integer part, so a start run
-    measures that code and the slope gives the fraction. The preset stands once it
-    falls within a quarter code of the code just measured.
-    """
     target = RATIO * F_REF
-    for _ in range(START_RUNS):
-        last_edge, period = start(band, fine)
+    margin = float(parameters["dco"]["fit_error_mhz"]) * 1e6
+    offsets, runs = {}, {}
+    latest = None
+
+    def period(band, code):
+        # a band not measured yet takes the latest run's difference
+        offset = offsets.get(band, offsets.get(latest, 0.0))
+        return model.dco_period(parameters, band, code) + offset
+
+    def measure(band, fine):
+        nonlocal latest
+        last_edge, measured = start(band, fine)
         code = int(fine)
-        corrected = code + (target - 1 / period) / slope(code)
-        if not 0 <= corrected < 63:
-            raise RunFailed(f"preset code {corrected:.2f} is outside the fine bank")
-        if code - 0.25 <= corrected < code + 1.25:
-            return corrected, last_edge, period, code
-        fine = corrected
-    raise RunFailed(f"the fine preset did not settle in {START_RUNS} start runs (last {fine:.2f})")
+        latest = band
+        offsets[band] = measured - model.dco_period(parameters, band, code)
+        runs[band] = {"band": band, "last_edge": last_edge, "code": code, "measured": measured}
+
+    def rule():
+        try:
+            return lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)[:2]
+        except ValueError as error:
+            raise RunFailed(f"after the start run in band {latest}: {error}") from None
+
+    def other_band(chosen):
+        # the rule's other band around the target, where the fit puts its code
+        lower = lock.search_band(period, RATIO, F_REF)
+        band = lower + 1 if chosen == lower else lower
+        if band in runs or not 0 <= band <= 127:
+            return None
+        if not 1 / period(band, 0) - margin <= target <= 1 / period(band, 63) + margin:
+            return None
+        codes = np.linspace(0, 63, 631)
+        frequencies = np.array([1 / period(band, code) for code in codes])
+        return band, float(np.clip(np.interp(target, frequencies, codes), 0, 63))
+
+    measure(*rule())
+    for _ in range(1, START_RUNS):
+        chosen, corrected = rule()
+        if chosen not in runs or abs(corrected - runs[chosen]["code"]) > CODE_TOLERANCE:
+            measure(chosen, corrected)
+        elif other_band(chosen) is not None:
+            measure(*other_band(chosen))
+        else:
+            break
+    chosen, corrected = rule()
+    tolerance = CODE_TOLERANCE if start.count < START_RUNS else LAST_CODE_TOLERANCE
+    if chosen not in runs or abs(corrected - runs[chosen]["code"]) > tolerance:
+        # the bands measured so far, each from its own run, by the same rule
+        found = []
+        for band, record in runs.items():
+            codes = np.linspace(0, 63, 631)
+            frequencies = np.array([1 / period(band, code) for code in codes])
+            if frequencies[0] <= target <= frequencies[-1]:
+                code = float(np.interp(target, frequencies, codes))
+                if abs(code - record["code"]) <= tolerance:
+                    found.append((abs(code - STEEP_CODE), band, code))
+        if not found:
+            raise RunFailed(f"the preset did not settle in {START_RUNS} start runs (band {chosen}, code {corrected:.2f})")
+        _, chosen, corrected = min(found)
+    waiting = period(chosen, int(corrected))
+    # edges from the DCO's start scale with its period when the code moved
+    return dict(runs[chosen], fine=corrected, waiting=waiting,
+                last_edge=runs[chosen]["last_edge"] * waiting / runs[chosen]["measured"])
 
 
 def compile_logic(folder, band, fine):
@@ -236,8 +261,9 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
                with start a dict of:
                  ratio, band, fine (preset F in fine codes, float),
                  k_p, k_i (1/256 of a fine code), m, threshold, w_start (sixteenths),
-                 initial_phase_ui: output phase at the first reference edge at which
-                   the logic acts, less the lock point, in UI, positive when the DCO lags,
+                 initial_phase_ui: output phase at the first reference edge after
+                   the logic's reset is released (the twin's first step), less the
+                   lock point, in UI, positive when the DCO lags,
                  dco_code, dco_frequency_hz: the DCO frequency measured in the last
                    start-up run, in the preset band with the fine bank held at the
                    integer code dco_code (the model offsets its period model to match),
@@ -255,19 +281,17 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     Raises RunFailed (or ValueError from a measurement) when a run fails, stops short
     or leaves a record that cannot be read; the caller must then exit non-zero.
     """
+    if parameters is None or replay is None:
+        raise RunFailed("the lock bench needs the block parameters and the model's replay")
     folder = Path(folder)
     start = StartRuns(folder, header, netlist, vdd)
 
     # PRESETS
-    if parameters is None:
-        band, fine, slope = searched_presets(start)
-        sampler_delay = TYPED_SAMPLER_DELAY
-    else:
-        band, fine, slope = fitted_presets(parameters)
-        sampler_delay = float(parameters["sampler"]["delay_s"])
-        if not 0 < sampler_delay < 0.25 / F_REF:
-            raise RunFailed(f"sampler delay {sampler_delay!r} s from the block bench is not usable")
-    fine, last_edge, period, measured_code = refine(start, band, fine, slope)
+    sampler_delay = float(parameters["sampler"]["delay_s"])
+    if not 0 < sampler_delay < 0.25 / F_REF:
+        raise RunFailed(f"sampler delay {sampler_delay!r} s from the block bench is not usable")
+    preset = presets(start, parameters)
+    band, fine, last_edge, period = preset["band"], preset["fine"], preset["last_edge"], preset["waiting"]
 
     # LOCKING RUN
     # The reset synchroniser, the registers and the sequencer let the first edges
@@ -321,26 +345,24 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         "threshold": SETTINGS["THRESHOLD"],
         "w_start": SETTINGS["W_PRESET"],
         "initial_phase_ui": float(measured[0] - figures["phase_lock_ui"]),
-        "dco_code": measured_code,
-        "dco_frequency_hz": 1 / period,
+        "dco_code": preset["code"],
+        "dco_frequency_hz": 1 / preset["measured"],
         "cycles": int(measured.size),
     }
-    step_error = None
-    if replay is not None:
-        replayed = np.asarray(replay(parameters, start_state), dtype=float)
-        if replayed.ndim == 1:
-            np.savetxt(loop_folder / "replay.txt",
-                       np.column_stack([np.arange(replayed.size) + RESET_EDGES, replayed]),
-                       header="cycle phase_ui", fmt=["%d", "%.6f"])
-        settle = max(figures["settle_cycles"] - RESET_EDGES, 1)
-        step_error = round(lock.step_error_pct(measured, replayed, settle, hold_cycles), 2)
+    replayed = np.asarray(replay(parameters, start_state), dtype=float)
+    if replayed.ndim == 1:
+        np.savetxt(loop_folder / "replay.txt", np.column_stack([np.arange(replayed.size) + RESET_EDGES, replayed]),
+                   header="cycle phase_ui", fmt=["%d", "%.6f"])
+    settle = max(figures["settle_cycles"] - RESET_EDGES, 1)
+    step_error = lock.step_error_pct(measured, replayed, settle, hold_cycles)
 
     # FIGURES
     printed = {
         "preset_band": band,
         "preset_fine": round(fine, 3),
         "start_runs": start.count,
-        "start_period_ps": round(period * 1e12, 3),
+        "start_code": preset["code"],
+        "start_period_ps": round(preset["measured"] * 1e12, 3),
         "initial_phase_error_ui": round(figures["initial_phase_error_ui"], 4),
         "cycles": figures["cycles"],
         "settle_cycles": figures["settle_cycles"],
@@ -350,32 +372,29 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         "hold_w_min": hold["w_min"],
         "hold_lock_cycles": hold["lock_cycles"],
         "first_update_edge": first_move,
-        "step_error_pct": step_error,
+        "replay_start_phase_ui": round(start_state["initial_phase_ui"], 4),
+        "step_error_pct": round(step_error, 2),
         "cpu_s_per_cycle": round(seconds / cycles, 2),
         "start_cpu_s": round(start.seconds, 1),
+        "lock_cpu_s": round(start.seconds + seconds, 1),
         "locked": int(not failed),
     }
     for reason in failed:
         print(f"not locked: {reason}", file=sys.stderr)
     for name, value in printed.items():
-        if value is not None:
-            print(f"{name} = {value}")
-    if step_error is None:
-        raise RunFailed("no model replay, so no step_error_pct")
+        print(f"{name} = {value}")
     return printed
 
 
 def main():
+    from echlock import blocks, model
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        from echlock import blocks, model
-    except ImportError:
-        parameters, replay = None, None
-    else:
-        parameters, replay = blocks.measure(folder / "blocks", header, netlist, vdd), model.replay
-    run(folder, header, netlist, vdd, parameters, replay)
+    parameters = blocks.measure(folder / "blocks", header, netlist, vdd)
+    model.check_parameters(parameters)
+    run(folder / "lock", header, netlist, vdd, parameters, model.replay)
     return 0
 
 

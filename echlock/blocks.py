@@ -25,10 +25,10 @@ FIT_FINE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 FINE_BAND = 96
 BAND_POINTS = [97, 98, 100, 104, 112, 127, 80, 64, 63]
 CHECK_POINTS = [(112, 12), (88, 44), (76, 60)]
-SETTLE_TIME = 0.15e-9       # band switches, the fine DAC and the header settle within this
-START_TIME = 0.5e-9
+SETTLE_TIME = 0.25e-9       # band switches, the fine DAC and the header settle within this
+START_TIME = 0.8e-9
 EDGE_TIME = 20e-12
-DCO_STEPS = [4e-12, 3e-12]   # the second where the first stops short, as it does at ff
+DCO_STEPS = [4e-12, 2.5e-12, 2e-12]   # each where the one before stops short, as 4 ps does at ff
 
 # A band point's window holds two periods at the slowest corner, which gives two edges
 # of each polarity, and a fine sweep point's three, which gives three rising edges.
@@ -149,7 +149,7 @@ def dco_schedule():
 
 
 def period_model(dco, band, code):
-    """Tap period at a band and fine code from the fitted parameters."""
+    """DCO period at a band and fine code from the fitted parameters."""
     bits = [(band >> bit) & 1 for bit in range(BAND_BITS)]
     return (dco["period_s"] + float(np.dot(bits, dco["band_period_s"]))
             + float(np.interp(code, dco["fine_codes"], dco["fine_period_s"])))
@@ -228,12 +228,12 @@ def cubic_crossings(t, v, level, edge):
     return np.array(refined)
 
 
-def point_periods(table, starts, stops, vdd, tap="v(xanalog.ck_smp)"):
-    """Mean tap period in each point's window after its settling time.
+def point_periods(table, starts, stops, vdd, tap="v(xanalog.xdco.n1)"):
+    """Mean ring period in each point's window after its settling time.
 
-    Three or more rising edges give the span of their whole periods. A shorter
-    window pools the rising and the falling edges, whose crossings scatter about
-    0.15 ps against 0.01 ps for the rising ones.
+    The edges are read on ring node n1, whose crossings scatter by under 0.01 ps,
+    where the tap's scatter by up to 0.3 ps. Three or more rising edges give the
+    span of their whole periods, and a shorter window pools both polarities.
     """
     t, v = table["time"], table[tap]
     rises = cubic_crossings(t, v, vdd / 2, "rise")
@@ -284,7 +284,7 @@ def measure_dco(folder, header, netlist, vdd):
 # SAMPLER
 
 SAMPLER_STEP = 1e-12
-SAMPLER_ITERATIONS = 8      # 0.27 ps from a 70 ps bracket
+SAMPLER_ITERATIONS = 10     # 0.07 ps from a 70 ps bracket
 SAMPLER_FIGURES = ["delay", "threshold_high", "threshold_low", "slew_refb", "slew_ref_smp",
                    "slew_x", "noise_refb", "noise_ref_smp", "noise_x", "failures"]
 
@@ -384,7 +384,7 @@ def kick_times(period, kicks=KICKS):
     return ISF_LEAD + 6 * period + np.arange(kicks) * KICK_SPACING * period
 
 
-def kick_pwl(times, charge=KICK_CHARGE, width=KICK_WIDTH):
+def kick_pwl(times, charge, width):
     """Triangular current pulses, each carrying charge, centred on times."""
     peak = 2 * charge / width
     corners = [(0.0, 0.0)]
@@ -443,7 +443,7 @@ def measure_isf(folder, header, netlist, vdd, band, code, period):
     band_pins, fine_pins = code_pins(band, code)
     values = {"HEADER": header, "NETLIST": netlist, "BAND_PINS": band_pins, "FINE_PINS": fine_pins,
               "CHARGE": f"{KICK_CHARGE:.3e}", "STEP": f"{ISF_STEP:.3e}", "STOP": f"{t_stop:.6e}"}
-    values.update({f"KICK{node}": kick_pwl(times[nodes == node]) for node in (1, 2, 3)})
+    values.update({f"KICK{node}": kick_pwl(times[nodes == node], KICK_CHARGE, KICK_WIDTH) for node in (1, 2, 3)})
     seconds = ngspice(folder, fill(DECKS / "dco_isf.sp", values), "dco_isf", "dco_isf_done")
 
     table = finished(waves.read_table(Path(folder) / "dco_isf.txt"), t_stop)
@@ -560,7 +560,10 @@ def measure_noise(folder, header, netlist, vdd, band, code):
               "FREQUENCY_HIGH": f"{10 * OFFSET_HZ:.3e}"}
     seconds = ngspice(folder, fill(DECKS / "dco_noise.sp", values), "dco_noise", "dco_noise_done")
     log = (Path(folder) / "dco_noise.log").read_text()
-    period = echoed(log, "dco_noise", ["period"])["period"]
+    figures = echoed(log, "dco_noise", ["period", "last"])
+    period = figures["period"]
+    if figures["last"] < t_stop - 1e-12:
+        raise RunFailed(f"the noise deck's transient stopped at {figures['last']:.4e} s")
     if not 0 < period < 1e-9:
         raise RunFailed(f"the noise deck's ring period {period:.3e} s is implausible")
     bias = re.findall(r"(?m)^dco_noise_bias (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log)

@@ -433,3 +433,68 @@ def test_step_error_bad_input():
     for arguments in cases:
         with pytest.raises(ValueError):
             step_error_pct(*arguments)
+
+
+# PRESETS FROM START RUNS
+
+def plant_parameters():
+    # binary band bank of 2.5 ps a unit, fine curve 5.6 ps over the bank
+    codes = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+    fine = [-5.6e-12 * (1 - (1 - code / 63) ** 1.6) for code in codes]
+    return {"dco": {"period_s": 5.0e-10, "band_period_s": [-2.5e-12 * 2 ** bit for bit in range(7)],
+                    "fine_codes": codes, "fine_period_s": fine, "fit_error_mhz": 5.0}}
+
+
+@pytest.mark.parametrize("shift, band_error, runs", [
+    (0.0, 0.0, 2),          # the other band is measured too
+    (1.5e-12, 0.0, 2),
+    (-1e-12, 0.0, 3),       # the other band wins, then its code is measured
+    (-3e-12, -0.5e-12, 3),  # the fit's error changes from band to band
+    (-4e-12, -0.5e-12, 3),  # the last run's band falls out, an earlier one stands
+])
+def test_presets_follow_the_start_runs(shift, band_error, runs):
+    from benches import lock as bench
+    from echlock import model
+
+    parameters = plant_parameters()
+    held = []
+
+    def dco(band, code):
+        return model.dco_period(parameters, band, code) + shift + band_error * (band % 4)
+
+    class Start:
+        count = 0
+
+        def __call__(self, band, fine):
+            self.count += 1
+            held.append((band, int(fine)))
+            return 1e-9, dco(band, int(fine))
+
+    preset = bench.presets(Start(), parameters)
+    assert len(held) == runs
+    assert (preset["band"], preset["code"]) in held
+    assert preset["measured"] == dco(preset["band"], preset["code"])
+    assert abs(preset["fine"] - preset["code"]) <= (2 if runs < 3 else 8)
+    assert 1 / dco(preset["band"], preset["fine"]) == pytest.approx(N * F_REF, abs=0.2e6)
+    assert preset["waiting"] == pytest.approx(dco(preset["band"], int(preset["fine"])), abs=0.02e-12)
+
+
+def test_presets_give_up_after_three_runs():
+    from benches import lock as bench
+    from echlock import model
+
+    parameters = plant_parameters()
+    held = []
+
+    class Start:
+        count = 0
+
+        def __call__(self, band, fine):
+            # the DCO moves by about twenty codes after every run
+            self.count += 1
+            held.append(band)
+            return 1e-9, model.dco_period(parameters, band, int(fine)) + 2e-12 * len(held)
+
+    with pytest.raises(bench.RunFailed):
+        bench.presets(Start(), parameters)
+    assert len(held) == 3
