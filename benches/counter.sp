@@ -2,6 +2,13 @@ counter: DCO cycles per reference period against the edges of ck_cnt
 
 .param fck=4.5e9 fref=250e6 tedge=25p tref=0.6n
 
+* SEARCH CHECK
+* The band search measures trial bands at fine code 32, far above the target at times.
+* For N = 12 to 18 the highest of them lies at 4.61 GHz at tt, 5.02 GHz at ss and
+* 5.98 GHz at ff (dco bench tuning tables, taken at fine 63 as a bound), and the counter
+* must count right up to 1.2 times that. The supply tells the three corners apart.
+.param fsearch={vdd > 0.72 ? 7.2e9 : (vdd > 0.68 ? 5.55e9 : 6.05e9)}
+
 * SUPPLY
 * The supply ramps from zero, so the first point is the trivial one. The TSPC nodes
 * float at DC and the operating point with a running clock does not converge.
@@ -35,6 +42,7 @@ Cl5 count5 vss {1f*cscale}
 .csparam vsupply={vdd}
 .csparam tref_c={tref}
 .csparam fref_c={fref}
+.csparam fsearch_c={fsearch}
 
 .control
 * Values that must outlast a run are kept in variables: each tran opens a new plot,
@@ -47,9 +55,12 @@ let tstop = tref_c + periods/fref_c + 0.3n
 let maxstep = 3.3p
 set errors = 0
 set fmax_ok = 0
+set search_errors = 0
+set point = 0
 
 * 4.5 GHz is the lock point at N = 18, and 4.53 GHz walks the retimer through the DCO period.
-foreach freq 2.6e9 4.5e9 4.53e9 6.1e9
+* The last point is the search check.
+foreach freq 2.6e9 4.5e9 4.53e9 6.1e9 $&fsearch_c
   alterparam fck = $freq
   reset
   tran $&maxstep $&tstop 0 $&maxstep
@@ -127,9 +138,14 @@ foreach freq 2.6e9 4.5e9 4.53e9 6.1e9
   set capture_setup = $&setup_ps
   set capture_hold = $&hold_ps
 
-  if bad eq 0
+  if bad eq 0 and $freq gt $fmax_ok
     set fmax_ok = $freq
   end
+  if $point eq 4
+    set search_errors = $&bad
+  end
+  let next = $point + 1
+  set point = $&next
   let sum = $errors + bad
   set errors = $&sum
 end
@@ -141,6 +157,10 @@ echo count_errors = $errors
 echo fmax_ok_ghz = $&fmax_ok_ghz
 echo capture_setup_ps = $capture_setup
 echo capture_hold_ps = $capture_hold
+let search_check_ghz = fsearch_c/1e9
+let search_count_ok = $search_errors eq 0
+echo search_check_ghz = $&search_check_ghz
+echo search_count_ok = $&search_count_ok
 .endc
 
 .end
