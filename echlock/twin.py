@@ -18,6 +18,7 @@ RUN_MIN = 3
 CURVE_SHIFT = 3
 TOP_NEAR = 61 * 256
 BOTTOM_NEAR = 2 * 256
+REACH_TOP = 56 * 256
 LOCK_CYCLES = 64
 HISTORY_TOP = 1 << 63
 HISTORY_MASK = (1 << 64) - 1
@@ -141,6 +142,8 @@ class LogicTwin:
         self.sum32 = 0
         self.sum48 = 0
         self.delta = 0
+        self.upper = 0
+        self.other = 0
         self.en = 0
         self.stage = STAGE_TARGET
         self.bit = 0
@@ -507,6 +510,8 @@ class LogicTwin:
                 choose = abs(total - target_sum) < abs(self.sum_band - target_sum) and base != 127
                 self.delta = total - self.sum_band
                 self.sum32 = total if choose else self.sum_band
+                self.upper = int(choose)
+                self.other = 0
                 if choose:
                     base_new = base + 1
             elif trial == 9:
@@ -532,11 +537,25 @@ class LogicTwin:
             x_eval = self.x | (1 << self.bit)
             if self.q_value(x_eval) <= self.target:
                 self.x = x_eval
-            if self.bit == 0:
+            if self.bit:
+                self.bit -= 1
+                return
+
+            # other band near either end of the fine range
+            other_up = not self.other and not self.upper and self.base != 127 and self.x > REACH_TOP
+            other_down = not self.other and self.upper and self.x < BOTTOM_NEAR
+            if other_up or other_down:
+                self.state = MEASURE
+                self.trial = 9
+                self.base = self.base + 1 if other_up else self.base - 1
+                self.band = self.base
+                self.code = trial_code(9)
+                self.sum32 = (self.sum_band + self.delta) & 0x1FFF if other_up else self.sum_band
+                self.upper = int(other_up)
+                self.other = 1
+            else:
                 self.state = TRACK
                 self.entry = 1
-            else:
-                self.bit -= 1
             return
 
         if state == STEP:

@@ -68,6 +68,7 @@ module echlock_sequencer #(
   localparam logic [2:0]  RUN_MIN        = 3'd3;
   localparam logic [13:0] TOP_NEAR       = 14'(61 * 256);
   localparam logic [13:0] BOTTOM_NEAR    = 14'(2 * 256);
+  localparam logic [13:0] REACH_TOP      = 14'(56 * 256);
   localparam logic [13:0] CODE_MAX       = 14'(63 * 256);
   localparam int          QW             = 46;
   localparam logic [7:0]  WAIT_LAST      = (ENABLE_WAIT > 0) ? 8'(ENABLE_WAIT - 1) : 8'd0;
@@ -86,6 +87,8 @@ module echlock_sequencer #(
   logic [12:0] sum_band_q;        // band b at code 32, half DCO cycles
   logic [12:0] sum16_q, sum32_q, sum48_q;
   logic signed [13:0] delta_q;    // band b + 1 minus band b at code 32
+  logic        upper_q;           // band b + 1 chosen
+  logic        other_q;           // the other band measured
   logic        en_q;
 
   // solver
@@ -112,6 +115,11 @@ module echlock_sequencer #(
   // TRIALS
   // Trials 0 to 6 set the band bits MSB first at code 32, 7 and 8 measure
   // bands b and b + 1, and 9 and 10 measure codes 16 and 48 in the chosen band.
+  // When the start code falls near either end of the fine range, 9 and 10
+  // are run again in the other band, because the nearer band at code 32 can
+  // still miss the target. The parabola overestimates the reach at the flat
+  // top of the fine curve by several codes, so the margin there is wider
+  // than the saturation rule's.
   function automatic logic [6:0] trial_band(input logic [3:0] trial, input logic [6:0] base);
     if (trial <= 4'd6)      return base | (7'd1 << (4'd6 - trial));
     else if (trial == 4'd8) return (base == 7'd127) ? base : base + 7'd1;
@@ -162,6 +170,16 @@ module echlock_sequencer #(
 
   assign band_offset = QW'((delta_q > 14'sd0) ? delta_q : 14'sd1) <<< 25;
   assign q_below     = (q_value <= target_q);
+
+  // OTHER BAND
+  logic [13:0] x_solved;
+  logic        other_up, other_down;
+  logic [12:0] sum_upper;
+
+  assign x_solved   = q_below ? x_eval : x_q;
+  assign other_up   = !other_q && !upper_q && base_q != 7'd127 && x_solved > REACH_TOP;
+  assign other_down = !other_q && upper_q && x_solved < BOTTOM_NEAR;
+  assign sum_upper  = sum_band_q + 13'(delta_q);
 
   // SATURATION
   logic        tracking_auto;
@@ -284,6 +302,8 @@ module echlock_sequencer #(
       sum32_q           <= '0;
       sum48_q           <= '0;
       delta_q           <= '0;
+      upper_q           <= 1'b0;
+      other_q           <= 1'b0;
       en_q              <= 1'b0;
       stage_q           <= STAGE_TARGET;
       bit_q             <= '0;
@@ -353,6 +373,8 @@ module echlock_sequencer #(
             end else if (trial_q == 4'd8) begin
               delta_q <= $signed({1'b0, total}) - $signed({1'b0, sum_band_q});
               sum32_q <= choose_next ? total : sum_band_q;
+              upper_q <= choose_next;
+              other_q <= 1'b0;
             end else if (trial_q == 4'd9) begin
               sum16_q <= total;
             end else if (trial_q == 4'd10) begin
@@ -382,7 +404,16 @@ module echlock_sequencer #(
         // START CODE
         SOLVE: begin
           if (q_below) x_q <= x_eval;
-          if (bit_q == 4'd0) begin
+          if (bit_q == 4'd0 && (other_up || other_down)) begin
+            state_q <= MEASURE;
+            trial_q <= 4'd9;
+            base_q  <= other_up ? base_q + 7'd1 : base_q - 7'd1;
+            band_q  <= other_up ? base_q + 7'd1 : base_q - 7'd1;
+            code_q  <= trial_code(4'd9);
+            sum32_q <= other_up ? sum_upper : sum_band_q;
+            upper_q <= other_up;
+            other_q <= 1'b1;
+          end else if (bit_q == 4'd0) begin
             state_q <= TRACK;
             entry_q <= 1'b1;
           end else begin

@@ -81,6 +81,39 @@ def test_search_ends_on_the_nearest_band():
         assert abs(start - target) < 2 * 250e6 / 64, (ratio, twin.integral / 16384)
 
 
+def narrow_carry_plant():
+    """tt plant whose carry from band 63 to 64 leaves 15 % overlap, placed for N = 12.
+
+    Band 63 is nearer the target at code 32, but its code 63 falls short of it.
+    """
+    params = typed_in_parameters("tt")
+    dco = params["dco"]
+    span = -dco["fine_period_s"][-1]
+    dco["band_period_s"][6] = -(63 * -dco["band_period_s"][0] + 0.85 * span)
+    plant = Plant(params, 12, seed=1, phase_ui=0.3)
+    plant.frequency_shift = -0.0459
+    return params, plant
+
+
+def test_band_short_of_the_target_gives_way_to_the_other():
+    params, plant = narrow_carry_plant()
+    frequency = (1 + plant.frequency_shift) / period_table(params["dco"])
+    target = 12 * 250e6
+    assert frequency[63, 32] < target < frequency[64, 32]
+    assert target - frequency[63, 32] < frequency[64, 32] - target
+    assert frequency[63, 63] < target
+
+    twin = LogicTwin(ratio=12, enable=1)
+    _, outputs = closed_loop(twin, plant, 2000)
+    states = [out.state for out in outputs]
+    start = states.index("track")
+    assert outputs[start].band == 64 and outputs[start].band_steps == 0
+    assert 16 + 13 * 66 < start < 16 + 13 * 66 + 40
+    locked = [k for k, out in enumerate(outputs) if out.lock]
+    assert locked and locked[0] < 1500
+    assert all(out.band == 64 for out in outputs[start:])
+
+
 @pytest.mark.parametrize("ratio", [12, 18])
 def test_cold_start_locks(ratio):
     twin = LogicTwin(ratio=ratio, enable=1)
@@ -260,6 +293,15 @@ def test_rtl_matches_twin_through_band_steps(tmp_path):
     pins, outputs = closed_loop(twin, plant, 8000, action)
     bands = {out.band for out in outputs[1200:]}
     assert len(bands) >= 3 and any(out.state == "step" for out in outputs)
+    rows = rtl_outputs(tmp_path, pins, 1 | 12 << 3)
+    assert_same(rows, outputs)
+
+
+def test_rtl_matches_twin_on_the_other_band(tmp_path):
+    _, plant = narrow_carry_plant()
+    twin = LogicTwin(ratio=12, enable=1)
+    pins, outputs = closed_loop(twin, plant, 1500)
+    assert twin.other == 1 and any(out.lock for out in outputs)
     rows = rtl_outputs(tmp_path, pins, 1 | 12 << 3)
     assert_same(rows, outputs)
 
