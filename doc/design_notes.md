@@ -39,7 +39,7 @@ Gains for the transistor loop came from a cycle-by-cycle sketch of the bang-bang
   3. 4 ps step with `xmu=0.4`, with `gmin=1e-10`, with `rshunt=1e10`, with gear integration, with a 200 ps supply ramp, with en high from the start, with the fixed MOS loads split in four, and with the band keepers: every one stopped before 3 ns. Without `uic` the operating point fails in gmin stepping.
   4. 2 ps step: one deck ran to 3 ns, but at that step the 95-cycle loop run would take about 50 minutes.
 
-  The rows lock, dj_limit_cycle and ref_spur therefore stay pending at ff. A 2 ps step would also need the 110-cycle run to take about an hour.
+  The rows lock, dj_limit_cycle and ref_spur therefore stayed pending at ff. A 2 ps step would also have needed the 110-cycle run to take about an hour. The cause turned out to lie elsewhere (see "Singular matrix" below), and with source and drain junctions on the digital and tap devices the ff start-up runs go through.
 
 ## Counter
 
@@ -57,3 +57,73 @@ Gains for the transistor loop came from a cycle-by-cycle sketch of the bang-bang
 - **Start-up.** The ring took about 2 ns to leave its balanced operating point at ss, and with en low at t = 0 the operating point failed at ff. The dco bench holds en high and starts from `.ic` with n1 low.
 - **Fine step over its budget.** The fine step at 4.5 GHz is 1.62 to 2.09 MHz over the corners against the plan's 0.5 to 1.5 MHz. Covering 2.6 to 5.1 GHz at every corner with seven band bits needs a tt period span of about 375 ps with MOS capacitors, while a 1.5 MHz step at ss allows about 305 ps. No row of the specification binds the fine step; it raises the limit cycle, and the lock runs show it against the deterministic-jitter row. The plan's fallback is an 8-bit band bank.
 - **Bench time.** The dco bench takes 11 to 14 minutes of CPU a corner (256 points of 2.4 ns at a 4 ps step), over the plan's 5 minutes.
+
+## Singular matrix
+
+- **The whole loop stopped with a singular matrix, named at a band capacitor.** Every start-up deck of the whole loop at ff stopped between 0.08 and 0.71 ns (eight band codes at fine 32), and the review of the first loop also saw a stop at tt. ngspice named the internal drain of a band capacitor, a fixed MOS load or a counter device, and those nodes were innocent. A scratch build of the kit's BSIM-CMG source that prints out-of-range terminal voltages (not kept) showed the Newton iterates of one time point running away on nodes that carry only their wire load, about 0.12 fF at ff: the counter's toggle stage in the whole loop, the tap outputs in a deck of the DCO alone. They reached -1.6 V and then hundreds of volts, until the gate tunnelling current overflowed and the solution turned to NaN. The cause was that the cells gave no junction areas, so no source or drain had a junction diode or diffusion capacitance. Every device of the counter, sampler, output buffer and DCO taps now carries its junctions (nfin fin pitches of 27 nm by half a 54 nm gate pitch). With them all eight start-up decks run to 10 ns at tt and ff (`make band-starts`, `scripts/band_starts.py`, transistors), and the DCO alone runs 15 of 15 band codes at ff against 2 of 15 before. The dco bench moved by under 0.1 % (tt 1.957 to 7.830 GHz, ff 2.527 to 10.18 GHz, fine step 1.80 and 1.63 MHz, runs of the dco bench at tt and ff on the new cells).
+- Attempts before that fix, each on the ff start deck at band 64, fine 32, which stopped at 0.483 ns:
+  1. A 1 Ohm resistor in the band capacitors' source, so that drain and source are not the same node: 0.483 ns.
+  2. Transmission-gate band switches: 2.83 ns.
+  3. Ideal capacitors in place of the band MOS capacitors: 0.088 ns.
+  4. rdsmod = 2 in a scratch model card, which removes the internal drain and source nodes: 0.483 ns, and 2 of 15 codes for the DCO alone.
+  5. igcmod, gidlmod or bulkmod off in scratch cards: 0.483 ns each.
+  6. Gear integration: 0.559 ns.
+
+  Moving single devices to a modified card moved the failure from device to device, because the run fails wherever the divergence first starts. Only counts over many band codes told a cure from luck.
+- **Still open.** The ring, the band and fine banks and the bias carry no junction areas yet. Adding them puts diffusion capacitance on every ring node and moves the tuning table, so the banks must be resized with them.
+
+## Counter range
+
+The band search measures trial bands at fine code 32, some far above the target. From the dco bench's tuning tables, the highest trial over N = 12 to 18 is 4.61 GHz at tt, 5.02 GHz at ss and 5.98 GHz at ff (taken at fine 63 as a bound), and the highest band that the search can select stays under 4.7 GHz. The counter bench now also counts at 1.2 times that trial at each corner (5.55, 6.05 and 7.2 GHz), and with the junctions it counts right at every point of every corner (counter bench runs at tt, ss and ff), so the counter needed no other change.
+
+## Loop logic
+
+The logic was designed in its Python twin (`echlock/twin.py`) around the sampled plant with typed-in corner figures, and the RTL was then written to match it bit for bit. `make logic-checks` runs those quick checks. Figures in this section come from the twin with the typed-in plant unless they say otherwise.
+
+- **F is kept as an integral part plus a proportional part.** The proportional part is K_P ((16 - w) times the mean of the last four signs plus w times the last sign) / 16, which gives exactly the loop update of the plan for a held w. Saturation is judged on the integral part alone.
+- **Relock up to 608 cycles.** At N = 12, 34 of 270 relock cases exceeded 450 cycles with K_I geared by four at w = 0. The integral then dominated the bang-bang loop, which rang with a period of about 100 cycles. K_I is no longer geared at w = 0, and the worst case fell to 430.
+- **Cold start up to 1715 cycles (ff, N = 12).** The 64-cycle count sums resolve only 3.9 MHz, so the start code was up to 6.0 MHz off. Each sum is now taken in half DCO cycles, with the sampler's decision at both ends of the window, which leaves at most 3.4 MHz, and the worst cold start fell to 1335.
+- **Lock lost after band steps in slow drift** (ss, N = 12, both ways, and ff, N = 12, down). The landing was 6.8 to 8.4 MHz off, because the parabola through codes 16, 32 and 48, extrapolated to code 0 or 63, amplifies the sums' quantisation, and K_I geared by four for 48 cycles then rang. After a band step K_I is now geared by 16 until the phase returns, and F then takes the midpoint of that excursion.
+- **1051 unlocked cycles in the logic bench's fast drift** (ss, N = 18, RTL against the twin). At landing the phase still lagged from the saturation, so the first run of equal signs was not a closed excursion and its midpoint left the DCO 6 MHz off. Only a run that begins with a sign change after landing is now used. The drift cases then held lock through every step, also at twice the rate.
+- **Relock up to 467 cycles where the fine curve is flat** (ff, N = 12, code 51). Freezing the integral after a jump left the return to the proportional path alone. K_I is now geared by 16 after a jump until the phase returns, and the integral is then restored to its value at the jump. The worst relock fell to 276 to 305 cycles.
+- **Start code saturated at 63.99 (tt, N = 14) and a cold start of 1505 cycles.** Sum quantisation gave the parabola a curvature of -4 half cycles against the curve's own -2, so it peaked at code 64. The curvature is now limited to an eighth of the linear term (the typed-in curve's own is about 0.13 of it), and the worst cold start is 1419 cycles.
+- **Two counts in a row with |N - c| >= 2 are a frequency error.** A lone such count after the search is a phase jump and gives no count term, as the review asked. Without the second rule a wrong manual preset would keep the frequency loop switched off.
+- **Yosys took 7 min 44 s.** The fine-curve evaluator's products were written 46 bits wide. Each product now has its own width, and synthesis takes 5 s.
+- **The longest loop filter path was 140 gates in half a reference period,** from the falling-edge count capture through the count multiply to the fine code. The count term, both integral sums and both proportional parts are now taken on the falling edge, so early only selects between them (70 gates). The output is unchanged bit for bit. The count and early inputs therefore have half a reference period, and the flow's constraints must say so.
+- **The behavioural loop did not settle in 150 cycles at K_P = 192 and K_I = 16** (behavioural DCO with a 1.2 MHz fine step, 11.7 ps, runs of over eight equal decisions). K_P is now an 8-bit register field, so the old 288 cannot be set, and the behavioural bench runs at 255 and 32: locked in 69 cycles with 4.9 ps from the phase loop, and with w at 16 after 465 cycles from the frequency loop (ngspice with d_cosim, noiseless).
+- **Register handshake, lost write after presetn.** The first register block reset the pclk side's synchroniser of the ref_clk side's reset state to 0, like any other synchroniser. For two pclk cycles after presetn an access was then taken as made during a ref_clk reset, completed with pready and was dropped (logic bench, `reg_presetn_access` at 10, 100 and 500 MHz). That synchroniser now resets to 1, so the access waits for the handshake. The slip is kept as a planted fault.
+- **Register handshake, torn write on a pclk reset.** The write is carried out from a flop that only the ref_clk reset clears, so a pclk reset that clears the crossing on the edge of a write leaves the write whole or not done.
+- **Enable written too soon after rst_n.** The logic bench wrote enable right after rst_n rose and the write was dropped, because it came before the pclk side had seen the ref_clk side leave reset. The bench now waits three reference and six pclk periods, and the datasheet gives that window.
+
+## Block benches for the model
+
+- **The whole analog deck at ff stopped short on the old cells** (from uic with the supply ramp at 0.41 ns, and at 1.1 to 8.6 ns from an operating point with `rshunt`). With the tap junctions, uic at a 4 ps step runs at every corner. The DCO fit keeps a fallback to 2.5 and 2 ps steps if a run stops short.
+- **The operating point of the whole analog deck failed at ss after the tap junctions were added.** The DCO fit now starts from uic with the band keepers' nodes set to vdd.
+- **Tap edges scatter.** On the junction cells the rising crossings of `ck_smp` scatter 0.15 to 0.3 ps a cycle at a 4 ps step, against under 0.01 ps on ring node n1. Periods are read on n1 with cubic crossings, and the fine sweep uses three rising periods a point.
+- **Sampler and noise operating points failed at ff,** because of the floating TSPC nodes and the switched-off MOS capacitor nodes. Those two decks use `rshunt=1e9`, which moved the device noise by under 1 %. A failed noise run had left the previous `onoise_total` to be read, so both noise plots are now destroyed after each run.
+- **Per-device noise** comes only when `.noise` has its points-per-summary argument, and plot numbers are reused after a `destroy`, so the deck removes the integrated plot and writes the current one.
+- **The fit's error is 17 to 25 MHz** at the check points. That is the limit of the additive period model (band weights move by up to 4 % across the range), not measurement noise. The fine curve in period terms is the same in bands 64, 96 and 112 within 0.01 ps, so one sweep band suffices.
+
+## Model
+
+The model closes the logic's twin around the sampled plant, one step a reference cycle, with the parameters that the block benches measure at the same corner. The weight is held for the gain row by forcing the twin's w, and a lock code is placed by shifting the whole DCO period, which stands for a process or temperature shift. The linearised loop takes the bang-bang gain as sqrt(2/pi)/sigma, where sigma is the rms lag at the sampler in a noisy lock of 8192 cycles. The jitter is an estimate from simulated sensitivities, with the reference taken as a clean source with a -150 dBc/Hz floor.
+
+| row | procedure |
+|---|---|
+| relock | N = 12, 15, 18; codes 6.4, 19.6, 32.5, 45.3 and 57.7 in manual band; jumps of +-2.7, +-3 and +-3.3 UI after lock; cycles to lock again and handovers; worst of 90 |
+| loop gain | 0.02 UI reference steps every 32 cycles at each held w (0 to 16), N = 12, 15, 18; the in-phase part of F's response to the sampler's decisions at the steps' fundamental, against K_P + K_I / 2 |
+| cold start | auto mode, N = 12 to 18, the DCO moved -0.5 to +0.375 of the least band step in 8 positions; worst of 56 |
+| bandwidth, jitter | N = 12, 15, 18 at codes 8 to 56; -3 dB point of the closed loop; DCO, sampler, reference, bang-bang and delta-sigma noise over 10 kHz to 100 MHz |
+
+- **Loop gain measure.** The phase-to-F gain in a limit cycle normalises itself (the limit cycle grows with the gain, so the detector's gain falls), and a doubled frequency path moved it only from 46 to 58. The row therefore measures F's response to the sampler's decisions. It reads 1.6 to 1.7 % as built and +100 to +108 % with the frequency path doubled (a test holds this). A doubled count step alone cannot be seen, because a 0.02 UI step never changes the count.
+- **The bandwidth is 55 MHz against the specification's 25 at every corner** (model bench runs at tt, ss and ff). In lock the error at the sampler is mostly the limit cycle, 2.1 to 2.4 ps rms, so the bang-bang gain taken from it puts the linearised loop near its stability edge, with 7 dB of peaking. Attempts, each in the model on the measured block parameters and none put into the product:
+  1. K_P 128, K_I 8 at tt: 49.6 MHz, 3.79 ps.
+  2. K_P 96, K_I 8 at tt: 41.1 MHz, 5.17 ps.
+  3. K_P 64, K_I 4: 23.7 MHz and 7.46 ps at tt, 22.0 MHz and 6.03 ps at ss, with relock up to 1334 and 1564 cycles.
+  4. K_P 48, K_I 4 at tt: 15.0 MHz, 10.24 ps.
+
+  No single K_P meets bandwidth, jitter and relock together with this DCO (-86 dBc/Hz at 1 MHz) and a fine curve that flattens at its top. Restricted to codes 8 to 44, K_P 64 gives 22 MHz and 4.5 ps at ss, so a lower K_P in lock only, with the fine bank linearised, is the next attempt.
+- **Relock misses 500 cycles only at code 57.7,** where the fine gain falls to 0.26 to 0.45 MHz a code: 728 (tt), 625 (ss) and 1478 (ff) cycles. Below code 50 ss relocks within 358 cycles. The fix is the linearised fine bank of review finding R10.
+- **Cold start at tt, N = 18, stuck in band 95.** The search kept band 95 because its code-32 sum was nearer the target, but its top reaches only 4.4946 GHz, 5.4 MHz short. The loop then slipped about once in 43 cycles, under the saturation rule's four in 64, and the integral clipped in only 3 to 8 of 64 cycles against 16, so the band never stepped and lock never came within 4000 cycles. The sequencer now checks the solved start code once the fine curve is measured. A code above 56 in band b, or below 2 in band b + 1, makes it measure codes 16 and 48 in the other band and solve again, once, which costs 146 cycles when it fires (the search then takes at most about 890 cycles). The top margin is wider than the saturation rule's 61, because the three-point parabola overestimates a band's reach at the flat top of the fine curve by several codes, and with 61 a sweep of 64 DCO positions still missed N = 18 at +0.203 of a band step. Cold start then took at most 1492 (tt), 1365 (ss) and 1453 (ff) cycles with no case missed (model bench runs at each corner on the merged sequencer).
+- Faults that did not work as the model's circuit fault: varactors of 3 fins (no band reaches 4.5 GHz, so the block bench fails), Ru of 50 kOhm (the fine curve turns back at the top and the model rejects the parameters), lvt varactors and bit 4 at 13 fins (the noise deck's operating point fails), and bit 5 given bit 4's capacitor (no target lands in its gap at ss).
+
