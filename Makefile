@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test lock dco behavioural logic-checks signoff clean
+.PHONY: all venv build test lock dco behavioural logic-checks band-starts signoff clean
 
 all: build test
 
@@ -34,7 +34,7 @@ test: build
 # tt lock on transistors, then the lock transient plot
 lock: build
 	$(SIGNOFF) sim signoff/echlock.toml lock --corner tt
-	$(PYTHON) scripts/plot_lock.py build/signoff/echlock.sim.lock/spec/lock/tt
+	$(PYTHON) scripts/plot_lock.py build/signoff/echlock.sim.lock/spec/lock/tt/lock
 
 dco: build
 	$(SIGNOFF) sim signoff/echlock.toml dco --corner tt
@@ -46,6 +46,10 @@ behavioural: build
 # quick loop checks of the logic's twin on typed-in plants
 logic-checks: venv
 	$(PYTHON) scripts/logic_checks.py all
+
+# whole-loop start-up at eight band codes; fails if any run stops short
+band-starts: build
+	$(PYTHON) scripts/band_starts.py --corner tt
 
 signoff: build
 	$(SIGNOFF) run signoff/echlock.toml
