@@ -61,6 +61,13 @@ Gains for the transistor loop came from a cycle-by-cycle sketch of the bang-bang
 ## Singular matrix
 
 - **The whole loop stopped with a singular matrix, named at a band capacitor.** Every start-up deck of the whole loop at ff stopped between 0.08 and 0.71 ns (eight band codes at fine 32), and the review of the first loop also saw a stop at tt. ngspice named the internal drain of a band capacitor, a fixed MOS load or a counter device, and those nodes were innocent. A scratch build of the kit's BSIM-CMG source that prints out-of-range terminal voltages (not kept) showed the Newton iterates of one time point running away on nodes that carry only their wire load, about 0.12 fF at ff: the counter's toggle stage in the whole loop, the tap outputs in a deck of the DCO alone. They reached -1.6 V and then hundreds of volts, until the gate tunnelling current overflowed and the solution turned to NaN. The cause was that the cells gave no junction areas, so no source or drain had a junction diode or diffusion capacitance. Every device of the counter, sampler, output buffer and DCO taps now carries its junctions (nfin fin pitches of 27 nm by half a 54 nm gate pitch). With them all eight start-up decks run to 10 ns at tt and ff (`make band-starts`, `scripts/band_starts.py`, transistors), and the DCO alone runs 15 of 15 band codes at ff against 2 of 15 before. The dco bench moved by under 0.1 % (tt 1.957 to 7.830 GHz, ff 2.527 to 10.18 GHz, fine step 1.80 and 1.63 MHz, runs of the dco bench at tt and ff on the new cells).
+- The start-up runs of `make band-starts` on the new cells (whole loop, reference held low, fine 32, 10 ns, transistors) gave these DCO frequencies (GHz). The stop the review saw at tt (bit 4 on ring node 2, 8.6 ns) did not recur at these codes on the old cells either.
+
+  | band | 0 | 18 | 36 | 54 | 73 | 91 | 109 | 127 |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 1.971 | 2.212 | 2.514 | 2.915 | 3.484 | 4.285 | 5.522 | 7.704 |
+  | ff | 2.547 | 2.858 | 3.250 | 3.767 | 4.508 | 5.545 | 7.159 | 10.007 |
+
 - Attempts before that fix, each on the ff start deck at band 64, fine 32, which stopped at 0.483 ns:
   1. A 1 Ohm resistor in the band capacitors' source, so that drain and source are not the same node: 0.483 ns.
   2. Transmission-gate band switches: 2.83 ns.
@@ -126,4 +133,15 @@ The model closes the logic's twin around the sampled plant, one step a reference
 - **Relock misses 500 cycles only at code 57.7,** where the fine gain falls to 0.26 to 0.45 MHz a code: 728 (tt), 625 (ss) and 1478 (ff) cycles. Below code 50 ss relocks within 358 cycles. The fix is the linearised fine bank of review finding R10.
 - **Cold start at tt, N = 18, stuck in band 95.** The search kept band 95 because its code-32 sum was nearer the target, but its top reaches only 4.4946 GHz, 5.4 MHz short. The loop then slipped about once in 43 cycles, under the saturation rule's four in 64, and the integral clipped in only 3 to 8 of 64 cycles against 16, so the band never stepped and lock never came within 4000 cycles. The sequencer now checks the solved start code once the fine curve is measured. A code above 56 in band b, or below 2 in band b + 1, makes it measure codes 16 and 48 in the other band and solve again, once, which costs 146 cycles when it fires (the search then takes at most about 890 cycles). The top margin is wider than the saturation rule's 61, because the three-point parabola overestimates a band's reach at the flat top of the fine curve by several codes, and with 61 a sweep of 64 DCO positions still missed N = 18 at +0.203 of a band step. Cold start then took at most 1492 (tt), 1365 (ss) and 1453 (ff) cycles with no case missed (model bench runs at each corner on the merged sequencer).
 - Faults that did not work as the model's circuit fault: varactors of 3 fins (no band reaches 4.5 GHz, so the block bench fails), Ru of 50 kOhm (the fine curve turns back at the top and the model rejects the parameters), lvt varactors and bit 4 at 13 fins (the noise deck's operating point fails), and bit 5 given bit 4's capacitor (no target lands in its gap at ss).
+
+## Lock bench on the whole logic
+
+- **Presets from the block fit.** The first bench found its presets with about 14 start-up runs of the whole loop (about 8 minutes): seven band trials at code 32, codes 16 and 48 in two bands, and one to three corrections. The presets now come from the block benches' DCO fit through the model's period model with the same band rule, and at most three start-up runs correct them. Each run moves the period model of its own band by what it measured, and the runs go first to the rule's choice and then to its other band, so that the rule compares two measured bands.
+- **The first reworked tt run took band 96 at code 3.7.** The fit (17.3 MHz error) put band 95's target code near 52, so the rule chose band 96, while band 95 reaches 4.5 GHz at code 25.3 (start-up runs: band 95 at code 25 gave 4.49938 GHz and at code 54 4.54994 GHz, band 96 at code 2 gave 4.49615 GHz and at code 8 4.50945 GHz). F fell from 3.74 to 1.43 over 30 cycles, and after the crossing the sampler showed the DCO late for more than 30 cycles while F rose to 4.9. The model does not show this, and it is not explained yet. The run was stopped at cycle 62, and the start-up runs now also measure the rule's other band.
+- **The tt preset (band 95, code 25.3) settles in 54 cycles,** where the replay overshoots by 0.09 UI and predicted about 58. A 90-cycle run leaves 57 cycles before the hold window, so the locking run is now 104 cycles.
+- **Sampler delay from the block bench.** The start phase was placed with 26 ps fitted to the first loop run. It now uses the block bench's sampler delay (14.99 ps at tt, 18.78 ps at ss on the old cells), measured from the reference's mid-swing crossing, plus half the 20 ps source edge, which the fitted figure had absorbed. A lead of 0.30 UI gave initial errors of 0.309 UI (tt) and 0.318 UI (ss).
+- **The logic top acts four edges late.** Its reset is released synchronously, so the twin's first step is at reference edge 2 and F first moves at edge 4, on the decision from edge 3. The bench prints `first_update_edge`, places the lead at edge 3 and starts the replay at edge 2.
+- **Hold window from the logic's own counts.** Lock now also needs the co-simulated logic's trace to show, in each of the last 32 reference cycles, a count difference of exactly 18 and w = 16, so a counter that miscounts in lock fails the bench.
+- **Deterministic jitter at ss rose from 8.34 to 9.40 ps** with the whole logic top (lock bench run at ss on the old cells, band 115, code 14.49, against 8.34 ps from the first loop filter at band 115, code 14.59), 0.6 ps from the row's limit. The cause is not found yet. The fine bank's linearisation (review finding R10) is the planned way to more margin.
+- **Run time.** With six work streams on the machine the whole loop cost 19.7 to 31.5 s of CPU a reference cycle, against 16 to 17.5 s before, and a 3 ns start-up deck 5.8 ms a Newton iteration against 3.0 ms. The bench took 42.2 minutes at tt and 36.9 minutes at ss (lock bench runs at tt and ss on the old cells).
 
