@@ -9,10 +9,10 @@ The analog blocks are hand-written SPICE on the kit's BSIM-CMG devices, simulate
 ```
                  +-------------+   ref_clk               +-----------------------+
 ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz  |
-                 |  TSPC flop, |   early                 |  PI filter, handover  |
-                 |  retiming   |------------------------>|  weight, delta-sigma  |
-                 +-------------+                         |  thermometer decoder  |
-                        ^ ck_smp        count[5:0]       |                       |
+                 |  TSPC flop, |   early                 |  sequencer, band      |
+                 |  retiming   |------------------------>|  search, loop filter, |
+                 +-------------+                         |  handover, lock       |
+                        ^ ck_smp        count[5:0]       |  detector, registers  |<--> APB (pclk)
                         |          +-------------+------>|                       |
 +------+  vbp   +---------------+  |   counter   |       +-----------------------+
 | bias |------->|      DCO      |->| retimer,    |             |           |
@@ -35,60 +35,169 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 | counter | `cells/counter.sp` | reference retimed on the DCO's falling edge, free-running 6-bit synchronous TSPC counter, capture register |
 | outbuf | `cells/outbuf.sp` | four tapered inverters into 20 fF |
 | analog top | `cells/echlock_analog.sp` | the five blocks wired together |
-| loop logic | `rtl/loop_filter.sv` | loop filter with the handover weighting, delta-sigma modulator and thermometer decoder |
-| co-simulation wrapper | `rtl/cosim_loop.sv` | the loop logic with its settings as parameters, for d_cosim |
+| logic top | `rtl/echlock_logic.sv` | the loop logic with the IP's logic pins |
+| sequencer | `rtl/sequencer.sv` | enable, band search, fine curve, start code, band steps, cal_fail, modes |
+| loop filter | `rtl/loop_filter.sv` | count error and phase-jump rule, proportional and integral parts with the handover weighting, delta-sigma modulator, thermometer decoder |
+| lock detector | `rtl/lock_detector.sv` | lock flag and slip count |
+| registers | `rtl/registers.sv` | APB completer with a four-phase handshake into the ref_clk domain |
+| reset synchroniser | `rtl/reset_sync.sv` | asynchronous assertion, synchronous release |
+| co-simulation wrapper | `rtl/cosim_loop.sv` | the logic top in manual mode with its presets as register reset values, for d_cosim |
+| logic twin | `echlock/twin.py` | bit-exact Python twin of the logic's ref_clk side, held to the RTL on every cycle by the logic bench |
+| plant | `echlock/plant.py` | the sampled DCO, sampler and counter, one step a reference cycle |
+| model | `echlock/model.py`, `echlock/linear.py` | the sampled loop (twin and plant) and the linearised z-domain loop |
+
+## Datasheet
+
+### Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V ±5 % |
+| ref | in | 250 MHz reference |
+| clk_out | out | N times the reference, into up to 20 fF |
+| rst_n | in | asynchronous reset of the loop logic, active low, released on ref_clk |
+| lock | out | the loop is in the phase loop and has not slipped for 64 reference cycles |
+| pclk, presetn | in | APB clock, up to 500 MHz, asynchronous to the reference, and its reset |
+| psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | APB completer port |
+| prdata[15:0], pready | out | APB read data and ready |
+
+### Start-up sequence
+
+1. With rst_n low the DCO is disabled, the band is the BAND register (64 after reset), F is the FINE register (code 32.0) and lock is low.
+2. After rst_n rises the logic leaves reset on the second reference edge. An APB access made before the pclk side has seen that release (about two reference cycles and four pclk cycles) completes with pready and has no effect, so software must wait that long, or read CTRL back, before relying on its first write.
+3. Software sets the ratio N (12 to 18) and, where needed, the gains, and then sets CTRL.enable. The DCO starts, and the sequencer waits 16 reference cycles.
+4. Band search (auto mode). The band bits are tried MSB first with the fine code held at 32. Each trial waits 2 cycles and sums 64 counts, taken in half DCO cycles with the sampler's decision at both ends of the window, against 128 N. Bands b and b + 1 are both measured and the nearer is kept. Codes 16 and 48 of that band are then measured, which gives the fine curve through three points. If the code that gives N times the reference lies above 56 in band b or below 2 in band b + 1, the other band's codes 16 and 48 are measured too and it is taken instead. The search takes about 740 reference cycles, and about 150 more when it changes band.
+5. Tracking starts at the code interpolated on that curve with the weight w at 0 (frequency loop). While the count equals N for M consecutive cycles (M = 8) and the sign sum over 16 cycles stays within the threshold (6), w rises by 1/16 every M cycles, and the total proportional gain stays K_P.
+6. lock rises when w reaches 16 (phase loop) and no slip has occurred for 64 cycles. STATUS.cal_done is set when the search ends.
+
+The model puts the cold start, from reset to lock, within 1,500 reference cycles (6 µs) at every corner, and the results table gives the worst case.
+
+In lock, a cycle whose count differs from N is a slip: w returns to 0 at once, lock falls, and the STATUS slip count counts it. A count that differs from N by 2 or more is taken as a phase jump, so it adds no count term to F. When F's integral part saturates at either end of the fine bank, the band steps by one toward that end and F moves to the code of equal frequency on the measured curve. STATUS.cal_fail is set, with w held at 0 and lock low, when bands b − 1, b and b + 1 have all saturated, or after four band steps without lock in between.
+
+### Modes
+
+| CTRL.mode | mode | behaviour |
+|---|---|---|
+| 0 | auto | band search, then the frequency loop and the handover to the phase loop, with band steps on saturation |
+| 1 | manual band, loop closed | the band is BAND, tracking starts at FINE with w at HANDOVER's start weight, and the band never steps |
+| 2 | open loop | the band is BAND and F is FINE (its fraction through the delta-sigma modulator), with no loop update; lock stays low |
+| 3 | reserved | acts as auto |
+
+A write to CTRL that changes the ratio or the mode or sets restart, any write to BAND, and a write to FINE in modes 1 and 2, restart the sequencer from step 3 above. Writes to GAIN and HANDOVER take effect at once.
+
+### Registers
+
+Registers are 16 bits wide at byte addresses on paddr[5:0]. Any other address reads 0 and ignores writes.
+
+| address | register | bits | field | access | reset |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | enable | RW | 0 |
+| | | 2:1 | mode (table above) | RW | 0 |
+| | | 7:3 | ratio N | RW | 18 |
+| | | 8 | restart | write 1, reads 0 | 0 |
+| 0x04 | GAIN | 7:0 | K_P, in 1/256 of a fine code | RW | 192 |
+| | | 15:8 | K_I, in 1/256 of a fine code | RW | 16 |
+| 0x08 | HANDOVER | 5:0 | M, cycles a weight step | RW | 8 |
+| | | 10:6 | sign threshold over 16 cycles | RW | 6 |
+| | | 15:11 | start weight in manual mode (above 16 is stored as 16) | RW | 0 |
+| 0x0C | BAND | 6:0 | write: band override; read: current band | RW | 64 |
+| 0x10 | FINE | 13:0 | write: F override, 6.8 unsigned; read: current F | RW | 0x2000 |
+| 0x14 | STATUS | 0 | lock | RO | 0 |
+| | | 1 | cal_done | RO | 0 |
+| | | 2 | cal_fail | RO | 0 |
+| | | 7:3 | w, in sixteenths | RO | 0 |
+| | | 10:8 | band steps since the last lock | RO | 0 |
+| | | 15:11 | slips in lock, saturating at 31, cleared on restart | RO | 0 |
+
+An access is captured on pclk with pready low and completes in 5 pclk cycles at 10 MHz, 6 at 100 MHz and 11 to 17 at 500 MHz (logic bench). pclk and ref_clk are asynchronous. presetn alone never writes or replays an access, and rst_n alone resets the registers and replays nothing.
 
 ## Results
 
-Every figure below comes from transistor-level schematics (no layout is drawn). The dco figures come from runs of `signoff sim signoff/echlock.toml dco --corner C`, and the lock figures from the lock bench in a whole `signoff run` of this design on a clean clone. The lock runs are noiseless, so their jitter is deterministic jitter only. Rows that need the z-domain model, the mismatch bench, the power bench or the rest of the logic are not built yet and stand in `signoff/pending`.
+The circuit figures come from transistor-level schematics (no layout is drawn), and the model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Every figure in these tables comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone (the run that CI makes), from the bench named in each row. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only.
 
-| row of the specification | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| lowest frequency of the slowest band | at most 2.9 GHz | 1.957 | 1.442 | 2.526 | dco |
-| highest frequency of the fastest band | at least 4.6 GHz | 7.829 | 5.822 | 10.18 | dco |
-| least overlap of adjacent bands | at least 10 % | 40.3 | 28.7 | 49.5 | dco |
-| lock on transistors from a preset phase error | locked | locked | locked | does not run | lock |
-| deterministic jitter in lock | at most 10 ps p-p | 6.91 | 8.34 | none | lock |
-| reference spur in lock | at most -35 dBc | -70.7 | -72.1 | none | lock |
+| row of the specification | limit | tt | ss | ff | bench | source |
+|---|---|---|---|---|---|---|
+| lowest frequency of the slowest band | at most 2.9 GHz | 1.957 | 1.442 | 2.527 | dco | transistors |
+| highest frequency of the fastest band | at least 4.6 GHz | 7.830 | 5.823 | 10.184 | dco | transistors |
+| least overlap of adjacent bands | at least 10 % | 41.8 | 28.7 | 50.1 | dco | transistors |
+| lock from a preset phase error | locked | locked | locked | locked | lock | transistors |
+| deterministic jitter in lock | at most 10 ps p-p | 7.54 | 8.80 | 7.31 | lock | transistors |
+| reference spur in lock | at most -35 dBc | -61.0 | -62.7 | -68.7 | lock | transistors |
+| model against transistors, phase step | at most 20 % | 5.35 | 4.89 | 6.25 | lock | both |
+| integrated jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps rms at ss | 2.54 | 2.57 | 2.28 | model | model |
+| relock after a 3-UI jump | at most 500 cycles | 728 | 625 | 1478 | model | model |
+| handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
+| total loop gain through the handover | within 20 % | 1.63 | 1.72 | 1.65 | model | model |
+| cold start, search and lock | at most 2000 cycles | 1492 | 1365 | 1453 | model | model |
+| closed-loop bandwidth | at most 25 MHz | 55.0 | 54.9 | 55.3 | model | model |
+| logic bench failures | 0 | 0 | | | logic | RTL |
+| unknown outputs after reset | 0 | 0 | | | logic | RTL |
+
+The relock and bandwidth rows are missed. Relock misses only with the lock code near the top of the fine bank (code 57.7), where the fine curve flattens to under half a MHz a code. The bandwidth is set by the limit cycle, which dominates the error at the sampler, so the bang-bang gain taken from it puts the linearised loop near its stability edge. Both rows stand in `signoff/pending` with their attempts in the design notes. Power, mismatch and the logic's flow are not built yet.
 
 | other figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| fine step at 4.5 GHz (plan: 0.5 to 1.5 MHz) | 1.80 MHz | 2.09 MHz | 1.62 MHz | dco |
-| least fine span over a band step (plan: at least 1.33) | 1.67 | 1.40 | 1.98 | dco |
-| initial phase error, DCO ahead | 0.275 UI | 0.294 UI | | lock |
-| cycles to settle within 0.05 UI | 50 | 50 | | lock |
-| lock preset (band, fine) | 95, 25.20 | 115, 14.59 | | lock |
-| CPU time a reference cycle, whole loop | 17.5 s | 14.7 s | | lock |
+| fine step at 4.5 GHz (plan: 0.5 to 1.5 MHz) | 1.80 MHz | 2.09 MHz | 1.63 MHz | dco |
+| least fine span over a band step (plan: at least 1.33) | 1.72 | 1.40 | 2.00 | dco |
+| lock preset (band, fine) | 95, 25.10 | 115, 14.40 | 73, 27.92 | lock |
+| start-up runs of the whole loop | 3 | 3 | 3 | lock |
+| initial phase error | 0.304 UI | 0.312 UI | 0.324 UI | lock |
+| cycles to settle within 0.05 UI | 49 | 46 | 57 | lock |
+| CPU time a reference cycle, whole loop | 22.9 s | 19.7 s | 25.7 s | lock |
+| deterministic jitter over the fine range (model, noiseless) | 6.32 ps | 7.27 ps | 5.76 ps | model |
+| DCO phase noise at 1 MHz, free running (estimate) | -86.5 dBc/Hz | -85.5 dBc/Hz | -87.9 dBc/Hz | model |
+| rms error at the sampler in a noisy model lock, which sets the bang-bang gain | 2.11 ps | 2.40 ps | 1.92 ps | model |
 
-The lock at tt runs the whole loop on transistors (bias, DCO, sampler, counter and output buffer, 464 devices) with the loop logic in d_cosim, from a lead of 0.275 UI in the phase loop. It settles in 50 reference cycles and then holds a limit cycle of six to seven cycles. The ss run locks the same way. At ff the lock bench cannot run yet (ngspice stops in the start-up runs), and its rows stand in `signoff/pending` with the attempts in `doc/design_notes.md`.
+Phase noise at 1 MHz in lock, by source (model estimate, in dBc/Hz, from the same run's model bench):
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| DCO | -108.8 | -110.5 | -108.9 |
+| bang-bang quantisation | -111.1 | -111.2 | -111.9 |
+| reference (clean source, -150 dBc/Hz floor) | -127.9 | -128.0 | -127.8 |
+| sampler | -148.5 | -143.1 | -153.3 |
+| delta-sigma quantisation | -157.8 | -157.9 | -158.6 |
 
 ![DCO tuning at tt](doc/img/dco_tuning_tt.png)
 
-![Lock transient at tt](doc/img/lock_tt.png)
+![Lock transient at tt, transistors against the model's replay](doc/img/lock_tt.png)
 
 ## Benches
 
 | bench | file | what it shows |
 |---|---|---|
 | dco | `benches/dco.sp`, `benches/dco_post.py` | one transient through every band at fine 0 and fine 63, 2.4 ns a point; the range, the least band overlap, the fine step at 4.5 GHz and the fine span over a band step |
-| lock | `benches/lock.py` | the whole loop on transistors with the logic co-simulated, N = 18, from a phase error of at least a quarter output period, in the phase loop |
-| sampler, counter, outbuf | `benches/*.sp` | each block on its own, for design (no row of the specification uses them) |
+| model | `benches/loop.py model` | the block benches, then the model's rows |
+| lock | `benches/loop.py lock`, `benches/lock.py` | the block benches, the whole loop on transistors with the logic co-simulated, N = 18, from a phase error of at least a quarter output period in the phase loop, and its replay in the model |
+| logic | `benches/logic.py`, `tests/cocotb/` | the logic top in Icarus closed around the model's plant with tt, ss and ff figures typed in from the dco bench, and held against the twin on every output each cycle, and the Icarus reset test |
+| block benches | `benches/blocks/*.sp`, `echlock/blocks.py`, `echlock/noise.py` | run inside the model and lock benches: a DCO period fit with every tap on its real next stage, the sampler's delay, offset and timing noise, the ring's impulse sensitivity from 21 charge kicks, and device noise from .noise at 8 bias points across the cycle |
+| sampler, counter, outbuf | `benches/*.sp` | each block on its own; the counter also counts at 1.2 times the highest frequency that the band search measures at each corner |
 
-The lock bench first finds its presets on the corner's transistors. Start-up runs of the whole loop with the reference held low measure the DCO frequency with every real load on it, a binary search over the band bits at fine code 32 finds the two bands around 4.5 GHz, fine codes 16 and 48 give each one's slope, and the band whose preset lies nearest code 24 is taken, because the fine curve is steepest in its lower half. One or two more runs correct the fine preset. It then starts the reference so that the DCO leads the sampling instant by about 0.28 UI and runs 110 reference cycles at a 4 ps step, with K_P = 192 and K_I = 16 (in 1/256 of a fine code). From the output and reference edges it prints:
+**Block benches.** The DCO fit takes the period as a base, minus a weight for each band bit, plus a fine curve that is the same in every band, from one transient with the codes stepped by PWL. The DCO phase noise combines each ring node's impulse sensitivity with the device noise at 8 bias points, as 1/f^2 and 1/f^3 parts. ngspice's devices are silent in transient, so every noise figure is an estimate from these simulated sensitivities.
 
-- `locked` = 1 when, over the last 32 reference cycles, every cycle holds exactly 18 output edges (counted in windows whose edges sit half an output period from the lock point), the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins; and when the measured initial phase error is at least 0.25 UI.
+**Model rows.** Each is the worst over its cases, with fixed seeds.
+- `relock_cycles` and `relock_handovers`: in lock at N = 12, 15 and 18 with the lock code at 6.4, 19.6, 32.5, 45.3 and 57.7, the reference phase jumps by 2.7, 3 and 3.3 output periods either way; the cycles until lock is asserted again, and the handovers seen (w back to 0 and forward to 16 count as 2).
+- `gain_error_pct`: the weight is held at each w from 0 to 16 at N = 12, 15 and 18, and the reference steps by 0.02 UI every 32 cycles. The gain is the in-phase part of F's response to the sampler's decisions at the steps' fundamental, against K_P + K_I / 2, and the row is its largest deviation.
+- `coldstart_cycles`: reset through search to lock at N = 12 to 18, with the DCO moved by -0.5 to +0.375 of the least band step in 8 positions.
+- `bandwidth_mhz`: the -3 dB point of the linearised closed loop at N = 12, 15 and 18 and codes 8 to 56, with the bang-bang gain sqrt(2/pi)/sigma from the rms error at the sampler in a noisy model lock.
+- `jitter_rms_ps`: the DCO, sampler, reference, bang-bang and delta-sigma noise through the linearised loop, integrated from 10 kHz to 100 MHz. The reference is taken as a clean source with a -150 dBc/Hz floor.
+
+**Lock bench.** The band and fine presets come from the block fit, of the two bands around 4.5 GHz the one whose code lies nearest code 24, and at most three start-up runs of the whole loop with the reference held low correct them with every real load on the DCO. The loop then runs 104 reference cycles at a 4 ps step, with the logic top in manual mode, K_P = 192, K_I = 16 and the start weight at 16. The logic's reset is released on the reference, so F first moves a few reference edges after the reference starts (the bench prints that edge as `first_update_edge`), and the sampling instant of the decision that first update takes is placed 0.30 UI after a DCO edge, with the sampler delay from the block bench. From the output and reference edges and the logic's trace it prints:
+
+- `locked` = 1 when, over the last 32 reference cycles, every cycle holds exactly 18 output edges (counted in windows whose edges sit half an output period from the lock point), every count that the logic took from the transistor counter's capture register is 18, w stays at 16, the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins; and when the measured initial phase error is at least 0.25 UI.
 - `settle_cycles`, the first cycle after which the phase stays within 0.05 UI of its mean over the last 32 cycles.
-- `dj_pp_ps`, the peak-to-peak time interval error of the output edges over the last 32 cycles against an ideal 4.5 GHz clock. The run is noiseless, so this is deterministic jitter only.
+- `dj_pp_ps`, the peak-to-peak time interval error of the output edges over the last 32 cycles against an ideal 4.5 GHz clock.
 - `ref_spur_dbc`, the phase modulation of the output edges at 250 MHz over the same window, as a single-sideband level.
+- `step_error_pct`, the model's agreement. The model replays the same start (presets, gains, start weight, the initial phase error and the DCO frequency at the preset measured in the start-up run), and the figure is the largest difference of the two phase trajectories at the reference edges over the settling, as a share of the initial phase error, in percent.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with OSDI, Icarus, Verilator and the ASAP7 kit under `$PDK_ROOT`), including a Python virtual environment with numpy, scipy, control, matplotlib, pytest and cocotb from PyPI:
+Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with OSDI, Icarus, Verilator, Yosys and the ASAP7 kit under `$PDK_ROOT`), including a Python virtual environment with numpy, scipy, control, matplotlib, pytest and cocotb from PyPI:
 
 - `make lock` runs the closed loop on transistors at tt, N = 18, and writes the lock transient plot `doc/img/lock_tt.png`.
-- `make test` passes the tests: the measurement code's unit tests, the RTL testbench and the tuning-table reader.
+- `make test` passes the tests: the measurement code's unit tests, the twin against the RTL, the RTL testbenches and the tuning-table reader.
 
-`make dco` runs the DCO bench at tt and redraws `doc/img/dco_tuning_tt.png`, and `make behavioural` closes the loop on behavioural blocks with the real RTL in about a minute.
+`make dco` runs the DCO bench at tt and redraws `doc/img/dco_tuning_tt.png`. `make behavioural` closes the loop on behavioural blocks with the real RTL in about a minute. `make logic-checks` runs the twin's quick loop checks on typed-in plants (cold start, relock, drift across band steps, a ratio write). `make band-starts` starts the whole transistor loop at eight band codes at tt and fails if a run stops short.
 
 ## Sign-off
 
