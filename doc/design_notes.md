@@ -140,7 +140,7 @@ The model closes the logic's twin around the sampled plant, one step a reference
 - **The first reworked tt run took band 96 at code 3.7.** The fit (17.3 MHz error) put band 95's target code near 52, so the rule chose band 96, while band 95 reaches 4.5 GHz at code 25.3 (start-up runs: band 95 at code 25 gave 4.49938 GHz and at code 54 4.54994 GHz, band 96 at code 2 gave 4.49615 GHz and at code 8 4.50945 GHz). F fell from 3.74 to 1.43 over 30 cycles, and after the crossing the sampler showed the DCO late for more than 30 cycles while F rose to 4.9. The model does not show this, and it is not explained yet. The run was stopped at cycle 62, and the start-up runs now also measure the rule's other band.
 - **The tt preset (band 95, code 25.3) settles in 54 cycles,** where the replay overshoots by 0.09 UI and predicted about 58. A 90-cycle run leaves 57 cycles before the hold window, so the locking run is now 104 cycles.
 - **Sampler delay from the block bench.** The start phase was placed with 26 ps fitted to the first loop run. It now uses the block bench's sampler delay (14.99 ps at tt, 18.78 ps at ss on the old cells), measured from the reference's mid-swing crossing, plus half the 20 ps source edge, which the fitted figure had absorbed. A lead of 0.30 UI gave initial errors of 0.309 UI (tt) and 0.318 UI (ss).
-- **The logic top acts four edges late.** Its reset is released synchronously, so the twin's first step is at reference edge 2 and F first moves at edge 4, on the decision from edge 3. The bench prints `first_update_edge`, places the lead at edge 3 and starts the replay at edge 2.
+- **The logic top acts four edges late.** Its reset is released synchronously, so the twin's first step is at reference edge 2 and F first moves at edge 4, on the decision from edge 3. The bench prints `first_update_edge`, places the initial phase error at edge 3 and starts the replay at edge 2.
 - **Hold window from the logic's own counts.** Lock now also needs the co-simulated logic's trace to show, in each of the last 32 reference cycles, a count difference of exactly 18 and w = 16, so a counter that miscounts in lock fails the bench.
 - **Deterministic jitter at ss rose from 8.34 to 9.40 ps** with the whole logic top (lock bench run at ss on the old cells, band 115, code 14.49, against 8.34 ps from the first loop filter at band 115, code 14.59), 0.6 ps from the row's limit. On the cells with junctions the whole `signoff run` gives 8.80 ps at ss (band 115, code 14.40), 7.54 ps at tt and 7.31 ps at ff. The cause of the rise is not found yet. The fine bank's linearisation (review finding R10) is the planned way to more margin.
 - **Run time.** With six work streams on the machine the whole loop cost 19.7 to 31.5 s of CPU a reference cycle, against 16 to 17.5 s before, and a 3 ns start-up deck 5.8 ms a Newton iteration against 3.0 ms. The bench took 42.2 minutes at tt and 36.9 minutes at ss (lock bench runs at tt and ss on the old cells).
