@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test lock dco behavioural logic-checks band-starts signoff clean
+.PHONY: all venv build test lock dco behavioural logic-checks band-starts crossings wire-loads plots signoff clean
 
 all: build test
 
@@ -38,7 +38,7 @@ lock: build
 
 dco: build
 	$(SIGNOFF) sim signoff/echlock.toml dco --corner tt
-	$(PYTHON) scripts/plot_tuning.py build/signoff/echlock.sim.dco/spec/dco/tt/dco_tuning.txt
+	$(PYTHON) scripts/plot_tuning.py build/signoff/echlock.sim.dco/spec/dco/tt --output doc/img/dco_tuning_tt.png
 
 behavioural: build
 	$(PYTHON) benches/behavioural/run.py build/behavioural
@@ -50,6 +50,29 @@ logic-checks: venv
 # whole-loop start-up at eight band codes; fails if any run stops short
 band-starts: build
 	$(PYTHON) scripts/band_starts.py --corner tt
+
+# each block's shortest bench at the crossings of the corners, two runs at once
+CROSSING_BLOCKS ?= dco sampler counter outbuf
+CROSSING_JOBS ?= 2
+crossings: venv
+	$(PYTHON) scripts/crossings.py --blocks $(CROSSING_BLOCKS) --jobs $(CROSSING_JOBS)
+
+# every row bench again with cwire doubled, against a whole signoff run
+WIRE_BENCHES ?= lock model dco mismatch
+WIRE_JOBS ?= 4
+WIRE_BASELINE ?= build/signoff/echlock
+wire-loads: build
+	$(PYTHON) scripts/wire_loads.py --only $(WIRE_BENCHES) --jobs $(WIRE_JOBS) --baseline $(WIRE_BASELINE)
+
+# datasheet plots from the run folders of a signoff run
+RUNS ?= build/signoff/echlock/spec
+DCO_RUNS ?= $(RUNS)/dco/tt $(RUNS)/dco/ss $(RUNS)/dco/ff
+LOCK_RUN ?= $(RUNS)/lock/tt/lock
+MODEL_RUN ?= $(RUNS)/model/ss
+plots: venv
+	$(PYTHON) scripts/plot_tuning.py $(DCO_RUNS)
+	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)
+	$(PYTHON) scripts/plot_noise.py $(MODEL_RUN)
 
 signoff: build
 	$(SIGNOFF) run signoff/echlock.toml

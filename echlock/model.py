@@ -328,8 +328,8 @@ def run_held(loop, cycles, reference_ui=None):
 
 # LOCK STATISTICS
 
-def lock_noise(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
-    """Jitter at the sampler in lock, with every noise source on, and its linearised loop."""
+def lock_spectra(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
+    """Output phase noise of each source in lock (dBc/Hz on linear.noise_grid()), and its linearised loop."""
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, code, ratio)
     record = run_held(held_loop(placed, ratio, band, code, 16, seed=seed, k_p=k_p, k_i=k_i),
@@ -348,10 +348,19 @@ def lock_noise(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
     }
     grid = linear.noise_grid()
     parts = linear.output_noise(loop, grid, sources, ratio)
+    return {"band": band, "sigma_ui": sigma, "k_dco_hz": k_dco, "f_out_hz": f_out, "loop": loop,
+            "grid": grid, "parts": parts}
+
+
+def lock_noise(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
+    """Jitter at the sampler in lock, with every noise source on, and its linearised loop."""
+    spectra = lock_spectra(parameters, ratio, code, seed, k_p, k_i)
+    loop, grid, parts, f_out = spectra["loop"], spectra["grid"], spectra["parts"], spectra["f_out_hz"]
+    sigma, k_dco = spectra["sigma_ui"], spectra["k_dco_hz"]
     total = 10 * np.log10(sum(10 ** (level / 10) for level in parts.values()))
     at_1mhz = {name: float(np.interp(np.log(1e6), np.log(grid), level)) for name, level in parts.items()}
     return {
-        "ratio": ratio, "code": code, "band": band, "sigma_ui": sigma,
+        "ratio": ratio, "code": code, "band": spectra["band"], "sigma_ui": sigma,
         "sigma_ps": sigma / f_out * 1e12, "k_bb": loop.k_bb, "k_dco_mhz": k_dco / 1e6,
         "bandwidth_mhz": loop.bandwidth_hz() / 1e6, "peaking_db": loop.peaking_db(),
         "jitter_rms_ps": linear.integrated_jitter_s(grid, total, f_out) * 1e12,

@@ -11,27 +11,45 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from dco_post import tuning_table  # noqa: E402
+RANGE_GHZ = (2.9, 4.6)
+
+
+def read_tuning(run):
+    """Frequency of every band at fine 0 and at fine 63 (Hz), from a dco bench run folder or its table."""
+    from dco_post import tuning_table
+
+    path = Path(run)
+    return tuning_table(path if path.is_file() else path / "dco_tuning.txt")
+
+
+def label(run):
+    path = Path(run)
+    return (path.parent if path.is_file() else path).name
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the DCO tuning table of a dco bench run.")
-    parser.add_argument("table", help="dco_tuning.txt from the dco bench run at tt")
-    parser.add_argument("--output", default=str(ROOT / "doc" / "img" / "dco_tuning_tt.png"))
+    parser = argparse.ArgumentParser(description="Plot the DCO tuning curves of dco bench runs.")
+    parser.add_argument("runs", nargs="+", help="dco bench run folders, one a corner (spec/dco/CORNER)")
+    parser.add_argument("--output", default=str(ROOT / "doc" / "img" / "dco_tuning.png"))
     args = parser.parse_args()
 
-    f_low, f_high = tuning_table(args.table)
-    bands = range(len(f_low))
-
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.plot(bands, f_low / 1e9, label="fine 0", linewidth=1)
-    axes.plot(bands, f_high / 1e9, label="fine 63", linewidth=1)
-    axes.axhspan(2.9, 4.6, color="0.9", label="2.9 to 4.6 GHz")
+    axes.axhspan(*RANGE_GHZ, color="0.9", label=f"{RANGE_GHZ[0]:g} to {RANGE_GHZ[1]:g} GHz")
+    names = []
+    for index, run in enumerate(args.runs):
+        f_low, f_high = read_tuning(run)
+        name = label(run)
+        names.append(name)
+        colour = f"C{index}"
+        bands = range(len(f_low))
+        axes.plot(bands, f_low / 1e9, color=colour, linewidth=1, label=f"{name}, fine 0")
+        axes.plot(bands, f_high / 1e9, color=colour, linewidth=1, linestyle="--", label=f"{name}, fine 63")
+
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("DCO tuning, transistors, dco bench at tt", fontsize=10)
+    axes.set_title(f"DCO tuning, transistors, dco bench at {', '.join(names)}", fontsize=10)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2, loc="upper left")
     figure.tight_layout()
 
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
