@@ -1,4 +1,5 @@
 import argparse
+import io
 import json
 import re
 import sys
@@ -6,6 +7,7 @@ from pathlib import Path
 
 import matplotlib
 import numpy as np
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -96,13 +98,17 @@ def main():
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title(f"model, block-bench parameters at {corner}, N = {ratio}, code {code:g}\n"
                    "random jitter estimated from simulated sensitivities, rms 10 kHz to 100 MHz", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
+    axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
 
     output = Path(args.output) if args.output else ROOT / "doc" / "img" / f"noise_{corner}.png"
     output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
+
+    # Many overlapping antialiased curves; a 64-colour palette keeps the file small.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(output, optimize=True)
     return 0
 
 
