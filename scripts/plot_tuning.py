@@ -1,8 +1,10 @@
 import argparse
+import io
 import sys
 from pathlib import Path
 
 import matplotlib
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -52,8 +54,11 @@ def main():
     axes.legend(fontsize=7, ncol=2, loc="upper left")
     figure.tight_layout()
 
+    # a 64-colour palette keeps six antialiased curves well under 60 kB
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.output)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(args.output, optimize=True)
     return 0
 
 

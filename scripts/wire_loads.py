@@ -15,7 +15,6 @@ LIMITS = "signoff/echlock.limits.toml"
 # Longest first, so that the lock runs do not start last.
 BENCHES = ("lock", "model", "dco", "mismatch")
 CWIRE = "0.3e-15"
-BASE_CWIRE = "0.15e-15"
 
 
 # ROWS AND CORNERS
@@ -170,7 +169,7 @@ def build_table(rows, baseline, baseline_values, out_root, wire_values, statuses
     lines = [
         "# Doubled wire loads",
         "",
-        f"| Row | Corner | Limit | Unit | {BASE_CWIRE} F | Margin | {CWIRE} F | Margin | Margin change "
+        "| Row | Corner | Limit | Unit | 0.15 fF | Margin | 0.3 fF | Margin | Margin change "
         "| Run at 0.15 fF | Run at 0.3 fF |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
@@ -194,10 +193,11 @@ def build_table(rows, baseline, baseline_values, out_root, wire_values, statuses
               for (bench, corner), status in statuses.items() if status != 0]
     lines += [
         "",
-        f"Every local net carries {BASE_CWIRE} F in the first column and {CWIRE} F in the second "
-        "(`signoff sim --at cwire=0.3e-15`). A margin is in the row's unit and positive when the row is met. "
-        "Rows on dco, mismatch and lock figures are transistor runs; rows on model figures are the model "
-        "on block-bench parameters, and its integrated jitter is an estimate from simulated noise sensitivities.",
+        "The wire load on every local net is 0.15 fF in the whole signoff run and 0.3 fF in the study runs "
+        f"(`signoff sim --at cwire={CWIRE}`). A margin is in the row's unit and positive when the row is met. "
+        "The dco, mismatch and lock figures come from transistor runs (schematic). The model figures come from "
+        "the model on block-bench parameters, and its integrated jitter is an estimate from simulated noise "
+        "sensitivities.",
         "",
     ]
     if failed:
