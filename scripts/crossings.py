@@ -25,6 +25,7 @@ PASSIVES = ("rscale", "cscale")
 
 BLOCKS = ("dco", "sampler", "counter", "outbuf")
 DCO_ROWS = ("range_low", "range_high", "band_overlap")
+DCO_SHOWN = ("fine_step_mhz", "fine_span_over_band_step")     # printed when the bench has them, not judged
 
 SAMPLER_DECISIONS = ("resolves_lead_2ps", "resolves_lag_2ps", "resolves_lead_10ps", "resolves_lag_10ps")
 
@@ -91,7 +92,8 @@ def need(figures, names):
 # Each returns (key figures, worked, reason).
 
 def judge_counter(figures, limits=None):
-    names = ("count_ok", "count_errors", "fmax_ok_ghz", "search_check_ghz", "search_count_ok")
+    names = ("count_ok", "count_errors", "fmax_ok_ghz", "search_check_ghz", "search_count_ok",
+             "capture_setup_ps", "capture_hold_ps")
     key = need(figures, names)
     reasons = []
     if key["count_ok"] != 1:
@@ -141,6 +143,7 @@ def judge_dco(figures, limits):
             reasons.append(f"{row['name']}: {name} {value:.4g} below {row['min']:g}")
         if "max" in row and value > row["max"]:
             reasons.append(f"{row['name']}: {name} {value:.4g} above {row['max']:g}")
+    key.update({name: figures[name] for name in DCO_SHOWN if name in figures})
     return key, not reasons, "; ".join(reasons)
 
 
@@ -264,18 +267,20 @@ def table(results, root=ROOT):
                      f"| {figures_text(result['figures'])} | {verdict} | {folder} |")
     lines += [
         "",
-        "Every figure is from the block's own bench on transistors (schematic), run once by signoff sim "
-        "with the corner's other settings unchanged. The counter and buffer decks hold no resistor, so "
-        "their passive cases move cscale alone.",
+        "This table is a study. The signoff rows are judged by signoff in CI. Here each block is judged from "
+        "its own printed figures, and every figure comes from the block's own bench on transistors "
+        "(schematic), run once by `signoff sim` with the corner's other settings unchanged.",
         "",
-        "This table is a study. The signoff rows are judged by signoff in CI, and a block is judged here "
-        "from its own printed figures: the counter by count_ok, count_errors and its search check, the "
-        "sampler by early_ok, its four decisions and sampler_failures, the dco by range_low, range_high "
-        f"and band_overlap, and the buffer by outbuf_failures, a swing of at least {OUTBUF_SWING_MIN_PCT:g} % "
-        f"of the supply and a duty cycle of {OUTBUF_DUTY_PCT[0]:g} to {OUTBUF_DUTY_PCT[1]:g} %.",
+        "- counter: count_ok = 1, count_errors = 0 and search_count_ok = 1.",
+        "- sampler: early_ok = 1, all four decisions resolved and sampler_failures = 0.",
+        "- dco: the limits of the rows range_low, range_high and band_overlap. The fine step and the fine "
+        "span over a band step are shown where the bench prints them, and are not judged.",
+        f"- outbuf: outbuf_failures = 0, a swing of at least {OUTBUF_SWING_MIN_PCT:g} % of the supply and a "
+        f"duty cycle of {OUTBUF_DUTY_PCT[0]:g} to {OUTBUF_DUTY_PCT[1]:g} % at both frequencies.",
         "",
-        "The counter bench picks its search check frequency from the supply, so the fast and hot case at "
-        "0.665 V checks the slow corner's frequency.",
+        "The counter and buffer decks hold no resistor, so their passive cases move cscale alone. The counter "
+        "bench picks its search check frequency from the supply, so at 0.665 V the fast and hot case checks "
+        "the slow corner's frequency.",
         "",
     ]
     return "\n".join(lines)
