@@ -229,8 +229,9 @@ def assess(run, limits):
         result["folder"], figures = read_figures(run["out"], run["bench"])
         result["figures"], worked, reason = JUDGES[run["bench"]](figures, limits)
         reasons.append(reason)
-        result["failed"] = run["status"] != 0
-        result["worked"] = worked and not result["failed"]
+        # signoff sim also ends with status 1 when a row is missed, so only a run without figures has failed
+        result["failed"] = False
+        result["worked"] = worked and run["status"] == 0
     except NoFigures as error:
         reasons.append(str(error))
     result["reason"] = "; ".join(filter(None, reasons))

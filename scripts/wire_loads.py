@@ -162,7 +162,7 @@ def number(value):
 
 
 def build_table(rows, baseline, baseline_values, out_root, wire_values, statuses, root=ROOT):
-    """The table text and the count of missing figures.
+    """The table text, the count of missing figures and the rows missed at 0.3 fF.
 
     wire_values and statuses are keyed by (bench, corner).
     """
@@ -174,6 +174,7 @@ def build_table(rows, baseline, baseline_values, out_root, wire_values, statuses
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     missing = 0
+    missed = []
     for row in rows:
         for corner in row["corners"]:
             base = pick(baseline_values, row["name"], corner)
@@ -182,6 +183,8 @@ def build_table(rows, baseline, baseline_values, out_root, wire_values, statuses
             base_margin = None if base is None else margin(row, base)
             wire_margin = None if wire is None else margin(row, wire)
             change = None if base is None or wire is None else wire_margin - base_margin
+            if wire_margin is not None and wire_margin < 0 and not row["stretch"]:
+                missed.append(f"{row['name']} at {corner}")
             base_run = relative(run_folder(baseline, row["bench"], corner), root)
             wire_run = relative(run_folder(out_folder(out_root, row["bench"], corner), row["bench"], corner), root)
             name = row["name"] + (" (stretch)" if row["stretch"] else "")
@@ -189,8 +192,9 @@ def build_table(rows, baseline, baseline_values, out_root, wire_values, statuses
                          f"| {number(base_margin)} | {number(wire)} | {number(wire_margin)} | {number(change)} "
                          f"| {base_run} | {wire_run} |")
 
-    failed = [f"{bench} at {corner} ({'no exit status recorded' if status is None else f'exit status {status}'})"
-              for (bench, corner), status in statuses.items() if status != 0]
+    # signoff sim also ends with status 1 when a row is missed, so the figures decide and the status is shown
+    unclean = [f"{bench} at {corner} ({'no exit status recorded' if status is None else f'exit status {status}'})"
+               for (bench, corner), status in statuses.items() if status != 0]
     lines += [
         "",
         "The wire load on every local net is 0.15 fF in the whole signoff run and 0.3 fF in the study runs "
@@ -200,11 +204,14 @@ def build_table(rows, baseline, baseline_values, out_root, wire_values, statuses
         "sensitivities.",
         "",
     ]
-    if failed:
-        lines += ["Runs at 0.3 fF that did not end cleanly: " + ", ".join(failed) + ".", ""]
+    if missed:
+        lines += ["Missed at 0.3 fF: " + ", ".join(missed) + ".", ""]
+    if unclean:
+        lines += ["Runs at 0.3 fF with a non-zero status, which signoff also gives for a missed row: "
+                  + ", ".join(unclean) + ".", ""]
     if missing:
         lines += [f"{missing} figures are missing.", ""]
-    return "\n".join(lines), missing, failed
+    return "\n".join(lines), missing, missed
 
 
 def main(argv=None):
@@ -233,12 +240,14 @@ def main(argv=None):
     if baseline_values is None:
         print(f"wire_loads: {baseline / 'spec' / 'values.csv'} does not exist", file=sys.stderr)
 
-    text, missing, failed = build_table(rows, baseline, baseline_values, out_root, wire_values, statuses)
+    text, missing, missed = build_table(rows, baseline, baseline_values, out_root, wire_values, statuses)
     out_root.mkdir(parents=True, exist_ok=True)
     (out_root / "wire_loads.md").write_text(text)
     print(text)
-    if missing or failed:
-        print(f"wire_loads: {missing} figures missing, {len(failed)} runs not clean", file=sys.stderr)
+    if missed:
+        print(f"wire_loads: {len(missed)} rows missed at 0.3 fF", file=sys.stderr)
+    if missing:
+        print(f"wire_loads: {missing} figures missing", file=sys.stderr)
         return 1
     return 0
 

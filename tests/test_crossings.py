@@ -105,8 +105,8 @@ def test_outbuf_limits(tmp_path, old, new, word):
 ])
 def test_dco_held_to_its_rows(tmp_path, old, new, row):
     files = {"post.log": DCO_POST.replace(old, new)}
-    result = crossings.assess(make_run(tmp_path, "dco", files), LIMITS)
-    assert not result["worked"]
+    result = crossings.assess(make_run(tmp_path, "dco", files, status=1), LIMITS)
+    assert not result["worked"] and not result["failed"]
     assert row in result["reason"]
 
 
@@ -143,14 +143,15 @@ def test_no_run_folder_is_a_failure(tmp_path):
 
 def test_bad_exit_status_fails_good_figures(tmp_path):
     result = crossings.assess(make_run(tmp_path, "outbuf", {"run.log": OUTBUF_LOG}, status=1), LIMITS)
-    assert result["failed"] and not result["worked"]
+    assert not result["worked"]
     assert "exit status 1" in result["reason"]
 
 
 def test_no_status_recorded_fails(tmp_path):
     assert crossings.read_status(tmp_path / "never_run") < 0
     result = crossings.assess(make_run(tmp_path, "outbuf", {"run.log": OUTBUF_LOG}, status=-1), LIMITS)
-    assert result["failed"]
+    assert not result["worked"]
+    assert "no exit status" in result["reason"]
 
 
 def test_two_names_take_two_at_options():

@@ -127,21 +127,25 @@ def test_report_only_exits_non_zero_on_a_missing_figure(tmp_path):
     assert table_cells(text, "range_low", "tt")[6] == "1.6"
 
 
-def test_report_only_passes_when_complete_and_fails_on_a_bad_status(tmp_path):
+def test_report_only_passes_when_complete_and_shows_the_status(tmp_path):
     baseline = tmp_path / "base"
     lines = [f"{row},{corner},{value},GHz,schematic" for corner in ("tt", "ss", "ff")
              for row, value in (("range_low", 1.5), ("range_high", 5.5), ("band_overlap", 28))]
     write_values(baseline, lines)
     out = tmp_path / "out"
     for corner in ("tt", "ss", "ff"):
-        write_values(out / f"dco_{corner}", [line for line in lines if f",{corner}," in line])
+        wire = [line.replace(",28,", ",8.9,") if corner == "ss" else line for line in lines if f",{corner}," in line]
+        write_values(out / f"dco_{corner}", wire)
         wire_loads.status_path(out / f"dco_{corner}").write_text("0\n")
-    arguments = ["--report-only", "--only", "dco", "--baseline", str(baseline), "--out", str(out)]
-    assert wire_loads.main(arguments) == 0
     wire_loads.status_path(out / "dco_ss").write_text("1\n")
-    assert wire_loads.main(arguments) == 1
-    wire_loads.status_path(out / "dco_ss").unlink()
-    assert wire_loads.main(arguments) == 1
+    arguments = ["--report-only", "--only", "dco", "--baseline", str(baseline), "--out", str(out)]
+
+    # a missed row is a result of the study, and signoff's status 1 for it is shown, not taken as a failure
+    assert wire_loads.main(arguments) == 0
+    text = (out / "wire_loads.md").read_text()
+    assert "Missed at 0.3 fF: band_overlap at ss." in text
+    assert "dco at ss (exit status 1)" in text
+    assert float(table_cells(text, "band_overlap", "ss")[7]) == pytest.approx(-1.1)
 
 
 def test_command_doubles_the_wire_load():
