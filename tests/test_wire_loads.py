@@ -81,6 +81,11 @@ def test_garbled_value_is_missing(tmp_path):
     assert wire_loads.pick(values, "range_low", "tt") is None
     assert wire_loads.pick(values, "range_high", "tt") is None
 
+    # signoff writes a run with --at as the corner and its setting
+    swept = {("range_low", "ss cwire=3e-16"): 1.42}
+    assert wire_loads.pick(swept, "range_low", "ss") == 1.42
+    assert wire_loads.pick(swept, "range_low", "tt") is None
+
 
 def test_garbled_header_fails(tmp_path):
     (tmp_path / "values.csv").write_text("name,value\nrange_low,1.4\n")
