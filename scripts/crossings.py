@@ -131,19 +131,30 @@ def judge_outbuf(figures, limits=None):
     return key, not reasons, "; ".join(reasons)
 
 
-def judge_dco(figures, limits):
-    """The dco against the limits of the rows that its bench feeds, by their own figure names."""
+def signoff_verdicts(out, limits, names):
+    """signoff's own status of each named row, from the table that signoff sim leaves."""
+    path = Path(out) / "spec" / "table.md"
+    if not path.is_file():
+        raise NoFigures(f"{path} is missing")
+    statuses = {}
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8 and cells[0] not in ("Row", "---"):
+            statuses[cells[0]] = cells[7]
+    verdicts = {}
+    for name in names:
+        about = limits[name]["about"]
+        if about not in statuses:
+            raise NoFigures(f"{path} has no row {name}")
+        verdicts[name] = statuses[about]
+    return verdicts
+
+
+def judge_dco(figures, limits, verdicts):
+    """The dco by signoff's verdicts on the rows that its bench feeds."""
     rows = [limits[name] for name in DCO_ROWS]
     key = need(figures, [row["figure"].split(".", 1)[1] for row in rows])
-    reasons = []
-    for row in rows:
-        name = row["figure"].split(".", 1)[1]
-        value = key[name]
-        if "min" in row and value < row["min"]:
-            reasons.append(f"{row['name']}: {name} {value:.4g} below {row['min']:g}")
-        if "max" in row and value > row["max"]:
-            reasons.append(f"{row['name']}: {name} {value:.4g} above {row['max']:g}")
-    key.update({name: figures[name] for name in DCO_SHOWN if name in figures})
+    reasons = [f"{name}: {status}" for name, status in verdicts.items() if not status.startswith("met")]
     return key, not reasons, "; ".join(reasons)
 
 
@@ -227,7 +238,11 @@ def assess(run, limits):
     reasons = [status_text(run["status"])]
     try:
         result["folder"], figures = read_figures(run["out"], run["bench"])
-        result["figures"], worked, reason = JUDGES[run["bench"]](figures, limits)
+        if run["bench"] == "dco":
+            verdicts = signoff_verdicts(run["out"], limits, DCO_ROWS)
+            result["figures"], worked, reason = judge_dco(figures, limits, verdicts)
+        else:
+            result["figures"], worked, reason = JUDGES[run["bench"]](figures, limits)
         reasons.append(reason)
         # signoff sim also ends with status 1 when a row is missed, so only a run without figures has failed
         result["failed"] = False
@@ -274,8 +289,9 @@ def table(results, root=ROOT):
         "",
         "- counter: count_ok = 1, count_errors = 0 and search_count_ok = 1.",
         "- sampler: early_ok = 1, all four decisions resolved and sampler_failures = 0.",
-        "- dco: the limits of the rows range_low, range_high and band_overlap. The fine step and the fine "
-        "span over a band step are shown where the bench prints them, and are not judged.",
+        "- dco: signoff's own status of the rows range_low, range_high and band_overlap in the run's "
+        "table. The fine step, the fine span over a band step and the count of disordered bands are shown "
+        "where the bench prints them, and are not judged.",
         f"- outbuf: outbuf_failures = 0, a swing of at least {OUTBUF_SWING_MIN_PCT:g} % of the supply and a "
         f"duty cycle of {OUTBUF_DUTY_PCT[0]:g} to {OUTBUF_DUTY_PCT[1]:g} % at both frequencies.",
         "",

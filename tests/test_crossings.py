@@ -47,10 +47,22 @@ fine_step_mhz = 2.1
 """
 
 
-def make_run(tmp_path, bench, files, status=0, name="ss_temp_-40.0"):
+def signoff_table(statuses=None):
+    """A table as signoff sim leaves it, every dco row met unless statuses says otherwise."""
+    statuses = dict({name: "met on the schematic" for name in crossings.DCO_ROWS}, **(statuses or {}))
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, status in statuses.items():
+        lines.append(f"| {LIMITS[name]['about']} | x | 1 | u | ss | 1 | 1 | {status} |")
+    return "\n".join(lines) + "\n"
+
+
+def make_run(tmp_path, bench, files, status=0, name="ss_temp_-40.0", table=None):
     out = tmp_path / f"{bench}_case"
     folder = out / "spec" / bench / name
     folder.mkdir(parents=True)
+    if bench == "dco":
+        (out / "spec" / "table.md").write_text(signoff_table() if table is None else table)
     for file_name, text in files.items():
         (folder / file_name).write_text(text)
     return {"bench": bench, "case": "slow_cold", "corner": "ss", "settings": {"temp": "-40"},
@@ -98,16 +110,25 @@ def test_outbuf_limits(tmp_path, old, new, word):
     assert word in result["reason"]
 
 
-@pytest.mark.parametrize("old, new, row", [
-    ("fmin_ghz = 1.44", "fmin_ghz = 2.95", "range_low"),
-    ("fmax_ghz = 5.82", "fmax_ghz = 4.5", "range_high"),
-    ("overlap_min_pct = 28.7", "overlap_min_pct = 9.5", "band_overlap"),
-])
-def test_dco_held_to_its_rows(tmp_path, old, new, row):
-    files = {"post.log": DCO_POST.replace(old, new)}
-    result = crossings.assess(make_run(tmp_path, "dco", files, status=1), LIMITS)
+@pytest.mark.parametrize("row", ["range_low", "range_high", "band_overlap"])
+def test_dco_held_to_signoff_verdicts(tmp_path, row):
+    table = signoff_table({row: "missed on the schematic"})
+    result = crossings.assess(make_run(tmp_path, "dco", {"post.log": DCO_POST}, status=1, table=table), LIMITS)
     assert not result["worked"] and not result["failed"]
     assert row in result["reason"]
+
+
+def test_dco_without_signoff_table_fails(tmp_path):
+    run = make_run(tmp_path, "dco", {"post.log": DCO_POST})
+    (run["out"] / "spec" / "table.md").unlink()
+    result = crossings.assess(run, LIMITS)
+    assert result["failed"] and not result["worked"]
+
+
+def test_dco_table_missing_a_row_fails(tmp_path):
+    table = "\n".join(line for line in signoff_table().splitlines() if LIMITS["band_overlap"]["about"] not in line)
+    result = crossings.assess(make_run(tmp_path, "dco", {"post.log": DCO_POST}, table=table), LIMITS)
+    assert result["failed"] and "band_overlap" in result["reason"]
 
 
 def test_dco_limits_come_from_the_rows():
