@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from echlock.tuning import summarise
+from echlock.tuning import disordered_steps, fine_linearity, summarise
 
 GHZ = 1e9
 
@@ -105,3 +105,55 @@ def test_rejects_target_outside_every_band():
         summarise(LATE_LOW, LATE_HIGH)
     with pytest.raises(ValueError):
         summarise(LATE_LOW, LATE_HIGH, target_hz=2.9 * GHZ)
+
+
+# BAND ORDER
+
+def test_disordered_steps_at_either_end_of_the_fine_range():
+    low = [3.0 * GHZ, 3.3 * GHZ, 3.6 * GHZ, 3.9 * GHZ]
+    high = [3.4 * GHZ, 3.7 * GHZ, 4.0 * GHZ, 4.3 * GHZ]
+    assert disordered_steps(low, high) == 0
+    # band 2 falls below band 1 at fine 0 only, then at the top code only
+    assert disordered_steps([3.0 * GHZ, 3.3 * GHZ, 3.29 * GHZ, 3.9 * GHZ], high) == 1
+    assert disordered_steps(low, [3.4 * GHZ, 3.7 * GHZ, 3.69 * GHZ, 4.3 * GHZ]) == 1
+    # a repeated frequency counts, and so does every step of a swapped pair
+    assert disordered_steps([3.0 * GHZ, 3.3 * GHZ, 3.3 * GHZ, 3.9 * GHZ], high) == 1
+    assert disordered_steps([3.3 * GHZ, 3.0 * GHZ, 3.6 * GHZ, 3.9 * GHZ],
+                            [3.7 * GHZ, 3.4 * GHZ, 4.0 * GHZ, 4.3 * GHZ]) == 1
+    assert disordered_steps(low[::-1], high[::-1]) == 3
+    with pytest.raises(ValueError):
+        disordered_steps(low, high[:-1])
+
+
+# FINE LINEARITY
+
+CODES = [0, 4, 9, 14, 19]
+
+
+def test_fine_linearity_known_slopes():
+    # 2, 1.5 and 0.5 MHz a code from code 4 on
+    f = [4.300e9, 4.308e9, 4.318e9, 4.3255e9, 4.328e9]
+    result = fine_linearity(CODES, f, first=4, last=19)
+    assert result["ratio"] == pytest.approx(4.0)
+    assert result["first_hz"] == pytest.approx(2e6)
+    assert result["last_hz"] == pytest.approx(0.5e6)
+    assert result["largest_code"] == 4 and result["smallest_code"] == 14
+
+
+def test_fine_linearity_either_order_of_extremes():
+    # the flat interval first and the steep one last gives the same ratio
+    f = [4.300e9, 4.3025e9, 4.305e9, 4.3125e9, 4.3225e9]
+    result = fine_linearity(CODES, f, first=4, last=19)
+    assert result["ratio"] == pytest.approx(4.0)
+    assert result["largest_code"] == 14 and result["smallest_code"] == 4
+    # the interval after code 14 does not count up to code 14
+    assert fine_linearity(CODES, f, first=4, last=14)["ratio"] == pytest.approx(3.0)
+
+
+def test_fine_linearity_refuses_a_falling_curve():
+    with pytest.raises(ValueError, match="code 9"):
+        fine_linearity(CODES, [4.300e9, 4.308e9, 4.318e9, 4.317e9, 4.328e9], first=4, last=19)
+    with pytest.raises(ValueError):
+        fine_linearity(CODES[:3], [4.3e9, 4.31e9, 4.32e9], first=4, last=19)
+    with pytest.raises(ValueError):
+        fine_linearity(CODES, [4.3e9, 4.31e9, math.nan, 4.33e9, 4.34e9], first=4, last=19)

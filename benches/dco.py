@@ -1,0 +1,218 @@
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from echlock import blocks, tuning, waves  # noqa: E402
+
+DECK = ROOT / "benches" / "dco.sp"
+
+BAND_BITS = 7
+BANDS = 1 << BAND_BITS
+FINE_TOP = 63
+WORKERS = 4
+TARGET_HZ = 4.5e9
+
+# FINE SWEEP
+# Band 96 runs near 4.3 GHz at tt. The sweep codes split the thermometer bits into the
+# groups that the deck drives, so codes outside this list cannot be set.
+SWEEP_BAND = 96
+SWEEP_CODES = [0] + list(range(4, 60, 5)) + [FINE_TOP]
+SLOPE_FIRST = 4
+SLOPE_LAST = 59
+
+# POINT TIMING
+# A point holds two periods of its band at the slowest corner after its settling time,
+# which gives two edges of each polarity on ring node n1, and a sweep point three. The
+# bounds lie about 30 % above the ss periods of the first junction cells, so a slower
+# cell or doubled wire loads still fit.
+START_TIME = 0.8e-9
+SETTLE_TIME = blocks.SETTLE_TIME
+SLOW_PERIOD_BAND0 = 900e-12
+SLOW_PERIOD_TOP = 250e-12
+MIN_WINDOW = 0.4e-9
+STEPS = [4e-12, 2.5e-12, 2e-12]     # each where the one before stops short
+
+
+# SCHEDULE
+
+def worker_points(worker):
+    """(band, fine) points of one worker: its bands in order at fine 0 and the top code."""
+    per_worker = BANDS // WORKERS
+    points = []
+    for band in range(worker * per_worker, (worker + 1) * per_worker):
+        codes = SWEEP_CODES if band == SWEEP_BAND else [0, FINE_TOP]
+        points += [(band, code) for code in codes]
+    return points
+
+
+def point_times(points, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):
+    """Start and stop of every point; the first starts after the warm-up."""
+    bands = np.array([band for band, _ in points], dtype=float)
+    swept = {band for band in bands if np.count_nonzero(bands == band) > 2}
+    sweep = np.isin(bands, list(swept))
+    slowest = bounds[0] + (bounds[1] - bounds[0]) * bands / (BANDS - 1)
+    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, np.where(sweep, 3.05, 2.05) * slowest)
+    stops = START_TIME + np.cumsum(lengths)
+    return stops - lengths, stops
+
+
+def code_levels(points):
+    """Logic level of each band bit and each fine group at every point."""
+    bands = np.array([band for band, _ in points])
+    fines = np.array([fine for _, fine in points])
+    if np.any((bands < 0) | (bands >= BANDS)):
+        raise ValueError("a band code lies outside the bank")
+    if any(fine not in SWEEP_CODES for fine in fines):
+        raise ValueError(f"fine codes must be among {SWEEP_CODES}")
+    band_levels = [[int(level) for level in (bands >> bit) & 1] for bit in range(BAND_BITS)]
+    fine_levels = [[int(fine >= SWEEP_CODES[group + 1]) for fine in fines]
+                   for group in range(len(SWEEP_CODES) - 1)]
+    return band_levels, fine_levels
+
+
+def read_codes(table, instants, vdd):
+    """The (band, fine) code that the sources hold at each instant."""
+    bits = [waves.levels_at(table["time"], table[f"v(band{bit})"], instants, vdd / 2)
+            for bit in range(BAND_BITS)]
+    bands = sum(level << bit for bit, level in enumerate(bits))
+    groups = np.array([waves.levels_at(table["time"], table[f"v(g{group})"], instants, vdd / 2)
+                       for group in range(len(SWEEP_CODES) - 1)])
+    codes = []
+    for index, band in enumerate(bands):
+        high = int(groups[:, index].sum())
+        if np.any(groups[:high, index] == 0):
+            raise ValueError(f"instant {index}: the fine groups are not a thermometer code")
+        codes.append((int(band), SWEEP_CODES[high]))
+    return codes
+
+
+# ONE RUN
+
+def point_frequencies(table, points, vdd, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):
+    """Ring frequency at each point of a run, after checking that the sources held its codes."""
+    starts, stops = point_times(points, bounds)
+    held = read_codes(table, (starts + SETTLE_TIME + stops) / 2, vdd)
+    if held != list(points):
+        wrong = next(index for index, code in enumerate(held) if code != points[index])
+        raise ValueError(f"point {wrong}: the sources hold {held[wrong]}, the schedule says {points[wrong]}")
+    return 1 / blocks.point_periods(table, starts, stops, vdd)
+
+
+def run_worker(folder, header, netlist, vdd, points, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):
+    """Frequencies of one worker's points, its CPU seconds and the time step that ran through."""
+    folder = Path(folder)
+    starts, stops = point_times(points, bounds)
+    band_levels, fine_levels = code_levels(points)
+    values = {"HEADER": header, "NETLIST": netlist, "CELLS": ROOT / "cells", "STOP": f"{stops[-1]:.6e}"}
+    values.update({f"BAND{bit}": blocks.pwl(levels, starts, vdd) for bit, levels in enumerate(band_levels)})
+    values.update({f"FINE{group}": blocks.pwl(levels, starts, vdd) for group, levels in enumerate(fine_levels)})
+
+    seconds = 0.0
+    for step in STEPS:
+        # a stale record must never stand in for this attempt's
+        (folder / "dco.txt").unlink(missing_ok=True)
+        try:
+            seconds += blocks.ngspice(folder, blocks.fill(DECK, dict(values, STEP=f"{step:.3e}")), "dco", "dco_done")
+            table = blocks.finished(read_record(folder / "dco.txt"), stops[-1])
+            break
+        except blocks.RunFailed as error:
+            seconds += error.cpu_s
+            if "imestep too small" not in str(error) and "stopped at" not in str(error) or step == STEPS[-1]:
+                raise blocks.RunFailed(str(error), seconds) from None
+    try:
+        frequencies = point_frequencies(table, points, vdd, bounds)
+    except ValueError as error:
+        raise blocks.RunFailed(f"{folder}: {error}", seconds) from None
+    return frequencies, seconds, step
+
+
+def read_record(path):
+    try:
+        return waves.read_table(path)
+    except ValueError as error:
+        raise blocks.RunFailed(str(error)) from None
+
+
+# WHOLE TABLE
+
+def assemble(plans, frequencies):
+    """Band table (f at fine 0 and at the top code) and sweep from every worker's points."""
+    found = {}
+    for points, values in zip(plans, frequencies):
+        if len(points) != len(values):
+            raise ValueError(f"{len(points)} points and {len(values)} frequencies")
+        for point, value in zip(points, values):
+            if point in found:
+                raise ValueError(f"point {point} is measured twice")
+            found[point] = float(value)
+    missing = [(band, code) for band in range(BANDS) for code in (0, FINE_TOP) if (band, code) not in found]
+    if missing:
+        raise ValueError(f"{len(missing)} points of the band table are missing, first {missing[0]}")
+    f_low = np.array([found[(band, 0)] for band in range(BANDS)])
+    f_high = np.array([found[(band, FINE_TOP)] for band in range(BANDS)])
+    sweep = [found[(SWEEP_BAND, code)] for code in SWEEP_CODES if (SWEEP_BAND, code) in found]
+    return f_low, f_high, np.array(sweep)
+
+
+def environment():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path or not Path(path).is_file():
+            raise blocks.RunFailed(f"${name} names no file ({path!r})")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise blocks.RunFailed("$SIGNOFF_VDD is not set to a number") from None
+    return folder, header, netlist, vdd
+
+
+def main():
+    began = time.monotonic()
+    try:
+        folder, header, netlist, vdd = environment()
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            plans = [worker_points(worker) for worker in range(WORKERS)]
+            futures = [pool.submit(run_worker, folder / f"worker{worker}", header, netlist, vdd, points)
+                       for worker, points in enumerate(plans)]
+            results = [future.result() for future in futures]
+        f_low, f_high, sweep = assemble(plans, [result[0] for result in results])
+        figures = tuning.summarise(f_low, f_high, target_hz=TARGET_HZ, fine_units=FINE_TOP)
+        linearity = tuning.fine_linearity(SWEEP_CODES, sweep, SLOPE_FIRST, SLOPE_LAST)
+        disordered = tuning.disordered_steps(f_low, f_high)
+    except (blocks.RunFailed, ValueError) as error:
+        print(f"dco bench: {error}", file=sys.stderr)
+        return 1
+
+    tuning.write_table(folder / "dco_tuning.txt", f_low, f_high)
+    (folder / "dco_fine.txt").write_text(
+        f"band {SWEEP_BAND}\ncode f_hz\n" + "".join(f"{code} {f:.9e}\n" for code, f in zip(SWEEP_CODES, sweep)))
+
+    for name in ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "fine_step_mhz", "fine_span_over_band_step"):
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"bands_disordered = {disordered}")
+    print(f"fine_slope_ratio = {linearity['ratio']:.6g}")
+    print(f"fine_slope_first_mhz = {linearity['first_hz'] / 1e6:.6g}")
+    print(f"fine_slope_last_mhz = {linearity['last_hz'] / 1e6:.6g}")
+    print(f"points = {sum(len(points) for points in plans)}")
+    cpu = sum(result[1] for result in results)
+    steps = sorted({result[2] for result in results})
+    print(f"# worst overlap at bands {figures['overlap_min_band']}/{figures['overlap_min_band'] + 1}, "
+          f"worst fine span over band step at band {figures['fine_span_worst_band']}, "
+          f"4.5 GHz in band {figures['band_at_target']}; fine sweep in band {SWEEP_BAND}, steepest from code "
+          f"{linearity['largest_code']}, flattest from code {linearity['smallest_code']}; "
+          f"{WORKERS} ngspice runs, {cpu:.0f} s of CPU, {time.monotonic() - began:.0f} s wall, "
+          f"step {', '.join(f'{step * 1e12:g} ps' for step in steps)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

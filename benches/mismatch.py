@@ -1,0 +1,208 @@
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dco  # noqa: E402
+from echlock import blocks, tuning  # noqa: E402
+
+SEEDS = range(1, 9)
+SIGMA_V = 0.025
+JOBS = 8                # ngspice processes at once, over every seed
+PARTS = 4               # runs a seed
+
+# A positive delvtrand raises the drain current of either device type, so it lowers
+# |Vth| (one-device DC run on the tt card at 25 mV). The sign does not matter for a
+# zero-mean draw.
+OFFSET = "delvtrand"
+
+# The row holds at tt alone, where band 0 runs near 510 ps and the top band near
+# 130 ps, so each point is sized on those periods with about 25 % margin. At a slow
+# corner the windows would hold too few edges and the run fails.
+BOUNDS = (650e-12, 170e-12)
+
+
+# NETLIST WITH OFFSETS
+
+def code_of(line):
+    """A line without its inline comment."""
+    match = re.search(r";|(?<=\s)\$|//", line)
+    return line[:match.start()] if match else line
+
+
+def statements(text):
+    """The netlist as statements, each a list of lines: a first line with its + lines.
+
+    Comment and blank lines stand alone. A + line joins the last statement that is
+    not a comment, as ngspice reads it.
+    """
+    groups, last = [], None
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if line.startswith("+"):
+            if last is None:
+                raise ValueError(f"line {number}: a continuation with no statement before it")
+            groups[last].append(line)
+        else:
+            groups.append([line])
+            if stripped and not stripped.startswith("*"):
+                last = len(groups) - 1
+    return groups
+
+
+def words(statement):
+    return " ".join(code_of(line).lstrip("+") for line in statement).split()
+
+
+def with_offset(statement, value):
+    """The device statement with the offset added to its last line, before any comment."""
+    if any(word.lower().startswith(OFFSET + "=") for word in words(statement)):
+        raise ValueError(f"{words(statement)[0]} already carries {OFFSET}")
+    last = statement[-1]
+    code = code_of(last).rstrip()
+    return statement[:-1] + [f"{code} {OFFSET}={value * 1e3:.4f}m{last[len(code):]}"]
+
+
+def renamed(statement, old, new):
+    """An instance statement calling subcircuit new in place of old."""
+    for index in range(len(statement) - 1, -1, -1):
+        code = code_of(statement[index])
+        found = [match for match in re.finditer(r"\S+", code) if match[0].lower() == old]
+        if found:
+            line = statement[index]
+            return statement[:index] + [line[:found[-1].start()] + new + line[found[-1].end():]] + statement[index + 1:]
+    raise ValueError(f"{old} is not in {' '.join(statement)}")
+
+
+def offset_netlist(text, seed, sigma=SIGMA_V):
+    """The netlist with a threshold offset from a Gaussian on every transistor instance.
+
+    Every subcircuit called more than once is copied under a new name for each call,
+    so that each transistor instance gets its own draw. The subcircuits that no other
+    subcircuit calls keep their names and are taken as called once, as the deck does.
+    A device with m > 1 stands for m unit cells but gets one draw for all of them,
+    which overstates its offset by sqrt(m).
+    """
+    rng = np.random.default_rng(seed)
+    top, definitions, inside = [], {}, None
+    for statement in statements(text):
+        first = words(statement)[:2]
+        keyword = first[0].lower() if first else ""
+        if keyword == ".subckt":
+            if inside is not None or len(first) < 2:
+                raise ValueError(f"a nested or unnamed subcircuit at {statement[0]!r}")
+            inside = first[1].lower()
+            if inside in definitions:
+                raise ValueError(f"subcircuit {inside} is defined twice")
+            definitions[inside] = [statement]
+        elif inside is not None:
+            definitions[inside].append(statement)
+            if keyword == ".ends":
+                inside = None
+        else:
+            if keyword.startswith("n") or keyword.startswith("x"):
+                raise ValueError(f"{first[0]} lies outside every subcircuit")
+            top.append(statement)
+    if inside is not None:
+        raise ValueError(f"subcircuit {inside} has no .ends")
+
+    def callee(statement):
+        names = [word.lower() for word in words(statement)[1:] if "=" not in word]
+        return names[-1] if names and names[-1] in definitions else None
+
+    called = {callee(statement) for body in definitions.values() for statement in body
+              if words(statement) and words(statement)[0].lower().startswith("x")}
+    copies, devices = {}, 0
+    out = [line for statement in top for line in statement]
+    queue = [(name, name) for name in definitions if name not in called]
+    while queue:
+        name, new_name = queue.pop(0)
+        for statement in definitions[name]:
+            first = words(statement)[0].lower() if words(statement) else ""
+            if first == ".subckt":
+                statement = [re.sub(r"^(\s*\S+\s+)\S+", lambda match: match[1] + new_name, statement[0], count=1)] + statement[1:]
+            elif first.startswith("n"):
+                statement = with_offset(statement, rng.normal(0.0, sigma))
+                devices += 1
+            elif first.startswith("x") and callee(statement):
+                child = callee(statement)
+                copies[child] = copies.get(child, 0) + 1
+                queue.append((child, f"{child}_u{copies[child]}"))
+                statement = renamed(statement, child, queue[-1][1])
+            out += statement
+    return "\n".join(out) + "\n", devices
+
+
+# BENCH
+
+def split(points, parts, bounds):
+    """The points cut into parts of about equal simulated time, in order."""
+    starts, stops = dco.point_times(points, bounds)
+    share = (stops - starts).cumsum() / (stops - starts).sum()
+    cuts = [int(np.searchsorted(share, part / parts)) + 1 for part in range(1, parts)]
+    cuts = [cut + cut % 2 for cut in cuts]     # keep a band's two points together
+    edges = [0] + cuts + [len(points)]
+    return [points[begin:end] for begin, end in zip(edges, edges[1:])]
+
+
+def main():
+    began = time.monotonic()
+    try:
+        folder, header, netlist, vdd = dco.environment()
+        text = Path(netlist).read_text()
+        table = [(band, code) for band in range(dco.BANDS) for code in (0, dco.FINE_TOP)]
+        plans = split(table, PARTS, BOUNDS)
+        jobs, devices = {}, set()
+        for seed in SEEDS:
+            seed_folder = folder / f"seed{seed}"
+            seed_folder.mkdir(parents=True, exist_ok=True)
+            offsets, count = offset_netlist(text, seed)
+            devices.add(count)
+            (seed_folder / "cells.spice").write_text(offsets)
+            jobs[seed] = seed_folder
+        # the longest runs go first, so that the last wave is short
+        order = sorted(((seed, part) for seed in SEEDS for part in range(PARTS)),
+                       key=lambda job: -dco.point_times(plans[job[1]], BOUNDS)[1][-1])
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            futures = {job: pool.submit(dco.run_worker, jobs[job[0]] / f"part{job[1]}", header,
+                                        jobs[job[0]] / "cells.spice", vdd, plans[job[1]], BOUNDS)
+                       for job in order}
+            results = {job: future.result() for job, future in futures.items()}
+
+        figures = {}
+        for seed in SEEDS:
+            f_low, f_high, _ = dco.assemble(plans, [results[(seed, part)][0] for part in range(PARTS)])
+            summary = tuning.summarise(f_low, f_high, target_hz=dco.TARGET_HZ, fine_units=dco.FINE_TOP)
+            summary["bands_disordered"] = tuning.disordered_steps(f_low, f_high)
+            tuning.write_table(jobs[seed] / "dco_tuning.txt", f_low, f_high)
+            figures[seed] = summary
+    except (blocks.RunFailed, ValueError, OSError) as error:
+        print(f"mismatch bench: {error}", file=sys.stderr)
+        return 1
+
+    worst = min(SEEDS, key=lambda seed: figures[seed]["overlap_min_pct"])
+    print(f"overlap_min_pct = {figures[worst]['overlap_min_pct']:.6g}")
+    print(f"worst_seed = {worst}")
+    print(f"worst_band = {figures[worst]['overlap_min_band']}")
+    for seed in SEEDS:
+        for name in ("overlap_min_pct", "fmin_ghz", "fmax_ghz"):
+            print(f"seed{seed}_{name} = {figures[seed][name]:.6g}")
+        print(f"seed{seed}_bands_disordered = {figures[seed]['bands_disordered']}")
+    cpu = sum(result[1] for result in results.values())
+    print(f"# {OFFSET} from a Gaussian of {SIGMA_V * 1e3:g} mV one sigma on each of "
+          f"{', '.join(str(count) for count in sorted(devices))} transistor instances, seeds "
+          f"{SEEDS[0]} to {SEEDS[-1]}; worst overlap at bands {figures[worst]['overlap_min_band']}/"
+          f"{figures[worst]['overlap_min_band'] + 1} of seed {worst}; {len(results)} ngspice runs, "
+          f"{cpu:.0f} s of CPU, {time.monotonic() - began:.0f} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+import numpy as np
+import pytest
+
+from benches import dco
+from echlock import blocks, tuning
+
+VDD = 0.7
+STEP = 1e-12
+
+# two bands of the table and part of the sweep band, with known frequencies
+POINTS = [(5, 0), (5, 63), (96, 0), (96, 4), (96, 9), (96, 63), (97, 0), (97, 63)]
+FREQUENCIES = np.array([2.10e9, 2.15e9, 4.20e9, 4.21e9, 4.23e9, 4.35e9, 4.24e9, 4.38e9])
+
+
+def record(points, frequencies, swap=None):
+    """Columns of a worker's record: a sine on n1 at each point's frequency and the drives."""
+    starts, stops = dco.point_times(points)
+    t = np.arange(0, stops[-1] + STEP, STEP)
+    index = np.clip(np.searchsorted(starts, t, side="right") - 1, 0, len(points) - 1)
+    phase = np.cumsum(np.asarray(frequencies)[index]) * STEP
+    driven = list(points)
+    if swap is not None:
+        driven[swap], driven[swap + 1] = driven[swap + 1], driven[swap]
+    band_levels, fine_levels = dco.code_levels(driven)
+    columns = {"time": t, "v(xanalog.xdco.n1)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
+    for bit, levels in enumerate(band_levels):
+        columns[f"v(band{bit})"] = VDD * np.array(levels)[index]
+    for group, levels in enumerate(fine_levels):
+        columns[f"v(g{group})"] = VDD * np.array(levels)[index]
+    return columns
+
+
+def write_record(path, columns, rows=None):
+    data = np.column_stack(list(columns.values()))[:rows]
+    with open(path, "w") as stream:
+        stream.write(" ".join(columns) + "\n")
+        np.savetxt(stream, data, fmt="%.12e")
+
+
+def fake_ngspice(monkeypatch, write):
+    """Stand in for ngspice: write(folder) leaves the record, if any."""
+    def run(folder, deck, name, done):
+        assert "@" not in deck
+        write(folder)
+        return 5.0
+    monkeypatch.setattr(blocks, "ngspice", run)
+
+
+# SCHEDULE AND DRIVES
+
+def test_workers_cover_the_table_once():
+    plans = [dco.worker_points(worker) for worker in range(dco.WORKERS)]
+    assert [len(points) for points in plans] == [64, 64, 64, 64 + len(dco.SWEEP_CODES) - 2]
+    table = [point for points in plans for point in points if point[1] in (0, 63)]
+    assert sorted(table) == [(band, code) for band in range(128) for code in (0, 63)]
+    assert [code for band, code in plans[3] if band == dco.SWEEP_BAND] == dco.SWEEP_CODES
+    assert dco.SWEEP_CODES[:3] == [0, 4, 9] and dco.SWEEP_CODES[-2:] == [59, 63]
+
+
+def test_every_point_holds_two_slow_periods():
+    points = dco.worker_points(0) + dco.worker_points(3)
+    starts, stops = dco.point_times(points)
+    windows = stops - starts - dco.SETTLE_TIME
+    assert windows[0] >= 2 * dco.SLOW_PERIOD_BAND0
+    assert np.all(windows >= dco.MIN_WINDOW)
+    assert np.all(np.diff(starts) > 0)
+
+
+def test_fine_groups_are_a_thermometer():
+    _, fine_levels = dco.code_levels([(0, code) for code in dco.SWEEP_CODES])
+    levels = np.array(fine_levels)
+    assert levels.shape == (13, len(dco.SWEEP_CODES))
+    assert list(levels.sum(axis=0)) == list(range(len(dco.SWEEP_CODES)))
+    with pytest.raises(ValueError):
+        dco.code_levels([(0, 5)])
+    with pytest.raises(ValueError):
+        dco.code_levels([(128, 0)])
+
+
+# PERIOD MEASURE
+
+def test_known_frequencies():
+    frequencies = dco.point_frequencies(record(POINTS, FREQUENCIES), POINTS, VDD)
+    assert np.allclose(frequencies, FREQUENCIES, rtol=1e-4)
+
+
+def test_swapped_drive_fails():
+    with pytest.raises(ValueError, match="point 3"):
+        dco.point_frequencies(record(POINTS, FREQUENCIES, swap=3), POINTS, VDD)
+
+
+def test_worker_reads_its_record(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, lambda folder: write_record(folder / "dco.txt", record(POINTS, FREQUENCIES)))
+    frequencies, seconds, step = dco.run_worker(tmp_path, "h.sp", "n.sp", VDD, POINTS)
+    assert np.allclose(frequencies, FREQUENCIES, rtol=1e-4)
+    assert seconds == 5.0 and step == dco.STEPS[0]
+
+
+def test_missing_short_or_garbled_record_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, lambda folder: None)
+    with pytest.raises(blocks.RunFailed, match="no such file"):
+        dco.run_worker(tmp_path, "h.sp", "n.sp", VDD, POINTS)
+
+    columns = record(POINTS, FREQUENCIES)
+    half = columns["time"].size // 2
+    fake_ngspice(monkeypatch, lambda folder: write_record(folder / "dco.txt", columns, rows=half))
+    with pytest.raises(blocks.RunFailed, match="stopped at"):
+        dco.run_worker(tmp_path, "h.sp", "n.sp", VDD, POINTS)
+
+    def garbled(folder):
+        write_record(folder / "dco.txt", columns)
+        lines = (folder / "dco.txt").read_text().splitlines()
+        lines[100] = lines[100].replace("e", "x", 1)
+        (folder / "dco.txt").write_text("\n".join(lines) + "\n")
+    fake_ngspice(monkeypatch, garbled)
+    with pytest.raises(blocks.RunFailed, match="not a number"):
+        dco.run_worker(tmp_path, "h.sp", "n.sp", VDD, POINTS)
+
+
+def test_stale_record_is_not_read(tmp_path, monkeypatch):
+    write_record(tmp_path / "dco.txt", record(POINTS, FREQUENCIES))
+    fake_ngspice(monkeypatch, lambda folder: None)
+    with pytest.raises(blocks.RunFailed):
+        dco.run_worker(tmp_path, "h.sp", "n.sp", VDD, POINTS)
+
+
+def test_bench_fails_without_its_netlist(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    assert dco.main() == 1
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+# TABLE
+
+def test_assemble_sorts_points_by_band():
+    f_low = 2e9 + 30e6 * np.arange(128)
+    plans = [dco.worker_points(worker) for worker in range(dco.WORKERS)]
+    sweep = {code: 4.3e9 + 2e6 * code for code in dco.SWEEP_CODES}
+    values = [[sweep[code] if band == dco.SWEEP_BAND else f_low[band] + 50e6 * (code == 63)
+               for band, code in points] for points in plans]
+    low, high, swept = dco.assemble(plans[::-1], values[::-1])
+    assert np.array_equal(low[:96], f_low[:96]) and np.array_equal(high[:96], f_low[:96] + 50e6)
+    assert list(swept) == [sweep[code] for code in dco.SWEEP_CODES]
+    with pytest.raises(ValueError, match="missing"):
+        dco.assemble(plans[:3], values[:3])
+    with pytest.raises(ValueError, match="twice"):
+        dco.assemble(plans + plans[:1], values + values[:1])
+
+
+def test_tuning_file_round_trip(tmp_path):
+    f_low = 2e9 + 30e6 * np.arange(128)
+    tuning.write_table(tmp_path / "dco_tuning.txt", f_low, f_low + 50e6)
+    low, high = tuning.read_table(tmp_path / "dco_tuning.txt")
+    assert np.allclose(low, f_low, rtol=1e-9) and np.allclose(high, f_low + 50e6, rtol=1e-9)
+
+    lines = (tmp_path / "dco_tuning.txt").read_text().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(lines[:100]) + "\n")
+    garbled = lines[:51] + ["49 2.0e9 2.1e9"] + lines[52:]
+    (tmp_path / "garbled.txt").write_text("\n".join(garbled) + "\n")
+    for name in ("absent.txt", "short.txt", "garbled.txt"):
+        with pytest.raises(ValueError):
+            tuning.read_table(tmp_path / name)
