@@ -20,8 +20,9 @@ WORKERS = 4
 TARGET_HZ = 4.5e9
 
 # FINE SWEEP
-# Band 96 runs near 4.3 GHz at tt. The sweep codes split the thermometer bits into the
-# groups that the deck drives, so codes outside this list cannot be set.
+# Band 96 spans about 4.49 to 4.61 GHz at tt. The fine curve in period terms is much the
+# same in every band, so one fixed band serves every corner. The sweep codes split the
+# thermometer bits into the groups that the deck drives, so other codes cannot be set.
 SWEEP_BAND = 96
 SWEEP_CODES = [0] + list(range(4, 60, 5)) + [FINE_TOP]
 SLOPE_FIRST = 4
