@@ -195,7 +195,7 @@ def main():
 
     tuning.write_table(folder / "dco_tuning.txt", f_low, f_high)
     (folder / "dco_fine.txt").write_text(
-        f"band {SWEEP_BAND}\ncode f_hz\n" + "".join(f"{code} {f:.9e}\n" for code, f in zip(SWEEP_CODES, sweep)))
+        "code f_hz\n" + "".join(f"{code} {f:.9e}\n" for code, f in zip(SWEEP_CODES, sweep)))
 
     for name in ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "fine_step_mhz", "fine_span_over_band_step"):
         print(f"{name} = {figures[name]:.6g}")
