@@ -88,7 +88,8 @@ def offset_netlist(text, seed, sigma=SIGMA_V):
     so that each transistor instance gets its own draw. The subcircuits that no other
     subcircuit calls keep their names and are taken as called once, as the deck does.
     A device with m > 1 stands for m unit cells but gets one draw for all of them,
-    which overstates its offset by sqrt(m).
+    which overstates its offset by sqrt(m). A device of many fins gets one draw of the
+    full sigma as well, although its offset averages over its area in silicon.
     """
     rng = np.random.default_rng(seed)
     top, definitions, inside = [], {}, None
