@@ -11,17 +11,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+
+from echlock.tuning import read_table  # noqa: E402
 
 RANGE_GHZ = (2.9, 4.6)
 
 
 def read_tuning(run):
     """Frequency of every band at fine 0 and at fine 63 (Hz), from a dco bench run folder or its table."""
-    from dco_post import tuning_table
-
     path = Path(run)
-    return tuning_table(path if path.is_file() else path / "dco_tuning.txt")
+    return read_table(path if path.is_file() else path / "dco_tuning.txt")
 
 
 def label(run):
