@@ -70,6 +70,20 @@ def with_offset(statement, value):
     return statement[:-1] + [f"{code} {OFFSET}={value * 1e3:.4f}m{last[len(code):]}"]
 
 
+def multiplier(statement):
+    """The device's m, 1 when it has none."""
+    values = [word.split("=", 1)[1] for word in words(statement) if word.lower().startswith("m=")]
+    if not values:
+        return 1
+    try:
+        m = int(values[-1])
+    except ValueError:
+        raise ValueError(f"{words(statement)[0]} has m={values[-1]}, not a whole number") from None
+    if m < 1:
+        raise ValueError(f"{words(statement)[0]} has m={m}")
+    return m
+
+
 def renamed(statement, old, new):
     """An instance statement calling subcircuit new in place of old."""
     for index in range(len(statement) - 1, -1, -1):
@@ -87,9 +101,11 @@ def offset_netlist(text, seed, sigma=SIGMA_V):
     Every subcircuit called more than once is copied under a new name for each call,
     so that each transistor instance gets its own draw. The subcircuits that no other
     subcircuit calls keep their names and are taken as called once, as the deck does.
-    A device with m > 1 stands for m unit cells but gets one draw for all of them,
-    which overstates its offset by sqrt(m). A device of many fins gets one draw of the
-    full sigma as well, although its offset averages over its area in silicon.
+    A device with m > 1 stands for m unit transistors in parallel, each with its own
+    offset of the full sigma. To first order they act as one device with the mean of
+    those offsets, so it gets one draw of sigma / sqrt(m). A device of many fins is one
+    transistor and gets one draw of the full sigma, although its offset averages over
+    its area in silicon.
     """
     rng = np.random.default_rng(seed)
     top, definitions, inside = [], {}, None
@@ -130,7 +146,7 @@ def offset_netlist(text, seed, sigma=SIGMA_V):
             if first == ".subckt":
                 statement = [re.sub(r"^(\s*\S+\s+)\S+", lambda match: match[1] + new_name, statement[0], count=1)] + statement[1:]
             elif first.startswith("n"):
-                statement = with_offset(statement, rng.normal(0.0, sigma))
+                statement = with_offset(statement, rng.normal(0.0, sigma / np.sqrt(multiplier(statement))))
                 devices += 1
             elif first.startswith("x") and callee(statement):
                 child = callee(statement)

@@ -79,6 +79,22 @@ def test_offsets_follow_the_sigma():
     assert abs(np.mean(values)) < 0.002
 
 
+def test_unit_cells_in_parallel_get_the_sigma_of_their_mean():
+    many = "\n".join([".subckt big a vdd vss"] + [f"N{i} a a vss vss nmos_rvt l=20n nfin=2 m=16" for i in range(4000)]
+                     + [".ends big"])
+    text, devices = mismatch.offset_netlist(many, seed=1)
+    values = np.array([float(value) for value in OFFSET.findall(text)]) * 1e-3
+    assert devices == 4000
+    assert np.std(values) == pytest.approx(0.025 / 4, rel=0.05)
+
+
+def test_garbled_multiplier_fails():
+    with pytest.raises(ValueError, match="m=two"):
+        mismatch.offset_netlist(NETLIST.replace("nfin=4 m=2", "nfin=4 m=two"), seed=1)
+    with pytest.raises(ValueError, match="m=0"):
+        mismatch.offset_netlist(NETLIST.replace("nfin=4 m=2", "nfin=4 m=0"), seed=1)
+
+
 def test_bad_netlists_fail():
     with pytest.raises(ValueError, match="already"):
         mismatch.offset_netlist(NETLIST.replace("nfin=4 m=2", "nfin=4 delvtrand=0.01"), seed=1)
