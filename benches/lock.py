@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from echlock import lock, waves  # noqa: E402
+from echlock import blocks, lock, model, waves  # noqa: E402
 
 F_REF = 250e6
 RATIO = 18
@@ -25,11 +24,11 @@ START_RUNS = 3
 CODE_TOLERANCE = 2.0    # fine codes between a start run's code and the preset it gives
 LAST_CODE_TOLERANCE = 8.0
 START_STOP = 3.0e-9     # start-up run, reference held low
-STEEP_CODE = 24
 MAX_STEP = 4e-12
 RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
 SETTINGS = {"K_P": 192, "K_I": 16, "M": 8, "THRESHOLD": 6, "W_PRESET": 16}
+DECK = ROOT / "benches" / "lock.sp"
 
 
 class RunFailed(Exception):
@@ -42,34 +41,36 @@ def ngspice(folder, deck):
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
         f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
     (folder / "deck.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
+    log_path = folder / "ngspice.log"
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU time while another deck runs beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text()
     # d_cosim only warns when it cannot load its image, and the run goes on without the logic
     broken = re.search(r"(?mi)^\s*error\b|simulation\(s\) aborted|simulation interrupted|unable to open|mismatched", log)
-    if result.returncode != 0 or broken:
-        raise RunFailed(f"ngspice failed in {folder} ({broken[0].strip() if broken else result.returncode}), see ngspice.log")
+    if process.returncode != 0 or broken:
+        raise RunFailed(f"ngspice failed in {folder} ({broken[0].strip() if broken else process.returncode}), see ngspice.log")
     if "lock_run_done" not in log:
         raise RunFailed(f"ngspice did not reach the end of the run in {folder}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return usage.ru_utime + usage.ru_stime
 
 
 class StartRuns:
     """Start-up runs of the whole loop with the reference held low, counted."""
 
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, step=MAX_STEP):
         self.folder = folder / "start"
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.header, self.netlist, self.vdd = header, netlist, vdd
+        self.header, self.netlist, self.vdd, self.step = header, netlist, vdd, step
         self.count = 0
         self.seconds = 0.0
 
     def __call__(self, band, fine):
         """The DCO's last rising edge at ck_smp and its mean period, with F held at fine."""
         compile_logic(self.folder, band, fine)
-        self.seconds += ngspice(self.folder, loop_deck(self.header, self.netlist, 1e-6, START_STOP, self.vdd))
+        self.seconds += ngspice(self.folder, loop_deck(self.header, self.netlist, 1e-6, START_STOP, self.vdd, self.step))
         self.count += 1
         table = finished(waves.read_table(self.folder / "waves.txt"), START_STOP)
         rising = edges(table, "v(xanalog.ck_smp)", self.vdd)
@@ -87,21 +88,20 @@ def presets(start, parameters):
     The fit's DCO has each tap loaded by its next stage but not the whole loop
     around it, and its band weights miss by up to its fit error, so each start run
     moves the period model of its band by the difference it measured at the code
-    it held. The first run takes the fit's preset. A run then goes to the band
-    rule's choice where its code is not measured yet, or else to the rule's other
-    band around the target while that is not measured and may reach it, so that
-    the rule compares two measured bands. The preset stands once it
-    falls in a measured band within CODE_TOLERANCE of the code measured there
-    (LAST_CODE_TOLERANCE after the last run, where the fit's slope carries the
-    rest). Returns the band, the fine preset, the code that the start run held
-    there with the period it measured, and the period and the last DCO edge
-    before 3 ns at the preset's integer code, where the DCO waits for the logic
-    to leave reset.
+    it held. The first run takes the fit's preset. A run then goes to the preset
+    rule's choice where its code is not measured yet, or else to the steepest band
+    not measured yet that may reach the target within the held codes, given the
+    fit error, so that the rule compares measured bands. The preset is the
+    steepest candidate in a measured band within CODE_TOLERANCE of the code
+    measured there (LAST_CODE_TOLERANCE after the last run, where the fit's slope
+    carries the rest). Returns the band, the fine preset, its fine slope
+    and the candidates, the code that the start run held there with the period
+    it measured, and the period and the last DCO edge before 3 ns at the preset's
+    integer code, where the DCO waits for the logic to leave reset.
     """
-    from echlock import model
-
     target = RATIO * F_REF
     margin = float(parameters["dco"]["fit_error_mhz"]) * 1e6
+    low, high = lock.HELD_CODES
     offsets, runs = {}, {}
     latest = None
 
@@ -118,51 +118,60 @@ def presets(start, parameters):
         offsets[band] = measured - model.dco_period(parameters, band, code)
         runs[band] = {"band": band, "last_edge": last_edge, "code": code, "measured": measured}
 
-    def rule():
+    def candidates():
         try:
-            return lock.choose_preset(period, RATIO, F_REF, STEEP_CODE)[:2]
+            return lock.preset_candidates(period, RATIO, F_REF)
         except ValueError as error:
             raise RunFailed(f"after the start run in band {latest}: {error}") from None
 
-    def other_band(chosen):
-        # the rule's other band around the target, where the fit puts its code
-        lower = lock.search_band(period, RATIO, F_REF)
-        band = lower + 1 if chosen == lower else lower
-        if band in runs or not 0 <= band <= 127:
-            return None
-        if not 1 / period(band, 0) - margin <= target <= 1 / period(band, 63) + margin:
-            return None
-        codes = np.linspace(0, 63, 631)
-        frequencies = np.array([1 / period(band, code) for code in codes])
-        return band, float(np.clip(np.interp(target, frequencies, codes), 0, 63))
-
-    measure(*rule())
-    for _ in range(1, START_RUNS):
-        chosen, corrected = rule()
-        if chosen not in runs or abs(corrected - runs[chosen]["code"]) > CODE_TOLERANCE:
-            measure(chosen, corrected)
-        elif other_band(chosen) is not None:
-            measure(*other_band(chosen))
-        else:
-            break
-    chosen, corrected = rule()
-    tolerance = CODE_TOLERANCE if start.count < START_RUNS else LAST_CODE_TOLERANCE
-    if chosen not in runs or abs(corrected - runs[chosen]["code"]) > tolerance:
-        # the bands measured so far, each from its own run, by the same rule
-        found = []
-        for band, record in runs.items():
-            codes = np.linspace(0, 63, 631)
-            frequencies = np.array([1 / period(band, code) for code in codes])
-            if frequencies[0] <= target <= frequencies[-1]:
-                code = float(np.interp(target, frequencies, codes))
-                if abs(code - record["code"]) <= tolerance:
-                    found.append((abs(code - STEEP_CODE), band, code))
+    def rule():
+        found = candidates()
         if not found:
-            raise RunFailed(f"the preset did not settle in {START_RUNS} start runs (band {chosen}, code {corrected:.2f})")
-        _, chosen, corrected = min(found)
+            raise RunFailed(f"no band reaches {target / 1e9:.4f} GHz within fine codes {low} to {high}"
+                            + (f" after the start run in band {latest}" if latest is not None else ""))
+        return lock.steepest(found)
+
+    def other_band():
+        # bands that the fit error may put within reach, where the model puts their code
+        found = []
+        codes = np.linspace(0, 63, 631)
+        for band in range(128):
+            if band in runs:
+                continue
+            if not 1 / period(band, low) - margin <= target <= 1 / period(band, high) + margin:
+                continue
+            frequencies = np.array([1 / period(band, code) for code in codes])
+            code = float(np.clip(np.interp(target, frequencies, codes), low, high))
+            slope = 1 / period(band, code + 0.5) - 1 / period(band, code - 0.5)
+            found.append({"band": band, "code": code, "slope_hz": slope})
+        return lock.steepest(found) if found else None
+
+    first = rule()
+    measure(first["band"], first["code"])
+    for _ in range(1, START_RUNS):
+        chosen = rule()
+        other = None
+        if chosen["band"] in runs and abs(chosen["code"] - runs[chosen["band"]]["code"]) <= CODE_TOLERANCE:
+            other = other_band()
+            if other is None:
+                break
+        pick = other or chosen
+        measure(pick["band"], pick["code"])
+
+    # the steepest candidate among the measured bands
+    found = candidates()
+    tolerance = CODE_TOLERANCE if start.count < START_RUNS else LAST_CODE_TOLERANCE
+    held = [candidate for candidate in found if candidate["band"] in runs
+            and abs(candidate["code"] - runs[candidate["band"]]["code"]) <= tolerance]
+    if not held:
+        chosen = rule()
+        raise RunFailed(f"the preset did not settle in {start.count} start runs "
+                        f"(band {chosen['band']}, code {chosen['code']:.2f})")
+    preset = lock.steepest(held)
+    chosen, corrected = preset["band"], preset["code"]
     waiting = period(chosen, int(corrected))
     # edges from the DCO's start scale with its period when the code moved
-    return dict(runs[chosen], fine=corrected, waiting=waiting,
+    return dict(runs[chosen], fine=corrected, waiting=waiting, slope_hz=preset["slope_hz"], candidates=found,
                 last_edge=runs[chosen]["last_edge"] * waiting / runs[chosen]["measured"])
 
 
@@ -176,62 +185,56 @@ def compile_logic(folder, band, fine):
     return parameters
 
 
-def loop_deck(header, netlist, t_ref, t_stop, vdd):
-    bits = [f"fine{k}" for k in reversed(range(63))]
-    band_bits = [f"band{k}" for k in reversed(range(7))]
-    w_bits = [f"w{k}" for k in reversed(range(5))]
-    counts = [f"count{k}" for k in reversed(range(6))]
-    observed = [*w_bits, "lock", "en_logic"]
-    logic_out = [*w_bits, *band_bits, *bits, "lock", "en_logic"]
-    logic_in = ["rst_src", "ref_clk", "early", *counts]
-    analog = " ".join([f"band{k}" for k in range(7)] + [f"fine{k}" for k in range(63)])
-    wires = ["ref_clk", "early", "clk_out", *counts, *band_bits, *bits]
-    digital = lambda nets: " ".join("d_" + net for net in nets)  # noqa: E731
-    lines = [
-        "closed loop on transistors, logic co-simulated",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'cells' / 'echlock_analog.sp'}",
-        "",
-        "* SUPPLY AND START",
-        # The DCO is enabled from here, not by the logic's en, because the start-up
-        # runs hold the reference low and the logic leaves reset only on its edges.
-        "vsupply vdd 0 pwl(0 0 20p {vdd})",
-        "ven en_src 0 pwl(0 0 50p 0 70p {vdd})",
-        "ren en_src en {100*rscale}",
-        "vreset rst_src 0 pwl(0 0 200p 0 220p {vdd})",
-        "",
-        "* REFERENCE",
-        f"vref ref_src 0 pulse(0 {{vdd}} {t_ref:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {0.5 / F_REF - REF_EDGE:.6e} {1 / F_REF:.6e})",
-        "rref ref_src ref {100*rscale}",
-        "",
-        "* ANALOG",
-        f"xanalog vdd 0 ref en {analog} ref_clk early {' '.join(reversed(counts))} clk_out echlock_analog",
-        "cload clk_out 0 {20f*cscale}",
-        *[f"cw_{net} {net} 0 {{cwire}}" for net in wires],
-        "",
-        "* LOGIC",
-        f"aadc [{' '.join(logic_in)}] [{digital(logic_in)}] to_logic",
-        f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)",
-        f"alogic [{digital(logic_in)}] [{digital(logic_out)}] loop_logic",
-        '.model loop_logic d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=5e-12',
-        f"adac [{digital(logic_out)}] [{' '.join(logic_out)}] from_logic",
-        f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=15p t_fall=15p)",
-        *[f"r_{net} {net} 0 {{1e6*rscale}}" for net in observed],
-        "",
-        ".options method=trap klu",
-        f".tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e} uic",
-        ".control",
-        "run",
-        "set numdgt=12",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata waves.txt v(clk_out) v(ref) v(early) v(xanalog.ck_smp)",
-        "echo lock_run_done",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def loop_deck(header, netlist, t_ref, t_stop, vdd, step=MAX_STEP):
+    logic_out = [f"w{k}" for k in reversed(range(5))] + [f"band{k}" for k in reversed(range(7))]
+    logic_out += [f"fine{k}" for k in reversed(range(63))] + ["lock", "en_logic"]
+    values = {
+        "HEADER": header,
+        "NETLIST": netlist,
+        "CELLS": ROOT / "cells",
+        "REF_DELAY": f"{t_ref:.6e}",
+        "REF_EDGE": f"{REF_EDGE:.3e}",
+        "REF_HIGH": f"{0.5 / F_REF - REF_EDGE:.6e}",
+        "REF_PERIOD": f"{1 / F_REF:.6e}",
+        "THRESHOLD": f"{vdd / 2:.4f}",
+        "VDD": vdd,
+        "MID": vdd / 2,
+        "LOGIC_OUT": " ".join(logic_out),
+        "LOGIC_OUT_DIGITAL": " ".join("d_" + net for net in logic_out),
+        "STEP": f"{step:.3e}",
+        "STOP": f"{t_stop:.6e}",
+    }
+    return blocks.fill(DECK, values)
+
+
+def reference_delay(last_edge, period, sampler_delay, lead):
+    """Reference delay that puts the sampling instant of edge FIRST_DECISION lead UI after a DCO rising edge.
+
+    The reset synchroniser, the registers and the sequencer let the first edges
+    pass, and the first decision that moves F is taken at edge FIRST_DECISION,
+    about 3.2 ns in. The sampler's delay runs from the reference's mid-swing
+    crossing, half a source edge after the delay.
+    """
+    t_ref = 3.2e-9
+    k = int(np.ceil((t_ref + FIRST_DECISION / F_REF - last_edge) / period))
+    return last_edge + (k + lead) * period - sampler_delay - REF_EDGE / 2 - FIRST_DECISION / F_REF
+
+
+def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, step=MAX_STEP):
+    """Output and reference rising edges of one locking run, the sampler's decision at each reference edge, and its CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_logic(folder, band, fine)
+    t_stop = t_ref + (cycles + 0.75) / F_REF
+    seconds = ngspice(folder, loop_deck(header, netlist, t_ref, t_stop, vdd, step))
+
+    table = finished(waves.read_table(folder / "waves.txt"), t_stop)
+    out_edges = edges(table, "v(clk_out)", vdd)
+    ref_edges = edges(table, "v(ref)", vdd)
+    ref_edges = ref_edges[ref_edges < t_stop - 0.75 / F_REF]
+    # early is retimed on the reference's falling edge, so it is read a quarter period later
+    early = waves.levels_at(table["time"], table["v(early)"], ref_edges + 0.75 / F_REF, vdd / 2)
+    return out_edges, ref_edges, early, seconds
 
 
 def finished(table, t_stop):
@@ -276,8 +279,10 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
 
     Prints every figure of the lock bench as "name = value" lines on stdout (locked,
     settle_cycles, dj_pp_ps, ref_spur_dbc, initial_phase_error_ui, step_error_pct,
-    preset_band, preset_fine, start_runs, cpu_s_per_cycle and the hold checks), so the
-    caller prints none of these itself, and returns the same figures in a dict.
+    preset_band, preset_fine, preset_fine_slope_mhz, start_runs, cpu_s_per_cycle, the
+    hold checks, and the model's deterministic jitter over the fine range and at the
+    preset as dj_model_*), so the caller prints none of these itself, and returns
+    the same figures in a dict. The preset candidates go out as comment lines.
     Raises RunFailed (or ValueError from a measurement) when a run fails, stops short
     or leaves a record that cannot be read; the caller must then exit non-zero.
     """
@@ -293,28 +298,14 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     preset = presets(start, parameters)
     band, fine, last_edge, period = preset["band"], preset["fine"], preset["last_edge"], preset["waiting"]
 
-    # LOCKING RUN
-    # The reset synchroniser, the registers and the sequencer let the first edges
-    # pass, and the first decision that moves F is taken at edge FIRST_DECISION.
-    # Its sampling instant is placed LEAD_UI after a DCO rising edge, about 3.2 ns
-    # in. The sampler's delay runs from the reference's mid-swing crossing, half a
-    # source edge after t_ref.
-    loop_folder = folder / "loop"
-    loop_folder.mkdir(parents=True, exist_ok=True)
-    compile_logic(loop_folder, band, fine)
-    t_ref = 3.2e-9
-    k = int(np.ceil((t_ref + FIRST_DECISION / F_REF - last_edge) / period))
-    t_ref = last_edge + (k + LEAD_UI) * period - sampler_delay - REF_EDGE / 2 - FIRST_DECISION / F_REF
-    t_stop = t_ref + (cycles + 0.75) / F_REF
-    seconds = ngspice(loop_folder, loop_deck(header, netlist, t_ref, t_stop, vdd))
+    for candidate in preset["candidates"]:
+        print(f"# preset candidate: band {candidate['band']}, code {candidate['code']:.2f}, "
+              f"{candidate['slope_hz'] / 1e6:.3f} MHz a code", flush=True)
 
-    # OUTPUT EDGES
-    table = finished(waves.read_table(loop_folder / "waves.txt"), t_stop)
-    out_edges = edges(table, "v(clk_out)", vdd)
-    ref_edges = edges(table, "v(ref)", vdd)
-    ref_edges = ref_edges[ref_edges < t_stop - 0.75 / F_REF]
-    # early is retimed on the reference's falling edge, so it is read a quarter period later
-    early = waves.levels_at(table["time"], table["v(early)"], ref_edges + 0.75 / F_REF, vdd / 2)
+    # LOCKING RUN
+    loop_folder = folder / "loop"
+    t_ref = reference_delay(last_edge, period, sampler_delay, LEAD_UI)
+    out_edges, ref_edges, early, seconds = locking_run(loop_folder, header, netlist, vdd, band, fine, t_ref, cycles)
     figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=hold_cycles)
     phase = np.array(figures["phase"])
     np.savetxt(loop_folder / "phase.txt", np.column_stack([np.arange(phase.size), phase]),
@@ -356,10 +347,17 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     settle = max(figures["settle_cycles"] - RESET_EDGES, 1)
     step_error = lock.step_error_pct(measured, replayed, settle, hold_cycles)
 
+    # MODEL'S DETERMINISTIC JITTER
+    # This is the model bench's noiseless sweep over the fine range, at this ratio only.
+    sweep = [model.deterministic_jitter(parameters, RATIO, code) for code in model.DJ_CODES]
+    model_worst = model.worst(sweep, "dj_pp_ps")
+    model_at_preset = model.deterministic_jitter(parameters, RATIO, fine)
+
     # FIGURES
     printed = {
         "preset_band": band,
         "preset_fine": round(fine, 3),
+        "preset_fine_slope_mhz": round(preset["slope_hz"] / 1e6, 3),
         "start_runs": start.count,
         "start_code": preset["code"],
         "start_period_ps": round(preset["measured"] * 1e12, 3),
@@ -367,6 +365,9 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         "cycles": figures["cycles"],
         "settle_cycles": figures["settle_cycles"],
         "dj_pp_ps": round(figures["dj_pp_ps"], 3),
+        "dj_model_worst_ps": round(model_worst["dj_pp_ps"], 3),
+        "dj_model_worst_code": model_worst["code"],
+        "dj_model_at_preset_ps": round(model_at_preset["dj_pp_ps"], 3),
         "ref_spur_dbc": round(figures["ref_spur_dbc"], 2),
         "hold_count_errors": hold["count_errors"],
         "hold_w_min": hold["w_min"],
@@ -387,8 +388,6 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
 
 
 def main():
-    from echlock import blocks, model
-
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])

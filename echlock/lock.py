@@ -7,6 +7,7 @@ from scipy import optimize
 LOCK_PHASE_PP_UI = 0.1      # peak-to-peak phase in the hold window
 LONGEST_EARLY_RUN = 8       # equal sampler decisions in a row
 SPUR_FLOOR_DBC = -200.0
+HELD_CODES = (4, 59)        # fine codes a preset may take, with room for drift and the limit cycle
 
 
 def lock_figures(dco_edges, ref_edges, early_values, n_ratio, hold_cycles=32, settle_band_ui=0.05):
@@ -153,30 +154,19 @@ def _reference_spur(times, n_ratio):
 
 # PRESETS
 
-def search_band(period, ratio, f_ref):
-    """The band that the sequencer's search would find: bits MSB first, each kept while code 32 stays at or below the target."""
-    target = ratio * f_ref
-    band = 0
-    for bit in reversed(range(7)):
-        value = period(band | 1 << bit, 32)
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"period model gives {value!r} at band {band | 1 << bit}, code 32")
-        if 1 / value <= target:
-            band |= 1 << bit
-    return band
+def preset_candidates(period, ratio, f_ref, codes=HELD_CODES):
+    """The code that gives ratio * f_ref in every band that reaches it within codes.
 
-
-def choose_preset(period, ratio, f_ref, steep_code=24):
-    """Band and fine code that give ratio * f_ref, from a period model period(band, code) in s.
-
-    The band bits are searched at code 32, MSB first, as the sequencer does it.
-    Of the two bands around the target, the one that needs a code nearest
-    steep_code is taken, because the fine curve is steepest in its lower half.
-    Returns (band, code, slope), slope in Hz a code at that code.
+    period(band, code) is a period model in s, code real between 0 and 63. Each
+    candidate is a dict of band, code and slope_hz (Hz a code at that code),
+    in band order.
     """
     target = ratio * f_ref
     if not target > 0:
         raise ValueError("ratio and f_ref must be positive")
+    low, high = codes
+    if not 0.5 <= low < high <= 62.5:
+        raise ValueError(f"held codes {codes!r} must lie within 0.5 to 62.5")
 
     def frequency(band, code):
         value = period(band, code)
@@ -184,24 +174,39 @@ def choose_preset(period, ratio, f_ref, steep_code=24):
             raise ValueError(f"period model gives {value!r} at band {band}, code {code}")
         return 1 / value
 
-    band = search_band(period, ratio, f_ref)
     candidates = []
-    for choice in (band, band + 1):
-        if choice > 127:
+    for band in range(128):
+        curve = np.array([frequency(band, code) for code in range(64)])
+        if not curve.min() <= target <= curve.max():
             continue
-        curve = np.array([frequency(choice, code) for code in range(64)])
         if np.any(np.diff(curve) <= 0):
-            raise ValueError(f"band {choice} does not tune up with the fine code")
-        if not curve[0] <= target <= curve[-1]:
+            raise ValueError(f"band {band} does not tune up with the fine code")
+        if not frequency(band, low) <= target <= frequency(band, high):
             continue
-        code = float(optimize.brentq(lambda x: frequency(choice, x) - target, 0, 63, xtol=1e-6))
-        low, high = max(code - 0.5, 0.0), min(code + 0.5, 63.0)
-        slope = (frequency(choice, high) - frequency(choice, low)) / (high - low)
-        candidates.append((abs(code - steep_code), choice, code, slope))
+        code = float(optimize.brentq(lambda x: frequency(band, x) - target, low, high, xtol=1e-6))
+        slope = frequency(band, code + 0.5) - frequency(band, code - 0.5)
+        candidates.append({"band": band, "code": code, "slope_hz": slope})
+    return candidates
+
+
+def steepest(candidates):
+    """The candidate with the largest fine slope, the lower code on a tie."""
+    candidates = list(candidates)
     if not candidates:
-        raise ValueError(f"no band reaches {target / 1e9:.4f} GHz within its fine range")
-    _, band, code, slope = min(candidates)
-    return band, code, slope
+        raise ValueError("no preset candidate")
+    return min(candidates, key=lambda candidate: (-candidate["slope_hz"], candidate["code"], candidate["band"]))
+
+
+def choose_preset(period, ratio, f_ref, codes=HELD_CODES):
+    """Band and fine code for the lock run, where the fine curve is steepest among the codes it can hold.
+
+    Drift walks F over the whole fine range in use, and the limit cycle grows with
+    the fine slope, so the run sits at the worst of the candidates.
+    """
+    candidates = preset_candidates(period, ratio, f_ref, codes)
+    if not candidates:
+        raise ValueError(f"no band reaches {ratio * f_ref / 1e9:.4f} GHz within fine codes {codes[0]} to {codes[1]}")
+    return steepest(candidates)
 
 
 # LOGIC TRACE

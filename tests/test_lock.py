@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from echlock.lock import choose_preset, first_update, hold_checks, lock_figures, read_trace, step_error_pct
+from echlock.lock import (choose_preset, first_update, hold_checks, lock_figures, preset_candidates, read_trace,
+                          step_error_pct)
 
 N = 18
 F_REF = 250e6
@@ -246,16 +247,61 @@ def code_for(base, band, target=N * F_REF):
     return (2.4e6 - math.sqrt(2.4e6 ** 2 - 4 * 0.012e6 * rest)) / (2 * 0.012e6)
 
 
-@pytest.mark.parametrize("offset, chosen", [(-25e6, 61), (-3e6, 60)])
-def test_preset_takes_band_nearest_code_24(offset, chosen):
-    # band 60 at code 32 gives the target plus offset, so the search stops at 60
-    base = N * F_REF - 60 * BAND_STEP - fine_curve(32) + offset
-    band, code, slope = choose_preset(period_model(base), N, F_REF)
-    assert band == chosen
-    assert code == pytest.approx(code_for(base, band), abs=1e-4)
-    other = code_for(base, 121 - chosen)
-    assert abs(code - 24) < abs(other - 24)
-    assert slope == pytest.approx(2.4e6 - 0.024e6 * code, rel=1e-3)
+def linear_bands(held):
+    """Period model with straight fine curves: held maps a band to (code at the target, Hz a code)."""
+    def period(band, code):
+        if band in held:
+            target_code, slope = held[band]
+            return 1 / (N * F_REF + slope * (code - target_code))
+        # every other band lies far off the target
+        return 1 / (N * F_REF / (1 + 0.01 * (60.5 - band)) + 1e6 * code)
+    return period
+
+
+@pytest.mark.parametrize("slopes, chosen", [((2.0e6, 1.5e6), 60), ((1.5e6, 2.0e6), 61)])
+def test_preset_takes_the_steepest_candidate(slopes, chosen):
+    held = {60: (40.0, slopes[0]), 61: (10.0, slopes[1])}
+    preset = choose_preset(linear_bands(held), N, F_REF)
+    assert preset["band"] == chosen
+    assert preset["code"] == pytest.approx(held[chosen][0], abs=1e-4)
+    assert preset["slope_hz"] == pytest.approx(2.0e6, rel=1e-6)
+    candidates = preset_candidates(linear_bands(held), N, F_REF)
+    assert [candidate["band"] for candidate in candidates] == [60, 61]
+    assert [candidate["slope_hz"] for candidate in candidates] == pytest.approx(list(slopes), rel=1e-6)
+
+
+def test_preset_tie_takes_the_lower_code():
+    for held in ({60: (40.0, 2e6), 61: (10.0, 2e6)}, {60: (10.0, 2e6), 61: (40.0, 2e6)}):
+        preset = choose_preset(linear_bands(held), N, F_REF)
+        assert preset["code"] == pytest.approx(10.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("codes", [(2.0, 61.0), (3.9, 59.2), (0.5, 62.5)])
+def test_preset_outside_held_codes_fails(codes):
+    held = {60: (codes[0], 2e6), 61: (codes[1], 2e6)}
+    assert preset_candidates(linear_bands(held), N, F_REF) == []
+    with pytest.raises(ValueError):
+        choose_preset(linear_bands(held), N, F_REF)
+
+
+def test_preset_at_the_ends_of_held_codes():
+    held = {60: (4.2, 1.8e6), 61: (58.8, 1.9e6)}
+    preset = choose_preset(linear_bands(held), N, F_REF)
+    assert (preset["band"], round(preset["code"], 3)) == (61, 58.8)
+
+
+def test_preset_on_a_flattening_fine_curve():
+    # the curve is steepest at its low end, so the lowest code from 4 up wins, while
+    # band 61 would reach the target at code 1.3
+    base = N * F_REF - 60 * BAND_STEP - fine_curve(20)
+    preset = choose_preset(period_model(base), N, F_REF)
+    assert preset["band"] == 60
+    assert preset["code"] == pytest.approx(20.0, abs=1e-4)
+    assert preset["slope_hz"] == pytest.approx(2.4e6 - 0.024e6 * 20, rel=1e-3)
+    candidates = preset_candidates(period_model(base), N, F_REF)
+    assert [candidate["band"] for candidate in candidates] == [59, 60]
+    assert candidates[0]["code"] == pytest.approx(code_for(base, 59), abs=1e-4)
+    assert 0 < code_for(base, 61) < 4
 
 
 def test_preset_out_of_reach():
@@ -498,3 +544,74 @@ def test_presets_give_up_after_three_runs():
     with pytest.raises(bench.RunFailed):
         bench.presets(Start(), parameters)
     assert len(held) == 3
+
+
+def test_presets_without_a_candidate_fail():
+    from benches import lock as bench
+    from echlock import model
+
+    # a fine span of 1 ps against a band step of 2.5 ps leaves the target in a gap
+    parameters = plant_parameters()
+    parameters["dco"]["fine_period_s"] = [value * 1e-12 / 5.6e-12 for value in parameters["dco"]["fine_period_s"]]
+    parameters["dco"]["period_s"] += 1 / (N * F_REF) - model.dco_period(parameters, 111, 0) + 1.75e-12
+    held = []
+
+    def start(band, fine):
+        held.append(band)
+        return 1e-9, model.dco_period(parameters, band, int(fine))
+
+    with pytest.raises(bench.RunFailed):
+        bench.presets(start, parameters)
+    assert held == []
+
+
+# DECK
+
+def circuit(text):
+    """Deck lines as ngspice reads them, without comments, blank lines or spacing."""
+    lines = []
+    for number, line in enumerate(text.splitlines()):
+        line = " ".join(line.split())
+        if not line or (number > 0 and line.startswith("*")):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def test_deck_is_the_generated_start_deck():
+    from benches import lock as bench
+
+    deck = bench.loop_deck("header.sp", "cells.sp", 1e-6, 3e-9, 0.7).replace(str(bench.ROOT), "ROOT")
+    expected = (bench.ROOT / "tests" / "cases" / "lock_start_deck.sp").read_text()
+    assert circuit(deck) == circuit(expected)
+
+
+def test_deck_fill():
+    from benches import lock as bench
+
+    deck = bench.loop_deck("header.sp", "cells.sp", 3.4e-9, 3.4e-9 + 30.75 / F_REF, 0.665, step=1e-12)
+    assert "@" not in deck
+    assert ".tran 1.000e-12 1.264000e-07 0 1.000e-12 uic" in circuit(deck)
+    assert "pulse(0 {vdd} 3.400000e-09 2.000e-11 2.000e-11 1.980000e-09 4.000000e-09)" in deck
+    assert "in_low=0.3325 in_high=0.3325" in deck and "out_high=0.665 out_undef=0.3325" in deck
+    xanalog = next(line for line in circuit(deck) if line.startswith("xanalog "))
+    # supply, ref and en, band and fine bits, ref_clk and early, count, clk_out
+    assert len(xanalog.split()) == 2 + 4 + 7 + 63 + 2 + 6 + 1
+
+
+def test_deck_fill_rejects_a_name_left_over_or_unused(tmp_path):
+    from benches import lock as bench
+    from echlock import blocks
+
+    template = tmp_path / "lock.sp"
+    template.write_text(bench.DECK.read_text().replace("@STOP@", "@STOP@ @EXTRA@"))
+    values = {name: "1" for name in ("HEADER", "NETLIST", "CELLS", "REF_DELAY", "REF_EDGE", "REF_HIGH", "REF_PERIOD",
+                                     "THRESHOLD", "VDD", "MID", "LOGIC_OUT", "LOGIC_OUT_DIGITAL", "STEP", "STOP")}
+    blocks.fill(bench.DECK, values)
+    with pytest.raises(ValueError):
+        blocks.fill(template, values)
+    with pytest.raises(ValueError):
+        blocks.fill(bench.DECK, dict(values, EXTRA="1"))
