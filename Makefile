@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test lock dco behavioural logic-checks band-starts signoff clean
+.PHONY: all venv build test lock dco behavioural logic-checks band-starts dj-step-check signoff clean
 
 all: build test
 
@@ -50,6 +50,10 @@ logic-checks: venv
 # whole-loop start-up at eight band codes; fails if any run stops short
 band-starts: build
 	$(PYTHON) scripts/band_starts.py --corner tt
+
+# deterministic jitter at 4 ps against 1 ps steps over ten locked cycles, about an hour of CPU
+dj-step-check: build
+	$(PYTHON) scripts/dj_step_check.py --corner tt
 
 signoff: build
 	$(SIGNOFF) run signoff/echlock.toml

@@ -1,0 +1,118 @@
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from band_starts import corner_header  # noqa: E402
+from benches import lock as bench  # noqa: E402
+from echlock import blocks, lock  # noqa: E402
+
+STEPS = (4e-12, 1e-12)      # the lock bench's step, and about 200 points a DCO cycle
+LEAD_UI = 0.05
+CYCLES = 32                 # reference cycles of each locking run
+COMPARED_CYCLES = 10
+
+
+def label(step):
+    return f"{step * 1e12:g}ps"
+
+
+def locked_cycles(folder, header, netlist, vdd, band, fine, sampler_delay, step):
+    """A start-up run and a locking run at one time step, both from the preset and the same lead."""
+    start = bench.StartRuns(folder, header, netlist, vdd, step=step)
+    last_edge, period = start(band, fine)
+    t_ref = bench.reference_delay(last_edge, period, sampler_delay, LEAD_UI)
+    out_edges, ref_edges, early, seconds = bench.locking_run(
+        folder / "loop", header, netlist, vdd, band, fine, t_ref, CYCLES, step)
+    figures = lock.lock_figures(out_edges, ref_edges, early, bench.RATIO, hold_cycles=COMPARED_CYCLES)
+
+    # The logic's own counts and weight must hold over the compared cycles too.
+    trace = lock.read_trace(folder / "loop" / "loop_trace.txt")
+    used = figures["cycles"]
+    hold = lock.hold_checks(trace, ref_edges, used - COMPARED_CYCLES, used, bench.RATIO,
+                            weight=bench.SETTINGS["W_PRESET"])
+    return {
+        "step": step,
+        "failed": figures["failed"] + hold["failed"],
+        "cycles": used,
+        "dj_pp_ps": figures["dj_pp_ps"],
+        "initial_phase_error_ui": figures["initial_phase_error_ui"],
+        "settle_cycles": figures["settle_cycles"],
+        "phase_lock_ui": figures["phase_lock_ui"],
+        "cpu_s_per_cycle": seconds / CYCLES,
+        "start_cpu_s": start.seconds,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Deterministic jitter of the whole loop on transistors at a 4 ps and a 1 ps time step.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--out", default=str(ROOT / "build" / "dj_step_check"))
+    args = parser.parse_args()
+
+    folder = Path(args.out) / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, vdd = corner_header(args.corner, folder)
+    jobs = max(1, args.jobs)
+
+    # BLOCK FIT AND PRESET
+    # Only the DCO fit and the sampler's delay are needed to place the preset and the phase.
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        dco_run = pool.submit(blocks.measure_dco, folder / "blocks" / "dco_fit", header, netlist, vdd)
+        sampler_run = pool.submit(blocks.measure_sampler, folder / "blocks" / "sampler", header, netlist, vdd)
+        parameters = {"dco": dco_run.result()[0], "sampler": sampler_run.result()[0]}
+    sampler_delay = float(parameters["sampler"]["delay_s"])
+    if not 0 < sampler_delay < 0.25 / bench.F_REF:
+        raise bench.RunFailed(f"sampler delay {sampler_delay!r} s from the block bench is not usable")
+    preset = bench.presets(bench.StartRuns(folder / "preset", header, netlist, vdd), parameters)
+    band, fine = preset["band"], preset["fine"]
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine:.3f}")
+    print(f"preset_fine_slope_mhz = {preset['slope_hz'] / 1e6:.3f}", flush=True)
+
+    # LOCKING RUNS
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(lambda step: locked_cycles(folder / label(step), header, netlist, vdd, band, fine,
+                                                        sampler_delay, step), STEPS))
+
+    # REPORT
+    print(f"corner {args.corner}, {CYCLES} reference cycles from a {LEAD_UI} UI lead, "
+          f"the last {COMPARED_CYCLES} compared (transistors, logic co-simulated)")
+    print("| step | DJ pp (ps) | initial error (UI) | settled after (cycles) | CPU a cycle (s) | result |")
+    print("|---|---|---|---|---|---|")
+    for run in runs:
+        result = "locked" if not run["failed"] else "not locked: " + ", ".join(run["failed"])
+        print(f"| {label(run['step'])} | {run['dj_pp_ps']:.3f} | {run['initial_phase_error_ui']:.4f} "
+              f"| {run['settle_cycles']} | {run['cpu_s_per_cycle']:.1f} | {result} |")
+    for run in runs:
+        name = label(run["step"])
+        print(f"dj_pp_ps_{name} = {run['dj_pp_ps']:.3f}")
+        print(f"initial_phase_error_ui_{name} = {run['initial_phase_error_ui']:.4f}")
+        print(f"settle_cycles_{name} = {run['settle_cycles']}")
+        print(f"cpu_s_per_cycle_{name} = {run['cpu_s_per_cycle']:.1f}")
+    coarse, finer = runs
+    difference = coarse["dj_pp_ps"] - finer["dj_pp_ps"]
+    print(f"dj_step_difference_ps = {difference:.3f}")
+    print(f"dj_step_difference_pct = {100 * difference / finer['dj_pp_ps']:.1f}")
+
+    failures = [f"{label(run['step'])}: {', '.join(run['failed'])}" for run in runs if run["failed"]]
+    if coarse["cycles"] != finer["cycles"]:
+        failures.append(f"the runs cover {coarse['cycles']} and {finer['cycles']} reference cycles")
+    for failure in failures:
+        print(f"dj step check failed, {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (bench.RunFailed, blocks.RunFailed, ValueError, subprocess.CalledProcessError) as error:
+        print(f"dj step check failed: {error}", file=sys.stderr)
+        sys.exit(1)
