@@ -70,7 +70,8 @@ class StartRuns:
     def __call__(self, band, fine):
         """The DCO's last rising edge at ck_smp and its mean period, with F held at fine."""
         compile_logic(self.folder, band, fine)
-        self.seconds += ngspice(self.folder, loop_deck(self.header, self.netlist, 1e-6, START_STOP, self.vdd, self.step))
+        deck = loop_deck(self.header, self.netlist, 1e-6, START_STOP, self.vdd, self.step)
+        self.seconds += ngspice(self.folder, deck)
         self.count += 1
         table = finished(waves.read_table(self.folder / "waves.txt"), START_STOP)
         rising = edges(table, "v(xanalog.ck_smp)", self.vdd)
@@ -221,7 +222,7 @@ def reference_delay(last_edge, period, sampler_delay, lead):
 
 
 def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, step=MAX_STEP):
-    """Output and reference rising edges of one locking run, the sampler's decision at each reference edge, and its CPU seconds."""
+    """One locking run: output and reference rising edges, the sampler's decision at each reference edge, CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, band, fine)

@@ -49,6 +49,30 @@ def locked_cycles(folder, header, netlist, vdd, band, fine, sampler_delay, step)
     }
 
 
+def compare(runs):
+    """Each run's figures and the difference of the coarse run's jitter from the fine one's, with every failure."""
+    if len(runs) != 2:
+        raise ValueError(f"{len(runs)} runs, the check compares two")
+    figures = {}
+    for run in runs:
+        name = label(run["step"])
+        figures[f"dj_pp_ps_{name}"] = round(run["dj_pp_ps"], 3)
+        figures[f"initial_phase_error_ui_{name}"] = round(run["initial_phase_error_ui"], 4)
+        figures[f"settle_cycles_{name}"] = run["settle_cycles"]
+        figures[f"cpu_s_per_cycle_{name}"] = round(run["cpu_s_per_cycle"], 1)
+    coarse, finer = sorted(runs, key=lambda run: -run["step"])
+    if not coarse["step"] > finer["step"]:
+        raise ValueError("the two runs have the same step")
+    difference = coarse["dj_pp_ps"] - finer["dj_pp_ps"]
+    figures["dj_step_difference_ps"] = round(difference, 3)
+    figures["dj_step_difference_pct"] = round(100 * difference / finer["dj_pp_ps"], 1)
+
+    failures = [f"{label(run['step'])}: {', '.join(run['failed'])}" for run in runs if run["failed"]]
+    if coarse["cycles"] != finer["cycles"]:
+        failures.append(f"the runs cover {coarse['cycles']} and {finer['cycles']} reference cycles")
+    return figures, failures
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="Deterministic jitter of the whole loop on transistors at a 4 ps and a 1 ps time step.")
@@ -91,20 +115,9 @@ def main():
         result = "locked" if not run["failed"] else "not locked: " + ", ".join(run["failed"])
         print(f"| {label(run['step'])} | {run['dj_pp_ps']:.3f} | {run['initial_phase_error_ui']:.4f} "
               f"| {run['settle_cycles']} | {run['cpu_s_per_cycle']:.1f} | {result} |")
-    for run in runs:
-        name = label(run["step"])
-        print(f"dj_pp_ps_{name} = {run['dj_pp_ps']:.3f}")
-        print(f"initial_phase_error_ui_{name} = {run['initial_phase_error_ui']:.4f}")
-        print(f"settle_cycles_{name} = {run['settle_cycles']}")
-        print(f"cpu_s_per_cycle_{name} = {run['cpu_s_per_cycle']:.1f}")
-    coarse, finer = runs
-    difference = coarse["dj_pp_ps"] - finer["dj_pp_ps"]
-    print(f"dj_step_difference_ps = {difference:.3f}")
-    print(f"dj_step_difference_pct = {100 * difference / finer['dj_pp_ps']:.1f}")
-
-    failures = [f"{label(run['step'])}: {', '.join(run['failed'])}" for run in runs if run["failed"]]
-    if coarse["cycles"] != finer["cycles"]:
-        failures.append(f"the runs cover {coarse['cycles']} and {finer['cycles']} reference cycles")
+    figures, failures = compare(runs)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     for failure in failures:
         print(f"dj step check failed, {failure}", file=sys.stderr)
     return 1 if failures else 0

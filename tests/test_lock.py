@@ -1,4 +1,6 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -615,3 +617,37 @@ def test_deck_fill_rejects_a_name_left_over_or_unused(tmp_path):
         blocks.fill(template, values)
     with pytest.raises(ValueError):
         blocks.fill(bench.DECK, dict(values, EXTRA="1"))
+
+
+# STEP CHECK
+
+@pytest.fixture
+def step_check():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import dj_step_check
+    return dj_step_check
+
+
+def step_run(step, dj, failed=(), cycles=31):
+    return {"step": step, "dj_pp_ps": dj, "failed": list(failed), "cycles": cycles,
+            "initial_phase_error_ui": 0.05, "settle_cycles": 3, "cpu_s_per_cycle": 20.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_check_difference(step_check, order):
+    runs = [step_run(4e-12, 7.5), step_run(1e-12, 6.0)][::order]
+    figures, failures = step_check.compare(runs)
+    assert failures == []
+    assert figures["dj_pp_ps_4ps"] == 7.5 and figures["dj_pp_ps_1ps"] == 6.0
+    assert figures["dj_step_difference_ps"] == pytest.approx(1.5)
+    assert figures["dj_step_difference_pct"] == pytest.approx(25.0)
+
+
+def test_step_check_fails_unless_both_lock_over_the_same_cycles(step_check):
+    _, failures = step_check.compare([step_run(4e-12, 7.5), step_run(1e-12, 6.0, failed=["early"])])
+    assert failures == ["1ps: early"]
+    _, failures = step_check.compare([step_run(4e-12, 7.5, cycles=30), step_run(1e-12, 6.0)])
+    assert len(failures) == 1
+    for runs in ([step_run(4e-12, 7.5)], [step_run(4e-12, 7.5), step_run(4e-12, 6.0)]):
+        with pytest.raises(ValueError):
+            step_check.compare(runs)
