@@ -22,11 +22,31 @@ def label(step):
     return f"{step * 1e12:g}ps"
 
 
-def locked_cycles(folder, header, netlist, vdd, band, fine, sampler_delay, step):
-    """A start-up run and a locking run at one time step, both from the preset and the same lead."""
+def moved_preset(preset, measured):
+    """Fine preset and waiting period after a start-up run measured the period at the preset's integer code."""
+    slope = preset["slope_hz"]
+    fine = preset["fine"] - (1 / measured - 1 / preset["waiting"]) / slope
+    if not 0 <= fine <= 63:
+        raise bench.RunFailed(f"the start run moves the preset to code {fine:.2f}")
+    # straight fine curve over the move, which takes a few codes at most
+    waiting = 1 / (1 / measured + (int(fine) - int(preset["fine"])) * slope)
+    return fine, waiting
+
+
+def locked_cycles(folder, header, netlist, vdd, preset, sampler_delay, step):
+    """A start-up run and a locking run at one time step, from the same lead.
+
+    The time step moves the ring's frequency by about 0.1 %, two fine codes, which
+    would leave the loop pulling in for tens of cycles. The start-up run at the
+    preset's code therefore moves the preset by its difference from the period
+    that the preset expects there, as the bench's own start-up runs do.
+    """
+    band = preset["band"]
     start = bench.StartRuns(folder, header, netlist, vdd, step=step)
-    last_edge, period = start(band, fine)
-    t_ref = bench.reference_delay(last_edge, period, sampler_delay, LEAD_UI)
+    last_edge, measured = start(band, preset["fine"])
+    fine, waiting = moved_preset(preset, measured)
+    # edges from the DCO's start scale with its period when the code moved
+    t_ref = bench.reference_delay(last_edge * waiting / measured, waiting, sampler_delay, LEAD_UI)
     out_edges, ref_edges, early, seconds = bench.locking_run(
         folder / "loop", header, netlist, vdd, band, fine, t_ref, CYCLES, step)
     figures = lock.lock_figures(out_edges, ref_edges, early, bench.RATIO, hold_cycles=COMPARED_CYCLES)
@@ -38,6 +58,8 @@ def locked_cycles(folder, header, netlist, vdd, band, fine, sampler_delay, step)
                             weight=bench.SETTINGS["W_PRESET"])
     return {
         "step": step,
+        "start_frequency_hz": 1 / measured,
+        "fine": fine,
         "failed": figures["failed"] + hold["failed"],
         "cycles": used,
         "dj_pp_ps": figures["dj_pp_ps"],
@@ -56,6 +78,8 @@ def compare(runs):
     figures = {}
     for run in runs:
         name = label(run["step"])
+        figures[f"start_frequency_ghz_{name}"] = round(run["start_frequency_hz"] / 1e9, 5)
+        figures[f"preset_fine_{name}"] = round(run["fine"], 3)
         figures[f"dj_pp_ps_{name}"] = round(run["dj_pp_ps"], 3)
         figures[f"initial_phase_error_ui_{name}"] = round(run["initial_phase_error_ui"], 4)
         figures[f"settle_cycles_{name}"] = run["settle_cycles"]
@@ -96,24 +120,25 @@ def main():
     if not 0 < sampler_delay < 0.25 / bench.F_REF:
         raise bench.RunFailed(f"sampler delay {sampler_delay!r} s from the block bench is not usable")
     preset = bench.presets(bench.StartRuns(folder / "preset", header, netlist, vdd), parameters)
-    band, fine = preset["band"], preset["fine"]
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine:.3f}")
+    print(f"preset_band = {preset['band']}")
+    print(f"preset_fine = {preset['fine']:.3f}")
     print(f"preset_fine_slope_mhz = {preset['slope_hz'] / 1e6:.3f}", flush=True)
 
     # LOCKING RUNS
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = list(pool.map(lambda step: locked_cycles(folder / label(step), header, netlist, vdd, band, fine,
+        runs = list(pool.map(lambda step: locked_cycles(folder / label(step), header, netlist, vdd, preset,
                                                         sampler_delay, step), STEPS))
 
     # REPORT
     print(f"corner {args.corner}, {CYCLES} reference cycles from a {LEAD_UI} UI lead, "
           f"the last {COMPARED_CYCLES} compared (transistors, logic co-simulated)")
-    print("| step | DJ pp (ps) | initial error (UI) | settled after (cycles) | CPU a cycle (s) | result |")
-    print("|---|---|---|---|---|---|")
+    print("| step | start run (GHz) | preset | DJ pp (ps) | initial error (UI) | settled after (cycles) "
+          "| CPU a cycle (s) | result |")
+    print("|---|---|---|---|---|---|---|---|")
     for run in runs:
         result = "locked" if not run["failed"] else "not locked: " + ", ".join(run["failed"])
-        print(f"| {label(run['step'])} | {run['dj_pp_ps']:.3f} | {run['initial_phase_error_ui']:.4f} "
+        print(f"| {label(run['step'])} | {run['start_frequency_hz'] / 1e9:.5f} | {run['fine']:.3f} "
+              f"| {run['dj_pp_ps']:.3f} | {run['initial_phase_error_ui']:.4f} "
               f"| {run['settle_cycles']} | {run['cpu_s_per_cycle']:.1f} | {result} |")
     figures, failures = compare(runs)
     for name, value in figures.items():

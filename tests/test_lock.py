@@ -629,8 +629,8 @@ def step_check():
 
 
 def step_run(step, dj, failed=(), cycles=31):
-    return {"step": step, "dj_pp_ps": dj, "failed": list(failed), "cycles": cycles,
-            "initial_phase_error_ui": 0.05, "settle_cycles": 3, "cpu_s_per_cycle": 20.0}
+    return {"step": step, "dj_pp_ps": dj, "failed": list(failed), "cycles": cycles, "start_frequency_hz": 4.5e9,
+            "fine": 25.1, "initial_phase_error_ui": 0.05, "settle_cycles": 3, "cpu_s_per_cycle": 20.0}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -651,3 +651,14 @@ def test_step_check_fails_unless_both_lock_over_the_same_cycles(step_check):
     for runs in ([step_run(4e-12, 7.5)], [step_run(4e-12, 7.5), step_run(4e-12, 6.0)]):
         with pytest.raises(ValueError):
             step_check.compare(runs)
+
+
+@pytest.mark.parametrize("shift_mhz, fine, code", [(4.1, 23.047, 23), (-1.0, 25.597, 25), (0.0, 25.097, 25)])
+def test_step_check_moves_the_preset(step_check, shift_mhz, fine, code):
+    # the preset expects 4.4998 GHz at code 25 on 2 MHz a code
+    preset = {"band": 95, "fine": 25.097, "slope_hz": 2e6, "waiting": 1 / 4.4998e9}
+    moved, waiting = step_check.moved_preset(preset, 1 / (4.4998e9 + shift_mhz * 1e6))
+    assert moved == pytest.approx(fine, abs=1e-6)
+    assert 1 / waiting == pytest.approx(4.4998e9 + shift_mhz * 1e6 + (code - 25) * 2e6, abs=1)
+    with pytest.raises(step_check.bench.RunFailed):
+        step_check.moved_preset(preset, 1 / (4.4998e9 + 60e6))
