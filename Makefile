@@ -51,7 +51,7 @@ logic-checks: venv
 band-starts: build
 	$(PYTHON) scripts/band_starts.py --corner tt
 
-# deterministic jitter at 4 ps against 1 ps steps over ten locked cycles, about an hour of CPU
+# deterministic jitter at 4 ps against 1.1 ps steps over ten locked cycles, about an hour of CPU
 dj-step-check: build
 	$(PYTHON) scripts/dj_step_check.py --corner tt
 

@@ -12,14 +12,17 @@ from band_starts import corner_header  # noqa: E402
 from benches import lock as bench  # noqa: E402
 from echlock import blocks, lock  # noqa: E402
 
-STEPS = (4e-12, 1e-12)      # the lock bench's step, and about 200 points a DCO cycle
+# The fine run takes 1.1 ps, 200 points a DCO cycle at 4.5 GHz. At 1 ps the locking run stops
+# with 'timestep too small' at the reference's third falling edge, with the reference moved by
+# 0.5 ps and with a 0.1 ps print step as well.
+STEPS = (4e-12, 1.1e-12)
 LEAD_UI = 0.05
 CYCLES = 32                 # reference cycles of each locking run
 COMPARED_CYCLES = 10
 
 
 def label(step):
-    return f"{step * 1e12:g}ps"
+    return f"{step * 1e12:g}ps".replace(".", "p")
 
 
 def moved_preset(preset, measured):
@@ -99,7 +102,7 @@ def compare(runs):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Deterministic jitter of the whole loop on transistors at a 4 ps and a 1 ps time step.")
+        description="Deterministic jitter of the whole loop on transistors at a 4 ps and a 1.1 ps time step.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--out", default=str(ROOT / "build" / "dj_step_check"))

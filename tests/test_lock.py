@@ -641,6 +641,7 @@ def test_step_check_difference(step_check, order):
     assert figures["dj_pp_ps_4ps"] == 7.5 and figures["dj_pp_ps_1ps"] == 6.0
     assert figures["dj_step_difference_ps"] == pytest.approx(1.5)
     assert figures["dj_step_difference_pct"] == pytest.approx(25.0)
+    assert step_check.label(1.1e-12) == "1p1ps"
 
 
 def test_step_check_fails_unless_both_lock_over_the_same_cycles(step_check):
