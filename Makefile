@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test lock dco behavioural logic-checks band-starts crossings wire-loads plots signoff clean
+.PHONY: all venv build test lock dco behavioural logic-checks band-starts dj-step-check crossings wire-loads plots signoff clean
 
 all: build test
 
@@ -73,6 +73,10 @@ plots: venv
 	$(PYTHON) scripts/plot_tuning.py $(DCO_RUNS)
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)
 	$(PYTHON) scripts/plot_noise.py $(MODEL_RUN)
+
+# deterministic jitter at 4 ps against 1.1 ps steps over ten locked cycles, about an hour of CPU
+dj-step-check: build
+	$(PYTHON) scripts/dj_step_check.py --corner tt
 
 signoff: build
 	$(SIGNOFF) run signoff/echlock.toml
