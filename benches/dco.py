@@ -29,14 +29,17 @@ SLOPE_FIRST = 4
 SLOPE_LAST = 59
 
 # POINT TIMING
-# A point holds two periods of its band at the slowest corner after its settling time,
-# which gives two edges of each polarity on ring node n1, and a sweep point three. The
-# bounds lie about 30 % above the ss periods of the first junction cells, so a slower
-# cell or doubled wire loads still fit.
+# A point holds two periods of its band after its settling time, which gives two edges
+# of each polarity on ring node n1, and a sweep point three. The periods are bounded by
+# a probe run of bands 0 and 127 at fine 0 with a margin, so the windows fit the corner,
+# the wire load and the crossing in hand. The probe's own bounds lie 60 % above the
+# slowest periods seen (ss with doubled wire loads).
 START_TIME = 0.8e-9
 SETTLE_TIME = blocks.SETTLE_TIME
 SLOW_PERIOD_BAND0 = 900e-12
 SLOW_PERIOD_TOP = 250e-12
+PROBE_BOUNDS = (1.6e-9, 0.4e-9)
+PROBE_MARGIN = 1.3
 MIN_WINDOW = 0.4e-9
 STEPS = [4e-12, 2.5e-12, 2e-12]     # each where the one before stops short
 
@@ -134,6 +137,17 @@ def run_worker(folder, header, netlist, vdd, points, bounds=(SLOW_PERIOD_BAND0, 
     return frequencies, seconds, step
 
 
+def probe_bounds(folder, header, netlist, vdd):
+    """Period bounds for the band table from one run of its slowest point in each end band."""
+    points = [(0, 0), (BANDS - 1, 0)]
+    frequencies, seconds, _ = run_worker(folder, header, netlist, vdd, points, PROBE_BOUNDS)
+    slowest, fastest = PROBE_MARGIN / frequencies
+    if not slowest > fastest:
+        raise blocks.RunFailed(f"{folder}: band 0 runs at {frequencies[0] / 1e9:.4g} GHz, not below "
+                               f"band {BANDS - 1} at {frequencies[1] / 1e9:.4g} GHz", seconds)
+    return (float(slowest), float(fastest)), seconds
+
+
 def read_record(path):
     try:
         return waves.read_table(path)
@@ -180,9 +194,10 @@ def main():
     began = time.monotonic()
     try:
         folder, header, netlist, vdd = environment()
+        bounds, probe_seconds = probe_bounds(folder / "probe", header, netlist, vdd)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             plans = [worker_points(worker) for worker in range(WORKERS)]
-            futures = [pool.submit(run_worker, folder / f"worker{worker}", header, netlist, vdd, points)
+            futures = [pool.submit(run_worker, folder / f"worker{worker}", header, netlist, vdd, points, bounds)
                        for worker, points in enumerate(plans)]
             results = [future.result() for future in futures]
         f_low, f_high, sweep = assemble(plans, [result[0] for result in results])
@@ -198,19 +213,23 @@ def main():
         "code f_hz\n" + "".join(f"{code} {f:.9e}\n" for code, f in zip(SWEEP_CODES, sweep)))
 
     for name in ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "fine_step_mhz", "fine_span_over_band_step"):
-        print(f"{name} = {figures[name]:.6g}")
+        if figures[name] is None:
+            print(f"# {name} not given: no band holds {TARGET_HZ / 1e9:g} GHz")
+        else:
+            print(f"{name} = {figures[name]:.6g}")
     print(f"bands_disordered = {disordered}")
     print(f"fine_slope_ratio = {linearity['ratio']:.6g}")
     print(f"fine_slope_first_mhz = {linearity['first_hz'] / 1e6:.6g}")
     print(f"fine_slope_last_mhz = {linearity['last_hz'] / 1e6:.6g}")
     print(f"points = {sum(len(points) for points in plans)}")
-    cpu = sum(result[1] for result in results)
+    cpu = probe_seconds + sum(result[1] for result in results)
     steps = sorted({result[2] for result in results})
     print(f"# worst overlap at bands {figures['overlap_min_band']}/{figures['overlap_min_band'] + 1}, "
           f"worst fine span over band step at band {figures['fine_span_worst_band']}, "
           f"4.5 GHz in band {figures['band_at_target']}; fine sweep in band {SWEEP_BAND}, steepest from code "
           f"{linearity['largest_code']}, flattest from code {linearity['smallest_code']}; "
-          f"{WORKERS} ngspice runs, {cpu:.0f} s of CPU, {time.monotonic() - began:.0f} s wall, "
+          f"period bounds {bounds[0] * 1e12:.0f} to {bounds[1] * 1e12:.0f} ps from the probe; "
+          f"{WORKERS} ngspice runs and the probe, {cpu:.0f} s of CPU, {time.monotonic() - began:.0f} s wall, "
           f"step {', '.join(f'{step * 1e12:g} ps' for step in steps)}")
     return 0
 

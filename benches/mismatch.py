@@ -23,10 +23,8 @@ PARTS = 4               # runs a seed
 # zero-mean draw.
 OFFSET = "delvtrand"
 
-# The row holds at tt alone, where band 0 runs near 510 ps and the top band near
-# 130 ps, so each point is sized on those periods with about 25 % margin. At a slow
-# corner the windows would hold too few edges and the run fails.
-BOUNDS = (650e-12, 170e-12)
+# Each point is sized on the dco bench's probe of the netlist without offsets. Its
+# 30 % margin covers the few percent that the offsets move a band.
 
 
 # NETLIST WITH OFFSETS
@@ -175,7 +173,8 @@ def main():
         folder, header, netlist, vdd = dco.environment()
         text = Path(netlist).read_text()
         table = [(band, code) for band in range(dco.BANDS) for code in (0, dco.FINE_TOP)]
-        plans = split(table, PARTS, BOUNDS)
+        bounds, probe_seconds = dco.probe_bounds(folder / "probe", header, netlist, vdd)
+        plans = split(table, PARTS, bounds)
         jobs, devices = {}, set()
         for seed in SEEDS:
             seed_folder = folder / f"seed{seed}"
@@ -186,10 +185,10 @@ def main():
             jobs[seed] = seed_folder
         # the longest runs go first, so that the last wave is short
         order = sorted(((seed, part) for seed in SEEDS for part in range(PARTS)),
-                       key=lambda job: -dco.point_times(plans[job[1]], BOUNDS)[1][-1])
+                       key=lambda job: -dco.point_times(plans[job[1]], bounds)[1][-1])
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
             futures = {job: pool.submit(dco.run_worker, jobs[job[0]] / f"part{job[1]}", header,
-                                        jobs[job[0]] / "cells.spice", vdd, plans[job[1]], BOUNDS)
+                                        jobs[job[0]] / "cells.spice", vdd, plans[job[1]], bounds)
                        for job in order}
             results = {job: future.result() for job, future in futures.items()}
 
@@ -212,7 +211,7 @@ def main():
         for name in ("overlap_min_pct", "fmin_ghz", "fmax_ghz"):
             print(f"seed{seed}_{name} = {figures[seed][name]:.6g}")
         print(f"seed{seed}_bands_disordered = {figures[seed]['bands_disordered']}")
-    cpu = sum(result[1] for result in results.values())
+    cpu = probe_seconds + sum(result[1] for result in results.values())
     print(f"# {OFFSET} from a Gaussian of {SIGMA_V * 1e3:g} mV one sigma on each of "
           f"{', '.join(str(count) for count in sorted(devices))} transistor instances, seeds "
           f"{SEEDS[0]} to {SEEDS[-1]}; worst overlap at bands {figures[worst]['overlap_min_band']}/"

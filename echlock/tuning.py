@@ -40,11 +40,13 @@ def summarise(f_low, f_high, target_hz=4.5e9, fine_units=63):
     ratio_band = int(np.argmin(ratio))
 
     # FINE STEP AT THE TARGET
+    # A target that falls in a gap between bands has no fine step. The gap shows in
+    # the overlap, so the other figures are still given.
     holds = (f_low <= target_hz) & (target_hz <= f_high)
-    if not np.any(holds):
-        raise ValueError(f"no band holds {target_hz / 1e9:.4g} GHz")
-    distance = np.where(holds, np.abs(target_hz - (f_low + f_high) / 2), np.inf)
-    target_band = int(np.argmin(distance))
+    target_band = None
+    if np.any(holds):
+        distance = np.where(holds, np.abs(target_hz - (f_low + f_high) / 2), np.inf)
+        target_band = int(np.argmin(distance))
 
     return {
         "fmin_ghz": float(f_low.min() / 1e9),
@@ -54,7 +56,7 @@ def summarise(f_low, f_high, target_hz=4.5e9, fine_units=63):
         "fine_span_over_band_step": float(ratio[ratio_band]),
         "fine_span_worst_band": ratio_band,
         "disordered_bands": [int(band) for band in np.flatnonzero(disordered)],
-        "fine_step_mhz": float(span[target_band] / fine_units / 1e6),
+        "fine_step_mhz": None if target_band is None else float(span[target_band] / fine_units / 1e6),
         "band_at_target": target_band,
     }
 

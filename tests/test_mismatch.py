@@ -106,10 +106,10 @@ def test_bad_netlists_fail():
 
 def test_split_keeps_bands_whole():
     table = [(band, code) for band in range(dco.BANDS) for code in (0, dco.FINE_TOP)]
-    parts = mismatch.split(table, mismatch.PARTS, mismatch.BOUNDS)
+    parts = mismatch.split(table, mismatch.PARTS, (dco.SLOW_PERIOD_BAND0, dco.SLOW_PERIOD_TOP))
     assert [point for part in parts for point in part] == table
     assert all(len(part) % 2 == 0 for part in parts)
-    lengths = [dco.point_times(part, mismatch.BOUNDS)[1][-1] for part in parts]
+    lengths = [dco.point_times(part, (dco.SLOW_PERIOD_BAND0, dco.SLOW_PERIOD_TOP))[1][-1] for part in parts]
     assert max(lengths) < 1.15 * min(lengths)
 
 

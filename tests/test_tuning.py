@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from echlock.tuning import disordered_steps, fine_linearity, summarise
@@ -100,11 +101,18 @@ def test_rejects_bad_table(low, high):
         summarise(low, high, target_hz=3.35e9)
 
 
-def test_rejects_target_outside_every_band():
-    with pytest.raises(ValueError):
-        summarise(LATE_LOW, LATE_HIGH)
-    with pytest.raises(ValueError):
-        summarise(LATE_LOW, LATE_HIGH, target_hz=2.9 * GHZ)
+def test_target_outside_every_band_has_no_fine_step():
+    for target in (4.5 * GHZ, 2.9 * GHZ):
+        figures = summarise(LATE_LOW, LATE_HIGH, target_hz=target)
+        assert figures["fine_step_mhz"] is None and figures["band_at_target"] is None
+        assert figures["fmin_ghz"] == pytest.approx(3.0)
+
+
+def test_target_in_a_gap_has_no_fine_step():
+    low, high = np.array([3.0e9, 3.5e9]), np.array([3.2e9, 3.7e9])
+    figures = summarise(low, high, target_hz=3.35e9)
+    assert figures["fine_step_mhz"] is None
+    assert figures["overlap_min_pct"] == pytest.approx(-150.0)
 
 
 # BAND ORDER
