@@ -174,8 +174,13 @@ Review of the revised plan
        walks F there while the lock bench measures one preset near code 24.
      - major
      - Linearise the fine bank and run the transistor lock at the steepest code in use.
-     - Open. The fine bank is not linearised yet. The model bench prints the
-       deterministic jitter across the fine range as information.
+       The fine DAC has unequal resistors, chosen from the varactors' curve at the three
+       corners, and the lock bench takes, of the bands that reach 4.5 GHz within fine
+       codes 4 to 59, the one where the fine curve is steepest at the target's code.
+     - The dco bench prints ``fine_slope_ratio`` (codes 4 to 59) at tt, ss and ff. The
+       lock bench runs at the steepest held code at each corner and prints the model's
+       deterministic jitter across the fine range beside its transistor figure
+       (``dj_model_*``), and the model bench prints ``dj_pp_ps_model`` over codes 8 to 56.
    * - R11
      - Slow drift at ss, N = 18: a band step from the chord between codes 16 and 48 lands
        12 to 15 MHz off and lock drops; saturation also fired in steady lock above code 62.

@@ -33,9 +33,9 @@ DCO_STEPS = [4e-12, 2.5e-12, 2e-12]   # each where the one before stops short, a
 # A band point's window holds two periods at the slowest corner, which gives two edges
 # of each polarity, and a fine sweep point's three, which gives three rising edges.
 # The ring's period falls about linearly with the band code, and these bounds lie
-# above the ss periods.
-SLOW_PERIOD_BAND0 = 700e-12
-SLOW_PERIOD_BAND127 = 180e-12
+# above the ss periods with doubled wire loads (953 ps at band 0).
+SLOW_PERIOD_BAND0 = 1150e-12
+SLOW_PERIOD_BAND127 = 240e-12
 MIN_WINDOW = 0.4e-9
 
 

@@ -30,7 +30,7 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 | block | file | what it holds |
 |---|---|---|
 | bias | `cells/bias.sp` | current mirror from a resistor, feeding the ring's PMOS header |
-| dco | `cells/dco.sp` | three lightly starved stages, 7-bit binary band bank of MOS capacitors, 63-unit fine bank through a resistor DAC into varactors, three equal taps |
+| dco | `cells/dco.sp` | three lightly starved stages, 7-bit band bank of equal unit cells (switched MOS capacitors) in binary groups, 63-unit fine bank through a resistor DAC with unequal resistors into varactors for a linear fine curve, three equal taps |
 | sampler | `cells/sampler.sp` | reference buffer, TSPC sampling flop on the reference's rising edge, retiming flop on its falling edge |
 | counter | `cells/counter.sp` | reference retimed on the DCO's falling edge, free-running 6-bit synchronous TSPC counter, capture register |
 | outbuf | `cells/outbuf.sp` | four tapered inverters into 20 fF |
@@ -48,68 +48,7 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 
 ## Datasheet
 
-### Pins
-
-| pin | direction | function |
-|---|---|---|
-| vdd, vss | supply | 0.7 V ±5 % |
-| ref | in | 250 MHz reference |
-| clk_out | out | N times the reference, into up to 20 fF |
-| rst_n | in | asynchronous reset of the loop logic, active low, released on ref_clk |
-| lock | out | the loop is in the phase loop and has not slipped for 64 reference cycles |
-| pclk, presetn | in | APB clock, up to 500 MHz, asynchronous to the reference, and its reset |
-| psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | APB completer port |
-| prdata[15:0], pready | out | APB read data and ready |
-
-### Start-up sequence
-
-1. With rst_n low the DCO is disabled, the band is the BAND register (64 after reset), F is the FINE register (code 32.0) and lock is low.
-2. After rst_n rises the logic leaves reset on the second reference edge. An APB access made before the pclk side has seen that release (about two reference cycles and four pclk cycles) completes with pready and has no effect, so software must wait that long, or read CTRL back, before relying on its first write.
-3. Software sets the ratio N (12 to 18) and, where needed, the gains, and then sets CTRL.enable. The DCO starts, and the sequencer waits 16 reference cycles.
-4. Band search (auto mode). The band bits are tried MSB first with the fine code held at 32. Each trial waits 2 cycles and sums 64 counts, taken in half DCO cycles with the sampler's decision at both ends of the window, against 128 N. Bands b and b + 1 are both measured and the nearer is kept. Codes 16 and 48 of that band are then measured, which gives the fine curve through three points. If the code that gives N times the reference lies above 56 in band b or below 2 in band b + 1, the other band's codes 16 and 48 are measured too and it is taken instead. The search takes about 740 reference cycles, and about 150 more when it changes band.
-5. Tracking starts at the code interpolated on that curve with the weight w at 0 (frequency loop). While the count equals N for M consecutive cycles (M = 8) and the sign sum over 16 cycles stays within the threshold (6), w rises by 1/16 every M cycles, and the total proportional gain stays K_P.
-6. lock rises when w reaches 16 (phase loop) and no slip has occurred for 64 cycles. STATUS.cal_done is set when the search ends.
-
-The model puts the cold start, from reset to lock, within 1,500 reference cycles (6 µs) at every corner, and the results table gives the worst case.
-
-In lock, a cycle whose count differs from N is a slip: w returns to 0 at once, lock falls, and the STATUS slip count counts it. A count that differs from N by 2 or more is taken as a phase jump, so it adds no count term to F. When F's integral part saturates at either end of the fine bank, the band steps by one toward that end and F moves to the code of equal frequency on the measured curve. STATUS.cal_fail is set, with w held at 0 and lock low, when bands b − 1, b and b + 1 have all saturated, or after four band steps without lock in between.
-
-### Modes
-
-| CTRL.mode | mode | behaviour |
-|---|---|---|
-| 0 | auto | band search, then the frequency loop and the handover to the phase loop, with band steps on saturation |
-| 1 | manual band, loop closed | the band is BAND, tracking starts at FINE with w at HANDOVER's start weight, and the band never steps |
-| 2 | open loop | the band is BAND and F is FINE (its fraction through the delta-sigma modulator), with no loop update; lock stays low |
-| 3 | reserved | acts as auto |
-
-A write to CTRL that changes the ratio or the mode or sets restart, any write to BAND, and a write to FINE in modes 1 and 2, restart the sequencer from step 3 above. Writes to GAIN and HANDOVER take effect at once.
-
-### Registers
-
-Registers are 16 bits wide at byte addresses on paddr[5:0]. Any other address reads 0 and ignores writes.
-
-| address | register | bits | field | access | reset |
-|---|---|---|---|---|---|
-| 0x00 | CTRL | 0 | enable | RW | 0 |
-| | | 2:1 | mode (table above) | RW | 0 |
-| | | 7:3 | ratio N | RW | 18 |
-| | | 8 | restart | write 1, reads 0 | 0 |
-| 0x04 | GAIN | 7:0 | K_P, in 1/256 of a fine code | RW | 192 |
-| | | 15:8 | K_I, in 1/256 of a fine code | RW | 16 |
-| 0x08 | HANDOVER | 5:0 | M, cycles a weight step | RW | 8 |
-| | | 10:6 | sign threshold over 16 cycles | RW | 6 |
-| | | 15:11 | start weight in manual mode (above 16 is stored as 16) | RW | 0 |
-| 0x0C | BAND | 6:0 | write: band override; read: current band | RW | 64 |
-| 0x10 | FINE | 13:0 | write: F override, 6.8 unsigned; read: current F | RW | 0x2000 |
-| 0x14 | STATUS | 0 | lock | RO | 0 |
-| | | 1 | cal_done | RO | 0 |
-| | | 2 | cal_fail | RO | 0 |
-| | | 7:3 | w, in sixteenths | RO | 0 |
-| | | 10:8 | band steps since the last lock | RO | 0 |
-| | | 15:11 | slips in lock, saturating at 31, cleared on restart | RO | 0 |
-
-An access is captured on pclk with pready low and completes in 5 pclk cycles at 10 MHz, 6 at 100 MHz and 11 to 17 at 500 MHz (logic bench). pclk and ref_clk are asynchronous. presetn alone never writes or replays an access, and rst_n alone resets the registers and replays nothing.
+The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog and logic tops, the start-up sequence, the modes, the register map, the results at tt, ss and ff with the run behind each figure, the margins with doubled wire loads, and the plots.
 
 ## Results
 
@@ -166,7 +105,8 @@ Phase noise at 1 MHz in lock, by source (model estimate, in dBc/Hz, from the sam
 
 | bench | file | what it shows |
 |---|---|---|
-| dco | `benches/dco.sp`, `benches/dco_post.py` | one transient through every band at fine 0 and fine 63, 2.4 ns a point; the range, the least band overlap, the fine step at 4.5 GHz and the fine span over a band step |
+| dco | `benches/dco.py`, `benches/dco.sp` | four ngspice runs side by side through every band at fine 0 and fine 63, with every tap on its real next stage, and a fine sweep in band 96; the range, the least band overlap, the band steps that do not rise (`bands_disordered`), the fine step at 4.5 GHz, the fine span over a band step and the largest over the smallest fine slope between codes 4 and 59 (`fine_slope_ratio`) |
+| mismatch | `benches/mismatch.py` | the dco bench's band table at tt for seeds 1 to 8, with a threshold offset (delvtrand) drawn for every transistor instance from a Gaussian of 25 mV one sigma (sigma over root m for a device of m unit transistors); the least band overlap over every seed |
 | model | `benches/loop.py model` | the block benches, then the model's rows |
 | lock | `benches/loop.py lock`, `benches/lock.py` | the block benches, the whole loop on transistors with the logic co-simulated, N = 18, from a phase error of at least a quarter output period in the phase loop, and its replay in the model |
 | logic | `benches/logic.py`, `tests/cocotb/` | the logic top in Icarus closed around the model's plant with tt, ss and ff figures typed in from the dco bench, and held against the twin on every output each cycle, and the Icarus reset test |
@@ -182,7 +122,7 @@ Phase noise at 1 MHz in lock, by source (model estimate, in dBc/Hz, from the sam
 - `bandwidth_mhz`: the -3 dB point of the linearised closed loop at N = 12, 15 and 18 and codes 8 to 56, with the bang-bang gain sqrt(2/pi)/sigma from the rms error at the sampler in a noisy model lock.
 - `jitter_rms_ps`: the DCO, sampler, reference, bang-bang and delta-sigma noise through the linearised loop, integrated from 10 kHz to 100 MHz. The reference is taken as a clean source with a -150 dBc/Hz floor.
 
-**Lock bench.** The band and fine presets come from the block fit, of the two bands around 4.5 GHz the one whose code lies nearest code 24, and at most three start-up runs of the whole loop with the reference held low correct them with every real load on the DCO. The loop then runs 104 reference cycles at a 4 ps step, with the logic top in manual mode, K_P = 192, K_I = 16 and the start weight at 16. The logic's reset is released on the reference, so F first moves a few reference edges after the reference starts (the bench prints that edge as `first_update_edge`), and the sampling instant of the decision that first update takes is placed 0.30 UI after a DCO edge, with the sampler delay from the block bench. From the output and reference edges and the logic's trace it prints:
+**Lock bench.** The closed-loop deck is `benches/lock.sp`, which the script fills in. The band and fine presets come from the block fit: of the bands that reach 4.5 GHz within fine codes 4 to 59, the one where the fine curve is steepest at the target's code, so that the run sits at the worst limit cycle that drift can bring. At most three start-up runs of the whole loop with the reference held low correct them with every real load on the DCO. The loop then runs 104 reference cycles at a 4 ps step, with the logic top in manual mode, K_P = 192, K_I = 16 and the start weight at 16. The logic's reset is released on the reference, so F first moves a few reference edges after the reference starts (the bench prints that edge as `first_update_edge`), and the sampling instant of the decision that first update takes is placed 0.30 UI after a DCO edge, with the sampler delay from the block bench. From the output and reference edges and the logic's trace it prints:
 
 - `locked` = 1 when, over the last 32 reference cycles, every cycle holds exactly 18 output edges (counted in windows whose edges sit half an output period from the lock point), every count that the logic took from the transistor counter's capture register is 18, w stays at 16, the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins; and when the measured initial phase error is at least 0.25 UI.
 - `settle_cycles`, the first cycle after which the phase stays within 0.05 UI of its mean over the last 32 cycles.
@@ -198,6 +138,12 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 - `make test` passes the tests: the measurement code's unit tests, the twin against the RTL, the RTL testbenches and the tuning-table reader.
 
 `make dco` runs the DCO bench at tt and redraws `doc/img/dco_tuning_tt.png`. `make behavioural` closes the loop on behavioural blocks with the real RTL in about a minute. `make logic-checks` runs the twin's quick loop checks on typed-in plants (cold start, relock, drift across band steps, a ratio write). `make band-starts` starts the whole transistor loop at eight band codes at tt and fails if a run stops short.
+
+Longer studies run outside CI, and their results, failures too, are recorded in the design notes and the datasheet:
+- `make crossings` runs each block's shortest bench once at the crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, ss transistors with passives at 0.8, ff transistors with passives at 1.2), two runs at once, and writes `build/crossings/crossings.md`. It fails if a run prints nothing or a block stops working.
+- `make wire-loads` reruns the lock, model, dco and mismatch benches at every corner of their rows with the wire load doubled (cwire = 0.3 fF), `WIRE_JOBS` runs at once, and writes `build/wire_loads/wire_loads.md` with each row's figure and margin at 0.15 fF (from the whole signoff run in `WIRE_BASELINE`) and at 0.3 fF.
+- `make plots` draws the datasheet's plots from the run folders of a whole signoff run.
+- `make dj-step-check` compares the lock run's deterministic jitter at 4 ps steps with a run at 1.1 ps steps over ten locked cycles at tt.
 
 ## Sign-off
 

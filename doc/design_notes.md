@@ -52,11 +52,14 @@ Gains for the transistor loop came from a cycle-by-cycle sketch of the bang-bang
 - **One varactor a fine bit cost 189 devices.** The fine bank is now a resistor DAC. Each thermometer bit drives an inverter and a 126 kOhm resistor into one node, a 5 kOhm pull-up keeps that node between 0.2 and 0.7 V, and three varactors turn it into capacitance. That is 129 devices for the 63 bits.
 - **Banks on one or two nodes stopped the ring swinging.** With most of the load on one node, that node swung only 0.27 to 0.33 V and the header's output sagged to 0.47 V. With the load on two nodes, the third swung 0.19 to 0.40 V at ss. Every bit now switches equal loads on all three nodes, with a larger header and a 100 fF decoupling capacitor under it.
 - **Band carries went the wrong way.** Band 63 to 64 fell by 10.8 MHz at tt, and bands 31, 63 and 95 stepped down at ss, because each bit carries a fixed overhead of about 0.23 of a unit (switch and wire capacitance). Removing 2.4 capacitor fins from each bit made the bands monotonic at tt, ss and ff.
-- **Band order breaks with doubled wire loads.** With `--at cwire=0.3e-15` at tt (a dco bench run before the band keepers were added), band 63 to 64 steps down by 17.3 MHz, 95 by 7.1 MHz and 31 by 3.8 MHz, because the wire capacitance on each switch's inner node is about half a unit. The range and overlap rows still hold there. Not fixed yet; putting bits 0 to 2 on one node each with a larger unit is the next attempt.
+- **Band order breaks with doubled wire loads.** With `--at cwire=0.3e-15` at tt (a dco bench run before the band keepers were added), band 63 to 64 stepped down by 17.3 MHz, 95 by 7.1 MHz and 31 by 3.8 MHz, because the wire capacitance on each switch's inner node is about half a unit. On the cell with the keepers the same study gave steps down of up to 23.7 MHz at 63/64 at ss and a least overlap of 8.97 % there (dco bench runs at 0.3 fF, transistors). The fixed "2.4 fins fewer" a bit could only cancel the overhead at one wire load. Each bit b is now 2^b equal unit cells (a 1-fin switch, a 6-fin MOS capacitor and a keeper) on each ring node, written as one device of m = 2^b with 2^b wire loads on its inner node. Switch, junction and wire capacitance then scale with the weight, and scratch runs at 0.3 fF put every carry up at tt, ss and ff.
 - **A 1.8 ns point held only two edges** at the slowest bands. Points are now 2.4 ns long, with the first 0.25 ns skipped.
 - **Start-up.** The ring took about 2 ns to leave its balanced operating point at ss, and with en low at t = 0 the operating point failed at ff. The dco bench holds en high and starts from `.ic` with n1 low.
-- **Fine step over its budget.** The fine step at 4.5 GHz is 1.62 to 2.09 MHz over the corners against the plan's 0.5 to 1.5 MHz. Covering 2.6 to 5.1 GHz at every corner with seven band bits needs a tt period span of about 375 ps with MOS capacitors, while a 1.5 MHz step at ss allows about 305 ps. No row of the specification binds the fine step; it raises the limit cycle, and the lock runs show it against the deterministic-jitter row. The plan's fallback is an 8-bit band bank.
-- **Bench time.** The dco bench takes 11 to 14 minutes of CPU a corner (256 points of 2.4 ns at a 4 ps step), over the plan's 5 minutes.
+- **Fine step over its budget.** The fine step at 4.5 GHz was 1.62 to 2.09 MHz over the corners against the plan's 0.5 to 1.5 MHz, and on the reworked cell it is 1.86 to 2.30 MHz. Covering 2.6 to 5.1 GHz at every corner with seven band bits needs a wide tt period span, and the junctions, which do not track the corners as the MOS capacitors do, widened the ff to ss spread of the ring from 1.75 to 2.0 times. No row of the specification binds the fine step; it sets the limit cycle, and the lock runs show it against the deterministic-jitter row. The plan's fallback is an 8-bit band bank.
+- **The fine curve flattened at its top.** With 63 equal DAC resistors, vf fell fast at low codes and slowly at high ones, and the fine slope in band 96 fell from 2.24 MHz a code (codes 4 to 9) to 0.99 (codes 54 to 59) at tt, a ratio of 2.30, and 2.09 at ss and 2.61 at ff (dco bench runs with real tap loads on the old cell). Relock missed 500 cycles only where the curve was flat (see Model). Every fine bit drives its resistor to vdd when off and to ground when on, so vf(k) = vdd (Gu + sum of G_i for i >= k) / G_total, and each resistor's conductance is proportional to its own step of vf. The steps were taken from the inverse of the mean normalised f(vf) curve of the three corners, with vf at code 63 at 0.357 vdd, above the varactors' dead zone, and the resistors were then trimmed in a scratch DAC run at each corner for the drivers' on-resistance. The resistors now run from 155 kOhm up to 165 kOhm near bit 20 and down to 65.5 kOhm at bit 62, and the fine slope ratio over codes 4 to 59 is 1.01 at tt, 1.02 at ss and 1.05 at ff (dco bench runs, band 96, transistors).
+- **Junctions on the ring and the banks.** With the old sizes the junctions slowed the range to 1.46 to 5.18 GHz at tt and the top at ss to 3.69 GHz, because the switch drains and the ring add fixed load. The unit switch went from 2 fins to 1 (the RC of the old 1.8 fins on 8.5), the fixed MOS loads from 240 to 60 fins a node, and the varactors from 30 to 34 fins to keep the fine span over a band step at 1.39 at ss. Scratch trials: a 5-fin unit without fixed loads put the ff bottom at 2.83 GHz, a 7-fin unit made ss band 0 too slow, and 2-fin switches without fixed loads left the ss top at 5.35 GHz.
+- **Bench time and tap loads.** The dco bench took 11 to 14 minutes of CPU a corner as one run on 0.5 fF tap stand-ins. It now puts the output buffer, sampler and counter on the taps and runs the table as four ngspice runs side by side, plus a probe of bands 0 and 127 that sizes every point to 1.3 times its band's period. The real loads more than double the device count, and the range and overlap moved by under 1 % with them. On the reworked cell the bench took 1392 s of CPU and 7.5 minutes of wall time at tt (dco bench run at tt). Cycles that begin within 0.2 ns of a code change are off the window's mean period by up to 1.8e-4, and after 0.25 ns by under 0.4e-4, so points still settle for 0.25 ns.
+- **Block bench windows too short at ss.** The first model run at ss on the reworked cell stopped in the DCO fit ("fewer than two edges" at band 80), because the fit's point windows were sized on the old ss periods and band 0 now runs at 796 ps there (953 ps with doubled wire loads). The bounds were raised to 1150 ps at band 0 and 240 ps at band 127.
 
 ## Singular matrix
 
@@ -77,7 +80,7 @@ Gains for the transistor loop came from a cycle-by-cycle sketch of the bang-bang
   6. Gear integration: 0.559 ns.
 
   Moving single devices to a modified card moved the failure from device to device, because the run fails wherever the divergence first starts. Only counts over many band codes told a cure from luck.
-- **Still open.** The ring, the band and fine banks and the bias carry no junction areas yet. Adding them puts diffusion capacitance on every ring node and moves the tuning table, so the banks must be resized with them.
+- The ring, the band and fine banks and the bias now carry their junctions too (see DCO), so every device of the IP has them.
 
 ## Counter range
 
