@@ -344,7 +344,10 @@ def measure_sampler(folder, header, netlist, vdd):
 # OPERATING CODES
 
 def codes_for(dco, frequency):
-    """Band and integer fine code that put the fitted DCO nearest frequency, code near 32."""
+    """Band and integer fine code that put the fitted DCO nearest frequency, code near 32.
+
+    Where no band reaches the frequency within half a fine step, the nearest code of all.
+    """
     best = None
     for band in range(1 << BAND_BITS):
         codes = np.arange(FINE_TOP + 1)
@@ -357,7 +360,12 @@ def codes_for(dco, frequency):
         if best is None or score < best[0]:
             best = (score, band, code)
     if best is None:
-        raise RunFailed(f"no band and fine code reach {frequency / 1e9:.3f} GHz")
+        # A DCO with a gap over the target still has its noise measured, at the code
+        # nearest the target, so that the model's rows show the gap rather than the
+        # block bench stopping.
+        nearest = min(((abs(1 / period_model(dco, band, code) - frequency), band, code)
+                       for band in range(1 << BAND_BITS) for code in range(FINE_TOP + 1)))
+        return nearest[1], nearest[2]
     return best[1], best[2]
 
 

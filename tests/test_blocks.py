@@ -65,8 +65,11 @@ def test_fit_refuses_bad_input():
 def test_codes_for_target():
     band, code = blocks.codes_for(KNOWN, 4.5e9)
     assert 1 / blocks.period_model(KNOWN, band, code) == pytest.approx(4.5e9, abs=3e6)
-    with pytest.raises(blocks.RunFailed):
-        blocks.codes_for(KNOWN, 20e9)
+    top = max(1 / blocks.period_model(KNOWN, band, 63) for band in range(128))
+    assert blocks.codes_for(KNOWN, 20e9) == (127, 63)
+    assert 1 / blocks.period_model(KNOWN, 127, 63) == pytest.approx(top)
+    bottom_band, bottom_code = blocks.codes_for(KNOWN, 0.1e9)
+    assert (bottom_band, bottom_code) == (0, 0)
 
 
 # CODE SOURCES
