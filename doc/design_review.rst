@@ -181,6 +181,10 @@ Review of the revised plan
        lock bench runs at the steepest held code at each corner and prints the model's
        deterministic jitter across the fine range beside its transistor figure
        (``dj_model_*``), and the model bench prints ``dj_pp_ps_model`` over codes 8 to 56.
+       In the whole signoff run at commit b6f244e the ratio is 1.01 to 1.06 and the
+       transistor deterministic jitter 7.74 (tt), 6.79 (ss) and 6.71 ps (ff). The model's
+       sweep over integer codes is not a worst case, because its jitter moves with the
+       lock code's fraction (design notes).
    * - R11
      - Slow drift at ss, N = 18: a band step from the chord between codes 16 and 48 lands
        12 to 15 MHz off and lock drops; saturation also fired in steady lock above code 62.

@@ -52,54 +52,28 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-The circuit figures come from transistor-level schematics (no layout is drawn), and the model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Every figure in these tables comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone (the run that CI makes), from the bench named in each row. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only.
+These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (commit b6f244e), from the bench named in each row. Circuit figures come from transistor-level schematics (no layout is drawn on this kit), and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
-| row of the specification | limit | tt | ss | ff | bench | source |
+| row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lowest frequency of the slowest band | at most 2.9 GHz | 1.957 | 1.442 | 2.527 | dco | transistors |
-| highest frequency of the fastest band | at least 4.6 GHz | 7.830 | 5.823 | 10.184 | dco | transistors |
-| least overlap of adjacent bands | at least 10 % | 41.8 | 28.7 | 50.1 | dco | transistors |
+| lowest frequency of the slowest band (GHz) | at most 2.9 | 1.808 | 1.257 | 2.506 | dco | transistors |
+| highest frequency of the fastest band (GHz) | at least 4.6 | 8.127 | 5.748 | 11.333 | dco | transistors |
+| least overlap of adjacent bands (%) | at least 10 | 44.1 | 29.1 | 56.0 | dco | transistors |
+| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 17.1 | | | mismatch | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | transistors |
-| deterministic jitter in lock | at most 10 ps p-p | 7.54 | 8.80 | 7.31 | lock | transistors |
-| reference spur in lock | at most -35 dBc | -61.0 | -62.7 | -68.7 | lock | transistors |
-| model against transistors, phase step | at most 20 % | 5.35 | 4.89 | 6.25 | lock | both |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps rms at ss | 2.54 | 2.57 | 2.28 | model | model |
-| relock after a 3-UI jump | at most 500 cycles | 728 | 625 | 1478 | model | model |
+| deterministic jitter in lock (ps p-p) | at most 10 | 7.74 | 6.79 | 6.71 | lock | transistors |
+| reference spur in lock (dBc) | at most -35 | -70.7 | -69.5 | -64.8 | lock | transistors |
+| model against transistors, phase step (%) | at most 20 | 1.61 | 6.83 | 2.96 | lock | both |
+| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss | 2.15 | 2.58 | 1.84 | model | model |
+| relock after a 3-UI jump (cycles) | at most 500 | 342 | 358 | 302 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
-| total loop gain through the handover | within 20 % | 1.63 | 1.72 | 1.65 | model | model |
-| cold start, search and lock | at most 2000 cycles | 1492 | 1365 | 1453 | model | model |
-| closed-loop bandwidth | at most 25 MHz | 55.0 | 54.9 | 55.3 | model | model |
+| total loop gain through the handover (% off) | at most 20 | 1.63 | 1.70 | 1.66 | model | model |
+| cold start, search and lock (cycles) | at most 2000 | 1294 | 1252 | 1258 | model | model |
+| closed-loop bandwidth (MHz) | at most 25 | 53.7 | 53.1 | 55.8 | model | model |
 | logic bench failures | 0 | 0 | | | logic | RTL |
 | unknown outputs after reset | 0 | 0 | | | logic | RTL |
 
-The relock and bandwidth rows are missed. Relock misses only with the lock code near the top of the fine bank (code 57.7), where the fine curve flattens to under half a MHz a code. The bandwidth is set by the limit cycle, which dominates the error at the sampler, so the bang-bang gain taken from it puts the linearised loop near its stability edge. Both rows stand in `signoff/pending` with their attempts in the design notes. Power, mismatch and the logic's flow are not built yet.
-
-| other figure | tt | ss | ff | bench |
-|---|---|---|---|---|
-| fine step at 4.5 GHz (plan: 0.5 to 1.5 MHz) | 1.80 MHz | 2.09 MHz | 1.63 MHz | dco |
-| least fine span over a band step (plan: at least 1.33) | 1.72 | 1.40 | 2.00 | dco |
-| lock preset (band, fine) | 95, 25.10 | 115, 14.40 | 73, 27.92 | lock |
-| start-up runs of the whole loop | 3 | 3 | 3 | lock |
-| initial phase error | 0.304 UI | 0.312 UI | 0.324 UI | lock |
-| cycles to settle within 0.05 UI | 49 | 46 | 57 | lock |
-| CPU time a reference cycle, whole loop | 22.9 s | 19.7 s | 25.7 s | lock |
-| deterministic jitter over the fine range (model, noiseless) | 6.32 ps | 7.27 ps | 5.76 ps | model |
-| DCO phase noise at 1 MHz, free running (estimate) | -86.5 dBc/Hz | -85.5 dBc/Hz | -87.9 dBc/Hz | model |
-| rms error at the sampler in a noisy model lock, which sets the bang-bang gain | 2.11 ps | 2.40 ps | 1.92 ps | model |
-
-Phase noise at 1 MHz in lock, by source (model estimate, in dBc/Hz, from the same run's model bench):
-
-| source | tt | ss | ff |
-|---|---|---|---|
-| DCO | -108.8 | -110.5 | -108.9 |
-| bang-bang quantisation | -111.1 | -111.2 | -111.9 |
-| reference (clean source, -150 dBc/Hz floor) | -127.9 | -128.0 | -127.8 |
-| sampler | -148.5 | -143.1 | -153.3 |
-| delta-sigma quantisation | -157.8 | -157.9 | -158.6 |
-
-![DCO tuning at tt](doc/img/dco_tuning_tt.png)
-
-![Lock transient at tt, transistors against the model's replay](doc/img/lock_tt.png)
+The bandwidth row is missed at every corner and stands in `signoff/pending` with its attempts in the design notes. Power and the logic's flow are not built yet.
 
 ## Benches
 
@@ -108,7 +82,7 @@ Phase noise at 1 MHz in lock, by source (model estimate, in dBc/Hz, from the sam
 | dco | `benches/dco.py`, `benches/dco.sp` | four ngspice runs side by side through every band at fine 0 and fine 63, with every tap on its real next stage, and a fine sweep in band 96; the range, the least band overlap, the band steps that do not rise (`bands_disordered`), the fine step at 4.5 GHz, the fine span over a band step and the largest over the smallest fine slope between codes 4 and 59 (`fine_slope_ratio`) |
 | mismatch | `benches/mismatch.py` | the dco bench's band table at tt for seeds 1 to 8, with a threshold offset (delvtrand) drawn for every transistor instance from a Gaussian of 25 mV one sigma (sigma over root m for a device of m unit transistors); the least band overlap over every seed |
 | model | `benches/loop.py model` | the block benches, then the model's rows |
-| lock | `benches/loop.py lock`, `benches/lock.py` | the block benches, the whole loop on transistors with the logic co-simulated, N = 18, from a phase error of at least a quarter output period in the phase loop, and its replay in the model |
+| lock | `benches/loop.py lock`, `benches/lock.py`, `benches/lock.sp` | the block benches, the whole loop on transistors with the logic co-simulated, N = 18, from a phase error of at least a quarter output period in the phase loop, and its replay in the model |
 | logic | `benches/logic.py`, `tests/cocotb/` | the logic top in Icarus closed around the model's plant with tt, ss and ff figures typed in from the dco bench, and held against the twin on every output each cycle, and the Icarus reset test |
 | block benches | `benches/blocks/*.sp`, `echlock/blocks.py`, `echlock/noise.py` | run inside the model and lock benches: a DCO period fit with every tap on its real next stage, the sampler's delay, offset and timing noise, the ring's impulse sensitivity from 21 charge kicks, and device noise from .noise at 8 bias points across the cycle |
 | sampler, counter, outbuf | `benches/*.sp` | each block on its own; the counter also counts at 1.2 times the highest frequency that the band search measures at each corner |
@@ -129,6 +103,7 @@ Phase noise at 1 MHz in lock, by source (model estimate, in dBc/Hz, from the sam
 - `dj_pp_ps`, the peak-to-peak time interval error of the output edges over the last 32 cycles against an ideal 4.5 GHz clock.
 - `ref_spur_dbc`, the phase modulation of the output edges at 250 MHz over the same window, as a single-sideband level.
 - `step_error_pct`, the model's agreement. The model replays the same start (presets, gains, start weight, the initial phase error and the DCO frequency at the preset measured in the start-up run), and the figure is the largest difference of the two phase trajectories at the reference edges over the settling, as a share of the initial phase error, in percent.
+- `preset_fine_slope_mhz`, the fine slope at the preset, and for comparison only the model's noiseless deterministic jitter at N = 18, at its worst over the fine codes (`dj_model_worst_ps`, `dj_model_worst_code`) and at the preset (`dj_model_at_preset_ps`).
 
 ## Use
 
@@ -143,10 +118,12 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 - `make crossings` runs each block's shortest bench once at the crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, ss transistors with passives at 0.8, ff transistors with passives at 1.2), two runs at once, and writes `build/crossings/crossings.md`. It fails if a run prints nothing or a block stops working.
 - `make wire-loads` reruns the lock, model, dco and mismatch benches at every corner of their rows with the wire load doubled (cwire = 0.3 fF), `WIRE_JOBS` runs at once, and writes `build/wire_loads/wire_loads.md` with each row's figure and margin at 0.15 fF (from the whole signoff run in `WIRE_BASELINE`) and at 0.3 fF.
 - `make plots` draws the datasheet's plots from the run folders of a whole signoff run.
-- `make dj-step-check` compares the lock run's deterministic jitter at 4 ps steps with a run at 1.1 ps steps over ten locked cycles at tt.
+- `make dj-step-check` runs the locking deck at tt at a 4 ps and a 1.1 ps step, 32 reference cycles each from a 0.05 UI lead, and compares the peak-to-peak time interval error over the last ten cycles (about 50 minutes on one core).
 
 ## Sign-off
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
+
+The last whole run of `.ci/run` on a clean clone (commit b6f244e) met or listed every row, but ended SIGNOFF FAIL on one planted fault: the band-bank slip made the block bench stop at tt instead of moving the cold-start row, which signoff counts as not caught. The block bench was changed so that the model shows such a gap in its rows, and the faults were run again alone; the whole run has not been repeated on that change. That run took 4538 s for the rows and 1200 s for the faults on this machine, over the 60 minutes that CI must stay within, and the design notes give the cuts planned.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.

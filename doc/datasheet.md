@@ -89,3 +89,125 @@ Registers are 16 bits wide at byte addresses on paddr[5:0]. Any other address re
 
 An access is captured on pclk with pready low and completes in 5 pclk cycles at 10 MHz, 6 at 100 MHz and 11 to 17 at 500 MHz (logic bench). pclk and ref_clk are asynchronous. presetn alone never writes or replays an access, and rst_n alone resets the registers and replays nothing.
 
+
+## Performance
+
+Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (commit b6f244e, run on 20 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. The lock runs are noiseless, so their jitter is deterministic jitter only, and every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
+
+Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.665 V, 125 C, passives +20 %), ff (fast, 0.735 V, -40 C, passives -20 %).
+
+| row | limit | tt | ss | ff | bench | source |
+|---|---|---|---|---|---|---|
+| lowest frequency of the slowest band (GHz) | at most 2.9 | 1.808 | 1.257 | 2.506 | dco | transistors |
+| highest frequency of the fastest band (GHz) | at least 4.6 | 8.127 | 5.748 | 11.333 | dco | transistors |
+| least overlap of adjacent bands (%) | at least 10 | 44.1 | 29.1 | 56.0 | dco | transistors |
+| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 17.1 | | | mismatch | transistors |
+| lock from a preset phase error | locked | locked | locked | locked | lock | transistors |
+| deterministic jitter in lock (ps p-p) | at most 10 | 7.74 | 6.79 | 6.71 | lock | transistors |
+| reference spur in lock (dBc) | at most -35 | -70.7 | -69.5 | -64.8 | lock | transistors |
+| model against transistors, phase step (%) | at most 20 | 1.61 | 6.83 | 2.96 | lock | both |
+| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.15 | 2.58 | 1.84 | model | model |
+| relock after a 3-UI jump (cycles) | at most 500 | 342 | 358 | 302 | model | model |
+| handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
+| total loop gain through the handover (% off) | at most 20 | 1.63 | 1.70 | 1.66 | model | model |
+| cold start, search and lock (cycles) | at most 2000 | 1294 | 1252 | 1258 | model | model |
+| closed-loop bandwidth (MHz) | at most 25 | 53.7 | 53.1 | 55.8 | model | model |
+| logic bench failures | 0 | 0 | | | logic | RTL |
+| unknown outputs after reset | 0 | 0 | | | logic | RTL |
+| supply power in lock at N = 18 (mW) | at most 12 at tt | not built | | | power | transistors |
+| logic routed, slack at slow and fast corners | no violation, no negative slack | not built | | | flow | layout |
+
+The bandwidth row is missed at every corner. In lock the error at the sampler is mostly the limit cycle, so the bang-bang gain taken from it puts the linearised loop near its stability edge, with about 7 dB of peaking. Four attempts at a lower K_P are recorded in the design notes, and the row stands open. Power and the logic's flow are not built yet.
+
+| other figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| fine step at 4.5 GHz (MHz) | 2.06 | 2.30 | 1.86 | dco |
+| least fine span over a band step | 1.79 | 1.41 | 2.27 | dco |
+| fine slope ratio, codes 4 to 59, band 96 | 1.011 | 1.023 | 1.055 | dco |
+| band steps that do not rise | 0 | 0 | 0 | dco |
+| lock preset band | 96 | 116 | 70 | lock |
+| lock preset fine code | 22.97 | 39.61 | 29.26 | lock |
+| fine slope at the preset (MHz a code) | 2.07 | 2.35 | 1.91 | lock |
+| start-up runs | 3 | 3 | 3 | lock |
+| initial phase error, DCO ahead (UI) | 0.325 | 0.315 | 0.306 | lock |
+| cycles to settle within 0.05 UI | 55 | 46 | 56 | lock |
+| CPU a reference cycle, whole loop (s) | 23.8 | 20.3 | 27.4 | lock |
+| model DJ at the lock run's preset, noiseless (ps) | 7.28 | 7.72 | 7.17 | lock |
+| model DJ, worst over the fine codes, noiseless (ps) | 5.86 | 6.73 | 5.30 | model |
+| DCO phase noise at 1 MHz, free running (dBc/Hz, estimate) | -85.9 | -84.2 | -88.9 | model |
+| rms error at the sampler in a noisy model lock (ps) | 2.02 | 2.33 | 1.75 | model |
+| phase noise at 1 MHz in lock, estimate: DCO (dBc/Hz) | -117.3 | -115.6 | -125.2 | model |
+| phase noise at 1 MHz in lock, estimate: bang-bang (dBc/Hz) | -113.6 | -112.0 | -112.4 | model |
+| phase noise at 1 MHz in lock, estimate: reference (dBc/Hz) | -128.2 | -128.2 | -124.8 | model |
+| phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -148.8 | -143.3 | -150.2 | model |
+| phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -160.3 | -158.7 | -159.1 | model |
+
+## Layout stage: doubled wire loads
+
+No analog block is drawn on this kit, so the layout stage is a study with the wire load on every local net doubled to 0.3 fF (`make wire-loads`). The table gives each row's figure and its margin to the limit (in the row's unit, positive when met) at 0.15 fF, from the whole signoff run above, and at 0.3 fF.
+
+| row | corner | limit | 0.15 fF | margin | 0.3 fF | margin |
+|---|---|---|---|---|---|---|
+| lock | tt | at least 1 | 1 | 0 | not finished |  |
+| lock | ss | at least 1 | 1 | 0 | not finished |  |
+| lock | ff | at least 1 | 1 | 0 | bench stopped |  |
+| range_low | tt | at most 2.9 GHz | 1.808 | 1.092 | 1.532 | 1.368 |
+| range_low | ss | at most 2.9 GHz | 1.257 | 1.643 | 1.05 | 1.85 |
+| range_low | ff | at most 2.9 GHz | 2.506 | 0.3941 | 2.161 | 0.7389 |
+| range_high | tt | at least 4.6 GHz | 8.127 | 3.527 | 8.068 | 3.468 |
+| range_high | ss | at least 4.6 GHz | 5.748 | 1.148 | 5.704 | 1.104 |
+| range_high | ff | at least 4.6 GHz | 11.33 | 6.733 | 11.26 | 6.66 |
+| band_overlap | tt | at least 10 % | 44.13 | 34.13 | 30.8 | 20.8 |
+| band_overlap | ss | at least 10 % | 29.06 | 19.06 | 9.972 | -0.028 |
+| band_overlap | ff | at least 10 % | 56.04 | 46.04 | 46.81 | 36.81 |
+| band_overlap_mismatch | tt | at least 10 % | 17.08 | 7.079 | not finished |  |
+| ref_spur | tt | at most -35 dBc | -70.68 | 35.68 | not finished |  |
+| ref_spur | ss | at most -35 dBc | -69.46 | 34.46 | not finished |  |
+| ref_spur | ff | at most -35 dBc | -64.76 | 29.76 | bench stopped |  |
+| dj_limit_cycle | tt | at most 10 ps | 7.737 | 2.263 | not finished |  |
+| dj_limit_cycle | ss | at most 10 ps | 6.793 | 3.207 | not finished |  |
+| dj_limit_cycle | ff | at most 10 ps | 6.713 | 3.287 | bench stopped |  |
+| jitter_integrated | ss | at most 5 ps | 2.582 | 2.418 | 2.636 | 2.364 |
+| jitter_integrated_stretch (stretch) | ss | at most 3.5 ps | 2.582 | 0.918 | 2.636 | 0.864 |
+| relock | tt | at most 500 cycles | 342 | 158 | 355 | 145 |
+| relock | ss | at most 500 cycles | 358 | 142 | 348 | 152 |
+| relock | ff | at most 500 cycles | 302 | 198 | 312 | 188 |
+| relock_handover | tt | at least 2 | 2 | 0 | 2 | 0 |
+| relock_handover | ss | at least 2 | 2 | 0 | 2 | 0 |
+| relock_handover | ff | at least 2 | 2 | 0 | 2 | 0 |
+| loop_gain | tt | at most 20 % | 1.63 | 18.37 | 1.79 | 18.21 |
+| loop_gain | ss | at most 20 % | 1.7 | 18.3 | 1.67 | 18.33 |
+| loop_gain | ff | at most 20 % | 1.66 | 18.34 | 1.62 | 18.38 |
+| cold_start | tt | at most 2000 cycles | 1294 | 706 | 4000 | -2000 |
+| cold_start | ss | at most 2000 cycles | 1252 | 748 | 4000 | -2000 |
+| cold_start | ff | at most 2000 cycles | 1258 | 742 | 1278 | 722 |
+| bandwidth | tt | at most 25 MHz | 53.73 | -28.73 | 53.82 | -28.82 |
+| bandwidth | ss | at most 25 MHz | 53.12 | -28.12 | 53.28 | -28.28 |
+| bandwidth | ff | at most 25 MHz | 55.84 | -30.84 | 55.85 | -30.85 |
+| model_agreement | tt | at most 20 % | 1.61 | 18.39 | not finished |  |
+| model_agreement | ss | at most 20 % | 6.83 | 13.17 | not finished |  |
+| model_agreement | ff | at most 20 % | 2.96 | 17.04 | bench stopped |  |
+
+The 0.3 fF figures come from `signoff sim --at cwire=0.3e-15` runs of the same benches (transistors for dco, mismatch and lock, the model on block-bench parameters at 0.3 fF for the model rows). What the doubled wire loads change:
+- The DCO keeps its range and its band order at every corner, but the least band overlap at ss falls to 9.97 %, just under the row's 10 %, at the bottom of the range (band 0 near 1.05 GHz).
+- The model's cold start misses at tt and ss. The dco bench finds every band in order there, with 31 to 45 % (tt) and 10 to 32 % (ss) overlap at the carries, while the block bench's DCO fit behind the model puts false gaps at those carries, so this miss belongs to the model's fit and not to the DCO (design notes, Doubled wire loads).
+- The lock bench at ff stopped in its preset search, where the same fit showed a false gap between bands 79 and 80. The lock runs at tt and ss and the mismatch run were started beside the whole signoff run at the lowest priority and did not finish. These rows are not shown with doubled wire loads yet.
+
+
+## Crossings
+
+Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`): ss at -40 C, ff at 0.665 V and 125 C, and each transistor corner with the passives moved the other way. Every block worked at every crossing where its bench ran through, and the DCO held its range and band overlap rows there. The dco bench at ss with the passives at 0.8 did not run through (its record reader rejected a record whose time steps had shrunk below the print resolution), so that case is listed as open. The figures are in the design notes.
+
+## Plots
+
+DCO tuning at tt, ss and ff (dco bench, transistors, from the whole signoff run):
+
+![DCO tuning at tt, ss and ff](img/dco_tuning.png)
+
+Lock transient at tt, transistors against the model's replay of the same start (lock bench, from the whole signoff run):
+
+![Lock transient at tt](img/lock_tt.png)
+
+Output phase noise in lock by source at ss (model on block-bench parameters from the whole signoff run; every curve is an estimate from simulated noise sensitivities):
+
+![Phase noise by source at ss](img/noise_ss.png)

@@ -17,6 +17,8 @@ The closed loop costs about 16 s of CPU a reference cycle at tt. The lock bench'
 
 A maximum step of 8 ps was tried to halve the cost. The counter's dynamic nodes then gave a singular matrix 33 ps into the run, and ngspice still printed its closing lines. The lock bench now checks that each run reached its stop time, and the step stays at 4 ps.
 
+The whole signoff run at commit b6f244e took 4538 s for the specification's rows, with the three lock benches, three dco benches (four workers each), the mismatch bench (32 runs) and the model benches side by side on eight cores, and beside them, at the lowest priority, the crossings and the study runs. The mismatch bench alone took 10,696 s of CPU and the dco bench about 1,300 s a corner. With the faults the run exceeds the 60 minutes that CI must stay within on this machine. The next changes must cut CPU: shorter band points in the dco and mismatch benches (a window of 1.7 periods holds two edges of one polarity), the lock bench measuring only the block figures that its presets and replay use, and a fault on the dco bench that fails early.
+
 ## Closed loop
 
 The loop was first closed on behavioural blocks (`benches/behavioural/`): a phase-integrator DCO with a 1.2 MHz fine step, XSPICE flops for the sampler and counter, and the real RTL in d_cosim. From 0.35 UI in the phase loop it locked in 93 cycles with 4.9 ps of deterministic jitter, and from the frequency loop with the DCO 20 codes off it locked in 266 cycles while w climbed to 16 (behavioural run, noiseless, 0.33 to 0.43 s of CPU a reference cycle). The transistor blocks then went into the loop together rather than one at a time, because each transistor run costs about half an hour and every block had passed its own bench at the three corners first.
@@ -82,9 +84,50 @@ Gains for the transistor loop came from a cycle-by-cycle sketch of the bang-bang
   Moving single devices to a modified card moved the failure from device to device, because the run fails wherever the divergence first starts. Only counts over many band codes told a cure from luck.
 - The ring, the band and fine banks and the bias now carry their junctions too (see DCO), so every device of the IP has them.
 
+## Mismatch
+
+The mismatch bench runs the dco bench's band table at tt for seeds 1 to 8, with delvtrand drawn for every transistor instance from a Gaussian of 25 mV one sigma (a positive delvtrand lowers |Vth| on both device types, from a one-device DC run on the tt card). Every subcircuit called more than once is copied for each call, so each instance gets its own draw.
+
+- **The first run missed by far, at the major carry.** On the cell before the rework, where bit 6 was one 544-fin MOS capacitor and one 115-fin switch a ring node, seeds 3, 4 and 6 gave -55.8, -68.8 and 7.2 % at bands 63/64, and the other seeds 37 to 44 % (mismatch bench run at tt, transistors). In seed 4 the 63/64 step was 90.8 MHz against a span of 53.8 MHz, where the unperturbed step is 17.4 MHz, because each of those wide devices took a full 25 mV draw.
+- **A device of m unit transistors gets sigma over root m.** On the reworked cell each bit is 2^b unit cells written as devices of m = 2^b. Each unit transistor carries its own 25 mV offset, and to first order the m units in parallel act as one device with the mean of their offsets, so the bench draws one offset of 25 mV / sqrt(m) for such a device. A device of many fins is one transistor and still takes the full 25 mV, which overstates its offset.
+- **On the reworked cell the row is met.** The whole signoff run gave a least overlap of 17.1 % over the eight seeds (seed 3 at bands 63/64), and 30.7 to 41.3 % for the other seeds, with no band out of order in any seed (mismatch bench at tt, transistors). The bench took 10,696 s of CPU and 43 minutes of wall time beside the rest of that run, against the plan's 15 minutes.
+
+## Crossings
+
+Each block's shortest bench was run once at four crossings of the corners (`make crossings`, transistors): ss at -40 C, ff at 0.665 V and 125 C, ss transistors with passives at 0.8, and ff transistors with passives at 1.2. The counter and buffer decks hold no resistor, so their passive cases move cscale alone. Every block worked at every crossing where its bench ran through. The dco bench at ss with the passives at 0.8 did not run through, and that case is listed below.
+
+| block | ss, -40 C | ff, 0.665 V, 125 C | ss, passives 0.8 | ff, passives 1.2 |
+|---|---|---|---|---|
+| dco: range (GHz), least overlap | 1.640 to 6.878, 40.7 % | 1.742 to 8.280, 45.8 % | bench stopped, see below | 2.380 to 10.975, 55.5 % |
+| dco: fine slope ratio, codes 4 to 59 | 1.087 | 1.027 | not measured | 1.045 |
+| sampler: ±2 and ±10 ps decisions, offset in lock | all resolved, 22.4 ps | all resolved, 18.4 ps | all resolved, 24.7 ps | all resolved, 14.8 ps |
+| counter: count errors up to its highest check | 0 to 6.1 GHz | 0 to 6.1 GHz | 0 to 6.1 GHz | 0 to 7.2 GHz |
+| outbuf: swing, duty cycle at 4.5 GHz | 100 %, 49.7 % | 100 %, 50.0 % | 100 %, 50.2 % | 100 %, 49.6 % |
+
+The counter bench picks its highest check from the supply, so at 0.665 V the fast and hot case checks the slow corner's 6.05 GHz. Whether that covers the band search's highest trial at this crossing was not checked.
+
+- **The dco bench stopped at ss with the passives at 0.8.** One of its four runs (bands 32 to 63) cut its time step below the record's print resolution at 36.3 ns, so the record holds repeated time points, and the bench's reader rejects a record whose time does not rise. The first attempt, at the lowest priority beside the whole signoff run, had reached the bench's 60-minute time-out. The block was not shown to fail there, and the case stays listed until the bench reads such a record (more digits in the record, or the run retried at a smaller step as the block benches do).
+
+## Doubled wire loads
+
+The layout stage on this kit is a study with the wire load on every local net doubled to 0.3 fF (`make wire-loads`, `signoff sim --at cwire=0.3e-15`, transistors and the model on block-bench parameters from the same setting). The baseline is the whole signoff run at commit b6f244e. The datasheet has the table of every row's margin.
+
+- **Band overlap is lost at ss.** The dco bench at ss with 0.3 fF gives a least overlap of 9.97 % against the row's 10 %, with every band in order and a fine span over a band step of 1.11 (dco bench run at 0.3 fF, transistors). At 0.15 fF it is 29.1 %. tt keeps 30.8 % and ff 46.8 %. Raising the varactors' size widens the fine span but also the fine step, which sets the limit cycle.
+- **The model's cold start misses at tt and ss.** With the block-bench parameters at 0.3 fF, one cold-start case at tt and one at ss do not lock within the model's 4000 cycles, while ff holds at 1278 cycles. The cause is the block bench's DCO fit, not the DCO. The fit's period model puts false gaps at the carries of bit 3 and above (overlaps of -18 to -129 % at tt and -22 to -214 % at ss), where the dco bench at the same setting finds 31 to 45 % (tt) and 10 to 32 % (ss) at the same carries, with every band in order (blocks.json of the model runs against the dco bench's tables at 0.3 fF). The fit takes the low bits' weights from steps on top of band 96 alone, and on the unit-cell bank those weights no longer add up across the range. The fit must measure the bits' weights at more than one band before the model can stand for the wire-load study.
+- **The lock bench stops in its preset search at ff.** After the first start-up run (band 80, code 9, 4.5228 GHz) the fit's period model, moved by that run, put no band within codes 4 to 59 of 4.5 GHz, because the fit misses by up to 76 MHz there and shows a false gap between bands 79 and 80. The bench should fall back to measuring the neighbouring band rather than stop. This is a listed miss of the study, not a row of the signoff run.
+- **The lock runs at tt and ss were not finished.** They ran at the lowest priority beside the whole signoff run and reached their 90-minute time-out at cycle 43 (tt) and 49 (ss) of 104, after their start-up runs had found band 101, code 31.25 (tt) and band 118, code 39.92 (ss). The lock rows with doubled wire loads are therefore not shown yet, and the study must be run again on a free machine.
+- **Mismatch with doubled wire loads** ran at the lowest priority as well; its figure is in the datasheet where it finished in time, and otherwise marked as not run.
+
+## Faults on the reworked cell
+
+- **The band-bank fault errored at tt.** The planted slip that gives bit 4 the weight of bit 3 was rebased on the unit-cell bank (its capacitor devices at m = 8 in place of 16). In the whole signoff run at commit b6f244e its cold start went from 1252 to 4000 cycles at ss and from 1258 to 4000 at ff, but at tt the gap it opens covers 4.5 GHz, and the block bench stopped because it found no code for its noise runs there. signoff counts a run that gives no value as an error, not a catch, so the fault check failed and the run ended SIGNOFF FAIL. The block bench now measures the noise at the nearest code when no band reaches 4.5 GHz, so the model's rows show the gap. The faults were then run again alone (`signoff run --only faults`, see the README for its result).
+- **The varactor fault on the dco bench** (varactors of 3 fins for 34, a dropped digit) was caught at every corner in that run: the fine span no longer covers a band step and the band overlap goes negative.
+
 ## Counter range
 
 The band search measures trial bands at fine code 32, some far above the target. From the dco bench's tuning tables, the highest trial over N = 12 to 18 is 4.61 GHz at tt, 5.02 GHz at ss and 5.98 GHz at ff (taken at fine 63 as a bound), and the highest band that the search can select stays under 4.7 GHz. The counter bench now also counts at 1.2 times that trial at each corner (5.55, 6.05 and 7.2 GHz), and with the junctions it counts right at every point of every corner (counter bench runs at tt, ss and ff), so the counter needed no other change.
+
+- **The reworked DCO moved the highest trial at ff.** From the tuning tables of the whole signoff run on the reworked cell (dco bench, transistors), a binary search over the bands at N = 12 to 18, bounded at fine 63, reaches 4.58 GHz at tt, 4.94 GHz at ss and 6.38 GHz at ff. The counter bench's checks at 5.55, 6.05 and 7.2 GHz therefore still lie above every trial, but at ff with 13 % margin in place of the 20 % the bench was sized for. The ff check should move to 7.65 GHz in the next change to the counter bench.
 
 ## Loop logic
 
@@ -134,6 +177,8 @@ The model closes the logic's twin around the sampled plant, one step a reference
 
   No single K_P meets bandwidth, jitter and relock together with this DCO (-86 dBc/Hz at 1 MHz) and a fine curve that flattens at its top. Restricted to codes 8 to 44, K_P 64 gives 22 MHz and 4.5 ps at ss, so a lower K_P in lock only, with the fine bank linearised, is the next attempt.
 - **Relock misses 500 cycles only at code 57.7,** where the fine gain falls to 0.26 to 0.45 MHz a code: 728 (tt), 625 (ss) and 1478 (ff) cycles. Below code 50 ss relocks within 358 cycles. The fix is the linearised fine bank of review finding R10.
+- **Relock on the linearised fine bank.** With the fine slope within 1.06 to 1 over codes 4 to 59, the worst relock is 342 (tt), 358 (ss) and 302 (ff) cycles (model bench runs of the whole signoff run), and the row is met at every corner.
+- **The DCO fit misses by more on the reworked cell.** The block bench's additive period model (a base, a weight for each band bit and one fine curve) misses its check points by 45 MHz at tt, 36 MHz at ss and 63 MHz at ff on the unit-cell bank, against 17 to 25 MHz before, and by 55 to 76 MHz with doubled wire loads (blocks.json of the lock bench runs). The model's rows at 0.15 fF still hold, and the lock bench's start-up runs correct its presets, but with doubled wire loads the fit's false gaps break the model's cold start (see Doubled wire loads).
 - **Cold start at tt, N = 18, stuck in band 95.** The search kept band 95 because its code-32 sum was nearer the target, but its top reaches only 4.4946 GHz, 5.4 MHz short. The loop then slipped about once in 43 cycles, under the saturation rule's four in 64, and the integral clipped in only 3 to 8 of 64 cycles against 16, so the band never stepped and lock never came within 4000 cycles. The sequencer now checks the solved start code once the fine curve is measured. A code above 56 in band b, or below 2 in band b + 1, makes it measure codes 16 and 48 in the other band and solve again, once, which costs 146 cycles when it fires (the search then takes at most about 890 cycles). The top margin is wider than the saturation rule's 61, because the three-point parabola overestimates a band's reach at the flat top of the fine curve by several codes, and with 61 a sweep of 64 DCO positions still missed N = 18 at +0.203 of a band step. Cold start then took at most 1492 (tt), 1365 (ss) and 1453 (ff) cycles with no case missed (model bench runs at each corner on the merged sequencer).
 - Faults that did not work as the model's circuit fault: varactors of 3 fins (no band reaches 4.5 GHz, so the block bench fails), Ru of 50 kOhm (the fine curve turns back at the top and the model rejects the parameters), lvt varactors and bit 4 at 13 fins (the noise deck's operating point fails), and bit 5 given bit 4's capacitor (no target lands in its gap at ss).
 
@@ -145,6 +190,11 @@ The model closes the logic's twin around the sampled plant, one step a reference
 - **Sampler delay from the block bench.** The start phase was placed with 26 ps fitted to the first loop run. It now uses the block bench's sampler delay (14.99 ps at tt, 18.78 ps at ss on the old cells), measured from the reference's mid-swing crossing, plus half the 20 ps source edge, which the fitted figure had absorbed. A lead of 0.30 UI gave initial errors of 0.309 UI (tt) and 0.318 UI (ss).
 - **The logic top acts four edges late.** Its reset is released synchronously, so the twin's first step is at reference edge 2 and F first moves at edge 4, on the decision from edge 3. The bench prints `first_update_edge`, places the initial phase error at edge 3 and starts the replay at edge 2.
 - **Hold window from the logic's own counts.** Lock now also needs the co-simulated logic's trace to show, in each of the last 32 reference cycles, a count difference of exactly 18 and w = 16, so a counter that miscounts in lock fails the bench.
-- **Deterministic jitter at ss rose from 8.34 to 9.40 ps** with the whole logic top (lock bench run at ss on the old cells, band 115, code 14.49, against 8.34 ps from the first loop filter at band 115, code 14.59), 0.6 ps from the row's limit. On the cells with junctions the whole `signoff run` gives 8.80 ps at ss (band 115, code 14.40), 7.54 ps at tt and 7.31 ps at ff. The cause of the rise is not found yet. The fine bank's linearisation (review finding R10) is the planned way to more margin.
+- **Deterministic jitter at ss rose from 8.34 to 9.40 ps** with the whole logic top (lock bench run at ss on the old cells, band 115, code 14.49, against 8.34 ps from the first loop filter at band 115, code 14.59), 0.6 ps from the row's limit. On the cells with junctions the whole `signoff run` gives 8.80 ps at ss (band 115, code 14.40), 7.54 ps at tt and 7.31 ps at ff. The cause of the rise is not found yet. The fine bank's linearisation (review finding R10) is the planned way to more margin. On the linearised fine bank the whole signoff run gives 7.74 ps at tt (band 96, code 22.97, 2.07 MHz a code), 6.79 ps at ss (band 116, code 39.61, 2.35 MHz a code) and 6.71 ps at ff (band 70, code 29.26, 1.91 MHz a code), each at the steepest code that the loop can hold there, so the rise is no longer seen. The cause of the earlier rise was not found.
+- **Deck as a file.** The closed-loop deck is now `benches/lock.sp`, filled through the block benches' `fill()`, which fails on a name left over or unused. Only the logic's two output vectors are generated. A 3 ns start-up run at tt gave identical waves from the old generated deck and the file, and a test holds the filled start deck to a stored copy.
+- **Preset at the steepest code the loop can hold (review finding R10).** Among the bands that reach 4.5 GHz within fine codes 4 to 59, the bench takes the target's code with the largest fine slope, from the block fit's period model corrected by the start-up runs (ties take the lower code). On the cell before the fine bank's rework only band 95 qualified at tt (code 25.10, 2.09 MHz a code), and the lock run there locked with 7.54 ps, -60.96 dBc, a 5.35 % step error and 49 cycles to settle (lock bench run at tt on that cell, transistors).
+- **The model's deterministic jitter depends on the lock code's fraction.** In that run the model gave 6.32 ps at worst over integer codes (code 10) and 7.40 ps at the preset. Over eighths of code 10 it spans 3.28 to 7.42 ps, so the model bench's sweep over integer codes is not a worst case. Eighth-code points are the next step for the model bench.
+- **Time step, 4 ps against 1.1 ps.** `make dj-step-check` runs the locking deck at tt from a 0.05 UI lead for 32 cycles at each step, each from a preset moved by its own start-up run. Over the last ten cycles the 4 ps run gave 7.58 ps and the 1.1 ps run 7.60 ps, a difference of -0.02 ps (runs on the cell before the fine bank's rework, transistors). Ten-cycle windows ending at cycles 20 to 31 spread from 4.55 to 7.58 ps (4 ps) and from 6.99 to 7.60 ps (1.1 ps), so the step's error lies well below the window's own spread. The 4 ps step slows the ring by 0.09 % (4.49987 against 4.50396 GHz in start-up runs at band 95, code 25), about two fine codes, which the loop absorbs.
+- **A 1 ps locking run stops.** It failed with "timestep too small" at the reference's third falling edge (13.29 ns) as built, with the reference moved 0.5 ps later, and with a 0.1 ps print step. A 1.1 ps step (200 points a DCO cycle at 4.5 GHz) runs through, and the check uses it. The cause is not found.
 - **Run time.** With six work streams on the machine the whole loop cost 19.7 to 31.5 s of CPU a reference cycle, against 16 to 17.5 s before, and a 3 ns start-up deck 5.8 ms a Newton iteration against 3.0 ms. The bench took 42.2 minutes at tt and 36.9 minutes at ss (lock bench runs at tt and ss on the old cells).
 
