@@ -124,6 +124,6 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit b6f244e) met or listed every row, but ended SIGNOFF FAIL on one planted fault: the band-bank slip made the block bench stop at tt instead of moving the cold-start row, which signoff counts as not caught. The block bench was changed so that the model shows such a gap in its rows, and the faults were run again alone; the whole run has not been repeated on that change. That run took 4538 s for the rows and 1200 s for the faults on this machine, over the 60 minutes that CI must stay within, and the design notes give the cuts planned.
+The last whole run of `.ci/run` on a clean clone (commit b6f244e) met or listed every row, but ended SIGNOFF FAIL on one planted fault: the band-bank slip made the block bench stop at tt instead of moving the cold-start row, which signoff counts as not caught. The block bench was changed so that the model shows such a gap in its rows. Under the fault the model bench then gave 4000 cold-start cycles at tt, ss and ff with no error (`signoff run --only faults`, whose clean lock runs had not finished when this was written), and the whole run has not been repeated on that change. That run took 4538 s for the rows and 1200 s for the faults on this machine, over the 60 minutes that CI must stay within, and the design notes give the cuts planned.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.
