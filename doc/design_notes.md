@@ -120,7 +120,7 @@ The layout stage on this kit is a study with the wire load on every local net do
 
 ## Faults on the reworked cell
 
-- **The band-bank fault errored at tt.** The planted slip that gives bit 4 the weight of bit 3 was rebased on the unit-cell bank (its capacitor devices at m = 8 in place of 16). In the whole signoff run at commit b6f244e its cold start went from 1252 to 4000 cycles at ss and from 1258 to 4000 at ff, but at tt the gap it opens covers 4.5 GHz, and the block bench stopped because it found no code for its noise runs there. signoff counts a run that gives no value as an error, not a catch, so the fault check failed and the run ended SIGNOFF FAIL. The block bench now measures the noise at the nearest code when no band reaches 4.5 GHz, so the model's rows show the gap. Under the fault the model bench then gave 4000 cold-start cycles at tt, ss and ff with no error, against 1294, 1252 and 1258 clean (model runs of `signoff run --only faults`). That run also reruns the clean lock benches, and it had not finished when this was written, so signoff's verdict on the faults is not recorded here.
+- **The band-bank fault errored at tt.** The planted slip that gives bit 4 the weight of bit 3 was rebased on the unit-cell bank (its capacitor devices at m = 8 in place of 16). In the whole signoff run at commit b6f244e its cold start went from 1252 to 4000 cycles at ss and from 1258 to 4000 at ff, but at tt the gap it opens covers 4.5 GHz, and the block bench stopped because it found no code for its noise runs there. signoff counts a run that gives no value as an error, not a catch, so the fault check failed and the run ended SIGNOFF FAIL. The block bench now measures the noise at the nearest code when no band reaches 4.5 GHz, so the model's rows show the gap. Under the fault the model bench then gave 4000 cold-start cycles at tt, ss and ff with no error (model runs of `signoff run --only faults`), against 1294, 1252 and 1258 without it in the whole signoff run. That run also reruns the clean lock benches, and it had not finished when this was written, so signoff's verdict on the faults is not recorded here.
 - **The varactor fault on the dco bench** (varactors of 3 fins for 34, a dropped digit) was caught at every corner in that run: the fine span no longer covers a band step and the band overlap goes negative.
 
 ## Counter range
