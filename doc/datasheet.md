@@ -117,7 +117,7 @@ Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.6
 | supply power in lock at N = 18 (mW) | at most 12 at tt | not built | | | power | transistors |
 | logic routed, slack at slow and fast corners | no violation, no negative slack | not built | | | flow | layout |
 
-The bandwidth row is missed at every corner. In lock the error at the sampler is mostly the limit cycle, so the bang-bang gain taken from it puts the linearised loop near its stability edge, with about 7 dB of peaking. Four attempts at a lower K_P are recorded in the design notes, and the row stands open. Power and the logic's flow are not built yet.
+The bandwidth row is missed at every corner. In lock the error at the sampler is mostly the limit cycle, so the bang-bang gain taken from it puts the linearised loop near its stability edge, with 6.0 to 7.5 dB of peaking. Four attempts at a lower K_P are recorded in the design notes, and the row stands open. Power and the logic's flow are not built yet.
 
 | other figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -141,6 +141,8 @@ The bandwidth row is missed at every corner. In lock the error at the sampler is
 | phase noise at 1 MHz in lock, estimate: reference (dBc/Hz) | -128.2 | -128.2 | -124.8 | model |
 | phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -148.8 | -143.3 | -150.2 | model |
 | phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -160.3 | -158.7 | -159.1 | model |
+
+The model's deterministic jitter is swept over integer lock codes, and it moves with the code's fraction by more than with the slope (3.3 to 7.4 ps over eighths of one code at tt), so that sweep is not a worst case. The transistor runs above are the figures for the row.
 
 ## Layout stage: doubled wire loads
 
