@@ -142,7 +142,7 @@ The bandwidth row is missed at every corner. In lock the error at the sampler is
 | phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -148.8 | -143.3 | -150.2 | model |
 | phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -160.3 | -158.7 | -159.1 | model |
 
-The model's deterministic jitter is swept over integer lock codes, and it moves with the code's fraction by more than with the slope (3.3 to 7.4 ps over eighths of one code at tt), so that sweep is not a worst case. The transistor runs above are the figures for the row.
+The model's deterministic jitter is swept over integer lock codes, and it moves with the code's fraction by more than with the slope (3.3 to 7.4 ps over eighths of code 10 at tt, model on the cell before the fine bank's rework), so that sweep is not a worst case. The transistor runs above are the figures for the row.
 
 ## Layout stage: doubled wire loads
 
