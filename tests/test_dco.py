@@ -124,13 +124,7 @@ def test_stale_record_is_not_read(tmp_path, monkeypatch):
         dco.run_worker(tmp_path, "h.sp", "n.sp", VDD, POINTS)
 
 
-def test_bench_fails_without_its_netlist(tmp_path, monkeypatch, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+def test_bench_fails_without_its_netlist(netlist_missing, capsys):
     assert dco.main() == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
 

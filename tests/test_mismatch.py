@@ -113,13 +113,7 @@ def test_split_keeps_bands_whole():
     assert max(lengths) < 1.15 * min(lengths)
 
 
-def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+def test_missing_netlist_fails(tmp_path, netlist_missing, capsys):
     assert mismatch.main() == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
     assert not (tmp_path / "seed1").exists()
