@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test lock dco behavioural logic-checks band-starts dj-step-check crossings wire-loads plots signoff clean
+.PHONY: all venv build test lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff clean
 
 all: build test
 
@@ -77,6 +77,11 @@ plots: venv
 # deterministic jitter at 4 ps against 1.1 ps steps over ten locked cycles, about an hour of CPU
 dj-step-check: build
 	$(PYTHON) scripts/dj_step_check.py --corner tt
+
+# the whole loop on transistors, settling and holding lock at one corner, outside CI
+CORNER ?= tt
+lock-whole: build
+	$(PYTHON) scripts/lock_whole.py --corner $(CORNER)
 
 signoff: build
 	$(SIGNOFF) run signoff/echlock.toml

@@ -14,8 +14,10 @@ from echlock import blocks, lock, model, waves  # noqa: E402
 
 F_REF = 250e6
 RATIO = 18
-CYCLES = 104            # reference cycles after the first sampling edge
+CYCLES = 104            # reference cycles of the settling run after the first sampling edge
 HOLD_CYCLES = 32
+LOCKED_HOLD = HOLD_CYCLES   # the settling run's window, so that the jitter reads alike
+LOCKED_CYCLES = 37      # transistor run started in lock: reset, first update, the window and one
 LEAD_UI = 0.30          # initial phase error, DCO ahead of the reference
 REF_EDGE = 20e-12       # reference source's rise and fall
 RESET_EDGES = 2         # reference edges that release the logic's synchronised reset
@@ -29,6 +31,8 @@ RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_
        "echlock_logic.sv", "cosim_loop.sv"]
 SETTINGS = {"K_P": 192, "K_I": 16, "M": 8, "THRESHOLD": 6, "W_PRESET": 16}
 DECK = ROOT / "benches" / "lock.sp"
+SETTLE_ANALOG = ROOT / "benches" / "settle_analog.sp"
+TRANSISTORS = (ROOT / "cells" / "echlock_analog.sp", "echlock_analog")
 
 
 class RunFailed(Exception):
@@ -60,17 +64,18 @@ def ngspice(folder, deck):
 class StartRuns:
     """Start-up runs of the whole loop with the reference held low, counted."""
 
-    def __init__(self, folder, header, netlist, vdd, step=MAX_STEP):
+    def __init__(self, folder, header, netlist, vdd, step=MAX_STEP, analog=TRANSISTORS):
         self.folder = folder / "start"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header, self.netlist, self.vdd, self.step = header, netlist, vdd, step
+        self.analog = analog
         self.count = 0
         self.seconds = 0.0
 
     def __call__(self, band, fine):
         """The DCO's last rising edge at ck_smp and its mean period, with F held at fine."""
         compile_logic(self.folder, band, fine)
-        deck = loop_deck(self.header, self.netlist, 1e-6, START_STOP, self.vdd, self.step)
+        deck = loop_deck(self.header, self.netlist, 1e-6, START_STOP, self.vdd, self.step, self.analog)
         self.seconds += ngspice(self.folder, deck)
         self.count += 1
         table = finished(waves.read_table(self.folder / "waves.txt"), START_STOP)
@@ -173,7 +178,28 @@ def presets(start, parameters):
     waiting = period(chosen, int(corrected))
     # edges from the DCO's start scale with its period when the code moved
     return dict(runs[chosen], fine=corrected, waiting=waiting, slope_hz=preset["slope_hz"], candidates=found,
-                last_edge=runs[chosen]["last_edge"] * waiting / runs[chosen]["measured"])
+                last_edge=runs[chosen]["last_edge"] * waiting / runs[chosen]["measured"],
+                periods=[period(chosen, code) for code in range(64)])
+
+
+def settle_analog(folder, periods, vdd):
+    """The settling run's analog part, with the DCO's period at each fine code of the preset band."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (64,) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise RunFailed("the behavioural DCO needs 64 positive periods, one a fine code")
+    frequencies = 1e-9 / periods
+    if np.any(np.diff(frequencies) <= 0):
+        raise RunFailed("the fitted fine curve of the preset band does not rise with the code")
+    terms = [f"{frequencies[0]:.9f}"] + [f"{step:.9f} * v(fine{bit}) / {vdd:.4f}"
+                                           for bit, step in enumerate(np.diff(frequencies))]
+    expression = " +\n+ ".join(" + ".join(terms[index:index + 4]) for index in range(0, len(terms), 4))
+    values = {"FREQUENCY": expression, "FNOM_GHZ": f"{RATIO * F_REF / 1e9:.9f}",
+              "THRESHOLD": f"{vdd / 2:.4f}", "VDD": vdd, "MID": vdd / 2}
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "settle_analog.sp"
+    path.write_text(blocks.fill(SETTLE_ANALOG, values))
+    return path, "echlock_settle"
 
 
 def compile_logic(folder, band, fine):
@@ -186,13 +212,14 @@ def compile_logic(folder, band, fine):
     return parameters
 
 
-def loop_deck(header, netlist, t_ref, t_stop, vdd, step=MAX_STEP):
+def loop_deck(header, netlist, t_ref, t_stop, vdd, step=MAX_STEP, analog=TRANSISTORS):
     logic_out = [f"w{k}" for k in reversed(range(5))] + [f"band{k}" for k in reversed(range(7))]
     logic_out += [f"fine{k}" for k in reversed(range(63))] + ["lock", "en_logic"]
     values = {
         "HEADER": header,
         "NETLIST": netlist,
-        "CELLS": ROOT / "cells",
+        "ANALOG_FILE": analog[0],
+        "ANALOG": analog[1],
         "REF_DELAY": f"{t_ref:.6e}",
         "REF_EDGE": f"{REF_EDGE:.3e}",
         "REF_HIGH": f"{0.5 / F_REF - REF_EDGE:.6e}",
@@ -221,13 +248,13 @@ def reference_delay(last_edge, period, sampler_delay, lead):
     return last_edge + (k + lead) * period - sampler_delay - REF_EDGE / 2 - FIRST_DECISION / F_REF
 
 
-def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, step=MAX_STEP):
+def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, step=MAX_STEP, analog=TRANSISTORS):
     """One locking run: output and reference rising edges, the sampler's decision at each reference edge, CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, band, fine)
     t_stop = t_ref + (cycles + 0.75) / F_REF
-    seconds = ngspice(folder, loop_deck(header, netlist, t_ref, t_stop, vdd, step))
+    seconds = ngspice(folder, loop_deck(header, netlist, t_ref, t_stop, vdd, step, analog))
 
     table = finished(waves.read_table(folder / "waves.txt"), t_stop)
     out_edges = edges(table, "v(clk_out)", vdd)
@@ -249,18 +276,25 @@ def edges(table, name, vdd, edge="rise"):
     return waves.crossings(table["time"], table[name], vdd / 2, edge)
 
 
-def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cycles=HOLD_CYCLES):
-    """Lock the whole loop on transistors at one corner and replay it in the model.
+def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cycles=HOLD_CYCLES, whole=False):
+    """Lock the loop at one corner, replay it in the model, and hold it in lock on transistors.
 
-    folder     run folder (Path or str); the start-up runs go to folder/start and the
-               locking run to folder/loop
+    The whole loop on transistors takes about 45 minutes a corner here, over the 30 that
+    the specification allows, so by default two runs stand in its place: the settling run,
+    with a behavioural DCO and counter fitted to the block bench and the start-up runs at
+    this corner beside the transistor sampler and output buffer, and a run of LOCKED_CYCLES
+    reference cycles on transistors alone, started in the lock state that the settling run
+    reached. With whole=True the settling run is the whole loop on transistors and no
+    second run is made.
+
+    folder     run folder (Path or str): folder/start holds the transistor start-up runs,
+               folder/settle the settling run and folder/locked the run started in lock
     header     signoff's header for the corner ($SIGNOFF_HEADER)
     netlist    signoff's netlist of the cells ($SIGNOFF_NETLIST)
     vdd        supply in volts ($SIGNOFF_VDD)
-    parameters plant parameters at the corner from echlock.blocks.measure, in the
-               layout of the plant parameter dict; the presets come from its DCO fit
-               through echlock.model.dco_period(parameters, band, code) and the
-               sampling instant from parameters["sampler"]["delay_s"]
+    parameters plant parameters at the corner from echlock.blocks.measure; the presets
+               come from its DCO fit through echlock.model.dco_period(parameters, band,
+               code) and the sampling instant from parameters["sampler"]["delay_s"]
     replay     the model's replay entry point, called once as replay(parameters, start)
                with start a dict of:
                  ratio, band, fine (preset F in fine codes, float),
@@ -275,17 +309,13 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
                it returns a sequence of cycles floats, the output phase at each of
                those reference edges (UI, same sign, element 0 at the start edge, any
                constant offset)
-    cycles     reference cycles of the locking run
+    cycles     reference cycles of the settling run
     hold_cycles reference cycles at its end in which lock must hold
 
-    Prints every figure of the lock bench as "name = value" lines on stdout (locked,
-    settle_cycles, dj_pp_ps, ref_spur_dbc, initial_phase_error_ui, step_error_pct,
-    preset_band, preset_fine, preset_fine_slope_mhz, start_runs, cpu_s_per_cycle, the
-    hold checks, and the model's deterministic jitter over the fine range and at the
-    preset as dj_model_*), so the caller prints none of these itself, and returns
-    the same figures in a dict. The preset candidates go out as comment lines.
-    Raises RunFailed (or ValueError from a measurement) when a run fails, stops short
-    or leaves a record that cannot be read; the caller must then exit non-zero.
+    Prints every figure of the lock bench as "name = value" lines on stdout and returns
+    them in a dict; the preset candidates go out as comment lines. Raises RunFailed (or
+    ValueError from a measurement) when a run fails, stops short or leaves a record that
+    cannot be read; the caller must then exit non-zero.
     """
     if parameters is None or replay is None:
         raise RunFailed("the lock bench needs the block parameters and the model's replay")
@@ -297,29 +327,39 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     if not 0 < sampler_delay < 0.25 / F_REF:
         raise RunFailed(f"sampler delay {sampler_delay!r} s from the block bench is not usable")
     preset = presets(start, parameters)
-    band, fine, last_edge, period = preset["band"], preset["fine"], preset["last_edge"], preset["waiting"]
-
+    band, fine = preset["band"], preset["fine"]
     for candidate in preset["candidates"]:
         print(f"# preset candidate: band {candidate['band']}, code {candidate['code']:.2f}, "
               f"{candidate['slope_hz'] / 1e6:.3f} MHz a code", flush=True)
 
-    # LOCKING RUN
-    loop_folder = folder / "loop"
+    # SETTLING RUN
+    # The behavioural DCO has the corrected fit's period at every code of the preset band,
+    # and its own start-up run places the reference as the transistor runs do.
+    settle_folder = folder / ("loop" if whole else "settle")
+    if whole:
+        analog, last_edge, period, settle_start = TRANSISTORS, preset["last_edge"], preset["waiting"], None
+    else:
+        analog = settle_analog(settle_folder, preset["periods"], vdd)
+        settle_start = StartRuns(settle_folder, header, netlist, vdd, analog=analog)
+        last_edge, period = settle_start(band, fine)
     t_ref = reference_delay(last_edge, period, sampler_delay, LEAD_UI)
-    out_edges, ref_edges, early, seconds = locking_run(loop_folder, header, netlist, vdd, band, fine, t_ref, cycles)
+    out_edges, ref_edges, early, seconds = locking_run(settle_folder, header, netlist, vdd, band, fine, t_ref,
+                                                       cycles, analog=analog)
     figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=hold_cycles)
     phase = np.array(figures["phase"])
-    np.savetxt(loop_folder / "phase.txt", np.column_stack([np.arange(phase.size), phase]),
+    np.savetxt(settle_folder / "phase.txt", np.column_stack([np.arange(phase.size), phase]),
                header="cycle phase_ui", fmt=["%d", "%.6f"])
     failed = list(figures["failed"])
     if abs(figures["initial_phase_error_ui"]) < 0.25:
         failed.append("initial phase error under a quarter output period")
 
-    # LOGIC TRACE
-    trace = lock.read_trace(loop_folder / "loop_trace.txt")
+    trace = lock.read_trace(settle_folder / "loop_trace.txt")
     used = figures["cycles"]
     hold = lock.hold_checks(trace, ref_edges, used - hold_cycles, used, RATIO, weight=SETTINGS["W_PRESET"])
     failed += hold["failed"]
+    if np.any(np.asarray(trace["band"]) != band):
+        # the behavioural DCO holds the preset band's fine curve only
+        failed.append("band moved in the settling run")
     first_move = lock.first_update(trace, ref_edges)
 
     # REPLAY
@@ -343,10 +383,25 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     }
     replayed = np.asarray(replay(parameters, start_state), dtype=float)
     if replayed.ndim == 1:
-        np.savetxt(loop_folder / "replay.txt", np.column_stack([np.arange(replayed.size) + RESET_EDGES, replayed]),
+        np.savetxt(settle_folder / "replay.txt", np.column_stack([np.arange(replayed.size) + RESET_EDGES, replayed]),
                    header="cycle phase_ui", fmt=["%d", "%.6f"])
     settle = max(figures["settle_cycles"] - RESET_EDGES, 1)
     step_error = lock.step_error_pct(measured, replayed, settle, hold_cycles)
+
+    # RUN IN LOCK ON TRANSISTORS
+    # F starts at its mean over the settling run's hold window, and the reference where
+    # the settling run locked, relative to the sampling instant.
+    in_lock = None
+    if not whole:
+        times = np.asarray(trace["time_ps"]) * 1e-12
+        window = (times >= ref_edges[used - hold_cycles]) & (times < ref_edges[used - 1] + 0.5 / F_REF)
+        fine_lock = float(np.mean(np.asarray(trace["f"])[window])) / 2 ** 14
+        lead_lock = LEAD_UI + float(phase[FIRST_DECISION] - figures["phase_lock_ui"])
+        waiting = preset["periods"][int(fine_lock)]
+        t_lock = reference_delay(preset["last_edge"] * waiting / preset["waiting"], waiting, sampler_delay, lead_lock)
+        in_lock = locked_run(folder / "locked", header, netlist, vdd, band, fine_lock, t_lock)
+        in_lock.update(fine=fine_lock, lead=lead_lock)
+        failed += [f"in-lock run: {reason}" for reason in in_lock["failed"]]
 
     # MODEL'S DETERMINISTIC JITTER
     # This is the model bench's noiseless sweep over the fine range, at this ratio only.
@@ -355,6 +410,8 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     model_at_preset = model.deterministic_jitter(parameters, RATIO, fine)
 
     # FIGURES
+    # Without the whole loop on transistors, jitter and spur come from the run in lock.
+    limit_cycle = figures if whole else in_lock["figures"]
     printed = {
         "preset_band": band,
         "preset_fine": round(fine, 3),
@@ -365,11 +422,11 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         "initial_phase_error_ui": round(figures["initial_phase_error_ui"], 4),
         "cycles": figures["cycles"],
         "settle_cycles": figures["settle_cycles"],
-        "dj_pp_ps": round(figures["dj_pp_ps"], 3),
+        "dj_pp_ps": round(limit_cycle["dj_pp_ps"], 3),
         "dj_model_worst_ps": round(model_worst["dj_pp_ps"], 3),
         "dj_model_worst_code": model_worst["code"],
         "dj_model_at_preset_ps": round(model_at_preset["dj_pp_ps"], 3),
-        "ref_spur_dbc": round(figures["ref_spur_dbc"], 2),
+        "ref_spur_dbc": round(limit_cycle["ref_spur_dbc"], 2),
         "hold_count_errors": hold["count_errors"],
         "hold_w_min": hold["w_min"],
         "hold_lock_cycles": hold["lock_cycles"],
@@ -378,14 +435,69 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
         "step_error_pct": round(step_error, 2),
         "cpu_s_per_cycle": round(seconds / cycles, 2),
         "start_cpu_s": round(start.seconds, 1),
-        "lock_cpu_s": round(start.seconds + seconds, 1),
-        "locked": int(not failed),
     }
+    if not whole:
+        printed.update({
+            "settle_dj_pp_ps": round(figures["dj_pp_ps"], 3),
+            "settle_ref_spur_dbc": round(figures["ref_spur_dbc"], 2),
+            "settle_cpu_s": round(seconds + settle_start.seconds, 1),
+            "locked_fine": round(in_lock["fine"], 3),
+            "locked_lead_ui": round(in_lock["lead"], 4),
+            "locked_cycles": in_lock["figures"]["cycles"],
+            "locked_phase_pp_ui": round(in_lock["phase_pp_ui"], 4),
+            "locked_count_errors": in_lock["count_errors"],
+            "locked_sign_errors": in_lock["sign_errors"],
+            "locked_correction_ui": round(in_lock["correction_ui"], 5),
+            "locked_cpu_s_per_cycle": round(in_lock["seconds"] / LOCKED_CYCLES, 2),
+        })
+    printed["lock_cpu_s"] = round(start.seconds + seconds + (0 if whole else settle_start.seconds + in_lock["seconds"]), 1)
+    printed["locked"] = int(not failed)
     for reason in failed:
         print(f"not locked: {reason}", file=sys.stderr)
     for name, value in printed.items():
         print(f"{name} = {value}")
     return printed
+
+
+def locked_run(folder, header, netlist, vdd, band, fine, t_ref):
+    """LOCKED_CYCLES reference cycles on transistors from a lock state, with the checks of lock.
+
+    Over its last LOCKED_HOLD cycles the output must count RATIO periods a reference
+    cycle, and so must the logic, and every update of F must follow the sampler's
+    decision (down after early, up after late) and move the output phase back: the
+    phase step after an early decision must exceed the step after a late one.
+    """
+    out_edges, ref_edges, early, seconds = locking_run(folder, header, netlist, vdd, band, fine, t_ref,
+                                                       LOCKED_CYCLES)
+    figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=LOCKED_HOLD)
+    phase = np.array(figures["phase"])
+    np.savetxt(Path(folder) / "phase.txt", np.column_stack([np.arange(phase.size), phase]),
+               header="cycle phase_ui", fmt=["%d", "%.6f"])
+    failed = list(figures["failed"])
+    used = figures["cycles"]
+    first = used - LOCKED_HOLD
+
+    trace = lock.read_trace(Path(folder) / "loop_trace.txt")
+    first_move = lock.first_update(trace, ref_edges)
+    if first < first_move:
+        raise RunFailed(f"the in-lock window starts at cycle {first}, before the logic's first update at {first_move}")
+    hold = lock.hold_checks(trace, ref_edges, first, used, RATIO, weight=SETTINGS["W_PRESET"])
+    failed += hold["failed"]
+    signs = lock.sign_errors(trace, ref_edges, first, used)
+    if signs:
+        failed.append("F moved against the sampler's decision")
+    correction = lock.correction_ui(phase, early[:used], first, used)
+    if correction is None or not correction > 0:
+        failed.append("the phase did not move back after the sampler's decisions")
+    return {
+        "failed": failed,
+        "figures": figures,
+        "phase_pp_ui": float(np.ptp(phase[first:used])),
+        "count_errors": hold["count_errors"],
+        "sign_errors": signs,
+        "correction_ui": float("nan") if correction is None else correction,
+        "seconds": seconds,
+    }
 
 
 def main():

@@ -1,7 +1,7 @@
-closed loop on transistors, logic co-simulated
+closed loop with the logic co-simulated
 .include @HEADER@
 .include @NETLIST@
-.include @CELLS@/echlock_analog.sp
+.include @ANALOG_FILE@
 
 * SUPPLY AND START
 * The DCO is enabled here rather than by the logic's en, because the start-up runs hold
@@ -16,12 +16,14 @@ vref ref_src 0 pulse(0 {vdd} @REF_DELAY@ @REF_EDGE@ @REF_EDGE@ @REF_HIGH@ @REF_P
 rref ref_src ref {100*rscale}
 
 * ANALOG
+* The whole analog part on transistors, or the settling run's part with a behavioural DCO
+* and counter.
 xanalog vdd 0 ref en band0 band1 band2 band3 band4 band5 band6
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
 + fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47
 + fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62
-+ ref_clk early count0 count1 count2 count3 count4 count5 clk_out echlock_analog
++ ref_clk early count0 count1 count2 count3 count4 count5 clk_out @ANALOG@
 cload clk_out 0 {20f*cscale}
 
 * WIRE LOADS

@@ -290,6 +290,59 @@ def first_update(trace, ref_edges):
     return int(np.searchsorted(ref, time, side="right") - 1)
 
 
+def sign_errors(trace, ref_edges, first, stop):
+    """Updates of F against the sampler's decision in reference cycles first to stop - 2.
+
+    A trace line holds F before the update at its ref_clk edge and the decision that
+    the update takes, so F must fall from cycle k's line to cycle k + 1's after an
+    early decision and rise after a late one. A cycle without exactly one line fails.
+    """
+    ref = _edges(ref_edges, "ref_edges")
+    if not 0 <= first < stop - 1 < ref.size - 1:
+        raise ValueError(f"window {first} to {stop} outside the {ref.size} reference edges")
+    for name in ("time_ps", "f", "early"):
+        if name not in trace or np.ndim(trace[name]) != 1 or len(trace[name]) != len(trace["time_ps"]):
+            raise ValueError(f"logic trace has no proper {name} column")
+    times = np.asarray(trace["time_ps"], dtype=float) * 1e-12
+    opens = np.searchsorted(times, ref[first:stop], side="left")
+    closes = np.searchsorted(times, ref[first + 1:stop + 1], side="left")
+    if np.any(closes - opens != 1):
+        cycle = first + int(np.argmax(closes - opens != 1))
+        raise ValueError(f"the logic trace holds {closes[cycle - first] - opens[cycle - first]} lines "
+                         f"in reference cycle {cycle}, needs 1")
+    f = np.asarray(trace["f"])[opens]
+    early = np.asarray(trace["early"])[opens]
+    if not np.all((early == 0) | (early == 1)):
+        raise ValueError("the trace's early column must be 0 or 1")
+    wanted = np.where(early[:-1] == 1, -1, 1)
+    return int(np.count_nonzero(np.sign(np.diff(f)) != wanted))
+
+
+def correction_ui(phase, early, first, stop):
+    """Mean output phase step after an early decision less that after a late one, in UI.
+
+    The decision at reference edge k moves F at edge k + 1, so it acts on the phase
+    step from edge k + 1 to k + 2; decisions k = first to stop - 3 are used. The phase
+    is positive when the output lags, so a loop that corrects gives a positive value.
+    None when the window holds decisions of one kind only.
+    """
+    phase = np.asarray(phase, dtype=float)
+    early = np.asarray(early)
+    if phase.ndim != 1 or early.shape != phase.shape:
+        raise ValueError("phase and early need one value for each reference edge")
+    if not np.all(np.isfinite(phase)):
+        raise ValueError("phase holds non-finite values")
+    if not np.all((early == 0) | (early == 1)):
+        raise ValueError("early must be 0 or 1")
+    if not 0 <= first < stop - 2 <= phase.size - 2:
+        raise ValueError(f"window {first} to {stop} does not fit {phase.size} edges")
+    decisions = early[first:stop - 2]
+    steps = phase[first + 2:stop] - phase[first + 1:stop - 1]
+    if np.all(decisions == decisions[0]):
+        return None
+    return float(np.mean(steps[decisions == 1]) - np.mean(steps[decisions == 0]))
+
+
 # MODEL AGREEMENT
 
 def step_error_pct(measured, replayed, settle_cycles, hold_cycles):

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from echlock.lock import (choose_preset, first_update, hold_checks, lock_figures, preset_candidates, read_trace,
-                          step_error_pct)
+from echlock.lock import (choose_preset, correction_ui, first_update, hold_checks, lock_figures, preset_candidates,
+                          read_trace, sign_errors, step_error_pct)
 
 N = 18
 F_REF = 250e6
@@ -414,6 +414,97 @@ def test_first_update_needs_a_move(tmp_path):
         first_update(trace, REF_EDGES)
 
 
+def bang_bang(rows, flips=()):
+    """F steps by 100 down after early and by 700 up after late; flips turns chosen updates round."""
+    fields = [row.split() for row in rows]
+    f = 8300
+    for k, row in enumerate(fields):
+        row[1] = str(f)
+        step = -100 if row[7] == "1" else 700
+        f += -step if k in flips else step
+    return [" ".join(row) for row in fields]
+
+
+def test_sign_errors_known_trace(tmp_path):
+    trace = read_trace(write_trace(tmp_path / "loop_trace.txt", lines=bang_bang))
+    assert sign_errors(trace, REF_EDGES, 8, 40) == 0
+
+
+@pytest.mark.parametrize("flips, errors", [({8}, 1), ({38}, 1), ({7}, 0), ({39}, 0), ({10, 11, 30}, 3)])
+def test_sign_errors_counts_updates_against_the_decision(tmp_path, flips, errors):
+    # the window's updates run from cycle 8's line to cycle 39's
+    trace = read_trace(write_trace(tmp_path / "loop_trace.txt", lines=lambda rows: bang_bang(rows, flips)))
+    assert sign_errors(trace, REF_EDGES, 8, 40) == errors
+
+
+def test_sign_errors_counts_a_still_f(tmp_path):
+    def still(rows):
+        # the update at cycle 20 is left out, and every later F moves with it
+        fields = [row.split() for row in bang_bang(rows)]
+        step = int(fields[21][1]) - int(fields[20][1])
+        for row in fields[21:]:
+            row[1] = str(int(row[1]) - step)
+        return [" ".join(row) for row in fields]
+    trace = read_trace(write_trace(tmp_path / "loop_trace.txt", lines=still))
+    assert sign_errors(trace, REF_EDGES, 8, 40) == 1
+
+
+@pytest.mark.parametrize("damage", [
+    lambda rows: rows[:20] + rows[21:],
+    lambda rows: rows[:20] + [rows[20], rows[20]] + rows[21:],
+])
+def test_sign_errors_garbled_trace_fails(tmp_path, damage):
+    path = write_trace(tmp_path / "loop_trace.txt", lines=lambda rows: damage(bang_bang(rows)))
+    with pytest.raises(ValueError):
+        sign_errors(read_trace(path), REF_EDGES, 8, 40)
+
+
+def test_sign_errors_window_outside_fails(tmp_path):
+    trace = read_trace(write_trace(tmp_path / "loop_trace.txt", lines=bang_bang))
+    for first, stop in ((8, 41), (-1, 20), (20, 20)):
+        with pytest.raises(ValueError):
+            sign_errors(trace, REF_EDGES, first, stop)
+
+
+def corrected_phase(gain, cycles=14, pattern=(1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 0, 1)):
+    """Phase that moves by gain UI against the decision two edges before each step."""
+    early = np.array(pattern[:cycles])
+    phase = np.zeros(cycles)
+    for k in range(cycles - 2):
+        phase[k + 2] = phase[k + 1] + (gain if early[k] else -gain) + 0.001 * k
+    return phase, early
+
+
+@pytest.mark.parametrize("gain", [0.006, 0.012, -0.006])
+def test_correction_known_gain(gain):
+    phase, early = corrected_phase(gain)
+    assert correction_ui(phase, early, 0, 14) == pytest.approx(2 * gain, abs=0.003)
+
+
+def test_correction_reads_the_step_after_the_next_edge():
+    # a phase that answers at once, one edge early, reads as no correction at all
+    phase, early = corrected_phase(0.01)
+    shifted = np.concatenate((phase[1:], [phase[-1]]))
+    assert abs(correction_ui(shifted, early, 0, 14)) < 0.5 * correction_ui(phase, early, 0, 14)
+
+
+def test_correction_one_kind_of_decision_is_none():
+    phase, _ = corrected_phase(0.01)
+    assert correction_ui(phase, np.ones(14, dtype=int), 0, 14) is None
+
+
+def test_correction_bad_input():
+    phase, early = corrected_phase(0.01)
+    with pytest.raises(ValueError):
+        correction_ui(phase[:-1], early, 0, 14)
+    with pytest.raises(ValueError):
+        correction_ui(phase, early * 2, 0, 14)
+    with pytest.raises(ValueError):
+        correction_ui(phase, early, 0, 15)
+    with pytest.raises(ValueError):
+        correction_ui(np.where(np.arange(14) == 3, np.nan, phase), early, 0, 14)
+
+
 def test_missing_trace_fails(tmp_path):
     with pytest.raises(ValueError):
         read_trace(tmp_path / "loop_trace.txt")
@@ -610,7 +701,7 @@ def test_deck_fill_rejects_a_name_left_over_or_unused(tmp_path):
 
     template = tmp_path / "lock.sp"
     template.write_text(bench.DECK.read_text().replace("@STOP@", "@STOP@ @EXTRA@"))
-    values = {name: "1" for name in ("HEADER", "NETLIST", "CELLS", "REF_DELAY", "REF_EDGE", "REF_HIGH", "REF_PERIOD",
+    values = {name: "1" for name in ("HEADER", "NETLIST", "ANALOG_FILE", "ANALOG", "REF_DELAY", "REF_EDGE", "REF_HIGH", "REF_PERIOD",
                                      "THRESHOLD", "VDD", "MID", "LOGIC_OUT", "LOGIC_OUT_DIGITAL", "STEP", "STOP")}
     blocks.fill(bench.DECK, values)
     with pytest.raises(ValueError):
@@ -663,3 +754,37 @@ def test_step_check_moves_the_preset(step_check, shift_mhz, fine, code):
     assert 1 / waiting == pytest.approx(4.4998e9 + shift_mhz * 1e6 + (code - 25) * 2e6, abs=1)
     with pytest.raises(step_check.bench.RunFailed):
         step_check.moved_preset(preset, 1 / (4.4998e9 + 60e6))
+
+
+# SETTLING RUN'S BEHAVIOURAL DCO
+
+def frequency_expression(text):
+    line = " ".join(text.split("bfreq freq vss v = ", 1)[1].split("\nbphase", 1)[0].split("\n+ "))
+    return line
+
+
+@pytest.mark.parametrize("code", [0, 1, 22, 62, 63])
+def test_behavioural_dco_frequency_at_each_code(tmp_path, code):
+    from benches import lock as bench
+
+    periods = 1 / (4.4e9 + 2.1e6 * np.arange(64) + 3e3 * np.arange(64) ** 2)
+    path, name = bench.settle_analog(tmp_path, periods, 0.665)
+    assert name == "echlock_settle"
+    text = path.read_text()
+    assert "@" not in text
+    expression = frequency_expression(text)
+    for bit in range(63):
+        expression = expression.replace(f"v(fine{bit}) ", f"{0.665 if bit < code else 0.0} ")
+    assert eval(expression) == pytest.approx(1e-9 / periods[code], abs=1e-8)
+
+
+@pytest.mark.parametrize("periods", [
+    np.full(63, 222e-12),                               # a code short
+    222e-12 - 0.1e-12 * np.arange(64) * (np.arange(64) != 40),   # code 40 slower than 39
+    np.where(np.arange(64) == 5, np.nan, 222e-12 - 0.1e-12 * np.arange(64)),
+])
+def test_behavioural_dco_rejects_a_bad_curve(tmp_path, periods):
+    from benches import lock as bench
+
+    with pytest.raises(bench.RunFailed):
+        bench.settle_analog(tmp_path, periods, 0.7)

@@ -1,4 +1,4 @@
-closed loop on transistors, logic co-simulated
+closed loop with the logic co-simulated
 .include header.sp
 .include cells.sp
 .include ROOT/cells/echlock_analog.sp

@@ -13,7 +13,7 @@ The cost of one BSIM-CMG evaluation sets every bench's length, so the first runs
 | 2-cycle closed loop, tt | every analog block (443 devices) with the logic in d_cosim, 3.0 ns start and 2.75 reference cycles, 4 ps step | 53 s | 4,002 time points, 15,783 iterations, 48 s in device evaluation |
 | 20-cycle closed loop, tt | as above, 20 reference cycles | 337 s | about 16 s a reference cycle |
 
-The closed loop costs about 16 s of CPU a reference cycle at tt. The lock bench's 110 cycles therefore take about 30 minutes a corner, and its start-up runs (band search and preset) about 8 minutes more. That is at the 30 minutes past which the specification lets the lock be split into a behavioural settling run and a short transistor run. We keep the whole transistor run, because it is the stronger evidence and fits the bench's hour, and the three corners run side by side in `signoff run`.
+The closed loop cost about 16 s of CPU a reference cycle at tt on the first cells. The lock bench's 110 cycles therefore took about 30 minutes a corner, and its start-up runs (band search and preset) about 8 minutes more. That is at the 30 minutes past which the specification lets the lock be split into a behavioural settling run and a short transistor run. We first kept the whole transistor run. With junctions on every device and the unit-cell band bank the loop costs 24 to 28 s a reference cycle, and the whole run about 45 minutes a corner, so the lock bench now takes the two runs (see "Lock bench in two runs" below).
 
 A maximum step of 8 ps was tried to halve the cost. The counter's dynamic nodes then gave a singular matrix 33 ps into the run, and ngspice still printed its closing lines. The lock bench now checks that each run reached its stop time, and the step stays at 4 ps.
 
@@ -197,4 +197,24 @@ The model closes the logic's twin around the sampled plant, one step a reference
 - **Time step, 4 ps against 1.1 ps.** `make dj-step-check` runs the locking deck at tt from a 0.05 UI lead for 32 cycles at each step, each from a preset moved by its own start-up run. Over the last ten cycles the 4 ps run gave 7.58 ps and the 1.1 ps run 7.60 ps, a difference of -0.02 ps (runs on the cell before the fine bank's rework, transistors). Ten-cycle windows ending at cycles 20 to 31 spread from 4.55 to 7.58 ps (4 ps) and from 6.99 to 7.60 ps (1.1 ps), so the step's error lies well below the window's own spread. The 4 ps step slows the ring by 0.09 % (4.49987 against 4.50396 GHz in start-up runs at band 95, code 25), about two fine codes, which the loop absorbs.
 - **A 1 ps locking run stops.** It failed with "timestep too small" at the reference's third falling edge (13.29 ns) as built, with the reference moved 0.5 ps later, and with a 0.1 ps print step. A 1.1 ps step (200 points a DCO cycle at 4.5 GHz) runs through, and the check uses it. The cause is not found.
 - **Run time.** With six work streams on the machine the whole loop cost 19.7 to 31.5 s of CPU a reference cycle, against 16 to 17.5 s before, and a 3 ns start-up deck 5.8 ms a Newton iteration against 3.0 ms. The bench took 42.2 minutes at tt and 36.9 minutes at ss (lock bench runs at tt and ss on the old cells).
+
+## Lock bench in two runs
+
+The whole loop on transistors settles from 0.3 UI in 46 to 56 reference cycles, and with the 32-cycle hold window the locking run is 104 cycles. On the reworked cells that cost 20 to 27 s of CPU a cycle, about 45 minutes a corner (whole signoff run at b6f244e), over the 30 minutes that the specification allows for it. The bench therefore makes the two runs that the specification names in its place:
+
+- **Settling run.** The transistor start-up runs fix the preset as before. The DCO and the counter are then replaced by a behavioural DCO (a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured) and a ripple counter of XSPICE flops, while the sampler, the output buffer and the co-simulated logic stay as they are (`benches/settle_analog.sp`). It runs the same 104 cycles from the same 0.30 UI lead, costs about 2 s of CPU a cycle, and gives `settle_cycles`, the hold checks and the model's replay (`step_error_pct`). The band must stay at the preset for the whole run, because the behavioural DCO holds that band's curve only.
+- **Run in lock on transistors.** 37 reference cycles of the whole loop on transistors, started from the settling run's lock state: F at its mean over the settling run's hold window and the reference at the phase where that run locked, relative to the sampling instant. Over its last 32 cycles (cycles 4 on, after the logic's first update) every cycle must count 18 output periods, the logic must count 18 and hold w at 16, every update of F must follow the sampler's decision (down after early, up after late, `locked_sign_errors`), and the phase step after an early decision must exceed the step after a late one (`locked_correction_ui`). `dj_pp_ps` and `ref_spur_dbc` come from this run, over the same 32-cycle window as before.
+
+The hold window of the run in lock is the settling run's 32 cycles, not ten, because the peak-to-peak time interval error grows with the window. In the whole transistor runs of b6f244e, ten-cycle windows within the hold window read 5.1 to 7.7 ps at tt (mean 6.3) against 7.74 ps over 32 cycles, 4.2 to 5.8 ps at ff against 6.82, and 24-cycle windows still read 5.8 to 6.7 ps at ff.
+
+The behavioural settling run follows the whole transistor run closely. At tt from the same preset (band 96, code 22.97) the two phase trajectories differ by at most 0.004 UI over the 55 settling cycles (settling run of `signoff sim ... lock --corner tt` on this bench against the lock run of the whole signoff run at b6f244e). The model agreement is therefore now measured against a run whose DCO is the same fit that the model uses, and only the sampler, the counter's timing and the logic are independent of the model there. The whole transistor run stays as `make lock-whole CORNER=tt` (about 45 minutes a corner), and its last figures are those of b6f244e: step error 1.61 / 6.83 / 2.96 % and DJ 7.74 / 6.79 / 6.71 ps at tt / ss / ff.
+
+First runs of the split bench (`signoff sim signoff/echlock.toml lock --corner X`, schematic, beside the other work on the machine):
+
+| corner | settle cycles | step error (%) | DJ in lock, transistors (ps) | spur, transistors (dBc) | DJ, settling run (ps) | F in lock | lead in lock (UI) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 55 | 0.82 | 6.93 | -79.07 | 8.30 | 22.883 | -0.0007 | 1319 |
+| ss | 50 | 0.50 | 6.82 | -81.76 | 7.10 | 39.523 | -0.0038 | 1173 |
+
+The first run at tt used a ten-cycle window that began at cycle 3, before the logic's first update, and failed on w (still 0 there) and on one update of F that had not happened yet. The window now starts after the first update, and the bench refuses a window that does not.
 
