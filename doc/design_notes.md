@@ -211,10 +211,11 @@ The behavioural settling run follows the whole transistor run closely. At tt fro
 
 First runs of the split bench (`signoff sim signoff/echlock.toml lock --corner X`, schematic, beside the other work on the machine):
 
-| corner | settle cycles | step error (%) | DJ in lock, transistors (ps) | spur, transistors (dBc) | DJ, settling run (ps) | F in lock | lead in lock (UI) | CPU (s) |
+| corner | settle cycles | step error (%) | DJ in lock, transistors (ps) | spur, transistors (dBc) | DJ, settling run (ps) | F in lock | lead in lock (UI) | CPU without the block benches (s) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 55 | 0.82 | 6.93 | -79.07 | 8.30 | 22.883 | -0.0007 | 1319 |
 | ss | 50 | 0.50 | 6.82 | -81.76 | 7.10 | 39.523 | -0.0038 | 1173 |
+| ff | 58 | 1.18 | 7.49 | -68.79 | 7.12 | 29.254 | 0.0024 | 1497 |
 
 The first run at tt used a ten-cycle window that began at cycle 3, before the logic's first update, and failed on w (still 0 there) and on one update of F that had not happened yet. The window now starts after the first update, and the bench refuses a window that does not.
 
