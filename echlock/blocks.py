@@ -6,6 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import least_squares
 
 from echlock import noise, waves
 
@@ -13,27 +15,32 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "blocks"
 
 BAND_BITS = 7
+BAND_UNITS = (1 << BAND_BITS) - 1   # unit cells in the band bank
 FINE_TOP = 63
 FINE_GROUP = 4          # fine bits that share one source in the decks
 
 # DCO FIT SCHEDULE
-# The fine sweep is in band 96, and every low band bit is toggled on top of it, where
-# the loop works. Bit 4 is toggled on band 64 as well, because a bit's weight moves by
-# a few percent over the range. Bands 64 and 63 separate bit 6 from the period at
-# band 0, and 127 ties the top in. Check points that the fit never sees come last.
-FIT_FINE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+# Bit b of the band code switches out 2^b equal unit cells, so the period at fine code 0
+# is a smooth function of the switched-out units alone. Its spline knots lie closer at
+# the top, where the ring is fastest and a period error costs most. The bands on either
+# side of each carry give the bit weights, and the bands just below 127 those of the
+# low bits. The fine curve is nearly straight between codes 16 and 48.
+FIT_FINE_CODES = [0, 8, 16, 32, 48, 56, 63]
 FINE_BAND = 96
-BAND_POINTS = [97, 98, 100, 104, 112, 127, 80, 64, 63]
+TOP_BAND = BAND_UNITS
+BOW_CODE = 32
+UNIT_KNOTS = [0, 64, 96, 112, 120, 127]
+BAND_POINTS = [0, 63, 64, 95, 111, 112, 119, 120, 123, 124, 125, 126, 127]
+SPAN_BANDS = [64, FINE_BAND, 120, TOP_BAND]
 CHECK_POINTS = [(112, 12), (88, 44), (76, 60)]
 SETTLE_TIME = 0.25e-9       # band switches, the fine DAC and the header settle within this
 START_TIME = 0.8e-9
 EDGE_TIME = 20e-12
 DCO_STEPS = [4e-12, 2.5e-12, 2e-12]   # each where the one before stops short, as 4 ps does at ff
 
-# A band point's window holds two periods at the slowest corner, which gives two edges
-# of each polarity, and a fine sweep point's three, which gives three rising edges.
-# The ring's period falls about linearly with the band code, and these bounds lie
-# above the ss periods with doubled wire loads (953 ps at band 0).
+# A point's window holds two periods at the slowest corner, which gives two edges of
+# each polarity. The ring's period falls about linearly with the band code, and these
+# bounds lie above the ss periods with doubled wire loads (953 ps at band 0).
 SLOW_PERIOD_BAND0 = 1150e-12
 SLOW_PERIOD_BAND127 = 240e-12
 MIN_WINDOW = 0.4e-9
@@ -138,63 +145,140 @@ def read_codes(table, middles, vdd):
 
 def dco_schedule():
     """Fit points and check points, and the start and stop of every point."""
-    fit = [(FINE_BAND, code) for code in FIT_FINE_CODES if code != 32 or FINE_BAND not in BAND_POINTS]
-    fit += [(band, 32) for band in BAND_POINTS]
+    fit = [(FINE_BAND, code) for code in FIT_FINE_CODES]
+    fit += [(band, 0) for band in BAND_POINTS if band != FINE_BAND]
+    fit += [(band, FINE_TOP) for band in SPAN_BANDS if band != FINE_BAND]
+    fit += [(TOP_BAND, BOW_CODE)]
     points = fit + list(CHECK_POINTS)
     slowest = SLOW_PERIOD_BAND0 + (SLOW_PERIOD_BAND127 - SLOW_PERIOD_BAND0) * np.array([b for b, _ in points]) / 127
-    spans = np.where([band == FINE_BAND for band, _ in points], 3.05, 2.05)
-    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, spans * slowest)
+    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, 2.05 * slowest)
     stops = START_TIME + np.cumsum(lengths)
     return fit, list(CHECK_POINTS), stops - lengths, stops
 
 
+def bits_of(band):
+    return (np.asarray(band)[..., None] >> np.arange(BAND_BITS)) & 1
+
+
+def bow(code):
+    """Parabola over the fine codes, 0 at both ends and 1 in the middle."""
+    code = np.asarray(code, dtype=float)
+    return 4 * code * (FINE_TOP - code) / FINE_TOP**2
+
+
+def lift(units, fine_units):
+    return np.clip((units - fine_units) / (BAND_UNITS - fine_units), 0.0, 1.0) ** 3
+
+
+def spline(knots, values, x):
+    """Not-a-knot cubic spline through (knots, values), evaluated at x."""
+    return CubicSpline(np.asarray(knots, dtype=float), np.asarray(values, dtype=float))(x)
+
+
 def period_model(dco, band, code):
-    """DCO period at a band and fine code from the fitted parameters."""
-    bits = [(band >> bit) & 1 for bit in range(BAND_BITS)]
-    return (dco["period_s"] + float(np.dot(bits, dco["band_period_s"]))
-            + float(np.interp(code, dco["fine_codes"], dco["fine_period_s"])))
+    """DCO period at band and fine code from the fitted parameters, for scalars or arrays.
 
+    The band code switches out v = sum of units_b over its set bits, and
 
-def fit_dco(points, periods, fine_codes):
-    """Fit of the additive period model to (band, fine) points.
+        T(band, code) = period_s + G(v) + S(v) (phi(code) + beta(v) bow(code))
 
-    The fine curve comes straight from the one band that holds every fine code in
-    fine_codes, as period changes from its code 0. The period at band 0 and code 0
-    and one weight a band bit then follow by least squares over all points, with the
-    fine curve taken off. Each row is weighted by 1/period^2, so that the fit
-    minimises the frequency error rather than the period error.
+    with G the period change at fine code 0 (a spline through unit_knots), S the fine
+    span from code 0 to 63 (linear between span_units), phi the fine curve's shape at
+    the sweep band, and beta its bow. The bow grows with the cube of the distance from
+    the sweep band to the top band, as the schematic runs at bands 112 and 127 showed.
+
+    A dict without band_units holds the additive model of earlier fits, one period
+    weight a bit and one fine curve, which the hand-made plants still use.
     """
-    fine_codes = [int(code) for code in fine_codes]
-    if fine_codes[0] != 0 or fine_codes[-1] != FINE_TOP or np.any(np.diff(fine_codes) <= 0):
-        raise ValueError(f"fine codes must rise from 0 to {FINE_TOP}")
+    band = np.asarray(band)
+    if np.any((band < 0) | (band > BAND_UNITS)) or np.any(np.asarray(code) < 0) or np.any(np.asarray(code) > FINE_TOP):
+        raise ValueError("band or fine code outside the DCO's range")
+    if "band_units" not in dco:
+        period = (dco["period_s"] + bits_of(band) @ np.asarray(dco["band_period_s"], dtype=float)
+                  + np.interp(code, dco["fine_codes"], dco["fine_period_s"]))
+        return float(period) if np.ndim(period) == 0 else period
+
+    units = bits_of(band) @ np.asarray(dco["band_units"], dtype=float)
+    base = spline(dco["unit_knots"], dco["knot_period_s"], units)
+    span = np.interp(units, dco["span_units"], dco["span_s"])
+    shape = (np.interp(code, dco["fine_codes"], dco["fine_shape"])
+             + dco["fine_bow"] * lift(units, dco["fine_units"]) * bow(code))
+    period = dco["period_s"] + base + span * shape
+    return float(period) if np.ndim(period) == 0 else period
+
+
+def fit_dco(points, periods):
+    """Parameters of period_model from the periods measured at the schedule's fit points.
+
+    The fine shape comes from the sweep band, its bow from the top band at BOW_CODE,
+    and the fine span from each span band's codes 0 and 63. The bit weights and the
+    spline G then follow by least squares over every point, with the weights summing
+    to BAND_UNITS and each residual scaled by 1/T^2, so that it is a frequency error.
+    Bit 6 takes what the other six leave, because only the weights' ratios are seen.
+    """
     periods = np.asarray(periods, dtype=float)
     if len(points) != periods.size:
         raise ValueError(f"{len(points)} points and {periods.size} periods")
     if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise ValueError("periods must be positive and finite")
-    if any(code not in fine_codes for _, code in points):
-        raise ValueError("a point's fine code is not a fit code")
+    points = [(int(band), int(code)) for band, code in points]
+    if len(set(points)) != len(points):
+        raise ValueError("a fit point is given twice")
+    measured = dict(zip(points, periods))
+    needed = ([(FINE_BAND, code) for code in FIT_FINE_CODES] + [(band, 0) for band in BAND_POINTS]
+              + [(band, FINE_TOP) for band in SPAN_BANDS] + [(TOP_BAND, BOW_CODE)])
+    missing = [point for point in needed if point not in measured]
+    if missing:
+        raise ValueError(f"the fit needs the points {missing}")
 
-    # FINE CURVE
-    sweeps = [band for band in {band for band, _ in points}
-              if all((band, code) in points for code in fine_codes)]
-    if len(sweeps) != 1:
-        raise ValueError(f"{len(sweeps)} bands hold every fine code, the fit needs exactly one")
-    sweep = {code: periods[points.index((sweeps[0], code))] for code in fine_codes}
-    fine_period = [sweep[code] - sweep[0] for code in fine_codes]
+    # FINE SHAPE, BOW AND SPAN
+    sweep = np.array([measured[(FINE_BAND, code)] for code in FIT_FINE_CODES])
+    if np.any(np.diff(sweep) >= 0):
+        raise ValueError(f"the period does not fall with the fine code in band {FINE_BAND}")
+    shape = (sweep - sweep[0]) / (sweep[-1] - sweep[0])
+    spans = np.array([measured[(band, FINE_TOP)] - measured[(band, 0)] for band in SPAN_BANDS])
+    if np.any(spans >= 0):
+        raise ValueError("the period does not fall from fine code 0 to 63 in every span band")
+    top_shape = (measured[(TOP_BAND, BOW_CODE)] - measured[(TOP_BAND, 0)]) / spans[-1]
+    fine_bow = float((top_shape - np.interp(BOW_CODE, FIT_FINE_CODES, shape)) / bow(BOW_CODE))
 
-    # BAND WEIGHTS
-    matrix = np.array([[1.0] + [(band >> bit) & 1 for bit in range(BAND_BITS)] for band, _ in points])
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise ValueError("the points do not determine every band weight")
-    target = periods - np.array([fine_period[fine_codes.index(code)] for _, code in points])
-    weights = 1 / periods**2
-    solution, *_ = np.linalg.lstsq(matrix * weights[:, None], target * weights, rcond=None)
+    # BIT WEIGHTS AND BAND CURVE
+    bands = np.array([band for band, _ in points])
+    codes = np.array([code for _, code in points])
+    bits = bits_of(bands)
+    scale = 1e-6 / periods**2      # MHz a second of period
+
+    def curve(free):
+        units = np.append(free, BAND_UNITS - np.sum(free))
+        v = bits @ units
+        span_units = bits_of(np.array(SPAN_BANDS)) @ units
+        fine_units = bits_of(FINE_BAND) @ units
+        fine = np.interp(v, span_units, spans) * (np.interp(codes, FIT_FINE_CODES, shape)
+                                                  + fine_bow * lift(v, fine_units) * bow(codes))
+        basis = spline(UNIT_KNOTS, np.eye(len(UNIT_KNOTS)), v)
+        knots, *_ = np.linalg.lstsq(basis * scale[:, None], (periods - fine) * scale, rcond=None)
+        residual = (basis @ knots + fine - periods) * scale
+        return units, knots, span_units, fine_units, residual
+
+    nominal = 2.0 ** np.arange(BAND_BITS - 1)
+    solution = least_squares(lambda free: curve(free)[-1], nominal, x_scale=nominal,
+                             xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=200)
+    if solution.status <= 0:
+        raise ValueError(f"the band fit did not converge: {solution.message}")
+    units, knots, span_units, fine_units, _ = curve(solution.x)
+    if not np.all(np.diff(span_units) > 0):
+        raise ValueError(f"the fitted bit weights {np.round(units, 2)} put the span bands out of order")
     return {
-        "period_s": float(solution[0]),
-        "band_period_s": [float(value) for value in solution[1:]],
-        "fine_codes": fine_codes,
-        "fine_period_s": [float(value) for value in fine_period],
+        "period_s": float(knots[0]),
+        "band_units": [float(value) for value in units],
+        "unit_knots": list(UNIT_KNOTS),
+        "knot_period_s": [float(value - knots[0]) for value in knots],
+        "span_units": [float(value) for value in span_units],
+        "span_s": [float(value) for value in spans],
+        "fine_codes": list(FIT_FINE_CODES),
+        "fine_shape": [float(value) for value in shape],
+        "fine_units": float(fine_units),
+        "fine_bow": fine_bow,
     }
 
 
@@ -276,7 +360,7 @@ def measure_dco(folder, header, netlist, vdd):
     periods = point_periods(table, starts, stops, vdd)
 
     fit = len(fit_points)
-    dco = fit_dco(fit_points, periods[:fit], FIT_FINE_CODES)
+    dco = fit_dco(fit_points, periods[:fit])
     dco["fit_error_mhz"] = fit_error_mhz(dco, check_points, periods[fit:])
     return dco, {"points": points, "periods_s": [float(p) for p in periods], "step_s": step, "cpu_s": seconds}
 
@@ -344,29 +428,25 @@ def measure_sampler(folder, header, netlist, vdd):
 # OPERATING CODES
 
 def codes_for(dco, frequency):
-    """Band and integer fine code that put the fitted DCO nearest frequency, code near 32.
+    """Band, integer fine code and whether a band reaches frequency, code near 32.
 
-    Where no band reaches the frequency within half a fine step, the nearest code of all.
+    A band reaches the frequency when one of its codes comes within half a fine step
+    of it. Where none does, the nearest code of all is returned with reached False.
     """
-    best = None
-    for band in range(1 << BAND_BITS):
-        codes = np.arange(FINE_TOP + 1)
-        periods = np.array([period_model(dco, band, code) for code in codes])
-        error = np.abs(1 / periods - frequency)
-        code = int(np.argmin(error))
-        if error[code] > 0.5 * abs(1 / periods[-1] - 1 / periods[0]) / FINE_TOP + 1e3:
-            continue
-        score = (abs(code - 32), band)
-        if best is None or score < best[0]:
-            best = (score, band, code)
-    if best is None:
-        # A DCO with a gap over the target still has its noise measured, at the code
-        # nearest the target, so that the model's rows show the gap rather than the
-        # block bench stopping.
-        nearest = min(((abs(1 / period_model(dco, band, code) - frequency), band, code)
-                       for band in range(1 << BAND_BITS) for code in range(FINE_TOP + 1)))
-        return nearest[1], nearest[2]
-    return best[1], best[2]
+    table = 1 / period_model(dco, np.arange(1 << BAND_BITS)[:, None], np.arange(FINE_TOP + 1)[None, :])
+    error = np.abs(table - frequency)
+    codes = np.argmin(error, axis=1)
+    steps = np.abs(table[:, -1] - table[:, 0]) / FINE_TOP
+    reaching = [band for band in range(1 << BAND_BITS) if error[band, codes[band]] <= 0.5 * steps[band] + 1e3]
+    if reaching:
+        band = min(reaching, key=lambda band: (abs(codes[band] - 32), band))
+        return band, int(codes[band]), True
+
+    # A DCO with a gap over the target still has its noise measured, at the code
+    # nearest the target, so that the model's rows show the gap rather than the
+    # block bench stopping.
+    band, code = np.unravel_index(np.argmin(error), error.shape)
+    return int(band), int(code), False
 
 
 def code_pins(band, code):
@@ -637,7 +717,7 @@ def measure(folder, header, netlist, vdd):
         dco, dco_info = dco_run.result()
         sampler, sampler_info = sampler_run.result()
 
-    band, code = codes_for(dco, TARGET_HZ)
+    band, code, reached = codes_for(dco, TARGET_HZ)
     with ThreadPoolExecutor(max_workers=2) as pool:
         isf_run = pool.submit(measure_isf, folder / "dco_isf", header, netlist, vdd, band, code, 1 / TARGET_HZ)
         noise_run = pool.submit(measure_noise, folder / "dco_noise", header, netlist, vdd, band, code)
@@ -654,10 +734,13 @@ def measure(folder, header, netlist, vdd):
     }
     information = {
         "noise_codes": [band, code],
+        "noise_codes_reach_target": reached,
         "ring_frequency_hz": 1 / isf_info["period_s"],
         "gamma": isf_info["gamma"],
         "sampler_noise_parts_s": sampler_info["noise_parts_s"],
         "dco_step_s": dco_info["step_s"],
+        "dco_points": [list(point) for point in dco_info["points"]],
+        "dco_periods_s": dco_info["periods_s"],
         "cpu_s": {"dco_fit": dco_info["cpu_s"], "sampler": sampler_info["cpu_s"],
                   "dco_isf": isf_info["cpu_s"], "dco_noise": noise_info["cpu_s"]},
     }

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from echlock import linear
+from echlock import blocks, linear
 
 F_REF_HZ = 250e6
 FRACTION_BITS = 14                  # F in units of 2^-14 of a fine code
@@ -46,12 +46,14 @@ REFERENCE_FLOOR_DBC = -150.0
 
 def dco_period(parameters, band, code):
     """DCO period (s) at a band and a fine code, code real between 0 and 63."""
+    return blocks.period_model(parameters["dco"], int(band), float(code))
+
+
+def band_step(parameters):
+    """The least period step of band bit 0 at fine code 0, over the bank."""
+    bands = np.arange(0, 128, 2)
     dco = parameters["dco"]
-    period = float(dco["period_s"])
-    for bit, change in enumerate(dco["band_period_s"]):
-        if (int(band) >> bit) & 1:
-            period += float(change)
-    return period + float(np.interp(code, dco["fine_codes"], dco["fine_period_s"]))
+    return float(np.min(np.abs(blocks.period_model(dco, bands, 0) - blocks.period_model(dco, bands + 1, 0))))
 
 
 def fine_gain_hz(parameters, band, code):
@@ -74,10 +76,14 @@ def check_parameters(parameters):
             "noise.white_dbc_1mhz": noise["white_dbc_1mhz"],
             "noise.flicker_dbc_1mhz": noise["flicker_dbc_1mhz"],
         }
-        bands = np.asarray(dco["band_period_s"], dtype=float)
         codes = np.asarray(dco["fine_codes"], dtype=float)
-        fine = np.asarray(dco["fine_period_s"], dtype=float)
-    except (KeyError, TypeError) as error:
+        if "band_units" in dco:
+            values.update({"dco.fine_units": dco["fine_units"], "dco.fine_bow": dco["fine_bow"]})
+            lists = {name: np.asarray(dco[name], dtype=float)
+                     for name in ("band_units", "unit_knots", "knot_period_s", "span_units", "span_s", "fine_shape")}
+        else:
+            lists = {name: np.asarray(dco[name], dtype=float) for name in ("band_period_s", "fine_period_s")}
+    except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"plant parameters lack {error}") from None
     for name, value in values.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -86,14 +92,32 @@ def check_parameters(parameters):
         raise ValueError("dco.period_s must be positive")
     if values["sampler.noise_rms_s"] < 0:
         raise ValueError("sampler.noise_rms_s must not be negative")
-    if bands.shape != (7,) or not np.all(np.isfinite(bands)):
-        raise ValueError("dco.band_period_s needs 7 finite values")
-    if codes.ndim != 1 or codes.size < 2 or codes.shape != fine.shape:
-        raise ValueError("dco.fine_codes and dco.fine_period_s must be equal lists of at least 2")
-    if codes[0] != 0 or codes[-1] != FINE_TOP or np.any(np.diff(codes) <= 0):
+    for name, value in lists.items():
+        if value.ndim != 1 or not np.all(np.isfinite(value)):
+            raise ValueError(f"dco.{name} must be a list of finite numbers")
+    if codes.ndim != 1 or codes.size < 2 or codes[0] != 0 or codes[-1] != FINE_TOP or np.any(np.diff(codes) <= 0):
         raise ValueError("dco.fine_codes must rise from 0 to 63")
-    if not np.all(np.isfinite(fine)) or fine[0] != 0 or np.any(np.diff(fine) >= 0):
-        raise ValueError("dco.fine_period_s must start at 0 and fall with the code")
+    if "band_units" in dco:
+        if lists["band_units"].size != 7 or np.any(lists["band_units"] <= 0):
+            raise ValueError("dco.band_units needs 7 positive values")
+        knots, spans = lists["unit_knots"], lists["span_units"]
+        if knots.size < 2 or knots.shape != lists["knot_period_s"].shape or np.any(np.diff(knots) <= 0):
+            raise ValueError("dco.unit_knots must rise, one dco.knot_period_s each")
+        if spans.size < 1 or spans.shape != lists["span_s"].shape or np.any(np.diff(spans) <= 0):
+            raise ValueError("dco.span_units must rise, one dco.span_s each")
+        if np.any(lists["span_s"] >= 0):
+            raise ValueError("dco.span_s must be negative, the period falls with the fine code")
+        shape = lists["fine_shape"]
+        if shape.shape != codes.shape or shape[0] != 0 or shape[-1] != 1 or np.any(np.diff(shape) <= 0):
+            raise ValueError("dco.fine_shape must rise from 0 to 1, one value a fine code")
+    else:
+        fine = lists["fine_period_s"]
+        if lists["band_period_s"].shape != (7,):
+            raise ValueError("dco.band_period_s needs 7 finite values")
+        if codes.shape != fine.shape:
+            raise ValueError("dco.fine_codes and dco.fine_period_s must be equal lists of at least 2")
+        if fine[0] != 0 or np.any(np.diff(fine) >= 0):
+            raise ValueError("dco.fine_period_s must start at 0 and fall with the code")
     if dco_period(parameters, 127, FINE_TOP) <= 0:
         raise ValueError("the DCO period model goes negative")
 
@@ -430,7 +454,7 @@ def coldstart_case(parameters, ratio, position, seed=1, k_p=K_P, k_i=K_I):
     """
     placed = dict(parameters)
     placed["dco"] = dict(parameters["dco"])
-    placed["dco"]["period_s"] = parameters["dco"]["period_s"] + position * abs(parameters["dco"]["band_period_s"][0])
+    placed["dco"]["period_s"] = parameters["dco"]["period_s"] + position * band_step(parameters)
     loop = Loop(placed, ratio, seed=seed, enable=1, mode=0, k_p=k_p, k_i=k_i)
     for n in range(COLD_LIMIT):
         out, _ = loop.step()

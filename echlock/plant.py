@@ -3,6 +3,8 @@ import math
 import numpy as np
 from scipy.signal import lfilter
 
+from echlock import blocks
+
 F_REF = 250e6
 BLOCK = 4096
 
@@ -56,15 +58,12 @@ def typed_in_parameters(corner="tt"):
 
 def period_table(dco):
     """DCO period in seconds for every band (rows) and fine code (columns)."""
-    bands = np.arange(128)
-    bits = (bands[:, None] >> np.arange(7)[None, :]) & 1
-    band_part = bits @ np.asarray(dco["band_period_s"], dtype=float)
     codes = np.asarray(dco["fine_codes"], dtype=float)
-    fine = np.asarray(dco["fine_period_s"], dtype=float)
-    if codes[0] != 0 or codes[-1] != 63 or np.any(np.diff(codes) <= 0) or len(codes) != len(fine):
-        raise ValueError("fine_codes must rise from 0 to 63, one period change each")
-    fine_part = np.interp(np.arange(64), codes, fine)
-    table = dco["period_s"] + band_part[:, None] + fine_part[None, :]
+    if codes[0] != 0 or codes[-1] != 63 or np.any(np.diff(codes) <= 0):
+        raise ValueError("fine_codes must rise from 0 to 63")
+    if "band_units" not in dco and len(codes) != len(dco["fine_period_s"]):
+        raise ValueError("fine_codes must give one period change each")
+    table = blocks.period_model(dco, np.arange(128)[:, None], np.arange(64)[None, :])
     if np.any(table <= 0):
         raise ValueError("the DCO parameters give a period of zero or less")
     return table

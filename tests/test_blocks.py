@@ -4,43 +4,114 @@ import pytest
 from echlock import blocks, noise
 
 VDD = 0.7
+BANDS = np.arange(128)
 
-# A DCO with known parameters, close to the tt figures
+# An additive DCO, as the hand-made plants give it
 KNOWN = {
     "period_s": 505e-12,
     "band_period_s": [-2.8e-12, -5.8e-12, -11.5e-12, -23e-12, -46e-12, -95e-12, -186e-12],
-    "fine_codes": blocks.FIT_FINE_CODES,
+    "fine_codes": [0, 8, 16, 24, 32, 40, 48, 56, 63],
     "fine_period_s": [0.0, -0.9e-12, -1.8e-12, -2.7e-12, -3.6e-12, -4.3e-12, -4.9e-12, -5.4e-12, -5.6e-12],
 }
 
 
-def schedule_periods(dco=KNOWN):
-    fit, checks, _, _ = blocks.dco_schedule()
-    return fit, checks, [blocks.period_model(dco, *point) for point in fit]
+def ring_period(band, code, units=2.0 ** np.arange(7)):
+    """A ring whose period is not additive in the band bits.
+
+    Every connected unit cell adds a step that shrinks towards the fast end, and the
+    fine span and the fine curve's bow change with the band, as in the unit-cell DCO.
+    """
+    band, code = np.asarray(band), np.asarray(code, dtype=float)
+    connected = (1 - blocks.bits_of(band)) @ np.asarray(units)
+    base = 120e-12 + 3.6e-12 * connected - 9e-12 * (1 - np.exp(-connected / 12))
+    span = -6.3e-12 * (1 + 0.0004 * connected - 0.04 * np.exp(-connected / 8))
+    shape = code / 63 + (0.03 + 0.08 * np.exp(-connected / 10)) * blocks.bow(code)
+    return base + span * shape
+
+
+def table_error_mhz(dco, law):
+    codes = np.arange(0, 64, 3)[None, :]
+    return float(np.max(np.abs(1 / blocks.period_model(dco, BANDS[:, None], codes)
+                               - 1 / law(BANDS[:, None], codes))) / 1e6)
+
+
+def fitted(law):
+    fit, _, _, _ = blocks.dco_schedule()
+    return blocks.fit_dco(fit, [float(law(*point)) for point in fit])
+
+
+# PERIOD LAW
+
+def test_period_law_by_hand():
+    dco = {"period_s": 500e-12, "band_units": [2.0 ** bit for bit in range(7)],
+           "unit_knots": [0, 64, 127], "knot_period_s": [0.0, -200e-12, -380e-12],
+           "span_units": [0.0, 127.0], "span_s": [-6e-12, -5e-12],
+           "fine_codes": [0, 63], "fine_shape": [0.0, 1.0], "fine_units": 96.0, "fine_bow": 0.2}
+    # band 64 sits on a knot, its span is interpolated, and below the fine band there is no bow
+    expected = 500e-12 - 200e-12 + (-6e-12 + 64 / 127 * 1e-12) * 21 / 63
+    assert blocks.period_model(dco, 64, 21) == pytest.approx(expected, rel=1e-12)
+    # at the top band the bow is whole and adds to the straight shape
+    assert blocks.period_model(dco, 127, 21) == pytest.approx(500e-12 - 380e-12 - 5e-12 * (21 / 63 + 0.2 * blocks.bow(21)))
+    assert blocks.bow(31.5) == pytest.approx(1.0)
+    assert blocks.bow(0) == blocks.bow(63) == 0
+    # arrays broadcast like scalars
+    table = blocks.period_model(dco, BANDS[:, None], np.arange(64)[None, :])
+    assert table.shape == (128, 64)
+    assert table[64, 21] == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(ValueError):
+        blocks.period_model(dco, 128, 0)
+    with pytest.raises(ValueError):
+        blocks.period_model(dco, 0, 64)
+
+
+def test_additive_dict_keeps_its_law():
+    assert blocks.period_model(KNOWN, 0b0000101, 8) == pytest.approx(505e-12 - 2.8e-12 - 11.5e-12 - 0.9e-12)
 
 
 # DCO FIT
 
-def test_fit_recovers_known_dco():
-    fit, _, periods = schedule_periods()
-    dco = blocks.fit_dco(fit, periods, blocks.FIT_FINE_CODES)
-    assert dco["period_s"] == pytest.approx(KNOWN["period_s"], rel=1e-9)
-    assert np.allclose(dco["band_period_s"], KNOWN["band_period_s"], rtol=1e-9)
-    assert np.allclose(dco["fine_period_s"], KNOWN["fine_period_s"], atol=1e-20)
-    assert dco["fine_codes"] == blocks.FIT_FINE_CODES
+def test_fit_follows_a_non_additive_ring():
+    dco = fitted(ring_period)
+    assert table_error_mhz(dco, ring_period) < 4
+    assert np.allclose(dco["band_units"], 2.0 ** np.arange(7), rtol=0.005)
+    assert dco["period_s"] == pytest.approx(float(ring_period(0, 0)), rel=1e-6)
+    # the law is far from additive: weights measured at band 96 miss the top by far
+    additive = dict(KNOWN, period_s=float(ring_period(0, 0)),
+                    band_period_s=[float(ring_period(96 + (1 << bit) if bit < 5 else 1 << bit, 0)
+                                         - ring_period(96 if bit < 5 else 0, 0)) for bit in range(7)],
+                    fine_codes=[0, 63], fine_period_s=[0.0, float(ring_period(96, 63) - ring_period(96, 0))])
+    assert table_error_mhz(additive, ring_period) > 30
 
 
-def test_fit_keeps_sign_and_scale_of_each_weight():
-    doubled = dict(KNOWN, period_s=1.2e-9, band_period_s=[2 * w for w in KNOWN["band_period_s"]])
-    doubled["band_period_s"][3] = -doubled["band_period_s"][3]
-    fit, _, periods = schedule_periods(doubled)
-    dco = blocks.fit_dco(fit, periods, blocks.FIT_FINE_CODES)
-    assert dco["band_period_s"][0] == pytest.approx(-5.6e-12, rel=1e-6)
-    assert dco["band_period_s"][3] == pytest.approx(+46e-12, rel=1e-6)
+def test_fit_scales_with_the_ring():
+    def slow(band, code):
+        return 2 * ring_period(band, code)
+
+    dco = fitted(slow)
+    assert table_error_mhz(dco, slow) < 2
+    assert dco["period_s"] == pytest.approx(2 * float(ring_period(0, 0)), rel=1e-6)
+    assert dco["span_s"][-1] == pytest.approx(2 * float(ring_period(127, 63) - ring_period(127, 0)), rel=1e-6)
+
+
+def test_fit_shows_a_real_gap():
+    # bit 4 with half its cells: going from band 31 to 32 switches out 9 more units
+    # than the fine bank spans, and band 16 is slower than band 15
+    def short_bit(band, code):
+        return ring_period(band, code, units=[1, 2, 4, 8, 8, 32, 64])
+
+    dco = fitted(short_bit)
+    assert table_error_mhz(dco, short_bit) < 5
+    units = np.array(dco["band_units"])
+    assert units[4] / units[3] == pytest.approx(1.0, abs=0.02)
+    top = 1 / blocks.period_model(dco, BANDS, 63)
+    bottom = 1 / blocks.period_model(dco, BANDS, 0)
+    assert top[31] < bottom[32] and top[95] < bottom[96]
+    assert bottom[16] < bottom[15]
+    assert blocks.codes_for(dco, 0.5 * (top[31] + bottom[32]))[2] is False
 
 
 def test_fit_error_at_check_points():
-    _, checks, _ = schedule_periods()
+    _, checks, _, _ = blocks.dco_schedule()
     periods = [blocks.period_model(KNOWN, *point) for point in checks]
     assert blocks.fit_error_mhz(KNOWN, checks, periods) == pytest.approx(0, abs=1e-6)
     # one check point 10 MHz slow, another 4 MHz fast: the larger one is reported, in either order
@@ -50,26 +121,34 @@ def test_fit_error_at_check_points():
 
 
 def test_fit_refuses_bad_input():
-    fit, _, periods = schedule_periods()
+    fit, _, _, _ = blocks.dco_schedule()
+    periods = [float(ring_period(*point)) for point in fit]
     with pytest.raises(ValueError):
-        blocks.fit_dco(fit[:-1], periods, blocks.FIT_FINE_CODES)
+        blocks.fit_dco(fit[:-1], periods)
     with pytest.raises(ValueError):
-        blocks.fit_dco(fit, periods[:-1] + [float("nan")], blocks.FIT_FINE_CODES)
+        blocks.fit_dco(fit, periods[:-1] + [float("nan")])
     with pytest.raises(ValueError):
-        blocks.fit_dco(fit[1:], periods[1:], blocks.FIT_FINE_CODES)   # fine sweep incomplete
+        blocks.fit_dco(fit[1:], periods[1:])          # fine sweep incomplete
     with pytest.raises(ValueError):
-        blocks.fit_dco([p for p in fit if p[1] != 32 or p[0] == 96], periods[:9] + periods[9:10],
-                       blocks.FIT_FINE_CODES)
+        blocks.fit_dco(fit[:-1] + fit[:1], periods)   # a point twice, the bow point missing
+    swapped = list(periods)
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    with pytest.raises(ValueError):
+        blocks.fit_dco(fit, swapped)
+    span = fit.index((blocks.TOP_BAND, 63))
+    with pytest.raises(ValueError):
+        blocks.fit_dco(fit, periods[:span] + [periods[fit.index((blocks.TOP_BAND, 0))] * 1.01] + periods[span + 1:])
 
 
 def test_codes_for_target():
-    band, code = blocks.codes_for(KNOWN, 4.5e9)
-    assert 1 / blocks.period_model(KNOWN, band, code) == pytest.approx(4.5e9, abs=3e6)
-    top = max(1 / blocks.period_model(KNOWN, band, 63) for band in range(128))
-    assert blocks.codes_for(KNOWN, 20e9) == (127, 63)
-    assert 1 / blocks.period_model(KNOWN, 127, 63) == pytest.approx(top)
-    bottom_band, bottom_code = blocks.codes_for(KNOWN, 0.1e9)
-    assert (bottom_band, bottom_code) == (0, 0)
+    dco = fitted(ring_period)
+    band, code, reached = blocks.codes_for(dco, 4.5e9)
+    assert reached
+    assert 1 / blocks.period_model(dco, band, code) == pytest.approx(4.5e9, abs=1e6)
+    assert 1 / float(ring_period(band, code)) == pytest.approx(4.5e9, abs=3e6)
+    assert blocks.codes_for(dco, 20e9) == (127, 63, False)
+    assert blocks.codes_for(dco, 0.1e9) == (0, 0, False)
+    assert blocks.codes_for(KNOWN, 20e9) == (127, 63, False)
 
 
 # CODE SOURCES
@@ -348,7 +427,7 @@ def fake_dco_run(tmp_path, monkeypatch, failures):
             raise blocks.RunFailed(failures[step], 1.0)
         t = np.arange(0, stops[-1] + 2e-12, 2e-12)
         index = np.clip(np.searchsorted(stops, t, side="right"), 0, len(points) - 1)
-        frequency = np.array([1 / blocks.period_model(KNOWN, *points[i]) for i in index])
+        frequency = 1 / ring_period(np.array(points)[index, 0], np.array(points)[index, 1])
         phase = np.cumsum(frequency) * 2e-12
         band_levels, fine_levels = blocks.code_levels(points)
         columns = {"time": t, "v(xanalog.xdco.n1)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
@@ -371,8 +450,8 @@ def test_dco_fit_falls_back_on_a_shorter_step(tmp_path, monkeypatch):
     assert steps == [4e-12, 2.5e-12]
     assert information["step_s"] == 2.5e-12
     assert information["cpu_s"] == pytest.approx(11.0)
-    assert np.allclose(dco["fine_period_s"], KNOWN["fine_period_s"], atol=0.02e-12)
-    assert dco["fit_error_mhz"] < 1
+    assert table_error_mhz(dco, ring_period) < 4
+    assert dco["fit_error_mhz"] < 3
 
 
 def test_dco_fit_stops_on_other_failures(tmp_path, monkeypatch):
