@@ -1,7 +1,10 @@
+import json
+
 import numpy as np
 import pytest
 
-from echlock import blocks, noise
+from echlock import blocks, model, noise
+from echlock.plant import period_table
 
 VDD = 0.7
 BANDS = np.arange(128)
@@ -149,6 +152,25 @@ def test_codes_for_target():
     assert blocks.codes_for(dco, 20e9) == (127, 63, False)
     assert blocks.codes_for(dco, 0.1e9) == (0, 0, False)
     assert blocks.codes_for(KNOWN, 20e9) == (127, 63, False)
+
+
+def test_model_reads_the_fit():
+    dco = json.loads(json.dumps(fitted(ring_period)))
+    parameters = {"dco": dco, "sampler": {"delay_s": 15e-12, "offset_s": 0.0, "noise_rms_s": 2e-13},
+                  "noise": {"white_dbc_1mhz": -100.0, "flicker_dbc_1mhz": -110.0}}
+    model.check_parameters(parameters)
+    assert model.dco_period(parameters, 100, 20) == blocks.period_model(dco, 100, 20)
+    assert np.allclose(period_table(dco)[:, 20], blocks.period_model(dco, BANDS, 20), rtol=1e-12, atol=0)
+    steps = ring_period(BANDS[0::2], 0) - ring_period(BANDS[1::2], 0)
+    assert model.band_step(parameters) == pytest.approx(float(np.min(steps)), rel=0.02)
+    assert model.band_step({"dco": KNOWN}) == pytest.approx(2.8e-12)
+    for garble in (lambda d: d.pop("span_s"), lambda d: d.update(band_units=d["band_units"][:6]),
+                   lambda d: d.update(fine_shape=d["fine_shape"][::-1]), lambda d: d.update(fine_bow="0.1"),
+                   lambda d: d.update(unit_knots=d["unit_knots"][::-1])):
+        broken = json.loads(json.dumps(parameters))
+        garble(broken["dco"])
+        with pytest.raises(ValueError):
+            model.check_parameters(broken)
 
 
 # CODE SOURCES
