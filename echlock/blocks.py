@@ -33,6 +33,7 @@ UNIT_KNOTS = [0, 64, 96, 112, 120, 127]
 BAND_POINTS = [0, 63, 64, 95, 111, 112, 119, 120, 123, 124, 125, 126, 127]
 SPAN_BANDS = [64, FINE_BAND, 120, TOP_BAND]
 CHECK_POINTS = [(112, 12), (88, 44), (76, 60)]
+WAIT_UNITS = 16
 SETTLE_TIME = 0.25e-9       # band switches, the fine DAC and the header settle within this
 START_TIME = 0.8e-9
 EDGE_TIME = 20e-12
@@ -143,17 +144,32 @@ def read_codes(table, middles, vdd):
 
 # DCO FIT
 
-def dco_schedule():
-    """Fit points and check points, and the start and stop of every point."""
+def fit_points():
     fit = [(FINE_BAND, code) for code in FIT_FINE_CODES]
     fit += [(band, 0) for band in BAND_POINTS if band != FINE_BAND]
     fit += [(band, FINE_TOP) for band in SPAN_BANDS if band != FINE_BAND]
-    fit += [(TOP_BAND, BOW_CODE)]
-    points = fit + list(CHECK_POINTS)
-    slowest = SLOW_PERIOD_BAND0 + (SLOW_PERIOD_BAND127 - SLOW_PERIOD_BAND0) * np.array([b for b, _ in points]) / 127
-    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, 2.05 * slowest)
+    return fit + [(TOP_BAND, BOW_CODE)]
+
+
+def dco_schedule():
+    """Every point in run order, with the times at which its codes change, its edges
+    start to count and it stops.
+
+    The points run up from band 0. A step that switches in WAIT_UNITS or more unit
+    cells waits one slow period more before its edges count, because the new cells'
+    nodes start at vdd and pull the ring's period for about two cycles (3.8 ps in the
+    second cycle at ss with doubled wire loads). The first point, with every cell in
+    from the start, waits as well.
+    """
+    points = sorted(fit_points() + CHECK_POINTS)
+    bands = np.array([band for band, _ in points])
+    slowest = SLOW_PERIOD_BAND0 + (SLOW_PERIOD_BAND127 - SLOW_PERIOD_BAND0) * bands / 127
+    switched_in = np.append(BAND_UNITS, bands[:-1] & ~bands[1:])
+    waits = SETTLE_TIME + np.where(switched_in >= WAIT_UNITS, slowest, 0.0)
+    lengths = waits + np.maximum(MIN_WINDOW, 2.05 * slowest)
     stops = START_TIME + np.cumsum(lengths)
-    return fit, list(CHECK_POINTS), stops - lengths, stops
+    starts = stops - lengths
+    return points, starts, starts + waits, stops
 
 
 def bits_of(band):
@@ -225,9 +241,7 @@ def fit_dco(points, periods):
     if len(set(points)) != len(points):
         raise ValueError("a fit point is given twice")
     measured = dict(zip(points, periods))
-    needed = ([(FINE_BAND, code) for code in FIT_FINE_CODES] + [(band, 0) for band in BAND_POINTS]
-              + [(band, FINE_TOP) for band in SPAN_BANDS] + [(TOP_BAND, BOW_CODE)])
-    missing = [point for point in needed if point not in measured]
+    missing = [point for point in fit_points() if point not in measured]
     if missing:
         raise ValueError(f"the fit needs the points {missing}")
 
@@ -334,8 +348,7 @@ def point_periods(table, starts, stops, vdd, tap="v(xanalog.xdco.n1)"):
 
 
 def measure_dco(folder, header, netlist, vdd):
-    fit_points, check_points, starts, stops = dco_schedule()
-    points = fit_points + check_points
+    points, starts, reads, stops = dco_schedule()
     band_levels, fine_levels = code_levels(points)
     t_stop = stops[-1]
     values = {"HEADER": header, "NETLIST": netlist, "CELLS": ROOT / "cells", "STOP": f"{t_stop:.6e}"}
@@ -357,11 +370,13 @@ def measure_dco(folder, header, netlist, vdd):
     if held != points:
         wrong = next(index for index, pair in enumerate(held) if pair != points[index])
         raise RunFailed(f"point {wrong}: sources hold {held[wrong]}, schedule says {points[wrong]}")
-    periods = point_periods(table, starts, stops, vdd)
+    # point_periods waits SETTLE_TIME after the start it is given
+    periods = point_periods(table, reads - SETTLE_TIME, stops, vdd)
 
-    fit = len(fit_points)
-    dco = fit_dco(fit_points, periods[:fit])
-    dco["fit_error_mhz"] = fit_error_mhz(dco, check_points, periods[fit:])
+    measured = dict(zip(points, periods))
+    fit = fit_points()
+    dco = fit_dco(fit, [measured[point] for point in fit])
+    dco["fit_error_mhz"] = fit_error_mhz(dco, CHECK_POINTS, [measured[point] for point in CHECK_POINTS])
     return dco, {"points": points, "periods_s": [float(p) for p in periods], "step_s": step, "cpu_s": seconds}
 
 

@@ -39,7 +39,7 @@ def table_error_mhz(dco, law):
 
 
 def fitted(law):
-    fit, _, _, _ = blocks.dco_schedule()
+    fit = blocks.fit_points()
     return blocks.fit_dco(fit, [float(law(*point)) for point in fit])
 
 
@@ -113,8 +113,20 @@ def test_fit_shows_a_real_gap():
     assert blocks.codes_for(dco, 0.5 * (top[31] + bottom[32]))[2] is False
 
 
+def test_schedule_waits_where_cells_switch_in():
+    points, starts, reads, stops = blocks.dco_schedule()
+    assert sorted(points) == sorted(blocks.fit_points() + blocks.CHECK_POINTS)
+    assert len(set(points)) == len(points)
+    assert np.allclose(starts[1:], stops[:-1]) and starts[0] == pytest.approx(blocks.START_TIME)
+    waited = [point for point, start, read in zip(points, starts, reads) if read - start > 1.5 * blocks.SETTLE_TIME]
+    # the first point, band 64 after 63 (63 cells in) and band 96 after 95 (31 cells in)
+    assert waited == [(0, 0), (64, 0), (96, 0)]
+    slowest = blocks.SLOW_PERIOD_BAND0 + (blocks.SLOW_PERIOD_BAND127 - blocks.SLOW_PERIOD_BAND0) * np.array(points)[:, 0] / 127
+    assert np.all(stops - reads >= 2 * slowest)
+
+
 def test_fit_error_at_check_points():
-    _, checks, _, _ = blocks.dco_schedule()
+    checks = blocks.CHECK_POINTS
     periods = [blocks.period_model(KNOWN, *point) for point in checks]
     assert blocks.fit_error_mhz(KNOWN, checks, periods) == pytest.approx(0, abs=1e-6)
     # one check point 10 MHz slow, another 4 MHz fast: the larger one is reported, in either order
@@ -124,7 +136,7 @@ def test_fit_error_at_check_points():
 
 
 def test_fit_refuses_bad_input():
-    fit, _, _, _ = blocks.dco_schedule()
+    fit = blocks.fit_points()
     periods = [float(ring_period(*point)) for point in fit]
     with pytest.raises(ValueError):
         blocks.fit_dco(fit[:-1], periods)
@@ -438,8 +450,7 @@ def test_gamma_stats():
 
 def fake_dco_run(tmp_path, monkeypatch, failures):
     """measure_dco with ngspice replaced: each step in failures stops short, the next writes a table."""
-    fit, checks, starts, stops = blocks.dco_schedule()
-    points = fit + checks
+    points, starts, _, stops = blocks.dco_schedule()
     steps = []
 
     def run(folder, deck, name, done):
