@@ -152,8 +152,7 @@ def fit_points():
 
 
 def dco_schedule():
-    """Every point in run order, with the times at which its codes change, its edges
-    start to count and it stops.
+    """Every point in run order, with the times when its codes change, its edges count and it stops.
 
     The points run up from band 0. A step that switches in WAIT_UNITS or more unit
     cells waits one slow period more before its edges count, because the new cells'

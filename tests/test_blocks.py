@@ -54,7 +54,11 @@ def test_period_law_by_hand():
     expected = 500e-12 - 200e-12 + (-6e-12 + 64 / 127 * 1e-12) * 21 / 63
     assert blocks.period_model(dco, 64, 21) == pytest.approx(expected, rel=1e-12)
     # at the top band the bow is whole and adds to the straight shape
-    assert blocks.period_model(dco, 127, 21) == pytest.approx(500e-12 - 380e-12 - 5e-12 * (21 / 63 + 0.2 * blocks.bow(21)))
+    top = 500e-12 - 380e-12 - 5e-12 * (21 / 63 + 0.2 * blocks.bow(21))
+    assert blocks.period_model(dco, 127, 21) == pytest.approx(top)
+    # it grows with the cube of the way from the fine band up
+    fine_part = (-6e-12 + 112 / 127 * 1e-12) * (21 / 63 + 0.2 * (16 / 31) ** 3 * blocks.bow(21))
+    assert blocks.period_model(dco, 112, 21) - blocks.period_model(dco, 112, 0) == pytest.approx(fine_part, rel=1e-9)
     assert blocks.bow(31.5) == pytest.approx(1.0)
     assert blocks.bow(0) == blocks.bow(63) == 0
     # arrays broadcast like scalars
@@ -121,7 +125,8 @@ def test_schedule_waits_where_cells_switch_in():
     waited = [point for point, start, read in zip(points, starts, reads) if read - start > 1.5 * blocks.SETTLE_TIME]
     # the first point, band 64 after 63 (63 cells in) and band 96 after 95 (31 cells in)
     assert waited == [(0, 0), (64, 0), (96, 0)]
-    slowest = blocks.SLOW_PERIOD_BAND0 + (blocks.SLOW_PERIOD_BAND127 - blocks.SLOW_PERIOD_BAND0) * np.array(points)[:, 0] / 127
+    bands = np.array(points)[:, 0]
+    slowest = blocks.SLOW_PERIOD_BAND0 + (blocks.SLOW_PERIOD_BAND127 - blocks.SLOW_PERIOD_BAND0) * bands / 127
     assert np.all(stops - reads >= 2 * slowest)
 
 
