@@ -5,9 +5,9 @@ counter: DCO cycles per reference period against the edges of ck_cnt
 * SEARCH CHECK
 * The band search measures trial bands at fine code 32, far above the target at times.
 * For N = 12 to 18 the highest of them lies at 4.61 GHz at tt, 5.02 GHz at ss and
-* 5.98 GHz at ff (dco bench tuning tables, taken at fine 63 as a bound), and the counter
+* 6.38 GHz at ff (dco bench tuning tables, taken at fine 63 as a bound), and the counter
 * must count right up to 1.2 times that. The supply tells the three corners apart.
-.param fsearch={vdd > 0.72 ? 7.2e9 : (vdd > 0.68 ? 5.55e9 : 6.05e9)}
+.param fsearch={vdd > 0.72 ? 7.65e9 : (vdd > 0.68 ? 5.55e9 : 6.05e9)}
 
 * SUPPLY
 * The supply ramps from zero, so the first point is the trivial one. The TSPC nodes

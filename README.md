@@ -87,7 +87,7 @@ The bandwidth row is missed at every corner and stands in `signoff/pending` with
 | block benches | `benches/blocks/*.sp`, `echlock/blocks.py`, `echlock/noise.py` | run inside the model and lock benches: a DCO period fit with every tap on its real next stage, the sampler's delay, offset and timing noise, the ring's impulse sensitivity from 21 charge kicks, and device noise from .noise at 8 bias points across the cycle |
 | sampler, counter, outbuf | `benches/*.sp` | each block on its own; the counter also counts at 1.2 times the highest frequency that the band search measures at each corner |
 
-**Block benches.** The DCO fit takes the period as a base, minus a weight for each band bit, plus a fine curve that is the same in every band, from one transient with the codes stepped by PWL. The DCO phase noise combines each ring node's impulse sensitivity with the device noise at 8 bias points, as 1/f^2 and 1/f^3 parts. ngspice's devices are silent in transient, so every noise figure is an estimate from these simulated sensitivities.
+**Block benches.** The DCO fit takes the period at fine code 0 as a cubic spline of the unit cells that the band code switches out, with each bit's weight fitted. The fine span is measured in bands 64, 96, 120 and 127, and the fine curve's shape comes from band 96 with a bow that grows toward band 127. All 27 points run in one transient with the codes stepped by PWL, up from band 0. The DCO phase noise combines each ring node's impulse sensitivity with the device noise at 8 bias points, as 1/f^2 and 1/f^3 parts. ngspice's devices are silent in transient, so every noise figure is an estimate from these simulated sensitivities.
 
 **Model rows.** Each is the worst over its cases, with fixed seeds.
 - `relock_cycles` and `relock_handovers`: in lock at N = 12, 15 and 18 with the lock code at 6.4, 19.6, 32.5, 45.3 and 57.7, the reference phase jumps by 2.7, 3 and 3.3 output periods either way; the cycles until lock is asserted again, and the handovers seen (w back to 0 and forward to 16 count as 2).

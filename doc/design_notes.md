@@ -127,7 +127,7 @@ The layout stage on this kit is a study with the wire load on every local net do
 
 The band search measures trial bands at fine code 32, some far above the target. From the dco bench's tuning tables, the highest trial over N = 12 to 18 is 4.61 GHz at tt, 5.02 GHz at ss and 5.98 GHz at ff (taken at fine 63 as a bound), and the highest band that the search can select stays under 4.7 GHz. The counter bench now also counts at 1.2 times that trial at each corner (5.55, 6.05 and 7.2 GHz), and with the junctions it counts right at every point of every corner (counter bench runs at tt, ss and ff), so the counter needed no other change.
 
-- **The reworked DCO moved the highest trial at ff.** From the tuning tables of the whole signoff run on the reworked cell (dco bench, transistors), a binary search over the bands at N = 12 to 18, bounded at fine 63, reaches 4.58 GHz at tt, 4.94 GHz at ss and 6.38 GHz at ff. The counter bench's checks at 5.55, 6.05 and 7.2 GHz therefore still lie above every trial, but at ff with 13 % margin in place of the 20 % the bench was sized for. The ff check should move to 7.65 GHz in the next change to the counter bench.
+- **The reworked DCO moved the highest trial at ff.** From the tuning tables of the whole signoff run on the reworked cell (dco bench, transistors), a binary search over the bands at N = 12 to 18, bounded at fine 63, reaches 4.58 GHz at tt, 4.94 GHz at ss and 6.38 GHz at ff. The counter bench's checks at 5.55, 6.05 and 7.2 GHz therefore still lie above every trial, but at ff with 13 % margin in place of the 20 % the bench was sized for. The ff check now lies at 7.65 GHz, and the counter bench at ff counts right there (`signoff sim ... counter --corner ff`: count_errors 0, search_count_ok 1, capture setup 59.9 ps and hold 63.8 ps).
 
 ## Loop logic
 
@@ -156,6 +156,12 @@ The logic was designed in its Python twin (`echlock/twin.py`) around the sampled
 - **Sampler and noise operating points failed at ff,** because of the floating TSPC nodes and the switched-off MOS capacitor nodes. Those two decks use `rshunt=1e9`, which moved the device noise by under 1 %. A failed noise run had left the previous `onoise_total` to be read, so both noise plots are now destroyed after each run.
 - **Per-device noise** comes only when `.noise` has its points-per-summary argument, and plot numbers are reused after a `destroy`, so the deck removes the integrated plot and writes the current one.
 - **The fit's error is 17 to 25 MHz** at the check points. That is the limit of the additive period model (band weights move by up to 4 % across the range), not measurement noise. The fine curve in period terms is the same in bands 64, 96 and 112 within 0.01 ps, so one sweep band suffices.
+
+- **The DCO fit showed false gaps on the unit-cell bank.** The additive fit missed its check points by 45, 36 and 63 MHz (tt, ss, ff), and by 55 to 76 MHz with doubled wire loads. Each unit cell's period step shrinks across the range, from 3.5 ps at band 0 to 2.8 ps at band 127 at tt (dco bench table), so bit weights taken at band 96 are wrong elsewhere. The fit now takes the period at code 0 as a cubic spline in the unit cells switched out, with the bit weights fitted by least squares on frequency errors. The fine span is measured in bands 64, 96, 120 and 127, and the fine shape comes from band 96. The fit now misses its check points by 1.0 to 2.1 MHz and agrees with the dco bench to within 6.3 MHz over the whole band table at both wire loads, with no gaps (model bench runs at tt, ss and ff at 0.15 and 0.3 fF, against the dco bench tables of b6f244e and of the wire-load study).
+- **The fine curve bows at the top band.** With band 96's shape, the period at band 127 code 32 was off by 5 to 11 MHz. A bow term, measured at band 127 and growing with the cube of the distance above band 96, removes it. The cube follows earlier transistor runs, where the bow at band 112 was 0.15 to 0.19 of that at band 127.
+- **Band points read while the ring was still settling.** In the first version of the new fit at ss with 0.3 fF, band 64 code 63 came right after band 127. It switched in 63 cells and read 534.4 ps and then 538.2 ps in successive cycles, and band 0 was off by 9.7 MHz. The cells' nodes start at vdd and pull the period for about two cycles. The points now run up from band 0, and a step that switches in 16 or more cells waits one more slow period. The fit error at that setting fell from 5.7 to 1.19 MHz.
+- **Cold start with doubled wire loads now met.** The model's cold start is 1278 cycles at tt and 1313 at ss at 0.3 fF, where it was 4000 cycles with 8 and 13 misses on the old fit (model bench runs). Under the band-bank fault it is 4000 cycles with 2 misses at tt, against 1260 clean: the fit puts bit 4 at 12.65 cells instead of 16 and shows gaps at 31/32, 63/64 and 95/96.
+- **Noise codes.** The noise decks now run within 3.5 MHz of 4.5 GHz at every corner, where the old fit missed by up to 45 MHz at ss, and blocks.json records whether a band reached the target (`noise_codes_reach_target`). The ss jitter estimate rose from 2.58 to 2.70 ps with this, because the noise deck now runs at 4.503 GHz (band 116, code 40) in place of 4.545 GHz.
 
 ## Model
 
