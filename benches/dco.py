@@ -29,28 +29,32 @@ SLOPE_FIRST = 4
 SLOPE_LAST = 59
 
 # POINT TIMING
-# A point holds two periods of its band after its settling time, which gives two edges
-# of each polarity on ring node n1, and a sweep point three. The periods are bounded by
-# a probe run of bands 0 and 127 at fine 0 with a margin, so the windows fit the corner,
-# the wire load and the crossing in hand. The probe's own bounds lie 60 % above the
-# slowest periods seen (ss with doubled wire loads).
+# A band table point holds 1.7 periods of its band after its settling time. Rises and
+# falls on ring node n1 are half a period apart, so any window of 1.5 periods holds two
+# edges of one polarity. A sweep point holds three periods, which gives three rising
+# edges. The periods are bounded by a probe run of bands 0 and 127 at fine 0. The
+# period falls with the band code and never lies above the straight line between those
+# two ends (1 to 5 % below it in the middle bands at every corner and wire load seen),
+# so the bound is that line with a small margin. The probe's own bounds lie 60 % above
+# the slowest periods seen (ss with doubled wire loads).
 START_TIME = 0.8e-9
 SETTLE_TIME = blocks.SETTLE_TIME
+TABLE_PERIODS = 1.7
+SWEEP_PERIODS = 3.05
 SLOW_PERIOD_BAND0 = 900e-12
 SLOW_PERIOD_TOP = 250e-12
 PROBE_BOUNDS = (1.6e-9, 0.4e-9)
-PROBE_MARGIN = 1.3
-MIN_WINDOW = 0.4e-9
+PROBE_MARGIN = 1.05
+MIN_WINDOW = 0.1e-9
 STEPS = [4e-12, 2.5e-12, 2e-12]     # each where the one before stops short
 
 
 # SCHEDULE
 
-def worker_points(worker):
-    """(band, fine) points of one worker: its bands in order at fine 0 and the top code."""
-    per_worker = BANDS // WORKERS
+def table_points():
+    """(band, fine) points in band order: fine 0 and the top code, the whole sweep in its band."""
     points = []
-    for band in range(worker * per_worker, (worker + 1) * per_worker):
+    for band in range(BANDS):
         codes = SWEEP_CODES if band == SWEEP_BAND else [0, FINE_TOP]
         points += [(band, code) for code in codes]
     return points
@@ -62,9 +66,25 @@ def point_times(points, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):
     swept = {band for band in bands if np.count_nonzero(bands == band) > 2}
     sweep = np.isin(bands, list(swept))
     slowest = bounds[0] + (bounds[1] - bounds[0]) * bands / (BANDS - 1)
-    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, np.where(sweep, 3.05, 2.05) * slowest)
+    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, np.where(sweep, SWEEP_PERIODS, TABLE_PERIODS) * slowest)
     stops = START_TIME + np.cumsum(lengths)
     return stops - lengths, stops
+
+
+def split(points, parts, bounds):
+    """The points cut into parts of about equal simulated time, in order.
+
+    A cut falls only where the band changes, so a band and the sweep stay in one run.
+    """
+    starts, stops = point_times(points, bounds)
+    share = (stops - starts).cumsum() / (stops - starts).sum()
+    bands = [band for band, _ in points]
+    edges = [index for index in range(1, len(points)) if bands[index] != bands[index - 1]]
+    cuts = sorted({min(edges, key=lambda edge: abs(share[edge - 1] - part / parts)) for part in range(1, parts)})
+    if len(cuts) != parts - 1:
+        raise ValueError(f"{len(points)} points do not split into {parts} runs")
+    edges = [0] + cuts + [len(points)]
+    return [points[begin:end] for begin, end in zip(edges, edges[1:])]
 
 
 def code_levels(points):
@@ -106,7 +126,7 @@ def point_frequencies(table, points, vdd, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD
     if held != list(points):
         wrong = next(index for index, code in enumerate(held) if code != points[index])
         raise ValueError(f"point {wrong}: the sources hold {held[wrong]}, the schedule says {points[wrong]}")
-    return 1 / blocks.point_periods(table, starts, stops, vdd)
+    return 1 / blocks.point_periods(table, starts, stops, vdd, settle=SETTLE_TIME)
 
 
 def run_worker(folder, header, netlist, vdd, points, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):
@@ -195,8 +215,8 @@ def main():
     try:
         folder, header, netlist, vdd = environment()
         bounds, probe_seconds = probe_bounds(folder / "probe", header, netlist, vdd)
+        plans = split(table_points(), WORKERS, bounds)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            plans = [worker_points(worker) for worker in range(WORKERS)]
             futures = [pool.submit(run_worker, folder / f"worker{worker}", header, netlist, vdd, points, bounds)
                        for worker, points in enumerate(plans)]
             results = [future.result() for future in futures]

@@ -130,6 +130,9 @@ cw_count5 count5 0 {cwire}
 
 .control
 run
+* Print 17 significant digits. The solver can cut its step below 1e-20 s, and at the
+* 10 digits of .spiceinit two such times print alike (36.3 ns at ss, passives at 0.8).
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata dco.txt v(xanalog.xdco.n1) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12)

@@ -15,16 +15,16 @@ from echlock import blocks, tuning  # noqa: E402
 
 SEEDS = range(1, 9)
 SIGMA_V = 0.025
-JOBS = 8                # ngspice processes at once, over every seed
-PARTS = 4               # runs a seed
+JOBS = 6                # ngspice processes at once, over every seed
+PARTS = 3               # runs a seed, so that the runs of all seeds fill whole waves
 
 # A positive delvtrand raises the drain current of either device type, so it lowers
 # |Vth| (one-device DC run on the tt card at 25 mV). The sign does not matter for a
 # zero-mean draw.
 OFFSET = "delvtrand"
 
-# Each point is sized on the dco bench's probe of the netlist without offsets. Its
-# 30 % margin covers the few percent that the offsets move a band.
+# Every seed gets its own probe of bands 0 and 127, because the offsets move a band by
+# a few percent and the dco bench's probe margin does not cover that.
 
 
 # NETLIST WITH OFFSETS
@@ -157,47 +157,44 @@ def offset_netlist(text, seed, sigma=SIGMA_V):
 
 # BENCH
 
-def split(points, parts, bounds):
-    """The points cut into parts of about equal simulated time, in order."""
-    starts, stops = dco.point_times(points, bounds)
-    share = (stops - starts).cumsum() / (stops - starts).sum()
-    cuts = [int(np.searchsorted(share, part / parts)) + 1 for part in range(1, parts)]
-    cuts = [cut + cut % 2 for cut in cuts]     # keep a band's two points together
-    edges = [0] + cuts + [len(points)]
-    return [points[begin:end] for begin, end in zip(edges, edges[1:])]
-
-
 def main():
     began = time.monotonic()
     try:
         folder, header, netlist, vdd = dco.environment()
         text = Path(netlist).read_text()
         table = [(band, code) for band in range(dco.BANDS) for code in (0, dco.FINE_TOP)]
-        bounds, probe_seconds = dco.probe_bounds(folder / "probe", header, netlist, vdd)
-        plans = split(table, PARTS, bounds)
-        jobs, devices = {}, set()
+        folders, devices = {}, set()
         for seed in SEEDS:
             seed_folder = folder / f"seed{seed}"
             seed_folder.mkdir(parents=True, exist_ok=True)
             offsets, count = offset_netlist(text, seed)
             devices.add(count)
             (seed_folder / "cells.spice").write_text(offsets)
-            jobs[seed] = seed_folder
-        # the longest runs go first, so that the last wave is short
-        order = sorted(((seed, part) for seed in SEEDS for part in range(PARTS)),
-                       key=lambda job: -dco.point_times(plans[job[1]], bounds)[1][-1])
+            folders[seed] = seed_folder
+
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            futures = {job: pool.submit(dco.run_worker, jobs[job[0]] / f"part{job[1]}", header,
-                                        jobs[job[0]] / "cells.spice", vdd, plans[job[1]], bounds)
+            futures = {seed: pool.submit(dco.probe_bounds, folders[seed] / "probe", header,
+                                         folders[seed] / "cells.spice", vdd)
+                       for seed in SEEDS}
+            probes = {seed: future.result() for seed, future in futures.items()}
+            bounds = {seed: probes[seed][0] for seed in SEEDS}
+            plans = {seed: dco.split(table, PARTS, bounds[seed]) for seed in SEEDS}
+
+            # the longest runs go first, so that the last wave is short
+            order = sorted(((seed, part) for seed in SEEDS for part in range(PARTS)),
+                           key=lambda job: -dco.point_times(plans[job[0]][job[1]], bounds[job[0]])[1][-1])
+            futures = {job: pool.submit(dco.run_worker, folders[job[0]] / f"part{job[1]}", header,
+                                        folders[job[0]] / "cells.spice", vdd, plans[job[0]][job[1]],
+                                        bounds[job[0]])
                        for job in order}
             results = {job: future.result() for job, future in futures.items()}
 
         figures = {}
         for seed in SEEDS:
-            f_low, f_high, _ = dco.assemble(plans, [results[(seed, part)][0] for part in range(PARTS)])
+            f_low, f_high, _ = dco.assemble(plans[seed], [results[(seed, part)][0] for part in range(PARTS)])
             summary = tuning.summarise(f_low, f_high, target_hz=dco.TARGET_HZ, fine_units=dco.FINE_TOP)
             summary["bands_disordered"] = tuning.disordered_steps(f_low, f_high)
-            tuning.write_table(jobs[seed] / "dco_tuning.txt", f_low, f_high)
+            tuning.write_table(folders[seed] / "dco_tuning.txt", f_low, f_high)
             figures[seed] = summary
     except (blocks.RunFailed, ValueError, OSError) as error:
         print(f"mismatch bench: {error}", file=sys.stderr)
@@ -211,11 +208,11 @@ def main():
         for name in ("overlap_min_pct", "fmin_ghz", "fmax_ghz"):
             print(f"seed{seed}_{name} = {figures[seed][name]:.6g}")
         print(f"seed{seed}_bands_disordered = {figures[seed]['bands_disordered']}")
-    cpu = probe_seconds + sum(result[1] for result in results.values())
+    cpu = sum(probe[1] for probe in probes.values()) + sum(result[1] for result in results.values())
     print(f"# {OFFSET} from a Gaussian of {SIGMA_V * 1e3:g} mV one sigma on each of "
           f"{', '.join(str(count) for count in sorted(devices))} transistor instances, seeds "
           f"{SEEDS[0]} to {SEEDS[-1]}; worst overlap at bands {figures[worst]['overlap_min_band']}/"
-          f"{figures[worst]['overlap_min_band'] + 1} of seed {worst}; {len(results)} ngspice runs, "
+          f"{figures[worst]['overlap_min_band'] + 1} of seed {worst}; {len(probes)} probes and {len(results)} ngspice runs, "
           f"{cpu:.0f} s of CPU, {time.monotonic() - began:.0f} s wall")
     return 0
 

@@ -228,23 +228,26 @@ def cubic_crossings(t, v, level, edge):
     return np.array(refined)
 
 
-def point_periods(table, starts, stops, vdd, tap="v(xanalog.xdco.n1)"):
+def point_periods(table, starts, stops, vdd, tap="v(xanalog.xdco.n1)", settle=SETTLE_TIME):
     """Mean ring period in each point's window after its settling time.
 
     The edges are read on ring node n1, whose crossings scatter by under 0.01 ps,
     where the tap's scatter by up to 0.3 ps. Three or more rising edges give the
-    span of their whole periods, and a shorter window pools both polarities.
+    span of their whole periods. Otherwise every polarity with two edges or more
+    counts, and their spans are pooled. A window of 1.5 periods always holds two
+    edges of one polarity, because rises and falls are half a period apart.
     """
     t, v = table["time"], table[tap]
     rises = cubic_crossings(t, v, vdd / 2, "rise")
     falls = cubic_crossings(t, v, vdd / 2, "fall")
     periods = []
-    for index, (start, stop) in enumerate(zip(np.asarray(starts) + SETTLE_TIME, stops)):
+    for index, (start, stop) in enumerate(zip(np.asarray(starts) + settle, stops)):
         inside = [edges[(edges >= start) & (edges < stop)] for edges in (rises, falls)]
         if inside[0].size >= 3:
             inside = inside[:1]
-        if any(edges.size < 2 for edges in inside):
-            raise ValueError(f"point {index}: fewer than two edges of one polarity in its window")
+        inside = [edges for edges in inside if edges.size >= 2]
+        if not inside:
+            raise ValueError(f"point {index}: no polarity has two edges in its window")
         periods.append(sum(edges[-1] - edges[0] for edges in inside) / sum(edges.size - 1 for edges in inside))
     return np.array(periods)
 

@@ -48,22 +48,38 @@ def fake_ngspice(monkeypatch, write):
 
 # SCHEDULE AND DRIVES
 
-def test_workers_cover_the_table_once():
-    plans = [dco.worker_points(worker) for worker in range(dco.WORKERS)]
-    assert [len(points) for points in plans] == [64, 64, 64, 64 + len(dco.SWEEP_CODES) - 2]
-    table = [point for points in plans for point in points if point[1] in (0, 63)]
-    assert sorted(table) == [(band, code) for band in range(128) for code in (0, 63)]
-    assert [code for band, code in plans[3] if band == dco.SWEEP_BAND] == dco.SWEEP_CODES
+def test_table_holds_every_point_once():
+    points = dco.table_points()
+    assert len(points) == 2 * 128 + len(dco.SWEEP_CODES) - 2
+    assert sorted(point for point in points if point[1] in (0, 63)) == [(band, code) for band in range(128) for code in (0, 63)]
+    assert [code for band, code in points if band == dco.SWEEP_BAND] == dco.SWEEP_CODES
     assert dco.SWEEP_CODES[:3] == [0, 4, 9] and dco.SWEEP_CODES[-2:] == [59, 63]
 
 
-def test_every_point_holds_two_slow_periods():
-    points = dco.worker_points(0) + dco.worker_points(3)
-    starts, stops = dco.point_times(points)
+def test_split_balances_the_runs_and_keeps_bands_whole():
+    points = dco.table_points()
+    bounds = (560e-12, 135e-12)
+    plans = dco.split(points, dco.WORKERS, bounds)
+    assert len(plans) == dco.WORKERS
+    assert [point for plan in plans for point in plan] == points
+    assert all(plan[0][0] != before[-1][0] for before, plan in zip(plans, plans[1:]))
+    lengths = [dco.point_times(plan, bounds)[1][-1] for plan in plans]
+    assert max(lengths) < 1.1 * min(lengths)
+    with pytest.raises(ValueError):
+        dco.split([(0, 0), (0, 63), (1, 0)], 3, bounds)
+
+
+def test_every_point_holds_its_periods():
+    bounds = (560e-12, 135e-12)
+    points = dco.table_points()
+    starts, stops = dco.point_times(points, bounds)
     windows = stops - starts - dco.SETTLE_TIME
-    assert windows[0] >= 2 * dco.SLOW_PERIOD_BAND0
-    assert np.all(windows >= dco.MIN_WINDOW)
-    assert np.all(np.diff(starts) > 0)
+    slowest = 560e-12 - 425e-12 * np.array([band for band, _ in points]) / 127
+    sweep = np.array([band == dco.SWEEP_BAND for band, _ in points])
+    assert np.allclose(windows[~sweep], np.maximum(dco.MIN_WINDOW, 1.7 * slowest[~sweep]))
+    assert np.allclose(windows[sweep], 3.05 * slowest[sweep])
+    assert windows[0] == pytest.approx(952e-12)
+    assert starts[0] == pytest.approx(dco.START_TIME) and np.allclose(starts[1:], stops[:-1], rtol=0, atol=1e-18)
 
 
 def test_fine_groups_are_a_thermometer():
@@ -78,6 +94,60 @@ def test_fine_groups_are_a_thermometer():
 
 
 # PERIOD MEASURE
+
+def ring(period, duty=0.42, ramp=30e-12, delay=0.13e-9, stop=4e-9, step=1e-12):
+    """n1 of a ring with straight ramps: rises at delay + k * period, falls duty later."""
+    t = np.arange(0, stop, step)
+    phase = ((t - delay) / period) % 1 * period
+    corners = [0, ramp / 2, duty * period - ramp / 2, duty * period + ramp / 2, period - ramp / 2, period]
+    levels = [VDD / 2, VDD, VDD, 0, 0, VDD / 2]
+    return {"time": t, "v(xanalog.xdco.n1)": np.interp(phase, corners, levels)}
+
+
+@pytest.mark.parametrize("periods", [1.6, 1.7, 2.05])
+@pytest.mark.parametrize("offset", np.arange(0, 1, 0.125))
+def test_short_windows_read_the_period(periods, offset):
+    period = 317e-12
+    table = ring(period)
+    start = 0.2e-9 + offset * period
+    stop = start + dco.SETTLE_TIME + periods * period
+    measured = blocks.point_periods(table, [start], [stop], VDD, settle=dco.SETTLE_TIME)
+    assert measured[0] == pytest.approx(period, rel=1e-5)
+
+
+def test_each_polarity_arrangement_is_met():
+    period, duty, delay = 317e-12, 0.42, 0.13e-9
+    table = ring(period, duty, delay=delay)
+    found = set()
+    for offset in np.arange(0, 1, 0.01):
+        start = delay + (3 + offset) * period - dco.SETTLE_TIME
+        stop = start + dco.SETTLE_TIME + 1.6 * period
+        inside = [sum(start + dco.SETTLE_TIME <= edge < stop for edge in delay + first + period * np.arange(12))
+                  for first in (0, duty * period)]
+        found.add(tuple(inside))
+        assert blocks.point_periods(table, [start], [stop], VDD, settle=dco.SETTLE_TIME)[0] == pytest.approx(period, rel=1e-5)
+    assert found == {(2, 1), (1, 2), (2, 2)}
+
+
+def test_one_edge_of_each_polarity_fails():
+    period, delay = 317e-12, 0.13e-9
+    table = ring(period, delay=delay)
+    start = delay + 3.1 * period - dco.SETTLE_TIME
+    stop = start + dco.SETTLE_TIME + 0.9 * period
+    with pytest.raises(ValueError, match="point 0"):
+        blocks.point_periods(table, [start], [stop], VDD, settle=dco.SETTLE_TIME)
+
+
+def test_settling_time_is_left_out():
+    early, late, switch, settle = 250e-12, 300e-12, 2e-9, 0.25e-9
+    table = ring(early, delay=0.0)
+    table["v(xanalog.xdco.n1)"] = np.where(table["time"] < switch, table["v(xanalog.xdco.n1)"],
+                                           ring(late, delay=switch)["v(xanalog.xdco.n1)"])
+    start = switch - 0.2e-9
+    stop = start + settle + 1.7 * late
+    assert blocks.point_periods(table, [start], [stop], VDD, settle=settle)[0] == pytest.approx(late, rel=1e-5)
+    assert blocks.point_periods(table, [start], [stop], VDD, settle=0)[0] != pytest.approx(late, rel=1e-2)
+
 
 def test_known_frequencies():
     frequencies = dco.point_frequencies(record(POINTS, FREQUENCIES), POINTS, VDD)
@@ -133,7 +203,7 @@ def test_bench_fails_without_its_netlist(netlist_missing, capsys):
 
 def test_assemble_sorts_points_by_band():
     f_low = 2e9 + 30e6 * np.arange(128)
-    plans = [dco.worker_points(worker) for worker in range(dco.WORKERS)]
+    plans = dco.split(dco.table_points(), dco.WORKERS, (560e-12, 135e-12))
     sweep = {code: 4.3e9 + 2e6 * code for code in dco.SWEEP_CODES}
     values = [[sweep[code] if band == dco.SWEEP_BAND else f_low[band] + 50e6 * (code == 63)
                for band, code in points] for points in plans]
@@ -159,3 +229,9 @@ def test_tuning_file_round_trip(tmp_path):
     for name in ("absent.txt", "short.txt", "garbled.txt"):
         with pytest.raises(ValueError):
             tuning.read_table(tmp_path / name)
+
+
+def test_deck_prints_times_in_full():
+    deck = dco.DECK.read_text()
+    control = deck[deck.index(".control"):]
+    assert control.index("set numdgt=16") < control.index("wrdata")

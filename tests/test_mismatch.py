@@ -104,13 +104,15 @@ def test_bad_netlists_fail():
         mismatch.offset_netlist("+ l=20n\n", seed=1)
 
 
-def test_split_keeps_bands_whole():
+def test_seed_table_splits_into_whole_bands():
     table = [(band, code) for band in range(dco.BANDS) for code in (0, dco.FINE_TOP)]
-    parts = mismatch.split(table, mismatch.PARTS, (dco.SLOW_PERIOD_BAND0, dco.SLOW_PERIOD_TOP))
+    bounds = (560e-12, 135e-12)
+    parts = dco.split(table, mismatch.PARTS, bounds)
+    assert len(parts) == mismatch.PARTS
     assert [point for part in parts for point in part] == table
-    assert all(len(part) % 2 == 0 for part in parts)
-    lengths = [dco.point_times(part, (dco.SLOW_PERIOD_BAND0, dco.SLOW_PERIOD_TOP))[1][-1] for part in parts]
-    assert max(lengths) < 1.15 * min(lengths)
+    assert all(len(part) % 2 == 0 and part[0][1] == 0 for part in parts)
+    lengths = [dco.point_times(part, bounds)[1][-1] for part in parts]
+    assert max(lengths) < 1.05 * min(lengths)
 
 
 def test_missing_netlist_fails(tmp_path, netlist_missing, capsys):
