@@ -24,40 +24,72 @@ TARGET_HZ = 4.5e9
 # same in every band, so one fixed band serves every corner. The sweep codes split the
 # thermometer bits into the groups that the deck drives, so other codes cannot be set.
 SWEEP_BAND = 96
+GRAY_OFFSET = 32        # puts the sweep band last in the Gray order
 SWEEP_CODES = [0] + list(range(4, 60, 5)) + [FINE_TOP]
 SLOPE_FIRST = 4
 SLOPE_LAST = 59
 
 # POINT TIMING
-# A band table point holds 1.7 periods of its band after its settling time. Rises and
-# falls on ring node n1 are half a period apart, so any window of 1.5 periods holds two
-# edges of one polarity. A sweep point holds three periods, which gives three rising
-# edges. The periods are bounded by a probe run of bands 0 and 127 at fine 0. The
-# period falls with the band code and never lies above the straight line between those
-# two ends (1 to 5 % below it in the middle bands at every corner and wire load seen),
-# so the bound is that line with a small margin. The probe's own bounds lie 60 % above
-# the slowest periods seen (ss with doubled wire loads).
+# A band table point holds 1.7 periods of its band after its settling time. The duty
+# cycle of ring node n1 lies between 41 and 48 %, so a window of 1.6 periods always
+# holds two edges of one polarity. A sweep point holds three periods, which gives three
+# rising edges. The periods are bounded by a probe run of bands 0 and 127 at fine 0.
+# The period never lies above the straight line between those two ends (it sags 2 to
+# 5 % below it in the upper middle bands at every corner and wire load seen), so the
+# bound is that line with a small margin. The probe's own bounds lie 60 % above the
+# slowest periods seen (ss with doubled wire loads).
+#
+# The settling times come from single changes held for 6 ns at ss. Connecting a large
+# band bit is the slowest change, about 0.6 ns to come within 30 ppm of the settled
+# period, and a flip of bit 0 settles within 0.05 ns. A change of several bits at once
+# (a carry) took up to 0.6 ns, which the Gray order avoids.
 START_TIME = 0.8e-9
-SETTLE_TIME = blocks.SETTLE_TIME
+SETTLE_FIRST = 0.6e-9
+SETTLE_BAND_BIT = [0.05e-9, 0.15e-9, 0.3e-9, 0.3e-9, 0.3e-9, 0.6e-9, 0.6e-9]
+SETTLE_FINE_STEP = 0.25e-9
+SMALL_FINE_STEP = 5
+SETTLE_OTHER = 0.6e-9
 TABLE_PERIODS = 1.7
 SWEEP_PERIODS = 3.05
 SLOW_PERIOD_BAND0 = 900e-12
 SLOW_PERIOD_TOP = 250e-12
 PROBE_BOUNDS = (1.6e-9, 0.4e-9)
-PROBE_MARGIN = 1.05
+PROBE_MARGIN = 1.02
 MIN_WINDOW = 0.1e-9
 STEPS = [4e-12, 2.5e-12, 2e-12]     # each where the one before stops short
 
 
 # SCHEDULE
 
-def table_points():
-    """(band, fine) points in band order: fine 0 and the top code, the whole sweep in its band."""
-    points = []
-    for band in range(BANDS):
-        codes = SWEEP_CODES if band == SWEEP_BAND else [0, FINE_TOP]
-        points += [(band, code) for code in codes]
-    return points
+def gray_bands():
+    """Every band once, one bit flipping at each step, ending on the sweep band."""
+    return [(index ^ (index >> 1)) ^ GRAY_OFFSET for index in range(BANDS)]
+
+
+def table_points(sweep=True):
+    """(band, fine) points: every band at fine 0, the sweep, every band at the top code.
+
+    The bands run in Gray order at fine 0 and back at the top code, so every change
+    between points flips one band bit or moves the fine code by a few steps.
+    """
+    bands = gray_bands()
+    codes = SWEEP_CODES[1:-1] if sweep else []
+    return [(band, 0) for band in bands] + [(SWEEP_BAND, code) for code in codes] + \
+        [(band, FINE_TOP) for band in bands[::-1]]
+
+
+def settle_times(points):
+    """Settling time of every point, from the change that leads into it."""
+    settles = [SETTLE_FIRST]
+    for (band, fine), (last_band, last_fine) in zip(points[1:], points):
+        flipped = band ^ last_band
+        if fine == last_fine and flipped and not flipped & (flipped - 1):
+            settles.append(SETTLE_BAND_BIT[flipped.bit_length() - 1])
+        elif band == last_band and abs(fine - last_fine) <= SMALL_FINE_STEP:
+            settles.append(SETTLE_FINE_STEP)
+        else:
+            settles.append(SETTLE_OTHER)
+    return np.array(settles)
 
 
 def point_times(points, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):
@@ -66,23 +98,42 @@ def point_times(points, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):
     swept = {band for band in bands if np.count_nonzero(bands == band) > 2}
     sweep = np.isin(bands, list(swept))
     slowest = bounds[0] + (bounds[1] - bounds[0]) * bands / (BANDS - 1)
-    lengths = SETTLE_TIME + np.maximum(MIN_WINDOW, np.where(sweep, SWEEP_PERIODS, TABLE_PERIODS) * slowest)
+    windows = np.maximum(MIN_WINDOW, np.where(sweep, SWEEP_PERIODS, TABLE_PERIODS) * slowest)
+    lengths = settle_times(points) + windows
     stops = START_TIME + np.cumsum(lengths)
     return stops - lengths, stops
 
 
 def split(points, parts, bounds):
-    """The points cut into parts of about equal simulated time, in order.
+    """The points cut into parts in order, the longest part as short as it can be.
 
-    A cut falls only where the band changes, so a band and the sweep stay in one run.
+    A cut falls only where the band changes, so the sweep stays in one run.
     """
     starts, stops = point_times(points, bounds)
-    share = (stops - starts).cumsum() / (stops - starts).sum()
-    bands = [band for band, _ in points]
-    edges = [index for index in range(1, len(points)) if bands[index] != bands[index - 1]]
-    cuts = sorted({min(edges, key=lambda edge: abs(share[edge - 1] - part / parts)) for part in range(1, parts)})
-    if len(cuts) != parts - 1:
+    ends = np.cumsum(stops - starts)
+    edges = [index for index in range(1, len(points)) if points[index][0] != points[index - 1][0]]
+    if len(edges) < parts - 1:
         raise ValueError(f"{len(points)} points do not split into {parts} runs")
+
+    def cuts_within(limit):
+        cuts, begin = [], 0.0
+        for edge, after in zip(edges, edges[1:] + [len(points)]):
+            if ends[after - 1] - begin > limit:
+                cuts.append(edge)
+                begin = ends[edge - 1]
+        return cuts if ends[-1] - begin <= limit else None
+
+    low, high = ends[-1] / parts, ends[-1]
+    for _ in range(40):
+        middle = (low + high) / 2
+        cuts = cuts_within(middle)
+        if cuts is not None and len(cuts) <= parts - 1:
+            high = middle
+        else:
+            low = middle
+    cuts = cuts_within(high)
+    spare = [edge for edge in edges if edge not in cuts]
+    cuts = sorted(cuts + spare[:parts - 1 - len(cuts)])
     edges = [0] + cuts + [len(points)]
     return [points[begin:end] for begin, end in zip(edges, edges[1:])]
 
@@ -122,11 +173,12 @@ def read_codes(table, instants, vdd):
 def point_frequencies(table, points, vdd, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):
     """Ring frequency at each point of a run, after checking that the sources held its codes."""
     starts, stops = point_times(points, bounds)
-    held = read_codes(table, (starts + SETTLE_TIME + stops) / 2, vdd)
+    settles = settle_times(points)
+    held = read_codes(table, (starts + settles + stops) / 2, vdd)
     if held != list(points):
         wrong = next(index for index, code in enumerate(held) if code != points[index])
         raise ValueError(f"point {wrong}: the sources hold {held[wrong]}, the schedule says {points[wrong]}")
-    return 1 / blocks.point_periods(table, starts, stops, vdd, settle=SETTLE_TIME)
+    return 1 / blocks.point_periods(table, starts, stops, vdd, settle=settles)
 
 
 def run_worker(folder, header, netlist, vdd, points, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):

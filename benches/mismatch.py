@@ -162,7 +162,7 @@ def main():
     try:
         folder, header, netlist, vdd = dco.environment()
         text = Path(netlist).read_text()
-        table = [(band, code) for band in range(dco.BANDS) for code in (0, dco.FINE_TOP)]
+        table = dco.table_points(sweep=False)
         folders, devices = {}, set()
         for seed in SEEDS:
             seed_folder = folder / f"seed{seed}"

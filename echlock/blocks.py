@@ -234,8 +234,8 @@ def point_periods(table, starts, stops, vdd, tap="v(xanalog.xdco.n1)", settle=SE
     The edges are read on ring node n1, whose crossings scatter by under 0.01 ps,
     where the tap's scatter by up to 0.3 ps. Three or more rising edges give the
     span of their whole periods. Otherwise every polarity with two edges or more
-    counts, and their spans are pooled. A window of 1.5 periods always holds two
-    edges of one polarity, because rises and falls are half a period apart.
+    counts, and their spans are pooled. A window of one period plus the longer of
+    the high and low times always holds two edges of one polarity.
     """
     t, v = table["time"], table[tap]
     rises = cubic_crossings(t, v, vdd / 2, "rise")

@@ -6,6 +6,7 @@ from echlock import blocks, tuning
 
 VDD = 0.7
 STEP = 1e-12
+SETTLE = 0.25e-9
 
 # two bands of the table and part of the sweep band, with known frequencies
 POINTS = [(5, 0), (5, 63), (96, 0), (96, 4), (96, 9), (96, 63), (97, 0), (97, 63)]
@@ -54,6 +55,24 @@ def test_table_holds_every_point_once():
     assert sorted(point for point in points if point[1] in (0, 63)) == [(band, code) for band in range(128) for code in (0, 63)]
     assert [code for band, code in points if band == dco.SWEEP_BAND] == dco.SWEEP_CODES
     assert dco.SWEEP_CODES[:3] == [0, 4, 9] and dco.SWEEP_CODES[-2:] == [59, 63]
+    assert sorted(dco.table_points(sweep=False)) == [(band, code) for band in range(128) for code in (0, 63)]
+
+
+def test_every_change_in_the_table_is_small():
+    points = dco.table_points()
+    for (band, fine), (last_band, last_fine) in zip(points[1:], points):
+        flipped = band ^ last_band
+        assert (fine == last_fine and bin(flipped).count("1") == 1) or (flipped == 0 and 0 < fine - last_fine <= 5)
+    assert dco.settle_times(points)[1:].max() < dco.SETTLE_OTHER
+
+
+def test_settling_time_follows_the_change():
+    points = [(5, 0), (4, 0), (6, 0), (70, 0), (70, 4), (70, 63), (71, 63), (71, 0), (0, 0)]
+    settles = dco.settle_times(points)
+    bit = dco.SETTLE_BAND_BIT
+    assert list(settles) == [dco.SETTLE_FIRST, bit[0], bit[1], bit[6], dco.SETTLE_FINE_STEP,
+                             dco.SETTLE_OTHER, bit[0], dco.SETTLE_OTHER, dco.SETTLE_OTHER]
+    assert bit == sorted(bit) and bit[0] < bit[6]
 
 
 def test_split_balances_the_runs_and_keeps_bands_whole():
@@ -64,7 +83,7 @@ def test_split_balances_the_runs_and_keeps_bands_whole():
     assert [point for plan in plans for point in plan] == points
     assert all(plan[0][0] != before[-1][0] for before, plan in zip(plans, plans[1:]))
     lengths = [dco.point_times(plan, bounds)[1][-1] for plan in plans]
-    assert max(lengths) < 1.1 * min(lengths)
+    assert max(lengths) < 1.1 * np.mean(lengths)
     with pytest.raises(ValueError):
         dco.split([(0, 0), (0, 63), (1, 0)], 3, bounds)
 
@@ -73,12 +92,12 @@ def test_every_point_holds_its_periods():
     bounds = (560e-12, 135e-12)
     points = dco.table_points()
     starts, stops = dco.point_times(points, bounds)
-    windows = stops - starts - dco.SETTLE_TIME
+    windows = stops - starts - dco.settle_times(points)
     slowest = 560e-12 - 425e-12 * np.array([band for band, _ in points]) / 127
     sweep = np.array([band == dco.SWEEP_BAND for band, _ in points])
     assert np.allclose(windows[~sweep], np.maximum(dco.MIN_WINDOW, 1.7 * slowest[~sweep]))
     assert np.allclose(windows[sweep], 3.05 * slowest[sweep])
-    assert windows[0] == pytest.approx(952e-12)
+    assert windows[points.index((0, 0))] == pytest.approx(952e-12)
     assert starts[0] == pytest.approx(dco.START_TIME) and np.allclose(starts[1:], stops[:-1], rtol=0, atol=1e-18)
 
 
@@ -110,8 +129,8 @@ def test_short_windows_read_the_period(periods, offset):
     period = 317e-12
     table = ring(period)
     start = 0.2e-9 + offset * period
-    stop = start + dco.SETTLE_TIME + periods * period
-    measured = blocks.point_periods(table, [start], [stop], VDD, settle=dco.SETTLE_TIME)
+    stop = start + SETTLE + periods * period
+    measured = blocks.point_periods(table, [start], [stop], VDD, settle=SETTLE)
     assert measured[0] == pytest.approx(period, rel=1e-5)
 
 
@@ -120,22 +139,22 @@ def test_each_polarity_arrangement_is_met():
     table = ring(period, duty, delay=delay)
     found = set()
     for offset in np.arange(0, 1, 0.01):
-        start = delay + (3 + offset) * period - dco.SETTLE_TIME
-        stop = start + dco.SETTLE_TIME + 1.6 * period
-        inside = [sum(start + dco.SETTLE_TIME <= edge < stop for edge in delay + first + period * np.arange(12))
+        start = delay + (3 + offset) * period - SETTLE
+        stop = start + SETTLE + 1.6 * period
+        inside = [sum(start + SETTLE <= edge < stop for edge in delay + first + period * np.arange(12))
                   for first in (0, duty * period)]
         found.add(tuple(inside))
-        assert blocks.point_periods(table, [start], [stop], VDD, settle=dco.SETTLE_TIME)[0] == pytest.approx(period, rel=1e-5)
+        assert blocks.point_periods(table, [start], [stop], VDD, settle=SETTLE)[0] == pytest.approx(period, rel=1e-5)
     assert found == {(2, 1), (1, 2), (2, 2)}
 
 
 def test_one_edge_of_each_polarity_fails():
     period, delay = 317e-12, 0.13e-9
     table = ring(period, delay=delay)
-    start = delay + 3.1 * period - dco.SETTLE_TIME
-    stop = start + dco.SETTLE_TIME + 0.9 * period
+    start = delay + 3.1 * period - SETTLE
+    stop = start + SETTLE + 0.9 * period
     with pytest.raises(ValueError, match="point 0"):
-        blocks.point_periods(table, [start], [stop], VDD, settle=dco.SETTLE_TIME)
+        blocks.point_periods(table, [start], [stop], VDD, settle=SETTLE)
 
 
 def test_settling_time_is_left_out():

@@ -105,12 +105,11 @@ def test_bad_netlists_fail():
 
 
 def test_seed_table_splits_into_whole_bands():
-    table = [(band, code) for band in range(dco.BANDS) for code in (0, dco.FINE_TOP)]
+    table = dco.table_points(sweep=False)
     bounds = (560e-12, 135e-12)
     parts = dco.split(table, mismatch.PARTS, bounds)
     assert len(parts) == mismatch.PARTS
     assert [point for part in parts for point in part] == table
-    assert all(len(part) % 2 == 0 and part[0][1] == 0 for part in parts)
     lengths = [dco.point_times(part, bounds)[1][-1] for part in parts]
     assert max(lengths) < 1.05 * min(lengths)
 
