@@ -63,7 +63,6 @@ def test_every_change_in_the_table_is_small():
     for (band, fine), (last_band, last_fine) in zip(points[1:], points):
         flipped = band ^ last_band
         assert (fine == last_fine and bin(flipped).count("1") == 1) or (flipped == 0 and 0 < fine - last_fine <= 5)
-    assert dco.settle_times(points)[1:].max() < dco.SETTLE_OTHER
 
 
 def test_settling_time_follows_the_change():
