@@ -39,13 +39,15 @@ SLOPE_LAST = 59
 # bound is that line with a small margin. The probe's own bounds lie 60 % above the
 # slowest periods seen (ss with doubled wire loads).
 #
-# The settling times come from single changes held for 6 ns at ss. Connecting a large
-# band bit is the slowest change, about 0.6 ns to come within 30 ppm of the settled
-# period, and a flip of bit 0 settles within 0.05 ns. A change of several bits at once
-# (a carry) took up to 0.6 ns, which the Gray order avoids.
+# The settling times come from single changes held for 6 ns at ss and from a table run
+# at tt checked against long holds. Connecting band capacitors (a bit falling) settles
+# slowest, because the capacitor node starts at the keeper's vdd and only then sinks to
+# the level that the switch passes. A carry that changes several bits and the fine code
+# at once took up to 0.6 ns, which the Gray order avoids.
 START_TIME = 0.8e-9
 SETTLE_FIRST = 0.6e-9
-SETTLE_BAND_BIT = [0.05e-9, 0.15e-9, 0.3e-9, 0.3e-9, 0.3e-9, 0.6e-9, 0.6e-9]
+SETTLE_CONNECT = [0.3e-9, 0.3e-9, 0.3e-9, 0.3e-9, 0.3e-9, 0.6e-9, 0.6e-9]       # band bit falls
+SETTLE_DISCONNECT = [0.15e-9, 0.15e-9, 0.2e-9, 0.2e-9, 0.2e-9, 0.3e-9, 0.3e-9]  # band bit rises
 SETTLE_FINE_STEP = 0.25e-9
 SMALL_FINE_STEP = 5
 SETTLE_OTHER = 0.6e-9
@@ -84,7 +86,8 @@ def settle_times(points):
     for (band, fine), (last_band, last_fine) in zip(points[1:], points):
         flipped = band ^ last_band
         if fine == last_fine and flipped and not flipped & (flipped - 1):
-            settles.append(SETTLE_BAND_BIT[flipped.bit_length() - 1])
+            bit = flipped.bit_length() - 1
+            settles.append((SETTLE_CONNECT if band < last_band else SETTLE_DISCONNECT)[bit])
         elif band == last_band and abs(fine - last_fine) <= SMALL_FINE_STEP:
             settles.append(SETTLE_FINE_STEP)
         else:

@@ -66,12 +66,13 @@ def test_every_change_in_the_table_is_small():
 
 
 def test_settling_time_follows_the_change():
-    points = [(5, 0), (4, 0), (6, 0), (70, 0), (70, 4), (70, 63), (71, 63), (71, 0), (0, 0)]
+    points = [(5, 0), (4, 0), (6, 0), (70, 0), (6, 0), (6, 4), (6, 63), (7, 63), (7, 0), (0, 0)]
     settles = dco.settle_times(points)
-    bit = dco.SETTLE_BAND_BIT
-    assert list(settles) == [dco.SETTLE_FIRST, bit[0], bit[1], bit[6], dco.SETTLE_FINE_STEP,
-                             dco.SETTLE_OTHER, bit[0], dco.SETTLE_OTHER, dco.SETTLE_OTHER]
-    assert bit == sorted(bit) and bit[0] < bit[6]
+    connect, disconnect = dco.SETTLE_CONNECT, dco.SETTLE_DISCONNECT
+    assert list(settles) == [dco.SETTLE_FIRST, connect[0], disconnect[1], disconnect[6], connect[6],
+                             dco.SETTLE_FINE_STEP, dco.SETTLE_OTHER, disconnect[0], dco.SETTLE_OTHER,
+                             dco.SETTLE_OTHER]
+    assert all(up <= down for up, down in zip(disconnect, connect))
 
 
 def test_split_balances_the_runs_and_keeps_bands_whole():
