@@ -31,8 +31,8 @@ SLOPE_LAST = 59
 
 # POINT TIMING
 # A band table point holds 1.7 periods of its band after its settling time. The duty
-# cycle of ring node n1 lies between 41 and 48 %, so a window of 1.6 periods always
-# holds two edges of one polarity. A sweep point holds three periods, which gives three
+# cycle of ring node n1 lies between 43 and 46 % in settled cycles at tt and ss, so a
+# window of 1.6 periods always holds two edges of one polarity. A sweep point holds three periods, which gives three
 # rising edges. The periods are bounded by a probe run of bands 0 and 127 at fine 0.
 # The period never lies above the straight line between those two ends (it sags 2 to
 # 5 % below it in the upper middle bands at every corner and wire load seen), so the
