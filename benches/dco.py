@@ -32,18 +32,17 @@ SLOPE_LAST = 59
 # POINT TIMING
 # A band table point holds 1.7 periods of its band after its settling time. The duty
 # cycle of ring node n1 lies between 43 and 46 % in settled cycles at tt and ss, so a
-# window of 1.6 periods always holds two edges of one polarity. A sweep point holds three periods, which gives three
-# rising edges. The periods are bounded by a probe run of bands 0 and 127 at fine 0.
-# The period never lies above the straight line between those two ends (it sags 2 to
-# 5 % below it in the upper middle bands at every corner and wire load seen), so the
-# bound is that line with a small margin. The probe's own bounds lie 60 % above the
-# slowest periods seen (ss with doubled wire loads).
+# window of 1.6 periods always holds two edges of one polarity. A sweep point holds
+# three periods, which gives three rising edges. The periods are bounded by a probe run
+# of bands 0 and 127 at fine 0. The period never lies above the straight line between
+# those two ends (it sags 2 to 5 % below it in the upper middle bands at every corner
+# and wire load seen), so the bound is that line with a small margin. The probe's own
+# bounds lie 60 % above the slowest periods seen (ss with doubled wire loads).
 #
 # The settling times come from single changes held for 6 ns at ss and from a table run
-# at tt checked against long holds. Connecting band capacitors (a bit falling) settles
-# slowest, because the capacitor node starts at the keeper's vdd and only then sinks to
-# the level that the switch passes. A carry that changes several bits and the fine code
-# at once took up to 0.6 ns, which the Gray order avoids.
+# at tt compared with long holds. Connecting band capacitors (a bit falling) settles
+# slowest. A carry that changes several bits and the fine code at once took up to
+# 0.6 ns, which the Gray order avoids.
 START_TIME = 0.8e-9
 SETTLE_FIRST = 0.6e-9
 SETTLE_CONNECT = [0.3e-9, 0.3e-9, 0.3e-9, 0.3e-9, 0.3e-9, 0.6e-9, 0.6e-9]       # band bit falls
