@@ -23,8 +23,9 @@ PARTS = 3               # runs a seed, so that the runs of all seeds fill whole 
 # zero-mean draw.
 OFFSET = "delvtrand"
 
-# Every seed gets its own probe of bands 0 and 127, because the offsets move a band by
-# a few percent and the dco bench's probe margin does not cover that.
+# Every seed gets its own probe of bands 0 and 127, because the offsets move the whole
+# table by up to 12 % (band 0 of seed 2 at 1.598 GHz against 1.808 GHz without them),
+# far beyond the dco bench's probe margin.
 
 
 # NETLIST WITH OFFSETS
