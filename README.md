@@ -79,8 +79,8 @@ The bandwidth row is missed at every corner and stands in `signoff/pending` with
 
 | bench | file | what it shows |
 |---|---|---|
-| dco | `benches/dco.py`, `benches/dco.sp` | four ngspice runs side by side through every band at fine 0 and fine 63, with every tap on its real next stage, and a fine sweep in band 96; the range, the least band overlap, the band steps that do not rise (`bands_disordered`), the fine step at 4.5 GHz, the fine span over a band step and the largest over the smallest fine slope between codes 4 and 59 (`fine_slope_ratio`) |
-| mismatch | `benches/mismatch.py` | the dco bench's band table at tt for seeds 1 to 8, with a threshold offset (delvtrand) drawn for every transistor instance from a Gaussian of 25 mV one sigma (sigma over root m for a device of m unit transistors); the least band overlap over every seed |
+| dco | `benches/dco.py`, `benches/dco.sp` | ngspice runs side by side through every band, up in Gray order at fine 0 and back down at fine 63 so that one band bit changes between points, with a settling time for each change and every tap on its real next stage, and a fine sweep in band 96; the range, the least band overlap, the band steps that do not rise (`bands_disordered`), the fine step at 4.5 GHz, the fine span over a band step and the largest over the smallest fine slope between codes 4 and 59 (`fine_slope_ratio`) |
+| mismatch | `benches/mismatch.py` | the dco bench's band table at tt for seeds 1 to 8, each seed probed on its own, with a threshold offset (delvtrand) drawn for every transistor instance from a Gaussian of 25 mV one sigma (sigma over root m for a device of m unit transistors); the least band overlap over every seed |
 | model | `benches/loop.py model` | the block benches, then the model's rows |
 | lock | `benches/loop.py lock`, `benches/lock.py`, `benches/lock.sp`, `benches/settle_analog.sp` | the block benches, the loop with the logic co-simulated at N = 18 settling from a phase error of at least a quarter output period with a behavioural DCO and counter, its replay in the model, and 37 reference cycles of the whole loop on transistors started in lock |
 | logic | `benches/logic.py`, `tests/cocotb/` | the logic top in Icarus closed around the model's plant with tt, ss and ff figures typed in from the dco bench, and held against the twin on every output each cycle, and the Icarus reset test |

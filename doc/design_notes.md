@@ -92,21 +92,24 @@ The mismatch bench runs the dco bench's band table at tt for seeds 1 to 8, with 
 - **A device of m unit transistors gets sigma over root m.** On the reworked cell each bit is 2^b unit cells written as devices of m = 2^b. Each unit transistor carries its own 25 mV offset, and to first order the m units in parallel act as one device with the mean of their offsets, so the bench draws one offset of 25 mV / sqrt(m) for such a device. A device of many fins is one transistor and still takes the full 25 mV, which overstates its offset.
 - **On the reworked cell the row is met.** The whole signoff run gave a least overlap of 17.1 % over the eight seeds (seed 3 at bands 63/64), and 30.7 to 41.3 % for the other seeds, with no band out of order in any seed (mismatch bench at tt, transistors). The bench took 10,696 s of CPU and 43 minutes of wall time beside the rest of that run, against the plan's 15 minutes.
 
+- **The old settling time hid carry errors, and 17.1 % was one of them.** The dco and mismatch benches ran the bands in binary order with 0.25 ns after every change. At a carry several bits and the fine code change at once, and at ss the period stayed up to 1461 ppm off for 0.3 ns in 1.8-period windows. In seed 3 this put the least overlap at 17.1 % (bands 63/64), where holding each point 5 ns gives 23.1 %. The benches now run the bands in Gray order, up at fine 0 and back down at fine 63, so one band bit changes between points, with a settling time for that bit and direction (connecting a bit's capacitors takes 0.3 to 0.6 ns, disconnecting 0.15 to 0.3 ns). The mismatch bench then gives 23.2 % (seed 3, bands 63/64) and 31.1 to 40.7 % for the other seeds (mismatch bench at tt, transistors, beside other work).
+- **Cheaper points.** The windows are now 1.7 periods (n1's duty cycle is 43 to 46 %, so a window of 1.57 periods always holds two edges of one polarity) under a period bound 1.02 times the probe's line, and each mismatch seed has its own probe, because the offsets move the whole table by up to 12 %. The dco bench simulates 26 to 29 % less time a corner and the mismatch bench 25 % less, and every figure at tt stays within 0.05 % of the old bench point by point (141 ppm at most at fine 0). The CPU fell by 13 % (dco at tt) and 18 % (mismatch) on a loaded machine, short of the 40 % aimed at. Two further attempts were dropped: 0.05 ns of settling for bit 0 erred by up to 545 ppm on connects at tt (overlap 42.0 % at the wrong bands), and 5.5 and 8 ps steps moved the period by 145 to 1350 ppm against 4 ps.
+
 ## Crossings
 
-Each block's shortest bench was run once at four crossings of the corners (`make crossings`, transistors): ss at -40 C, ff at 0.665 V and 125 C, ss transistors with passives at 0.8, and ff transistors with passives at 1.2. The counter and buffer decks hold no resistor, so their passive cases move cscale alone. Every block worked at every crossing where its bench ran through. The dco bench at ss with the passives at 0.8 did not run through, and that case is listed below.
+Each block's shortest bench was run once at four crossings of the corners (`make crossings`, transistors): ss at -40 C, ff at 0.665 V and 125 C, ss transistors with passives at 0.8, and ff transistors with passives at 1.2. The counter and buffer decks hold no resistor, so their passive cases move cscale alone. Every block worked at every crossing. The dco bench at ss with the passives at 0.8 first did not run through, and was rerun after the fix below.
 
 | block | ss, -40 C | ff, 0.665 V, 125 C | ss, passives 0.8 | ff, passives 1.2 |
 |---|---|---|---|---|
-| dco: range (GHz), least overlap | 1.640 to 6.878, 40.7 % | 1.742 to 8.280, 45.8 % | bench stopped, see below | 2.380 to 10.975, 55.5 % |
-| dco: fine slope ratio, codes 4 to 59 | 1.087 | 1.027 | not measured | 1.045 |
+| dco: range (GHz), least overlap | 1.640 to 6.878, 40.7 % | 1.742 to 8.280, 45.8 % | 1.283 to 5.827, 29.0 % (rerun, see below) | 2.380 to 10.975, 55.5 % |
+| dco: fine slope ratio, codes 4 to 59 | 1.087 | 1.027 | 1.013 | 1.045 |
 | sampler: ±2 and ±10 ps decisions, offset in lock | all resolved, 22.4 ps | all resolved, 18.4 ps | all resolved, 24.7 ps | all resolved, 14.8 ps |
 | counter: count errors up to its highest check | 0 to 6.1 GHz | 0 to 6.1 GHz | 0 to 6.1 GHz | 0 to 7.2 GHz |
 | outbuf: swing, duty cycle at 4.5 GHz | 100 %, 49.7 % | 100 %, 50.0 % | 100 %, 50.2 % | 100 %, 49.6 % |
 
 The counter bench picks its highest check from the supply, so at 0.665 V the fast and hot case checks the slow corner's 6.05 GHz. Whether that covers the band search's highest trial at this crossing was not checked.
 
-- **The dco bench stopped at ss with the passives at 0.8.** One of its four runs (bands 32 to 63) cut its time step below the record's print resolution at 36.3 ns, so the record holds repeated time points, and the bench's reader rejects a record whose time does not rise. The first attempt, at the lowest priority beside the whole signoff run, had reached the bench's 60-minute time-out. The block was not shown to fail there, and the case stays listed until the bench reads such a record (more digits in the record, or the run retried at a smaller step as the block benches do).
+- **The dco bench stopped at ss with the passives at 0.8.** One of its four runs (bands 32 to 63) cut its time step below the record's print resolution at 36.3 ns, so the record holds repeated time points, and the bench's reader rejects a record whose time does not rise. The first attempt, at the lowest priority beside the whole signoff run, had reached the bench's 60-minute time-out. The record was printed at the 10 digits that `.spiceinit` sets, and the solver's steps of about 1e-21 s at 36.3 ns printed as equal times. The dco deck now prints 17 significant digits (`set numdgt=16` before `wrdata`), and the same failed run then gives a record that the strict reader accepts (11 steps under 1e-18 s, the smallest 9.3e-22 s). Rerun on the Gray-order bench (`scripts/crossings.py --blocks dco --cases slow_passives_low`), the dco at ss with passives at 0.8 gives 1.283 to 5.827 GHz, 29.0 % least overlap, a fine step of 2.24 MHz, a fine span over a band step of 1.41, no disordered band and a fine slope ratio of 1.013 (transistors), so it meets its rows there too.
 
 ## Doubled wire loads
 
@@ -114,13 +117,14 @@ The layout stage on this kit is a study with the wire load on every local net do
 
 - **Band overlap is lost at ss.** The dco bench at ss with 0.3 fF gives a least overlap of 9.97 % against the row's 10 %, with every band in order and a fine span over a band step of 1.11 (dco bench run at 0.3 fF, transistors). At 0.15 fF it is 29.1 %. tt keeps 30.8 % and ff 46.8 %. Raising the varactors' size widens the fine span but also the fine step, which sets the limit cycle.
 - **The model's cold start misses at tt and ss.** With the block-bench parameters at 0.3 fF, one cold-start case at tt and one at ss do not lock within the model's 4000 cycles, while ff holds at 1278 cycles. The cause is the block bench's DCO fit, not the DCO. The fit's period model puts false gaps at the carries of bit 3 and above (overlaps of -18 to -129 % at tt and -22 to -214 % at ss), where the dco bench at the same setting finds 31 to 45 % (tt) and 10 to 32 % (ss) at the same carries, with every band in order (blocks.json of the model runs against the dco bench's tables at 0.3 fF). The fit takes the low bits' weights from steps on top of band 96 alone, and on the unit-cell bank those weights no longer add up across the range. The fit must measure the bits' weights at more than one band before the model can stand for the wire-load study.
+- **Rerun on the new fit and the two-run lock bench.** With the DCO fit of "Block benches for the model" and the lock bench of "Lock bench in two runs", every row except bandwidth holds at 0.3 fF at every corner (model and lock benches with `--at cwire=0.3e-15`, `make wire-loads`). The cold start is 1278 / 1313 / 1295 cycles at tt / ss / ff, the lock benches lock at all three corners with 7.12 / 7.97 / 6.66 ps of deterministic jitter, and the model agreement is 0.63 / 0.57 / 12.91 %. The datasheet has the whole table. The entries below record the first study.
 - **The lock bench stops in its preset search at ff.** After the first start-up run (band 80, code 9, 4.5228 GHz) the fit's period model, moved by that run, put no band within codes 4 to 59 of 4.5 GHz, because the fit misses by up to 76 MHz there and shows a false gap between bands 79 and 80. The bench should fall back to measuring the neighbouring band rather than stop. This is a listed miss of the study, not a row of the signoff run.
 - **The lock runs at tt and ss were not finished.** They ran at the lowest priority beside the whole signoff run and reached their 90-minute time-out at cycle 43 (tt) and 49 (ss) of 104, after their start-up runs had found band 101, code 31.25 (tt) and band 118, code 39.92 (ss). The lock rows with doubled wire loads are therefore not shown yet, and the study must be run again on a free machine.
 - **Mismatch with doubled wire loads** ran at the lowest priority as well; its figure is in the datasheet where it finished in time, and otherwise marked as not run.
 
 ## Faults on the reworked cell
 
-- **The band-bank fault errored at tt.** The planted slip that gives bit 4 the weight of bit 3 was rebased on the unit-cell bank (its capacitor devices at m = 8 in place of 16). In the whole signoff run at commit b6f244e its cold start went from 1252 to 4000 cycles at ss and from 1258 to 4000 at ff, but at tt the gap it opens covers 4.5 GHz, and the block bench stopped because it found no code for its noise runs there. signoff counts a run that gives no value as an error, not a catch, so the fault check failed and the run ended SIGNOFF FAIL. The block bench now measures the noise at the nearest code when no band reaches 4.5 GHz, so the model's rows show the gap. Under the fault the model bench then gave 4000 cold-start cycles at tt, ss and ff with no error (model runs of `signoff run --only faults`), against 1294, 1252 and 1258 without it in the whole signoff run. That run also reruns the clean lock benches, and it had not finished when this was written, so signoff's verdict on the faults is not recorded here.
+- **The band-bank fault errored at tt.** The planted slip that gives bit 4 the weight of bit 3 was rebased on the unit-cell bank (its capacitor devices at m = 8 in place of 16). In the whole signoff run at commit b6f244e its cold start went from 1252 to 4000 cycles at ss and from 1258 to 4000 at ff, but at tt the gap it opens covers 4.5 GHz, and the block bench stopped because it found no code for its noise runs there. signoff counts a run that gives no value as an error, not a catch, so the fault check failed and the run ended SIGNOFF FAIL. The block bench now measures the noise at the nearest code when no band reaches 4.5 GHz, so the model's rows show the gap. Under the fault the model bench then gave 4000 cold-start cycles at tt, ss and ff with no error (model runs of `signoff run --only faults`), against 1294, 1252 and 1258 without it in the whole signoff run. That run also reruns the clean lock benches, and it had not finished when this was written. The CI run on the next landing then passed with every fault caught.
 - **The varactor fault on the dco bench** (varactors of 3 fins for 34, a dropped digit) was caught at every corner in that run: the fine span no longer covers a band step and the band overlap goes negative.
 
 ## Counter range
