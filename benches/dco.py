@@ -17,6 +17,9 @@ BAND_BITS = 7
 BANDS = 1 << BAND_BITS
 FINE_TOP = 63
 WORKERS = 4
+# The table's many short runs (here and in the mismatch bench) yield to the lock bench's
+# long single runs, which set the length of a whole sign-off run.
+NICENESS = 10
 TARGET_HZ = 4.5e9
 
 # FINE SWEEP
@@ -197,7 +200,8 @@ def run_worker(folder, header, netlist, vdd, points, bounds=(SLOW_PERIOD_BAND0, 
         # a stale record must never stand in for this attempt's
         (folder / "dco.txt").unlink(missing_ok=True)
         try:
-            seconds += blocks.ngspice(folder, blocks.fill(DECK, dict(values, STEP=f"{step:.3e}")), "dco", "dco_done")
+            seconds += blocks.ngspice(folder, blocks.fill(DECK, dict(values, STEP=f"{step:.3e}")), "dco", "dco_done",
+                                      niceness=NICENESS)
             table = blocks.finished(read_record(folder / "dco.txt"), stops[-1])
             break
         except blocks.RunFailed as error:

@@ -66,11 +66,11 @@ def fill(template, values):
     return text
 
 
-def ngspice(folder, deck, name, done):
+def ngspice(folder, deck, name, done, niceness=0):
     """Run one deck in batch mode on one thread and return its CPU seconds.
 
     The log must hold the deck's closing echo, because ngspice prints its last lines
-    even after a run that stopped early.
+    even after a run that stopped early. A positive niceness lowers the run's priority.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -81,7 +81,8 @@ def ngspice(folder, deck, name, done):
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                   stdout=log_file, stderr=subprocess.STDOUT)
+                                   stdout=log_file, stderr=subprocess.STDOUT,
+                                   preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
         # wait4 gives this run's own CPU time while other decks run beside it
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

@@ -1,4 +1,5 @@
 import json
+import os
 
 import numpy as np
 import pytest
@@ -514,3 +515,20 @@ def test_measure_needs_its_inputs(tmp_path, monkeypatch):
     header.write_text(".temp 125\n")
     with pytest.raises(blocks.RunFailed):
         blocks.corner_name(header)
+
+
+# RUN PRIORITY
+
+@pytest.mark.parametrize("niceness", [0, 7])
+def test_ngspice_runs_at_the_given_niceness(tmp_path, monkeypatch, niceness):
+    # a stand-in ngspice that logs its own niceness and the deck's closing echo
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text("#!/bin/sh\necho \"niceness $(nice)\"\necho done_marker\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    blocks.ngspice(tmp_path / "run", "* deck\n", "deck", "done_marker", niceness=niceness)
+    logged = int((tmp_path / "run" / "deck.log").read_text().split()[1])
+    assert logged == os.nice(0) + niceness
