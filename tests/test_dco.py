@@ -40,8 +40,10 @@ def write_record(path, columns, rows=None):
 
 def fake_ngspice(monkeypatch, write):
     """Stand in for ngspice: write(folder) leaves the record, if any."""
-    def run(folder, deck, name, done):
+    def run(folder, deck, name, done, niceness=0):
         assert "@" not in deck
+        # the table's runs yield to the lock bench's
+        assert niceness > 0
         write(folder)
         return 5.0
     monkeypatch.setattr(blocks, "ngspice", run)
