@@ -15,7 +15,7 @@ from echlock import blocks, tuning  # noqa: E402
 
 SEEDS = range(1, 9)
 SIGMA_V = 0.025
-JOBS = 6                # ngspice processes at once, over every seed
+JOBS = 8                # ngspice processes at once, over every seed: the whole machine once the lock runs end
 PARTS = 3               # runs a seed, so that the runs of all seeds fill whole waves
 
 # A positive delvtrand raises the drain current of either device type, so it lowers

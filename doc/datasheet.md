@@ -198,7 +198,7 @@ The 0.3 fF figures come from `signoff sim --at cwire=0.3e-15` runs of the same b
 
 ## Crossings
 
-Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`): ss at -40 C, ff at 0.665 V and 125 C, and each transistor corner with the passives moved the other way. Every block worked at every crossing where its bench ran through, and the DCO held its range and band overlap rows there. The dco bench at ss with the passives at 0.8 did not run through (its record reader rejected a record whose time steps had shrunk below the print resolution), so that case is listed as open. The figures are in the design notes.
+Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`): ss at -40 C, ff at 0.665 V and 125 C, and each transistor corner with the passives moved the other way. Every block worked at every crossing, and the DCO held its range and band overlap rows there (29.0 % least overlap at ss with the passives at 0.8, the lowest of the four). The figures are in the design notes.
 
 ## Plots
 
@@ -206,7 +206,7 @@ DCO tuning at tt, ss and ff (dco bench, transistors, from the whole signoff run)
 
 ![DCO tuning at tt, ss and ff](img/dco_tuning.png)
 
-Lock transient at tt, transistors against the model's replay of the same start (lock bench, from the whole signoff run):
+Lock transient at tt: the settling run (behavioural DCO and counter, transistor sampler and output buffer, logic co-simulated) against the model's replay of the same start, and the run in lock on transistors drawn against the settling run's last cycles (lock bench, from the whole signoff run):
 
 ![Lock transient at tt](img/lock_tt.png)
 

@@ -229,3 +229,12 @@ First runs of the split bench (`signoff sim signoff/echlock.toml lock --corner X
 
 The first run at tt used a ten-cycle window that began at cycle 3, before the logic's first update, and failed on w (still 0 there) and on one update of F that had not happened yet. The window now starts after the first update, and the bench refuses a window that does not.
 
+## Deterministic jitter at ss
+
+- **The row is missed at ss in the whole signoff run at f9ab34b.** With the new DCO fit the ss preset needed one start-up run (band 116, code 39.62), the settling run locked with F at 39.70 on average over its hold window, and the run in lock on transistors from there gave 10.18 ps against the row's 10 ps (phase span 0.046 UI at the reference edges, -61.6 dBc spur). The settling run itself (behavioural DCO and counter) gave 10.28 ps, so the figure is the loop's and not the start of the run in lock. The same run gave 8.17 ps at tt (F 22.98) and 5.70 ps at ff (F 29.26). Earlier runs at ss held 6.79 ps (whole transistor loop at b6f244e, band 116, code 39.61) and 6.82 ps (run in lock from F 39.52, first split bench). The limit cycle therefore moves with the lock code by far more than the fine slope explains, and the row was met before at codes where it happened to be small. The model's sweep over eighths of code 39 at ss gives 3.5 to 7.9 ps at K_P 192 on the same block parameters, so it reads low by about 2 ps against the transistors at the worst code.
+- **Attempt 1, K_P 128 (K_I 16), lock bench at ss.** The run in lock gave 7.05 ps from F 39.54, but the settling run's decisions ran longer than 8 cycles alike and its own jitter was 11.38 ps, so the loop did not hold lock by the bench's rule. In the model K_P 128 cuts the worst over eighths of code 39 to 5.6 ps, but the relock at ss rises to 481 cycles (12 cases, against 352 at K_P 192).
+- **Attempt 2, K_P 160 (K_I 16).** 6.82 ps in lock from F 39.66, 7.21 ps in the settling run, locked. The model gives 7.9 ps at the worst eighth, as at K_P 192.
+- **Attempt 3, K_I 8 (K_P 192).** 6.90 ps in lock from F 39.58, 7.24 ps in the settling run, settled in 29 cycles, locked.
+
+Each attempt ran the lock bench at ss (`signoff sim ... lock --corner ss`, transistors for the run in lock) with only the gains changed, and each locked at a slightly different F, 0.03 to 0.16 of a code from the failing run's. None of them shows that the row holds over the lock codes, so the gains stay at K_P 192 and K_I 16 and the row stands open at ss with its best figure. A sweep of the run in lock over the fraction of F at ss, and a second-order delta-sigma on F's fraction, which moves the fraction's pattern away from the loop's own limit cycle, are the next steps.
+
