@@ -181,10 +181,13 @@ Review of the revised plan
        lock bench runs at the steepest held code at each corner and prints the model's
        deterministic jitter across the fine range beside its transistor figure
        (``dj_model_*``), and the model bench prints ``dj_pp_ps_model`` over codes 8 to 56.
-       In the whole signoff run at commit b6f244e the ratio is 1.01 to 1.06 and the
-       transistor deterministic jitter 7.74 (tt), 6.79 (ss) and 6.71 ps (ff). The model's
-       sweep over integer codes is not a worst case, because its jitter moves with the
-       lock code's fraction (design notes).
+       In the whole signoff run at commit 1556b32 the ratio is 1.01 to 1.05, and the
+       deterministic jitter of the run in lock on transistors is 8.17 (tt), 10.18 (ss) and
+       5.70 ps (ff), so the row is missed at ss (lock code 39.70 in band 116) and stands in
+       the pending list with three attempts. Earlier ss runs at codes 39.52 to 39.66 gave
+       6.8 to 7.1 ps, so the limit cycle moves with the lock code more than with the
+       slope. The model's sweep over integer codes is not a worst case for the same
+       reason (design notes).
    * - R11
      - Slow drift at ss, N = 18: a band step from the chord between codes 16 and 48 lands
        12 to 15 MHz off and lock drops; saturation also fired in steady lock above code 62.

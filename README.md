@@ -52,28 +52,28 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (commit b6f244e), from the bench named in each row. Circuit figures come from transistor-level schematics (no layout is drawn on this kit), and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. The datasheet gives the other figures, the margins with doubled wire loads and the plots.
+These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (commit 1556b32), from the bench named in each row. Circuit figures come from transistor-level schematics (no layout is drawn on this kit), and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
 | lowest frequency of the slowest band (GHz) | at most 2.9 | 1.808 | 1.257 | 2.506 | dco | transistors |
-| highest frequency of the fastest band (GHz) | at least 4.6 | 8.127 | 5.748 | 11.333 | dco | transistors |
-| least overlap of adjacent bands (%) | at least 10 | 44.1 | 29.1 | 56.0 | dco | transistors |
-| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 17.1 | | | mismatch | transistors |
-| lock from a preset phase error | locked | locked | locked | locked | lock | transistors |
-| deterministic jitter in lock (ps p-p) | at most 10 | 7.74 | 6.79 | 6.71 | lock | transistors |
-| reference spur in lock (dBc) | at most -35 | -70.7 | -69.5 | -64.8 | lock | transistors |
-| model against transistors, phase step (%) | at most 20 | 1.61 | 6.83 | 2.96 | lock | both |
-| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss | 2.15 | 2.58 | 1.84 | model | model |
-| relock after a 3-UI jump (cycles) | at most 500 | 342 | 358 | 302 | model | model |
+| highest frequency of the fastest band (GHz) | at least 4.6 | 8.127 | 5.748 | 11.335 | dco | transistors |
+| least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
+| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.2 |  |  | mismatch | transistors |
+| lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
+| deterministic jitter in lock (ps p-p) | at most 10 | 8.17 | 10.18 | 5.70 | lock | transistors, run in lock |
+| reference spur in lock (dBc) | at most -35 | -71.5 | -61.6 | -66.9 | lock | transistors, run in lock |
+| model against the settling run, phase step (%) | at most 20 | 0.99 | 0.70 | 1.00 | lock | model and settling run |
+| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.12 | 2.70 | 1.89 | model | model |
+| relock after a 3-UI jump (cycles) | at most 500 | 358 | 354 | 342 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
-| total loop gain through the handover (% off) | at most 20 | 1.63 | 1.70 | 1.66 | model | model |
-| cold start, search and lock (cycles) | at most 2000 | 1294 | 1252 | 1258 | model | model |
-| closed-loop bandwidth (MHz) | at most 25 | 53.7 | 53.1 | 55.8 | model | model |
-| logic bench failures | 0 | 0 | | | logic | RTL |
-| unknown outputs after reset | 0 | 0 | | | logic | RTL |
+| total loop gain through the handover (% off) | at most 20 | 1.64 | 1.61 | 1.73 | model | model |
+| cold start, search and lock (cycles) | at most 2000 | 1260 | 1335 | 1278 | model | model |
+| closed-loop bandwidth (MHz) | at most 25 | 53.6 | 52.1 | 55.0 | model | model |
+| logic bench failures | 0 | 0 |  |  | logic | RTL |
+| unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
 
-The bandwidth row is missed at every corner and stands in `signoff/pending` with its attempts in the design notes. Power and the logic's flow are not built yet.
+The bandwidth row is missed at every corner, and the deterministic jitter at ss (10.18 ps against 10, where earlier runs at neighbouring lock codes held 6.8 to 7.1 ps). Both stand in `signoff/pending` with their attempts in the design notes. Power and the logic's flow are not built yet.
 
 ## Benches
 
@@ -130,6 +130,6 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit b6f244e) met or listed every row, but ended SIGNOFF FAIL on one planted fault: the band-bank slip made the block bench stop at tt instead of moving the cold-start row, which signoff counts as not caught. The block bench was changed so that the model shows such a gap in its rows. Under the fault the model bench then gave 4000 cold-start cycles at tt, ss and ff with no error (`signoff run --only faults`, whose clean lock runs had not finished when this was written), and the whole run has not been repeated on that change. That run took 4538 s for the rows and 1200 s for the faults on this machine, over the 60 minutes that CI must stay within, and the design notes give the cuts planned.
+The last whole run of `.ci/run` on a clean clone (commit 1556b32) ended SIGNOFF OPEN: everything that failed is on the pending list (bandwidth, the deterministic jitter at ss, power and the flow rows), and the four planted faults were caught. It took 3379 s on this machine (2443 s for the rows and 791 s for the faults, the rest for the build and the tests), within the 60 minutes that CI must stay within but well over the 30 it aims at. The design notes say where the time goes.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.

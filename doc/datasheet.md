@@ -92,57 +92,63 @@ An access is captured on pclk with pready low and completes in 5 pclk cycles at 
 
 ## Performance
 
-Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (commit b6f244e, run on 20 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. The lock runs are noiseless, so their jitter is deterministic jitter only, and every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
+Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (commit 1556b32, run on 21 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, and then runs 37 reference cycles of the whole loop on transistors alone from that lock state, as the specification allows where the whole loop on transistors would take over 30 minutes a corner; the jitter and spur rows come from the run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
 
 Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.665 V, 125 C, passives +20 %), ff (fast, 0.735 V, -40 C, passives -20 %).
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
 | lowest frequency of the slowest band (GHz) | at most 2.9 | 1.808 | 1.257 | 2.506 | dco | transistors |
-| highest frequency of the fastest band (GHz) | at least 4.6 | 8.127 | 5.748 | 11.333 | dco | transistors |
-| least overlap of adjacent bands (%) | at least 10 | 44.1 | 29.1 | 56.0 | dco | transistors |
-| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 17.1 | | | mismatch | transistors |
-| lock from a preset phase error | locked | locked | locked | locked | lock | transistors |
-| deterministic jitter in lock (ps p-p) | at most 10 | 7.74 | 6.79 | 6.71 | lock | transistors |
-| reference spur in lock (dBc) | at most -35 | -70.7 | -69.5 | -64.8 | lock | transistors |
-| model against transistors, phase step (%) | at most 20 | 1.61 | 6.83 | 2.96 | lock | both |
-| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.15 | 2.58 | 1.84 | model | model |
-| relock after a 3-UI jump (cycles) | at most 500 | 342 | 358 | 302 | model | model |
+| highest frequency of the fastest band (GHz) | at least 4.6 | 8.127 | 5.748 | 11.335 | dco | transistors |
+| least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
+| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.2 |  |  | mismatch | transistors |
+| lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
+| deterministic jitter in lock (ps p-p) | at most 10 | 8.17 | 10.18 | 5.70 | lock | transistors, run in lock |
+| reference spur in lock (dBc) | at most -35 | -71.5 | -61.6 | -66.9 | lock | transistors, run in lock |
+| model against the settling run, phase step (%) | at most 20 | 0.99 | 0.70 | 1.00 | lock | model and settling run |
+| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.12 | 2.70 | 1.89 | model | model |
+| relock after a 3-UI jump (cycles) | at most 500 | 358 | 354 | 342 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
-| total loop gain through the handover (% off) | at most 20 | 1.63 | 1.70 | 1.66 | model | model |
-| cold start, search and lock (cycles) | at most 2000 | 1294 | 1252 | 1258 | model | model |
-| closed-loop bandwidth (MHz) | at most 25 | 53.7 | 53.1 | 55.8 | model | model |
-| logic bench failures | 0 | 0 | | | logic | RTL |
-| unknown outputs after reset | 0 | 0 | | | logic | RTL |
+| total loop gain through the handover (% off) | at most 20 | 1.64 | 1.61 | 1.73 | model | model |
+| cold start, search and lock (cycles) | at most 2000 | 1260 | 1335 | 1278 | model | model |
+| closed-loop bandwidth (MHz) | at most 25 | 53.6 | 52.1 | 55.0 | model | model |
+| logic bench failures | 0 | 0 |  |  | logic | RTL |
+| unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
 | supply power in lock at N = 18 (mW) | at most 12 at tt | not built | | | power | transistors |
 | logic routed, slack at slow and fast corners | no violation, no negative slack | not built | | | flow | layout |
 
-The bandwidth row is missed at every corner. In lock the error at the sampler is mostly the limit cycle, so the bang-bang gain taken from it puts the linearised loop near its stability edge, with 6.0 to 7.5 dB of peaking. Four attempts at a lower K_P are recorded in the design notes, and the row stands open. Power and the logic's flow are not built yet.
+The bandwidth row is missed at every corner. In lock the error at the sampler is mostly the limit cycle, so the bang-bang gain taken from it puts the linearised loop near its stability edge, with 6.0 to 7.5 dB of peaking. Four attempts at a lower K_P are recorded in the design notes, and the row stands open. The deterministic jitter is missed at ss in this run, 10.18 ps against 10 at the lock code 39.70 of band 116, while earlier runs at ss at codes 39.52 to 39.66 gave 6.8 to 7.1 ps and the whole loop on transistors at code 39.61 gave 6.79 ps. The limit cycle moves with the lock code, three attempts with other gains are recorded in the design notes, and the row stands open. Power and the logic's flow are not built yet.
 
 | other figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| fine step at 4.5 GHz (MHz) | 2.06 | 2.30 | 1.86 | dco |
-| least fine span over a band step | 1.79 | 1.41 | 2.27 | dco |
-| fine slope ratio, codes 4 to 59, band 96 | 1.011 | 1.023 | 1.055 | dco |
+| fine step at 4.5 GHz (MHz) | 2.06 | 2.31 | 1.86 | dco |
+| least fine span over a band step | 1.79 | 1.41 | 2.28 | dco |
+| fine slope ratio, codes 4 to 59, band 96 | 1.014 | 1.023 | 1.048 | dco |
 | band steps that do not rise | 0 | 0 | 0 | dco |
 | lock preset band | 96 | 116 | 70 | lock |
-| lock preset fine code | 22.97 | 39.61 | 29.26 | lock |
-| fine slope at the preset (MHz a code) | 2.07 | 2.35 | 1.91 | lock |
-| start-up runs | 3 | 3 | 3 | lock |
-| initial phase error, DCO ahead (UI) | 0.325 | 0.315 | 0.306 | lock |
-| cycles to settle within 0.05 UI | 55 | 46 | 56 | lock |
-| CPU a reference cycle, whole loop (s) | 23.8 | 20.3 | 27.4 | lock |
-| model DJ at the lock run's preset, noiseless (ps) | 7.28 | 7.72 | 7.17 | lock |
-| model DJ, worst over the fine codes, noiseless (ps) | 5.86 | 6.73 | 5.30 | model |
-| DCO phase noise at 1 MHz, free running (dBc/Hz, estimate) | -85.9 | -84.2 | -88.9 | model |
-| rms error at the sampler in a noisy model lock (ps) | 2.02 | 2.33 | 1.75 | model |
-| phase noise at 1 MHz in lock, estimate: DCO (dBc/Hz) | -117.3 | -115.6 | -125.2 | model |
-| phase noise at 1 MHz in lock, estimate: bang-bang (dBc/Hz) | -113.6 | -112.0 | -112.4 | model |
+| lock preset fine code | 22.98 | 39.62 | 29.26 | lock |
+| fine slope at the preset (MHz a code) | 2.06 | 2.30 | 1.90 | lock |
+| start-up runs on transistors | 2 | 1 | 3 | lock |
+| initial phase error, negative with the DCO ahead (UI) | -0.328 | -0.317 | -0.306 | lock |
+| cycles to settle within 0.05 UI, settling run | 55 | 49 | 57 | lock |
+| deterministic jitter, settling run, behavioural DCO (ps) | 7.15 | 10.28 | 5.80 | lock |
+| reference spur, settling run, behavioural DCO (dBc) | -73.5 | -67.3 | -71.0 | lock |
+| F at the start of the run in lock (fine codes) | 22.92 | 39.70 | 29.24 | lock |
+| phase span over the run in lock's window (UI) | 0.0361 | 0.0458 | 0.0240 | lock |
+| updates of F against the sampler, run in lock | 0 | 0 | 0 | lock |
+| phase correction after a decision, run in lock (UI) | 0.0135 | 0.0160 | 0.0109 | lock |
+| CPU a reference cycle, run in lock on transistors (s) | 26.9 | 23.5 | 31.3 | lock |
+| model DJ at the lock run's preset, noiseless (ps) | 7.26 | 7.87 | 7.06 | lock |
+| model DJ, worst over the fine codes, noiseless (ps) | 5.87 | 6.75 | 5.27 | model |
+| DCO phase noise at 1 MHz, free running (dBc/Hz, estimate) | -86.0 | -83.8 | -87.6 | model |
+| rms error at the sampler in a noisy model lock (ps) | 2.00 | 2.36 | 1.78 | model |
+| phase noise at 1 MHz in lock, estimate: DCO (dBc/Hz) | -117.6 | -114.7 | -123.5 | model |
+| phase noise at 1 MHz in lock, estimate: bang-bang (dBc/Hz) | -113.8 | -111.5 | -112.2 | model |
 | phase noise at 1 MHz in lock, estimate: reference (dBc/Hz) | -128.2 | -128.2 | -124.8 | model |
 | phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -148.8 | -143.3 | -150.2 | model |
-| phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -160.3 | -158.7 | -159.1 | model |
+| phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -160.5 | -158.2 | -159.0 | model |
 
-The model's deterministic jitter is swept over integer lock codes, and it moves with the code's fraction by more than with the slope (3.3 to 7.4 ps over eighths of code 10 at tt, model on the cell before the fine bank's rework), so that sweep is not a worst case. The transistor runs above are the figures for the row.
+The model's deterministic jitter is swept over integer lock codes, and it moves with the code's fraction by more than with the slope (3.5 to 7.9 ps over eighths of code 39 at ss, model on the block parameters of this run), so that sweep is not a worst case, and at the worst code it reads about 2 ps below the transistors. The transistor runs above are the figures for the row.
 
 ## Layout stage: doubled wire loads
 

@@ -19,6 +19,8 @@ A maximum step of 8 ps was tried to halve the cost. The counter's dynamic nodes 
 
 The whole signoff run at commit b6f244e took 4538 s for the specification's rows, with the three lock benches, three dco benches (four workers each), the mismatch bench (32 runs) and the model benches side by side on eight cores, and beside them, at the lowest priority, the crossings and the study runs. The mismatch bench alone took 10,696 s of CPU and the dco bench about 1,300 s a corner. With the faults the run exceeds the 60 minutes that CI must stay within on this machine. The next changes must cut CPU: shorter band points in the dco and mismatch benches (a window of 1.7 periods holds two edges of one polarity), the lock bench measuring only the block figures that its presets and replay use, and a fault on the dco bench that fails early.
 
+The whole `.ci/run` at commit 1556b32 took 3379 s on a clean clone: 2.6 minutes for the build and the tests, 2443 s for the rows and 791 s for the faults. The cuts behind it are the lock bench in two runs (about 20 to 25 minutes a corner in place of 45, see below), the block bench's DCO fit without false gaps, the Gray-order dco and mismatch benches (25 to 29 % less simulated time) and the table runs at nice 10, so that the three lock benches keep their cores. An earlier run without the lower priority had 22 ngspice processes on the eight cores, and its lock benches' block fits took over 7 minutes in place of 2. The rows are now bound by CPU more than by the lock bench: about 300 minutes of CPU (the mismatch bench about 146, the three lock benches about 75, the three dco benches about 60, the model benches about 15) on eight cores. In the faults the varactor fault's dco runs at ff waited for those at tt and ss, with half the machine idle for about five minutes. The next cuts are a dco bench that splits its table over more runs when the machine is free, and the mismatch bench's time step or points, each checked against the present figures.
+
 ## Closed loop
 
 The loop was first closed on behavioural blocks (`benches/behavioural/`): a phase-integrator DCO with a 1.2 MHz fine step, XSPICE flops for the sampler and counter, and the real RTL in d_cosim. From 0.35 UI in the phase loop it locked in 93 cycles with 4.9 ps of deterministic jitter, and from the frequency loop with the DCO 20 codes off it locked in 266 cycles while w climbed to 16 (behavioural run, noiseless, 0.33 to 0.43 s of CPU a reference cycle). The transistor blocks then went into the loop together rather than one at a time, because each transistor run costs about half an hour and every block had passed its own bench at the three corners first.
