@@ -19,7 +19,7 @@ A maximum step of 8 ps was tried to halve the cost. The counter's dynamic nodes 
 
 The whole signoff run at commit b6f244e took 4538 s for the specification's rows, with the three lock benches, three dco benches (four workers each), the mismatch bench (32 runs) and the model benches side by side on eight cores, and beside them, at the lowest priority, the crossings and the study runs. The mismatch bench alone took 10,696 s of CPU and the dco bench about 1,300 s a corner. With the faults the run exceeds the 60 minutes that CI must stay within on this machine. The next changes must cut CPU: shorter band points in the dco and mismatch benches (a window of 1.7 periods holds two edges of one polarity), the lock bench measuring only the block figures that its presets and replay use, and a fault on the dco bench that fails early.
 
-The whole `.ci/run` at commit 1556b32 took 3379 s on a clean clone: 2.6 minutes for the build and the tests, 2443 s for the rows and 791 s for the faults. The cuts behind it are the lock bench in two runs (about 20 to 25 minutes a corner in place of 45, see below), the block bench's DCO fit without false gaps, the Gray-order dco and mismatch benches (25 to 29 % less simulated time) and the table runs at nice 10, so that the three lock benches keep their cores. An earlier run without the lower priority had 22 ngspice processes on the eight cores, and its lock benches' block fits took over 7 minutes in place of 2. The rows are now bound by CPU more than by the lock bench: about 300 minutes of CPU (the mismatch bench about 146, the three lock benches about 75, the three dco benches about 60, the model benches about 15) on eight cores. In the faults the varactor fault's dco runs at ff waited for those at tt and ss, with half the machine idle for about five minutes. The next cuts are a dco bench that splits its table over more runs when the machine is free, and the mismatch bench's time step or points, each checked against the present figures.
+The whole `.ci/run` at commit 1556b32 took 3379 s on a clean clone: 2.6 minutes for the build and the tests, 2443 s for the rows and 791 s for the faults. The cuts behind it are the lock bench in two runs (24 to 31 minutes a corner in that run with its block benches, in place of about 45 for the whole transistor run, see below), the block bench's DCO fit without false gaps, the Gray-order dco and mismatch benches (25 to 29 % less simulated time) and the table runs at nice 10, so that the three lock benches keep their cores. An earlier run without the lower priority had 22 ngspice processes on the eight cores, and its lock benches' block fits took over 7 minutes in place of 2. The rows are now bound by CPU more than by the lock bench: about 300 minutes of CPU (in that run the mismatch bench 151, the three lock benches about 75 with their block benches, the three dco benches 65, the model benches about 15) on eight cores. In the faults the varactor fault's dco runs at ff waited for those at tt and ss, with half the machine idle for about five minutes. The next cuts are a dco bench that splits its table over more runs when the machine is free, and the mismatch bench's time step or points, each checked against the present figures.
 
 ## Closed loop
 
