@@ -117,7 +117,7 @@ The counter bench picks its highest check from the supply, so at 0.665 V the fas
 
 The layout stage on this kit is a study with the wire load on every local net doubled to 0.3 fF (`make wire-loads`, `signoff sim --at cwire=0.3e-15`, transistors and the model on block-bench parameters from the same setting). The baseline is the whole signoff run at commit b6f244e. The datasheet has the table of every row's margin.
 
-- **Band overlap is lost at ss.** The dco bench at ss with 0.3 fF gives a least overlap of 9.97 % against the row's 10 %, with every band in order and a fine span over a band step of 1.11 (dco bench run at 0.3 fF, transistors). At 0.15 fF it is 29.1 %. tt keeps 30.8 % and ff 46.8 %. Raising the varactors' size widens the fine span but also the fine step, which sets the limit cycle.
+- **Band overlap at ss with doubled wire loads.** On the Gray-order dco bench (commit 1556b32) the dco bench at ss with 0.3 fF gives 10.37 %, so the row holds by 0.37 points there; the first study's 9.97 % below was read on the binary-order bench, whose settling error at the carries moved it. The first study: the dco bench at ss with 0.3 fF gave a least overlap of 9.97 % against the row's 10 %, with every band in order and a fine span over a band step of 1.11 (dco bench run at 0.3 fF, transistors). At 0.15 fF it is 29.1 %. tt keeps 30.8 % and ff 46.8 %. Raising the varactors' size widens the fine span but also the fine step, which sets the limit cycle.
 - **The model's cold start misses at tt and ss.** With the block-bench parameters at 0.3 fF, one cold-start case at tt and one at ss do not lock within the model's 4000 cycles, while ff holds at 1278 cycles. The cause is the block bench's DCO fit, not the DCO. The fit's period model puts false gaps at the carries of bit 3 and above (overlaps of -18 to -129 % at tt and -22 to -214 % at ss), where the dco bench at the same setting finds 31 to 45 % (tt) and 10 to 32 % (ss) at the same carries, with every band in order (blocks.json of the model runs against the dco bench's tables at 0.3 fF). The fit takes the low bits' weights from steps on top of band 96 alone, and on the unit-cell bank those weights no longer add up across the range. The fit must measure the bits' weights at more than one band before the model can stand for the wire-load study.
 - **Rerun on the new fit and the two-run lock bench.** With the DCO fit of "Block benches for the model" and the lock bench of "Lock bench in two runs", every row except bandwidth holds at 0.3 fF at every corner (model and lock benches with `--at cwire=0.3e-15`, `make wire-loads`). The cold start is 1278 / 1313 / 1295 cycles at tt / ss / ff, the lock benches lock at all three corners with 7.12 / 7.97 / 6.66 ps of deterministic jitter, and the model agreement is 0.63 / 0.57 / 12.91 %. The datasheet has the whole table. The entries below record the first study.
 - **The lock bench stops in its preset search at ff.** After the first start-up run (band 80, code 9, 4.5228 GHz) the fit's period model, moved by that run, put no band within codes 4 to 59 of 4.5 GHz, because the fit misses by up to 76 MHz there and shows a false gap between bands 79 and 80. The bench should fall back to measuring the neighbouring band rather than stop. This is a listed miss of the study, not a row of the signoff run.
