@@ -152,55 +152,56 @@ The model's deterministic jitter is swept over integer lock codes, and it moves 
 
 ## Layout stage: doubled wire loads
 
-No analog block is drawn on this kit, so the layout stage is a study with the wire load on every local net doubled to 0.3 fF (`make wire-loads`). The table gives each row's figure and its margin to the limit (in the row's unit, positive when met) at 0.15 fF, from the whole signoff run above, and at 0.3 fF.
+No analog block is drawn on this kit, so the layout stage is a study with the wire load on every local net doubled to 0.3 fF (`make wire-loads`). The table gives each row's figure and its margin to the limit (in the row's unit, positive when met) at 0.15 fF, from the whole signoff run above (commit 1556b32), and at 0.3 fF from `signoff sim --at cwire=0.3e-15` runs of the same benches on 21 December 2026 (lock and model benches at commit 6f8f839, dco and mismatch benches at 1556b32; up to 1556b32 the code behind the lock and model benches changed only in letting a period window count with two edges of one polarity, which the block bench's two-period windows do not use, and in the dco table runs' priority).
 
 | row | corner | limit | 0.15 fF | margin | 0.3 fF | margin |
 |---|---|---|---|---|---|---|
-| lock | tt | at least 1 | 1 | 0 | not finished |  |
-| lock | ss | at least 1 | 1 | 0 | not finished |  |
-| lock | ff | at least 1 | 1 | 0 | bench stopped |  |
+| lock_typical | tt | at least 1 | 1 | 0 | 1 | 0 |
+| lock | tt | at least 1 | 1 | 0 | 1 | 0 |
+| lock | ss | at least 1 | 1 | 0 | 1 | 0 |
+| lock | ff | at least 1 | 1 | 0 | 1 | 0 |
 | range_low | tt | at most 2.9 GHz | 1.808 | 1.092 | 1.532 | 1.368 |
 | range_low | ss | at most 2.9 GHz | 1.257 | 1.643 | 1.05 | 1.85 |
 | range_low | ff | at most 2.9 GHz | 2.506 | 0.3941 | 2.161 | 0.7389 |
 | range_high | tt | at least 4.6 GHz | 8.127 | 3.527 | 8.068 | 3.468 |
 | range_high | ss | at least 4.6 GHz | 5.748 | 1.148 | 5.704 | 1.104 |
-| range_high | ff | at least 4.6 GHz | 11.33 | 6.733 | 11.26 | 6.66 |
-| band_overlap | tt | at least 10 % | 44.13 | 34.13 | 30.8 | 20.8 |
-| band_overlap | ss | at least 10 % | 29.06 | 19.06 | 9.972 | -0.028 |
-| band_overlap | ff | at least 10 % | 56.04 | 46.04 | 46.81 | 36.81 |
-| band_overlap_mismatch | tt | at least 10 % | 17.08 | 7.079 | not finished |  |
-| ref_spur | tt | at most -35 dBc | -70.68 | 35.68 | not finished |  |
-| ref_spur | ss | at most -35 dBc | -69.46 | 34.46 | not finished |  |
-| ref_spur | ff | at most -35 dBc | -64.76 | 29.76 | bench stopped |  |
-| dj_limit_cycle | tt | at most 10 ps | 7.737 | 2.263 | not finished |  |
-| dj_limit_cycle | ss | at most 10 ps | 6.793 | 3.207 | not finished |  |
-| dj_limit_cycle | ff | at most 10 ps | 6.713 | 3.287 | bench stopped |  |
-| jitter_integrated | ss | at most 5 ps | 2.582 | 2.418 | 2.636 | 2.364 |
-| jitter_integrated_stretch (stretch) | ss | at most 3.5 ps | 2.582 | 0.918 | 2.636 | 0.864 |
-| relock | tt | at most 500 cycles | 342 | 158 | 355 | 145 |
-| relock | ss | at most 500 cycles | 358 | 142 | 348 | 152 |
-| relock | ff | at most 500 cycles | 302 | 198 | 312 | 188 |
+| range_high | ff | at least 4.6 GHz | 11.34 | 6.735 | 11.26 | 6.66 |
+| band_overlap | tt | at least 10 % | 44.01 | 34.01 | 30.88 | 20.88 |
+| band_overlap | ss | at least 10 % | 29.07 | 19.07 | 10.37 | 0.3667 |
+| band_overlap | ff | at least 10 % | 56.1 | 46.1 | 46.76 | 36.76 |
+| band_overlap_mismatch | tt | at least 10 % | 23.25 | 13.25 | 5.703 | -4.297 |
+| ref_spur | tt | at most -35 dBc | -71.49 | 36.49 | -72.05 | 37.05 |
+| ref_spur | ss | at most -35 dBc | -61.59 | 26.59 | -76.94 | 41.94 |
+| ref_spur | ff | at most -35 dBc | -66.91 | 31.91 | -63.22 | 28.22 |
+| dj_limit_cycle | tt | at most 10 ps | 8.167 | 1.833 | 7.119 | 2.881 |
+| dj_limit_cycle | ss | at most 10 ps | 10.18 | -0.176 | 7.972 | 2.028 |
+| dj_limit_cycle | ff | at most 10 ps | 5.701 | 4.299 | 6.66 | 3.34 |
+| jitter_integrated | ss | at most 5 ps | 2.701 | 2.299 | 2.752 | 2.248 |
+| jitter_integrated_stretch (stretch) | ss | at most 3.5 ps | 2.701 | 0.799 | 2.752 | 0.748 |
+| relock | tt | at most 500 cycles | 358 | 142 | 358 | 142 |
+| relock | ss | at most 500 cycles | 354 | 146 | 364 | 136 |
+| relock | ff | at most 500 cycles | 342 | 158 | 342 | 158 |
 | relock_handover | tt | at least 2 | 2 | 0 | 2 | 0 |
 | relock_handover | ss | at least 2 | 2 | 0 | 2 | 0 |
 | relock_handover | ff | at least 2 | 2 | 0 | 2 | 0 |
-| loop_gain | tt | at most 20 % | 1.63 | 18.37 | 1.79 | 18.21 |
-| loop_gain | ss | at most 20 % | 1.7 | 18.3 | 1.67 | 18.33 |
-| loop_gain | ff | at most 20 % | 1.66 | 18.34 | 1.62 | 18.38 |
-| cold_start | tt | at most 2000 cycles | 1294 | 706 | 4000 | -2000 |
-| cold_start | ss | at most 2000 cycles | 1252 | 748 | 4000 | -2000 |
-| cold_start | ff | at most 2000 cycles | 1258 | 742 | 1278 | 722 |
-| bandwidth | tt | at most 25 MHz | 53.73 | -28.73 | 53.82 | -28.82 |
-| bandwidth | ss | at most 25 MHz | 53.12 | -28.12 | 53.28 | -28.28 |
-| bandwidth | ff | at most 25 MHz | 55.84 | -30.84 | 55.85 | -30.85 |
-| model_agreement | tt | at most 20 % | 1.61 | 18.39 | not finished |  |
-| model_agreement | ss | at most 20 % | 6.83 | 13.17 | not finished |  |
-| model_agreement | ff | at most 20 % | 2.96 | 17.04 | bench stopped |  |
+| loop_gain | tt | at most 20 % | 1.64 | 18.36 | 1.68 | 18.32 |
+| loop_gain | ss | at most 20 % | 1.61 | 18.39 | 1.61 | 18.39 |
+| loop_gain | ff | at most 20 % | 1.73 | 18.27 | 1.59 | 18.41 |
+| cold_start | tt | at most 2000 cycles | 1260 | 740 | 1278 | 722 |
+| cold_start | ss | at most 2000 cycles | 1335 | 665 | 1313 | 687 |
+| cold_start | ff | at most 2000 cycles | 1278 | 722 | 1295 | 705 |
+| bandwidth | tt | at most 25 MHz | 53.62 | -28.62 | 53.62 | -28.62 |
+| bandwidth | ss | at most 25 MHz | 52.15 | -27.15 | 52.18 | -27.18 |
+| bandwidth | ff | at most 25 MHz | 55.03 | -30.03 | 54.57 | -29.57 |
+| model_agreement | tt | at most 20 % | 0.99 | 19.01 | 0.63 | 19.37 |
+| model_agreement | ss | at most 20 % | 0.7 | 19.3 | 0.57 | 19.43 |
+| model_agreement | ff | at most 20 % | 1 | 19 | 12.91 | 7.09 |
 
-The 0.3 fF figures come from `signoff sim --at cwire=0.3e-15` runs of the same benches (transistors for dco, mismatch and lock, the model on block-bench parameters at 0.3 fF for the model rows). What the doubled wire loads change:
-- The DCO keeps its range and its band order at every corner, but the least band overlap at ss falls to 9.97 %, just under the row's 10 %, at the bottom of the range (band 0 near 1.05 GHz).
-- The model's cold start misses at tt and ss. The dco bench finds every band in order there, with 31 to 45 % (tt) and 10 to 32 % (ss) overlap at the carries, while the block bench's DCO fit behind the model puts false gaps at those carries, so this miss belongs to the model's fit and not to the DCO (design notes, Doubled wire loads).
-- The lock bench at ff stopped in its preset search, where the same fit showed a false gap between bands 79 and 80. The lock runs at tt and ss and the mismatch run were started beside the whole signoff run at the lowest priority and did not finish. These rows are not shown with doubled wire loads yet.
-
+The 0.3 fF figures are transistor runs for dco, mismatch and lock, and the model on block-bench parameters at 0.3 fF for the model rows. What the doubled wire loads change:
+- The DCO keeps its range and its band order at every corner. The least band overlap at ss falls from 29.1 to 10.4 %, at the bottom of the range (band 0 near 1.05 GHz), so the row keeps only 0.4 points of margin there.
+- The lock bench locks at every corner, and the deterministic jitter stays at 6.7 to 8.0 ps. The model agreement at ff moves to 12.9 %.
+- The model's rows hold as at 0.15 fF, with cold start at 1278 to 1313 cycles, and the bandwidth stays missed.
+- The least band overlap under mismatch falls from 23.2 to 5.7 % (seed 3, bands 63/64), under the row's 10 % (mismatch bench at 0.3 fF, transistors). The worst seed and bands are the same as at 0.15 fF, the major carry, so that carry is where a drawn layout must keep its wire loads near the estimate. The cause has not been analysed further.
 
 ## Crossings
 

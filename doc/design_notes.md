@@ -122,7 +122,7 @@ The layout stage on this kit is a study with the wire load on every local net do
 - **Rerun on the new fit and the two-run lock bench.** With the DCO fit of "Block benches for the model" and the lock bench of "Lock bench in two runs", every row except bandwidth holds at 0.3 fF at every corner (model and lock benches with `--at cwire=0.3e-15`, `make wire-loads`). The cold start is 1278 / 1313 / 1295 cycles at tt / ss / ff, the lock benches lock at all three corners with 7.12 / 7.97 / 6.66 ps of deterministic jitter, and the model agreement is 0.63 / 0.57 / 12.91 %. The datasheet has the whole table. The entries below record the first study.
 - **The lock bench stops in its preset search at ff.** After the first start-up run (band 80, code 9, 4.5228 GHz) the fit's period model, moved by that run, put no band within codes 4 to 59 of 4.5 GHz, because the fit misses by up to 76 MHz there and shows a false gap between bands 79 and 80. The bench should fall back to measuring the neighbouring band rather than stop. This is a listed miss of the study, not a row of the signoff run.
 - **The lock runs at tt and ss were not finished.** They ran at the lowest priority beside the whole signoff run and reached their 90-minute time-out at cycle 43 (tt) and 49 (ss) of 104, after their start-up runs had found band 101, code 31.25 (tt) and band 118, code 39.92 (ss). The lock rows with doubled wire loads are therefore not shown yet, and the study must be run again on a free machine.
-- **Mismatch with doubled wire loads** ran at the lowest priority as well; its figure is in the datasheet where it finished in time, and otherwise marked as not run.
+- **Mismatch with doubled wire loads** ran at the lowest priority as well and did not finish in the first study. On the Gray-order bench (commit 1556b32) it gives 5.70 % (seed 3, bands 63/64) against the row's 10 %, where 0.15 fF gives 23.2 %, so the row's margin is lost with doubled wire loads at the major carry (mismatch bench at 0.3 fF, transistors). It is a figure of the study, not of the signoff run, and its cause has not been analysed yet.
 
 ## Faults on the reworked cell
 
