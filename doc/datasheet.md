@@ -198,7 +198,7 @@ No analog block is drawn on this kit, so the layout stage is a study with the wi
 | model_agreement | ff | at most 20 % | 1 | 19 | 12.91 | 7.09 |
 
 The 0.3 fF figures are transistor runs for dco, mismatch and lock, and the model on block-bench parameters at 0.3 fF for the model rows. What the doubled wire loads change:
-- The DCO keeps its range and its band order at every corner. The least band overlap at ss falls from 29.1 to 10.4 %, at the bottom of the range (band 0 near 1.05 GHz), so the row keeps only 0.4 points of margin there.
+- The DCO keeps its range and its band order at every corner. The least band overlap at ss falls from 29.1 to 10.4 %, at the bottom of the range (bands 1 and 2, near 1.05 GHz), so the row keeps only 0.4 points of margin there.
 - The lock bench locks at every corner, and the deterministic jitter stays at 6.7 to 8.0 ps. The model agreement at ff moves to 12.9 %.
 - The model's rows hold as at 0.15 fF, with cold start at 1278 to 1313 cycles, and the bandwidth stays missed.
 - The least band overlap under mismatch falls from 23.2 to 5.7 % (seed 3, bands 63/64), under the row's 10 % (mismatch bench at 0.3 fF, transistors). The worst seed and bands are the same as at 0.15 fF, the major carry, so that carry is where a drawn layout must keep its wire loads near the estimate. The cause has not been analysed further.
