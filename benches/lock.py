@@ -265,6 +265,11 @@ def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, step=MA
     return out_edges, ref_edges, early, seconds
 
 
+def write_phase(path, phase, first=0):
+    """Output phase at each reference edge, one line a cycle from cycle first."""
+    np.savetxt(path, np.column_stack([np.arange(len(phase)) + first, phase]), header="cycle phase_ui", fmt=["%d", "%.6f"])
+
+
 def finished(table, t_stop):
     """ngspice can print its closing lines after a run that stopped early."""
     if table["time"][-1] < t_stop - 1e-12:
@@ -347,8 +352,7 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
                                                        cycles, analog=analog)
     figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=hold_cycles)
     phase = np.array(figures["phase"])
-    np.savetxt(settle_folder / "phase.txt", np.column_stack([np.arange(phase.size), phase]),
-               header="cycle phase_ui", fmt=["%d", "%.6f"])
+    write_phase(settle_folder / "phase.txt", phase)
     failed = list(figures["failed"])
     if abs(figures["initial_phase_error_ui"]) < 0.25:
         failed.append("initial phase error under a quarter output period")
@@ -383,8 +387,7 @@ def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cy
     }
     replayed = np.asarray(replay(parameters, start_state), dtype=float)
     if replayed.ndim == 1:
-        np.savetxt(settle_folder / "replay.txt", np.column_stack([np.arange(replayed.size) + RESET_EDGES, replayed]),
-                   header="cycle phase_ui", fmt=["%d", "%.6f"])
+        write_phase(settle_folder / "replay.txt", replayed, first=RESET_EDGES)
     settle = max(figures["settle_cycles"] - RESET_EDGES, 1)
     step_error = lock.step_error_pct(measured, replayed, settle, hold_cycles)
 
@@ -471,8 +474,7 @@ def locked_run(folder, header, netlist, vdd, band, fine, t_ref):
                                                        LOCKED_CYCLES)
     figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=LOCKED_HOLD)
     phase = np.array(figures["phase"])
-    np.savetxt(Path(folder) / "phase.txt", np.column_stack([np.arange(phase.size), phase]),
-               header="cycle phase_ui", fmt=["%d", "%.6f"])
+    write_phase(Path(folder) / "phase.txt", phase)
     failed = list(figures["failed"])
     used = figures["cycles"]
     first = used - LOCKED_HOLD

@@ -788,3 +788,10 @@ def test_behavioural_dco_rejects_a_bad_curve(tmp_path, periods):
 
     with pytest.raises(bench.RunFailed):
         bench.settle_analog(tmp_path, periods, 0.7)
+
+
+def test_phase_record_reads_back(tmp_path):
+    from benches import lock as bench
+
+    bench.write_phase(tmp_path / "replay.txt", np.array([0.25, -0.125]), first=2)
+    assert np.loadtxt(tmp_path / "replay.txt").tolist() == [[2, 0.25], [3, -0.125]]
