@@ -20,6 +20,7 @@ TOP_NEAR = 61 * 256
 BOTTOM_NEAR = 2 * 256
 REACH_TOP = 56 * 256
 LOCK_CYCLES = 64
+PAIR_CYCLES = 64
 HISTORY_TOP = 1 << 63
 HISTORY_MASK = (1 << 64) - 1
 
@@ -36,6 +37,7 @@ class Outputs(NamedTuple):
     band_steps: int
     slip_count: int
     state: str
+    pair: int           # 0 acquisition gains (GAIN), 1 lock gains (GAIN_LOCK)
 
 
 def f_word(value):
@@ -63,9 +65,11 @@ class LogicTwin:
     in 2^-14 of a fine code, K_P and K_I in 1/256 of a code, w in sixteenths.
 
     The keyword arguments are the register fields as the core sees them
-    (CTRL, GAIN, HANDOVER, BAND and FINE), and can be changed between steps as
-    attributes. ``band_reset`` and ``fine_reset`` are the top's BAND_RESET and
-    FINE_RESET parameters, which set the codes in reset; they default to the
+    (CTRL, GAIN, GAIN_LOCK, HANDOVER, BAND and FINE), and can be changed
+    between steps as attributes. ``pair`` tells which gains the next update
+    uses: 0 for GAIN (k_p, k_i), 1 for GAIN_LOCK (k_p_lock, k_i_lock).
+    ``band_reset`` and ``fine_reset`` are the top's BAND_RESET and FINE_RESET
+    parameters, which set the codes in reset; they default to the
     register values. ``enable_wait`` is the top's ENABLE_WAIT parameter.
 
     Pin timing, as the RTL samples it:
@@ -95,12 +99,14 @@ class LogicTwin:
 
     def __init__(self, ratio=18, k_p=192, k_i=16, m=8, threshold=6, w_start=0,
                  band_override=64, fine_override=0x2000, mode=0, enable=0,
-                 enable_wait=16, band_reset=None, fine_reset=None):
+                 enable_wait=16, band_reset=None, fine_reset=None, k_p_lock=64, k_i_lock=2):
         self.enable = enable
         self.mode = mode
         self.ratio = ratio
         self.k_p = k_p
         self.k_i = k_i
+        self.k_p_lock = k_p_lock
+        self.k_i_lock = k_i_lock
         self.m = m
         self.threshold = threshold
         self.w_start = w_start
@@ -174,6 +180,8 @@ class LogicTwin:
         self.run = 0
         self.lock = 0
         self.slip_count = 0
+        self.quiet = 0
+        self.pair = 0
 
         # last edge, for traces
         self.count_delta = 0
@@ -203,7 +211,7 @@ class LogicTwin:
     def outputs(self):
         return Outputs(self.band, self.fine_code, self.f, self.w, self.lock, self.en,
                        self.cal_done, self.cal_fail, self.steps, self.slip_count,
-                       STATE_NAMES[self.state])
+                       STATE_NAMES[self.state], self.pair)
 
     # FINE CURVE
 
@@ -239,7 +247,6 @@ class LogicTwin:
         restart = bool(restart)
         state = self.state
         w_state = self.w
-        k_p = self.k_p
         ratio = self.ratio
 
         # falling edge before this rising edge
@@ -291,6 +298,13 @@ class LogicTwin:
         count_slow = slip and not jump and error > 0
         count_fast = slip and not jump and error < 0
 
+        # GAIN PAIR
+        # a slip leaves the lock gains in the update that sees it
+        lock_gains = self.pair and not slip
+        k_p = self.k_p_lock if lock_gains else self.k_p
+        k_i = self.k_i_lock if lock_gains else self.k_i
+        settling = state == STEP or k_i_shift != 0
+
         # F UPDATE
         history = self.early_history
         early_four = early + (history & 1) + ((history >> 1) & 1) + ((history >> 2) & 1)
@@ -298,7 +312,7 @@ class LogicTwin:
         sign_sum = 16 - 2 * (early + self.early_ones)
         w_active = 0 if slip or weight_zero else w_state
         count_term = 0 if jump else (16 - w_active) * k_p * error * 8
-        integral_term = (self.k_i << k_i_shift) << 6
+        integral_term = (k_i << k_i_shift) << 6
         if early:
             integral_term = -integral_term
         i_sum = self.integral + count_term + integral_term
@@ -352,10 +366,15 @@ class LogicTwin:
             run_next = 0
         if restart:
             self.slip_count = 0
-        elif lock and slip and self.slip_count != 31:
+        elif lock and slip and self.slip_count != 15:
             self.slip_count += 1
         self.run = run_next
         self.lock = 1 if run_next == LOCK_CYCLES else 0
+        if self.lock and not settling and not restart:
+            self.quiet = self.quiet if self.quiet == PAIR_CYCLES else self.quiet + 1
+        else:
+            self.quiet = 0
+        self.pair = 1 if self.quiet == PAIR_CYCLES else 0
 
         # SEQUENCER
         self.sequence(state, restart, early, count_delta, count_valid, count_slow, count_fast,

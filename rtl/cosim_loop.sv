@@ -6,6 +6,8 @@ module cosim_loop #(
   parameter int N         = 18,
   parameter int K_P       = 192,
   parameter int K_I       = 16,
+  parameter int K_P_LOCK  = 64,
+  parameter int K_I_LOCK  = 2,
   parameter int M         = 8,
   parameter int THRESHOLD = 6,
   parameter int BAND      = 64,
@@ -21,9 +23,10 @@ module cosim_loop #(
 
   // The logic starts in manual band mode with the loop closed, from the
   // presets, with no wait after reset. APB stays idle and in reset.
-  localparam logic [15:0] CTRL     = 16'(1 | (1 << 1) | (N << 3));
-  localparam logic [15:0] GAIN     = 16'(K_P | (K_I << 8));
-  localparam logic [15:0] HANDOVER = 16'(M | (THRESHOLD << 6) | (W_PRESET << 11));
+  localparam logic [15:0] CTRL      = 16'(1 | (1 << 1) | (N << 3));
+  localparam logic [15:0] GAIN      = 16'(K_P | (K_I << 8));
+  localparam logic [15:0] GAIN_LOCK = 16'(K_P_LOCK | (K_I_LOCK << 8));
+  localparam logic [15:0] HANDOVER  = 16'(M | (THRESHOLD << 6) | (W_PRESET << 11));
 
   // The outputs are split because d_cosim with Icarus stalls on any port
   // wider than 32 bits. In a SPICE port list they still read as one vector,
@@ -42,12 +45,13 @@ module cosim_loop #(
   assign out_status    = {lock, en};
 
   echlock_logic #(
-    .CTRL_RESET     (CTRL),
-    .GAIN_RESET     (GAIN),
-    .HANDOVER_RESET (HANDOVER),
-    .BAND_RESET     (16'(BAND)),
-    .FINE_RESET     (16'(F_PRESET)),
-    .ENABLE_WAIT    (0)
+    .CTRL_RESET      (CTRL),
+    .GAIN_RESET      (GAIN),
+    .GAIN_LOCK_RESET (GAIN_LOCK),
+    .HANDOVER_RESET  (HANDOVER),
+    .BAND_RESET      (16'(BAND)),
+    .FINE_RESET      (16'(F_PRESET)),
+    .ENABLE_WAIT     (0)
   ) logic_top (
     .ref_clk (in_vec[7]),
     .rst_n   (in_vec[8]),

@@ -3,12 +3,13 @@
 `default_nettype none
 
 module echlock_logic #(
-  parameter logic [15:0] CTRL_RESET     = 16'h0090,  // enable 0, auto, N 18
-  parameter logic [15:0] GAIN_RESET     = 16'h10C0,  // K_I 16, K_P 192
-  parameter logic [15:0] HANDOVER_RESET = 16'h0188,  // start weight 0, threshold 6, M 8
-  parameter logic [15:0] BAND_RESET     = 16'h0040,
-  parameter logic [15:0] FINE_RESET     = 16'h2000,
-  parameter int          ENABLE_WAIT    = 16
+  parameter logic [15:0] CTRL_RESET      = 16'h0090,  // enable 0, auto, N 18
+  parameter logic [15:0] GAIN_RESET      = 16'h10C0,  // K_I 16, K_P 192
+  parameter logic [15:0] GAIN_LOCK_RESET = 16'h0240,  // K_I 2, K_P 64
+  parameter logic [15:0] HANDOVER_RESET  = 16'h0188,  // start weight 0, threshold 6, M 8
+  parameter logic [15:0] BAND_RESET      = 16'h0040,
+  parameter logic [15:0] FINE_RESET      = 16'h2000,
+  parameter int          ENABLE_WAIT     = 16
 ) (
   // analog side
   input  logic        ref_clk,
@@ -42,34 +43,37 @@ module echlock_logic #(
   logic        enable, restart;
   logic [1:0]  mode;
   logic [4:0]  ratio, threshold, w_start;
-  logic [7:0]  k_p, k_i;
+  logic [7:0]  k_p, k_i, k_p_lock, k_i_lock;
   logic [5:0]  m;
   logic [6:0]  band_override;
   logic [13:0] fine_override;
   logic        cal_done, cal_fail;
-  logic [4:0]  w, slip_count;
+  logic [4:0]  w;
+  logic [3:0]  slip_count;
+  logic        pair;
   logic [2:0]  band_steps;
   logic [13:0] f_current;
 
   echlock_registers #(
-    .CTRL_RESET     (CTRL_RESET),
-    .GAIN_RESET     (GAIN_RESET),
-    .HANDOVER_RESET (HANDOVER_RESET),
-    .BAND_RESET     (BAND_RESET),
-    .FINE_RESET     (FINE_RESET)
+    .CTRL_RESET      (CTRL_RESET),
+    .GAIN_RESET      (GAIN_RESET),
+    .GAIN_LOCK_RESET (GAIN_LOCK_RESET),
+    .HANDOVER_RESET  (HANDOVER_RESET),
+    .BAND_RESET      (BAND_RESET),
+    .FINE_RESET      (FINE_RESET)
   ) registers (
     .pclk, .p_rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .ref_clk, .ref_rst_n,
-    .enable, .mode, .ratio, .k_p, .k_i, .m, .threshold, .w_start, .band_override,
-    .fine_override, .restart,
-    .lock, .cal_done, .cal_fail, .w, .band_steps, .slip_count, .band, .f_current
+    .enable, .mode, .ratio, .k_p, .k_i, .k_p_lock, .k_i_lock, .m, .threshold, .w_start,
+    .band_override, .fine_override, .restart,
+    .lock, .cal_done, .cal_fail, .w, .band_steps, .slip_count, .pair, .band, .f_current
   );
 
   // SEQUENCER
   logic [5:0]  count_delta;
   logic        count_valid, slip, jump, count_slow, count_fast, clip_high, clip_low;
   logic [13:0] integral;
-  logic        hold, land, weight_zero, jump_check, tracking;
+  logic        hold, land, weight_zero, jump_check, tracking, settling;
   logic [13:0] f_load;
   logic [4:0]  w_load;
   logic [2:0]  k_i_shift;
@@ -77,14 +81,14 @@ module echlock_logic #(
 
   echlock_sequencer #(
     .ENABLE_WAIT (ENABLE_WAIT),
-    .BAND_RESET  (BAND_RESET[6:0])
+    .BAND_RESET      (BAND_RESET[6:0])
   ) sequencer (
     .ref_clk, .rst_n(ref_rst_n),
     .enable, .mode, .ratio, .w_start, .band_override, .fine_override, .restart,
     .count_delta, .count_valid, .jump, .count_slow, .count_fast, .clip_high, .clip_low,
     .integral, .proportional, .lock, .early,
     .band, .en, .hold, .land, .f_load, .w_load, .weight_zero, .jump_check, .k_i_shift,
-    .tracking, .cal_done, .cal_fail, .band_steps
+    .settling, .tracking, .cal_done, .cal_fail, .band_steps
   );
 
   // LOOP FILTER
@@ -92,7 +96,7 @@ module echlock_logic #(
     .F_RESET (FINE_RESET[13:0])
   ) filter (
     .ref_clk, .rst_n(ref_rst_n), .early, .count,
-    .ratio, .k_p, .k_i, .k_i_shift, .m, .threshold,
+    .ratio, .k_p, .k_i, .k_p_lock, .k_i_lock, .pair, .k_i_shift, .m, .threshold,
     .hold, .land, .f_load, .w_load, .weight_zero, .jump_check,
     .count_delta, .count_valid, .slip, .jump, .count_slow, .count_fast,
     .clip_high, .clip_low, .integral, .proportional, .f_current, .w, .fine
@@ -100,8 +104,8 @@ module echlock_logic #(
 
   // LOCK DETECTOR
   echlock_lock_detector detector (
-    .ref_clk, .rst_n(ref_rst_n), .tracking, .clear(restart), .slip, .w,
-    .lock, .slip_count
+    .ref_clk, .rst_n(ref_rst_n), .tracking, .clear(restart), .slip, .w, .settling,
+    .lock, .pair, .slip_count
   );
 
 endmodule

@@ -12,6 +12,9 @@ module echlock_loop_filter #(
   input  logic [4:0]  ratio,
   input  logic [7:0]  k_p,            // 1/256 of a fine code
   input  logic [7:0]  k_i,
+  input  logic [7:0]  k_p_lock,
+  input  logic [7:0]  k_i_lock,
+  input  logic        pair,           // lock gains unless this update slips
   input  logic [2:0]  k_i_shift,      // integral gear
   input  logic [5:0]  m,
   input  logic [4:0]  threshold,
@@ -92,6 +95,12 @@ module echlock_loop_filter #(
   // disabling the frequency loop.
   assign jump_now = jump_check && big_now && !big_last;
 
+  // GAIN PAIR
+  logic [7:0] k_p_used, k_i_used;
+
+  assign k_p_used = (pair && !slip_now) ? k_p_lock : k_p;
+  assign k_i_used = (pair && !slip_now) ? k_i_lock : k_i;
+
   // F UPDATE
   // In units of 2^-14 of a code: the count term (16 - w) k_p 8 (N - c) and
   // the integral 64 k_i s[n] go to the integral part, and the proportional
@@ -106,9 +115,9 @@ module echlock_loop_filter #(
   // Any count error is a slip, which takes w to 0, so the count term is
   // 128 k_p (N - c) whenever it is not zero.
   assign w_active      = (slip_now || weight_zero) ? 5'd0 : w_state;
-  assign count_product = $signed({1'b0, k_p}) * error_now;
+  assign count_product = $signed({1'b0, k_p_used}) * error_now;
   assign count_term    = jump_now ? '0 : DW'(count_product) <<< 7;
-  assign k_i_geared    = {7'd0, k_i} << k_i_shift;
+  assign k_i_geared    = {7'd0, k_i_used} << k_i_shift;
   assign integral_step = DW'(k_i_geared) <<< 6;
   assign i_base        = DW'(i_state) + count_term;
 
@@ -152,8 +161,8 @@ module echlock_loop_filter #(
       fast_q           <= slip_now && !jump_now && (error_now < 8'sd0);
       i_sum_late       <= i_base + integral_step;
       i_sum_early      <= i_base - integral_step;
-      p_late           <= $signed({8'd0, k_p}) * 16'(factor_late);
-      p_early          <= $signed({8'd0, k_p}) * 16'(factor_early);
+      p_late           <= $signed({8'd0, k_p_used}) * 16'(factor_late);
+      p_early          <= $signed({8'd0, k_p_used}) * 16'(factor_early);
     end
   end
 

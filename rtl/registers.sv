@@ -3,11 +3,12 @@
 `default_nettype none
 
 module echlock_registers #(
-  parameter logic [15:0] CTRL_RESET     = 16'h0090,  // enable 0, auto, N 18
-  parameter logic [15:0] GAIN_RESET     = 16'h10C0,  // K_I 16, K_P 192
-  parameter logic [15:0] HANDOVER_RESET = 16'h0188,  // start weight 0, threshold 6, M 8
-  parameter logic [15:0] BAND_RESET     = 16'h0040,
-  parameter logic [15:0] FINE_RESET     = 16'h2000
+  parameter logic [15:0] CTRL_RESET      = 16'h0090,  // enable 0, auto, N 18
+  parameter logic [15:0] GAIN_RESET      = 16'h10C0,  // K_I 16, K_P 192
+  parameter logic [15:0] GAIN_LOCK_RESET = 16'h0240,  // K_I 2, K_P 64
+  parameter logic [15:0] HANDOVER_RESET  = 16'h0188,  // start weight 0, threshold 6, M 8
+  parameter logic [15:0] BAND_RESET      = 16'h0040,
+  parameter logic [15:0] FINE_RESET      = 16'h2000
 ) (
   // APB, pclk domain
   input  logic        pclk,
@@ -30,6 +31,8 @@ module echlock_registers #(
   output logic [4:0]  ratio,
   output logic [7:0]  k_p,
   output logic [7:0]  k_i,
+  output logic [7:0]  k_p_lock,
+  output logic [7:0]  k_i_lock,
   output logic [5:0]  m,
   output logic [4:0]  threshold,
   output logic [4:0]  w_start,
@@ -43,17 +46,19 @@ module echlock_registers #(
   input  logic        cal_fail,
   input  logic [4:0]  w,
   input  logic [2:0]  band_steps,
-  input  logic [4:0]  slip_count,
+  input  logic [3:0]  slip_count,
+  input  logic        pair,
   input  logic [6:0]  band,
   input  logic [13:0] f_current
 );
 
-  localparam logic [5:0] ADDR_CTRL     = 6'h00;
-  localparam logic [5:0] ADDR_GAIN     = 6'h04;
-  localparam logic [5:0] ADDR_HANDOVER = 6'h08;
-  localparam logic [5:0] ADDR_BAND     = 6'h0C;
-  localparam logic [5:0] ADDR_FINE     = 6'h10;
-  localparam logic [5:0] ADDR_STATUS   = 6'h14;
+  localparam logic [5:0] ADDR_CTRL      = 6'h00;
+  localparam logic [5:0] ADDR_GAIN      = 6'h04;
+  localparam logic [5:0] ADDR_HANDOVER  = 6'h08;
+  localparam logic [5:0] ADDR_BAND      = 6'h0C;
+  localparam logic [5:0] ADDR_FINE      = 6'h10;
+  localparam logic [5:0] ADDR_STATUS    = 6'h14;
+  localparam logic [5:0] ADDR_GAIN_LOCK = 6'h18;
 
   function automatic logic [4:0] clamp_weight(input logic [4:0] value);
     return (value > 5'd16) ? 5'd16 : value;
@@ -185,18 +190,20 @@ module echlock_registers #(
   // REGISTER FILE
   logic [15:0] ctrl_value;
   logic [15:0] gain_value;
+  logic [15:0] gain_lock_value;
   logic [15:0] handover_value;
   logic [15:0] status_value;
   logic [15:0] read_value;
-  logic        write_ctrl, write_gain, write_handover, write_band, write_fine;
+  logic        write_ctrl, write_gain, write_gain_lock, write_handover, write_band, write_fine;
   logic        ctrl_restart;
   logic        auto_mode;
 
-  assign write_ctrl     = serving && hold_write && (hold_addr == ADDR_CTRL);
-  assign write_gain     = serving && hold_write && (hold_addr == ADDR_GAIN);
-  assign write_handover = serving && hold_write && (hold_addr == ADDR_HANDOVER);
-  assign write_band     = serving && hold_write && (hold_addr == ADDR_BAND);
-  assign write_fine     = serving && hold_write && (hold_addr == ADDR_FINE);
+  assign write_ctrl      = serving && hold_write && (hold_addr == ADDR_CTRL);
+  assign write_gain      = serving && hold_write && (hold_addr == ADDR_GAIN);
+  assign write_gain_lock = serving && hold_write && (hold_addr == ADDR_GAIN_LOCK);
+  assign write_handover  = serving && hold_write && (hold_addr == ADDR_HANDOVER);
+  assign write_band      = serving && hold_write && (hold_addr == ADDR_BAND);
+  assign write_fine      = serving && hold_write && (hold_addr == ADDR_FINE);
 
   assign auto_mode    = (mode == 2'd0) || (mode == 2'd3);
   assign ctrl_restart = hold_data[8] || (hold_data[2:1] != mode) || (hold_data[7:3] != ratio);
@@ -208,6 +215,8 @@ module echlock_registers #(
       ratio         <= CTRL_RESET[7:3];
       k_p           <= GAIN_RESET[7:0];
       k_i           <= GAIN_RESET[15:8];
+      k_p_lock      <= GAIN_LOCK_RESET[7:0];
+      k_i_lock      <= GAIN_LOCK_RESET[15:8];
       m             <= HANDOVER_RESET[5:0];
       threshold     <= HANDOVER_RESET[10:6];
       w_start       <= clamp_weight(HANDOVER_RESET[15:11]);
@@ -226,6 +235,10 @@ module echlock_registers #(
         k_p <= hold_data[7:0];
         k_i <= hold_data[15:8];
       end
+      if (write_gain_lock) begin
+        k_p_lock <= hold_data[7:0];
+        k_i_lock <= hold_data[15:8];
+      end
       if (write_handover) begin
         m         <= hold_data[5:0];
         threshold <= hold_data[10:6];
@@ -239,20 +252,22 @@ module echlock_registers #(
   // READ DATA
   // Captured in the ref_clk domain in the same edge that raises the
   // acknowledge, so the pclk side never samples a moving value.
-  assign ctrl_value     = {8'd0, ratio, mode, enable};
-  assign gain_value     = {k_i, k_p};
-  assign handover_value = {w_start, threshold, m};
-  assign status_value   = {slip_count, band_steps, w, cal_fail, cal_done, lock};
+  assign ctrl_value      = {8'd0, ratio, mode, enable};
+  assign gain_value      = {k_i, k_p};
+  assign gain_lock_value = {k_i_lock, k_p_lock};
+  assign handover_value  = {w_start, threshold, m};
+  assign status_value    = {pair, slip_count, band_steps, w, cal_fail, cal_done, lock};
 
   always_comb begin
     case (hold_addr)
-      ADDR_CTRL:     read_value = ctrl_value;
-      ADDR_GAIN:     read_value = gain_value;
-      ADDR_HANDOVER: read_value = handover_value;
-      ADDR_BAND:     read_value = {9'd0, band};
-      ADDR_FINE:     read_value = {2'd0, f_current};
-      ADDR_STATUS:   read_value = status_value;
-      default:       read_value = '0;
+      ADDR_CTRL:      read_value = ctrl_value;
+      ADDR_GAIN:      read_value = gain_value;
+      ADDR_HANDOVER:  read_value = handover_value;
+      ADDR_BAND:      read_value = {9'd0, band};
+      ADDR_FINE:      read_value = {2'd0, f_current};
+      ADDR_STATUS:    read_value = status_value;
+      ADDR_GAIN_LOCK: read_value = gain_lock_value;
+      default:        read_value = '0;
     endcase
   end
 

@@ -40,6 +40,7 @@ module echlock_sequencer #(
   output logic        weight_zero,
   output logic        jump_check,
   output logic [2:0]  k_i_shift,
+  output logic        settling,       // band step or K_I gear, no lock gains
   output logic        tracking,
   output logic        cal_done,
   output logic        cal_fail,
@@ -541,6 +542,7 @@ module echlock_sequencer #(
   assign jump_check  = tracking || state_q == FAIL;
   assign weight_zero = (state_q == FAIL);
   assign k_i_shift   = (jump_check && gear_q != 6'd0) ? ACQUIRE_SHIFT : 3'd0;
+  assign settling    = (state_q == STEP) || (k_i_shift != 3'd0);
   assign band        = band_q;
   assign en          = en_q;
   assign cal_done    = (state_q == TRACK || state_q == STEP || state_q == FAIL);

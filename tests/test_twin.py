@@ -254,7 +254,7 @@ def rtl_outputs(tmp_path, pins, ctrl, extra=()):
 
 def twin_rows(outputs):
     return [(o.band, o.fine_code, o.f, o.w, o.lock, o.en, o.cal_done, o.cal_fail, o.band_steps,
-             o.slip_count, STATE_NAMES.index(o.state)) for o in outputs]
+             o.slip_count, STATE_NAMES.index(o.state), o.pair) for o in outputs]
 
 
 def assert_same(rows, outputs):

@@ -63,9 +63,10 @@ module tb_logic_trace;
       early = pin_early[0];
       @(posedge ref_clk);
       #(10);
-      $fwrite(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+      $fwrite(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
               band, $countones(fine), dut.filter.f_full, dut.w, lock, en,
-              dut.cal_done, dut.cal_fail, dut.band_steps, dut.slip_count, dut.sequencer.state_q);
+              dut.cal_done, dut.cal_fail, dut.band_steps, dut.slip_count, dut.sequencer.state_q,
+              dut.pair);
       cycles++;
       #(PERIOD / 8);
     end

@@ -14,6 +14,9 @@ module tb_loop_filter;
   logic [4:0]  ratio = 5'd18;
   logic [7:0]  k_p = '0;
   logic [7:0]  k_i = '0;
+  logic [7:0]  k_p_lock = '0;
+  logic [7:0]  k_i_lock = '0;
+  logic        pair = 1'b0;
   logic [2:0]  k_i_shift = '0;
   logic [5:0]  m = 6'd8;
   logic [4:0]  threshold = 5'd6;
@@ -313,6 +316,32 @@ module tb_loop_filter;
       // 2 k_p (-1 + (s[n] - s[n-4]) / 8) with s[n-4] = +1 and s[n] = -1
       check(change == -40.0 / 256.0, $sformatf("slip update %f at full weight", change));
     end
+
+    // GAIN PAIR
+    // w = 16 with the lock pair: K_P 48 and K_I 6 move F by 2 48 / 256 + 6 / 256
+    // after early. A slip in the same update takes the acquisition pair.
+    restart(32 * 256, 16, 16, 4);
+    k_p_lock = 8'd48;
+    k_i_lock = 8'd6;
+    pair = 1'b1;
+    repeat (4) cycle(1'b0, ratio);
+    previous = f_value();
+    cycle(1'b1, ratio);
+    change = f_value() - previous;
+    check(change == -102.0 / 256.0, $sformatf("lock pair change %f after early", change));
+    previous = f_value();
+    cycle(1'b0, ratio);
+    change = f_value() - previous;
+    check(change == 102.0 / 256.0, $sformatf("lock pair change %f after late", change));
+    previous = f_value();
+    cycle(1'b0, ratio - 1);
+    change = f_value() - previous;
+    // Acquisition pair at w = 0: count term 2 16, integral 4, and the
+    // proportional part goes from 48 (lock pair, w = 16) to 16 (1 + 1 - 1 + 1) / 4.
+    check(change == -4.0 / 256.0, $sformatf("slip update %f with the lock pair set", change));
+    pair = 1'b0;
+    k_p_lock = '0;
+    k_i_lock = '0;
 
     // Constant signs exceed the threshold, so w holds.
     restart(32 * 256, 0, 0, 0);

@@ -12,14 +12,15 @@ REF_PERIOD_PS = 4000
 # phase of ref_clk during a case.
 PCLK_PERIOD_PS = {10: 99_994, 100: 9_974, 500: 1_998}
 
-CTRL, GAIN, HANDOVER, BAND, FINE, STATUS = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 
-RESET_VALUES = {CTRL: 0x0090, GAIN: 0x10C0, HANDOVER: 0x0188, BAND: 0x0040, FINE: 0x2000}
+RESET_VALUES = {CTRL: 0x0090, GAIN: 0x10C0, HANDOVER: 0x0188, BAND: 0x0040, FINE: 0x2000, GAIN_LOCK: 0x0240}
 
 # Register outputs of each writable register, as (signal, low bit, width).
 REGISTER_FIELDS = {
     CTRL: (("enable", 0, 1), ("mode", 1, 2), ("ratio", 3, 5)),
     GAIN: (("k_p", 0, 8), ("k_i", 8, 8)),
+    GAIN_LOCK: (("k_p_lock", 0, 8), ("k_i_lock", 8, 8)),
     HANDOVER: (("m", 0, 6), ("threshold", 6, 5), ("w_start", 11, 5)),
     BAND: (("band_override", 0, 7),),
     FINE: (("fine_override", 0, 14),),
@@ -36,7 +37,7 @@ def stored_value(addr, data):
     """Register contents after a write of data, as the block keeps them."""
     if addr == CTRL:
         return data & 0x00FF
-    if addr == GAIN:
+    if addr in (GAIN, GAIN_LOCK):
         return data & 0xFFFF
     if addr == HANDOVER:
         weight = min((data >> 11) & 0x1F, 16)

@@ -9,7 +9,7 @@ RELOCK_LIMIT = 2000
 
 def status_word(outputs):
     return (outputs["lock"] | outputs["cal_done"] << 1 | outputs["cal_fail"] << 2 | outputs["w"] << 3
-            | outputs["band_steps"] << 8 | outputs["slip_count"] << 11)
+            | outputs["band_steps"] << 8 | outputs["slip_count"] << 11 | outputs["pair"] << 15)
 
 
 async def pulse(dut, name, delay_ps, length_ps):
@@ -219,8 +219,8 @@ async def presetn_during_access(dut):
 async def check_reset_and_relock(bench, since):
     """After a ref_clk reset: reset values held with nothing replayed, then a cold start."""
     await bench.cycles(300)
-    expected = {"enable": 0, "mode": 0, "ratio": 18, "k_p": 192, "k_i": 16, "m": 8, "threshold": 6,
-                "w_start": 0, "band_override": 64, "fine_override": 0x2000}
+    expected = {"enable": 0, "mode": 0, "ratio": 18, "k_p": 192, "k_i": 16, "k_p_lock": 64, "k_i_lock": 2,
+                "m": 8, "threshold": 6, "w_start": 0, "band_override": 64, "fine_override": 0x2000}
     bench.check(bench.registers() == expected, f"registers after rst_n {bench.registers()}")
     bench.check(bench.held("en", 0, since), "DCO enabled after rst_n without a write")
     bench.check(bench.held("restart", 0, since), "restart pulse after rst_n")

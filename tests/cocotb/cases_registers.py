@@ -5,7 +5,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
 from apb import (
-    ABORTED, BAND, CTRL, FINE, GAIN, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, RESET_VALUES, STATUS,
+    ABORTED, BAND, CTRL, FINE, GAIN, GAIN_LOCK, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, RESET_VALUES, STATUS,
     ApbMaster, PreadyWatch, RegisterMonitor, gives_restart, start_clocks, stored_value,
 )
 
@@ -25,7 +25,8 @@ def drive_core(dut, phase):
     dut.cal_fail.value = (word >> 2) & 1
     dut.w.value = (word >> 3) & 0x1F
     dut.band_steps.value = (word >> 8) & 0x7
-    dut.slip_count.value = (word >> 11) & 0x1F
+    dut.slip_count.value = (word >> 11) & 0xF
+    dut.pair.value = (word >> 15) & 1
     dut.band.value = BAND_WORDS[phase]
     dut.f_current.value = FINE_WORDS[phase]
 
@@ -62,7 +63,7 @@ class Bench:
         await ClockCycles(self.dut.ref_clk, count)
 
     def expected_read(self, addr):
-        if addr in (CTRL, GAIN, HANDOVER):
+        if addr in (CTRL, GAIN, HANDOVER, GAIN_LOCK):
             return {self.registers[addr]}
         if addr == BAND:
             return set(BAND_WORDS)
@@ -122,7 +123,7 @@ async def start(dut, pclk_mhz, seed):
 
 
 def random_write(rng, registers):
-    addr = rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE])
+    addr = rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, GAIN_LOCK])
     while True:
         data = rng.randrange(0, 1 << 16)
         if addr == CTRL:
@@ -137,11 +138,13 @@ def random_write(rng, registers):
 async def reg_reset_and_fields(dut):
     bench = await start(dut, 100, seed=11)
     bench.holds_model("after reset")
-    for addr in (CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, 0x18, 0x3C, 0x02):
+    for addr in (CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, 0x1C, 0x3C, 0x02):
         await bench.read(addr)
 
     t0 = get_sim_time("ps")
     await bench.write(GAIN, 0x2080)
+    await bench.write(GAIN_LOCK, 0x0344)
+    await bench.read(GAIN_LOCK)
     await bench.write(HANDOVER, (20 << 11) | (5 << 6) | 12)
     bench.check(int(dut.w_start.value) == 16, "start weight above 16 not taken as 16")
     await bench.read(HANDOVER)
@@ -163,7 +166,7 @@ async def reg_reset_and_fields(dut):
     bench.check(expected == 7, "restart rule table changed")
 
     t1 = get_sim_time("ps")
-    for addr in (STATUS, 0x18, 0x3C, 0x02, 0x05):
+    for addr in (STATUS, 0x1C, 0x3C, 0x02, 0x05):
         await bench.master.write(addr, 0xFFFF)
     await bench.ref_cycles(8)
     bench.unchanged_since(t1, "writes to read-only or unused addresses")
@@ -185,7 +188,7 @@ async def reg_stream(dut, pclk_mhz):
             expected[addr].append(bench.registers[addr])
             restarts += restart
         else:
-            await bench.read(rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, 0x1C]))
+            await bench.read(rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, 0x1C]))
     await bench.ref_cycles(10)
     for addr in RESET_VALUES:
         seen = bench.monitor.values_since(addr, t0)

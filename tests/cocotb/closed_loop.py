@@ -10,10 +10,10 @@ from echlock.twin import LogicTwin
 BAND_RESET = 64
 FINE_RESET = 0x2000
 
-REGISTER_OUTPUTS = ("enable", "mode", "ratio", "k_p", "k_i", "m", "threshold", "w_start",
-                    "band_override", "fine_override")
+REGISTER_OUTPUTS = ("enable", "mode", "ratio", "k_p", "k_i", "k_p_lock", "k_i_lock", "m", "threshold",
+                    "w_start", "band_override", "fine_override")
 COMPARED = ("band", "fine_code", "f_current", "w", "lock", "en", "cal_done", "cal_fail",
-            "band_steps", "slip_count")
+            "band_steps", "slip_count", "pair")
 
 
 def ctrl_word(ratio, enable=1, mode=0, restart=0):
@@ -85,6 +85,7 @@ class LoopBench:
             "cal_fail": int(dut.cal_fail.value),
             "band_steps": int(dut.band_steps.value),
             "slip_count": int(dut.slip_count.value),
+            "pair": int(dut.pair.value),
         }
 
     def compare(self, rtl):
@@ -93,6 +94,7 @@ class LoopBench:
             "band": twin.band, "fine_code": twin.fine_code, "f_current": twin.f >> 6,
             "w": twin.w, "lock": twin.lock, "en": twin.en, "cal_done": twin.cal_done,
             "cal_fail": twin.cal_fail, "band_steps": twin.band_steps, "slip_count": twin.slip_count,
+            "pair": twin.pair,
         }
         wrong = [name for name in COMPARED if rtl[name] != expected[name]]
         if wrong:

@@ -19,6 +19,8 @@ module registers_harness (
   output logic [4:0]  ratio,
   output logic [7:0]  k_p,
   output logic [7:0]  k_i,
+  output logic [7:0]  k_p_lock,
+  output logic [7:0]  k_i_lock,
   output logic [5:0]  m,
   output logic [4:0]  threshold,
   output logic [4:0]  w_start,
@@ -30,7 +32,8 @@ module registers_harness (
   input  logic        cal_fail,
   input  logic [4:0]  w,
   input  logic [2:0]  band_steps,
-  input  logic [4:0]  slip_count,
+  input  logic [3:0]  slip_count,
+  input  logic        pair,
   input  logic [6:0]  band,
   input  logic [13:0] f_current
 );
