@@ -12,6 +12,7 @@ TRIAL_CYCLES = 66
 LAST_TRIAL = 10
 CLIP_LIMIT = 16
 ERROR_LIMIT = 4
+STEP_LIMIT = 7
 ACQUIRE_SHIFT = 4
 ACQUIRE_CYCLES = 63
 RUN_MIN = 3
@@ -158,16 +159,13 @@ class LogicTwin:
         self.up = 0
         self.clip_high_history = 0
         self.clip_low_history = 0
-        self.slow_history = 0
-        self.fast_history = 0
         self.clip_high_total = 0
         self.clip_low_total = 0
-        self.slow_total = 0
-        self.fast_total = 0
+        self.slow_run = 0
+        self.fast_run = 0
         self.steps = 0
         self.record_valid = 0
-        self.record_low = 0
-        self.record_high = 0
+        self.record_up = 0
         self.gear = 0
         self.restore = 0
         self.saved = 0
@@ -370,7 +368,7 @@ class LogicTwin:
             self.slip_count += 1
         self.run = run_next
         self.lock = 1 if run_next == LOCK_CYCLES else 0
-        if self.lock and not settling and not restart:
+        if lock and self.lock and not settling and not restart:
             self.quiet = self.quiet if self.quiet == PAIR_CYCLES else self.quiet + 1
         else:
             self.quiet = 0
@@ -406,9 +404,8 @@ class LogicTwin:
 
     def clear_histories(self):
         self.clip_high_history = self.clip_low_history = 0
-        self.slow_history = self.fast_history = 0
         self.clip_high_total = self.clip_low_total = 0
-        self.slow_total = self.fast_total = 0
+        self.slow_run = self.fast_run = 0
 
     def sequence(self, state, restart, early, count_delta, count_valid, count_slow, count_fast,
                  clip_high, clip_low, lock, ratio, land=0, jump=0):
@@ -461,43 +458,40 @@ class LogicTwin:
                 if gear:
                     clip_high = clip_low = False
                 # nothing to record and nothing in the window is the usual case in lock
-                if (clip_high or clip_low or count_slow or count_fast or self.clip_high_history
-                        or self.clip_low_history or self.slow_history or self.fast_history):
+                if clip_high or clip_low or self.clip_high_history or self.clip_low_history:
                     top = HISTORY_TOP
                     clip_high_total = self.clip_high_total + clip_high - (1 if self.clip_high_history & top else 0)
                     clip_low_total = self.clip_low_total + clip_low - (1 if self.clip_low_history & top else 0)
-                    slow_total = self.slow_total + count_slow - (1 if self.slow_history & top else 0)
-                    fast_total = self.fast_total + count_fast - (1 if self.fast_history & top else 0)
                     self.clip_high_history = ((self.clip_high_history << 1) | clip_high) & HISTORY_MASK
                     self.clip_low_history = ((self.clip_low_history << 1) | clip_low) & HISTORY_MASK
-                    self.slow_history = ((self.slow_history << 1) | count_slow) & HISTORY_MASK
-                    self.fast_history = ((self.fast_history << 1) | count_fast) & HISTORY_MASK
                     self.clip_high_total = clip_high_total
                     self.clip_low_total = clip_low_total
-                    self.slow_total = slow_total
-                    self.fast_total = fast_total
-                    integral = self.integral >> EXTRA
-                    saturate_up = (clip_high_total >= CLIP_LIMIT
-                                   or (slow_total >= ERROR_LIMIT and fast_total == 0 and integral >= TOP_NEAR))
-                    saturate_down = (clip_low_total >= CLIP_LIMIT
-                                     or (fast_total >= ERROR_LIMIT and slow_total == 0
-                                         and integral <= BOTTOM_NEAR))
                 else:
-                    saturate_up = saturate_down = False
+                    clip_high_total = clip_low_total = 0
+
+                # count errors of one sign with the integral at that end, however far apart
+                integral = self.integral >> EXTRA
+                if count_slow:
+                    self.slow_run = min(self.slow_run + 1, ERROR_LIMIT) if integral >= TOP_NEAR else 0
+                    self.fast_run = 0
+                elif count_fast:
+                    self.fast_run = min(self.fast_run + 1, ERROR_LIMIT) if integral <= BOTTOM_NEAR else 0
+                    self.slow_run = 0
+                saturate_up = clip_high_total >= CLIP_LIMIT or self.slow_run >= ERROR_LIMIT
+                saturate_down = clip_low_total >= CLIP_LIMIT or self.fast_run >= ERROR_LIMIT
                 if saturate_up or saturate_down:
                     band = self.band
-                    low = self.record_low if self.record_valid and self.record_low < band else band
-                    high = self.record_high if self.record_valid and self.record_high > band else band
-                    fail = ((band == 127) if saturate_up else (band == 0)) or high - low >= 2 or self.steps == 4
+                    up = int(saturate_up)
+                    fail = ((band == 127) if up else (band == 0)) or (self.record_valid and self.record_up != up) \
+                        or self.steps == STEP_LIMIT
                     self.record_valid = 1
-                    self.record_low = low
-                    self.record_high = high
+                    self.record_up = up
                     if fail:
                         self.state = FAIL
                     else:
                         self.state = STEP
                         self.stage = STAGE_TARGET
-                        self.up = int(saturate_up)
+                        self.up = up
                         self.steps += 1
                     return
             if lock:

@@ -27,7 +27,7 @@ module echlock_lock_detector (
 
   // The pair falls in the same edge as lock, and a slip also takes the lock
   // gains out of the loop filter's update in that edge.
-  assign calm       = (run_next == LOCK_CYCLES) && !settling && !clear;
+  assign calm       = lock && (run_next == LOCK_CYCLES) && !settling && !clear;
   assign quiet_next = !calm ? 7'd0 : (quiet_q == PAIR_CYCLES) ? quiet_q : quiet_q + 7'd1;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin

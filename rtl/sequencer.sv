@@ -63,7 +63,8 @@ module echlock_sequencer #(
   localparam int          TRIAL_CYCLES   = 66;     // 2 to settle, 64 summed
   localparam int          LAST_TRIAL     = 10;
   localparam int          CLIP_LIMIT     = 16;     // of the last 64 cycles
-  localparam int          ERROR_LIMIT    = 4;
+  localparam logic [2:0]  ERROR_LIMIT    = 3'd4;   // count errors of one sign at an end
+  localparam logic [2:0]  STEP_LIMIT     = 3'd7;   // band steps in one direction without lock
   localparam logic [2:0]  ACQUIRE_SHIFT  = 3'd4;   // K_I times 16
   localparam int          ACQUIRE_CYCLES = 63;
   localparam logic [2:0]  RUN_MIN        = 3'd3;
@@ -100,11 +101,12 @@ module echlock_sequencer #(
   logic        up_q;
 
   // saturation record
-  logic [63:0] clip_high_history, clip_low_history, slow_history, fast_history;
-  logic [6:0]  clip_high_total, clip_low_total, slow_total, fast_total;
+  logic [63:0] clip_high_history, clip_low_history;
+  logic [6:0]  clip_high_total, clip_low_total;
+  logic [2:0]  slow_run, fast_run;   // count errors of one sign with the integral at that end
   logic [2:0]  steps_q;
-  logic        record_valid;
-  logic [6:0]  record_low, record_high;
+  logic        record_valid;      // a band step since the last lock
+  logic        record_up;         // its direction
   logic [5:0]  gear_q;            // acquisition after a band step or a phase jump
   logic        restore_q;         // after a phase jump
   logic [13:0] saved_q;           // integral at the phase jump
@@ -184,9 +186,10 @@ module echlock_sequencer #(
 
   // SATURATION
   logic        tracking_auto;
-  logic [6:0]  clip_high_next, clip_low_next, slow_next, fast_next;
+  logic [6:0]  clip_high_next, clip_low_next;
+  logic [2:0]  slow_next, fast_next;
+  logic        at_top, at_bottom;
   logic        saturate_up, saturate_down, saturate;
-  logic [6:0]  low_next, high_next;
   logic        step_fail;
 
   assign tracking_auto = (state_q == TRACK) && !entry_q && !manual_q;
@@ -198,20 +201,28 @@ module echlock_sequencer #(
   assign clip_low_counted  = clip_low && gear_q == 6'd0;
   assign clip_high_next = clip_high_total + 7'(clip_high_counted) - 7'(clip_high_history[63]);
   assign clip_low_next  = clip_low_total + 7'(clip_low_counted) - 7'(clip_low_history[63]);
-  assign slow_next      = slow_total + 7'(count_slow) - 7'(slow_history[63]);
-  assign fast_next      = fast_total + 7'(count_fast) - 7'(fast_history[63]);
 
-  assign saturate_up   = (clip_high_next >= 7'(CLIP_LIMIT))
-                      || (slow_next >= 7'(ERROR_LIMIT) && fast_next == 7'd0 && integral >= TOP_NEAR);
-  assign saturate_down = (clip_low_next >= 7'(CLIP_LIMIT))
-                      || (fast_next >= 7'(ERROR_LIMIT) && slow_next == 7'd0 && integral <= BOTTOM_NEAR);
+  // A target just beyond the fine range can slip so rarely that no window
+  // holds enough count errors, so the errors are counted with no window for
+  // as long as each one finds the integral at the same end. An error of the
+  // other sign or one away from that end starts the count again.
+  assign at_top    = (integral >= TOP_NEAR);
+  assign at_bottom = (integral <= BOTTOM_NEAR);
+  assign slow_next = count_slow ? (!at_top ? 3'd0 : (slow_run == ERROR_LIMIT) ? slow_run : slow_run + 3'd1)
+                   : count_fast ? 3'd0 : slow_run;
+  assign fast_next = count_fast ? (!at_bottom ? 3'd0 : (fast_run == ERROR_LIMIT) ? fast_run : fast_run + 3'd1)
+                   : count_slow ? 3'd0 : fast_run;
+
+  assign saturate_up   = (clip_high_next >= 7'(CLIP_LIMIT)) || (slow_next == ERROR_LIMIT);
+  assign saturate_down = (clip_low_next >= 7'(CLIP_LIMIT)) || (fast_next == ERROR_LIMIT);
   assign saturate      = tracking_auto && (saturate_up || saturate_down);
 
-  assign low_next  = (record_valid && record_low < band_q) ? record_low : band_q;
-  assign high_next = (record_valid && record_high > band_q) ? record_high : band_q;
+  // A step back the other way, a step off either end of the band bank, or an
+  // eighth step in one direction, all without lock in between, means that no
+  // band holds the target.
   assign step_fail = (saturate_up ? (band_q == 7'd127) : (band_q == 7'd0))
-                  || (high_next - low_next >= 7'd2)
-                  || (steps_q == 3'd4);
+                  || (record_valid && record_up != saturate_up)
+                  || (steps_q == STEP_LIMIT);
 
   // ACQUISITION
   // After a band step or a phase jump K_I is geared up until the sign changes
@@ -313,16 +324,13 @@ module echlock_sequencer #(
       up_q              <= 1'b0;
       clip_high_history <= '0;
       clip_low_history  <= '0;
-      slow_history      <= '0;
-      fast_history      <= '0;
       clip_high_total   <= '0;
       clip_low_total    <= '0;
-      slow_total        <= '0;
-      fast_total        <= '0;
+      slow_run          <= '0;
+      fast_run          <= '0;
       steps_q           <= '0;
       record_valid      <= 1'b0;
-      record_low        <= '0;
-      record_high       <= '0;
+      record_up         <= 1'b0;
       gear_q            <= '0;
       restore_q         <= 1'b0;
       saved_q           <= '0;
@@ -335,12 +343,10 @@ module echlock_sequencer #(
       timer_q           <= '0;
       clip_high_history <= '0;
       clip_low_history  <= '0;
-      slow_history      <= '0;
-      fast_history      <= '0;
       clip_high_total   <= '0;
       clip_low_total    <= '0;
-      slow_total        <= '0;
-      fast_total        <= '0;
+      slow_run          <= '0;
+      fast_run          <= '0;
       steps_q           <= '0;
       record_valid      <= 1'b0;
       gear_q            <= '0;
@@ -441,17 +447,14 @@ module echlock_sequencer #(
           if (tracking_auto) begin
             clip_high_history <= {clip_high_history[62:0], clip_high_counted};
             clip_low_history  <= {clip_low_history[62:0], clip_low_counted};
-            slow_history      <= {slow_history[62:0], count_slow};
-            fast_history      <= {fast_history[62:0], count_fast};
             clip_high_total   <= clip_high_next;
             clip_low_total    <= clip_low_next;
-            slow_total        <= slow_next;
-            fast_total        <= fast_next;
+            slow_run          <= slow_next;
+            fast_run          <= fast_next;
           end
           if (saturate) begin
             record_valid <= 1'b1;
-            record_low   <= low_next;
-            record_high  <= high_next;
+            record_up    <= saturate_up;
             if (step_fail) begin
               state_q <= FAIL;
             end else begin
@@ -491,12 +494,10 @@ module echlock_sequencer #(
               armed_q           <= 1'b0;
               clip_high_history <= '0;
               clip_low_history  <= '0;
-              slow_history      <= '0;
-              fast_history      <= '0;
               clip_high_total   <= '0;
               clip_low_total    <= '0;
-              slow_total        <= '0;
-              fast_total        <= '0;
+              slow_run          <= '0;
+              fast_run          <= '0;
             end
           endcase
         end

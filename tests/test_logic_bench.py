@@ -124,3 +124,25 @@ def test_a_complete_run_counts_failures_and_passes(tmp_path, monkeypatch, capsys
     assert "failures = 1" in out
     assert "reset_unknowns = 2" in out
     assert sum("=" in line for line in out) == 2
+
+
+def test_a_listed_miss_counts_only_when_it_fails_on_its_criteria(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "BUILD", tmp_path / "build")
+    suite = bench.Suite("probe", "top", [], "cases", ["slow", "broken", "other", "met"])
+    monkeypatch.setattr(bench, "SUITES", [suite])
+    monkeypatch.setattr(bench, "LISTED_MISSES", {"slow": "too fast a drift", "broken": "too fast a drift",
+                                                 "met": "too fast a drift"})
+    monkeypatch.setattr(bench, "run_suite", lambda _: {
+        "slow": (False, "criterion: lock dropped during the drift"),
+        "broken": (False, "3 cycles differ from the twin; lock dropped during the drift"),
+        "other": (False, "criterion: lock dropped"),
+        "met": (True, "")})
+    monkeypatch.setattr(bench, "run_reset_test", lambda: 0)
+    assert bench.main() == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "case slow MISS lock dropped during the drift (listed: too fast a drift)" in out
+    assert any(line.startswith("case broken FAIL 3 cycles differ") for line in out)
+    assert "case other FAIL criterion: lock dropped" in out
+    assert "case met pass" in out
+    assert "listed misses: 1" in out
+    assert "failures = 2" in out

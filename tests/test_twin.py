@@ -336,3 +336,202 @@ def test_rtl_matches_twin_in_manual_mode(tmp_path):
         "-Ptb_logic_trace.BAND_RESET=96", f"-Ptb_logic_trace.FINE_RESET={27 * 256 + 100}",
         f"-Ptb_logic_trace.HANDOVER_RESET={handover}", "-Ptb_logic_trace.ENABLE_WAIT=0"])
     assert_same(rows, outputs)
+
+
+# GAIN PAIRS, SATURATION AND CAL_FAIL
+
+def locked_twin(corner, ratio, seed, noise=False, phase_ui=0.3, **settings):
+    twin = LogicTwin(ratio=ratio, enable=1, **settings)
+    plant = Plant(typed_in_parameters(corner), ratio, seed=seed, phase_ui=phase_ui, noise=noise)
+    _, outputs = closed_loop(twin, plant, 1800)
+    assert outputs[-1].lock
+    return twin, plant, outputs
+
+
+def test_lock_pair_after_64_cycles_of_lock_and_back_on_a_slip():
+    twin = LogicTwin(ratio=15, enable=1)
+    plant = Plant(typed_in_parameters("tt"), 15, seed=8, noise=False)
+    _, outputs = closed_loop(twin, plant, 1800)
+    locked = next(k for k, out in enumerate(outputs) if out.lock)
+    paired = next(k for k, out in enumerate(outputs) if out.pair)
+    assert paired == locked + 64
+    assert all(out.pair for out in outputs[paired:])
+
+    # the integral steps by K_I of the pair in use, 16 and then 2
+    def integral_steps(cycles):
+        early, count = plant.pins()
+        steps = set()
+        for _ in range(cycles):
+            before = twin.integral
+            out = twin.step(early, count)
+            early, count = plant.step(out.band, out.fine_code, out.en)
+            steps.add(twin.integral - before)
+        return steps
+
+    assert integral_steps(200) == {128, -128}
+    twin.k_i_lock = 5
+    assert integral_steps(50) == {320, -320}
+
+    # a 1-UI slip: no lock pair in the update that sees it
+    plant.jump(-1.0)
+    early, count = plant.pins()
+    for _ in range(4):
+        before = twin.integral
+        out = twin.step(early, count)
+        early, count = plant.step(out.band, out.fine_code, out.en)
+        if twin.slip:
+            break
+    assert twin.slip and twin.count_delta == 14
+    assert abs(twin.integral - before - 128 * 192) == 64 * 16
+    assert (out.pair, out.lock, out.w) == (0, 0, 0)
+    _, outputs = closed_loop(twin, plant, 800)
+    locked = next(k for k, out in enumerate(outputs) if out.lock)
+    assert next(k for k, out in enumerate(outputs) if out.pair) == locked + 64
+
+
+def walked_twin(corner, ratio, code, seed=3):
+    """Locked twin and noisy plant with F's integral part walked to a fine code."""
+    params = typed_in_parameters(corner)
+    plant = Plant(params, ratio, seed=seed, phase_ui=0.2)
+    frequency = 1 / plant.table
+    target = ratio * plant.f_ref
+    band = min(range(127), key=lambda b: abs(frequency[b, 32] - target))
+    plant.frequency_shift = target / frequency[band, 44 if code > 32 else 20] - 1
+    twin = LogicTwin(ratio=ratio, enable=1)
+    pins, outputs = closed_loop(twin, plant, 1600)
+    up = code > twin.integral / 16384
+
+    def action(k, twin, plant):
+        if (twin.integral / 16384 < code) == up:
+            plant.frequency_shift -= 1e-6 if up else -1e-6
+
+    more_pins, more_outputs = closed_loop(twin, plant, 6000, action)
+    assert twin.lock and twin.pair and abs(twin.integral / 16384 - code) < 1
+    walked_twin.record = (pins + more_pins, outputs + more_outputs)
+    return twin, plant
+
+
+def test_restart_and_band_step_leave_the_lock_pair():
+    twin, plant, outputs = locked_twin("tt", 15, 8)
+    assert outputs[-1].pair
+    out = twin.step(*plant.pins(), restart=True)
+    assert out.pair == 0
+    # a band step in lock: the pair returns 64 cycles after the K_I gear ends
+    twin, plant = walked_twin("ss", 12, 56)
+    geared = []
+
+    def action(k, twin, plant):
+        plant.frequency_shift -= 1e-6
+        if twin.gear:
+            geared.append(k - 1)
+
+    _, outputs = closed_loop(twin, plant, 6000, action)
+    assert len({out.band for out in outputs}) == 2 and all(out.lock for out in outputs)
+    first_step = next(k for k, out in enumerate(outputs) if out.state == "step")
+    assert outputs[first_step].pair == 1
+    assert not any(out.pair for out in outputs[first_step + 1:geared[-1] + 65])
+    assert outputs[geared[-1] + 65].pair == 1
+
+
+def test_sparse_count_errors_at_the_top_step_the_band():
+    # A 0.2 % step leaves the target just above code 63. The slips come too
+    # rarely for four in any 64-cycle window, and the band must still step.
+    twin, plant = walked_twin("ss", 12, 58)
+    band = twin.band
+    plant.frequency_shift = (1 + plant.frequency_shift) * 0.998 - 1
+    errors = []
+
+    def action(k, twin, plant):
+        if twin.slip and twin.state == 4:
+            errors.append(k)
+
+    _, outputs = closed_loop(twin, plant, 3000, action)
+    stepped = next(k for k, out in enumerate(outputs) if out.band != band)
+    before = [k for k in errors if k < stepped]
+    assert len(before) >= 4
+    assert max(sum(1 for k in before if start <= k < start + 64) for start in before) < 4
+    assert outputs[stepped].band == band + 1
+    assert outputs[-1].lock and not any(out.cal_fail for out in outputs)
+
+
+def test_three_percent_step_at_ff_takes_five_band_steps_and_locks():
+    twin, plant = walked_twin("ff", 12, 60)
+    band = twin.band
+    plant.frequency_shift = (1 + plant.frequency_shift) * 0.97 - 1
+    _, outputs = closed_loop(twin, plant, 2200)
+    assert outputs[-1].band == band + 5
+    assert max(out.band_steps for out in outputs) == 5
+    locked = next(k for k in range(len(outputs)) if all(out.lock for out in outputs[k:]))
+    assert locked < 2000 and not any(out.cal_fail for out in outputs)
+
+
+def test_eighth_band_step_without_lock_fails():
+    twin, plant, outputs = locked_twin("ff", 12, 2)
+    band = twin.band
+    plant.frequency_shift = -0.07
+    _, outputs = closed_loop(twin, plant, 3000)
+    failed = next(k for k, out in enumerate(outputs) if out.cal_fail)
+    assert [out.band_steps for out in outputs[failed - 1:failed + 1]] == [7, 7]
+    assert outputs[failed - 1].state == "track"
+    assert outputs[-1].band == band + 7
+    assert (outputs[-1].cal_fail, outputs[-1].w, outputs[-1].lock) == (1, 0, 0)
+    assert not any(out.lock for out in outputs[failed - 200:])
+
+
+def gap_plant():
+    """tt plant whose bands 63 and 64 leave a gap of a tenth of the fine span, with 12 f_ref in it."""
+    params = typed_in_parameters("tt")
+    dco = params["dco"]
+    span = -dco["fine_period_s"][-1]
+    dco["band_period_s"][6] = -(63 * -dco["band_period_s"][0] + 1.1 * span)
+    table = period_table(dco)
+    middle = (1 / table[63, 63] + 1 / table[64, 0]) / 2
+    plant = Plant(params, 12, seed=1, phase_ui=0.3)
+    plant.frequency_shift = 12 * 250e6 / middle - 1
+    return plant
+
+
+def test_band_step_reversal_fails():
+    plant = gap_plant()
+    frequency = (1 + plant.frequency_shift) / plant.table
+    assert frequency[63, 63] < 12 * 250e6 < frequency[64, 0]
+    twin = LogicTwin(ratio=12, enable=1)
+    _, outputs = closed_loop(twin, plant, 4000)
+    failed = next(k for k, out in enumerate(outputs) if out.cal_fail)
+    tracked = [out.band for out in outputs[:failed] if out.state in ("track", "step")]
+    assert len(set(tracked)) == 2 and outputs[failed].band_steps == 1
+    assert not any(out.lock for out in outputs)
+    assert (outputs[-1].cal_fail, outputs[-1].w) == (1, 0)
+
+
+def test_rtl_matches_twin_through_five_band_steps(tmp_path):
+    twin, plant = walked_twin("ff", 12, 60)
+    pins, outputs = walked_twin.record
+    plant.frequency_shift = (1 + plant.frequency_shift) * 0.97 - 1
+    more_pins, more_outputs = closed_loop(twin, plant, 2200)
+    assert more_outputs[-1].band_steps == 0 and max(out.band_steps for out in more_outputs) == 5
+    rows = rtl_outputs(tmp_path, pins + more_pins, 1 | 12 << 3)
+    assert_same(rows, outputs + more_outputs)
+
+
+def test_rtl_matches_twin_into_cal_fail_after_seven_steps(tmp_path):
+    twin = LogicTwin(ratio=12, enable=1)
+    plant = Plant(typed_in_parameters("ff"), 12, seed=2, phase_ui=0.3, noise=False)
+
+    def action(k, twin, plant):
+        if k == 1800:
+            plant.frequency_shift = -0.07
+
+    pins, outputs = closed_loop(twin, plant, 3000, action)
+    assert outputs[-1].cal_fail and outputs[-1].band_steps == 7
+    rows = rtl_outputs(tmp_path, pins, 1 | 12 << 3)
+    assert_same(rows, outputs)
+
+
+def test_rtl_matches_twin_into_cal_fail_on_a_reversal(tmp_path):
+    plant = gap_plant()
+    twin = LogicTwin(ratio=12, enable=1)
+    pins, outputs = closed_loop(twin, plant, 3000)
+    assert outputs[-1].cal_fail and outputs[-1].band_steps == 1
+    rows = rtl_outputs(tmp_path, pins, 1 | 12 << 3)
+    assert_same(rows, outputs)

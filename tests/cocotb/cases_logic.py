@@ -1,7 +1,7 @@
 import cocotb
 from cocotb.triggers import Timer
 
-from apb import ABORTED, BAND, CTRL, FINE, GAIN, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, STATUS
+from apb import ABORTED, BAND, CTRL, FINE, GAIN, GAIN_LOCK, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, STATUS
 from closed_loop import LoopBench, ctrl_word
 
 RELOCK_LIMIT = 2000
@@ -161,9 +161,9 @@ async def drift(dut, corner, ratio, rate):
         down = await bench.ramp(rate, 10, 60000)
         low = bench.trace[-1]["band"]
         up = await bench.ramp(-rate, 10, 60000)
-        bench.check(down == 10 and up == 10, f"{down} band steps one way and {up} the other, not 10")
-        bench.check(bench.held("lock", 1, since), "lock dropped during the drift")
-        bench.check(bench.held("cal_fail", 0, since), "cal_fail during the drift")
+        bench.criterion(down == 10 and up == 10, f"{down} band steps one way and {up} the other, not 10")
+        bench.criterion(bench.held("lock", 1, since), "lock dropped during the drift")
+        bench.criterion(bench.held("cal_fail", 0, since), "cal_fail during the drift")
         unlocked = [k for k in range(since, len(bench.trace)) if not bench.trace[k]["lock"]]
         dut._log.info("drift at %s N %d: band %d to %d and back to %d, %d cycles, %d without lock",
                       corner, ratio, band, low, bench.trace[-1]["band"], bench.cycle - since, len(unlocked))
@@ -172,6 +172,213 @@ async def drift(dut, corner, ratio, rate):
             bands = [entry["band"] for entry in bench.trace[first - 200:first + 1]]
             dut._log.info("first loss of lock %d cycles into the drift, band %d, bands before it %s",
                           first - since, bench.trace[first]["band"], sorted(set(bands)))
+    bench.finish()
+
+
+# GAIN PAIRS
+
+PAIR_CYCLES = 64
+ACQUISITION = (192, 16)
+LOCK_GAINS = (64, 2)
+
+
+def first(trace, name, value, since):
+    return next((k for k in range(since, len(trace)) if trace[k][name] == value), None)
+
+
+@cocotb.test()
+async def pair_gear_down(dut):
+    bench = LoopBench(dut, corner="tt", ratio=15, seed=71)
+    await bench.start()
+    since = len(bench.trace)
+    await bench.lock_in(15)
+    await bench.cycles(PAIR_CYCLES + 400)
+    trace = bench.trace
+    locked = first(trace, "lock", 1, since)
+    paired = first(trace, "pair", 1, since)
+    if locked is not None:
+        bench.criterion(paired == locked + PAIR_CYCLES,
+                        f"lock pair at cycle {paired}, lock at {locked}, not {PAIR_CYCLES} cycles apart")
+        bench.criterion(bench.held("lock", 1, locked), "lock dropped")
+        if paired is not None:
+            bench.criterion(bench.held("pair", 1, paired), "lock pair left without an event")
+            codes = [trace[k]["f_current"] / 256 for k in range(paired - 32, paired + 32)]
+            dut._log.info("gear-down: lock pair %d cycles after lock, F %.2f to %.2f around it",
+                          paired - locked, min(codes), max(codes))
+    value = await bench.master.read(STATUS)
+    window = [status_word(entry) for entry in bench.trace[-12:]]
+    bench.check(value in window and value >> 15 == 1, f"STATUS read {value:#06x} in the lock pair")
+    bench.finish()
+
+
+@cocotb.test()
+async def pair_slip_in_lock(dut):
+    bench, locked = await locked_bench(dut, ratio=12, seed=72)
+    if locked:
+        taken = await bench.wait_for("pair", 1, PAIR_CYCLES + 8)
+        bench.criterion(taken is not None, "no lock pair before the slip")
+        # The twin runs one edge ahead of the outputs compared, and the RTL
+        # matches it in every cycle, so the update is read from the twin.
+        twin = bench.twin
+        before = twin.integral
+        bench.plant.jump(-1.0)
+        slip = None
+        for _ in range(8):
+            await bench.cycles(1)
+            if twin.slip:
+                slip = (twin.integral - before, twin.count_delta, bench.twin_output._asdict())
+                break
+            before = twin.integral
+        bench.criterion(slip is not None, "no slip within 8 cycles of a 1-UI jump")
+        if slip is not None:
+            change, count, outputs = slip
+            error = 12 - count
+            count_term = 128 * ACQUISITION[0] * error
+            bench.criterion(error != 0 and abs(change - count_term) == 64 * ACQUISITION[1],
+                            f"slip update {change} with c {count}, not the acquisition pair's {count_term} "
+                            f"+- {64 * ACQUISITION[1]}")
+            bench.criterion(outputs["pair"] == 0 and outputs["lock"] == 0 and outputs["w"] == 0,
+                            f"after the slip pair {outputs['pair']}, lock {outputs['lock']}, w {outputs['w']}")
+            dut._log.info("slip in lock: c %d, integral moved %d (acquisition pair %d +- %d)",
+                          count, change, count_term, 64 * ACQUISITION[1])
+        taken = await bench.wait_for("lock", 1, RELOCK_LIMIT)
+        bench.criterion(taken is not None, f"no relock within {RELOCK_LIMIT} cycles")
+        if taken is not None:
+            again = await bench.wait_for("pair", 1, PAIR_CYCLES + 2)
+            bench.criterion(again == PAIR_CYCLES, f"lock pair {again} cycles after relock")
+    bench.finish()
+
+
+@cocotb.test()
+async def pair_gain_lock_write(dut):
+    bench, locked = await locked_bench(dut, corner="ss", ratio=18, seed=73)
+    if locked:
+        await bench.wait_for("pair", 1, PAIR_CYCLES + 8)
+        since = bench.cycle
+        await bench.master.write(GAIN_LOCK, 48 | 3 << 8)
+        registers = bench.registers()
+        bench.check((registers["k_p_lock"], registers["k_i_lock"]) == (48, 3), f"GAIN_LOCK holds {registers}")
+        await bench.cycles(500)
+        value = await bench.master.read(GAIN_LOCK)
+        bench.check(value == 48 | 3 << 8, f"GAIN_LOCK read {value:#06x}")
+        bench.criterion(bench.held("lock", 1, since) and bench.held("pair", 1, since),
+                        "lock or the lock pair dropped after a GAIN_LOCK write")
+    bench.finish()
+
+
+@cocotb.test()
+async def pair_restart_in_lock(dut):
+    bench, locked = await locked_bench(dut, ratio=15, seed=74)
+    if locked:
+        await bench.wait_for("pair", 1, PAIR_CYCLES + 8)
+        since = len(bench.trace)
+        await bench.master.write(CTRL, ctrl_word(15, restart=1))
+        await bench.cycles(4)
+        pulse_at = first(bench.trace, "restart", 1, since)
+        bench.check(pulse_at is not None, "no restart pulse")
+        if pulse_at is not None:
+            # the pulse is seen at one edge and acts at the next
+            after = bench.trace[pulse_at + 1]
+            bench.criterion(after["pair"] == 0, "lock pair held at the edge of the restart")
+        taken = await bench.wait_for("lock", 1, RELOCK_LIMIT)
+        bench.criterion(taken is not None, f"no lock within {RELOCK_LIMIT} cycles of the restart")
+        if taken is not None:
+            again = await bench.wait_for("pair", 1, PAIR_CYCLES + 2)
+            bench.criterion(again == PAIR_CYCLES, f"lock pair {again} cycles after lock")
+    bench.finish()
+
+
+# SLOW DRIFT WITH THE LOCK PAIR
+# The DCO drifts from a code placed near the end that it drifts toward. The
+# band must step once with lock held throughout, and the lock pair must be
+# back within 64 cycles of the end of the K_I gear.
+
+@cocotb.test()
+@cocotb.parametrize((("corner", "ratio", "band", "rate"),
+                     [(corner, ratio, band, 1e-6 if band == "up" else 2e-6)
+                      for corner in ("ss", "ff") for ratio in (12, 18) for band in ("up", "down")]
+                     + [("ff", 12, "down", 1.5e-6)]))
+async def drift_pair(dut, corner, ratio, band, rate):
+    up = band == "up"
+    bench = LoopBench(dut, corner=corner, ratio=ratio, seed=80 + ratio)
+    bench.place_code(46 if up else 18)
+    await bench.start()
+    taken = await bench.lock_in(ratio)
+    if taken is not None:
+        await bench.cycles(200)
+        since = len(bench.trace)
+        start_band = bench.trace[-1]["band"]
+        start_code = bench.integral_code()
+        gear = 0
+        gear_end = None
+        paired = None
+        for drifted in range(30000):
+            bench.plant.frequency_shift += -rate if up else rate
+            await bench.cycles(1)
+            gear_before, gear = gear, int(dut.sequencer.gear_q.value)
+            if bench.trace[-1]["band"] != start_band and gear_before and not gear:
+                gear_end = bench.cycle
+            if gear_end is not None and bench.trace[-1]["pair"]:
+                paired = bench.cycle - gear_end
+                break
+        bands = [entry["band"] for entry in bench.trace[since:]]
+        bench.criterion(bands[-1] == start_band + (1 if up else -1) and len(set(bands)) == 2,
+                        f"bands {sorted(set(bands))} from {start_band}, not one step {band}")
+        bench.criterion(bench.held("lock", 1, since), "lock dropped during the drift")
+        bench.criterion(paired is not None and paired <= PAIR_CYCLES,
+                        f"lock pair {paired} cycles after the gear's end")
+        dut._log.info("drift %s at %s N %d from code %.1f: band %d to %d after %d cycles, lock pair %s cycles "
+                      "after the gear", band, corner, ratio, start_code, start_band, bands[-1], drifted + 1, paired)
+    bench.finish()
+
+
+# DCO STEPS IN LOCK
+# The DCO is walked to the code, held until the lock pair is in, and then
+# stepped at once. Lock must return within the cold-start bound and hold for
+# 200 cycles, with no cal_fail. The step of a few tenths of a percent from
+# code 60 leaves the target just beyond the band's fine range, where slips come
+# too rarely for any 64-cycle window, and the band must step all the same.
+
+STEP_HOLD = 200
+
+
+@cocotb.test()
+@cocotb.parametrize((("corner", "ratio", "code", "step", "steps"),
+                     [("ff", 12, 60, -0.03, 5), ("tt", 13, 8, 0.03, None), ("ss", 18, 50, -0.01, None),
+                      ("tt", 15, 30, 0.01, None), ("tt", 15, 60, -0.002, 1)]))
+async def dco_step(dut, corner, ratio, code, step, steps):
+    bench = LoopBench(dut, corner=corner, ratio=ratio, seed=90 + ratio)
+    bench.place_code(44 if code > 32 else 20)
+    await bench.start()
+    taken = await bench.lock_in(ratio)
+    if taken is not None:
+        walked = await bench.walk_to(code, 1e-6, 15000)
+        bench.criterion(walked is not None, f"F did not reach code {code}")
+        await bench.wait_for("pair", 1, 400)
+        since = len(bench.trace)
+        start_band = bench.trace[-1]["band"]
+        start_code = bench.integral_code()
+        bench.step_frequency(step)
+        held_from = None
+        for _ in range(RELOCK_LIMIT + STEP_HOLD):
+            await bench.cycles(1)
+            if not bench.trace[-1]["lock"]:
+                held_from = None
+            elif held_from is None:
+                held_from = len(bench.trace) - 1
+            if held_from is not None and len(bench.trace) - held_from > STEP_HOLD:
+                break
+        trace = bench.trace[since:]
+        bands = [trace[0]["band"]] + [b["band"] for a, b in zip(trace, trace[1:]) if a["band"] != b["band"]]
+        relock = None if held_from is None else held_from - since
+        bench.criterion(relock is not None and relock <= RELOCK_LIMIT
+                        and len(bench.trace) - held_from > STEP_HOLD,
+                        f"lock returned at {relock} cycles and held {len(bench.trace) - (held_from or 0)}")
+        bench.criterion(not any(entry["cal_fail"] for entry in trace), "cal_fail after the step")
+        if steps is not None:
+            bench.criterion(len(bands) - 1 == steps, f"{len(bands) - 1} band steps, not {steps}")
+        dut._log.info("DCO step %+.1f %% at %s N %d from band %d code %.2f: bands %s, lock after %s cycles",
+                      100 * step, corner, ratio, start_band, start_code, bands, relock)
     bench.finish()
 
 

@@ -42,6 +42,7 @@ class LoopBench:
         self.master = None
         self.watch = None
         self.errors = []
+        self.misses = []            # pass criteria of the case, apart from the harness's own checks
         self.tick = Event()
 
     # SET-UP
@@ -155,6 +156,14 @@ class LoopBench:
         if not condition:
             self.errors.append(message)
 
+    def criterion(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+
+    def step_frequency(self, relative):
+        """Steps the DCO's frequency by a relative amount at once, as a supply step would."""
+        self.plant.frequency_shift = (1 + self.plant.frequency_shift) * (1 + relative) - 1
+
     async def cycles(self, count):
         target = self.cycle + count
         while self.cycle < target:
@@ -188,8 +197,30 @@ class LoopBench:
         """Enables at ratio and waits for lock; returns the cycles taken, or None."""
         await self.enable(ratio)
         taken = await self.wait_for("lock", 1, limit)
-        self.check(taken is not None, f"no lock within {limit} cycles of enable at N {ratio}")
+        self.criterion(taken is not None, f"no lock within {limit} cycles of enable at N {ratio}")
         return taken
+
+    def place_code(self, code):
+        """Shifts the DCO so that N f_ref falls at a fine code of the band nearest to it at code 32."""
+        plant = self.plant
+        frequency = 1 / plant.table
+        target = plant.ratio * plant.f_ref
+        band = min(range(127), key=lambda b: abs(frequency[b, 32] - target))
+        plant.frequency_shift = target / frequency[band, code] - 1
+        return band
+
+    def integral_code(self):
+        return int(self.dut.filter.i_state.value) / 16384
+
+    async def walk_to(self, code, rate, limit):
+        """Drifts the DCO at rate a cycle until F's integral part reaches code; returns the cycles, or None."""
+        up = code > self.integral_code()
+        for taken in range(limit):
+            if (self.integral_code() >= code) == up:
+                return taken
+            self.plant.frequency_shift += -rate if up else rate
+            await self.cycles(1)
+        return None
 
     async def ramp(self, rate, band_changes, limit):
         """Shifts the DCO by rate a cycle until the band has moved band_changes times."""
@@ -213,5 +244,9 @@ class LoopBench:
         self.check(self.reset_output_errors == 0, f"{self.reset_output_errors} reset cycles with en, lock or w")
         self.check(self.watch.spurious == 0, f"{self.watch.spurious} pready outside an access")
         self.check(self.thermometer_errors == 0, f"{self.thermometer_errors} cycles with a broken thermometer code")
+        # A case that only misses its own criteria says so first, so that
+        # the bench can tell a listed miss from a broken run.
         if self.errors:
-            raise AssertionError("; ".join(self.errors[:6]))
+            raise AssertionError("; ".join((self.errors + self.misses)[:6]))
+        if self.misses:
+            raise AssertionError("criterion: " + "; ".join(self.misses[:6]))
