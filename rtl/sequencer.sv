@@ -63,7 +63,7 @@ module echlock_sequencer #(
   localparam int          TRIAL_CYCLES   = 66;     // 2 to settle, 64 summed
   localparam int          LAST_TRIAL     = 10;
   localparam int          CLIP_LIMIT     = 16;     // of the last 64 cycles
-  localparam logic [2:0]  ERROR_LIMIT    = 3'd4;   // count errors of one sign at an end
+  localparam logic [2:0]  ERROR_LIMIT    = 3'd2;   // count errors of one sign at an end
   localparam logic [2:0]  STEP_LIMIT     = 3'd7;   // band steps in one direction without lock
   localparam logic [2:0]  ACQUIRE_SHIFT  = 3'd4;   // K_I times 16
   localparam int          ACQUIRE_CYCLES = 63;

@@ -170,9 +170,55 @@ def ratio_write(corners, seeds):
     return not misses
 
 
+def dco_steps(corners, ratios, codes, steps):
+    """DCO steps in lock from F walked to each code: lock again within RATIO_LIMIT, no cal_fail."""
+    misses = []
+    worst = 0
+    for corner in corners:
+        params = typed_in_parameters(corner)
+        table = period_table(params["dco"])
+        for ratio in ratios:
+            target = ratio * 250e6
+            band = int(np.argmin(abs(1 / table[:, 32] - target)))
+            for code in codes:
+                for step in steps:
+                    start = 44 if code > 32 else 20
+                    loop = Loop(params, ratio, code, shift=target * table[band, start] - 1)
+                    if loop.until_lock(2500) is None:
+                        misses.append((corner, ratio, code, step, "no first lock"))
+                        continue
+                    up = code > loop.twin.integral / 16384
+                    for _ in range(20000):
+                        if (loop.twin.integral / 16384 >= code) == up:
+                            break
+                        loop.plant.frequency_shift -= 1e-6 if up else -1e-6
+                        loop.step()
+                    for _ in range(200):
+                        loop.step()
+                    start_band = loop.out.band
+                    loop.plant.frequency_shift = (1 + loop.plant.frequency_shift) * (1 + step) - 1
+                    locked = None
+                    failed = False
+                    for k in range(RATIO_LIMIT + 200):
+                        out = loop.step()
+                        failed |= bool(out.cal_fail)
+                        if not out.lock:
+                            locked = None
+                        elif locked is None:
+                            locked = k + 1
+                    if locked is None or locked > RATIO_LIMIT or failed:
+                        misses.append((corner, ratio, code, step, locked, failed, start_band, loop.out.band))
+                    else:
+                        worst = max(worst, locked)
+    print(f"DCO steps in lock: worst relock {worst} cycles, {len(misses)} misses")
+    for miss in misses[:20]:
+        print("  miss", miss)
+    return not misses
+
+
 def main():
     parser = argparse.ArgumentParser(description="Quick loop checks of the logic twin on typed-in plants.")
-    parser.add_argument("check", choices=["cold", "relock", "drift", "ratio", "all"])
+    parser.add_argument("check", choices=["cold", "relock", "drift", "ratio", "step", "all"])
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--points", type=int, default=7)
     parser.add_argument("--seeds", type=int, default=2)
@@ -188,6 +234,9 @@ def main():
         passed &= drift(corners, (12, 18), 3, 20000)
     if arguments.check in ("ratio", "all"):
         passed &= ratio_write(corners, arguments.seeds)
+    if arguments.check in ("step", "all"):
+        passed &= dco_steps([c for c in corners if c in ("tt", "ff")], (12, 13), (2, 10, 20, 30, 40, 50, 61),
+                            (-0.03, -0.01, 0.01, 0.03))
     return 0 if passed else 1
 
 

@@ -435,22 +435,25 @@ def test_restart_and_band_step_leave_the_lock_pair():
 
 def test_sparse_count_errors_at_the_top_step_the_band():
     # A 0.2 % step leaves the target just above code 63. The slips come too
-    # rarely for four in any 64-cycle window, and the band must still step.
+    # rarely for four in any 64-cycle window, and the band must still step on
+    # the second one that finds the integral at the top.
     twin, plant = walked_twin("ss", 12, 58)
     band = twin.band
     plant.frequency_shift = (1 + plant.frequency_shift) * 0.998 - 1
     errors = []
 
     def action(k, twin, plant):
-        if twin.slip and twin.state == 4:
-            errors.append(k)
+        if k and twin.slip and twin.state in (4, 5):
+            errors.append((k - 1, twin.integral >= 61 << 14))
 
     _, outputs = closed_loop(twin, plant, 3000, action)
-    stepped = next(k for k, out in enumerate(outputs) if out.band != band)
-    before = [k for k in errors if k < stepped]
-    assert len(before) >= 4
+    first_step = next(k for k, out in enumerate(outputs) if out.state == "step")
+    before = [k for k, _ in errors if k <= first_step]
     assert max(sum(1 for k in before if start <= k < start + 64) for start in before) < 4
-    assert outputs[stepped].band == band + 1
+    assert before[-1] == first_step
+    assert [top for k, top in errors if k <= first_step][-2:] == [True, True]
+    assert min(b - a for a, b in zip(before, before[1:])) > 20
+    assert outputs[first_step + 16].band == band + 1
     assert outputs[-1].lock and not any(out.cal_fail for out in outputs)
 
 
