@@ -43,25 +43,32 @@ Constraints for the logic's implementation:
 
 1. With rst_n low the DCO is disabled, the band is the BAND register (64 after reset), F is the FINE register (code 32.0) and lock is low.
 2. After rst_n rises the logic leaves reset on the second reference edge. An APB access made before the pclk side has seen that release (about two reference cycles and four pclk cycles) completes with pready and has no effect, so software must wait that long, or read CTRL back, before relying on its first write.
-3. Software sets the ratio N (12 to 18) and, where needed, the gains, and then sets CTRL.enable. The DCO starts, and the sequencer waits 16 reference cycles.
+3. Software sets the ratio N (12 to 18) and, where needed, the two gain pairs (GAIN and GAIN_LOCK), and then sets CTRL.enable. The DCO starts, and the sequencer waits 16 reference cycles.
 4. Band search (auto mode). The band bits are tried MSB first with the fine code held at 32. Each trial waits 2 cycles and sums 64 counts, taken in half DCO cycles with the sampler's decision at both ends of the window, against 128 N. Bands b and b + 1 are both measured and the nearer is kept. Codes 16 and 48 of that band are then measured, which gives the fine curve through three points. If the code that gives N times the reference lies above 56 in band b or below 2 in band b + 1, the other band's codes 16 and 48 are measured too and it is taken instead. The search takes about 740 reference cycles, and about 150 more when it changes band.
-5. Tracking starts at the code interpolated on that curve with the weight w at 0 (frequency loop). While the count equals N for M consecutive cycles (M = 8) and the sign sum over 16 cycles stays within the threshold (6), w rises by 1/16 every M cycles, and the total proportional gain stays K_P.
+5. Tracking starts at the code interpolated on that curve with the weight w at 0 (frequency loop), with the acquisition pair (GAIN). While the count equals N for M consecutive cycles (M = 8) and the sign sum over 16 cycles stays within the threshold (6), w rises by 1/16 every M cycles, and the total proportional gain stays K_P.
 6. lock rises when w reaches 16 (phase loop) and no slip has occurred for 64 cycles. STATUS.cal_done is set when the search ends.
+7. When lock has been high for 64 cycles with no slip, band step, phase jump or K_I gear, the loop changes at once to the lock pair (GAIN_LOCK), and STATUS.pair rises.
 
 The model puts the cold start, from reset to lock, within 1,500 reference cycles (6 µs) at every corner, and the results table gives the worst case.
 
-In lock, a cycle whose count differs from N is a slip: w returns to 0 at once, lock falls, and the STATUS slip count counts it. A count that differs from N by 2 or more is taken as a phase jump, so it adds no count term to F. When F's integral part saturates at either end of the fine bank, the band steps by one toward that end and F moves to the code of equal frequency on the measured curve. STATUS.cal_fail is set, with w held at 0 and lock low, when bands b − 1, b and b + 1 have all saturated, or after four band steps without lock in between.
+In lock, a cycle whose count differs from N is a slip: w returns to 0 at once, lock falls, the STATUS slip count counts it, and the update of F in that cycle already uses the acquisition pair. A count that differs from N by 2 or more is taken as a phase jump, so it adds no count term to F, and K_I is geared up by 16 until the phase returns. The loop also returns to the acquisition pair at once on a band step, a phase jump, a K_I gear, a restart (which a write of the ratio or the mode gives) and any loss of lock. It comes back to the lock pair 64 cycles after the last of these with lock high, so after a band step that lock rides through, the lock pair is back 64 cycles after the K_I gear ends.
+
+Saturation is judged on F's integral part at every w, including the frequency loop at w = 0. The band steps by one toward an end of the fine range when either of these holds:
+- the integral clipped at that end in 16 of the last 64 cycles, not counting cycles with K_I geared;
+- two count errors of one sign came in a row, each with the integral within two codes of the end that the error points to (code 61 or above for a slow DCO, code 2 or below for a fast one), however far apart they are. An error of the other sign, or one that finds the integral away from that end, starts the count again.
+
+F then moves to the code of equal frequency in the new band on the measured curve, and K_I is geared up by 16 until the phase returns. STATUS.cal_fail is set, with w held at 0 and lock low until a restart, when without lock in between the band steps reverse (saturation at the top of band b and then at the bottom of band b + 1, or the reverse), when band 0 or 127 saturates toward its end, or when the loop saturates again after seven band steps in one direction. A DCO step of 3 % needs up to five band steps (ff, N = 12).
 
 ## Modes
 
 | CTRL.mode | mode | behaviour |
 |---|---|---|
 | 0 | auto | band search, then the frequency loop and the handover to the phase loop, with band steps on saturation |
-| 1 | manual band, loop closed | the band is BAND, tracking starts at FINE with w at HANDOVER's start weight, and the band never steps |
+| 1 | manual band, loop closed | the band is BAND, tracking starts at FINE with w at HANDOVER's start weight, the band never steps and cal_fail is never set; lock and the lock pair follow the same rules as in auto mode |
 | 2 | open loop | the band is BAND and F is FINE (its fraction through the delta-sigma modulator), with no loop update; lock stays low |
 | 3 | reserved | acts as auto |
 
-A write to CTRL that changes the ratio or the mode or sets restart, any write to BAND, and a write to FINE in modes 1 and 2, restart the sequencer from step 3 above. Writes to GAIN and HANDOVER take effect at once.
+A write to CTRL that changes the ratio or the mode or sets restart, any write to BAND, and a write to FINE in modes 1 and 2, restart the sequencer from step 3 above. Writes to GAIN, GAIN_LOCK and HANDOVER take effect at once, each on the updates that use it.
 
 ## Registers
 
@@ -73,8 +80,8 @@ Registers are 16 bits wide at byte addresses on paddr[5:0]. Any other address re
 | | | 2:1 | mode (table above) | RW | 0 |
 | | | 7:3 | ratio N | RW | 18 |
 | | | 8 | restart | write 1, reads 0 | 0 |
-| 0x04 | GAIN | 7:0 | K_P, in 1/256 of a fine code | RW | 192 |
-| | | 15:8 | K_I, in 1/256 of a fine code | RW | 16 |
+| 0x04 | GAIN | 7:0 | acquisition K_P, in 1/256 of a fine code | RW | 192 |
+| | | 15:8 | acquisition K_I, in 1/256 of a fine code | RW | 16 |
 | 0x08 | HANDOVER | 5:0 | M, cycles a weight step | RW | 8 |
 | | | 10:6 | sign threshold over 16 cycles | RW | 6 |
 | | | 15:11 | start weight in manual mode (above 16 is stored as 16) | RW | 0 |
@@ -84,8 +91,13 @@ Registers are 16 bits wide at byte addresses on paddr[5:0]. Any other address re
 | | | 1 | cal_done | RO | 0 |
 | | | 2 | cal_fail | RO | 0 |
 | | | 7:3 | w, in sixteenths | RO | 0 |
-| | | 10:8 | band steps since the last lock | RO | 0 |
-| | | 15:11 | slips in lock, saturating at 31, cleared on restart | RO | 0 |
+| | | 10:8 | band steps since the last lock (at most 7) | RO | 0 |
+| | | 14:11 | slips in lock, saturating at 15, cleared on restart | RO | 0 |
+| | | 15 | pair: 0 acquisition pair (GAIN), 1 lock pair (GAIN_LOCK) | RO | 0 |
+| 0x18 | GAIN_LOCK | 7:0 | lock K_P, in 1/256 of a fine code | RW | 64 |
+| | | 15:8 | lock K_I, in 1/256 of a fine code | RW | 2 |
+
+The pair flag took the top bit of the slip count, which now saturates at 15 in place of 31. Every other STATUS field keeps its bits, and a count of 15 still tells repeated slips from a single one. The reset values of GAIN and GAIN_LOCK are the logic top's parameters GAIN_RESET and GAIN_LOCK_RESET.
 
 An access is captured on pclk with pready low and completes in 5 pclk cycles at 10 MHz, 6 at 100 MHz and 11 to 17 at 500 MHz (logic bench). pclk and ref_clk are asynchronous. presetn alone never writes or replays an access, and rst_n alone resets the registers and replays nothing.
 
