@@ -538,3 +538,13 @@ def test_rtl_matches_twin_into_cal_fail_on_a_reversal(tmp_path):
     assert outputs[-1].cal_fail and outputs[-1].band_steps == 1
     rows = rtl_outputs(tmp_path, pins, 1 | 12 << 3)
     assert_same(rows, outputs)
+
+
+def test_steady_lock_near_the_top_does_not_step():
+    # the fine code reaches 63 in the limit cycle, while the integral part stays below the end
+    twin, plant = walked_twin("tt", 15, 62.4)
+    band = twin.band
+    _, outputs = closed_loop(twin, plant, 4000)
+    assert max(out.fine_code for out in outputs) == 63
+    assert {out.band for out in outputs} == {band}
+    assert all(out.lock and out.pair for out in outputs)

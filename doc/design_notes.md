@@ -162,12 +162,13 @@ The loop now changes to a second gain pair in lock (GAIN_LOCK, K_P 64 and K_I 2 
 - **STATUS had no free bit.** The pair flag took bit 15 from the slip count, which now saturates at 15, and every other field kept its bits.
 - **Sparse slips at the top of the fine range never stepped the band** (the review's case of a small DCO step in lock). We reproduced it in the twin: after a step of −0.2 % or −0.3 % in lock from codes 55.8 to 60.0 (tt N = 15, ss N = 12, ff N = 12 and 18), the loop slipped 147 to 397 times in 10,000 cycles, with w at 0 and the integral at 61.1 to 63.0, because no 64-cycle window held four count errors. Count errors of one sign are now counted with no window, as long as each one finds the integral within two codes of the end it points to; an error of the other sign or one away from that end starts the count again. The 16-of-64 clip rule stays, still judged on the integral part, so a limit cycle that clips F above code 62 in steady lock does not step the band. In the same twin runs every case then stepped the band within 410 cycles and locked (with four errors to a step, the count at that time).
 - **Four sparse errors made a three-percent step too slow.** With four errors, the twin's sweep of DCO steps in lock (tt and ff, N = 12 and 13, lock codes 2 to 61, ±1 % and ±3 %) relocked one case in 2,044 cycles: ff, N = 12, −3 % from code 50, whose fifth band step waited about 800 cycles for four slips of a target just above the band's reach. The rule now steps on the second error. The worst relock of the sweep fell to 1,843 cycles with no miss, and the cold-start, relock, drift and ratio checks kept their figures (1,411, 280, no miss and 1,306 cycles).
-- **cal_fail after four band steps failed a three-percent step.** cal_fail now comes on a reversal of the band step without lock between, on band 0 or 127 saturating toward its end, and on a saturation after seven steps in one direction. In the logic bench, −3 % from code 60 at ff, N = 12 takes five band steps and locks 1,257 cycles after the step. The twin gives cal_fail after exactly seven steps for a 7 % step at ff, N = 12, and after one step on a plant with a gap between bands 63 and 64.
+- **cal_fail for large DCO steps.** The old rule set cal_fail on the saturation after four band steps, so a step that needs five (3 % at ff, N = 12, from the top of the fine range) could not relock. cal_fail now comes on a reversal of the band step without lock between, on band 0 or 127 saturating toward its end, and on a saturation after seven steps in one direction. In the logic bench, −3 % from code 60 at ff, N = 12 takes five band steps and locks 1,257 cycles after the step. The twin gives cal_fail after exactly seven steps for a 7 % step at ff, N = 12, and after one step on a plant with a gap between bands 63 and 64.
 - **The old drift cases now lose lock.** The cases at 6e-6 a cycle (ss, N = 18) and 3e-6 (ff, N = 12) move F by 0.013 and 0.009 code a cycle, against 0.008 for the lock pair's integral. They lose lock 167 and 328 cycles into the drift and stay in the logic bench as listed misses, which the bench prints and does not count as failures. New drift cases at 1e-6 (toward the top) and 2e-6 a cycle (toward the bottom) at ss and ff, N = 12 and 18, each across one band step, held lock, and the lock pair was back exactly 64 cycles after the K_I gear ended in every case.
-- **One new drift case misses.** At ff, N = 12 toward the bottom, the search settled at code 47.2 instead of the placed code 18, where the fine slope is lowest, and 2e-6 a cycle (6 kHz) is faster than the lock pair's slew there (about 4 kHz a cycle from the typed-in slope). It stays in as a listed miss. The same case at 1.5e-6 holds lock (twin, seeds 5, 21 and 92: about 1,000 unlocked cycles at 2e-6 and none at 1.5e-6; logic bench at 1.5e-6: held).
+- **One new drift case misses.** At ff, N = 12 toward the bottom, the search settled at code 47.2 instead of the placed code 18. The fine slope is lowest there, and 2e-6 a cycle (6 kHz) is faster than the lock pair's slew (about 4 kHz a cycle from the typed-in slope). It stays in as a listed miss. The same case at 1.5e-6 holds lock (twin, seeds 5, 21 and 92: about 1,000 unlocked cycles at 2e-6 and none at 1.5e-6; logic bench at 1.5e-6: held).
 - **An unexplained difference from the twin.** The logic bench on the first lock-pair commit (e2439fb, with the old saturation rules) showed band_steps 0 in the RTL against 1 in the twin from cycle 27,872 of the ff drift case, in a band step. A trace replay of a drift of the same rate on that commit (30,000 cycles) and the same case on the new rules (47,072 cycles, and every later full bench) showed no difference. The cause was not found.
+- **The model's held loops now gear down.** The model runs the twin in manual mode with w held at 16 for its loop-gain, noise and jitter figures, and 128 cycles into such a run the twin changes to the lock pair while the model's linearised loop still takes GAIN. With the twin alone changed, four model tests fail (the loop-gain row at w = 16, and three noise-plot tests on "the linearised loop is unstable"). They pass again when the twin's lock pair is set equal to GAIN. The model's held loop must set GAIN_LOCK itself, in `echlock/model.py`, which the loop logic's work does not change.
 
-DCO steps in lock in the logic bench, with relock counted to the start of 200 locked cycles: −3 % at ff, N = 12 from code 60, five band steps, 1,257 cycles; +3 % at tt, N = 13 from code 8, three steps, 924; −1 % at ss, N = 18 from code 50, one step, 504; +1 % at tt, N = 15 from code 30, no step, 532; −0.2 % at tt, N = 15 from code 60, one step, 391. The logic bench took 201 s of CPU (3 min 21 s, `signoff sim ... logic` at 9447df1, beside other work on the machine): 173 s for the 46 loop cases, of which 67 s for the two old drift cases and 65 s for the new lock-pair, drift and DCO-step cases, and 15 s for the register cases.
+DCO steps in lock in the logic bench, with relock counted to the start of 200 locked cycles: −3 % at ff, N = 12 from code 60, five band steps, 1,257 cycles; +3 % at tt, N = 13 from code 8, three steps, 924; −1 % at ss, N = 18 from code 50, one step, 504; +1 % at tt, N = 15 from code 30, no step, 532; −0.2 % at tt, N = 15 from code 60, one step, 391. The logic bench took 201 s of CPU (3 min 21 s, `signoff sim ... logic` at 9447df1, beside other work on the machine): 173 s for the 46 loop cases, of which 67 s for the two old drift cases and 65 s for the new lock-pair, drift and DCO-step cases, and 15 s for the register cases. Both logic faults are still caught: the late-lock patch gives 44 failures (216 s of CPU) and the ready-reset patch 2 (213 s), in runs of `benches/logic.py` on patched copies of 9447df1.
 
 ## Block benches for the model
 
