@@ -11,7 +11,8 @@ STAGE_TARGET, STAGE_SEARCH, STAGE_LAND = range(3)
 TRIAL_CYCLES = 66
 LAST_TRIAL = 10
 CLIP_LIMIT = 16
-ERROR_LIMIT = 4
+ERROR_LIMIT = 2
+STEP_LIMIT = 7
 ACQUIRE_SHIFT = 4
 ACQUIRE_CYCLES = 63
 RUN_MIN = 3
@@ -20,6 +21,7 @@ TOP_NEAR = 61 * 256
 BOTTOM_NEAR = 2 * 256
 REACH_TOP = 56 * 256
 LOCK_CYCLES = 64
+PAIR_CYCLES = 64
 HISTORY_TOP = 1 << 63
 HISTORY_MASK = (1 << 64) - 1
 
@@ -36,6 +38,7 @@ class Outputs(NamedTuple):
     band_steps: int
     slip_count: int
     state: str
+    pair: int           # 0 acquisition gains (GAIN), 1 lock gains (GAIN_LOCK)
 
 
 def f_word(value):
@@ -63,9 +66,11 @@ class LogicTwin:
     in 2^-14 of a fine code, K_P and K_I in 1/256 of a code, w in sixteenths.
 
     The keyword arguments are the register fields as the core sees them
-    (CTRL, GAIN, HANDOVER, BAND and FINE), and can be changed between steps as
-    attributes. ``band_reset`` and ``fine_reset`` are the top's BAND_RESET and
-    FINE_RESET parameters, which set the codes in reset; they default to the
+    (CTRL, GAIN, GAIN_LOCK, HANDOVER, BAND and FINE), and can be changed
+    between steps as attributes. ``pair`` tells which gains the next update
+    uses: 0 for GAIN (k_p, k_i), 1 for GAIN_LOCK (k_p_lock, k_i_lock).
+    ``band_reset`` and ``fine_reset`` are the top's BAND_RESET and FINE_RESET
+    parameters, which set the codes in reset; they default to the
     register values. ``enable_wait`` is the top's ENABLE_WAIT parameter.
 
     Pin timing, as the RTL samples it:
@@ -95,12 +100,14 @@ class LogicTwin:
 
     def __init__(self, ratio=18, k_p=192, k_i=16, m=8, threshold=6, w_start=0,
                  band_override=64, fine_override=0x2000, mode=0, enable=0,
-                 enable_wait=16, band_reset=None, fine_reset=None):
+                 enable_wait=16, band_reset=None, fine_reset=None, k_p_lock=64, k_i_lock=2):
         self.enable = enable
         self.mode = mode
         self.ratio = ratio
         self.k_p = k_p
         self.k_i = k_i
+        self.k_p_lock = k_p_lock
+        self.k_i_lock = k_i_lock
         self.m = m
         self.threshold = threshold
         self.w_start = w_start
@@ -152,16 +159,13 @@ class LogicTwin:
         self.up = 0
         self.clip_high_history = 0
         self.clip_low_history = 0
-        self.slow_history = 0
-        self.fast_history = 0
         self.clip_high_total = 0
         self.clip_low_total = 0
-        self.slow_total = 0
-        self.fast_total = 0
+        self.slow_run = 0
+        self.fast_run = 0
         self.steps = 0
         self.record_valid = 0
-        self.record_low = 0
-        self.record_high = 0
+        self.record_up = 0
         self.gear = 0
         self.restore = 0
         self.saved = 0
@@ -174,6 +178,8 @@ class LogicTwin:
         self.run = 0
         self.lock = 0
         self.slip_count = 0
+        self.quiet = 0
+        self.pair = 0
 
         # last edge, for traces
         self.count_delta = 0
@@ -203,7 +209,7 @@ class LogicTwin:
     def outputs(self):
         return Outputs(self.band, self.fine_code, self.f, self.w, self.lock, self.en,
                        self.cal_done, self.cal_fail, self.steps, self.slip_count,
-                       STATE_NAMES[self.state])
+                       STATE_NAMES[self.state], self.pair)
 
     # FINE CURVE
 
@@ -239,7 +245,6 @@ class LogicTwin:
         restart = bool(restart)
         state = self.state
         w_state = self.w
-        k_p = self.k_p
         ratio = self.ratio
 
         # falling edge before this rising edge
@@ -291,6 +296,13 @@ class LogicTwin:
         count_slow = slip and not jump and error > 0
         count_fast = slip and not jump and error < 0
 
+        # GAIN PAIR
+        # a slip leaves the lock gains in the update that sees it
+        lock_gains = self.pair and not slip
+        k_p = self.k_p_lock if lock_gains else self.k_p
+        k_i = self.k_i_lock if lock_gains else self.k_i
+        settling = state == STEP or k_i_shift != 0
+
         # F UPDATE
         history = self.early_history
         early_four = early + (history & 1) + ((history >> 1) & 1) + ((history >> 2) & 1)
@@ -298,7 +310,7 @@ class LogicTwin:
         sign_sum = 16 - 2 * (early + self.early_ones)
         w_active = 0 if slip or weight_zero else w_state
         count_term = 0 if jump else (16 - w_active) * k_p * error * 8
-        integral_term = (self.k_i << k_i_shift) << 6
+        integral_term = (k_i << k_i_shift) << 6
         if early:
             integral_term = -integral_term
         i_sum = self.integral + count_term + integral_term
@@ -352,10 +364,15 @@ class LogicTwin:
             run_next = 0
         if restart:
             self.slip_count = 0
-        elif lock and slip and self.slip_count != 31:
+        elif lock and slip and self.slip_count != 15:
             self.slip_count += 1
         self.run = run_next
         self.lock = 1 if run_next == LOCK_CYCLES else 0
+        if lock and self.lock and not settling and not restart:
+            self.quiet = self.quiet if self.quiet == PAIR_CYCLES else self.quiet + 1
+        else:
+            self.quiet = 0
+        self.pair = 1 if self.quiet == PAIR_CYCLES else 0
 
         # SEQUENCER
         self.sequence(state, restart, early, count_delta, count_valid, count_slow, count_fast,
@@ -387,9 +404,8 @@ class LogicTwin:
 
     def clear_histories(self):
         self.clip_high_history = self.clip_low_history = 0
-        self.slow_history = self.fast_history = 0
         self.clip_high_total = self.clip_low_total = 0
-        self.slow_total = self.fast_total = 0
+        self.slow_run = self.fast_run = 0
 
     def sequence(self, state, restart, early, count_delta, count_valid, count_slow, count_fast,
                  clip_high, clip_low, lock, ratio, land=0, jump=0):
@@ -442,43 +458,40 @@ class LogicTwin:
                 if gear:
                     clip_high = clip_low = False
                 # nothing to record and nothing in the window is the usual case in lock
-                if (clip_high or clip_low or count_slow or count_fast or self.clip_high_history
-                        or self.clip_low_history or self.slow_history or self.fast_history):
+                if clip_high or clip_low or self.clip_high_history or self.clip_low_history:
                     top = HISTORY_TOP
                     clip_high_total = self.clip_high_total + clip_high - (1 if self.clip_high_history & top else 0)
                     clip_low_total = self.clip_low_total + clip_low - (1 if self.clip_low_history & top else 0)
-                    slow_total = self.slow_total + count_slow - (1 if self.slow_history & top else 0)
-                    fast_total = self.fast_total + count_fast - (1 if self.fast_history & top else 0)
                     self.clip_high_history = ((self.clip_high_history << 1) | clip_high) & HISTORY_MASK
                     self.clip_low_history = ((self.clip_low_history << 1) | clip_low) & HISTORY_MASK
-                    self.slow_history = ((self.slow_history << 1) | count_slow) & HISTORY_MASK
-                    self.fast_history = ((self.fast_history << 1) | count_fast) & HISTORY_MASK
                     self.clip_high_total = clip_high_total
                     self.clip_low_total = clip_low_total
-                    self.slow_total = slow_total
-                    self.fast_total = fast_total
-                    integral = self.integral >> EXTRA
-                    saturate_up = (clip_high_total >= CLIP_LIMIT
-                                   or (slow_total >= ERROR_LIMIT and fast_total == 0 and integral >= TOP_NEAR))
-                    saturate_down = (clip_low_total >= CLIP_LIMIT
-                                     or (fast_total >= ERROR_LIMIT and slow_total == 0
-                                         and integral <= BOTTOM_NEAR))
                 else:
-                    saturate_up = saturate_down = False
+                    clip_high_total = clip_low_total = 0
+
+                # count errors of one sign with the integral at that end, however far apart
+                integral = self.integral >> EXTRA
+                if count_slow:
+                    self.slow_run = min(self.slow_run + 1, ERROR_LIMIT) if integral >= TOP_NEAR else 0
+                    self.fast_run = 0
+                elif count_fast:
+                    self.fast_run = min(self.fast_run + 1, ERROR_LIMIT) if integral <= BOTTOM_NEAR else 0
+                    self.slow_run = 0
+                saturate_up = clip_high_total >= CLIP_LIMIT or self.slow_run >= ERROR_LIMIT
+                saturate_down = clip_low_total >= CLIP_LIMIT or self.fast_run >= ERROR_LIMIT
                 if saturate_up or saturate_down:
                     band = self.band
-                    low = self.record_low if self.record_valid and self.record_low < band else band
-                    high = self.record_high if self.record_valid and self.record_high > band else band
-                    fail = ((band == 127) if saturate_up else (band == 0)) or high - low >= 2 or self.steps == 4
+                    up = int(saturate_up)
+                    fail = ((band == 127) if up else (band == 0)) or (self.record_valid and self.record_up != up) \
+                        or self.steps == STEP_LIMIT
                     self.record_valid = 1
-                    self.record_low = low
-                    self.record_high = high
+                    self.record_up = up
                     if fail:
                         self.state = FAIL
                     else:
                         self.state = STEP
                         self.stage = STAGE_TARGET
-                        self.up = int(saturate_up)
+                        self.up = up
                         self.steps += 1
                     return
             if lock:
