@@ -1,5 +1,7 @@
+import copy
 import math
 import re
+import time
 from typing import NamedTuple
 
 import numpy as np
@@ -10,15 +12,19 @@ F_REF_HZ = 250e6
 FRACTION_BITS = 14                  # F in units of 2^-14 of a fine code
 F_LIMIT = 63 << FRACTION_BITS
 FINE_TOP = 63
-K_P, K_I = 192, 16                  # 1/256 of a fine code
+K_P, K_I = 192, 16                  # acquisition pair, 1/256 of a fine code
+K_P_LOCK, K_I_LOCK = 64, 2          # lock pair, the reset of GAIN_LOCK
 LATENCY = 1                         # cycles from the sampler's decision to F, beyond the DCO's own
 
 # RELOCK
 RELOCK_RATIOS = (12, 15, 18)
 RELOCK_JUMPS_UI = (2.7, -2.7, 3.0, -3.0, 3.3, -3.3)
 RELOCK_CODES = (6.4, 19.6, 32.5, 45.3, 57.7)
+RELOCK_FRACTION_JUMPS_UI = tuple(sign * 0.5 * k for k in range(1, 8) for sign in (1, -1))
 RELOCK_LIMIT = 2000                 # cycles after the jump before a case counts as not relocked
 LOCK_WAIT = 600                     # cycles allowed for the first lock from presets
+PAIR_WAIT = 400                     # cycles allowed from lock to the lock pair and settled in it
+PAIR_SETTLE = 128                   # cycles in the lock pair before a jump or a step
 
 # GAIN
 GAIN_RATIOS = (12, 15, 18)
@@ -33,12 +39,22 @@ COLD_RATIOS = tuple(range(12, 19))
 COLD_POSITIONS = 8                  # DCO positions across one band step
 COLD_LIMIT = 4000
 
+# DCO STEPS IN LOCK
+STEP_RATIOS = (12, 15, 18)
+STEP_FRACTIONS = (0.01, -0.01, 0.03, -0.03)
+STEP_CODES = (2.5, 11.5, 21.0, 31.0, 41.0, 51.0, 60.5)
+STEP_LIMIT = 2000                   # cycles after the step to lock again; a failed case reads 2064
+STEP_HOLD = 64                      # cycles that lock must hold to end a case
+DRIFT_RATE = 0.004                  # codes a cycle, half the lock pair's integral slew
+
 # LOCK STATISTICS
 NOISE_CODES = (8.0, 20.0, 32.0, 44.0, 56.0)
 NOISE_CYCLES = 8192
 NOISE_SETTLE = 512
 DJ_CODES = tuple(range(2, 62, 4))
-DJ_CYCLES = 768
+DJ_FRACTIONS = tuple(k / 8 for k in range(8))
+DJ_CYCLES = 4096
+DJ_SETTLE = 512
 REFERENCE_FLOOR_DBC = -150.0
 
 
@@ -205,13 +221,19 @@ class EquationLogic:
 
 # MEASUREMENTS
 
+class Relock(NamedTuple):
+    cycles: int | None  # None when lock fell and did not return within the record
+    handovers: int
+    fell: bool
+
+
 def relock_events(w, lock, jump):
     """Cycles from a phase jump to lock asserted again, and the handovers between.
 
     w and lock hold the logic's weight and lock output at every cycle, and jump is the
     cycle at which the jump reaches the sampler. A handover is w falling to 0 from
-    above, or w reaching 16 from below. Returns (cycles, handovers), with cycles None
-    when lock does not fall and return within the record.
+    above, or w reaching 16 from below. A jump after which lock never falls within
+    the record has relocked at once, with 0 cycles and no handover.
     """
     w = np.asarray(w)
     lock = np.asarray(lock)
@@ -226,13 +248,36 @@ def relock_events(w, lock, jump):
 
     dropped = np.flatnonzero(lock[jump:] == 0)
     if dropped.size == 0:
-        return None, 0
+        return Relock(0, 0, False)
     back = np.flatnonzero(lock[jump + dropped[0]:] == 1)
     end = w.size if back.size == 0 else jump + dropped[0] + back[0] + 1
     span = w[jump - 1:end].astype(int)
     handovers = int(np.sum((span[1:] == 0) & (span[:-1] > 0)) + np.sum((span[1:] == 16) & (span[:-1] < 16)))
     cycles = None if back.size == 0 else int(end - 1 - jump)
-    return cycles, handovers
+    return Relock(cycles, handovers, True)
+
+
+def lock_again(lock, event, hold):
+    """Cycles from an event to the start of the run of lock that holds for hold cycles.
+
+    Returns 0 when lock never falls after the event and holds to the end of the
+    record, and None when no run of hold cycles follows the last fall.
+    """
+    lock = np.asarray(lock)
+    if lock.ndim != 1 or not np.all((lock == 0) | (lock == 1)):
+        raise ValueError("lock must be a 1-D record of 0 and 1")
+    if not 0 < event < lock.size or hold < 1:
+        raise ValueError(f"the event at cycle {event} lies outside the record of {lock.size}")
+    if not lock[event - 1]:
+        raise ValueError("the loop was not locked when the event came")
+    after = lock[event:]
+    low = np.flatnonzero(after == 0)
+    if low.size == 0:
+        return 0
+    start = low[-1] + 1
+    if after.size - start < hold:
+        return None
+    return int(start)
 
 
 def worst(cases, key, largest=True):
@@ -328,10 +373,14 @@ class Loop:
 
 
 def held_loop(parameters, ratio, band, code, w, seed=1, noise=True, k_p=K_P, k_i=K_I, logic=None):
-    """The loop in manual mode from presets, with the twin's weight held at w."""
+    """The loop in manual mode from presets, with the twin's weight held at w.
+
+    Both gain pairs are set to k_p and k_i, so the gains stay the same when lock
+    brings in the lock pair.
+    """
     loop = Loop(parameters, ratio, seed=seed, noise=noise, logic=logic, enable=1, mode=1,
                 band_override=band, fine_override=int(round(code * 256)), w_start=w,
-                k_p=k_p, k_i=k_i, enable_wait=0)
+                k_p=k_p, k_i=k_i, k_p_lock=k_p, k_i_lock=k_i, enable_wait=0)
     loop.held_w = w
     return loop
 
@@ -392,13 +441,95 @@ def lock_noise(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
     }
 
 
-def deterministic_jitter(parameters, ratio, code, k_p=K_P, k_i=K_I):
-    """Peak-to-peak phase at the reference edges in a noiseless lock (ps)."""
-    band = nearest_band(parameters, ratio)
+def noiseless_lag(parameters, ratio, band, code, k_p, k_i, cycles, lag=0.0):
+    """Lag (UI) at every cycle of a noiseless lock at a held w of 16, from presets at band and code.
+
+    This is the loop of held_loop around EquationLogic, step for step and bit for
+    bit, written out in one loop because the deterministic jitter needs thousands
+    of cycles a case.
+    """
+    from echlock.plant import Plant
+
+    plant = Plant(parameters, ratio, noise=False)
+    logic = EquationLogic(ratio, band, code, 16, k_p, k_i)
+    table = plant.table.tolist()[band]
+    dco_cycles = plant.cycles[band]
+    delay, t_ref = plant.delay, plant.t_ref
+    period = table[logic.fine_code]
+    phase = -lag - delay / period
+    plant.phase = phase
+    pins = plant.sample(period)
+    pending = plant.pending
+
+    integral, sigma = logic.integral, 0
+    signs = []
+    count_last, big_last = None, False
+    out = np.zeros(cycles)
+    for n in range(cycles):
+        early, count = pins
+
+        # LOGIC
+        sign = -1 if early else 1
+        error = 0 if count_last is None else ratio - (count - count_last) % 64
+        big = error >= 2 or error <= -2
+        jump = big and not big_last
+        count_last, big_last = count, big
+        w = 0 if error else 16
+        signs = ([sign] + signs)[:4]
+        sign_four = sum(signs) + 4 - len(signs)
+        count_term = 0 if jump else (16 - w) * k_p * 8 * error
+        integral = min(max(integral + count_term + 64 * k_i * sign, 0), F_LIMIT)
+        f = min(max(integral + k_p * ((16 - w) * sign_four + 4 * w * sign), 0), F_LIMIT)
+        total = sigma + ((f >> (FRACTION_BITS - 8)) & 0xFF)
+        sigma = total & 0xFF
+        fine = min((f >> FRACTION_BITS) + (total >> 8), FINE_TOP)
+
+        # PLANT
+        pins = pending
+        step = dco_cycles[fine]
+        phase += step
+        instant = phase + delay / (t_ref / step)
+        pending = (1 if instant - math.floor(instant) < 0.5 else 0, math.floor(phase + 0.5) % 64)
+        out[n] = (n + 1) * ratio - phase - delay / table[fine]
+    return out
+
+
+def peak_to_peak_windows(values, window):
+    """Peak-to-peak of every run of window consecutive values."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ValueError("the record must be 1-D and finite")
+    if int(window) != window or not 2 <= window <= values.size:
+        raise ValueError(f"a window of {window!r} does not fit a record of {values.size}")
+    runs = np.lib.stride_tricks.sliding_window_view(values, int(window))
+    return np.ptp(runs, axis=1)
+
+
+def deterministic_jitter(parameters, ratio, code, k_p=K_P_LOCK, k_i=K_I_LOCK, cycles=DJ_CYCLES, window=None,
+                         band=None, settle=DJ_SETTLE):
+    """Peak-to-peak phase at the reference edges in a noiseless lock (ps), with the lock code at code.
+
+    The DCO is moved so that ratio times the reference sits at code in band (the
+    band nearest the ratio by default), the loop starts there at the gains given, and
+    the figure is taken over cycles after settle. With window, it also gives the
+    first window of that many cycles after settle and the lowest and highest of
+    every such window within the long run.
+    """
+    if int(cycles) != cycles or cycles < 2 or int(settle) != settle or settle < 0:
+        raise ValueError(f"cycles {cycles!r} and settle {settle!r} must be whole counts")
+    if not (isinstance(code, (int, float)) and 0 <= code <= FINE_TOP):
+        raise ValueError(f"lock code {code!r} lies outside the fine range")
+    band = nearest_band(parameters, ratio) if band is None else int(band)
     placed = centred(parameters, band, code, ratio)
-    record = run_held(held_loop(placed, ratio, band, code, 16, noise=False, k_p=k_p, k_i=k_i), DJ_CYCLES)
-    settled = record["lag"][DJ_CYCLES // 2:]
-    return {"ratio": ratio, "code": code, "dj_pp_ps": float(np.ptp(settled)) / (ratio * F_REF_HZ) * 1e12}
+    lag = noiseless_lag(placed, ratio, band, code, k_p, k_i, settle + cycles)[settle:]
+    scale = 1e12 / (ratio * F_REF_HZ)
+    result = {"ratio": ratio, "band": band, "code": code, "k_p": k_p, "k_i": k_i, "cycles": cycles,
+              "dj_pp_ps": float(np.ptp(lag)) * scale}
+    if window is not None:
+        runs = peak_to_peak_windows(lag, window) * scale
+        result.update({"window": int(window), "window_first_pp_ps": float(runs[0]),
+                       "window_lowest_pp_ps": float(runs.min()), "window_highest_pp_ps": float(runs.max())})
+    return result
 
 
 # LOOP GAIN
@@ -419,31 +550,37 @@ def gain_case(parameters, ratio, w, seed=1, k_p=K_P, k_i=K_I, logic=None):
 
 # RELOCK AND COLD START
 
-def relock_case(parameters, ratio, code, jump_ui, seed=1, k_p=K_P, k_i=K_I):
+def settle_in_pair(loop, limit, what):
+    """Step until lock is high and the lock pair has held PAIR_SETTLE cycles; returns the last outputs."""
+    held = 0
+    for _ in range(limit):
+        out, _ = loop.step()
+        held = held + 1 if out.lock and out.pair else 0
+        if held == PAIR_SETTLE:
+            return out
+    raise RuntimeError(f"no lock in the lock pair within {limit} cycles {what}")
+
+
+def relock_case(parameters, ratio, code, jump_ui, seed=1, k_p=K_P, k_i=K_I, k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK):
+    """Cycles and handovers to lock again after a phase jump from a settled lock in the lock pair."""
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, code, ratio)
     loop = Loop(placed, ratio, seed=seed, enable=1, mode=1, band_override=band,
-                fine_override=int(round(code * 256)), w_start=16, k_p=k_p, k_i=k_i, enable_wait=0)
-    w, lock = [], []
-    for n in range(LOCK_WAIT):
-        out, _ = loop.step()
-        w.append(out.w)
-        lock.append(out.lock)
-        if n >= 16 and all(lock[-16:]):
-            break
-    else:
-        raise RuntimeError(f"no lock within {LOCK_WAIT} cycles from presets at N = {ratio}, code {code}")
-    jump = len(w)
+                fine_override=int(round(code * 256)), w_start=16, k_p=k_p, k_i=k_i,
+                k_p_lock=k_p_lock, k_i_lock=k_i_lock, enable_wait=0)
+    out = settle_in_pair(loop, LOCK_WAIT + PAIR_WAIT, f"from presets at N = {ratio}, code {code}")
+    w, lock = [out.w], [out.lock]
     for n in range(RELOCK_LIMIT):
         out, _ = loop.step(jump_ui=jump_ui if n == 0 else 0.0)
         w.append(out.w)
         lock.append(out.lock)
-        if n > 8 and all(lock[-8:]) and not all(lock[jump:]):
+        if n > 8 and all(lock[-8:]) and not all(lock[1:]):
             break
-    cycles, handovers = relock_events(w, lock, jump)
+    relock = relock_events(w, lock, 1)
     return {"ratio": ratio, "code": code, "jump_ui": jump_ui,
-            "relock_cycles": RELOCK_LIMIT if cycles is None else cycles,
-            "relocked": cycles is not None, "relock_handovers": handovers}
+            "relock_cycles": RELOCK_LIMIT if relock.cycles is None else relock.cycles,
+            "relocked": relock.cycles is not None, "lock_fell": relock.fell,
+            "relock_handovers": relock.handovers}
 
 
 def coldstart_case(parameters, ratio, position, seed=1, k_p=K_P, k_i=K_I):
@@ -463,6 +600,71 @@ def coldstart_case(parameters, ratio, position, seed=1, k_p=K_P, k_i=K_I):
                     "band": out.band, "code": out.fine_code}
     return {"ratio": ratio, "position": position, "coldstart_cycles": COLD_LIMIT, "locked": False,
             "band": out.band, "code": out.fine_code}
+
+
+# DCO STEPS IN LOCK
+
+def drift_to(loop, code):
+    """Move the DCO slowly until the lock code of the present band is code, then settle in the lock pair.
+
+    This stands for a temperature drift in lock. The rate is half the lock pair's
+    integral slew, so the loop follows it without a slip.
+    """
+    band = loop.logic.band
+    target = loop.ratio * F_REF_HZ * dco_period(loop.plant.params, band, code) - 1
+    start = loop.plant.frequency_shift
+    moves = max(1, math.ceil(abs(code - loop.logic.f / (1 << FRACTION_BITS)) / DRIFT_RATE))
+    for n in range(1, moves + 1):
+        loop.plant.frequency_shift = start + (target - start) * n / moves
+        loop.step()
+    return settle_in_pair(loop, PAIR_WAIT + STEP_LIMIT, f"after a drift to code {code}")
+
+
+def step_case(loop, fraction):
+    """Cycles to lock again after a DCO frequency step in lock, and whether the case failed.
+
+    A case fails when cal_fail rises or lock does not return and hold STEP_HOLD
+    cycles within STEP_LIMIT cycles of the step. A step after which lock never falls
+    has locked again at once.
+    """
+    loop = copy.deepcopy(loop)
+    out = loop.logic.outputs()
+    band, code = out.band, out.f / (1 << FRACTION_BITS)
+    lock, fail, steps = [out.lock], False, 0
+    loop.plant.step_frequency(fraction)
+    for n in range(STEP_LIMIT + STEP_HOLD):
+        out, _ = loop.step()
+        lock.append(out.lock)
+        steps = max(steps, out.band_steps)
+        if out.cal_fail:
+            fail = True
+            break
+        if n >= STEP_HOLD and all(lock[-STEP_HOLD:]) and not all(lock):
+            break
+    cycles = None if fail else lock_again(lock, 1, STEP_HOLD)
+    failed = cycles is None or cycles > STEP_LIMIT
+    return {"ratio": loop.ratio, "band": band, "code": round(code, 2), "step": fraction,
+            "dco_step_cycles": STEP_LIMIT + STEP_HOLD if failed else cycles, "failed": failed, "cal_fail": fail,
+            "band_steps": steps, "end_band": out.band, "end_lock": out.lock, "end_pair": out.pair}
+
+
+def dco_step_cases(parameters, ratio, seed=1, codes=STEP_CODES, fractions=STEP_FRACTIONS):
+    """Every DCO step at every lock code at one ratio, from one cold start in auto mode.
+
+    The cold start places the target at code 32 of the band nearest the ratio, and
+    the lock code is then carried up and down through codes by drift.
+    """
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, 32.0, ratio)
+    loop = Loop(placed, ratio, seed=seed, enable=1, mode=0, k_p=K_P, k_i=K_I, k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK)
+    settle_in_pair(loop, COLD_LIMIT, f"from a cold start at N = {ratio}")
+    cases = []
+    for side in (sorted(c for c in codes if c >= 32), sorted((c for c in codes if c < 32), reverse=True)):
+        moved = copy.deepcopy(loop)
+        for code in side:
+            drift_to(moved, code)
+            cases += [step_case(moved, fraction) for fraction in fractions]
+    return cases
 
 
 # REPLAY OF THE TRANSISTOR LOCK RUN
@@ -507,18 +709,35 @@ def replay(parameters, start):
 
 # ROWS
 
+def describe(cases, key, fields):
+    """One line for a list of cases, each with its fields and the value of key."""
+    return "; ".join(", ".join(f"{name} {case[name]}" for name in fields) + f": {case[key]}" for case in cases)
+
+
 def rows(parameters, seed=1):
     """Every figure of the model bench, worst over its cases, with information lines."""
     check_parameters(parameters)
     figures = {}
+    clock = time.process_time()
+
+    def lap(group):
+        nonlocal clock
+        now = time.process_time()
+        figures[f"cpu_{group}_s"] = round(now - clock, 1)
+        clock = now
 
     # LOCK NOISE, BANDWIDTH AND JITTER
-    noise = [lock_noise(parameters, ratio, code, seed) for ratio in RELOCK_RATIOS for code in NOISE_CODES]
+    noise = [lock_noise(parameters, ratio, code, seed, K_P_LOCK, K_I_LOCK)
+             for ratio in RELOCK_RATIOS for code in NOISE_CODES]
     jitter = worst(noise, "jitter_rms_ps")
     bandwidth = worst(noise, "bandwidth_mhz")
+    narrowest = worst(noise, "bandwidth_mhz", largest=False)
+    figures["lock_pair_k_p"] = K_P_LOCK
+    figures["lock_pair_k_i"] = K_I_LOCK
     figures["jitter_rms_ps"] = round(jitter["jitter_rms_ps"], 3)
     figures["jitter_note"] = ("model estimate from simulated DCO and sampler noise sensitivities through the "
-                              "linearised loop; reference taken as a clean source with a -150 dBc/Hz floor")
+                              "linearised loop at the lock pair; reference taken as a clean source with a "
+                              "-150 dBc/Hz floor")
     figures["jitter_worst_ratio"] = jitter["ratio"]
     figures["jitter_worst_code"] = jitter["code"]
     for name, level in jitter["at_1mhz"].items():
@@ -530,21 +749,31 @@ def rows(parameters, seed=1):
     figures["bandwidth_worst_ratio"] = bandwidth["ratio"]
     figures["bandwidth_worst_code"] = bandwidth["code"]
     figures["bandwidth_peaking_db"] = round(bandwidth["peaking_db"], 2)
+    figures["bandwidth_lowest_mhz"] = round(narrowest["bandwidth_mhz"], 2)
+    figures["bandwidth_lowest_ratio"] = narrowest["ratio"]
+    figures["bandwidth_lowest_code"] = narrowest["code"]
+    figures["peaking_highest_db"] = round(max(case["peaking_db"] for case in noise), 2)
     figures["sampler_jitter_ps"] = round(bandwidth["sigma_ps"], 3)
     figures["bang_bang_gain_per_ui"] = round(bandwidth["k_bb"], 1)
+    lap("noise")
 
     # DETERMINISTIC JITTER
-    deterministic = [deterministic_jitter(parameters, ratio, code) for ratio in RELOCK_RATIOS for code in DJ_CODES]
+    deterministic = [deterministic_jitter(parameters, ratio, code + fraction)
+                     for ratio in RELOCK_RATIOS for code in DJ_CODES for fraction in DJ_FRACTIONS]
     dj = worst(deterministic, "dj_pp_ps")
     figures["dj_pp_ps_model"] = round(dj["dj_pp_ps"], 3)
+    figures["dj_cycles"] = DJ_CYCLES
     figures["dj_worst_ratio"] = dj["ratio"]
     figures["dj_worst_code"] = dj["code"]
+    figures["dj_cases"] = len(deterministic)
+    lap("dj")
 
     # RELOCK
     relock = [relock_case(parameters, ratio, code, jump, seed)
               for ratio in RELOCK_RATIOS for code in RELOCK_CODES for jump in RELOCK_JUMPS_UI]
     slowest = worst(relock, "relock_cycles")
-    fewest = worst(relock, "relock_handovers", largest=False)
+    # A jump after which lock never fell holds no handover to count.
+    fewest = worst([case for case in relock if case["lock_fell"]], "relock_handovers", largest=False)
     figures["relock_cycles"] = slowest["relock_cycles"]
     figures["relock_handovers"] = fewest["relock_handovers"]
     figures["relock_worst_ratio"] = slowest["ratio"]
@@ -553,7 +782,26 @@ def rows(parameters, seed=1):
     figures["relock_worst_fine_gain_mhz"] = round(
         fine_gain_hz(parameters, nearest_band(parameters, slowest["ratio"]), slowest["code"]) / 1e6, 3)
     figures["relock_misses"] = sum(not case["relocked"] for case in relock)
+    figures["relock_held"] = sum(not case["lock_fell"] for case in relock)
     figures["relock_cases"] = len(relock)
+    lap("relock")
+
+    # RELOCK OVER THE JUMP'S FRACTION
+    fraction = [relock_case(parameters, ratio, code, jump, seed)
+                for ratio in RELOCK_RATIOS for code in RELOCK_CODES for jump in RELOCK_FRACTION_JUMPS_UI]
+    slowest = worst(fraction, "relock_cycles")
+    figures["relock_fraction_cycles"] = slowest["relock_cycles"]
+    figures["relock_fraction_worst_jump_ui"] = slowest["jump_ui"]
+    figures["relock_fraction_worst_ratio"] = slowest["ratio"]
+    figures["relock_fraction_worst_code"] = slowest["code"]
+    figures["relock_fraction_misses"] = sum(not case["relocked"] for case in fraction)
+    figures["relock_fraction_held"] = sum(not case["lock_fell"] for case in fraction)
+    figures["relock_fraction_cases"] = len(fraction)
+    by_jump = [worst([case for case in fraction if case["jump_ui"] == jump], "relock_cycles")
+               for jump in RELOCK_FRACTION_JUMPS_UI]
+    figures["relock_by_jump"] = "worst cycles by jump (UI): " + ", ".join(
+        f"{case['jump_ui']:+.1f} {case['relock_cycles']}" for case in by_jump)
+    lap("relock_fraction")
 
     # LOOP GAIN
     gains = [gain_case(parameters, ratio, w, seed) for ratio in GAIN_RATIOS for w in range(17)]
@@ -563,6 +811,7 @@ def rows(parameters, seed=1):
     figures["gain_error_pct"] = round(gain["deviation"], 2)
     figures["gain_worst_ratio"] = gain["ratio"]
     figures["gain_worst_w"] = gain["w"]
+    lap("gain")
 
     # COLD START
     starts = [coldstart_case(parameters, ratio, position / COLD_POSITIONS - 0.5, seed)
@@ -574,4 +823,22 @@ def rows(parameters, seed=1):
     figures["coldstart_worst_band"] = cold["band"]
     figures["coldstart_worst_code"] = cold["code"]
     figures["coldstart_misses"] = sum(not case["locked"] for case in starts)
+    lap("coldstart")
+
+    # DCO STEPS IN LOCK
+    steps = [case for ratio in STEP_RATIOS for case in dco_step_cases(parameters, ratio, seed)]
+    slowest = worst(steps, "dco_step_cycles")
+    failures = [case for case in steps if case["failed"]]
+    figures["dco_step_cycles"] = slowest["dco_step_cycles"]
+    figures["dco_step_failures"] = len(failures)
+    figures["dco_step_worst_ratio"] = slowest["ratio"]
+    figures["dco_step_worst_code"] = slowest["code"]
+    figures["dco_step_worst_step"] = slowest["step"]
+    figures["dco_step_worst_band_steps"] = slowest["band_steps"]
+    figures["dco_step_most_band_steps"] = max(case["band_steps"] for case in steps)
+    figures["dco_step_cases"] = len(steps)
+    if failures:
+        figures["dco_step_failed"] = "failed: " + describe(
+            failures, "band_steps", ("ratio", "band", "code", "step", "cal_fail", "end_band", "end_lock"))
+    lap("dco_step")
     return figures

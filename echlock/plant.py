@@ -171,6 +171,12 @@ class Plant:
     def period(self, band, fine_code):
         return self.table[band, fine_code] / (1 + self.frequency_shift)
 
+    def step_frequency(self, fraction):
+        """Multiply the DCO frequency by 1 + fraction from the next step on, at every code."""
+        if not (math.isfinite(fraction) and -0.5 < fraction < 0.5):
+            raise ValueError(f"a DCO step of {fraction!r} is not a fraction of the frequency")
+        self.frequency_shift = (1 + self.frequency_shift) * (1 + fraction) - 1
+
     def jump(self, ui):
         """Move the DCO phase by ui cycles against the reference (positive: DCO ahead)."""
         self.phase += ui

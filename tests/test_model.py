@@ -103,26 +103,51 @@ def test_white_sampler_noise_level():
 def test_relock_on_a_synthetic_trace():
     w = [16] * 10 + [0] * 30 + list(range(1, 17)) + [16] * 30
     lock = [1] * 10 + [0] * 66 + [1] * 10
-    cycles, handovers = model.relock_events(w, lock, jump=10)
+    cycles, handovers, fell = model.relock_events(w, lock, jump=10)
     assert cycles == 66
     assert handovers == 2
+    assert fell
 
 
 def test_relock_counts_every_handover():
     # a second slip during the handover gives two more
     w = [16] * 5 + [0] * 10 + [1, 2, 3] + [0] * 5 + list(range(1, 17)) + [16] * 30
     lock = [1] * 5 + [0] * 60 + [1] * 4
-    cycles, handovers = model.relock_events(w, lock, jump=5)
-    assert (cycles, handovers) == (60, 3)
+    assert model.relock_events(w, lock, jump=5) == (60, 3, True)
     w2 = [16] * 5 + [0] * 10 + list(range(1, 17)) + [0] * 5 + list(range(1, 17)) + [16] * 20
     lock2 = [1] * 5 + [0] * 65 + [1] * 2
-    assert model.relock_events(w2, lock2, jump=5) == (65, 4)
+    assert model.relock_events(w2, lock2, jump=5) == (65, 4, True)
 
 
 def test_relock_that_never_returns():
     w = [16] * 5 + [0] * 50
     lock = [1] * 5 + [0] * 50
-    assert model.relock_events(w, lock, jump=5) == (None, 1)
+    assert model.relock_events(w, lock, jump=5) == (None, 1, True)
+
+
+def test_relock_where_lock_never_fell_is_at_once():
+    # w dips without a slip of lock: no relock, and no handover to count
+    w = [16] * 5 + [12] * 3 + [16] * 40
+    lock = [1] * 48
+    assert model.relock_events(w, lock, jump=5) == (0, 0, False)
+
+
+def test_lock_again_takes_the_run_that_holds():
+    lock = [1] * 3 + [0] * 20 + [1] * 5 + [0] * 7 + [1] * 70
+    assert model.lock_again(lock, 3, 64) == 32
+    assert model.lock_again(lock, 3, 71) is None
+    assert model.lock_again([1] * 50, 3, 64) == 0
+    # a short run of lock before the last fall does not count
+    assert model.lock_again([1] * 3 + [0] * 5 + [1] * 70, 3, 64) == 5
+
+
+def test_lock_again_garbled_record_fails():
+    with pytest.raises(ValueError):
+        model.lock_again([1, 1, 2, 1], 1, 2)
+    with pytest.raises(ValueError):
+        model.lock_again([1, 0, 0, 1], 2, 1)
+    with pytest.raises(ValueError):
+        model.lock_again([1, 1, 1], 3, 1)
 
 
 def test_relock_garbled_trace_fails():
@@ -332,9 +357,36 @@ def test_garbled_replay_start_fails(damage):
 
 def test_relock_case_counts_two_handovers():
     case = model.relock_case(twin_parameters(), 18, 32.5, 3.0)
-    assert case["relocked"]
+    assert case["relocked"] and case["lock_fell"]
     assert case["relock_handovers"] == 2
     assert 150 < case["relock_cycles"] < model.RELOCK_LIMIT
+
+
+def test_jump_that_lock_rides_out_relocks_at_once():
+    case = model.relock_case(twin_parameters(), 18, 32.5, 0.05)
+    assert case["relocked"] and not case["lock_fell"]
+    assert (case["relock_cycles"], case["relock_handovers"]) == (0, 0)
+
+
+# DCO STEPS
+
+def test_dco_steps_from_the_top_band():
+    # band 127 holds the target at N = 18: a 3 % slower DCO has no band to go to,
+    # while no step locks at once and a 3 % faster DCO takes one band step down
+    cases = model.dco_step_cases(typed_parameters(), 18, codes=(50.0,), fractions=(-0.03, 0.0, 0.03))
+    slower, none, faster = cases
+    assert slower["band"] == 127 and slower["failed"] and slower["cal_fail"]
+    assert slower["dco_step_cycles"] > 2000
+    assert not none["failed"] and none["dco_step_cycles"] == 0
+    assert not faster["failed"] and 200 < faster["dco_step_cycles"] < 2000
+    assert faster["end_band"] == 126 and faster["band_steps"] == 1
+    assert abs(slower["code"] - 50) < 1
+
+
+def test_drift_carries_the_lock_code():
+    cases = model.dco_step_cases(twin_parameters(), 15, codes=(41.0, 21.0), fractions=(0.0,))
+    assert [round(case["code"]) for case in cases] == [41, 21]
+    assert all(case["dco_step_cycles"] == 0 for case in cases)
 
 
 def test_cold_start_locks_and_a_band_gap_stops_it():
@@ -384,3 +436,54 @@ def test_bench_with_a_garbled_environment_fails(tmp_path):
 def test_bench_with_an_unknown_mode_fails():
     assert run_bench(["agree"], {}).returncode != 0
     assert run_bench([], {}).returncode != 0
+
+
+# DETERMINISTIC JITTER
+
+def test_noiseless_lag_is_the_held_loop_around_the_equation():
+    parameters = typed_parameters()
+    band = model.nearest_band(parameters, 18)
+    placed = model.centred(parameters, band, 20.375, 18)
+    fast = model.noiseless_lag(placed, 18, band, 20.375, 68, 2, 1500)
+    loop = model.Loop(placed, 18, noise=False, logic=model.EquationLogic(18, band, 20.375, 16, 68, 2))
+    loop.held_w = 16
+    assert np.array_equal(fast, model.run_held(loop, 1500)["lag"])
+
+
+def test_peak_to_peak_windows_by_hand():
+    runs = model.peak_to_peak_windows([0.0, 1.0, -2.0, 0.5, 0.5, 3.0], 3)
+    assert runs.tolist() == [3.0, 3.0, 2.5, 2.5]
+    assert model.peak_to_peak_windows([0.0, 1.0, -2.0], 3).tolist() == [3.0]
+
+
+@pytest.mark.parametrize("values, window", [([1.0, 2.0], 3), ([1.0, float("nan"), 2.0], 2), ([1.0, 2.0], 1.5)])
+def test_garbled_windows_fail(values, window):
+    with pytest.raises(ValueError):
+        model.peak_to_peak_windows(values, window)
+
+
+def test_short_window_reads_low():
+    # at an integer code the lock pair's slowest part is a sawtooth of several
+    # thousand cycles, so every 384-cycle window misses about 1.2 ps of it
+    case = model.deterministic_jitter(typed_parameters(), 18, 10.0, 64, 2, window=384)
+    assert case["dj_pp_ps"] == pytest.approx(3.53, abs=0.05)
+    assert case["window_first_pp_ps"] == pytest.approx(2.37, abs=0.05)
+    assert case["window_highest_pp_ps"] < case["dj_pp_ps"] - 1.0
+    short = model.deterministic_jitter(typed_parameters(), 18, 10.0, 64, 2, cycles=384)
+    assert short["dj_pp_ps"] == pytest.approx(case["window_first_pp_ps"], abs=1e-9)
+
+
+def test_deterministic_jitter_follows_the_gains():
+    # a doubled K_P doubles the limit cycle's proportional step
+    one = model.deterministic_jitter(typed_parameters(), 18, 20.5, 64, 2, cycles=1024)["dj_pp_ps"]
+    two = model.deterministic_jitter(typed_parameters(), 18, 20.5, 128, 2, cycles=1024)["dj_pp_ps"]
+    assert two > 1.5 * one
+
+
+@pytest.mark.parametrize("arguments", [{"code": 70.0}, {"code": "20"}, {"cycles": 0}, {"window": 5000},
+                                       {"settle": -1}])
+def test_garbled_deterministic_jitter_fails(arguments):
+    call = {"code": 20.0, **arguments}
+    code = call.pop("code")
+    with pytest.raises(ValueError):
+        model.deterministic_jitter(typed_parameters(), 18, code, **call)

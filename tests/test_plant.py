@@ -105,3 +105,27 @@ def test_noise_is_seeded():
         plant = Plant(params, 18, seed=9, phase_ui=0.01)
         runs.append([plant.step(115, 20) for _ in range(300)])
     assert runs[0] == runs[1]
+
+
+@pytest.mark.parametrize("fraction", [0.03, -0.01])
+def test_frequency_step_moves_the_count(fraction):
+    plant = locked_plant(15, 0.1)
+    plant.step_frequency(fraction)
+    start = plant.phase
+    for _ in range(64):
+        plant.step(80, 30)
+    assert plant.phase - start == pytest.approx(64 * 15 * (1 + fraction), rel=1e-12)
+    assert plant.period(80, 30) == pytest.approx(plant.table[80, 30] / (1 + fraction), rel=1e-12)
+
+
+def test_frequency_steps_compound():
+    plant = locked_plant(15, 0.1)
+    plant.step_frequency(0.03)
+    plant.step_frequency(-0.03)
+    assert plant.frequency_shift == pytest.approx(1.03 * 0.97 - 1, abs=1e-15)
+
+
+@pytest.mark.parametrize("fraction", [float("nan"), 3.0, -1.0])
+def test_garbled_frequency_step_fails(fraction):
+    with pytest.raises(ValueError):
+        locked_plant(15, 0.1).step_frequency(fraction)
