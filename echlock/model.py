@@ -652,18 +652,33 @@ def dco_step_cases(parameters, ratio, seed=1, codes=STEP_CODES, fractions=STEP_F
     """Every DCO step at every lock code at one ratio, from one cold start in auto mode.
 
     The cold start places the target at code 32 of the band nearest the ratio, and
-    the lock code is then carried up and down through codes by drift.
+    the lock code is then carried up and down through codes by drift. A lock code
+    that the loop cannot reach in the lock pair fails every step there.
     """
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, 32.0, ratio)
-    loop = Loop(placed, ratio, seed=seed, enable=1, mode=0, k_p=K_P, k_i=K_I, k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK)
-    settle_in_pair(loop, COLD_LIMIT, f"from a cold start at N = {ratio}")
+    loop = Loop(placed, ratio, seed=seed, enable=1, mode=0, k_p=K_P, k_i=K_I,
+                k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK)
     cases = []
+    try:
+        settle_in_pair(loop, COLD_LIMIT, f"from a cold start at N = {ratio}")
+    except RuntimeError:
+        loop = None
     for side in (sorted(c for c in codes if c >= 32), sorted((c for c in codes if c < 32), reverse=True)):
         moved = copy.deepcopy(loop)
         for code in side:
-            drift_to(moved, code)
-            cases += [step_case(moved, fraction) for fraction in fractions]
+            if moved is not None:
+                try:
+                    drift_to(moved, code)
+                except RuntimeError:
+                    moved = None
+            if moved is None:
+                cases += [{"ratio": ratio, "band": None, "code": code, "step": fraction,
+                           "dco_step_cycles": STEP_LIMIT + STEP_HOLD, "failed": True, "cal_fail": False,
+                           "band_steps": 0, "end_band": None, "end_lock": 0, "end_pair": 0,
+                           "start": "no lock in the lock pair before the step"} for fraction in fractions]
+            else:
+                cases += [step_case(moved, fraction) for fraction in fractions]
     return cases
 
 

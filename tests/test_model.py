@@ -487,3 +487,11 @@ def test_garbled_deterministic_jitter_fails(arguments):
     code = call.pop("code")
     with pytest.raises(ValueError):
         model.deterministic_jitter(typed_parameters(), 18, code, **call)
+
+
+def test_dco_steps_without_a_lock_to_start_from_fail(monkeypatch):
+    # a cold start cut short of its search never locks
+    monkeypatch.setattr(model, "COLD_LIMIT", 200)
+    cases = model.dco_step_cases(twin_parameters(), 12, codes=(41.0, 21.0), fractions=(0.01,))
+    assert len(cases) == 2
+    assert all(case["failed"] and case["dco_step_cycles"] > 2000 for case in cases)
