@@ -154,7 +154,8 @@ def centred(parameters, band, code, n_ratio):
 def nearest_band(parameters, n_ratio):
     """The band whose code 32 lies nearest n_ratio * f_ref."""
     target = 1 / (n_ratio * F_REF_HZ)
-    return min(range(128), key=lambda band: abs(dco_period(parameters, band, 32) - target))
+    periods = blocks.period_model(parameters["dco"], np.arange(128), 32.0)
+    return int(np.argmin(np.abs(periods - target)))
 
 
 # LOOP EQUATION
