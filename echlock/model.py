@@ -725,6 +725,21 @@ def replay(parameters, start):
 
 # ROWS
 
+def relock_worst(cases):
+    """The slowest relock, and the relock with the fewest handovers among those where lock fell.
+
+    A jump that lock rides out relocks at once but has no handover to count, so it
+    cannot stand for the handover row. With no case where lock fell the row has no
+    figure and this fails.
+    """
+    cases = list(cases)
+    slowest = worst(cases, "relock_cycles")
+    fell = [case for case in cases if case["lock_fell"]]
+    if not fell:
+        raise ValueError("lock fell after none of the jumps, so no handover was seen")
+    return slowest, worst(fell, "relock_handovers", largest=False)
+
+
 def describe(cases, key, fields):
     """One line for a list of cases, each with its fields and the value of key."""
     return "; ".join(", ".join(f"{name} {case[name]}" for name in fields) + f": {case[key]}" for case in cases)
@@ -787,9 +802,7 @@ def rows(parameters, seed=1):
     # RELOCK
     relock = [relock_case(parameters, ratio, code, jump, seed)
               for ratio in RELOCK_RATIOS for code in RELOCK_CODES for jump in RELOCK_JUMPS_UI]
-    slowest = worst(relock, "relock_cycles")
-    # A jump after which lock never fell holds no handover to count.
-    fewest = worst([case for case in relock if case["lock_fell"]], "relock_handovers", largest=False)
+    slowest, fewest = relock_worst(relock)
     figures["relock_cycles"] = slowest["relock_cycles"]
     figures["relock_handovers"] = fewest["relock_handovers"]
     figures["relock_worst_ratio"] = slowest["ratio"]

@@ -368,6 +368,29 @@ def test_jump_that_lock_rides_out_relocks_at_once():
     assert (case["relock_cycles"], case["relock_handovers"]) == (0, 0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_relock_worst_leaves_out_jumps_that_lock_rode_out(order):
+    cases = [{"name": "held", "relock_cycles": 0, "relock_handovers": 0, "lock_fell": False},
+             {"name": "slow", "relock_cycles": 420, "relock_handovers": 2, "lock_fell": True},
+             {"name": "twice", "relock_cycles": 310, "relock_handovers": 4, "lock_fell": True}][::order]
+    slowest, fewest = model.relock_worst(cases)
+    assert (slowest["name"], fewest["name"]) == ("slow", "slow")
+
+
+def test_relock_worst_without_a_fall_fails():
+    with pytest.raises(ValueError):
+        model.relock_worst([{"relock_cycles": 0, "relock_handovers": 0, "lock_fell": False}])
+    with pytest.raises(ValueError):
+        model.relock_worst([{"relock_cycles": None, "relock_handovers": 2, "lock_fell": True}])
+
+
+def test_relock_case_that_never_reaches_the_lock_pair_fails(monkeypatch):
+    monkeypatch.setattr(model, "LOCK_WAIT", 40)
+    monkeypatch.setattr(model, "PAIR_WAIT", 40)
+    with pytest.raises(RuntimeError):
+        model.relock_case(twin_parameters(), 18, 32.5, 3.0)
+
+
 # DCO STEPS
 
 def test_dco_steps_from_the_top_band():

@@ -213,6 +213,30 @@ We keep GAIN_LOCK's reset at K_P 64, K_I 2. It is the one setting with the bandw
 
 The bandwidth's range is wide: at N = 12 it is 3.8 to 4.3 MHz, against 14 to 20 MHz at N = 18, because the fine gain at 3 GHz is half that at 4.5 GHz (1.05 against 2.3 MHz a code at ss) and the error at the sampler is larger (4.6 against 2.0 ps rms), which lowers the bang-bang gain. The specification bounds only the highest.
 
+**Rows at the lock pair.** The model's rows at GAIN_LOCK 64/2 with the logic branch's saturation and cal_fail rules (twin at 9447df1). tt is the model bench run `signoff sim signoff/echlock.toml model --corner tt` on this branch, with its own block benches; ss and ff are the model's rows on the block parameters of the main tree's model bench runs at 53a9de1.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth, highest (MHz) | 18.32 | 14.69 | 20.44 |
+| bandwidth, lowest (MHz) | 4.16 | 3.84 | 4.31 |
+| peaking, highest (dB) | 2.23 | 2.37 | 2.17 |
+| integrated jitter (ps) | 3.40 | 4.47 | 2.84 |
+| DJ over 4,096 cycles, worst of 360 (ps) | 5.10 | 5.78 | 4.50 |
+| relock after 2.7 to 3.3 UI (cycles) | 353 | 334 | 310 |
+| relock handovers, fewest | 2 | 2 | 2 |
+| relock after 0.5 to 3.5 UI (cycles, at the jump) | 547 (+1.5) | 513 (+1.5) | 557 (+1.5) |
+| loop gain (%) | 1.64 | 1.61 | 1.73 |
+| cold start (cycles) | 1260 | 1335 | 1278 |
+| DCO step, lock again (cycles) | 1468 | 1176 | 1457 |
+| DCO step failures (of 84) | 0 | 0 | 0 |
+| most band steps after a DCO step | 3 | 3 | 5 |
+
+- **Deterministic jitter over a long window.** At the lock pair the slowest part of the limit cycle is a sawtooth in the mean phase, 1.7 ps from end to end, with a period of 8,200 to 8,700 cycles at integer codes on the tt block parameters (about 7,000 on the test plant), and a 384-cycle window cannot see it. On the test plant at N = 18, code 10, every 384-cycle window reads 2.37 ps against 3.53 ps over 4,096 cycles, and a test holds this. The row now runs 4,096 cycles after 512 cycles of settling, at N = 12, 15 and 18 and codes 2 to 58 in eighths of a code (360 cases), on a noiseless loop written out for speed, which a test holds bit for bit to the held loop around the loop equation. Against 16,384 cycles the worst over the sweep reads 0.02 ps low at ss and 0.04 ps low at tt, though single cases read up to 0.98 ps low (study on the same block parameters). `deterministic_jitter()` gives the lock bench the same figure at its own ratio, band, code, gains and window.
+- **Relock when lock never fell.** A jump that lock rides out (a +0.5 UI jump at most codes) used to read as a miss of 2,000 cycles. It now relocks at once, with 0 cycles. Such a case has no handover to count, so the handover row takes the fewest handovers among the jumps after which lock fell, the bench prints how many jumps lock rode out (`relock_held`, 0 of the row's 90 at every corner), and the row has no figure, and fails, if lock fell after none.
+- **Relock over the jump's fraction.** Jumps of 0.5 to 3.5 UI in half-UI steps both ways, at the row's ratios and codes (210 cases), relock in at most 513 to 557 cycles, always at +1.5 UI, over the 500 cycles that the row allows at 2.7 to 3.3 UI. A jump of 1.5 UI moves the count by 1, so the logic takes it as a slip and not as a phase jump: the count term moves F by about 1.4 codes, no K_I gear starts, and the phase starts half a UI from both lock points and wanders for about 250 cycles before the handover begins (trace at ss, N = 12, code 45.3). Whole-UI jumps relock in 222 to 334 cycles. This is not a row. It is reported for the logic (`relock_by_jump` lists the worst at each jump).
+- **DCO steps in lock.** The loop locks from a cold start in auto mode with the target at code 32 of the nearest band, settles in the lock pair, and is carried by a slow drift (0.004 code a cycle, half the lock pair's integral slew) to lock codes 2.5, 11.5, 21, 31, 41, 51 and 60.5, where the DCO steps by +-1 % and +-3 % (84 cases a corner). A case fails on cal_fail, or when lock does not return and hold 64 cycles within 2,000 cycles of the step. With the logic branch's rules every case locks again. On the earlier rules (twin at e2439fb) the typed-in tt plant failed 23 of 84 cases: 19 on cal_fail after two band steps in one direction, and 4 that did not lock again, 2 of them with no band step at all because the count errors at the top of the fine range came too sparsely for the saturation window (traced at N = 12, code 21, -1 %).
+- **Run time.** The model's part of the bench took 40 s at tt, 35 s at ss and 36 s at ff alone on one core (noise 2 to 3, DJ 9 to 12, relock 1.6, relock over the fraction 5, loop gain 10, cold start 1.5, DCO steps 5 to 6), against 111.5 s in the first tt run, where finding the nearest band built the spline of the period model 128 times a call. The block benches took 247 s of CPU in the tt run on this branch and 275 to 325 s in the main tree's runs, so the bench is at or over its line of 5 minutes a corner before the model's part.
+
 ## Lock bench on the whole logic
 
 - **Presets from the block fit.** The first bench found its presets with about 14 start-up runs of the whole loop (about 8 minutes): seven band trials at code 32, codes 16 and 48 in two bands, and one to three corrections. The presets now come from the block benches' DCO fit through the model's period model with the same band rule, and at most three start-up runs correct them. Each run moves the period model of its own band by what it measured, and the runs go first to the rule's choice and then to its other band, so that the rule compares two measured bands.
