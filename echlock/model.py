@@ -867,7 +867,8 @@ def rows(parameters, seed=1):
     figures["dco_step_most_band_steps"] = max(case["band_steps"] for case in steps)
     figures["dco_step_cases"] = len(steps)
     if failures:
-        figures["dco_step_failed"] = "failed: " + describe(
-            failures, "band_steps", ("ratio", "band", "code", "step", "cal_fail", "end_band", "end_lock"))
+        fields = ("ratio", "band", "code", "step", "band_steps", "cal_fail", "end_band", "end_lock")
+        figures["dco_step_failed"] = "failed: " + "; ".join(
+            ", ".join(f"{name} {case[name]}" for name in fields) for case in failures)
     lap("dco_step")
     return figures
