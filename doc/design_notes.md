@@ -212,7 +212,7 @@ The model closes the logic's twin around the sampled plant, one step a reference
 
 ### Lock pair
 
-In lock the loop now runs at the lock pair (GAIN_LOCK), and the bandwidth and jitter rows are taken there. Relock starts from a loop that has settled in the lock pair (lock high and 128 cycles in the pair) and relocks through the acquisition pair. The loop-gain row holds both pairs at the acquisition pair, since the handover runs there, and cold start is unchanged.
+In lock the loop now runs at the lock pair (GAIN_LOCK), and the bandwidth and jitter rows are taken there. Relock starts from a loop that has settled in the lock pair (lock high and 128 cycles in the pair) and relocks through the acquisition pair. The model's held loops set both of the twin's pairs to the gains under study, so that the twin's gear-down in lock does not change them. The loop-gain row holds both at the acquisition pair, since the handover runs there, and cold start is unchanged.
 
 **Choice of GAIN_LOCK.** We swept the lock pair in the model on the block parameters of the model bench runs at 53a9de1 (tt, ss and ff, `signoff sim ... model` in the main tree). Bandwidth is the highest over N = 12, 15 and 18 and codes 8 to 56, jitter the highest at ss, deterministic jitter the worst over 8,192 cycles at codes 2 to 58 in eighths, and relock the worst over the row's 90 jumps with the gear shift.
 
@@ -229,7 +229,7 @@ We keep GAIN_LOCK's reset at K_P 64, K_I 2. It is the one setting with the bandw
 
 The bandwidth's range is wide: at N = 12 it is 3.8 to 4.3 MHz, against 14 to 20 MHz at N = 18, because the fine gain at 3 GHz is half that at 4.5 GHz (1.05 against 2.3 MHz a code at ss) and the error at the sampler is larger (4.6 against 2.0 ps rms), which lowers the bang-bang gain. The specification bounds only the highest.
 
-**Rows at the lock pair.** The model's rows at GAIN_LOCK 64/2 with the logic branch's saturation and cal_fail rules (twin at 9447df1). tt is the model bench run `signoff sim signoff/echlock.toml model --corner tt` on this branch, with its own block benches; ss and ff are the model's rows on the block parameters of the main tree's model bench runs at 53a9de1.
+**Rows at the lock pair.** The model's rows at GAIN_LOCK 64/2 with the logic branch's saturation and cal_fail rules (twin at 9447df1). Each column is a model bench run on this branch (`signoff sim signoff/echlock.toml model --corner X`, with its own block benches), tt at d508f23 and ss and ff at 187b0f8. The same rows on the block parameters of the main tree's runs at 53a9de1 gave the same figures.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -251,7 +251,7 @@ The bandwidth's range is wide: at N = 12 it is 3.8 to 4.3 MHz, against 14 to 20 
 - **Relock when lock never fell.** A jump that lock rides out (a +0.5 UI jump at most codes) used to read as a miss of 2,000 cycles. It now relocks at once, with 0 cycles. Such a case has no handover to count, so the handover row takes the fewest handovers among the jumps after which lock fell, the bench prints how many jumps lock rode out (`relock_held`, 0 of the row's 90 at every corner), and the row has no figure, and fails, if lock fell after none.
 - **Relock over the jump's fraction.** Jumps of 0.5 to 3.5 UI in half-UI steps both ways, at the row's ratios and codes (210 cases), relock in at most 513 to 557 cycles, always at +1.5 UI, over the 500 cycles that the row allows at 2.7 to 3.3 UI. A jump of 1.5 UI moves the count by 1, so the logic takes it as a slip and not as a phase jump: the count term moves F by about 1.4 codes, no K_I gear starts, and the phase starts half a UI from both lock points and wanders for about 250 cycles before the handover begins (trace at ss, N = 12, code 45.3). Whole-UI jumps relock in 222 to 334 cycles. This is not a row. It is reported for the logic (`relock_by_jump` lists the worst at each jump).
 - **DCO steps in lock.** The loop locks from a cold start in auto mode with the target at code 32 of the nearest band, settles in the lock pair, and is carried by a slow drift (0.004 code a cycle, half the lock pair's integral slew) to lock codes 2.5, 11.5, 21, 31, 41, 51 and 60.5, where the DCO steps by +-1 % and +-3 % (84 cases a corner). A case fails on cal_fail, or when lock does not return and hold 64 cycles within 2,000 cycles of the step. With the logic branch's rules every case locks again. On the earlier rules (twin at e2439fb) the typed-in tt plant failed 23 of 84 cases: 19 on cal_fail after two band steps in one direction, and 4 that did not lock again, 2 of them with no band step at all because the count errors at the top of the fine range came too sparsely for the saturation window (traced at N = 12, code 21, -1 %).
-- **Run time.** The model's part of the bench took 40 s at tt, 35 s at ss and 36 s at ff alone on one core (noise 2 to 3, DJ 9 to 12, relock 1.6, relock over the fraction 5, loop gain 10, cold start 1.5, DCO steps 5 to 6), against 111.5 s in the first tt run, where finding the nearest band built the spline of the period model 128 times a call. The block benches took 247 s of CPU in the tt run on this branch and 275 to 325 s in the main tree's runs, so the bench is at or over its line of 5 minutes a corner before the model's part.
+- **Run time.** The model's part of the bench took 34.8 s at tt, 27.8 s at ss and 31.5 s at ff (`model_cpu_s` of the runs above: noise 2 to 3.3 s, DJ 6 to 10, relock 1.2 to 1.6, relock over the fraction 4 to 5, loop gain 8 to 8.5, cold start 1 to 1.6, DCO steps 4 to 5). The first tt run took 111.5 s, because finding the nearest band built the spline of the period model 128 times a call. The block benches took 284 s (tt), 259 s (ss) and 301 s (ff) of CPU in the same runs, 160 to 195 s of it in the DCO fit, so the bench ends at 286 to 332 s a corner, over its line of 5 minutes at tt and ff before the model's part is counted.
 
 ## Lock bench on the whole logic
 
