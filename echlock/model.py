@@ -47,6 +47,12 @@ STEP_LIMIT = 2000                   # cycles after the step to lock again; a fai
 STEP_HOLD = 64                      # cycles that lock must hold to end a case
 DRIFT_RATE = 0.004                  # codes a cycle, half the lock pair's integral slew
 
+# DRIFT ACROSS A BAND STEP IN LOCK
+BAND_DRIFT_RATIOS = (12, 18)
+BAND_DRIFT_RATE = 0.002             # codes a cycle, a quarter of the lock pair's integral slew
+BAND_DRIFT_CODES = 12               # codes of drift past the start code near the end of the band
+BAND_DRIFT_LIMIT = 4000             # cycles after the drift for the lock pair to return
+
 # LOCK STATISTICS
 NOISE_CODES = (8.0, 20.0, 32.0, 44.0, 56.0)
 NOISE_CYCLES = 8192
@@ -683,6 +689,46 @@ def dco_step_cases(parameters, ratio, seed=1, codes=STEP_CODES, fractions=STEP_F
     return cases
 
 
+def band_drift_case(parameters, ratio, up, seed=1):
+    """Drift in lock across a band step, toward the top of the fine range when up.
+
+    From lock in the lock pair at code 58 (or 5), the DCO drifts for another
+    BAND_DRIFT_CODES codes, which the band must step to follow. Returns the band
+    steps, whether lock fell, and the cycles from the end of the last K_I gear to the
+    lock pair again (None when it did not return).
+    """
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, 32.0, ratio)
+    loop = Loop(placed, ratio, seed=seed, enable=1, mode=0, k_p=K_P, k_i=K_I,
+                k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK)
+    settle_in_pair(loop, COLD_LIMIT, f"from a cold start at N = {ratio}")
+    drift_to(loop, 58.0 if up else 5.0)
+    start_band = loop.logic.band
+    code = loop.logic.f / (1 << FRACTION_BITS)
+    rate = BAND_DRIFT_RATE * fine_gain_hz(placed, start_band, code) / (ratio * F_REF_HZ)
+    moves = round(BAND_DRIFT_CODES / BAND_DRIFT_RATE)
+    lock, pair, gear = [], [], []
+    shift = loop.plant.frequency_shift
+    for n in range(moves + BAND_DRIFT_LIMIT):
+        if n < moves:
+            # a slower DCO takes the lock code up
+            loop.plant.frequency_shift = shift - rate * (n + 1) if up else shift + rate * (n + 1)
+        out, _ = loop.step()
+        lock.append(out.lock)
+        pair.append(out.pair)
+        gear.append(loop.logic.gear)
+        if n >= moves and out.band != start_band and all(pair[-PAIR_SETTLE:]):
+            break
+    geared = np.flatnonzero(np.asarray(gear) > 0)
+    pair_cycles = None
+    if geared.size:
+        back = np.flatnonzero(np.asarray(pair[geared[-1] + 1:]) == 1)
+        pair_cycles = int(back[0]) if back.size else None
+    return {"ratio": ratio, "up": up, "start_band": start_band, "end_band": out.band,
+            "band_steps": abs(out.band - start_band), "lock_fell": not all(lock),
+            "pair_cycles": pair_cycles}
+
+
 # REPLAY OF THE TRANSISTOR LOCK RUN
 
 def replay(parameters, start):
@@ -871,4 +917,18 @@ def rows(parameters, seed=1):
         figures["dco_step_failed"] = "failed: " + "; ".join(
             ", ".join(f"{name} {case[name]}" for name in fields) for case in failures)
     lap("dco_step")
+
+    # DRIFT ACROSS A BAND STEP
+    drifts = [band_drift_case(parameters, ratio, up, seed) for ratio in BAND_DRIFT_RATIOS for up in (True, False)]
+    figures["band_drift_steps_fewest"] = min(case["band_steps"] for case in drifts)
+    figures["band_drift_lock_falls"] = sum(case["lock_fell"] for case in drifts)
+    figures["band_drift_pair_misses"] = sum(case["pair_cycles"] is None for case in drifts)
+    returned = [case for case in drifts if case["pair_cycles"] is not None]
+    if returned:
+        figures["band_drift_pair_cycles"] = worst(returned, "pair_cycles")["pair_cycles"]
+    figures["band_drift"] = "drift across a band step: " + "; ".join(
+        f"N {case['ratio']} {'up' if case['up'] else 'down'}, band {case['start_band']} to {case['end_band']}, "
+        f"lock {'fell' if case['lock_fell'] else 'held'}, lock pair {case['pair_cycles']} cycles after the gear"
+        for case in drifts)
+    lap("band_drift")
     return figures

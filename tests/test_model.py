@@ -518,3 +518,13 @@ def test_dco_steps_without_a_lock_to_start_from_fail(monkeypatch):
     cases = model.dco_step_cases(twin_parameters(), 12, codes=(41.0, 21.0), fractions=(0.01,))
     assert len(cases) == 2
     assert all(case["failed"] and case["dco_step_cycles"] > 2000 for case in cases)
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_drift_across_a_band_step_keeps_lock(up):
+    case = model.band_drift_case(twin_parameters(), 15, up)
+    assert case["band_steps"] == 1
+    assert case["end_band"] - case["start_band"] == (1 if up else -1)
+    assert not case["lock_fell"]
+    # the lock pair returns 64 quiet cycles after the K_I gear of the band step
+    assert case["pair_cycles"] == 64

@@ -251,6 +251,7 @@ The bandwidth's range is wide: at N = 12 it is 3.8 to 4.3 MHz, against 14 to 20 
 - **Relock when lock never fell.** A jump that lock rides out (a +0.5 UI jump at most codes) used to read as a miss of 2,000 cycles. It now relocks at once, with 0 cycles. Such a case has no handover to count, so the handover row takes the fewest handovers among the jumps after which lock fell, the bench prints how many jumps lock rode out (`relock_held`, 0 of the row's 90 at every corner), and the row has no figure, and fails, if lock fell after none.
 - **Relock over the jump's fraction.** Jumps of 0.5 to 3.5 UI in half-UI steps both ways, at the row's ratios and codes (210 cases), relock in at most 513 to 557 cycles, always at +1.5 UI, over the 500 cycles that the row allows at 2.7 to 3.3 UI. A jump of 1.5 UI moves the count by 1, so the logic takes it as a slip and not as a phase jump: the count term moves F by about 1.4 codes, no K_I gear starts, and the phase starts half a UI from both lock points and wanders for about 250 cycles before the handover begins (trace at ss, N = 12, code 45.3). Whole-UI jumps relock in 222 to 334 cycles. This is not a row. It is reported for the logic (`relock_by_jump` lists the worst at each jump).
 - **DCO steps in lock.** The loop locks from a cold start in auto mode with the target at code 32 of the nearest band, settles in the lock pair, and is carried by a slow drift (0.004 code a cycle, half the lock pair's integral slew) to lock codes 2.5, 11.5, 21, 31, 41, 51 and 60.5, where the DCO steps by +-1 % and +-3 % (84 cases a corner). A case fails on cal_fail, or when lock does not return and hold 64 cycles within 2,000 cycles of the step. With the logic branch's rules every case locks again. On the earlier rules (twin at e2439fb) the typed-in tt plant failed 23 of 84 cases: 19 on cal_fail after two band steps in one direction, and 4 that did not lock again, 2 of them with no band step at all because the count errors at the top of the fine range came too sparsely for the saturation window (traced at N = 12, code 21, -1 %).
+- **Drift across a band step in lock.** From lock in the lock pair at code 58 (or 5), the DCO drifts 12 codes further at 0.002 code a cycle, at N = 12 and 18, up and down (`band_drift`, printed for information). On the tt, ss and ff block parameters of the runs above, each of the 12 cases takes exactly one band step, lock never falls, and the lock pair returns 64 cycles after the K_I gear of the step ends, as its rule says (model rows on those parameters after 3a742e5, about 1 s of CPU a corner).
 - **Run time.** The model's part of the bench took 34.8 s at tt, 27.8 s at ss and 31.5 s at ff (`model_cpu_s` of the runs above: noise 2 to 3.3 s, DJ 6 to 10, relock 1.2 to 1.6, relock over the fraction 4 to 5, loop gain 8 to 8.5, cold start 1 to 1.6, DCO steps 4 to 5). The first tt run took 111.5 s, because finding the nearest band built the spline of the period model 128 times a call. The block benches took 284 s (tt), 259 s (ss) and 301 s (ff) of CPU in the same runs, 160 to 195 s of it in the DCO fit, so the bench ends at 286 to 332 s a corner, over its line of 5 minutes at tt and ff before the model's part is counted.
 
 ## Lock bench on the whole logic
