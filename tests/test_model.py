@@ -488,7 +488,7 @@ def test_garbled_windows_fail(values, window):
 def test_short_window_reads_low():
     # at an integer code the lock pair's slowest part is a sawtooth of several
     # thousand cycles, so every 384-cycle window misses about 1.2 ps of it
-    case = model.deterministic_jitter(typed_parameters(), 18, 10.0, 64, 2, window=384)
+    case = model.deterministic_jitter(typed_parameters(), 18, 10.0, 64, 2, cycles=4096, window=384)
     assert case["dj_pp_ps"] == pytest.approx(3.53, abs=0.05)
     assert case["window_first_pp_ps"] == pytest.approx(2.37, abs=0.05)
     assert case["window_highest_pp_ps"] < case["dj_pp_ps"] - 1.0
