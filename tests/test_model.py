@@ -503,7 +503,7 @@ def test_deterministic_jitter_follows_the_gains():
     assert two > 1.5 * one
 
 
-@pytest.mark.parametrize("arguments", [{"code": 70.0}, {"code": "20"}, {"cycles": 0}, {"window": 5000},
+@pytest.mark.parametrize("arguments", [{"code": 70.0}, {"code": "20"}, {"cycles": 0}, {"window": 10000},
                                        {"settle": -1}])
 def test_garbled_deterministic_jitter_fails(arguments):
     call = {"code": 20.0, **arguments}
