@@ -225,11 +225,11 @@ In lock the loop now runs at the lock pair (GAIN_LOCK), and the bandwidth and ji
 | 68 / 2 | 16.3 / 20.9 / 22.8 | 2.11 | 4.26 / 3.25 / 2.68 | 5.27 / 4.68 / 4.22 | 355 / 354 / 311 |
 | 64 / 3 | 15.0 / - / 20.6 | 3.28 | 4.60 / - / 2.88 | 5.77 / - / 4.64 | 356 / - / 312 |
 
-We keep GAIN_LOCK's reset at K_P 64, K_I 2. It is the one setting with the bandwidth inside 12 to 22 MHz at every corner and the ss jitter inside the 4.5 ps budget (0.53 ps under the limit), and it leaves 1.6 MHz for the quieter DCO, which raises the bang-bang gain. 66/2 trades that bandwidth margin for 0.12 ps of jitter, 68/2 exceeds 22 MHz at ff, and below 64 the ss jitter exceeds the budget. K_I 3 adds peaking and jitter and gains nothing. The relock with the gear shift is 309 to 350 cycles at 64/2.
+We keep GAIN_LOCK's reset at K_P 64, K_I 2. It is the one setting with the bandwidth inside 12 to 22 MHz at every corner and the ss jitter inside the 4.5 ps budget (0.53 ps under the limit), and it leaves 1.6 MHz for the quieter DCO, which raises the bang-bang gain. 66/2 trades that bandwidth margin for 0.12 ps of jitter, 68/2 exceeds 22 MHz at ff, and below 64 the ss jitter exceeds the budget. K_I 3 adds peaking and jitter and gains nothing. The relock with the gear shift was 309 to 350 cycles at 64/2. The sweep ran on the twin of the first lock-pair commit (e2439fb), whose pair rose one cycle early.
 
 The bandwidth's range is wide: at N = 12 it is 3.8 to 4.3 MHz, against 14 to 20 MHz at N = 18, because the fine gain at 3 GHz is half that at 4.5 GHz (1.05 against 2.3 MHz a code at ss) and the error at the sampler is larger (4.6 against 2.0 ps rms), which lowers the bang-bang gain. The specification bounds only the highest.
 
-**Rows at the lock pair.** The model's rows at GAIN_LOCK 64/2 with the logic branch's saturation and cal_fail rules (twin at 9447df1). Each column is a model bench run on this branch (`signoff sim signoff/echlock.toml model --corner X`, with its own block benches), tt at d508f23 and ss and ff at 187b0f8. The same rows on the block parameters of the main tree's runs at 53a9de1 gave the same figures.
+**Rows at the lock pair.** The model's rows at GAIN_LOCK 64/2 with the logic branch's saturation and cal_fail rules (twin at 9447df1). Each column is a model bench run on this branch at 0ff5b10 (`signoff sim signoff/echlock.toml model --corner X`, with its own block benches). The same rows on the block parameters of the main tree's runs at 53a9de1 gave the same figures.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -237,7 +237,7 @@ The bandwidth's range is wide: at N = 12 it is 3.8 to 4.3 MHz, against 14 to 20 
 | bandwidth, lowest (MHz) | 4.16 | 3.84 | 4.31 |
 | peaking, highest (dB) | 2.23 | 2.37 | 2.17 |
 | integrated jitter (ps) | 3.40 | 4.47 | 2.84 |
-| DJ over 4,096 cycles, worst of 360 (ps) | 5.10 | 5.78 | 4.50 |
+| DJ over 8,192 cycles, worst of 360 (ps) | 5.14 | 5.78 | 4.64 |
 | relock after 2.7 to 3.3 UI (cycles) | 353 | 334 | 310 |
 | relock handovers, fewest | 2 | 2 | 2 |
 | relock after 0.5 to 3.5 UI (cycles, at the jump) | 547 (+1.5) | 513 (+1.5) | 557 (+1.5) |
@@ -247,12 +247,12 @@ The bandwidth's range is wide: at N = 12 it is 3.8 to 4.3 MHz, against 14 to 20 
 | DCO step failures (of 84) | 0 | 0 | 0 |
 | most band steps after a DCO step | 3 | 3 | 5 |
 
-- **Deterministic jitter over a long window.** At the lock pair the slowest part of the limit cycle is a sawtooth in the mean phase, 1.7 ps from end to end, with a period of 8,200 to 8,700 cycles at integer codes on the tt block parameters (about 7,000 on the test plant), and a 384-cycle window cannot see it. On the test plant at N = 18, code 10, every 384-cycle window reads 2.37 ps against 3.53 ps over 4,096 cycles, and a test holds this. The row now runs 4,096 cycles after 512 cycles of settling, at N = 12, 15 and 18 and codes 2 to 58 in eighths of a code (360 cases), on a noiseless loop written out for speed, which a test holds bit for bit to the held loop around the loop equation. Against 16,384 cycles the worst over the sweep reads 0.02 ps low at ss and 0.04 ps low at tt, though single cases read up to 0.98 ps low (study on the same block parameters). `deterministic_jitter()` gives the lock bench the same figure at its own ratio, band, code, gains and window.
+- **Deterministic jitter over a long window.** At the lock pair the slowest part of the limit cycle is a sawtooth in the mean phase, 1.7 ps from end to end, with a period of 8,200 to 8,700 cycles at integer codes on the tt block parameters (about 7,000 on the test plant), and a 384-cycle window cannot see it. On the test plant at N = 18, code 10, every 384-cycle window reads 2.37 ps against 3.53 ps over 4,096 cycles, and a test holds this. The row now runs 8,192 cycles after 512 cycles of settling, at N = 12, 15 and 18 and codes 2 to 58 in eighths of a code (360 cases), on a noiseless loop written out for speed, which a test holds bit for bit to the held loop around the loop equation. Over 4,096 cycles the worst of the sweep read 5.10 / 5.78 / 4.50 ps at tt / ss / ff, 0.04, 0.02 and 0.14 ps under 8,192 or 16,384 cycles, and single cases read up to 0.98 ps low (4,096 against 16,384) and 0.47 ps low (8,192 against 16,384) (studies on the same block parameters). `deterministic_jitter()` gives the lock bench the same figure at its own ratio, band, code, gains and window.
 - **Relock when lock never fell.** A jump that lock rides out (a +0.5 UI jump at most codes) used to read as a miss of 2,000 cycles. It now relocks at once, with 0 cycles. Such a case has no handover to count, so the handover row takes the fewest handovers among the jumps after which lock fell, the bench prints how many jumps lock rode out (`relock_held`, 0 of the row's 90 at every corner), and the row has no figure, and fails, if lock fell after none.
 - **Relock over the jump's fraction.** Jumps of 0.5 to 3.5 UI in half-UI steps both ways, at the row's ratios and codes (210 cases), relock in at most 513 to 557 cycles, always at +1.5 UI, over the 500 cycles that the row allows at 2.7 to 3.3 UI. A jump of 1.5 UI moves the count by 1, so the logic takes it as a slip and not as a phase jump: the count term moves F by about 1.4 codes, no K_I gear starts, and the phase starts half a UI from both lock points and wanders for about 250 cycles before the handover begins (trace at ss, N = 12, code 45.3). Whole-UI jumps relock in 222 to 334 cycles. This is not a row. It is reported for the logic (`relock_by_jump` lists the worst at each jump).
 - **DCO steps in lock.** The loop locks from a cold start in auto mode with the target at code 32 of the nearest band, settles in the lock pair, and is carried by a slow drift (0.004 code a cycle, half the lock pair's integral slew) to lock codes 2.5, 11.5, 21, 31, 41, 51 and 60.5, where the DCO steps by +-1 % and +-3 % (84 cases a corner). A case fails on cal_fail, or when lock does not return and hold 64 cycles within 2,000 cycles of the step. With the logic branch's rules every case locks again. On the earlier rules (twin at e2439fb) the typed-in tt plant failed 23 of 84 cases: 19 on cal_fail after two band steps in one direction, and 4 that did not lock again, 2 of them with no band step at all because the count errors at the top of the fine range came too sparsely for the saturation window (traced at N = 12, code 21, -1 %).
 - **Drift across a band step in lock.** From lock in the lock pair at code 58 (or 5), the DCO drifts 12 codes further at 0.002 code a cycle, at N = 12 and 18, up and down (`band_drift`, printed for information). On the tt, ss and ff block parameters of the runs above, each of the 12 cases takes exactly one band step, lock never falls, and the lock pair returns 64 cycles after the K_I gear of the step ends, as its rule says (model rows on those parameters after 3a742e5, about 1 s of CPU a corner).
-- **Run time.** The model's part of the bench took 34.8 s at tt, 27.8 s at ss and 31.5 s at ff (`model_cpu_s` of the runs above: noise 2 to 3.3 s, DJ 6 to 10, relock 1.2 to 1.6, relock over the fraction 4 to 5, loop gain 8 to 8.5, cold start 1 to 1.6, DCO steps 4 to 5). The first tt run took 111.5 s, because finding the nearest band built the spline of the period model 128 times a call. The block benches took 284 s (tt), 259 s (ss) and 301 s (ff) of CPU in the same runs, 160 to 195 s of it in the DCO fit, so the bench ends at 286 to 332 s a corner, over its line of 5 minutes at tt and ff before the model's part is counted.
+- **Run time.** The model's part of the bench took 36.6 s at tt, 41.9 s at ss and 36.6 s at ff (`model_cpu_s` of the runs above: noise 3.3 to 3.6 s, DJ 15.5 to 19.8, relock 1.3 to 1.8, relock over the fraction 3.5 to 4.2, loop gain 6.2 to 6.9, cold start 0.9 to 1.0, DCO steps 3.5 to 4.6, drift across a band step 0.8 to 1.3), with ss and ff side by side on the machine. The first tt run took 111.5 s, because finding the nearest band built the spline of the period model 128 times a call. The block benches took 267 s (tt), 269 s (ss) and 295 s (ff) of CPU in the same runs, 164 to 194 s of it in the DCO fit, so the bench took 304 to 332 s a corner, over its line of 5 minutes at every corner. The block benches alone took 259 to 301 s in these and the earlier runs on this branch, which leaves the model at most about 40 s, and at ff nothing.
 
 ## Lock bench on the whole logic
 
