@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from echlock import blocks, tuning, waves  # noqa: E402
 
 DECK = ROOT / "benches" / "dco.sp"
+TAP = "v(xdco.n1)"
 
 BAND_BITS = 7
 BANDS = 1 << BAND_BITS
@@ -173,6 +174,50 @@ def read_codes(table, instants, vdd):
     return codes
 
 
+# BAND PAIRS
+# A short table gives the band step and the overlap from band b to b + 1 with three
+# points: b at both ends of the fine code and b + 1 at fine 0. Every change between
+# such points moves several bits or the whole fine code, so each takes the longest
+# settling time.
+
+def pair_points(bands):
+    """(band, fine) points for the step from each band b of bands to b + 1, each point once."""
+    points = []
+    for band in bands:
+        if not 0 <= band < BANDS - 1:
+            raise ValueError(f"band {band} has no band above it in the bank")
+        points += [point for point in [(band, FINE_TOP), (band, 0), (band + 1, 0)] if point not in points]
+    return points
+
+
+def pair_figures(points, frequencies, bands):
+    """Overlap (%), fine span over band step, span and step at each pair b, b + 1.
+
+    A band step that does not rise gets a ratio of zero, as in the whole table, so it
+    shows as the worst pair with a finite figure.
+    """
+    if len(points) != len(frequencies):
+        raise ValueError(f"{len(points)} points and {len(frequencies)} frequencies")
+    found = dict(zip(points, (float(value) for value in frequencies)))
+    if len(found) != len(points):
+        raise ValueError("a point is measured twice")
+    figures = {}
+    for band in bands:
+        try:
+            low, high, above = found[(band, 0)], found[(band, FINE_TOP)], found[(band + 1, 0)]
+        except KeyError as missing:
+            raise ValueError(f"point {missing.args[0]} of the pair {band}/{band + 1} is missing") from None
+        if not all(np.isfinite([low, high, above])):
+            raise ValueError(f"the pair {band}/{band + 1} holds a non-finite frequency")
+        span, step = high - low, above - low
+        if span <= 0:
+            raise ValueError(f"band {band}: fine code does not raise the frequency")
+        figures[band] = {"overlap_pct": 100 * (high - above) / span,
+                         "span_over_step": span / step if step > 0 else 0.0,
+                         "span_hz": span, "step_hz": step}
+    return figures
+
+
 # ONE RUN
 
 def point_frequencies(table, points, vdd, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):
@@ -183,7 +228,7 @@ def point_frequencies(table, points, vdd, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD
     if held != list(points):
         wrong = next(index for index, code in enumerate(held) if code != points[index])
         raise ValueError(f"point {wrong}: the sources hold {held[wrong]}, the schedule says {points[wrong]}")
-    return 1 / blocks.point_periods(table, starts, stops, vdd, settle=settles)
+    return 1 / blocks.point_periods(table, starts, stops, vdd, tap=TAP, settle=settles)
 
 
 def run_worker(folder, header, netlist, vdd, points, bounds=(SLOW_PERIOD_BAND0, SLOW_PERIOD_TOP)):
@@ -191,7 +236,7 @@ def run_worker(folder, header, netlist, vdd, points, bounds=(SLOW_PERIOD_BAND0, 
     folder = Path(folder)
     starts, stops = point_times(points, bounds)
     band_levels, fine_levels = code_levels(points)
-    values = {"HEADER": header, "NETLIST": netlist, "CELLS": ROOT / "cells", "STOP": f"{stops[-1]:.6e}"}
+    values = {"HEADER": header, "NETLIST": netlist, "STOP": f"{stops[-1]:.6e}"}
     values.update({f"BAND{bit}": blocks.pwl(levels, starts, vdd) for bit, levels in enumerate(band_levels)})
     values.update({f"FINE{group}": blocks.pwl(levels, starts, vdd) for group, levels in enumerate(fine_levels)})
 

@@ -1,21 +1,14 @@
-dco tuning: ring frequency at a list of band and fine codes, every tap on its real next stage
+dco tuning: ring frequency at a list of band and fine codes, every tap on the gates it drives
 
 .include @HEADER@
 .include @NETLIST@
-.include @CELLS@/echlock_analog.sp
 
 * SUPPLY AND ENABLE
-* The TSPC nodes of the sampler and counter float at DC, so the run starts from uic
-* with the supply ramped from 0 V.
+* The run starts from uic with the supply ramped from 0 V.
 vsupply vdd 0 pwl(0 0 20p {vdd})
 ven en_src 0 pwl(0 0 50p 0 70p {vdd})
 ren en_src en {100*rscale}
 cw_en en 0 {cwire}
-
-* REFERENCE HELD LOW
-vref ref_src 0 0
-rref ref_src ref {100*rscale}
-cw_ref ref 0 {cwire}
 
 * BAND CODE
 vband0 band0_src 0 pwl(@BAND0@)
@@ -83,36 +76,44 @@ cw_g10 g10 0 {cwire}
 cw_g11 g11 0 {cwire}
 cw_g12 g12 0 {cwire}
 
-* ANALOG
-* The taps drive the output buffer, the sampler's clock and the counter's clock.
-xanalog vdd 0 ref en band0 band1 band2 band3 band4 band5 band6
+* TAP LOADS
+* Each tap drives only the input stage of its next block, with the devices, sizes,
+* junctions and wire loads of the cells. The ring sees these loads through the two
+* inverters of each tap, and the stages further on move its period by far less than
+* the table's accuracy, at a fraction of the cost: the whole counter alone toggles at
+* the ring frequency. The sampling flop's first stage is transparent, because ref held
+* low keeps its clock ref_smp low.
+.subckt tap_loads vdd vss ck_out ck_smp ck_cnt
+* output buffer, first stage
+N1p n1 ck_out vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+N1n n1 ck_out vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Cw_n1 n1 vss {cwire}
+* sampling flop, first stage with its clock low
+Nd1 a ck_smp vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nc1 x vss a vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nd2 x ck_smp vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Cw_a a vss {cwire}
+Cw_x x vss {cwire}
+* counter clock inverter
+Nckb_p ckb ck_cnt vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nckb_n ckb ck_cnt vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Cw_ckb ckb vss {cwire}
+.ends tap_loads
+
+* BIAS AND DCO
+xbias vdd 0 en vbp bias
+xdco vdd 0 vbp en band0 band1 band2 band3 band4 band5 band6
 + g0 g0 g0 g0 g1 g1 g1 g1 g1 g2 g2 g2 g2 g2 g3 g3 g3 g3 g3 g4 g4 g4 g4 g4
 + g5 g5 g5 g5 g5 g6 g6 g6 g6 g6 g7 g7 g7 g7 g7 g8 g8 g8 g8 g8 g9 g9 g9 g9 g9
 + g10 g10 g10 g10 g10 g11 g11 g11 g11 g11 g12 g12 g12 g12
-+ ref_clk early count0 count1 count2 count3 count4 count5 clk_out echlock_analog
++ ck_out ck_smp ck_cnt dco
+xloads vdd 0 ck_out ck_smp ck_cnt tap_loads
+cw_vbp vbp 0 {cwire}
+cw_ck_out ck_out 0 {cwire}
+cw_ck_smp ck_smp 0 {cwire}
+cw_ck_cnt ck_cnt 0 {cwire}
 
-* LOADS
-* clk_out drives the specified 20 fF, ref_clk and early the logic.
-cload clk_out 0 {20f*cscale}
-cl_ref_clk ref_clk 0 {1f*cscale}
-cl_early early 0 {1f*cscale}
-cl_count0 count0 0 {1f*cscale}
-cl_count1 count1 0 {1f*cscale}
-cl_count2 count2 0 {1f*cscale}
-cl_count3 count3 0 {1f*cscale}
-cl_count4 count4 0 {1f*cscale}
-cl_count5 count5 0 {1f*cscale}
-cw_clk_out clk_out 0 {cwire}
-cw_ref_clk ref_clk 0 {cwire}
-cw_early early 0 {cwire}
-cw_count0 count0 0 {cwire}
-cw_count1 count1 0 {cwire}
-cw_count2 count2 0 {cwire}
-cw_count3 count3 0 {cwire}
-cw_count4 count4 0 {cwire}
-cw_count5 count5 0 {cwire}
-
-.save v(xanalog.xdco.n1) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6)
+.save v(xdco.n1) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6)
 + v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12)
 .options method=trap klu
 .tran @STEP@ @STOP@ 0 @STEP@ uic
@@ -120,13 +121,13 @@ cw_count5 count5 0 {cwire}
 * Switched-off band capacitors start at vdd, where their keepers hold them, because a
 * one-fin keeper needs about a nanosecond to charge the largest from 0 V.
 .ic
-+ v(xanalog.xdco.mb0n1)={vdd} v(xanalog.xdco.mb0n2)={vdd} v(xanalog.xdco.mb0n3)={vdd}
-+ v(xanalog.xdco.mb1n1)={vdd} v(xanalog.xdco.mb1n2)={vdd} v(xanalog.xdco.mb1n3)={vdd}
-+ v(xanalog.xdco.mb2n1)={vdd} v(xanalog.xdco.mb2n2)={vdd} v(xanalog.xdco.mb2n3)={vdd}
-+ v(xanalog.xdco.mb3n1)={vdd} v(xanalog.xdco.mb3n2)={vdd} v(xanalog.xdco.mb3n3)={vdd}
-+ v(xanalog.xdco.mb4n1)={vdd} v(xanalog.xdco.mb4n2)={vdd} v(xanalog.xdco.mb4n3)={vdd}
-+ v(xanalog.xdco.mb5n1)={vdd} v(xanalog.xdco.mb5n2)={vdd} v(xanalog.xdco.mb5n3)={vdd}
-+ v(xanalog.xdco.mb6n1)={vdd} v(xanalog.xdco.mb6n2)={vdd} v(xanalog.xdco.mb6n3)={vdd}
++ v(xdco.mb0n1)={vdd} v(xdco.mb0n2)={vdd} v(xdco.mb0n3)={vdd}
++ v(xdco.mb1n1)={vdd} v(xdco.mb1n2)={vdd} v(xdco.mb1n3)={vdd}
++ v(xdco.mb2n1)={vdd} v(xdco.mb2n2)={vdd} v(xdco.mb2n3)={vdd}
++ v(xdco.mb3n1)={vdd} v(xdco.mb3n2)={vdd} v(xdco.mb3n3)={vdd}
++ v(xdco.mb4n1)={vdd} v(xdco.mb4n2)={vdd} v(xdco.mb4n3)={vdd}
++ v(xdco.mb5n1)={vdd} v(xdco.mb5n2)={vdd} v(xdco.mb5n3)={vdd}
++ v(xdco.mb6n1)={vdd} v(xdco.mb6n2)={vdd} v(xdco.mb6n3)={vdd}
 
 .control
 run
@@ -135,7 +136,7 @@ run
 set numdgt=16
 set wr_singlescale
 set wr_vecnames
-wrdata dco.txt v(xanalog.xdco.n1) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12)
+wrdata dco.txt v(xdco.n1) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12)
 echo dco_done
 .endc
 .end

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -23,7 +25,7 @@ def record(points, frequencies, swap=None):
     if swap is not None:
         driven[swap], driven[swap + 1] = driven[swap + 1], driven[swap]
     band_levels, fine_levels = dco.code_levels(driven)
-    columns = {"time": t, "v(xanalog.xdco.n1)": VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
+    columns = {"time": t, dco.TAP: VDD / 2 * (1 + np.sin(2 * np.pi * phase))}
     for bit, levels in enumerate(band_levels):
         columns[f"v(band{bit})"] = VDD * np.array(levels)[index]
     for group, levels in enumerate(fine_levels):
@@ -122,7 +124,7 @@ def ring(period, duty=0.42, ramp=30e-12, delay=0.13e-9, stop=4e-9, step=1e-12):
     phase = ((t - delay) / period) % 1 * period
     corners = [0, ramp / 2, duty * period - ramp / 2, duty * period + ramp / 2, period - ramp / 2, period]
     levels = [VDD / 2, VDD, VDD, 0, 0, VDD / 2]
-    return {"time": t, "v(xanalog.xdco.n1)": np.interp(phase, corners, levels)}
+    return {"time": t, dco.TAP: np.interp(phase, corners, levels)}
 
 
 @pytest.mark.parametrize("periods", [1.6, 1.7, 2.05])
@@ -132,7 +134,7 @@ def test_short_windows_read_the_period(periods, offset):
     table = ring(period)
     start = 0.2e-9 + offset * period
     stop = start + SETTLE + periods * period
-    measured = blocks.point_periods(table, [start], [stop], VDD, settle=SETTLE)
+    measured = blocks.point_periods(table, [start], [stop], VDD, tap=dco.TAP, settle=SETTLE)
     assert measured[0] == pytest.approx(period, rel=1e-5)
 
 
@@ -146,7 +148,7 @@ def test_each_polarity_arrangement_is_met():
         inside = [sum(start + SETTLE <= edge < stop for edge in delay + first + period * np.arange(12))
                   for first in (0, duty * period)]
         found.add(tuple(inside))
-        assert blocks.point_periods(table, [start], [stop], VDD, settle=SETTLE)[0] == pytest.approx(period, rel=1e-5)
+        assert blocks.point_periods(table, [start], [stop], VDD, tap=dco.TAP, settle=SETTLE)[0] == pytest.approx(period, rel=1e-5)
     assert found == {(2, 1), (1, 2), (2, 2)}
 
 
@@ -156,18 +158,17 @@ def test_one_edge_of_each_polarity_fails():
     start = delay + 3.1 * period - SETTLE
     stop = start + SETTLE + 0.9 * period
     with pytest.raises(ValueError, match="point 0"):
-        blocks.point_periods(table, [start], [stop], VDD, settle=SETTLE)
+        blocks.point_periods(table, [start], [stop], VDD, tap=dco.TAP, settle=SETTLE)
 
 
 def test_settling_time_is_left_out():
     early, late, switch, settle = 250e-12, 300e-12, 2e-9, 0.25e-9
     table = ring(early, delay=0.0)
-    table["v(xanalog.xdco.n1)"] = np.where(table["time"] < switch, table["v(xanalog.xdco.n1)"],
-                                           ring(late, delay=switch)["v(xanalog.xdco.n1)"])
+    table[dco.TAP] = np.where(table["time"] < switch, table[dco.TAP], ring(late, delay=switch)[dco.TAP])
     start = switch - 0.2e-9
     stop = start + settle + 1.7 * late
-    assert blocks.point_periods(table, [start], [stop], VDD, settle=settle)[0] == pytest.approx(late, rel=1e-5)
-    assert blocks.point_periods(table, [start], [stop], VDD, settle=0)[0] != pytest.approx(late, rel=1e-2)
+    assert blocks.point_periods(table, [start], [stop], VDD, tap=dco.TAP, settle=settle)[0] == pytest.approx(late, rel=1e-5)
+    assert blocks.point_periods(table, [start], [stop], VDD, tap=dco.TAP, settle=0)[0] != pytest.approx(late, rel=1e-2)
 
 
 def test_known_frequencies():
@@ -256,3 +257,81 @@ def test_deck_prints_times_in_full():
     deck = dco.DECK.read_text()
     control = deck[deck.index(".control"):]
     assert control.index("set numdgt=16") < control.index("wrdata")
+
+
+# TAP LOADS
+
+def statements(text):
+    """Lines with their continuations joined and their comments cut."""
+    joined = re.sub(r"\n\+", " ", text)
+    return [re.split(r"\s\$|;", line)[0].split() for line in joined.splitlines() if line.strip()]
+
+
+def deck_devices(text, subcircuit):
+    body = text[text.index(f".subckt {subcircuit} "):]
+    body = body[:body.index(".ends")]
+    return {words[0]: words for words in statements(body) if words[0][0] in "NC"}
+
+
+def test_tap_loads_are_the_cells_input_devices():
+    loads = deck_devices(dco.DECK.read_text(), "tap_loads")
+    cells = {"outbuf": ["N1p", "N1n", "Cw_n1"], "sampler_dff": ["Nd1", "Nc1", "Nd2", "Cw_a", "Cw_x"],
+             "counter": ["Nckb_p", "Nckb_n", "Cw_ckb"]}
+    files = {"outbuf": "outbuf", "sampler_dff": "sampler", "counter": "counter"}
+    names = []
+    for subcircuit, devices in cells.items():
+        original = deck_devices((dco.ROOT / "cells" / f"{files[subcircuit]}.sp").read_text(), subcircuit)
+        for name in devices:
+            # model, sizes and junctions, or the wire load
+            assert loads[name][5 if name[0] == "N" else 3:] == original[name][5 if name[0] == "N" else 3:]
+            names.append(name)
+    assert sorted(loads) == sorted(names)
+
+
+def test_deck_calls_the_blocks_and_loads_every_tap():
+    deck = dco.DECK.read_text()
+    assert "echlock_analog" not in deck
+    calls = [words for words in statements(deck) if words[0].startswith("x")]
+    assert [call[-1] for call in calls] == ["bias", "dco", "tap_loads"]
+    assert calls[2][1:-1] == ["vdd", "0", "ck_out", "ck_smp", "ck_cnt"]
+    for tap in ("ck_out", "ck_smp", "ck_cnt", "vbp"):
+        assert f"cw_{tap} {tap} 0 {{cwire}}" in deck
+
+
+# BAND PAIRS
+
+def test_pair_points():
+    assert dco.pair_points([31, 63]) == [(31, 63), (31, 0), (32, 0), (63, 63), (63, 0), (64, 0)]
+    assert dco.pair_points([3, 4]) == [(3, 63), (3, 0), (4, 0), (4, 63), (5, 0)]
+    for bands in ([127], [-1]):
+        with pytest.raises(ValueError):
+            dco.pair_points(bands)
+
+
+def test_pair_figures_known_answer():
+    points = dco.pair_points([31, 63])
+    frequencies = [3.10e9, 3.00e9, 3.06e9, 4.12e9, 4.00e9, 4.09e9]
+    figures = dco.pair_figures(points, frequencies, [31, 63])
+    assert figures[31]["overlap_pct"] == pytest.approx(40.0)
+    assert figures[31]["span_over_step"] == pytest.approx(100 / 60)
+    assert figures[63]["overlap_pct"] == pytest.approx(25.0)
+    assert figures[63]["span_over_step"] == pytest.approx(120 / 90)
+    assert figures[63]["span_hz"] == pytest.approx(120e6) and figures[63]["step_hz"] == pytest.approx(90e6)
+
+    # a band step that falls
+    figures = dco.pair_figures(points, [3.10e9, 3.00e9, 2.98e9] + frequencies[3:], [31, 63])
+    assert figures[31]["span_over_step"] == 0.0 and figures[31]["overlap_pct"] == pytest.approx(120.0)
+
+
+def test_pair_figures_bad_input_fails():
+    points = dco.pair_points([31])
+    with pytest.raises(ValueError, match="missing"):
+        dco.pair_figures(points, [3.1e9, 3.0e9, 3.06e9], [31, 63])
+    with pytest.raises(ValueError, match="frequencies"):
+        dco.pair_figures(points, [3.1e9, 3.0e9], [31])
+    with pytest.raises(ValueError, match="non-finite"):
+        dco.pair_figures(points, [np.nan, 3.0e9, 3.06e9], [31])
+    with pytest.raises(ValueError, match="does not raise"):
+        dco.pair_figures(points, [2.9e9, 3.0e9, 3.06e9], [31])
+    with pytest.raises(ValueError, match="twice"):
+        dco.pair_figures(points + points[:1], [3.1e9, 3.0e9, 3.06e9, 3.1e9], [31])
