@@ -54,6 +54,10 @@ SETTLE_DISCONNECT = [0.15e-9, 0.15e-9, 0.2e-9, 0.2e-9, 0.2e-9, 0.3e-9, 0.3e-9]  
 SETTLE_FINE_STEP = 0.25e-9
 SMALL_FINE_STEP = 5
 SETTLE_OTHER = 0.6e-9
+# A step up by one band across a carry connects the low bits and disconnects the next
+# one at once. Under mismatch 0.6 ns left the overlap there up to 0.4 points off, where
+# 1.5 and 3 ns agree within 0.02 (mismatch bench pairs, seeds 2, 3 and 7, tt).
+SETTLE_CARRY = 1.5e-9
 TABLE_PERIODS = 1.7
 SWEEP_PERIODS = 3.05
 SLOW_PERIOD_BAND0 = 900e-12
@@ -93,6 +97,8 @@ def settle_times(points):
             settles.append((SETTLE_CONNECT if band < last_band else SETTLE_DISCONNECT)[bit])
         elif band == last_band and abs(fine - last_fine) <= SMALL_FINE_STEP:
             settles.append(SETTLE_FINE_STEP)
+        elif fine == last_fine and band == last_band + 1:
+            settles.append(SETTLE_CARRY)
         else:
             settles.append(SETTLE_OTHER)
     return np.array(settles)

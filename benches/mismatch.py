@@ -1,3 +1,5 @@
+import argparse
+import os
 import re
 import sys
 import time
@@ -15,8 +17,18 @@ from echlock import blocks, tuning  # noqa: E402
 
 SEEDS = range(1, 9)
 SIGMA_V = 0.025
-JOBS = 8                # ngspice processes at once, over every seed: the whole machine once the lock runs end
-PARTS = 3               # runs a seed, so that the runs of all seeds fill whole waves
+BLOCKS = ("bias", "dco")    # the subcircuits that the dco deck calls
+MAX_JOBS = 8                # ngspice processes at once; MISMATCH_JOBS sets another count
+WHOLE_PARTS = 3             # runs a seed for the whole table
+
+# CARRIES
+# Bit b of the band bank is 2^b unit cells, each drawn with sigma / sqrt(2^b), so the
+# capacitance error of the step over a carry of bit b grows as the root of the
+# 2^(b+1) - 1 units that switch there. Every carry of one bit switches the same devices,
+# and the error in overlap is about the same at each of them, because the band step and
+# the fine span both scale with the square of the frequency. The overlap without
+# mismatch rises from 44 % at the bottom of the bank to 55 % at the top (dco bench at
+# tt), so for each bit the lowest carry, 2^b - 1 to 2^b, is the first to show it.
 
 # A positive delvtrand raises the drain current of either device type, so it lowers
 # |Vth| (one-device DC run on the tt card at 25 mV). The sign does not matter for a
@@ -94,7 +106,7 @@ def renamed(statement, old, new):
     raise ValueError(f"{old} is not in {' '.join(statement)}")
 
 
-def offset_netlist(text, seed, sigma=SIGMA_V):
+def offset_netlist(text, seed, sigma=SIGMA_V, blocks=None):
     """The netlist with a threshold offset from a Gaussian on every transistor instance.
 
     Every subcircuit called more than once is copied under a new name for each call,
@@ -104,7 +116,8 @@ def offset_netlist(text, seed, sigma=SIGMA_V):
     offset of the full sigma. To first order they act as one device with the mean of
     those offsets, so it gets one draw of sigma / sqrt(m). A device of many fins is one
     transistor and gets one draw of the full sigma, although its offset averages over
-    its area in silicon.
+    its area in silicon. With blocks given, only those subcircuits and what they call
+    are written out.
     """
     rng = np.random.default_rng(seed)
     top, definitions, inside = [], {}, None
@@ -137,7 +150,13 @@ def offset_netlist(text, seed, sigma=SIGMA_V):
               if words(statement) and words(statement)[0].lower().startswith("x")}
     copies, devices = {}, 0
     out = [line for statement in top for line in statement]
-    queue = [(name, name) for name in definitions if name not in called]
+    roots = [name for name in definitions if name not in called]
+    if blocks is not None:
+        unknown = [name for name in blocks if name.lower() not in roots]
+        if unknown:
+            raise ValueError(f"{', '.join(unknown)} is not a subcircuit that no other one calls")
+        roots = [name.lower() for name in blocks]
+    queue = [(name, name) for name in roots]
     while queue:
         name, new_name = queue.pop(0)
         for statement in definitions[name]:
@@ -158,62 +177,98 @@ def offset_netlist(text, seed, sigma=SIGMA_V):
 
 # BENCH
 
-def main():
+def carry_bands():
+    """Lower band of the lowest carry of every band bit."""
+    return [(1 << bit) - 1 for bit in range(dco.BAND_BITS)]
+
+
+def job_count():
+    text = os.environ.get("MISMATCH_JOBS")
+    if text is None:
+        return min(MAX_JOBS, os.cpu_count() or 1)
+    try:
+        count = int(text)
+    except ValueError:
+        raise ValueError(f"MISMATCH_JOBS is {text!r}, not a whole number") from None
+    if count < 1:
+        raise ValueError(f"MISMATCH_JOBS is {count}")
+    return count
+
+
+def seed_summary(figures):
+    """Least overlap of one seed's pairs, its band, and the count of steps that do not rise."""
+    band = min(figures, key=lambda pair: figures[pair]["overlap_pct"])
+    falling = sum(1 for values in figures.values() if values["step_hz"] <= 0)
+    return {"overlap_min_pct": figures[band]["overlap_pct"], "overlap_min_band": band, "steps_falling": falling}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--whole-table", action="store_true",
+                        help="every band at fine 0 and the top code, to check the choice of carries")
+    whole = parser.parse_args(argv).whole_table
     began = time.monotonic()
     try:
         folder, header, netlist, vdd = dco.environment()
+        jobs = job_count()
         text = Path(netlist).read_text()
-        table = dco.table_points(sweep=False)
+        bands = list(range(dco.BANDS - 1)) if whole else carry_bands()
         folders, devices = {}, set()
         for seed in SEEDS:
             seed_folder = folder / f"seed{seed}"
             seed_folder.mkdir(parents=True, exist_ok=True)
-            offsets, count = offset_netlist(text, seed)
+            offsets, count = offset_netlist(text, seed, blocks=BLOCKS)
             devices.add(count)
             (seed_folder / "cells.spice").write_text(offsets)
             folders[seed] = seed_folder
 
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = {seed: pool.submit(dco.probe_bounds, folders[seed] / "probe", header,
                                          folders[seed] / "cells.spice", vdd)
                        for seed in SEEDS}
             probes = {seed: future.result() for seed, future in futures.items()}
-            bounds = {seed: probes[seed][0] for seed in SEEDS}
-            plans = {seed: dco.split(table, PARTS, bounds[seed]) for seed in SEEDS}
-
-            # the longest runs go first, so that the last wave is short
-            order = sorted(((seed, part) for seed in SEEDS for part in range(PARTS)),
-                           key=lambda job: -dco.point_times(plans[job[0]][job[1]], bounds[job[0]])[1][-1])
-            futures = {job: pool.submit(dco.run_worker, folders[job[0]] / f"part{job[1]}", header,
-                                        folders[job[0]] / "cells.spice", vdd, plans[job[0]][job[1]],
-                                        bounds[job[0]])
-                       for job in order}
+            plans = {seed: dco.split(dco.table_points(sweep=False), WHOLE_PARTS, probes[seed][0]) if whole
+                     else [dco.pair_points(bands)] for seed in SEEDS}
+            futures = {(seed, part): pool.submit(dco.run_worker, folders[seed] / f"part{part}", header,
+                                                 folders[seed] / "cells.spice", vdd, points, probes[seed][0])
+                       for seed in SEEDS for part, points in enumerate(plans[seed])}
             results = {job: future.result() for job, future in futures.items()}
 
-        figures = {}
+        pairs = {}
         for seed in SEEDS:
-            f_low, f_high, _ = dco.assemble(plans[seed], [results[(seed, part)][0] for part in range(PARTS)])
-            summary = tuning.summarise(f_low, f_high, target_hz=dco.TARGET_HZ, fine_units=dco.FINE_TOP)
-            summary["bands_disordered"] = tuning.disordered_steps(f_low, f_high)
-            tuning.write_table(folders[seed] / "dco_tuning.txt", f_low, f_high)
-            figures[seed] = summary
+            points = [point for plan in plans[seed] for point in plan]
+            frequencies = np.concatenate([results[(seed, part)][0] for part in range(len(plans[seed]))])
+            pairs[seed] = dco.pair_figures(points, frequencies, bands)
+        figures = {seed: seed_summary(pairs[seed]) for seed in SEEDS}
     except (blocks.RunFailed, ValueError, OSError) as error:
         print(f"mismatch bench: {error}", file=sys.stderr)
         return 1
+
+    for seed in SEEDS:
+        (folders[seed] / "pairs.txt").write_text(
+            "band overlap_pct span_over_step span_hz step_hz\n" + "".join(
+                f"{band} {values['overlap_pct']:.6f} {values['span_over_step']:.6f} {values['span_hz']:.6e} "
+                f"{values['step_hz']:.6e}\n" for band, values in pairs[seed].items()))
 
     worst = min(SEEDS, key=lambda seed: figures[seed]["overlap_min_pct"])
     print(f"overlap_min_pct = {figures[worst]['overlap_min_pct']:.6g}")
     print(f"worst_seed = {worst}")
     print(f"worst_band = {figures[worst]['overlap_min_band']}")
     for seed in SEEDS:
-        for name in ("overlap_min_pct", "fmin_ghz", "fmax_ghz"):
-            print(f"seed{seed}_{name} = {figures[seed][name]:.6g}")
-        print(f"seed{seed}_bands_disordered = {figures[seed]['bands_disordered']}")
+        print(f"seed{seed}_overlap_min_pct = {figures[seed]['overlap_min_pct']:.6g}")
+        print(f"seed{seed}_overlap_min_band = {figures[seed]['overlap_min_band']}")
+        print(f"seed{seed}_steps_falling = {figures[seed]['steps_falling']}")
     cpu = sum(probe[1] for probe in probes.values()) + sum(result[1] for result in results.values())
     print(f"# {OFFSET} from a Gaussian of {SIGMA_V * 1e3:g} mV one sigma on each of "
-          f"{', '.join(str(count) for count in sorted(devices))} transistor instances, seeds "
-          f"{SEEDS[0]} to {SEEDS[-1]}; worst overlap at bands {figures[worst]['overlap_min_band']}/"
-          f"{figures[worst]['overlap_min_band'] + 1} of seed {worst}; {len(probes)} probes and {len(results)} ngspice runs, "
+          f"{', '.join(str(count) for count in sorted(devices))} transistor instances of {' and '.join(BLOCKS)} "
+          f"(the deck's tap loads carry none), seeds {SEEDS[0]} to {SEEDS[-1]}")
+    if whole:
+        print(f"# bands run: every band at fine 0 and {dco.FINE_TOP}")
+    else:
+        print(f"# bands run: {', '.join(f'{band}/{band + 1}' for band in bands)}, the lowest carry of each band "
+              f"bit, at fine 0 and {dco.FINE_TOP} below the carry and at fine 0 above it")
+    print(f"# worst overlap at bands {figures[worst]['overlap_min_band']}/{figures[worst]['overlap_min_band'] + 1} "
+          f"of seed {worst}; {len(probes)} probes and {len(results)} ngspice runs, {jobs} at once, "
           f"{cpu:.0f} s of CPU, {time.monotonic() - began:.0f} s wall")
     return 0
 

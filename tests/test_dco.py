@@ -70,12 +70,14 @@ def test_every_change_in_the_table_is_small():
 
 
 def test_settling_time_follows_the_change():
-    points = [(5, 0), (4, 0), (6, 0), (70, 0), (6, 0), (6, 4), (6, 63), (7, 63), (7, 0), (0, 0)]
+    points = [(5, 0), (4, 0), (6, 0), (70, 0), (6, 0), (6, 4), (6, 63), (7, 63), (7, 0), (0, 0), (63, 0), (64, 0),
+              (63, 0)]
     settles = dco.settle_times(points)
     connect, disconnect = dco.SETTLE_CONNECT, dco.SETTLE_DISCONNECT
     assert list(settles) == [dco.SETTLE_FIRST, connect[0], disconnect[1], disconnect[6], connect[6],
                              dco.SETTLE_FINE_STEP, dco.SETTLE_OTHER, disconnect[0], dco.SETTLE_OTHER,
-                             dco.SETTLE_OTHER]
+                             dco.SETTLE_OTHER, dco.SETTLE_OTHER, dco.SETTLE_CARRY, dco.SETTLE_OTHER]
+    assert dco.SETTLE_CARRY > max(connect)
     assert all(up <= down for up, down in zip(disconnect, connect))
 
 
