@@ -240,3 +240,25 @@ The first run at tt used a ten-cycle window that began at cycle 3, before the lo
 
 Each attempt ran the lock bench at ss (`signoff sim ... lock --corner ss`, transistors for the run in lock) with only the gains changed, and each locked at a slightly different F, 0.03 to 0.16 of a code from the failing run's. None of them shows that the row holds over the lock codes, so the gains stay at K_P 192 and K_I 16 and the row stands open at ss with its best figure. A sweep of the run in lock over the fraction of F at ss, and a second-order delta-sigma on F's fraction, which moves the fraction's pattern away from the loop's own limit cycle, are the next steps.
 
+
+## CI time
+
+The whole `.ci/run` at 1556b32 took 376 CPU-minutes against the 200 that CI may take. Three cuts were made to the dco and mismatch benches and to the varactor fault, each compared with the bench it replaces (transistor runs, schematic). CPU times are the runs' own user time from `/usr/bin/time -v signoff sim ...`, on this machine beside other work, with at most four ngspice processes at once.
+
+| bench | before | after | runs |
+|---|---|---|---|
+| dco, tt | 1135 s (18.9 min) | 562 s (9.4 min) | `signoff sim ... dco --corner tt` at 53a9de1 and at 6426002 |
+| dco, ss | not rerun | 614 s (10.2 min) | `signoff sim ... dco --corner ss` at 1b4aef5, the same table schedule |
+| mismatch, tt | 151 min (whole signoff run at 1556b32) | 577 s (9.6 min) | `MISMATCH_JOBS=4 signoff sim ... mismatch --corner tt` |
+| mismatch, whole table on the new tap loads | | 3683 s (61.4 min) | `benches/mismatch.py --whole-table`, four runs at once |
+| varactor fault, all three corners | the dco bench at each corner, about 57 min from the tt run above | 133 s | `signoff sim ... fine_span` on a copy with the fault's patch |
+| fine span bench, all three corners | | 133 s (39 to 49 s a corner) | `signoff sim ... fine_span` |
+
+With the dco bench at ff cut alike, these cuts take about 220 CPU-minutes off the run at 1556b32 (an estimate from the lines above, not a whole run).
+
+- **dco bench: taps on the gates they drive.** The bench called the whole analog top, so the counter toggled at the ring frequency at every point. Each tap now drives only the input stage of its next block, with the cells' devices, sizes, junctions and wire loads: the output buffer's first inverter, the sampling flop's first stage (transparent, because ref is held low), and the counter's clock inverter. At tt every point of the table lies within 11 ppm of the old bench on the same schedule, and the fine sweep within 2.4 ppm. The range is 1.80793 to 8.12712 GHz (8.12711 before), the least overlap 44.0136 % at bands 1/2 (44.0135 %), the fine step at 4.5 GHz 2.0632 MHz (2.0633), the least fine span over a band step 1.786 (same), the fine slope ratio 1.0145 (1.0139) and no band out of order. At ss the bench gives 1.2572 to 5.7479 GHz, 29.07 % at bands 6/7, 2.306 MHz, 1.410 and 1.0227, against 1.257 to 5.748 GHz, 29.1 %, 2.31 MHz, 1.41 and 1.023 in the datasheet, so the datasheet's tt and ss figures stand.
+- **Mismatch bench: the lowest carry of each bit.** Bit b is 2^b unit cells with sigma / sqrt(2^b) each, so a step over a carry of bit b carries the error of 2^(b+1) - 1 units, and every carry of that bit switches the same devices. The error in overlap is about the same at each of those carries, because step and fine span both scale with the square of the frequency, while the overlap without mismatch rises from 44 % at band 0 to 55 % at band 126 (dco bench at tt). For each bit the lowest carry, 2^b - 1 to 2^b, therefore shows a mismatch first. The bench now runs the pairs 0/1, 1/2, 3/4, 7/8, 15/16, 31/32 and 63/64, each from three points (b at fine 0 and 63, b + 1 at fine 0), one run a seed, and prints the pairs it ran. In the whole-table run on the new tap loads the least overlap of every seed lies at one of these pairs (seed 1 at 31/32, seeds 2 and 8 at 3/4, seeds 3, 4 and 5 at 63/64, seed 6 at 0/1, seed 7 at 15/16). The tap loads sit in the deck and carry no offset.
+- **A carry needs 1.5 ns to settle.** With 0.6 ns after the step up over a carry, the pairs read seed 3 at 22.73 % against 23.25 % in the whole table. At 1.5 and 3 ns the pairs agree within 0.02 points (seed 2 at tt, and the fine span bench at ss), so the benches wait 1.5 ns there. The mismatch bench then gives 23.10 % at seed 3, bands 63/64, against 23.25 % in the whole table on the new loads, 23.2 % recorded on the old bench and 23.1 % with every point held 5 ns (see Mismatch). The other seeds give 31.05 to 42.86 %, against 31.10 to 40.68 % in the whole table.
+- **The whole table reads low after some connects under mismatch.** At pairs 3/4, 7/8 and 15/16 the whole table reads up to 3.15 points below the pairs (seed 2 at 3/4: 40.44 against 43.57 % at 3 ns), while the pairs agree with each other at 0.6, 1.5 and 3 ns. In the Gray order band 4 follows band 12, band 8 follows 24 and band 16 follows 48, each 0.3 to 0.6 ns after bit 3, 4 or 5 was connected, which settles slower in those seeds than in the runs without offsets that set those times. The range of 31.1 to 40.7 % recorded before for the other seeds carries that error. It errs low, it does not reach the worst seed, and it was not checked with long holds.
+- **Varactor fault on a short bench.** The fault reran the whole dco table at every corner. The fine span bench runs the pairs 31/32, 63/64 and 95/96 in one ngspice run a corner with fixed period bounds and no probe, and gives the least fine span over a band step as the project's row fine_span, with a minimum of 1.1 (a fine span of 1.1 band steps leaves an overlap of 9 %). Without the fault it gives 1.839 / 1.456 / 2.334 at tt / ss / ff (least overlap 45.6 / 31.3 / 57.2 %), and 1.160 at ss with doubled wire loads, where the fixed bounds still held. With the fault's patch it gives 0.160 / 0.130 / 0.202, so the fault is caught at every corner. At tt the three pairs lie within 0.03 points of overlap of the dco bench's table.
+- **The first point of a run and the dco table's accuracy at ss (dropped attempt).** Every band capacitor starts at vdd, so the first point of each run settles as if its connected bits had just been connected. At ss the first point at band 7 of two of the four runs read 44 ppm high after the 0.6 ns it gets, against the same point after 2 ns (scratch run of five points), which puts the least overlap at 6/7 (29.07 %) in place of about 29.6 %. With 2 ns for every first point, the tt table moved by up to 144 ppm at bands 110 to 127 and the ss table by up to 152 ppm at bands 1 and 2 and 323 ppm at band 40 at fine 63, and the least overlap at ss fell to 28.00 % at bands 1/2 (dco bench runs at tt and ss). Those points were not first points, so the schedule's shift of 1.4 ns alone moves points of the table by 100 to 300 ppm at ss, more than we expected from a 4 ps step at 200 steps a period. The first settling time stays at 0.6 ns, so that the table stays comparable with the recorded one, and the cause is still open.
