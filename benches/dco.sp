@@ -77,12 +77,11 @@ cw_g11 g11 0 {cwire}
 cw_g12 g12 0 {cwire}
 
 * TAP LOADS
-* Each tap drives only the input stage of its next block, with the devices, sizes,
-* junctions and wire loads of the cells. The ring sees these loads through the two
-* inverters of each tap, and the stages further on move its period by far less than
-* the table's accuracy, at a fraction of the cost: the whole counter alone toggles at
-* the ring frequency. The sampling flop's first stage is transparent, because ref held
-* low keeps its clock ref_smp low.
+* Each tap drives only the input stage of its next block, with the cells' devices,
+* sizes, junctions and wire loads. The stages further on reach the ring only through
+* the tap's two inverters and moved no point of the table by more than 11 ppm at tt,
+* while the counter, toggling at the ring frequency, doubled the bench's CPU time. The
+* sampling flop's first stage is transparent, because ref held low keeps ref_smp low.
 .subckt tap_loads vdd vss ck_out ck_smp ck_cnt
 * output buffer, first stage
 N1p n1 ck_out vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n

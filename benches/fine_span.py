@@ -9,11 +9,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dco  # noqa: E402
 from echlock import blocks  # noqa: E402
 
-# The carries of the two top bits, where a band step is largest against the fine span.
+# The carries of the two top bits, which switch the most unit cells at once.
 PAIRS = [31, 63, 95]
 
-# No probe: these bounds lie above the slowest periods seen at the three pairs, at ss
-# with doubled wire loads, and a period that outgrows its window fails the run.
+# No probe: these bounds lie 9 % or more above the periods at the three pairs at ss with
+# doubled wire loads (754 ps at band 31), and a period that outgrows its window fails the run.
 BOUNDS = (1.0e-9, 0.28e-9)
 
 
