@@ -51,7 +51,7 @@ def read_run(folder):
 
 def spectra(parameters, ratio, code, seed=1):
     """Each source's output phase noise and their sum (dBc/Hz), with each one's rms jitter (s)."""
-    lock = model.lock_spectra(parameters, ratio, code, seed)
+    lock = model.lock_spectra(parameters, ratio, code, seed, model.K_P_LOCK, model.K_I_LOCK)
     grid, parts = lock["grid"], dict(lock["parts"])
     parts["sum"] = 10 * np.log10(sum(10 ** (parts[name] / 10) for name in SOURCES))
     jitter = {name: linear.integrated_jitter_s(grid, level, lock["f_out_hz"]) for name, level in parts.items()}

@@ -23,7 +23,7 @@ def typed_spectra():
 
 def test_sum_is_the_model_row(typed_spectra):
     _, _, jitter = typed_spectra
-    row = model.lock_noise(typed_parameters(), RATIO, CODE, 1)
+    row = model.lock_noise(typed_parameters(), RATIO, CODE, 1, model.K_P_LOCK, model.K_I_LOCK)
     assert jitter["sum"] * 1e12 == pytest.approx(row["jitter_rms_ps"], rel=1e-3)
 
 
@@ -41,9 +41,10 @@ def test_dco_noise_six_db_up_doubles_its_jitter(typed_spectra):
     louder["noise"]["flicker_dbc_1mhz"] += 20 * 0.30103
     _, _, moved = plot_noise.spectra(louder, RATIO, CODE)
 
-    # The extra noise widens the phase error a little and lowers the bang-bang gain, so not exactly 2.
+    # The extra noise widens the phase error and lowers the bang-bang gain, so not exactly 2 and 1.
+    # At the lock pair's low bandwidth the error is mostly DCO noise, so the gain moves by about 4 %.
     assert moved["dco"] / jitter["dco"] == pytest.approx(2.0, rel=0.03)
-    assert moved["reference"] / jitter["reference"] == pytest.approx(1.0, rel=0.03)
+    assert moved["reference"] / jitter["reference"] == pytest.approx(1.0, rel=0.06)
 
 
 def write_run(folder, parameters, log=""):
@@ -58,7 +59,7 @@ def plot(folder, *options):
 
 
 def test_plot_from_a_run_folder(tmp_path):
-    row = model.lock_noise(typed_parameters(), RATIO, CODE, 1)
+    row = model.lock_noise(typed_parameters(), RATIO, CODE, 1, model.K_P_LOCK, model.K_I_LOCK)
     log = f"jitter_rms_ps = {row['jitter_rms_ps']:.3f}\njitter_worst_ratio = {RATIO}\njitter_worst_code = {CODE}\n"
     write_run(tmp_path / "run", typed_parameters(), log)
     result = plot(tmp_path / "run", "--output", str(tmp_path / "noise.png"))
