@@ -217,3 +217,85 @@ Review of the revised plan
        ``reg_stream``) at pclk of 10, 100 and 500 MHz, and its closed-loop cases
        ``presetn_in_lock``, ``presetn_during_access``, ``rst_n_in_lock`` and
        ``rst_n_during_access``.
+
+Review of the third revision
+----------------------------
+
+After the corners stage the plan gained a lock gain pair, new saturation and cal_fail
+rules, a requirement for DCO steps in lock, a new way to take the model's agreement and
+the deterministic jitter, and a CI budget in CPU time. It was reviewed again by stepping
+the plan's loop update and the sequencer in short scripts and from the datasheet's
+tables, with no circuit run. The review's band-step count for R15 was rerun from its
+script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - ss, N = 18, in lock at the lock pair: drift takes the integral to code 61 and the
+       band steps up. Lock holds through the step, the step returns the gains to the
+       acquisition pair, and since lock never falls the lock pair never comes back, so the
+       loop stays at 52 to 55 MHz of bandwidth and about 10 ps of limit cycle.
+     - major
+     - The lock pair (GAIN_LOCK, reset K_P 64, K_I 2) has its own entry rule: lock high
+       and 64 cycles with no slip, band step, phase jump or K_I gear. Any of these, a
+       restart or loss of lock returns to the acquisition pair at once, and a slip's own
+       update already uses the acquisition gains. STATUS bit 15 shows the pair in use.
+     - The logic bench's ``pair_gear_down``, ``pair_slip_in_lock``,
+       ``pair_gain_lock_write``, ``pair_restart_in_lock`` and ``drift_pair`` cases at ss
+       and ff, N = 12 and 18, both ways (RTL against the twin; the lock pair must be back
+       within 64 cycles of the gear's end), ``tests/test_twin.py``, and the model bench's
+       drift figure. One ``drift_pair`` case (ff, N = 12, down at 2e-6 a cycle) is a
+       listed miss with its reason in ``benches/logic.py``.
+   * - R15
+     - ff, N = 12, locked at code 55 to 61, DCO step of -3 %: five band steps are needed
+       and the old rule set cal_fail after four. A step of a few tenths of a percent with
+       the target just outside the band's fine range left w at 0 and F at an end, slipping
+       every 27 to 76 cycles with no band step and no cal_fail.
+     - major
+     - Count errors of one sign are counted with no window while F's integral part sits
+       at that end, and the second such error steps the band. cal_fail is set on a
+       reversal of the step direction without lock in between, on band 0 or 127
+       saturating toward its end, or on a further saturation after seven steps one way.
+     - The model bench's project rows ``dco_step`` and ``dco_step_failures`` (steps of
+       +-1 % and +-3 % in lock at N = 12, 15 and 18 over the fine range at every corner),
+       and the logic bench's ``dco_step`` cases, among them -3 % from code 60 at ff,
+       N = 12 (five band steps, then lock) and the -0.2 % case at code 60.
+   * - R16
+     - The deterministic-jitter row at the lock pair came from a 32-cycle transistor
+       window, while the model needs thousands of cycles for the slowest part of that
+       limit cycle, and a 1 MHz mismatch between the settling run's behavioural DCO and
+       the transistors takes 54 to 69 cycles to absorb at K_I 2.
+     - major
+     - The run in lock starts with F matched to the transistor DCO from a start-up run
+       at the lock code and fails if the window's mean F moves by more than 0.1 code. The
+       bench prints the model's deterministic jitter over the same window and over 4,096
+       cycles at that code, and the model bench takes its own figure over 8,192 cycles.
+     - The lock bench at tt, ss and ff (``locked_f_drift_codes``, ``dj_model_window_ps``,
+       ``dj_model_4096_ps``), and the model bench's ``dj_pp_ps_model`` with its test that
+       a short window reads low. A second transistor window is not run, because the CPU
+       budget holds one run in lock a corner.
+   * - R17
+     - The bench lines summed to more than the CI line, and a 0.1 UI reference step at
+       the lock pair needs about 20 cycles to settle, which the lock line did not hold.
+     - major
+     - The dco bench loads each tap with the input stages it drives, the mismatch bench
+       runs the lowest carry of each band bit, the varactor fault moved to a short
+       fine-span bench, and the lock bench runs only the block decks it uses. One run in
+       lock on transistors gives the hold window and then the step response.
+     - ``.ci/run`` prints its own CPU time at its end, and the design notes record each
+       bench's CPU in the final clean-clone run against its line.
+   * - R18
+     - The lock pair 68/2 gives 22.8 MHz at ff against a budget of 12 to 22 MHz.
+     - minor
+     - GAIN_LOCK resets to 64/2, chosen from the model on the block parameters at all
+       three corners.
+     - The model bench's bandwidth row at every corner over N = 12, 15 and 18 and codes
+       8 to 56 at the reset value. The run with the quieter ring is not made, because the
+       quieter ring is not built.
