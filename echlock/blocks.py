@@ -354,7 +354,7 @@ def measure_dco(folder, header, netlist, vdd):
     points, starts, reads, stops = dco_schedule()
     band_levels, fine_levels = code_levels(points)
     t_stop = stops[-1]
-    values = {"HEADER": header, "NETLIST": netlist, "CELLS": ROOT / "cells", "STOP": f"{t_stop:.6e}"}
+    values = {"HEADER": header, "NETLIST": netlist, "STOP": f"{t_stop:.6e}"}
     values.update({f"BAND{bit}": pwl(levels, starts, vdd) for bit, levels in enumerate(band_levels)})
     values.update({f"FINE{group}": pwl(levels, starts, vdd) for group, levels in enumerate(fine_levels)})
     seconds = 0.0

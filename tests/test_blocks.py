@@ -532,3 +532,57 @@ def test_ngspice_runs_at_the_given_niceness(tmp_path, monkeypatch, niceness):
     blocks.ngspice(tmp_path / "run", "* deck\n", "deck", "done_marker", niceness=niceness)
     logged = int((tmp_path / "run" / "deck.log").read_text().split()[1])
     assert logged == os.nice(0) + niceness
+
+
+# DCO FIT DECK
+
+def filled_dco_fit_deck(tmp_path, monkeypatch):
+    decks = []
+    fake_dco_run(tmp_path, monkeypatch, {})
+    run = blocks.ngspice
+
+    def keep(folder, deck, name, done):
+        decks.append(deck)
+        return run(folder, deck, name, done)
+
+    monkeypatch.setattr(blocks, "ngspice", keep)
+    blocks.measure_dco(tmp_path, "h.sp", "n.sp", VDD)
+    return decks[0]
+
+
+def test_dco_fit_deck_writes_what_the_fit_reads(tmp_path, monkeypatch):
+    deck = filled_dco_fit_deck(tmp_path, monkeypatch)
+    written = deck.split("wrdata dco_fit.txt ")[1].splitlines()[0].split()
+    assert written[0] == "v(xanalog.xdco.n1)"
+    assert written[1:8] == [f"v(band{bit})" for bit in range(blocks.BAND_BITS)]
+    assert written[8:] == [f"v(f{group})" for group in range(16)]
+    assert "@" not in deck
+
+
+def test_dco_fit_deck_loads_taps_by_their_input_stages(tmp_path, monkeypatch):
+    deck = filled_dco_fit_deck(tmp_path, monkeypatch)
+    joined = deck.replace("\n+", " ").splitlines()
+    cells = {line.split()[-1] for line in joined if line[:1].lower() == "x"}
+    assert cells == {"bias", "dco", "tap_loads", "dco_loaded"}
+    assert "echlock_analog" not in deck
+    loads = deck.split(".subckt tap_loads")[1].split(".ends tap_loads")[0]
+    gates = [line.split()[2] for line in loads.splitlines() if line.startswith("N")]
+    assert sorted(gates) == ["ck_cnt", "ck_cnt", "ck_out", "ck_out", "ck_smp", "ck_smp", "vss"]
+
+
+def test_dco_fit_refuses_a_table_without_a_fine_source(tmp_path, monkeypatch):
+    fake_dco_run(tmp_path, monkeypatch, {})
+    run = blocks.ngspice
+
+    def drop(folder, deck, name, done):
+        seconds = run(folder, deck, name, done)
+        lines = (tmp_path / "dco_fit.txt").read_text().splitlines()
+        names = lines[0].split()
+        keep = [index for index, column in enumerate(names) if column != "v(f15)"]
+        rows = [" ".join(line.split()[index] for index in keep) for line in lines]
+        (tmp_path / "dco_fit.txt").write_text("\n".join(rows) + "\n")
+        return seconds
+
+    monkeypatch.setattr(blocks, "ngspice", drop)
+    with pytest.raises(KeyError):
+        blocks.measure_dco(tmp_path, "h.sp", "n.sp", VDD)

@@ -1,19 +1,13 @@
-dco fit: ring period at a list of band and fine codes, every tap on its real load
+dco fit: ring period at a list of band and fine codes, every tap on the gates it drives
 
 .include @HEADER@
 .include @NETLIST@
-.include @CELLS@/echlock_analog.sp
 
 * SUPPLY AND ENABLE
-* The TSPC nodes of the sampler and counter float at DC, so the run starts from uic
-* with the supply ramped from 0 V, as the chip does.
+* The run starts from uic with the supply ramped from 0 V, as the chip does.
 vsupply vdd 0 pwl(0 0 20p {vdd})
 ven en_src 0 pwl(0 0 50p 0 70p {vdd})
 ren en_src en {100*rscale}
-
-* REFERENCE HELD LOW
-vref ref_src 0 0
-rref ref_src ref {100*rscale}
 
 * CODES
 * Fine bits move in groups of four (the last group holds three), so a thermometer code
@@ -65,26 +59,54 @@ rfine13 fine13_src f13 {100*rscale}
 rfine14 fine14_src f14 {100*rscale}
 rfine15 fine15_src f15 {100*rscale}
 
-* ANALOG
-xanalog vdd 0 ref en band0 band1 band2 band3 band4 band5 band6
+* TAP LOADS
+* Each tap drives only the input stage of its next block, with the devices, sizes,
+* junctions and wire loads of the cells. The stages further on move the period by far
+* less than the fit's accuracy, and the whole counter alone, toggling at the ring
+* frequency, cost most of the run. The sampling flop's first stage is transparent,
+* as it is in the whole analog top with the reference held low.
+.subckt tap_loads vdd vss ck_out ck_smp ck_cnt
+* output buffer, first stage
+N1p n1 ck_out vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+N1n n1 ck_out vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Cw_n1 n1 vss {cwire}
+* sampling flop, first stage with its clock low
+Nd1 a ck_smp vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nc1 x vss a vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nd2 x ck_smp vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Cw_a a vss {cwire}
+Cw_x x vss {cwire}
+* counter clock inverter
+Nckb_p ckb ck_cnt vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nckb_n ckb ck_cnt vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Cw_ckb ckb vss {cwire}
+.ends tap_loads
+
+* BIAS AND DCO
+* The instance keeps the analog top's name and wires, so that its nodes read as
+* xanalog.xdco.* here too.
+.subckt dco_loaded vdd vss en band0 band1 band2 band3 band4 band5 band6
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20
++ fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41
++ fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62
+xbias vdd vss en vbp bias
+xdco vdd vss vbp en band0 band1 band2 band3 band4 band5 band6
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20
++ fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41
++ fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62
++ ck_out ck_smp ck_cnt dco
+xloads vdd vss ck_out ck_smp ck_cnt tap_loads
+Cw_vbp vbp vss {cwire}
+Cw_ck_out ck_out vss {cwire}
+Cw_ck_smp ck_smp vss {cwire}
+Cw_ck_cnt ck_cnt vss {cwire}
+.ends dco_loaded
+
+xanalog vdd 0 en band0 band1 band2 band3 band4 band5 band6
 + f0 f0 f0 f0 f1 f1 f1 f1 f2 f2 f2 f2 f3 f3 f3 f3 f4 f4 f4 f4 f5 f5 f5 f5 f6 f6 f6 f6 f7 f7 f7 f7
 + f8 f8 f8 f8 f9 f9 f9 f9 f10 f10 f10 f10 f11 f11 f11 f11 f12 f12 f12 f12 f13 f13 f13 f13
 + f14 f14 f14 f14 f15 f15 f15
-+ ref_clk early count0 count1 count2 count3 count4 count5 clk_out echlock_analog
-
-* LOADS
-* clk_out drives the specified 20 fF, ref_clk and early the logic.
-cload clk_out 0 {20f*cscale}
-cl_ref_clk ref_clk 0 {1f*cscale}
-cl_early early 0 {1f*cscale}
-cl_count0 count0 0 {1f*cscale}
-cl_count1 count1 0 {1f*cscale}
-cl_count2 count2 0 {1f*cscale}
-cl_count3 count3 0 {1f*cscale}
-cl_count4 count4 0 {1f*cscale}
-cl_count5 count5 0 {1f*cscale}
-cw_ref ref 0 {cwire}
-cw_clk_out clk_out 0 {cwire}
++ dco_loaded
 
 .save v(xanalog.xdco.n1) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6)
 + v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
