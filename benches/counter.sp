@@ -49,8 +49,6 @@ Cl5 count5 vss {1f*cscale}
 * and a vector made there is gone after the next one.
 let half = vsupply/2
 let margin = 0.4*vsupply
-let periods = 6
-let tstop = tref_c + periods/fref_c + 0.3n
 * one step limit for every frequency, 1/50 of the 6.1 GHz period
 let maxstep = 3.3p
 set errors = 0
@@ -58,15 +56,27 @@ set fmax_ok = 0
 set search_errors = 0
 set point = 0
 
-* 4.5 GHz is the lock point at N = 18, and 4.53 GHz walks the retimer through the DCO period.
-* The last point is the search check.
-foreach freq 2.6e9 4.5e9 4.53e9 6.1e9 $&fsearch_c
+* POINTS
+* 4.5 GHz is the lock point at N = 18. At 4.55 GHz the reference edge moves 0.2 of a
+* DCO period a reference period, so the five captures walk the retimer through the
+* whole DCO period. The last point is the search check. A point runs for the reference
+* periods in point_periods and checks the count of each after the second. The two
+* highest points check 3 counts, at least 66 DCO edges, so every carry of the 6-bit
+* counter comes at least once at the highest frequency.
+set point_periods = ( 4 4 6 5 5 )
+foreach freq 2.6e9 4.5e9 4.55e9 6.1e9 $&fsearch_c
   alterparam fck = $freq
   reset
-  tran $&maxstep $&tstop 0 $&maxstep
+  let slot = $point + 1
+  set slot = $&slot
+  set periods = $point_periods[$slot]
+  * the run ends 0.2 ns after the last sampling edge of ref_clk
+  let run_end = tref_c + ($periods - 0.5)/fref_c + 0.2n
+  set tstop = $&run_end
+  tran $&maxstep $tstop 0 $&maxstep
   let bad = 0
   let last = time[length(time)-1]
-  if last lt tstop - 1p
+  if last lt $tstop - 1p
     echo counter run at $freq stopped at $&last
     let bad = bad + 1000
   end
@@ -81,7 +91,7 @@ foreach freq 2.6e9 4.5e9 4.53e9 6.1e9 $&fsearch_c
   let previous = -1
   let previous_edge = -1
   let k = 2
-  while k le periods
+  while k le $periods
     * read count where the logic registers it, on the falling edge of ref_clk
     let tsample = -1
     let tcapture = -1
