@@ -46,10 +46,11 @@ let maxstep = 0.5p
 set failures = 0
 
 * BISECTION FOR THE SAMPLING INSTANT
-* early = 1 when ck_smp rises well before ref (DCO leads), 0 when well after.
+* early = 1 when ck_smp rises well before ref (DCO leads), 0 when well after. Ten steps
+* leave the instant within 0.07 ps, under 4 % of the closest check below.
 set lead = -60e-12
 set lag = 80e-12
-repeat 12
+repeat 10
   let mid = ($lead + $lag)/2
   alterparam shift = $&mid
   reset

@@ -300,3 +300,29 @@ The first run at tt used a ten-cycle window that began at cycle 3, before the lo
 
 Each attempt ran the lock bench at ss (`signoff sim ... lock --corner ss`, transistors for the run in lock) with only the gains changed, and each locked at a slightly different F, 0.03 to 0.16 of a code from the failing run's. None of them shows that the row holds over the lock codes, so the gains stay at K_P 192 and K_I 16 and the row stands open at ss with its best figure. A sweep of the run in lock over the fraction of F at ss, and a second-order delta-sigma on F's fraction, which moves the fraction's pattern away from the loop's own limit cycle, are the next steps.
 
+
+## CI time
+
+The whole CI run must stay within 200 CPU-minutes, so that a two-core machine finishes within 120 minutes. These cuts were each compared against the run before them at tt, ss and ff. CPU times are each ngspice run's own (block benches) or the bench's user time (`time signoff sim ...`), with up to three runs side by side on the machine.
+
+- **DCO fit on the input stages of its loads.** The fit deck ran the whole analog top with the reference held low, so the counter toggled at the ring frequency through the whole run. Each tap now drives only the input stage of its next block (the output buffer's first inverter, the sampling flop's first stage with its clock low, the counter's clock inverter), with the cells' devices, junctions and wire loads, as the dco bench does. The ring instance keeps its name, so the fit reads the same node. The fit took 63.7 s at tt, 57.9 s at ss and 65.9 s at ff, against 184.3, 171.6 and 203.3 s before (model bench runs on this branch against the runs whose parameters were kept before the change). Over the whole band table (128 bands, fine codes 0 to 63) the fitted frequency moved by at most 0.05 MHz at tt, 0.02 MHz at ss and 0.34 MHz at ff, and the measured points by at most 0.36 MHz, well under the fit's own error at its check points (1.22, 0.96 and 1.50 MHz, unchanged within 0.02 MHz). The noise runs stayed at the same codes.
+
+The model rows on the block parameters before and after the change (model, same code) are:
+
+| row | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| bandwidth (MHz) | 18.32 | 18.07 | 14.69 | 14.69 | 20.44 | 20.45 |
+| integrated jitter (ps) | 3.399 | 3.407 | 4.470 | 4.471 | 2.841 | 2.829 |
+| relock (cycles) | 353 | 353 | 334 | 334 | 310 | 310 |
+| relock handovers | 2 | 2 | 2 | 2 | 2 | 2 |
+| loop gain error (%) | 1.64 | 1.67 | 1.61 | 1.75 | 1.73 | 1.71 |
+| cold start (cycles) | 1260 | 1246 | 1335 | 1293 | 1278 | 1336 |
+| DCO step (cycles) | 1468 | 1465 | 1176 | 1163 | 1457 | 1363 |
+| DCO step failures | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Every row stays met. The stretch jitter goal at ss (3.5 ps) was missed before and after.
+
+- **Counter bench.** Each point now runs for its own number of reference periods, and every run ends 0.2 ns after its last sampling edge in place of 2.3 ns. 2.6 and 4.5 GHz check 2 counts each. The two highest points (6.1 GHz and the search check) check 3 counts, at least 66 DCO edges, so every carry of the 6-bit counter comes at least once at the highest frequency of each corner. The retimer walk moved from 4.53 to 4.55 GHz and keeps 4 counts: at 4.53 GHz the reference edge moved 0.12 of a DCO period a reference period, so the five captures covered only 0.48 of the period, and at 4.55 GHz they land 0.2 of a period apart over the whole of it. The 3.3 ps step is kept. Every count was right at every corner (14 a corner, count_errors 0), with capture setup and hold of 93.9 / 96.7 ps at tt (search check), 72.6 / 78.6 ps at ss and 60.1 / 64.3 ps at ff (7.65 GHz). The bench took 200 s at tt, 228 s at ss and 251 s at ff (`signoff sim ... counter`), against 356 s for the previous deck at tt (ngspice on the same header and cells, beside the other runs), so about 44 % less.
+- **Sampler bench.** The bisection for the sampling instant takes 10 steps in place of 12. The 140 ps bracket then leaves the instant within 0.07 ps, under 4 % of the 2 ps checks placed from it, and lock_offset_ps is read only for information (the crossings report). The bench now makes 15 runs in place of 17 and took 103 s at tt, 101 s at ss and 113 s at ff (`signoff sim ... sampler`). The previous deck was not timed on this branch. Every decision resolved at every corner (early_ok 1), and lock_offset_ps moved by at most 0.02 ps (18.84, 24.68 and 14.75 ps at tt, ss and ff, against 18.86, 24.66 and 14.77 in the previous sampler bench runs).
+
+The DCO fit runs nine times in a CI run (the model and lock benches at every corner and the model fault at every corner), so the fit saves about 18 CPU-minutes, the counter bench about 6 (taking the tt saving at every corner) and the sampler bench under 1, from these runs. The whole CI run was not timed after the change.
