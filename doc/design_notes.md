@@ -322,3 +322,27 @@ With the dco bench at ff cut alike, these cuts take about 220 CPU-minutes off th
 - **The whole table reads low after some connects under mismatch.** At pairs 3/4, 7/8 and 15/16 the whole table reads up to 3.15 points below the pairs (seed 2 at 3/4: 40.44 against 43.57 % at 3 ns), while the pairs agree with each other at 0.6, 1.5 and 3 ns. In the Gray order band 4 follows band 12, band 8 follows 24 and band 16 follows 48, each 0.3 to 0.6 ns after bit 3, 4 or 5 was connected, which settles slower in those seeds than in the runs without offsets that set those times. The range of 31.1 to 40.7 % recorded before for the other seeds carries that error. It errs low, it does not reach the worst seed, and it was not checked with long holds.
 - **Varactor fault on a short bench.** The fault reran the whole dco table at every corner. The fine span bench runs the pairs 31/32, 63/64 and 95/96 in one ngspice run a corner with fixed period bounds and no probe, and gives the least fine span over a band step as the project's row fine_span, with a minimum of 1.1 (a fine span of 1.1 band steps leaves an overlap of 9 %). Without the fault it gives 1.839 / 1.456 / 2.334 at tt / ss / ff (least overlap 45.6 / 31.3 / 57.2 %), and 1.160 at ss with doubled wire loads, where the fixed bounds still held. With the fault's patch it gives 0.160 / 0.130 / 0.202, so the fault is caught at every corner. At tt the three pairs lie within 0.03 points of overlap of the dco bench's table.
 - **The first point of a run and the dco table's accuracy at ss (dropped attempt).** Every band capacitor starts at vdd, so the first point of each run settles as if its connected bits had just been connected. At ss the first point at band 7 of two of the four runs read 44 ppm high after the 0.6 ns it gets, against the same point after 2 ns (scratch run of five points), which puts the least overlap at 6/7 (29.07 %) in place of about 29.6 %. With 2 ns for every first point, the tt table moved by up to 144 ppm at bands 110 to 127 and the ss table by up to 152 ppm at bands 1 and 2 and 323 ppm at band 40 at fine 63, and the least overlap at ss fell to 28.00 % at bands 1/2 (dco bench runs at tt and ss). Those points were not first points, so the schedule's shift of 1.4 ns alone moves points of the table by 100 to 300 ppm at ss, more than we expected from a 4 ps step at 200 steps a period. The first settling time stays at 0.6 ns, so that the table stays comparable with the recorded one, and the cause is still open.
+
+Further cuts went into the block benches' DCO fit and the counter and sampler benches, each compared against the run before it at tt, ss and ff. CPU times are each ngspice run's own (block benches) or the bench's user time (`time signoff sim ...`), with up to three runs side by side on the machine.
+
+- **DCO fit on the input stages of its loads.** The fit deck ran the whole analog top with the reference held low, so the counter toggled at the ring frequency through the whole run. Each tap now drives only the input stage of its next block (the output buffer's first inverter, the sampling flop's first stage with its clock low, the counter's clock inverter), with the cells' devices, junctions and wire loads, as the dco bench does. The ring instance keeps its name, so the fit reads the same node. The fit took 63.7 s at tt, 57.9 s at ss and 65.9 s at ff, against 184.3, 171.6 and 203.3 s before (model bench runs on this branch against the runs whose parameters were kept before the change). Over the whole band table (128 bands, fine codes 0 to 63) the fitted frequency moved by at most 0.05 MHz at tt, 0.02 MHz at ss and 0.34 MHz at ff, and the measured points by at most 0.36 MHz, well under the fit's own error at its check points (1.22, 0.96 and 1.50 MHz, unchanged within 0.02 MHz). The noise runs stayed at the same codes.
+
+The model rows on the block parameters before and after the change (model, same code) are:
+
+| row | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| bandwidth (MHz) | 18.32 | 18.07 | 14.69 | 14.69 | 20.44 | 20.45 |
+| integrated jitter (ps) | 3.399 | 3.407 | 4.470 | 4.471 | 2.841 | 2.829 |
+| relock (cycles) | 353 | 353 | 334 | 334 | 310 | 310 |
+| relock handovers | 2 | 2 | 2 | 2 | 2 | 2 |
+| loop gain error (%) | 1.64 | 1.67 | 1.61 | 1.75 | 1.73 | 1.71 |
+| cold start (cycles) | 1260 | 1246 | 1335 | 1293 | 1278 | 1336 |
+| DCO step (cycles) | 1468 | 1465 | 1176 | 1163 | 1457 | 1363 |
+| DCO step failures | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Every row stays met. The stretch jitter goal at ss (3.5 ps) was missed before and after.
+
+- **Counter bench.** Each point now runs for its own number of reference periods, and every run ends 0.2 ns after its last sampling edge in place of 2.3 ns. 2.6 and 4.5 GHz check 2 counts each. The two highest points (6.1 GHz and the search check) check 3 counts, at least 66 DCO edges, so every carry of the 6-bit counter comes at least once at the highest frequency of each corner. The retimer walk moved from 4.53 to 4.55 GHz and keeps 4 counts: at 4.53 GHz the reference edge moved 0.12 of a DCO period a reference period, so the five captures covered only 0.48 of the period, and at 4.55 GHz they land 0.2 of a period apart over the whole of it. The 3.3 ps step is kept. Every count was right at every corner (14 a corner, count_errors 0), with capture setup and hold of 93.9 / 96.7 ps at tt (search check), 72.6 / 78.6 ps at ss and 60.1 / 64.3 ps at ff (7.65 GHz). The bench took 200 s at tt, 228 s at ss and 251 s at ff (`signoff sim ... counter`), against 356 s for the previous deck at tt (ngspice on the same header and cells, beside the other runs), so about 44 % less.
+- **Sampler bench.** The bisection for the sampling instant takes 10 steps in place of 12. The 140 ps bracket then leaves the instant within 0.07 ps, under 4 % of the 2 ps checks placed from it, and lock_offset_ps is read only for information (the crossings report). The bench now makes 15 runs in place of 17 and took 103 s at tt, 101 s at ss and 113 s at ff (`signoff sim ... sampler`). The previous deck was not timed on this branch. Every decision resolved at every corner (early_ok 1), and lock_offset_ps moved by at most 0.02 ps (18.84, 24.68 and 14.75 ps at tt, ss and ff, against 18.86, 24.66 and 14.77 in the previous sampler bench runs).
+
+The DCO fit runs nine times in a CI run (the model and lock benches at every corner and the model fault at every corner), so the fit saves about 18 CPU-minutes, the counter bench about 6 (taking the tt saving at every corner) and the sampler bench under 1, from these runs. The whole CI run was not timed after the change.
