@@ -252,6 +252,7 @@ The bandwidth's range is wide: at N = 12 it is 3.8 to 4.3 MHz, against 14 to 20 
 - **Relock over the jump's fraction.** Jumps of 0.5 to 3.5 UI in half-UI steps both ways, at the row's ratios and codes (210 cases), relock in at most 513 to 557 cycles, always at +1.5 UI, over the 500 cycles that the row allows at 2.7 to 3.3 UI. A jump of 1.5 UI moves the count by 1, so the logic takes it as a slip and not as a phase jump: the count term moves F by about 1.4 codes, no K_I gear starts, and the phase starts half a UI from both lock points and wanders for about 250 cycles before the handover begins (trace at ss, N = 12, code 45.3). Whole-UI jumps relock in 222 to 334 cycles. This is not a row. It is reported for the logic (`relock_by_jump` lists the worst at each jump).
 - **DCO steps in lock.** The loop locks from a cold start in auto mode with the target at code 32 of the nearest band, settles in the lock pair, and is carried by a slow drift (0.004 code a cycle, half the lock pair's integral slew) to lock codes 2.5, 11.5, 21, 31, 41, 51 and 60.5, where the DCO steps by +-1 % and +-3 % (84 cases a corner). A case fails on cal_fail, or when lock does not return and hold 64 cycles within 2,000 cycles of the step. With the logic branch's rules every case locks again. On the earlier rules (twin at e2439fb) the typed-in tt plant failed 23 of 84 cases: 19 on cal_fail after two band steps in one direction, and 4 that did not lock again, 2 of them with no band step at all because the count errors at the top of the fine range came too sparsely for the saturation window (traced at N = 12, code 21, -1 %).
 - **Drift across a band step in lock.** From lock in the lock pair at code 58 (or 5), the DCO drifts 12 codes further at 0.002 code a cycle, at N = 12 and 18, up and down (`band_drift`, printed for information). On the tt, ss and ff block parameters of the runs above, each of the 12 cases takes exactly one band step, lock never falls, and the lock pair returns 64 cycles after the K_I gear of the step ends, as its rule says (model rows on those parameters after 3a742e5, about 1 s of CPU a corner).
+- **No filter on vbp yet.** At the lock pair the DCO dominates the jitter at ss, and the header and bias give -90.1 of the DCO's -83.8 dBc/Hz at 1 MHz there, because the 60-times mirror carries its reference branch's noise. A low-pass filter on vbp would remove that part. The integrated jitter at ss is 4.47 ps (model bench runs above), 0.53 ps or 10.6 % under the specification's 5 ps, so the row keeps 10 % of margin without the filter and it was not fitted. The filter would also slow vbp at start-up, which every bench that starts the ring from uic would have to cover. The stretch row (3.5 ps at ss) is missed at the lock pair, where it was met at 192/16 (2.70 ps), because the narrower loop passes more of the DCO's noise. It gates nothing, and the filter and the ring of twice the width and current are the way to it.
 - **Run time.** The model's part of the bench took 36.6 s at tt, 41.9 s at ss and 36.6 s at ff (`model_cpu_s` of the runs above: noise 3.3 to 3.6 s, DJ 15.5 to 19.8, relock 1.3 to 1.8, relock over the fraction 3.5 to 4.2, loop gain 6.2 to 6.9, cold start 0.9 to 1.0, DCO steps 3.5 to 4.6, drift across a band step 0.8 to 1.3), with ss and ff side by side on the machine. The first tt run took 111.5 s, because finding the nearest band built the spline of the period model 128 times a call. The block benches took 267 s (tt), 269 s (ss) and 295 s (ff) of CPU in the same runs, 164 to 194 s of it in the DCO fit, so the bench took 304 to 332 s a corner, over its line of 5 minutes at every corner. The block benches alone took 259 to 301 s in these and the earlier runs on this branch, which leaves the model at most about 40 s, and at ff nothing.
 
 ## Lock bench on the whole logic
