@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
+import json
+import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -13,23 +16,36 @@ sys.path.insert(0, str(ROOT))
 from echlock import blocks, lock, model, waves  # noqa: E402
 
 F_REF = 250e6
-RATIO = 18
-CYCLES = 104            # reference cycles of the settling run after the first sampling edge
+RATIO = 18              # ECHLOCK_RATIO picks another ratio for a run outside CI
+RATIOS = range(12, 19)
 HOLD_CYCLES = 32
-LOCKED_HOLD = HOLD_CYCLES   # the settling run's window, so that the jitter reads alike
-LOCKED_CYCLES = 37      # transistor run started in lock: reset, first update, the window and one
-LEAD_UI = 0.30          # initial phase error, DCO ahead of the reference
+LEAD_UI = 0.30          # initial phase error of the settling run, DCO ahead of the reference
+STEP_UI = 0.10          # phase step of the run in lock, DCO ahead of the lock state
+SLEW_MARGIN = 1.5       # settling run's length over the proportional path's walk from LEAD_UI
+SETTLE_MARGIN = 3       # cycles between the model's settling and the hold window of the run in lock
+LOCKED_LONGEST = 160    # reference cycles of the run in lock at most
 REF_EDGE = 20e-12       # reference source's rise and fall
 RESET_EDGES = 2         # reference edges that release the logic's synchronised reset
 FIRST_DECISION = 3      # first reference edge whose sampler decision moves F
-START_RUNS = 3
+START_RUNS = 3          # transistor start-up runs, presets and lock code together
+PRESET_RUNS = 2
 CODE_TOLERANCE = 2.0    # fine codes between a start run's code and the preset it gives
 LAST_CODE_TOLERANCE = 8.0
+MATCH_REACH = 1.0       # codes past the measured one that the local fine slope may carry F
+F_DRIFT_LIMIT = 0.1     # fine codes that the hold window's mean F may move from the start
+MODEL_DJ_CYCLES = 4096
 START_STOP = 3.0e-9     # start-up run, reference held low
 MAX_STEP = 4e-12
 RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
-SETTINGS = {"K_P": 192, "K_I": 16, "M": 8, "THRESHOLD": 6, "W_PRESET": 16}
+
+# GAINS
+# in 1/256 of a fine code; the run in lock loads the lock pair as its presets
+ACQUISITION_PAIR = {"K_P": 192, "K_I": 16}
+LOCK_PAIR = {"K_P": 64, "K_I": 2}
+HANDOVER = {"M": 8, "THRESHOLD": 6, "W_PRESET": 16}
+SETTINGS = dict(ACQUISITION_PAIR, **HANDOVER)
+
 DECK = ROOT / "benches" / "lock.sp"
 SETTLE_ANALOG = ROOT / "benches" / "settle_analog.sp"
 TRANSISTORS = (ROOT / "cells" / "echlock_analog.sp", "echlock_analog")
@@ -64,17 +80,18 @@ def ngspice(folder, deck):
 class StartRuns:
     """Start-up runs of the whole loop with the reference held low, counted."""
 
-    def __init__(self, folder, header, netlist, vdd, step=MAX_STEP, analog=TRANSISTORS):
+    def __init__(self, folder, header, netlist, vdd, step=MAX_STEP, analog=TRANSISTORS, ratio=RATIO):
         self.folder = folder / "start"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header, self.netlist, self.vdd, self.step = header, netlist, vdd, step
+        self.ratio = ratio
         self.analog = analog
         self.count = 0
         self.seconds = 0.0
 
     def __call__(self, band, fine):
         """The DCO's last rising edge at ck_smp and its mean period, with F held at fine."""
-        compile_logic(self.folder, band, fine)
+        compile_logic(self.folder, band, fine, self.ratio)
         deck = loop_deck(self.header, self.netlist, 1e-6, START_STOP, self.vdd, self.step, self.analog)
         self.seconds += ngspice(self.folder, deck)
         self.count += 1
@@ -88,7 +105,7 @@ class StartRuns:
         return rising[-1], period
 
 
-def presets(start, parameters):
+def presets(start, parameters, ratio=RATIO, start_runs=START_RUNS):
     """Band and fine preset from the block fit, corrected by start-up runs of the whole loop.
 
     The fit's DCO has each tap loaded by its next stage but not the whole loop
@@ -99,13 +116,14 @@ def presets(start, parameters):
     not measured yet that may reach the target within the held codes, given the
     fit error, so that the rule compares measured bands. The preset is the
     steepest candidate in a measured band within CODE_TOLERANCE of the code
-    measured there (LAST_CODE_TOLERANCE after the last run, where the fit's slope
-    carries the rest). Returns the band, the fine preset, its fine slope
+    measured there (LAST_CODE_TOLERANCE after the last of start_runs, where the fit's
+    slope carries the rest). Returns the band, the fine preset, its fine slope
     and the candidates, the code that the start run held there with the period
-    it measured, and the period and the last DCO edge before 3 ns at the preset's
-    integer code, where the DCO waits for the logic to leave reset.
+    and last edge it measured, the band's corrected periods at every code, and
+    the period and the last DCO edge before 3 ns at the preset's integer code,
+    where the DCO waits for the logic to leave reset.
     """
-    target = RATIO * F_REF
+    target = ratio * F_REF
     margin = float(parameters["dco"]["fit_error_mhz"]) * 1e6
     low, high = lock.HELD_CODES
     offsets, runs = {}, {}
@@ -126,7 +144,7 @@ def presets(start, parameters):
 
     def candidates():
         try:
-            return lock.preset_candidates(period, RATIO, F_REF)
+            return lock.preset_candidates(period, ratio, F_REF)
         except ValueError as error:
             raise RunFailed(f"after the start run in band {latest}: {error}") from None
 
@@ -154,7 +172,7 @@ def presets(start, parameters):
 
     first = rule()
     measure(first["band"], first["code"])
-    for _ in range(1, START_RUNS):
+    for _ in range(1, start_runs):
         chosen = rule()
         other = None
         if chosen["band"] in runs and abs(chosen["code"] - runs[chosen["band"]]["code"]) <= CODE_TOLERANCE:
@@ -166,7 +184,7 @@ def presets(start, parameters):
 
     # the steepest candidate among the measured bands
     found = candidates()
-    tolerance = CODE_TOLERANCE if start.count < START_RUNS else LAST_CODE_TOLERANCE
+    tolerance = CODE_TOLERANCE if start.count < start_runs else LAST_CODE_TOLERANCE
     held = [candidate for candidate in found if candidate["band"] in runs
             and abs(candidate["code"] - runs[candidate["band"]]["code"]) <= tolerance]
     if not held:
@@ -178,11 +196,12 @@ def presets(start, parameters):
     waiting = period(chosen, int(corrected))
     # edges from the DCO's start scale with its period when the code moved
     return dict(runs[chosen], fine=corrected, waiting=waiting, slope_hz=preset["slope_hz"], candidates=found,
+                measured_edge=runs[chosen]["last_edge"],
                 last_edge=runs[chosen]["last_edge"] * waiting / runs[chosen]["measured"],
                 periods=[period(chosen, code) for code in range(64)])
 
 
-def settle_analog(folder, periods, vdd):
+def settle_analog(folder, periods, vdd, ratio=RATIO):
     """The settling run's analog part, with the DCO's period at each fine code of the preset band."""
     periods = np.asarray(periods, dtype=float)
     if periods.shape != (64,) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
@@ -193,7 +212,7 @@ def settle_analog(folder, periods, vdd):
     terms = [f"{frequencies[0]:.9f}"] + [f"{step:.9f} * v(fine{bit}) / {vdd:.4f}"
                                            for bit, step in enumerate(np.diff(frequencies))]
     expression = " +\n+ ".join(" + ".join(terms[index:index + 4]) for index in range(0, len(terms), 4))
-    values = {"FREQUENCY": expression, "FNOM_GHZ": f"{RATIO * F_REF / 1e9:.9f}",
+    values = {"FREQUENCY": expression, "FNOM_GHZ": f"{ratio * F_REF / 1e9:.9f}",
               "THRESHOLD": f"{vdd / 2:.4f}", "VDD": vdd, "MID": vdd / 2}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -202,9 +221,9 @@ def settle_analog(folder, periods, vdd):
     return path, "echlock_settle"
 
 
-def compile_logic(folder, band, fine):
+def compile_logic(folder, band, fine, ratio=RATIO, gains=ACQUISITION_PAIR):
     f_preset = int(round(fine * 256))
-    parameters = dict(SETTINGS, N=RATIO, BAND=band, F_PRESET=f_preset)
+    parameters = dict(HANDOVER, **gains, N=ratio, BAND=band, F_PRESET=f_preset)
     command = ["iverilog", "-g2012", "-s", "cosim_loop", "-o", str(folder / "loop.vvp")]
     command += [f"-Pcosim_loop.{name}={value}" for name, value in parameters.items()]
     command += [str(ROOT / "rtl" / name) for name in RTL]
@@ -248,11 +267,12 @@ def reference_delay(last_edge, period, sampler_delay, lead):
     return last_edge + (k + lead) * period - sampler_delay - REF_EDGE / 2 - FIRST_DECISION / F_REF
 
 
-def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, step=MAX_STEP, analog=TRANSISTORS):
+def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, step=MAX_STEP, analog=TRANSISTORS,
+                ratio=RATIO, gains=ACQUISITION_PAIR):
     """One locking run: output and reference rising edges, the sampler's decision at each reference edge, CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, band, fine)
+    compile_logic(folder, band, fine, ratio, gains)
     t_stop = t_ref + (cycles + 0.75) / F_REF
     seconds = ngspice(folder, loop_deck(header, netlist, t_ref, t_stop, vdd, step, analog))
 
@@ -281,209 +301,297 @@ def edges(table, name, vdd, edge="rise"):
     return waves.crossings(table["time"], table[name], vdd / 2, edge)
 
 
-def run(folder, header, netlist, vdd, parameters, replay, cycles=CYCLES, hold_cycles=HOLD_CYCLES, whole=False):
-    """Lock the loop at one corner, replay it in the model, and hold it in lock on transistors.
 
-    The whole loop on transistors takes about 45 minutes a corner here, over the 30 that
-    the specification allows, so by default two runs stand in its place: the settling run,
-    with a behavioural DCO and counter fitted to the block bench and the start-up runs at
-    this corner beside the transistor sampler and output buffer, and a run of LOCKED_CYCLES
-    reference cycles on transistors alone, started in the lock state that the settling run
-    reached. With whole=True the settling run is the whole loop on transistors and no
-    second run is made.
+# ENVIRONMENT
 
-    folder     run folder (Path or str): folder/start holds the transistor start-up runs,
-               folder/settle the settling run and folder/locked the run started in lock
-    header     signoff's header for the corner ($SIGNOFF_HEADER)
-    netlist    signoff's netlist of the cells ($SIGNOFF_NETLIST)
-    vdd        supply in volts ($SIGNOFF_VDD)
-    parameters plant parameters at the corner from echlock.blocks.measure; the presets
-               come from its DCO fit through echlock.model.dco_period(parameters, band,
-               code) and the sampling instant from parameters["sampler"]["delay_s"]
-    replay     the model's replay entry point, called once as replay(parameters, start)
-               with start a dict of:
-                 ratio, band, fine (preset F in fine codes, float),
-                 k_p, k_i (1/256 of a fine code), m, threshold, w_start (sixteenths),
-                 initial_phase_ui: output phase at the first reference edge after
-                   the logic's reset is released (the twin's first step), less the
-                   lock point, in UI, positive when the DCO lags,
-                 dco_code, dco_frequency_hz: the DCO frequency measured in the last
-                   start-up run, in the preset band with the fine bank held at the
-                   integer code dco_code (the model offsets its period model to match),
-                 cycles: reference edges to return;
-               it returns a sequence of cycles floats, the output phase at each of
-               those reference edges (UI, same sign, element 0 at the start edge, any
-               constant offset)
-    cycles     reference cycles of the settling run
-    hold_cycles reference cycles at its end in which lock must hold
+def ratio_from_environment():
+    text = os.environ.get("ECHLOCK_RATIO", "").strip()
+    if not text:
+        return RATIO
+    try:
+        ratio = int(text)
+    except ValueError:
+        raise RunFailed(f"ECHLOCK_RATIO is {text!r}, not a ratio") from None
+    if ratio not in RATIOS:
+        raise RunFailed(f"ECHLOCK_RATIO of {ratio} lies outside {RATIOS.start} to {RATIOS.stop - 1}")
+    return ratio
 
-    Prints every figure of the lock bench as "name = value" lines on stdout and returns
-    them in a dict; the preset candidates go out as comment lines. Raises RunFailed (or
-    ValueError from a measurement) when a run fails, stops short or leaves a record that
-    cannot be read; the caller must then exit non-zero.
+
+def noiseless(parameters):
+    """The block parameters for the noiseless model runs of this bench, without the noise decks.
+
+    The model's plant reads the DCO noise levels even when its noise is off, so they are
+    set far below any device's. Every model run here is noiseless.
+    """
+    if not isinstance(parameters, dict) or "noise" in parameters:
+        raise RunFailed("the lock bench takes the block parameters without their noise entry")
+    return dict(parameters, noise={"white_dbc_1mhz": -300.0, "flicker_dbc_1mhz": -300.0, "sources": {}})
+
+
+def block_cpu(path):
+    """CPU seconds of the block decks, from the blocks.json that echlock.blocks.measure wrote."""
+    try:
+        cpu = json.loads(Path(path).read_text())["information"]["cpu_s"]
+        seconds = {name: float(cpu[name]) for name in ("dco_fit", "sampler")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RunFailed(f"{path}: no CPU time of the block decks ({error})") from None
+    if set(cpu) != {"dco_fit", "sampler"}:
+        raise RunFailed(f"{path}: the lock bench runs the DCO fit and sampler decks only, not {sorted(cpu)}")
+    if any(not math.isfinite(value) or value < 0 for value in seconds.values()):
+        raise RunFailed(f"{path}: CPU times {seconds} are not usable")
+    return sum(seconds.values())
+
+
+# LOCK BENCH
+
+def run(folder, header, netlist, vdd, parameters, replay, ratio=RATIO, whole=False, block_cpu_s=0.0):
+    """Lock the loop at one corner and ratio, hold it in lock on transistors at the lock pair, and replay both.
+
+    The settling run has a behavioural DCO and counter, fitted to the block bench and the
+    start-up runs at this corner, beside the transistor sampler and output buffer. The run
+    in lock is the whole loop on transistors at the lock pair's gains, from F matched to the
+    transistor DCO and STEP_UI off the settling run's lock state, so that it gives the step
+    response and then the hold window. With whole=True the settling run is the whole loop
+    on transistors and no run in lock is made.
+
+    replay(parameters, start) is echlock.model.replay. Prints every figure as
+    "name = value" and comments as "# ..." lines, and returns the figures. A run that
+    does not lock prints locked = 0 with its reasons on stderr. Raises RunFailed or
+    ValueError when a run fails, stops short or leaves a record that cannot be read.
     """
     if parameters is None or replay is None:
         raise RunFailed("the lock bench needs the block parameters and the model's replay")
+    if ratio not in RATIOS:
+        raise RunFailed(f"ratio {ratio!r} lies outside {RATIOS.start} to {RATIOS.stop - 1}")
     folder = Path(folder)
-    start = StartRuns(folder, header, netlist, vdd)
+    start = StartRuns(folder, header, netlist, vdd, ratio=ratio)
+    printed = {"ratio": ratio}
+    failed = []
 
     # PRESETS
     sampler_delay = float(parameters["sampler"]["delay_s"])
     if not 0 < sampler_delay < 0.25 / F_REF:
         raise RunFailed(f"sampler delay {sampler_delay!r} s from the block bench is not usable")
-    preset = presets(start, parameters)
+    preset = presets(start, parameters, ratio, start_runs=START_RUNS if whole else PRESET_RUNS)
     band, fine = preset["band"], preset["fine"]
     for candidate in preset["candidates"]:
         print(f"# preset candidate: band {candidate['band']}, code {candidate['code']:.2f}, "
               f"{candidate['slope_hz'] / 1e6:.3f} MHz a code", flush=True)
-
-    # SETTLING RUN
-    # The behavioural DCO has the corrected fit's period at every code of the preset band,
-    # and its own start-up run places the reference as the transistor runs do.
-    settle_folder = folder / ("loop" if whole else "settle")
-    if whole:
-        analog, last_edge, period, settle_start = TRANSISTORS, preset["last_edge"], preset["waiting"], None
-    else:
-        analog = settle_analog(settle_folder, preset["periods"], vdd)
-        settle_start = StartRuns(settle_folder, header, netlist, vdd, analog=analog)
-        last_edge, period = settle_start(band, fine)
-    t_ref = reference_delay(last_edge, period, sampler_delay, LEAD_UI)
-    out_edges, ref_edges, early, seconds = locking_run(settle_folder, header, netlist, vdd, band, fine, t_ref,
-                                                       cycles, analog=analog)
-    figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=hold_cycles)
-    phase = np.array(figures["phase"])
-    write_phase(settle_folder / "phase.txt", phase)
-    failed = list(figures["failed"])
-    if abs(figures["initial_phase_error_ui"]) < 0.25:
-        failed.append("initial phase error under a quarter output period")
-
-    trace = lock.read_trace(settle_folder / "loop_trace.txt")
-    used = figures["cycles"]
-    hold = lock.hold_checks(trace, ref_edges, used - hold_cycles, used, RATIO, weight=SETTINGS["W_PRESET"])
-    failed += hold["failed"]
-    if np.any(np.asarray(trace["band"]) != band):
-        # the behavioural DCO holds the preset band's fine curve only
-        failed.append("band moved in the settling run")
-    first_move = lock.first_update(trace, ref_edges)
-
-    # REPLAY
-    # The model's logic twin takes its first step at the first edge after the
-    # reset is released, so the replay starts there, from the phase error at that
-    # edge and the DCO frequency that the start run measured.
-    measured = phase[RESET_EDGES:]
-    start_state = {
-        "ratio": RATIO,
-        "band": band,
-        "fine": fine,
-        "k_p": SETTINGS["K_P"],
-        "k_i": SETTINGS["K_I"],
-        "m": SETTINGS["M"],
-        "threshold": SETTINGS["THRESHOLD"],
-        "w_start": SETTINGS["W_PRESET"],
-        "initial_phase_ui": float(measured[0] - figures["phase_lock_ui"]),
-        "dco_code": preset["code"],
-        "dco_frequency_hz": 1 / preset["measured"],
-        "cycles": int(measured.size),
-    }
-    replayed = np.asarray(replay(parameters, start_state), dtype=float)
-    if replayed.ndim == 1:
-        write_phase(settle_folder / "replay.txt", replayed, first=RESET_EDGES)
-    settle = max(figures["settle_cycles"] - RESET_EDGES, 1)
-    step_error = lock.step_error_pct(measured, replayed, settle, hold_cycles)
-
-    # RUN IN LOCK ON TRANSISTORS
-    # F starts at its mean over the settling run's hold window, and the reference where
-    # the settling run locked, relative to the sampling instant.
-    in_lock = None
-    if not whole:
-        times = np.asarray(trace["time_ps"]) * 1e-12
-        window = (times >= ref_edges[used - hold_cycles]) & (times < ref_edges[used - 1] + 0.5 / F_REF)
-        fine_lock = float(np.mean(np.asarray(trace["f"])[window])) / 2 ** 14
-        lead_lock = LEAD_UI + float(phase[FIRST_DECISION] - figures["phase_lock_ui"])
-        waiting = preset["periods"][int(fine_lock)]
-        t_lock = reference_delay(preset["last_edge"] * waiting / preset["waiting"], waiting, sampler_delay, lead_lock)
-        in_lock = locked_run(folder / "locked", header, netlist, vdd, band, fine_lock, t_lock)
-        in_lock.update(fine=fine_lock, lead=lead_lock)
-        failed += [f"in-lock run: {reason}" for reason in in_lock["failed"]]
-
-    # MODEL'S DETERMINISTIC JITTER
-    # This is the model bench's noiseless sweep over the fine range, at this ratio only.
-    sweep = [model.deterministic_jitter(parameters, RATIO, code) for code in model.DJ_CODES]
-    model_worst = model.worst(sweep, "dj_pp_ps")
-    model_at_preset = model.deterministic_jitter(parameters, RATIO, fine)
-
-    # FIGURES
-    # Without the whole loop on transistors, jitter and spur come from the run in lock.
-    limit_cycle = figures if whole else in_lock["figures"]
-    printed = {
+    printed.update({
         "preset_band": band,
         "preset_fine": round(fine, 3),
         "preset_fine_slope_mhz": round(preset["slope_hz"] / 1e6, 3),
-        "start_runs": start.count,
         "start_code": preset["code"],
         "start_period_ps": round(preset["measured"] * 1e12, 3),
+    })
+
+    # SETTLING RUN
+    # Bounded by the proportional path's walk from LEAD_UI at the acquisition pair.
+    cycles = FIRST_DECISION + lock.slew_cycles(LEAD_UI, preset["slope_hz"], ACQUISITION_PAIR["K_P"], F_REF,
+                                               SLEW_MARGIN) + HOLD_CYCLES
+    settle = settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio, cycles, sampler_delay,
+                          whole)
+    failed += settle["failed"]
+    printed.update(settle["printed"])
+
+    # RUN IN LOCK ON TRANSISTORS
+    in_lock = None
+    if whole:
+        pass
+    elif failed:
+        print("# run in lock: not run, because the settling run did not lock", flush=True)
+    else:
+        in_lock = run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle, start, ratio,
+                              sampler_delay)
+        failed += [f"run in lock: {reason}" for reason in in_lock["failed"]]
+        printed.update(in_lock["printed"])
+    if not whole:
+        print("# second transistor window from the model's opposite extreme: not run, the CPU budget "
+              "holds one run in lock", flush=True)
+
+    # CPU
+    printed["start_runs"] = start.count
+    printed["block_cpu_s"] = round(block_cpu_s, 1)
+    printed["start_cpu_s"] = round(start.seconds, 1)
+    printed["settle_cpu_s"] = round(settle["seconds"], 1)
+    locked_seconds = in_lock["seconds"] if in_lock else 0.0
+    if in_lock:
+        printed["locked_cpu_s"] = round(locked_seconds, 1)
+    printed["lock_cpu_s"] = round(block_cpu_s + start.seconds + settle["seconds"] + locked_seconds, 1)
+
+    printed["locked"] = int(not failed)
+    for reason in failed:
+        print(f"not locked: {reason}", file=sys.stderr)
+    for name, value in printed.items():
+        print(f"{name} = {value}", flush=True)
+    return printed
+
+
+def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio, cycles, sampler_delay, whole):
+    """The settling run from LEAD_UI at the acquisition pair, with its hold checks and replay."""
+    band, fine = preset["band"], preset["fine"]
+    settle_folder = folder / ("loop" if whole else "settle")
+    seconds = 0.0
+    if whole:
+        analog, last_edge, period = TRANSISTORS, preset["last_edge"], preset["waiting"]
+    else:
+        # the behavioural DCO has its own start-up run, which places the reference as the transistor runs do
+        analog = settle_analog(settle_folder, preset["periods"], vdd, ratio)
+        settle_start = StartRuns(settle_folder, header, netlist, vdd, analog=analog, ratio=ratio)
+        last_edge, period = settle_start(band, fine)
+        seconds += settle_start.seconds
+    t_ref = reference_delay(last_edge, period, sampler_delay, LEAD_UI)
+    out_edges, ref_edges, early, run_seconds = locking_run(settle_folder, header, netlist, vdd, band, fine, t_ref,
+                                                           cycles, analog=analog, ratio=ratio)
+    seconds += run_seconds
+    figures = lock.lock_figures(out_edges, ref_edges, early, ratio, hold_cycles=HOLD_CYCLES)
+    phase = np.array(figures["phase"])
+    write_phase(settle_folder / "phase.txt", phase)
+    used = figures["cycles"]
+    failed = [f"settling run: {reason}" for reason in figures["failed"]]
+    if "settle" in figures["failed"]:
+        failed.append(f"settling run: still outside 0.05 UI at cycle {figures['settle_cycles']} of {used}, "
+                      f"with {HOLD_CYCLES} to hold")
+    if abs(figures["initial_phase_error_ui"]) < 0.25:
+        failed.append("settling run: initial phase error under a quarter output period")
+
+    trace = lock.read_trace(settle_folder / "loop_trace.txt")
+    hold = lock.hold_checks(trace, ref_edges, used - HOLD_CYCLES, used, ratio, weight=HANDOVER["W_PRESET"])
+    failed += [f"settling run: {reason}" for reason in hold["failed"]]
+    if not whole and np.any(np.asarray(trace["band"]) != band):
+        # the behavioural DCO holds the preset band's fine curve only
+        failed.append("settling run: band moved")
+    first_move = lock.first_update(trace, ref_edges)
+
+    # REPLAY
+    # The twin takes its first step at the first edge after the reset is released, so the
+    # replay starts there, from the phase error at that edge.
+    measured = phase[RESET_EDGES:used]
+    start_state = replay_start(ratio, band, fine, ACQUISITION_PAIR, float(measured[0] - figures["phase_lock_ui"]),
+                               preset["code"], preset["measured"], measured.size)
+    replayed = np.asarray(replay(parameters, start_state), dtype=float)
+    write_phase(settle_folder / "replay.txt", replayed, first=RESET_EDGES)
+    step_error = None
+    if "settle" not in figures["failed"]:
+        step_error = lock.step_error_pct(measured, replayed, max(figures["settle_cycles"] - RESET_EDGES, 1),
+                                         HOLD_CYCLES)
+
+    name = "" if whole else "settle_"
+    printed = {
         "initial_phase_error_ui": round(figures["initial_phase_error_ui"], 4),
-        "cycles": figures["cycles"],
+        "cycles": used,
         "settle_cycles": figures["settle_cycles"],
-        "dj_pp_ps": round(limit_cycle["dj_pp_ps"], 3),
-        "dj_model_worst_ps": round(model_worst["dj_pp_ps"], 3),
-        "dj_model_worst_code": model_worst["code"],
-        "dj_model_at_preset_ps": round(model_at_preset["dj_pp_ps"], 3),
-        "ref_spur_dbc": round(limit_cycle["ref_spur_dbc"], 2),
         "hold_count_errors": hold["count_errors"],
         "hold_w_min": hold["w_min"],
         "hold_lock_cycles": hold["lock_cycles"],
         "first_update_edge": first_move,
         "replay_start_phase_ui": round(start_state["initial_phase_ui"], 4),
-        "step_error_pct": round(step_error, 2),
-        "cpu_s_per_cycle": round(seconds / cycles, 2),
-        "start_cpu_s": round(start.seconds, 1),
+        f"{name}dj_pp_ps": round(figures["dj_pp_ps"], 3),
+        f"{name}ref_spur_dbc": round(figures["ref_spur_dbc"], 2),
+        "cpu_s_per_cycle": round(run_seconds / cycles, 2),
     }
-    if not whole:
-        printed.update({
-            "settle_dj_pp_ps": round(figures["dj_pp_ps"], 3),
-            "settle_ref_spur_dbc": round(figures["ref_spur_dbc"], 2),
-            "settle_cpu_s": round(seconds + settle_start.seconds, 1),
-            "locked_fine": round(in_lock["fine"], 3),
-            "locked_lead_ui": round(in_lock["lead"], 4),
-            "locked_cycles": in_lock["figures"]["cycles"],
-            "locked_phase_pp_ui": round(in_lock["phase_pp_ui"], 4),
-            "locked_count_errors": in_lock["count_errors"],
-            "locked_sign_errors": in_lock["sign_errors"],
-            "locked_correction_ui": round(in_lock["correction_ui"], 5),
-            "locked_cpu_s_per_cycle": round(in_lock["seconds"] / LOCKED_CYCLES, 2),
-        })
-    printed["lock_cpu_s"] = round(start.seconds + seconds + (0 if whole else settle_start.seconds + in_lock["seconds"]), 1)
-    printed["locked"] = int(not failed)
-    for reason in failed:
-        print(f"not locked: {reason}", file=sys.stderr)
-    for name, value in printed.items():
-        print(f"{name} = {value}")
-    return printed
+    if step_error is not None:
+        printed[f"{name}step_error_pct"] = round(step_error, 2)
+
+    # lock state for the run in lock: F over the hold window, and the lead of the sampling
+    # instant over the DCO there
+    fine_lock = lock.mean_f(trace, ref_edges, used - HOLD_CYCLES, used)
+    lead_lock = LEAD_UI + float(phase[FIRST_DECISION] - figures["phase_lock_ui"])
+    return {"failed": failed, "printed": printed, "seconds": seconds, "fine_lock": fine_lock,
+            "lead_lock": lead_lock}
 
 
-def locked_run(folder, header, netlist, vdd, band, fine, t_ref):
-    """LOCKED_CYCLES reference cycles on transistors from a lock state, with the checks of lock.
+def replay_start(ratio, band, fine, gains, initial_phase_ui, dco_code, dco_period, cycles):
+    return {
+        "ratio": ratio,
+        "band": band,
+        "fine": fine,
+        "k_p": gains["K_P"],
+        "k_i": gains["K_I"],
+        "m": HANDOVER["M"],
+        "threshold": HANDOVER["THRESHOLD"],
+        "w_start": HANDOVER["W_PRESET"],
+        "initial_phase_ui": initial_phase_ui,
+        "dco_code": dco_code,
+        "dco_frequency_hz": 1 / dco_period,
+        "cycles": int(cycles),
+    }
 
-    Over its last LOCKED_HOLD cycles the output must count RATIO periods a reference
-    cycle, and so must the logic, and every update of F must follow the sampler's
-    decision (down after early, up after late) and move the output phase back: the
-    phase step after an early decision must exceed the step after a late one.
+
+def match_lock_code(start, preset, fine_lock, ratio):
+    """F matched to the transistor DCO near fine_lock, from start-up runs at the lock code.
+
+    A start-up run at the integer code measures the transistor frequency there, and F
+    moves from it by the local slope of the band's corrected fine curve. Where F lands
+    past that code another run measures the code it lands in, while start runs remain.
+    The preset's own run counts where it held the same code. Returns F, the integer code
+    measured, its period and last edge before 3 ns.
     """
-    out_edges, ref_edges, early, seconds = locking_run(folder, header, netlist, vdd, band, fine, t_ref,
-                                                       LOCKED_CYCLES)
-    figures = lock.lock_figures(out_edges, ref_edges, early, RATIO, hold_cycles=LOCKED_HOLD)
+    band, periods = preset["band"], np.asarray(preset["periods"], dtype=float)
+    target = ratio * F_REF
+    measured = {preset["code"]: (preset["measured"], preset["measured_edge"])}
+
+    def slope(code):
+        code = min(code, 62)
+        return 1 / periods[code + 1] - 1 / periods[code]
+
+    code = int(np.floor(fine_lock))
+    while True:
+        if code not in measured:
+            if start.count >= START_RUNS:
+                break
+            edge, period = start(band, float(code))
+            measured[code] = (period, edge)
+        fine = lock.matched_fine(code, 1 / measured[code][0], target, slope(code))
+        landed = int(np.floor(fine))
+        if landed == code or landed in measured or not 0 <= landed <= 62:
+            break
+        code = landed
+    # the measured code whose own match lands nearest to it
+    matches = {known: lock.matched_fine(known, 1 / measured[known][0], target, slope(known)) for known in measured}
+    code = min(matches, key=lambda known: (max(known - matches[known], matches[known] - known - 1, 0), known))
+    fine = matches[code]
+    if not code - MATCH_REACH <= fine <= code + 1 + MATCH_REACH:
+        raise RunFailed(f"F at {fine:.3f} lies more than {MATCH_REACH} code from code {code}, "
+                        f"the nearest that a start-up run measured")
+    return fine, code, measured[code][0], measured[code][1]
+
+
+def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle, start, ratio, sampler_delay):
+    """The whole loop on transistors at the lock pair, STEP_UI off the lock state, with F matched to the DCO."""
+    band = preset["band"]
+    seconds_before = start.seconds
+    fine, code, period, edge = match_lock_code(start, preset, settle["fine_lock"], ratio)
+    waiting = preset["periods"][int(fine)] + period - preset["periods"][code]
+    last_edge = edge * waiting / period
+    lead = settle["lead_lock"] + STEP_UI
+    t_lock = reference_delay(last_edge, waiting, sampler_delay, lead)
+
+    # LENGTH
+    # The model's step response from the same state sets where the hold window may begin.
+    planned = replay(parameters, replay_start(ratio, band, fine, LOCK_PAIR, -STEP_UI, code, period, 256))
+    model_settle = lock.settled_after(planned, HOLD_CYCLES)
+    cycles = RESET_EDGES + model_settle + SETTLE_MARGIN + HOLD_CYCLES + 1
+    if cycles > LOCKED_LONGEST:
+        raise RunFailed(f"the model settles the run in lock in {model_settle} cycles, past the "
+                        f"{LOCKED_LONGEST}-cycle run")
+
+    locked_folder = folder / "locked"
+    out_edges, ref_edges, early, seconds = locking_run(locked_folder, header, netlist, vdd, band, fine, t_lock,
+                                                       cycles, ratio=ratio, gains=LOCK_PAIR)
+    figures = lock.lock_figures(out_edges, ref_edges, early, ratio, hold_cycles=HOLD_CYCLES)
     phase = np.array(figures["phase"])
-    write_phase(Path(folder) / "phase.txt", phase)
+    write_phase(locked_folder / "phase.txt", phase)
     failed = list(figures["failed"])
     used = figures["cycles"]
-    first = used - LOCKED_HOLD
+    first = used - HOLD_CYCLES
 
-    trace = lock.read_trace(Path(folder) / "loop_trace.txt")
+    # HOLD WINDOW
+    trace = lock.read_trace(locked_folder / "loop_trace.txt")
     first_move = lock.first_update(trace, ref_edges)
     if first < first_move:
-        raise RunFailed(f"the in-lock window starts at cycle {first}, before the logic's first update at {first_move}")
-    hold = lock.hold_checks(trace, ref_edges, first, used, RATIO, weight=SETTINGS["W_PRESET"])
+        failed.append(f"hold window starts at cycle {first}, before the logic's first update at {first_move}")
+    hold = lock.hold_checks(trace, ref_edges, first, used, ratio, weight=HANDOVER["W_PRESET"])
     failed += hold["failed"]
     signs = lock.sign_errors(trace, ref_edges, first, used)
     if signs:
@@ -491,24 +599,74 @@ def locked_run(folder, header, netlist, vdd, band, fine, t_ref):
     correction = lock.correction_ui(phase, early[:used], first, used)
     if correction is None or not correction > 0:
         failed.append("the phase did not move back after the sampler's decisions")
-    return {
-        "failed": failed,
-        "figures": figures,
-        "phase_pp_ui": float(np.ptp(phase[first:used])),
-        "count_errors": hold["count_errors"],
-        "sign_errors": signs,
-        "correction_ui": float("nan") if correction is None else correction,
-        "seconds": seconds,
+    f_drift = lock.mean_f(trace, ref_edges, first, used) - fine
+    if abs(f_drift) > F_DRIFT_LIMIT:
+        failed.append(f"mean F over the hold window moved {f_drift:+.3f} codes from the start")
+    step = float(phase[FIRST_DECISION] - figures["phase_lock_ui"])
+    if not 0.5 * STEP_UI <= -step <= 1.5 * STEP_UI:
+        failed.append(f"the step at the first decision is {step:+.4f} UI, not {-STEP_UI} UI")
+    if "settle" in figures["failed"]:
+        failed.append(f"still outside 0.05 UI at cycle {figures['settle_cycles']} of {used}, "
+                      f"with {HOLD_CYCLES} to hold")
+
+    # REPLAY AND THE MODEL'S JITTER
+    # The replay runs on for MODEL_DJ_CYCLES past the run, noiseless, for the model's
+    # deterministic jitter over the long window at the same code and gains.
+    model_start = time.process_time()
+    measured = phase[RESET_EDGES:used]
+    start_state = replay_start(ratio, band, fine, LOCK_PAIR, float(measured[0] - figures["phase_lock_ui"]), code,
+                               period, measured.size + MODEL_DJ_CYCLES)
+    replayed = np.asarray(replay(parameters, start_state), dtype=float)
+    write_phase(locked_folder / "replay.txt", replayed[:measured.size], first=RESET_EDGES)
+    window = (first - RESET_EDGES, used - RESET_EDGES)
+    model_window = lock.phase_pp_ps(replayed, *window, ratio, F_REF)
+    model_long = lock.phase_pp_ps(replayed, measured.size, replayed.size, ratio, F_REF)
+    step_error = None
+    if "settle" not in figures["failed"]:
+        step_error = lock.step_error_pct(measured, replayed[:measured.size],
+                                         max(figures["settle_cycles"] - RESET_EDGES, 1), HOLD_CYCLES)
+    model_seconds = time.process_time() - model_start
+
+    printed = {
+        "locked_k_p": LOCK_PAIR["K_P"],
+        "locked_k_i": LOCK_PAIR["K_I"],
+        "locked_start_code": code,
+        "locked_start_frequency_ghz": round(1e-9 / period, 6),
+        "locked_fine": round(fine, 3),
+        "locked_fine_settle_run": round(settle["fine_lock"], 3),
+        "locked_f_drift_codes": round(f_drift, 4),
+        "locked_lead_ui": round(lead, 4),
+        "locked_step_ui": round(step, 4),
+        "locked_cycles": used,
+        "locked_settle_cycles": figures["settle_cycles"],
+        "locked_model_settle_cycles": model_settle + RESET_EDGES,
+        "locked_phase_pp_ui": round(float(np.ptp(phase[first:used])), 4),
+        "locked_phase_pp_ps": round(lock.phase_pp_ps(phase, first, used, ratio, F_REF), 3),
+        "locked_count_errors": hold["count_errors"],
+        "locked_w_min": hold["w_min"],
+        "locked_sign_errors": signs,
+        "locked_correction_ui": round(float("nan") if correction is None else correction, 5),
+        "dj_pp_ps": round(figures["dj_pp_ps"], 3),
+        "ref_spur_dbc": round(figures["ref_spur_dbc"], 2),
+        "dj_model_window_ps": round(model_window, 3),
+        "dj_model_4096_ps": round(model_long, 3),
+        "locked_cpu_s_per_cycle": round(seconds / cycles, 2),
+        "lock_start_cpu_s": round(start.seconds - seconds_before, 1),
+        "model_cpu_s": round(model_seconds, 1),
     }
+    if step_error is not None:
+        printed["step_error_pct"] = round(step_error, 2)
+    return {"failed": failed, "printed": printed, "seconds": seconds}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    parameters = blocks.measure(folder / "blocks", header, netlist, vdd)
+    parameters = noiseless(blocks.measure(folder / "blocks", header, netlist, vdd, noise=False))
     model.check_parameters(parameters)
-    run(folder / "lock", header, netlist, vdd, parameters, model.replay)
+    run(folder / "lock", header, netlist, vdd, parameters, model.replay, ratio=ratio_from_environment(),
+        block_cpu_s=block_cpu(folder / "blocks" / "blocks.json"))
     return 0
 
 

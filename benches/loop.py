@@ -51,11 +51,9 @@ def main(argv):
 
     from echlock import blocks, model
 
-    # BLOCK BENCHES
-    parameters = blocks.measure(folder / "blocks", header, netlist, vdd)
-    model.check_parameters(parameters)
-
     if mode == "model":
+        parameters = blocks.measure(folder / "blocks", header, netlist, vdd)
+        model.check_parameters(parameters)
         start = time.process_time()
         figures = model.rows(parameters)
         figures["model_cpu_s"] = round(time.process_time() - start, 1)
@@ -63,9 +61,12 @@ def main(argv):
         return 0
 
     # TRANSISTOR LOOP AND ITS REPLAY
-    # The lock bench prints its own figures.
+    # The lock bench needs only the DCO fit and the sampler's delay, and prints its own figures.
     from benches import lock
-    lock.run(folder / "lock", header, netlist, vdd, parameters, model.replay)
+    parameters = lock.noiseless(blocks.measure(folder / "blocks", header, netlist, vdd, noise=False))
+    model.check_parameters(parameters)
+    lock.run(folder / "lock", header, netlist, vdd, parameters, model.replay, ratio=lock.ratio_from_environment(),
+             block_cpu_s=lock.block_cpu(folder / "blocks" / "blocks.json"))
     return 0
 
 

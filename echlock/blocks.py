@@ -715,13 +715,14 @@ def corner_name(header):
     return name
 
 
-def measure(folder, header, netlist, vdd):
+def measure(folder, header, netlist, vdd, noise=True):
     """Plant parameters at the corner of header and netlist, from the block decks.
 
     The DCO fit and the sampler run side by side, then the ISF and noise decks at
     the codes that put the fitted DCO nearest TARGET_HZ. Every figure comes from
     transistor-level simulation, and the phase noise is an estimate from simulated
-    sensitivities (echlock.noise).
+    sensitivities (echlock.noise). With noise=False the ISF and noise decks are not
+    run and the parameters hold no noise entry.
     """
     folder = Path(folder)
     header, netlist = str(header), str(netlist)
@@ -735,32 +736,31 @@ def measure(folder, header, netlist, vdd):
         dco, dco_info = dco_run.result()
         sampler, sampler_info = sampler_run.result()
 
-    band, code, reached = codes_for(dco, TARGET_HZ)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        isf_run = pool.submit(measure_isf, folder / "dco_isf", header, netlist, vdd, band, code, 1 / TARGET_HZ)
-        noise_run = pool.submit(measure_noise, folder / "dco_noise", header, netlist, vdd, band, code)
-        sensitivity, isf_info = isf_run.result()
-        sources, noise_info = noise_run.result()
-    if abs(isf_info["period_s"] / noise_info["period_s"] - 1) > 0.01:
-        raise RunFailed("the ISF and noise decks run the ring at different periods")
-
-    parameters = {
-        "corner": corner_name(header),
-        "dco": dco,
-        "sampler": sampler,
-        "noise": dco_noise(sensitivity, sources, 1 / isf_info["period_s"]),
-    }
+    parameters = {"corner": corner_name(header), "dco": dco, "sampler": sampler}
     information = {
-        "noise_codes": [band, code],
-        "noise_codes_reach_target": reached,
-        "ring_frequency_hz": 1 / isf_info["period_s"],
-        "gamma": isf_info["gamma"],
         "sampler_noise_parts_s": sampler_info["noise_parts_s"],
         "dco_step_s": dco_info["step_s"],
         "dco_points": [list(point) for point in dco_info["points"]],
         "dco_periods_s": dco_info["periods_s"],
-        "cpu_s": {"dco_fit": dco_info["cpu_s"], "sampler": sampler_info["cpu_s"],
-                  "dco_isf": isf_info["cpu_s"], "dco_noise": noise_info["cpu_s"]},
+        "cpu_s": {"dco_fit": dco_info["cpu_s"], "sampler": sampler_info["cpu_s"]},
     }
+
+    if noise:
+        band, code, reached = codes_for(dco, TARGET_HZ)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            isf_run = pool.submit(measure_isf, folder / "dco_isf", header, netlist, vdd, band, code, 1 / TARGET_HZ)
+            noise_run = pool.submit(measure_noise, folder / "dco_noise", header, netlist, vdd, band, code)
+            sensitivity, isf_info = isf_run.result()
+            sources, noise_info = noise_run.result()
+        if abs(isf_info["period_s"] / noise_info["period_s"] - 1) > 0.01:
+            raise RunFailed("the ISF and noise decks run the ring at different periods")
+        parameters["noise"] = dco_noise(sensitivity, sources, 1 / isf_info["period_s"])
+        information.update({
+            "noise_codes": [band, code],
+            "noise_codes_reach_target": reached,
+            "ring_frequency_hz": 1 / isf_info["period_s"],
+            "gamma": isf_info["gamma"],
+        })
+        information["cpu_s"].update({"dco_isf": isf_info["cpu_s"], "dco_noise": noise_info["cpu_s"]})
     (folder / "blocks.json").write_text(json.dumps({"parameters": parameters, "information": information}, indent=1))
     return parameters

@@ -381,3 +381,72 @@ def _trajectory(values, name):
     if not np.all(np.isfinite(values)):
         raise ValueError(f"{name} holds non-finite values")
     return values
+
+
+# RUN IN LOCK
+
+def settled_after(phase, hold_cycles, band_ui=0.05):
+    """First edge after which the phase stays within band_ui of its mean over the last hold_cycles edges."""
+    phase = _trajectory(phase, "phase")
+    if isinstance(hold_cycles, bool) or int(hold_cycles) != hold_cycles or not 0 < hold_cycles <= phase.size:
+        raise ValueError(f"hold_cycles must lie between 1 and {phase.size}, not {hold_cycles!r}")
+    if not band_ui > 0:
+        raise ValueError("band_ui must be positive")
+    outside = np.flatnonzero(np.abs(phase - np.mean(phase[-int(hold_cycles):])) > band_ui)
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def slew_cycles(error_ui, slope_hz, k_p, f_ref, margin=1.5):
+    """Cycles for the proportional path alone to walk the phase back by error_ui, times margin.
+
+    The bang-bang step of K_P/256 of a code moves the output by slope_hz K_P / 256 / f_ref
+    UI in every reference cycle. The integral path only shortens the walk.
+    """
+    values = (error_ui, slope_hz, k_p, f_ref, margin)
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+           for value in values):
+        raise ValueError(f"slew_cycles needs finite numbers, not {values!r}")
+    if not (slope_hz > 0 and k_p > 0 and f_ref > 0 and margin >= 1):
+        raise ValueError(f"slew_cycles needs a positive slope, gain and reference and a margin of 1 or more, "
+                         f"not {values!r}")
+    slew = slope_hz * k_p / 256 / f_ref
+    return int(math.ceil(margin * abs(error_ui) / slew))
+
+
+def matched_fine(code, frequency_hz, target_hz, slope_hz):
+    """F that brings the DCO from frequency_hz at the integer code to target_hz on the local fine slope."""
+    values = (code, frequency_hz, target_hz, slope_hz)
+    if any(isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating))
+           or not math.isfinite(value) for value in values):
+        raise ValueError(f"matched_fine needs finite numbers, not {values!r}")
+    if not (frequency_hz > 0 and target_hz > 0 and slope_hz > 0):
+        raise ValueError(f"matched_fine needs positive frequencies and slope, not {values!r}")
+    return float(code + (target_hz - frequency_hz) / slope_hz)
+
+
+def mean_f(trace, ref_edges, first, stop):
+    """Mean of F (fine codes) over the trace lines of reference cycles first to stop - 1, one line a cycle."""
+    ref = _edges(ref_edges, "ref_edges")
+    if not 0 <= first < stop < ref.size:
+        raise ValueError(f"window {first} to {stop} outside the {ref.size} reference edges")
+    for name in ("time_ps", "f"):
+        if name not in trace or np.ndim(trace[name]) != 1 or len(trace[name]) != len(trace["time_ps"]):
+            raise ValueError(f"logic trace has no proper {name} column")
+    times = np.asarray(trace["time_ps"], dtype=float) * 1e-12
+    opens = np.searchsorted(times, ref[first:stop], side="left")
+    closes = np.searchsorted(times, ref[first + 1:stop + 1], side="left")
+    if np.any(closes - opens != 1):
+        cycle = first + int(np.argmax(closes - opens != 1))
+        raise ValueError(f"the logic trace holds {closes[cycle - first] - opens[cycle - first]} lines "
+                         f"in reference cycle {cycle}, needs 1")
+    return float(np.mean(np.asarray(trace["f"], dtype=float)[opens])) / 2 ** 14
+
+
+def phase_pp_ps(phase, first, stop, ratio, f_ref):
+    """Peak-to-peak of the phase (UI) over edges first to stop - 1, in ps of the output clock."""
+    phase = _trajectory(phase, "phase")
+    if not 0 <= first < stop - 1 < phase.size:
+        raise ValueError(f"window {first} to {stop} does not fit {phase.size} edges")
+    if not (ratio > 0 and f_ref > 0):
+        raise ValueError("ratio and f_ref must be positive")
+    return float(np.ptp(phase[first:stop])) / (ratio * f_ref) * 1e12
