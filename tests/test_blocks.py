@@ -532,3 +532,39 @@ def test_ngspice_runs_at_the_given_niceness(tmp_path, monkeypatch, niceness):
     blocks.ngspice(tmp_path / "run", "* deck\n", "deck", "done_marker", niceness=niceness)
     logged = int((tmp_path / "run" / "deck.log").read_text().split()[1])
     assert logged == os.nice(0) + niceness
+
+
+# BLOCK DECKS THAT A BENCH USES
+
+def fake_blocks(monkeypatch):
+    ran = []
+
+    def deck(name, result):
+        def run(*arguments):
+            ran.append(name)
+            return result
+        return run
+
+    monkeypatch.setattr(blocks, "measure_dco", deck("dco_fit", ({"period_s": 2.2e-10}, {
+        "points": [(0, 0)], "periods_s": [2.2e-10], "step_s": 4e-12, "cpu_s": 60.0})))
+    monkeypatch.setattr(blocks, "measure_sampler", deck("sampler", ({"delay_s": 1.5e-11}, {
+        "noise_parts_s": {}, "cpu_s": 30.0})))
+    monkeypatch.setattr(blocks, "codes_for", lambda dco, frequency: (96, 32, True))
+    monkeypatch.setattr(blocks, "measure_isf", deck("dco_isf", ({}, {"gamma": {}, "period_s": 2.2e-10, "cpu_s": 1.0})))
+    monkeypatch.setattr(blocks, "measure_noise", deck("dco_noise", ({}, {"period_s": 2.2e-10, "cpu_s": 2.0})))
+    monkeypatch.setattr(blocks, "dco_noise", lambda sensitivity, sources, frequency: {"white_dbc_1mhz": -100.0})
+    return ran
+
+
+@pytest.mark.parametrize("noise, decks", [(False, ["dco_fit", "sampler"]),
+                                          (True, ["dco_fit", "sampler", "dco_isf", "dco_noise"])])
+def test_measure_runs_the_noise_decks_only_when_asked(tmp_path, monkeypatch, noise, decks):
+    ran = fake_blocks(monkeypatch)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    parameters = blocks.measure(tmp_path, header, header, VDD, noise=noise)
+    assert sorted(ran) == sorted(decks)
+    assert ("noise" in parameters) == noise
+    written = json.loads((tmp_path / "blocks.json").read_text())
+    assert sorted(written["information"]["cpu_s"]) == sorted(decks)
+    assert written["information"]["cpu_s"]["dco_fit"] == 60.0

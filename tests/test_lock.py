@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from echlock.lock import (choose_preset, correction_ui, first_update, hold_checks, lock_figures, preset_candidates,
-                          read_trace, sign_errors, step_error_pct)
+from echlock.lock import (choose_preset, correction_ui, first_update, hold_checks, lock_figures, matched_fine, mean_f,
+                          phase_pp_ps, preset_candidates, read_trace, settled_after, sign_errors, slew_cycles,
+                          step_error_pct)
 
 N = 18
 F_REF = 250e6
@@ -795,3 +796,225 @@ def test_phase_record_reads_back(tmp_path):
 
     bench.write_phase(tmp_path / "replay.txt", np.array([0.25, -0.125]), first=2)
     assert np.loadtxt(tmp_path / "replay.txt").tolist() == [[2, 0.25], [3, -0.125]]
+
+
+# RUN IN LOCK
+
+def test_settled_after_known_decay():
+    phase = np.concatenate([0.1 * 0.8 ** np.arange(20), np.zeros(32)])
+    # 0.1 * 0.8^3 = 0.051 is the last edge outside 0.05 UI
+    assert settled_after(phase, 32) == 4
+    assert settled_after(-phase, 32) == 4
+    assert settled_after(phase, 32, band_ui=0.2) == 0
+    assert settled_after(phase + 0.3, 32) == 4
+
+
+@pytest.mark.parametrize("phase, hold, band", [
+    ([], 1, 0.05), ([0.1, np.nan, 0.0], 1, 0.05), ([0.1, 0.0], 3, 0.05), ([0.1, 0.0], 1, 0.0), (None, 1, 0.05)])
+def test_settled_after_bad_input(phase, hold, band):
+    with pytest.raises(ValueError):
+        settled_after(phase, hold, band)
+
+
+def test_slew_cycles_known_walk():
+    # 2 MHz a code at K_P 192 walks 0.006 UI a cycle, so 0.3 UI takes 50 cycles
+    assert slew_cycles(0.3, 2e6, 192, 250e6, margin=1) == 50
+    assert slew_cycles(-0.3, 2e6, 192, 250e6, margin=1.5) == 75
+    # half the fine slope, as at N = 12, doubles the walk
+    assert slew_cycles(0.3, 1e6, 192, 250e6, margin=1) == 100
+    assert slew_cycles(0.1, 2e6, 64, 250e6, margin=1) == 50
+
+
+@pytest.mark.parametrize("arguments", [(0.3, 0.0, 192, 250e6), (0.3, 2e6, -192, 250e6), (0.3, 2e6, 192, 250e6, 0.5),
+                                       (math.nan, 2e6, 192, 250e6), ("0.3", 2e6, 192, 250e6), (True, 2e6, 192, 250e6)])
+def test_slew_cycles_bad_input(arguments):
+    with pytest.raises(ValueError):
+        slew_cycles(*arguments)
+
+
+@pytest.mark.parametrize("frequency, fine", [(4.4990e9, 25.5), (4.5010e9, 24.5), (4.5e9, 25.0), (4.4970e9, 26.5)])
+def test_matched_fine_moves_by_the_slope(frequency, fine):
+    assert matched_fine(25, frequency, 4.5e9, 2e6) == pytest.approx(fine)
+
+
+@pytest.mark.parametrize("arguments", [(25, 4.5e9, 4.5e9, 0.0), (25, -4.5e9, 4.5e9, 2e6), (25, math.inf, 4.5e9, 2e6),
+                                       (None, 4.5e9, 4.5e9, 2e6), (25, "4.5e9", 4.5e9, 2e6)])
+def test_matched_fine_bad_input(arguments):
+    with pytest.raises(ValueError):
+        matched_fine(*arguments)
+
+
+def f_trace(path, f_codes):
+    # one line a reference cycle, 10 ps after each edge of a 4 ns reference from 10 ns
+    with open(path, "w") as stream:
+        for cycle, f in enumerate(f_codes):
+            stream.write(f"{10000 + 4000 * cycle + 10} {int(round(f * 2 ** 14))} 16 {int(f)} 96 0 18 0 1\n")
+    return read_trace(path), 10e-9 + 4e-9 * np.arange(len(f_codes) + 1)
+
+
+def test_mean_f_over_the_window(tmp_path):
+    f = np.concatenate([np.full(10, 30.0), 25.0 + 0.25 * (np.arange(20) % 2)])
+    trace, ref = f_trace(tmp_path / "trace.txt", f)
+    assert mean_f(trace, ref, 10, 30) == pytest.approx(25.125)
+    assert mean_f(trace, ref, 0, 10) == pytest.approx(30.0)
+    assert mean_f(trace, ref, 8, 12) == pytest.approx((30 + 30 + 25 + 25.25) / 4)
+
+
+def test_mean_f_bad_input(tmp_path):
+    trace, ref = f_trace(tmp_path / "trace.txt", np.full(20, 25.0))
+    with pytest.raises(ValueError):
+        mean_f(trace, ref, 10, 25)
+    with pytest.raises(ValueError):
+        mean_f({"time_ps": trace["time_ps"]}, ref, 0, 10)
+    # a cycle without its line
+    gap = {name: np.delete(values, 5) for name, values in trace.items()}
+    with pytest.raises(ValueError):
+        mean_f(gap, ref, 0, 10)
+
+
+def test_phase_pp_ps_known_window():
+    phase = np.concatenate([np.full(10, 0.5), 0.01 * (np.arange(32) % 2)])
+    # 0.01 UI of a 4.5 GHz clock is 2.22 ps, and 0.018 UI of a 3 GHz clock is 6 ps
+    assert phase_pp_ps(phase, 10, 42, 18, 250e6) == pytest.approx(2.2222, abs=1e-4)
+    assert phase_pp_ps(1.8 * phase, 10, 42, 12, 250e6) == pytest.approx(6.0)
+    assert phase_pp_ps(phase, 0, 42, 18, 250e6) == pytest.approx(0.5 / 4.5e9 * 1e12)
+    for window in ((10, 43), (10, 11), (-1, 20)):
+        with pytest.raises(ValueError):
+            phase_pp_ps(phase, *window, 18, 250e6)
+
+
+# LOCK BENCH WITH ITS RUNS FAKED
+
+def fake_bench(monkeypatch, tmp_path, lock_step=-0.1, drift=0.0, settle_start=-0.3):
+    """The lock bench with ngspice replaced by a bang-bang phase walk; returns the start runs it asked for."""
+    from benches import lock as bench
+    from echlock import model
+
+    parameters = dict(plant_parameters(), sampler={"delay_s": 15e-12})
+    starts = []
+    records = {}
+
+    def true_period(band, code):
+        # the transistor DCO runs 1 MHz slow against the fit
+        return 1 / (1 / model.dco_period(parameters, band, code) - 1e6)
+
+    class Start:
+        def __init__(self, folder, header, netlist, vdd, analog=bench.TRANSISTORS, ratio=bench.RATIO, step=None):
+            self.transistors = analog == bench.TRANSISTORS
+            self.count, self.seconds = 0, 0.0
+
+        def __call__(self, band, fine):
+            if self.transistors:
+                starts.append((band, int(fine)))
+                self.count += 1
+                self.seconds += 30.0
+            return 2.9e-9, true_period(band, int(fine))
+
+    def walk(first, cycles, slew):
+        phase = [first, first]
+        for _ in range(cycles):
+            phase.append(phase[-1] + (slew if phase[-2] < 0 else -slew))
+        return np.array(phase[:cycles + 1])
+
+    def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, analog=bench.TRANSISTORS,
+                    ratio=bench.RATIO, gains=bench.ACQUISITION_PAIR):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        in_lock = gains == bench.LOCK_PAIR
+        phase = walk(lock_step if in_lock else settle_start, cycles + 1, 0.006 if in_lock else 0.015)
+        period = 1 / (ratio * F_REF)
+        ref = t_ref + np.arange(cycles + 1) / F_REF
+        index = np.arange(-ratio, (cycles + 1) * ratio)
+        output = t_ref + (index + np.interp(index / ratio, np.arange(phase.size), phase)) * period
+        early = (phase[:cycles + 1] < 0).astype(int)
+        records[in_lock] = phase[bench.RESET_EDGES:]
+        f = np.full(cycles + 1, fine) + drift * (np.arange(cycles + 1) >= 4)
+        f[4:] += 0.002 * np.cumsum(np.where(early[3:-1] == 1, -1, 1))
+        with open(folder / "loop_trace.txt", "w") as stream:
+            for cycle in range(cycles + 1):
+                stream.write(f"{int(round(ref[cycle] * 1e12)) + 5} {int(round(f[cycle] * 2 ** 14))} 16 "
+                             f"{int(f[cycle])} {band} 0 {ratio} {early[cycle]} 1\n")
+        return output, ref, early, 20.0 * cycles
+
+    def replay(placed, start):
+        # the run's own trajectory where there is one, so that the model agrees exactly
+        assert placed is parameters
+        in_lock = {"K_P": start["k_p"], "K_I": start["k_i"]} == bench.LOCK_PAIR
+        phase = walk(start["initial_phase_ui"], start["cycles"] - 1, 0.006 if in_lock else 0.015)
+        if in_lock in records:
+            recorded = records.pop(in_lock)[:start["cycles"]]
+            phase[:recorded.size] = recorded - recorded[-1] + phase[recorded.size - 1]
+        return phase
+
+    monkeypatch.setattr(bench, "StartRuns", Start)
+    monkeypatch.setattr(bench, "locking_run", locking_run)
+    return bench, parameters, replay, starts
+
+
+def test_bench_runs_in_lock_at_the_lock_pair(monkeypatch, tmp_path, capsys):
+    bench, parameters, replay, starts = fake_bench(monkeypatch, tmp_path)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay, block_cpu_s=90.0)
+    out = capsys.readouterr().out
+    assert figures["locked"] == 1, capsys.readouterr().err
+    assert "locked = 1" in out and "second transistor window" in out
+    assert (figures["locked_k_p"], figures["locked_k_i"]) == (bench.LOCK_PAIR["K_P"], bench.LOCK_PAIR["K_I"])
+    # the preset's run held the lock code, so the lock code needs no run of its own
+    assert (figures["preset_band"], figures["locked_start_code"]) in starts
+    assert len(starts) == len(set(starts)) == figures["start_runs"] <= 3
+    assert figures["locked_step_ui"] == pytest.approx(-0.1, abs=0.02)
+    assert figures["step_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["locked_f_drift_codes"] == pytest.approx(0.0, abs=0.05)
+    assert figures["locked_cycles"] >= 32 + figures["locked_settle_cycles"]
+    assert figures["lock_cpu_s"] == pytest.approx(90 + 30 * len(starts) + figures["settle_cpu_s"] + figures["locked_cpu_s"])
+    assert figures["dj_model_window_ps"] > 0 and figures["dj_model_4096_ps"] > 0
+
+
+def test_bench_fails_when_mean_f_moves(monkeypatch, tmp_path, capsys):
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, drift=0.15)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
+    assert figures["locked"] == 0
+    assert "mean F over the hold window moved +0.1" in capsys.readouterr().err
+
+
+def test_bench_without_settling_prints_unlocked(monkeypatch, tmp_path, capsys):
+    # a walk of 0.015 UI a cycle from 2 UI never settles within the run
+    bench, parameters, replay, starts = fake_bench(monkeypatch, tmp_path, settle_start=-2.0)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
+    captured = capsys.readouterr()
+    assert figures["locked"] == 0 and "locked = 0" in captured.out
+    assert "settling run: still outside 0.05 UI" in captured.err
+    assert "run in lock: not run" in captured.out
+    assert "dj_pp_ps" not in figures and "step_error_pct" not in figures
+
+
+def test_ratio_from_environment(monkeypatch):
+    from benches import lock as bench
+
+    monkeypatch.delenv("ECHLOCK_RATIO", raising=False)
+    assert bench.ratio_from_environment() == 18
+    monkeypatch.setenv("ECHLOCK_RATIO", "12")
+    assert bench.ratio_from_environment() == 12
+    for text in ("11", "19", "twelve", "12.5"):
+        monkeypatch.setenv("ECHLOCK_RATIO", text)
+        with pytest.raises(bench.RunFailed):
+            bench.ratio_from_environment()
+
+
+def test_block_cpu_and_noiseless_parameters(tmp_path):
+    import json
+    from benches import lock as bench
+
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps({"information": {"cpu_s": {"dco_fit": 100.5, "sampler": 20.0}}}))
+    assert bench.block_cpu(path) == pytest.approx(120.5)
+    for cpu in ({"dco_fit": 100.5}, {"dco_fit": 100.5, "sampler": "x"}, {"dco_fit": 1, "sampler": 2, "dco_isf": 3},
+                {"dco_fit": -1, "sampler": 2}):
+        path.write_text(json.dumps({"information": {"cpu_s": cpu}}))
+        with pytest.raises(bench.RunFailed):
+            bench.block_cpu(path)
+    with pytest.raises(bench.RunFailed):
+        bench.block_cpu(tmp_path / "missing.json")
+    parameters = bench.noiseless({"dco": {}, "sampler": {}})
+    assert parameters["noise"]["white_dbc_1mhz"] < -250
+    with pytest.raises(bench.RunFailed):
+        bench.noiseless(parameters)
