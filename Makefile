@@ -31,10 +31,11 @@ build/rtl/echlock_logic.json: $(LOGIC_RTL)
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# tt lock on transistors, then the lock transient plot
+# tt lock on transistors at ratio N, then the lock transient plot
+N ?= 18
 lock: build
-	$(SIGNOFF) sim signoff/echlock.toml lock --corner tt
-	$(PYTHON) scripts/plot_lock.py build/signoff/echlock.sim.lock/spec/lock/tt/lock
+	ECHLOCK_RATIO=$(N) $(SIGNOFF) sim signoff/echlock.toml lock --corner tt
+	$(PYTHON) scripts/plot_lock.py build/signoff/echlock.sim.lock/spec/lock/tt/lock --ratio $(N)
 
 dco: build
 	$(SIGNOFF) sim signoff/echlock.toml dco --corner tt

@@ -16,15 +16,17 @@ def main():
         description="The whole loop on transistors at one corner, settling from the lock bench's lead "
                     "(about 45 minutes a corner), with the lock bench's figures.")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--ratio", type=int, default=bench.RATIO)
     parser.add_argument("--out", default=str(ROOT / "build" / "lock_whole"))
     args = parser.parse_args()
 
     folder = Path(args.out) / args.corner
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd = corner_header(args.corner, folder)
-    parameters = blocks.measure(folder / "blocks", header, netlist, vdd)
+    parameters = bench.noiseless(blocks.measure(folder / "blocks", header, netlist, vdd, noise=False))
     model.check_parameters(parameters)
-    figures = bench.run(folder / "lock", header, netlist, vdd, parameters, model.replay, whole=True)
+    figures = bench.run(folder / "lock", header, netlist, vdd, parameters, model.replay, ratio=args.ratio, whole=True,
+                        block_cpu_s=bench.block_cpu(folder / "blocks" / "blocks.json"))
     return 0 if figures["locked"] else 1
 
 

@@ -9,58 +9,69 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-F_REF = 250e6
+HOLD = 32
+
+
+def record(path, columns=2, shortest=HOLD + 2):
+    try:
+        values = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"{path}: {error}") from None
+    if values.shape[1] < columns or len(values) < shortest:
+        raise SystemExit(f"{path}: record is too short or garbled")
+    return values
 
 
 def main():
     parser = argparse.ArgumentParser(description="Plot the lock transient of a lock bench run.")
     parser.add_argument("run", help="the lock bench's run folder at tt (it holds settle/ and locked/, or loop/ from "
                                     "the whole loop on transistors)")
-    parser.add_argument("--output", default=str(ROOT / "doc" / "img" / "lock_tt.png"))
+    parser.add_argument("--ratio", type=int, default=18)
+    parser.add_argument("--output", help="default doc/img/lock_tt.png at N = 18, doc/img/lock_tt_nN.png otherwise")
     args = parser.parse_args()
+    output = args.output or str(ROOT / "doc" / "img" / ("lock_tt.png" if args.ratio == 18 else f"lock_tt_n{args.ratio}.png"))
 
     run = Path(args.run)
     whole = (run / "loop").is_dir()
     settle = run / ("loop" if whole else "settle")
-    phase = np.loadtxt(settle / "phase.txt", ndmin=2)
-    replay = np.loadtxt(settle / "replay.txt", ndmin=2)
-    trace = np.loadtxt(settle / "loop_trace.txt", ndmin=2)
-    if (phase.shape[1] != 2 or replay.shape[1] != 2 or trace.shape[1] < 4
-            or min(len(phase), len(replay), len(trace)) < 42):
-        raise SystemExit(f"{settle}: phase, replay or trace record is too short or garbled")
-    held = None
-    if not whole:
-        held = np.loadtxt(run / "locked" / "phase.txt", ndmin=2)
-        if held.shape[1] != 2 or len(held) < 34:
-            raise SystemExit(f"{run / 'locked'}: phase record is too short or garbled")
-    cycle = np.arange(len(trace))
+    phase = record(settle / "phase.txt")
+    replay = record(settle / "replay.txt")
+    trace = record(settle / "loop_trace.txt", columns=4)
+    panels = 2 if whole else 3
+    figure, axes = plt.subplots(panels, 1, figsize=(6, 2.1 * panels), dpi=100)
 
     # phase error against the mean over the last 32 cycles, as the lock bench takes it
-    error = phase[:, 1] - np.mean(phase[-32:, 1])
-
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
+    top = axes[0]
     label = "transistors" if whole else "settling run (behavioural DCO and counter)"
-    top.plot(phase[:, 0], error, marker=".", markersize=3, linewidth=0.8, label=label)
-    top.plot(replay[:, 0], replay[:, 1], linewidth=0.8, label="model replay")
-    if held is not None:
-        # the run in lock is drawn against the settling run's last cycles
-        shift = phase[-1, 0] - held[-1, 0]
-        top.plot(held[:, 0] + shift, held[:, 1] - np.mean(held[-32:, 1]), marker=".", markersize=3,
-                 linewidth=0.8, label="transistors, run in lock")
+    top.plot(phase[:, 0], phase[:, 1] - np.mean(phase[-HOLD:, 1]), marker=".", markersize=3, linewidth=0.8,
+             label=label)
+    top.plot(replay[:, 0], replay[:, 1] - np.mean(replay[-HOLD:, 1]), linewidth=0.8, label="model replay")
     top.set_ylabel("phase error (UI)")
-    top.legend(fontsize=7)
-    title = "transistors" if whole else "settling run and run in lock on transistors"
-    top.set_title(f"Lock at tt, N = 18, logic co-simulated: {title}", fontsize=9)
-    top.grid(True, linewidth=0.3)
-    bottom.plot(cycle, trace[:, 1] / 2 ** 14, label="F", linewidth=0.8)
+    top.set_title(f"Lock at tt, N = {args.ratio}, logic co-simulated", fontsize=9)
+
+    if not whole:
+        held = record(run / "locked" / "phase.txt")
+        held_replay = record(run / "locked" / "replay.txt")
+        middle = axes[1]
+        middle.plot(held[:, 0], held[:, 1] - np.mean(held[-HOLD:, 1]), marker=".", markersize=3, linewidth=0.8,
+                    label="run in lock, transistors, lock pair")
+        middle.plot(held_replay[:, 0], held_replay[:, 1] - np.mean(held_replay[-HOLD:, 1]), linewidth=0.8,
+                    label="model replay")
+        middle.axvspan(held[-HOLD, 0], held[-1, 0], color="0.9", label="hold window")
+        middle.set_ylabel("phase error (UI)")
+
+    bottom = axes[-1]
+    cycle = np.arange(len(trace))
+    bottom.plot(cycle, trace[:, 1] / 2 ** 14, label="F, settling run", linewidth=0.8)
     bottom.step(cycle, trace[:, 3], where="post", label="fine code", linewidth=0.6)
-    bottom.set_xlabel("reference cycle")
     bottom.set_ylabel("code")
-    bottom.grid(True, linewidth=0.3)
-    bottom.legend(fontsize=8)
+    for axis in axes:
+        axis.set_xlabel("reference cycle")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7)
     figure.tight_layout()
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.output)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
     return 0
 
 

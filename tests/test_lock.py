@@ -1018,3 +1018,19 @@ def test_block_cpu_and_noiseless_parameters(tmp_path):
     assert parameters["noise"]["white_dbc_1mhz"] < -250
     with pytest.raises(bench.RunFailed):
         bench.noiseless(parameters)
+
+
+def test_plot_of_a_faked_run(monkeypatch, tmp_path):
+    import subprocess
+
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path)
+    bench.run(tmp_path / "run", "h.sp", "n.sp", 0.7, parameters, replay)
+    script = Path(__file__).resolve().parent.parent / "scripts" / "plot_lock.py"
+    done = subprocess.run([sys.executable, str(script), str(tmp_path / "run"), "--ratio", "12",
+                           "--output", str(tmp_path / "lock.png")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "lock.png").stat().st_size > 10000
+    (tmp_path / "run" / "locked" / "replay.txt").write_text("0 0.1\n")
+    done = subprocess.run([sys.executable, str(script), str(tmp_path / "run"), "--output", str(tmp_path / "bad.png")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and not (tmp_path / "bad.png").exists()
