@@ -82,9 +82,9 @@ The bandwidth row is missed at every corner, and the deterministic jitter at ss 
 | dco | `benches/dco.py`, `benches/dco.sp` | ngspice runs side by side through every band, up in Gray order at fine 0 and back down at fine 63 so that one band bit changes between points, with a settling time for each change and every tap on its real next stage, and a fine sweep in band 96; the range, the least band overlap, the band steps that do not rise (`bands_disordered`), the fine step at 4.5 GHz, the fine span over a band step and the largest over the smallest fine slope between codes 4 and 59 (`fine_slope_ratio`) |
 | mismatch | `benches/mismatch.py` | the dco bench's band table at tt for seeds 1 to 8, each seed probed on its own, with a threshold offset (delvtrand) drawn for every transistor instance from a Gaussian of 25 mV one sigma (sigma over root m for a device of m unit transistors); the least band overlap over every seed |
 | model | `benches/loop.py model` | the block benches, then the model's rows |
-| lock | `benches/loop.py lock`, `benches/lock.py`, `benches/lock.sp`, `benches/settle_analog.sp` | the block benches, the loop with the logic co-simulated at N = 18 settling from a phase error of at least a quarter output period with a behavioural DCO and counter, its replay in the model, and 37 reference cycles of the whole loop on transistors started in lock |
+| lock | `benches/loop.py lock`, `benches/lock.py`, `benches/lock.sp`, `benches/settle_analog.sp` | the DCO fit and sampler decks, the loop with the logic co-simulated at N = 18 (or the ratio in `ECHLOCK_RATIO`) settling from a phase error of at least a quarter output period with a behavioural DCO and counter, then the whole loop on transistors at the lock pair, started 0.1 UI off that lock state with F matched to the transistor DCO, and the model's replay of both runs |
 | logic | `benches/logic.py`, `tests/cocotb/` | the logic top in Icarus closed around the model's plant with tt, ss and ff figures typed in from the dco bench, and held against the twin on every output each cycle, and the Icarus reset test |
-| block benches | `benches/blocks/*.sp`, `echlock/blocks.py`, `echlock/noise.py` | run inside the model and lock benches: a DCO period fit with every tap on its real next stage, the sampler's delay, offset and timing noise, the ring's impulse sensitivity from 21 charge kicks, and device noise from .noise at 8 bias points across the cycle |
+| block benches | `benches/blocks/*.sp`, `echlock/blocks.py`, `echlock/noise.py` | run inside the model bench, and the first two inside the lock bench: a DCO period fit with every tap on its real next stage, the sampler's delay, offset and timing noise, the ring's impulse sensitivity from 21 charge kicks, and device noise from .noise at 8 bias points across the cycle |
 | sampler, counter, outbuf | `benches/*.sp` | each block on its own; the counter also counts at 1.2 times the highest frequency that the band search measures at each corner |
 
 **Block benches.** The DCO fit takes the period at fine code 0 as a cubic spline of the unit cells that the band code switches out, with each bit's weight fitted. The fine span is measured in bands 64, 96, 120 and 127, and the fine curve's shape comes from band 96 with a bow that grows toward band 127. All 27 points run in one transient with the codes stepped by PWL, up from band 0. The DCO phase noise combines each ring node's impulse sensitivity with the device noise at 8 bias points, as 1/f^2 and 1/f^3 parts. ngspice's devices are silent in transient, so every noise figure is an estimate from these simulated sensitivities.
@@ -96,18 +96,27 @@ The bandwidth row is missed at every corner, and the deterministic jitter at ss 
 - `bandwidth_mhz`: the -3 dB point of the linearised closed loop at N = 12, 15 and 18 and codes 8 to 56, with the bang-bang gain sqrt(2/pi)/sigma from the rms error at the sampler in a noisy model lock.
 - `jitter_rms_ps`: the DCO, sampler, reference, bang-bang and delta-sigma noise through the linearised loop, integrated from 10 kHz to 100 MHz. The reference is taken as a clean source with a -150 dBc/Hz floor.
 
-**Lock bench.** The whole loop on transistors costs 20 to 28 s of CPU a reference cycle, so settling and holding lock on transistors takes about 45 minutes a corner, over the 30 minutes that the specification allows for it. The bench therefore makes the two runs that the specification names in its place. Both use the closed-loop deck `benches/lock.sp`, which the script fills in.
+**Lock bench.** The whole loop on transistors costs 20 to 28 s of CPU a reference cycle, so settling and holding lock on transistors takes about 45 minutes a corner, over the 30 minutes that the specification allows for it. The bench therefore makes the two runs that the specification names in its place. Both use the closed-loop deck `benches/lock.sp`, which the script fills in. The bench runs only the DCO fit and the sampler deck of the block benches, because it uses only the fit and the sampler's delay.
 
-The band and fine presets come from the block fit: of the bands that reach 4.5 GHz within fine codes 4 to 59, the one where the fine curve is steepest at the target's code, so that the runs sit at the worst limit cycle that drift can bring. At most three start-up runs of the whole loop on transistors with the reference held low correct them with every real load on the DCO. The logic top runs in manual mode with K_P = 192, K_I = 16 and the start weight at 16, at a 4 ps step. The logic's reset is released on the reference, so F first moves a few reference edges after the reference starts (`first_update_edge`).
+The band and fine presets come from the block fit: of the bands that reach the target within fine codes 4 to 59, the one where the fine curve is steepest at the target's code, so that the runs sit at the worst limit cycle that drift can bring. Start-up runs of the whole loop on transistors with the reference held low correct them with every real load on the DCO, at most three in all with the one at the lock code below. The logic top runs in manual mode with the start weight at 16, at a 4 ps step. Its reset is released on the reference, so F first moves a few reference edges after the reference starts (`first_update_edge`).
 
-The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. It runs 104 reference cycles, with the sampling instant of the decision that the first update takes placed 0.30 UI after a DCO edge. The run in lock then runs 37 reference cycles of the whole loop on transistors, with F at the settling run's mean over its hold window and the reference at the phase where that run locked. The bench prints:
+| gain pair | K_P | K_I | used in |
+|---|---|---|---|
+| acquisition | 192 | 16 | settling run |
+| lock | 64 | 2 | run in lock, loaded as the run's presets |
 
-- `locked` = 1 when both runs hold lock. Over the last 32 reference cycles of each, every cycle holds exactly 18 output edges (counted in windows whose edges sit half an output period from the lock point), every count that the logic took from the counter's capture register is 18, w stays at 16, the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins. The settling run must start at least 0.25 UI from lock and keep the preset band. In the run in lock every update of F must follow the sampler's decision, down after early and up after late (`locked_sign_errors`), and the phase step after an early decision must exceed the step after a late one (`locked_correction_ui`).
-- `settle_cycles` (settling run), the first cycle after which the phase stays within 0.05 UI of its mean over the last 32 cycles.
-- `dj_pp_ps` (run in lock, transistors), the peak-to-peak time interval error of the output edges over the last 32 cycles against an ideal 4.5 GHz clock.
-- `ref_spur_dbc` (run in lock, transistors), the phase modulation of the output edges at 250 MHz over the same window, as a single-sideband level.
-- `step_error_pct` (settling run), the model's agreement. The model replays the same start (presets, gains, start weight, the initial phase error and the DCO frequency at the preset measured in the start-up run), and the figure is the largest difference of the two phase trajectories at the reference edges over the settling, as a share of the initial phase error, in percent.
-- For comparison only: the settling run's own jitter and spur (`settle_dj_pp_ps`, `settle_ref_spur_dbc`, behavioural DCO), the fine slope at the preset, and the model's noiseless deterministic jitter at N = 18, at its worst over the fine codes (`dj_model_worst_ps`, `dj_model_worst_code`) and at the preset (`dj_model_at_preset_ps`).
+The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. The run's length is a count, 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope, plus the 32-cycle hold window, so that it scales with the ratio (about 108 cycles at N = 18 and 200 at N = 12). The logic top does not yet gear down to the lock pair by itself, so the settling run stays at the acquisition pair.
+
+The run in lock is the whole loop on transistors at the lock pair. A start-up run at the settling run's lock code (the preset's own run where it held that code) measures the transistor DCO there, and F starts at that code moved by the local fine slope to the target, so that the delta-sigma's mean lands on the target. The reference starts 0.1 UI later than the settling run's lock state, relative to the sampling instant, so the run gives the step response first and then the 32-cycle hold window. Its length is the model's settling from the same state plus three cycles and the window. The bench prints:
+
+- `locked` = 1 when both runs hold lock. Over the last 32 reference cycles of each, every cycle holds exactly N output edges (counted in windows whose edges sit half an output period from the lock point), every count that the logic took from the counter's capture register is N, w stays at 16, the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins. The settling run must start at least 0.25 UI from lock and keep the preset band. In the run in lock every update of F must follow the sampler's decision, down after early and up after late (`locked_sign_errors`), the phase step after an early decision must exceed the step after a late one (`locked_correction_ui`), the step at the first decision must lie within half of 0.1 UI (`locked_step_ui`), and the mean of F over the window may move at most 0.1 code from the start (`locked_f_drift_codes`). A run that fails prints `locked = 0` and its reasons. The run in lock is not made after a settling run that fails.
+- `settle_cycles` (settling run) and `locked_settle_cycles` (run in lock), the first cycle after which the phase stays within 0.05 UI of its mean over the last 32 cycles.
+- `dj_pp_ps` (run in lock, transistors), the peak-to-peak time interval error of the output edges over the hold window against an ideal clock at N times the reference.
+- `ref_spur_dbc` (run in lock, transistors), the phase modulation of the output edges at the reference frequency over the same window, as a single-sideband level.
+- `step_error_pct` (run in lock), the model's agreement with transistors. The model replays the run from the same state (F, gains, start weight, the phase error at its first step and the DCO frequency that the start-up run measured at the lock code), and the figure is the largest difference of the two phase trajectories at the reference edges over the response, as a share of the step, in percent. `settle_step_error_pct` is the same comparison for the settling run, whose DCO is the model's own fit, so it shows only the sampler, counter timing and logic against the model.
+- `dj_model_window_ps` and `dj_model_4096_ps`, the model's noiseless deterministic jitter (peak-to-peak phase at the reference edges) over the same window of its replay and over the 4,096 cycles after it, at the same code and gains, beside `locked_phase_pp_ps`, the transistors' figure taken the same way. A 32-cycle window cannot hold the lock pair's slowest limit cycle, and the bench says so: a second transistor window from the model's opposite extreme is not run, because the CPU budget holds one run in lock.
+- For comparison only: the settling run's own jitter and spur (`settle_dj_pp_ps`, `settle_ref_spur_dbc`, behavioural DCO) and the fine slope at the preset.
+- The CPU of each part: the block decks (`block_cpu_s`), every start-up run (`start_cpu_s`, of it `lock_start_cpu_s` at the lock code), the settling run (`settle_cpu_s`), the run in lock (`locked_cpu_s`), the model's replays (`model_cpu_s`) and the bench (`lock_cpu_s`).
 
 `make lock-whole CORNER=tt` runs the whole loop on transistors through the settling and the hold window instead, with the same figures.
 
@@ -115,7 +124,7 @@ The settling run replaces the DCO and the counter with behavioural models (`benc
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with OSDI, Icarus, Verilator, Yosys and the ASAP7 kit under `$PDK_ROOT`), including a Python virtual environment with numpy, scipy, control, matplotlib, pytest and cocotb from PyPI:
 
-- `make lock` runs the lock bench at tt, N = 18, and writes the lock transient plot `doc/img/lock_tt.png`.
+- `make lock` runs the lock bench at tt, N = 18, and writes the lock transient plot `doc/img/lock_tt.png`. `make lock N=12` runs it at another ratio and writes `doc/img/lock_tt_n12.png`.
 - `make test` passes the tests: the measurement code's unit tests, the twin against the RTL, the RTL testbenches and the tuning-table reader.
 
 `make dco` runs the DCO bench at tt and redraws `doc/img/dco_tuning_tt.png`. `make behavioural` closes the loop on behavioural blocks with the real RTL in about a minute. `make logic-checks` runs the twin's quick loop checks on typed-in plants (cold start, relock, drift across band steps, a ratio write). `make band-starts` starts the whole transistor loop at eight band codes at tt and fails if a run stops short.
