@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from echlock import blocks, lock, model, waves  # noqa: E402
+from echlock import blocks, lock, model, twin, waves  # noqa: E402
 
 F_REF = 250e6
 RATIO = 18              # ECHLOCK_RATIO picks another ratio for a run outside CI
@@ -40,11 +40,14 @@ RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_
        "echlock_logic.sv", "cosim_loop.sv"]
 
 # GAINS
-# in 1/256 of a fine code; the run in lock loads the lock pair as its presets
+# In 1/256 of a fine code. The lock pair is GAIN_LOCK's reset, and the run in lock loads it
+# as both pairs' presets.
 ACQUISITION_PAIR = {"K_P": 192, "K_I": 16}
-LOCK_PAIR = {"K_P": 64, "K_I": 2}
+LOCK_PAIR = {"K_P": model.K_P_LOCK, "K_I": model.K_I_LOCK}
 HANDOVER = {"M": 8, "THRESHOLD": 6, "W_PRESET": 16}
 SETTINGS = dict(ACQUISITION_PAIR, **HANDOVER)
+GEAR_CYCLES = twin.LOCK_CYCLES + twin.PAIR_CYCLES   # from the first update to the lock pair, without a slip
+GEAR_MARGIN = 8
 
 DECK = ROOT / "benches" / "lock.sp"
 SETTLE_ANALOG = ROOT / "benches" / "settle_analog.sp"
@@ -223,7 +226,8 @@ def settle_analog(folder, periods, vdd, ratio=RATIO):
 
 def compile_logic(folder, band, fine, ratio=RATIO, gains=ACQUISITION_PAIR):
     f_preset = int(round(fine * 256))
-    parameters = dict(HANDOVER, **gains, N=ratio, BAND=band, F_PRESET=f_preset)
+    parameters = dict(HANDOVER, **gains, K_P_LOCK=LOCK_PAIR["K_P"], K_I_LOCK=LOCK_PAIR["K_I"], N=ratio, BAND=band,
+                      F_PRESET=f_preset)
     command = ["iverilog", "-g2012", "-s", "cosim_loop", "-o", str(folder / "loop.vvp")]
     command += [f"-Pcosim_loop.{name}={value}" for name, value in parameters.items()]
     command += [str(ROOT / "rtl" / name) for name in RTL]
@@ -386,9 +390,10 @@ def run(folder, header, netlist, vdd, parameters, replay, ratio=RATIO, whole=Fal
     })
 
     # SETTLING RUN
-    # Bounded by the proportional path's walk from LEAD_UI at the acquisition pair.
-    cycles = FIRST_DECISION + lock.slew_cycles(LEAD_UI, preset["slope_hz"], ACQUISITION_PAIR["K_P"], F_REF,
-                                               SLEW_MARGIN) + HOLD_CYCLES
+    # Bounded by the proportional path's walk from LEAD_UI at the acquisition pair, or by
+    # the gear shift to the lock pair where that comes later, and then the hold window.
+    walk = lock.slew_cycles(LEAD_UI, preset["slope_hz"], ACQUISITION_PAIR["K_P"], F_REF, SLEW_MARGIN)
+    cycles = FIRST_DECISION + max(walk, GEAR_CYCLES + RESET_EDGES + GEAR_MARGIN) + HOLD_CYCLES
     settle = settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio, cycles, sampler_delay,
                           whole)
     failed += settle["failed"]
@@ -458,6 +463,10 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
     trace = lock.read_trace(settle_folder / "loop_trace.txt")
     hold = lock.hold_checks(trace, ref_edges, used - HOLD_CYCLES, used, ratio, weight=HANDOVER["W_PRESET"])
     failed += [f"settling run: {reason}" for reason in hold["failed"]]
+    f_step = lock.largest_f_step(trace, ref_edges, used - HOLD_CYCLES, used)
+    if f_step > lock.pair_step(LOCK_PAIR["K_P"], LOCK_PAIR["K_I"]):
+        failed.append(f"settling run: F steps by {f_step:.3f} codes in the hold window, so the loop has not "
+                      f"geared down to the lock pair")
     if not whole and np.any(np.asarray(trace["band"]) != band):
         # the behavioural DCO holds the preset band's fine curve only
         failed.append("settling run: band moved")
@@ -484,6 +493,7 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
         "hold_count_errors": hold["count_errors"],
         "hold_w_min": hold["w_min"],
         "hold_lock_cycles": hold["lock_cycles"],
+        "hold_f_step_codes": round(f_step, 4),
         "first_update_edge": first_move,
         "replay_start_phase_ui": round(start_state["initial_phase_ui"], 4),
         f"{name}dj_pp_ps": round(figures["dj_pp_ps"], 3),
@@ -511,6 +521,8 @@ def replay_start(ratio, band, fine, gains, initial_phase_ui, dco_code, dco_perio
         "m": HANDOVER["M"],
         "threshold": HANDOVER["THRESHOLD"],
         "w_start": HANDOVER["W_PRESET"],
+        "k_p_lock": LOCK_PAIR["K_P"],
+        "k_i_lock": LOCK_PAIR["K_I"],
         "initial_phase_ui": initial_phase_ui,
         "dco_code": dco_code,
         "dco_frequency_hz": 1 / dco_period,
@@ -593,6 +605,9 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         failed.append(f"hold window starts at cycle {first}, before the logic's first update at {first_move}")
     hold = lock.hold_checks(trace, ref_edges, first, used, ratio, weight=HANDOVER["W_PRESET"])
     failed += hold["failed"]
+    f_step = lock.largest_f_step(trace, ref_edges, first, used)
+    if f_step > lock.pair_step(LOCK_PAIR["K_P"], LOCK_PAIR["K_I"]):
+        failed.append(f"F steps by {f_step:.3f} codes in the hold window, more than the lock pair gives")
     signs = lock.sign_errors(trace, ref_edges, first, used)
     if signs:
         failed.append("F moved against the sampler's decision")
@@ -644,6 +659,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         "locked_phase_pp_ps": round(lock.phase_pp_ps(phase, first, used, ratio, F_REF), 3),
         "locked_count_errors": hold["count_errors"],
         "locked_w_min": hold["w_min"],
+        "locked_f_step_codes": round(f_step, 4),
         "locked_sign_errors": signs,
         "locked_correction_ui": round(float("nan") if correction is None else correction, 5),
         "dj_pp_ps": round(figures["dj_pp_ps"], 3),

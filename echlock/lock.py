@@ -450,3 +450,30 @@ def phase_pp_ps(phase, first, stop, ratio, f_ref):
     if not (ratio > 0 and f_ref > 0):
         raise ValueError("ratio and f_ref must be positive")
     return float(np.ptp(phase[first:stop])) / (ratio * f_ref) * 1e12
+
+
+def largest_f_step(trace, ref_edges, first, stop):
+    """Largest change of F (fine codes) from one trace line to the next within reference cycles first to stop - 1.
+
+    In lock with w at 16, a change of the sampler's decision moves F by
+    (128 K_P + 64 K_I) / 2^14 codes at most, so the figure tells the gain pair in use.
+    """
+    ref = _edges(ref_edges, "ref_edges")
+    if not 0 <= first < stop - 1 < ref.size - 1:
+        raise ValueError(f"window {first} to {stop} outside the {ref.size} reference edges")
+    for name in ("time_ps", "f"):
+        if name not in trace or np.ndim(trace[name]) != 1 or len(trace[name]) != len(trace["time_ps"]):
+            raise ValueError(f"logic trace has no proper {name} column")
+    times = np.asarray(trace["time_ps"], dtype=float) * 1e-12
+    opens = np.searchsorted(times, ref[first:stop], side="left")
+    closes = np.searchsorted(times, ref[first + 1:stop + 1], side="left")
+    if np.any(closes - opens != 1):
+        cycle = first + int(np.argmax(closes - opens != 1))
+        raise ValueError(f"the logic trace holds {closes[cycle - first] - opens[cycle - first]} lines "
+                         f"in reference cycle {cycle}, needs 1")
+    return float(np.max(np.abs(np.diff(np.asarray(trace["f"], dtype=np.int64)[opens])))) / 2 ** 14
+
+
+def pair_step(k_p, k_i):
+    """Largest F step in lock at a gain pair, in fine codes."""
+    return (128 * k_p + 64 * k_i) / 2 ** 14

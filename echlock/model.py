@@ -674,7 +674,8 @@ def replay(parameters, start):
 
     The model starts from the run's presets and initial phase error, noiseless, with
     its period model offset so that the DCO runs at the frequency that the start-up
-    run measured at band and dco_code.
+    run measured at band and dco_code. k_p_lock and k_i_lock, the lock pair, take
+    GAIN_LOCK's reset where the start leaves them out.
     """
     check_parameters(parameters)
     try:
@@ -684,6 +685,7 @@ def replay(parameters, start):
             "enable": 1, "mode": 1, "band_override": band, "fine_override": int(round(fine * 256)),
             "k_p": int(start["k_p"]), "k_i": int(start["k_i"]), "m": int(start["m"]),
             "threshold": int(start["threshold"]), "w_start": int(start["w_start"]),
+            "k_p_lock": int(start.get("k_p_lock", K_P_LOCK)), "k_i_lock": int(start.get("k_i_lock", K_I_LOCK)),
         }
         initial = float(start["initial_phase_ui"])
         code, frequency = float(start["dco_code"]), float(start["dco_frequency_hz"])

@@ -885,7 +885,7 @@ def test_phase_pp_ps_known_window():
 
 # LOCK BENCH WITH ITS RUNS FAKED
 
-def fake_bench(monkeypatch, tmp_path, lock_step=-0.1, drift=0.0, settle_start=-0.3):
+def fake_bench(monkeypatch, tmp_path, lock_step=-0.1, drift=0.0, settle_start=-0.3, f_step=0.002):
     """The lock bench with ngspice replaced by a bang-bang phase walk; returns the start runs it asked for."""
     from benches import lock as bench
     from echlock import model
@@ -928,8 +928,10 @@ def fake_bench(monkeypatch, tmp_path, lock_step=-0.1, drift=0.0, settle_start=-0
         output = t_ref + (index + np.interp(index / ratio, np.arange(phase.size), phase)) * period
         early = (phase[:cycles + 1] < 0).astype(int)
         records[in_lock] = phase[bench.RESET_EDGES:]
+        # an integral part of 0.0005 codes a cycle and a proportional part of f_step
+        sign = np.where(early == 1, -1, 1)
         f = np.full(cycles + 1, fine) + drift * (np.arange(cycles + 1) >= 4)
-        f[4:] += 0.002 * np.cumsum(np.where(early[3:-1] == 1, -1, 1))
+        f[4:] += 0.0005 * np.cumsum(sign[3:-1]) + f_step * sign[3:-1]
         with open(folder / "loop_trace.txt", "w") as stream:
             for cycle in range(cycles + 1):
                 stream.write(f"{int(round(ref[cycle] * 1e12)) + 5} {int(round(f[cycle] * 2 ** 14))} 16 "
@@ -976,9 +978,20 @@ def test_bench_fails_when_mean_f_moves(monkeypatch, tmp_path, capsys):
     assert "mean F over the hold window moved +0.1" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("f_step, locked", [(0.25, 1), (0.6, 0)])
+def test_bench_fails_at_the_acquisition_pair(monkeypatch, tmp_path, capsys, f_step, locked):
+    # a decision flip moves F by 0.508 codes at the lock pair and 1.56 at the acquisition pair
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, f_step=f_step / 2)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
+    assert figures["locked"] == locked
+    assert figures["hold_f_step_codes"] == pytest.approx(f_step + 0.0005, abs=1e-4)
+    if not locked:
+        assert "has not geared down to the lock pair" in capsys.readouterr().err
+
+
 def test_bench_without_settling_prints_unlocked(monkeypatch, tmp_path, capsys):
-    # a walk of 0.015 UI a cycle from 2 UI never settles within the run
-    bench, parameters, replay, starts = fake_bench(monkeypatch, tmp_path, settle_start=-2.0)
+    # a walk of 0.015 UI a cycle from 3 UI never settles within the run
+    bench, parameters, replay, starts = fake_bench(monkeypatch, tmp_path, settle_start=-3.0)
     figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
     captured = capsys.readouterr()
     assert figures["locked"] == 0 and "locked = 0" in captured.out
@@ -1034,3 +1047,35 @@ def test_plot_of_a_faked_run(monkeypatch, tmp_path):
     done = subprocess.run([sys.executable, str(script), str(tmp_path / "run"), "--output", str(tmp_path / "bad.png")],
                           capture_output=True, text=True)
     assert done.returncode != 0 and not (tmp_path / "bad.png").exists()
+
+
+def test_largest_f_step_known_pairs(tmp_path):
+    from echlock.lock import largest_f_step, pair_step
+
+    assert pair_step(64, 2) == pytest.approx(0.5078125)
+    assert pair_step(192, 16) == pytest.approx(1.5625)
+    flips = 25.0 + np.where(np.arange(40) % 3 == 0, pair_step(64, 2), 0.0)
+    trace, ref = f_trace(tmp_path / "trace.txt", flips)
+    assert largest_f_step(trace, ref, 0, 40) == pytest.approx(pair_step(64, 2), abs=1e-4)
+    assert largest_f_step(trace, ref, 1, 3) == 0.0
+    with pytest.raises(ValueError):
+        largest_f_step(trace, ref, 0, 41)
+    with pytest.raises(ValueError):
+        largest_f_step({"time_ps": trace["time_ps"]}, ref, 0, 10)
+
+
+def test_replay_at_the_lock_pair_gears_down_on_time():
+    from echlock import model
+    from echlock.plant import typed_in_parameters
+
+    parameters = typed_in_parameters()
+    band = model.nearest_band(parameters, 18)
+    placed = model.centred(parameters, band, 20.3, 18)
+    start = {"ratio": 18, "band": band, "fine": 20.3, "k_p": 192, "k_i": 16, "m": 8, "threshold": 6,
+             "w_start": 16, "initial_phase_ui": -0.3, "dco_code": 20,
+             "dco_frequency_hz": 1 / model.dco_period(placed, band, 20), "cycles": 200}
+    geared = np.diff(model.replay(placed, start))
+    held = np.diff(model.replay(placed, dict(start, k_p_lock=192, k_i_lock=16)))
+    # the same run until the lock pair comes in, 128 updates after the start
+    assert np.array_equal(geared[:120], held[:120])
+    assert np.max(np.abs(geared[150:])) < np.max(np.abs(held[150:]))
