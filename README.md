@@ -102,10 +102,10 @@ The band and fine presets come from the block fit: of the bands that reach the t
 
 | gain pair | K_P | K_I | used in |
 |---|---|---|---|
-| acquisition | 192 | 16 | settling run |
-| lock | 64 | 2 | run in lock, loaded as the run's presets |
+| acquisition | 192 | 16 | settling run, until the logic gears down |
+| lock (GAIN_LOCK) | 64 | 2 | settling run after the gear shift, and the run in lock, which loads it as both pairs' presets |
 
-The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. The run's length is a count, 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope, plus the 32-cycle hold window, so that it scales with the ratio (about 108 cycles at N = 18 and 200 at N = 12). The logic top does not yet gear down to the lock pair by itself, so the settling run stays at the acquisition pair.
+The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. The logic gears down to the lock pair 64 cycles after lock rises, which is 128 updates after the start when nothing slips. The run's length is a count: 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope, or the gear shift and 10 cycles where that comes later, plus the 32-cycle hold window (about 173 cycles at N = 18 and 202 at N = 12). In the hold window F may step by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair (0.508 codes), the most that a change of decision gives there, so a loop still at the acquisition pair (1.56 codes) fails.
 
 The run in lock is the whole loop on transistors at the lock pair. A start-up run at the settling run's lock code (the preset's own run where it held that code) measures the transistor DCO there, and F starts at that code moved by the local fine slope to the target, so that the delta-sigma's mean lands on the target. The reference starts 0.1 UI later than the settling run's lock state, relative to the sampling instant, so the run gives the step response first and then the 32-cycle hold window. Its length is the model's settling from the same state plus three cycles and the window. The bench prints:
 
