@@ -20,9 +20,10 @@ RATIO = 18              # ECHLOCK_RATIO picks another ratio for a run outside CI
 RATIOS = range(12, 19)
 HOLD_CYCLES = 32
 LEAD_UI = 0.30          # initial phase error of the settling run, DCO ahead of the reference
-STEP_UI = 0.10          # phase step of the run in lock, DCO ahead of the lock state
+STEP_UI = 0.10          # reference phase step in the run in lock, after the hold window
+LOCK_WINDOW_START = 5   # first cycle of the run in lock's hold window, after the logic's first update
 SLEW_MARGIN = 1.5       # settling run's length over the proportional path's walk from LEAD_UI
-SETTLE_MARGIN = 3       # cycles between the model's settling and the hold window of the run in lock
+SETTLE_MARGIN = 3       # cycles past the model's settling that a run goes on
 LOCKED_LONGEST = 160    # reference cycles of the run in lock at most
 REF_EDGE = 20e-12       # reference source's rise and fall
 RESET_EDGES = 2         # reference edges that release the logic's synchronised reset
@@ -235,7 +236,25 @@ def compile_logic(folder, band, fine, ratio=RATIO, gains=ACQUISITION_PAIR):
     return parameters
 
 
-def loop_deck(header, netlist, t_ref, t_stop, vdd, step=MAX_STEP, analog=TRANSISTORS):
+def reference_source(t_ref, t_stop, reference_step=None):
+    """The reference's pulse, or with reference_step = (edge, seconds) a PWL whose rising edges from edge on come later."""
+    if reference_step is None:
+        return f"pulse(0 {{vdd}} {t_ref:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {0.5 / F_REF - REF_EDGE:.6e} {1 / F_REF:.6e})"
+    edge, delay = reference_step
+    if not (isinstance(edge, (int, np.integer)) and edge > 0 and 0 < delay < 0.25 / F_REF):
+        raise RunFailed(f"reference step {reference_step!r} is not usable")
+    points = ["0 0"]
+    for k in range(int(np.ceil((t_stop - t_ref) * F_REF)) + 1):
+        rise = t_ref + k / F_REF + (delay if k >= edge else 0.0)
+        # the low phase before the step absorbs the delay, so the high phase keeps its width
+        for time, level in ((rise, "0"), (rise + REF_EDGE, "{vdd}"), (rise + 0.5 / F_REF, "{vdd}"),
+                            (rise + 0.5 / F_REF + REF_EDGE, "0")):
+            points.append(f"{time:.6e} {level}")
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def loop_deck(header, netlist, t_ref, t_stop, vdd, step=MAX_STEP, analog=TRANSISTORS, reference_step=None):
     logic_out = [f"w{k}" for k in reversed(range(5))] + [f"band{k}" for k in reversed(range(7))]
     logic_out += [f"fine{k}" for k in reversed(range(63))] + ["lock", "en_logic"]
     values = {
@@ -243,10 +262,7 @@ def loop_deck(header, netlist, t_ref, t_stop, vdd, step=MAX_STEP, analog=TRANSIS
         "NETLIST": netlist,
         "ANALOG_FILE": analog[0],
         "ANALOG": analog[1],
-        "REF_DELAY": f"{t_ref:.6e}",
-        "REF_EDGE": f"{REF_EDGE:.3e}",
-        "REF_HIGH": f"{0.5 / F_REF - REF_EDGE:.6e}",
-        "REF_PERIOD": f"{1 / F_REF:.6e}",
+        "REFERENCE": reference_source(t_ref, t_stop, reference_step),
         "THRESHOLD": f"{vdd / 2:.4f}",
         "VDD": vdd,
         "MID": vdd / 2,
@@ -272,13 +288,13 @@ def reference_delay(last_edge, period, sampler_delay, lead):
 
 
 def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, step=MAX_STEP, analog=TRANSISTORS,
-                ratio=RATIO, gains=ACQUISITION_PAIR):
+                ratio=RATIO, gains=ACQUISITION_PAIR, reference_step=None):
     """One locking run: output and reference rising edges, the sampler's decision at each reference edge, CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, band, fine, ratio, gains)
     t_stop = t_ref + (cycles + 0.75) / F_REF
-    seconds = ngspice(folder, loop_deck(header, netlist, t_ref, t_stop, vdd, step, analog))
+    seconds = ngspice(folder, loop_deck(header, netlist, t_ref, t_stop, vdd, step, analog, reference_step))
 
     table = finished(waves.read_table(folder / "waves.txt"), t_stop)
     out_edges = edges(table, "v(clk_out)", vdd)
@@ -353,10 +369,10 @@ def run(folder, header, netlist, vdd, parameters, replay, ratio=RATIO, whole=Fal
 
     The settling run has a behavioural DCO and counter, fitted to the block bench and the
     start-up runs at this corner, beside the transistor sampler and output buffer. The run
-    in lock is the whole loop on transistors at the lock pair's gains, from F matched to the
-    transistor DCO and STEP_UI off the settling run's lock state, so that it gives the step
-    response and then the hold window. With whole=True the settling run is the whole loop
-    on transistors and no run in lock is made.
+    in lock is the whole loop on transistors at the lock pair's gains, from the settling
+    run's lock state with F matched to the transistor DCO. It gives the hold window and then
+    the response to a reference step of STEP_UI. With whole=True the settling run is the
+    whole loop on transistors and no run in lock is made.
 
     replay(parameters, start) is echlock.model.replay. Prints every figure as
     "name = value" and comments as "# ..." lines, and returns the figures. A run that
@@ -511,8 +527,8 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
             "lead_lock": lead_lock}
 
 
-def replay_start(ratio, band, fine, gains, initial_phase_ui, dco_code, dco_period, cycles):
-    return {
+def replay_start(ratio, band, fine, gains, initial_phase_ui, dco_code, dco_period, cycles, step=None):
+    start = {
         "ratio": ratio,
         "band": band,
         "fine": fine,
@@ -528,6 +544,9 @@ def replay_start(ratio, band, fine, gains, initial_phase_ui, dco_code, dco_perio
         "dco_frequency_hz": 1 / dco_period,
         "cycles": int(cycles),
     }
+    if step is not None:
+        start.update(step_edge=int(step[0]), step_ui=float(step[1]))
+    return start
 
 
 def match_lock_code(start, preset, fine_lock, ratio):
@@ -570,35 +589,47 @@ def match_lock_code(start, preset, fine_lock, ratio):
 
 
 def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle, start, ratio, sampler_delay):
-    """The whole loop on transistors at the lock pair, STEP_UI off the lock state, with F matched to the DCO."""
+    """The whole loop on transistors at the lock pair from the lock state with F matched to the DCO.
+
+    The hold window comes first, and then the reference steps STEP_UI later for the
+    step response. A step at the start would leave the integral path off by about
+    K_I times the response's length, which takes longer to unwind at the lock pair than
+    the response itself, so the window after it would hold that tail and not the limit
+    cycle.
+    """
     band = preset["band"]
     seconds_before = start.seconds
     fine, code, period, edge = match_lock_code(start, preset, settle["fine_lock"], ratio)
     waiting = preset["periods"][int(fine)] + period - preset["periods"][code]
     last_edge = edge * waiting / period
-    lead = settle["lead_lock"] + STEP_UI
+    lead = settle["lead_lock"]
     t_lock = reference_delay(last_edge, waiting, sampler_delay, lead)
 
     # LENGTH
-    # The model's step response from the same state sets where the hold window may begin.
-    planned = replay(parameters, replay_start(ratio, band, fine, LOCK_PAIR, -STEP_UI, code, period, 256))
-    model_settle = lock.settled_after(planned, HOLD_CYCLES)
-    cycles = RESET_EDGES + model_settle + SETTLE_MARGIN + HOLD_CYCLES + 1
+    # The model's response to the same step sets where the run ends.
+    step_edge = LOCK_WINDOW_START + HOLD_CYCLES + 1
+    shift = step_edge - RESET_EDGES
+    planned = replay(parameters, replay_start(ratio, band, fine, LOCK_PAIR, 0.0, code, period, shift + 256,
+                                              step=(shift, STEP_UI)))
+    model_response = lock.settled_after(planned[shift:], HOLD_CYCLES)
+    cycles = step_edge + model_response + SETTLE_MARGIN + 1
     if cycles > LOCKED_LONGEST:
-        raise RunFailed(f"the model settles the run in lock in {model_settle} cycles, past the "
-                        f"{LOCKED_LONGEST}-cycle run")
+        raise RunFailed(f"the model settles the step in {model_response} cycles, past the {LOCKED_LONGEST}-cycle run")
 
     locked_folder = folder / "locked"
     out_edges, ref_edges, early, seconds = locking_run(locked_folder, header, netlist, vdd, band, fine, t_lock,
-                                                       cycles, ratio=ratio, gains=LOCK_PAIR)
-    figures = lock.lock_figures(out_edges, ref_edges, early, ratio, hold_cycles=HOLD_CYCLES)
-    phase = np.array(figures["phase"])
-    write_phase(locked_folder / "phase.txt", phase)
+                                                       cycles, ratio=ratio, gains=LOCK_PAIR,
+                                                       reference_step=(step_edge, STEP_UI / (ratio * F_REF)))
+    if ref_edges.size <= step_edge + 2:
+        raise RunFailed(f"the run in lock holds {ref_edges.size} reference edges, the step comes at {step_edge}")
+
+    # HOLD WINDOW
+    # Lock figures before the step only, because the step would bias the mean reference period.
+    figures = lock.lock_figures(out_edges, ref_edges[:step_edge], early[:step_edge], ratio, hold_cycles=HOLD_CYCLES)
     failed = list(figures["failed"])
     used = figures["cycles"]
     first = used - HOLD_CYCLES
-
-    # HOLD WINDOW
+    phase = np.array(figures["phase"])
     trace = lock.read_trace(locked_folder / "loop_trace.txt")
     first_move = lock.first_update(trace, ref_edges)
     if first < first_move:
@@ -617,29 +648,34 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     f_drift = lock.mean_f(trace, ref_edges, first, used) - fine
     if abs(f_drift) > F_DRIFT_LIMIT:
         failed.append(f"mean F over the hold window moved {f_drift:+.3f} codes from the start")
-    step = float(phase[FIRST_DECISION] - figures["phase_lock_ui"])
+
+    # STEP RESPONSE
+    whole = lock.lock_figures(out_edges, ref_edges, early, ratio, hold_cycles=HOLD_CYCLES)
+    trajectory = np.array(whole["phase"])
+    write_phase(locked_folder / "phase.txt", trajectory)
+    end = whole["cycles"]
+    lock_point = float(np.mean(trajectory[first:used]))
+    step = float(trajectory[step_edge] - lock_point)
     if not 0.5 * STEP_UI <= -step <= 1.5 * STEP_UI:
-        failed.append(f"the step at the first decision is {step:+.4f} UI, not {-STEP_UI} UI")
-    if "settle" in figures["failed"]:
-        failed.append(f"still outside 0.05 UI at cycle {figures['settle_cycles']} of {used}, "
-                      f"with {HOLD_CYCLES} to hold")
+        failed.append(f"the phase moved {step:+.4f} UI at the step, not {-STEP_UI} UI")
+    back = float(np.mean(trajectory[end - SETTLE_MARGIN:end]) - lock_point)
+    if abs(back) > 0.5 * STEP_UI:
+        failed.append(f"the phase was still {back:+.4f} UI from the lock point at the end of the step response")
 
     # REPLAY AND THE MODEL'S JITTER
-    # The replay runs on for MODEL_DJ_CYCLES past the run, noiseless, for the model's
-    # deterministic jitter over the long window at the same code and gains.
     model_start = time.process_time()
-    measured = phase[RESET_EDGES:used]
-    start_state = replay_start(ratio, band, fine, LOCK_PAIR, float(measured[0] - figures["phase_lock_ui"]), code,
-                               period, measured.size + MODEL_DJ_CYCLES)
+    measured = trajectory[RESET_EDGES:end]
+    start_state = replay_start(ratio, band, fine, LOCK_PAIR, float(measured[0] - lock_point), code, period,
+                               measured.size, step=(shift, STEP_UI))
     replayed = np.asarray(replay(parameters, start_state), dtype=float)
-    write_phase(locked_folder / "replay.txt", replayed[:measured.size], first=RESET_EDGES)
-    window = (first - RESET_EDGES, used - RESET_EDGES)
-    model_window = lock.phase_pp_ps(replayed, *window, ratio, F_REF)
-    model_long = lock.phase_pp_ps(replayed, measured.size, replayed.size, ratio, F_REF)
-    step_error = None
-    if "settle" not in figures["failed"]:
-        step_error = lock.step_error_pct(measured, replayed[:measured.size],
-                                         max(figures["settle_cycles"] - RESET_EDGES, 1), HOLD_CYCLES)
+    write_phase(locked_folder / "replay.txt", replayed, first=RESET_EDGES)
+    step_error = lock.step_response_error_pct(measured, replayed, slice(first - RESET_EDGES, used - RESET_EDGES),
+                                              slice(shift, measured.size), STEP_UI)
+    # without the step, on past the window for the model's long figure
+    held = np.asarray(replay(parameters, dict(start_state, cycles=used - RESET_EDGES + MODEL_DJ_CYCLES, step_ui=0.0)),
+                      dtype=float)
+    model_window = lock.phase_pp_ps(held, first - RESET_EDGES, used - RESET_EDGES, ratio, F_REF)
+    model_long = lock.phase_pp_ps(held, used - RESET_EDGES, held.size, ratio, F_REF)
     model_seconds = time.process_time() - model_start
 
     printed = {
@@ -651,10 +687,14 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         "locked_fine_settle_run": round(settle["fine_lock"], 3),
         "locked_f_drift_codes": round(f_drift, 4),
         "locked_lead_ui": round(lead, 4),
+        "locked_initial_phase_ui": round(float(trajectory[0] - lock_point), 4),
+        "locked_window_first": first,
+        "locked_window_last": used - 1,
+        "locked_step_edge": step_edge,
         "locked_step_ui": round(step, 4),
-        "locked_cycles": used,
-        "locked_settle_cycles": figures["settle_cycles"],
-        "locked_model_settle_cycles": model_settle + RESET_EDGES,
+        "locked_step_end_ui": round(back, 4),
+        "locked_cycles": end,
+        "locked_model_response_cycles": model_response,
         "locked_phase_pp_ui": round(float(np.ptp(phase[first:used])), 4),
         "locked_phase_pp_ps": round(lock.phase_pp_ps(phase, first, used, ratio, F_REF), 3),
         "locked_count_errors": hold["count_errors"],
@@ -666,12 +706,11 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         "ref_spur_dbc": round(figures["ref_spur_dbc"], 2),
         "dj_model_window_ps": round(model_window, 3),
         "dj_model_4096_ps": round(model_long, 3),
+        "step_error_pct": round(step_error, 2),
         "locked_cpu_s_per_cycle": round(seconds / cycles, 2),
         "lock_start_cpu_s": round(start.seconds - seconds_before, 1),
         "model_cpu_s": round(model_seconds, 1),
     }
-    if step_error is not None:
-        printed["step_error_pct"] = round(step_error, 2)
     return {"failed": failed, "printed": printed, "seconds": seconds}
 
 

@@ -12,7 +12,7 @@ ren en_src en {100*rscale}
 vreset rst_src 0 pwl(0 0 200p 0 220p {vdd})
 
 * REFERENCE
-vref ref_src 0 pulse(0 {vdd} @REF_DELAY@ @REF_EDGE@ @REF_EDGE@ @REF_HIGH@ @REF_PERIOD@)
+vref ref_src 0 @REFERENCE@
 rref ref_src ref {100*rscale}
 
 * ANALOG

@@ -477,3 +477,27 @@ def largest_f_step(trace, ref_edges, first, stop):
 def pair_step(k_p, k_i):
     """Largest F step in lock at a gain pair, in fine codes."""
     return (128 * k_p + 64 * k_i) / 2 ** 14
+
+
+def step_response_error_pct(measured, replayed, hold, response, step_ui):
+    """Largest difference of two phase trajectories over a step response, in percent of the step.
+
+    measured and replayed hold the output phase (UI) at the same reference edges. Each
+    is taken from its own mean over the edges of hold (a slice before the step), and
+    the difference is searched over the edges of response.
+    """
+    measured = _trajectory(measured, "measured")
+    replayed = _trajectory(replayed, "replayed")
+    if replayed.size < measured.size:
+        raise ValueError(f"the replay holds {replayed.size} edges, the run {measured.size}")
+    for name, window in (("hold", hold), ("response", response)):
+        if not isinstance(window, slice) or window.step not in (None, 1):
+            raise ValueError(f"{name} must be a slice of edges")
+        start, stop, _ = window.indices(measured.size)
+        if stop - start < 1 or window.stop is None or window.stop > measured.size or window.start is None:
+            raise ValueError(f"{name} {window} does not fit {measured.size} edges")
+    if not (isinstance(step_ui, (int, float)) and math.isfinite(step_ui) and step_ui != 0):
+        raise ValueError(f"step_ui must be a non-zero number, not {step_ui!r}")
+    measured = measured - np.mean(measured[hold])
+    replayed = replayed[:measured.size] - np.mean(replayed[hold])
+    return float(100 * np.max(np.abs(measured[response] - replayed[response])) / abs(step_ui))

@@ -675,7 +675,8 @@ def replay(parameters, start):
     The model starts from the run's presets and initial phase error, noiseless, with
     its period model offset so that the DCO runs at the frequency that the start-up
     run measured at band and dco_code. k_p_lock and k_i_lock, the lock pair, take
-    GAIN_LOCK's reset where the start leaves them out.
+    GAIN_LOCK's reset where the start leaves them out. With step_edge and step_ui the
+    reference moves step_ui later (the DCO ahead) from element step_edge on.
     """
     check_parameters(parameters)
     try:
@@ -689,6 +690,7 @@ def replay(parameters, start):
         }
         initial = float(start["initial_phase_ui"])
         code, frequency = float(start["dco_code"]), float(start["dco_frequency_hz"])
+        step_edge, step_ui = int(start.get("step_edge", 0)), float(start.get("step_ui", 0.0))
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"replay start is not usable: {error}") from None
     if any(isinstance(start[key], (str, bool)) for key in start):
@@ -697,15 +699,18 @@ def replay(parameters, start):
         raise ValueError(f"replay start out of range: {start}")
     if not (math.isfinite(initial) and abs(initial) < 0.5 and frequency > 0):
         raise ValueError(f"replay start out of range: {start}")
+    if step_ui and not (math.isfinite(step_ui) and abs(step_ui) < 0.5 and 0 < step_edge < cycles):
+        raise ValueError(f"replay step out of range: {start}")
 
     placed = dict(parameters)
     placed["dco"] = dict(parameters["dco"])
     placed["dco"]["period_s"] = parameters["dco"]["period_s"] + 1 / frequency - dco_period(parameters, band, code)
     loop = Loop(placed, ratio, noise=False, lag=initial, enable_wait=0, **registers)
     lag = []
-    for _ in range(cycles):
+    for n in range(cycles):
         lag.append(loop.lag())
-        loop.step()
+        # a jump in this step shows at the next element
+        loop.step(jump_ui=step_ui if step_ui and n == step_edge - 1 else 0.0)
     return lag
 
 

@@ -702,7 +702,7 @@ def test_deck_fill_rejects_a_name_left_over_or_unused(tmp_path):
 
     template = tmp_path / "lock.sp"
     template.write_text(bench.DECK.read_text().replace("@STOP@", "@STOP@ @EXTRA@"))
-    values = {name: "1" for name in ("HEADER", "NETLIST", "ANALOG_FILE", "ANALOG", "REF_DELAY", "REF_EDGE", "REF_HIGH", "REF_PERIOD",
+    values = {name: "1" for name in ("HEADER", "NETLIST", "ANALOG_FILE", "ANALOG", "REFERENCE",
                                      "THRESHOLD", "VDD", "MID", "LOGIC_OUT", "LOGIC_OUT_DIGITAL", "STEP", "STOP")}
     blocks.fill(bench.DECK, values)
     with pytest.raises(ValueError):
@@ -885,7 +885,7 @@ def test_phase_pp_ps_known_window():
 
 # LOCK BENCH WITH ITS RUNS FAKED
 
-def fake_bench(monkeypatch, tmp_path, lock_step=-0.1, drift=0.0, settle_start=-0.3, f_step=0.002):
+def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0.3, f_step=0.002):
     """The lock bench with ngspice replaced by a bang-bang phase walk; returns the start runs it asked for."""
     from benches import lock as bench
     from echlock import model
@@ -910,22 +910,27 @@ def fake_bench(monkeypatch, tmp_path, lock_step=-0.1, drift=0.0, settle_start=-0
                 self.seconds += 30.0
             return 2.9e-9, true_period(band, int(fine))
 
-    def walk(first, cycles, slew):
+    def walk(first, cycles, slew, step_edge=0, step=0.0):
+        # phase at the reference edges, the reference moving step UI later from step_edge on
         phase = [first, first]
-        for _ in range(cycles):
-            phase.append(phase[-1] + (slew if phase[-2] < 0 else -slew))
+        for edge in range(2, cycles + 1):
+            phase.append(phase[-1] + (slew if phase[-2] < 0 else -slew) - (step if edge == step_edge else 0.0))
         return np.array(phase[:cycles + 1])
 
     def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, analog=bench.TRANSISTORS,
-                    ratio=bench.RATIO, gains=bench.ACQUISITION_PAIR):
+                    ratio=bench.RATIO, gains=bench.ACQUISITION_PAIR, reference_step=None):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         in_lock = gains == bench.LOCK_PAIR
-        phase = walk(lock_step if in_lock else settle_start, cycles + 1, 0.006 if in_lock else 0.015)
+        step_edge, delay = reference_step or (cycles + 2, 0.0)
         period = 1 / (ratio * F_REF)
-        ref = t_ref + np.arange(cycles + 1) / F_REF
+        phase = walk(lock_start if in_lock else settle_start, cycles + 1, 0.006 if in_lock else 0.015,
+                     step_edge, delay / period)
+        ref = t_ref + np.arange(cycles + 1) / F_REF + delay * (np.arange(cycles + 1) >= step_edge)
+        # the output against the reference before its step
         index = np.arange(-ratio, (cycles + 1) * ratio)
-        output = t_ref + (index + np.interp(index / ratio, np.arange(phase.size), phase)) * period
+        moved = phase + delay / period * (np.arange(phase.size) >= step_edge)
+        output = t_ref + (index + np.interp(index / ratio, np.arange(phase.size), moved)) * period
         early = (phase[:cycles + 1] < 0).astype(int)
         records[in_lock] = phase[bench.RESET_EDGES:]
         # an integral part of 0.0005 codes a cycle and a proportional part of f_step
@@ -942,8 +947,9 @@ def fake_bench(monkeypatch, tmp_path, lock_step=-0.1, drift=0.0, settle_start=-0
         # the run's own trajectory where there is one, so that the model agrees exactly
         assert placed is parameters
         in_lock = {"K_P": start["k_p"], "K_I": start["k_i"]} == bench.LOCK_PAIR
-        phase = walk(start["initial_phase_ui"], start["cycles"] - 1, 0.006 if in_lock else 0.015)
-        if in_lock in records:
+        phase = walk(start["initial_phase_ui"], start["cycles"] - 1, 0.006 if in_lock else 0.015,
+                     start.get("step_edge", 0), start.get("step_ui", 0.0))
+        if in_lock in records and start.get("step_ui"):
             recorded = records.pop(in_lock)[:start["cycles"]]
             phase[:recorded.size] = recorded - recorded[-1] + phase[recorded.size - 1]
         return phase
@@ -964,9 +970,10 @@ def test_bench_runs_in_lock_at_the_lock_pair(monkeypatch, tmp_path, capsys):
     assert (figures["preset_band"], figures["locked_start_code"]) in starts
     assert len(starts) == len(set(starts)) == figures["start_runs"] <= 3
     assert figures["locked_step_ui"] == pytest.approx(-0.1, abs=0.02)
-    assert figures["step_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["step_error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert (figures["locked_window_first"], figures["locked_window_last"], figures["locked_step_edge"]) == (5, 36, 38)
     assert figures["locked_f_drift_codes"] == pytest.approx(0.0, abs=0.05)
-    assert figures["locked_cycles"] >= 32 + figures["locked_settle_cycles"]
+    assert figures["locked_cycles"] >= 38 + figures["locked_model_response_cycles"]
     assert figures["lock_cpu_s"] == pytest.approx(90 + 30 * len(starts) + figures["settle_cpu_s"] + figures["locked_cpu_s"])
     assert figures["dj_model_window_ps"] > 0 and figures["dj_model_4096_ps"] > 0
 
@@ -1079,3 +1086,74 @@ def test_replay_at_the_lock_pair_gears_down_on_time():
     # the same run until the lock pair comes in, 128 updates after the start
     assert np.array_equal(geared[:120], held[:120])
     assert np.max(np.abs(geared[150:])) < np.max(np.abs(held[150:]))
+
+
+def test_step_response_error_known_answer():
+    from echlock.lock import step_response_error_pct
+
+    hold = slice(0, 32)
+    response = slice(40, 60)
+    base = 0.01 * (np.arange(60) % 2)
+    measured = base + np.where(np.arange(60) >= 40, -0.1 * 0.8 ** (np.arange(60) - 40), 0.0)
+    assert step_response_error_pct(measured, measured + 0.3, hold, response, 0.1) == pytest.approx(0.0, abs=1e-9)
+    # a replay that recovers half as fast differs most one edge after the step
+    slower = base + np.where(np.arange(60) >= 40, -0.1 * 0.9 ** (np.arange(60) - 40), 0.0)
+    expected = 100 * np.max(np.abs(0.8 ** np.arange(20) - 0.9 ** np.arange(20)))
+    assert step_response_error_pct(measured, slower, hold, response, 0.1) == pytest.approx(expected)
+    assert step_response_error_pct(slower, measured, hold, response, -0.1) == pytest.approx(expected)
+    # a difference before the step is not searched
+    early = measured.copy()
+    early[35] += 0.05
+    assert step_response_error_pct(measured, early, slice(0, 32), response, 0.1) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (np.zeros(60), np.zeros(59), slice(0, 32), slice(40, 60), 0.1),
+    (np.zeros(60), np.zeros(60), slice(0, 32), slice(40, 61), 0.1),
+    (np.zeros(60), np.zeros(60), slice(0, 32), slice(40, None), 0.1),
+    (np.zeros(60), np.zeros(60), (0, 32), slice(40, 60), 0.1),
+    (np.zeros(60), np.zeros(60), slice(0, 32), slice(40, 60), 0.0),
+    (np.full(60, np.nan), np.zeros(60), slice(0, 32), slice(40, 60), 0.1),
+])
+def test_step_response_error_bad_input(arguments):
+    from echlock.lock import step_response_error_pct
+
+    with pytest.raises(ValueError):
+        step_response_error_pct(*arguments)
+
+
+def test_reference_source_steps_later():
+    from benches import lock as bench
+
+    t_ref, shift = 3.2e-9, 0.1 / (18 * F_REF)
+    assert bench.reference_source(t_ref, 40e-9).startswith("pulse(0 {vdd} 3.200000e-09 2.000e-11")
+    text = bench.reference_source(t_ref, 40e-9, (5, shift))
+    values = np.array([float(word) for word in text[4:-1].replace("+", " ").replace("{vdd}", "1").split()])
+    times, levels = values[0::2], values[1::2]
+    assert np.all(np.diff(times) > 0)
+    rises = times[1:][(levels[1:] == 1) & (levels[:-1] == 0)] - 20e-12
+    assert rises[:5] == pytest.approx(t_ref + np.arange(5) / F_REF)
+    assert rises[5:] == pytest.approx(t_ref + np.arange(5, rises.size) / F_REF + shift)
+    for step in ((0, shift), (5, 0.0), (5, 1.1e-9)):
+        with pytest.raises(bench.RunFailed):
+            bench.reference_source(t_ref, 40e-9, step)
+
+
+def test_replay_takes_the_reference_step():
+    from echlock import model
+    from echlock.plant import typed_in_parameters
+
+    parameters = typed_in_parameters()
+    band = model.nearest_band(parameters, 18)
+    placed = model.centred(parameters, band, 20.3, 18)
+    start = {"ratio": 18, "band": band, "fine": 20.3, "k_p": 64, "k_i": 2, "m": 8, "threshold": 6,
+             "w_start": 16, "initial_phase_ui": 0.0, "dco_code": 20,
+             "dco_frequency_hz": 1 / model.dco_period(placed, band, 20), "cycles": 60}
+    held = np.array(model.replay(placed, start))
+    stepped = np.array(model.replay(placed, dict(start, step_edge=30, step_ui=0.1)))
+    assert np.array_equal(held[:30], stepped[:30])
+    assert stepped[30] - held[30] == pytest.approx(-0.1, abs=1e-9)
+    # the loop pulls the phase back towards the lock point
+    assert abs(stepped[-1] - held[-1]) < 0.05
+    with pytest.raises(ValueError):
+        model.replay(placed, dict(start, step_edge=60, step_ui=0.1))
