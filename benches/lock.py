@@ -249,7 +249,7 @@ def reference_source(t_ref, t_stop, reference_step=None):
         # the low phase before the step absorbs the delay, so the high phase keeps its width
         for time, level in ((rise, "0"), (rise + REF_EDGE, "{vdd}"), (rise + 0.5 / F_REF, "{vdd}"),
                             (rise + 0.5 / F_REF + REF_EDGE, "0")):
-            points.append(f"{time:.6e} {level}")
+            points.append(f"{time:.9e} {level}")
     lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
     return "pwl(" + "\n+ ".join(lines) + ")"
 
