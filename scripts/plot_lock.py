@@ -9,7 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-HOLD = 32
+sys.path.insert(0, str(ROOT))
+
+from benches.lock import HOLD_CYCLES as HOLD, LOCK_WINDOW_START  # noqa: E402
 
 
 def record(path, columns=2, shortest=HOLD + 2):
@@ -50,14 +52,20 @@ def main():
     top.set_title(f"Lock at tt, N = {args.ratio}, logic co-simulated", fontsize=9)
 
     if not whole:
+        # the run in lock holds its window first, then takes the reference step
         held = record(run / "locked" / "phase.txt")
         held_replay = record(run / "locked" / "replay.txt")
+        window = (LOCK_WINDOW_START, LOCK_WINDOW_START + HOLD)
+
+        def error(values):
+            inside = (values[:, 0] >= window[0]) & (values[:, 0] < window[1])
+            return values[:, 1] - np.mean(values[inside, 1])
+
         middle = axes[1]
-        middle.plot(held[:, 0], held[:, 1] - np.mean(held[-HOLD:, 1]), marker=".", markersize=3, linewidth=0.8,
+        middle.plot(held[:, 0], error(held), marker=".", markersize=3, linewidth=0.8,
                     label="run in lock, transistors, lock pair")
-        middle.plot(held_replay[:, 0], held_replay[:, 1] - np.mean(held_replay[-HOLD:, 1]), linewidth=0.8,
-                    label="model replay")
-        middle.axvspan(held[-HOLD, 0], held[-1, 0], color="0.9", label="hold window")
+        middle.plot(held_replay[:, 0], error(held_replay), linewidth=0.8, label="model replay")
+        middle.axvspan(window[0], window[1] - 1, color="0.9", label="hold window")
         middle.set_ylabel("phase error (UI)")
 
     bottom = axes[-1]
