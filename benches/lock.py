@@ -32,7 +32,7 @@ START_RUNS = 3          # transistor start-up runs, presets and lock code togeth
 PRESET_RUNS = 2
 CODE_TOLERANCE = 2.0    # fine codes between a start run's code and the preset it gives
 LAST_CODE_TOLERANCE = 8.0
-MATCH_REACH = 1.0       # codes past the measured one that the local fine slope may carry F
+MATCH_REACH = 1.0       # codes past the two measured ones that their slope may carry F
 F_DRIFT_LIMIT = 0.1     # fine codes that the hold window's mean F may move from the start
 MODEL_DJ_CYCLES = 4096
 START_STOP = 3.0e-9     # start-up run, reference held low
@@ -550,42 +550,36 @@ def replay_start(ratio, band, fine, gains, initial_phase_ui, dco_code, dco_perio
 
 
 def match_lock_code(start, preset, fine_lock, ratio):
-    """F matched to the transistor DCO near fine_lock, from start-up runs at the lock code.
+    """F matched to the transistor DCO near fine_lock, from start-up runs at the lock code and the next.
 
-    A start-up run at the integer code measures the transistor frequency there, and F
-    moves from it by the local slope of the band's corrected fine curve. Where F lands
-    past that code another run measures the code it lands in, while start runs remain.
-    The preset's own run counts where it held the same code. Returns F, the integer code
-    measured, its period and last edge before 3 ns.
+    Start-up runs at the integer code below fine_lock and the one above measure the
+    transistor frequency at each, and F moves from the lower by the slope between
+    them. The preset's own run counts where it held one of these codes. Where no start
+    run remains for the upper code, the band's corrected fine curve gives the slope.
+    Returns F, the lower code, its period and last edge before 3 ns, and the slope with
+    whether it was measured.
     """
     band, periods = preset["band"], np.asarray(preset["periods"], dtype=float)
     target = ratio * F_REF
     measured = {preset["code"]: (preset["measured"], preset["measured_edge"])}
-
-    def slope(code):
-        code = min(code, 62)
-        return 1 / periods[code + 1] - 1 / periods[code]
-
-    code = int(np.floor(fine_lock))
-    while True:
-        if code not in measured:
-            if start.count >= START_RUNS:
-                break
-            edge, period = start(band, float(code))
-            measured[code] = (period, edge)
-        fine = lock.matched_fine(code, 1 / measured[code][0], target, slope(code))
-        landed = int(np.floor(fine))
-        if landed == code or landed in measured or not 0 <= landed <= 62:
-            break
-        code = landed
-    # the measured code whose own match lands nearest to it
-    matches = {known: lock.matched_fine(known, 1 / measured[known][0], target, slope(known)) for known in measured}
-    code = min(matches, key=lambda known: (max(known - matches[known], matches[known] - known - 1, 0), known))
-    fine = matches[code]
+    code = min(int(np.floor(fine_lock)), 62)
+    for held in (code, code + 1):
+        if held not in measured and start.count < START_RUNS:
+            edge, period = start(band, float(held))
+            measured[held] = (period, edge)
+    if code not in measured:
+        raise RunFailed(f"no start-up run left for the lock code {code}")
+    if code + 1 in measured:
+        slope, slope_measured = 1 / measured[code + 1][0] - 1 / measured[code][0], True
+    else:
+        slope, slope_measured = 1 / periods[code + 1] - 1 / periods[code], False
+    if not slope > 0:
+        raise RunFailed(f"the DCO does not speed up from code {code} to {code + 1} in the start-up runs")
+    fine = lock.matched_fine(code, 1 / measured[code][0], target, slope)
     if not code - MATCH_REACH <= fine <= code + 1 + MATCH_REACH:
         raise RunFailed(f"F at {fine:.3f} lies more than {MATCH_REACH} code from code {code}, "
-                        f"the nearest that a start-up run measured")
-    return fine, code, measured[code][0], measured[code][1]
+                        f"the lock code that a start-up run measured")
+    return fine, code, measured[code][0], measured[code][1], slope, slope_measured
 
 
 def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle, start, ratio, sampler_delay):
@@ -599,7 +593,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     """
     band = preset["band"]
     seconds_before = start.seconds
-    fine, code, period, edge = match_lock_code(start, preset, settle["fine_lock"], ratio)
+    fine, code, period, edge, slope, slope_measured = match_lock_code(start, preset, settle["fine_lock"], ratio)
     waiting = preset["periods"][int(fine)] + period - preset["periods"][code]
     last_edge = edge * waiting / period
     lead = settle["lead_lock"]
@@ -684,6 +678,8 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         "locked_start_code": code,
         "locked_start_frequency_ghz": round(1e-9 / period, 6),
         "locked_fine": round(fine, 3),
+        "locked_fine_slope_mhz": round(slope / 1e6, 4),
+        "locked_fine_slope_measured": int(slope_measured),
         "locked_fine_settle_run": round(settle["fine_lock"], 3),
         "locked_f_drift_codes": round(f_drift, 4),
         "locked_lead_ui": round(lead, 4),

@@ -1157,3 +1157,58 @@ def test_replay_takes_the_reference_step():
     assert abs(stepped[-1] - held[-1]) < 0.05
     with pytest.raises(ValueError):
         model.replay(placed, dict(start, step_edge=60, step_ui=0.1))
+
+
+@pytest.mark.parametrize("fine_lock, preset_code, runs, measured", [
+    (22.97, 23, [22], True),        # the preset's run holds the upper code
+    (39.62, 39, [40], True),        # it holds the lower code
+    (39.62, 30, [39, 40], True),
+])
+def test_match_lock_code_measures_the_slope(fine_lock, preset_code, runs, measured):
+    from benches import lock as bench
+
+    # the transistor DCO reaches 4.5 GHz at fine_lock on 1.8 MHz a code, against 2.1 MHz in the fit
+    def frequency(code):
+        return 4.5e9 + 1.8e6 * (code - fine_lock)
+
+    class Start:
+        count = 1
+
+        def __init__(self):
+            self.held = []
+
+        def __call__(self, band, fine):
+            self.count += 1
+            self.held.append(int(fine))
+            return 2.9e-9, 1 / frequency(int(fine))
+
+    start = Start()
+    preset = {"band": 96, "code": preset_code, "measured": 1 / frequency(preset_code), "measured_edge": 2.9e-9,
+              "periods": [1 / (4.4e9 + 2.1e6 * code) for code in range(64)]}
+    fine, code, period, edge, slope, from_runs = bench.match_lock_code(start, preset, fine_lock, 18)
+    assert start.held == runs
+    assert code == int(fine_lock) and 1 / period == pytest.approx(frequency(code))
+    assert from_runs == measured and slope == pytest.approx(1.8e6, rel=1e-6)
+    assert frequency(code) + (fine - code) * slope == pytest.approx(4.5e9, abs=1.0)
+
+
+def test_match_lock_code_without_runs_left():
+    from benches import lock as bench
+
+    periods = [1 / (4.4e9 + 2.1e6 * code) for code in range(64)]
+
+    class Start:
+        count = 3
+
+        def __call__(self, band, fine):
+            raise AssertionError("no start run is left")
+
+    # the preset's run at the lock code stands, and the fit gives the slope
+    preset = {"band": 96, "code": 47, "measured": 1 / 4.499e9, "measured_edge": 2.9e-9, "periods": periods}
+    fine, code, _, _, slope, from_runs = bench.match_lock_code(Start(), preset, 47.3, 18)
+    assert (code, from_runs) == (47, False) and fine == pytest.approx(47 + 1e6 / 2.1e6, abs=1e-3)
+    with pytest.raises(bench.RunFailed):
+        bench.match_lock_code(Start(), dict(preset, code=45), 47.3, 18)
+    # a DCO 5 MHz off the target at the lock code lies past the reach of one code
+    with pytest.raises(bench.RunFailed):
+        bench.match_lock_code(Start(), dict(preset, measured=1 / 4.494e9), 47.3, 18)
