@@ -249,3 +249,13 @@ The lock bench now holds lock on transistors at the lock pair (K_P 64, K_I 2, GA
 - **F matched to the transistors.** The run in lock needs the DCO's own frequency at the lock code, because a 1 MHz error takes 54 to 69 cycles to absorb at K_I 2. A start-up run at the settling run's lock code measures it (the preset's run serves where it held that code), and F starts at that code moved by the local slope of the corrected fine curve. At tt, N = 18, the settling run locked at F 22.974 in band 96, the start-up run at code 22 gave 4.49800 GHz (the behavioural DCO's start run 4.49789 GHz), and F started at 22.969. The start-up runs are three at most in all.
 - **A step before the hold window failed.** The first run at the lock pair (lock bench at tt, N = 18, transistors) started 0.1 UI off the lock state and took the 32-cycle window after the step response, as the review's count assumed. It settled within 0.05 UI in 21 cycles, as the model predicted, but the window failed on a run of more than 8 equal decisions, and its mean F had moved 0.229 codes from the start. DJ over the window was 12.73 ps on transistors against 9.77 ps for the model's replay over the same window and 3.62 ps for the model over 4,096 cycles. The cause is the integral path: the step's approach leaves it about K_I times the approach's length off (about 0.2 codes), and at K_I 2 that unwinds over 30 to 40 more cycles at N = 18 and 60 to 80 at N = 12 (model, typed-in plant). A window that late would cost 15 to 25 more transistor cycles. The run in lock now starts at the lock state, takes the hold window at cycles 5 to 36, and moves the reference 0.1 UI later at edge 38 for the step response, which runs until three cycles past the model's return within 0.05 UI. From the lock state the model's 32-cycle window reads within 0.6 ps of its long figure and its mean F within 0.05 codes, at N = 12 and 18. The step error in that first run was 8.89 % (largest difference over the response, transistors against the model), and the settling run's own comparison 0.49 %.
 - **CPU of that first run at tt:** block decks 183 s, three start-up runs 59 s, settling run 316 s (172 cycles at 1.82 s a cycle), run in lock 1455 s (56 cycles at 25.5 s a cycle), 2013 s in all (33.6 minutes) against the 22 minutes that the bench is allowed. The run in lock alone needs about 60 cycles for the window and the response, which is 20 to 28 minutes at 20 to 28 s a cycle, so the bench cannot meet its line while the window and the response each take a transistor run's worth of cycles.
+- **Runs with the window before the step** (lock bench runs, `signoff sim signoff/echlock.toml lock --corner X`, N = 18, schematic; DJ, spur and step error from the run in lock on transistors at the lock pair, the model's DJ from its replay of the same state without the step, noiseless):
+
+| corner | locked | DJ in lock (ps) | model DJ, same window (ps) | model DJ, 4,096 cycles (ps) | spur (dBc) | step error (%) | settling run's step error (%) | F start, drift over the window (codes) | CPU: blocks, start, settling, in lock, all (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 3.80 | 3.45 | 3.62 | -67.14 | 13.11 | 0.49 | 22.969, -0.040 | 190, 42, 298, 1394, 1924 |
+| ss, fit slope | 0 | 3.14 | 3.22 | 3.34 | -76.21 | 13.00 | 0.44 | 39.622, +0.147 | 161, 14, 255, 1194, 1623 |
+| ff | 1 | 2.14 | 1.63 | 4.28 | -78.80 | 8.95 | 0.70 | 29.261, -0.022 | 196, 34, 284, 1956, 2470 |
+
+  The settling runs settled in 55 (tt), 49 (ss) and 57 (ff) cycles of 172, and every hold window stepped F by 0.508 codes at most, so each had geared down to the lock pair. The runs in lock took 61 to 63 cycles, at 19.3 to 30.6 s of CPU a cycle on a machine loaded with other work (ff ran beside 20 dco bench runs).
+- **F off by 0.147 codes at ss.** The ss run in lock above failed only on the drift of mean F over its window (+0.147 codes against 0.1). That run took the slope from code 39 to the target from the corrected fit (2.301 MHz a code, 0.62 codes to move), while at tt the fit's slope had matched the start-up runs (2.063 MHz a code in the fit, 2.05 MHz between the runs at codes 22 and 23) and the drift was -0.040 codes. The slope now comes from start-up runs at the lock code and the next (the preset's run counts where it held one of them), and the fit gives it only where no start-up run is left. The tt and ff runs above used the fit's slope.
