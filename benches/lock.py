@@ -417,11 +417,9 @@ def run(folder, header, netlist, vdd, parameters, replay, ratio=RATIO, whole=Fal
 
     # RUN IN LOCK ON TRANSISTORS
     in_lock = None
-    if whole:
-        pass
-    elif failed:
+    if not whole and failed:
         print("# run in lock: not run, because the settling run did not lock", flush=True)
-    else:
+    elif not whole:
         in_lock = run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle, start, ratio,
                               sampler_delay)
         failed += [f"run in lock: {reason}" for reason in in_lock["failed"]]
