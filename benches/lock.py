@@ -22,6 +22,7 @@ HOLD_CYCLES = 32
 LEAD_UI = 0.30          # initial phase error of the settling run, DCO ahead of the reference
 STEP_UI = 0.10          # reference phase step in the run in lock, after the hold window
 LOCK_WINDOW_START = 5   # first cycle of the run in lock's hold window, after the logic's first update
+RECOVERED_LEAST = 0.25  # share of the step that the phase must have come back by the end
 SLEW_MARGIN = 1.5       # settling run's length over the proportional path's walk from LEAD_UI
 SETTLE_MARGIN = 3       # cycles past the model's settling that a run goes on
 LOCKED_LONGEST = 160    # reference cycles of the run in lock at most
@@ -650,9 +651,14 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     step = float(trajectory[step_edge] - lock_point)
     if not 0.5 * STEP_UI <= -step <= 1.5 * STEP_UI:
         failed.append(f"the phase moved {step:+.4f} UI at the step, not {-STEP_UI} UI")
+    # The run ends a few cycles after the model's phase is back within half the step of its
+    # final lock point, which the integral path has moved from the window's, so the end is
+    # held to a quarter of the step, a correction of the right sign.
     back = float(np.mean(trajectory[end - SETTLE_MARGIN:end]) - lock_point)
-    if abs(back) > 0.5 * STEP_UI:
-        failed.append(f"the phase was still {back:+.4f} UI from the lock point at the end of the step response")
+    recovered = 1 - back / step if step else 0.0
+    if not recovered >= RECOVERED_LEAST:
+        failed.append(f"the phase came back by {recovered:.2f} of the step by the end of the step response, "
+                      f"under {RECOVERED_LEAST}")
 
     # REPLAY AND THE MODEL'S JITTER
     model_start = time.process_time()
@@ -687,6 +693,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         "locked_step_edge": step_edge,
         "locked_step_ui": round(step, 4),
         "locked_step_end_ui": round(back, 4),
+        "locked_step_recovered": round(recovered, 3),
         "locked_cycles": end,
         "locked_model_response_cycles": model_response,
         "locked_phase_pp_ui": round(float(np.ptp(phase[first:used])), 4),

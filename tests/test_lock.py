@@ -885,7 +885,8 @@ def test_phase_pp_ps_known_window():
 
 # LOCK BENCH WITH ITS RUNS FAKED
 
-def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0.3, f_step=0.002):
+def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0.3, f_step=0.002,
+               lock_slew=0.006):
     """The lock bench with ngspice replaced by a bang-bang phase walk; returns the start runs it asked for."""
     from benches import lock as bench
     from echlock import model
@@ -924,7 +925,7 @@ def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0
         in_lock = gains == bench.LOCK_PAIR
         step_edge, delay = reference_step or (cycles + 2, 0.0)
         period = 1 / (ratio * F_REF)
-        phase = walk(lock_start if in_lock else settle_start, cycles + 1, 0.006 if in_lock else 0.015,
+        phase = walk(lock_start if in_lock else settle_start, cycles + 1, lock_slew if in_lock else 0.015,
                      step_edge, delay / period)
         ref = t_ref + np.arange(cycles + 1) / F_REF + delay * (np.arange(cycles + 1) >= step_edge)
         # the output against the reference before its step
@@ -976,6 +977,18 @@ def test_bench_runs_in_lock_at_the_lock_pair(monkeypatch, tmp_path, capsys):
     assert figures["locked_cycles"] >= 38 + figures["locked_model_response_cycles"]
     assert figures["lock_cpu_s"] == pytest.approx(90 + 30 * len(starts) + figures["settle_cpu_s"] + figures["locked_cpu_s"])
     assert figures["dj_model_window_ps"] > 0 and figures["dj_model_4096_ps"] > 0
+
+
+@pytest.mark.parametrize("slew, locked", [(0.006, 1), (0.0005, 0)])
+def test_bench_needs_the_step_corrected(monkeypatch, tmp_path, capsys, slew, locked):
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, lock_slew=slew)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
+    assert figures["locked"] == locked
+    # the walk comes back by at most slew a cycle over the 25 cycles after the step
+    assert figures["locked_step_recovered"] <= 25 * slew / 0.1 + 0.01
+    assert (figures["locked_step_recovered"] >= 0.25) == bool(locked)
+    if not locked:
+        assert "of the step by the end of the step response" in capsys.readouterr().err
 
 
 def test_bench_fails_when_mean_f_moves(monkeypatch, tmp_path, capsys):

@@ -109,7 +109,7 @@ The settling run replaces the DCO and the counter with behavioural models (`benc
 
 The run in lock is the whole loop on transistors at the lock pair. Start-up runs at the settling run's lock code and the next (the preset's own run counts where it held one of them) measure the transistor DCO there, and F starts at the lock code moved to the target on the slope between the two, so that the delta-sigma's mean lands on the target. Where no start-up run is left for the second code, the corrected fit gives the slope. The reference starts at the settling run's lock state, relative to the sampling instant. The hold window is cycles 5 to 36, after the logic's first update, and at edge 38 the reference moves 0.1 UI later, so the same run then gives the step response. The run ends three cycles after the model's response to that step has come back within 0.05 UI (about 63 cycles at N = 18). The window comes first because a step at the start leaves the integral path about 0.2 codes off at the lock pair, and unwinding that takes longer than the response itself, so a window after it holds the tail and not the limit cycle. The bench prints:
 
-- `locked` = 1 when both runs hold lock. Over the last 32 reference cycles of each, every cycle holds exactly N output edges (counted in windows whose edges sit half an output period from the lock point), every count that the logic took from the counter's capture register is N, w stays at 16, the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins. The settling run must start at least 0.25 UI from lock and keep the preset band. In the run in lock the hold window is the one before the step. Every update of F there must follow the sampler's decision, down after early and up after late (`locked_sign_errors`), the phase step after an early decision must exceed the step after a late one (`locked_correction_ui`), and the mean of F may move at most 0.1 code from the start (`locked_f_drift_codes`). The phase must move by 0.1 UI within half of that at the step (`locked_step_ui`) and come back within 0.05 UI of the lock point by the end (`locked_step_end_ui`). A run that fails prints `locked = 0` and its reasons. The run in lock is not made after a settling run that fails.
+- `locked` = 1 when both runs hold lock. Over the last 32 reference cycles of each, every cycle holds exactly N output edges (counted in windows whose edges sit half an output period from the lock point), every count that the logic took from the counter's capture register is N, w stays at 16, the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins. The settling run must start at least 0.25 UI from lock and keep the preset band. In the run in lock the hold window is the one before the step. Every update of F there must follow the sampler's decision, down after early and up after late (`locked_sign_errors`), the phase step after an early decision must exceed the step after a late one (`locked_correction_ui`), and the mean of F may move at most 0.1 code from the start (`locked_f_drift_codes`). The phase must move by 0.1 UI within half of that at the step (`locked_step_ui`) and come back by at least a quarter of the step by the end (`locked_step_recovered`). A run that fails prints `locked = 0` and its reasons. The run in lock is not made after a settling run that fails.
 - `settle_cycles` (settling run), the first cycle after which the phase stays within 0.05 UI of its mean over the last 32 cycles.
 - `dj_pp_ps` (run in lock, transistors), the peak-to-peak time interval error of the output edges over the hold window against an ideal clock at N times the reference.
 - `ref_spur_dbc` (run in lock, transistors), the phase modulation of the output edges at the reference frequency over the same window, as a single-sideband level.
