@@ -105,7 +105,7 @@ The band and fine presets come from the block fit: of the bands that reach the t
 | acquisition | 192 | 16 | settling run, until the logic gears down |
 | lock (GAIN_LOCK) | 64 | 2 | settling run after the gear shift, and the run in lock, which loads it as both pairs' presets |
 
-The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. The logic gears down to the lock pair 64 cycles after lock rises, which is 128 updates after the start when nothing slips. The run's length is a count: 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope, or the gear shift and 10 cycles where that comes later, plus the 32-cycle hold window (about 173 cycles at N = 18 and 202 at N = 12). In the hold window F may step by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair (0.508 codes), the most that a change of decision gives there, so a loop still at the acquisition pair (1.56 codes) fails.
+The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. The logic gears down to the lock pair 64 cycles after lock rises, which is 128 updates after the start when nothing slips. The run's length is a count: 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope, or the gear shift and 10 cycles where that comes later, plus the 32-cycle hold window (172 cycles at tt, N = 18, and 197 at N = 12 in the recorded runs). In the hold window F may step by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair (0.508 codes), the most that a change of decision gives there, so a loop still at the acquisition pair (1.56 codes) fails.
 
 The run in lock is the whole loop on transistors at the lock pair. Start-up runs at the settling run's lock code and the next (the preset's own run counts where it held one of them) measure the transistor DCO there, and F starts at the lock code moved to the target on the slope between the two, so that the delta-sigma's mean lands on the target. Where no start-up run is left for the second code, the corrected fit gives the slope. The reference starts at the settling run's lock state, relative to the sampling instant. The hold window is cycles 5 to 36, after the logic's first update, and at edge 38 the reference moves 0.1 UI later, so the same run then gives the step response. The run ends three cycles after the model's response to that step has come back within 0.05 UI (about 63 cycles at N = 18). The window comes first because a step at the start leaves the integral path about 0.2 codes off at the lock pair, and unwinding that takes longer than the response itself, so a window after it holds the tail and not the limit cycle. The bench prints:
 

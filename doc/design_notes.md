@@ -245,7 +245,7 @@ Each attempt ran the lock bench at ss (`signoff sim ... lock --corner ss`, trans
 
 The lock bench now holds lock on transistors at the lock pair (K_P 64, K_I 2, GAIN_LOCK's reset), which the logic enters 64 cycles after lock rises. It runs only the DCO fit and the sampler deck of the block benches, because the presets and the replay use nothing else, and it takes the ratio from `ECHLOCK_RATIO` (18 in CI, `make lock N=12` for another).
 
-- **Settling run through the gear shift.** The settling run now ends by a count: 1.5 times the cycles that the proportional path at the acquisition pair takes to walk the 0.30 UI lead at the preset's fine slope, or the gear shift (128 updates without a slip) and 10 cycles where that comes later, plus the 32-cycle hold window. That is 172 cycles at tt, N = 18 (the gear shift sets it) and about 200 at N = 12 (the walk sets it, because the fine slope there is about 0.9 MHz a code). The hold window must show F stepping by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair, 0.508 codes, against 1.56 at the acquisition pair, so a loop that did not gear down fails. A run that does not settle prints `locked = 0` with the reason and skips the run in lock.
+- **Settling run through the gear shift.** The settling run now ends by a count: 1.5 times the cycles that the proportional path at the acquisition pair takes to walk the 0.30 UI lead at the preset's fine slope, or the gear shift (128 updates without a slip) and 10 cycles where that comes later, plus the 32-cycle hold window. That is 172 cycles at tt, N = 18 (the gear shift sets it) and 197 at N = 12 (the walk sets it, because the fine slope there is about 0.9 MHz a code). The hold window must show F stepping by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair, 0.508 codes, against 1.56 at the acquisition pair, so a loop that did not gear down fails. A run that does not settle prints `locked = 0` with the reason and skips the run in lock.
 - **F matched to the transistors.** The run in lock needs the DCO's own frequency at the lock code, because a 1 MHz error takes 54 to 69 cycles to absorb at K_I 2. A start-up run at the settling run's lock code measures it (the preset's run serves where it held that code), and F starts at that code moved by the local slope of the corrected fine curve. At tt, N = 18, the settling run locked at F 22.974 in band 96, the start-up run at code 22 gave 4.49800 GHz (the behavioural DCO's start run 4.49789 GHz), and F started at 22.969. The start-up runs are three at most in all.
 - **A step before the hold window failed.** The first run at the lock pair (lock bench at tt, N = 18, transistors) started 0.1 UI off the lock state and took the 32-cycle window after the step response, as the review's count assumed. It settled within 0.05 UI in 21 cycles, as the model predicted, but the window failed on a run of more than 8 equal decisions, and its mean F had moved 0.229 codes from the start. DJ over the window was 12.73 ps on transistors against 9.77 ps for the model's replay over the same window and 3.62 ps for the model over 4,096 cycles. The cause is the integral path: the step's approach leaves it about K_I times the approach's length off (about 0.2 codes), and at K_I 2 that unwinds over 30 to 40 more cycles at N = 18 and 60 to 80 at N = 12 (model, typed-in plant). A window that late would cost 15 to 25 more transistor cycles. The run in lock now starts at the lock state, takes the hold window at cycles 5 to 36, and moves the reference 0.1 UI later at edge 38 for the step response, which runs until three cycles past the model's return within 0.05 UI. From the lock state the model's 32-cycle window reads within 0.6 ps of its long figure and its mean F within 0.05 codes, at N = 12 and 18. The step error in that first run was 8.89 % (largest difference over the response, transistors against the model), and the settling run's own comparison 0.49 %.
 - **CPU of that first run at tt:** block decks 183 s, three start-up runs 59 s, settling run 316 s (172 cycles at 1.82 s a cycle), run in lock 1455 s (56 cycles at 25.5 s a cycle), 2013 s in all (33.6 minutes) against the 22 minutes that the bench is allowed. The run in lock alone needs about 60 cycles for the window and the response, which is 20 to 28 minutes at 20 to 28 s a cycle, so the bench cannot meet its line while the window and the response each take a transistor run's worth of cycles.
