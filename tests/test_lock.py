@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from echlock.lock import (choose_preset, correction_ui, first_update, hold_checks, lock_figures, preset_candidates,
-                          read_trace, sign_errors, step_error_pct)
+from echlock.lock import (choose_preset, correction_ui, first_update, hold_checks, lock_figures, matched_fine, mean_f,
+                          phase_pp_ps, preset_candidates, read_trace, settled_after, sign_errors, slew_cycles,
+                          step_error_pct)
 
 N = 18
 F_REF = 250e6
@@ -701,7 +702,7 @@ def test_deck_fill_rejects_a_name_left_over_or_unused(tmp_path):
 
     template = tmp_path / "lock.sp"
     template.write_text(bench.DECK.read_text().replace("@STOP@", "@STOP@ @EXTRA@"))
-    values = {name: "1" for name in ("HEADER", "NETLIST", "ANALOG_FILE", "ANALOG", "REF_DELAY", "REF_EDGE", "REF_HIGH", "REF_PERIOD",
+    values = {name: "1" for name in ("HEADER", "NETLIST", "ANALOG_FILE", "ANALOG", "REFERENCE",
                                      "THRESHOLD", "VDD", "MID", "LOGIC_OUT", "LOGIC_OUT_DIGITAL", "STEP", "STOP")}
     blocks.fill(bench.DECK, values)
     with pytest.raises(ValueError):
@@ -795,3 +796,432 @@ def test_phase_record_reads_back(tmp_path):
 
     bench.write_phase(tmp_path / "replay.txt", np.array([0.25, -0.125]), first=2)
     assert np.loadtxt(tmp_path / "replay.txt").tolist() == [[2, 0.25], [3, -0.125]]
+
+
+# RUN IN LOCK
+
+def test_settled_after_known_decay():
+    phase = np.concatenate([0.1 * 0.8 ** np.arange(20), np.zeros(32)])
+    # 0.1 * 0.8^3 = 0.051 is the last edge outside 0.05 UI
+    assert settled_after(phase, 32) == 4
+    assert settled_after(-phase, 32) == 4
+    assert settled_after(phase, 32, band_ui=0.2) == 0
+    assert settled_after(phase + 0.3, 32) == 4
+
+
+@pytest.mark.parametrize("phase, hold, band", [
+    ([], 1, 0.05), ([0.1, np.nan, 0.0], 1, 0.05), ([0.1, 0.0], 3, 0.05), ([0.1, 0.0], 1, 0.0), (None, 1, 0.05)])
+def test_settled_after_bad_input(phase, hold, band):
+    with pytest.raises(ValueError):
+        settled_after(phase, hold, band)
+
+
+def test_slew_cycles_known_walk():
+    # 2 MHz a code at K_P 192 walks 0.006 UI a cycle, so 0.3 UI takes 50 cycles
+    assert slew_cycles(0.3, 2e6, 192, 250e6, margin=1) == 50
+    assert slew_cycles(-0.3, 2e6, 192, 250e6, margin=1.5) == 75
+    # half the fine slope, as at N = 12, doubles the walk
+    assert slew_cycles(0.3, 1e6, 192, 250e6, margin=1) == 100
+    assert slew_cycles(0.1, 2e6, 64, 250e6, margin=1) == 50
+
+
+@pytest.mark.parametrize("arguments", [(0.3, 0.0, 192, 250e6), (0.3, 2e6, -192, 250e6), (0.3, 2e6, 192, 250e6, 0.5),
+                                       (math.nan, 2e6, 192, 250e6), ("0.3", 2e6, 192, 250e6), (True, 2e6, 192, 250e6)])
+def test_slew_cycles_bad_input(arguments):
+    with pytest.raises(ValueError):
+        slew_cycles(*arguments)
+
+
+@pytest.mark.parametrize("frequency, fine", [(4.4990e9, 25.5), (4.5010e9, 24.5), (4.5e9, 25.0), (4.4970e9, 26.5)])
+def test_matched_fine_moves_by_the_slope(frequency, fine):
+    assert matched_fine(25, frequency, 4.5e9, 2e6) == pytest.approx(fine)
+
+
+@pytest.mark.parametrize("arguments", [(25, 4.5e9, 4.5e9, 0.0), (25, -4.5e9, 4.5e9, 2e6), (25, math.inf, 4.5e9, 2e6),
+                                       (None, 4.5e9, 4.5e9, 2e6), (25, "4.5e9", 4.5e9, 2e6)])
+def test_matched_fine_bad_input(arguments):
+    with pytest.raises(ValueError):
+        matched_fine(*arguments)
+
+
+def f_trace(path, f_codes):
+    # one line a reference cycle, 10 ps after each edge of a 4 ns reference from 10 ns
+    with open(path, "w") as stream:
+        for cycle, f in enumerate(f_codes):
+            stream.write(f"{10000 + 4000 * cycle + 10} {int(round(f * 2 ** 14))} 16 {int(f)} 96 0 18 0 1\n")
+    return read_trace(path), 10e-9 + 4e-9 * np.arange(len(f_codes) + 1)
+
+
+def test_mean_f_over_the_window(tmp_path):
+    f = np.concatenate([np.full(10, 30.0), 25.0 + 0.25 * (np.arange(20) % 2)])
+    trace, ref = f_trace(tmp_path / "trace.txt", f)
+    assert mean_f(trace, ref, 10, 30) == pytest.approx(25.125)
+    assert mean_f(trace, ref, 0, 10) == pytest.approx(30.0)
+    assert mean_f(trace, ref, 8, 12) == pytest.approx((30 + 30 + 25 + 25.25) / 4)
+
+
+def test_mean_f_bad_input(tmp_path):
+    trace, ref = f_trace(tmp_path / "trace.txt", np.full(20, 25.0))
+    with pytest.raises(ValueError):
+        mean_f(trace, ref, 10, 25)
+    with pytest.raises(ValueError):
+        mean_f({"time_ps": trace["time_ps"]}, ref, 0, 10)
+    # a cycle without its line
+    gap = {name: np.delete(values, 5) for name, values in trace.items()}
+    with pytest.raises(ValueError):
+        mean_f(gap, ref, 0, 10)
+
+
+def test_phase_pp_ps_known_window():
+    phase = np.concatenate([np.full(10, 0.5), 0.01 * (np.arange(32) % 2)])
+    # 0.01 UI of a 4.5 GHz clock is 2.22 ps, and 0.018 UI of a 3 GHz clock is 6 ps
+    assert phase_pp_ps(phase, 10, 42, 18, 250e6) == pytest.approx(2.2222, abs=1e-4)
+    assert phase_pp_ps(1.8 * phase, 10, 42, 12, 250e6) == pytest.approx(6.0)
+    assert phase_pp_ps(phase, 0, 42, 18, 250e6) == pytest.approx(0.5 / 4.5e9 * 1e12)
+    for window in ((10, 43), (10, 11), (-1, 20)):
+        with pytest.raises(ValueError):
+            phase_pp_ps(phase, *window, 18, 250e6)
+
+
+# LOCK BENCH WITH ITS RUNS FAKED
+
+def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0.3, f_step=0.002,
+               lock_slew=0.006):
+    """The lock bench with ngspice replaced by a bang-bang phase walk; returns the start runs it asked for."""
+    from benches import lock as bench
+    from echlock import model
+
+    parameters = dict(plant_parameters(), sampler={"delay_s": 15e-12})
+    starts = []
+    records = {}
+
+    def true_period(band, code):
+        # the transistor DCO runs 1 MHz slow against the fit
+        return 1 / (1 / model.dco_period(parameters, band, code) - 1e6)
+
+    class Start:
+        def __init__(self, folder, header, netlist, vdd, analog=bench.TRANSISTORS, ratio=bench.RATIO, step=None):
+            self.transistors = analog == bench.TRANSISTORS
+            self.count, self.seconds = 0, 0.0
+
+        def __call__(self, band, fine):
+            if self.transistors:
+                starts.append((band, int(fine)))
+                self.count += 1
+                self.seconds += 30.0
+            return 2.9e-9, true_period(band, int(fine))
+
+    def walk(first, cycles, slew, step_edge=0, step=0.0):
+        # phase at the reference edges, the reference moving step UI later from step_edge on
+        phase = [first, first]
+        for edge in range(2, cycles + 1):
+            phase.append(phase[-1] + (slew if phase[-2] < 0 else -slew) - (step if edge == step_edge else 0.0))
+        return np.array(phase[:cycles + 1])
+
+    def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, analog=bench.TRANSISTORS,
+                    ratio=bench.RATIO, gains=bench.ACQUISITION_PAIR, reference_step=None):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        in_lock = gains == bench.LOCK_PAIR
+        step_edge, delay = reference_step or (cycles + 2, 0.0)
+        period = 1 / (ratio * F_REF)
+        phase = walk(lock_start if in_lock else settle_start, cycles + 1, lock_slew if in_lock else 0.015,
+                     step_edge, delay / period)
+        ref = t_ref + np.arange(cycles + 1) / F_REF + delay * (np.arange(cycles + 1) >= step_edge)
+        # the output against the reference before its step
+        index = np.arange(-ratio, (cycles + 1) * ratio)
+        moved = phase + delay / period * (np.arange(phase.size) >= step_edge)
+        output = t_ref + (index + np.interp(index / ratio, np.arange(phase.size), moved)) * period
+        early = (phase[:cycles + 1] < 0).astype(int)
+        records[in_lock] = phase[bench.RESET_EDGES:]
+        # an integral part of 0.0005 codes a cycle and a proportional part of f_step
+        sign = np.where(early == 1, -1, 1)
+        f = np.full(cycles + 1, fine) + drift * (np.arange(cycles + 1) >= 4)
+        f[4:] += 0.0005 * np.cumsum(sign[3:-1]) + f_step * sign[3:-1]
+        with open(folder / "loop_trace.txt", "w") as stream:
+            for cycle in range(cycles + 1):
+                stream.write(f"{int(round(ref[cycle] * 1e12)) + 5} {int(round(f[cycle] * 2 ** 14))} 16 "
+                             f"{int(f[cycle])} {band} 0 {ratio} {early[cycle]} 1\n")
+        return output, ref, early, 20.0 * cycles
+
+    def replay(placed, start):
+        # the run's own trajectory where there is one, so that the model agrees exactly
+        assert placed is parameters
+        in_lock = {"K_P": start["k_p"], "K_I": start["k_i"]} == bench.LOCK_PAIR
+        phase = walk(start["initial_phase_ui"], start["cycles"] - 1, 0.006 if in_lock else 0.015,
+                     start.get("step_edge", 0), start.get("step_ui", 0.0))
+        if in_lock in records and start.get("step_ui"):
+            recorded = records.pop(in_lock)[:start["cycles"]]
+            phase[:recorded.size] = recorded - recorded[-1] + phase[recorded.size - 1]
+        return phase
+
+    monkeypatch.setattr(bench, "StartRuns", Start)
+    monkeypatch.setattr(bench, "locking_run", locking_run)
+    return bench, parameters, replay, starts
+
+
+def test_bench_runs_in_lock_at_the_lock_pair(monkeypatch, tmp_path, capsys):
+    bench, parameters, replay, starts = fake_bench(monkeypatch, tmp_path)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay, block_cpu_s=90.0)
+    out = capsys.readouterr().out
+    assert figures["locked"] == 1, capsys.readouterr().err
+    assert "locked = 1" in out and "second transistor window" in out
+    assert (figures["locked_k_p"], figures["locked_k_i"]) == (bench.LOCK_PAIR["K_P"], bench.LOCK_PAIR["K_I"])
+    # the preset's run held the lock code, so the lock code needs no run of its own
+    assert (figures["preset_band"], figures["locked_start_code"]) in starts
+    assert len(starts) == len(set(starts)) == figures["start_runs"] <= 3
+    assert figures["locked_step_ui"] == pytest.approx(-0.1, abs=0.02)
+    assert figures["step_error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert (figures["locked_window_first"], figures["locked_window_last"], figures["locked_step_edge"]) == (5, 36, 38)
+    assert figures["locked_f_drift_codes"] == pytest.approx(0.0, abs=0.05)
+    assert figures["locked_cycles"] >= 38 + figures["locked_model_response_cycles"]
+    assert figures["lock_cpu_s"] == pytest.approx(90 + 30 * len(starts) + figures["settle_cpu_s"] + figures["locked_cpu_s"])
+    assert figures["dj_model_window_ps"] > 0 and figures["dj_model_4096_ps"] > 0
+
+
+@pytest.mark.parametrize("slew, locked", [(0.006, 1), (0.0005, 0)])
+def test_bench_needs_the_step_corrected(monkeypatch, tmp_path, capsys, slew, locked):
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, lock_slew=slew)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
+    assert figures["locked"] == locked
+    # the walk comes back by at most slew a cycle over the 25 cycles after the step
+    assert figures["locked_step_recovered"] <= 25 * slew / 0.1 + 0.01
+    assert (figures["locked_step_recovered"] >= 0.25) == bool(locked)
+    if not locked:
+        assert "of the step by the end of the step response" in capsys.readouterr().err
+
+
+def test_bench_fails_when_mean_f_moves(monkeypatch, tmp_path, capsys):
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, drift=0.15)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
+    assert figures["locked"] == 0
+    assert "mean F over the hold window moved +0.1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("f_step, locked", [(0.25, 1), (0.6, 0)])
+def test_bench_fails_at_the_acquisition_pair(monkeypatch, tmp_path, capsys, f_step, locked):
+    # a decision flip moves F by 0.508 codes at the lock pair and 1.56 at the acquisition pair
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, f_step=f_step / 2)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
+    assert figures["locked"] == locked
+    assert figures["hold_f_step_codes"] == pytest.approx(f_step + 0.0005, abs=1e-4)
+    if not locked:
+        assert "has not geared down to the lock pair" in capsys.readouterr().err
+
+
+def test_bench_without_settling_prints_unlocked(monkeypatch, tmp_path, capsys):
+    # a walk of 0.015 UI a cycle from 3 UI never settles within the run
+    bench, parameters, replay, starts = fake_bench(monkeypatch, tmp_path, settle_start=-3.0)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
+    captured = capsys.readouterr()
+    assert figures["locked"] == 0 and "locked = 0" in captured.out
+    assert "settling run: still outside 0.05 UI" in captured.err
+    assert "run in lock: not run" in captured.out
+    assert "dj_pp_ps" not in figures and "step_error_pct" not in figures
+
+
+def test_ratio_from_environment(monkeypatch):
+    from benches import lock as bench
+
+    monkeypatch.delenv("ECHLOCK_RATIO", raising=False)
+    assert bench.ratio_from_environment() == 18
+    monkeypatch.setenv("ECHLOCK_RATIO", "12")
+    assert bench.ratio_from_environment() == 12
+    for text in ("11", "19", "twelve", "12.5"):
+        monkeypatch.setenv("ECHLOCK_RATIO", text)
+        with pytest.raises(bench.RunFailed):
+            bench.ratio_from_environment()
+
+
+def test_block_cpu_and_noiseless_parameters(tmp_path):
+    import json
+    from benches import lock as bench
+
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps({"information": {"cpu_s": {"dco_fit": 100.5, "sampler": 20.0}}}))
+    assert bench.block_cpu(path) == pytest.approx(120.5)
+    for cpu in ({"dco_fit": 100.5}, {"dco_fit": 100.5, "sampler": "x"}, {"dco_fit": 1, "sampler": 2, "dco_isf": 3},
+                {"dco_fit": -1, "sampler": 2}):
+        path.write_text(json.dumps({"information": {"cpu_s": cpu}}))
+        with pytest.raises(bench.RunFailed):
+            bench.block_cpu(path)
+    with pytest.raises(bench.RunFailed):
+        bench.block_cpu(tmp_path / "missing.json")
+    parameters = bench.noiseless({"dco": {}, "sampler": {}})
+    assert parameters["noise"]["white_dbc_1mhz"] < -250
+    with pytest.raises(bench.RunFailed):
+        bench.noiseless(parameters)
+
+
+def test_plot_of_a_faked_run(monkeypatch, tmp_path):
+    import subprocess
+
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path)
+    bench.run(tmp_path / "run", "h.sp", "n.sp", 0.7, parameters, replay)
+    script = Path(__file__).resolve().parent.parent / "scripts" / "plot_lock.py"
+    done = subprocess.run([sys.executable, str(script), str(tmp_path / "run"), "--ratio", "12",
+                           "--output", str(tmp_path / "lock.png")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "lock.png").stat().st_size > 10000
+    (tmp_path / "run" / "locked" / "replay.txt").write_text("0 0.1\n")
+    done = subprocess.run([sys.executable, str(script), str(tmp_path / "run"), "--output", str(tmp_path / "bad.png")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and not (tmp_path / "bad.png").exists()
+
+
+def test_largest_f_step_known_pairs(tmp_path):
+    from echlock.lock import largest_f_step, pair_step
+
+    assert pair_step(64, 2) == pytest.approx(0.5078125)
+    assert pair_step(192, 16) == pytest.approx(1.5625)
+    flips = 25.0 + np.where(np.arange(40) % 3 == 0, pair_step(64, 2), 0.0)
+    trace, ref = f_trace(tmp_path / "trace.txt", flips)
+    assert largest_f_step(trace, ref, 0, 40) == pytest.approx(pair_step(64, 2), abs=1e-4)
+    assert largest_f_step(trace, ref, 1, 3) == 0.0
+    with pytest.raises(ValueError):
+        largest_f_step(trace, ref, 0, 41)
+    with pytest.raises(ValueError):
+        largest_f_step({"time_ps": trace["time_ps"]}, ref, 0, 10)
+
+
+def test_replay_at_the_lock_pair_gears_down_on_time():
+    from echlock import model
+    from echlock.plant import typed_in_parameters
+
+    parameters = typed_in_parameters()
+    band = model.nearest_band(parameters, 18)
+    placed = model.centred(parameters, band, 20.3, 18)
+    start = {"ratio": 18, "band": band, "fine": 20.3, "k_p": 192, "k_i": 16, "m": 8, "threshold": 6,
+             "w_start": 16, "initial_phase_ui": -0.3, "dco_code": 20,
+             "dco_frequency_hz": 1 / model.dco_period(placed, band, 20), "cycles": 200}
+    geared = np.diff(model.replay(placed, start))
+    held = np.diff(model.replay(placed, dict(start, k_p_lock=192, k_i_lock=16)))
+    # the same run until the lock pair comes in, 128 updates after the start
+    assert np.array_equal(geared[:120], held[:120])
+    assert np.max(np.abs(geared[150:])) < np.max(np.abs(held[150:]))
+
+
+def test_step_response_error_known_answer():
+    from echlock.lock import step_response_error_pct
+
+    hold = slice(0, 32)
+    response = slice(40, 60)
+    base = 0.01 * (np.arange(60) % 2)
+    measured = base + np.where(np.arange(60) >= 40, -0.1 * 0.8 ** (np.arange(60) - 40), 0.0)
+    assert step_response_error_pct(measured, measured + 0.3, hold, response, 0.1) == pytest.approx(0.0, abs=1e-9)
+    # a replay that recovers half as fast differs most one edge after the step
+    slower = base + np.where(np.arange(60) >= 40, -0.1 * 0.9 ** (np.arange(60) - 40), 0.0)
+    expected = 100 * np.max(np.abs(0.8 ** np.arange(20) - 0.9 ** np.arange(20)))
+    assert step_response_error_pct(measured, slower, hold, response, 0.1) == pytest.approx(expected)
+    assert step_response_error_pct(slower, measured, hold, response, -0.1) == pytest.approx(expected)
+    # a difference before the step is not searched
+    early = measured.copy()
+    early[35] += 0.05
+    assert step_response_error_pct(measured, early, slice(0, 32), response, 0.1) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (np.zeros(60), np.zeros(59), slice(0, 32), slice(40, 60), 0.1),
+    (np.zeros(60), np.zeros(60), slice(0, 32), slice(40, 61), 0.1),
+    (np.zeros(60), np.zeros(60), slice(0, 32), slice(40, None), 0.1),
+    (np.zeros(60), np.zeros(60), (0, 32), slice(40, 60), 0.1),
+    (np.zeros(60), np.zeros(60), slice(0, 32), slice(40, 60), 0.0),
+    (np.full(60, np.nan), np.zeros(60), slice(0, 32), slice(40, 60), 0.1),
+])
+def test_step_response_error_bad_input(arguments):
+    from echlock.lock import step_response_error_pct
+
+    with pytest.raises(ValueError):
+        step_response_error_pct(*arguments)
+
+
+def test_reference_source_steps_later():
+    from benches import lock as bench
+
+    t_ref, shift = 3.2e-9, 0.1 / (18 * F_REF)
+    assert bench.reference_source(t_ref, 40e-9).startswith("pulse(0 {vdd} 3.200000e-09 2.000e-11")
+    text = bench.reference_source(t_ref, 40e-9, (5, shift))
+    values = np.array([float(word) for word in text[4:-1].replace("+", " ").replace("{vdd}", "1").split()])
+    times, levels = values[0::2], values[1::2]
+    assert np.all(np.diff(times) > 0)
+    rises = times[1:][(levels[1:] == 1) & (levels[:-1] == 0)] - 20e-12
+    assert rises[:5] == pytest.approx(t_ref + np.arange(5) / F_REF)
+    assert rises[5:] == pytest.approx(t_ref + np.arange(5, rises.size) / F_REF + shift)
+    for step in ((0, shift), (5, 0.0), (5, 1.1e-9)):
+        with pytest.raises(bench.RunFailed):
+            bench.reference_source(t_ref, 40e-9, step)
+
+
+def test_replay_takes_the_reference_step():
+    from echlock import model
+    from echlock.plant import typed_in_parameters
+
+    parameters = typed_in_parameters()
+    band = model.nearest_band(parameters, 18)
+    placed = model.centred(parameters, band, 20.3, 18)
+    start = {"ratio": 18, "band": band, "fine": 20.3, "k_p": 64, "k_i": 2, "m": 8, "threshold": 6,
+             "w_start": 16, "initial_phase_ui": 0.0, "dco_code": 20,
+             "dco_frequency_hz": 1 / model.dco_period(placed, band, 20), "cycles": 60}
+    held = np.array(model.replay(placed, start))
+    stepped = np.array(model.replay(placed, dict(start, step_edge=30, step_ui=0.1)))
+    assert np.array_equal(held[:30], stepped[:30])
+    assert stepped[30] - held[30] == pytest.approx(-0.1, abs=1e-9)
+    # the loop pulls the phase back towards the lock point
+    assert abs(stepped[-1] - held[-1]) < 0.05
+    with pytest.raises(ValueError):
+        model.replay(placed, dict(start, step_edge=60, step_ui=0.1))
+
+
+@pytest.mark.parametrize("fine_lock, preset_code, runs, measured", [
+    (22.97, 23, [22], True),        # the preset's run holds the upper code
+    (39.62, 39, [40], True),        # it holds the lower code
+    (39.62, 30, [39, 40], True),
+])
+def test_match_lock_code_measures_the_slope(fine_lock, preset_code, runs, measured):
+    from benches import lock as bench
+
+    # the transistor DCO reaches 4.5 GHz at fine_lock on 1.8 MHz a code, against 2.1 MHz in the fit
+    def frequency(code):
+        return 4.5e9 + 1.8e6 * (code - fine_lock)
+
+    class Start:
+        count = 1
+
+        def __init__(self):
+            self.held = []
+
+        def __call__(self, band, fine):
+            self.count += 1
+            self.held.append(int(fine))
+            return 2.9e-9, 1 / frequency(int(fine))
+
+    start = Start()
+    preset = {"band": 96, "code": preset_code, "measured": 1 / frequency(preset_code), "measured_edge": 2.9e-9,
+              "periods": [1 / (4.4e9 + 2.1e6 * code) for code in range(64)]}
+    fine, code, period, edge, slope, from_runs = bench.match_lock_code(start, preset, fine_lock, 18)
+    assert start.held == runs
+    assert code == int(fine_lock) and 1 / period == pytest.approx(frequency(code))
+    assert from_runs == measured and slope == pytest.approx(1.8e6, rel=1e-6)
+    assert frequency(code) + (fine - code) * slope == pytest.approx(4.5e9, abs=1.0)
+
+
+def test_match_lock_code_without_runs_left():
+    from benches import lock as bench
+
+    periods = [1 / (4.4e9 + 2.1e6 * code) for code in range(64)]
+
+    class Start:
+        count = 3
+
+        def __call__(self, band, fine):
+            raise AssertionError("no start run is left")
+
+    # the preset's run at the lock code stands, and the fit gives the slope
+    preset = {"band": 96, "code": 47, "measured": 1 / 4.499e9, "measured_edge": 2.9e-9, "periods": periods}
+    fine, code, _, _, slope, from_runs = bench.match_lock_code(Start(), preset, 47.3, 18)
+    assert (code, from_runs) == (47, False) and fine == pytest.approx(47 + 1e6 / 2.1e6, abs=1e-3)
+    with pytest.raises(bench.RunFailed):
+        bench.match_lock_code(Start(), dict(preset, code=45), 47.3, 18)
+    # a DCO 5 MHz off the target at the lock code lies past the reach of one code
+    with pytest.raises(bench.RunFailed):
+        bench.match_lock_code(Start(), dict(preset, measured=1 / 4.494e9), 47.3, 18)

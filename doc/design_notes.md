@@ -347,3 +347,26 @@ Every row stays met. The stretch jitter goal at ss (3.5 ps) was missed before an
 - **Sampler bench.** The bisection for the sampling instant takes 10 steps in place of 12. The 140 ps bracket then leaves the instant within 0.07 ps, under 4 % of the 2 ps checks placed from it, and lock_offset_ps is read only for information (the crossings report). The bench now makes 15 runs in place of 17 and took 103 s at tt, 101 s at ss and 113 s at ff (`signoff sim ... sampler`). The previous deck was not timed on this branch. Every decision resolved at every corner (early_ok 1), and lock_offset_ps moved by at most 0.02 ps (18.84, 24.68 and 14.75 ps at tt, ss and ff, against 18.86, 24.66 and 14.77 in the previous sampler bench runs).
 
 The DCO fit runs nine times in a CI run (the model and lock benches at every corner and the model fault at every corner), so the fit saves about 18 CPU-minutes, the counter bench about 6 (taking the tt saving at every corner) and the sampler bench under 1, from these runs. The whole CI run was not timed after the change.
+
+## Lock bench at the lock pair
+
+The lock bench now holds lock on transistors at the lock pair (K_P 64, K_I 2, GAIN_LOCK's reset), which the logic enters 64 cycles after lock rises. It runs only the DCO fit and the sampler deck of the block benches, because the presets and the replay use nothing else, and it takes the ratio from `ECHLOCK_RATIO` (18 in CI, `make lock N=12` for another).
+
+- **Settling run through the gear shift.** The settling run now ends by a count: 1.5 times the cycles that the proportional path at the acquisition pair takes to walk the 0.30 UI lead at the preset's fine slope, or the gear shift (128 updates without a slip) and 10 cycles where that comes later, plus the 32-cycle hold window. That is 172 cycles at tt, N = 18 (the gear shift sets it) and 197 at N = 12 (the walk sets it, because the fine slope there is about 0.9 MHz a code). The hold window must show F stepping by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair, 0.508 codes, against 1.56 at the acquisition pair, so a loop that did not gear down fails. A run that does not settle prints `locked = 0` with the reason and skips the run in lock.
+- **F matched to the transistors.** The run in lock needs the DCO's own frequency at the lock code, because a 1 MHz error takes 54 to 69 cycles to absorb at K_I 2. A start-up run at the settling run's lock code measures it (the preset's run serves where it held that code), and F starts at that code moved by the local slope of the corrected fine curve. At tt, N = 18, the settling run locked at F 22.974 in band 96, the start-up run at code 22 gave 4.49800 GHz (the behavioural DCO's start run 4.49789 GHz), and F started at 22.969. The start-up runs are three at most in all.
+- **A step before the hold window failed.** The first run at the lock pair (lock bench at tt, N = 18, transistors) started 0.1 UI off the lock state and took the 32-cycle window after the step response, as the review's count assumed. It settled within 0.05 UI in 21 cycles, as the model predicted, but the window failed on a run of more than 8 equal decisions, and its mean F had moved 0.229 codes from the start. DJ over the window was 12.73 ps on transistors against 9.77 ps for the model's replay over the same window and 3.62 ps for the model over 4,096 cycles. The cause is the integral path: the step's approach leaves it about K_I times the approach's length off (about 0.2 codes), and at K_I 2 that unwinds over 30 to 40 more cycles at N = 18 and 60 to 80 at N = 12 (model, typed-in plant). A window that late would cost 15 to 25 more transistor cycles. The run in lock now starts at the lock state, takes the hold window at cycles 5 to 36, and moves the reference 0.1 UI later at edge 38 for the step response, which runs until three cycles past the model's return within 0.05 UI. From the lock state the model's 32-cycle window reads within 0.6 ps of its long figure and its mean F within 0.05 codes, at N = 12 and 18. The step error in that first run was 8.89 % (largest difference over the response, transistors against the model), and the settling run's own comparison 0.49 %.
+- **CPU of that first run at tt:** block decks 183 s, three start-up runs 59 s, settling run 316 s (172 cycles at 1.82 s a cycle), run in lock 1455 s (56 cycles at 25.5 s a cycle), 2013 s in all (33.6 minutes) against the 22 minutes that the bench is allowed. The run in lock alone needs about 60 cycles for the window and the response, which is 20 to 28 minutes at 20 to 28 s a cycle, so the bench cannot meet its line while the window and the response each take a transistor run's worth of cycles.
+- **Runs with the window before the step** (lock bench runs, `signoff sim signoff/echlock.toml lock --corner X`, N = 18, schematic; DJ, spur and step error from the run in lock on transistors at the lock pair, the model's DJ from its replay of the same state without the step, noiseless):
+
+| corner | locked | DJ in lock (ps) | model DJ, same window (ps) | model DJ, 4,096 cycles (ps) | spur (dBc) | step error (%) | settling run's step error (%) | F start, drift over the window (codes) | CPU: blocks, start, settling, in lock, all (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 3.80 | 3.45 | 3.62 | -67.14 | 13.11 | 0.49 | 22.969, -0.040 | 190, 42, 298, 1394, 1924 |
+| ss, fit slope | 0 | 3.14 | 3.22 | 3.34 | -76.21 | 13.00 | 0.44 | 39.622, +0.147 | 161, 14, 255, 1194, 1623 |
+| ff | 1 | 2.14 | 1.63 | 4.28 | -78.80 | 8.95 | 0.70 | 29.261, -0.022 | 196, 34, 284, 1956, 2470 |
+| ss, measured slope | 1 | 3.88 | 3.88 | 3.57 | -75.64 | 11.02 | 0.44 | 39.715, +0.032 | 223, 37, 370, 991, 1620 |
+
+  The settling runs settled in 55 (tt), 49 (ss) and 57 (ff) cycles of 172, and every hold window stepped F by 0.508 codes at most, so each had geared down to the lock pair. The runs in lock took 61 to 63 cycles, at 19.3 to 30.6 s of CPU a cycle on a machine loaded with other work (ff ran beside 20 dco bench runs).
+- **F off by 0.147 codes at ss.** The ss run in lock above failed only on the drift of mean F over its window (+0.147 codes against 0.1). That run took the slope from code 39 to the target from the corrected fit (2.301 MHz a code, 0.62 codes to move), while at tt the fit's slope had matched the start-up runs (2.063 MHz a code in the fit, 2.05 MHz between the runs at codes 22 and 23) and the drift was -0.040 codes. The slope now comes from start-up runs at the lock code and the next (the preset's run counts where it held one of them), and the fit gives it only where no start-up run is left. The tt and ff runs above used the fit's slope.
+- **ss with the measured slope.** The start-up runs at codes 39 and 40 gave 4.49857 and 4.50057 GHz, 2.00 MHz a code against 2.301 in the fit, so F started at 39.715, and the window's mean F moved +0.032 codes. The run locked (row above). At ss the fit's fine slope at the lock code is about 15 % steep, which the 0.62-code move turned into the 0.147-code miss.
+- **N = 12 at tt** (`make lock N=12`, transistors for the run in lock). The preset was band 63 at code 14.31 (0.923 MHz a code). The settling run took 197 cycles, set by the 0.30 UI walk, and settled in 96. The run in lock ran 77 cycles, because the model's response to the step takes 36 cycles at this fine slope, and gave 3.24 ps of DJ (the model 2.13 ps over the same window, 2.47 ps over 4,096 cycles), -72.37 dBc and a step error of 5.66 %, with F drifting -0.035 codes. It printed `locked = 0` on one check only: at the end of the step response the phase was still 0.0515 UI from the window's lock point, against 0.05. The model's replay ended at 0.046 UI there. The run ends a few cycles after the model is back within 0.05 UI of its own final lock point, and at the lock pair the integral path moves that point away from the window's, so a bound of half the step at the end was as tight as the run's length and had no margin. The end is now held to a quarter of the step (a correction of the right sign), which this run (0.50 of the step) and the runs above meet. The run was not repeated. CPU: block decks 191 s, two start-up runs 36 s, settling run 366 s, run in lock 1670 s (21.4 s a cycle), 2262 s in all. The plot is `doc/img/lock_tt_n12.png`, drawn by `scripts/plot_lock.py` from that run.
+- **CPU against the bench's line.** Every run above took 27 to 41 minutes of CPU a corner against the 22 minutes set for the lock bench, most of it the run in lock (59 to 77 transistor cycles at 16.5 to 30.6 s a cycle). The hold window and the step response each need about half of that run, and the settling run through the gear shift costs 250 to 370 s. The line is not met. A second transistor window from the model's opposite extreme was not run at any corner, and the bench says so in its output.
