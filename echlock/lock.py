@@ -429,17 +429,8 @@ def mean_f(trace, ref_edges, first, stop):
     ref = _edges(ref_edges, "ref_edges")
     if not 0 <= first < stop < ref.size:
         raise ValueError(f"window {first} to {stop} outside the {ref.size} reference edges")
-    for name in ("time_ps", "f"):
-        if name not in trace or np.ndim(trace[name]) != 1 or len(trace[name]) != len(trace["time_ps"]):
-            raise ValueError(f"logic trace has no proper {name} column")
-    times = np.asarray(trace["time_ps"], dtype=float) * 1e-12
-    opens = np.searchsorted(times, ref[first:stop], side="left")
-    closes = np.searchsorted(times, ref[first + 1:stop + 1], side="left")
-    if np.any(closes - opens != 1):
-        cycle = first + int(np.argmax(closes - opens != 1))
-        raise ValueError(f"the logic trace holds {closes[cycle - first] - opens[cycle - first]} lines "
-                         f"in reference cycle {cycle}, needs 1")
-    return float(np.mean(np.asarray(trace["f"], dtype=float)[opens])) / 2 ** 14
+    lines = _cycle_lines(trace, ref, first, stop)
+    return float(np.mean(np.asarray(trace["f"], dtype=float)[lines])) / 2 ** 14
 
 
 def phase_pp_ps(phase, first, stop, ratio, f_ref):
@@ -461,6 +452,13 @@ def largest_f_step(trace, ref_edges, first, stop):
     ref = _edges(ref_edges, "ref_edges")
     if not 0 <= first < stop - 1 < ref.size - 1:
         raise ValueError(f"window {first} to {stop} outside the {ref.size} reference edges")
+    lines = _cycle_lines(trace, ref, first, stop)
+    f = np.asarray(trace["f"], dtype=np.int64)[lines]
+    return float(np.max(np.abs(np.diff(f)))) / 2 ** 14
+
+
+def _cycle_lines(trace, ref, first, stop):
+    """Index of the one trace line in each reference cycle first to stop - 1."""
     for name in ("time_ps", "f"):
         if name not in trace or np.ndim(trace[name]) != 1 or len(trace[name]) != len(trace["time_ps"]):
             raise ValueError(f"logic trace has no proper {name} column")
@@ -471,7 +469,7 @@ def largest_f_step(trace, ref_edges, first, stop):
         cycle = first + int(np.argmax(closes - opens != 1))
         raise ValueError(f"the logic trace holds {closes[cycle - first] - opens[cycle - first]} lines "
                          f"in reference cycle {cycle}, needs 1")
-    return float(np.max(np.abs(np.diff(np.asarray(trace["f"], dtype=np.int64)[opens])))) / 2 ** 14
+    return opens
 
 
 def pair_step(k_p, k_i):
