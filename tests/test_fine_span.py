@@ -1,6 +1,7 @@
 import pytest
 
 from benches import dco, fine_span
+from conftest import bench_environment
 from echlock import blocks
 
 # span and step (MHz) of each pair, bands 31, 63 and 95
@@ -23,11 +24,7 @@ def frequencies(points, spans=SPANS, steps=STEPS):
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
     """The bench's environment with a stand-in for the run: set runs[0] to the frequencies it gives."""
-    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
-                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_VDD", "0.7")):
-        monkeypatch.setenv(name, str(value))
-    (tmp_path / "header.spice").write_text("* tt\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    bench_environment(tmp_path, monkeypatch)
     runs = [frequencies]
 
     def run(folder, header, netlist, vdd, points, bounds):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import dco, mismatch
+from conftest import bench_environment
 
 NETLIST = """* cells
 .subckt inv in out vdd vss
@@ -182,13 +183,9 @@ def seed_frequencies(points, seed, worst):
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
-                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_VDD", "0.7")):
-        monkeypatch.setenv(name, str(value))
+    bench_environment(tmp_path, monkeypatch, cells=".subckt bias a\nNa a a a a nmos_rvt\n.ends bias\n"
+                                                  ".subckt dco a\nNb a a a a nmos_rvt\n.ends dco\n")
     monkeypatch.setenv("MISMATCH_JOBS", "2")
-    (tmp_path / "header.spice").write_text("* tt\n")
-    (tmp_path / "cells.spice").write_text(".subckt bias a\nNa a a a a nmos_rvt\n.ends bias\n"
-                                          ".subckt dco a\nNb a a a a nmos_rvt\n.ends dco\n")
     state = {"worst": {3: (63, 20.0), 5: (7, 30.0)}, "fail": None}
 
     def probe(folder, header, netlist, vdd):
