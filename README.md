@@ -38,7 +38,7 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 | logic top | `rtl/echlock_logic.sv` | the loop logic with the IP's logic pins |
 | sequencer | `rtl/sequencer.sv` | enable, band search, fine curve, start code, band steps, cal_fail, modes |
 | loop filter | `rtl/loop_filter.sv` | count error and phase-jump rule, proportional and integral parts with the handover weighting, delta-sigma modulator, thermometer decoder |
-| lock detector | `rtl/lock_detector.sv` | lock flag and slip count |
+| lock detector | `rtl/lock_detector.sv` | lock flag, slip count and the choice of gain pair |
 | registers | `rtl/registers.sv` | APB completer with a four-phase handshake into the ref_clk domain |
 | reset synchroniser | `rtl/reset_sync.sv` | asynchronous assertion, synchronous release |
 | co-simulation wrapper | `rtl/cosim_loop.sv` | the logic top in manual mode with its presets as register reset values, for d_cosim |
@@ -52,49 +52,52 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (commit 1556b32), from the bench named in each row. Circuit figures come from transistor-level schematics (no layout is drawn on this kit), and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
+These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 34d246a), from the bench named in each row. Circuit figures come from transistor-level schematics (no layout is drawn on this kit), and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2). The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
 | lowest frequency of the slowest band (GHz) | at most 2.9 | 1.808 | 1.257 | 2.506 | dco | transistors |
 | highest frequency of the fastest band (GHz) | at least 4.6 | 8.127 | 5.748 | 11.335 | dco | transistors |
 | least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
-| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.2 |  |  | mismatch | transistors |
+| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.1 |  |  | mismatch | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
-| deterministic jitter in lock (ps p-p) | at most 10 | 8.17 | 10.18 | 5.70 | lock | transistors, run in lock |
-| reference spur in lock (dBc) | at most -35 | -71.5 | -61.6 | -66.9 | lock | transistors, run in lock |
-| model against the settling run, phase step (%) | at most 20 | 0.99 | 0.70 | 1.00 | lock | model and settling run |
-| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.12 | 2.70 | 1.89 | model | model |
-| relock after a 3-UI jump (cycles) | at most 500 | 358 | 354 | 342 | model | model |
+| deterministic jitter in lock (ps p-p) | at most 10 | 3.71 | 3.88 | 3.60 | lock | transistors, run in lock |
+| reference spur in lock (dBc) | at most -35 | -69.0 | -75.7 | -72.3 | lock | transistors, run in lock |
+| model against transistors, 0.1 UI phase step (%) | at most 20 | 13.2 | 11.0 | 3.0 | lock | model and run in lock |
+| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 3.41 | 4.47 | 2.83 | model | model |
+| relock after a 3-UI jump (cycles) | at most 500 | 353 | 334 | 310 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
-| total loop gain through the handover (% off) | at most 20 | 1.64 | 1.61 | 1.73 | model | model |
-| cold start, search and lock (cycles) | at most 2000 | 1260 | 1335 | 1278 | model | model |
-| closed-loop bandwidth (MHz) | at most 25 | 53.6 | 52.1 | 55.0 | model | model |
+| total loop gain through the handover (% off) | at most 20 | 1.67 | 1.75 | 1.71 | model | model |
+| cold start, search and lock (cycles) | at most 2000 | 1246 | 1293 | 1336 | model | model |
+| closed-loop bandwidth (MHz) | at most 25 | 18.1 | 14.7 | 20.5 | model | model |
 | logic bench failures | 0 | 0 |  |  | logic | RTL |
 | unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
 
-The bandwidth row is missed at every corner, and the deterministic jitter at ss (10.18 ps against 10, where earlier runs at neighbouring lock codes held 6.8 to 7.1 ps). Both stand in `signoff/pending` with their attempts in the design notes. Power and the logic's flow are not built yet.
+Every row that is built is met. The stretch row of integrated jitter (3.5 ps) is missed at ss, where the narrower loop at the lock pair passes more of the DCO's noise. Power and the logic's flow are not built yet and stand in `signoff/pending`. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.84 / 1.46 / 2.33, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 1465 / 1163 / 1363 cycles with no failure, model), the sampler's resolution, the counter's count and the output buffer's swing and duty cycle.
 
 ## Benches
 
 | bench | file | what it shows |
 |---|---|---|
-| dco | `benches/dco.py`, `benches/dco.sp` | ngspice runs side by side through every band, up in Gray order at fine 0 and back down at fine 63 so that one band bit changes between points, with a settling time for each change and every tap on its real next stage, and a fine sweep in band 96; the range, the least band overlap, the band steps that do not rise (`bands_disordered`), the fine step at 4.5 GHz, the fine span over a band step and the largest over the smallest fine slope between codes 4 and 59 (`fine_slope_ratio`) |
-| mismatch | `benches/mismatch.py` | the dco bench's band table at tt for seeds 1 to 8, each seed probed on its own, with a threshold offset (delvtrand) drawn for every transistor instance from a Gaussian of 25 mV one sigma (sigma over root m for a device of m unit transistors); the least band overlap over every seed |
-| model | `benches/loop.py model` | the block benches, then the model's rows |
+| dco | `benches/dco.py`, `benches/dco.sp` | ngspice runs side by side through every band, up in Gray order at fine 0 and back down at fine 63 so that one band bit changes between points, with a settling time for each change and each tap loaded by the input stage of the gate it drives, and a fine sweep in band 96; the range, the least band overlap, the band steps that do not rise (`bands_disordered`), the fine step at 4.5 GHz, the fine span over a band step and the largest over the smallest fine slope between codes 4 and 59 (`fine_slope_ratio`) |
+| mismatch | `benches/mismatch.py` | the lowest carry of each band bit (bands 0/1, 1/2, 3/4, 7/8, 15/16, 31/32 and 63/64) at tt for seeds 1 to 8, with a threshold offset (delvtrand) drawn for every transistor instance from a Gaussian of 25 mV one sigma (sigma over root m for a device of m unit transistors); the least band overlap over every seed |
+| fine span | `benches/fine_span.py` | bands 31/32, 63/64 and 95/96 at fine 0 and 63 in one run; the least fine span over a band step (project row `fine_span`), the short bench that the varactor fault is aimed at |
+| model | `benches/loop.py model` | the block benches, then the model's rows and the DCO steps in lock (project rows `dco_step` and `dco_step_failures`) |
 | lock | `benches/loop.py lock`, `benches/lock.py`, `benches/lock.sp`, `benches/settle_analog.sp` | the DCO fit and sampler decks, the loop with the logic co-simulated at N = 18 (or the ratio in `ECHLOCK_RATIO`) settling from a phase error of at least a quarter output period with a behavioural DCO and counter, then the whole loop on transistors at the lock pair, started 0.1 UI off that lock state with F matched to the transistor DCO, and the model's replay of both runs |
 | logic | `benches/logic.py`, `tests/cocotb/` | the logic top in Icarus closed around the model's plant with tt, ss and ff figures typed in from the dco bench, and held against the twin on every output each cycle, and the Icarus reset test |
-| block benches | `benches/blocks/*.sp`, `echlock/blocks.py`, `echlock/noise.py` | run inside the model bench, and the first two inside the lock bench: a DCO period fit with every tap on its real next stage, the sampler's delay, offset and timing noise, the ring's impulse sensitivity from 21 charge kicks, and device noise from .noise at 8 bias points across the cycle |
-| sampler, counter, outbuf | `benches/*.sp` | each block on its own; the counter also counts at 1.2 times the highest frequency that the band search measures at each corner |
+| block benches | `benches/blocks/*.sp`, `echlock/blocks.py`, `echlock/noise.py` | run inside the model bench, and the first two inside the lock bench: a DCO period fit with each tap loaded by the input stage of the gate it drives, the sampler's delay, offset and timing noise, the ring's impulse sensitivity from 21 charge kicks, and device noise from .noise at 8 bias points across the cycle |
+| sampler, counter, outbuf | `benches/*.sp` | each block on its own, held at every corner by the project rows `sampler_resolution` (decisions 2 and 10 ps either side of the sampling instant), `counter_count` (no miscount from 2.6 GHz up to 1.2 times the highest frequency that the band search measures) and `outbuf_swing` and `outbuf_duty` (at 4.5 GHz into 20 fF) |
 
 **Block benches.** The DCO fit takes the period at fine code 0 as a cubic spline of the unit cells that the band code switches out, with each bit's weight fitted. The fine span is measured in bands 64, 96, 120 and 127, and the fine curve's shape comes from band 96 with a bow that grows toward band 127. All 27 points run in one transient with the codes stepped by PWL, up from band 0. The DCO phase noise combines each ring node's impulse sensitivity with the device noise at 8 bias points, as 1/f^2 and 1/f^3 parts. ngspice's devices are silent in transient, so every noise figure is an estimate from these simulated sensitivities.
 
-**Model rows.** Each is the worst over its cases, with fixed seeds.
-- `relock_cycles` and `relock_handovers`: in lock at N = 12, 15 and 18 with the lock code at 6.4, 19.6, 32.5, 45.3 and 57.7, the reference phase jumps by 2.7, 3 and 3.3 output periods either way; the cycles until lock is asserted again, and the handovers seen (w back to 0 and forward to 16 count as 2).
-- `gain_error_pct`: the weight is held at each w from 0 to 16 at N = 12, 15 and 18, and the reference steps by 0.02 UI every 32 cycles. The gain is the in-phase part of F's response to the sampler's decisions at the steps' fundamental, against K_P + K_I / 2, and the row is its largest deviation.
+**Model rows.** Each is the worst over its cases, with fixed seeds. In lock the loop runs at the lock pair (GAIN_LOCK, K_P 64 and K_I 2), and the acquisition pair (GAIN, K_P 192 and K_I 16) serves the search, the frequency loop and the handover.
+- `relock_cycles` and `relock_handovers`: in lock at the lock pair at N = 12, 15 and 18 with the lock code at 6.4, 19.6, 32.5, 45.3 and 57.7, the reference phase jumps by 2.7, 3 and 3.3 output periods either way; the cycles until lock is asserted again, and the handovers seen (w back to 0 and forward to 16 count as 2). A jump after which lock never falls counts as relocked at once, and the handover row then takes only the jumps after which it fell. Jumps of 0.5 to 3.5 UI in half-UI steps are printed beside it (`relock_by_jump`).
+- `gain_error_pct`: the weight is held at each w from 0 to 16 at N = 12, 15 and 18 at the acquisition pair, and the reference steps by 0.02 UI every 32 cycles. The gain is the in-phase part of F's response to the sampler's decisions at the steps' fundamental, against K_P + K_I / 2, and the row is its largest deviation.
 - `coldstart_cycles`: reset through search to lock at N = 12 to 18, with the DCO moved by -0.5 to +0.375 of the least band step in 8 positions.
-- `bandwidth_mhz`: the -3 dB point of the linearised closed loop at N = 12, 15 and 18 and codes 8 to 56, with the bang-bang gain sqrt(2/pi)/sigma from the rms error at the sampler in a noisy model lock.
-- `jitter_rms_ps`: the DCO, sampler, reference, bang-bang and delta-sigma noise through the linearised loop, integrated from 10 kHz to 100 MHz. The reference is taken as a clean source with a -150 dBc/Hz floor.
+- `bandwidth_mhz`: the -3 dB point of the linearised closed loop at the lock pair at N = 12, 15 and 18 and codes 8 to 56, with the bang-bang gain sqrt(2/pi)/sigma from the rms error at the sampler in a noisy model lock.
+- `jitter_rms_ps`: the DCO, sampler, reference, bang-bang and delta-sigma noise through the linearised loop at the lock pair, integrated from 10 kHz to 100 MHz. The reference is taken as a clean source with a -150 dBc/Hz floor.
+- `dj_pp_ps_model`: the noiseless deterministic jitter at the lock pair over 8,192 cycles, at N = 12, 15 and 18 and codes 2 to 58 in eighths of a code. A window of a few hundred cycles reads low, because the slowest part of the limit cycle takes about 8,000 cycles.
+- `dco_step_cycles` and `dco_step_failures` (project rows): from lock at the lock pair at codes 2.5 to 60.5, the DCO steps by +-1 % and +-3 % at N = 12, 15 and 18; the cycles until lock is back, and the cases that end in cal_fail or do not lock again within 2,000 cycles.
 
 **Lock bench.** The whole loop on transistors costs 20 to 28 s of CPU a reference cycle, so settling and holding lock on transistors takes about 45 minutes a corner, over the 30 minutes that the specification allows for it. The bench therefore makes the two runs that the specification names in its place. Both use the closed-loop deck `benches/lock.sp`, which the script fills in. The bench runs only the DCO fit and the sampler deck of the block benches, because it uses only the fit and the sampler's delay.
 
@@ -139,6 +142,6 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit 1556b32) ended SIGNOFF OPEN: everything that failed is on the pending list (bandwidth, the deterministic jitter at ss, power and the flow rows), and the four planted faults were caught. It took 3379 s on this machine (2443 s for the rows and 791 s for the faults, the rest for the build and the tests), within the 60 minutes that CI must stay within but well over the 30 it aims at. The design notes say where the time goes.
+The last whole run of `.ci/run` on a clean clone (commit 34d246a) ended SIGNOFF OPEN: everything that failed is on the pending list (power and the flow rows, which are not built yet), and the four planted faults were caught. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end, and the design notes give both for that run, with each bench's share.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.

@@ -104,7 +104,7 @@ An access is captured on pclk with pready low and completes in 5 pclk cycles at 
 
 ## Performance
 
-Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (commit 1556b32, run on 21 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, and then runs 37 reference cycles of the whole loop on transistors alone from that lock state, as the specification allows where the whole loop on transistors would take over 30 minutes a corner; the jitter and spur rows come from the run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
+Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 34d246a, run on 21 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 32-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
 
 Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.665 V, 125 C, passives +20 %), ff (fast, 0.735 V, -40 C, passives -20 %).
 
@@ -113,58 +113,72 @@ Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.6
 | lowest frequency of the slowest band (GHz) | at most 2.9 | 1.808 | 1.257 | 2.506 | dco | transistors |
 | highest frequency of the fastest band (GHz) | at least 4.6 | 8.127 | 5.748 | 11.335 | dco | transistors |
 | least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
-| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.2 |  |  | mismatch | transistors |
+| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.1 |  |  | mismatch | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
-| deterministic jitter in lock (ps p-p) | at most 10 | 8.17 | 10.18 | 5.70 | lock | transistors, run in lock |
-| reference spur in lock (dBc) | at most -35 | -71.5 | -61.6 | -66.9 | lock | transistors, run in lock |
-| model against the settling run, phase step (%) | at most 20 | 0.99 | 0.70 | 1.00 | lock | model and settling run |
-| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.12 | 2.70 | 1.89 | model | model |
-| relock after a 3-UI jump (cycles) | at most 500 | 358 | 354 | 342 | model | model |
+| deterministic jitter in lock (ps p-p) | at most 10 | 3.71 | 3.88 | 3.60 | lock | transistors, run in lock |
+| reference spur in lock (dBc) | at most -35 | -69.0 | -75.7 | -72.3 | lock | transistors, run in lock |
+| model against transistors, 0.1 UI phase step (%) | at most 20 | 13.2 | 11.0 | 3.0 | lock | model and run in lock |
+| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 3.41 | 4.47 | 2.83 | model | model |
+| relock after a 3-UI jump (cycles) | at most 500 | 353 | 334 | 310 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
-| total loop gain through the handover (% off) | at most 20 | 1.64 | 1.61 | 1.73 | model | model |
-| cold start, search and lock (cycles) | at most 2000 | 1260 | 1335 | 1278 | model | model |
-| closed-loop bandwidth (MHz) | at most 25 | 53.6 | 52.1 | 55.0 | model | model |
+| total loop gain through the handover (% off) | at most 20 | 1.67 | 1.75 | 1.71 | model | model |
+| cold start, search and lock (cycles) | at most 2000 | 1246 | 1293 | 1336 | model | model |
+| closed-loop bandwidth (MHz) | at most 25 | 18.1 | 14.7 | 20.5 | model | model |
 | logic bench failures | 0 | 0 |  |  | logic | RTL |
 | unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
 | supply power in lock at N = 18 (mW) | at most 12 at tt | not built | | | power | transistors |
 | logic routed, slack at slow and fast corners | no violation, no negative slack | not built | | | flow | layout |
 
-The bandwidth row is missed at every corner. In lock the error at the sampler is mostly the limit cycle, so the bang-bang gain taken from it puts the linearised loop near its stability edge, with 6.0 to 7.5 dB of peaking. Four attempts at a lower K_P are recorded in the design notes, and the row stands open. The deterministic jitter is missed at ss in this run, 10.18 ps against 10 at the lock code 39.70 of band 116, while earlier runs at ss at codes 39.52 to 39.66 gave 6.8 to 7.1 ps and the whole loop on transistors at code 39.61 gave 6.79 ps. The limit cycle moves with the lock code, three attempts with other gains are recorded in the design notes, and the row stands open. Power and the logic's flow are not built yet.
+Every row that is built is met at every corner. The stretch row (3.5 ps of integrated jitter at ss) is missed at 4.47 ps. At the lock pair the loop is narrower (14.7 to 20.5 MHz at N = 18 against 52 to 55 MHz at the acquisition pair), so it passes more of the DCO's noise, and the DCO dominates the jitter there. A low-pass filter on the bias line and a quieter ring are the way to the stretch row, and neither is built. Power and the logic's flow are not built yet.
+
+The project's own rows on the same run:
+
+| row | limit | tt | ss | ff | bench | source |
+|---|---|---|---|---|---|---|
+| least fine span over a band step, bands 31/32, 63/64, 95/96 | at least 1.1 | 1.84 | 1.46 | 2.33 | fine_span | transistors |
+| lock again after a DCO step of +-1 % or +-3 % in lock (cycles) | at most 2000 | 1465 | 1163 | 1363 | model | model |
+| DCO steps that end in cal_fail or no lock (of 84) | 0 | 0 | 0 | 0 | model | model |
+| sampler resolves 2 and 10 ps either side of its instant | 1 | 1 | 1 | 1 | sampler | transistors |
+| counter miscounts up to 1.2 times the highest search trial | 0 | 0 | 0 | 0 | counter | transistors |
+| output swing at 4.5 GHz into 20 fF (% of supply) | at least 90 | 100.0 | 99.9 | 100.0 | outbuf | transistors |
+| output duty cycle at 4.5 GHz into 20 fF (%) | 45 to 55 | 49.8 | 50.0 | 49.7 | outbuf | transistors |
 
 | other figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | fine step at 4.5 GHz (MHz) | 2.06 | 2.31 | 1.86 | dco |
-| least fine span over a band step | 1.79 | 1.41 | 2.28 | dco |
-| fine slope ratio, codes 4 to 59, band 96 | 1.014 | 1.023 | 1.048 | dco |
+| least fine span over a band step, every band | 1.79 | 1.41 | 2.28 | dco |
+| fine slope ratio, codes 4 to 59, band 96 | 1.015 | 1.023 | 1.048 | dco |
 | band steps that do not rise | 0 | 0 | 0 | dco |
 | lock preset band | 96 | 116 | 70 | lock |
 | lock preset fine code | 22.98 | 39.62 | 29.26 | lock |
 | fine slope at the preset (MHz a code) | 2.06 | 2.30 | 1.90 | lock |
-| start-up runs on transistors | 2 | 1 | 3 | lock |
-| initial phase error, negative with the DCO ahead (UI) | -0.328 | -0.317 | -0.306 | lock |
-| cycles to settle within 0.05 UI, settling run | 55 | 49 | 57 | lock |
-| deterministic jitter, settling run, behavioural DCO (ps) | 7.15 | 10.28 | 5.80 | lock |
-| reference spur, settling run, behavioural DCO (dBc) | -73.5 | -67.3 | -71.0 | lock |
-| F at the start of the run in lock (fine codes) | 22.92 | 39.70 | 29.24 | lock |
-| phase span over the run in lock's window (UI) | 0.0361 | 0.0458 | 0.0240 | lock |
+| start-up runs on transistors | 3 | 2 | 3 | lock |
+| initial phase error, negative with the DCO ahead (UI) | -0.328 | -0.318 | -0.308 | lock |
+| cycles to settle within 0.05 UI, settling run | 54 | 49 | 57 | lock |
+| deterministic jitter, settling run, behavioural DCO (ps) | 3.70 | 3.75 | 1.95 | lock |
+| model against the settling run, behavioural DCO (%) | 0.53 | 0.52 | 0.77 | lock |
+| F at the start of the run in lock (fine codes) | 22.98 | 39.72 | 29.30 | lock |
+| drift of mean F over the hold window (codes, at most 0.1) | -0.043 | 0.032 | -0.034 | lock |
 | updates of F against the sampler, run in lock | 0 | 0 | 0 | lock |
-| phase correction after a decision, run in lock (UI) | 0.0135 | 0.0160 | 0.0109 | lock |
-| CPU a reference cycle, run in lock on transistors (s) | 26.9 | 23.5 | 31.3 | lock |
-| model DJ at the lock run's preset, noiseless (ps) | 7.26 | 7.87 | 7.06 | lock |
-| model DJ, worst over the fine codes, noiseless (ps) | 5.87 | 6.75 | 5.27 | model |
+| model DJ over the same window, noiseless (ps) | 3.46 | 3.88 | 2.79 | lock |
+| model DJ over 4,096 cycles at the same code, noiseless (ps) | 3.62 | 3.56 | 4.33 | lock |
+| cycles of the run in lock on transistors | 60 | 59 | 65 | lock |
+| model DJ, worst over N = 12, 15, 18 and codes 2 to 58 in eighths, 8,192 cycles (ps) | 5.14 | 5.80 | 4.65 | model |
+| bandwidth at N = 12, lowest (MHz) | 4.15 | 3.84 | 4.34 | model |
+| relock after jumps of 0.5 to 3.5 UI, worst (cycles, at +1.5 UI) | 547 | 513 | 545 | model |
 | DCO phase noise at 1 MHz, free running (dBc/Hz, estimate) | -86.0 | -83.8 | -87.6 | model |
-| rms error at the sampler in a noisy model lock (ps) | 2.00 | 2.36 | 1.78 | model |
-| phase noise at 1 MHz in lock, estimate: DCO (dBc/Hz) | -117.6 | -114.7 | -123.5 | model |
-| phase noise at 1 MHz in lock, estimate: bang-bang (dBc/Hz) | -113.8 | -111.5 | -112.2 | model |
-| phase noise at 1 MHz in lock, estimate: reference (dBc/Hz) | -128.2 | -128.2 | -124.8 | model |
-| phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -148.8 | -143.3 | -150.2 | model |
-| phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -160.5 | -158.2 | -159.0 | model |
+| rms error at the sampler in a noisy model lock (ps) | 1.59 | 1.99 | 1.31 | model |
+| phase noise at 1 MHz in lock, estimate: DCO (dBc/Hz) | -95.2 | -92.5 | -96.9 | model |
+| phase noise at 1 MHz in lock, estimate: bang-bang (dBc/Hz) | -108.0 | -105.6 | -109.7 | model |
+| phase noise at 1 MHz in lock, estimate: reference (dBc/Hz) | -126.7 | -126.5 | -126.8 | model |
+| phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -147.3 | -141.6 | -152.2 | model |
+| phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -138.5 | -136.1 | -140.2 | model |
 
-The model's deterministic jitter is swept over integer lock codes, and it moves with the code's fraction by more than with the slope (3.5 to 7.9 ps over eighths of code 39 at ss, model on the block parameters of this run), so that sweep is not a worst case, and at the worst code it reads about 2 ps below the transistors. The transistor runs above are the figures for the row.
+A 32-cycle transistor window cannot hold the slowest part of the lock pair's limit cycle, which takes about 8,000 cycles. The model's long figure at the run's own code lies 0.1 to 1.5 ps above the transistors' window figure, and the model's worst over the fine range (5.80 ps at ss) stays 4.2 ps under the row. A second transistor window, started from the model's opposite extreme, was not run, because the CPU budget holds one run in lock a corner. Relock after a 1.5-UI jump takes up to 547 cycles: such a jump moves the count by one, so the logic takes it as a slip rather than a phase jump. It is not a row (the row's jumps are 2.7 to 3.3 UI) and is reported for the logic.
 
 ## Layout stage: doubled wire loads
 
-No analog block is drawn on this kit, so the layout stage is a study with the wire load on every local net doubled to 0.3 fF (`make wire-loads`). The table gives each row's figure and its margin to the limit (in the row's unit, positive when met) at 0.15 fF, from the whole signoff run above (commit 1556b32), and at 0.3 fF from `signoff sim --at cwire=0.3e-15` runs of the same benches on 21 December 2026 (lock and model benches at commit 6f8f839, dco and mismatch benches at 1556b32; up to 1556b32 the code behind the lock and model benches changed only in letting a period window count with two edges of one polarity, which the block bench's two-period windows do not use, and in the dco table runs' priority).
+No analog block is drawn on this kit, so the layout stage is a study with the wire load on every local net doubled to 0.3 fF (`make wire-loads`). The table below is of the previous revision, before the lock gain pair, the dco bench's input-stage tap loads and the lock bench's run at the lock pair (whole signoff run at commit 1556b32 for 0.15 fF). The study was not rerun on this revision, so the rows that this revision takes at the lock pair (bandwidth, integrated jitter, deterministic jitter, spur and the model's agreement) have no 0.3 fF figure yet, and the figures below for them are of the acquisition pair. The table gives each row's figure and its margin to the limit (in the row's unit, positive when met) at 0.15 fF and at 0.3 fF from `signoff sim --at cwire=0.3e-15` runs of the same benches on 21 December 2026 (lock and model benches at commit 6f8f839, dco and mismatch benches at 1556b32; up to 1556b32 the code behind the lock and model benches changed only in letting a period window count with two edges of one polarity, which the block bench's two-period windows do not use, and in the dco table runs' priority).
 
 | row | corner | limit | 0.15 fF | margin | 0.3 fF | margin |
 |---|---|---|---|---|---|---|

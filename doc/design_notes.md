@@ -348,6 +348,23 @@ Every row stays met. The stretch jitter goal at ss (3.5 ps) was missed before an
 
 The DCO fit runs nine times in a CI run (the model and lock benches at every corner and the model fault at every corner), so the fit saves about 18 CPU-minutes, the counter bench about 6 (taking the tt saving at every corner) and the sampler bench under 1, from these runs. The whole CI run was not timed after the change.
 
+### Whole CI run at 34d246a
+
+The whole `.ci/run` on a clean clone at commit 34d246a ended SIGNOFF OPEN with the four planted faults caught, in 193.6 CPU-minutes (user and system, children included, as `.ci/run` prints them) and 49.9 minutes of wall time on this eight-core machine. The spec rows took 2351 s of wall time and the faults 462 s. signoff ran with four slots (half the cores), because the dco, mismatch and model benches run several ngspice processes each. The run is within the 200 CPU-minutes that CI may take, but not at the 150 aimed at, and its margin is thin.
+
+| bench | line, CPU a corner | this run, CPU | source of the figure |
+|---|---|---|---|
+| lock | 22 min | 32.4 / 27.2 / 38.5 min (tt / ss / ff) | the bench's own `lock_cpu_s` |
+| dco | 12 min | about 10 to 13 min, from 164 / 200 / 141 s of wall time on four workers | run folder times; 562 and 614 s of CPU at tt and ss in the bench's own runs (CI time above) |
+| mismatch | 20 min in all | about 10 min, 153 s of wall time | 577 s of CPU in the bench's own run (CI time above) |
+| model | 5 min | 3.4 / 3.3 / 3.9 min | blocks.json `cpu_s` and `model_cpu_s` |
+| counter, sampler, outbuf | none | about 3.9 / 1.4 / 0.03 min a corner | run folder times, one ngspice run each |
+| fine span | none | about 0.5 min a corner | run folder times |
+| logic | 5 min once | 3.6 min | run folder time, one process |
+| faults | 30 min in all | about 19 min, 462 s of wall time | the model bench three times, the fine span bench three times, the logic bench twice |
+
+The lock bench is over its line at every corner and takes about half the run. Its run in lock on transistors takes 59 to 65 cycles at 20 to 27 s of CPU a cycle (1196 to 1744 s), and its settling run through the gear shift 315 to 385 s. The ff corner costs most, 26.4 s a cycle in lock against 19.9 at ss and 23.5 at tt (the cause was not looked into). The next cuts are in that bench: the step response ends three cycles after the model's return within 0.05 UI, and the settling run's own hold window of 32 cycles could be shorter once its figures are compared.
+
 ## Lock bench at the lock pair
 
 The lock bench now holds lock on transistors at the lock pair (K_P 64, K_I 2, GAIN_LOCK's reset), which the logic enters 64 cycles after lock rises. It runs only the DCO fit and the sampler deck of the block benches, because the presets and the replay use nothing else, and it takes the ratio from `ECHLOCK_RATIO` (18 in CI, `make lock N=12` for another).
