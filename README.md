@@ -142,6 +142,6 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit 34d246a) ended SIGNOFF OPEN: everything that failed is on the pending list (power and the flow rows, which are not built yet), and the four planted faults were caught. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end, and the design notes give both for that run, with each bench's share.
+The last whole run of `.ci/run` on a clean clone (commit 34d246a) ended SIGNOFF OPEN: everything that failed is on the pending list (power and the flow rows, which are not built yet), and the four planted faults were caught. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 193.6 CPU-minutes and 49.9 minutes in that run, and 224.6 CPU-minutes and 59.5 minutes in a second run of the same design at commit 8e4545d, which is over the 200 CPU-minutes that CI may take. The design notes give each bench's share and where the time must come from next.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.

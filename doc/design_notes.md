@@ -352,6 +352,8 @@ The DCO fit runs nine times in a CI run (the model and lock benches at every cor
 
 The whole `.ci/run` on a clean clone at commit 34d246a ended SIGNOFF OPEN with the four planted faults caught, in 193.6 CPU-minutes (user and system, children included, as `.ci/run` prints them) and 49.9 minutes of wall time on this eight-core machine. The spec rows took 2351 s of wall time and the faults 462 s. signoff ran with four slots (half the cores), because the dco, mismatch and model benches run several ngspice processes each. The run is within the 200 CPU-minutes that CI may take, but not at the 150 aimed at, and its margin is thin.
 
+The same `.ci/run` on a clean clone at commit 8e4545d, whose code differs from 34d246a only in two refactors of the lock bench's trace reading and the tests' set-up, ended SIGNOFF OPEN with the same figures (the runs are deterministic) and the four faults caught, but took 224.6 CPU-minutes and 59.5 minutes of wall time, over the 200 CPU-minutes. The spec rows took 2868 s of wall time and the faults 510 s. Its lock benches took 2284 / 1908 / 2721 s of CPU at tt / ss / ff against 1947 / 1630 / 2309 s in the run at 34d246a, 17 % more for the same simulations on the same machine with nothing else running, so the machine's speed moves the total by more than the margin to 200. The limit is therefore not met with any margin. The lock bench must lose about a third of its CPU (about 30 CPU-minutes a run) before the total can be held under 200 on this machine, and that is the next work on CI time.
+
 | bench | line, CPU a corner | this run, CPU | source of the figure |
 |---|---|---|---|
 | lock | 22 min | 32.4 / 27.2 / 38.5 min (tt / ss / ff) | the bench's own `lock_cpu_s` |
