@@ -290,7 +290,10 @@ script.
        fine-span bench, and the lock bench runs only the block decks it uses. One run in
        lock on transistors gives the hold window and then the step response.
      - ``.ci/run`` prints its own CPU time at its end, and the design notes record each
-       bench's CPU in the final clean-clone run against its line.
+       bench's CPU in the clean-clone runs against its line. Two runs of the same design
+       took 193.6 and 224.6 CPU-minutes, so the 200 CPU-minute line is not held with any
+       margin. The lock bench, at 27 to 45 CPU-minutes a corner against its 22, is where
+       the rest must come from.
    * - R18
      - The lock pair 68/2 gives 22.8 MHz at ff against a budget of 12 to 22 MHz.
      - minor
