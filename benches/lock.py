@@ -518,8 +518,8 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
     if step_error is not None:
         printed[f"{name}step_error_pct"] = round(step_error, 2)
 
-    # lock state for the run in lock: F over the hold window, and the lead of the sampling
-    # instant over the DCO there
+    # lock state for the run in lock: F over the hold window, and how far the sampling
+    # instant sits after a DCO edge there
     fine_lock = lock.mean_f(trace, ref_edges, used - HOLD_CYCLES, used)
     lead_lock = LEAD_UI + float(phase[FIRST_DECISION] - figures["phase_lock_ui"])
     return {"failed": failed, "printed": printed, "seconds": seconds, "fine_lock": fine_lock,
