@@ -18,10 +18,11 @@ from echlock import blocks, lock, model, twin, waves  # noqa: E402
 F_REF = 250e6
 RATIO = 18              # ECHLOCK_RATIO picks another ratio for a run outside CI
 RATIOS = range(12, 19)
-HOLD_CYCLES = 32
+HOLD_CYCLES = 32        # settling run's hold window, at the lock pair after the gear shift
+LOCKED_HOLD_CYCLES = 16 # run in lock's hold window on transistors; the model's long window covers the rest
 LEAD_UI = 0.30          # initial phase error of the settling run, DCO ahead of the reference
 STEP_UI = 0.10          # reference phase step in the run in lock, after the hold window
-LOCK_WINDOW_START = 5   # first cycle of the run in lock's hold window, after the logic's first update
+LOCK_WINDOW_START = 4   # first cycle of the run in lock's hold window, after the logic's first update
 RECOVERED_LEAST = 0.25  # share of the step that the phase must have come back by the end
 SLEW_MARGIN = 1.5       # settling run's length over the proportional path's walk from LEAD_UI
 SETTLE_MARGIN = 3       # cycles past the model's settling that a run goes on
@@ -600,7 +601,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
 
     # LENGTH
     # The model's response to the same step sets where the run ends.
-    step_edge = LOCK_WINDOW_START + HOLD_CYCLES + 1
+    step_edge = LOCK_WINDOW_START + LOCKED_HOLD_CYCLES + 1
     shift = step_edge - RESET_EDGES
     planned = replay(parameters, replay_start(ratio, band, fine, LOCK_PAIR, 0.0, code, period, shift + 256,
                                               step=(shift, STEP_UI)))
@@ -618,10 +619,11 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
 
     # HOLD WINDOW
     # Lock figures before the step only, because the step would bias the mean reference period.
-    figures = lock.lock_figures(out_edges, ref_edges[:step_edge], early[:step_edge], ratio, hold_cycles=HOLD_CYCLES)
+    figures = lock.lock_figures(out_edges, ref_edges[:step_edge], early[:step_edge], ratio,
+                                hold_cycles=LOCKED_HOLD_CYCLES)
     failed = list(figures["failed"])
     used = figures["cycles"]
-    first = used - HOLD_CYCLES
+    first = used - LOCKED_HOLD_CYCLES
     phase = np.array(figures["phase"])
     trace = lock.read_trace(locked_folder / "loop_trace.txt")
     first_move = lock.first_update(trace, ref_edges)
@@ -643,7 +645,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         failed.append(f"mean F over the hold window moved {f_drift:+.3f} codes from the start")
 
     # STEP RESPONSE
-    whole = lock.lock_figures(out_edges, ref_edges, early, ratio, hold_cycles=HOLD_CYCLES)
+    whole = lock.lock_figures(out_edges, ref_edges, early, ratio, hold_cycles=LOCKED_HOLD_CYCLES)
     trajectory = np.array(whole["phase"])
     write_phase(locked_folder / "phase.txt", trajectory)
     end = whole["cycles"]
@@ -675,6 +677,9 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     model_window = lock.phase_pp_ps(held, first - RESET_EDGES, used - RESET_EDGES, ratio, F_REF)
     model_long = lock.phase_pp_ps(held, used - RESET_EDGES, held.size, ratio, F_REF)
     model_seconds = time.process_time() - model_start
+    # The window holds only the limit cycle's fast part, so the DJ budget takes the model's
+    # long window plus the model's shortfall against transistors over the same window.
+    dj_long = lock.dj_with_model(figures["dj_pp_ps"], model_window, model_long)
 
     printed = {
         "locked_k_p": LOCK_PAIR["K_P"],
@@ -707,6 +712,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         "ref_spur_dbc": round(figures["ref_spur_dbc"], 2),
         "dj_model_window_ps": round(model_window, 3),
         "dj_model_4096_ps": round(model_long, 3),
+        "dj_long_ps": round(dj_long, 3),
         "step_error_pct": round(step_error, 2),
         "locked_cpu_s_per_cycle": round(seconds / cycles, 2),
         "lock_start_cpu_s": round(start.seconds - seconds_before, 1),

@@ -18,7 +18,8 @@ from echlock import blocks, tuning  # noqa: E402
 SEEDS = range(1, 9)
 SIGMA_V = 0.025
 BLOCKS = ("bias", "dco")    # the subcircuits that the dco deck calls
-MAX_JOBS = 8                # ngspice processes at once; MISMATCH_JOBS sets another count
+MAX_JOBS = 4                # ngspice processes at once, as the dco bench's workers, so that the bench
+                            # beside the lock runs leaves the machine unloaded; MISMATCH_JOBS sets another count
 WHOLE_PARTS = 3             # runs a seed for the whole table
 
 # CARRIES

@@ -443,6 +443,21 @@ def phase_pp_ps(phase, first, stop, ratio, f_ref):
     return float(np.ptp(phase[first:stop])) / (ratio * f_ref) * 1e12
 
 
+def dj_with_model(transistor_ps, model_window_ps, model_long_ps):
+    """Deterministic jitter for the budget: the model's long window plus its shortfall against transistors.
+
+    The shortfall is the transistor window's figure less the model's over the same
+    window, and counts only where the transistors read higher. The result is never
+    below the transistor window's own figure.
+    """
+    values = [transistor_ps, model_window_ps, model_long_ps]
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0
+           for value in values):
+        raise ValueError(f"jitter figures must be finite and not negative, not {values}")
+    shortfall = max(transistor_ps - model_window_ps, 0.0)
+    return float(max(model_long_ps + shortfall, transistor_ps))
+
+
 def largest_f_step(trace, ref_edges, first, stop):
     """Largest change of F (fine codes) from one trace line to the next within reference cycles first to stop - 1.
 

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.lock import HOLD_CYCLES as HOLD, LOCK_WINDOW_START  # noqa: E402
+from benches.lock import LOCKED_HOLD_CYCLES as HOLD, LOCK_WINDOW_START  # noqa: E402
 
 
 def record(path, columns=2, shortest=HOLD + 2):

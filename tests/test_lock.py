@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from echlock.lock import (choose_preset, correction_ui, first_update, hold_checks, lock_figures, matched_fine, mean_f,
+from echlock.lock import (choose_preset, correction_ui, dj_with_model, first_update, hold_checks, lock_figures, matched_fine, mean_f,
                           phase_pp_ps, preset_candidates, read_trace, settled_after, sign_errors, slew_cycles,
                           step_error_pct)
 
@@ -883,6 +883,23 @@ def test_phase_pp_ps_known_window():
             phase_pp_ps(phase, *window, 18, 250e6)
 
 
+def test_dj_with_model_known_values():
+    # transistors 1.5 ps over the model's window: the long window carries that shortfall
+    assert dj_with_model(3.5, 2.0, 4.0) == pytest.approx(5.5)
+    # the model reads higher over the window: no shortfall, the long window alone
+    assert dj_with_model(2.0, 3.5, 4.0) == pytest.approx(4.0)
+    # a long window below the transistor window never lowers the figure
+    assert dj_with_model(6.0, 6.0, 3.0) == pytest.approx(6.0)
+    assert dj_with_model(6.0, 5.0, 3.0) == pytest.approx(6.0)
+
+
+def test_dj_with_model_bad_input():
+    for values in ((float("nan"), 1.0, 1.0), (1.0, -0.1, 1.0), (1.0, 1.0, None), (True, 1.0, 1.0),
+                   (1.0, 1.0, float("inf"))):
+        with pytest.raises(ValueError):
+            dj_with_model(*values)
+
+
 # LOCK BENCH WITH ITS RUNS FAKED
 
 def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0.3, f_step=0.002,
@@ -972,11 +989,13 @@ def test_bench_runs_in_lock_at_the_lock_pair(monkeypatch, tmp_path, capsys):
     assert len(starts) == len(set(starts)) == figures["start_runs"] <= 3
     assert figures["locked_step_ui"] == pytest.approx(-0.1, abs=0.02)
     assert figures["step_error_pct"] == pytest.approx(0.0, abs=0.1)
-    assert (figures["locked_window_first"], figures["locked_window_last"], figures["locked_step_edge"]) == (5, 36, 38)
+    assert (figures["locked_window_first"], figures["locked_window_last"], figures["locked_step_edge"]) == (4, 19, 21)
     assert figures["locked_f_drift_codes"] == pytest.approx(0.0, abs=0.05)
-    assert figures["locked_cycles"] >= 38 + figures["locked_model_response_cycles"]
+    assert figures["locked_cycles"] >= 21 + figures["locked_model_response_cycles"]
     assert figures["lock_cpu_s"] == pytest.approx(90 + 30 * len(starts) + figures["settle_cpu_s"] + figures["locked_cpu_s"])
     assert figures["dj_model_window_ps"] > 0 and figures["dj_model_4096_ps"] > 0
+    assert figures["dj_long_ps"] == pytest.approx(
+        dj_with_model(figures["dj_pp_ps"], figures["dj_model_window_ps"], figures["dj_model_4096_ps"]), abs=2e-3)
 
 
 @pytest.mark.parametrize("slew, locked", [(0.006, 1), (0.0005, 0)])
