@@ -600,10 +600,14 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     t_lock = reference_delay(last_edge, waiting, sampler_delay, lead)
 
     # LENGTH
-    # The model's response to the same step sets where the run ends.
+    # The model's response to the same step sets where the run ends. The model's DCO is
+    # placed at F itself, where the slope that F was matched on puts the transistor DCO at
+    # the target: placed at the lock code, the fit's own slope over the rest of the code
+    # would leave the model off by the difference of the two slopes (0.22 MHz at ss).
     step_edge = LOCK_WINDOW_START + LOCKED_HOLD_CYCLES + 1
     shift = step_edge - RESET_EDGES
-    planned = replay(parameters, replay_start(ratio, band, fine, LOCK_PAIR, 0.0, code, period, shift + 256,
+    target_period = 1 / (ratio * F_REF)
+    planned = replay(parameters, replay_start(ratio, band, fine, LOCK_PAIR, 0.0, fine, target_period, shift + 256,
                                               step=(shift, STEP_UI)))
     model_response = lock.settled_after(planned[shift:], HOLD_CYCLES)
     cycles = step_edge + model_response + SETTLE_MARGIN + 1
@@ -665,7 +669,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     # REPLAY AND THE MODEL'S JITTER
     model_start = time.process_time()
     measured = trajectory[RESET_EDGES:end]
-    start_state = replay_start(ratio, band, fine, LOCK_PAIR, float(measured[0] - lock_point), code, period,
+    start_state = replay_start(ratio, band, fine, LOCK_PAIR, float(measured[0] - lock_point), fine, target_period,
                                measured.size, step=(shift, STEP_UI))
     replayed = np.asarray(replay(parameters, start_state), dtype=float)
     write_phase(locked_folder / "replay.txt", replayed, first=RESET_EDGES)

@@ -99,7 +99,7 @@ Every row that is built is met. The stretch row of integrated jitter (3.5 ps) is
 - `dj_pp_ps_model`: the noiseless deterministic jitter at the lock pair over 8,192 cycles, at N = 12, 15 and 18 and codes 2 to 58 in eighths of a code. A window of a few hundred cycles reads low, because the slowest part of the limit cycle takes about 8,000 cycles.
 - `dco_step_cycles` and `dco_step_failures` (project rows): from lock at the lock pair at codes 2.5 to 60.5, the DCO steps by +-1 % and +-3 % at N = 12, 15 and 18; the cycles until lock is back, and the cases that end in cal_fail or do not lock again within 2,000 cycles.
 
-**Lock bench.** The whole loop on transistors costs 20 to 28 s of CPU a reference cycle, so settling and holding lock on transistors takes about 45 minutes a corner, over the 30 minutes that the specification allows for it. The bench therefore makes the two runs that the specification names in its place. Both use the closed-loop deck `benches/lock.sp`, which the script fills in. The bench runs only the DCO fit and the sampler deck of the block benches, because it uses only the fit and the sampler's delay.
+**Lock bench.** The whole loop on transistors costs 15 to 28 s of CPU a reference cycle, so settling and holding lock on transistors takes about 45 minutes a corner, over the 30 minutes that the specification allows for it. The bench therefore makes the two runs that the specification names in its place. Both use the closed-loop deck `benches/lock.sp`, which the script fills in. The bench runs only the DCO fit and the sampler deck of the block benches, because it uses only the fit and the sampler's delay.
 
 The band and fine presets come from the block fit: of the bands that reach the target within fine codes 4 to 59, the one where the fine curve is steepest at the target's code, so that the runs sit at the worst limit cycle that drift can bring. Start-up runs of the whole loop on transistors with the reference held low correct them with every real load on the DCO, at most three in all with the one at the lock code below. The logic top runs in manual mode with the start weight at 16, at a 4 ps step. Its reset is released on the reference, so F first moves a few reference edges after the reference starts (`first_update_edge`).
 
@@ -110,14 +110,15 @@ The band and fine presets come from the block fit: of the bands that reach the t
 
 The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. The logic gears down to the lock pair 64 cycles after lock rises, which is 128 updates after the start when nothing slips. The run's length is a count: 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope, or the gear shift and 10 cycles where that comes later, plus the 32-cycle hold window (172 cycles at tt, N = 18, and 197 at N = 12 in the recorded runs). In the hold window F may step by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair (0.508 codes), the most that a change of decision gives there, so a loop still at the acquisition pair (1.56 codes) fails.
 
-The run in lock is the whole loop on transistors at the lock pair. Start-up runs at the settling run's lock code and the next (the preset's own run counts where it held one of them) measure the transistor DCO there, and F starts at the lock code moved to the target on the slope between the two, so that the delta-sigma's mean lands on the target. Where no start-up run is left for the second code, the corrected fit gives the slope. The reference starts at the settling run's lock state, relative to the sampling instant. The hold window is cycles 5 to 36, after the logic's first update, and at edge 38 the reference moves 0.1 UI later, so the same run then gives the step response. The run ends three cycles after the model's response to that step has come back within 0.05 UI (about 63 cycles at N = 18). The window comes first because a step at the start leaves the integral path about 0.2 codes off at the lock pair, and unwinding that takes longer than the response itself, so a window after it holds the tail and not the limit cycle. The bench prints:
+The run in lock is the whole loop on transistors at the lock pair. Start-up runs at the settling run's lock code and the next (the preset's own run counts where it held one of them) measure the transistor DCO there, and F starts at the lock code moved to the target on the slope between the two, so that the delta-sigma's mean lands on the target. Where no start-up run is left for the second code, the corrected fit gives the slope. The reference starts at the settling run's lock state, relative to the sampling instant. The hold window is cycles 4 to 19, after the logic's first update, and at edge 21 the reference moves 0.1 UI later, so the same run then gives the step response. The run ends three cycles after the model's response to that step has come back within 0.05 UI (44 to 47 cycles at N = 18). The window comes first because a step at the start leaves the integral path about 0.2 codes off at the lock pair, and unwinding that takes longer than the response itself, so a window after it holds the tail and not the limit cycle. The window is 16 cycles, so that the bench stays within its CPU budget; it holds the fast part of the limit cycle, and the model's long window covers the rest (`dj_long_ps` below). The bench prints:
 
-- `locked` = 1 when both runs hold lock. Over the last 32 reference cycles of each, every cycle holds exactly N output edges (counted in windows whose edges sit half an output period from the lock point), every count that the logic took from the counter's capture register is N, w stays at 16, the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins. The settling run must start at least 0.25 UI from lock and keep the preset band. In the run in lock the hold window is the one before the step. Every update of F there must follow the sampler's decision, down after early and up after late (`locked_sign_errors`), the phase step after an early decision must exceed the step after a late one (`locked_correction_ui`), and the mean of F may move at most 0.1 code from the start (`locked_f_drift_codes`). The phase must move by 0.1 UI within half of that at the step (`locked_step_ui`) and come back by at least a quarter of the step by the end (`locked_step_recovered`). A run that fails prints `locked = 0` and its reasons. The run in lock is not made after a settling run that fails.
+- `locked` = 1 when both runs hold lock. Over the hold window of each (the last 32 reference cycles of the settling run, the 16 before the step in the run in lock), every cycle holds exactly N output edges (counted in windows whose edges sit half an output period from the lock point), every count that the logic took from the counter's capture register is N, w stays at 16, the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins. The settling run must start at least 0.25 UI from lock and keep the preset band. In the run in lock the hold window is the one before the step. Every update of F there must follow the sampler's decision, down after early and up after late (`locked_sign_errors`), the phase step after an early decision must exceed the step after a late one (`locked_correction_ui`), and the mean of F may move at most 0.1 code from the start (`locked_f_drift_codes`). The phase must move by 0.1 UI within half of that at the step (`locked_step_ui`) and come back by at least a quarter of the step by the end (`locked_step_recovered`). A run that fails prints `locked = 0` and its reasons. The run in lock is not made after a settling run that fails.
 - `settle_cycles` (settling run), the first cycle after which the phase stays within 0.05 UI of its mean over the last 32 cycles.
 - `dj_pp_ps` (run in lock, transistors), the peak-to-peak time interval error of the output edges over the hold window against an ideal clock at N times the reference.
 - `ref_spur_dbc` (run in lock, transistors), the phase modulation of the output edges at the reference frequency over the same window, as a single-sideband level.
-- `step_error_pct` (run in lock), the model's agreement with transistors. The model replays the run from the same state (F, gains, start weight, the phase error at its first step, the DCO frequency that the start-up run measured at the lock code and the reference step at the same edge). Each trajectory is taken from its own mean over the hold window, and the figure is the largest difference of the two at the reference edges from the step to the end of the run, as a share of the 0.1 UI step, in percent. `settle_step_error_pct` compares the settling run in the same way over its settling, as a share of its initial error. Its DCO is the model's own fit, so it shows only the sampler, counter timing and logic against the model.
-- `dj_model_window_ps` and `dj_model_4096_ps`, the model's noiseless deterministic jitter (peak-to-peak phase at the reference edges) over the same window of its replay without the step and over the 4,096 cycles after it, at the same code and gains, beside `locked_phase_pp_ps`, the transistors' figure taken the same way. A 32-cycle window cannot hold the lock pair's slowest limit cycle, and the bench says so: a second transistor window from the model's opposite extreme is not run, because the CPU budget holds one run in lock.
+- `step_error_pct` (run in lock), the model's agreement with transistors. The model replays the run from the same state (F, gains, start weight, the phase error at its first step, its DCO placed at the target frequency at F, where the start-up runs put the transistor DCO, and the reference step at the same edge). Each trajectory is taken from its own mean over the hold window, and the figure is the largest difference of the two at the reference edges from the step to the end of the run, as a share of the 0.1 UI step, in percent. `settle_step_error_pct` compares the settling run in the same way over its settling, as a share of its initial error. Its DCO is the model's own fit, so it shows only the sampler, counter timing and logic against the model.
+- `dj_model_window_ps` and `dj_model_4096_ps`, the model's noiseless deterministic jitter (peak-to-peak phase at the reference edges) over the same window of its replay without the step and over the 4,096 cycles after it, at the same code and gains, beside `locked_phase_pp_ps`, the transistors' figure taken the same way. A 16-cycle window cannot hold the lock pair's slowest limit cycle, and the bench says so: a second transistor window from the model's opposite extreme is not run, because the CPU budget holds one run in lock.
+- `dj_long_ps` (project row `dj_long`, at most 10 ps at every corner), the deterministic jitter that the budget takes: the model's 4,096-cycle figure plus the model's shortfall against transistors over the same window (`dj_pp_ps` less `dj_model_window_ps`, where positive), and never less than `dj_pp_ps`.
 - For comparison only: the settling run's own jitter and spur (`settle_dj_pp_ps`, `settle_ref_spur_dbc`, behavioural DCO) and the fine slope at the preset.
 - The CPU of each part: the block decks (`block_cpu_s`), every start-up run (`start_cpu_s`, of it `lock_start_cpu_s` at the lock code), the settling run (`settle_cpu_s`), the run in lock (`locked_cpu_s`), the model's replays (`model_cpu_s`) and the bench (`lock_cpu_s`).
 

@@ -389,3 +389,22 @@ The lock bench now holds lock on transistors at the lock pair (K_P 64, K_I 2, GA
 - **ss with the measured slope.** The start-up runs at codes 39 and 40 gave 4.49857 and 4.50057 GHz, 2.00 MHz a code against 2.301 in the fit, so F started at 39.715, and the window's mean F moved +0.032 codes. The run locked (row above). At ss the fit's fine slope at the lock code is about 15 % steep, which the 0.62-code move turned into the 0.147-code miss.
 - **N = 12 at tt** (`make lock N=12`, transistors for the run in lock). The preset was band 63 at code 14.31 (0.923 MHz a code). The settling run took 197 cycles, set by the 0.30 UI walk, and settled in 96. The run in lock ran 77 cycles, because the model's response to the step takes 36 cycles at this fine slope, and gave 3.24 ps of DJ (the model 2.13 ps over the same window, 2.47 ps over 4,096 cycles), -72.37 dBc and a step error of 5.66 %, with F drifting -0.035 codes. It printed `locked = 0` on one check only: at the end of the step response the phase was still 0.0515 UI from the window's lock point, against 0.05. The model's replay ended at 0.046 UI there. The run ends a few cycles after the model is back within 0.05 UI of its own final lock point, and at the lock pair the integral path moves that point away from the window's, so a bound of half the step at the end was as tight as the run's length and had no margin. The end is now held to a quarter of the step (a correction of the right sign), which this run (0.50 of the step) and the runs above meet. The run was not repeated. CPU: block decks 191 s, two start-up runs 36 s, settling run 366 s, run in lock 1670 s (21.4 s a cycle), 2262 s in all. The plot is `doc/img/lock_tt_n12.png`, drawn by `scripts/plot_lock.py` from that run.
 - **CPU against the bench's line.** Every run above took 27 to 41 minutes of CPU a corner against the 22 minutes set for the lock bench, most of it the run in lock (59 to 77 transistor cycles at 16.5 to 30.6 s a cycle). The hold window and the step response each need about half of that run, and the settling run through the gear shift costs 250 to 370 s. The line is not met. A second transistor window from the model's opposite extreme was not run at any corner, and the bench says so in its output.
+
+## Lock bench within its CPU line
+
+The lock bench took 27 to 45 CPU-minutes a corner against its line of 22, about half of the whole CI run, and two clean-clone runs of one design took 193.6 and 224.6 CPU-minutes against the 200 that CI may take.
+
+- **Faster transistor runs: not found (three attempts, schematic, 24 ns of the run in lock at tt from its recorded state, one ngspice process each).** The run in lock is 464 BSIM-CMG instances (DCO 230 of them, 126 in the fine DAC's drivers, counter 195), and 90 % of its CPU is device evaluation (107 of 119 s), about 4 Newton iterations at each of 1,100 time points a reference cycle. (1) A 6 or 8 ps step in place of 4 ps saved 2 to 5 %, because XSPICE forces `trtol` to 1 and the truncation error then sets the step; the ring slowed by 0.09 % and 0.22 % more, and the period's scatter rose from 0.16 to 0.27 and 0.68 ps. (2) `set xtrtol=7` with an 8 ps step halved the CPU (58 against 118 s) but slowed the ring by 0.29 % and raised the period's scatter to 0.66 ps, against 0.05 ps at a 1.1 ps step, so the limit cycle's few ps would carry the integration's error; with the 4 ps step it saved 9 % and tripled the scatter. (3) Gear integration took 27 % more, `reltol=2e-3` saved 6 % with the same scatter, `vntol=1e-5 abstol=1e-11` saved nothing. None was taken: the 6 % of `reltol` does not pay for a change of the benches' accuracy.
+- **CPU grows with the machine's load.** Eight copies of a short lock deck side by side on this eight-core machine took 41 to 44 s of CPU each against 36 s for one alone, and four copies 37 to 42 s. The mismatch bench ran eight ngspice processes beside the three lock benches and the dco bench's four. It now runs four at most (as the dco bench), and `.ci/run` gives signoff at most three slots, so that the three lock benches run together and alone.
+- **A 16-cycle hold window in the run in lock.** The hold window (32 cycles) and the step response (about 25 cycles at N = 18) cannot both stay on transistors within the line. The window is now cycles 4 to 19 and the step comes at edge 21. A 16-cycle window holds only the fast part of the lock pair's limit cycle (so does a 32-cycle one; the slowest part takes about 8,000 cycles), so the deterministic jitter is now also held by the project row `dj_long`: the model's 4,096-cycle figure plus the model's shortfall against the transistor window, never less than the window's own figure, at most 10 ps at every corner. This is the budget that the plan sets for the DJ row.
+- **Runs with the 16-cycle window** (lock bench, `signoff sim signoff/echlock.toml lock --corner X`, N = 18, at commit lockcut's first, transistors for the run in lock; the three corners ran side by side):
+
+| corner | DJ in lock (ps) | model DJ, same window / 4,096 cycles (ps) | dj_long (ps) | spur (dBc) | step error (%) | F drift (codes) | cycles in lock | CPU: blocks, start, settling, in lock, all (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.70 | 3.34 / 3.62 | 3.99 | -67.47 | 4.13 | -0.056 | 44 | 69, 45, 277, 739, 1130 |
+| ss | 2.04 | 2.56 / 3.50 | 3.50 | -72.96 | 21.39 | +0.028 | 46 | 62, 28, 232, 692, 1014 |
+| ff | 3.13 | 2.79 / 4.34 | 4.68 | -69.25 | 11.12 | -0.052 | 47 | 71, 59, 303, 928, 1361 |
+
+  Every run locked, and the bench took 17 to 23 CPU-minutes a corner, within the line at tt and ss and over it by 0.7 minutes at ff (14.7 to 19.3 s a cycle in lock, on a machine with only these three runs). The step error at ss, 21.39 %, missed the row (11.02 % in the run with the 32-cycle window).
+- **The model's DCO placed at F, not at the lock code.** F is matched to the transistors on the slope between the start-up runs at the lock code and the next, while the replay placed the model's DCO at the lock code and moved it to F on the fit's own slope. At ss the two slopes are 2.00 and 2.30 MHz a code, so the model started 0.22 MHz fast at F = 39.715, which works against the step's recovery: the model came back at 0.0024 UI a cycle and the transistors at 0.0030. With 32 cycles before the step the integral path had taken up most of that; with 16 it had not. The replay now places the model's DCO at F at the target frequency, where the matching put the transistor DCO. Replayed against the recorded transistor runs above, the step error is 7.57 / 8.61 / 17.22 % at tt / ss / ff (from 4.09 / 21.38 / 19.42 % for the replay at the lock code in the same recomputation; the bench itself printed 11.12 % at ff, and the recomputation from the recorded phase, written to six decimals, lands on another limit-cycle pattern).
+- **The step error is a noisy figure.** Moving the replay's start phase by up to 0.001 UI and its DCO by 2 kHz spreads the step error over 5.8 to 17.0 % at tt, 6.6 to 8.9 % at ss and 11.7 to 17.4 % at ff (model, the recorded runs above), because the figure is the largest difference at any edge, and two limit cycles of 0.01 to 0.015 UI peak to peak whose patterns drift apart differ by up to that much, 10 to 15 % of the 0.1 UI step. The row's margin is therefore a few percent at ff, whatever the window.
