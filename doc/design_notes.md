@@ -397,7 +397,7 @@ The lock bench took 27 to 45 CPU-minutes a corner against its line of 22, about 
 - **Faster transistor runs: not found (three attempts, schematic, 24 ns of the run in lock at tt from its recorded state, one ngspice process each).** The run in lock is 464 BSIM-CMG instances (DCO 230 of them, 126 in the fine DAC's drivers, counter 195), and 90 % of its CPU is device evaluation (107 of 119 s), about 4 Newton iterations at each of 1,100 time points a reference cycle. (1) A 6 or 8 ps step in place of 4 ps saved 2 to 5 %, because XSPICE forces `trtol` to 1 and the truncation error then sets the step; the ring slowed by 0.09 % and 0.22 % more, and the period's scatter rose from 0.16 to 0.27 and 0.68 ps. (2) `set xtrtol=7` with an 8 ps step halved the CPU (58 against 118 s) but slowed the ring by 0.29 % and raised the period's scatter to 0.66 ps, against 0.05 ps at a 1.1 ps step, so the limit cycle's few ps would carry the integration's error; with the 4 ps step it saved 9 % and tripled the scatter. (3) Gear integration took 27 % more, `reltol=2e-3` saved 6 % with the same scatter, `vntol=1e-5 abstol=1e-11` saved nothing. None was taken: the 6 % of `reltol` does not pay for a change of the benches' accuracy.
 - **CPU grows with the machine's load.** Eight copies of a short lock deck side by side on this eight-core machine took 41 to 44 s of CPU each against 36 s for one alone, and four copies 37 to 42 s. The mismatch bench ran eight ngspice processes beside the three lock benches and the dco bench's four. It now runs four at most (as the dco bench), and `.ci/run` gives signoff at most three slots, so that the three lock benches run together and alone.
 - **A 16-cycle hold window in the run in lock.** The hold window (32 cycles) and the step response (about 25 cycles at N = 18) cannot both stay on transistors within the line. The window is now cycles 4 to 19 and the step comes at edge 21. A 16-cycle window holds only the fast part of the lock pair's limit cycle (so does a 32-cycle one; the slowest part takes about 8,000 cycles), so the deterministic jitter is now also held by the project row `dj_long`: the model's 4,096-cycle figure plus the model's shortfall against the transistor window, never less than the window's own figure, at most 10 ps at every corner. This is the budget that the plan sets for the DJ row.
-- **Runs with the 16-cycle window** (lock bench, `signoff sim signoff/echlock.toml lock --corner X`, N = 18, at commit lockcut's first, transistors for the run in lock; the three corners ran side by side):
+- **Runs with the 16-cycle window** (lock bench, `signoff sim signoff/echlock.toml lock --corner X`, N = 18, at commit 40ea0c3, transistors for the run in lock; the three corners ran side by side):
 
 | corner | DJ in lock (ps) | model DJ, same window / 4,096 cycles (ps) | dj_long (ps) | spur (dBc) | step error (%) | F drift (codes) | cycles in lock | CPU: blocks, start, settling, in lock, all (s) |
 |---|---|---|---|---|---|---|---|---|
