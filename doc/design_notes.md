@@ -408,3 +408,12 @@ The lock bench took 27 to 45 CPU-minutes a corner against its line of 22, about 
   Every run locked, and the bench took 17 to 23 CPU-minutes a corner, within the line at tt and ss and over it by 0.7 minutes at ff (14.7 to 19.3 s a cycle in lock, on a machine with only these three runs). The step error at ss, 21.39 %, missed the row (11.02 % in the run with the 32-cycle window).
 - **The model's DCO placed at F, not at the lock code.** F is matched to the transistors on the slope between the start-up runs at the lock code and the next, while the replay placed the model's DCO at the lock code and moved it to F on the fit's own slope. At ss the two slopes are 2.00 and 2.30 MHz a code, so the model started 0.22 MHz fast at F = 39.715, which works against the step's recovery: the model came back at 0.0024 UI a cycle and the transistors at 0.0030. With 32 cycles before the step the integral path had taken up most of that; with 16 it had not. The replay now places the model's DCO at F at the target frequency, where the matching put the transistor DCO. Replayed against the recorded transistor runs above, the step error is 7.57 / 8.61 / 17.22 % at tt / ss / ff (from 4.09 / 21.38 / 19.42 % for the replay at the lock code in the same recomputation; the bench itself printed 11.12 % at ff, and the recomputation from the recorded phase, written to six decimals, lands on another limit-cycle pattern).
 - **The step error is a noisy figure.** Moving the replay's start phase by up to 0.001 UI and its DCO by 2 kHz spreads the step error over 5.8 to 17.0 % at tt, 6.6 to 8.9 % at ss and 11.7 to 17.4 % at ff (model, the recorded runs above), because the figure is the largest difference at any edge, and two limit cycles of 0.01 to 0.015 UI peak to peak whose patterns drift apart differ by up to that much, 10 to 15 % of the 0.1 UI step. The row's margin is therefore a few percent at ff, whatever the window.
+- **Runs with the model's DCO placed at F** (lock bench at commit af9e3a0, the same runs otherwise, three corners side by side):
+
+| corner | DJ in lock (ps) | model DJ, same window / 4,096 cycles (ps) | dj_long (ps) | spur (dBc) | step error (%) | cycles in lock | CPU: blocks, start, settling, in lock, all (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.70 | 3.51 / 3.63 | 3.82 | -67.47 | 7.65 | 42 | 105, 58, 331, 1131, 1624 |
+| ss | 2.04 | 2.94 / 4.04 | 4.04 | -72.96 | 8.57 | 44 | 89, 26, 314, 954, 1383 |
+| ff | 3.13 | 2.99 / 3.38 | 3.52 | -69.25 | 17.26 | 48 | 108, 67, 373, 1433, 1981 |
+
+  The transistor runs are the same as in the table above (the same DJ, spur and drift), and the step error is what the replay at F predicted. These runs took 39 to 46 % more CPU than the same transistor runs an hour before (26.3 against 16.4 s a cycle in lock at tt), on the same machine with nothing else running: the machine's speed moves the lock bench by more than any cut above, so the whole run's CPU time has to keep a wide margin under 200 minutes.
