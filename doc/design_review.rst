@@ -279,8 +279,11 @@ script.
        cycles at that code, and the model bench takes its own figure over 8,192 cycles.
      - The lock bench at tt, ss and ff (``locked_f_drift_codes``, ``dj_model_window_ps``,
        ``dj_model_4096_ps``), and the model bench's ``dj_pp_ps_model`` with its test that
-       a short window reads low. A second transistor window is not run, because the CPU
-       budget holds one run in lock a corner.
+       a short window reads low. The run in lock's window is 16 cycles, and the project
+       row ``dj_long`` holds the model's 4,096-cycle figure plus its shortfall against
+       that window at every corner (3.82 / 4.04 / 3.52 ps in the whole signoff run at
+       2788c63). A second transistor window is not run, because the CPU budget holds one
+       run in lock a corner.
    * - R17
      - The bench lines summed to more than the CI line, and a 0.1 UI reference step at
        the lock pair needs about 20 cycles to settle, which the lock line did not hold.
@@ -288,12 +291,13 @@ script.
      - The dco bench loads each tap with the input stages it drives, the mismatch bench
        runs the lowest carry of each band bit, the varactor fault moved to a short
        fine-span bench, and the lock bench runs only the block decks it uses. One run in
-       lock on transistors gives the hold window and then the step response.
+       lock on transistors gives a 16-cycle hold window and then the step response (42 to
+       48 cycles). The mismatch bench runs four processes at once and signoff three slots.
      - ``.ci/run`` prints its own CPU time at its end, and the design notes record each
-       bench's CPU in the clean-clone runs against its line. Two runs of the same design
-       took 193.6 and 224.6 CPU-minutes, so the 200 CPU-minute line is not held with any
-       margin. The lock bench, at 27 to 45 CPU-minutes a corner against its 22, is where
-       the rest must come from.
+       bench's CPU in the clean-clone runs against its line. Runs took 193.6 (34d246a),
+       224.6 (8e4545d) and 203.2 CPU-minutes (2788c63, with the 16-cycle window), and the
+       same transistor runs take up to 46 % more CPU at one hour than at another, so the
+       200 CPU-minute line is not held with margin (``ci_time`` in signoff/pending).
    * - R18
      - The lock pair 68/2 gives 22.8 MHz at ff against a budget of 12 to 22 MHz.
      - minor

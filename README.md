@@ -52,7 +52,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 34d246a), from the bench named in each row. Circuit figures come from transistor-level schematics (no layout is drawn on this kit), and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2). The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
+These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 2788c63), from the bench named in each row. Circuit figures come from transistor-level schematics (no layout is drawn on this kit), and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2). The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -61,9 +61,10 @@ These figures come from one whole `signoff run signoff/echlock.toml` of this des
 | least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
 | least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.1 |  |  | mismatch | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
-| deterministic jitter in lock (ps p-p) | at most 10 | 3.71 | 3.88 | 3.60 | lock | transistors, run in lock |
-| reference spur in lock (dBc) | at most -35 | -69.0 | -75.7 | -72.3 | lock | transistors, run in lock |
-| model against transistors, 0.1 UI phase step (%) | at most 20 | 13.2 | 11.0 | 3.0 | lock | model and run in lock |
+| deterministic jitter in lock (ps p-p) | at most 10 | 3.70 | 2.04 | 3.13 | lock | transistors, run in lock |
+| deterministic jitter, model's 4,096 cycles plus its shortfall (ps p-p, project row) | at most 10 | 3.82 | 4.04 | 3.52 | lock | model and run in lock |
+| reference spur in lock (dBc) | at most -35 | -67.5 | -73.0 | -69.3 | lock | transistors, run in lock |
+| model against transistors, 0.1 UI phase step (%) | at most 20 | 7.65 | 8.57 | 17.26 | lock | model and run in lock |
 | integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 3.41 | 4.47 | 2.83 | model | model |
 | relock after a 3-UI jump (cycles) | at most 500 | 353 | 334 | 310 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
@@ -143,6 +144,6 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit 34d246a) ended SIGNOFF OPEN: everything that failed is on the pending list (power and the flow rows, which are not built yet), and the four planted faults were caught. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 193.6 CPU-minutes and 49.9 minutes in that run, and 224.6 CPU-minutes and 59.5 minutes in a second run of the same design at commit 8e4545d, which is over the 200 CPU-minutes that CI may take. The design notes give each bench's share and where the time must come from next.
+The last whole run of `.ci/run` on a clean clone (commit 2788c63) ended SIGNOFF OPEN: everything that failed is on the pending list (power and the flow rows, which are not built yet), and the four planted faults were caught. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 203.2 CPU-minutes and 61.8 minutes in that run, over the 200 CPU-minutes that CI may take, after the lock bench's run in lock was cut from about 62 transistor cycles to 42 to 48. Earlier runs took 193.6 (commit 34d246a) and 224.6 CPU-minutes (8e4545d) on more work. The same transistor runs take up to 46 % more CPU at one hour than at another on this machine, so the line is not held with margin; the design notes give each bench's share.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.

@@ -104,7 +104,7 @@ An access is captured on pclk with pready low and completes in 5 pclk cycles at 
 
 ## Performance
 
-Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 34d246a, run on 21 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 32-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
+Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 2788c63, run on 21 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
 
 Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.665 V, 125 C, passives +20 %), ff (fast, 0.735 V, -40 C, passives -20 %).
 
@@ -115,9 +115,9 @@ Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.6
 | least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
 | least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.1 |  |  | mismatch | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
-| deterministic jitter in lock (ps p-p) | at most 10 | 3.71 | 3.88 | 3.60 | lock | transistors, run in lock |
-| reference spur in lock (dBc) | at most -35 | -69.0 | -75.7 | -72.3 | lock | transistors, run in lock |
-| model against transistors, 0.1 UI phase step (%) | at most 20 | 13.2 | 11.0 | 3.0 | lock | model and run in lock |
+| deterministic jitter in lock (ps p-p) | at most 10 | 3.70 | 2.04 | 3.13 | lock | transistors, run in lock |
+| reference spur in lock (dBc) | at most -35 | -67.5 | -73.0 | -69.3 | lock | transistors, run in lock |
+| model against transistors, 0.1 UI phase step (%) | at most 20 | 7.65 | 8.57 | 17.26 | lock | model and run in lock |
 | integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 3.41 | 4.47 | 2.83 | model | model |
 | relock after a 3-UI jump (cycles) | at most 500 | 353 | 334 | 310 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
@@ -135,6 +135,7 @@ The project's own rows on the same run:
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
+| deterministic jitter, model's 4,096 cycles plus its shortfall against the transistor window (ps p-p) | at most 10 | 3.82 | 4.04 | 3.52 | lock | model and run in lock |
 | least fine span over a band step, bands 31/32, 63/64, 95/96 | at least 1.1 | 1.84 | 1.46 | 2.33 | fine_span | transistors |
 | lock again after a DCO step of +-1 % or +-3 % in lock (cycles) | at most 2000 | 1465 | 1163 | 1363 | model | model |
 | DCO steps that end in cal_fail or no lock (of 84) | 0 | 0 | 0 | 0 | model | model |
@@ -158,11 +159,11 @@ The project's own rows on the same run:
 | deterministic jitter, settling run, behavioural DCO (ps) | 3.70 | 3.75 | 1.95 | lock |
 | model against the settling run, behavioural DCO (%) | 0.53 | 0.52 | 0.77 | lock |
 | F at the start of the run in lock (fine codes) | 22.98 | 39.72 | 29.30 | lock |
-| drift of mean F over the hold window (codes, at most 0.1) | -0.043 | 0.032 | -0.034 | lock |
+| drift of mean F over the hold window (codes, at most 0.1) | -0.056 | 0.028 | -0.052 | lock |
 | updates of F against the sampler, run in lock | 0 | 0 | 0 | lock |
-| model DJ over the same window, noiseless (ps) | 3.46 | 3.88 | 2.79 | lock |
-| model DJ over 4,096 cycles at the same code, noiseless (ps) | 3.62 | 3.56 | 4.33 | lock |
-| cycles of the run in lock on transistors | 60 | 59 | 65 | lock |
+| model DJ over the same window, noiseless (ps) | 3.51 | 2.94 | 2.99 | lock |
+| model DJ over 4,096 cycles at the same code, noiseless (ps) | 3.63 | 4.04 | 3.38 | lock |
+| cycles of the run in lock on transistors | 42 | 44 | 48 | lock |
 | model DJ, worst over N = 12, 15, 18 and codes 2 to 58 in eighths, 8,192 cycles (ps) | 5.14 | 5.80 | 4.65 | model |
 | bandwidth at N = 12, lowest (MHz) | 4.15 | 3.84 | 4.34 | model |
 | relock after jumps of 0.5 to 3.5 UI, worst (cycles, at +1.5 UI) | 547 | 513 | 545 | model |
@@ -174,7 +175,7 @@ The project's own rows on the same run:
 | phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -147.3 | -141.6 | -152.2 | model |
 | phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -138.5 | -136.1 | -140.2 | model |
 
-A 32-cycle transistor window cannot hold the slowest part of the lock pair's limit cycle, which takes about 8,000 cycles. The model's long figure at the run's own code lies 0.1 to 1.5 ps above the transistors' window figure, and the model's worst over the fine range (5.80 ps at ss) stays 4.2 ps under the row. A second transistor window, started from the model's opposite extreme, was not run, because the CPU budget holds one run in lock a corner. Relock after a 1.5-UI jump takes up to 547 cycles: such a jump moves the count by one, so the logic takes it as a slip rather than a phase jump. It is not a row (the row's jumps are 2.7 to 3.3 UI) and is reported for the logic.
+A 16-cycle transistor window holds only the fast part of the lock pair's limit cycle; the slowest part takes about 8,000 cycles. The deterministic-jitter budget therefore also takes the model's 4,096-cycle figure at the run's own code plus the model's shortfall against the transistor window (3.52 to 4.04 ps), and the model's worst over the fine range (5.80 ps at ss) stays 4.2 ps under the row. The model's agreement is the largest difference at any edge, so the two limit cycles' patterns alone can make up 10 to 15 points of it (design notes, "Lock bench within its CPU line"); at ff it is 17.26 % against 20. A second transistor window, started from the model's opposite extreme, was not run, because the CPU budget holds one run in lock a corner. Relock after a 1.5-UI jump takes up to 547 cycles: such a jump moves the count by one, so the logic takes it as a slip rather than a phase jump. It is not a row (the row's jumps are 2.7 to 3.3 UI) and is reported for the logic.
 
 ## Layout stage: doubled wire loads
 

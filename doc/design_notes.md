@@ -417,3 +417,20 @@ The lock bench took 27 to 45 CPU-minutes a corner against its line of 22, about 
 | ff | 3.13 | 2.99 / 3.38 | 3.52 | -69.25 | 17.26 | 48 | 108, 67, 373, 1433, 1981 |
 
   The transistor runs are the same as in the table above (the same DJ, spur and drift), and the step error is what the replay at F predicted. These runs took 39 to 46 % more CPU than the same transistor runs an hour before (26.3 against 16.4 s a cycle in lock at tt), on the same machine with nothing else running: the machine's speed moves the lock bench by more than any cut above, so the whole run's CPU time has to keep a wide margin under 200 minutes.
+
+### Whole CI run at 2788c63
+
+The whole `.ci/run` on a clean clone at commit 2788c63 (the 16-cycle hold window, the replay placed at F, four mismatch jobs, three signoff slots) ended SIGNOFF OPEN, with only power and the flow rows failing (all on the pending list) and the four planted faults caught, in 203.2 CPU-minutes and 61.8 minutes of wall time on this eight-core machine: over the 200 CPU-minutes that CI may take. The spec rows took 2925 s of wall time and the faults 601 s. Every row that was met before is met, and the new project row `dj_long` is met at 3.82 / 4.04 / 3.52 ps.
+
+| bench | line, CPU a corner | this run, CPU | source of the figure |
+|---|---|---|---|
+| lock | 22 min | 28.5 / 24.9 / 35.7 min (tt / ss / ff) | the bench's own `lock_cpu_s`; in lock 42 / 44 / 48 cycles at 28.0 / 23.2 / 32.8 s a cycle, settling run 342 / 324 / 353 s |
+| dco | 12 min | 11.1 / 13.0 / 9.4 min | the bench's own CPU line |
+| mismatch | 20 min in all | 12.6 min | the bench's own CPU line, four runs at once |
+| model | 5 min | 4.2 / 4.0 / 4.4 min | blocks.json `cpu_s` and `model_cpu_s` |
+| counter, sampler, outbuf | none | about 4.5 / 1.8 / 0.05 min a corner | run folder times, one ngspice run each |
+| fine span | none | 0.6 / 0.6 / 0.8 min | the bench's own CPU line |
+| logic | 5 min once | 4.4 min | run folder time, one process (the two listed misses among the drift cases take 88 s of it) |
+| faults | 30 min in all | about 21 min, 601 s of wall time | the model bench three times, the fine span bench three times, the logic bench twice |
+
+The lock bench did 27 % fewer transistor cycles than in the run at 34d246a (42 to 48 against 59 to 65), but each cycle took 19 to 24 % more CPU (28.0 against 23.5 s at tt), the DCO fit 79 to 100 s against 58 to 66 s, and the dco bench 564 to 777 s against 562 to 614 s: the machine ran about a fifth slower than in that run, and about 70 % slower than in the lock bench runs at 40ea0c3 three hours before. At the speed of the run at 34d246a this run's work comes to about 170 CPU-minutes (an estimate from the lock bench's cycles and the other benches' CPU, not a run). The 200 CPU-minutes are therefore not held with margin, and the aim of 150 is not met; `ci_time` stays on the pending list. What is left to cut without changing the plan is small (the settling run's 32-cycle hold window, about 1.6 CPU-minutes; the counter bench's 3.3 ps step, about 2); the large parts are the run in lock (16-cycle window and a 0.1 UI step response of about 22 cycles at the lock pair, on 464 transistors) and the dco bench's 256 points at every corner, both as the plan sets them.
