@@ -144,6 +144,6 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit 2788c63) ended SIGNOFF OPEN: everything that failed is on the pending list (power and the flow rows, which are not built yet), and the four planted faults were caught. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 203.2 CPU-minutes and 61.8 minutes in that run, over the 200 CPU-minutes that CI may take, after the lock bench's run in lock was cut from about 62 transistor cycles to 42 to 48. Earlier runs took 193.6 (commit 34d246a) and 224.6 CPU-minutes (8e4545d) on more work. The same transistor runs take up to 46 % more CPU at one hour than at another on this machine, so the line is not held with margin; the design notes give each bench's share.
+The last whole run of `.ci/run` on a clean clone (commit e0e4b1e) ended SIGNOFF OPEN: everything that failed is on the pending list (power and the flow rows, which are not built yet), and the four planted faults were caught. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 195.1 CPU-minutes and 58.1 minutes in that run, within the 200 CPU-minutes that CI may take, after the lock bench's run in lock was cut from about 62 transistor cycles to 42 to 48. A run of the same code an hour before (commit 2788c63, which differs only in docs) gave the same figures in 203.2 CPU-minutes, over the 200: the same transistor runs take up to 46 % more CPU at one hour than at another on this machine, so the line is not held with margin, and the aim of 150 is not met. The design notes give each bench's share.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.

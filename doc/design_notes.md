@@ -434,3 +434,7 @@ The whole `.ci/run` on a clean clone at commit 2788c63 (the 16-cycle hold window
 | faults | 30 min in all | about 21 min, 601 s of wall time | the model bench three times, the fine span bench three times, the logic bench twice |
 
 The lock bench did 27 % fewer transistor cycles than in the run at 34d246a (42 to 48 against 59 to 65), but each cycle took 19 to 24 % more CPU (28.0 against 23.5 s at tt), the DCO fit 79 to 100 s against 58 to 66 s, and the dco bench 564 to 777 s against 562 to 614 s: the machine ran about a fifth slower than in that run, and about 70 % slower than in the lock bench runs at 40ea0c3 three hours before. At the speed of the run at 34d246a this run's work comes to about 170 CPU-minutes (an estimate from the lock bench's cycles and the other benches' CPU, not a run). The 200 CPU-minutes are therefore not held with margin, and the aim of 150 is not met; `ci_time` stays on the pending list. What is left to cut without changing the plan is small (the settling run's 32-cycle hold window, about 1.6 CPU-minutes; the counter bench's 3.3 ps step, about 2); the large parts are the run in lock (16-cycle window and a 0.1 UI step response of about 22 cycles at the lock pair, on 464 transistors) and the dco bench's 256 points at every corner, both as the plan sets them.
+
+### Whole CI run at e0e4b1e
+
+The whole `.ci/run` on a clean clone at commit e0e4b1e, whose code is that of 2788c63 (the commits between change only the docs and the lock transient plot), ended SIGNOFF OPEN with the same table of figures, only power and the flow rows failing (all on the pending list), and the four planted faults caught, in 195.1 CPU-minutes and 58.1 minutes of wall time: within the 200 CPU-minutes, by 2.5 %. The spec rows took 2686 s of wall time and the faults 610 s. The lock bench took 27.4 / 22.7 / 34.7 CPU-minutes at tt / ss / ff (25.4 / 19.5 / 30.5 s a cycle in lock), the dco bench 8.7 / 12.7 / 9.2, the mismatch bench 12.8, the model bench 4.3 / 3.9 / 4.5 and the fine span bench 0.8 / 0.8 / 1.0 (each bench's own CPU lines). The two runs of one code, an hour apart, took 203.2 and 195.1 CPU-minutes, so the line is met in this run and not held with margin, and the aim of 150 is not met.
