@@ -438,3 +438,7 @@ The lock bench did 27 % fewer transistor cycles than in the run at 34d246a (42 t
 ### Whole CI run at e0e4b1e
 
 The whole `.ci/run` on a clean clone at commit e0e4b1e, whose code is that of 2788c63 (the commits between change only the docs and the lock transient plot), ended SIGNOFF OPEN with the same table of figures, only power and the flow rows failing (all on the pending list), and the four planted faults caught, in 195.1 CPU-minutes and 58.1 minutes of wall time: within the 200 CPU-minutes, by 2.5 %. The spec rows took 2686 s of wall time and the faults 610 s. The lock bench took 27.4 / 22.7 / 34.7 CPU-minutes at tt / ss / ff (25.4 / 19.5 / 30.5 s a cycle in lock), the dco bench 8.7 / 12.7 / 9.2, the mismatch bench 12.8, the model bench 4.3 / 3.9 / 4.5 and the fine span bench 0.8 / 0.8 / 1.0 (each bench's own CPU lines). The two runs of one code, an hour apart, took 203.2 and 195.1 CPU-minutes, so the line is met in this run and not held with margin, and the aim of 150 is not met.
+
+### `make lock N=12` with the 16-cycle window
+
+`make lock N=12` at commit bf422b0 (tt, transistors for the run in lock) locked: preset band 63 at code 14.315, the settling run 197 cycles (settled in 96), the run in lock 61 cycles, because the model's response to the step takes 37 cycles at this fine slope. DJ 2.88 ps on transistors (the model 1.94 ps over the same window and 2.46 ps over 4,096 cycles, so `dj_long` 3.39 ps), spur -74.61 dBc, step error 2.97 %, the phase back by 0.52 of the step at the end, and mean F drifting -0.097 codes over the window, within the bench's 0.1 with little margin. CPU: block decks 70 s, start-up runs 42 s, settling run 340 s, run in lock 1146 s (18.5 s a cycle), 1599 s in all. The plot `doc/img/lock_tt_n12.png` is redrawn from this run by `scripts/plot_lock.py`.
