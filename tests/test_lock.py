@@ -1010,6 +1010,25 @@ def test_bench_needs_the_step_corrected(monkeypatch, tmp_path, capsys, slew, loc
         assert "of the step by the end of the step response" in capsys.readouterr().err
 
 
+def test_bench_replays_the_run_in_lock_from_f_at_the_target(monkeypatch, tmp_path):
+    # the model's DCO sits at F at the target frequency, where the matching put the
+    # transistors, not at the lock code on the fit's own slope
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path)
+    starts = []
+
+    def recording(placed, start):
+        starts.append(dict(start))
+        return replay(placed, start)
+
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, recording)
+    in_lock = [start for start in starts if start["k_p"] == bench.LOCK_PAIR["K_P"] and start.get("step_ui")]
+    assert in_lock
+    for start in in_lock:
+        assert start["dco_code"] == pytest.approx(figures["locked_fine"], abs=1e-3)
+        assert start["dco_frequency_hz"] == pytest.approx(bench.RATIO * bench.F_REF)
+        assert start["dco_code"] != figures["locked_start_code"]
+
+
 def test_bench_fails_when_mean_f_moves(monkeypatch, tmp_path, capsys):
     bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, drift=0.15)
     figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
