@@ -6,7 +6,7 @@ CODE_MAX = 63 * 256
 
 DISABLED, WAIT, MEASURE, SOLVE, TRACK, STEP, FAIL, OPEN = range(8)
 STATE_NAMES = ("disabled", "wait", "measure", "solve", "track", "step", "fail", "open")
-STAGE_TARGET, STAGE_SEARCH, STAGE_LAND = range(3)
+STAGE_TARGET, STAGE_SEARCH, STAGE_LAND, STAGE_WALK = range(4)
 
 TRIAL_CYCLES = 66
 LAST_TRIAL = 10
@@ -155,6 +155,7 @@ class LogicTwin:
         self.stage = STAGE_TARGET
         self.bit = 0
         self.x = 0
+        self.walk = 0
         self.target = 0
         self.up = 0
         self.clip_high_history = 0
@@ -575,8 +576,16 @@ class LogicTwin:
             if self.gear:
                 self.gear -= 1
             if self.stage == STAGE_TARGET:
+                # the RTL walks Q to the integral's code one bit a cycle
+                self.walk = self.integral >> EXTRA
+                self.stage = STAGE_WALK
+                self.bit = 13
+            elif self.stage == STAGE_WALK:
+                if self.bit:
+                    self.bit -= 1
+                    return
                 offset = (self.delta if self.delta > 0 else 1) << 25
-                value = self.q_value(self.integral >> EXTRA)
+                value = self.q_value(self.walk)
                 self.target = value - offset if self.up else value + offset
                 self.stage = STAGE_SEARCH
                 self.bit = 13

@@ -59,6 +59,7 @@ module echlock_sequencer #(
   localparam logic [1:0] STAGE_TARGET = 2'd0;
   localparam logic [1:0] STAGE_SEARCH = 2'd1;
   localparam logic [1:0] STAGE_LAND   = 2'd2;
+  localparam logic [1:0] STAGE_WALK   = 2'd3;
 
   localparam int          TRIAL_CYCLES   = 66;     // 2 to settle, 64 summed
   localparam int          LAST_TRIAL     = 10;
@@ -98,6 +99,7 @@ module echlock_sequencer #(
   logic [3:0]  bit_q;
   logic [13:0] x_q;
   logic signed [QW-1:0] target_q;
+  logic [13:0] walk_q;            // integral whose Q the walk takes
   logic        up_q;
 
   // saturation record
@@ -143,13 +145,6 @@ module echlock_sequencer #(
   // and a larger one folds the parabola near the ends of the fine range.
   logic signed [13:0]   curve_linear, linear_positive;
   logic signed [14:0]   curve_raw, curve_limit, curvature;
-  logic [13:0]          x_eval;
-  logic signed [14:0]   u;
-  logic [13:0]          u_magnitude;
-  logic [27:0]          u_square;
-  logic signed [28:0]   linear_term;
-  logic signed [43:0]   curve_term;
-  logic signed [QW-1:0] q_value;
 
   assign curve_linear    = $signed({1'b0, sum48_q}) - $signed({1'b0, sum16_q});
   assign linear_positive = (curve_linear > 14'sd0) ? curve_linear : 14'sd1;
@@ -160,19 +155,57 @@ module echlock_sequencer #(
                          : (curve_raw < -curve_limit) ? -curve_limit
                          : curve_raw;
 
-  assign x_eval      = (stage_q == STAGE_TARGET) ? integral : (x_q | (14'd1 << bit_q));
-  assign u           = $signed({1'b0, x_eval}) - 15'sd8192;
-  assign u_magnitude = u[14] ? 14'(-u) : u[13:0];
-  assign u_square    = u_magnitude * u_magnitude;
-  assign linear_term = linear_positive * u;
-  assign curve_term  = curvature * $signed({1'b0, u_square});
-  assign q_value     = (QW'($signed({1'b0, sum32_q})) <<< 25) + (QW'(linear_term) <<< 12) + QW'(curve_term);
+  // The search and the walk set the bits of X from the MSB, one a cycle, so
+  // Q is kept beside X and moved by differences. With U = X - 2^13 and
+  // P = C U, taking bit b adds L 2^(12+b) + P 2^(b+1) + C 2^(2b) to Q and
+  // C 2^b to P. Each of the three terms is kept as a register that shifts
+  // right by a fixed amount a bit, and the P term takes C 2^(2b) when the
+  // bit is taken, so no multiplier or barrel shifter is needed. At bit 13
+  // every term starts from X = 0.
+  logic [13:0]          x_eval;
+  logic signed [QW-1:0] q_zero, q_current, q_trial, q_q;
+  logic signed [QW-1:0] linear_current, linear_q;       // L 2^(12+b)
+  logic signed [QW-1:0] square_current, square_q;       // C 2^(2b)
+  logic signed [QW-1:0] cross_current, cross_q;         // P 2^(b+1)
+  logic                 first_bit;
+
+  assign x_eval         = x_q | (14'd1 << bit_q);
+  assign first_bit      = (bit_q == 4'd13);
+  assign q_zero         = (QW'($signed({1'b0, sum32_q})) <<< 25) - (QW'(linear_positive) <<< 25)
+                        + (QW'(curvature) <<< 26);
+  assign q_current      = first_bit ? q_zero : q_q;
+  assign linear_current = first_bit ? QW'(linear_positive) <<< 25 : linear_q;
+  assign square_current = first_bit ? QW'(curvature) <<< 26 : square_q;
+  assign cross_current  = first_bit ? -(QW'(curvature) <<< 27) : cross_q;
+  assign q_trial        = q_current + linear_current + cross_current + square_current;
 
   logic signed [QW-1:0] band_offset;
   logic                 q_below;
+  logic signed [QW-1:0] q_walked;
 
   assign band_offset = QW'((delta_q > 14'sd0) ? delta_q : 14'sd1) <<< 25;
-  assign q_below     = (q_value <= target_q);
+  assign q_below     = (q_trial <= target_q);
+  assign q_walked    = walk_q[0] ? q_trial : q_current;
+
+  logic solver_active, solver_take;
+
+  assign solver_active = (state_q == SOLVE)
+                      || (state_q == STEP && (stage_q == STAGE_WALK || stage_q == STAGE_SEARCH));
+  assign solver_take   = (stage_q == STAGE_WALK) ? walk_q[bit_q] : q_below;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      q_q      <= '0;
+      linear_q <= '0;
+      square_q <= '0;
+      cross_q  <= '0;
+    end else if (solver_active) begin
+      q_q      <= solver_take ? q_trial : q_current;
+      linear_q <= linear_current >>> 1;
+      square_q <= square_current >>> 2;
+      cross_q  <= solver_take ? (cross_current >>> 1) + square_current : cross_current >>> 1;
+    end
+  end
 
   // OTHER BAND
   logic [13:0] x_solved;
@@ -321,6 +354,7 @@ module echlock_sequencer #(
       bit_q             <= '0;
       x_q               <= '0;
       target_q          <= '0;
+      walk_q            <= '0;
       up_q              <= 1'b0;
       clip_high_history <= '0;
       clip_low_history  <= '0;
@@ -476,10 +510,19 @@ module echlock_sequencer #(
           if (gear_q != 6'd0) gear_q <= gear_q - 6'd1;
           case (stage_q)
             STAGE_TARGET: begin
-              target_q <= up_q ? q_value - band_offset : q_value + band_offset;
-              stage_q  <= STAGE_SEARCH;
-              bit_q    <= 4'd13;
-              x_q      <= '0;
+              walk_q  <= integral;
+              stage_q <= STAGE_WALK;
+              bit_q   <= 4'd13;
+            end
+            STAGE_WALK: begin
+              if (bit_q == 4'd0) begin
+                target_q <= up_q ? q_walked - band_offset : q_walked + band_offset;
+                stage_q  <= STAGE_SEARCH;
+                bit_q    <= 4'd13;
+                x_q      <= '0;
+              end else begin
+                bit_q <= bit_q - 4'd1;
+              end
             end
             STAGE_SEARCH: begin
               if (q_below) x_q <= x_eval;

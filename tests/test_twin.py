@@ -16,6 +16,7 @@ LOGIC_RTL = [ROOT / "rtl" / name for name in (
     "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
     "echlock_logic.sv")]
 TRACE_BENCH = ROOT / "tests" / "cases" / "tb_logic_trace.sv"
+STEP_CYCLES = 30   # target, walk to the integral, search, landing
 
 
 def closed_loop(twin, plant, cycles, action=None):
@@ -453,7 +454,8 @@ def test_sparse_count_errors_at_the_top_step_the_band():
     assert before[-1] == first_step
     assert [top for k, top in errors if k <= first_step][-2:] == [True, True]
     assert min(b - a for a, b in zip(before, before[1:])) > 20
-    assert outputs[first_step + 16].band == band + 1
+    assert outputs[first_step + STEP_CYCLES - 1].band == band
+    assert outputs[first_step + STEP_CYCLES].band == band + 1
     assert outputs[-1].lock and not any(out.cal_fail for out in outputs)
 
 

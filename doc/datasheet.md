@@ -57,7 +57,7 @@ Saturation is judged on F's integral part at every w, including the frequency lo
 - the integral clipped at that end in 16 of the last 64 cycles, not counting cycles with K_I geared;
 - two count errors of one sign came in a row, each with the integral within two codes of the end that the error points to (code 61 or above for a slow DCO, code 2 or below for a fast one), however far apart they are. An error of the other sign, or one that finds the integral away from that end, starts the count again.
 
-F then moves to the code of equal frequency in the new band on the measured curve, and K_I is geared up by 16 until the phase returns. STATUS.cal_fail is set, with w held at 0 and lock low until a restart, when without lock in between the band steps reverse (saturation at the top of band b and then at the bottom of band b + 1, or the reverse), when band 0 or 127 saturates toward its end, or when the loop saturates again after seven band steps in one direction. In the logic bench (RTL) a DCO step of −3 % in lock at ff, N = 12 from code 60 takes five band steps and locks again 1,257 cycles after the step.
+F then moves to the code of equal frequency in the new band on the measured curve, 30 reference cycles after the saturation, and K_I is geared up by 16 until the phase returns. STATUS.cal_fail is set, with w held at 0 and lock low until a restart, when without lock in between the band steps reverse (saturation at the top of band b and then at the bottom of band b + 1, or the reverse), when band 0 or 127 saturates toward its end, or when the loop saturates again after seven band steps in one direction. In the logic bench (RTL) a DCO step of −3 % in lock at ff, N = 12 from code 60 takes five band steps and locks again.
 
 ## Modes
 

@@ -170,6 +170,15 @@ The loop now changes to a second gain pair in lock (GAIN_LOCK, K_P 64 and K_I 2 
 
 DCO steps in lock in the logic bench, with relock counted to the start of 200 locked cycles: −3 % at ff, N = 12 from code 60, five band steps, 1,257 cycles; +3 % at tt, N = 13 from code 8, three steps, 924; −1 % at ss, N = 18 from code 50, one step, 504; +1 % at tt, N = 15 from code 30, no step, 532; −0.2 % at tt, N = 15 from code 60, one step, 391. The logic bench took 201 s of CPU (3 min 21 s, `signoff sim ... logic` at 9447df1, beside other work on the machine): 173 s for the 46 loop cases, of which 67 s for the two old drift cases and 65 s for the new lock-pair, drift and DCO-step cases, and 15 s for the register cases. Both logic faults are still caught: the late-lock patch gives 44 failures (216 s of CPU) and the ready-reset patch 2 (213 s), in runs of `benches/logic.py` on patched copies of 9447df1.
 
+### Solver without multipliers
+
+The fine-curve solver evaluated the parabola Q(X) with three multipliers (U squared, the linear term times U and the curvature times U squared). Generic synthesis put about 4,000 of the logic's 10,356 cells there (Yosys `synth` with the hierarchy kept: the sequencer held 7,297), and the kit's stock flow was the largest part of the flow's run time with them (a first flow run of the whole logic on ASAP7 gave 9,788 cells after synthesis).
+
+- The search sets X one bit a cycle from the MSB, so Q now moves by differences that need only shifts. With U = X - 2^13 and P = C U, taking bit b adds L 2^(12+b) + P 2^(b+1) + C 2^(2b) to Q and C 2^b to P. Each term is a register that shifts right by a fixed amount each bit, and all start from X = 0 at bit 13. A script check of the recursion against Q(X) over 10,000 random sums and codes agreed exactly, and so do the RTL and the twin (`make test`).
+- A band step needs Q at the integral, which the search does not visit. The sequencer now takes the integral at the step's first cycle and walks Q to it, one bit a cycle, before the search. The band step therefore lands 30 cycles after saturation instead of 16, and the twin waits the same 14 cycles. The start code's search is unchanged, and so is the cold start.
+- The first RTL of the recursion disagreed with the twin after a band step. The update of P's term added a conditional zero written as `'0`, which is unsigned, so the whole sum became unsigned and `>>>` shifted in zeros for a negative term. The update now adds only in the branch that takes the bit.
+- Generic cells fell from 10,356 to 7,816. The logic bench passes with 0 failures (`signoff sim ... logic`, RTL), and the model bench at tt gives a cold start of 1,246 cycles (unchanged) and a relock after a DCO step in lock of at most 1,302 cycles (1,465 before), with no failure (model).
+
 ## Block benches for the model
 
 - **The whole analog deck at ff stopped short on the old cells** (from uic with the supply ramp at 0.41 ns, and at 1.1 to 8.6 ns from an operating point with `rshunt`). With the tap junctions, uic at a 4 ps step runs at every corner. The DCO fit keeps a fallback to 2.5 and 2 ps steps if a run stops short.
