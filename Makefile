@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff clean
+.PHONY: all venv build test lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff netlist-sim logic-power clean
 
 all: build test
 
@@ -83,6 +83,16 @@ dj-step-check: build
 CORNER ?= tt
 lock-whole: build
 	$(PYTHON) scripts/lock_whole.py --corner $(CORNER)
+
+# RTL against the routed netlist on the lock run's inputs, from the flow's results as they are
+FLOW_RESULTS ?= build/flow/results/asap7/echlock_logic/base
+NETLIST_SIM ?= build/flow/netlist_sim
+netlist-sim: venv
+	$(PYTHON) scripts/netlist_sim.py --results $(FLOW_RESULTS) --output $(NETLIST_SIM)
+
+# the routed logic's power at tt with that run's activity
+logic-power: netlist-sim
+	$(PYTHON) benches/logic_power.py --results $(FLOW_RESULTS) --vcd $(NETLIST_SIM)/activity.vcd --work build/flow/logic_power
 
 signoff: build
 	$(SIGNOFF) run signoff/echlock.toml
