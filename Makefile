@@ -90,9 +90,9 @@ NETLIST_SIM ?= build/flow/netlist_sim
 netlist-sim: venv
 	$(PYTHON) scripts/netlist_sim.py --results $(FLOW_RESULTS) --output $(NETLIST_SIM)
 
-# the routed logic's power at tt with that run's activity
-logic-power: netlist-sim
-	$(PYTHON) benches/logic_power.py --results $(FLOW_RESULTS) --vcd $(NETLIST_SIM)/activity.vcd --work build/flow/logic_power
+# the routed logic's power at tt, with the activity of its own replay of the run in lock
+logic-power: venv
+	$(PYTHON) benches/logic_power.py --results $(FLOW_RESULTS) --work build/flow/logic_power
 
 signoff: build
 	$(SIGNOFF) run signoff/echlock.toml

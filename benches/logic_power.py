@@ -10,8 +10,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import lock_inputs  # noqa: E402
+import netlist_sim  # noqa: E402
+
 DEFAULT_RESULTS = "build/flow/results/asap7/echlock_logic/base"
-DEFAULT_VCD = "build/flow/netlist_sim/activity.vcd"
 DEFAULT_WORK = "build/flow/logic_power"
 SCOPE = "netlist_replay/dut"          # the replay testbench's instance of echlock_logic
 TT_LIBERTY = [                        # TC_NLDM_LIB_FILES of the platform's config.mk, RVT
@@ -113,13 +117,13 @@ def liberty_files():
 
 
 def script(libraries, odb, spef, sdc, vcd, scope):
-    lines = [f"read_liberty {path}" for path in libraries]
-    lines.append(f"read_db {odb}")
+    lines = [f"read_liberty {{{path}}}" for path in libraries]
+    lines.append(f"read_db {{{odb}}}")
     if spef is not None:
-        lines.append(f"read_spef {spef}")
+        lines.append(f"read_spef {{{spef}}}")
     lines += [
-        f"read_sdc {sdc}",
-        f"read_vcd -scope {scope} {vcd}",
+        f"read_sdc {{{sdc}}}",
+        f"read_vcd -scope {scope} {{{vcd}}}",
         "report_activity_annotation",
         "report_power -digits 6",
         f"puts {DONE}",
@@ -127,19 +131,41 @@ def script(libraries, odb, spef, sdc, vcd, scope):
     return "\n".join(lines) + "\n"
 
 
+def own_replay(results, work):
+    """The run in lock's replay into the routed netlist, in work, with the netlist held to the RTL."""
+    try:
+        comparison, cpu, vcd = netlist_sim.replay_records(results, [lock_inputs.DEFAULT_RECORD], work / "replay")
+    except netlist_sim.SimFailed as error:
+        raise PowerFailed(f"replay: {error}") from None
+    mismatches = sum(len(result["mismatches"]) for result in comparison.values())
+    if mismatches:
+        raise PowerFailed(f"the routed netlist mismatches the RTL in {mismatches} of the replay's cycles, "
+                          f"see {work / 'replay'}")
+    return vcd, sum(cpu.values())
+
+
 def measure(results_dir, vcd, work_dir, scope=SCOPE):
-    """Power of the routed logic at tt from the replay's VCD, in mW, with its groups and its source."""
-    results, vcd, work = Path(results_dir), Path(vcd), Path(work_dir)
+    """Power of the routed logic at tt in mW, with its groups and its source.
+
+    With vcd None the run in lock is replayed into the routed netlist in work_dir
+    first, and its VCD is used.
+    """
+    results, work = Path(results_dir), Path(work_dir)
     if shutil.which("openroad") is None:
         raise PowerFailed("no openroad on the path")
     odb = results / "6_final.odb"
-    for path in (odb, vcd):
-        if not path.is_file() or path.stat().st_size == 0:
-            raise PowerFailed(f"missing {path}")
-    libraries = liberty_files()
+    if not odb.is_file() or odb.stat().st_size == 0:
+        raise PowerFailed(f"missing {odb}")
     work.mkdir(parents=True, exist_ok=True)
+    replay_cpu = 0.0
+    if vcd is None:
+        vcd, replay_cpu = own_replay(results, work)
+    vcd = Path(vcd)
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise PowerFailed(f"missing {vcd}")
+    libraries = liberty_files()
 
-    # the flow writes its SPEF and SDC where RCX runs, and the run says which it used
+    # the flow's SPEF and SDC where it wrote them, and the source says which were read
     spef = results / "6_final.spef"
     spef = spef.resolve() if spef.is_file() else None
     sdc = results / "6_final.sdc"
@@ -177,6 +203,7 @@ def measure(results_dir, vcd, work_dir, scope=SCOPE):
         "leakage_mw": rows["Total"]["Leakage"] * 1e3,
         "annotated_pins": annotated,
         "power_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+        "replay_cpu_s": replay_cpu,
     })
     parasitics = "with its parasitics (6_final.spef)" if spef else "without parasitics, the flow wrote no 6_final.spef"
     figures["source"] = (f"kit Liberty at TT, routed netlist {parasitics}, {constraints}, activity of the routed "
@@ -187,7 +214,8 @@ def measure(results_dir, vcd, work_dir, scope=SCOPE):
 def main():
     parser = argparse.ArgumentParser(description="Power of the routed loop logic at tt from the replay's activity.")
     parser.add_argument("--results", default=DEFAULT_RESULTS, help="the flow's results folder with 6_final.odb")
-    parser.add_argument("--vcd", default=DEFAULT_VCD)
+    parser.add_argument("--vcd", help="activity of the routed netlist, by default from the run in lock's replay "
+                                      "made here in the work folder")
     parser.add_argument("--work", default=DEFAULT_WORK)
     args = parser.parse_args()
     try:

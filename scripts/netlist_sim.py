@@ -49,7 +49,8 @@ def read_dump(path):
         if words[0] == "end" and len(words) == 3 and all(word.isdigit() for word in words[1:]):
             end = (int(words[1]), int(words[2]))
             continue
-        match = LINE.get(words[0], re.compile("^$")).match(line)
+        pattern = LINE.get(words[0])
+        match = pattern.match(line) if pattern else None
         if not match:
             raise SimFailed(f"{path}:{number}: not a dump line: {line!r}")
         kind, cycle = words[0], int(match[1])
@@ -159,6 +160,64 @@ def replay(image, name, folder, arguments, vcd=None):
     return dump
 
 
+def cell_models(models=None):
+    if models:
+        return Path(models)
+    if not os.environ.get("FLOW_HOME"):
+        raise SimFailed("FLOW_HOME is not set and no cell model folder given")
+    return Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "verilog" / "stdcell"
+
+
+def replay_records(results_dir, record_paths, folder, models=None):
+    """Both replays of every record and their comparison, by record name, with the CPU seconds and the VCD.
+
+    The first record's netlist replay writes the VCD.
+    """
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SimFailed(f"no {tool} on the path")
+    models = cell_models(models)
+    netlist = Path(results_dir) / "6_final.v"
+    missing = [path for path in [netlist] + [models / name for name in CELL_MODELS] if not path.is_file()]
+    if missing:
+        raise SimFailed(f"missing {', '.join(map(str, missing))}")
+    records = {}
+    for path in record_paths:
+        try:
+            records[Path(path).stem] = lock_inputs.read_record(path)
+        except ValueError as error:
+            raise SimFailed(str(error)) from None
+    if not records or len(records) != len(record_paths):
+        raise SimFailed(f"records {record_paths} are not of distinct names")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vcd = folder / "activity.vcd"
+    for stale in ("report.txt", vcd.name):
+        (folder / stale).unlink(missing_ok=True)
+    cpu, images = {}, {}
+    sources = {"rtl": [ROOT / "rtl" / name for name in LOGIC_RTL],
+               "netlist": [netlist.resolve()] + [models / name for name in CELL_MODELS]}
+    for kind, files in sources.items():
+        before = children_cpu()
+        images[kind] = compile_image(kind, files, folder)
+        cpu[kind] = children_cpu() - before
+
+    results = {}
+    for index, (name, record) in enumerate(records.items()):
+        arguments = stimulus(record, folder / f"{name}.hex")
+        dumps = {}
+        for kind, image in images.items():
+            before = children_cpu()
+            dumps[kind] = replay(image, f"{kind}_{name}", folder, arguments,
+                                 vcd=vcd if kind == "netlist" and index == 0 else None)
+            cpu[kind] += children_cpu() - before
+        results[name] = compare(dumps["rtl"], dumps["netlist"])
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise SimFailed(f"the netlist run wrote no {vcd}")
+    return results, cpu, vcd
+
+
 def main():
     parser = argparse.ArgumentParser(description="Replay a lock run's inputs into the RTL and the routed netlist.")
     parser.add_argument("--results", default=DEFAULT_RESULTS, help="the flow's results folder with 6_final.v")
@@ -168,63 +227,14 @@ def main():
     parser.add_argument("--output", default=DEFAULT_OUTPUT)
     parser.add_argument("--models", help="ASAP7 cell models, by default $FLOW_HOME/platforms/asap7/verilog/stdcell")
     args = parser.parse_args()
-    args.record = args.record or [str(lock_inputs.DEFAULT_RECORD), str(lock_inputs.SETTLE_RECORD)]
+    records = args.record or [str(lock_inputs.DEFAULT_RECORD), str(lock_inputs.SETTLE_RECORD)]
 
     try:
-        for tool in ("iverilog", "vvp"):
-            if shutil.which(tool) is None:
-                raise SimFailed(f"no {tool} on the path")
-        if args.models:
-            models = Path(args.models)
-        elif os.environ.get("FLOW_HOME"):
-            models = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "verilog" / "stdcell"
-        else:
-            raise SimFailed("FLOW_HOME is not set and no --models given")
-        netlist = Path(args.results) / "6_final.v"
-        missing = [path for path in [netlist] + [models / name for name in CELL_MODELS] if not path.is_file()]
-        if missing:
-            raise SimFailed(f"missing {', '.join(map(str, missing))}")
-        records = {}
-        for path in args.record:
-            try:
-                records[Path(path).stem] = lock_inputs.read_record(path)
-            except ValueError as error:
-                raise SimFailed(str(error)) from None
-        if len(records) != len(args.record):
-            raise SimFailed("two records of one name")
-
-        folder = Path(args.output)
-        folder.mkdir(parents=True, exist_ok=True)
-        for stale in ("report.txt", "activity.vcd"):
-            (folder / stale).unlink(missing_ok=True)
-        cpu = {}
-        images = {}
-        sources = {"rtl": [ROOT / "rtl" / name for name in LOGIC_RTL],
-                   "netlist": [netlist.resolve()] + [models / name for name in CELL_MODELS]}
-        for kind, files in sources.items():
-            before = children_cpu()
-            images[kind] = compile_image(kind, files, folder)
-            cpu[kind] = children_cpu() - before
-
-        # the first record's netlist replay gives the activity
-        vcd = folder / "activity.vcd"
-        results = {}
-        for index, (name, record) in enumerate(records.items()):
-            arguments = stimulus(record, folder / f"{name}.hex")
-            dumps = {}
-            for kind, image in images.items():
-                before = children_cpu()
-                dumps[kind] = replay(image, f"{kind}_{name}", folder, arguments,
-                                     vcd=vcd if kind == "netlist" and index == 0 else None)
-                cpu[kind] += children_cpu() - before
-            results[name] = compare(dumps["rtl"], dumps["netlist"])
-        if not vcd.is_file() or vcd.stat().st_size == 0:
-            raise SimFailed(f"the netlist run wrote no {vcd}")
+        results, cpu, _ = replay_records(args.results, records, args.output, args.models)
     except SimFailed as error:
         print(f"netlist-sim failed: {error}", file=sys.stderr)
         return 1
-
-    lines = write_report(folder / "report.txt", results, netlist, cpu)
+    lines = write_report(Path(args.output) / "report.txt", results, Path(args.results) / "6_final.v", cpu)
     print("\n".join(lines))
     return 1 if any(result["mismatches"] for result in results.values()) else 0
 

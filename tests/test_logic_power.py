@@ -104,3 +104,27 @@ def test_missing_odb_fails(tmp_path, monkeypatch):
     (results / "6_final.odb").unlink()
     with pytest.raises(logic_power.PowerFailed, match="6_final.odb"):
         logic_power.measure(results, vcd, tmp_path / "work")
+
+
+def test_own_replay_feeds_the_vcd(tmp_path, monkeypatch):
+    results, vcd = fake_openroad(tmp_path, monkeypatch, unannotated=0)
+    calls = []
+
+    def replay_records(results_dir, records, folder, models=None):
+        calls.append((Path(results_dir), [Path(record) for record in records], Path(folder)))
+        return {"lock_inputs_tt_n18": {"cycles": 152, "pclk_cycles": 304, "mismatches": []}}, {"netlist": 6.0}, vcd
+
+    monkeypatch.setattr(logic_power.netlist_sim, "replay_records", replay_records)
+    figures = logic_power.measure(results, None, tmp_path / "work")
+    assert calls == [(results, [logic_power.lock_inputs.DEFAULT_RECORD], tmp_path / "work" / "replay")]
+    assert figures["replay_cpu_s"] == 6.0
+    assert figures["logic_mw"] == pytest.approx(KNOWN_TOTAL_MW, rel=1e-6)
+
+
+def test_own_replay_with_a_mismatch_fails(tmp_path, monkeypatch):
+    results, vcd = fake_openroad(tmp_path, monkeypatch, unannotated=0)
+    mismatch = ("ref", 40, ("1100000", "0" * 63, "1", "0"), ("1100000", "0" * 63, "1", "1"))
+    monkeypatch.setattr(logic_power.netlist_sim, "replay_records", lambda *args, **kwargs: (
+        {"lock_inputs_tt_n18": {"cycles": 152, "pclk_cycles": 304, "mismatches": [mismatch]}}, {}, vcd))
+    with pytest.raises(logic_power.PowerFailed, match="mismatches the RTL in 1 of"):
+        logic_power.measure(results, None, tmp_path / "work")
