@@ -445,14 +445,14 @@ The whole `.ci/run` on a clean clone at commit e0e4b1e, whose code is that of 27
 
 ## Logic netlist and power
 
-The routed logic is checked against its RTL by replaying the logic inputs of the tt lock runs into both, and its power is taken from OpenROAD with the activity of that replay. `make netlist-sim` does the first and `make logic-power` the second, both from the flow's results folder as it stands (`FLOW_RESULTS`, by default `build/flow/results/asap7/echlock_logic/base`). Neither runs the flow.
+The routed logic is checked against its RTL by replaying the logic inputs of the tt lock runs into both, and its power is taken from OpenROAD with the activity of the netlist's replay. `make netlist-sim` does the first and `make logic-power` the second, both from the flow's results folder as it stands (`FLOW_RESULTS`, by default `build/flow/results/asap7/echlock_logic/base`). Neither runs the flow.
 
 - **Inputs.** `scripts/lock_inputs.py` reads a lock bench run folder, the co-simulated logic's `loop_trace.txt` and the reset parameters compiled into its `loop.vvp`, and writes early and the captured count of every reference cycle. The two records in `tests/cases/` come from the lock bench run at tt, N = 18 at commit 153070f (`signoff sim signoff/echlock.toml lock --corner tt`, locked): the run in lock (42 cycles at the lock pair, K_P 64 and K_I 2, which locks from its first cycles) and the settling run (172 cycles at the acquisition pair, K_P 192 and K_I 16, through lock and the gear shift to the lock pair). Both ran in manual band mode at band 96 from F = 22.977 with w starting at 16.
 - **Testbench.** `benches/netlist_replay.sv` runs ref_clk at 4 ns and pclk at 500 MHz, with pclk's edges 250 ps off ref_clk's so that no two coincide. The netlist keeps the RTL's reset parameters, so the testbench writes GAIN, GAIN_LOCK, HANDOVER, BAND, FINE and then CTRL over APB, reads each back except FINE, and then polls STATUS, FINE and BAND every 16 reference cycles. count changes 150 ps after the rising edge and early 100 ps after the falling edge. band, fine, en and lock are written once a reference cycle, and prdata and pready once a pclk cycle.
 - **Alignment with the lock run.** The co-simulated logic had ENABLE_WAIT 0 and the netlist has 16, so the replay starts 16 edges after en rises, where the sequencer enters tracking. Before that the count runs freely at N a cycle, and the recorded counts are offset to carry on from it, which the logic cannot see because it uses count differences only. In the RTL replay lock matched the co-simulated trace in every cycle of both runs. The fine code differed by at most one code in any cycle, and the difference never added up over cycles: the delta-sigma accumulator runs during the wait and so starts from another state than after the co-simulation's reset.
 - **Comparison.** `scripts/netlist_sim.py` compiles the testbench with Icarus twice, on the RTL and on `6_final.v` with the platform's cell models (`verilog/stdcell`, the five RVT files and `empty.v`), replays both records on each and compares the dumps cycle by cycle. A differing output, an x or z on either side, or a cycle that only one run reached is a mismatch, and a dump without its end line fails. Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for three specify paths of DFFASRHQNx1. The replay has no delays, so those timing paths take no part.
 - **Activity.** The netlist's replay of the run in lock writes `activity.vcd` over that run's cycles 8 to 43 (36 reference cycles, 144 ns), from four cycles after the logic's first update of F to the end, with the 0.1 UI reference step inside. The VCD holds the ports of every cell instance, because read_vcd annotates pins and not nets. With the top level's nets alone it annotated only the 125 ports. The VCD begins and ends with the window, so its first and last times bound it.
-- **Power.** `benches/logic_power.py` runs OpenROAD with one thread on the five RVT TT NLDM Liberty files, the routed ODB, `6_final.spef`, `6_final.sdc` and the VCD (`read_vcd -scope netlist_replay/dut`), and parses report_power's table. It fails when report_activity_annotation leaves any pin without activity, so that no pin takes OpenSTA's default. pclk runs at 500 MHz through the window, the highest rate the datasheet allows, so its clock tree and flops are counted at their worst.
+- **Power.** `benches/logic_power.py` makes its own replay of the run in lock in its work folder, so that it shares no results with `make netlist-sim`, and fails if the netlist then differs from the RTL. It runs OpenROAD with one thread on the five RVT TT NLDM Liberty files, the routed ODB, `6_final.spef`, `6_final.sdc` and the VCD (`read_vcd -scope netlist_replay/dut`), and parses report_power's table. It fails when report_activity_annotation leaves any pin without activity, so that no pin takes OpenSTA's default. pclk runs at 500 MHz through the window, the highest rate the datasheet allows, so its clock tree and flops are counted at their worst.
 
 The flow was not finished when these runs were made, so they were made on a probe run of the stock ORFS flow on the RTL at 153070f outside the repository (asap7 RVT, CORE_UTILIZATION 50, PLACE_DENSITY 0.6, an SDC with the two clocks as asynchronous groups and no input delays, 11,193 cells in `6_final.v` of which 771 are flops, RCX parasitics in `6_final.spef`).
 
@@ -468,4 +468,4 @@ The flow was not finished when these runs were made, so they were made on a prob
 
 The power figures come from the kit's Liberty at TT on the routed netlist with its parasitics, with the activity of the netlist's Icarus run on the lock run's inputs (`make logic-power FLOW_RESULTS=<probe>`). To see that the comparison catches a netlist fault, the buffer that drives lock was replaced by an inverter in a copy of the probe's `6_final.v`, and every one of the settling run's 282 reference cycles mismatched.
 
-CPU time on this machine: `make netlist-sim` took 9.1 s of CPU (8.5 s of wall time), of which Icarus took 6.0 s for the netlist (compile and both replays) and 0.15 s for the RTL. `make logic-power`'s OpenROAD run took 10.3 s of CPU, most of it reading the Liberty files.
+CPU time on this machine: `make netlist-sim` took 9.1 s of CPU (8.5 s of wall time), of which Icarus took 6.0 s for the netlist (compile and both replays) and 0.15 s for the RTL. `make logic-power` took 16.0 s of CPU (15.0 s of wall time), of which 4.4 s for its replay and 7.9 s for OpenROAD, most of that in reading the Liberty files (10.3 s in an earlier run of the same analysis).
