@@ -18,7 +18,7 @@ import netlist_sim  # noqa: E402
 DEFAULT_RESULTS = "build/flow/results/asap7/echlock_logic/base"
 DEFAULT_WORK = "build/flow/logic_power"
 SCOPE = "netlist_replay/dut"          # the replay testbench's instance of echlock_logic
-TT_LIBERTY = [                        # TC_NLDM_LIB_FILES of the platform's config.mk, RVT
+TT_LIBERTY = [                        # TC_NLDM_LIB_FILES of the platform's config.mk, for RVT
     "asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz",
     "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
     "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz",
@@ -105,15 +105,21 @@ def parse_annotation(text):
 
 # OPENROAD
 
-def liberty_files():
+def liberty_files(netlist):
+    """The TT Liberty files of every threshold that the routed netlist uses."""
     if not os.environ.get("FLOW_HOME"):
         raise PowerFailed("FLOW_HOME is not set, so the platform's Liberty files cannot be found")
     folder = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "lib" / "NLDM"
-    files = [folder / name for name in TT_LIBERTY]
+    try:
+        tags = netlist_sim.thresholds(netlist)
+    except netlist_sim.SimFailed as error:
+        raise PowerFailed(str(error)) from None
+    names = [threshold for tag, threshold in netlist_sim.THRESHOLDS.items() if tag in tags]
+    files = [folder / name.replace("_RVT_", f"_{threshold}_") for threshold in names for name in TT_LIBERTY]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise PowerFailed(f"missing Liberty {', '.join(missing)}")
-    return files
+    return files, names
 
 
 def script(libraries, odb, spef, sdc, vcd, scope):
@@ -163,7 +169,7 @@ def measure(results_dir, vcd, work_dir, scope=SCOPE):
     vcd = Path(vcd)
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise PowerFailed(f"missing {vcd}")
-    libraries = liberty_files()
+    libraries, names = liberty_files(results / "6_final.v")
 
     # the flow's SPEF and SDC where it wrote them, and the source says which were read
     spef = results / "6_final.spef"
@@ -206,8 +212,8 @@ def measure(results_dir, vcd, work_dir, scope=SCOPE):
         "replay_cpu_s": replay_cpu,
     })
     parasitics = "with its parasitics (6_final.spef)" if spef else "without parasitics, the flow wrote no 6_final.spef"
-    figures["source"] = (f"kit Liberty at TT, routed netlist {parasitics}, {constraints}, activity of the routed "
-                         "netlist's Icarus run on the lock run's inputs")
+    figures["source"] = (f"kit Liberty at TT ({' and '.join(names)}), routed netlist {parasitics}, {constraints}, "
+                         "activity of the routed netlist's Icarus run on the lock run's inputs")
     return figures
 
 

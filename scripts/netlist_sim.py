@@ -17,6 +17,7 @@ LOGIC_RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", 
 CELL_MODELS = ["asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v",
                "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_SEQ_RVT_TT_220101.v",
                "asap7sc7p5t_SIMPLE_RVT_TT_201020.v", "empty.v"]
+THRESHOLDS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}   # cell name suffix and threshold
 TESTBENCH = ROOT / "benches" / "netlist_replay.sv"
 DEFAULT_RESULTS = "build/flow/results/asap7/echlock_logic/base"
 DEFAULT_OUTPUT = "build/flow/netlist_sim"
@@ -168,6 +169,36 @@ def cell_models(models=None):
     return Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "verilog" / "stdcell"
 
 
+def thresholds(netlist):
+    """Suffixes of the cell names in a netlist, one for each threshold it uses (R, L, SL)."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SimFailed(f"{netlist}: {error}") from None
+    tags = set(re.findall(r"(?m)^\s*\w+_ASAP7_75t_([A-Z]+)\s", text))
+    if not tags or tags - set(THRESHOLDS):
+        raise SimFailed(f"{netlist}: cell suffixes {sorted(tags)}, expected some of {sorted(THRESHOLDS)}")
+    return tags
+
+
+def model_files(models, tags, folder):
+    """The cell models for a netlist of the given thresholds.
+
+    The kit has Verilog models of its RVT cells only. The other thresholds' cells
+    have the same functions in the kit's Liberty, so they take the RVT models
+    under their own names.
+    """
+    files = [models / name for name in CELL_MODELS]
+    for tag in sorted(tags - {"R"}):
+        for name in CELL_MODELS:
+            threshold = THRESHOLDS[tag]
+            copy = Path(folder).resolve() / (name.replace("_RVT_", f"_{threshold}_") if "_RVT_" in name
+                                             else f"{threshold}_{name}")
+            copy.write_text(re.sub(r"_ASAP7_75t_R\b", f"_ASAP7_75t_{tag}", (models / name).read_text()))
+            files.append(copy)
+    return files
+
+
 def replay_records(results_dir, record_paths, folder, models=None):
     """Both replays of every record and their comparison, by record name, with the CPU seconds and the VCD.
 
@@ -197,7 +228,7 @@ def replay_records(results_dir, record_paths, folder, models=None):
         (folder / stale).unlink(missing_ok=True)
     cpu, images = {}, {}
     sources = {"rtl": [ROOT / "rtl" / name for name in LOGIC_RTL],
-               "netlist": [netlist.resolve()] + [models / name for name in CELL_MODELS]}
+               "netlist": [netlist.resolve()] + model_files(models, thresholds(netlist), folder)}
     for kind, files in sources.items():
         before = children_cpu()
         images[kind] = compile_image(kind, files, folder)

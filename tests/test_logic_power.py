@@ -78,6 +78,8 @@ def fake_openroad(folder, monkeypatch, unannotated):
     results = folder / "results"
     results.mkdir()
     (results / "6_final.odb").write_text("odb")
+    (results / "6_final.v").write_text(" INVx1_ASAP7_75t_R inverter (.A(a),\n    .Y(y));\n"
+                                       " INVx1_ASAP7_75t_L other (.A(y),\n    .Y(z));\n")
     (results / "6_final.spef").write_text("spef")
     vcd = folder / "activity.vcd"
     vcd.write_text("$timescale 1ps $end\n")
@@ -90,7 +92,10 @@ def test_measure_from_a_whole_report(tmp_path, monkeypatch):
     assert figures["logic_mw"] == pytest.approx(KNOWN_TOTAL_MW, rel=1e-6)
     assert figures["clock_mw"] == pytest.approx(KNOWN_CLOCK_MW, rel=1e-6)
     assert "6_final.spef" in figures["source"] and "own clocks" in figures["source"]
-    assert "read_vcd -scope netlist_replay/dut" in (tmp_path / "work" / "logic_power.tcl").read_text()
+    assert "TT (RVT and LVT)" in figures["source"]
+    script = (tmp_path / "work" / "logic_power.tcl").read_text()
+    assert "read_vcd -scope netlist_replay/dut" in script
+    assert script.count("read_liberty") == 10 and "asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib" in script
 
 
 def test_unannotated_pins_fail(tmp_path, monkeypatch):

@@ -98,6 +98,24 @@ def test_report_lines(tmp_path):
     assert any(line.startswith("# first, ref cycle 3") for line in lines)
 
 
+def test_thresholds_and_their_models(tmp_path):
+    netlist = write(tmp_path / "6_final.v", [" DFFHQNx1_ASAP7_75t_R flop (.CLK(clock),", "    .D(d));",
+                                             " NAND2xp5_ASAP7_75t_L gate (.A(a),", "    .B(b),", "    .Y(y));"])
+    assert netlist_sim.thresholds(netlist) == {"R", "L"}
+    models = netlist_sim.cell_models()
+    files = netlist_sim.model_files(models, {"R", "L"}, tmp_path)
+    assert len(files) == 2 * len(netlist_sim.CELL_MODELS)
+    lvt = "".join(path.read_text() for path in files[len(netlist_sim.CELL_MODELS):])
+    assert "module NAND2xp5_ASAP7_75t_L " in lvt and "module DFFHQNx1_ASAP7_75t_L " in lvt
+    assert "_ASAP7_75t_R " not in lvt
+
+
+def test_unknown_threshold_fails(tmp_path):
+    netlist = write(tmp_path / "6_final.v", [" NAND2xp5_ASAP7_75t_Q gate (.A(a),", "    .B(b),", "    .Y(y));"])
+    with pytest.raises(netlist_sim.SimFailed, match="suffixes"):
+        netlist_sim.thresholds(netlist)
+
+
 def test_replay_of_the_rtl_against_itself(tmp_path):
     """The testbench on the RTL twice: a whole replay of the committed record, dumps equal."""
     record = lock_inputs.read_record(lock_inputs.DEFAULT_RECORD)
