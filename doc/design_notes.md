@@ -452,20 +452,22 @@ The routed logic is checked against its RTL by replaying the logic inputs of the
 - **Alignment with the lock run.** The co-simulated logic had ENABLE_WAIT 0 and the netlist has 16, so the replay starts 16 edges after en rises, where the sequencer enters tracking. Before that the count runs freely at N a cycle, and the recorded counts are offset to carry on from it, which the logic cannot see because it uses count differences only. In the RTL replay lock matched the co-simulated trace in every cycle of both runs. The fine code differed by at most one code in any cycle, and the difference never added up over cycles: the delta-sigma accumulator runs during the wait and so starts from another state than after the co-simulation's reset.
 - **Comparison.** `scripts/netlist_sim.py` compiles the testbench with Icarus twice, on the RTL and on `6_final.v` with the platform's cell models (`verilog/stdcell`, the five RVT files and `empty.v`), replays both records on each and compares the dumps cycle by cycle. A differing output, an x or z on either side, or a cycle that only one run reached is a mismatch, and a dump without its end line fails. Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for three specify paths of DFFASRHQNx1. The replay has no delays, so those timing paths take no part.
 - **Activity.** The netlist's replay of the run in lock writes `activity.vcd` over that run's cycles 8 to 43 (36 reference cycles, 144 ns), from four cycles after the logic's first update of F to the end, with the 0.1 UI reference step inside. The VCD holds the ports of every cell instance, because read_vcd annotates pins and not nets. With the top level's nets alone it annotated only the 125 ports. The VCD begins and ends with the window, so its first and last times bound it.
-- **Power.** `benches/logic_power.py` makes its own replay of the run in lock in its work folder, so that it shares no results with `make netlist-sim`, and fails if the netlist then differs from the RTL. It runs OpenROAD with one thread on the five RVT TT NLDM Liberty files, the routed ODB, `6_final.spef`, `6_final.sdc` and the VCD (`read_vcd -scope netlist_replay/dut`), and parses report_power's table. It fails when report_activity_annotation leaves any pin without activity, so that no pin takes OpenSTA's default. pclk runs at 500 MHz through the window, the highest rate the datasheet allows, so its clock tree and flops are counted at their worst.
+- **Power.** `benches/logic_power.py` makes its own replay of the run in lock in its work folder, so that it shares no results with `make netlist-sim`, and fails if the netlist then differs from the RTL. It runs OpenROAD with one thread on the TT NLDM Liberty files of every threshold in the netlist (five a threshold), the routed ODB, `6_final.spef`, `6_final.sdc` and the VCD (`read_vcd -scope netlist_replay/dut`), and parses report_power's table. It fails when report_activity_annotation leaves any pin without activity, so that no pin takes OpenSTA's default. pclk runs at 500 MHz through the window, the highest rate the datasheet allows, so its clock tree and flops are counted at their worst.
 
-The flow was not finished when these runs were made, so they were made on a probe run of the stock ORFS flow on the RTL at 153070f outside the repository (asap7 RVT, CORE_UTILIZATION 50, PLACE_DENSITY 0.6, an SDC with the two clocks as asynchronous groups and no input delays, 11,193 cells in `6_final.v` of which 771 are flops, RCX parasitics in `6_final.spef`).
+The runs were made on two routed netlists of the RTL at 153070f. The first is the project's flow (`make flow`, RVT and LVT cells, its own SDC with the half-period inputs, 13,318 cells in `6_final.v` of which 771 are flops, RCX parasitics in `6_final.spef`). The second is a probe run of the stock ORFS flow outside the repository, made before that flow was finished (RVT only, CORE_UTILIZATION 50, PLACE_DENSITY 0.6, an SDC with the two clocks as asynchronous groups and nothing else, 11,193 cells of which 771 are flops, RCX parasitics).
 
-| figure, probe netlist | value |
-|---|---|
-| reference cycles compared (run in lock, settling run) | 434 (152, 282) |
-| pclk cycles compared | 868 |
-| mismatches | 0 |
-| logic power in the run in lock's window (mW) | 0.671 |
-| sequential / combinational / clock (mW) | 0.270 / 0.147 / 0.253 |
-| internal / switching / leakage (mW) | 0.475 / 0.194 / 0.001 |
-| pins annotated from the VCD | 35,651, none left without activity |
+- **LVT cells in the replay.** The kit has Verilog models of its RVT cells only. The flow also places LVT cells, so the replay takes the RVT models under the LVT names, and the power analysis reads the LVT TT Liberty files beside the RVT ones. The 62 LVT cell types in the flow's netlist have the same pin and flop functions as their RVT twins in the kit's TT Liberty, by a one-off comparison of the two libraries' function attributes.
 
-The power figures come from the kit's Liberty at TT on the routed netlist with its parasitics, with the activity of the netlist's Icarus run on the lock run's inputs (`make logic-power FLOW_RESULTS=<probe>`). To see that the comparison catches a netlist fault, the buffer that drives lock was replaced by an inverter in a copy of the probe's `6_final.v`, and every one of the settling run's 282 reference cycles mismatched.
+| figure | flow netlist | probe netlist |
+|---|---|---|
+| reference cycles compared (run in lock, settling run) | 434 (152, 282) | 434 (152, 282) |
+| pclk cycles compared | 868 | 868 |
+| mismatches | 0 | 0 |
+| logic power in the run in lock's window (mW) | 0.772 | 0.671 |
+| sequential / combinational / clock (mW) | 0.272 / 0.246 / 0.255 | 0.270 / 0.147 / 0.253 |
+| internal / switching / leakage (mW) | 0.528 / 0.240 / 0.005 | 0.475 / 0.194 / 0.001 |
+| pins annotated from the VCD | 46,219, none left without activity | 35,651, none left without activity |
 
-CPU time on this machine: `make netlist-sim` took 9.1 s of CPU (8.5 s of wall time), of which Icarus took 6.0 s for the netlist (compile and both replays) and 0.15 s for the RTL. `make logic-power` took 16.0 s of CPU (15.0 s of wall time), of which 4.4 s for its replay and 7.9 s for OpenROAD, most of that in reading the Liberty files (10.3 s in an earlier run of the same analysis).
+The power figures come from the kit's Liberty at TT on the routed netlist with its parasitics, with the activity of the netlist's Icarus run on the lock run's inputs (`make logic-power FLOW_RESULTS=<results folder>`). The flow's netlist takes 0.10 mW more than the probe's, nearly all of it combinational, and about four times the leakage. It has 2,125 more cells, and 2,619 of its cells are LVT. To see that the comparison catches a netlist fault, the buffer that drives lock was replaced by an inverter in a copy of the probe's `6_final.v`, and every one of the settling run's 282 reference cycles mismatched.
+
+CPU time on this machine, flow netlist: `make netlist-sim` took 10.6 s of CPU (9.0 s of wall time), of which Icarus took 6.3 s for the netlist (compile and both replays) and 0.2 s for the RTL. `make logic-power` took 22.9 s of CPU (21.4 s of wall time), of which 4.5 s for its replay and 14.1 s for OpenROAD, most of that in reading the ten Liberty files. On the probe netlist with five Liberty files the two took 9.1 s and 16.0 s.
