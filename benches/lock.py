@@ -256,7 +256,8 @@ def reference_source(t_ref, t_stop, reference_step=None):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def loop_deck(header, netlist, t_ref, t_stop, vdd, step=MAX_STEP, analog=TRANSISTORS, reference_step=None):
+def loop_deck(header, netlist, t_ref, t_stop, vdd, step=MAX_STEP, analog=TRANSISTORS, reference_step=None,
+              probes=()):
     logic_out = [f"w{k}" for k in reversed(range(5))] + [f"band{k}" for k in reversed(range(7))]
     logic_out += [f"fine{k}" for k in reversed(range(63))] + ["lock", "en_logic"]
     values = {
@@ -272,6 +273,7 @@ def loop_deck(header, netlist, t_ref, t_stop, vdd, step=MAX_STEP, analog=TRANSIS
         "LOGIC_OUT_DIGITAL": " ".join("d_" + net for net in logic_out),
         "STEP": f"{step:.3e}",
         "STOP": f"{t_stop:.6e}",
+        "PROBES": " ".join(probes),
     }
     return blocks.fill(DECK, values)
 

@@ -136,7 +136,7 @@ run
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk_out) v(ref) v(early) v(xanalog.ck_smp)
+wrdata waves.txt v(clk_out) v(ref) v(early) v(xanalog.ck_smp) @PROBES@
 echo lock_run_done
 .endc
 .end

@@ -703,7 +703,8 @@ def test_deck_fill_rejects_a_name_left_over_or_unused(tmp_path):
     template = tmp_path / "lock.sp"
     template.write_text(bench.DECK.read_text().replace("@STOP@", "@STOP@ @EXTRA@"))
     values = {name: "1" for name in ("HEADER", "NETLIST", "ANALOG_FILE", "ANALOG", "REFERENCE",
-                                     "THRESHOLD", "VDD", "MID", "LOGIC_OUT", "LOGIC_OUT_DIGITAL", "STEP", "STOP")}
+                                     "THRESHOLD", "VDD", "MID", "LOGIC_OUT", "LOGIC_OUT_DIGITAL", "STEP", "STOP",
+                                     "PROBES")}
     blocks.fill(bench.DECK, values)
     with pytest.raises(ValueError):
         blocks.fill(template, values)
