@@ -83,10 +83,8 @@ def lock_figures(dco_edges, ref_edges, early_values, n_ratio, hold_cycles=32, se
     failed = []
     if np.any(counts[hold] != n_ratio):
         failed.append("count")
-    if early is not None:
-        decisions = early[hold]
-        if np.all(decisions == decisions[0]) or _longest_run(decisions) > LONGEST_EARLY_RUN:
-            failed.append("early")
+    if early is not None and not decisions_alternate(early[hold]):
+        failed.append("early")
     if np.ptp(phase[hold]) > LOCK_PHASE_PP_UI:
         failed.append("phase")
     if settle_cycles > cycles - hold_cycles:
@@ -121,6 +119,14 @@ def _edges(values, name):
     if np.any(np.diff(values) <= 0):
         raise ValueError(f"{name} are not strictly increasing")
     return values
+
+
+def decisions_alternate(decisions):
+    """True when the sampler's decisions (0 or 1) take both values, at most LONGEST_EARLY_RUN alike in a row."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size == 0 or not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("decisions must be a non-empty 1-D array of 0 and 1")
+    return bool(np.any(decisions != decisions[0]) and _longest_run(decisions) <= LONGEST_EARLY_RUN)
 
 
 def _longest_run(values):
