@@ -21,7 +21,8 @@ F_REF = lock_bench.F_REF
 WINDOW_FIRST = lock_bench.LOCK_WINDOW_START  # first cycle after the logic's first update
 WINDOW_CYCLES = 10
 TAIL = 0.15             # reference periods past the window's closing edge, for its last count window
-START_RUNS = 2
+START_RUNS = 1
+EARLIER = 2.0e-9         # the start runs average the DCO's period from 1.2 ns on, where it runs steady
 FLOW_RESULTS = ROOT / "build" / "flow" / "results" / "asap7" / "echlock_logic" / "base"
 ACTIVITY = ROOT / "build" / "flow" / "netlist_sim" / "activity.vcd"
 ANALOG = ROOT / "cells" / "echlock_analog.sp"
@@ -54,6 +55,11 @@ def locked_run(folder, header, netlist, vdd, preset, sampler_delay):
     folder.mkdir(parents=True, exist_ok=True)
     band, fine = preset["band"], preset["fine"]
     t_ref = lock_bench.reference_delay(preset["last_edge"], preset["waiting"], sampler_delay, 0.0)
+    # Whole DCO periods earlier than in the lock bench, so that the reference keeps its
+    # place on the DCO's phase while the run is half a reference period shorter.
+    t_ref -= math.floor(EARLIER / preset["waiting"]) * preset["waiting"]
+    if not 1.0e-9 < t_ref < 2.0e-9:
+        raise BenchFailed(f"the reference starts at {t_ref:.4e} s, not between 1 and 2 ns")
     t_stop = t_ref + (WINDOW_FIRST + WINDOW_CYCLES + TAIL) / F_REF
 
     analog, probes = power.split_supplies(ANALOG.read_text())
@@ -103,6 +109,7 @@ def locked_run(folder, header, netlist, vdd, preset, sampler_delay):
     start, end = power.window(ref_edges, first, WINDOW_CYCLES)
     powers = power.supply_powers(table, probes, start, end)
     printed = {
+        "reference_start_ns": round(t_ref * 1e9, 4),
         "window_first": first,
         "window_last": stop - 1,
         "window_ns": round((end - start) * 1e9, 4),
