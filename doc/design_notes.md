@@ -442,3 +442,42 @@ The whole `.ci/run` on a clean clone at commit e0e4b1e, whose code is that of 27
 ### `make lock N=12` with the 16-cycle window
 
 `make lock N=12` at commit bf422b0 (tt, transistors for the run in lock) locked: preset band 63 at code 14.315, the settling run 197 cycles (settled in 96), the run in lock 61 cycles, because the model's response to the step takes 37 cycles at this fine slope. DJ 2.88 ps on transistors (the model 1.94 ps over the same window and 2.46 ps over 4,096 cycles, so `dj_long` 3.39 ps), spur -74.61 dBc, step error 2.97 %, the phase back by 0.52 of the step at the end, and mean F drifting -0.097 codes over the window, within the bench's 0.1 with little margin. CPU: block decks 70 s, start-up runs 42 s, settling run 340 s, run in lock 1146 s (18.5 s a cycle), 1599 s in all. The plot `doc/img/lock_tt_n12.png` is redrawn from this run by `scripts/plot_lock.py`.
+
+## Power bench
+
+The power row is held at tt by the bench `power` (`benches/power.py`). It runs the whole loop on transistors at N = 18 with the logic co-simulated, holds it in lock at the lock pair, and takes each analog block's supply power over ten locked reference cycles. The logic's part comes from the kit's Liberty with the routed netlist's own activity, and the row's figure `total_mw` is the sum of the two.
+
+- **Preset without a settling run.** The block decks (DCO fit and sampler) and one start-up run give the band, F and the DCO's phase, as in the lock bench (`presets` with one run in place of two). The loop then starts at the lock pair with F at the preset and the reference placed at the DCO's sampled phase (lead 0 UI). In the first runs of the lock bench in two runs, the settling runs locked within 0.004 UI of that lead at every corner, so we make no settling run.
+- **Supplies.** The bench builds its own analog top from `cells/echlock_analog.sp`. Each block instance's vdd becomes its own net, fed by its own source with the deck's supply ramp, and the top's vdd is left unconnected, so every supply current of the analog part is one block's. The top is refused if any other device sits on vdd or a block is missing. The output buffer drives the deck's 20 fF load, the datasheet's load, and each block pays for the wire loads of the nets it drives. The DCO's figure includes its three taps.
+- **Window.** The logic leaves reset after two reference edges, takes its first decision at edge 3 and holds w at 16 from cycle 4 on. The window is cycles 4 to 13, from the reference's rising edge 4 to edge 14 (mid-swing crossings at the reference input), 40 ns. Each block's power is the average of -v·i of its own source over the window, by the trapezoid rule over the run's time points with both ends interpolated. A source that delivers no power fails the bench. On the record of the first run below, the same averages taken on a uniform 0.1 ps grid agreed within 1e-6.
+- **In lock.** The bench gives no figure unless, over the window, 18 output edges fall in every cycle, the logic's count is 18 and w is 16 in every cycle, the phase spans at most 0.1 UI and stays within 0.05 UI of its mean, the sampler's decisions take both values with at most eight alike in a row, F steps by no more than the lock pair gives and never against the decision, and the logic's first update comes before the window. These are the lock bench's own checks. A run that stops short, holds another number of reference edges or lacks a probe fails as well.
+- **Run length.** The reference is placed whole DCO periods (2.0 ns) earlier than in the lock bench, at about 1.5 ns. This keeps its place on the DCO's phase, which the start-up run measures from 1.2 ns on, and half a reference period of simulation is saved. The run ends 0.6 ns after edge 14, once the last cycle's count window has closed. The decision at edge 14 is therefore not recorded, and the bench checks the decisions of the window itself rather than through `lock_figures`. The run is 14.5 reference periods in all.
+- **Logic.** The bench calls `measure` of `benches/logic_power.py` with the flow's results (`build/flow/results/asap7/echlock_logic/base`) and the routed netlist's activity (`build/flow/netlist_sim/activity.vcd`), which `make flow netlist-sim` writes. It does so first, so that a missing module or flow result fails the bench within seconds. The bench prints the source that `measure` returns as a comment.
+- **Not counted.** The reference source, which drives the sampler's input, and the logic's output bridges, which drive the DCO's band and fine inputs and the enable, are ideal sources of the deck and belong to no block's supply.
+
+### Runs
+
+Every run below is `signoff sim signoff/echlock.toml power --corner tt` on the schematic (transistor level), and each gave the same lock state: band 96 at F 22.978, counts of 18 in every cycle of the window, a phase span of 0.0114 UI, F steps of 0.508 codes at most and a mean F 0.046 codes below the start. The logic's part was a stand-in of 0.5 mW outside the tree in every run, because `benches/logic_power.py` and the flow's results are not in this tree yet, so no total is recorded here.
+
+| block | power (mW) | source |
+|---|---|---|
+| bias | 0.0100 | transistors |
+| DCO with its taps | 0.2879 | transistors |
+| sampler | 0.0019 | transistors |
+| counter | 0.0289 | transistors |
+| output buffer into 20 fF | 0.0798 | transistors |
+| analog part | 0.4084 | transistors |
+| logic | not measured yet | the kit's Liberty |
+
+These are the figures of the runs at 5bbd203. The earlier runs gave 0.0797 mW for the output buffer and 0.4085 mW for the analog part, and the same figures otherwise.
+
+The bench's CPU, from its own lines (`cpu_s` counts the bench and every process it waited for):
+
+| commit | start-up runs | reference start (ns) | block decks (s) | start-up (s) | run in lock (s) | s a reference period | all (s) |
+|---|---|---|---|---|---|---|---|
+| before a399113 | 2 | 3.27 | 65.1 | 31.4 | 343.4 | 21.99 | 453.2 |
+| a399113 | 2 | 3.27 | 59.7 | 29.9 | 278.2 | 18.59 | 380.9 |
+| 5bbd203 | 1 | 1.48 | 59.4 | 12.0 | 222.7 | 15.34 | 303.8 |
+| 5bbd203 | 1 | 1.48 | 61.6 | 9.8 | 172.3 | 11.87 | 251.3 |
+
+The first two versions missed the line of 6 CPU-minutes (7.6 and 6.3 minutes). The first ran 0.8 of a reference period past edge 14 to read its decision, and both took the lock bench's second start-up run and its reference at 3.2 ns. The second start-up run only compares band 95, and at tt it leaves the preset where the first puts it. The present bench took 5.1 and 4.2 minutes. The first three runs shared the machine with OpenROAD runs and a lock bench (load 5 to 8 on eight cores), and the last had a load of 2 to 4. The line holds while a reference period of the run in lock costs under about 20 s of CPU, an estimate from these runs' block and start-up times, and the lock bench has seen up to 33 s a cycle in lock (at ff). The bench adds 4 to 5 CPU-minutes to the CI run.
