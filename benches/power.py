@@ -24,7 +24,6 @@ TAIL = 0.15             # reference periods past the window's closing edge, for 
 START_RUNS = 1
 EARLIER = 2.0e-9         # the start runs average the DCO's period from 1.2 ns on, where it runs steady
 FLOW_RESULTS = ROOT / "build" / "flow" / "results" / "asap7" / "echlock_logic" / "base"
-ACTIVITY = ROOT / "build" / "flow" / "netlist_sim" / "activity.vcd"
 ANALOG = ROOT / "cells" / "echlock_analog.sp"
 
 
@@ -35,7 +34,7 @@ def logic_power(results, vcd, folder):
     except ImportError as error:
         raise BenchFailed(f"no logic power measurement ({error})") from None
     folder.mkdir(parents=True, exist_ok=True)
-    result = module.measure(Path(results), Path(vcd), folder)
+    result = module.measure(Path(results), None if vcd is None else Path(vcd), folder)
     if not isinstance(result, dict) or not isinstance(result.get("source"), str) or not result["source"].strip():
         raise BenchFailed(f"the logic power measurement gave {result!r}, not logic_mw and a source")
     value = result.get("logic_mw")
@@ -135,7 +134,8 @@ def cpu_seconds():
 def main(argv):
     parser = argparse.ArgumentParser(description="supply power in lock at N = 18")
     parser.add_argument("--results", type=Path, default=FLOW_RESULTS, help="the logic flow's results folder")
-    parser.add_argument("--vcd", type=Path, default=ACTIVITY, help="the routed netlist's activity")
+    parser.add_argument("--vcd", type=Path, default=None,
+                        help="the routed netlist's activity, by default from the bench's own replay of the run in lock")
     options = parser.parse_args(argv[1:])
     folder, header, netlist, vdd = environment()
 
