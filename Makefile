@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff clean
+.PHONY: all venv build test flow lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff clean
 
 all: build test
 
@@ -30,6 +30,17 @@ build/rtl/echlock_logic.json: $(LOGIC_RTL)
 
 test: build
 	$(PYTHON) -m pytest -q tests
+
+# the logic through the kit's stock OpenROAD flow, from scratch; slack and violations are the flow bench's
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= $(shell nproc)
+FLOW_WORK := build/flow
+flow:
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(NUM_CORES) > flow.log 2>&1 \
+		|| { tail -n 40 flow.log >&2; echo "flow: the stock flow stopped, see $(FLOW_WORK)/flow.log" >&2; exit 1; }
 
 # tt lock on transistors at ratio N, then the lock transient plot
 N ?= 18

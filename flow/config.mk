@@ -1,0 +1,37 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = echlock_logic
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+PROJECT  := $(abspath $(FLOW_DIR)/..)
+
+export VERILOG_FILES = $(addprefix $(PROJECT)/rtl/, reset_sync.sv registers.sv loop_filter.sv \
+	sequencer.sv lock_detector.sv echlock_logic.sv)
+export SDC_FILE           = $(FLOW_DIR)constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# SYNTHESIS
+# The kit's full adder comes in one drive strength only, and chains of it set the
+# half-period paths, so adders are left to ABC. Low-threshold cells join the regular ones.
+export ADDER_MAP_FILE =
+export ASAP7_USE_VT   = RVT LVT
+
+# FLOORPLAN
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.70
+
+# PLACEMENT
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+
+# TIMING REPAIR
+export HOLD_SLACK_MARGIN = 20
+export SKIP_LAST_GASP    = 1
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)corner_slack.tcl
