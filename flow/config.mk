@@ -25,13 +25,10 @@ export ASAP7_USE_VT   = RVT LVT
 export CORE_UTILIZATION = 60
 export PLACE_DENSITY    = 0.70
 
-# PLACEMENT
-export GPL_TIMING_DRIVEN      = 0
-export GPL_ROUTABILITY_DRIVEN = 0
-
 # TIMING REPAIR
+# Hold is repaired with 20 ps to spare, so that the parasitics extracted after routing do
+# not take it below zero.
 export HOLD_SLACK_MARGIN = 20
-export SKIP_LAST_GASP    = 1
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)corner_slack.tcl
