@@ -35,6 +35,9 @@ test: build
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 FLOW_WORK := build/flow
+# Idle OpenMP threads sleep rather than spin: at eight threads global placement took ten
+# times the CPU with spinning threads, for the same result.
+flow: export OMP_WAIT_POLICY = PASSIVE
 flow:
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)

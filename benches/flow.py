@@ -1,10 +1,16 @@
 import json
 import math
+import os
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import lock_inputs  # noqa: E402
+import netlist_sim  # noqa: E402
+
 FLOW = ROOT / "build" / "flow"
 STAGE = Path("asap7") / "echlock_logic" / "base"
 LOGS = FLOW / "logs" / STAGE
@@ -119,10 +125,28 @@ def main():
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
 
+    # ROUTED NETLIST AGAINST THE RTL
+    # Both lock runs' logic inputs at tt, N = 18 are replayed into each, every output compared
+    # each cycle after reset.
+    folder = Path(os.environ.get("SIGNOFF_DIR", FLOW)) / "netlist_sim"
+    records = [lock_inputs.DEFAULT_RECORD, lock_inputs.SETTLE_RECORD]
+    try:
+        replays, _, _ = netlist_sim.replay_records(RESULTS, records, folder)
+    except netlist_sim.SimFailed as error:
+        print(f"flow bench: netlist replay: {error}", file=sys.stderr)
+        return 1
+    for name, result in replays.items():
+        print(f"# netlist replay of {name}: {result['cycles']} reference and {result['pclk_cycles']} pclk cycles, "
+              f"{len(result['mismatches'])} mismatches")
+        for mismatch in result["mismatches"][:netlist_sim.SHOWN]:
+            print(f"# {netlist_sim.describe(mismatch)}")
+
     print(f"route_violations = {violations}")
     for corner in CORNERS:
         for check in CHECKS:
             print(f"{check}_slack_{corner}_ns = {slacks[(check, corner)]:.4f}")
+    print(f"netlist_cycles = {sum(result['cycles'] for result in replays.values())}")
+    print(f"netlist_mismatches = {sum(len(result['mismatches']) for result in replays.values())}")
     print(f"cell_count = {cells}")
     print(f"core_area_um2 = {area:.2f}")
     return 0
