@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test flow lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff netlist-sim logic-power clean
+.PHONY: all venv build test flow layout-plot lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff netlist-sim logic-power clean
 
 all: build test
 
@@ -44,6 +44,11 @@ flow:
 	cd $(FLOW_WORK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 		WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(NUM_CORES) > flow.log 2>&1 \
 		|| { tail -n 40 flow.log >&2; echo "flow: the stock flow stopped, see $(FLOW_WORK)/flow.log" >&2; exit 1; }
+
+# picture of the routed logic from the flow's GDS, in KLayout's Python
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout-plot:
+	$(PYTHON_EXE) scripts/plot_layout.py --gds $(FLOW_WORK)/results/asap7/echlock_logic/base/6_final.gds
 
 # tt lock on transistors at ratio N, then the lock transient plot
 N ?= 18

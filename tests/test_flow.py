@@ -103,19 +103,40 @@ def flow_tree(folder, monkeypatch):
     return logs, reports, results
 
 
+def fake_replays(monkeypatch, mismatches=(0, 0), error=None):
+    def replay_records(results, records, folder):
+        if error:
+            raise bench.netlist_sim.SimFailed(error)
+        found = [[("ref", 7, "a", "b")] * count for count in mismatches]
+        return ({"lock": {"cycles": 152, "pclk_cycles": 304, "mismatches": found[0]},
+                 "settle": {"cycles": 282, "pclk_cycles": 564, "mismatches": found[1]}}, {}, None)
+    monkeypatch.setattr(bench.netlist_sim, "replay_records", replay_records)
+
+
 def test_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
     flow_tree(tmp_path, monkeypatch)
+    fake_replays(monkeypatch, mismatches=(0, 2))
     assert bench.main() == 0
-    lines = capsys.readouterr().out.splitlines()
+    lines = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("#")]
     assert lines == [
         "route_violations = 3",
         "setup_slack_slow_ns = -0.2340",
         "hold_slack_slow_ns = 0.0530",
         "setup_slack_fast_ns = 0.9100",
         "hold_slack_fast_ns = -0.0120",
+        "netlist_cycles = 434",
+        "netlist_mismatches = 2",
         "cell_count = 13872",
         "core_area_um2 = 2108.37",
     ]
+
+
+def test_bench_fails_when_the_replay_cannot_run(tmp_path, monkeypatch, capsys):
+    flow_tree(tmp_path, monkeypatch)
+    fake_replays(monkeypatch, error="missing 6_final.v")
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "netlist replay" in captured.err
 
 
 @pytest.mark.parametrize("missing", ["results/6_final.odb", "reports/6_corner_slack.rpt",

@@ -87,6 +87,8 @@ Every row that is built is met. The stretch row of integrated jitter (3.5 ps) is
 | lock | `benches/loop.py lock`, `benches/lock.py`, `benches/lock.sp`, `benches/settle_analog.sp` | the DCO fit and sampler decks, the loop with the logic co-simulated at N = 18 (or the ratio in `ECHLOCK_RATIO`) settling from a phase error of at least a quarter output period with a behavioural DCO and counter, then the whole loop on transistors at the lock pair, started 0.1 UI off that lock state with F matched to the transistor DCO, and the model's replay of both runs |
 | logic | `benches/logic.py`, `tests/cocotb/` | the logic top in Icarus closed around the model's plant with tt, ss and ff figures typed in from the dco bench, and held against the twin on every output each cycle, and the Icarus reset test |
 | block benches | `benches/blocks/*.sp`, `echlock/blocks.py`, `echlock/noise.py` | run inside the model bench, and the first two inside the lock bench: a DCO period fit with each tap loaded by the input stage of the gate it drives, the sampler's delay, offset and timing noise, the ring's impulse sensitivity from 21 charge kicks, and device noise from .noise at 8 bias points across the cycle |
+| power | `benches/power.py`, `echlock/power.py`, `benches/logic_power.py` | at tt, N = 18: the block decks and one start-up run give the preset, then the whole loop on transistors at the lock pair from the DCO's sampled phase, each analog block on its own supply source, over ten locked cycles with the lock bench's hold checks; the logic's power from OpenROAD's report_power on the routed netlist with its parasitics and the kit's TT Liberty, with the activity of the bench's own Icarus replay of the run in lock into that netlist |
+| flow | `benches/flow.py`, `flow/config.mk`, `flow/constraint.sdc`, `scripts/netlist_sim.py`, `benches/netlist_replay.sv` | reads the stock OpenROAD flow's reports of the routed logic (`make flow`, part of the build): violations after detailed routing, worst setup and hold slack at the slow and fast corners with a 5 % derate, the cell count and core area; then replays the logic inputs of the tt lock runs (`tests/cases/lock_inputs_tt_n18*.txt`, written by `scripts/lock_inputs.py`) into the routed netlist and the RTL in Icarus and compares every output each cycle (project row `logic_netlist`) |
 | sampler, counter, outbuf | `benches/*.sp` | each block on its own, held at every corner by the project rows `sampler_resolution` (decisions 2 and 10 ps either side of the sampling instant), `counter_count` (no miscount from 2.6 GHz up to 1.2 times the highest frequency that the band search measures) and `outbuf_swing` and `outbuf_duty` (at 4.5 GHz into 20 fF) |
 
 **Block benches.** The DCO fit takes the period at fine code 0 as a cubic spline of the unit cells that the band code switches out, with each bit's weight fitted. The fine span is measured in bands 64, 96, 120 and 127, and the fine curve's shape comes from band 96 with a bow that grows toward band 127. All 27 points run in one transient with the codes stepped by PWL, up from band 0. The DCO phase noise combines each ring node's impulse sensitivity with the device noise at 8 bias points, as 1/f^2 and 1/f^3 parts. ngspice's devices are silent in transient, so every noise figure is an estimate from these simulated sensitivities.
@@ -132,7 +134,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 - `make lock` runs the lock bench at tt, N = 18, and writes the lock transient plot `doc/img/lock_tt.png`. `make lock N=12` runs it at another ratio and writes `doc/img/lock_tt_n12.png`.
 - `make test` passes the tests: the measurement code's unit tests, the twin against the RTL, the RTL testbenches and the tuning-table reader.
 
-`make dco` runs the DCO bench at tt and redraws `doc/img/dco_tuning_tt.png`. `make behavioural` closes the loop on behavioural blocks with the real RTL in about a minute. `make logic-checks` runs the twin's quick loop checks on typed-in plants (cold start, relock, drift across band steps, a ratio write). `make band-starts` starts the whole transistor loop at eight band codes at tt and fails if a run stops short.
+`make flow` runs the logic through the kit's stock OpenROAD flow in `build/flow` (NUM_CORES from `nproc`), which the flow and power benches read, and `make layout-plot` draws the routed layout. `make netlist-sim` and `make logic-power` replay the lock runs' inputs into the routed netlist and give the logic's power on their own. `make dco` runs the DCO bench at tt and redraws `doc/img/dco_tuning_tt.png`. `make behavioural` closes the loop on behavioural blocks with the real RTL in about a minute. `make logic-checks` runs the twin's quick loop checks on typed-in plants (cold start, relock, drift across band steps, a ratio write). `make band-starts` starts the whole transistor loop at eight band codes at tt and fails if a run stops short.
 
 Longer studies run outside CI, and their results, failures too, are recorded in the design notes and the datasheet:
 - `make crossings` runs each block's shortest bench once at the crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, ss transistors with passives at 0.8, ff transistors with passives at 1.2), two runs at once, and writes `build/crossings/crossings.md`. It fails if a run prints nothing or a block stops working.

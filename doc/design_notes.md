@@ -452,6 +452,34 @@ The whole `.ci/run` on a clean clone at commit e0e4b1e, whose code is that of 27
 
 `make lock N=12` at commit bf422b0 (tt, transistors for the run in lock) locked: preset band 63 at code 14.315, the settling run 197 cycles (settled in 96), the run in lock 61 cycles, because the model's response to the step takes 37 cycles at this fine slope. DJ 2.88 ps on transistors (the model 1.94 ps over the same window and 2.46 ps over 4,096 cycles, so `dj_long` 3.39 ps), spur -74.61 dBc, step error 2.97 %, the phase back by 0.52 of the step at the end, and mean F drifting -0.097 codes over the window, within the bench's 0.1 with little margin. CPU: block decks 70 s, start-up runs 42 s, settling run 340 s, run in lock 1146 s (18.5 s a cycle), 1599 s in all. The plot `doc/img/lock_tt_n12.png` is redrawn from this run by `scripts/plot_lock.py`.
 
+## Logic flow
+
+The logic top goes through the kit's stock OpenROAD flow scripts for ASAP7 (`make flow`, `flow/config.mk`, `flow/constraint.sdc`), in `build/flow`, as part of the build. The flow bench (`benches/flow.py`) reads the flow's own reports and metrics: the violations after detailed routing, and the worst setup and hold slack at the slow and fast corners, which `flow/corner_slack.tcl` writes from the flow's final timing session with the extracted parasitics. It then replays the logic inputs of the tt lock runs into the routed netlist and the RTL in Icarus (project row `logic_netlist`).
+
+- **Corners.** Synthesis runs at the slow corner (CORNER = WC). Timing and repair run at the slow and fast corners (CORNERS = slow fast, the kit's WC and BC NLDM Liberty), with a 5 % derate in the SDC, and hold is repaired with 20 ps to spare.
+- **Constraints.** ref_clk is 4 ns and pclk 500 MHz. The count inputs move 100 to 200 ps after the rising edge and are taken on the falling edge, and early is retimed on the falling edge and used on the next rising edge, so both are given as input delays against the clock's edges and keep half a reference period. The two clocks are left related, so every path between them that is not a synchroniser's first stage is timed at the nearest pair of edges, which is tighter than the handshake needs. Only the first flops of the two-flop synchronisers lose their hold and removal checks, and their setup keeps a bound of one pclk period.
+- **Cells.** Adders are left to ABC, because the kit's full adder comes in one drive strength only and chains of it set the half-period paths, and LVT cells join the RVT ones.
+
+Figures of `make flow` and `signoff sim signoff/echlock.toml flow` at 60c43cf (RTL of 6c8c923), from the kit's Liberty and the flow's own extraction:
+
+| figure | value |
+|---|---|
+| violations after detailed routing | 0 |
+| worst setup slack, slow / fast (ns) | 0.058 / 0.864 |
+| worst hold slack, slow / fast (ns) | 0.056 / 0.019 |
+| cells (flow metric, standard cells) | 10,631, of them 956 flops |
+| core area (um2) | 2,038, at 64 % utilisation |
+| routed netlist against the RTL | 434 reference and 868 pclk cycles, 0 mismatches |
+
+### Flow run time
+
+The flow's line is 10 CPU-minutes once. It is not met: the flow took 50.3 CPU-minutes and 17.8 minutes of wall time at eight threads (`make flow` at 60c43cf, with other OpenROAD runs on the machine). Detailed routing took 37.9 of the 50.3 (pin access 3.6, then passes of 11.1, 11.1, 8.3 and 3.1 CPU-minutes, with 2,186, 275, 142, 1 and 0 violations), global routing with its repair 5.0 and placement 2.7. Each step's CPU is in the flow's own logs.
+
+- **Attempt: no multipliers in the solver.** The band-step solver's three multipliers held about 4,000 of the logic's generic cells (see "Solver without multipliers"). Without them synthesis on the kit gave 9,246 cells against 12,431 with the same flow settings (`make synth` of the stock flow, WC corner). Detailed routing of the earlier RTL took 39.0 CPU-minutes at four threads and of the new RTL 32.8, so the flow is still far over its line.
+- **Attempt: sleeping OpenMP threads.** At eight threads global placement took 595 s of CPU with the OpenMP default of spinning threads, and 55 s with OMP_WAIT_POLICY=PASSIVE, for the same placement. `make flow` now sets it. Detailed routing and global routing were not cut by it: their threads do real work (detailed routing 36 CPU-minutes at eight threads with sleeping threads).
+- **Attempt: a sparser core.** A core at 40 % utilisation and a placement density of 0.5 on the earlier RTL started detailed routing with 2,793 violations and took 38.4 CPU-minutes for it, no less than at 60 % and 0.7 (flow runs at four threads on the RTL before 6c8c923).
+- **Why.** On ASAP7 the detailed router's first pass alone costs about 11 CPU-minutes for this logic, and it leaves two to three thousand violations (end-of-line keep-out and spacing on M2 and M3) that the next passes clear. The logic's cell count, not a setting of the flow, sets this, so the line stays missed and the CI time with it (`ci_time` in `signoff/pending`).
+
 ## Logic netlist and power
 
 The routed logic is checked against its RTL by replaying the logic inputs of the tt lock runs into both, and its power is taken from OpenROAD with the activity of the netlist's replay. `make netlist-sim` does the first and `make logic-power` the second, both from the flow's results folder as it stands (`FLOW_RESULTS`, by default `build/flow/results/asap7/echlock_logic/base`). Neither runs the flow.
@@ -490,12 +518,12 @@ The power row is held at tt by the bench `power` (`benches/power.py`). It runs t
 - **Window.** The logic leaves reset after two reference edges, takes its first decision at edge 3 and holds w at 16 from cycle 4 on. The window is cycles 4 to 13, from the reference's rising edge 4 to edge 14 (mid-swing crossings at the reference input), 40 ns. Each block's power is the average of -v·i of its own source over the window, by the trapezoid rule over the run's time points with both ends interpolated. A source that delivers no power fails the bench. On the record of the first run below, the same averages taken on a uniform 0.1 ps grid agreed within 1e-6.
 - **In lock.** The bench gives no figure unless, over the window, 18 output edges fall in every cycle, the logic's count is 18 and w is 16 in every cycle, the phase spans at most 0.1 UI and stays within 0.05 UI of its mean, the sampler's decisions take both values with at most eight alike in a row, F steps by no more than the lock pair gives and never against the decision, and the logic's first update comes before the window. These are the lock bench's own checks. A run that stops short, holds another number of reference edges or lacks a probe fails as well.
 - **Run length.** The reference is placed whole DCO periods (2.0 ns) earlier than in the lock bench, at about 1.5 ns. This keeps its place on the DCO's phase, which the start-up run measures from 1.2 ns on, and half a reference period of simulation is saved. The run ends 0.6 ns after edge 14, once the last cycle's count window has closed. The decision at edge 14 is therefore not recorded, and the bench checks the decisions of the window itself rather than through `lock_figures`. The run is 14.5 reference periods in all.
-- **Logic.** The bench calls `measure` of `benches/logic_power.py` with the flow's results (`build/flow/results/asap7/echlock_logic/base`) and the routed netlist's activity (`build/flow/netlist_sim/activity.vcd`), which `make flow netlist-sim` writes. It does so first, so that a missing module or flow result fails the bench within seconds. The bench prints the source that `measure` returns as a comment.
+- **Logic.** The bench calls `measure` of `benches/logic_power.py` with the flow's results (`build/flow/results/asap7/echlock_logic/base`, which `make flow` writes as part of the build) and no activity file, so that `measure` replays the run in lock into the routed netlist in the bench's own folder, and fails if the netlist then differs from the RTL. It does so first, so that a missing module or flow result fails the bench within seconds. The bench prints the source that `measure` returns as a comment.
 - **Not counted.** The reference source, which drives the sampler's input, and the logic's output bridges, which drive the DCO's band and fine inputs and the enable, are ideal sources of the deck and belong to no block's supply.
 
 ### Runs
 
-Every run below is `signoff sim signoff/echlock.toml power --corner tt` on the schematic (transistor level), and each gave the same lock state: band 96 at F 22.978, counts of 18 in every cycle of the window, a phase span of 0.0114 UI, F steps of 0.508 codes at most and a mean F 0.046 codes below the start. The logic's part was a stand-in of 0.5 mW outside the tree in every run, because `benches/logic_power.py` and the flow's results are not in this tree yet, so no total is recorded here.
+Every run below is `signoff sim signoff/echlock.toml power --corner tt` on the schematic (transistor level), and each gave the same lock state: band 96 at F 22.978, counts of 18 in every cycle of the window, a phase span of 0.0114 UI, F steps of 0.508 codes at most and a mean F 0.046 codes below the start. In the runs at 5bbd203 and before, the logic's part was a stand-in of 0.5 mW outside the tree, because `benches/logic_power.py` and the flow's results were not in that tree, so those runs give no total.
 
 | block | power (mW) | source |
 |---|---|---|
@@ -506,6 +534,8 @@ Every run below is `signoff sim signoff/echlock.toml power --corner tt` on the s
 | output buffer into 20 fF | 0.0798 | transistors |
 | analog part | 0.4084 | transistors |
 | logic | not measured yet | the kit's Liberty |
+
+With the logic's part from the routed netlist (`make flow` at 60c43cf, the RTL with the solver without multipliers), the same bench gave the same analog figures, the logic at 0.757 mW (the kit's Liberty at TT) and a total of 1.165 mW against the row's 12 mW, in 4.8 CPU-minutes (`signoff sim ... power --corner tt` at 60c43cf).
 
 These are the figures of the runs at 5bbd203. The earlier runs gave 0.0797 mW for the output buffer and 0.4085 mW for the analog part, and the same figures otherwise.
 
