@@ -296,9 +296,11 @@ script.
      - ``.ci/run`` prints its own CPU time at its end, and the design notes record each
        bench's CPU in the clean-clone runs against its line. Runs took 193.6 (34d246a),
        224.6 (8e4545d), and with the 16-cycle window 203.2 (2788c63) and 195.1 CPU-minutes
-       (e0e4b1e, the same code). The same transistor runs take up to 46 % more CPU at one
-       hour than at another, so the 200 CPU-minute line is not held with margin
-       (``ci_time`` in signoff/pending).
+       (e0e4b1e, the same code). With the logic's flow (about 50 CPU-minutes against its
+       line of 10), the power bench and the layout fault the run at 3b26b8b took 198.4
+       CPU-minutes, in an hour when the lock bench took 56 against 85. The same transistor
+       runs take up to 46 % more CPU at one hour than at another, so the 200 CPU-minute
+       line is not held with margin (``ci_time`` in signoff/pending).
    * - R18
      - The lock pair 68/2 gives 22.8 MHz at ff against a budget of 12 to 22 MHz.
      - minor

@@ -82,8 +82,9 @@ module echlock_registers #(
 
   // HANDSHAKE SIGNALS
   // hold_* and read_hold cross between the clocks without synchronisers. They
-  // are stable whenever the other side samples them, so pclk and ref_clk must
-  // be asynchronous clock groups in the timing constraints.
+  // are stable whenever the other side samples them, so these paths need no
+  // timing of their own. The flow's constraints still time them between the
+  // nearest edges of pclk and ref_clk, which is tighter than they need.
   logic        request;        // pclk domain
   logic [1:0]  ack_sync;
   logic        ack_p;

@@ -52,7 +52,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 2788c63), from the bench named in each row. Circuit figures come from transistor-level schematics (no layout is drawn on this kit), and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2). The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
+These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 3b26b8b), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2). The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -71,10 +71,15 @@ These figures come from one whole `signoff run signoff/echlock.toml` of this des
 | total loop gain through the handover (% off) | at most 20 | 1.67 | 1.75 | 1.71 | model | model |
 | cold start, search and lock (cycles) | at most 2000 | 1246 | 1293 | 1336 | model | model |
 | closed-loop bandwidth (MHz) | at most 25 | 18.1 | 14.7 | 20.5 | model | model |
+| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.165 |  |  | power | transistors (analog, 0.408) and the kit's Liberty (logic, 0.757) |
 | logic bench failures | 0 | 0 |  |  | logic | RTL |
 | unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
+| violations after detailed routing | 0 | 0 |  |  | flow | routed logic, stock flow |
+| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.058 / 0.864 |  |  | flow | routed logic, kit's Liberty |
+| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.056 / 0.019 |  |  | flow | routed logic, kit's Liberty |
+| routed netlist against the RTL on the lock runs' inputs (mismatches, project row) | 0 | 0 |  |  | flow | Icarus |
 
-Every row that is built is met. The stretch row of integrated jitter (3.5 ps) is missed at ss, where the narrower loop at the lock pair passes more of the DCO's noise. Power and the logic's flow are not built yet and stand in `signoff/pending`. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.84 / 1.46 / 2.33, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 1465 / 1163 / 1363 cycles with no failure, model), the sampler's resolution, the counter's count and the output buffer's swing and duty cycle.
+Every row of the specification is met. The stretch row of integrated jitter (3.5 ps) is missed at ss, where the narrower loop at the lock pair passes more of the DCO's noise. The flow's rows are judged once, on the flow's own slow and fast corners, and the power row at tt, as the specification states it. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.84 / 1.46 / 2.33, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 1302 / 1169 / 1335 cycles with no failure, model), the sampler's resolution, the counter's count and the output buffer's swing and duty cycle.
 
 ## Benches
 
@@ -146,6 +151,6 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit e0e4b1e) ended SIGNOFF OPEN: everything that failed is on the pending list (power and the flow rows, which are not built yet), and the four planted faults were caught. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 195.1 CPU-minutes and 58.1 minutes in that run, within the 200 CPU-minutes that CI may take, after the lock bench's run in lock was cut from about 62 transistor cycles to 42 to 48. A run of the same code an hour before (commit 2788c63, which differs only in docs) gave the same figures in 203.2 CPU-minutes, over the 200: the same transistor runs take up to 46 % more CPU at one hour than at another on this machine, so the line is not held with margin, and the aim of 150 is not met. The design notes give each bench's share.
+The last whole run of `.ci/run` on a clean clone (commit 3b26b8b) ended SIGNOFF PASS: all 32 rows met, and the five planted faults caught, the layout fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 198.4 CPU-minutes and 76.6 minutes in that run, within the 200 CPU-minutes that CI may take. The logic's flow took 49.9 of them at eight threads, and the layout fault's rerun of the flow runs on the one core that signoff gives a fault. The same transistor runs take up to 46 % more CPU at one hour than at another on this machine (the lock bench took 56 CPU-minutes in this run and 85 at e0e4b1e on the same analog code), so the line is not held with margin, and the aim of 150 is not met (`ci_time` in `signoff/pending`). The design notes give each bench's share.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.

@@ -36,7 +36,7 @@ The IP is two parts that the chip team places side by side. The analog top `echl
 
 Constraints for the logic's implementation:
 - ref_clk is 250 MHz. pclk is asynchronous to it and may run at up to 500 MHz. The APB crossing goes through two-flop synchronisers on a four-phase handshake, so only those synchronisers' first flops may be excluded from timing.
-- count[5:0] changes 100 to 200 ps after the reference's rising edge, and the logic takes it on the falling edge. early changes on the falling edge, and the logic uses it at the next rising edge. Both inputs, and the paths from the logic's falling-edge flops, therefore have half a reference period (2 ns), which the constraints must state.
+- count[5:0] changes 100 to 200 ps after the reference's rising edge, and the logic takes it on the falling edge. early changes on the falling edge, and the logic uses it at the next rising edge. Both inputs, and the paths from the logic's falling-edge flops, therefore have half a reference period (2 ns), which the constraints must state. The logic's flow takes early to change 100 to 200 ps after the falling edge, as the count does after the rising edge, gives lock half a reference period to the chip's logic and the APB ports half a pclk period on each side, and loads each output with 2 fF.
 - band[6:0] and fine[62:0] feed the DCO's code drivers directly. A code may change in any reference cycle, and the DCO settles within 0.25 ns.
 
 ## Start-up sequence
@@ -104,7 +104,7 @@ An access is captured on pclk with pready low and completes in 5 pclk cycles at 
 
 ## Performance
 
-Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 2788c63, run on 21 December 2026; the run at e0e4b1e, whose code is the same, gave the same figures), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
+Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 3b26b8b, run on 21 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
 
 Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.665 V, 125 C, passives +20 %), ff (fast, 0.735 V, -40 C, passives -20 %).
 
@@ -126,10 +126,12 @@ Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.6
 | closed-loop bandwidth (MHz) | at most 25 | 18.1 | 14.7 | 20.5 | model | model |
 | logic bench failures | 0 | 0 |  |  | logic | RTL |
 | unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
-| supply power in lock at N = 18 (mW) | at most 12 at tt | not built | | | power | transistors |
-| logic routed, slack at slow and fast corners | no violation, no negative slack | not built | | | flow | layout |
+| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.165 | | | power | transistors (analog) and the kit's Liberty (logic) |
+| violations after detailed routing | 0 | 0 | | | flow | routed logic |
+| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.058 / 0.864 | | | flow | routed logic, kit's Liberty |
+| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.056 / 0.019 | | | flow | routed logic, kit's Liberty |
 
-Every row that is built is met at every corner. The stretch row (3.5 ps of integrated jitter at ss) is missed at 4.47 ps. At the lock pair the loop is narrower (14.7 to 20.5 MHz at N = 18 against 52 to 55 MHz at the acquisition pair), so it passes more of the DCO's noise, and the DCO dominates the jitter there. A low-pass filter on the bias line and a quieter ring are the way to the stretch row, and neither is built. Power and the logic's flow are not built yet.
+Every row that is built is met at every corner. The stretch row (3.5 ps of integrated jitter at ss) is missed at 4.47 ps. At the lock pair the loop is narrower (14.7 to 20.5 MHz at N = 18 against 52 to 55 MHz at the acquisition pair), so it passes more of the DCO's noise, and the DCO dominates the jitter there. A low-pass filter on the bias line and a quieter ring are the way to the stretch row, and neither is built. The flow's rows are judged once, on the flow's own slow and fast corners.
 
 The project's own rows on the same run:
 
@@ -137,12 +139,13 @@ The project's own rows on the same run:
 |---|---|---|---|---|---|---|
 | deterministic jitter, model's 4,096 cycles plus its shortfall against the transistor window (ps p-p) | at most 10 | 3.82 | 4.04 | 3.52 | lock | model and run in lock |
 | least fine span over a band step, bands 31/32, 63/64, 95/96 | at least 1.1 | 1.84 | 1.46 | 2.33 | fine_span | transistors |
-| lock again after a DCO step of +-1 % or +-3 % in lock (cycles) | at most 2000 | 1465 | 1163 | 1363 | model | model |
+| lock again after a DCO step of +-1 % or +-3 % in lock (cycles) | at most 2000 | 1302 | 1169 | 1335 | model | model |
 | DCO steps that end in cal_fail or no lock (of 84) | 0 | 0 | 0 | 0 | model | model |
 | sampler resolves 2 and 10 ps either side of its instant | 1 | 1 | 1 | 1 | sampler | transistors |
 | counter miscounts up to 1.2 times the highest search trial | 0 | 0 | 0 | 0 | counter | transistors |
 | output swing at 4.5 GHz into 20 fF (% of supply) | at least 90 | 100.0 | 99.9 | 100.0 | outbuf | transistors |
 | output duty cycle at 4.5 GHz into 20 fF (%) | 45 to 55 | 49.8 | 50.0 | 49.7 | outbuf | transistors |
+| routed netlist against the RTL on the lock runs' inputs (mismatches) | 0 | 0 | | | flow | Icarus |
 
 | other figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -229,6 +232,37 @@ The 0.3 fF figures are transistor runs for dco, mismatch and lock, and the model
 - The lock bench locks at every corner, and the deterministic jitter stays at 6.7 to 8.0 ps. The model agreement at ff moves to 12.9 %.
 - The model's rows hold as at 0.15 fF, with cold start at 1278 to 1313 cycles, and the bandwidth stays missed.
 - The least band overlap under mismatch falls from 23.2 to 5.7 % (seed 3, bands 63/64), under the row's 10 % (mismatch bench at 0.3 fF, transistors). The worst seed and bands are the same as at 0.15 fF, the major carry, so that carry is where a drawn layout must keep its wire loads near the estimate. The cause has not been analysed further.
+
+## Power
+
+Supply power in lock at tt, N = 18 (power bench in the whole CI run at 3b26b8b; `signoff sim signoff/echlock.toml power --corner tt` at 60c43cf gave the same figures). Each analog block is on its own supply source over ten locked reference cycles of the whole loop on transistors, and the logic's figure comes from OpenROAD's report_power on the routed netlist with its extracted parasitics and the kit's TT Liberty, with the activity of the netlist's own replay of the lock run's inputs (pclk at 500 MHz, STATUS, FINE and BAND polled every 16 reference cycles).
+
+| part | power (mW) | source |
+|---|---|---|
+| bias | 0.010 | transistors |
+| DCO with its three taps | 0.288 | transistors |
+| sampler | 0.002 | transistors |
+| counter | 0.029 | transistors |
+| output buffer into 20 fF | 0.080 | transistors |
+| logic | 0.757 | kit's Liberty, routed netlist |
+| total | 1.165 | at most 12 |
+
+## Logic layout
+
+The logic top is the one layout on this kit. It goes through the kit's stock OpenROAD flow scripts (`make flow`, `flow/config.mk` and `flow/constraint.sdc`), with synthesis at the slow corner and timing and repair at the slow and fast corners with a 5 % derate. The constraints give ref_clk 4 ns and pclk 2 ns, keep half a reference period for count, early and the falling-edge flops, and exclude only the first flops of the APB crossing's synchronisers from hold timing. Figures of `make flow` and the flow bench in the whole CI run at 3b26b8b (the same as at 60c43cf), from the flow's own reports:
+
+| figure | value |
+|---|---|
+| violations after detailed routing | 0 |
+| worst setup slack, slow / fast corner (ns) | 0.058 / 0.864 |
+| worst hold slack, slow / fast corner (ns) | 0.056 / 0.019 |
+| standard cells | 10,631, of them 956 flops |
+| core area (um2) | 2,038 (64 % utilisation) |
+| routed netlist against the RTL, lock runs' inputs | 434 reference cycles, 0 mismatches |
+
+![Routed logic, metal layers M1 to M7](img/logic_layout.png)
+
+The picture is drawn from the flow's GDS by `make layout-plot`, after the same run.
 
 ## Crossings
 

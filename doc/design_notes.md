@@ -471,6 +471,62 @@ Figures of `make flow` and `signoff sim signoff/echlock.toml flow` at 60c43cf (R
 | core area (um2) | 2,038, at 64 % utilisation |
 | routed netlist against the RTL | 434 reference and 868 pclk cycles, 0 mismatches |
 
+### Constraints
+
+The SDC is in ps and fF. Both clocks are propagated after the tree is built.
+
+| ports | clock | constraint | from |
+|---|---|---|---|
+| ref_clk | | 4000 ps, falling edge at 2000 ps | datasheet |
+| pclk | | 2000 ps | datasheet |
+| count[5:0] | ref_clk, rising | input delay 100 to 200 ps, taken on the falling edge | datasheet |
+| early | ref_clk, falling | input delay 100 to 200 ps, used on the next rising edge | assumed: the datasheet gives no retiming delay, so the count's window is used |
+| band, fine, en | ref_clk | output delay 250 ps max, 0 min | the DCO's 0.25 ns settling |
+| lock | ref_clk | output delay 2000 ps max, 0 min | assumed: half the period for the chip's logic |
+| psel, penable, pwrite, paddr, pwdata | pclk | input delay 0 to 1000 ps | assumed: half the period for the bus |
+| prdata, pready | pclk | output delay 0 to 1000 ps | assumed: half the period for the bus |
+| rst_n, presetn | | false path from the port | asynchronous, each into its own reset synchroniser |
+
+Every input is driven by BUFx2 and every output drives 2 fF (an estimate). The half-period paths need no exception: the falling edge in the clock's waveform and the input delays against the edge each input follows give them 2 ns. The two clocks are not declared asynchronous, so every crossing path is timed at the closest pair of edges, which is tighter than the four-phase handshake needs. Only the first flop of each two-flop synchroniser is taken out of hold and removal timing, and its setup and recovery keep a bound of 2000 ps of data path (`set_max_delay -ignore_clock_latency`): `request_sync[0]`, `ack_sync[0]`, and the first flops of `ref_cross_sync`, `p_cross_sync` and `ref_into_pclk`. The comment on the handshake in `rtl/registers.sv` now says so too.
+
+### Results on the earlier RTL
+
+Run D below, at commit 3b6edcd (`make flow NUM_CORES=2`), on the kit's Liberty with the extracted parasitics. Run A, with the same settings on four cores, gave the same figures.
+
+| figure | value | limit |
+|---|---|---|
+| violations after detailed routing | 0 | 0 |
+| worst setup slack, slow corner | 0.0474 ns | at least 0 |
+| worst hold slack, slow corner | 0.0558 ns | at least 0 |
+| worst setup slack, fast corner | 0.8636 ns | at least 0 |
+| worst hold slack, fast corner | 0.0224 ns | at least 0 |
+| instances | 13,884 | |
+| core area | 2,579.32 um2 | |
+
+The instances are 10,029 multi-input gates, 884 inverters, 771 flops, 739 tie cells (one for each unused set input of the kit's only flop with an asynchronous reset, DFFASRHQNx1), 714 repair buffers, 566 tap cells and 181 clock buffers and inverters. 2,619 of the logic cells are low-threshold (LVT). The worst setup path at the slow corner is a half-period path from the falling-edge flops into the band search (`filter.count_delta` to `sequencer.band`).
+
+
+### Failures and fixes
+
+- **Setup -877 ps after synthesis with the flow's defaults** (worst slack of the ref_clk paths at the slow corner, before placement). The flow maps adders onto the kit's full adder, FAx1, which has one drive strength only, and its ripple chains set the half-period paths into `p_early` and `fine`. Timing repair after the tree moved the worst slack only from -511 to -479 ps in 1,400 iterations (282 s on four threads), and that run was stopped. Adders are now left to ABC (`ADDER_MAP_FILE` empty) and LVT cells are allowed beside the regular ones, which gave +374 ps after synthesis:
+
+  | synthesis (flat unless noted) | worst slack, ps | cells | area, um2 |
+  |---|---|---|---|
+  | RVT, full adders (flow's default) | -877 | 9,788 | 1,159 |
+  | RVT, adders to ABC | -368 | 12,394 | 1,552 |
+  | RVT and LVT, full adders | -245 | 9,600 | 1,138 |
+  | RVT and LVT, adders to ABC (kept) | +374 | 12,431 | 1,551 |
+  | RVT and SLVT, full adders | +58 | 9,536 | 1,134 |
+  | RVT, LVT and SLVT, full adders | +61 | 9,769 | 1,157 |
+  | RVT and LVT, adders to ABC, ABC area script | +381 | 13,976 | 1,628 |
+  | RVT and LVT, full adders, hierarchy kept | +154 | 10,202 | 1,186 |
+
+  A delay target for ABC (`ABC_CLOCK_PERIOD_IN_PS` = 2000) changed nothing. The flow's arithmetic choices (`SYNTH_WRAPPED_OPERATORS`) need the hierarchical OpenROAD flow and were not tried further.
+- **The floorplan's timing repair ran without gain.** On the first netlist it resized one gate an iteration at a fixed worst slack for 1 min 51 s. With the netlist above it finds nothing to repair.
+- **Hold at the crossings.** After the tree 110 to 120 endpoints missed hold, the worst by 44.6 ps on the removal check of `ref_cross_sync.rst_n`, which the pclk side's reset reaches through `both_rst_n`. The flow repaired them with 135 hold buffers, and `HOLD_SLACK_MARGIN` = 20 keeps 22.4 ps after extraction.
+- **The kit's fast SIMPLE library differs from the slow one.** `asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz` is the library `asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407`, whose XOR, XNOR and half-adder cells carry non-unate arcs that the slow library lacks, and OpenSTA warns about them (STA-1111) at every step. Which arcs the fast corner then times those cells with was not checked.
+- **LVT cells have no Verilog model in the platform.** `verilog/stdcell` holds the RVT models only, so a gate-level simulation of `6_final.v` needs each `_L` cell mapped onto its RVT model, which has the same function.
+
 ### Flow run time
 
 The flow's line is 10 CPU-minutes once. It is not met: the flow took 50.3 CPU-minutes and 17.8 minutes of wall time at eight threads (`make flow` at 60c43cf, with other OpenROAD runs on the machine). Detailed routing took 37.9 of the 50.3 (pin access 3.6, then passes of 11.1, 11.1, 8.3 and 3.1 CPU-minutes, with 2,186, 275, 142, 1 and 0 violations), global routing with its repair 5.0 and placement 2.7. Each step's CPU is in the flow's own logs.
@@ -479,6 +535,44 @@ The flow's line is 10 CPU-minutes once. It is not met: the flow took 50.3 CPU-mi
 - **Attempt: sleeping OpenMP threads.** At eight threads global placement took 595 s of CPU with the OpenMP default of spinning threads, and 55 s with OMP_WAIT_POLICY=PASSIVE, for the same placement. `make flow` now sets it. Detailed routing and global routing were not cut by it: their threads do real work (detailed routing 36 CPU-minutes at eight threads with sleeping threads).
 - **Attempt: a sparser core.** A core at 40 % utilisation and a placement density of 0.5 on the earlier RTL started detailed routing with 2,793 violations and took 38.4 CPU-minutes for it, no less than at 60 % and 0.7 (flow runs at four threads on the RTL before 6c8c923).
 - **Why.** On ASAP7 the detailed router's first pass alone costs about 11 CPU-minutes for this logic, and it leaves two to three thousand violations (end-of-line keep-out and spacing on M2 and M3) that the next passes clear. The logic's cell count, not a setting of the flow, sets this, so the line stays missed and the CI time with it (`ci_time` in `signoff/pending`).
+
+### Flow runs on the earlier RTL
+
+These runs were made on the RTL before the solver lost its multipliers. CPU is user and system time of `make flow` with its children (`/usr/bin/time`), on this eight-core machine, whose load from other work is given where it was high.
+
+| run | settings | CPU, min | wall, min | routing passes | note |
+|---|---|---|---|---|---|
+| A | NUM_CORES=4, utilisation 60 %, density 0.70, the settings of 3b6edcd before they were committed | 53.2 | 19.4 | 4 | |
+| B | NUM_CORES=4, utilisation 40 %, density 0.50 | 54.3 | 20.2 | 4 | |
+| C | as A, with timing- and routability-driven placement off and `SKIP_LAST_GASP` | 60.0 | 21.8 | 7 | load about 10 on 8 cores for most of the run |
+| D, 3b6edcd | as A, NUM_CORES=2 | 58.3 | 33.5 | 4 | load 2 to 11 |
+
+In run A, detailed routing took 39.0 CPU-minutes: pin access 3.3, and the four passes 11.9, 13.4, 7.4 and 2.4. Global routing took 5.1 (its own pin access 3.6), the other OpenROAD steps before routing 5.7 (each step reads the 20 Liberty files of two corners and two thresholds, 9 to 11 s), Yosys 1.6, and the fill and final steps 1.4. The first routing pass on the placement of run B took 12.0 CPU-minutes on four threads and 13.5 on two, so fewer threads do not cut it, and neither did a lower density (run B) or cheaper placement (run C). A run at NUM_CORES=8 was not made, because the runs here were held to four cores beside other work on the machine.
+
+The routing time follows the number of cells. A synthesis that keeps the hierarchy, with the same settings, gives the cells of each module:
+
+| module | cells | area, um2 |
+|---|---|---|
+| sequencer | 9,419 | 1,125.2 |
+| loop filter | 3,222 | 396.9 |
+| registers | 692 | 101.2 |
+| lock detector | 101 | 15.4 |
+| reset synchronisers (5) | 25 | 4.7 |
+| total | 13,459 | 1,643.4 |
+
+The sequencer held 70 % of the cells, which led to the solver without multipliers. Full adders cut the cell count by about a quarter (table above) but leave the half-period paths at +61 ps or less after synthesis, with SLVT cells. Full adders with SLVT cells on the new RTL were not tried: they may cut the flow's time further.
+
+### Planted fault
+
+`tests/faults/layout_route_one_pass.patch` cuts detailed routing to one pass (`DETAILED_ROUTE_END_ITERATION` = 1), as a designer might to save CPU. In a copy of the project at 3b6edcd with the patch, `make flow NUM_CORES=2` ran through and the flow bench printed 257 violations after routing (the first pass left 2,970, and the flow's antenna repair routed once more) with the slack unchanged, so `logic_routed` fails. The faulty flow took 47.2 CPU-minutes and 27.8 minutes of wall time (load 5 to 10), because every stage before routing runs again.
+
+### Whole CI run at 3b26b8b
+
+The whole `.ci/run` on a clean clone at 3b26b8b (the solver without multipliers, the flow in the build, the power and flow benches and the layout fault) ended SIGNOFF PASS: 32 of 32 rows met and 5 of 5 planted faults caught. It took 198.4 CPU-minutes and 76.6 minutes of wall time on this eight-core machine, with a release run of the same commit beside it at the lowest priority (see "Release run"). The flow took 49.9 CPU-minutes and 14 minutes at eight threads, the rows 1775 s of wall time and the faults 1873 s.
+
+- The layout fault's copy ran the flow with NUM_CORES = 1, because `nproc` gives one core in signoff's fault run. Its first routing pass then took 8.0 CPU-minutes, against 11.1 at eight threads, and the row failed with 275 violations after routing.
+- The lock bench took 18.3 / 16.3 / 21.7 CPU-minutes at tt / ss / ff (18.1, 15.5 and 19.5 s a cycle in lock), against 27.4 / 22.7 / 34.7 at e0e4b1e on the same analog code, and the power bench 5.5. The transistor runs were therefore cheap in this hour, and the 200 CPU-minute line is met in this run without margin. The aim of 150 is not met.
+- Every figure of the analog and model rows is the same as at e0e4b1e, except the relock after a DCO step in lock, which the band step's 30 cycles moved to 1302 / 1169 / 1335 cycles (from 1465 / 1163 / 1363).
 
 ## Logic netlist and power
 
