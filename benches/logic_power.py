@@ -27,11 +27,6 @@ TT_LIBERTY = [                        # TC_NLDM_LIB_FILES of the platform's conf
 ]
 COLUMNS = ["Internal", "Switching", "Leakage", "Total"]
 GROUPS = ["Sequential", "Combinational", "Clock", "Macro", "Pad"]
-OWN_SDC = """create_clock -name ref_clk -period 4000 [get_ports ref_clk]
-create_clock -name pclk -period 2000 [get_ports pclk]
-set_clock_groups -asynchronous -group ref_clk -group pclk
-set_propagated_clock [all_clocks]
-"""
 DONE = "logic_power_done"
 
 
@@ -125,8 +120,7 @@ def liberty_files(netlist):
 def script(libraries, odb, spef, sdc, vcd, scope):
     lines = [f"read_liberty {{{path}}}" for path in libraries]
     lines.append(f"read_db {{{odb}}}")
-    if spef is not None:
-        lines.append(f"read_spef {{{spef}}}")
+    lines.append(f"read_spef {{{spef}}}")
     lines += [
         f"read_sdc {{{sdc}}}",
         f"read_vcd -scope {scope} {{{vcd}}}",
@@ -171,16 +165,12 @@ def measure(results_dir, vcd, work_dir, scope=SCOPE):
         raise PowerFailed(f"missing {vcd}")
     libraries, names = liberty_files(results / "6_final.v")
 
-    # the flow's SPEF and SDC where it wrote them, and the source says which were read
-    spef = results / "6_final.spef"
-    spef = spef.resolve() if spef.is_file() else None
-    sdc = results / "6_final.sdc"
-    if sdc.is_file():
-        sdc, constraints = sdc.resolve(), "the flow's 6_final.sdc"
-    else:
-        sdc = work / "clocks.sdc"
-        sdc.write_text(OWN_SDC)
-        constraints = "own clocks (ref_clk 4 ns, pclk 2 ns), no 6_final.sdc"
+    # the flow's extraction and constraints, without which the figure would read low
+    spef, sdc = results / "6_final.spef", results / "6_final.sdc"
+    for path in (spef, sdc):
+        if not path.is_file() or path.stat().st_size == 0:
+            raise PowerFailed(f"missing {path}")
+    spef, sdc = spef.resolve(), sdc.resolve()
 
     (work / "logic_power.tcl").write_text(script(libraries, odb.resolve(), spef, sdc, vcd.resolve(), scope))
     log = work / "logic_power.log"
@@ -211,9 +201,8 @@ def measure(results_dir, vcd, work_dir, scope=SCOPE):
         "power_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
         "replay_cpu_s": replay_cpu,
     })
-    parasitics = "with its parasitics (6_final.spef)" if spef else "without parasitics, the flow wrote no 6_final.spef"
-    figures["source"] = (f"kit Liberty at TT ({' and '.join(names)}), routed netlist {parasitics}, {constraints}, "
-                         "activity of the routed netlist's Icarus run on the lock run's inputs")
+    figures["source"] = (f"kit Liberty at TT ({' and '.join(names)}), routed netlist with its parasitics (6_final.spef), "
+                         "the flow's 6_final.sdc, activity of the routed netlist's Icarus run on the lock run's inputs")
     return figures
 
 

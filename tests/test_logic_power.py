@@ -81,6 +81,7 @@ def fake_openroad(folder, monkeypatch, unannotated):
     (results / "6_final.v").write_text(" INVx1_ASAP7_75t_R inverter (.A(a),\n    .Y(y));\n"
                                        " INVx1_ASAP7_75t_L other (.A(y),\n    .Y(z));\n")
     (results / "6_final.spef").write_text("spef")
+    (results / "6_final.sdc").write_text("create_clock")
     vcd = folder / "activity.vcd"
     vcd.write_text("$timescale 1ps $end\n")
     return results, vcd
@@ -91,11 +92,19 @@ def test_measure_from_a_whole_report(tmp_path, monkeypatch):
     figures = logic_power.measure(results, vcd, tmp_path / "work")
     assert figures["logic_mw"] == pytest.approx(KNOWN_TOTAL_MW, rel=1e-6)
     assert figures["clock_mw"] == pytest.approx(KNOWN_CLOCK_MW, rel=1e-6)
-    assert "6_final.spef" in figures["source"] and "own clocks" in figures["source"]
+    assert "6_final.spef" in figures["source"] and "6_final.sdc" in figures["source"]
     assert "TT (RVT and LVT)" in figures["source"]
     script = (tmp_path / "work" / "logic_power.tcl").read_text()
     assert "read_vcd -scope netlist_replay/dut" in script
     assert script.count("read_liberty") == 10 and "asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib" in script
+
+
+@pytest.mark.parametrize("name", ["6_final.spef", "6_final.sdc"])
+def test_missing_parasitics_or_constraints_fail(tmp_path, monkeypatch, name):
+    results, vcd = fake_openroad(tmp_path, monkeypatch, unannotated=0)
+    (results / name).unlink()
+    with pytest.raises(logic_power.PowerFailed, match=name):
+        logic_power.measure(results, vcd, tmp_path / "work")
 
 
 def test_unannotated_pins_fail(tmp_path, monkeypatch):

@@ -149,8 +149,10 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 ## Sign-off
 
-The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
+The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, takes the logic through the stock flow (`make flow`), runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
 The last whole run of `.ci/run` on a clean clone (commit 3b26b8b) ended SIGNOFF PASS: all 32 rows met, and the five planted faults caught, the layout fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 198.4 CPU-minutes and 76.6 minutes in that run, within the 200 CPU-minutes that CI may take. The logic's flow took 49.9 of them at eight threads, and the layout fault's rerun of the flow runs on the one core that signoff gives a fault. The same transistor runs take up to 46 % more CPU at one hour than at another on this machine (the lock bench took 56 CPU-minutes in this run and 85 at e0e4b1e on the same analog code), so the line is not held with margin, and the aim of 150 is not met (`ci_time` in `signoff/pending`). The design notes give each bench's share.
+
+**Release run.** `signoff run --release signoff/echlock.toml` was run once, on a clean clone of commit 3b26b8b after `make build` and `make flow` (at four threads), beside the CI run above at the lowest priority. It ended SIGNOFF PASS with the release bars: 32 of 32 rows met with the same figures, and 5 of 5 planted faults caught. As in CI, the lock check had nothing to compare in that clone, which has no `../shared/lock` beside it. The list `signoff/pending` then held only the project's own budget `ci_time` and the stretch goal, which gate nothing.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.

@@ -574,6 +574,10 @@ The whole `.ci/run` on a clean clone at 3b26b8b (the solver without multipliers,
 - The lock bench took 18.3 / 16.3 / 21.7 CPU-minutes at tt / ss / ff (18.1, 15.5 and 19.5 s a cycle in lock), against 27.4 / 22.7 / 34.7 at e0e4b1e on the same analog code, and the power bench 5.5. The transistor runs were therefore cheap in this hour, and the 200 CPU-minute line is met in this run without margin. The aim of 150 is not met.
 - Every figure of the analog and model rows is the same as at e0e4b1e, except the relock after a DCO step in lock, which the band step's 30 cycles moved to 1302 / 1169 / 1335 cycles (from 1465 / 1163 / 1363).
 
+### Release run
+
+`signoff run --release signoff/echlock.toml` on a clean clone of 3b26b8b, after `make build` and `make flow NUM_CORES=4`, ran beside the whole CI run at the lowest priority and ended SIGNOFF PASS: 32 of 32 rows in 1976 s and 5 of 5 faults in 1697 s, with the CI run's figures. The layout fault's copy again ran the flow at NUM_CORES = 1.
+
 ## Logic netlist and power
 
 The routed logic is checked against its RTL by replaying the logic inputs of the tt lock runs into both, and its power is taken from OpenROAD with the activity of the netlist's replay. `make netlist-sim` does the first and `make logic-power` the second, both from the flow's results folder as it stands (`FLOW_RESULTS`, by default `build/flow/results/asap7/echlock_logic/base`). Neither runs the flow.
