@@ -1,25 +1,34 @@
-"""Picture of the routed logic from the flow's GDS, drawn with KLayout's own renderer."""
 import argparse
+import os
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build/flow/results/asap7/echlock_logic/base/6_final.gds"
-LAYERS = Path("/opt/orfs/flow/platforms/asap7/KLayout/asap7.lyp")
+LAYERS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/KLayout/asap7.lyp"
 OUTPUT = ROOT / "doc/img/logic_layout.png"
 
-# Metal drawing layers only: the cells' own layers would hide the wiring at this scale.
-SHOWN = {"M1", "M2", "M3", "M4", "M5", "M6", "M7"}
+# Routing layers only, each in one solid colour: the cells' own layers would hide the
+# wiring at this scale.
+COLOURS = {
+    "M2": 0x4a90d9,
+    "M3": 0xd9534f,
+    "M4": 0x5cb85c,
+    "M5": 0xf0ad4e,
+    "M6": 0x9b59b6,
+    "M7": 0x7f8c8d,
+}
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="picture of the routed logic from the flow's GDS")
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--layers", type=Path, default=LAYERS)
     parser.add_argument("--output", type=Path, default=OUTPUT)
-    parser.add_argument("--pixels", type=int, default=600)
+    parser.add_argument("--pixels", type=int, default=700)
     args = parser.parse_args()
 
     for path in (args.gds, args.layers):
@@ -37,21 +46,26 @@ def main():
     while not layers.at_end():
         properties = layers.current()
         words = properties.name.split()
-        visible = "drawing" in words and bool(SHOWN.intersection(words))
+        metal = next((word for word in words if word in COLOURS), None)
+        visible = metal is not None and "drawing" in words
         properties.visible = visible
-        shown += visible
+        if visible:
+            properties.fill_color = properties.frame_color = COLOURS[metal]
+            properties.dither_pattern = 0
+            properties.transparent = False
+            shown += 1
         view.set_layer_properties(layers, properties)
         layers.next()
     if shown == 0:
-        print(f"plot_layout: none of {sorted(SHOWN)} named in {args.layers}", file=sys.stderr)
+        print(f"plot_layout: none of {sorted(COLOURS)} named in {args.layers}", file=sys.stderr)
         return 1
 
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(args.output), args.pixels, args.pixels)
+    view.save_image_with_options(str(args.output), args.pixels, args.pixels, 0, 0, 0, db.DBox(), False)
     print(f"wrote {args.output} ({args.output.stat().st_size // 1024} kB)")
     return 0
 

@@ -260,9 +260,9 @@ The logic top is the one layout on this kit. It goes through the kit's stock Ope
 | core area (um2) | 2,038 (64 % utilisation) |
 | routed netlist against the RTL, lock runs' inputs | 434 reference cycles, 0 mismatches |
 
-![Routed logic, metal layers M1 to M7](img/logic_layout.png)
+![Routed logic, routing layers M2 to M7](img/logic_layout.png)
 
-The picture is drawn from the flow's GDS by `make layout-plot`, after the same run.
+The picture shows the routing layers M2 (blue), M3 (red), M4 (green), M5 (orange), M6 (violet) and M7 (grey), drawn from the flow's GDS by `make layout-plot` after `make flow` at cd7c1af, which gave the same figures as the CI run.
 
 ## Crossings
 
