@@ -572,6 +572,7 @@ The whole `.ci/run` on a clean clone at 3b26b8b (the solver without multipliers,
 
 - The layout fault's copy ran the flow with NUM_CORES = 1, because `nproc` gives one core in signoff's fault run. Its first routing pass then took 8.0 CPU-minutes, against 11.1 at eight threads, and the row failed with 275 violations after routing.
 - The lock bench took 18.3 / 16.3 / 21.7 CPU-minutes at tt / ss / ff (18.1, 15.5 and 19.5 s a cycle in lock), against 27.4 / 22.7 / 34.7 at e0e4b1e on the same analog code, and the power bench 5.5. The transistor runs were therefore cheap in this hour, and the 200 CPU-minute line is met in this run without margin. The aim of 150 is not met.
+- After the run, `make flow` and the flow bench at cd7c1af (an RTL comment and docs on top of 3b26b8b) gave the same flow figures, and the power bench there the same 1.1654 mW.
 - Every figure of the analog and model rows is the same as at e0e4b1e, except the relock after a DCO step in lock, which the band step's 30 cycles moved to 1302 / 1169 / 1335 cycles (from 1465 / 1163 / 1363).
 
 ### Release run
