@@ -47,7 +47,7 @@ def locked_run(folder, header, netlist, vdd, preset, sampler_delay):
     """The whole loop on transistors at the lock pair, each block on its own supply source.
 
     The loop starts at the preset's F with the reference at the DCO's sampled phase
-    (lead 0 UI), and runs through the logic's reset and first update and then the ten
+    (0 UI ahead), and runs through the logic's reset and first update and then the ten
     measured cycles. Returns the lock figures, the failed checks, each block's power over
     the window and the run's CPU seconds and length in reference periods.
     """

@@ -612,7 +612,7 @@ CPU time on this machine, flow netlist: `make netlist-sim` took 10.6 s of CPU (9
 
 The power row is held at tt by the bench `power` (`benches/power.py`). It runs the whole loop on transistors at N = 18 with the logic co-simulated, holds it in lock at the lock pair, and takes each analog block's supply power over ten locked reference cycles. The logic's part comes from the kit's Liberty with the routed netlist's own activity, and the row's figure `total_mw` is the sum of the two.
 
-- **Preset without a settling run.** The block decks (DCO fit and sampler) and one start-up run give the band, F and the DCO's phase, as in the lock bench (`presets` with one run in place of two). The loop then starts at the lock pair with F at the preset and the reference placed at the DCO's sampled phase (lead 0 UI). In the first runs of the lock bench in two runs, the settling runs locked within 0.004 UI of that lead at every corner, so we make no settling run.
+- **Preset without a settling run.** The block decks (DCO fit and sampler) and one start-up run give the band, F and the DCO's phase, as in the lock bench (`presets` with one run in place of two). The loop then starts at the lock pair with F at the preset and the reference placed at the DCO's sampled phase (0 UI ahead). In the first runs of the lock bench in two runs, the settling runs locked within 0.004 UI of that phase at every corner, so we make no settling run.
 - **Supplies.** The bench builds its own analog top from `cells/echlock_analog.sp`. Each block instance's vdd becomes its own net, fed by its own source with the deck's supply ramp, and the top's vdd is left unconnected, so every supply current of the analog part is one block's. The top is refused if any other device sits on vdd or a block is missing. The output buffer drives the deck's 20 fF load, the datasheet's load, and each block pays for the wire loads of the nets it drives. The DCO's figure includes its three taps.
 - **Window.** The logic leaves reset after two reference edges, takes its first decision at edge 3 and holds w at 16 from cycle 4 on. The window is cycles 4 to 13, from the reference's rising edge 4 to edge 14 (mid-swing crossings at the reference input), 40 ns. Each block's power is the average of -v·i of its own source over the window, by the trapezoid rule over the run's time points with both ends interpolated. A source that delivers no power fails the bench. On the record of the first run below, the same averages taken on a uniform 0.1 ps grid agreed within 1e-6.
 - **In lock.** The bench gives no figure unless, over the window, 18 output edges fall in every cycle, the logic's count is 18 and w is 16 in every cycle, the phase spans at most 0.1 UI and stays within 0.05 UI of its mean, the sampler's decisions take both values with at most eight alike in a row, F steps by no more than the lock pair gives and never against the decision, and the logic's first update comes before the window. These are the lock bench's own checks. A run that stops short, holds another number of reference edges or lacks a probe fails as well.
