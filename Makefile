@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 SIGNOFF := PATH="$(CURDIR)/.venv/bin:$$PATH" signoff
 LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer.sv \
-	rtl/lock_detector.sv rtl/echlock_logic.sv
+	rtl/lock_detector.sv rtl/gain_servo.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
 .PHONY: all venv build test flow layout-plot lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff netlist-sim logic-power clean

@@ -20,7 +20,7 @@ RESULTS = FLOW / "results" / STAGE
 # What the flow's results are made from; a result older than any of them is stale.
 SOURCES = ["flow/config.mk", "flow/constraint.sdc", "flow/corner_slack.tcl",
            "rtl/reset_sync.sv", "rtl/registers.sv", "rtl/loop_filter.sv",
-           "rtl/sequencer.sv", "rtl/lock_detector.sv", "rtl/echlock_logic.sv"]
+           "rtl/sequencer.sv", "rtl/lock_detector.sv", "rtl/gain_servo.sv", "rtl/echlock_logic.sv"]
 
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")

@@ -39,7 +39,7 @@ F_DRIFT_LIMIT = 0.1     # fine codes that the hold window's mean F may move from
 MODEL_DJ_CYCLES = 4096
 START_STOP = 3.0e-9     # start-up run, reference held low
 MAX_STEP = 4e-12
-RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
+RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
 
 # GAINS

@@ -17,6 +17,7 @@ LOGIC_RTL = [
     "rtl/loop_filter.sv",
     "rtl/sequencer.sv",
     "rtl/lock_detector.sv",
+    "rtl/gain_servo.sv",
     "rtl/echlock_logic.sv",
 ]
 RESET_TEST = "tests/cases/tb_reset.sv"

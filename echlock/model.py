@@ -7,6 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 from echlock import blocks, linear
+from echlock.twin import SCALE_ONE
 
 F_REF_HZ = 250e6
 FRACTION_BITS = 14                  # F in units of 2^-14 of a fine code
@@ -737,7 +738,9 @@ def replay(parameters, start):
     The model starts from the run's presets and initial phase error, noiseless, with
     its period model offset so that the DCO runs at the frequency that the start-up
     run measured at band and dco_code. k_p_lock and k_i_lock, the lock pair, take
-    GAIN_LOCK's reset where the start leaves them out. With step_edge and step_ui the
+    GAIN_LOCK's reset where the start leaves them out. The gain scale is the start's
+    scale, 1 by default, with the servo off unless servo_enable is given, as in the
+    lock bench's co-simulated logic. With step_edge and step_ui the
     reference moves step_ui later (the DCO ahead) from element step_edge on.
     """
     check_parameters(parameters)
@@ -749,6 +752,7 @@ def replay(parameters, start):
             "k_p": int(start["k_p"]), "k_i": int(start["k_i"]), "m": int(start["m"]),
             "threshold": int(start["threshold"]), "w_start": int(start["w_start"]),
             "k_p_lock": int(start.get("k_p_lock", K_P_LOCK)), "k_i_lock": int(start.get("k_i_lock", K_I_LOCK)),
+            "servo_enable": int(start.get("servo_enable", 0)), "manual_scale": int(start.get("scale", SCALE_ONE)),
         }
         initial = float(start["initial_phase_ui"])
         code, frequency = float(start["dco_code"]), float(start["dco_frequency_hz"])

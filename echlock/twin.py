@@ -24,6 +24,11 @@ LOCK_CYCLES = 64
 PAIR_CYCLES = 64
 HISTORY_TOP = 1 << 63
 HISTORY_MASK = (1 << 64) - 1
+SCALE_ONE = 64                  # gain scale in 1/64
+SCALE_MIN = 16
+SCALE_MAX = 255
+SLOPE_REFERENCE = 2048          # the search's scale is this over the fine curve's linear term
+SERVO_LIMIT = 2048
 
 
 class Outputs(NamedTuple):
@@ -39,6 +44,22 @@ class Outputs(NamedTuple):
     slip_count: int
     state: str
     pair: int           # 0 acquisition gains (GAIN), 1 lock gains (GAIN_LOCK)
+    scale_acquire: int  # gain scale of the acquisition pair, 1/64
+    scale_lock: int     # gain scale of the lock pair, 1/64
+
+
+def clamp_scale(value):
+    return SCALE_MIN if value < SCALE_MIN else SCALE_MAX if value > SCALE_MAX else value
+
+
+def search_scale(linear):
+    """Gain scale from the fine curve's linear term, as the sequencer's divider gives it."""
+    return clamp_scale(SLOPE_REFERENCE // max(linear, 1))
+
+
+def scaled_gains(k_p, k_i, scale):
+    """K_P in 1/256 of a code and K_I in 2^-14 of a code at a gain scale in 1/64."""
+    return (k_p * scale) >> 6, k_i * scale
 
 
 def f_word(value):
@@ -61,12 +82,12 @@ def trial_code(trial):
 class LogicTwin:
     """Bit-exact twin of the ref_clk side of echlock_logic, one rising edge of ref_clk a step.
 
-    It follows rtl/loop_filter.sv, rtl/sequencer.sv and rtl/lock_detector.sv
+    It follows rtl/loop_filter.sv, rtl/sequencer.sv, rtl/lock_detector.sv and rtl/gain_servo.sv
     register by register. Its integers are the RTL's: F and its integral part
     in 2^-14 of a fine code, K_P and K_I in 1/256 of a code, w in sixteenths.
 
     The keyword arguments are the register fields as the core sees them
-    (CTRL, GAIN, GAIN_LOCK, HANDOVER, BAND and FINE), and can be changed
+    (CTRL, GAIN, GAIN_LOCK, HANDOVER, BAND, FINE and SERVO), and can be changed
     between steps as attributes. ``pair`` tells which gains the next update
     uses: 0 for GAIN (k_p, k_i), 1 for GAIN_LOCK (k_p_lock, k_i_lock).
     ``band_reset`` and ``fine_reset`` are the top's BAND_RESET and FINE_RESET
@@ -100,7 +121,8 @@ class LogicTwin:
 
     def __init__(self, ratio=18, k_p=192, k_i=16, m=8, threshold=6, w_start=0,
                  band_override=64, fine_override=0x2000, mode=0, enable=0,
-                 enable_wait=16, band_reset=None, fine_reset=None, k_p_lock=64, k_i_lock=2):
+                 enable_wait=16, band_reset=None, fine_reset=None, k_p_lock=64, k_i_lock=2,
+                 servo_enable=1, servo_target=15, manual_scale=SCALE_ONE):
         self.enable = enable
         self.mode = mode
         self.ratio = ratio
@@ -108,6 +130,9 @@ class LogicTwin:
         self.k_i = k_i
         self.k_p_lock = k_p_lock
         self.k_i_lock = k_i_lock
+        self.servo_enable = servo_enable
+        self.servo_target = servo_target
+        self.manual_scale = manual_scale
         self.m = m
         self.threshold = threshold
         self.w_start = w_start
@@ -132,6 +157,7 @@ class LogicTwin:
         self.hold_timer = 0
         self.sigma = 0
         self.fine_code = self.integral >> (8 + EXTRA)
+        self.gains = (0, 0, 0, 0)       # K_P, K_I of GAIN, then of GAIN_LOCK, each scaled
 
         # sequencer
         self.state = DISABLED
@@ -174,6 +200,7 @@ class LogicTwin:
         self.start = 0
         self.early_last = 0
         self.run_length = 0
+        self.scale_acquire = SCALE_ONE
 
         # lock detector
         self.run = 0
@@ -181,6 +208,11 @@ class LogicTwin:
         self.slip_count = 0
         self.quiet = 0
         self.pair = 0
+
+        # gain servo
+        self.scale_lock = SCALE_ONE
+        self.servo_sum = 0
+        self.scale_load = None
 
         # last edge, for traces
         self.count_delta = 0
@@ -210,7 +242,7 @@ class LogicTwin:
     def outputs(self):
         return Outputs(self.band, self.fine_code, self.f, self.w, self.lock, self.en,
                        self.cal_done, self.cal_fail, self.steps, self.slip_count,
-                       STATE_NAMES[self.state], self.pair)
+                       STATE_NAMES[self.state], self.pair, self.scale_acquire, self.scale_lock)
 
     # FINE CURVE
 
@@ -247,6 +279,12 @@ class LogicTwin:
         state = self.state
         w_state = self.w
         ratio = self.ratio
+        pair = self.pair
+
+        # scaled gains, registered from the scales before this edge
+        gains = self.gains
+        self.gains = (scaled_gains(self.k_p, self.k_i, self.scale_acquire)
+                      + scaled_gains(self.k_p_lock, self.k_i_lock, self.scale_lock))
 
         # falling edge before this rising edge
         self.count_fall = count & 63
@@ -299,9 +337,8 @@ class LogicTwin:
 
         # GAIN PAIR
         # a slip leaves the lock gains in the update that sees it
-        lock_gains = self.pair and not slip
-        k_p = self.k_p_lock if lock_gains else self.k_p
-        k_i = self.k_i_lock if lock_gains else self.k_i
+        lock_gains = pair and not slip
+        k_p, k_i = gains[2:] if lock_gains else gains[:2]
         settling = state == STEP or k_i_shift != 0
 
         # F UPDATE
@@ -311,7 +348,7 @@ class LogicTwin:
         sign_sum = 16 - 2 * (early + self.early_ones)
         w_active = 0 if slip or weight_zero else w_state
         count_term = 0 if jump else (16 - w_active) * k_p * error * 8
-        integral_term = (k_i << k_i_shift) << 6
+        integral_term = k_i << k_i_shift
         if early:
             integral_term = -integral_term
         i_sum = self.integral + count_term + integral_term
@@ -342,12 +379,13 @@ class LogicTwin:
             fine_code = 63
 
         # HANDOVER
+        balanced = -self.threshold <= sign_sum <= self.threshold
         timer_next = 0
         if hold:
             w_next = 16 if w_load > 16 else w_load
         elif slip or weight_zero:
             w_next = 0
-        elif -self.threshold <= sign_sum <= self.threshold:
+        elif balanced:
             w_next = w_state
             if self.hold_timer + 1 >= self.m:
                 if w_state < 16:
@@ -358,21 +396,24 @@ class LogicTwin:
             w_next = w_state
 
         # LOCK DETECTOR
+        # both waits need balanced decisions in every cycle, and only the rise does
         lock = self.lock
-        if tracking and not slip and w_state == 16:
-            run_next = self.run if self.run == LOCK_CYCLES else self.run + 1
-        else:
+        if not (tracking and not slip and w_state == 16):
             run_next = 0
+        elif self.run == LOCK_CYCLES:
+            run_next = self.run
+        else:
+            run_next = self.run + 1 if balanced else 0
         if restart:
             self.slip_count = 0
         elif lock and slip and self.slip_count != 15:
             self.slip_count += 1
         self.run = run_next
         self.lock = 1 if run_next == LOCK_CYCLES else 0
-        if lock and self.lock and not settling and not restart:
-            self.quiet = self.quiet if self.quiet == PAIR_CYCLES else self.quiet + 1
-        else:
+        if not (lock and self.lock and not settling and not restart):
             self.quiet = 0
+        elif self.quiet != PAIR_CYCLES:
+            self.quiet = self.quiet + 1 if balanced else 0
         self.pair = 1 if self.quiet == PAIR_CYCLES else 0
 
         # SEQUENCER
@@ -383,6 +424,26 @@ class LogicTwin:
         elif self.run_length < 7:
             self.run_length += 1
         self.early_last = early
+
+        # GAIN SERVO
+        # The lock pair's scale follows the product of decisions two cycles apart
+        # toward the target correlation, in the lock pair only.
+        if self.scale_load is not None:
+            self.scale_lock = self.scale_load
+            self.servo_sum = 0
+            self.scale_load = None
+        elif pair and not slip and self.servo_enable:
+            if early == (history >> 1) & 1:
+                servo_sum = self.servo_sum + 64 - self.servo_target
+            else:
+                servo_sum = self.servo_sum - 64 - self.servo_target
+            if servo_sum >= SERVO_LIMIT:
+                self.scale_lock = min(self.scale_lock + 1, SCALE_MAX)
+                servo_sum = 0
+            elif servo_sum <= -SERVO_LIMIT:
+                self.scale_lock = max(self.scale_lock - 1, SCALE_MIN)
+                servo_sum = 0
+            self.servo_sum = servo_sum
 
         # FILTER REGISTERS
         self.count_prev = self.count_fall
@@ -434,6 +495,8 @@ class LogicTwin:
                 self.code = 32
                 if start == MEASURE:
                     self.band = trial_band(0, 0)
+                elif start == TRACK:
+                    self.scale_acquire = self.scale_load = clamp_scale(self.manual_scale)
             else:
                 self.state = WAIT
                 self.en = 1
@@ -570,6 +633,7 @@ class LogicTwin:
             else:
                 self.state = TRACK
                 self.entry = 1
+                self.scale_acquire = self.scale_load = search_scale(self.curve()[0])
             return
 
         if state == STEP:

@@ -5,7 +5,7 @@ FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 PROJECT  := $(abspath $(FLOW_DIR)/..)
 
 export VERILOG_FILES = $(addprefix $(PROJECT)/rtl/, reset_sync.sv registers.sv loop_filter.sv \
-	sequencer.sv lock_detector.sv echlock_logic.sv)
+	sequencer.sv lock_detector.sv gain_servo.sv echlock_logic.sv)
 export SDC_FILE           = $(FLOW_DIR)constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -12,7 +12,9 @@ module cosim_loop #(
   parameter int THRESHOLD = 6,
   parameter int BAND      = 64,
   parameter int F_PRESET  = 32 * 256,
-  parameter int W_PRESET  = 16
+  parameter int W_PRESET  = 16,
+  parameter int SERVO_ON  = 0,
+  parameter int SCALE     = 64
 ) (
   input  wire [8:0]  in_vec,      // rst_n, ref_clk, early, count[5:0]
   output wire [11:0] out_codes,   // w[4:0], band[6:0]
@@ -27,6 +29,7 @@ module cosim_loop #(
   localparam logic [15:0] GAIN      = 16'(K_P | (K_I << 8));
   localparam logic [15:0] GAIN_LOCK = 16'(K_P_LOCK | (K_I_LOCK << 8));
   localparam logic [15:0] HANDOVER  = 16'(M | (THRESHOLD << 6) | (W_PRESET << 11));
+  localparam logic [15:0] SERVO     = 16'(SERVO_ON | (15 << 1) | (SCALE << 8));
 
   // The outputs are split because d_cosim with Icarus stalls on any port
   // wider than 32 bits. In a SPICE port list they still read as one vector,
@@ -51,6 +54,7 @@ module cosim_loop #(
     .HANDOVER_RESET  (HANDOVER),
     .BAND_RESET      (16'(BAND)),
     .FINE_RESET      (16'(F_PRESET)),
+    .SERVO_RESET     (SERVO),
     .ENABLE_WAIT     (0)
   ) logic_top (
     .ref_clk (in_vec[7]),

@@ -1,4 +1,4 @@
-// Lock detector and gain pair: lock after 64 slip-free cycles in the phase loop, lock gains 64 quiet cycles later.
+// Lock detector and gain pair: lock after 64 slip-free, balanced cycles in the phase loop, lock gains 64 cycles later.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -8,6 +8,7 @@ module echlock_lock_detector (
   input  logic       tracking,
   input  logic       clear,         // restart
   input  logic       slip,
+  input  logic       balanced,      // decisions of the last 16 cycles within the threshold
   input  logic [4:0] w,
   input  logic       settling,      // band step or K_I gear
   output logic       lock,
@@ -22,13 +23,16 @@ module echlock_lock_detector (
   logic       good, calm;
   logic [6:0] run_next, quiet_next;
 
+  // Both waits need balanced decisions in every cycle, so that a phase still
+  // slewing at full weight with no slip is not taken as lock. Only the rise
+  // needs them, because the sum wanders in a quiet lock at the lock pair.
   assign good     = tracking && !slip && (w == 5'd16);
-  assign run_next = !good ? 7'd0 : (run_q == LOCK_CYCLES) ? run_q : run_q + 7'd1;
+  assign run_next = !good ? 7'd0 : (run_q == LOCK_CYCLES) ? run_q : balanced ? run_q + 7'd1 : 7'd0;
 
   // The pair falls in the same edge as lock, and a slip also takes the lock
   // gains out of the loop filter's update in that edge.
   assign calm       = lock && (run_next == LOCK_CYCLES) && !settling && !clear;
-  assign quiet_next = !calm ? 7'd0 : (quiet_q == PAIR_CYCLES) ? quiet_q : quiet_q + 7'd1;
+  assign quiet_next = !calm ? 7'd0 : (quiet_q == PAIR_CYCLES) ? quiet_q : balanced ? quiet_q + 7'd1 : 7'd0;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -14,6 +14,8 @@ module echlock_loop_filter #(
   input  logic [7:0]  k_i,
   input  logic [7:0]  k_p_lock,
   input  logic [7:0]  k_i_lock,
+  input  logic [7:0]  scale_acquire,  // gain scales, 1/64
+  input  logic [7:0]  scale_lock,
   input  logic        pair,           // lock gains unless this update slips
   input  logic [2:0]  k_i_shift,      // integral gear
   input  logic [5:0]  m,
@@ -32,8 +34,10 @@ module echlock_loop_filter #(
   output logic        count_fast,     // c > N, not a jump
   output logic        clip_high,
   output logic        clip_low,
+  output logic        balanced,       // decisions of the last 16 cycles within the threshold
+  output logic        early_before,   // decision two cycles before early
   output logic [13:0] integral,       // 6.8
-  output logic signed [9:0] proportional,  // 6.8
+  output logic signed [11:0] proportional,  // 6.8
   output logic [13:0] f_current,      // 6.8
   output logic [4:0]  w,
   output logic [62:0] fine
@@ -65,7 +69,7 @@ module echlock_loop_filter #(
   logic                    big_last;        // previous count at least 2 from N
   logic [14:0]             early_history;   // bit 0 is the previous cycle
   logic [FW-1:0]           i_state;
-  logic signed [15:0]      p_state;
+  logic signed [17:0]      p_state;
   logic [4:0]              w_state;
   logic [5:0]              hold_timer;
   logic [7:0]              sigma_delta;
@@ -96,19 +100,43 @@ module echlock_loop_filter #(
   assign jump_now = jump_check && big_now && !big_last;
 
   // GAIN PAIR
-  logic [7:0] k_p_used, k_i_used;
+  // Both pairs are scaled in registers, so the products stay out of the
+  // update's paths. K_P keeps its 1/256 of a code and K_I takes the scale's
+  // six fraction bits, 2^-14 of a code, which is the integral's own LSB.
+  logic [9:0]  k_p_acquire, k_p_locked, k_p_used;
+  logic [15:0] k_i_acquire, k_i_locked, k_i_used;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0] product_p_acquire, product_p_lock;   // the six fraction bits are dropped
+  /* verilator lint_on UNUSEDSIGNAL */
 
-  assign k_p_used = (pair && !slip_now) ? k_p_lock : k_p;
-  assign k_i_used = (pair && !slip_now) ? k_i_lock : k_i;
+  assign product_p_acquire = k_p * scale_acquire;
+  assign product_p_lock    = k_p_lock * scale_lock;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      k_p_acquire <= '0;
+      k_i_acquire <= '0;
+      k_p_locked  <= '0;
+      k_i_locked  <= '0;
+    end else begin
+      k_p_acquire <= product_p_acquire[15:6];
+      k_i_acquire <= k_i * scale_acquire;
+      k_p_locked  <= product_p_lock[15:6];
+      k_i_locked  <= k_i_lock * scale_lock;
+    end
+  end
+
+  assign k_p_used = (pair && !slip_now) ? k_p_locked : k_p_acquire;
+  assign k_i_used = (pair && !slip_now) ? k_i_locked : k_i_acquire;
 
   // F UPDATE
   // In units of 2^-14 of a code: the count term (16 - w) k_p 8 (N - c) and
   // the integral 64 k_i s[n] go to the integral part, and the proportional
   // part is k_p ((16 - w) (s[n] + ... + s[n-3]) + 4 w s[n]).
   logic [4:0]           w_active;
-  logic signed [16:0]   count_product;
+  logic signed [18:0]   count_product;
   logic signed [DW-1:0] count_term, integral_step, i_base;
-  logic [14:0]          k_i_geared;
+  logic [19:0]          k_i_geared;
   logic signed [4:0]    sign_three;     // s[n-1] + s[n-2] + s[n-3] + 1
   logic signed [7:0]    factor_late, factor_early;
 
@@ -117,8 +145,8 @@ module echlock_loop_filter #(
   assign w_active      = (slip_now || weight_zero) ? 5'd0 : w_state;
   assign count_product = $signed({1'b0, k_p_used}) * error_now;
   assign count_term    = jump_now ? '0 : DW'(count_product) <<< 7;
-  assign k_i_geared    = {7'd0, k_i_used} << k_i_shift;
-  assign integral_step = DW'(k_i_geared) <<< 6;
+  assign k_i_geared    = {4'd0, k_i_used} << k_i_shift;
+  assign integral_step = DW'(k_i_geared);
   assign i_base        = DW'(i_state) + count_term;
 
   assign sign_three   = 5'sd4 - $signed({1'b0, 3'(early_history[0]) + 3'(early_history[1])
@@ -132,7 +160,7 @@ module echlock_loop_filter #(
   logic [5:0]           count_delta_q;
   logic                 count_valid_q, slip_q, big_q, jump_q, slow_q, fast_q;
   logic signed [DW-1:0] i_sum_late, i_sum_early;
-  logic signed [15:0]   p_late, p_early;
+  logic signed [17:0]   p_late, p_early;
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -161,8 +189,8 @@ module echlock_loop_filter #(
       fast_q           <= slip_now && !jump_now && (error_now < 8'sd0);
       i_sum_late       <= i_base + integral_step;
       i_sum_early      <= i_base - integral_step;
-      p_late           <= $signed({8'd0, k_p_used}) * 16'(factor_late);
-      p_early          <= $signed({8'd0, k_p_used}) * 16'(factor_early);
+      p_late           <= $signed({8'd0, k_p_used}) * 18'(factor_late);
+      p_early          <= $signed({8'd0, k_p_used}) * 18'(factor_early);
     end
   end
 
@@ -172,7 +200,7 @@ module echlock_loop_filter #(
   /* verilator lint_off UNUSEDSIGNAL */
   logic [FW-1:0]        f_next;         // guard bits stay out of the delta-sigma
   /* verilator lint_on UNUSEDSIGNAL */
-  logic signed [15:0]   p_next;
+  logic signed [17:0]   p_next;
 
   assign count_delta = count_delta_q;
   assign count_valid = count_valid_q;
@@ -190,7 +218,7 @@ module echlock_loop_filter #(
                 : (i_sum > F_MAX) ? F_MAX[FW-1:0]
                 :                   i_sum[FW-1:0];
 
-  assign p_next = hold ? 16'sd0 : early ? p_early : p_late;
+  assign p_next = hold ? 18'sd0 : early ? p_early : p_late;
 
   assign f_sum  = DW'(i_next) + DW'(p_next);
   assign f_next = (f_sum < 0)     ? '0
@@ -221,8 +249,8 @@ module echlock_loop_filter #(
   logic [4:0] w_next;
   logic [5:0] timer_next;
 
-  assign quiet = !slip && (sign_sum <= $signed({2'b00, threshold}))
-                       && (-sign_sum <= $signed({2'b00, threshold}));
+  assign balanced = (sign_sum <= $signed({2'b00, threshold})) && (-sign_sum <= $signed({2'b00, threshold}));
+  assign quiet    = !slip && balanced;
 
   always_comb begin
     w_next     = w_state;
@@ -273,7 +301,8 @@ module echlock_loop_filter #(
   assign f_full    = (f_now < 0) ? '0 : (f_now > F_MAX) ? F_MAX[FW-1:0] : f_now[FW-1:0];
   assign f_current = f_full[FW-1 -: 14];
   assign integral  = i_state[FW-1 -: 14];
-  assign proportional = p_state[15:6];
+  assign proportional = p_state[17:6];
+  assign early_before = early_history[1];
   assign w         = w_state;
   assign fine      = fine_q;
 

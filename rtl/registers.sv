@@ -8,7 +8,8 @@ module echlock_registers #(
   parameter logic [15:0] GAIN_LOCK_RESET = 16'h0240,  // K_I 2, K_P 64
   parameter logic [15:0] HANDOVER_RESET  = 16'h0188,  // start weight 0, threshold 6, M 8
   parameter logic [15:0] BAND_RESET      = 16'h0040,
-  parameter logic [15:0] FINE_RESET      = 16'h2000
+  parameter logic [15:0] FINE_RESET      = 16'h2000,
+  parameter logic [15:0] SERVO_RESET     = 16'h401F   // manual scale 1, target 15/64, servo on
 ) (
   // APB, pclk domain
   input  logic        pclk,
@@ -38,6 +39,9 @@ module echlock_registers #(
   output logic [4:0]  w_start,
   output logic [6:0]  band_override,
   output logic [13:0] fine_override,
+  output logic        servo_enable,
+  output logic [5:0]  servo_target,
+  output logic [7:0]  manual_scale,
   output logic        restart,
 
   // from the core
@@ -49,7 +53,9 @@ module echlock_registers #(
   input  logic [3:0]  slip_count,
   input  logic        pair,
   input  logic [6:0]  band,
-  input  logic [13:0] f_current
+  input  logic [13:0] f_current,
+  input  logic [7:0]  scale_acquire,
+  input  logic [7:0]  scale_lock
 );
 
   localparam logic [5:0] ADDR_CTRL      = 6'h00;
@@ -59,6 +65,8 @@ module echlock_registers #(
   localparam logic [5:0] ADDR_FINE      = 6'h10;
   localparam logic [5:0] ADDR_STATUS    = 6'h14;
   localparam logic [5:0] ADDR_GAIN_LOCK = 6'h18;
+  localparam logic [5:0] ADDR_SERVO     = 6'h1C;
+  localparam logic [5:0] ADDR_SCALE     = 6'h20;
 
   function automatic logic [4:0] clamp_weight(input logic [4:0] value);
     return (value > 5'd16) ? 5'd16 : value;
@@ -194,8 +202,10 @@ module echlock_registers #(
   logic [15:0] gain_lock_value;
   logic [15:0] handover_value;
   logic [15:0] status_value;
+  logic [15:0] servo_value;
   logic [15:0] read_value;
   logic        write_ctrl, write_gain, write_gain_lock, write_handover, write_band, write_fine;
+  logic        write_servo;
   logic        ctrl_restart;
   logic        auto_mode;
 
@@ -205,6 +215,7 @@ module echlock_registers #(
   assign write_handover  = serving && hold_write && (hold_addr == ADDR_HANDOVER);
   assign write_band      = serving && hold_write && (hold_addr == ADDR_BAND);
   assign write_fine      = serving && hold_write && (hold_addr == ADDR_FINE);
+  assign write_servo     = serving && hold_write && (hold_addr == ADDR_SERVO);
 
   assign auto_mode    = (mode == 2'd0) || (mode == 2'd3);
   assign ctrl_restart = hold_data[8] || (hold_data[2:1] != mode) || (hold_data[7:3] != ratio);
@@ -223,6 +234,9 @@ module echlock_registers #(
       w_start       <= clamp_weight(HANDOVER_RESET[15:11]);
       band_override <= BAND_RESET[6:0];
       fine_override <= FINE_RESET[13:0];
+      servo_enable  <= SERVO_RESET[0];
+      servo_target  <= SERVO_RESET[6:1];
+      manual_scale  <= SERVO_RESET[15:8];
       restart       <= 1'b0;
     end else begin
       restart <= (write_ctrl && ctrl_restart) || write_band || (write_fine && !auto_mode);
@@ -247,6 +261,11 @@ module echlock_registers #(
       end
       if (write_band) band_override <= hold_data[6:0];
       if (write_fine) fine_override <= hold_data[13:0];
+      if (write_servo) begin
+        servo_enable <= hold_data[0];
+        servo_target <= hold_data[6:1];
+        manual_scale <= hold_data[15:8];
+      end
     end
   end
 
@@ -258,6 +277,7 @@ module echlock_registers #(
   assign gain_lock_value = {k_i_lock, k_p_lock};
   assign handover_value  = {w_start, threshold, m};
   assign status_value    = {pair, slip_count, band_steps, w, cal_fail, cal_done, lock};
+  assign servo_value     = {manual_scale, 1'b0, servo_target, servo_enable};
 
   always_comb begin
     case (hold_addr)
@@ -268,6 +288,8 @@ module echlock_registers #(
       ADDR_FINE:      read_value = {2'd0, f_current};
       ADDR_STATUS:    read_value = status_value;
       ADDR_GAIN_LOCK: read_value = gain_lock_value;
+      ADDR_SERVO:     read_value = servo_value;
+      ADDR_SCALE:     read_value = {scale_lock, scale_acquire};
       default:        read_value = '0;
     endcase
   end

@@ -16,6 +16,7 @@ module echlock_sequencer #(
   input  logic [4:0]  w_start,
   input  logic [6:0]  band_override,
   input  logic [13:0] fine_override,
+  input  logic [7:0]  manual_scale,   // gain scale in manual mode, 1/64
   input  logic        restart,
 
   // loop filter
@@ -27,7 +28,7 @@ module echlock_sequencer #(
   input  logic        clip_high,
   input  logic        clip_low,
   input  logic [13:0] integral,
-  input  logic signed [9:0] proportional,  // 6.8
+  input  logic signed [11:0] proportional,  // 6.8
   input  logic        lock,
   input  logic        early,
 
@@ -44,7 +45,10 @@ module echlock_sequencer #(
   output logic        tracking,
   output logic        cal_done,
   output logic        cal_fail,
-  output logic [2:0]  band_steps
+  output logic [2:0]  band_steps,
+  output logic [7:0]  scale_acquire,  // gain scale of the acquisition pair, 1/64
+  output logic        scale_load,     // both scales take scale_value
+  output logic [7:0]  scale_value
 );
 
   localparam logic [2:0] DISABLED = 3'd0;
@@ -75,6 +79,9 @@ module echlock_sequencer #(
   localparam logic [13:0] CODE_MAX       = 14'(63 * 256);
   localparam int          QW             = 46;
   localparam logic [7:0]  WAIT_LAST      = (ENABLE_WAIT > 0) ? 8'(ENABLE_WAIT - 1) : 8'd0;
+  localparam logic [7:0]  SCALE_MIN      = 8'd16;
+  localparam logic [7:0]  SCALE_MAX      = 8'd255;
+  localparam int          SLOPE_BIT      = 11;     // the scale is 2^11 over the linear term
 
   // STATE
   logic [2:0]  state_q;
@@ -207,6 +214,43 @@ module echlock_sequencer #(
     end
   end
 
+  // GAIN SCALE
+  // The search's scale is 2^11 over the fine curve's linear term, one
+  // quotient bit a cycle by restoring division while the solver runs its
+  // last twelve bits, so that it is ready in the edge that enters tracking.
+  logic [12:0] divide_rest;
+  logic [10:0] divide_quotient;
+  logic [13:0] rest_shifted;
+  logic        divide_take;
+  logic [11:0] quotient_next;
+  logic [7:0]  scale_search, scale_manual;
+
+  assign rest_shifted  = {divide_rest, bit_q == 4'(SLOPE_BIT)};
+  assign divide_take   = (rest_shifted >= 14'(linear_positive));
+  assign quotient_next = {divide_quotient, divide_take};
+
+  function automatic logic [7:0] clamp_scale(input logic [11:0] value);
+    if (value > 12'(SCALE_MAX))      return SCALE_MAX;
+    else if (value < 12'(SCALE_MIN)) return SCALE_MIN;
+    else                             return value[7:0];
+  endfunction
+
+  assign scale_search = clamp_scale(quotient_next);
+  assign scale_manual = clamp_scale({4'd0, manual_scale});
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      divide_rest     <= '0;
+      divide_quotient <= '0;
+    end else if (state_q == SOLVE && bit_q > 4'(SLOPE_BIT)) begin
+      divide_rest     <= '0;
+      divide_quotient <= '0;
+    end else if (state_q == SOLVE) begin
+      divide_rest     <= divide_take ? 13'(rest_shifted - 14'(linear_positive)) : rest_shifted[12:0];
+      divide_quotient <= quotient_next[10:0];
+    end
+  end
+
   // OTHER BAND
   logic [13:0] x_solved;
   logic        other_up, other_down;
@@ -299,6 +343,25 @@ module echlock_sequencer #(
       2'd2:    start_state = OPEN;
       default: start_state = MEASURE;
     endcase
+  end
+
+  // SCALE LOADS
+  // Manual mode takes its scale at the entry, auto mode the search's as it
+  // enters tracking; both pairs start from it.
+  logic idle, entering, load_manual, load_search;
+
+  assign idle        = !enable || restart || state_q == DISABLED || state_q == WAIT;
+  assign entering    = idle && enable && ((state_q == WAIT && !restart && timer_q == WAIT_LAST) || ENABLE_WAIT == 0);
+  assign load_manual = entering && start_state == TRACK;
+  assign load_search = !idle && state_q == SOLVE && bit_q == 4'd0 && !other_up && !other_down;
+  assign scale_load  = load_manual || load_search;
+  assign scale_value = load_manual ? scale_manual : scale_search;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      scale_acquire <= 8'd64;
+    else if (scale_load)
+      scale_acquire <= scale_value;
   end
 
   // SEQUENCE

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC_RTL = [ROOT / "rtl" / name for name in (
-    "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
+    "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
     "echlock_logic.sv")]
 SOURCES = [ROOT / "rtl" / "loop_filter.sv", ROOT / "tests" / "cases" / "tb_loop_filter.sv"]
 

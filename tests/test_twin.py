@@ -13,7 +13,7 @@ from echlock.plant import Plant, period_table, typed_in_parameters  # noqa: E402
 from echlock.twin import F_MAX, STATE_NAMES, LogicTwin  # noqa: E402
 
 LOGIC_RTL = [ROOT / "rtl" / name for name in (
-    "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
+    "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
     "echlock_logic.sv")]
 TRACE_BENCH = ROOT / "tests" / "cases" / "tb_logic_trace.sv"
 STEP_CYCLES = 30   # target, walk to the integral, search, landing
@@ -141,8 +141,8 @@ def test_phase_jump_takes_no_count_term(jump):
             break
     assert twin.jump == 1 and twin.w == 0 and twin.lock == 0
     assert abs(twin.count_delta - 15) == 3
-    # no count term in that cycle
-    assert abs(twin.integral - before) == twin.k_i * 64
+    # no count term in that cycle, K_I of the acquisition pair at the search's scale
+    assert abs(twin.integral - before) == twin.k_i * twin.scale_acquire
     assert twin.gear == 63
 
     # K_I geared up until the phase is back, then the integral from before the jump
@@ -350,7 +350,7 @@ def locked_twin(corner, ratio, seed, noise=False, phase_ui=0.3, **settings):
 
 
 def test_lock_pair_after_64_cycles_of_lock_and_back_on_a_slip():
-    twin = LogicTwin(ratio=15, enable=1)
+    twin = LogicTwin(ratio=15, enable=1, servo_enable=0)
     plant = Plant(typed_in_parameters("tt"), 15, seed=8, noise=False)
     _, outputs = closed_loop(twin, plant, 1800)
     locked = next(k for k, out in enumerate(outputs) if out.lock)
@@ -358,7 +358,10 @@ def test_lock_pair_after_64_cycles_of_lock_and_back_on_a_slip():
     assert paired == locked + 64
     assert all(out.pair for out in outputs[paired:])
 
-    # the integral steps by K_I of the pair in use, 16 and then 2
+    # the integral steps by K_I of the pair in use at the search's scale, 16 and then 2
+    scale = twin.scale_acquire
+    assert twin.scale_lock == scale
+
     def integral_steps(cycles):
         early, count = plant.pins()
         steps = set()
@@ -369,9 +372,10 @@ def test_lock_pair_after_64_cycles_of_lock_and_back_on_a_slip():
             steps.add(twin.integral - before)
         return steps
 
-    assert integral_steps(200) == {128, -128}
+    assert integral_steps(200) == {2 * scale, -2 * scale}
     twin.k_i_lock = 5
-    assert integral_steps(50) == {320, -320}
+    integral_steps(1)
+    assert integral_steps(50) == {5 * scale, -5 * scale}
 
     # a 1-UI slip: no lock pair in the update that sees it
     plant.jump(-1.0)
@@ -383,7 +387,7 @@ def test_lock_pair_after_64_cycles_of_lock_and_back_on_a_slip():
         if twin.slip:
             break
     assert twin.slip and twin.count_delta == 14
-    assert abs(twin.integral - before - 128 * 192) == 64 * 16
+    assert abs(twin.integral - before - 128 * ((192 * scale) >> 6)) == 16 * scale
     assert (out.pair, out.lock, out.w) == (0, 0, 0)
     _, outputs = closed_loop(twin, plant, 800)
     locked = next(k for k, out in enumerate(outputs) if out.lock)
@@ -417,7 +421,8 @@ def test_restart_and_band_step_leave_the_lock_pair():
     assert outputs[-1].pair
     out = twin.step(*plant.pins(), restart=True)
     assert out.pair == 0
-    # a band step in lock: the pair returns 64 cycles after the K_I gear ends
+    # a band step in lock: the pair returns once the decisions after the K_I
+    # gear have been balanced for 64 cycles
     twin, plant = walked_twin("ss", 12, 56)
     geared = []
 
@@ -430,8 +435,9 @@ def test_restart_and_band_step_leave_the_lock_pair():
     assert len({out.band for out in outputs}) == 2 and all(out.lock for out in outputs)
     first_step = next(k for k, out in enumerate(outputs) if out.state == "step")
     assert outputs[first_step].pair == 1
-    assert not any(out.pair for out in outputs[first_step + 1:geared[-1] + 65])
-    assert outputs[geared[-1] + 65].pair == 1
+    back = next(k for k in range(geared[-1], len(outputs)) if outputs[k].pair)
+    assert not any(out.pair for out in outputs[first_step + 1:back])
+    assert 65 <= back - geared[-1] <= 128
 
 
 def test_sparse_count_errors_at_the_top_step_the_band():

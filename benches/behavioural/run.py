@@ -16,7 +16,7 @@ from echlock import lock, waves  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 RTL = [ROOT / "rtl" / name for name in (
-    "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv",
+    "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
     "echlock_logic.sv", "cosim_loop.sv")]
 MARKER = ".behavioural_run"
 COMPLETE = "behavioural loop run complete"

@@ -16,6 +16,8 @@ module tb_loop_filter;
   logic [7:0]  k_i = '0;
   logic [7:0]  k_p_lock = '0;
   logic [7:0]  k_i_lock = '0;
+  logic [7:0]  scale_acquire = 8'd64;
+  logic [7:0]  scale_lock = 8'd64;
   logic        pair = 1'b0;
   logic [2:0]  k_i_shift = '0;
   logic [5:0]  m = 6'd8;
@@ -28,8 +30,9 @@ module tb_loop_filter;
   logic        jump_check = 1'b0;
   logic [5:0]  count_delta;
   logic        count_valid, slip, jump, count_slow, count_fast, clip_high, clip_low;
+  logic        balanced, early_before;
   logic [13:0] integral, f_current;
-  logic signed [9:0] proportional;
+  logic signed [11:0] proportional;
   logic [62:0] fine;
   logic [4:0]  w;
 
@@ -296,6 +299,8 @@ module tb_loop_filter;
       steps = 0;
       for (cycle_index = 0; cycle_index < 200; cycle_index++) begin
         w_before = w;
+        // the scaled gains are registered, so K_P for the slip below is set one edge early
+        if (cycle_index == 199) k_p = 8'd16;
         cycle(cycle_index % 2, ratio);
         if (w != w_before) begin
           check(w == w_before + 1, $sformatf("w steps by one, %0d to %0d", w_before, w));
@@ -308,7 +313,6 @@ module tb_loop_filter;
       check(steps == 16 && w == 5'd16, $sformatf("w reaches 16 in %0d steps", steps));
 
       // Slip at full weight: F moves by the full frequency change and w drops.
-      k_p = 10'd16;
       previous = f_value();
       cycle(1'b1, ratio + 1);
       change = f_value() - previous;
