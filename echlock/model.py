@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 from echlock import blocks, linear
-from echlock.twin import SCALE_ONE
+from echlock.twin import SCALE_MAX, SCALE_MIN, SCALE_ONE, clamp_scale, scaled_gains
 
 F_REF_HZ = 250e6
 FRACTION_BITS = 14                  # F in units of 2^-14 of a fine code
@@ -58,11 +58,18 @@ BAND_DRIFT_LIMIT = 4000             # cycles after the drift for the lock pair t
 NOISE_CODES = (8.0, 20.0, 32.0, 44.0, 56.0)
 NOISE_CYCLES = 8192
 NOISE_SETTLE = 512
+SERVO_SETTLE = 24576                # cycles for the servo to settle from the search's scale before the record
 DJ_CODES = tuple(range(2, 62, 4))
 DJ_FRACTIONS = tuple(k / 8 for k in range(8))
 DJ_CYCLES = 8192
 DJ_SETTLE = 512
 REFERENCE_FLOOR_DBC = -150.0
+
+# GAIN SERVO
+SERVO_RATIOS = (12, 15, 18)
+SERVO_LIMIT = 65536                 # cycles a settling case may take
+SERVO_TRIAL_SCALES = (0.55, 0.7, 0.85, 1.0, 1.2, 1.45, 1.75)   # times the settled scale, for the window
+BANDWIDTH_WINDOW_MHZ = (12.0, 22.0)
 
 
 # DCO
@@ -83,6 +90,19 @@ def fine_gain_hz(parameters, band, code):
     """DCO frequency change for one fine code around code (Hz a code)."""
     low, high = max(code - 0.5, 0.0), min(code + 0.5, float(FINE_TOP))
     return (1 / dco_period(parameters, band, high) - 1 / dco_period(parameters, band, low)) / (high - low)
+
+
+def search_linear(parameters, band):
+    """The fine curve's linear term that a search without quantisation measures in band.
+
+    It is twice the DCO cycles of 64 reference periods at code 48 less those at code 16.
+    """
+    return 128 / F_REF_HZ * (1 / dco_period(parameters, band, 48.0) - 1 / dco_period(parameters, band, 16.0))
+
+
+def search_scale(parameters, band):
+    """Gain scale (1/64) that the search gives in band, from its linear term without quantisation."""
+    return clamp_scale(2048 // max(int(round(search_linear(parameters, band))), 1))
 
 
 def check_parameters(parameters):
@@ -174,6 +194,8 @@ class Outputs(NamedTuple):
     w: int
     lock: int
     en: int
+    scale_acquire: int
+    scale_lock: int
 
 
 class EquationLogic:
@@ -185,12 +207,12 @@ class EquationLogic:
     are those of the RTL, in 2^-14 of a code, so this matches the twin bit for bit
     at a held weight while no jump or band step has started the sequencer's
     acquisition, which is left out. freq_scale multiplies the frequency path and is
-    1 in the product.
+    1 in the product. scale is the gain scale in 1/64, as the logic applies it.
     """
 
-    def __init__(self, ratio, band, f_code, w, k_p=K_P, k_i=K_I, freq_scale=1):
-        self.ratio, self.band, self.w = ratio, band, w
-        self.k_p, self.k_i = k_p, k_i
+    def __init__(self, ratio, band, f_code, w, k_p=K_P, k_i=K_I, freq_scale=1, scale=SCALE_ONE):
+        self.ratio, self.band, self.w, self.scale = ratio, band, w, scale
+        self.k_p, self.k_i = scaled_gains(k_p, k_i, scale)
         self.freq_scale = freq_scale
         self.integral = int(round(f_code * 256)) << (FRACTION_BITS - 8)
         self.proportional = 0
@@ -217,14 +239,14 @@ class EquationLogic:
 
         # INTEGRAL AND PROPORTIONAL PARTS
         count_term = 0 if jump else self.freq_scale * (16 - w) * self.k_p * 8 * error
-        self.integral = min(max(self.integral + count_term + 64 * self.k_i * sign, 0), F_LIMIT)
+        self.integral = min(max(self.integral + count_term + self.k_i * sign, 0), F_LIMIT)
         self.proportional = self.k_p * (self.freq_scale * (16 - w) * sign_four + 4 * w * sign)
 
         # DELTA-SIGMA
         total = self.sigma + ((self.f >> (FRACTION_BITS - 8)) & 0xFF)
         self.sigma = total & 0xFF
         self.fine_code = min((self.f >> FRACTION_BITS) + (total >> 8), FINE_TOP)
-        return Outputs(self.band, self.fine_code, self.f, self.w, 0, 1)
+        return Outputs(self.band, self.fine_code, self.f, self.w, 0, 1, self.scale, self.scale)
 
 
 # MEASUREMENTS
@@ -380,22 +402,40 @@ class Loop:
         return out, early
 
 
-def held_loop(parameters, ratio, band, code, w, seed=1, noise=True, k_p=K_P, k_i=K_I, logic=None):
+def held_loop(parameters, ratio, band, code, w, seed=1, noise=True, k_p=K_P, k_i=K_I, logic=None,
+              scale=SCALE_ONE, servo=False):
     """The loop in manual mode from presets, with the twin's weight held at w.
 
-    Both gain pairs are set to k_p and k_i, so the gains stay the same when lock
-    brings in the lock pair.
+    Both gain pairs are set to k_p and k_i at the gain scale given, so the gains stay
+    the same when lock brings in the lock pair, unless servo lets the gain servo move
+    the lock pair's scale from there.
     """
     loop = Loop(parameters, ratio, seed=seed, noise=noise, logic=logic, enable=1, mode=1,
                 band_override=band, fine_override=int(round(code * 256)), w_start=w,
-                k_p=k_p, k_i=k_i, k_p_lock=k_p, k_i_lock=k_i, enable_wait=0)
+                k_p=k_p, k_i=k_i, k_p_lock=k_p, k_i_lock=k_i, enable_wait=0,
+                manual_scale=int(scale), servo_enable=int(servo))
     loop.held_w = w
     return loop
 
 
+def servo_loop(parameters, ratio, band, code, scale_lock, seed=1):
+    """The loop in manual mode from presets with w held at 16 and the gain servo on.
+
+    The acquisition pair is GAIN's reset at the search's scale in band, as it serves the
+    waits for lock and the lock pair, and the lock pair starts at scale_lock.
+    """
+    loop = Loop(parameters, ratio, seed=seed, enable=1, mode=1, band_override=band,
+                fine_override=int(round(code * 256)), w_start=16, k_p=K_P, k_i=K_I,
+                k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK, enable_wait=0, servo_enable=1)
+    loop.held_w = 16
+    place_scales(loop, search_scale(parameters, band), scale_lock)
+    return loop
+
+
 def run_held(loop, cycles, reference_ui=None):
-    """Lag (UI), sign and F (codes) at every cycle; reference_ui moves the reference."""
+    """Lag (UI), sign, F (codes) and the lock pair's scale at every cycle; reference_ui moves the reference."""
     lag, sign, f_code = np.zeros(cycles), np.zeros(cycles, dtype=int), np.zeros(cycles)
+    scale = np.zeros(cycles, dtype=int)
     moved = 0.0
     for n in range(cycles):
         shift = 0.0 if reference_ui is None else reference_ui[n] - moved
@@ -404,20 +444,36 @@ def run_held(loop, cycles, reference_ui=None):
         lag[n] = loop.lag()
         sign[n] = -1 if early else 1
         f_code[n] = out.f / (1 << FRACTION_BITS)
-    return {"lag": lag, "sign": sign, "f": f_code}
+        scale[n] = out.scale_lock
+    return {"lag": lag, "sign": sign, "f": f_code, "scale": scale}
 
 
 # LOCK STATISTICS
 
-def lock_spectra(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
-    """Output phase noise of each source in lock (dBc/Hz on linear.noise_grid()), and its linearised loop."""
+def lock_spectra(parameters, ratio, code, seed, k_p=K_P, k_i=K_I, scale=SCALE_ONE, servo=False):
+    """Output phase noise of each source in lock (dBc/Hz on linear.noise_grid()), and its linearised loop.
+
+    The gains are k_p and k_i at the gain scale given. With servo, they are the lock
+    pair's, the servo starts there, settles for SERVO_SETTLE cycles and goes on through
+    the record, and the linearised loop takes the mean of the lock pair's scale over
+    the record.
+    """
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, code, ratio)
-    record = run_held(held_loop(placed, ratio, band, code, 16, seed=seed, k_p=k_p, k_i=k_i),
-                      NOISE_SETTLE + NOISE_CYCLES)
-    sigma = float(np.std(record["lag"][NOISE_SETTLE:]))
+    if servo:
+        settle = SERVO_SETTLE
+        loop = servo_loop(placed, ratio, band, code, scale, seed)
+        loop.logic.k_p_lock, loop.logic.k_i_lock = k_p, k_i
+    else:
+        settle = NOISE_SETTLE
+        loop = held_loop(placed, ratio, band, code, 16, seed=seed, k_p=k_p, k_i=k_i, scale=scale)
+    record = run_held(loop, settle + NOISE_CYCLES)
+    sigma = float(np.std(record["lag"][settle:]))
+    scales = record["scale"][settle:]
+    mean_scale = float(np.mean(scales))
     k_dco = fine_gain_hz(placed, band, code)
-    loop = linear.LinearLoop(linear.bang_bang_gain(sigma), k_p / 256, k_i / 256, k_dco, F_REF_HZ, latency=LATENCY)
+    gain = mean_scale / SCALE_ONE / 256
+    loop = linear.LinearLoop(linear.bang_bang_gain(sigma), k_p * gain, k_i * gain, k_dco, F_REF_HZ, latency=LATENCY)
     f_out = ratio * F_REF_HZ
     sources = {
         "dco_white_dbc_1mhz": parameters["noise"]["white_dbc_1mhz"],
@@ -430,12 +486,13 @@ def lock_spectra(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
     grid = linear.noise_grid()
     parts = linear.output_noise(loop, grid, sources, ratio)
     return {"band": band, "sigma_ui": sigma, "k_dco_hz": k_dco, "f_out_hz": f_out, "loop": loop,
-            "grid": grid, "parts": parts}
+            "grid": grid, "parts": parts, "scale": mean_scale, "scale_spread": float(np.ptp(scales)),
+            "scale_start": int(scale)}
 
 
-def lock_noise(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
+def lock_noise(parameters, ratio, code, seed, k_p=K_P, k_i=K_I, scale=SCALE_ONE, servo=False):
     """Jitter at the sampler in lock, with every noise source on, and its linearised loop."""
-    spectra = lock_spectra(parameters, ratio, code, seed, k_p, k_i)
+    spectra = lock_spectra(parameters, ratio, code, seed, k_p, k_i, scale, servo)
     loop, grid, parts, f_out = spectra["loop"], spectra["grid"], spectra["parts"], spectra["f_out_hz"]
     sigma, k_dco = spectra["sigma_ui"], spectra["k_dco_hz"]
     total = 10 * np.log10(sum(10 ** (level / 10) for level in parts.values()))
@@ -445,11 +502,12 @@ def lock_noise(parameters, ratio, code, seed, k_p=K_P, k_i=K_I):
         "sigma_ps": sigma / f_out * 1e12, "k_bb": loop.k_bb, "k_dco_mhz": k_dco / 1e6,
         "bandwidth_mhz": loop.bandwidth_hz() / 1e6, "peaking_db": loop.peaking_db(),
         "jitter_rms_ps": linear.integrated_jitter_s(grid, total, f_out) * 1e12,
-        "at_1mhz": at_1mhz,
+        "at_1mhz": at_1mhz, "scale": spectra["scale"], "scale_spread": spectra["scale_spread"],
+        "scale_start": spectra["scale_start"],
     }
 
 
-def noiseless_lag(parameters, ratio, band, code, k_p, k_i, cycles, lag=0.0):
+def noiseless_lag(parameters, ratio, band, code, k_p, k_i, cycles, lag=0.0, scale=SCALE_ONE):
     """Lag (UI) at every cycle of a noiseless lock at a held w of 16, from presets at band and code.
 
     This is the loop of held_loop around EquationLogic, step for step and bit for
@@ -459,7 +517,8 @@ def noiseless_lag(parameters, ratio, band, code, k_p, k_i, cycles, lag=0.0):
     from echlock.plant import Plant
 
     plant = Plant(parameters, ratio, noise=False)
-    logic = EquationLogic(ratio, band, code, 16, k_p, k_i)
+    logic = EquationLogic(ratio, band, code, 16, k_p, k_i, scale=scale)
+    k_p, k_i = logic.k_p, logic.k_i
     table = plant.table.tolist()[band]
     dco_cycles = plant.cycles[band]
     delay, t_ref = plant.delay, plant.t_ref
@@ -486,7 +545,7 @@ def noiseless_lag(parameters, ratio, band, code, k_p, k_i, cycles, lag=0.0):
         signs = ([sign] + signs)[:4]
         sign_four = sum(signs) + 4 - len(signs)
         count_term = 0 if jump else (16 - w) * k_p * 8 * error
-        integral = min(max(integral + count_term + 64 * k_i * sign, 0), F_LIMIT)
+        integral = min(max(integral + count_term + k_i * sign, 0), F_LIMIT)
         f = min(max(integral + k_p * ((16 - w) * sign_four + 4 * w * sign), 0), F_LIMIT)
         total = sigma + ((f >> (FRACTION_BITS - 8)) & 0xFF)
         sigma = total & 0xFF
@@ -514,7 +573,7 @@ def peak_to_peak_windows(values, window):
 
 
 def deterministic_jitter(parameters, ratio, code, k_p=K_P_LOCK, k_i=K_I_LOCK, cycles=DJ_CYCLES, window=None,
-                         band=None, settle=DJ_SETTLE):
+                         band=None, settle=DJ_SETTLE, scale=SCALE_ONE):
     """Peak-to-peak phase at the reference edges in a noiseless lock (ps), with the lock code at code.
 
     The DCO is moved so that ratio times the reference sits at code in band (the
@@ -529,12 +588,12 @@ def deterministic_jitter(parameters, ratio, code, k_p=K_P_LOCK, k_i=K_I_LOCK, cy
         raise ValueError(f"lock code {code!r} lies outside the fine range")
     band = nearest_band(parameters, ratio) if band is None else int(band)
     placed = centred(parameters, band, code, ratio)
-    lag = noiseless_lag(placed, ratio, band, code, k_p, k_i, settle + cycles)[settle:]
-    scale = 1e12 / (ratio * F_REF_HZ)
-    result = {"ratio": ratio, "band": band, "code": code, "k_p": k_p, "k_i": k_i, "cycles": cycles,
-              "dj_pp_ps": float(np.ptp(lag)) * scale}
+    lag = noiseless_lag(placed, ratio, band, code, k_p, k_i, settle + cycles, scale=scale)[settle:]
+    to_ps = 1e12 / (ratio * F_REF_HZ)
+    result = {"ratio": ratio, "band": band, "code": code, "k_p": k_p, "k_i": k_i, "scale": scale,
+              "cycles": cycles, "dj_pp_ps": float(np.ptp(lag)) * to_ps}
     if window is not None:
-        runs = peak_to_peak_windows(lag, window) * scale
+        runs = peak_to_peak_windows(lag, window) * to_ps
         result.update({"window": int(window), "window_first_pp_ps": float(runs[0]),
                        "window_lowest_pp_ps": float(runs.min()), "window_highest_pp_ps": float(runs.max())})
     return result
@@ -543,17 +602,22 @@ def deterministic_jitter(parameters, ratio, code, k_p=K_P_LOCK, k_i=K_I_LOCK, cy
 # LOOP GAIN
 
 
-def gain_case(parameters, ratio, w, seed=1, k_p=K_P, k_i=K_I, logic=None):
-    """Total loop gain at a held weight, by 0.02 UI steps of the reference, against its target."""
+def gain_case(parameters, ratio, w, seed=1, k_p=K_P, k_i=K_I, logic=None, scale=SCALE_ONE):
+    """Total loop gain at a held weight, by 0.02 UI steps of the reference, against its target.
+
+    The gains are k_p and k_i at the gain scale given, and the target is the phase
+    loop's own gain at that scale.
+    """
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, GAIN_CODE, ratio)
     cycles = GAIN_SETTLE + 2 * GAIN_HALF_PERIOD * GAIN_PERIODS
     reference = square_steps(cycles, GAIN_SETTLE, GAIN_HALF_PERIOD, GAIN_STEP_UI)
-    loop = held_loop(placed, ratio, band, GAIN_CODE, w, seed=seed, k_p=k_p, k_i=k_i, logic=logic)
+    loop = held_loop(placed, ratio, band, GAIN_CODE, w, seed=seed, k_p=k_p, k_i=k_i, logic=logic, scale=scale)
     record = run_held(loop, cycles, reference)
     used = slice(GAIN_SETTLE, cycles)
-    ratio_to_target = gain_ratio(record["sign"][used], record["f"][used], GAIN_HALF_PERIOD, k_p, k_i)
-    return {"ratio": ratio, "w": w, "gain_error_pct": 100 * (ratio_to_target - 1)}
+    k_p_used, k_i_used = scaled_gains(k_p, k_i, scale)
+    ratio_to_target = gain_ratio(record["sign"][used], record["f"][used], GAIN_HALF_PERIOD, k_p_used, k_i_used / 64)
+    return {"ratio": ratio, "w": w, "scale": scale, "gain_error_pct": 100 * (ratio_to_target - 1)}
 
 
 # RELOCK AND COLD START
@@ -569,13 +633,32 @@ def settle_in_pair(loop, limit, what):
     raise RuntimeError(f"no lock in the lock pair within {limit} cycles {what}")
 
 
-def relock_case(parameters, ratio, code, jump_ui, seed=1, k_p=K_P, k_i=K_I, k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK):
-    """Cycles and handovers to lock again after a phase jump from a settled lock in the lock pair."""
+def place_scales(loop, acquire, lock):
+    """Enter manual mode with the acquisition pair at the search's scale and the lock pair at lock.
+
+    The manual entry loads one scale into both pairs, and the lock pair's is then
+    placed where the servo of a loop long in lock holds it.
+    """
+    loop.logic.manual_scale = int(acquire)
+    out, _ = loop.step()
+    if out.state != "track":
+        raise RuntimeError(f"the manual entry did not happen in the first cycle ({out.state})")
+    loop.logic.scale_lock = int(lock)
+    return out
+
+
+def relock_case(parameters, ratio, code, jump_ui, seed=1, k_p=K_P, k_i=K_I, k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK,
+                scales=None):
+    """Cycles and handovers to lock again after a phase jump from a settled lock in the lock pair.
+
+    scales, the acquisition and lock pairs' scales, default to 1.
+    """
     band = nearest_band(parameters, ratio)
     placed = centred(parameters, band, code, ratio)
     loop = Loop(placed, ratio, seed=seed, enable=1, mode=1, band_override=band,
                 fine_override=int(round(code * 256)), w_start=16, k_p=k_p, k_i=k_i,
                 k_p_lock=k_p_lock, k_i_lock=k_i_lock, enable_wait=0)
+    place_scales(loop, *(scales or (SCALE_ONE, SCALE_ONE)))
     out = settle_in_pair(loop, LOCK_WAIT + PAIR_WAIT, f"from presets at N = {ratio}, code {code}")
     w, lock = [out.w], [out.lock]
     for n in range(RELOCK_LIMIT):
@@ -604,10 +687,13 @@ def coldstart_case(parameters, ratio, position, seed=1, k_p=K_P, k_i=K_I):
     for n in range(COLD_LIMIT):
         out, _ = loop.step()
         if out.lock:
-            return {"ratio": ratio, "position": position, "coldstart_cycles": n + 1, "locked": True,
-                    "band": out.band, "code": out.fine_code}
-    return {"ratio": ratio, "position": position, "coldstart_cycles": COLD_LIMIT, "locked": False,
-            "band": out.band, "code": out.fine_code}
+            break
+    # the scale error against the scale of the band's own slope, without the divider's rounding
+    exact = 2048 / search_linear(placed, out.band)
+    case = {"ratio": ratio, "position": position, "coldstart_cycles": n + 1 if out.lock else COLD_LIMIT,
+            "locked": bool(out.lock), "band": out.band, "code": out.fine_code,
+            "scale": out.scale_acquire, "scale_error_pct": 100 * (out.scale_acquire / exact - 1)}
+    return case
 
 
 # DCO STEPS IN LOCK
@@ -730,6 +816,79 @@ def band_drift_case(parameters, ratio, up, seed=1):
             "pair_cycles": pair_cycles}
 
 
+# GAIN SERVO
+
+def lock_scale(noise, ratio, code):
+    """The lock pair's settled scale at ratio and a lock code, between the noise cases' codes."""
+    cases = sorted((case for case in noise if case["ratio"] == ratio), key=lambda case: case["code"])
+    if not cases:
+        raise ValueError(f"no servo case at N = {ratio}")
+    codes = [case["code"] for case in cases]
+    return int(round(np.interp(code, codes, [case["scale"] for case in cases])))
+
+
+def scale_window(parameters, ratio, code, settled, seed=1, window=BANDWIDTH_WINDOW_MHZ):
+    """Lowest and highest lock pair's scale whose bandwidth lies inside window, with the trials.
+
+    The bandwidth rises with the scale, so each edge is interpolated in log-log
+    between the trial scales around it. An edge beyond the trials is taken at the
+    last trial inside the window, which narrows the window.
+    """
+    trials = []
+    for factor in SERVO_TRIAL_SCALES:
+        scale = clamp_scale(int(round(settled * factor)))
+        if trials and scale == trials[-1]["scale"]:
+            continue
+        row = lock_noise(parameters, ratio, code, seed, K_P_LOCK, K_I_LOCK, scale=scale)
+        trials.append({"scale": scale, "bandwidth_mhz": row["bandwidth_mhz"]})
+    scales = np.log([trial["scale"] for trial in trials])
+    widths = np.log([trial["bandwidth_mhz"] for trial in trials])
+    if np.any(np.diff(widths) <= 0):
+        raise ValueError(f"the bandwidth does not rise with the scale at N = {ratio}, code {code}: {trials}")
+    inside = [trial["scale"] for trial in trials if window[0] <= trial["bandwidth_mhz"] <= window[1]]
+    if not inside:
+        raise ValueError(f"no trial scale gives a bandwidth inside {window} MHz: {trials}")
+    edges = []
+    for limit, fallback in zip(np.log(window), (min(inside), max(inside))):
+        if widths[0] <= limit <= widths[-1]:
+            edges.append(float(np.exp(np.interp(limit, widths, scales))))
+        else:
+            edges.append(float(fallback))
+    return edges[0], edges[1], trials
+
+
+def settling_cycles(scales, low, high):
+    """First cycle from which the scale stays within low to high to the end, or None."""
+    scales = np.asarray(scales)
+    outside = np.flatnonzero((scales < low) | (scales > high))
+    if outside.size == 0:
+        return 0
+    if outside[-1] == scales.size - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
+def servo_settling(parameters, case, seed=1, cycles=SERVO_LIMIT):
+    """Cycles until the lock pair's scale holds a bandwidth inside its window, from three starts.
+
+    The case gives the ratio, lock code and settled scale of a noise case; the starts
+    are the search's scale, twice the settled scale and half of it.
+    """
+    ratio, code, settled = case["ratio"], case["code"], case["scale"]
+    low, high, trials = scale_window(parameters, ratio, code, settled, seed)
+    band = nearest_band(parameters, ratio)
+    placed = centred(parameters, band, code, ratio)
+    starts = {"search": case["scale_start"], "twice": clamp_scale(int(round(2 * settled))),
+              "half": clamp_scale(int(round(settled / 2)))}
+    runs = {}
+    for name, start in starts.items():
+        record = run_held(servo_loop(placed, ratio, band, code, start, seed), cycles)
+        runs[name] = {"start": start, "cycles": settling_cycles(record["scale"], low, high),
+                      "end": int(record["scale"][-1])}
+    return {"ratio": ratio, "code": code, "settled": settled, "low": low, "high": high, "trials": trials,
+            "runs": runs}
+
+
 # REPLAY OF THE TRANSISTOR LOCK RUN
 
 def replay(parameters, start):
@@ -815,7 +974,9 @@ def rows(parameters, seed=1):
         clock = now
 
     # LOCK NOISE, BANDWIDTH AND JITTER
-    noise = [lock_noise(parameters, ratio, code, seed, K_P_LOCK, K_I_LOCK)
+    # At the lock pair with the gain servo on, from the scale of the search in that band.
+    noise = [lock_noise(parameters, ratio, code, seed, K_P_LOCK, K_I_LOCK,
+                        scale=search_scale(parameters, nearest_band(parameters, ratio)), servo=True)
              for ratio in RELOCK_RATIOS for code in NOISE_CODES]
     jitter = worst(noise, "jitter_rms_ps")
     bandwidth = worst(noise, "bandwidth_mhz")
@@ -824,8 +985,8 @@ def rows(parameters, seed=1):
     figures["lock_pair_k_i"] = K_I_LOCK
     figures["jitter_rms_ps"] = round(jitter["jitter_rms_ps"], 3)
     figures["jitter_note"] = ("model estimate from simulated DCO and sampler noise sensitivities through the "
-                              "linearised loop at the lock pair; reference taken as a clean source with a "
-                              "-150 dBc/Hz floor")
+                              "linearised loop at the lock pair at the servo's scale; reference taken as a clean "
+                              "source with a -150 dBc/Hz floor")
     figures["jitter_worst_ratio"] = jitter["ratio"]
     figures["jitter_worst_code"] = jitter["code"]
     for name, level in jitter["at_1mhz"].items():
@@ -843,21 +1004,49 @@ def rows(parameters, seed=1):
     figures["peaking_highest_db"] = round(max(case["peaking_db"] for case in noise), 2)
     figures["sampler_jitter_ps"] = round(bandwidth["sigma_ps"], 3)
     figures["bang_bang_gain_per_ui"] = round(bandwidth["k_bb"], 1)
+    figures["servo_scale_lowest"] = round(min(case["scale"] for case in noise) / SCALE_ONE, 3)
+    figures["servo_scale_highest"] = round(max(case["scale"] for case in noise) / SCALE_ONE, 3)
+    figures["servo_scale_spread_most"] = round(max(case["scale_spread"] for case in noise) / SCALE_ONE, 3)
+    figures["servo_scales"] = "lock pair's mean scale by N and code: " + "; ".join(
+        f"N {case['ratio']} code {case['code']:g} {case['scale'] / SCALE_ONE:.3f} "
+        f"({case['bandwidth_mhz']:.1f} MHz)" for case in noise)
     lap("noise")
 
+    # GAIN SERVO SETTLING
+    # The case nearest either edge of the bandwidth window, from the search's scale and from twice and
+    # half the settled scale.
+    named = min(noise, key=lambda case: min(case["bandwidth_mhz"] - BANDWIDTH_WINDOW_MHZ[0],
+                                            BANDWIDTH_WINDOW_MHZ[1] - case["bandwidth_mhz"]))
+    settling = servo_settling(parameters, dict(named, scale=int(round(named["scale"]))), seed)
+    cycles = [run["cycles"] for run in settling["runs"].values()]
+    figures["servo_settle_cycles"] = SERVO_LIMIT if None in cycles else max(cycles)
+    figures["servo_settle_case"] = (
+        f"N {settling['ratio']} code {settling['code']:g}: bandwidth window at scales "
+        f"{settling['low'] / SCALE_ONE:.3f} to {settling['high'] / SCALE_ONE:.3f}; "
+        + "; ".join(f"from {name} {run['start'] / SCALE_ONE:.3f}: {run['cycles']} cycles, ends at "
+                    f"{run['end'] / SCALE_ONE:.3f}" for name, run in settling["runs"].items()))
+    lap("servo")
+
     # DETERMINISTIC JITTER
-    deterministic = [deterministic_jitter(parameters, ratio, code + fraction)
+    # at the servo's scale for the ratio and code
+    deterministic = [deterministic_jitter(parameters, ratio, code + fraction,
+                                          scale=lock_scale(noise, ratio, code + fraction))
                      for ratio in RELOCK_RATIOS for code in DJ_CODES for fraction in DJ_FRACTIONS]
     dj = worst(deterministic, "dj_pp_ps")
     figures["dj_pp_ps_model"] = round(dj["dj_pp_ps"], 3)
     figures["dj_cycles"] = DJ_CYCLES
     figures["dj_worst_ratio"] = dj["ratio"]
     figures["dj_worst_code"] = dj["code"]
+    figures["dj_worst_scale"] = round(dj["scale"] / SCALE_ONE, 3)
     figures["dj_cases"] = len(deterministic)
     lap("dj")
 
     # RELOCK
-    relock = [relock_case(parameters, ratio, code, jump, seed)
+    # the acquisition pair at the search's scale, the lock pair at the servo's
+    def scales(ratio, code):
+        return search_scale(parameters, nearest_band(parameters, ratio)), lock_scale(noise, ratio, code)
+
+    relock = [relock_case(parameters, ratio, code, jump, seed, scales=scales(ratio, code))
               for ratio in RELOCK_RATIOS for code in RELOCK_CODES for jump in RELOCK_JUMPS_UI]
     slowest, fewest = relock_worst(relock)
     figures["relock_cycles"] = slowest["relock_cycles"]
@@ -873,7 +1062,7 @@ def rows(parameters, seed=1):
     lap("relock")
 
     # RELOCK OVER THE JUMP'S FRACTION
-    fraction = [relock_case(parameters, ratio, code, jump, seed)
+    fraction = [relock_case(parameters, ratio, code, jump, seed, scales=scales(ratio, code))
                 for ratio in RELOCK_RATIOS for code in RELOCK_CODES for jump in RELOCK_FRACTION_JUMPS_UI]
     slowest = worst(fraction, "relock_cycles")
     figures["relock_fraction_cycles"] = slowest["relock_cycles"]
@@ -890,7 +1079,9 @@ def rows(parameters, seed=1):
     lap("relock_fraction")
 
     # LOOP GAIN
-    gains = [gain_case(parameters, ratio, w, seed) for ratio in GAIN_RATIOS for w in range(17)]
+    # the acquisition pair at the search's scale
+    gains = [gain_case(parameters, ratio, w, seed, scale=search_scale(parameters, nearest_band(parameters, ratio)))
+             for ratio in GAIN_RATIOS for w in range(17)]
     for case in gains:
         case["deviation"] = abs(case["gain_error_pct"])
     gain = worst(gains, "deviation")
@@ -909,6 +1100,13 @@ def rows(parameters, seed=1):
     figures["coldstart_worst_band"] = cold["band"]
     figures["coldstart_worst_code"] = cold["code"]
     figures["coldstart_misses"] = sum(not case["locked"] for case in starts)
+    high = worst(starts, "scale_error_pct")
+    low = worst(starts, "scale_error_pct", largest=False)
+    figures["search_scale_error_high_pct"] = round(high["scale_error_pct"], 1)
+    figures["search_scale_error_low_pct"] = round(low["scale_error_pct"], 1)
+    figures["search_scale_error"] = (f"scale after the search against the band's own slope, over {len(starts)} "
+                                     f"cold starts at N = 12 to 18: {low['scale_error_pct']:+.1f} % (N "
+                                     f"{low['ratio']}) to {high['scale_error_pct']:+.1f} % (N {high['ratio']})")
     lap("coldstart")
 
     # DCO STEPS IN LOCK

@@ -25,7 +25,7 @@ PAIR_CYCLES = 64
 HISTORY_TOP = 1 << 63
 HISTORY_MASK = (1 << 64) - 1
 SCALE_ONE = 64                  # gain scale in 1/64
-SCALE_MIN = 16
+SCALE_MIN = 32
 SCALE_MAX = 255
 SLOPE_REFERENCE = 2048          # the search's scale is this over the fine curve's linear term
 SERVO_LIMIT = 2048
@@ -122,7 +122,7 @@ class LogicTwin:
     def __init__(self, ratio=18, k_p=192, k_i=16, m=8, threshold=6, w_start=0,
                  band_override=64, fine_override=0x2000, mode=0, enable=0,
                  enable_wait=16, band_reset=None, fine_reset=None, k_p_lock=64, k_i_lock=2,
-                 servo_enable=1, servo_target=15, manual_scale=SCALE_ONE):
+                 servo_enable=1, servo_target=14, manual_scale=SCALE_ONE):
         self.enable = enable
         self.mode = mode
         self.ratio = ratio

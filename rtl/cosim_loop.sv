@@ -29,7 +29,7 @@ module cosim_loop #(
   localparam logic [15:0] GAIN      = 16'(K_P | (K_I << 8));
   localparam logic [15:0] GAIN_LOCK = 16'(K_P_LOCK | (K_I_LOCK << 8));
   localparam logic [15:0] HANDOVER  = 16'(M | (THRESHOLD << 6) | (W_PRESET << 11));
-  localparam logic [15:0] SERVO     = 16'(SERVO_ON | (15 << 1) | (SCALE << 8));
+  localparam logic [15:0] SERVO     = 16'(SERVO_ON | (14 << 1) | (SCALE << 8));
 
   // The outputs are split because d_cosim with Icarus stalls on any port
   // wider than 32 bits. In a SPICE port list they still read as one vector,

@@ -9,7 +9,7 @@ module echlock_logic #(
   parameter logic [15:0] HANDOVER_RESET  = 16'h0188,  // start weight 0, threshold 6, M 8
   parameter logic [15:0] BAND_RESET      = 16'h0040,
   parameter logic [15:0] FINE_RESET      = 16'h2000,
-  parameter logic [15:0] SERVO_RESET     = 16'h401F,  // manual scale 1, target 15/64, servo on
+  parameter logic [15:0] SERVO_RESET     = 16'h401D,  // manual scale 1, target 14/64, servo on
   parameter int          ENABLE_WAIT     = 16
 ) (
   // analog side

@@ -21,7 +21,7 @@ module echlock_gain_servo (
   // adds 64 less the target for equal decisions and takes 64 plus the
   // target for unequal ones, and the scale moves one step when the sum
   // reaches either limit, so it settles where the correlation is the target.
-  localparam logic [7:0]         SCALE_MIN = 8'd16;
+  localparam logic [7:0]         SCALE_MIN = 8'd32;
   localparam logic [7:0]         SCALE_MAX = 8'd255;
   localparam logic signed [12:0] LIMIT     = 13'sd2048;
 

@@ -79,7 +79,7 @@ module echlock_sequencer #(
   localparam logic [13:0] CODE_MAX       = 14'(63 * 256);
   localparam int          QW             = 46;
   localparam logic [7:0]  WAIT_LAST      = (ENABLE_WAIT > 0) ? 8'(ENABLE_WAIT - 1) : 8'd0;
-  localparam logic [7:0]  SCALE_MIN      = 8'd16;
+  localparam logic [7:0]  SCALE_MIN      = 8'd32;
   localparam logic [7:0]  SCALE_MAX      = 8'd255;
   localparam int          SLOPE_BIT      = 11;     // the scale is 2^11 over the linear term
 

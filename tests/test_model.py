@@ -526,5 +526,91 @@ def test_drift_across_a_band_step_keeps_lock(up):
     assert case["band_steps"] == 1
     assert case["end_band"] - case["start_band"] == (1 if up else -1)
     assert not case["lock_fell"]
-    # the lock pair returns 64 quiet cycles after the K_I gear of the band step
-    assert case["pair_cycles"] == 64
+    # the lock pair returns 64 balanced cycles after the K_I gear of the band step,
+    # once the phase has come back from the step
+    assert 64 <= case["pair_cycles"] <= 128
+
+
+# GAIN SCALES AND SERVO
+
+def test_search_linear_is_what_the_search_measures():
+    from echlock.plant import Plant
+    from echlock.twin import LogicTwin
+
+    parameters = twin_parameters()
+    plant = Plant(parameters, 15, seed=1, noise=False)
+    twin = LogicTwin(ratio=15, enable=1)
+    early, count = plant.pins()
+    while twin.state_name != "track":
+        out = twin.step(early, count)
+        early, count = plant.step(out.band, out.fine_code, out.en)
+    measured = twin.sum48 - twin.sum16
+    assert abs(measured - model.search_linear(parameters, twin.band)) <= 2
+    # 2048 over the linear term, so a slope twice as steep halves the scale
+    assert model.search_scale(parameters, twin.band) == 2048 // round(model.search_linear(parameters, twin.band))
+    assert twin.scale_acquire == 2048 // measured
+
+
+def test_settling_cycles_by_hand():
+    assert model.settling_cycles([10, 20, 15, 30, 16, 17, 18], 15, 20) == 4
+    assert model.settling_cycles([16, 17, 18], 15, 20) == 0
+    assert model.settling_cycles([16, 17, 21], 15, 20) is None
+    # below the window counts as outside as well as above it
+    assert model.settling_cycles([14, 16, 30, 16], 15, 20) == 3
+    assert model.settling_cycles([30, 16, 14, 16], 15, 20) == 3
+
+
+def test_lock_scale_between_codes():
+    noise = [{"ratio": 12, "code": 8.0, "scale": 100.0}, {"ratio": 12, "code": 32.0, "scale": 124.0},
+             {"ratio": 18, "code": 8.0, "scale": 50.0}]
+    assert model.lock_scale(noise, 12, 20.0) == 112
+    assert model.lock_scale(noise, 12, 2.0) == 100
+    assert model.lock_scale(noise, 18, 40.0) == 50
+    with pytest.raises(ValueError):
+        model.lock_scale(noise, 15, 20.0)
+
+
+def power_law(ratio_of_bandwidths):
+    def fake_noise(parameters, ratio, code, seed, k_p, k_i, scale=64, servo=False):
+        return {"bandwidth_mhz": 10.0 * (scale / 64) ** ratio_of_bandwidths}
+    return fake_noise
+
+
+def test_scale_window_interpolates_both_edges(monkeypatch):
+    # bandwidth 10 MHz (scale / 64)^2: 12 MHz at 64 sqrt(1.2), 22 MHz at 64 sqrt(2.2)
+    monkeypatch.setattr(model, "lock_noise", power_law(2))
+    low, high, trials = model.scale_window(None, 18, 32.0, 80)
+    assert low == pytest.approx(64 * 1.2 ** 0.5, rel=2e-2)
+    assert high == pytest.approx(64 * 2.2 ** 0.5, rel=2e-2)
+    assert [trial["scale"] for trial in trials] == sorted(trial["scale"] for trial in trials)
+
+
+def test_scale_window_fails_without_a_rising_bandwidth_or_a_scale_inside(monkeypatch):
+    monkeypatch.setattr(model, "lock_noise", power_law(-1))
+    with pytest.raises(ValueError):
+        model.scale_window(None, 18, 32.0, 80)
+    monkeypatch.setattr(model, "lock_noise", power_law(8))
+    with pytest.raises(ValueError):
+        model.scale_window(None, 18, 32.0, 250)
+
+
+def test_servo_settles_from_twice_and_half_its_scale():
+    # the DCO's noise of the block benches, which the typed-in plant lacks
+    parameters = twin_parameters()
+    parameters["noise"] = {"white_dbc_1mhz": -86.0, "flicker_dbc_1mhz": -90.0, "sources": {}}
+    band = model.nearest_band(parameters, 18)
+    placed = model.centred(parameters, band, 32.0, 18)
+    ends = []
+    for start in (160, 40):
+        record = model.run_held(model.servo_loop(placed, 18, band, 32.0, start), 24000)
+        ends.append(np.mean(record["scale"][-4000:]))
+        assert record["scale"][0] == start
+    # both starts end on one scale, and far from where they began
+    assert abs(ends[0] - ends[1]) < 0.08 * np.mean(ends)
+    assert 48 < np.mean(ends) < 140
+
+
+def test_loop_gain_row_holds_at_a_scale():
+    parameters = twin_parameters()
+    for scale in (40, 128):
+        assert abs(model.gain_case(parameters, 15, 8, scale=scale)["gain_error_pct"]) < 20

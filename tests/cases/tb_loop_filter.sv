@@ -347,6 +347,32 @@ module tb_loop_filter;
     k_p_lock = '0;
     k_i_lock = '0;
 
+    // GAIN SCALE
+    // K_P 16 and K_I 3 at a scale of 96/64 are 24 and 4.5 in 1/256 of a code, so early
+    // after late at w = 16 moves F by -(2 24 + 4.5) / 256, K_I's half included.
+    restart(32 * 256, 16, 16, 3);
+    scale_acquire = 8'd96;
+    repeat (4) cycle(1'b0, ratio);
+    previous = f_value();
+    cycle(1'b1, ratio);
+    change = f_value() - previous;
+    check(change == -52.5 / 256.0, $sformatf("scaled change %f after early", change));
+    // the lock pair takes its own scale: 48 and 6 at 32/64 give 24 and 3
+    k_p_lock = 8'd48;
+    k_i_lock = 8'd6;
+    scale_lock = 8'd32;
+    pair = 1'b1;
+    repeat (2) cycle(1'b0, ratio);
+    previous = f_value();
+    cycle(1'b1, ratio);
+    change = f_value() - previous;
+    check(change == -51.0 / 256.0, $sformatf("lock pair's scaled change %f after early", change));
+    pair = 1'b0;
+    k_p_lock = '0;
+    k_i_lock = '0;
+    scale_acquire = 8'd64;
+    scale_lock = 8'd64;
+
     // Constant signs exceed the threshold, so w holds.
     restart(32 * 256, 0, 0, 0);
     repeat (64) cycle(1'b1, ratio);
