@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/gain_servo.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test flow layout-plot lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff netlist-sim logic-power clean
+.PHONY: all venv build test flow layout-plot lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff netlist-sim logic-power servo-study clean
 
 all: build test
 
@@ -93,6 +93,12 @@ plots: venv
 	$(PYTHON) scripts/plot_tuning.py $(DCO_RUNS)
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)
 	$(PYTHON) scripts/plot_noise.py $(MODEL_RUN)
+
+# sign and dither correlation of the lock pair against its bandwidth, from model bench runs
+SERVO_BLOCKS ?= $(RUNS)/model/tt/blocks/blocks.json $(RUNS)/model/ss/blocks/blocks.json \
+	$(RUNS)/model/ff/blocks/blocks.json
+servo-study: venv
+	$(PYTHON) scripts/servo_study.py $(SERVO_BLOCKS)
 
 # deterministic jitter at 4 ps against 1.1 ps steps over ten locked cycles, about an hour of CPU
 dj-step-check: build

@@ -14,7 +14,7 @@ The IP is delivered as transistor-level SPICE subcircuits (`cells/`), synthesisa
 | ref | in | 250 MHz reference |
 | clk_out | out | N times the reference, into up to 20 fF |
 | rst_n | in | asynchronous reset of the loop logic, active low, released on ref_clk |
-| lock | out | the loop is in the phase loop and has not slipped for 64 reference cycles |
+| lock | out | the loop is in the phase loop and has not slipped since 64 reference cycles of balanced decisions |
 | pclk, presetn | in | APB clock, up to 500 MHz, asynchronous to the reference, and its reset |
 | psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | APB completer port |
 | prdata[15:0], pready | out | APB read data and ready |
@@ -43,15 +43,15 @@ Constraints for the logic's implementation:
 
 1. With rst_n low the DCO is disabled, the band is the BAND register (64 after reset), F is the FINE register (code 32.0) and lock is low.
 2. After rst_n rises the logic leaves reset on the second reference edge. An APB access made before the pclk side has seen that release (about two reference cycles and four pclk cycles) completes with pready and has no effect, so software must wait that long, or read CTRL back, before relying on its first write.
-3. Software sets the ratio N (12 to 18) and, where needed, the two gain pairs (GAIN and GAIN_LOCK), and then sets CTRL.enable. The DCO starts, and the sequencer waits 16 reference cycles.
+3. Software sets the ratio N (12 to 18) and, where needed, the two gain pairs (GAIN and GAIN_LOCK) and the gain servo (SERVO), and then sets CTRL.enable. The DCO starts, and the sequencer waits 16 reference cycles.
 4. Band search (auto mode). The band bits are tried MSB first with the fine code held at 32. Each trial waits 2 cycles and sums 64 counts, taken in half DCO cycles with the sampler's decision at both ends of the window, against 128 N. Bands b and b + 1 are both measured and the nearer is kept. Codes 16 and 48 of that band are then measured, which gives the fine curve through three points. If the code that gives N times the reference lies above 56 in band b or below 2 in band b + 1, the other band's codes 16 and 48 are measured too and it is taken instead. The search takes about 740 reference cycles, and about 150 more when it changes band.
-5. Tracking starts at the code interpolated on that curve with the weight w at 0 (frequency loop), with the acquisition pair (GAIN). While the count equals N for M consecutive cycles (M = 8) and the sign sum over 16 cycles stays within the threshold (6), w rises by 1/16 every M cycles, and the total proportional gain stays K_P.
-6. lock rises when w reaches 16 (phase loop) and no slip has occurred for 64 cycles. STATUS.cal_done is set when the search ends.
-7. When lock has been high for 64 cycles with no slip, band step, phase jump or K_I gear, the loop changes at once to the lock pair (GAIN_LOCK), and STATUS.pair rises.
+5. Both gain pairs take the search's gain scale, 2048 over the fine curve's linear term (codes 48 less 16, in half DCO cycles of the 64-cycle sums), in 1/64 and within 0.5 to 3.98 (see Loop gain below). Tracking starts at the code interpolated on the curve with the weight w at 0 (frequency loop), with the acquisition pair (GAIN). While the count equals N for M consecutive cycles (M = 8) and the sign sum over 16 cycles stays within the threshold (6), w rises by 1/16 every M cycles, and the total proportional gain stays K_P.
+6. lock rises when w has been 16 (phase loop) for 64 cycles with no slip and with the sign sum over 16 cycles within the threshold in each of them. An unbalanced cycle starts the wait again, so a phase still slewing at full weight is not taken as lock. Once lock is high, only a slip (or a restart) takes it down. STATUS.cal_done is set when the search ends.
+7. When lock has been high for 64 cycles with no slip, band step, phase jump or K_I gear, and with the sign sum within the threshold in each of them, the loop changes at once to the lock pair (GAIN_LOCK), and STATUS.pair rises. The gain servo then holds the lock pair's scale.
 
 The model puts the cold start, from reset to lock, within 1,500 reference cycles (6 µs) at every corner, and the results table gives the worst case.
 
-In lock, a cycle whose count differs from N is a slip: w returns to 0 at once, lock falls, the STATUS slip count counts it, and the update of F in that cycle already uses the acquisition pair. A count that differs from N by 2 or more is taken as a phase jump, so it adds no count term to F, and K_I is geared up by 16 until the phase returns. The loop also returns to the acquisition pair at once on a band step, a phase jump, a K_I gear, a restart (which a write of the ratio or the mode gives) and any loss of lock. It comes back to the lock pair 64 cycles after the last of these with lock high, so after a band step that lock rides through, the lock pair is back 64 cycles after the K_I gear ends.
+In lock, a cycle whose count differs from N is a slip: w returns to 0 at once, lock falls, the STATUS slip count counts it, and the update of F in that cycle already uses the acquisition pair. A count that differs from N by 2 or more is taken as a phase jump, so it adds no count term to F, and K_I is geared up by 16 until the phase returns. The loop also returns to the acquisition pair at once on a band step, a phase jump, a K_I gear, a restart (which a write of the ratio or the mode gives) and any loss of lock. It comes back to the lock pair after 64 balanced cycles with lock high that follow the last of these, so after a band step that lock rides through, the lock pair is back 64 cycles after the decisions are balanced again, which is 64 to 128 cycles after the K_I gear ends in the model and the logic bench.
 
 Saturation is judged on F's integral part at every w, including the frequency loop at w = 0. The band steps by one toward an end of the fine range when either of these holds:
 - the integral clipped at that end in 16 of the last 64 cycles, not counting cycles with K_I geared;
@@ -59,16 +59,24 @@ Saturation is judged on F's integral part at every w, including the frequency lo
 
 F then moves to the code of equal frequency in the new band on the measured curve, 30 reference cycles after the saturation, and K_I is geared up by 16 until the phase returns. STATUS.cal_fail is set, with w held at 0 and lock low until a restart, when without lock in between the band steps reverse (saturation at the top of band b and then at the bottom of band b + 1, or the reverse), when band 0 or 127 saturates toward its end, or when the loop saturates again after seven band steps in one direction. In the logic bench (RTL) a DCO step of −3 % in lock at ff, N = 12 from code 60 takes five band steps and locks again.
 
+## Loop gain
+
+The loop's gain in lock is K_P times the DCO's gain in Hz a code times the bang-bang gain of the sampler, and the last two move by about 2.2 and 1.6 times over N and the corners. Both gain pairs are therefore multiplied by a gain scale in 1/64, which the filter applies as K_P · scale / 64 (in 1/256 of a code, truncated) and K_I · scale (in 2^-14 of a code, the integral's own step, so a scale below 1 keeps K_I's fraction). Count, sign and integral paths scale alike, so the handover keeps its constant total gain.
+
+- **Search's scale.** At the end of the search both pairs take 2048 over the fine curve's linear term, which is 1 for a slope of 1.95 MHz a code. This scales the gains by the inverse of the DCO's gain. The 64-cycle sums resolve the linear term to about one half cycle, so the scale lies within −8.7 to +12.9 % of the band's own slope (model cold starts, see Performance).
+- **Gain servo.** In the lock pair a servo holds the lock pair's scale where the sampler's decisions two cycles apart (the loop's latency) correlate by SERVO.target / 64. A loop of too little gain leaves the phase error correlated over that lag, and one of too much gain makes it alternate. Each cycle adds 64 − target for equal decisions and takes 64 + target for unequal ones, and at ±2048 the scale steps by 1/64. The servo acts only while the lock pair is in use and the update has no slip, and is frozen otherwise. It holds the scale within 0.5 to 3.98, and it starts again from the search's scale (or from SERVO.manual_scale in manual mode) on every restart. The acquisition pair keeps the search's scale.
+- **Result.** At the reset target of 14/64 the lock pair's bandwidth lies within 14.0 to 20.4 MHz at N = 12, 15 and 18, codes 8 to 56, at every corner (model), against 3.8 to 20.5 MHz without the servo. The servo settles within about 30,000 reference cycles from twice or half its scale.
+
 ## Modes
 
 | CTRL.mode | mode | behaviour |
 |---|---|---|
 | 0 | auto | band search, then the frequency loop and the handover to the phase loop, with band steps on saturation |
-| 1 | manual band, loop closed | the band is BAND, tracking starts at FINE with w at HANDOVER's start weight, the band never steps and cal_fail is never set; lock and the lock pair follow the same rules as in auto mode |
+| 1 | manual band, loop closed | the band is BAND, tracking starts at FINE with w at HANDOVER's start weight and both pairs at SERVO.manual_scale, the band never steps and cal_fail is never set; lock, the lock pair and the servo follow the same rules as in auto mode |
 | 2 | open loop | the band is BAND and F is FINE (its fraction through the delta-sigma modulator), with no loop update; lock stays low |
 | 3 | reserved | acts as auto |
 
-A write to CTRL that changes the ratio or the mode or sets restart, any write to BAND, and a write to FINE in modes 1 and 2, restart the sequencer from step 3 above. Writes to GAIN, GAIN_LOCK and HANDOVER take effect at once, each on the updates that use it.
+A write to CTRL that changes the ratio or the mode or sets restart, any write to BAND, and a write to FINE in modes 1 and 2, restart the sequencer from step 3 above. Writes to GAIN and GAIN_LOCK reach the updates one reference cycle later, through the registers of the scaled gains, and writes to HANDOVER and to SERVO's enable and target at once. SERVO.manual_scale is taken at the next entry into manual mode, so it needs a restart.
 
 ## Registers
 
@@ -96,8 +104,14 @@ Registers are 16 bits wide at byte addresses on paddr[5:0]. Any other address re
 | | | 15 | pair: 0 acquisition pair (GAIN), 1 lock pair (GAIN_LOCK) | RO | 0 |
 | 0x18 | GAIN_LOCK | 7:0 | lock K_P, in 1/256 of a fine code | RW | 64 |
 | | | 15:8 | lock K_I, in 1/256 of a fine code | RW | 2 |
+| 0x1C | SERVO | 0 | gain servo enable | RW | 1 |
+| | | 6:1 | target correlation of decisions two cycles apart, in 1/64 | RW | 14 |
+| | | 7 | reserved, reads 0 | RO | 0 |
+| | | 15:8 | manual scale, both pairs' gain scale in manual mode, in 1/64 (stored as written, used within 0.5 to 3.98) | RW | 64 |
+| 0x20 | SCALE | 7:0 | acquisition pair's gain scale in use, in 1/64 | RO | 64 |
+| | | 15:8 | lock pair's gain scale in use (the servo's), in 1/64 | RO | 64 |
 
-The pair flag took the top bit of the slip count, which now saturates at 15 in place of 31. Every other STATUS field keeps its bits, and a count of 15 still tells repeated slips from a single one. The reset values of GAIN and GAIN_LOCK are the logic top's parameters GAIN_RESET and GAIN_LOCK_RESET.
+The pair flag took the top bit of the slip count, which now saturates at 15 in place of 31. Every other STATUS field keeps its bits, and a count of 15 still tells repeated slips from a single one. The reset values of GAIN, GAIN_LOCK and SERVO are the logic top's parameters GAIN_RESET, GAIN_LOCK_RESET and SERVO_RESET. The gains in use are the register values times the scales in SCALE.
 
 An access is captured on pclk with pready low and completes in 5 pclk cycles at 10 MHz, 6 at 100 MHz and 11 to 17 at 500 MHz (logic bench). pclk and ref_clk are asynchronous. presetn alone never writes or replays an access, and rst_n alone resets the registers and replays nothing.
 

@@ -264,6 +264,68 @@ The bandwidth's range is wide: at N = 12 it is 3.8 to 4.3 MHz, against 14 to 20 
 - **No filter on vbp yet.** At the lock pair the DCO dominates the jitter at ss, and the header and bias give -90.1 of the DCO's -83.8 dBc/Hz at 1 MHz there, because the 60-times mirror carries its reference branch's noise. A low-pass filter on vbp would remove that part. The integrated jitter at ss is 4.47 ps (model bench runs above), 0.53 ps or 10.6 % under the specification's 5 ps, so the row keeps 10 % of margin without the filter and it was not fitted. The filter would also slow vbp at start-up, which every bench that starts the ring from uic would have to cover. The stretch row (3.5 ps at ss) is missed at the lock pair, where it was met at 192/16 (2.70 ps), because the narrower loop passes more of the DCO's noise. It gates nothing, and the filter and the ring of twice the width and current are the way to it.
 - **Run time.** The model's part of the bench took 36.6 s at tt, 41.9 s at ss and 36.6 s at ff (`model_cpu_s` of the runs above: noise 3.3 to 3.6 s, DJ 15.5 to 19.8, relock 1.3 to 1.8, relock over the fraction 3.5 to 4.2, loop gain 6.2 to 6.9, cold start 0.9 to 1.0, DCO steps 3.5 to 4.6, drift across a band step 0.8 to 1.3), with ss and ff side by side on the machine. The first tt run took 111.5 s, because finding the nearest band built the spline of the period model 128 times a call. The block benches took 267 s (tt), 269 s (ss) and 295 s (ff) of CPU in the same runs, 164 to 194 s of it in the DCO fit, so the bench took 304 to 332 s a corner, over its line of 5 minutes at every corner. The block benches alone took 259 to 301 s in these and the earlier runs on this branch, which leaves the model at most about 40 s, and at ff nothing.
 
+## Loop gain held over N and corners
+
+At the lock pair the bandwidth spanned 3.8 to 20.5 MHz over N and the corners (model bench runs at a27ca51), because the DCO's gain in Hz a code falls by 2.2 times from N = 18 to 12 and the bang-bang gain moves with the error at the sampler. The logic now scales both gain pairs from the search's fine slope, and a servo holds the lock pair's scale in lock. Every figure in this section is from the model (twin and plant) on the block parameters of model bench runs at a27ca51 (`signoff sim signoff/echlock.toml model --corner X`), unless it says otherwise.
+
+### Study: sign correlation or dither
+
+`make servo-study` (`scripts/servo_study.py`) runs the lock pair at fixed scales at code 32 and reads the bandwidth, the rms error at the sampler and the correlation R(k) of decisions k cycles apart over 16,384 cycles. At the scale that gives 17 MHz, it adds a pseudo-random dither of 1/8 or 1/4 code to F and correlates the decisions with it.
+
+| corner | R(2) at 17 MHz, N = 12 / 15 / 18 | dither 1/8 code: rise of sigma, cycles for 5 % | dither 1/4 code: rise of sigma, cycles for 5 % |
+|---|---|---|---|
+| tt | 0.239 / 0.234 / 0.194 | 2 to 4 %, 28,000 to 150,000 | 5 to 18 %, 9,000 to 33,000 |
+| ss | 0.245 / 0.237 / 0.218 | 1 to 3 %, 34,000 to 148,000 | 3 to 14 %, 12,000 to 48,000 |
+| ff | 0.248 / 0.229 / 0.188 | 2 to 4 %, 24,000 to 88,000 | 5 to 21 %, 9,000 to 29,000 |
+
+- The decisions' correlation at the loop's latency of two cycles falls steadily with the gain (at tt, N = 18: +0.457 at scale 0.5, +0.194 at 1, -0.053 at 2), and at one bandwidth it lies within 0.19 to 0.25 over N and corners. A servo on R(2) therefore holds the bandwidth within a narrow window without any signal of its own.
+- The dither's correlation with the decisions matched its prediction, the bang-bang gain times the DCO's gain times the dither, within 12 %, so it measures the loop's gain directly. But it needs 24,000 to 150,000 cycles for 5 % at 1/8 code, and it raises the error at the sampler by 1 to 4 %, 21 % at 1/4 code. The cycle counts assume independent decisions and are estimates.
+- We chose the correlation at lag 2. It needs no dither generator, adds no jitter and no spur, and settles in about 30,000 cycles (below).
+
+### Scale and servo as built
+
+- **Search's scale.** 2048 over the linear term of the fine curve, by restoring division one bit a cycle while the solver runs, so it is ready as tracking starts. It is 1 for 1.95 MHz a code, the middle of the slopes that give 17 MHz at the three corners (1.58 at ff to 2.44 MHz a code at ss, from the servo's scales below), so the servo starts within about 25 % of where it settles. Over the model's 56 cold starts a corner the scale lies -8.6 to +7.9 % (tt), -8.7 to +12.0 % (ss) and -8.7 to +12.9 % (ff) from the band's own slope, because the 64-cycle sums resolve the linear term of 14 to 38 half cycles to about one.
+- **Servo.** Equal decisions two cycles apart add 64 less the target, unequal ones take 64 plus the target, and the scale steps by 1/64 at ±2048. It acts only in the lock pair and on updates with no slip. The filter registers both pairs' scaled gains, so a scale takes effect one cycle after it changes, and K_I keeps the scale's six fraction bits, which the integral's 2^-14 LSB carries exactly.
+- **Target and step.** On the same parameters, at N = 18, codes 8 and 20, N = 15 code 32 and N = 12 codes 44 and 56:
+
+  | target / limit | bandwidth tt (MHz) | ss | ff | scale's spread, worst |
+  |---|---|---|---|---|
+  | 15/64, 2048 | 14.0 to 18.5 | 15.2 to 18.0 | 12.3 to 19.3 | 3.0 % |
+  | 14/64, 2048 (kept) | 14.4 to 20.3 | 16.0 to 19.9 | 14.0 to 20.1 | 2.5 % |
+  | 14/64, 4096 | 14.9 to 19.1 | 15.3 to 18.0 | 14.1 to 20.1 | 1.8 % |
+  | 13/64, 4096 | 16.6 to 20.4 | 16.8 to 19.3 | 15.2 to 21.1 | 1.4 % |
+
+  The target of 15/64 left ff at N = 18 0.3 MHz from the window's lower edge, and the scale's wander then took it out of the window now and then. 14/64 centres the window. A limit of 4096 halves the wander's variance but doubles the settling time, so the limit stays at 2048.
+- **Bounds.** The servo's scale is held within 0.5 and 3.98. The first bound was 0.25. On the logic bench's typed-in plants, whose DCO noise is 14 dB under the block benches' (-100 against -86 dBc/Hz at 1 MHz), the limit cycle dominates the error at the sampler, R(2) stays under the target at every gain, and the servo ran the scale to its lower bound (model test on the typed-in tt plant at N = 18: 16.0 from 160 and from 40 alike). The servo needs the DCO's noise to dominate the limit cycle, which the block benches show at every corner (the servo's scales below lie within 0.82 to 2.39). A bound of 0.5 keeps K_P at 32 and the integral's slew at half its unscaled value, should the noise be lower than measured.
+
+### Rows at the servo's scale
+
+The model bench now runs the lock pair with the servo on from the search's scale for 24,576 cycles and takes the bandwidth, the jitter and the error at the sampler over the next 8,192, at the mean of the servo's scale there. The deterministic jitter sweep takes the servo's scale at its ratio and code, interpolated between the noise cases' codes. Relock, loop gain and cold start take the search's scale for the acquisition pair, and relock the servo's for the lock pair, which the model places after the manual entry as a loop long in lock holds it. Figures of this section's model rows, on the parameters above (tt / ss / ff):
+
+| figure | before (a27ca51) | at the servo |
+|---|---|---|
+| bandwidth, highest (MHz) | 18.1 / 14.7 / 20.5 | 20.3 / 20.3 / 20.4 |
+| bandwidth, lowest (MHz) | 4.15 / 3.84 / 4.34 | 14.4 / 15.8 / 14.0 |
+| integrated jitter (ps, estimate) | 3.41 / 4.47 / 2.83 | 2.04 / 2.61 / 1.73 |
+| lock pair's scale, lowest to highest | 1 | 0.88 to 2.24 / 1.02 to 2.39 / 0.82 to 2.15 |
+| DJ over 8,192 cycles, worst of 360 (ps) | 5.14 / 5.80 / 4.65 | 4.96 / 5.69 / 4.50 |
+| relock after 2.7 to 3.3 UI (cycles) | 353 / 334 / 310 | 286 / 375 / 285 |
+| relock after 0.5 to 3.5 UI (cycles) | 547 / 513 / 557 | 376 / 479 / 358 |
+| loop gain (%) | 1.67 / 1.75 / 1.71 | 1.51 / 1.84 / 1.77 |
+| cold start (cycles) | 1246 / 1293 / 1336 | 1229 / 1231 / 1201 |
+| DCO step, lock again (cycles) | 1302 / 1169 / 1335 | 906 / 775 / 913 |
+| servo settling, worst of three starts (cycles) | | 30,050 / 30,347 / 28,302 |
+
+- The integrated jitter at ss is 2.61 ps, under the stretch row's 3.5 ps and the plan's budget of 3.0, because the lock pair at N = 12 now runs at 17 to 19 MHz in place of 4.
+- **Servo settling** (project row `servo_settle`, at most 50,000 cycles). The case is the noise case nearest either edge of the 12 to 22 MHz window, N = 12 at every corner here. The window's scales come from held runs at seven scales around the settled one, interpolated in log-log. From the search's scale, from twice the settled scale (held at 3.98) and from half of it, the figure is the last cycle at which the scale was outside the window in 65,536 cycles.
+- **The half start did not move at first.** The model's held loop set both pairs to the lock pair's gains, so at half the scale the waits for lock and the lock pair, which now need balanced decisions, saw decisions that stayed correlated for tens of cycles and never completed, and the servo, which acts in the lock pair only, never started. The servo's runs now keep the acquisition pair at its own gains and the search's scale, as the product does.
+
+### Lock needs balanced decisions
+
+In manual mode at start weight 16 from a preset about 0.4 UI off, lock rose after 64 slip-free cycles while the decisions were still one-sided, the lock pair geared down with the integral off, and the loop slipped a hundred cycles later (design review, R24). The waits for lock and for the lock pair now also need the sign sum over 16 cycles within the handover's threshold in every cycle, and an unbalanced cycle starts them again. Once up, neither needs it, because at the lock pair the sum wanders beyond the threshold in a quiet lock.
+
+- After a band step that lock rides through, the lock pair now returns 64 balanced cycles after the K_I gear, which is 87 to 156 cycles after the gear's end in the model's drift cases (was exactly 64).
+
 ## Lock bench on the whole logic
 
 - **Presets from the block fit.** The first bench found its presets with about 14 start-up runs of the whole loop (about 8 minutes): seven band trials at code 32, codes 16 and 48 in two bands, and one to three corrections. The presets now come from the block benches' DCO fit through the model's period model with the same band rule, and at most three start-up runs correct them. Each run moves the period model of its own band by what it measured, and the runs go first to the rule's choice and then to its other band, so that the rule compares two measured bands.
