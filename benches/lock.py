@@ -24,7 +24,7 @@ LEAD_UI = 0.30          # initial phase error of the settling run, DCO ahead of 
 STEP_UI = 0.10          # reference phase step in the run in lock, after the hold window
 LOCK_WINDOW_START = 4   # first cycle of the run in lock's hold window, from the logic's first update on
 RECOVERED_LEAST = 0.25  # share of the step that the phase must have come back by the end
-SLEW_MARGIN = 1.5       # settling run's length over the proportional path's walk from LEAD_UI
+SLEW_MARGIN = 1.5       # walk that the settling run allows, over the proportional path's own from LEAD_UI
 SETTLE_MARGIN = 3       # cycles past the model's settling that a run goes on
 LOCKED_LONGEST = 160    # reference cycles of the run in lock at most
 REF_EDGE = 20e-12       # reference source's rise and fall
@@ -49,8 +49,9 @@ ACQUISITION_PAIR = {"K_P": 192, "K_I": 16}
 LOCK_PAIR = {"K_P": model.K_P_LOCK, "K_I": model.K_I_LOCK}
 HANDOVER = {"M": 8, "THRESHOLD": 6, "W_PRESET": 16}
 SETTINGS = dict(ACQUISITION_PAIR, **HANDOVER)
-GEAR_CYCLES = twin.LOCK_CYCLES + twin.PAIR_CYCLES   # from the first update to the lock pair, without a slip
+GEAR_CYCLES = twin.LOCK_CYCLES + twin.PAIR_CYCLES   # from balanced decisions to the lock pair, without a slip
 GEAR_MARGIN = 8
+SIGN_WINDOW = 16        # sampler decisions summed for the balance check
 
 DECK = ROOT / "benches" / "lock.sp"
 SETTLE_ANALOG = ROOT / "benches" / "settle_analog.sp"
@@ -410,12 +411,8 @@ def run(folder, header, netlist, vdd, parameters, replay, ratio=RATIO, whole=Fal
     })
 
     # SETTLING RUN
-    # Bounded by the proportional path's walk from LEAD_UI at the acquisition pair, or by
-    # the gear shift to the lock pair where that comes later, and then the hold window.
-    walk = lock.slew_cycles(LEAD_UI, preset["slope_hz"], ACQUISITION_PAIR["K_P"], F_REF, SLEW_MARGIN)
-    cycles = FIRST_DECISION + max(walk, GEAR_CYCLES + RESET_EDGES + GEAR_MARGIN) + HOLD_CYCLES
-    settle = settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio, cycles, sampler_delay,
-                          whole)
+    settle = settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio,
+                          settling_cycles(preset["slope_hz"]), sampler_delay, whole)
     failed += settle["failed"]
     printed.update(settle["printed"])
 
@@ -448,6 +445,16 @@ def run(folder, header, netlist, vdd, parameters, replay, ratio=RATIO, whole=Fal
     for name, value in printed.items():
         print(f"{name} = {value}", flush=True)
     return printed
+
+
+def settling_cycles(slope_hz):
+    """Reference cycles of the settling run from a preset of this fine slope (Hz a code)."""
+    # Lock waits for balanced decisions, which come only after the walk back from LEAD_UI and
+    # the integral path's overshoot. In the model they came within SLEW_MARGIN times the
+    # proportional path's walk, so the run allows that and a sign window before the gear
+    # shift, and then the hold window.
+    walk = lock.slew_cycles(LEAD_UI, slope_hz, ACQUISITION_PAIR["K_P"], F_REF, SLEW_MARGIN)
+    return FIRST_DECISION + walk + SIGN_WINDOW + GEAR_CYCLES + RESET_EDGES + GEAR_MARGIN + HOLD_CYCLES
 
 
 def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio, cycles, sampler_delay, whole):

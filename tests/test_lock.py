@@ -1049,8 +1049,8 @@ def test_bench_fails_at_the_acquisition_pair(monkeypatch, tmp_path, capsys, f_st
 
 
 def test_bench_without_settling_prints_unlocked(monkeypatch, tmp_path, capsys):
-    # a walk of 0.015 UI a cycle from 3 UI never settles within the run
-    bench, parameters, replay, starts = fake_bench(monkeypatch, tmp_path, settle_start=-3.0)
+    # a walk of 0.015 UI a cycle from 4.5 UI never settles within the run
+    bench, parameters, replay, starts = fake_bench(monkeypatch, tmp_path, settle_start=-4.5)
     figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
     captured = capsys.readouterr()
     assert figures["locked"] == 0 and "locked = 0" in captured.out
@@ -1132,12 +1132,24 @@ def test_replay_at_the_lock_pair_gears_down_on_time():
     placed = model.centred(parameters, band, 20.3, 18)
     start = {"ratio": 18, "band": band, "fine": 20.3, "k_p": 192, "k_i": 16, "m": 8, "threshold": 6,
              "w_start": 16, "initial_phase_ui": -0.3, "dco_code": 20,
-             "dco_frequency_hz": 1 / model.dco_period(placed, band, 20), "cycles": 200}
-    geared = np.diff(model.replay(placed, start))
-    held = np.diff(model.replay(placed, dict(start, k_p_lock=192, k_i_lock=16)))
-    # the same run until the lock pair comes in, 128 updates after the start
-    assert np.array_equal(geared[:120], held[:120])
-    assert np.max(np.abs(geared[150:])) < np.max(np.abs(held[150:]))
+             "dco_frequency_hz": 1 / model.dco_period(placed, band, 20), "cycles": 260}
+    geared = np.asarray(model.replay(placed, start))
+    held = np.asarray(model.replay(placed, dict(start, k_p_lock=192, k_i_lock=16)))
+
+    # decisions one-sided over the walk back and over the integral path's overshoot
+    signs = np.where(geared < 0, -1, 1)
+    turns = np.flatnonzero(np.diff(signs)) + 1
+    assert signs[0] == -1 and 20 < turns[0] < turns[1] - 20
+
+    # balanced from the first edge whose 16 decisions stay within 6 over both 64-cycle waits
+    sums = np.convolve(signs, np.ones(16, dtype=int))[15:signs.size]
+    balanced = 15 + next(k for k in range(sums.size) if np.all(np.abs(sums[k:k + 128]) <= 6))
+    assert balanced > turns[1]
+
+    # the same run until the lock pair comes in, 128 updates after that (they part at edge 193 here)
+    moved = int(np.flatnonzero(geared != held)[0])
+    assert balanced + 128 < moved <= balanced + 132
+    assert np.max(np.abs(np.diff(geared)[moved + 10:])) < np.max(np.abs(np.diff(held)[moved + 10:]))
 
 
 def test_step_response_error_known_answer():
@@ -1264,3 +1276,25 @@ def test_match_lock_code_without_runs_left():
     # a DCO 5 MHz off the target at the lock code lies past the reach of one code
     with pytest.raises(bench.RunFailed):
         bench.match_lock_code(Start(), dict(preset, measured=1 / 4.494e9), 47.3, 18)
+
+
+@pytest.mark.parametrize("corner, ratio, code", [
+    ("tt", 18, 20.3), ("tt", 16, 12.3), ("ss", 18, 9.6), ("ff", 16, 15.0), ("tt", 12, 52.8)])
+def test_settling_run_gears_down_before_its_hold_window(corner, ratio, code):
+    # presets where the model's gear shift came latest against the run's length
+    from benches import lock as bench
+    from echlock import model
+    from echlock.plant import typed_in_parameters
+
+    parameters = typed_in_parameters(corner)
+    band = model.nearest_band(parameters, ratio)
+    placed = model.centred(parameters, band, code, ratio)
+    slope = 1 / model.dco_period(placed, band, code + 0.5) - 1 / model.dco_period(placed, band, code - 0.5)
+    cycles = bench.settling_cycles(slope)
+    hold_first = cycles - 1 - bench.HOLD_CYCLES
+    start = bench.replay_start(ratio, band, code, bench.ACQUISITION_PAIR, -bench.LEAD_UI, int(code),
+                               model.dco_period(placed, band, int(code)), cycles - bench.RESET_EDGES)
+    geared = np.asarray(model.replay(placed, start))
+    held = np.asarray(model.replay(placed, dict(start, k_p_lock=192, k_i_lock=16)))
+    moved = np.flatnonzero(geared != held)
+    assert moved.size and moved[0] + bench.RESET_EDGES + bench.GEAR_MARGIN <= hold_first
