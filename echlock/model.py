@@ -818,6 +818,18 @@ def band_drift_case(parameters, ratio, up, seed=1):
 
 # GAIN SERVO
 
+def settled_scale(parameters, ratio, band, code, seed=1):
+    """The lock pair's scale (1/64) where the servo holds it with the lock code at code in band.
+
+    The servo starts from the search's scale and settles for SERVO_SETTLE cycles, and the
+    figure is the mean over the NOISE_CYCLES after that, rounded, as the noise rows take it.
+    """
+    placed = centred(parameters, band, code, ratio)
+    loop = servo_loop(placed, ratio, band, code, search_scale(parameters, band), seed)
+    record = run_held(loop, SERVO_SETTLE + NOISE_CYCLES)
+    return int(round(float(np.mean(record["scale"][SERVO_SETTLE:]))))
+
+
 def lock_scale(noise, ratio, code):
     """The lock pair's settled scale at ratio and a lock code, between the noise cases' codes."""
     cases = sorted((case for case in noise if case["ratio"] == ratio), key=lambda case: case["code"])
