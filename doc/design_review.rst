@@ -309,3 +309,61 @@ script.
      - The model bench's bandwidth row at every corner over N = 12, 15 and 18 and codes
        8 to 56 at the reset value. The run with the quieter ring is not made, because the
        quieter ring is not built.
+
+Review of the fourth revision
+-----------------------------
+
+This review stepped the built model on the block parameters of a clean-clone CI run and
+found three faults in the loop as built (R19, R20 and R24, the last from model runs at the
+review of the release run). The fractional mode's findings (R21 to R23) belong to a mode
+that is not built yet, and are covered when it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Gains scaled by the DCO's gain alone: ff at N = 12 runs at 30 MHz while ss at
+       N = 18 falls to 12 MHz, because the error at the sampler, and with it the
+       bang-bang gain, differs by 1.6 times between the corners. No single reference
+       slope fits a 12 to 22 MHz window.
+     - blocking
+     - The search's slope gives both pairs a start scale, and in the lock pair a servo
+       holds the lock pair's scale where the decisions two cycles apart correlate by
+       14/64, which fixes the loop's total gain with the bang-bang gain in it. The servo
+       is frozen outside the lock pair, bounded to 0.5 to 3.98 and restarted from the
+       search's scale. K_I takes the scale's fraction bits. The choice of the sign
+       correlation over a dither is the model study in the design notes (``make
+       servo-study``).
+     - The model bench's bandwidth rows (``bandwidth``, and the project row
+       ``bandwidth_lowest`` at 12 MHz or more) and the integrated jitter at N = 12, 15 and
+       18, codes 8 to 56, at every corner, at the servo's scale; the project rows
+       ``servo_settle`` (from the search's scale and from twice and half the settled one)
+       and ``dj_model``; the logic bench's servo cases. The run with the quieter DCO's
+       noise is made with the quieter DCO, which is not built.
+   * - R20
+     - The slope from the 64-cycle sums at codes 16 and 48 reads -13 to +16 % off at
+       N = 12 and 13, which takes the bandwidth at ff, N = 12 from 21.6 to 28.6 MHz.
+     - major
+     - The search's slope is only the servo's start value, and the servo corrects it in
+       lock. The sums are not lengthened, so the cold start keeps its budget.
+     - The model bench prints the search's scale error over its 56 cold starts a corner
+       (``search_scale_error``, -8.7 to +12.9 % on the block parameters of the model
+       bench runs at a27ca51), and ``servo_settle`` starts from the search's scale.
+   * - R24
+     - Manual mode, start weight 16, N = 12, a preset 0.4 UI off: lock rises after 64
+       slip-free cycles while the decisions are still one-sided, the lock pair gears
+       down with the integral 1.6 codes off, and the loop slips about 200 cycles later.
+     - major
+     - The waits for lock and for the lock pair need the sign sum over 16 cycles within
+       the handover's threshold in every cycle, in every mode, and an unbalanced cycle
+       starts them again. Once up, they need it no longer.
+     - The logic bench's case in manual mode at start weight 16 from a preset error at
+       N = 12 on each corner's plant (lock must not rise while the decisions are
+       one-sided and must hold 2,000 cycles once up), and the twin's and RTL's tests of
+       the lock pair's return after a band step.
