@@ -65,6 +65,11 @@ SUITES = [
            "jump_3ui", "jump_3ui_fine_high", "ratio_18_to_12",
            "drift/corner=ss/ratio=18/rate=6e-06", "drift/corner=ff/ratio=12/rate=3e-06",
            "pair_gear_down", "pair_slip_in_lock", "pair_gain_lock_write", "pair_restart_in_lock"]
+        + [f"lock_phase/corner={corner}/code_offset={offset}"
+           for corner, offset in (("tt", 0.0), ("ss", 0.0), ("ff", 0.0), ("tt", -2.0))]
+        + ["servo_converge", "servo_freeze",
+           "servo_bound/ratio=15/white_dbc_1mhz=None/target=15/scale=24/bound=16",
+           "servo_bound/ratio=12/white_dbc_1mhz=-75.0/target=0/scale=248/bound=255"]
         + [f"drift_pair/corner={corner}/ratio={ratio}/band={band}/rate={'1e-06' if band == 'up' else '2e-06'}"
            for corner in ("ss", "ff") for ratio in (12, 18) for band in ("up", "down")]
         + ["drift_pair/corner=ff/ratio=12/band=down/rate=1.5e-06"]
@@ -86,12 +91,12 @@ SUITES = [
 # check of the harness still fails it.
 LISTED_MISSES = {
     "drift/corner=ss/ratio=18/rate=6e-06":
-        "the drift (0.013 code a cycle) is faster than the lock pair's integral slew (K_I 2, 0.008 code a cycle)",
+        "the drift (0.012 to 0.015 code a cycle) is faster than the lock pair's integral slew at the search's "
+        "scale (K_I 2 at scale 62, 0.008 code a cycle), so lock drops until the servo has raised the scale, and "
+        "twice more near the top of the fine range",
     "drift/corner=ff/ratio=12/rate=3e-06":
-        "the drift (0.009 code a cycle) is faster than the lock pair's integral slew (K_I 2, 0.008 code a cycle)",
-    "drift_pair/corner=ff/ratio=12/band=down/rate=2e-06":
-        "the search settled at code 47, where the fine slope is lowest, and the drift (6 kHz a cycle) is faster "
-        "than the lock pair's integral slew there (about 4 kHz a cycle)",
+        "at the top of band 16 the drift (0.025 code a cycle) is faster than the lock pair's integral slew "
+        "(K_I 2 at the servo's scale 170, 0.021 code a cycle), and the count slips as the band steps",
 }
 CRITERION = "criterion: "
 

@@ -26,6 +26,11 @@ RESULTS = """<?xml version='1.0' encoding='utf-8'?>
 """
 
 
+def test_listed_misses_are_cases_of_the_bench():
+    cases = {name for suite in bench.SUITES for name in suite.cases}
+    assert set(bench.LISTED_MISSES) <= cases
+
+
 def test_known_results():
     outcomes = bench.parse_results(RESULTS)
     assert outcomes["cold_start/n=12"] == (True, "")

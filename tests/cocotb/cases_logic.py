@@ -1,8 +1,14 @@
+from itertools import groupby
+
 import cocotb
 from cocotb.triggers import Timer
 
-from apb import ABORTED, BAND, CTRL, FINE, GAIN, GAIN_LOCK, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, STATUS
-from closed_loop import LoopBench, ctrl_word
+from apb import (
+    ABORTED, BAND, CTRL, FINE, GAIN, GAIN_LOCK, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, SCALE, SCALE_RESET, SERVO,
+    STATUS,
+)
+from closed_loop import LoopBench, ctrl_word, handover_word, servo_word
+from echlock.twin import LOCK_CYCLES, scaled_gains
 
 RELOCK_LIMIT = 2000
 
@@ -10,6 +16,10 @@ RELOCK_LIMIT = 2000
 def status_word(outputs):
     return (outputs["lock"] | outputs["cal_done"] << 1 | outputs["cal_fail"] << 2 | outputs["w"] << 3
             | outputs["band_steps"] << 8 | outputs["slip_count"] << 11 | outputs["pair"] << 15)
+
+
+def scale_word(outputs):
+    return outputs["scale_acquire"] | outputs["scale_lock"] << 8
 
 
 async def pulse(dut, name, delay_ps, length_ps):
@@ -170,8 +180,9 @@ async def drift(dut, corner, ratio, rate):
         if unlocked:
             first = unlocked[0]
             bands = [entry["band"] for entry in bench.trace[first - 200:first + 1]]
-            dut._log.info("first loss of lock %d cycles into the drift, band %d, bands before it %s",
-                          first - since, bench.trace[first]["band"], sorted(set(bands)))
+            dut._log.info("first loss of lock %d cycles into the drift, band %d, bands before it %s, "
+                          "lock pair's scale %d", first - since, bench.trace[first]["band"], sorted(set(bands)),
+                          bench.trace[first - 1]["scale_lock"])
     bench.finish()
 
 
@@ -220,6 +231,7 @@ async def pair_slip_in_lock(dut):
         # The twin runs one edge ahead of the outputs compared, and the RTL
         # matches it in every cycle, so the update is read from the twin.
         twin = bench.twin
+        scale = bench.trace[-1]["scale_acquire"]
         before = twin.integral
         bench.plant.jump(-1.0)
         slip = None
@@ -233,14 +245,15 @@ async def pair_slip_in_lock(dut):
         if slip is not None:
             change, count, outputs = slip
             error = 12 - count
-            count_term = 128 * ACQUISITION[0] * error
-            bench.criterion(error != 0 and abs(change - count_term) == 64 * ACQUISITION[1],
+            k_p, k_i = scaled_gains(*ACQUISITION, scale)
+            count_term = 128 * k_p * error
+            bench.criterion(error != 0 and abs(change - count_term) == k_i,
                             f"slip update {change} with c {count}, not the acquisition pair's {count_term} "
-                            f"+- {64 * ACQUISITION[1]}")
+                            f"+- {k_i} at scale {scale}")
             bench.criterion(outputs["pair"] == 0 and outputs["lock"] == 0 and outputs["w"] == 0,
                             f"after the slip pair {outputs['pair']}, lock {outputs['lock']}, w {outputs['w']}")
-            dut._log.info("slip in lock: c %d, integral moved %d (acquisition pair %d +- %d)",
-                          count, change, count_term, 64 * ACQUISITION[1])
+            dut._log.info("slip in lock: c %d, integral moved %d (acquisition pair at scale %d, %d +- %d)",
+                          count, change, scale, count_term, k_i)
         taken = await bench.wait_for("lock", 1, RELOCK_LIMIT)
         bench.criterion(taken is not None, f"no relock within {RELOCK_LIMIT} cycles")
         if taken is not None:
@@ -290,8 +303,9 @@ async def pair_restart_in_lock(dut):
 
 # SLOW DRIFT WITH THE LOCK PAIR
 # The DCO drifts from a code placed near the end that it drifts toward. The
-# band must step once with lock held throughout, and the lock pair must be
-# back within 64 cycles of the end of the K_I gear.
+# band must step once with lock held throughout. The lock pair returns 64
+# cycles after the decisions are balanced again, and they must be balanced
+# within 64 cycles of the end of the K_I gear, so the pair is back within 128.
 
 @cocotb.test()
 @cocotb.parametrize((("corner", "ratio", "band", "rate"),
@@ -325,10 +339,227 @@ async def drift_pair(dut, corner, ratio, band, rate):
         bench.criterion(bands[-1] == start_band + (1 if up else -1) and len(set(bands)) == 2,
                         f"bands {sorted(set(bands))} from {start_band}, not one step {band}")
         bench.criterion(bench.held("lock", 1, since), "lock dropped during the drift")
-        bench.criterion(paired is not None and paired <= PAIR_CYCLES,
+        bench.criterion(paired is not None and paired <= 2 * PAIR_CYCLES,
                         f"lock pair {paired} cycles after the gear's end")
-        dut._log.info("drift %s at %s N %d from code %.1f: band %d to %d after %d cycles, lock pair %s cycles "
-                      "after the gear", band, corner, ratio, start_code, start_band, bands[-1], drifted + 1, paired)
+        balance = None
+        if paired is not None:
+            threshold = bench.registers()["threshold"]
+            back = len(bench.trace) - 1
+            wait = range(back - PAIR_CYCLES + 1, back + 1)
+            bench.criterion(all(bench.balanced(k, threshold) for k in wait),
+                            "lock pair back with unbalanced decisions in its wait")
+            balance = paired - PAIR_CYCLES
+        dut._log.info("drift %s at %s N %d from code %.1f: band %d to %d after %d cycles, decisions balanced %s "
+                      "and lock pair %s cycles after the gear", band, corner, ratio, start_code, start_band,
+                      bands[-1], drifted + 1, balance, paired)
+    bench.finish()
+
+
+# MANUAL START
+
+async def manual_start(bench, ratio, scale=64, target=15, w_start=0, code_offset=0.0):
+    """Presets BAND and FINE at N f_ref, SERVO and HANDOVER, and enables in manual mode."""
+    band, code = bench.target_code()
+    fine = round((code + code_offset) * 256)
+    await bench.master.write(HANDOVER, handover_word(w_start=w_start))
+    await bench.master.write(SERVO, servo_word(scale, target))
+    await bench.master.write(BAND, band)
+    await bench.master.write(FINE, fine)
+    await bench.master.write(CTRL, ctrl_word(ratio, mode=1))
+    return band, fine / 256
+
+
+async def manual_restart(bench, ratio, scale, target=15):
+    """Restarts in manual mode at a new manual scale; returns the cycles until both scales hold it."""
+    await bench.master.write(SERVO, servo_word(scale, target))
+    await bench.master.write(CTRL, ctrl_word(ratio, mode=1, restart=1))
+    return await bench.wait_until(lambda outputs: outputs["scale_acquire"] == scale == outputs["scale_lock"], 64)
+
+
+async def read_scale(bench, what):
+    """Reads SCALE and checks it against the scale nets during the access."""
+    begin = bench.cycle
+    value = await bench.master.read(SCALE)
+    seen = [scale_word(entry) for entry in bench.trace[begin - 1:bench.cycle]]
+    bench.check(value in seen, f"SCALE read {value:#06x} {what}, not a value of the access window")
+    return value
+
+
+# LOCK FROM A PHASE ERROR
+# Manual mode at full weight, with the reference 0.4 UI ahead of the DCO and F
+# at (or 2 codes below) the code of N f_ref. The phase slews with one-sided
+# decisions and no slip, and lock must wait for balanced decisions. Every
+# 16-cycle window of the 64-cycle wait before lock rises must be within the
+# threshold, and lock must then hold for 2,000 cycles.
+
+LOCK_HOLD = 2000
+
+
+@cocotb.test()
+@cocotb.parametrize((("corner", "code_offset"), [("tt", 0.0), ("ss", 0.0), ("ff", 0.0), ("tt", -2.0)]))
+async def lock_phase(dut, corner, code_offset):
+    bench = LoopBench(dut, corner=corner, ratio=12, seed=120, phase_ui=-0.4)
+    await bench.start()
+    band, code = await manual_start(bench, 12, w_start=16, code_offset=code_offset)
+    since = len(bench.trace)
+    taken = await bench.wait_for("lock", 1, RELOCK_LIMIT)
+    bench.criterion(taken is not None, f"no lock within {RELOCK_LIMIT} cycles of the manual start")
+    if taken is not None:
+        rise = len(bench.trace) - 1
+        threshold = bench.registers()["threshold"]
+        sums = [bench.sign_sum(k) for k in range(rise - LOCK_CYCLES + 1, rise + 1)]
+        decisions = {entry["early"] for entry in bench.trace[rise - LOCK_CYCLES:rise]}
+        worst = max(sums, key=abs)
+        bench.criterion(abs(worst) <= threshold, f"lock rose with a sign sum of {worst} in its wait")
+        bench.criterion(len(decisions) == 2, "lock rose after decisions all of one sign")
+        await bench.cycles(LOCK_HOLD)
+        held = bench.held("lock", 1, rise)
+        dropped = next((k - rise for k in range(rise, len(bench.trace)) if not bench.trace[k]["lock"]), None)
+        bench.criterion(held, f"lock dropped {dropped} cycles after it rose")
+        one_sided = max(len(list(run)) for _, run in groupby(entry["early"] for entry in bench.trace[since:rise]))
+        dut._log.info("phase lock at %s N 12 from band %d code %.2f: lock %d cycles after the start, worst sign "
+                      "sum %d in its wait, longest one-sided run %d, %s", corner, band, code, taken, worst,
+                      one_sided, "held" if held else f"dropped after {dropped} cycles")
+    bench.finish()
+
+
+# GAIN SERVO
+# ss, N 12, with white FM 10 dB above the typed-in figure, where the lock
+# pair's scale settles well inside its range at the reset target. The scale
+# wanders by a few steps about that point, so the settled scale and each end
+# are means over thousands of cycles.
+
+SERVO_PLANT = {"corner": "ss", "ratio": 12, "white_dbc_1mhz": -90.0}
+SERVO_SETTLE = 4000
+SERVO_WINDOW = 6000
+SERVO_NEAR = 0.04
+SERVO_LIMIT = 30000
+SERVO_TAIL = 2000
+SERVO_TOLERANCE = 0.05
+
+
+def mean_scale(trace):
+    return sum(entry["scale_lock"] for entry in trace) / len(trace)
+
+
+@cocotb.test()
+async def servo_converge(dut):
+    bench = LoopBench(dut, seed=130, phase_ui=0.1, **SERVO_PLANT)
+    await bench.start()
+    await manual_start(bench, 12)
+    paired = await bench.wait_for("pair", 1, RELOCK_LIMIT)
+    bench.criterion(paired is not None, "no lock pair after the manual start")
+    if paired is not None:
+        await bench.cycles(SERVO_SETTLE + SERVO_WINDOW)
+        settled = mean_scale(bench.trace[-SERVO_WINDOW:])
+        dut._log.info("servo: lock pair's scale settled at %.1f from 64", settled)
+        for factor in (2.0, 0.5):
+            scale = round(factor * settled)
+            loaded = await manual_restart(bench, 12, scale)
+            bench.check(loaded is not None, f"manual scale {scale} not loaded after the restart")
+            begin = len(bench.trace)
+            value = await read_scale(bench, "after the restart")
+            bench.check(value == scale | scale << 8, f"SCALE read {value:#06x} after a restart at scale {scale}")
+            near = await bench.wait_until(
+                lambda outputs: abs(outputs["scale_lock"] - settled) <= SERVO_NEAR * settled, SERVO_LIMIT)
+            reached = None if near is None else len(bench.trace) - begin
+            await bench.cycles(SERVO_TAIL)
+            end = mean_scale(bench.trace[-SERVO_TAIL:])
+            bench.criterion(reached is not None,
+                            f"scale from {scale} not within {100 * SERVO_NEAR:.0f} % of {settled:.1f} "
+                            f"in {SERVO_LIMIT} cycles")
+            bench.criterion(abs(end / settled - 1) <= SERVO_TOLERANCE,
+                            f"scale from {scale} ended at {end:.1f}, settled {settled:.1f}")
+            dut._log.info("servo from %d: within %.0f %% of %.1f after %s cycles, %.1f (%+.1f %%) over the next %d",
+                          scale, 100 * SERVO_NEAR, settled, reached, end, 100 * (end / settled - 1), SERVO_TAIL)
+    bench.finish()
+
+
+@cocotb.test()
+async def servo_freeze(dut):
+    bench = LoopBench(dut, corner="tt", ratio=15, seed=131, phase_ui=0.1)
+    await bench.start()
+    await manual_start(bench, 15)
+    paired = await bench.wait_for("pair", 1, RELOCK_LIMIT)
+    bench.criterion(paired is not None, "no lock pair after the manual start")
+    if paired is not None:
+        start = len(bench.trace) - 1
+        await bench.cycles(300)
+        moving = bench.trace[start]["scale_lock"] - bench.trace[-1]["scale_lock"]
+        bench.criterion(moving != 0, "scale did not move in 300 cycles of the lock pair")
+        bench.plant.jump(-1.0)
+        dropped = await bench.wait_for("lock", 0, 16)
+        bench.criterion(dropped is not None, "no slip within 16 cycles of a 1-UI jump")
+        if dropped is not None:
+            # the edge that sees the slip is the first with lock low
+            slip = len(bench.trace) - 1
+            frozen = bench.trace[slip - 1]["scale_lock"]
+            reading = cocotb.start_soon(read_scale(bench, "after the slip"))
+            sums = set()
+            back = None
+            for _ in range(RELOCK_LIMIT):
+                sums.add(bench.servo_sum())
+                if bench.trace[-1]["pair"]:
+                    back = len(bench.trace) - 1
+                    break
+                await bench.cycles(1)
+            value = await reading
+            bench.check(value >> 8 == frozen, f"SCALE read {value:#06x} after the slip, lock pair's scale {frozen}")
+            bench.criterion(back is not None, f"lock pair not back within {RELOCK_LIMIT} cycles of the slip")
+            if back is not None:
+                scales = {entry["scale_lock"] for entry in bench.trace[slip - 1:back + 1]}
+                bench.criterion(scales == {frozen}, f"scale took {sorted(scales)} from the slip to the pair's return")
+                bench.criterion(len(sums) == 1, f"servo sum took {len(sums)} values from the slip to the pair's return")
+                resumed = await bench.wait_until(lambda outputs: outputs["scale_lock"] != frozen, 400)
+                bench.criterion(resumed is not None, "scale did not move in 400 cycles after the pair's return")
+                dut._log.info("servo freeze: scale moved %d in 300 cycles of the pair, held at %d for the %d cycles "
+                              "from the slip to the pair's return, moved again %s cycles later",
+                              moving, frozen, back - slip + 1, resumed)
+    bench.finish()
+
+
+# The typed-in plant at tt, N 15, drives the scale down at the reset target,
+# and white FM 25 dB above it at tt, N 12, drives it up at target 0.
+
+SERVO_HOLD = 1000
+SERVO_PUSHES = 4
+
+
+@cocotb.test()
+@cocotb.parametrize((("ratio", "white_dbc_1mhz", "target", "scale", "bound"),
+                     [(15, None, 15, 24, 16), (12, -75.0, 0, 248, 255)]))
+async def servo_bound(dut, ratio, white_dbc_1mhz, target, scale, bound):
+    bench = LoopBench(dut, corner="tt", ratio=ratio, seed=132, phase_ui=0.1, white_dbc_1mhz=white_dbc_1mhz)
+    await bench.start()
+    await manual_start(bench, ratio, scale=scale, target=target)
+    arrived = await bench.wait_for("scale_lock", bound, 4000)
+    bench.criterion(arrived is not None, f"scale from {scale} did not reach {bound} in 4000 cycles")
+    if arrived is not None:
+        since = len(bench.trace) - 1
+        # a push is a servo sum that reached its limit with the scale already at the bound
+        limit = 2048 - 64 - target if bound == 16 else 2048 - 64 + target
+        sign = -1 if bound == 16 else 1
+        pushes = 0
+        before = bench.servo_sum()
+        for _ in range(SERVO_HOLD):
+            await bench.cycles(1)
+            now = bench.servo_sum()
+            if now == 0 and sign * before >= limit:
+                pushes += 1
+            before = now
+        bench.criterion(bench.held("scale_lock", bound, since), f"scale left {bound}")
+        bench.criterion(pushes >= SERVO_PUSHES, f"{pushes} servo steps past {bound} in {SERVO_HOLD} cycles")
+        dut._log.info("servo bound %d: reached from %d after %d cycles, held for %d cycles against %d steps past it",
+                      bound, scale, arrived, SERVO_HOLD, pushes)
+    if bound == 16:
+        # a manual scale below the range loads the bound into both pairs
+        await bench.master.write(SERVO, servo_word(4, target))
+        await bench.master.write(CTRL, ctrl_word(ratio, mode=1, restart=1))
+        loaded = await bench.wait_for("scale_acquire", 16, 64)
+        value = await read_scale(bench, "after a restart at manual scale 4")
+        bench.check(loaded is not None and value == 0x1010, f"SCALE read {value:#06x} after manual scale 4")
+    scales = [entry[name] for entry in bench.trace for name in ("scale_acquire", "scale_lock")]
+    bench.check(16 <= min(scales) and max(scales) <= 255, f"scales from {min(scales)} to {max(scales)}")
     bench.finish()
 
 
@@ -427,8 +658,11 @@ async def check_reset_and_relock(bench, since):
     """After a ref_clk reset: reset values held with nothing replayed, then a cold start."""
     await bench.cycles(300)
     expected = {"enable": 0, "mode": 0, "ratio": 18, "k_p": 192, "k_i": 16, "k_p_lock": 64, "k_i_lock": 2,
-                "m": 8, "threshold": 6, "w_start": 0, "band_override": 64, "fine_override": 0x2000}
+                "m": 8, "threshold": 6, "w_start": 0, "band_override": 64, "fine_override": 0x2000,
+                "servo_enable": 1, "servo_target": 15, "manual_scale": 64}
     bench.check(bench.registers() == expected, f"registers after rst_n {bench.registers()}")
+    value = await read_scale(bench, "after rst_n")
+    bench.check(value == SCALE_RESET, f"SCALE read {value:#06x} after rst_n")
     bench.check(bench.held("en", 0, since), "DCO enabled after rst_n without a write")
     bench.check(bench.held("restart", 0, since), "restart pulse after rst_n")
     await bench.lock_in(15)
@@ -470,7 +704,7 @@ async def access_in_lock(dut, pclk_mhz):
     gain = 0x10C0
     handover = 0x0188
     for _ in range(40):
-        choice = rng.randrange(6)
+        choice = rng.randrange(7)
         begin = bench.cycle
         if choice == 0:
             gain = rng.randrange(176, 209) | rng.randrange(12, 21) << 8
@@ -481,11 +715,11 @@ async def access_in_lock(dut, pclk_mhz):
         elif choice == 2:
             await bench.master.write(FINE, rng.randrange(1 << 14))
         else:
-            addr = (STATUS, BAND, FINE)[choice - 3]
+            addr = (STATUS, BAND, FINE, SCALE)[choice - 3]
             value = await bench.master.read(addr)
             window = bench.trace[begin - 1:bench.cycle]
             seen = [status_word(entry) if addr == STATUS else entry["band"] if addr == BAND
-                    else entry["f_current"] for entry in window]
+                    else entry["f_current"] if addr == FINE else scale_word(entry) for entry in window]
             bench.check(value in seen, f"read {addr:#04x} gave {value:#06x}, not a value of the access window")
         registers = bench.registers()
         bench.check(registers["k_p"] | registers["k_i"] << 8 == gain, "GAIN does not hold the last write")

@@ -5,8 +5,8 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
 from apb import (
-    ABORTED, BAND, CTRL, FINE, GAIN, GAIN_LOCK, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, RESET_VALUES, STATUS,
-    ApbMaster, PreadyWatch, RegisterMonitor, gives_restart, start_clocks, stored_value,
+    ABORTED, BAND, CTRL, FINE, GAIN, GAIN_LOCK, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, RESET_VALUES, SCALE, SERVO,
+    STATUS, ApbMaster, PreadyWatch, RegisterMonitor, gives_restart, start_clocks, stored_value,
 )
 
 PCLK_MHZ = [10, 100, 500]
@@ -16,6 +16,7 @@ PCLK_MHZ = [10, 100, 500]
 STATUS_WORDS = (0xAAAA, 0x5555)
 BAND_WORDS = (0x2A, 0x55)
 FINE_WORDS = (0x2AAA, 0x1555)
+SCALE_WORDS = (0xAAAA, 0x5555)
 
 
 def drive_core(dut, phase):
@@ -29,6 +30,8 @@ def drive_core(dut, phase):
     dut.pair.value = (word >> 15) & 1
     dut.band.value = BAND_WORDS[phase]
     dut.f_current.value = FINE_WORDS[phase]
+    dut.scale_acquire.value = SCALE_WORDS[phase] & 0xFF
+    dut.scale_lock.value = SCALE_WORDS[phase] >> 8
 
 
 async def swap_core_inputs(dut):
@@ -63,7 +66,7 @@ class Bench:
         await ClockCycles(self.dut.ref_clk, count)
 
     def expected_read(self, addr):
-        if addr in (CTRL, GAIN, HANDOVER, GAIN_LOCK):
+        if addr in (CTRL, GAIN, HANDOVER, GAIN_LOCK, SERVO):
             return {self.registers[addr]}
         if addr == BAND:
             return set(BAND_WORDS)
@@ -71,6 +74,8 @@ class Bench:
             return set(FINE_WORDS)
         if addr == STATUS:
             return set(STATUS_WORDS)
+        if addr == SCALE:
+            return set(SCALE_WORDS)
         return {0}
 
     async def write(self, addr, data):
@@ -123,7 +128,7 @@ async def start(dut, pclk_mhz, seed):
 
 
 def random_write(rng, registers):
-    addr = rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, GAIN_LOCK])
+    addr = rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, GAIN_LOCK, SERVO])
     while True:
         data = rng.randrange(0, 1 << 16)
         if addr == CTRL:
@@ -138,7 +143,7 @@ def random_write(rng, registers):
 async def reg_reset_and_fields(dut):
     bench = await start(dut, 100, seed=11)
     bench.holds_model("after reset")
-    for addr in (CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, 0x1C, 0x3C, 0x02):
+    for addr in (CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, SERVO, SCALE, 0x24, 0x3C, 0x02):
         await bench.read(addr)
 
     t0 = get_sim_time("ps")
@@ -151,11 +156,17 @@ async def reg_reset_and_fields(dut):
     await bench.write(CTRL, 0x0091)
     await bench.read(CTRL)
     await bench.write(FINE, 0x1234)
+    await bench.write(SERVO, 0xFFFF)
+    bench.check((int(dut.servo_enable.value), int(dut.servo_target.value), int(dut.manual_scale.value)) == (1, 63, 255),
+                "SERVO fields after a write of 0xFFFF")
+    await bench.read(SERVO)
+    await bench.write(SERVO, 0x2A14)
+    await bench.read(SERVO)
     await bench.ref_cycles(8)
-    bench.check(bench.monitor.restarts_since(t0) == 0, "restart from enable or an auto-mode FINE write")
+    bench.check(bench.monitor.restarts_since(t0) == 0, "restart from enable, an auto-mode FINE write or a SERVO write")
 
     expected = 0
-    for addr, data in ((CTRL, 0x0079), (CTRL, 0x0179), (CTRL, 0x007B), (BAND, 0x0011),
+    for addr, data in ((CTRL, 0x0079), (CTRL, 0x0179), (CTRL, 0x007B), (BAND, 0x0011), (SERVO, 0x5023),
                        (FINE, 0x0155), (CTRL, 0x007F), (FINE, 0x0AAA), (CTRL, 0x0079)):
         _, restart = await bench.write(addr, data)
         expected += restart
@@ -166,7 +177,7 @@ async def reg_reset_and_fields(dut):
     bench.check(expected == 7, "restart rule table changed")
 
     t1 = get_sim_time("ps")
-    for addr in (STATUS, 0x1C, 0x3C, 0x02, 0x05):
+    for addr in (STATUS, SCALE, 0x24, 0x3C, 0x02, 0x05):
         await bench.master.write(addr, 0xFFFF)
     await bench.ref_cycles(8)
     bench.unchanged_since(t1, "writes to read-only or unused addresses")
@@ -188,7 +199,7 @@ async def reg_stream(dut, pclk_mhz):
             expected[addr].append(bench.registers[addr])
             restarts += restart
         else:
-            await bench.read(rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, 0x1C]))
+            await bench.read(rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, SERVO, SCALE, 0x24]))
     await bench.ref_cycles(10)
     for addr in RESET_VALUES:
         seen = bench.monitor.values_since(addr, t0)
@@ -256,7 +267,7 @@ async def reg_presetn_access(dut, pclk_mhz):
             bench.check(seen == [value], f"trial {trial}: completed write did not land")
         if seen:
             bench.registers[BAND] = value
-        for addr in (CTRL, GAIN, HANDOVER, FINE):
+        for addr in (CTRL, GAIN, HANDOVER, FINE, GAIN_LOCK, SERVO):
             bench.check(not bench.monitor.values_since(addr, t0), f"trial {trial}: {addr:#04x} changed")
 
         await bench.write(GAIN, 0x0101 * (trial + 1))
@@ -269,7 +280,8 @@ async def reg_presetn_access(dut, pclk_mhz):
 async def reg_rst_n_idle(dut, pclk_mhz):
     bench = await start(dut, pclk_mhz, seed=400 + pclk_mhz)
     for trial in range(4):
-        for addr, data in ((CTRL, 0x0079 + 8 * trial), (GAIN, 0x3344 + trial), (BAND, 0x21 + trial)):
+        for addr, data in ((CTRL, 0x0079 + 8 * trial), (GAIN, 0x3344 + trial), (BAND, 0x21 + trial),
+                           (SERVO, 0x2A14 + trial)):
             await bench.write(addr, data)
         await bench.ref_cycles(10)
         length = bench.rng.choice([300, 5 * REF_PERIOD_PS, 3 * PCLK_PERIOD_PS[pclk_mhz]])
@@ -324,8 +336,8 @@ async def reg_access_in_ref_reset(dut, pclk_mhz):
     await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 0
     await bench.ref_cycles(2)
-    for addr, write, data in ((BAND, True, 0x12), (CTRL, True, 0x0061), (GAIN, False, 0),
-                              (STATUS, False, 0), (FINE, True, 0x0100), (CTRL, False, 0)):
+    for addr, write, data in ((BAND, True, 0x12), (CTRL, True, 0x0061), (GAIN, False, 0), (SERVO, True, 0x2A14),
+                              (STATUS, False, 0), (FINE, True, 0x0100), (SCALE, False, 0), (CTRL, False, 0)):
         result = await bench.master.access(write, addr, data)
         bench.check(result == 0, f"access to {addr:#04x} in reset returned {result}")
     t0 = get_sim_time("ps")

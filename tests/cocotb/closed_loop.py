@@ -1,6 +1,7 @@
 import random
 
 import cocotb
+import numpy as np
 from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
 from apb import CTRL, PCLK_PERIOD_PS, REF_PERIOD_PS, ApbMaster, PreadyWatch, start_clocks
@@ -11,25 +12,37 @@ BAND_RESET = 64
 FINE_RESET = 0x2000
 
 REGISTER_OUTPUTS = ("enable", "mode", "ratio", "k_p", "k_i", "k_p_lock", "k_i_lock", "m", "threshold",
-                    "w_start", "band_override", "fine_override")
+                    "w_start", "band_override", "fine_override", "servo_enable", "servo_target", "manual_scale")
 COMPARED = ("band", "fine_code", "f_current", "w", "lock", "en", "cal_done", "cal_fail",
-            "band_steps", "slip_count", "pair")
+            "band_steps", "slip_count", "pair", "scale_acquire", "scale_lock")
 
 
 def ctrl_word(ratio, enable=1, mode=0, restart=0):
     return (restart << 8) | (ratio << 3) | (mode << 1) | enable
 
 
+def handover_word(m=8, threshold=6, w_start=0):
+    return m | (threshold << 6) | (w_start << 11)
+
+
+def servo_word(manual_scale=64, target=15, enable=1):
+    return enable | (target << 1) | (manual_scale << 8)
+
+
 class LoopBench:
     """echlock_logic closed around the sampled plant, held against the twin every cycle."""
 
-    def __init__(self, dut, corner="tt", ratio=18, seed=1, pclk_mhz=100, noise=True, phase_ui=None):
+    def __init__(self, dut, corner="tt", ratio=18, seed=1, pclk_mhz=100, noise=True, phase_ui=None,
+                 white_dbc_1mhz=None):
         self.dut = dut
         self.rng = random.Random(seed)
         self.pclk_mhz = pclk_mhz
         if phase_ui is None:
             phase_ui = self.rng.uniform(-0.5, 0.5)
-        self.plant = Plant(typed_in_parameters(corner), ratio, seed=seed, phase_ui=phase_ui, noise=noise)
+        params = typed_in_parameters(corner)
+        if white_dbc_1mhz is not None:
+            params["noise"]["white_dbc_1mhz"] = white_dbc_1mhz
+        self.plant = Plant(params, ratio, seed=seed, phase_ui=phase_ui, noise=noise)
         self.twin = None
         self.twin_output = None
         self.cycle = 0
@@ -38,7 +51,7 @@ class LoopBench:
         self.first_mismatches = []
         self.reset_output_errors = 0
         self.thermometer_errors = 0
-        self.trace = []             # (cycle, rtl outputs) of every cycle
+        self.trace = []             # rtl outputs of every cycle, with the decision given after them
         self.master = None
         self.watch = None
         self.errors = []
@@ -87,6 +100,8 @@ class LoopBench:
             "band_steps": int(dut.band_steps.value),
             "slip_count": int(dut.slip_count.value),
             "pair": int(dut.pair.value),
+            "scale_acquire": int(dut.scale_acquire.value),
+            "scale_lock": int(dut.scale_lock.value),
         }
 
     def compare(self, rtl):
@@ -95,7 +110,7 @@ class LoopBench:
             "band": twin.band, "fine_code": twin.fine_code, "f_current": twin.f >> 6,
             "w": twin.w, "lock": twin.lock, "en": twin.en, "cal_done": twin.cal_done,
             "cal_fail": twin.cal_fail, "band_steps": twin.band_steps, "slip_count": twin.slip_count,
-            "pair": twin.pair,
+            "pair": twin.pair, "scale_acquire": twin.scale_acquire, "scale_lock": twin.scale_lock,
         }
         wrong = [name for name in COMPARED if rtl[name] != expected[name]]
         if wrong:
@@ -139,6 +154,7 @@ class LoopBench:
 
             early, count = self.plant.step(rtl["band"], rtl["fine_code"], rtl["en"])
             dut.early.value = early
+            rtl["early"] = early
 
             restart = int(registers.restart.value)
             rtl["restart"] = restart
@@ -182,6 +198,14 @@ class LoopBench:
                 return self.cycle - begin
         return None
 
+    def sign_sum(self, index):
+        """Late less early decisions of the 16 that the edge giving trace[index] weighed."""
+        window = self.trace[index - 16:index]
+        return 16 - 2 * sum(entry["early"] for entry in window)
+
+    def balanced(self, index, threshold):
+        return abs(self.sign_sum(index)) <= threshold
+
     def registers(self):
         registers = self.dut.registers
         return {name: int(getattr(registers, name).value) for name in REGISTER_OUTPUTS}
@@ -208,6 +232,17 @@ class LoopBench:
         band = min(range(127), key=lambda b: abs(frequency[b, 32] - target))
         plant.frequency_shift = target / frequency[band, code] - 1
         return band
+
+    def target_code(self):
+        """Band nearest to N f_ref at code 32, and the fine code there that gives N f_ref."""
+        plant = self.plant
+        frequency = (1 + plant.frequency_shift) / plant.table
+        target = plant.ratio * plant.f_ref
+        band = min(range(127), key=lambda b: abs(frequency[b, 32] - target))
+        return band, float(np.interp(target, frequency[band], np.arange(64)))
+
+    def servo_sum(self):
+        return self.dut.servo.sum_q.value.to_signed()
 
     def integral_code(self):
         return int(self.dut.filter.i_state.value) / 16384

@@ -26,6 +26,9 @@ module registers_harness (
   output logic [4:0]  w_start,
   output logic [6:0]  band_override,
   output logic [13:0] fine_override,
+  output logic        servo_enable,
+  output logic [5:0]  servo_target,
+  output logic [7:0]  manual_scale,
   output logic        restart,
   input  logic        lock,
   input  logic        cal_done,
@@ -35,7 +38,9 @@ module registers_harness (
   input  logic [3:0]  slip_count,
   input  logic        pair,
   input  logic [6:0]  band,
-  input  logic [13:0] f_current
+  input  logic [13:0] f_current,
+  input  logic [7:0]  scale_acquire,
+  input  logic [7:0]  scale_lock
 );
 
   logic p_rst_n;
