@@ -68,7 +68,7 @@ SUITES = [
         + [f"lock_phase/corner={corner}/code_offset={offset}"
            for corner, offset in (("tt", 0.0), ("ss", 0.0), ("ff", 0.0), ("tt", -2.0))]
         + ["servo_converge", "servo_freeze",
-           "servo_bound/ratio=15/white_dbc_1mhz=None/target=15/scale=24/bound=16",
+           "servo_bound/ratio=15/white_dbc_1mhz=None/target=15/scale=48/bound=32",
            "servo_bound/ratio=12/white_dbc_1mhz=-75.0/target=0/scale=248/bound=255"]
         + [f"drift_pair/corner={corner}/ratio={ratio}/band={band}/rate={'1e-06' if band == 'up' else '2e-06'}"
            for corner in ("ss", "ff") for ratio in (12, 18) for band in ("up", "down")]

@@ -16,7 +16,7 @@ CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, SERVO, SCALE = (
     0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C, 0x20)
 
 RESET_VALUES = {CTRL: 0x0090, GAIN: 0x10C0, HANDOVER: 0x0188, BAND: 0x0040, FINE: 0x2000, GAIN_LOCK: 0x0240,
-                SERVO: 0x401F}
+                SERVO: 0x401D}
 SCALE_RESET = 0x4040     # both scales at 1 until a search or a manual entry loads them
 
 # Register outputs of each writable register, as (signal, low bit, width).

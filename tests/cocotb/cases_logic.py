@@ -518,7 +518,7 @@ async def servo_freeze(dut):
     bench.finish()
 
 
-# The typed-in plant at tt, N 15, drives the scale down at the reset target,
+# The typed-in plant at tt, N 15, drives the scale down at a target of 15/64,
 # and white FM 25 dB above it at tt, N 12, drives it up at target 0.
 
 SERVO_HOLD = 1000
@@ -527,7 +527,7 @@ SERVO_PUSHES = 4
 
 @cocotb.test()
 @cocotb.parametrize((("ratio", "white_dbc_1mhz", "target", "scale", "bound"),
-                     [(15, None, 15, 24, 16), (12, -75.0, 0, 248, 255)]))
+                     [(15, None, 15, 48, 32), (12, -75.0, 0, 248, 255)]))
 async def servo_bound(dut, ratio, white_dbc_1mhz, target, scale, bound):
     bench = LoopBench(dut, corner="tt", ratio=ratio, seed=132, phase_ui=0.1, white_dbc_1mhz=white_dbc_1mhz)
     await bench.start()
@@ -537,8 +537,8 @@ async def servo_bound(dut, ratio, white_dbc_1mhz, target, scale, bound):
     if arrived is not None:
         since = len(bench.trace) - 1
         # a push is a servo sum that reached its limit with the scale already at the bound
-        limit = 2048 - 64 - target if bound == 16 else 2048 - 64 + target
-        sign = -1 if bound == 16 else 1
+        limit = 2048 - 64 - target if bound == 32 else 2048 - 64 + target
+        sign = -1 if bound == 32 else 1
         pushes = 0
         before = bench.servo_sum()
         for _ in range(SERVO_HOLD):
@@ -551,15 +551,15 @@ async def servo_bound(dut, ratio, white_dbc_1mhz, target, scale, bound):
         bench.criterion(pushes >= SERVO_PUSHES, f"{pushes} servo steps past {bound} in {SERVO_HOLD} cycles")
         dut._log.info("servo bound %d: reached from %d after %d cycles, held for %d cycles against %d steps past it",
                       bound, scale, arrived, SERVO_HOLD, pushes)
-    if bound == 16:
+    if bound == 32:
         # a manual scale below the range loads the bound into both pairs
         await bench.master.write(SERVO, servo_word(4, target))
         await bench.master.write(CTRL, ctrl_word(ratio, mode=1, restart=1))
-        loaded = await bench.wait_for("scale_acquire", 16, 64)
+        loaded = await bench.wait_for("scale_acquire", 32, 64)
         value = await read_scale(bench, "after a restart at manual scale 4")
-        bench.check(loaded is not None and value == 0x1010, f"SCALE read {value:#06x} after manual scale 4")
+        bench.check(loaded is not None and value == 0x2020, f"SCALE read {value:#06x} after manual scale 4")
     scales = [entry[name] for entry in bench.trace for name in ("scale_acquire", "scale_lock")]
-    bench.check(16 <= min(scales) and max(scales) <= 255, f"scales from {min(scales)} to {max(scales)}")
+    bench.check(32 <= min(scales) and max(scales) <= 255, f"scales from {min(scales)} to {max(scales)}")
     bench.finish()
 
 
