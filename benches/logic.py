@@ -94,9 +94,6 @@ LISTED_MISSES = {
         "the drift (0.012 to 0.015 code a cycle) is faster than the lock pair's integral slew at the search's "
         "scale (K_I 2 at scale 62, 0.008 code a cycle), so lock drops until the servo has raised the scale, and "
         "twice more near the top of the fine range",
-    "drift/corner=ff/ratio=12/rate=3e-06":
-        "at the top of band 16 the drift (0.025 code a cycle) is faster than the lock pair's integral slew "
-        "(K_I 2 at the servo's scale 170, 0.021 code a cycle), and the count slips as the band steps",
 }
 CRITERION = "criterion: "
 

@@ -659,7 +659,7 @@ async def check_reset_and_relock(bench, since):
     await bench.cycles(300)
     expected = {"enable": 0, "mode": 0, "ratio": 18, "k_p": 192, "k_i": 16, "k_p_lock": 64, "k_i_lock": 2,
                 "m": 8, "threshold": 6, "w_start": 0, "band_override": 64, "fine_override": 0x2000,
-                "servo_enable": 1, "servo_target": 15, "manual_scale": 64}
+                "servo_enable": 1, "servo_target": 14, "manual_scale": 64}
     bench.check(bench.registers() == expected, f"registers after rst_n {bench.registers()}")
     value = await read_scale(bench, "after rst_n")
     bench.check(value == SCALE_RESET, f"SCALE read {value:#06x} after rst_n")
