@@ -38,7 +38,8 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 | logic top | `rtl/echlock_logic.sv` | the loop logic with the IP's logic pins |
 | sequencer | `rtl/sequencer.sv` | enable, band search, fine curve, start code, band steps, cal_fail, modes |
 | loop filter | `rtl/loop_filter.sv` | count error and phase-jump rule, proportional and integral parts with the handover weighting, delta-sigma modulator, thermometer decoder |
-| lock detector | `rtl/lock_detector.sv` | lock flag, slip count and the choice of gain pair |
+| lock detector | `rtl/lock_detector.sv` | lock flag after balanced decisions, slip count and the choice of gain pair |
+| gain servo | `rtl/gain_servo.sv` | the lock pair's gain scale from the correlation of decisions two cycles apart |
 | registers | `rtl/registers.sv` | APB completer with a four-phase handshake into the ref_clk domain |
 | reset synchroniser | `rtl/reset_sync.sv` | asynchronous assertion, synchronous release |
 | co-simulation wrapper | `rtl/cosim_loop.sv` | the logic top in manual mode with its presets as register reset values, for d_cosim |
@@ -98,13 +99,15 @@ Every row of the specification is met. The stretch row of integrated jitter (3.5
 
 **Block benches.** The DCO fit takes the period at fine code 0 as a cubic spline of the unit cells that the band code switches out, with each bit's weight fitted. The fine span is measured in bands 64, 96, 120 and 127, and the fine curve's shape comes from band 96 with a bow that grows toward band 127. All 27 points run in one transient with the codes stepped by PWL, up from band 0. The DCO phase noise combines each ring node's impulse sensitivity with the device noise at 8 bias points, as 1/f^2 and 1/f^3 parts. ngspice's devices are silent in transient, so every noise figure is an estimate from these simulated sensitivities.
 
-**Model rows.** Each is the worst over its cases, with fixed seeds. In lock the loop runs at the lock pair (GAIN_LOCK, K_P 64 and K_I 2), and the acquisition pair (GAIN, K_P 192 and K_I 16) serves the search, the frequency loop and the handover.
-- `relock_cycles` and `relock_handovers`: in lock at the lock pair at N = 12, 15 and 18 with the lock code at 6.4, 19.6, 32.5, 45.3 and 57.7, the reference phase jumps by 2.7, 3 and 3.3 output periods either way; the cycles until lock is asserted again, and the handovers seen (w back to 0 and forward to 16 count as 2). A jump after which lock never falls counts as relocked at once, and the handover row then takes only the jumps after which it fell. Jumps of 0.5 to 3.5 UI in half-UI steps are printed beside it (`relock_by_jump`).
-- `gain_error_pct`: the weight is held at each w from 0 to 16 at N = 12, 15 and 18 at the acquisition pair, and the reference steps by 0.02 UI every 32 cycles. The gain is the in-phase part of F's response to the sampler's decisions at the steps' fundamental, against K_P + K_I / 2, and the row is its largest deviation.
+**Model rows.** Each is the worst over its cases, with fixed seeds. In lock the loop runs at the lock pair (GAIN_LOCK, K_P 64 and K_I 2) at the gain servo's scale, and the acquisition pair (GAIN, K_P 192 and K_I 16) at the search's scale serves the search, the frequency loop and the handover. Both scales are in 1/64 (datasheet, Loop gain).
+- `relock_cycles` and `relock_handovers`: in lock at the lock pair at N = 12, 15 and 18 with the lock code at 6.4, 19.6, 32.5, 45.3 and 57.7, with the acquisition pair at the search's scale and the lock pair at the servo's scale for that ratio and code (placed after the manual entry), the reference phase jumps by 2.7, 3 and 3.3 output periods either way; the cycles until lock is asserted again, and the handovers seen (w back to 0 and forward to 16 count as 2). A jump after which lock never falls counts as relocked at once, and the handover row then takes only the jumps after which it fell. Jumps of 0.5 to 3.5 UI in half-UI steps are printed beside it (`relock_by_jump`).
+- `gain_error_pct`: the weight is held at each w from 0 to 16 at N = 12, 15 and 18 at the acquisition pair at the search's scale, and the reference steps by 0.02 UI every 32 cycles. The gain is the in-phase part of F's response to the sampler's decisions at the steps' fundamental, against K_P + K_I / 2 at that scale, and the row is its largest deviation.
 - `coldstart_cycles`: reset through search to lock at N = 12 to 18, with the DCO moved by -0.5 to +0.375 of the least band step in 8 positions.
-- `bandwidth_mhz`: the -3 dB point of the linearised closed loop at the lock pair at N = 12, 15 and 18 and codes 8 to 56, with the bang-bang gain sqrt(2/pi)/sigma from the rms error at the sampler in a noisy model lock.
-- `jitter_rms_ps`: the DCO, sampler, reference, bang-bang and delta-sigma noise through the linearised loop at the lock pair, integrated from 10 kHz to 100 MHz. The reference is taken as a clean source with a -150 dBc/Hz floor.
-- `dj_pp_ps_model`: the noiseless deterministic jitter at the lock pair over 8,192 cycles, at N = 12, 15 and 18 and codes 2 to 58 in eighths of a code. A window of a few hundred cycles reads low, because the slowest part of the limit cycle takes about 8,000 cycles.
+- `bandwidth_mhz` and `bandwidth_lowest_mhz` (project row `bandwidth_lowest`, at least 12 MHz): the -3 dB point of the linearised closed loop at the lock pair at N = 12, 15 and 18 and codes 8 to 56, with the bang-bang gain sqrt(2/pi)/sigma from the rms error at the sampler in a noisy model lock. The gain servo runs from the search's scale for 24,576 cycles, and sigma and the scale are taken over the 8,192 cycles after that, the scale as its mean there.
+- `jitter_rms_ps`: the DCO, sampler, reference, bang-bang and delta-sigma noise through the linearised loop of the same cases, integrated from 10 kHz to 100 MHz. The reference is taken as a clean source with a -150 dBc/Hz floor.
+- `servo_settle_cycles` (project row `servo_settle`, at most 50,000 cycles): for the noise case nearest an edge of the 12 to 22 MHz window (`servo_settle_case` names it), the scales that give 12 and 22 MHz are interpolated from held runs at seven scales, and the servo is started from the search's scale and from twice and half the settled scale. The figure is the worst of the three, each the cycles after which the scale stays inside the window to the end of 65,536 cycles.
+- `dj_pp_ps_model` (project row `dj_model`, at most 6 ps): the noiseless deterministic jitter at the lock pair over 8,192 cycles, at N = 12, 15 and 18 and codes 2 to 58 in eighths of a code, each at the servo's scale for its ratio and code. A window of a few hundred cycles reads low, because the slowest part of the limit cycle takes about 8,000 cycles.
+- `search_scale_error`: the acquisition pair's scale after the search in every cold start against the scale of the band's own slope (printed, not a row).
 - `dco_step_cycles` and `dco_step_failures` (project rows): from lock at the lock pair at codes 2.5 to 60.5, the DCO steps by +-1 % and +-3 % at N = 12, 15 and 18; the cycles until lock is back, and the cases that end in cal_fail or do not lock again within 2,000 cycles.
 
 **Lock bench.** The whole loop on transistors costs 15 to 28 s of CPU a reference cycle, so settling and holding lock on transistors takes about 45 minutes a corner, over the 30 minutes that the specification allows for it. The bench therefore makes the two runs that the specification names in its place. Both use the closed-loop deck `benches/lock.sp`, which the script fills in. The bench runs only the DCO fit and the sampler deck of the block benches, because it uses only the fit and the sampler's delay.

@@ -325,6 +325,19 @@ The model bench now runs the lock pair with the servo on from the search's scale
 In manual mode at start weight 16 from a preset about 0.4 UI off, lock rose after 64 slip-free cycles while the decisions were still one-sided, the lock pair geared down with the integral off, and the loop slipped a hundred cycles later (design review, R24). The waits for lock and for the lock pair now also need the sign sum over 16 cycles within the handover's threshold in every cycle, and an unbalanced cycle starts them again. Once up, neither needs it, because at the lock pair the sum wanders beyond the threshold in a quiet lock.
 
 - After a band step that lock rides through, the lock pair now returns 64 balanced cycles after the K_I gear, which is 87 to 156 cycles after the gear's end in the model's drift cases (was exactly 64).
+- **Logic bench case `lock_phase`** (manual mode, start weight 16, reference 0.4 UI ahead, N = 12, typed-in plants): lock rises 231 (tt), 216 (ss) and 295 (ff) cycles after the start, with every 16-cycle sign sum of the wait within the threshold, and holds for 2,000 cycles; a fourth variant with F two codes below the target locks after 314. On the logic before the change (a27ca51, the same harness less the servo's signals) all four fail: lock rises 73 cycles after the start with a sign sum of 16 in its wait, and in the variant it drops again 182 cycles later, as the review found.
+- **The lock bench's settling run had to grow.** It was sized for the gear shift 128 updates after the start. The decisions now stay one-sided through the walk back from the 0.30 UI lead and through the integral path's overshoot after it (at tt, N = 18 in the replay the phase crosses the lock point at edge 26, the overshoot ends at edge 58 and the decisions balance from edge 62), so lock and the lock pair come about 60 cycles later. A first rule of the walk plus the 16-cycle sign window put the gear shift up to 31 cycles inside the hold window in a model sweep of the bench's presets (tt, ss, ff, N = 12 to 18, 21 codes each), because it left out the overshoot. The run is now 1.5 times the walk plus the sign window, the gear shift and the margin, and the hold window: 261 cycles at tt, N = 18 against 172 before. In that sweep the gear shift comes at least 24 cycles before the hold window. The lock bench at tt, N = 18 (transistors for the run in lock, at scale 1) locked with the decisions balanced from edge 69, lock at edge 133, the lock pair from edge 197 and the hold window at cycles 229 to 260: DJ 3.75 ps, `dj_long` 3.90 ps, spur -66.0 dBc, step error 6.09 %, F drift -0.060 codes, and 261 s of CPU for the settling run (0.99 s a cycle) against about 170 s before.
+
+### Logic bench cases for the servo
+
+Figures from the logic bench (`signoff sim signoff/echlock.toml logic`, RTL held against the twin in every cycle, typed-in plants).
+
+- `servo_converge` (ss, N = 12, white FM raised to -90 dBc/Hz, target 15/64): the scale settles at 66.3 from 64. Restarted in manual mode at twice (133) and half (33) that, it comes within 4 % after 21,573 and 20,436 cycles and ends +2.9 % and -4.0 % from it over the next 2,000 cycles, against a tolerance of 5 %. The wander leaves little margin, so another seed could come nearer the tolerance.
+- `servo_freeze` (tt, N = 15): from a 1-UI slip to the lock pair's return 287 cycles later, the scale and the servo's sum hold, and the scale moves again 35 cycles after the return.
+- `servo_bound`: the typed-in plant at target 15/64 runs the scale to 0.5 (32) and holds it there against repeated steps past it for 1,000 cycles, and a manual scale of 4 loads 32 into both pairs. At tt, N = 12 with white FM raised to -75 dBc/Hz and target 0, it runs to 3.98 (255) and holds it.
+- The typed-in plants' DCO noise (-100 dBc/Hz at 1 MHz) is 14 dB under the block benches', so in the other cases the servo runs the scale to its lower bound at most corners. The drift case at ss, N = 18 (6e-6 a cycle) still loses lock and stays a listed miss: the drift is faster than the lock pair's integral slew at the search's scale, and lock drops until the servo has moved the scale. The drift case at ff, N = 12 (3e-6 a cycle) holds lock now and is off the list, and so is the drift-with-pair case at ff, N = 12, down at 2e-6.
+- The planted fault `logic_servo_sign.patch` swaps the servo's two steps. On a patched copy the logic bench gave 43 failures of its 54 loop cases: every one differs from the twin, and `servo_converge` (the scale runs to a bound from both starts), both `servo_bound` cases, a drift-with-pair case and the ss drift case also fail on their own criteria.
+- The whole logic bench took 158 s of CPU with 0 failures and one listed miss (run at a26dc0f).
 
 ## Lock bench on the whole logic
 
@@ -636,6 +649,24 @@ The whole `.ci/run` on a clean clone at 3b26b8b (the solver without multipliers,
 - The lock bench took 18.3 / 16.3 / 21.7 CPU-minutes at tt / ss / ff (18.1, 15.5 and 19.5 s a cycle in lock), against 27.4 / 22.7 / 34.7 at e0e4b1e on the same analog code, and the power bench 5.5. The transistor runs were therefore cheap in this hour, and the 200 CPU-minute line is met in this run without margin. The aim of 150 is not met.
 - After the run, `make flow` and the flow bench at cd7c1af (an RTL comment and docs on top of 3b26b8b) gave the same flow figures, and the power bench there the same 1.1654 mW.
 - Every figure of the analog and model rows is the same as at e0e4b1e, except the relock after a DCO step in lock, which the band step's 30 cycles moved to 1302 / 1169 / 1335 cycles (from 1465 / 1163 / 1363).
+
+### Flow on the gain servo's RTL
+
+`make flow NUM_CORES=4` and the flow bench on the RTL with the scaled gains, the servo and the divider (889123f), on the kit's Liberty with the flow's own extraction:
+
+| figure | before (60c43cf) | 889123f |
+|---|---|---|
+| violations after detailed routing | 0 | 0 |
+| worst setup slack, slow / fast (ns) | 0.058 / 0.864 | 0.094 / 0.857 |
+| worst hold slack, slow / fast (ns) | 0.056 / 0.019 | 0.055 / 0.019 |
+| cells, of them flops | 10,631, 956 | 12,787, 1,090 |
+| core area (um2) | 2,038 | 2,473 |
+| routed netlist against the RTL | 0 mismatches | 0 mismatches (434 reference cycles) |
+| CPU, wall time | 50.3 CPU-minutes at eight threads | 51.4 CPU-minutes and 18.2 minutes at four threads |
+
+- Detailed routing took 40.1 of the 51.4 CPU-minutes, in seven passes (2,689, 232, 177, 5, 1, 1 and 0 violations).
+- In a synthesis of the stock flow with the hierarchy kept, the loop filter grew from 3,252 to 5,205 cells (the four registered products of the scaled gains and the wider K_P in the update's multipliers), the sequencer from 5,802 to 6,103 (the divider), the registers from 692 to 812, and the servo is 281 cells.
+- The closest new path is the half-period path from `count` through the slip detection and the pair select into the 10-by-8 multiplier of the proportional part (`filter.p_early`), 134 ps at the slow corner. Should it go negative, the pair select can be registered.
 
 ### Release run
 
