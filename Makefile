@@ -4,7 +4,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/gain_servo.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test flow layout-plot lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff netlist-sim logic-power servo-study clean
+.PHONY: all venv build test flow layout-plot lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff netlist-sim logic-power servo-study flow-reroute clean
 
 all: build test
 
@@ -44,6 +44,17 @@ flow:
 	cd $(FLOW_WORK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 		WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(NUM_CORES) > flow.log 2>&1 \
 		|| { tail -n 40 flow.log >&2; echo "flow: the stock flow stopped, see $(FLOW_WORK)/flow.log" >&2; exit 1; }
+
+# Detailed routing and the steps after it again, on the global route that make flow left in
+# build/flow, for a change that touches only those steps. The stages before it are not rerun.
+flow-reroute: export OMP_WAIT_POLICY = PASSIVE
+flow-reroute:
+	@[ -f $(FLOW_WORK)/results/asap7/echlock_logic/base/5_1_grt.odb ] \
+		|| { echo "flow-reroute: no global route in $(FLOW_WORK), run make flow first" >&2; exit 1; }
+	cd $(FLOW_WORK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(NUM_CORES) \
+		do-5_2_route do-5_3_fillcell do-5_route do-5_route.sdc do-finish > reroute.log 2>&1 \
+		|| { tail -n 40 reroute.log >&2; echo "flow-reroute: the stock flow stopped, see $(FLOW_WORK)/reroute.log" >&2; exit 1; }
 
 # picture of the routed logic from the flow's GDS, in KLayout's Python
 PYTHON_EXE ?= /opt/eda/bin/python3

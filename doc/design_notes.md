@@ -300,7 +300,7 @@ At the lock pair the bandwidth spanned 3.8 to 20.5 MHz over N and the corners (m
 
 ### Rows at the servo's scale
 
-The model bench now runs the lock pair with the servo on from the search's scale for 24,576 cycles and takes the bandwidth, the jitter and the error at the sampler over the next 8,192, at the mean of the servo's scale there. The deterministic jitter sweep takes the servo's scale at its ratio and code, interpolated between the noise cases' codes. Relock, loop gain and cold start take the search's scale for the acquisition pair, and relock the servo's for the lock pair, which the model places after the manual entry as a loop long in lock holds it. Figures of this section's model rows, on the parameters above (tt / ss / ff):
+The model bench now runs the lock pair with the servo on from the search's scale for 24,576 cycles and takes the bandwidth, the jitter and the error at the sampler over the next 8,192, at the mean of the servo's scale there. The deterministic jitter sweep takes the servo's scale at its ratio and code, interpolated between the noise cases' codes. Relock, loop gain and cold start take the search's scale for the acquisition pair, and relock the servo's for the lock pair, which the model places after the manual entry as a loop long in lock holds it. The figures below come from the model bench runs at a26dc0f (`signoff sim signoff/echlock.toml model --corner X`, model on block parameters from the schematic), whose block benches gave the parameters of the runs at a27ca51 again, against those runs (tt / ss / ff). The model's part took 36.2 / 33.8 / 40.8 s of CPU, against 17.3 to 17.5 s at a27ca51 in a faster hour.
 
 | figure | before (a27ca51) | at the servo |
 |---|---|---|
@@ -640,6 +640,10 @@ The sequencer held 70 % of the cells, which led to the solver without multiplier
 ### Planted fault
 
 `tests/faults/layout_route_one_pass.patch` cuts detailed routing to one pass (`DETAILED_ROUTE_END_ITERATION` = 1), as a designer might to save CPU. In a copy of the project at 3b6edcd with the patch, `make flow NUM_CORES=2` ran through and the flow bench printed 257 violations after routing (the first pass left 2,970, and the flow's antenna repair routed once more) with the slack unchanged, so `logic_routed` fails. The faulty flow took 47.2 CPU-minutes and 27.8 minutes of wall time (load 5 to 10), because every stage before routing runs again.
+
+### Layout fault from the global route
+
+The layout fault cuts detailed routing to one pass, so only detailed routing and the steps after it differ from the clean flow. The fault's build is now `make flow-reroute`, which reruns the stock flow's detailed routing, fill cells, final report and the corner slack script on the global route that `make flow` left in the copy's build/flow, in place of the whole flow. On a copy of the flow of 889123f with the fault's patch, at NUM_CORES = 1 beside two lock benches on the machine, it took 28.0 CPU-minutes and 28.0 minutes of wall time, and the flow bench then gave 232 violations after routing (row `logic_routed` missed) with the clean run's slacks, cells and netlist replay. The detailed router's single pass and the antenna repair's routing after it take most of that on one core, so the saving is the stages before routing, about 5 to 8 CPU-minutes (the clean flow's synthesis, placement, clock tree and global routing at eight threads took 7.1 of its 51.4).
 
 ### Whole CI run at 3b26b8b
 
