@@ -643,7 +643,7 @@ The sequencer held 70 % of the cells, which led to the solver without multiplier
 
 ### Layout fault from the global route
 
-The layout fault cuts detailed routing to one pass, so only detailed routing and the steps after it differ from the clean flow. The fault's build is now `make flow-reroute`, which reruns the stock flow's detailed routing, fill cells, final report and the corner slack script on the global route that `make flow` left in the copy's build/flow, in place of the whole flow. On a copy of the flow of 889123f with the fault's patch, at NUM_CORES = 1 beside two lock benches on the machine, it took 28.0 CPU-minutes and 28.0 minutes of wall time, and the flow bench then gave 232 violations after routing (row `logic_routed` missed) with the clean run's slacks, cells and netlist replay. The detailed router's single pass and the antenna repair's routing after it take most of that on one core, so the saving is the stages before routing, about 5 to 8 CPU-minutes (the clean flow's synthesis, placement, clock tree and global routing at eight threads took 7.1 of its 51.4).
+The layout fault cuts detailed routing to one pass, so only detailed routing and the steps after it differ from the clean flow. The fault's build is now `make flow-reroute`, which reruns the stock flow's detailed routing, fill cells, final report and the corner slack script on the global route that `make flow` left in the copy's build/flow, in place of the whole flow. On a copy of the flow of 889123f with the fault's patch, at NUM_CORES = 1 beside two lock benches on the machine, it took 28.0 CPU-minutes and 28.0 minutes of wall time, and the flow bench then gave 232 violations after routing (row `logic_routed` missed) with the clean run's slacks, cells and netlist replay. The detailed router's single pass and the antenna repair's routing after it take most of that on one core, so the saving is the stages before routing, about 5 to 8 CPU-minutes (in the clean flow at four threads, synthesis, placement, clock tree and global routing took about 8 of its 51.4 CPU-minutes).
 
 ### Whole CI run at 3b26b8b
 
