@@ -41,10 +41,13 @@ START_STOP = 3.0e-9     # start-up run, reference held low
 MAX_STEP = 4e-12
 RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
+BLOCK_DECKS = {"dco_fit", "sampler", "dco_isf", "dco_noise"}
+NOISELESS = {"white_dbc_1mhz": -300.0, "flicker_dbc_1mhz": -300.0, "sources": {}}   # model runs without DCO noise
 
 # GAINS
-# In 1/256 of a fine code. The lock pair is GAIN_LOCK's reset, and the run in lock loads it
-# as both pairs' presets.
+# In 1/256 of a fine code before the gain scale. The lock pair is GAIN_LOCK's reset, and the
+# run in lock loads it as both pairs' presets. Both runs hold the scale that the servo settles
+# to at the preset, loaded in manual mode with the servo off.
 ACQUISITION_PAIR = {"K_P": 192, "K_I": 16}
 LOCK_PAIR = {"K_P": model.K_P_LOCK, "K_I": model.K_I_LOCK}
 HANDOVER = {"M": 8, "THRESHOLD": 6, "W_PRESET": 16}
@@ -228,10 +231,28 @@ def settle_analog(folder, periods, vdd, ratio=RATIO):
     return path, "echlock_settle"
 
 
-def compile_logic(folder, band, fine, ratio=RATIO, gains=ACQUISITION_PAIR):
+def scaled_pair(gains, scale):
+    """A gain pair at a gain scale (1/64) as the loop filter applies it, both in 1/256 of a fine code.
+
+    K_P drops the product's six fraction bits and K_I keeps them, so K_I can be fractional.
+    """
+    check_scale(scale)
+    k_p, k_i = twin.scaled_gains(int(gains["K_P"]), int(gains["K_I"]), scale)
+    return {"K_P": k_p, "K_I": k_i / twin.SCALE_ONE}
+
+
+def check_scale(scale):
+    if isinstance(scale, bool) or not isinstance(scale, (int, np.integer)) \
+            or not twin.SCALE_MIN <= scale <= twin.SCALE_MAX:
+        raise RunFailed(f"gain scale {scale!r} is not a whole number of 1/64 within "
+                        f"{twin.SCALE_MIN} to {twin.SCALE_MAX}")
+
+
+def compile_logic(folder, band, fine, ratio=RATIO, gains=ACQUISITION_PAIR, scale=twin.SCALE_ONE):
+    check_scale(scale)
     f_preset = int(round(fine * 256))
     parameters = dict(HANDOVER, **gains, K_P_LOCK=LOCK_PAIR["K_P"], K_I_LOCK=LOCK_PAIR["K_I"], N=ratio, BAND=band,
-                      F_PRESET=f_preset)
+                      F_PRESET=f_preset, SERVO_ON=0, SCALE=int(scale))
     command = ["iverilog", "-g2012", "-s", "cosim_loop", "-o", str(folder / "loop.vvp")]
     command += [f"-Pcosim_loop.{name}={value}" for name, value in parameters.items()]
     command += [str(ROOT / "rtl" / name) for name in RTL]
@@ -293,11 +314,11 @@ def reference_delay(last_edge, period, sampler_delay, lead):
 
 
 def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, step=MAX_STEP, analog=TRANSISTORS,
-                ratio=RATIO, gains=ACQUISITION_PAIR, reference_step=None):
+                ratio=RATIO, gains=ACQUISITION_PAIR, reference_step=None, scale=twin.SCALE_ONE):
     """One locking run: output and reference rising edges, the sampler's decision at each reference edge, CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, band, fine, ratio, gains)
+    compile_logic(folder, band, fine, ratio, gains, scale)
     t_stop = t_ref + (cycles + 0.75) / F_REF
     seconds = ngspice(folder, loop_deck(header, netlist, t_ref, t_stop, vdd, step, analog, reference_step))
 
@@ -342,26 +363,35 @@ def ratio_from_environment():
     return ratio
 
 
+def measured_noise(parameters):
+    """Fail unless the block parameters hold the noise that the block decks measured."""
+    noise = parameters.get("noise") if isinstance(parameters, dict) else None
+    if not isinstance(noise, dict):
+        raise RunFailed("the lock bench takes the block parameters with their noise entry, "
+                        "because the servo's scale follows the DCO's noise")
+    if noise == NOISELESS:
+        raise RunFailed("the block parameters' noise entry is this bench's noiseless one, not a measured one")
+
+
 def noiseless(parameters):
-    """The block parameters for the noiseless model runs of this bench, without the noise decks.
+    """The block parameters for the noiseless model runs of this bench, with the measured noise taken out.
 
     The model's plant reads the DCO noise levels even when its noise is off, so they are
-    set far below any device's. Every model run here is noiseless.
+    set far below any device's. Every model run here except the servo's scale is noiseless.
     """
-    if not isinstance(parameters, dict) or "noise" in parameters:
-        raise RunFailed("the lock bench takes the block parameters without their noise entry")
-    return dict(parameters, noise={"white_dbc_1mhz": -300.0, "flicker_dbc_1mhz": -300.0, "sources": {}})
+    measured_noise(parameters)
+    return dict(parameters, noise=dict(NOISELESS))
 
 
 def block_cpu(path):
     """CPU seconds of the block decks, from the blocks.json that echlock.blocks.measure wrote."""
     try:
         cpu = json.loads(Path(path).read_text())["information"]["cpu_s"]
-        seconds = {name: float(cpu[name]) for name in ("dco_fit", "sampler")}
+        seconds = {name: float(cpu[name]) for name in BLOCK_DECKS}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RunFailed(f"{path}: no CPU time of the block decks ({error})") from None
-    if set(cpu) != {"dco_fit", "sampler"}:
-        raise RunFailed(f"{path}: the lock bench runs the DCO fit and sampler decks only, not {sorted(cpu)}")
+    if set(cpu) != BLOCK_DECKS:
+        raise RunFailed(f"{path}: the lock bench runs the {', '.join(sorted(BLOCK_DECKS))} decks, not {sorted(cpu)}")
     if any(not math.isfinite(value) or value < 0 for value in seconds.values()):
         raise RunFailed(f"{path}: CPU times {seconds} are not usable")
     return sum(seconds.values())
@@ -377,17 +407,21 @@ def run(folder, header, netlist, vdd, parameters, replay, ratio=RATIO, whole=Fal
     in lock is the whole loop on transistors at the lock pair's gains, from the settling
     run's lock state with F matched to the transistor DCO. It gives the hold window and then
     the response to a reference step of STEP_UI. With whole=True the settling run is the
-    whole loop on transistors and no run in lock is made.
+    whole loop on transistors and no run in lock is made. Every run and replay holds both
+    pairs at the scale where echlock.model.settled_scale puts the servo at the presets.
 
-    replay(parameters, start) is echlock.model.replay. Prints every figure as
-    "name = value" and comments as "# ..." lines, and returns the figures. A run that
-    does not lock prints locked = 0 with its reasons on stderr. Raises RunFailed or
-    ValueError when a run fails, stops short or leaves a record that cannot be read.
+    parameters are the block parameters with their measured noise, which only the scale
+    uses. replay(parameters, start) is echlock.model.replay, and takes them noiseless.
+    Prints every figure as "name = value" and comments as "# ..." lines, and returns the
+    figures. A run that does not lock prints locked = 0 with its reasons on stderr. Raises
+    RunFailed or ValueError when a run fails, stops short or leaves a record that cannot
+    be read.
     """
     if parameters is None or replay is None:
         raise RunFailed("the lock bench needs the block parameters and the model's replay")
     if ratio not in RATIOS:
         raise RunFailed(f"ratio {ratio!r} lies outside {RATIOS.start} to {RATIOS.stop - 1}")
+    model_parameters = noiseless(parameters)
     folder = Path(folder)
     start = StartRuns(folder, header, netlist, vdd, ratio=ratio)
     printed = {"ratio": ratio}
@@ -410,9 +444,25 @@ def run(folder, header, netlist, vdd, parameters, replay, ratio=RATIO, whole=Fal
         "start_period_ps": round(preset["measured"] * 1e12, 3),
     })
 
+    # GAIN SCALE
+    # The servo's scale comes from the model with the measured DCO noise, at the preset
+    # band and fine code. Both pairs take it at the manual entry and keep it.
+    scale_start = time.process_time()
+    scale = model.settled_scale(parameters, ratio, band, fine)
+    scale_seconds = time.process_time() - scale_start
+    check_scale(scale)
+    scale = int(scale)
+    acquisition = scaled_pair(ACQUISITION_PAIR, scale)
+    printed.update({
+        "lock_scale": round(scale / twin.SCALE_ONE, 6),
+        "settle_k_p": acquisition["K_P"],
+        "settle_k_i": round(acquisition["K_I"], 4),
+        "scale_cpu_s": round(scale_seconds, 1),
+    })
+
     # SETTLING RUN
-    settle = settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio,
-                          settling_cycles(preset["slope_hz"]), sampler_delay, whole)
+    settle = settling_run(folder, header, netlist, vdd, model_parameters, replay, preset, ratio,
+                          settling_cycles(preset["slope_hz"], scale), sampler_delay, whole, scale)
     failed += settle["failed"]
     printed.update(settle["printed"])
 
@@ -421,8 +471,8 @@ def run(folder, header, netlist, vdd, parameters, replay, ratio=RATIO, whole=Fal
     if not whole and failed:
         print("# run in lock: not run, because the settling run did not lock", flush=True)
     elif not whole:
-        in_lock = run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle, start, ratio,
-                              sampler_delay)
+        in_lock = run_in_lock(folder, header, netlist, vdd, replay, model_parameters, preset, settle, start, ratio,
+                              sampler_delay, scale)
         failed += [f"run in lock: {reason}" for reason in in_lock["failed"]]
         printed.update(in_lock["printed"])
     if not whole:
@@ -447,18 +497,19 @@ def run(folder, header, netlist, vdd, parameters, replay, ratio=RATIO, whole=Fal
     return printed
 
 
-def settling_cycles(slope_hz):
-    """Reference cycles of the settling run from a preset of this fine slope (Hz a code)."""
+def settling_cycles(slope_hz, scale=twin.SCALE_ONE):
+    """Reference cycles of the settling run from a preset of this fine slope (Hz a code) at a gain scale (1/64)."""
     # Lock waits for balanced decisions, which come only after the walk back from LEAD_UI and
     # the integral path's overshoot. In the model they came within SLEW_MARGIN times the
     # proportional path's walk, so the run allows that and a sign window before the gear
     # shift, and then the hold window.
-    walk = lock.slew_cycles(LEAD_UI, slope_hz, ACQUISITION_PAIR["K_P"], F_REF, SLEW_MARGIN)
+    walk = lock.slew_cycles(LEAD_UI, slope_hz, scaled_pair(ACQUISITION_PAIR, scale)["K_P"], F_REF, SLEW_MARGIN)
     return FIRST_DECISION + walk + SIGN_WINDOW + GEAR_CYCLES + RESET_EDGES + GEAR_MARGIN + HOLD_CYCLES
 
 
-def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio, cycles, sampler_delay, whole):
-    """The settling run from LEAD_UI at the acquisition pair, with its hold checks and replay."""
+def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio, cycles, sampler_delay, whole,
+                 scale=twin.SCALE_ONE):
+    """The settling run from LEAD_UI at the acquisition pair and a gain scale, with its hold checks and replay."""
     band, fine = preset["band"], preset["fine"]
     settle_folder = folder / ("loop" if whole else "settle")
     seconds = 0.0
@@ -472,7 +523,7 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
         seconds += settle_start.seconds
     t_ref = reference_delay(last_edge, period, sampler_delay, LEAD_UI)
     out_edges, ref_edges, early, run_seconds = locking_run(settle_folder, header, netlist, vdd, band, fine, t_ref,
-                                                           cycles, analog=analog, ratio=ratio)
+                                                           cycles, analog=analog, ratio=ratio, scale=scale)
     seconds += run_seconds
     figures = lock.lock_figures(out_edges, ref_edges, early, ratio, hold_cycles=HOLD_CYCLES)
     phase = np.array(figures["phase"])
@@ -489,9 +540,11 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
     hold = lock.hold_checks(trace, ref_edges, used - HOLD_CYCLES, used, ratio, weight=HANDOVER["W_PRESET"])
     failed += [f"settling run: {reason}" for reason in hold["failed"]]
     f_step = lock.largest_f_step(trace, ref_edges, used - HOLD_CYCLES, used)
-    if f_step > lock.pair_step(LOCK_PAIR["K_P"], LOCK_PAIR["K_I"]):
-        failed.append(f"settling run: F steps by {f_step:.3f} codes in the hold window, so the loop has not "
-                      f"geared down to the lock pair")
+    locked_pair = scaled_pair(LOCK_PAIR, scale)
+    bound = lock.pair_step(locked_pair["K_P"], locked_pair["K_I"])
+    if f_step > bound:
+        failed.append(f"settling run: F steps by {f_step:.3f} codes in the hold window, over the lock pair's "
+                      f"{bound:.3f}, so the loop has not geared down to the lock pair")
     if not whole and np.any(np.asarray(trace["band"]) != band):
         # the behavioural DCO holds the preset band's fine curve only
         failed.append("settling run: band moved")
@@ -502,7 +555,7 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
     # replay starts there, from the phase error at that edge.
     measured = phase[RESET_EDGES:used]
     start_state = replay_start(ratio, band, fine, ACQUISITION_PAIR, float(measured[0] - figures["phase_lock_ui"]),
-                               preset["code"], preset["measured"], measured.size)
+                               preset["code"], preset["measured"], measured.size, scale)
     replayed = np.asarray(replay(parameters, start_state), dtype=float)
     write_phase(settle_folder / "replay.txt", replayed, first=RESET_EDGES)
     step_error = None
@@ -519,6 +572,7 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
         "hold_w_min": hold["w_min"],
         "hold_lock_cycles": hold["lock_cycles"],
         "hold_f_step_codes": round(f_step, 4),
+        "hold_f_step_bound_codes": round(bound, 4),
         "first_update_edge": first_move,
         "replay_start_phase_ui": round(start_state["initial_phase_ui"], 4),
         f"{name}dj_pp_ps": round(figures["dj_pp_ps"], 3),
@@ -536,7 +590,8 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
             "lead_lock": lead_lock}
 
 
-def replay_start(ratio, band, fine, gains, initial_phase_ui, dco_code, dco_period, cycles, step=None):
+def replay_start(ratio, band, fine, gains, initial_phase_ui, dco_code, dco_period, cycles, scale, step=None):
+    check_scale(scale)
     start = {
         "ratio": ratio,
         "band": band,
@@ -552,6 +607,7 @@ def replay_start(ratio, band, fine, gains, initial_phase_ui, dco_code, dco_perio
         "dco_code": dco_code,
         "dco_frequency_hz": 1 / dco_period,
         "cycles": int(cycles),
+        "scale": int(scale),
     }
     if step is not None:
         start.update(step_edge=int(step[0]), step_ui=float(step[1]))
@@ -591,8 +647,9 @@ def match_lock_code(start, preset, fine_lock, ratio):
     return fine, code, measured[code][0], measured[code][1], slope, slope_measured
 
 
-def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle, start, ratio, sampler_delay):
-    """The whole loop on transistors at the lock pair from the lock state with F matched to the DCO.
+def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle, start, ratio, sampler_delay,
+                scale=twin.SCALE_ONE):
+    """The whole loop on transistors at the lock pair and a gain scale, from the lock state with F matched to the DCO.
 
     The hold window comes first, and then the reference steps STEP_UI later for the
     step response. A step at the start would leave the integral path off by about
@@ -617,7 +674,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     shift = step_edge - RESET_EDGES
     target_period = 1 / (ratio * F_REF)
     planned = replay(parameters, replay_start(ratio, band, fine, LOCK_PAIR, 0.0, fine, target_period, shift + 256,
-                                              step=(shift, STEP_UI)))
+                                              scale, step=(shift, STEP_UI)))
     model_response = lock.settled_after(planned[shift:], HOLD_CYCLES)
     cycles = step_edge + model_response + SETTLE_MARGIN + 1
     if cycles > LOCKED_LONGEST:
@@ -626,7 +683,8 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     locked_folder = folder / "locked"
     out_edges, ref_edges, early, seconds = locking_run(locked_folder, header, netlist, vdd, band, fine, t_lock,
                                                        cycles, ratio=ratio, gains=LOCK_PAIR,
-                                                       reference_step=(step_edge, STEP_UI / (ratio * F_REF)))
+                                                       reference_step=(step_edge, STEP_UI / (ratio * F_REF)),
+                                                       scale=scale)
     if ref_edges.size <= step_edge + 2:
         raise RunFailed(f"the run in lock holds {ref_edges.size} reference edges, the step comes at {step_edge}")
 
@@ -645,8 +703,10 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     hold = lock.hold_checks(trace, ref_edges, first, used, ratio, weight=HANDOVER["W_PRESET"])
     failed += hold["failed"]
     f_step = lock.largest_f_step(trace, ref_edges, first, used)
-    if f_step > lock.pair_step(LOCK_PAIR["K_P"], LOCK_PAIR["K_I"]):
-        failed.append(f"F steps by {f_step:.3f} codes in the hold window, more than the lock pair gives")
+    locked_pair = scaled_pair(LOCK_PAIR, scale)
+    bound = lock.pair_step(locked_pair["K_P"], locked_pair["K_I"])
+    if f_step > bound:
+        failed.append(f"F steps by {f_step:.3f} codes in the hold window, more than the lock pair's {bound:.3f}")
     signs = lock.sign_errors(trace, ref_edges, first, used)
     if signs:
         failed.append("F moved against the sampler's decision")
@@ -679,7 +739,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     model_start = time.process_time()
     measured = trajectory[RESET_EDGES:end]
     start_state = replay_start(ratio, band, fine, LOCK_PAIR, float(measured[0] - lock_point), fine, target_period,
-                               measured.size, step=(shift, STEP_UI))
+                               measured.size, scale, step=(shift, STEP_UI))
     replayed = np.asarray(replay(parameters, start_state), dtype=float)
     write_phase(locked_folder / "replay.txt", replayed, first=RESET_EDGES)
     step_error = lock.step_response_error_pct(measured, replayed, slice(first - RESET_EDGES, used - RESET_EDGES),
@@ -695,8 +755,8 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     dj_long = lock.dj_with_model(figures["dj_pp_ps"], model_window, model_long)
 
     printed = {
-        "locked_k_p": LOCK_PAIR["K_P"],
-        "locked_k_i": LOCK_PAIR["K_I"],
+        "locked_k_p": locked_pair["K_P"],
+        "locked_k_i": round(locked_pair["K_I"], 4),
         "locked_start_code": code,
         "locked_start_frequency_ghz": round(1e-9 / period, 6),
         "locked_fine": round(fine, 3),
@@ -719,6 +779,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         "locked_count_errors": hold["count_errors"],
         "locked_w_min": hold["w_min"],
         "locked_f_step_codes": round(f_step, 4),
+        "locked_f_step_bound_codes": round(bound, 4),
         "locked_sign_errors": signs,
         "locked_correction_ui": round(float("nan") if correction is None else correction, 5),
         "dj_pp_ps": round(figures["dj_pp_ps"], 3),
@@ -738,7 +799,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    parameters = noiseless(blocks.measure(folder / "blocks", header, netlist, vdd, noise=False))
+    parameters = blocks.measure(folder / "blocks", header, netlist, vdd, noise=True)
     model.check_parameters(parameters)
     run(folder / "lock", header, netlist, vdd, parameters, model.replay, ratio=ratio_from_environment(),
         block_cpu_s=block_cpu(folder / "blocks" / "blocks.json"))

@@ -61,9 +61,10 @@ def main(argv):
         return 0
 
     # TRANSISTOR LOOP AND ITS REPLAY
-    # The lock bench needs only the DCO fit and the sampler's delay, and prints its own figures.
+    # The lock bench needs the DCO fit, the sampler's delay and the DCO's noise, which sets
+    # the servo's scale, and prints its own figures.
     from benches import lock
-    parameters = lock.noiseless(blocks.measure(folder / "blocks", header, netlist, vdd, noise=False))
+    parameters = blocks.measure(folder / "blocks", header, netlist, vdd, noise=True)
     model.check_parameters(parameters)
     lock.run(folder / "lock", header, netlist, vdd, parameters, model.replay, ratio=lock.ratio_from_environment(),
              block_cpu_s=lock.block_cpu(folder / "blocks" / "blocks.json"))

@@ -468,7 +468,8 @@ def largest_f_step(trace, ref_edges, first, stop):
     """Largest change of F (fine codes) from one trace line to the next within reference cycles first to stop - 1.
 
     In lock with w at 16, a change of the sampler's decision moves F by
-    (128 K_P + 64 K_I) / 2^14 codes at most, so the figure tells the gain pair in use.
+    (128 K_P + 64 K_I) / 2^14 codes at most (pair_step), so the figure tells the gain pair
+    and scale in use.
     """
     ref = _edges(ref_edges, "ref_edges")
     if not 0 <= first < stop - 1 < ref.size - 1:
@@ -494,8 +495,16 @@ def _cycle_lines(trace, ref, first, stop):
 
 
 def pair_step(k_p, k_i):
-    """Largest F step in lock at a gain pair, in fine codes."""
-    return (128 * k_p + 64 * k_i) / 2 ** 14
+    """Largest F step in lock at a gain pair, in fine codes.
+
+    k_p and k_i are in 1/256 of a code as the filter applies them after the gain scale, so
+    k_i can be fractional (echlock.twin.scaled_gains gives it in 2^-14 of a code).
+    """
+    values = (k_p, k_i)
+    if any(isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating))
+           or not math.isfinite(value) or value < 0 for value in values):
+        raise ValueError(f"pair_step needs gains that are finite and not negative, not {values!r}")
+    return float(128 * k_p + 64 * k_i) / 2 ** 14
 
 
 def step_response_error_pct(measured, replayed, hold, response, step_ui):

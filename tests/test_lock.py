@@ -903,15 +903,29 @@ def test_dj_with_model_bad_input():
 
 # LOCK BENCH WITH ITS RUNS FAKED
 
+MEASURED_NOISE = {"white_dbc_1mhz": -88.0, "flicker_dbc_1mhz": -70.0, "sources": {"ring": -88.5}}
+FAKE_SCALE = 80     # 1.25, so that a bench that drops the scale reads the gains of 1
+
+
 def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0.3, f_step=0.002,
-               lock_slew=0.006):
-    """The lock bench with ngspice replaced by a bang-bang phase walk; returns the start runs it asked for."""
+               lock_slew=0.006, scale=FAKE_SCALE, locked_f_step=None, calls=None):
+    """The lock bench with ngspice replaced by a bang-bang phase walk; returns the start runs it asked for.
+
+    The servo's scale is faked as scale. With calls, a dict, the bench's scale, locking
+    run and replay calls are recorded in it.
+    """
     from benches import lock as bench
     from echlock import model
 
-    parameters = dict(plant_parameters(), sampler={"delay_s": 15e-12})
+    parameters = dict(plant_parameters(), sampler={"delay_s": 15e-12}, noise=MEASURED_NOISE)
     starts = []
     records = {}
+    calls = {} if calls is None else calls
+    calls.update(scale=[], runs=[], replays=[])
+
+    def settled_scale(placed, ratio, band, code):
+        calls["scale"].append((placed, ratio, band, code))
+        return scale
 
     def true_period(band, code):
         # the transistor DCO runs 1 MHz slow against the fit
@@ -937,10 +951,11 @@ def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0
         return np.array(phase[:cycles + 1])
 
     def locking_run(folder, header, netlist, vdd, band, fine, t_ref, cycles, analog=bench.TRANSISTORS,
-                    ratio=bench.RATIO, gains=bench.ACQUISITION_PAIR, reference_step=None):
+                    ratio=bench.RATIO, gains=bench.ACQUISITION_PAIR, reference_step=None, scale=64):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         in_lock = gains == bench.LOCK_PAIR
+        calls["runs"].append({"in_lock": in_lock, "gains": dict(gains), "scale": scale, "cycles": cycles})
         step_edge, delay = reference_step or (cycles + 2, 0.0)
         period = 1 / (ratio * F_REF)
         phase = walk(lock_start if in_lock else settle_start, cycles + 1, lock_slew if in_lock else 0.015,
@@ -955,7 +970,8 @@ def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0
         # an integral part of 0.0005 codes a cycle and a proportional part of f_step
         sign = np.where(early == 1, -1, 1)
         f = np.full(cycles + 1, fine) + drift * (np.arange(cycles + 1) >= 4)
-        f[4:] += 0.0005 * np.cumsum(sign[3:-1]) + f_step * sign[3:-1]
+        proportional = locked_f_step if in_lock and locked_f_step is not None else f_step
+        f[4:] += 0.0005 * np.cumsum(sign[3:-1]) + proportional * sign[3:-1]
         with open(folder / "loop_trace.txt", "w") as stream:
             for cycle in range(cycles + 1):
                 stream.write(f"{int(round(ref[cycle] * 1e12)) + 5} {int(round(f[cycle] * 2 ** 14))} 16 "
@@ -964,7 +980,8 @@ def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0
 
     def replay(placed, start):
         # the run's own trajectory where there is one, so that the model agrees exactly
-        assert placed is parameters
+        assert placed["dco"] is parameters["dco"] and placed["noise"] == bench.NOISELESS
+        calls["replays"].append(dict(start))
         in_lock = {"K_P": start["k_p"], "K_I": start["k_i"]} == bench.LOCK_PAIR
         phase = walk(start["initial_phase_ui"], start["cycles"] - 1, 0.006 if in_lock else 0.015,
                      start.get("step_edge", 0), start.get("step_ui", 0.0))
@@ -975,6 +992,7 @@ def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0
 
     monkeypatch.setattr(bench, "StartRuns", Start)
     monkeypatch.setattr(bench, "locking_run", locking_run)
+    monkeypatch.setattr(model, "settled_scale", settled_scale)
     return bench, parameters, replay, starts
 
 
@@ -984,7 +1002,10 @@ def test_bench_runs_in_lock_at_the_lock_pair(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     assert figures["locked"] == 1, capsys.readouterr().err
     assert "locked = 1" in out and "second transistor window" in out
-    assert (figures["locked_k_p"], figures["locked_k_i"]) == (bench.LOCK_PAIR["K_P"], bench.LOCK_PAIR["K_I"])
+    # the lock pair of 64 and 2 at the faked scale of 1.25
+    assert figures["lock_scale"] == 1.25
+    assert (figures["locked_k_p"], figures["locked_k_i"]) == (80, 2.5)
+    assert (figures["settle_k_p"], figures["settle_k_i"]) == (240, 20.0)
     # the preset's run held the lock code, so the lock code needs no run of its own
     assert (figures["preset_band"], figures["locked_start_code"]) in starts
     assert len(starts) == len(set(starts)) == figures["start_runs"] <= 3
@@ -1037,13 +1058,15 @@ def test_bench_fails_when_mean_f_moves(monkeypatch, tmp_path, capsys):
     assert "mean F over the hold window moved +0.1" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("f_step, locked", [(0.25, 1), (0.6, 0)])
+@pytest.mark.parametrize("f_step, locked", [(0.25, 1), (0.6, 1), (0.7, 0)])
 def test_bench_fails_at_the_acquisition_pair(monkeypatch, tmp_path, capsys, f_step, locked):
-    # a decision flip moves F by 0.508 codes at the lock pair and 1.56 at the acquisition pair
+    # at the faked scale of 1.25 a decision flip moves F by 0.635 codes at the lock pair and
+    # 1.95 at the acquisition pair (0.508 and 1.56 at a scale of 1)
     bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, f_step=f_step / 2)
     figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
     assert figures["locked"] == locked
     assert figures["hold_f_step_codes"] == pytest.approx(f_step + 0.0005, abs=1e-4)
+    assert figures["hold_f_step_bound_codes"] == pytest.approx(0.6348, abs=1e-4)
     if not locked:
         assert "has not geared down to the lock pair" in capsys.readouterr().err
 
@@ -1077,19 +1100,25 @@ def test_block_cpu_and_noiseless_parameters(tmp_path):
     from benches import lock as bench
 
     path = tmp_path / "blocks.json"
-    path.write_text(json.dumps({"information": {"cpu_s": {"dco_fit": 100.5, "sampler": 20.0}}}))
-    assert bench.block_cpu(path) == pytest.approx(120.5)
-    for cpu in ({"dco_fit": 100.5}, {"dco_fit": 100.5, "sampler": "x"}, {"dco_fit": 1, "sampler": 2, "dco_isf": 3},
-                {"dco_fit": -1, "sampler": 2}):
+    decks = {"dco_fit": 100.5, "sampler": 20.0, "dco_isf": 12.0, "dco_noise": 30.5}
+    path.write_text(json.dumps({"information": {"cpu_s": decks}}))
+    assert bench.block_cpu(path) == pytest.approx(163.0)
+    for cpu in ({"dco_fit": 100.5, "sampler": 20.0}, dict(decks, sampler="x"), dict(decks, dco_fine_span=3),
+                dict(decks, dco_fit=-1)):
         path.write_text(json.dumps({"information": {"cpu_s": cpu}}))
         with pytest.raises(bench.RunFailed):
             bench.block_cpu(path)
     with pytest.raises(bench.RunFailed):
         bench.block_cpu(tmp_path / "missing.json")
-    parameters = bench.noiseless({"dco": {}, "sampler": {}})
-    assert parameters["noise"]["white_dbc_1mhz"] < -250
-    with pytest.raises(bench.RunFailed):
-        bench.noiseless(parameters)
+
+    # the measured noise is taken out, and the caller's parameters keep it
+    measured = {"dco": {}, "sampler": {}, "noise": dict(MEASURED_NOISE)}
+    parameters = bench.noiseless(measured)
+    assert parameters["noise"]["white_dbc_1mhz"] < -250 and parameters["noise"]["sources"] == {}
+    assert measured["noise"] == MEASURED_NOISE and parameters["dco"] is measured["dco"]
+    for unusable in (parameters, {"dco": {}, "sampler": {}}, dict(measured, noise=None), None):
+        with pytest.raises(bench.RunFailed):
+            bench.noiseless(unusable)
 
 
 def test_plot_of_a_faked_run(monkeypatch, tmp_path):
@@ -1278,10 +1307,12 @@ def test_match_lock_code_without_runs_left():
         bench.match_lock_code(Start(), dict(preset, measured=1 / 4.494e9), 47.3, 18)
 
 
+@pytest.mark.parametrize("scale", [32, 64, 153])
 @pytest.mark.parametrize("corner, ratio, code", [
     ("tt", 18, 20.3), ("tt", 16, 12.3), ("ss", 18, 9.6), ("ff", 16, 15.0), ("tt", 12, 52.8)])
-def test_settling_run_gears_down_before_its_hold_window(corner, ratio, code):
-    # presets where the model's gear shift came latest against the run's length
+def test_settling_run_gears_down_before_its_hold_window(corner, ratio, code, scale):
+    # presets where the model's gear shift came latest against the run's length, at the
+    # servo's lowest scale, 1 and the highest that the model bench's rows show
     from benches import lock as bench
     from echlock import model
     from echlock.plant import typed_in_parameters
@@ -1290,11 +1321,196 @@ def test_settling_run_gears_down_before_its_hold_window(corner, ratio, code):
     band = model.nearest_band(parameters, ratio)
     placed = model.centred(parameters, band, code, ratio)
     slope = 1 / model.dco_period(placed, band, code + 0.5) - 1 / model.dco_period(placed, band, code - 0.5)
-    cycles = bench.settling_cycles(slope)
+    cycles = bench.settling_cycles(slope, scale)
     hold_first = cycles - 1 - bench.HOLD_CYCLES
     start = bench.replay_start(ratio, band, code, bench.ACQUISITION_PAIR, -bench.LEAD_UI, int(code),
-                               model.dco_period(placed, band, int(code)), cycles - bench.RESET_EDGES)
+                               model.dco_period(placed, band, int(code)), cycles - bench.RESET_EDGES, scale)
     geared = np.asarray(model.replay(placed, start))
     held = np.asarray(model.replay(placed, dict(start, k_p_lock=192, k_i_lock=16)))
     moved = np.flatnonzero(geared != held)
     assert moved.size and moved[0] + bench.RESET_EDGES + bench.GEAR_MARGIN <= hold_first
+
+
+# GAIN SCALE
+
+@pytest.mark.parametrize("scale, k_p, k_i, bound", [
+    (32, 32, 1.0, 0.25390625),      # half of 0.5078125 at a scale of 1
+    (64, 64, 2.0, 0.5078125),
+    (128, 128, 4.0, 1.015625),
+    (57, 57, 1.78125, 0.45227051),  # K_I keeps the scale's fraction bits
+])
+def test_lock_pair_f_step_bound_at_a_scale(scale, k_p, k_i, bound):
+    from benches import lock as bench
+    from echlock.lock import pair_step
+
+    pair = bench.scaled_pair(bench.LOCK_PAIR, scale)
+    assert pair == {"K_P": k_p, "K_I": pytest.approx(k_i)}
+    assert pair_step(pair["K_P"], pair["K_I"]) == pytest.approx(bound, abs=1e-8)
+
+
+def test_scaled_pair_drops_only_k_p_fraction():
+    from benches import lock as bench
+
+    # 100 * 37 / 64 = 57.8 and 3 * 37 / 64 = 1.734375
+    assert bench.scaled_pair({"K_P": 100, "K_I": 3}, 37) == {"K_P": 57, "K_I": 1.734375}
+    assert bench.scaled_pair(bench.ACQUISITION_PAIR, 128) == {"K_P": 384, "K_I": 32.0}
+    assert bench.scaled_pair(bench.ACQUISITION_PAIR, 32) == {"K_P": 96, "K_I": 8.0}
+    for scale in (31, 256, 64.0, True, None):
+        with pytest.raises(bench.RunFailed):
+            bench.scaled_pair(bench.LOCK_PAIR, scale)
+
+
+def test_pair_step_bad_input():
+    from echlock.lock import pair_step
+
+    for values in ((-64, 2), (64, -0.5), (64, math.nan), (True, 2), ("64", 2)):
+        with pytest.raises(ValueError):
+            pair_step(*values)
+
+
+def test_settling_run_walks_at_the_scaled_gain():
+    from benches import lock as bench
+
+    # at 1 MHz a code K_P 192 walks 0.003 UI a cycle, so 0.30 UI times 1.5 takes 150 cycles
+    fixed = bench.settling_cycles(1e6) - 150
+    assert fixed == bench.FIRST_DECISION + bench.SIGN_WINDOW + bench.GEAR_CYCLES + bench.RESET_EDGES \
+        + bench.GEAR_MARGIN + bench.HOLD_CYCLES
+    assert bench.settling_cycles(1e6, 32) == fixed + 300
+    assert bench.settling_cycles(1e6, 128) == fixed + 75
+    assert bench.settling_cycles(1e6, 96) == fixed + 100
+
+
+def compiled_parameters(monkeypatch, tmp_path, **arguments):
+    from benches import lock as bench
+
+    commands = []
+    monkeypatch.setattr(bench.subprocess, "run", lambda command, check: commands.append(command))
+    parameters = bench.compile_logic(tmp_path, 96, 22.97, 18, **arguments)
+    overrides = [word for word in commands[0] if word.startswith("-P")]
+    return parameters, dict(word[len("-Pcosim_loop."):].split("=") for word in overrides)
+
+
+@pytest.mark.parametrize("scale", [32, 57, 128])
+def test_compiled_logic_carries_the_scale(monkeypatch, tmp_path, scale):
+    from benches import lock as bench
+
+    parameters, overrides = compiled_parameters(monkeypatch, tmp_path, gains=bench.LOCK_PAIR, scale=scale)
+    assert parameters["SCALE"] == scale and parameters["SERVO_ON"] == 0
+    assert overrides["SCALE"] == str(scale) and overrides["SERVO_ON"] == "0"
+    assert overrides["K_P"] == overrides["K_P_LOCK"] == "64" and overrides["K_I"] == overrides["K_I_LOCK"] == "2"
+    _, overrides = compiled_parameters(monkeypatch, tmp_path)
+    assert overrides["SCALE"] == "64" and overrides["SERVO_ON"] == "0"
+    with pytest.raises(bench.RunFailed):
+        bench.compile_logic(tmp_path, 96, 22.97, 18, scale=300)
+
+
+TB_SCALE = """`timescale 1ps/1ps
+module tb_scale;
+  logic rst_n;
+  logic ref_clk = 1'b0;
+  logic [5:0] count = '0;
+  wire [11:0] out_codes;
+  wire [30:0] out_fine_high;
+  wire [31:0] out_fine_low;
+  wire [1:0] out_status;
+
+  cosim_loop #(@PARAMETERS@) wrapper (
+    .in_vec({rst_n, ref_clk, 1'b1, count}), .out_codes, .out_fine_high, .out_fine_low, .out_status
+  );
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #219 rst_n = 1'b1;
+    #3000;
+    repeat (10) begin
+      ref_clk = 1'b1;
+      #150 count = count + 6'd18;
+      #1850 ref_clk = 1'b0;
+      #2000;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("scale", [32, 37, 128])
+@pytest.mark.parametrize("pair", ["acquisition", "lock"])
+def test_compiled_logic_steps_f_at_the_scaled_gains(monkeypatch, tmp_path, scale, pair):
+    # the wrapper in manual mode loads the scale into both pairs, and the servo stays off
+    import shutil
+    import subprocess
+    from benches import lock as bench
+
+    gains = bench.ACQUISITION_PAIR if pair == "acquisition" else bench.LOCK_PAIR
+    with monkeypatch.context() as patch:
+        _, overrides = compiled_parameters(patch, tmp_path, gains=gains, scale=scale)
+    listed = ", ".join(f".{name}({value})" for name, value in overrides.items())
+    (tmp_path / "tb_scale.sv").write_text(TB_SCALE.replace("@PARAMETERS@", listed))
+    sources = [str(bench.ROOT / "rtl" / name) for name in bench.RTL] + [str(tmp_path / "tb_scale.sv")]
+    for name in ("iverilog", "vvp"):
+        if shutil.which(name) is None:
+            pytest.fail(f"{name} is not on PATH")
+    subprocess.run(["iverilog", "-g2012", "-s", "tb_scale", "-o", str(tmp_path / "tb.vvp"), *sources], check=True)
+    subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], cwd=tmp_path, check=True, capture_output=True)
+    f = [int(line.split()[1]) for line in (tmp_path / "loop_trace.txt").read_text().splitlines()]
+
+    # the DCO ahead at every edge: the first update takes 64 K_P and K_I, the next K_I alone
+    k_p, k_i = (gains["K_P"] * scale) >> 6, gains["K_I"] * scale
+    assert f[5] - f[4] == -64 * k_p - k_i
+    assert f[6] - f[5] == f[7] - f[6] == -k_i
+
+
+@pytest.mark.parametrize("scale", [32, 128])
+def test_bench_runs_at_the_servo_scale(monkeypatch, tmp_path, scale):
+    from benches import lock as bench
+    from echlock.lock import pair_step
+
+    calls = {}
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, scale=scale, calls=calls)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
+    assert figures["locked"] == 1
+
+    # the scale at the presets, from the parameters with their measured noise
+    (placed, ratio, band, code), = calls["scale"]
+    assert placed is parameters and placed["noise"] == MEASURED_NOISE
+    assert (ratio, band) == (18, figures["preset_band"]) and code == pytest.approx(figures["preset_fine"], abs=1e-3)
+
+    # both runs and every replay at the scale, the replays from the unscaled pairs
+    assert [(run["in_lock"], run["scale"]) for run in calls["runs"]] == [(False, scale), (True, scale)]
+    slope = figures["preset_fine_slope_mhz"] * 1e6
+    assert calls["runs"][0]["cycles"] == pytest.approx(bench.settling_cycles(slope, scale), abs=1)
+    assert len(calls["replays"]) == 4
+    assert all(start["scale"] == scale and start.get("servo_enable", 0) == 0 for start in calls["replays"])
+    assert {(start["k_p"], start["k_i"]) for start in calls["replays"]} == {(192, 16), (64, 2)}
+
+    # printed gains and bounds at the scale
+    assert figures["lock_scale"] == scale / 64
+    assert figures["settle_k_p"] == 3 * scale and figures["settle_k_i"] == scale / 4
+    assert figures["locked_k_p"] == scale and figures["locked_k_i"] == scale / 32
+    bound = pair_step(scale, scale / 32)
+    assert figures["hold_f_step_bound_codes"] == figures["locked_f_step_bound_codes"] == pytest.approx(bound, abs=1e-4)
+
+
+@pytest.mark.parametrize("scale, f_step, locked", [(32, 0.2, 1), (32, 0.3, 0), (128, 0.9, 1), (128, 1.1, 0)])
+def test_bench_in_lock_holds_the_f_step_of_the_scaled_pair(monkeypatch, tmp_path, capsys, scale, f_step, locked):
+    # 0.254 codes at a scale of 0.5, 1.016 at 2
+    bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, scale=scale, locked_f_step=(f_step - 0.0005) / 2)
+    figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
+    assert figures["locked_f_step_codes"] == pytest.approx(f_step, abs=1e-4)
+    assert figures["locked"] == locked
+    if not locked:
+        assert "more than the lock pair's" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("noise", [None, "noiseless"])
+def test_bench_needs_the_measured_noise(monkeypatch, tmp_path, noise):
+    bench, parameters, replay, starts = fake_bench(monkeypatch, tmp_path)
+    unusable = dict(parameters)
+    if noise is None:
+        del unusable["noise"]
+    else:
+        unusable["noise"] = dict(bench.NOISELESS)
+    with pytest.raises(bench.RunFailed, match="noise"):
+        bench.run(tmp_path, "h.sp", "n.sp", 0.7, unusable, replay)
+    assert starts == []
