@@ -42,6 +42,7 @@ MAX_STEP = 4e-12
 RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
 BLOCK_DECKS = {"dco_fit", "sampler", "dco_isf", "dco_noise"}
+NOISELESS_DECKS = {"dco_fit", "sampler"}      # the power bench's, without the noise decks
 NOISELESS = {"white_dbc_1mhz": -300.0, "flicker_dbc_1mhz": -300.0, "sources": {}}   # model runs without DCO noise
 
 # GAINS
@@ -383,15 +384,18 @@ def noiseless(parameters):
     return dict(parameters, noise=dict(NOISELESS))
 
 
-def block_cpu(path):
-    """CPU seconds of the block decks, from the blocks.json that echlock.blocks.measure wrote."""
+def block_cpu(path, decks=BLOCK_DECKS):
+    """CPU seconds of the block decks, from the blocks.json that echlock.blocks.measure wrote.
+
+    decks are the block decks that the bench runs, exactly.
+    """
     try:
         cpu = json.loads(Path(path).read_text())["information"]["cpu_s"]
-        seconds = {name: float(cpu[name]) for name in BLOCK_DECKS}
+        seconds = {name: float(cpu[name]) for name in decks}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RunFailed(f"{path}: no CPU time of the block decks ({error})") from None
-    if set(cpu) != BLOCK_DECKS:
-        raise RunFailed(f"{path}: the lock bench runs the {', '.join(sorted(BLOCK_DECKS))} decks, not {sorted(cpu)}")
+    if set(cpu) != set(decks):
+        raise RunFailed(f"{path}: the bench runs the {', '.join(sorted(decks))} decks, not {sorted(cpu)}")
     if any(not math.isfinite(value) or value < 0 for value in seconds.values()):
         raise RunFailed(f"{path}: CPU times {seconds} are not usable")
     return sum(seconds.values())

@@ -174,7 +174,7 @@ def main(argv):
                     "total_mw": round(analog_mw + logic_mw, 4)})
     figures.update({
         "start_runs": start.count,
-        "block_cpu_s": round(lock_bench.block_cpu(folder / "blocks" / "blocks.json"), 1),
+        "block_cpu_s": round(lock_bench.block_cpu(folder / "blocks" / "blocks.json", lock_bench.NOISELESS_DECKS), 1),
         "start_cpu_s": round(start.seconds, 1),
         "locked_cpu_s": round(run["seconds"], 1),
         "locked_cpu_s_per_cycle": round(run["seconds"] / run["periods"], 2),

@@ -1110,6 +1110,14 @@ def test_block_cpu_and_noiseless_parameters(tmp_path):
             bench.block_cpu(path)
     with pytest.raises(bench.RunFailed):
         bench.block_cpu(tmp_path / "missing.json")
+    # the power bench runs the two decks without noise, and the lock bench's set fails there
+    path.write_text(json.dumps({"information": {"cpu_s": {"dco_fit": 100.5, "sampler": 20.0}}}))
+    assert bench.block_cpu(path, bench.NOISELESS_DECKS) == pytest.approx(120.5)
+    with pytest.raises(bench.RunFailed):
+        bench.block_cpu(path)
+    path.write_text(json.dumps({"information": {"cpu_s": decks}}))
+    with pytest.raises(bench.RunFailed):
+        bench.block_cpu(path, bench.NOISELESS_DECKS)
 
     # the measured noise is taken out, and the caller's parameters keep it
     measured = {"dco": {}, "sampler": {}, "noise": dict(MEASURED_NOISE)}
