@@ -53,7 +53,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 3b26b8b), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2). The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
+These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 70f5eda), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.89 / 1.03 / 0.80 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -62,25 +62,28 @@ These figures come from one whole `signoff run signoff/echlock.toml` of this des
 | least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
 | least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.1 |  |  | mismatch | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
-| deterministic jitter in lock (ps p-p) | at most 10 | 3.70 | 2.04 | 3.13 | lock | transistors, run in lock |
-| deterministic jitter, model's 4,096 cycles plus its shortfall (ps p-p, project row) | at most 10 | 3.82 | 4.04 | 3.52 | lock | model and run in lock |
-| reference spur in lock (dBc) | at most -35 | -67.5 | -73.0 | -69.3 | lock | transistors, run in lock |
-| model against transistors, 0.1 UI phase step (%) | at most 20 | 7.65 | 8.57 | 17.26 | lock | model and run in lock |
-| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 3.41 | 4.47 | 2.83 | model | model |
-| relock after a 3-UI jump (cycles) | at most 500 | 353 | 334 | 310 | model | model |
+| deterministic jitter in lock (ps p-p) | at most 10 | 3.56 | 2.30 | 2.26 | lock | transistors, run in lock |
+| deterministic jitter, model's 4,096 cycles plus its shortfall (ps p-p, project row) | at most 10 | 3.68 | 4.28 | 2.86 | lock | model and run in lock |
+| reference spur in lock (dBc) | at most -35 | -66.4 | -79.7 | -72.9 | lock | transistors, run in lock |
+| model against transistors, 0.1 UI phase step (%) | at most 20 | 7.96 | 5.79 | 12.74 | lock | model and run in lock |
+| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.04 | 2.61 | 1.73 | model | model |
+| relock after a 3-UI jump (cycles) | at most 500 | 286 | 375 | 285 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
-| total loop gain through the handover (% off) | at most 20 | 1.67 | 1.75 | 1.71 | model | model |
-| cold start, search and lock (cycles) | at most 2000 | 1246 | 1293 | 1336 | model | model |
-| closed-loop bandwidth (MHz) | at most 25 | 18.1 | 14.7 | 20.5 | model | model |
-| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.165 |  |  | power | transistors (analog, 0.408) and the kit's Liberty (logic, 0.757) |
+| total loop gain through the handover (% off) | at most 20 | 1.51 | 1.84 | 1.77 | model | model |
+| cold start, search and lock (cycles) | at most 2000 | 1229 | 1231 | 1201 | model | model |
+| closed-loop bandwidth (MHz) | at most 25 | 20.3 | 20.3 | 20.4 | model | model |
+| lowest closed-loop bandwidth (MHz, project row) | at least 12 | 14.4 | 15.8 | 14.0 | model | model |
+| gain servo's settling from the search's scale, twice and half (cycles, project row) | at most 50,000 | 30,050 | 30,347 | 28,302 | model | model |
+| deterministic jitter over 8,192 cycles, worst of 360 codes and ratios (ps p-p, project row) | at most 6 | 4.96 | 5.69 | 4.50 | model | model |
+| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.279 |  |  | power | transistors (analog, 0.408) and the kit's Liberty (logic, 0.870) |
 | logic bench failures | 0 | 0 |  |  | logic | RTL |
 | unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
 | violations after detailed routing | 0 | 0 |  |  | flow | routed logic, stock flow |
-| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.058 / 0.864 |  |  | flow | routed logic, kit's Liberty |
-| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.056 / 0.019 |  |  | flow | routed logic, kit's Liberty |
+| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.132 / 0.863 |  |  | flow | routed logic, kit's Liberty |
+| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.056 / 0.018 |  |  | flow | routed logic, kit's Liberty |
 | routed netlist against the RTL on the lock runs' inputs (mismatches, project row) | 0 | 0 |  |  | flow | Icarus |
 
-Every row of the specification is met. The stretch row of integrated jitter (3.5 ps) is missed at ss, where the narrower loop at the lock pair passes more of the DCO's noise. The flow's rows are judged once, on the flow's own slow and fast corners, and the power row at tt, as the specification states it. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.84 / 1.46 / 2.33, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 1302 / 1169 / 1335 cycles with no failure, model), the sampler's resolution, the counter's count and the output buffer's swing and duty cycle.
+Every row of the specification is met, and so is the stretch row of integrated jitter (3.5 ps at ss), because the gain servo holds the lock pair's bandwidth at 14 to 20 MHz at every ratio where it was 4 MHz at N = 12. The flow's rows are judged once, on the flow's own slow and fast corners, and the power row at tt, as the specification states it. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.84 / 1.46 / 2.33, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 906 / 775 / 913 cycles with no failure, model), the sampler's resolution, the counter's count and the output buffer's swing and duty cycle.
 
 ## Benches
 
@@ -110,16 +113,18 @@ Every row of the specification is met. The stretch row of integrated jitter (3.5
 - `search_scale_error`: the acquisition pair's scale after the search in every cold start against the scale of the band's own slope (printed, not a row).
 - `dco_step_cycles` and `dco_step_failures` (project rows): from lock at the lock pair at codes 2.5 to 60.5, the DCO steps by +-1 % and +-3 % at N = 12, 15 and 18; the cycles until lock is back, and the cases that end in cal_fail or do not lock again within 2,000 cycles.
 
-**Lock bench.** The whole loop on transistors costs 15 to 28 s of CPU a reference cycle, so settling and holding lock on transistors takes about 45 minutes a corner, over the 30 minutes that the specification allows for it. The bench therefore makes the two runs that the specification names in its place. Both use the closed-loop deck `benches/lock.sp`, which the script fills in. The bench runs only the DCO fit and the sampler deck of the block benches, because it uses only the fit and the sampler's delay.
+**Lock bench.** The whole loop on transistors costs 15 to 28 s of CPU a reference cycle, so settling and holding lock on transistors takes about 45 minutes a corner, over the 30 minutes that the specification allows for it. The bench therefore makes the two runs that the specification names in its place. Both use the closed-loop deck `benches/lock.sp`, which the script fills in. The bench runs the DCO fit, the sampler deck and the two DCO noise decks of the block benches, because it uses the fit, the sampler's delay and, for the gain servo's scale, the DCO's noise.
 
-The band and fine presets come from the block fit: of the bands that reach the target within fine codes 4 to 59, the one where the fine curve is steepest at the target's code, so that the runs sit at the worst limit cycle that drift can bring. Start-up runs of the whole loop on transistors with the reference held low correct them with every real load on the DCO, at most three in all with the one at the lock code below. The logic top runs in manual mode with the start weight at 16, at a 4 ps step. Its reset is released on the reference, so F first moves a few reference edges after the reference starts (`first_update_edge`).
+The band and fine presets come from the block fit: of the bands that reach the target within fine codes 4 to 59, the one where the fine curve is steepest at the target's code, so that the runs sit at the worst limit cycle that drift can bring. Start-up runs of the whole loop on transistors with the reference held low correct them with every real load on the DCO, at most three in all with the one at the lock code below. The logic top runs in manual mode with the start weight at 16, at a 4 ps step. Its reset is released on the reference, so F first moves a few reference edges after the reference starts (`first_update_edge`). Both gain pairs run at the scale where the gain servo settles at the preset's band and code (`lock_scale`, from the model with the measured DCO noise, `echlock.model.settled_scale`), which the logic takes as its manual scale with the servo off, so that the transistors run at the gains of the product in lock.
 
 | gain pair | K_P | K_I | used in |
 |---|---|---|---|
 | acquisition | 192 | 16 | settling run, until the logic gears down |
 | lock (GAIN_LOCK) | 64 | 2 | settling run after the gear shift, and the run in lock, which loads it as both pairs' presets |
 
-The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. The logic gears down to the lock pair 64 cycles after lock rises, which is 128 updates after the start when nothing slips. The run's length is a count: 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope, or the gear shift and 10 cycles where that comes later, plus the 32-cycle hold window (172 cycles at tt, N = 18, and 197 at N = 12 in the recorded runs). In the hold window F may step by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair (0.508 codes), the most that a change of decision gives there, so a loop still at the acquisition pair (1.56 codes) fails.
+Both are in 1/256 of a fine code before the scale (K_P · scale / 64 and K_I · scale / 64 in use, datasheet, Loop gain).
+
+The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. Lock rises after 64 cycles of balanced decisions at full weight, which come only after the walk back from the lead and the integral path's overshoot, and the logic gears down to the lock pair 64 balanced cycles after that. The run's length is a count: 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope and scale, plus the 16-cycle sign window, the 128 cycles of the two waits, 10 cycles of margin and the 32-cycle hold window (261 cycles at tt, N = 18 at scale 1). In the hold window F may step by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair at its scale (0.508 codes at scale 1), the most that a change of decision gives there, so a loop still at the acquisition pair (1.56 codes at scale 1) fails.
 
 The run in lock is the whole loop on transistors at the lock pair. Start-up runs at the settling run's lock code and the next (the preset's own run counts where it held one of them) measure the transistor DCO there, and F starts at the lock code moved to the target on the slope between the two, so that the delta-sigma's mean lands on the target. Where no start-up run is left for the second code, the corrected fit gives the slope. The reference starts at the settling run's lock state, relative to the sampling instant. The hold window is cycles 4 to 19, after the logic's first update, and at edge 21 the reference moves 0.1 UI later, so the same run then gives the step response. The run ends three cycles after the model's response to that step has come back within 0.05 UI (44 to 47 cycles at N = 18). The window comes first because a step at the start leaves the integral path about 0.2 codes off at the lock pair, and unwinding that takes longer than the response itself, so a window after it holds the tail and not the limit cycle. The window is 16 cycles, so that the bench stays within its CPU budget; it holds the fast part of the limit cycle, and the model's long window covers the rest (`dj_long_ps` below). The bench prints:
 
@@ -154,8 +159,8 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, takes the logic through the stock flow (`make flow`), runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit 3b26b8b) ended SIGNOFF PASS: all 32 rows met, and the five planted faults caught, the layout fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 198.4 CPU-minutes and 76.6 minutes in that run, within the 200 CPU-minutes that CI may take. The logic's flow took 49.9 of them at eight threads, and the layout fault's rerun of the flow runs on the one core that signoff gives a fault. The same transistor runs take up to 46 % more CPU at one hour than at another on this machine (the lock bench took 56 CPU-minutes in this run and 85 at e0e4b1e on the same analog code), so the line is not held with margin, and the aim of 150 is not met (`ci_time` in `signoff/pending`). The design notes give each bench's share.
+The last whole run of `.ci/run` on a clean clone (commit 70f5eda) ended SIGNOFF PASS: all 35 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 193.5 CPU-minutes and 78.0 minutes in that run, within the 200 CPU-minutes that CI may take, in an hour when the machine ran fast (the dco bench took 226 to 292 s of CPU a corner against 562 to 777 s in earlier runs). The layout fault now reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The same transistor runs take up to 46 % more CPU at one hour than at another on this machine, so the line is not held with margin, and the aim of 150 is not met (`ci_time` in `signoff/pending`). The design notes give each bench's share.
 
-**Release run.** `signoff run --release signoff/echlock.toml` was run once, on a clean clone of commit 3b26b8b after `make build` and `make flow` (at four threads), beside the CI run above at the lowest priority. It ended SIGNOFF PASS with the release bars: 32 of 32 rows met with the same figures, and 5 of 5 planted faults caught. As in CI, the lock check had nothing to compare in that clone, which has no `../shared/lock` beside it. The list `signoff/pending` then held only the project's own budget `ci_time` and the stretch goal, which gate nothing.
+**Release run.** `signoff run --release signoff/echlock.toml` was last run on the revision before the gain servo, once, on a clean clone of commit 3b26b8b after `make build` and `make flow` (at four threads), beside the CI run above at the lowest priority. It ended SIGNOFF PASS with the release bars: 32 of 32 rows met with the same figures, and 5 of 5 planted faults caught. As in CI, the lock check had nothing to compare in that clone, which has no `../shared/lock` beside it. The list `signoff/pending` then held only the project's own budget `ci_time` and the stretch goal, which gate nothing. It was not run on this revision.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.

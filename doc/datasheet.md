@@ -118,7 +118,7 @@ An access is captured on pclk with pready low and completes in 5 pclk cycles at 
 
 ## Performance
 
-Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 3b26b8b, run on 21 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
+Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 70f5eda, run on 22 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2) at the gain servo's scale, and the lock bench holds both pairs at the scale where the servo settles at its preset (0.89 / 1.03 / 0.80 at tt / ss / ff, from the model with the measured DCO noise). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
 
 Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.665 V, 125 C, passives +20 %), ff (fast, 0.735 V, -40 C, passives -20 %).
 
@@ -129,31 +129,34 @@ Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.6
 | least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
 | least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.1 |  |  | mismatch | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
-| deterministic jitter in lock (ps p-p) | at most 10 | 3.70 | 2.04 | 3.13 | lock | transistors, run in lock |
-| reference spur in lock (dBc) | at most -35 | -67.5 | -73.0 | -69.3 | lock | transistors, run in lock |
-| model against transistors, 0.1 UI phase step (%) | at most 20 | 7.65 | 8.57 | 17.26 | lock | model and run in lock |
-| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 3.41 | 4.47 | 2.83 | model | model |
-| relock after a 3-UI jump (cycles) | at most 500 | 353 | 334 | 310 | model | model |
+| deterministic jitter in lock (ps p-p) | at most 10 | 3.56 | 2.30 | 2.26 | lock | transistors, run in lock |
+| reference spur in lock (dBc) | at most -35 | -66.4 | -79.7 | -72.9 | lock | transistors, run in lock |
+| model against transistors, 0.1 UI phase step (%) | at most 20 | 7.96 | 5.79 | 12.74 | lock | model and run in lock |
+| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.04 | 2.61 | 1.73 | model | model |
+| relock after a 3-UI jump (cycles) | at most 500 | 286 | 375 | 285 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
-| total loop gain through the handover (% off) | at most 20 | 1.67 | 1.75 | 1.71 | model | model |
-| cold start, search and lock (cycles) | at most 2000 | 1246 | 1293 | 1336 | model | model |
-| closed-loop bandwidth (MHz) | at most 25 | 18.1 | 14.7 | 20.5 | model | model |
+| total loop gain through the handover (% off) | at most 20 | 1.51 | 1.84 | 1.77 | model | model |
+| cold start, search and lock (cycles) | at most 2000 | 1229 | 1231 | 1201 | model | model |
+| closed-loop bandwidth (MHz) | at most 25 | 20.3 | 20.3 | 20.4 | model | model |
 | logic bench failures | 0 | 0 |  |  | logic | RTL |
 | unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
-| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.165 | | | power | transistors (analog) and the kit's Liberty (logic) |
+| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.279 | | | power | transistors (analog, 0.408) and the kit's Liberty (logic, 0.870) |
 | violations after detailed routing | 0 | 0 | | | flow | routed logic |
-| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.058 / 0.864 | | | flow | routed logic, kit's Liberty |
-| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.056 / 0.019 | | | flow | routed logic, kit's Liberty |
+| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.132 / 0.863 | | | flow | routed logic, kit's Liberty |
+| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.056 / 0.018 | | | flow | routed logic, kit's Liberty |
 
-Every row that is built is met at every corner. The stretch row (3.5 ps of integrated jitter at ss) is missed at 4.47 ps. At the lock pair the loop is narrower (14.7 to 20.5 MHz at N = 18 against 52 to 55 MHz at the acquisition pair), so it passes more of the DCO's noise, and the DCO dominates the jitter there. A low-pass filter on the bias line and a quieter ring are the way to the stretch row, and neither is built. The flow's rows are judged once, on the flow's own slow and fast corners.
+Every row is met at every corner, and so is the stretch row (3.5 ps of integrated jitter at ss) at 2.61 ps. The gain servo holds the lock pair's bandwidth at 14.0 to 20.4 MHz over N = 12 to 18, codes 8 to 56 and the corners, where the lock pair at one scale gave 3.8 to 4.3 MHz at N = 12 and 4.47 ps at ss. The DCO still dominates the jitter in lock. The flow's rows are judged once, on the flow's own slow and fast corners.
 
 The project's own rows on the same run:
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| deterministic jitter, model's 4,096 cycles plus its shortfall against the transistor window (ps p-p) | at most 10 | 3.82 | 4.04 | 3.52 | lock | model and run in lock |
+| deterministic jitter, model's 4,096 cycles plus its shortfall against the transistor window (ps p-p) | at most 10 | 3.68 | 4.28 | 2.86 | lock | model and run in lock |
+| lowest closed-loop bandwidth in lock (MHz) | at least 12 | 14.4 | 15.8 | 14.0 | model | model |
+| gain servo's settling from the search's scale, twice and half (cycles) | at most 50,000 | 30,050 | 30,347 | 28,302 | model | model |
+| deterministic jitter over 8,192 cycles, worst of N = 12, 15, 18 and codes 2 to 58 in eighths (ps p-p) | at most 6 | 4.96 | 5.69 | 4.50 | model | model |
 | least fine span over a band step, bands 31/32, 63/64, 95/96 | at least 1.1 | 1.84 | 1.46 | 2.33 | fine_span | transistors |
-| lock again after a DCO step of +-1 % or +-3 % in lock (cycles) | at most 2000 | 1302 | 1169 | 1335 | model | model |
+| lock again after a DCO step of +-1 % or +-3 % in lock (cycles) | at most 2000 | 906 | 775 | 913 | model | model |
 | DCO steps that end in cal_fail or no lock (of 84) | 0 | 0 | 0 | 0 | model | model |
 | sampler resolves 2 and 10 ps either side of its instant | 1 | 1 | 1 | 1 | sampler | transistors |
 | counter miscounts up to 1.2 times the highest search trial | 0 | 0 | 0 | 0 | counter | transistors |
@@ -171,28 +174,30 @@ The project's own rows on the same run:
 | lock preset fine code | 22.98 | 39.62 | 29.26 | lock |
 | fine slope at the preset (MHz a code) | 2.06 | 2.30 | 1.90 | lock |
 | start-up runs on transistors | 3 | 2 | 3 | lock |
-| initial phase error, negative with the DCO ahead (UI) | -0.328 | -0.318 | -0.308 | lock |
-| cycles to settle within 0.05 UI, settling run | 54 | 49 | 57 | lock |
-| deterministic jitter, settling run, behavioural DCO (ps) | 3.70 | 3.75 | 1.95 | lock |
-| model against the settling run, behavioural DCO (%) | 0.53 | 0.52 | 0.77 | lock |
+| initial phase error, negative with the DCO ahead (UI) | -0.328 | -0.320 | -0.307 | lock |
+| gain scale of both pairs, where the servo settles at the preset (model) | 0.891 | 1.031 | 0.797 | lock |
+| settling run's length (reference cycles) | 270 | 252 | 288 | lock |
+| cycles to settle within 0.05 UI, settling run | 61 | 42 | 69 | lock |
+| deterministic jitter, settling run, behavioural DCO (ps) | 3.45 | 3.42 | 2.32 | lock |
+| model against the settling run, behavioural DCO (%) | 0.85 | 0.44 | 0.88 | lock |
 | F at the start of the run in lock (fine codes) | 22.98 | 39.72 | 29.30 | lock |
-| drift of mean F over the hold window (codes, at most 0.1) | -0.056 | 0.028 | -0.052 | lock |
+| drift of mean F over the hold window (codes, at most 0.1) | -0.024 | 0.066 | -0.047 | lock |
 | updates of F against the sampler, run in lock | 0 | 0 | 0 | lock |
-| model DJ over the same window, noiseless (ps) | 3.51 | 2.94 | 2.99 | lock |
-| model DJ over 4,096 cycles at the same code, noiseless (ps) | 3.63 | 4.04 | 3.38 | lock |
-| cycles of the run in lock on transistors | 42 | 44 | 48 | lock |
-| model DJ, worst over N = 12, 15, 18 and codes 2 to 58 in eighths, 8,192 cycles (ps) | 5.14 | 5.80 | 4.65 | model |
-| bandwidth at N = 12, lowest (MHz) | 4.15 | 3.84 | 4.34 | model |
-| relock after jumps of 0.5 to 3.5 UI, worst (cycles, at +1.5 UI) | 547 | 513 | 545 | model |
+| model DJ over the same window, noiseless (ps) | 3.47 | 2.04 | 2.08 | lock |
+| model DJ over 4,096 cycles at the same code, noiseless (ps) | 3.59 | 4.03 | 2.68 | lock |
+| cycles of the run in lock on transistors | 48 | 44 | 52 | lock |
+| lock pair's scale where the servo settles, N = 12 to 18, codes 8 to 56 (model) | 0.88 to 2.24 | 1.02 to 2.39 | 0.82 to 2.15 | model |
+| search's scale against the band's own slope, 56 cold starts (%) | -8.6 to +7.9 | -8.7 to +12.0 | -8.7 to +12.9 | model |
+| relock after jumps of 0.5 to 3.5 UI, worst (cycles, at +1.5 UI) | 376 | 479 | 358 | model |
 | DCO phase noise at 1 MHz, free running (dBc/Hz, estimate) | -86.0 | -83.8 | -87.6 | model |
-| rms error at the sampler in a noisy model lock (ps) | 1.59 | 1.99 | 1.31 | model |
-| phase noise at 1 MHz in lock, estimate: DCO (dBc/Hz) | -95.2 | -92.5 | -96.9 | model |
-| phase noise at 1 MHz in lock, estimate: bang-bang (dBc/Hz) | -108.0 | -105.6 | -109.7 | model |
-| phase noise at 1 MHz in lock, estimate: reference (dBc/Hz) | -126.7 | -126.5 | -126.8 | model |
-| phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -147.3 | -141.6 | -152.2 | model |
-| phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -138.5 | -136.1 | -140.2 | model |
+| rms error at the sampler in a noisy model lock, at the widest case (ps) | 2.09 | 2.65 | 1.76 | model |
+| phase noise at 1 MHz in lock, estimate: DCO (dBc/Hz) | -108.0 | -106.1 | -109.2 | model |
+| phase noise at 1 MHz in lock, estimate: bang-bang (dBc/Hz) | -114.0 | -111.8 | -115.3 | model |
+| phase noise at 1 MHz in lock, estimate: reference (dBc/Hz) | -128.0 | -128.0 | -128.0 | model |
+| phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -148.6 | -143.0 | -153.4 | model |
+| phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -151.2 | -149.6 | -151.7 | model |
 
-A 16-cycle transistor window holds only the fast part of the lock pair's limit cycle; the slowest part takes about 8,000 cycles. The deterministic-jitter budget therefore also takes the model's 4,096-cycle figure at the run's own code plus the model's shortfall against the transistor window (3.52 to 4.04 ps), and the model's worst over the fine range (5.80 ps at ss) stays 4.2 ps under the row. The model's agreement is the largest difference at any edge, so the two limit cycles' patterns alone can make up 10 to 15 points of it (design notes, "Lock bench within its CPU line"); at ff it is 17.26 % against 20. A second transistor window, started from the model's opposite extreme, was not run, because the CPU budget holds one run in lock a corner. Relock after a 1.5-UI jump takes up to 547 cycles: such a jump moves the count by one, so the logic takes it as a slip rather than a phase jump. It is not a row (the row's jumps are 2.7 to 3.3 UI) and is reported for the logic.
+A 16-cycle transistor window holds only the fast part of the lock pair's limit cycle; the slowest part takes about 8,000 cycles. The deterministic-jitter budget therefore also takes the model's 4,096-cycle figure at the run's own code plus the model's shortfall against the transistor window (2.86 to 4.28 ps), and the model's worst over the fine range (5.69 ps at ss) stays 4.3 ps under the row. The model's agreement is the largest difference at any edge, so the two limit cycles' patterns alone can make up 10 to 15 points of it (design notes, "Lock bench within its CPU line"); at ff it is 12.74 % against 20. A second transistor window, started from the model's opposite extreme, was not run, because the CPU budget holds one run in lock a corner. Relock after a 1.5-UI jump takes up to 479 cycles: such a jump moves the count by one, so the logic takes it as a slip rather than a phase jump. It is not a row (the row's jumps are 2.7 to 3.3 UI) and is reported for the logic.
 
 ## Layout stage: doubled wire loads
 

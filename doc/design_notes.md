@@ -339,6 +339,25 @@ Figures from the logic bench (`signoff sim signoff/echlock.toml logic`, RTL held
 - The planted fault `logic_servo_sign.patch` swaps the servo's two steps. On a patched copy the logic bench gave 43 failures of its 54 loop cases: every one differs from the twin, and `servo_converge` (the scale runs to a bound from both starts), both `servo_bound` cases, a drift-with-pair case and the ss drift case also fail on their own criteria.
 - The whole logic bench took 158 s of CPU with 0 failures and one listed miss (run at a26dc0f).
 
+## Lock bench at the servo's gains
+
+The lock bench now runs both of its runs at the gains of the product in lock. It measures the block parameters with the DCO noise decks as well (about 40 s more CPU a corner), takes the scale where the gain servo settles at the preset's band and code from the model (`echlock.model.settled_scale`, about 1 s), and compiles the co-simulated logic with that scale as its manual scale and the servo off. Every bound and replay of the bench takes the scaled gains: the settling run's walk, the hold windows' F-step bound (0.452 codes at tt at a scale of 0.89, against 0.508 at scale 1) and the model's replays and DJ. The power bench keeps scale 1, because its ten cycles in lock measure supply current, which the gains hardly move.
+
+Runs of `signoff sim signoff/echlock.toml lock` at commit 8cef2df (transistors for the run in lock; the N = 18 rows at tt, ss and ff are the whole CI run at 70f5eda, which has the same lock bench):
+
+| corner, N | scale | preset band, code | locked | DJ (ps) | dj_long (ps) | spur (dBc) | step error (%) | F drift (codes) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 18 | 0.891 | 96, 22.98 | 1 | 3.56 | 3.68 | -66.4 | 7.96 | -0.024 | 933 |
+| ss, 18 | 1.031 | 116, 39.62 | 1 | 2.30 | 4.28 | -79.7 | 5.79 | +0.066 | 766 |
+| ff, 18 | 0.797 | 70, 29.26 | 1 | 2.26 | 2.86 | -72.9 | 12.74 | -0.047 | 1134 |
+| tt, 12 | 2.094 | 63, 14.32 | 1 | 3.16 | 3.71 | -70.0 | 5.16 | -0.054 | 913 |
+| tt, 15 | 1.344 | 83, 7.33 | 1 | 4.25 | 5.84 | -60.3 | 7.29 | +0.024 | 881 |
+| ss, 15 | 1.547 | 106, 40.15 | 0 | 4.50 | 5.04 | -70.8 | 16.53 | +0.213 | 718 |
+
+- Every run at N = 18, and tt at N = 12 and 15, locked, with the F drift at most 0.066 codes against the bound of 0.1, where tt at N = 12 and scale 1 drifted -0.097 before. The model's agreement at ff came to 12.74 % from 17.26 % at scale 1, and every corner keeps more than 5 points of margin in the CI run. Its spread under small perturbations of the recorded runs was not recorded at these gains (`agreement_spread` in signoff/pending).
+- **ss at N = 15 failed on the F drift** (+0.213 codes against 0.1), so lock was 0 there although DJ, spur and the step response were within their rows. F is matched on start-up runs of 3 ns with the reference held low. A probe run at ss, band 116, code 39 read 4.49857 GHz from the edges between 1.2 and 3.0 ns and 4.49829 GHz from those between 1.2 and 12 ns, 0.28 MHz (0.12 code at 2.3 MHz a code) apart, while at tt, N = 12 the two windows agreed within 6 kHz. The 3 ns window still holds the ring's start, so it reads fast at ss. Longer measurements at the lock code (48 periods, then 24 periods by a straight-line fit through every edge) were tried on a branch after the CI run below; the second gave ss at N = 15 locked with a drift of +0.044 codes. They are not in this revision, which was not run through CI with them, so the failure stands (`lock_every_ratio` in signoff/pending).
+- The match of F at every ratio from 12 to 18 at every corner was not shown: the runs above cover N = 18 at every corner, N = 12 and 15 at tt and N = 15 at ss.
+
 ## Lock bench on the whole logic
 
 - **Presets from the block fit.** The first bench found its presets with about 14 start-up runs of the whole loop (about 8 minutes): seven band trials at code 32, codes 16 and 48 in two bands, and one to three corrections. The presets now come from the block benches' DCO fit through the model's period model with the same band rule, and at most three start-up runs correct them. Each run moves the period model of its own band by what it measured, and the runs go first to the rule's choice and then to its other band, so that the rule compares two measured bands.
@@ -671,6 +690,10 @@ The whole `.ci/run` on a clean clone at 3b26b8b (the solver without multipliers,
 - Detailed routing took 40.1 of the 51.4 CPU-minutes, in seven passes (2,689, 232, 177, 5, 1, 1 and 0 violations).
 - In a synthesis of the stock flow with the hierarchy kept, the loop filter grew from 3,252 to 5,205 cells (the four registered products of the scaled gains and the wider K_P in the update's multipliers), the sequencer from 5,802 to 6,103 (the divider), the registers from 692 to 812, and the servo is 281 cells.
 - The closest new path is the half-period path from `count` through the slip detection and the pair select into the 10-by-8 multiplier of the proportional part (`filter.p_early`), 134 ps at the slow corner. Should it go negative, the pair select can be registered.
+
+### Whole CI run at 70f5eda
+
+The whole `.ci/run` on a clean clone at 70f5eda (the scaled gains and the servo, balanced lock, the lock bench at the servo's gains and the layout fault from the global route) ended SIGNOFF PASS: 35 of 35 rows met and 6 of 6 planted faults caught. It took 193.5 CPU-minutes and 78.0 minutes of wall time on this eight-core machine, with two lock bench runs of another clone beside it for part of the time. The rows took 1519 s of wall time and the faults 2163 s. The machine ran fast in that hour: the dco bench took 238 / 292 / 226 s of CPU at tt / ss / ff (562 to 777 s in the runs of "CI time" above), the lock bench 933 / 766 / 1134 s (of it the settling runs 232 / 204 / 269 s and the runs in lock 584 / 464 / 735 s), the mismatch bench 335 s, the model bench's block decks and model 87 / 81 / 95 s, the power bench 265 s and the fine span bench 18 to 22 s a corner. The line of 200 CPU-minutes is met in this run and not held with margin, and the aim of 150 is not met.
 
 ### Release run
 
