@@ -49,9 +49,14 @@ def read_run(folder):
     return parameters, figures
 
 
-def spectra(parameters, ratio, code, seed=1):
-    """Each source's output phase noise and their sum (dBc/Hz), with each one's rms jitter (s)."""
-    lock = model.lock_spectra(parameters, ratio, code, seed, model.K_P_LOCK, model.K_I_LOCK)
+def spectra(parameters, ratio, code, seed=1, servo=True):
+    """Each source's output phase noise and their sum (dBc/Hz), with each one's rms jitter (s).
+
+    The loop is the lock pair at the gain servo's scale from the search's, as the model
+    bench's jitter row takes it, or held at the search's scale without servo.
+    """
+    start = model.search_scale(parameters, model.nearest_band(parameters, ratio))
+    lock = model.lock_spectra(parameters, ratio, code, seed, model.K_P_LOCK, model.K_I_LOCK, scale=start, servo=servo)
     grid, parts = lock["grid"], dict(lock["parts"])
     parts["sum"] = 10 * np.log10(sum(10 ** (parts[name] / 10) for name in SOURCES))
     jitter = {name: linear.integrated_jitter_s(grid, level, lock["f_out_hz"]) for name, level in parts.items()}

@@ -21,9 +21,15 @@ def typed_spectra():
     return plot_noise.spectra(typed_parameters(), RATIO, CODE)
 
 
+def model_row(parameters):
+    """The model bench's jitter case: the lock pair with the servo on from the search's scale."""
+    scale = model.search_scale(parameters, model.nearest_band(parameters, RATIO))
+    return model.lock_noise(parameters, RATIO, CODE, 1, model.K_P_LOCK, model.K_I_LOCK, scale=scale, servo=True)
+
+
 def test_sum_is_the_model_row(typed_spectra):
     _, _, jitter = typed_spectra
-    row = model.lock_noise(typed_parameters(), RATIO, CODE, 1, model.K_P_LOCK, model.K_I_LOCK)
+    row = model_row(typed_parameters())
     assert jitter["sum"] * 1e12 == pytest.approx(row["jitter_rms_ps"], rel=1e-3)
 
 
@@ -34,12 +40,13 @@ def test_sources_add_in_power(typed_spectra):
     assert power == pytest.approx(jitter["sum"] ** 2, rel=1e-3)
 
 
-def test_dco_noise_six_db_up_doubles_its_jitter(typed_spectra):
-    _, _, jitter = typed_spectra
+def test_dco_noise_six_db_up_doubles_its_jitter():
+    # at a held scale, because the servo would move the loop with the noise
+    _, _, jitter = plot_noise.spectra(typed_parameters(), RATIO, CODE, servo=False)
     louder = typed_parameters()
     louder["noise"]["white_dbc_1mhz"] += 20 * 0.30103
     louder["noise"]["flicker_dbc_1mhz"] += 20 * 0.30103
-    _, _, moved = plot_noise.spectra(louder, RATIO, CODE)
+    _, _, moved = plot_noise.spectra(louder, RATIO, CODE, servo=False)
 
     # The extra noise widens the phase error and lowers the bang-bang gain, so not exactly 2 and 1.
     # At the lock pair's low bandwidth the error is mostly DCO noise, so the gain moves by about 4 %.
@@ -59,7 +66,7 @@ def plot(folder, *options):
 
 
 def test_plot_from_a_run_folder(tmp_path):
-    row = model.lock_noise(typed_parameters(), RATIO, CODE, 1, model.K_P_LOCK, model.K_I_LOCK)
+    row = model_row(typed_parameters())
     log = f"jitter_rms_ps = {row['jitter_rms_ps']:.3f}\njitter_worst_ratio = {RATIO}\njitter_worst_code = {CODE}\n"
     write_run(tmp_path / "run", typed_parameters(), log)
     result = plot(tmp_path / "run", "--output", str(tmp_path / "noise.png"))

@@ -293,10 +293,10 @@ DCO tuning at tt, ss and ff (dco bench, transistors, from the whole signoff run 
 
 ![DCO tuning at tt, ss and ff](img/dco_tuning.png)
 
-Lock transient at tt: the settling run (behavioural DCO and counter, transistor sampler and output buffer, logic co-simulated) against the model's replay of the same start, and the run in lock on transistors drawn against the settling run's last cycles (lock bench, from the whole signoff run at 2788c63):
+Lock transient at tt: the settling run (behavioural DCO and counter, transistor sampler and output buffer, logic co-simulated) against the model's replay of the same start, and the run in lock on transistors drawn against the settling run's last cycles, both at the servo's scale of 0.89 (lock bench, from the whole signoff run at 70f5eda):
 
 ![Lock transient at tt](img/lock_tt.png)
 
-Output phase noise in lock by source at ss (model on block-bench parameters from the whole signoff run at 2788c63; every curve is an estimate from simulated noise sensitivities):
+Output phase noise in lock by source at ss, at the worst jitter case and the gain servo's scale (model on block-bench parameters from the whole signoff run at 70f5eda; every curve is an estimate from simulated noise sensitivities):
 
 ![Phase noise by source at ss](img/noise_ss.png)
