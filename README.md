@@ -124,7 +124,7 @@ The band and fine presets come from the block fit: of the bands that reach the t
 
 Both are in 1/256 of a fine code before the scale (K_P · scale / 64 and K_I · scale / 64 in use, datasheet, Loop gain).
 
-The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. Lock rises after 64 cycles of balanced decisions at full weight, which come only after the walk back from the lead and the integral path's overshoot, and the logic gears down to the lock pair 64 balanced cycles after that. The run's length is a count: 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope and scale, plus the 16-cycle sign window, the 128 cycles of the two waits, 10 cycles of margin and the 32-cycle hold window (270 cycles at tt, N = 18 at the servo's scale of 0.89). In the hold window F may step by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair at its scale (0.452 codes at tt, 0.508 at scale 1), the most that a change of decision gives there, so a loop still at the acquisition pair (1.56 codes at scale 1) fails.
+The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. Lock rises after 64 cycles of balanced decisions at full weight, which come only after the walk back from the 0.30 UI lead and the integral path's overshoot, and the logic gears down to the lock pair 64 balanced cycles after that. The run's length is a count: 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope and scale, plus the 16-cycle sign window, the 128 cycles of the two waits, 10 cycles of margin and the 32-cycle hold window (270 cycles at tt, N = 18 at the servo's scale of 0.89). In the hold window F may step by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair at its scale (0.452 codes at tt, 0.508 at scale 1), the most that a change of decision gives there, so a loop still at the acquisition pair (1.56 codes at scale 1) fails.
 
 The run in lock is the whole loop on transistors at the lock pair. Start-up runs at the settling run's lock code and the next (the preset's own run counts where it held one of them) measure the transistor DCO there, and F starts at the lock code moved to the target on the slope between the two, so that the delta-sigma's mean lands on the target. Where no start-up run is left for the second code, the corrected fit gives the slope. The reference starts at the settling run's lock state, relative to the sampling instant. The hold window is cycles 4 to 19, after the logic's first update, and at edge 21 the reference moves 0.1 UI later, so the same run then gives the step response. The run ends three cycles after the model's response to that step has come back within 0.05 UI (44 to 47 cycles at N = 18). The window comes first because a step at the start leaves the integral path about 0.2 codes off at the lock pair, and unwinding that takes longer than the response itself, so a window after it holds the tail and not the limit cycle. The window is 16 cycles, so that the bench stays within its CPU budget; it holds the fast part of the limit cycle, and the model's long window covers the rest (`dj_long_ps` below). The bench prints:
 
