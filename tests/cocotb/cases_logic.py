@@ -425,7 +425,7 @@ async def lock_phase(dut, corner, code_offset):
 
 # GAIN SERVO
 # ss, N 12, with white FM 10 dB above the typed-in figure, where the lock
-# pair's scale settles well inside its range at the reset target. The scale
+# pair's scale settles well inside its range at a target of 15/64. The scale
 # wanders by a few steps about that point, so the settled scale and each end
 # are means over thousands of cycles.
 
