@@ -23,7 +23,8 @@ def main():
     folder = Path(args.out) / args.corner
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd = corner_header(args.corner, folder)
-    parameters = bench.noiseless(blocks.measure(folder / "blocks", header, netlist, vdd, noise=False))
+    # with the noise decks, which the gain servo's scale needs; the bench takes the noise out for its replays
+    parameters = blocks.measure(folder / "blocks", header, netlist, vdd, noise=True)
     model.check_parameters(parameters)
     figures = bench.run(folder / "lock", header, netlist, vdd, parameters, model.replay, ratio=args.ratio, whole=True,
                         block_cpu_s=bench.block_cpu(folder / "blocks" / "blocks.json"))
