@@ -355,7 +355,12 @@ Runs of `signoff sim signoff/echlock.toml lock` at commit 8cef2df (transistors f
 | ss, 15 | 1.547 | 106, 40.15 | 0 | 4.50 | 5.04 | -70.8 | 16.53 | +0.213 | 718 |
 
 - Every run at N = 18, and tt at N = 12 and 15, locked, with the F drift at most 0.066 codes against the bound of 0.1, where tt at N = 12 and scale 1 drifted -0.097 before. The model's agreement at ff came to 12.74 % from 17.26 % at scale 1, and every corner keeps more than 5 points of margin in the CI run. Its spread under small perturbations of the recorded runs was not recorded at these gains (`agreement_spread` in signoff/pending).
-- **ss at N = 15 failed on the F drift** (+0.213 codes against 0.1), so lock was 0 there although DJ, spur and the step response were within their rows. F is matched on start-up runs of 3 ns with the reference held low. A probe run at ss, band 116, code 39 read 4.49857 GHz from the edges between 1.2 and 3.0 ns and 4.49829 GHz from those between 1.2 and 12 ns, 0.28 MHz (0.12 code at 2.3 MHz a code) apart, while at tt, N = 12 the two windows agreed within 6 kHz. The 3 ns window still holds the ring's start, so it reads fast at ss. Two attempts at a longer measurement were made on a branch after the CI run below, each running the start-up runs at the lock code and the next past 3 ns until they have seen a set number of DCO periods after 1.2 ns. (1) 48 periods, from the mean period: tt at N = 18 locked with a drift of -0.052 codes, and the start-up runs' CPU rose from 28 to 95 s. (2) 24 periods, from a straight line through every edge's time, because at ss the edges carry a pattern of about 0.1 ps that the end points alone turn into 50 kHz: ss at N = 15 locked with a drift of +0.044 codes (DJ 3.64 ps, spur -75.1 dBc, step error 7.43 %). Neither is in this revision, which was not run through CI with them, so the failure stands (`lock_every_ratio` in signoff/pending).
+- **ss at N = 15 failed on the F drift** (+0.213 codes against 0.1), so lock was 0 there although DJ, spur and the step response were within their rows. F is matched on start-up runs of 3 ns with the reference held low, which average 6 to 8 DCO periods, and at ss the edges' times carry a pattern of about ±0.13 ps every 3.6 periods (about 0.005 ps at tt), so the mean of the period differences depends on the two end edges and read up to 0.25 MHz off. Measured inside the run in lock, code 39 at ss, N = 18 ran at 4.498323 GHz against 4.49857 from its start-up run, and a 12 ns start-up run gave 4.49833; at ss, N = 15 the measured slope was 1.50 MHz a code against 1.61 in the fit and in lock, so F started about 0.1 code low. The reading in "Lock bench at the lock pair" that the fit's slope is 15 % steep at ss was mostly this error of the short runs.
+- Two attempts were made on a branch after the CI run below, each measuring the lock code and the next with start-up runs that go on past 3 ns for a set number of periods after 1.2 ns (lock bench runs, transistors for the run in lock):
+  1. 48 periods, from the mean period: ss at N = 15 locked with a drift of +0.044 codes, ss at N = 18 drifted +0.011, tt -0.052 and ff -0.018. The start-up runs' CPU at ff rose from 34 to 128 s, and the end edges still left up to about 50 kHz at ss.
+  2. 24 periods, from a straight line through every edge's time: all six cases of the table locked, with drifts of -0.052 (tt, 18), -0.010 (ss, 18), -0.017 (ff, 18), +0.017 (tt, 12), +0.025 (tt, 15) and +0.043 (ss, 15) codes, step errors of 6.55 / 2.08 / 10.55 % at N = 18 and 8.44, 7.27 and 2.17 % at the others, and start-up runs of 40 to 83 s of CPU. On the recorded waves the 24-period fit errs by at most 26 kHz against a 48-period one, where the 48-period mean errs by up to 60 kHz.
+
+  Neither is in this revision, which was not run through CI with them, so the failure stands (`lock_every_ratio` in signoff/pending), and the second is the next step.
 - The match of F at every ratio from 12 to 18 at every corner was not shown: the runs above cover N = 18 at every corner, N = 12 and 15 at tt and N = 15 at ss.
 
 ## Lock bench on the whole logic
