@@ -159,7 +159,7 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, takes the logic through the stock flow (`make flow`), runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit 70f5eda) ended SIGNOFF PASS: all 35 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 193.5 CPU-minutes and 78.0 minutes in that run, within the 200 CPU-minutes that CI may take, in an hour when the machine ran fast (the dco bench took 226 to 292 s of CPU a corner against 562 to 777 s in earlier runs). The layout fault now reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The same transistor runs take up to 46 % more CPU at one hour than at another on this machine, so the line is not held with margin, and the aim of 150 is not met (`ci_time` in `signoff/pending`). The design notes give each bench's share.
+The last whole run of `.ci/run` on a clean clone (commit 70f5eda) ended SIGNOFF PASS: all 35 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 193.5 CPU-minutes and 78.0 minutes in that run, within the 200 CPU-minutes that CI may take, in an hour when the machine ran fast (the dco bench took 226 to 292 s of CPU a corner against 562 to 777 s in earlier runs). A second whole run on a clean clone at fc02a5e (the same benches, with the noise plot and docs changed) gave the same figures and SIGNOFF PASS in 215.0 CPU-minutes and 80.1 minutes, over the 200 CPU-minutes, with a lock bench of another clone running beside it for most of its rows (the lock bench took 1195 / 991 / 1421 s of CPU against 933 / 766 / 1134 s in the first). The layout fault now reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The same transistor runs take up to 46 % more CPU at one hour than at another on this machine, so the line is not held with margin, and the aim of 150 is not met (`ci_time` in `signoff/pending`). The design notes give each bench's share.
 
 **Release run.** `signoff run --release signoff/echlock.toml` was last run on the revision before the gain servo, once, on a clean clone of commit 3b26b8b after `make build` and `make flow` (at four threads), beside the CI run above at the lowest priority. It ended SIGNOFF PASS with the release bars: 32 of 32 rows met with the same figures, and 5 of 5 planted faults caught. As in CI, the lock check had nothing to compare in that clone, which has no `../shared/lock` beside it. The list `signoff/pending` then held only the project's own budget `ci_time` and the stretch goal, which gate nothing. It was not run on this revision.
 

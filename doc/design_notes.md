@@ -700,6 +700,8 @@ The whole `.ci/run` on a clean clone at 3b26b8b (the solver without multipliers,
 
 The whole `.ci/run` on a clean clone at 70f5eda (the scaled gains and the servo, balanced lock, the lock bench at the servo's gains and the layout fault from the global route) ended SIGNOFF PASS: 35 of 35 rows met and 6 of 6 planted faults caught. It took 193.5 CPU-minutes and 78.0 minutes of wall time on this eight-core machine, with two lock bench runs of another clone beside it for part of the time. The rows took 1519 s of wall time and the faults 2163 s. The machine ran fast in that hour: the dco bench took 238 / 292 / 226 s of CPU at tt / ss / ff (562 to 777 s in the runs of "CI time" above), the lock bench 933 / 766 / 1134 s (of it the settling runs 232 / 204 / 269 s and the runs in lock 584 / 464 / 735 s), the mismatch bench 335 s, the model bench's block decks and model 87 / 81 / 95 s, the power bench 265 s and the fine span bench 18 to 22 s a corner. The line of 200 CPU-minutes is met in this run and not held with margin, and the aim of 150 is not met.
 
+A second whole `.ci/run` on a clean clone at fc02a5e (the same benches; the noise plot script, its test and docs changed) gave the same figures in every row and SIGNOFF PASS, 35 of 35 rows and 6 of 6 faults, in 215.0 CPU-minutes and 80.1 minutes of wall time, over the 200 CPU-minutes. A lock bench of another clone ran beside it for most of its rows (load about 8 on eight cores), and its lock benches took 1195 / 991 / 1421 s of CPU against 933 / 766 / 1134 s in the run at 70f5eda; the rows took 1761 s of wall time and the faults 1863 s.
+
 ### Release run
 
 `signoff run --release signoff/echlock.toml` on a clean clone of 3b26b8b, after `make build` and `make flow NUM_CORES=4`, ran beside the whole CI run at the lowest priority and ended SIGNOFF PASS: 32 of 32 rows in 1976 s and 5 of 5 faults in 1697 s, with the CI run's figures. The layout fault's copy again ran the flow at NUM_CORES = 1.
