@@ -38,6 +38,7 @@ MATCH_REACH = 1.0       # codes past the two measured ones that their slope may 
 F_DRIFT_LIMIT = 0.1     # fine codes that the hold window's mean F may move from the start
 MODEL_DJ_CYCLES = 4096
 START_STOP = 3.0e-9     # start-up run, reference held low
+MATCH_PERIODS = 48      # DCO periods that the start-up runs at the lock code and the next measure over
 MAX_STEP = 4e-12
 RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
@@ -99,20 +100,27 @@ class StartRuns:
         self.count = 0
         self.seconds = 0.0
 
-    def __call__(self, band, fine):
-        """The DCO's last rising edge at ck_smp and its mean period, with F held at fine."""
+    def __call__(self, band, fine, periods=None):
+        """The DCO's last rising edge at ck_smp before START_STOP and its mean period, with F held at fine.
+
+        With periods the run goes on until it has measured about that many DCO periods at the
+        target frequency.
+        """
+        settled = 0.4 * START_STOP
+        stop = START_STOP if periods is None else max(START_STOP, settled + periods / (self.ratio * F_REF))
         compile_logic(self.folder, band, fine, self.ratio)
-        deck = loop_deck(self.header, self.netlist, 1e-6, START_STOP, self.vdd, self.step, self.analog)
+        deck = loop_deck(self.header, self.netlist, 1e-6, stop, self.vdd, self.step, self.analog)
         self.seconds += ngspice(self.folder, deck)
         self.count += 1
-        table = finished(waves.read_table(self.folder / "waves.txt"), START_STOP)
+        table = finished(waves.read_table(self.folder / "waves.txt"), stop)
         rising = edges(table, "v(xanalog.ck_smp)", self.vdd)
-        rising = rising[rising > 0.4 * START_STOP]
-        if len(rising) < 2:
+        rising = rising[rising > settled]
+        if np.count_nonzero(rising <= START_STOP) < 2:
             raise RunFailed(f"the DCO did not start in the start-up run at band {band}, code {fine:.2f}")
         period = float(np.mean(np.diff(rising)))
-        print(f"# start run {self.count}: band {band}, code {int(fine)}, {1e-9 / period:.5f} GHz", flush=True)
-        return rising[-1], period
+        print(f"# start run {self.count}: band {band}, code {int(fine)}, {1e-9 / period:.5f} GHz over "
+              f"{rising.size - 1} periods", flush=True)
+        return rising[rising <= START_STOP][-1], period
 
 
 def presets(start, parameters, ratio=RATIO, start_runs=START_RUNS):
@@ -206,7 +214,6 @@ def presets(start, parameters, ratio=RATIO, start_runs=START_RUNS):
     waiting = period(chosen, int(corrected))
     # edges from the DCO's start scale with its period when the code moved
     return dict(runs[chosen], fine=corrected, waiting=waiting, slope_hz=preset["slope_hz"], candidates=found,
-                measured_edge=runs[chosen]["last_edge"],
                 last_edge=runs[chosen]["last_edge"] * waiting / runs[chosen]["measured"],
                 periods=[period(chosen, code) for code in range(64)])
 
@@ -618,33 +625,27 @@ def match_lock_code(start, preset, fine_lock, ratio):
     """F matched to the transistor DCO near fine_lock, from start-up runs at the lock code and the next.
 
     Start-up runs at the integer code below fine_lock and the one above measure the
-    transistor frequency at each, and F moves from the lower by the slope between
-    them. The preset's own run counts where it held one of these codes. Where no start
-    run remains for the upper code, the band's corrected fine curve gives the slope.
-    Returns F, the lower code, its period and last edge before 3 ns, and the slope with
-    whether it was measured.
+    transistor frequency at each over MATCH_PERIODS, and F moves from the lower by the
+    slope between them. Returns F, the lower code, its period and last edge before 3 ns,
+    and the slope.
     """
-    band, periods = preset["band"], np.asarray(preset["periods"], dtype=float)
+    band = preset["band"]
     target = ratio * F_REF
-    measured = {preset["code"]: (preset["measured"], preset["measured_edge"])}
+    measured = {}
     code = min(int(np.floor(fine_lock)), 62)
     for held in (code, code + 1):
-        if held not in measured and start.count < START_RUNS:
-            edge, period = start(band, float(held))
-            measured[held] = (period, edge)
-    if code not in measured:
-        raise RunFailed(f"no start-up run left for the lock code {code}")
-    if code + 1 in measured:
-        slope, slope_measured = 1 / measured[code + 1][0] - 1 / measured[code][0], True
-    else:
-        slope, slope_measured = 1 / periods[code + 1] - 1 / periods[code], False
+        # The presets' runs measure 6 to 8 periods, and at ss the edges' times there carry
+        # a pattern of about 0.1 ps, which moved F by 0.1 code.
+        edge, period = start(band, float(held), periods=MATCH_PERIODS)
+        measured[held] = (period, edge)
+    slope = 1 / measured[code + 1][0] - 1 / measured[code][0]
     if not slope > 0:
         raise RunFailed(f"the DCO does not speed up from code {code} to {code + 1} in the start-up runs")
     fine = lock.matched_fine(code, 1 / measured[code][0], target, slope)
     if not code - MATCH_REACH <= fine <= code + 1 + MATCH_REACH:
         raise RunFailed(f"F at {fine:.3f} lies more than {MATCH_REACH} code from code {code}, "
                         f"the lock code that a start-up run measured")
-    return fine, code, measured[code][0], measured[code][1], slope, slope_measured
+    return fine, code, measured[code][0], measured[code][1], slope
 
 
 def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle, start, ratio, sampler_delay,
@@ -659,7 +660,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     """
     band = preset["band"]
     seconds_before = start.seconds
-    fine, code, period, edge, slope, slope_measured = match_lock_code(start, preset, settle["fine_lock"], ratio)
+    fine, code, period, edge, slope = match_lock_code(start, preset, settle["fine_lock"], ratio)
     waiting = preset["periods"][int(fine)] + period - preset["periods"][code]
     last_edge = edge * waiting / period
     lead = settle["lead_lock"]
@@ -761,7 +762,6 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         "locked_start_frequency_ghz": round(1e-9 / period, 6),
         "locked_fine": round(fine, 3),
         "locked_fine_slope_mhz": round(slope / 1e6, 4),
-        "locked_fine_slope_measured": int(slope_measured),
         "locked_fine_settle_run": round(settle["fine_lock"], 3),
         "locked_f_drift_codes": round(f_drift, 4),
         "locked_lead_ui": round(lead, 4),

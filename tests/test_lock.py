@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -936,9 +937,9 @@ def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0
             self.transistors = analog == bench.TRANSISTORS
             self.count, self.seconds = 0, 0.0
 
-        def __call__(self, band, fine):
+        def __call__(self, band, fine, periods=None):
             if self.transistors:
-                starts.append((band, int(fine)))
+                starts.append((band, int(fine), periods))
                 self.count += 1
                 self.seconds += 30.0
             return 2.9e-9, true_period(band, int(fine))
@@ -1006,9 +1007,11 @@ def test_bench_runs_in_lock_at_the_lock_pair(monkeypatch, tmp_path, capsys):
     assert figures["lock_scale"] == 1.25
     assert (figures["locked_k_p"], figures["locked_k_i"]) == (80, 2.5)
     assert (figures["settle_k_p"], figures["settle_k_i"]) == (240, 20.0)
-    # the preset's run held the lock code, so the lock code needs no run of its own
-    assert (figures["preset_band"], figures["locked_start_code"]) in starts
-    assert len(starts) == len(set(starts)) == figures["start_runs"] <= 3
+    # the presets' short runs, then long runs at the lock code and the next
+    band, code = figures["preset_band"], figures["locked_start_code"]
+    assert starts[-2:] == [(band, code, bench.MATCH_PERIODS), (band, code + 1, bench.MATCH_PERIODS)]
+    assert all(periods is None for *_, periods in starts[:-2]) and len(starts) - 2 <= bench.PRESET_RUNS
+    assert figures["start_runs"] == len(starts)
     assert figures["locked_step_ui"] == pytest.approx(-0.1, abs=0.02)
     assert figures["step_error_pct"] == pytest.approx(0.0, abs=0.1)
     assert (figures["locked_window_first"], figures["locked_window_last"], figures["locked_step_edge"]) == (4, 19, 21)
@@ -1252,59 +1255,77 @@ def test_replay_takes_the_reference_step():
         model.replay(placed, dict(start, step_edge=60, step_ui=0.1))
 
 
-@pytest.mark.parametrize("fine_lock, preset_code, runs, measured", [
-    (22.97, 23, [22], True),        # the preset's run holds the upper code
-    (39.62, 39, [40], True),        # it holds the lower code
-    (39.62, 30, [39, 40], True),
-])
-def test_match_lock_code_measures_the_slope(fine_lock, preset_code, runs, measured):
+class MatchRuns:
+    """Start-up runs of a DCO that reaches 4.5 GHz at fine_lock on 1.8 MHz a code, against 2.1 MHz in the fit."""
+
+    def __init__(self, fine_lock, offset_hz=0.0):
+        self.fine_lock, self.offset_hz = fine_lock, offset_hz
+        self.count, self.held = 1, []
+
+    def frequency(self, code):
+        return 4.5e9 + self.offset_hz + 1.8e6 * (code - self.fine_lock)
+
+    def __call__(self, band, fine, periods=None):
+        self.count += 1
+        self.held.append((band, int(fine), periods))
+        return 2.9e-9, 1 / self.frequency(int(fine))
+
+
+@pytest.mark.parametrize("fine_lock, preset_code", [(22.97, 23), (39.62, 39), (39.62, 30), (62.4, 62)])
+def test_match_lock_code_measures_both_codes_long(fine_lock, preset_code):
+    # the preset's own run is short, so it is measured again even where it held the lock code
     from benches import lock as bench
 
-    # the transistor DCO reaches 4.5 GHz at fine_lock on 1.8 MHz a code, against 2.1 MHz in the fit
-    def frequency(code):
-        return 4.5e9 + 1.8e6 * (code - fine_lock)
-
-    class Start:
-        count = 1
-
-        def __init__(self):
-            self.held = []
-
-        def __call__(self, band, fine):
-            self.count += 1
-            self.held.append(int(fine))
-            return 2.9e-9, 1 / frequency(int(fine))
-
-    start = Start()
-    preset = {"band": 96, "code": preset_code, "measured": 1 / frequency(preset_code), "measured_edge": 2.9e-9,
+    start = MatchRuns(fine_lock)
+    preset = {"band": 96, "code": preset_code, "measured": 1 / 4.49e9,
               "periods": [1 / (4.4e9 + 2.1e6 * code) for code in range(64)]}
-    fine, code, period, edge, slope, from_runs = bench.match_lock_code(start, preset, fine_lock, 18)
-    assert start.held == runs
-    assert code == int(fine_lock) and 1 / period == pytest.approx(frequency(code))
-    assert from_runs == measured and slope == pytest.approx(1.8e6, rel=1e-6)
-    assert frequency(code) + (fine - code) * slope == pytest.approx(4.5e9, abs=1.0)
+    fine, code, period, edge, slope = bench.match_lock_code(start, preset, fine_lock, 18)
+    lower = min(int(fine_lock), 62)
+    assert start.held == [(96, lower, bench.MATCH_PERIODS), (96, lower + 1, bench.MATCH_PERIODS)]
+    assert code == lower and 1 / period == pytest.approx(start.frequency(code)) and edge == 2.9e-9
+    assert slope == pytest.approx(1.8e6, rel=1e-6)
+    assert start.frequency(code) + (fine - code) * slope == pytest.approx(4.5e9, abs=1.0)
 
 
-def test_match_lock_code_without_runs_left():
+def test_match_lock_code_out_of_reach():
     from benches import lock as bench
 
-    periods = [1 / (4.4e9 + 2.1e6 * code) for code in range(64)]
-
-    class Start:
-        count = 3
-
-        def __call__(self, band, fine):
-            raise AssertionError("no start run is left")
-
-    # the preset's run at the lock code stands, and the fit gives the slope
-    preset = {"band": 96, "code": 47, "measured": 1 / 4.499e9, "measured_edge": 2.9e-9, "periods": periods}
-    fine, code, _, _, slope, from_runs = bench.match_lock_code(Start(), preset, 47.3, 18)
-    assert (code, from_runs) == (47, False) and fine == pytest.approx(47 + 1e6 / 2.1e6, abs=1e-3)
-    with pytest.raises(bench.RunFailed):
-        bench.match_lock_code(Start(), dict(preset, code=45), 47.3, 18)
     # a DCO 5 MHz off the target at the lock code lies past the reach of one code
+    preset = {"band": 96, "code": 47, "measured": 1 / 4.499e9, "periods": [1 / 4.5e9] * 64}
     with pytest.raises(bench.RunFailed):
-        bench.match_lock_code(Start(), dict(preset, measured=1 / 4.494e9), 47.3, 18)
+        bench.match_lock_code(MatchRuns(47.3, offset_hz=-5e6), preset, 47.3, 18)
+    with pytest.raises(bench.RunFailed):
+        bench.match_lock_code(MatchRuns(47.3, offset_hz=5e6), preset, 47.3, 18)
+
+
+def test_start_run_measures_past_its_last_edge(monkeypatch, tmp_path):
+    from benches import lock as bench
+
+    # a DCO that runs 0.45 % fast until 1.5 ns and at 4.5 GHz from there
+    period = 1 / 4.5e9
+    stops = []
+
+    def ngspice(folder, deck):
+        stop = float(re.search(r"\.tran \S+ (\S+)", deck)[1])
+        stops.append(stop)
+        times = np.append(np.arange(0, stop, period / 40), stop)
+        phase = (times + 0.0045 * np.minimum(times, 1.5e-9)) / period
+        wave = 0.35 + 0.3 * np.sin(2 * np.pi * phase)
+        columns = np.column_stack([times] + [wave] * 4)
+        np.savetxt(folder / "waves.txt", columns, header="time v(clk_out) v(ref) v(early) v(xanalog.ck_smp)",
+                   comments=" ")
+        return 5.0
+
+    monkeypatch.setattr(bench, "ngspice", ngspice)
+    monkeypatch.setattr(bench, "compile_logic", lambda *arguments: None)
+    start = bench.StartRuns(tmp_path, "h.sp", "n.sp", 0.7, ratio=18)
+    short_edge, short_period = start(96, 22.0)
+    long_edge, long_period = start(96, 22.0, periods=48)
+    assert stops == pytest.approx([3e-9, 1.2e-9 + 48 * period])
+    assert short_edge == pytest.approx(long_edge, abs=1e-14) and short_edge <= 3e-9
+    # the fast start takes 0.3 of the short run's 1.8 ns and 0.3 of the long run's 10.7 ns
+    assert abs(long_period / period - 1) < abs(short_period / period - 1) / 3
+    assert start.count == 2 and start.seconds == 10.0
 
 
 @pytest.mark.parametrize("scale", [32, 64, 153])
