@@ -42,7 +42,8 @@ MATCH_PERIODS = 48      # DCO periods that the start-up runs at the lock code an
 MAX_STEP = 4e-12
 RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
-BLOCK_DECKS = {"dco_fit", "sampler", "dco_isf", "dco_noise"}
+BLOCK_DECKS = ("dco_fit", "sampler")
+NOISE_DECKS = ("dco_isf", "dco_noise")     # the lock bench's own block runs add these
 NOISELESS = {"white_dbc_1mhz": -300.0, "flicker_dbc_1mhz": -300.0, "sources": {}}   # model runs without DCO noise
 
 # GAINS
@@ -390,15 +391,15 @@ def noiseless(parameters):
     return dict(parameters, noise=dict(NOISELESS))
 
 
-def block_cpu(path):
-    """CPU seconds of the block decks, from the blocks.json that echlock.blocks.measure wrote."""
+def block_cpu(path, decks=BLOCK_DECKS):
+    """CPU seconds of the block decks, from the blocks.json that echlock.blocks.measure wrote, which ran exactly decks."""
     try:
         cpu = json.loads(Path(path).read_text())["information"]["cpu_s"]
-        seconds = {name: float(cpu[name]) for name in BLOCK_DECKS}
+        seconds = {name: float(cpu[name]) for name in decks}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RunFailed(f"{path}: no CPU time of the block decks ({error})") from None
-    if set(cpu) != BLOCK_DECKS:
-        raise RunFailed(f"{path}: the lock bench runs the {', '.join(sorted(BLOCK_DECKS))} decks, not {sorted(cpu)}")
+    if set(cpu) != set(decks):
+        raise RunFailed(f"{path}: the block runs were to be the {', '.join(decks)} decks, not {sorted(cpu)}")
     if any(not math.isfinite(value) or value < 0 for value in seconds.values()):
         raise RunFailed(f"{path}: CPU times {seconds} are not usable")
     return sum(seconds.values())
@@ -802,7 +803,7 @@ def main():
     parameters = blocks.measure(folder / "blocks", header, netlist, vdd, noise=True)
     model.check_parameters(parameters)
     run(folder / "lock", header, netlist, vdd, parameters, model.replay, ratio=ratio_from_environment(),
-        block_cpu_s=block_cpu(folder / "blocks" / "blocks.json"))
+        block_cpu_s=block_cpu(folder / "blocks" / "blocks.json", BLOCK_DECKS + NOISE_DECKS))
     return 0
 
 

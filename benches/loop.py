@@ -67,7 +67,7 @@ def main(argv):
     parameters = blocks.measure(folder / "blocks", header, netlist, vdd, noise=True)
     model.check_parameters(parameters)
     lock.run(folder / "lock", header, netlist, vdd, parameters, model.replay, ratio=lock.ratio_from_environment(),
-             block_cpu_s=lock.block_cpu(folder / "blocks" / "blocks.json"))
+             block_cpu_s=lock.block_cpu(folder / "blocks" / "blocks.json", lock.BLOCK_DECKS + lock.NOISE_DECKS))
     return 0
 
 

@@ -1104,13 +1104,20 @@ def test_block_cpu_and_noiseless_parameters(tmp_path):
 
     path = tmp_path / "blocks.json"
     decks = {"dco_fit": 100.5, "sampler": 20.0, "dco_isf": 12.0, "dco_noise": 30.5}
+    every = bench.BLOCK_DECKS + bench.NOISE_DECKS
     path.write_text(json.dumps({"information": {"cpu_s": decks}}))
-    assert bench.block_cpu(path) == pytest.approx(163.0)
+    assert bench.block_cpu(path, every) == pytest.approx(163.0)
     for cpu in ({"dco_fit": 100.5, "sampler": 20.0}, dict(decks, sampler="x"), dict(decks, dco_fine_span=3),
                 dict(decks, dco_fit=-1)):
         path.write_text(json.dumps({"information": {"cpu_s": cpu}}))
         with pytest.raises(bench.RunFailed):
-            bench.block_cpu(path)
+            bench.block_cpu(path, every)
+    # without the noise decks, as the power bench runs them
+    path.write_text(json.dumps({"information": {"cpu_s": {"dco_fit": 100.5, "sampler": 20.0}}}))
+    assert bench.block_cpu(path) == pytest.approx(120.5)
+    path.write_text(json.dumps({"information": {"cpu_s": decks}}))
+    with pytest.raises(bench.RunFailed):
+        bench.block_cpu(path)
     with pytest.raises(bench.RunFailed):
         bench.block_cpu(tmp_path / "missing.json")
 
