@@ -38,7 +38,7 @@ MATCH_REACH = 1.0       # codes past the two measured ones that their slope may 
 F_DRIFT_LIMIT = 0.1     # fine codes that the hold window's mean F may move from the start
 MODEL_DJ_CYCLES = 4096
 START_STOP = 3.0e-9     # start-up run, reference held low
-MATCH_PERIODS = 48      # DCO periods that the start-up runs at the lock code and the next measure over
+MATCH_PERIODS = 24      # DCO periods that the start-up runs at the lock code and the next measure over
 MAX_STEP = 4e-12
 RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
@@ -105,7 +105,7 @@ class StartRuns:
         """The DCO's last rising edge at ck_smp before START_STOP and its mean period, with F held at fine.
 
         With periods the run goes on until it has measured about that many DCO periods at the
-        target frequency.
+        target frequency, and the period is the slope of a straight line through every edge.
         """
         settled = 0.4 * START_STOP
         stop = START_STOP if periods is None else max(START_STOP, settled + periods / (self.ratio * F_REF))
@@ -118,7 +118,12 @@ class StartRuns:
         rising = rising[rising > settled]
         if np.count_nonzero(rising <= START_STOP) < 2:
             raise RunFailed(f"the DCO did not start in the start-up run at band {band}, code {fine:.2f}")
-        period = float(np.mean(np.diff(rising)))
+        if periods is None:
+            period = float(np.mean(np.diff(rising)))
+        else:
+            # At ss the edges' times carry a pattern of about 0.1 ps, which the end points alone
+            # would turn into 50 kHz over 48 periods.
+            period = float(np.polyfit(np.arange(rising.size), rising, 1)[0])
         print(f"# start run {self.count}: band {band}, code {int(fine)}, {1e-9 / period:.5f} GHz over "
               f"{rising.size - 1} periods", flush=True)
         return rising[rising <= START_STOP][-1], period
@@ -635,8 +640,7 @@ def match_lock_code(start, preset, fine_lock, ratio):
     measured = {}
     code = min(int(np.floor(fine_lock)), 62)
     for held in (code, code + 1):
-        # The presets' runs measure 6 to 8 periods, and at ss the edges' times there carry
-        # a pattern of about 0.1 ps, which moved F by 0.1 code.
+        # The presets' runs measure 6 to 8 periods, which left F 0.1 code off at ss.
         edge, period = start(band, float(held), periods=MATCH_PERIODS)
         measured[held] = (period, edge)
     slope = 1 / measured[code + 1][0] - 1 / measured[code][0]

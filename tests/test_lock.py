@@ -1308,7 +1308,8 @@ def test_match_lock_code_out_of_reach():
 def test_start_run_measures_past_its_last_edge(monkeypatch, tmp_path):
     from benches import lock as bench
 
-    # a DCO that runs 0.45 % fast until 1.5 ns and at 4.5 GHz from there
+    # a DCO that runs 0.45 % fast until 1.5 ns and at 4.5 GHz from there, with a pattern of
+    # 0.13 ps on its edges every 3.6 periods, as at ss
     period = 1 / 4.5e9
     stops = []
 
@@ -1316,7 +1317,7 @@ def test_start_run_measures_past_its_last_edge(monkeypatch, tmp_path):
         stop = float(re.search(r"\.tran \S+ (\S+)", deck)[1])
         stops.append(stop)
         times = np.append(np.arange(0, stop, period / 40), stop)
-        phase = (times + 0.0045 * np.minimum(times, 1.5e-9)) / period
+        phase = (times + 0.0045 * np.minimum(times, 1.5e-9)) / period + 0.0006 * np.sin(times / (0.573 * period))
         wave = 0.35 + 0.3 * np.sin(2 * np.pi * phase)
         columns = np.column_stack([times] + [wave] * 4)
         np.savetxt(folder / "waves.txt", columns, header="time v(clk_out) v(ref) v(early) v(xanalog.ck_smp)",
@@ -1327,11 +1328,11 @@ def test_start_run_measures_past_its_last_edge(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "compile_logic", lambda *arguments: None)
     start = bench.StartRuns(tmp_path, "h.sp", "n.sp", 0.7, ratio=18)
     short_edge, short_period = start(96, 22.0)
-    long_edge, long_period = start(96, 22.0, periods=48)
-    assert stops == pytest.approx([3e-9, 1.2e-9 + 48 * period])
+    long_edge, long_period = start(96, 22.0, periods=bench.MATCH_PERIODS)
+    assert stops == pytest.approx([3e-9, 1.2e-9 + bench.MATCH_PERIODS * period])
     assert short_edge == pytest.approx(long_edge, abs=1e-14) and short_edge <= 3e-9
-    # the fast start takes 0.3 of the short run's 1.8 ns and 0.3 of the long run's 10.7 ns
-    assert abs(long_period / period - 1) < abs(short_period / period - 1) / 3
+    assert abs(short_period / period - 1) > 4e-4
+    assert abs(long_period / period - 1) < 1e-4
     assert start.count == 2 and start.seconds == 10.0
 
 
