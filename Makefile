@@ -67,6 +67,13 @@ lock: build
 	ECHLOCK_RATIO=$(N) $(SIGNOFF) sim signoff/echlock.toml lock --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/echlock.sim.lock/spec/lock/tt/lock --ratio $(N)
 
+# the lock bench at every ratio and corner from one block measurement a corner, outside CI
+LOCK_RATIOS ?= 12 13 14 15 16 17 18
+LOCK_CORNERS ?= tt ss ff
+LOCK_JOBS ?= 4
+lock-ratios: build
+	$(PYTHON) scripts/lock_ratios.py --ratios $(LOCK_RATIOS) --corners $(LOCK_CORNERS) --jobs $(LOCK_JOBS)
+
 dco: build
 	$(SIGNOFF) sim signoff/echlock.toml dco --corner tt
 	$(PYTHON) scripts/plot_tuning.py build/signoff/echlock.sim.dco/spec/dco/tt --output doc/img/dco_tuning_tt.png

@@ -40,6 +40,9 @@ MODEL_DJ_CYCLES = 4096
 START_STOP = 3.0e-9     # start-up run, reference held low
 MATCH_PERIODS = 24      # DCO periods that the start-up runs at the lock code and the next measure over
 MAX_STEP = 4e-12
+SPREAD_PHASE_UI = 0.001 # the replay's start phase moved by up to this for the step error's spread
+SPREAD_FREQUENCY_HZ = 2e3   # and its DCO by up to this
+SPREAD_POINTS = 9       # points of each on a grid from -most to +most
 RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
 BLOCK_DECKS = {"dco_fit", "sampler", "dco_isf", "dco_noise"}
@@ -630,6 +633,25 @@ def replay_start(ratio, band, fine, gains, initial_phase_ui, dco_code, dco_perio
     return start
 
 
+def step_error_spread(parameters, replay, start_state, measured, hold, response, step_ui):
+    """Lowest and highest step error over small moves of the replay's start, in percent.
+
+    The start phase moves by up to SPREAD_PHASE_UI and the DCO by up to SPREAD_FREQUENCY_HZ,
+    on a grid of SPREAD_POINTS each, the unmoved start included. The limit cycles of run and
+    replay drift apart in their patterns, so the figure of one replay lands anywhere in
+    this range; the row judges the unmoved one.
+    """
+    frequency = float(start_state["dco_frequency_hz"])
+    initial = float(start_state["initial_phase_ui"])
+    errors = []
+    for moved_phase in np.linspace(-SPREAD_PHASE_UI, SPREAD_PHASE_UI, SPREAD_POINTS):
+        for moved_frequency in np.linspace(-SPREAD_FREQUENCY_HZ, SPREAD_FREQUENCY_HZ, SPREAD_POINTS):
+            moved = dict(start_state, initial_phase_ui=initial + float(moved_phase),
+                         dco_frequency_hz=frequency + float(moved_frequency))
+            errors.append(lock.step_response_error_pct(measured, replay(parameters, moved), hold, response, step_ui))
+    return min(errors), max(errors)
+
+
 def match_lock_code(start, preset, fine_lock, ratio):
     """F matched to the transistor DCO near fine_lock, from start-up runs at the lock code and the next.
 
@@ -751,8 +773,9 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
                                measured.size, scale, step=(shift, STEP_UI))
     replayed = np.asarray(replay(parameters, start_state), dtype=float)
     write_phase(locked_folder / "replay.txt", replayed, first=RESET_EDGES)
-    step_error = lock.step_response_error_pct(measured, replayed, slice(first - RESET_EDGES, used - RESET_EDGES),
-                                              slice(shift, measured.size), STEP_UI)
+    hold_edges, response_edges = slice(first - RESET_EDGES, used - RESET_EDGES), slice(shift, measured.size)
+    step_error = lock.step_response_error_pct(measured, replayed, hold_edges, response_edges, STEP_UI)
+    spread = step_error_spread(parameters, replay, start_state, measured, hold_edges, response_edges, STEP_UI)
     # without the step, on past the window for the model's long figure
     held = np.asarray(replay(parameters, dict(start_state, cycles=used - RESET_EDGES + MODEL_DJ_CYCLES, step_ui=0.0)),
                       dtype=float)
@@ -796,6 +819,8 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         "dj_model_4096_ps": round(model_long, 3),
         "dj_long_ps": round(dj_long, 3),
         "step_error_pct": round(step_error, 2),
+        "step_error_spread_low_pct": round(spread[0], 2),
+        "step_error_spread_high_pct": round(spread[1], 2),
         "locked_cpu_s_per_cycle": round(seconds / cycles, 2),
         "lock_start_cpu_s": round(start.seconds - seconds_before, 1),
         "model_cpu_s": round(model_seconds, 1),

@@ -1023,6 +1023,43 @@ def test_bench_runs_in_lock_at_the_lock_pair(monkeypatch, tmp_path, capsys):
         dj_with_model(figures["dj_pp_ps"], figures["dj_model_window_ps"], figures["dj_model_4096_ps"]), abs=2e-3)
 
 
+def test_step_error_spread():
+    from benches import lock as bench
+
+    step = 0.1
+    measured = np.concatenate([np.zeros(20), -step * np.exp(-np.arange(30) / 5.0)])
+    start_state = {"initial_phase_ui": -0.02, "dco_frequency_hz": 4.5e9, "cycles": measured.size}
+
+    def replay(parameters, start):
+        # a replay that moves off the run by 5 UI a UI of start phase and 1e-6 UI a Hz, after the step only
+        moved = 5.0 * (start["initial_phase_ui"] + 0.02) + 1e-6 * (start["dco_frequency_hz"] - 4.5e9)
+        return measured + np.where(np.arange(measured.size) >= 20, moved, 0.0)
+
+    hold, response = slice(4, 20), slice(20, measured.size)
+    low, high = bench.step_error_spread({}, replay, start_state, measured, hold, response, step)
+    # the unmoved start agrees, and the corners of the grid move by 0.005 + 0.002 UI, 7 % of the step
+    assert low == pytest.approx(0.0, abs=1e-9)
+    assert high == pytest.approx(100 * (5.0 * bench.SPREAD_PHASE_UI + 1e-6 * bench.SPREAD_FREQUENCY_HZ) / step)
+    assert high == pytest.approx(7.0)
+
+    # the run's start phase is not moved in place, and the grid holds the unmoved start
+    seen = []
+    bench.step_error_spread({}, lambda p, s: seen.append(s) or measured, start_state, measured, hold, response, step)
+    assert len(seen) == bench.SPREAD_POINTS ** 2 and start_state["initial_phase_ui"] == -0.02
+    assert {"initial_phase_ui": -0.02, "dco_frequency_hz": 4.5e9, "cycles": measured.size} in seen
+
+    # a replay that breaks down on a moved start fails the spread
+    def garbled(parameters, start):
+        return measured if start["initial_phase_ui"] == -0.02 else np.full(measured.size, np.nan)
+
+    with pytest.raises(ValueError):
+        bench.step_error_spread({}, garbled, start_state, measured, hold, response, step)
+    with pytest.raises(ValueError):
+        bench.step_error_spread({}, lambda p, s: measured[:10], start_state, measured, hold, response, step)
+    with pytest.raises((KeyError, ValueError)):
+        bench.step_error_spread({}, replay, {"cycles": 50}, measured, hold, response, step)
+
+
 @pytest.mark.parametrize("slew, locked", [(0.006, 1), (0.0005, 0)])
 def test_bench_needs_the_step_corrected(monkeypatch, tmp_path, capsys, slew, locked):
     bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, lock_slew=slew)
@@ -1510,7 +1547,7 @@ def test_bench_runs_at_the_servo_scale(monkeypatch, tmp_path, scale):
     assert [(run["in_lock"], run["scale"]) for run in calls["runs"]] == [(False, scale), (True, scale)]
     slope = figures["preset_fine_slope_mhz"] * 1e6
     assert calls["runs"][0]["cycles"] == pytest.approx(bench.settling_cycles(slope, scale), abs=1)
-    assert len(calls["replays"]) == 4
+    assert len(calls["replays"]) == 4 + bench.SPREAD_POINTS ** 2
     assert all(start["scale"] == scale and start.get("servo_enable", 0) == 0 for start in calls["replays"])
     assert {(start["k_p"], start["k_i"]) for start in calls["replays"]} == {(192, 16), (64, 2)}
 
