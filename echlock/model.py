@@ -418,18 +418,27 @@ def held_loop(parameters, ratio, band, code, w, seed=1, noise=True, k_p=K_P, k_i
     return loop
 
 
-def servo_loop(parameters, ratio, band, code, scale_lock, seed=1):
+def servo_loop(parameters, ratio, band, code, scale_lock, seed=1, k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK):
     """The loop in manual mode from presets with w held at 16 and the gain servo on.
 
     The acquisition pair is GAIN's reset at the search's scale in band, as it serves the
-    waits for lock and the lock pair, and the lock pair starts at scale_lock.
+    waits for lock and the lock pair, and the lock pair (k_p_lock, k_i_lock) starts at scale_lock.
     """
     loop = Loop(parameters, ratio, seed=seed, enable=1, mode=1, band_override=band,
                 fine_override=int(round(code * 256)), w_start=16, k_p=K_P, k_i=K_I,
-                k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK, enable_wait=0, servo_enable=1)
+                k_p_lock=k_p_lock, k_i_lock=k_i_lock, enable_wait=0, servo_enable=1)
     loop.held_w = 16
     place_scales(loop, search_scale(parameters, band), scale_lock)
     return loop
+
+
+def servo_record(placed, ratio, band, code, scale_lock, seed=1, k_p_lock=K_P_LOCK, k_i_lock=K_I_LOCK):
+    """run_held's record of the servo's loop over SERVO_SETTLE cycles and the NOISE_CYCLES after them.
+
+    placed is the parameters with the DCO centred at code in band (centred()).
+    """
+    loop = servo_loop(placed, ratio, band, code, scale_lock, seed, k_p_lock, k_i_lock)
+    return run_held(loop, SERVO_SETTLE + NOISE_CYCLES)
 
 
 def run_held(loop, cycles, reference_ui=None):
@@ -462,12 +471,11 @@ def lock_spectra(parameters, ratio, code, seed, k_p=K_P, k_i=K_I, scale=SCALE_ON
     placed = centred(parameters, band, code, ratio)
     if servo:
         settle = SERVO_SETTLE
-        loop = servo_loop(placed, ratio, band, code, scale, seed)
-        loop.logic.k_p_lock, loop.logic.k_i_lock = k_p, k_i
+        record = servo_record(placed, ratio, band, code, scale, seed, k_p, k_i)
     else:
         settle = NOISE_SETTLE
-        loop = held_loop(placed, ratio, band, code, 16, seed=seed, k_p=k_p, k_i=k_i, scale=scale)
-    record = run_held(loop, settle + NOISE_CYCLES)
+        record = run_held(held_loop(placed, ratio, band, code, 16, seed=seed, k_p=k_p, k_i=k_i, scale=scale),
+                          settle + NOISE_CYCLES)
     sigma = float(np.std(record["lag"][settle:]))
     scales = record["scale"][settle:]
     mean_scale = float(np.mean(scales))
@@ -824,9 +832,7 @@ def settled_scale(parameters, ratio, band, code, seed=1):
     The servo starts from the search's scale and settles for SERVO_SETTLE cycles, and the
     figure is the mean over the NOISE_CYCLES after that, rounded, as the noise rows take it.
     """
-    placed = centred(parameters, band, code, ratio)
-    loop = servo_loop(placed, ratio, band, code, search_scale(parameters, band), seed)
-    record = run_held(loop, SERVO_SETTLE + NOISE_CYCLES)
+    record = servo_record(centred(parameters, band, code, ratio), ratio, band, code, search_scale(parameters, band), seed)
     return int(round(float(np.mean(record["scale"][SERVO_SETTLE:]))))
 
 
