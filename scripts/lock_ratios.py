@@ -7,6 +7,7 @@ and the model's agreement need, and fails when a run fails or does not lock.
 """
 import argparse
 import json
+import os
 import subprocess
 import sys
 import time
@@ -30,6 +31,7 @@ def measure_blocks(out, corner):
     """The corner's block decks with noise, as the lock bench measures them."""
     folder = out / corner
     folder.mkdir(parents=True, exist_ok=True)
+    os.environ["SIGNOFF_CORNER"] = corner     # the block decks name their corner from it
     header, netlist, vdd = corner_header(corner, folder)
     parameters = blocks.measure(folder / "blocks", header, netlist, vdd, noise=True)
     model.check_parameters(parameters)
@@ -39,6 +41,7 @@ def run_one(out, corner, ratio):
     """One lock bench run at corner and ratio, from the corner's measured blocks."""
     folder = out / corner / f"n{ratio}"
     folder.mkdir(parents=True, exist_ok=True)
+    os.environ["SIGNOFF_CORNER"] = corner
     header, netlist, vdd = corner_header(corner, folder)
     blocks_json = out / corner / "blocks" / "blocks.json"
     parameters = json.loads(blocks_json.read_text())["parameters"]

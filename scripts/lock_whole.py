@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -22,6 +23,7 @@ def main():
 
     folder = Path(args.out) / args.corner
     folder.mkdir(parents=True, exist_ok=True)
+    os.environ["SIGNOFF_CORNER"] = args.corner     # the block decks name their corner from it
     header, netlist, vdd = corner_header(args.corner, folder)
     # with the noise decks, which the gain servo's scale needs; the bench takes the noise out for its replays
     parameters = blocks.measure(folder / "blocks", header, netlist, vdd, noise=True)
