@@ -35,7 +35,7 @@ PRESET_RUNS = 2
 CODE_TOLERANCE = 2.0    # fine codes between a start run's code and the preset it gives
 LAST_CODE_TOLERANCE = 8.0
 MATCH_REACH = 1.0       # codes past the two measured ones that their slope may carry F
-F_DRIFT_LIMIT = 0.1     # fine codes that the hold window's mean F may move from the start
+F_DRIFT_LIMIT = 0.1     # fine codes that the hold window's mean integral part of F may move from the start
 MODEL_DJ_CYCLES = 4096
 START_STOP = 3.0e-9     # start-up run, reference held low
 MATCH_PERIODS = 24      # DCO periods that the start-up runs at the lock code and the next measure over
@@ -744,9 +744,14 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
     correction = lock.correction_ui(phase, early[:used], first, used)
     if correction is None or not correction > 0:
         failed.append("the phase did not move back after the sampler's decisions")
+    # A start off the transistor DCO's frequency shows as the integral part moving. Mean F
+    # also holds the proportional path's share of the window's decisions, K_P for each
+    # decision more on one side over 16 cycles, which grows with the gain scale (0.063
+    # codes a decision at ss, N = 13) and says nothing of the match; it is printed only.
     f_drift = lock.mean_f(trace, ref_edges, first, used) - fine
-    if abs(f_drift) > F_DRIFT_LIMIT:
-        failed.append(f"mean F over the hold window moved {f_drift:+.3f} codes from the start")
+    integral_drift = lock.mean_f(trace, ref_edges, first, used, column="integral") - fine
+    if abs(integral_drift) > F_DRIFT_LIMIT:
+        failed.append(f"the integral part of F moved {integral_drift:+.3f} codes from the start over the hold window")
 
     # STEP RESPONSE
     whole = lock.lock_figures(out_edges, ref_edges, early, ratio, hold_cycles=LOCKED_HOLD_CYCLES)
@@ -795,6 +800,7 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         "locked_fine_slope_mhz": round(slope / 1e6, 4),
         "locked_fine_settle_run": round(settle["fine_lock"], 3),
         "locked_f_drift_codes": round(f_drift, 4),
+        "locked_integral_drift_codes": round(integral_drift, 4),
         "locked_lead_ui": round(lead, 4),
         "locked_initial_phase_ui": round(float(trajectory[0] - lock_point), 4),
         "locked_window_first": first,

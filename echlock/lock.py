@@ -217,7 +217,7 @@ def choose_preset(period, ratio, f_ref, codes=HELD_CODES):
 
 # LOGIC TRACE
 
-TRACE_COLUMNS = ("time_ps", "f", "w", "fine", "band", "capture", "count", "early", "lock")
+TRACE_COLUMNS = ("time_ps", "f", "w", "fine", "band", "capture", "count", "early", "lock", "integral")
 
 
 def read_trace(path):
@@ -430,13 +430,20 @@ def matched_fine(code, frequency_hz, target_hz, slope_hz):
     return float(code + (target_hz - frequency_hz) / slope_hz)
 
 
-def mean_f(trace, ref_edges, first, stop):
-    """Mean of F (fine codes) over the trace lines of reference cycles first to stop - 1, one line a cycle."""
+def mean_f(trace, ref_edges, first, stop, column="f"):
+    """Mean of F (fine codes) over the trace lines of reference cycles first to stop - 1, one line a cycle.
+
+    With column="integral" it is the mean of F's integral part, without the proportional path.
+    """
     ref = _edges(ref_edges, "ref_edges")
     if not 0 <= first < stop < ref.size:
         raise ValueError(f"window {first} to {stop} outside the {ref.size} reference edges")
+    if column not in ("f", "integral"):
+        raise ValueError(f"mean_f takes F or its integral part, not {column!r}")
     lines = _cycle_lines(trace, ref, first, stop)
-    return float(np.mean(np.asarray(trace["f"], dtype=float)[lines])) / 2 ** 14
+    if column not in trace or np.ndim(trace[column]) != 1 or len(trace[column]) != len(trace["time_ps"]):
+        raise ValueError(f"logic trace has no proper {column} column")
+    return float(np.mean(np.asarray(trace[column], dtype=float)[lines])) / 2 ** 14
 
 
 def phase_pp_ps(phase, first, stop, ratio, f_ref):

@@ -75,15 +75,15 @@ module cosim_loop #(
   // TRACE
   // One line a rising edge of ref_clk out of reset, with the values at the
   // edge: time, F in 2^-14 codes, w, fine code, band, count capture, the count
-  // difference c, early, lock.
+  // difference c, early, lock, and the integral part of F in 2^-14 codes.
   integer trace;
   initial trace = $fopen("loop_trace.txt", "w");
   always @(posedge in_vec[7]) begin
     if (in_vec[8] && trace != 0) begin
-      $fwrite(trace, "%0t %0d %0d %0d %0d %0d %0d %0d %0d\n", $time,
+      $fwrite(trace, "%0t %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", $time,
               logic_top.filter.f_full,
               logic_top.w, $countones(fine), band, logic_top.filter.count_fall,
-              logic_top.filter.count_delta, in_vec[6], lock);
+              logic_top.filter.count_delta, in_vec[6], lock, logic_top.filter.i_state);
       $fflush(trace);
     end
   end

@@ -22,8 +22,8 @@ from band_starts import corner_header  # noqa: E402
 from benches import lock as bench  # noqa: E402
 from echlock import blocks, model  # noqa: E402
 
-COLUMNS = ("locked", "lock_scale", "preset_band", "locked_fine", "locked_f_drift_codes", "dj_pp_ps", "dj_long_ps",
-           "ref_spur_dbc", "step_error_pct", "step_error_spread_low_pct", "step_error_spread_high_pct",
+COLUMNS = ("locked", "lock_scale", "preset_band", "locked_fine", "locked_integral_drift_codes", "locked_f_drift_codes",
+           "dj_pp_ps", "dj_long_ps", "ref_spur_dbc", "step_error_pct", "step_error_spread_low_pct", "step_error_spread_high_pct",
            "locked_cycles", "lock_cpu_s")
 
 

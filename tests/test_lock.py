@@ -335,7 +335,7 @@ def write_trace(path, counts=None, weights=None, lines=None):
     for k in range(cycles):
         # ref_clk trails the reference by the sampler's delay
         time = int(round((REF_EDGES[k] + 35e-12) * 1e12))
-        rows.append(f"{time} {8300 + k} {weights[k]} 32 95 {(N * k) % 64} {counts[k]} {k % 2} {int(k > 20)}")
+        rows.append(f"{time} {8300 + k} {weights[k]} 32 95 {(N * k) % 64} {counts[k]} {k % 2} {int(k > 20)} {8300 + k}")
     if lines is not None:
         rows = lines(rows)
     path.write_text("\n".join(rows) + "\n")
@@ -850,7 +850,8 @@ def f_trace(path, f_codes):
     # one line a reference cycle, 10 ps after each edge of a 4 ns reference from 10 ns
     with open(path, "w") as stream:
         for cycle, f in enumerate(f_codes):
-            stream.write(f"{10000 + 4000 * cycle + 10} {int(round(f * 2 ** 14))} 16 {int(f)} 96 0 18 0 1\n")
+            stream.write(f"{10000 + 4000 * cycle + 10} {int(round(f * 2 ** 14))} 16 {int(f)} 96 0 18 0 1 "
+                         f"{int(round((f - 0.125) * 2 ** 14))}\n")
     return read_trace(path), 10e-9 + 4e-9 * np.arange(len(f_codes) + 1)
 
 
@@ -860,6 +861,25 @@ def test_mean_f_over_the_window(tmp_path):
     assert mean_f(trace, ref, 10, 30) == pytest.approx(25.125)
     assert mean_f(trace, ref, 0, 10) == pytest.approx(30.0)
     assert mean_f(trace, ref, 8, 12) == pytest.approx((30 + 30 + 25 + 25.25) / 4)
+    # the integral column, written 0.125 codes under F
+    assert mean_f(trace, ref, 10, 30, column="integral") == pytest.approx(25.0)
+    assert mean_f(trace, ref, 0, 10, column="integral") == pytest.approx(29.875)
+
+
+def test_mean_integral_leaves_out_the_proportional_path(tmp_path):
+    # a limit cycle with nine of sixteen decisions early: F sits K_P under the integral part
+    # after an early one and K_P over it after a late one, and the integral part holds still
+    k_p, held = 0.5, 5.79
+    early = np.array([1, 1, 0, 0, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 1, 0])
+    f = held + k_p * np.where(early == 1, -1, 1)
+    path = tmp_path / "trace.txt"
+    with open(path, "w") as stream:
+        for cycle, value in enumerate(f):
+            stream.write(f"{10000 + 4000 * cycle + 10} {int(round(value * 2 ** 14))} 16 {int(value)} 96 0 13 "
+                         f"{early[cycle]} 1 {int(round(held * 2 ** 14))}\n")
+    trace, ref = read_trace(path), 10e-9 + 4e-9 * np.arange(f.size + 1)
+    assert mean_f(trace, ref, 0, 16) - held == pytest.approx(-k_p / 8, abs=1e-4)
+    assert mean_f(trace, ref, 0, 16, column="integral") - held == pytest.approx(0.0, abs=1e-4)
 
 
 def test_mean_f_bad_input(tmp_path):
@@ -868,6 +888,10 @@ def test_mean_f_bad_input(tmp_path):
         mean_f(trace, ref, 10, 25)
     with pytest.raises(ValueError):
         mean_f({"time_ps": trace["time_ps"]}, ref, 0, 10)
+    with pytest.raises(ValueError):
+        mean_f({"time_ps": trace["time_ps"], "f": trace["f"]}, ref, 0, 10, column="integral")
+    with pytest.raises(ValueError):
+        mean_f(trace, ref, 0, 10, column="w")
     # a cycle without its line
     gap = {name: np.delete(values, 5) for name, values in trace.items()}
     with pytest.raises(ValueError):
@@ -970,13 +994,16 @@ def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0
         records[in_lock] = phase[bench.RESET_EDGES:]
         # an integral part of 0.0005 codes a cycle and a proportional part of f_step
         sign = np.where(early == 1, -1, 1)
-        f = np.full(cycles + 1, fine) + drift * (np.arange(cycles + 1) >= 4)
+        integral = np.full(cycles + 1, fine) + drift * (np.arange(cycles + 1) >= 4)
         proportional = locked_f_step if in_lock and locked_f_step is not None else f_step
-        f[4:] += 0.0005 * np.cumsum(sign[3:-1]) + proportional * sign[3:-1]
+        integral[4:] += 0.0005 * np.cumsum(sign[3:-1])
+        f = integral.copy()
+        f[4:] += proportional * sign[3:-1]
         with open(folder / "loop_trace.txt", "w") as stream:
             for cycle in range(cycles + 1):
                 stream.write(f"{int(round(ref[cycle] * 1e12)) + 5} {int(round(f[cycle] * 2 ** 14))} 16 "
-                             f"{int(f[cycle])} {band} 0 {ratio} {early[cycle]} 1\n")
+                             f"{int(f[cycle])} {band} 0 {ratio} {early[cycle]} 1 "
+                             f"{int(round(integral[cycle] * 2 ** 14))}\n")
         return output, ref, early, 20.0 * cycles
 
     def replay(placed, start):
@@ -1091,11 +1118,11 @@ def test_bench_replays_the_run_in_lock_from_f_at_the_target(monkeypatch, tmp_pat
         assert start["dco_code"] != figures["locked_start_code"]
 
 
-def test_bench_fails_when_mean_f_moves(monkeypatch, tmp_path, capsys):
+def test_bench_fails_when_the_integral_moves(monkeypatch, tmp_path, capsys):
     bench, parameters, replay, _ = fake_bench(monkeypatch, tmp_path, drift=0.15)
     figures = bench.run(tmp_path, "h.sp", "n.sp", 0.7, parameters, replay)
     assert figures["locked"] == 0
-    assert "mean F over the hold window moved +0.1" in capsys.readouterr().err
+    assert "the integral part of F moved +0.150 codes" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("f_step, locked", [(0.25, 1), (0.6, 1), (0.7, 0)])

@@ -15,16 +15,16 @@ KNOWN_REGISTERS = {"CTRL": 0x0093, "GAIN": 0x0240, "GAIN_LOCK": 0x0240, "HANDOVE
                    "BAND": 0x0060, "FINE": 0x16FA}
 F = F_PRESET << 6
 
-# time, F, w, fine, band, capture, count difference, early, lock
+# time, F, w, fine, band, capture, count difference, early, lock, integral part of F
 TRACE = [
-    (3402, F, 0, 22, BAND, 0, 0, 0, 0),
-    (7402, F, 0, 22, BAND, 0, 0, 1, 0),
-    (11402, F, 0, 22, BAND, 34, 34, 1, 0),
-    (15402, F, 16, 23, BAND, 52, 18, 1, 0),
-    (19402, F - 1024, 16, 22, BAND, 6, 18, 0, 0),
-    (23402, F + 64, 16, 23, BAND, 24, 18, 0, 0),
-    (27424, F + 1088, 16, 23, BAND, 41, 17, 1, 0),
-    (31424, F + 64, 16, 22, BAND, 59, 18, 1, 0),
+    (3402, F, 0, 22, BAND, 0, 0, 0, 0, F),
+    (7402, F, 0, 22, BAND, 0, 0, 1, 0, F),
+    (11402, F, 0, 22, BAND, 34, 34, 1, 0, F),
+    (15402, F, 16, 23, BAND, 52, 18, 1, 0, F),
+    (19402, F - 1024, 16, 22, BAND, 6, 18, 0, 0, F - 512),
+    (23402, F + 64, 16, 23, BAND, 24, 18, 0, 0, F - 448),
+    (27424, F + 1088, 16, 23, BAND, 41, 17, 1, 0, F - 384),
+    (31424, F + 64, 16, 22, BAND, 59, 18, 1, 0, F - 448),
 ]
 KNOWN_ROWS = [(2, 1, 34), (3, 1, 52), (4, 0, 6), (5, 0, 24), (6, 1, 41), (7, 1, 59)]
 

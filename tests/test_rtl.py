@@ -72,12 +72,16 @@ def test_wrapper_trace_and_first_update(tmp_path):
     assert run.returncode == 0, run.stderr
     assert "codes w=16 band=95 status=01" in run.stdout
     rows = [[int(v) for v in line.split()] for line in (tmp_path / "loop_trace.txt").read_text().splitlines()]
-    assert len(rows) == 10 and all(len(row) == 9 for row in rows)
+    assert len(rows) == 10 and all(len(row) == 10 for row in rows)
     f = [row[1] for row in rows]
+    integral = [row[9] for row in rows]
     # two edges for the reset synchroniser, one to leave reset, one to load the
     # presets, and the fifth edge makes the first update
     assert f[:5] == [(25 * 256 + 51) << 6] * 5
     assert f[5] == f[4] - 16 * 64 - 192 * 64
+    # the integral part takes K_I only, and F adds the proportional path's K_P to it
+    assert integral[:5] == f[:5]
+    assert integral[5] == f[4] - 16 * 64
     assert [row[2] for row in rows[:6]] == [0, 0, 0, 0, 16, 16]
     assert all(row[4] == 95 for row in rows)
     assert [row[6] for row in rows[3:]] == [18] * 7
