@@ -66,7 +66,7 @@ def main():
     parser.add_argument("--one", nargs=2, metavar=("CORNER", "RATIO"), help=argparse.SUPPRESS)
     parser.add_argument("--blocks", metavar="CORNER", help=argparse.SUPPRESS)
     args = parser.parse_args()
-    out = Path(args.out)
+    out = Path(args.out).resolve()     # the decks include the header by this path from their own folders
     if args.blocks:
         measure_blocks(out, args.blocks)
         return 0
