@@ -273,12 +273,16 @@ script.
        limit cycle, and a 1 MHz mismatch between the settling run's behavioural DCO and
        the transistors takes 54 to 69 cycles to absorb at K_I 2.
      - major
-     - The run in lock starts with F matched to the transistor DCO from a start-up run
-       at the lock code and fails if the window's mean F moves by more than 0.1 code. The
+     - The run in lock starts with F matched to the transistor DCO from start-up runs
+       of 24 DCO periods at the lock code and the next, and fails if the integral part
+       of F moves by more than 0.1 code over the window (mean F, which also holds the
+       proportional path's share of the decisions, is printed). The
        bench prints the model's deterministic jitter over the same window and over 4,096
        cycles at that code, and the model bench takes its own figure over 8,192 cycles.
-     - The lock bench at tt, ss and ff (``locked_f_drift_codes``, ``dj_model_window_ps``,
-       ``dj_model_4096_ps``), and the model bench's ``dj_pp_ps_model`` with its test that
+     - The lock bench at tt, ss and ff (``locked_integral_drift_codes``,
+       ``dj_model_window_ps``, ``dj_model_4096_ps``), its runs at every ratio from 12
+       to 18 at every corner (``make lock-ratios`` at 54fd467, with three reruns at
+       037631c: the integral part moved by at most 0.032 code), and the model bench's ``dj_pp_ps_model`` with its test that
        a short window reads low. The run in lock's window is 16 cycles, and the project
        row ``dj_long`` holds the model's 4,096-cycle figure plus its shortfall against
        that window at every corner (3.82 / 4.04 / 3.52 ps in the whole signoff run at

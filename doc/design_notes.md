@@ -354,14 +354,62 @@ Runs of `signoff sim signoff/echlock.toml lock` at commit 8cef2df (transistors f
 | tt, 15 | 1.344 | 83, 7.33 | 1 | 4.25 | 5.84 | -60.3 | 7.29 | +0.024 | 881 |
 | ss, 15 | 1.547 | 106, 40.15 | 0 | 4.50 | 5.04 | -70.8 | 16.53 | +0.213 | 718 |
 
-- Every run at N = 18, and tt at N = 12 and 15, locked, with the F drift at most 0.066 codes against the bound of 0.1, where tt at N = 12 and scale 1 drifted -0.097 before. The model's agreement at ff came to 12.74 % from 17.26 % at scale 1, and every corner keeps more than 5 points of margin in the CI run. Its spread under small perturbations of the recorded runs was not recorded at these gains (`agreement_spread` in signoff/pending).
+- Every run at N = 18, and tt at N = 12 and 15, locked, with the F drift at most 0.066 codes against the bound of 0.1, where tt at N = 12 and scale 1 drifted -0.097 before. The model's agreement at ff came to 12.74 % from 17.26 % at scale 1, and every corner keeps more than 5 points of margin in the CI run. Its spread under small moves of the replay's start is in "The step error's spread" below.
 - **ss at N = 15 failed on the F drift** (+0.213 codes against 0.1), so lock was 0 there although DJ, spur and the step response were within their rows. F is matched on start-up runs of 3 ns with the reference held low, which average 6 to 8 DCO periods, and at ss the edges' times carry a pattern of about ±0.13 ps every 3.6 periods (about 0.005 ps at tt), so the mean of the period differences depends on the two end edges and read up to 0.25 MHz off. Measured inside the run in lock, code 39 at ss, N = 18 ran at 4.498323 GHz against 4.49857 from its start-up run, and a 12 ns start-up run gave 4.49833; at ss, N = 15 the measured slope was 1.50 MHz a code against 1.61 in the fit and in lock, so F started about 0.1 code low. The reading in "Lock bench at the lock pair" that the fit's slope is 15 % steep at ss was mostly this error of the short runs.
 - Two attempts were made on a branch after the CI run below, each measuring the lock code and the next with start-up runs that go on past 3 ns for a set number of periods after 1.2 ns (lock bench runs, transistors for the run in lock):
   1. 48 periods, from the mean period: ss at N = 15 locked with a drift of +0.044 codes, ss at N = 18 drifted +0.011, tt -0.052 and ff -0.018. The start-up runs' CPU at ff rose from 34 to 128 s, and the end edges still left up to about 50 kHz at ss.
   2. 24 periods, from a straight line through every edge's time: all six cases of the table locked, with drifts of -0.052 (tt, 18), -0.010 (ss, 18), -0.017 (ff, 18), +0.017 (tt, 12), +0.025 (tt, 15) and +0.043 (ss, 15) codes, step errors of 6.55 / 2.08 / 10.55 % at N = 18 and 8.44, 7.27 and 2.17 % at the others, and start-up runs of 40 to 83 s of CPU. On the recorded waves the 24-period fit errs by at most 26 kHz against a 48-period one, where the 48-period mean errs by up to 60 kHz.
 
-  Neither is in this revision, which was not run through CI with them, so the failure stands (`lock_every_ratio` in signoff/pending), and the second is the next step.
-- The match of F at every ratio from 12 to 18 at every corner was not shown: the runs above cover N = 18 at every corner, N = 12 and 15 at tt and N = 15 at ss.
+  The second is now in the lock bench (merged at 021b803); "Lock bench at every ratio" below has its runs at every ratio and corner.
+
+## Lock bench at every ratio
+
+`make lock-ratios` runs the lock bench at every ratio of 12 to 18 at every corner, outside CI (`scripts/lock_ratios.py`): the block decks once a corner with noise, then each run in its own folder, seven at once, one ngspice thread each. CI runs N = 18 only.
+
+### Runs at 54fd467
+
+The first whole sweep ran at commit 54fd467 (the lock code's 24-period start-up runs, the step error's spread printed), transistors for the run in lock, 21 runs in 52 minutes of wall time and about 330 CPU-minutes on this eight-core machine. The integral drift is recomputed from each recorded trace (F less K_P after each decision, from the logic's first update on), because the trace at 54fd467 did not yet carry the integral part; see below.
+
+| corner | N | scale | band, F | locked | mean F drift (codes) | integral drift (codes) | DJ (ps) | dj_long (ps) | spur (dBc) | step error (%) | its spread (%) | cycles in lock | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 2.094 | 63, 14.30 | 1 | +0.017 | -0.015 | 3.64 | 3.80 | -69.6 | 8.44 | 2.55 to 8.61 | 47 | 1054 |
+| tt | 13 | 1.844 | 70, 33.18 | 1 | -0.038 | -0.009 | 2.62 | 3.68 | -75.3 | 2.72 | 2.46 to 6.39 | 47 | 1054 |
+| tt | 14 | 1.547 | 77, 17.25 | 1 | +0.073 | +0.000 | 4.33 | 5.03 | -81.7 | 7.60 | 5.65 to 7.60 | 46 | 1093 |
+| tt | 15 | 1.344 | 83, 7.33 | 1 | +0.025 | +0.004 | 4.25 | 5.35 | -60.2 | 7.27 | 6.33 to 16.06 | 41 | 1005 |
+| tt | 16 | 1.156 | 88, 8.20 | 1 | +0.071 | +0.017 | 4.00 | 4.00 | -62.0 | 10.69 | 9.63 to 10.92 | 47 | 1093 |
+| tt | 17 | 1.031 | 92, 22.90 | 1 | -0.013 | +0.003 | 3.20 | 3.41 | -66.0 | 7.80 | 7.50 to 22.34 | 50 | 1169 |
+| tt | 18 | 0.891 | 96, 22.98 | 1 | -0.052 | -0.011 | 3.76 | 3.93 | -66.7 | 6.55 | 6.27 to 24.91 | 48 | 1173 |
+| ss | 12 | 2.328 | 92, 28.44 | 1 | +0.029 | -0.008 | 4.47 | 5.28 | -69.5 | 9.77 | 1.41 to 9.98 | 39 | 788 |
+| ss | 13 | 2.000 | 98, 5.79 | 0 | -0.102 | -0.009 | 4.43 | 4.81 | -75.9 | 1.25 | 0.74 to 11.61 | 41 | 833 |
+| ss | 14 | 1.734 | 102, 34.37 | 1 | -0.095 | -0.014 | 5.22 | 6.65 | -85.9 | 6.59 | 4.43 to 12.61 | 43 | 848 |
+| ss | 15 | 1.547 | 106, 40.25 | 1 | +0.043 | +0.018 | 3.69 | 4.92 | -71.9 | 2.17 | 1.92 to 13.17 | 44 | 858 |
+| ss | 16 | 1.344 | 110, 27.93 | 1 | +0.018 | -0.003 | 3.13 | 3.81 | -80.5 | 6.89 | 0.95 to 13.18 | 43 | 856 |
+| ss | 17 | 1.188 | 113, 40.12 | 1 | +0.025 | +0.006 | 3.43 | 5.35 | -80.3 | 8.48 | 1.20 to 16.96 | 43 | 844 |
+| ss | 18 | 1.031 | 116, 39.74 | 1 | -0.010 | +0.005 | 2.04 | 5.48 | -72.8 | 2.08 | 1.13 to 9.00 | 41 | 845 |
+| ff | 12 | 1.969 | 26, 4.32 | 1 | -0.049 | -0.018 | 2.99 | 3.53 | -69.7 | 7.54 | 2.95 to 8.34 | 47 | 1051 |
+| ff | 13 | 1.703 | 36, 11.79 | 1 | -0.052 | -0.025 | 3.23 | 3.75 | -77.1 | 11.64 | 7.87 to 11.89 | 47 | 1076 |
+| ff | 14 | 1.453 | 45, 7.67 | 1 | -0.097 | -0.029 | 3.44 | 4.28 | -68.0 | 2.56 | 2.54 to 6.94 | 48 | 1077 |
+| ff | 15 | 1.203 | 52, 26.31 | 1 | -0.024 | -0.005 | 2.46 | 4.04 | -64.2 | 14.02 | 3.70 to 14.29 | 47 | 1121 |
+| ff | 16 | 1.078 | 59, 19.96 | 1 | -0.082 | -0.032 | 3.14 | 3.54 | -64.5 | 9.42 | 3.41 to 11.79 | 50 | 1151 |
+| ff | 17 | 0.906 | 65, 20.04 | 1 | +0.007 | -0.007 | 3.30 | 3.83 | -76.6 | 16.10 | 9.42 to 16.37 | 48 | 1158 |
+| ff | 18 | 0.797 | 70, 29.27 | 1 | -0.017 | -0.005 | 2.10 | 3.36 | -70.4 | 10.55 | 6.76 to 11.29 | 52 | 1241 |
+
+- **Every run locked but ss, N = 13**, which failed the F match's check alone: mean F over the 16-cycle hold window moved -0.102 codes against the bound of 0.1. DJ, spur and the step response were within their rows there.
+- **Cause: the check read the limit cycle, not the match.** Mean F holds the proportional path's share of the window's decisions: F sits K_P above the integral part after a late decision and K_P below it after an early one, so each decision more on one side moves the window's mean by 2 K_P / 16. At the servo's scales K_P grows to 0.5 codes at ss, N = 13 (scale 2.0), 0.063 codes a decision, and that run's window held nine early decisions against seven. Its integral part moved -0.009 codes over the window, and over all 21 runs by at most 0.032 codes, while mean F moved by up to 0.102 (ss, 13), 0.097 (ff, 14) and 0.095 (ss, 14). The 24-period start-up runs match F to within about 0.03 codes at every ratio and corner.
+- **Fix.** The co-simulation trace now carries the integral part of F (the loop filter's integral register, in 2^-14 of a code), and the lock bench judges the match on the integral part's mean over the hold window against the same bound of 0.1 codes. Mean F is still printed. The bound is not widened; the figure no longer holds the proportional path, which grows with the gain scale and says nothing of the match.
+- **Reruns with the fix** (commit 037631c, the same block parameters, one run a folder, three at once): ss, N = 13 locked, with the integral part's drift -0.0084 codes printed by the bench (-0.0088 recomputed above) and mean F again -0.1022; ss, N = 14 -0.0137 (-0.0141); ff, N = 14 -0.0289 (-0.0289). Every other figure of the three runs repeated the sweep's to the last digit, since the runs are noiseless and the logic is unchanged; their CPU was 683, 698 and 956 s against 833, 848 and 1077 s with seven runs at once. The other 18 runs were not repeated: their integral drifts above come from their recorded traces, which the three reruns check to within 0.0004 codes.
+- **DJ at other ratios.** The transistor window's DJ stays within 2.04 to 5.22 ps. dj_long, the model's 4,096-cycle figure plus the model's shortfall against the transistor window, reaches 6.65 ps at ss, N = 14 (model 4.83 ps over 4,096 cycles, transistors 5.22 against the model's 3.40 over the same window). That is within the row's 10 ps and over the 6 ps budget that the steady loop set for it; CI runs N = 18, where it is 5.48 ps at ss in this sweep. It stays on the pending list (`dj_long_every_ratio`).
+- **Step error at other ratios.** The step error lies within 1.25 to 16.10 %, least margin 3.9 points at ff, N = 17. At N = 18, the ratio that CI runs, it is 6.55 / 2.08 / 10.55 % at tt / ss / ff.
+
+### The step error's spread
+
+The lock bench now prints the step error's spread: the lowest and highest figure over replays whose start phase moves by up to 0.001 UI and whose DCO moves by up to 2 kHz, on a 9 by 9 grid with the unmoved start in it (`step_error_spread`, about 1 s of CPU). The row judges the unmoved replay, as before.
+
+- **Spread at N = 18** (the sweep above): 6.27 to 24.91 % at tt, 1.13 to 9.00 % at ss and 6.76 to 11.29 % at ff. Recomputed the same way from the whole CI run at fc02a5e: 6.06 to 18.32 % at tt, 5.20 to 8.35 % at ss and 6.61 to 13.14 % at ff. At tt 27 of the 81 replays of the sweep's run gave more than 15 % and 9 more than 20 %.
+- **Why.** The F trajectories of run and replay after the step are the same to the last bit (same decisions), so the loop's logic is not what differs. The difference is an offset that the two limit cycles' patterns leave at the step, up to about 0.01 UI (each trajectory is taken from its own mean over the hold window, and a 16-cycle window of a limit cycle of 0.015 UI peak to peak has its own offset), and a slower drift of 0.004 to 0.006 UI over the 26 cycles of the response. Both are a fixed size in UI, 10 to 15 % of the 0.1 UI step.
+- **Attempt 1: the replay placed at the hold window's mean F.** Placing the model's DCO at the target frequency at the hold window's mean F of the run, in place of the start's F, gave at tt 17.22 % (spread 9.2 to 17.4) against 6.63 (6.4 to 25.0) at N = 18, 12.24 (2.8 to 12.5) against 7.90 (5.9 to 22.4) at N = 17, and 14.00 (5.8 to 20.0) against 7.28 (6.4 to 16.1) at N = 15 (recomputed from the sweep's recorded runs; model). It moves the figure as much as the patterns do and widens the spread at some ratios, so it was not taken.
+- **Attempt 2: a larger step, on the model.** Replays of the CI run's states at fc02a5e against moved replays of themselves: the patterns alone give up to 11.2 / 10.6 / 7.9 % at tt / ss / ff with 0.1 UI, 7.5 / 7.1 / 5.4 % with 0.15 UI, 9.4 / 10.0 / 4.1 % with 0.2 UI. The step response lasts 24 / 17 / 27 cycles at 0.1 UI, 38 / 29 / 46 at 0.15 and 49 / 39 / 59 at 0.2, at about 15 CPU-seconds a cycle on transistors, so 0.15 UI costs about 11 CPU-minutes more a CI run.
+- **Attempt 3: a larger step, on transistors.** The lock bench at tt, N = 18 with the step at 0.15 and at 0.2 UI (scratch copies of 8380a79 with STEP_UI changed, the sweep's block parameters; transistors for the run in lock): 6.11 % (spread 5.86 to 18.75) and 5.18 % (4.95 to 18.42), against 6.55 % (6.27 to 24.91) at 0.1 UI. The runs in lock took 62 and 73 cycles against 48, and 679 and 790 s of CPU (10.8 s a cycle, five runs on the machine). The top of the spread stays near 18 %: the response is a ramp that steepens as the integral path winds up, so the offset that the patterns leave at the step becomes a time offset along the ramp, and the difference grows with the response (at 0.2 UI the worst replay starts 0.012 UI off and ends 0.037 UI off). A larger step does not bring the spread's top under 15 % at tt and costs 14 to 25 cycles a corner, so it was not taken. The spread stays printed by the bench and on the pending list (`agreement_spread`).
 
 ## Lock bench on the whole logic
 
