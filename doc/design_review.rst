@@ -304,7 +304,9 @@ script.
        line of 10), the power bench and the layout fault the run at 3b26b8b took 198.4
        CPU-minutes, in an hour when the lock bench took 56 against 85. The same transistor
        runs take up to 46 % more CPU at one hour than at another, so the 200 CPU-minute
-       line is not held with margin (``ci_time`` in signoff/pending).
+       line is not held with margin (``ci_time`` in signoff/pending). At the servo's gains
+       the runs took 193.5 (70f5eda), 215.0 (fc02a5e, beside another lock bench) and
+       155.4 CPU-minutes (bae596b, alone on the machine).
    * - R18
      - The lock pair 68/2 gives 22.8 MHz at ff against a budget of 12 to 22 MHz.
      - minor

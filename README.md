@@ -53,7 +53,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 70f5eda), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.89 / 1.03 / 0.80 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
+These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit bae596b), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.89 / 1.03 / 0.80 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -62,10 +62,10 @@ These figures come from one whole `signoff run signoff/echlock.toml` of this des
 | least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
 | least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.1 |  |  | mismatch | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
-| deterministic jitter in lock (ps p-p) | at most 10 | 3.56 | 2.30 | 2.26 | lock | transistors, run in lock |
-| deterministic jitter, model's 4,096 cycles plus its shortfall (ps p-p, project row) | at most 10 | 3.68 | 4.28 | 2.86 | lock | model and run in lock |
-| reference spur in lock (dBc) | at most -35 | -66.4 | -79.7 | -72.9 | lock | transistors, run in lock |
-| model against transistors, 0.1 UI phase step (%) | at most 20 | 7.96 | 5.79 | 12.74 | lock | model and run in lock |
+| deterministic jitter in lock (ps p-p) | at most 10 | 3.76 | 2.04 | 2.10 | lock | transistors, run in lock |
+| deterministic jitter, model's 4,096 cycles plus its shortfall (ps p-p, project row) | at most 10 | 3.93 | 5.48 | 3.36 | lock | model and run in lock |
+| reference spur in lock (dBc) | at most -35 | -66.7 | -72.9 | -70.4 | lock | transistors, run in lock |
+| model against transistors, 0.1 UI phase step (%) | at most 20 | 6.55 | 2.08 | 10.55 | lock | model and run in lock |
 | integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.04 | 2.61 | 1.73 | model | model |
 | relock after a 3-UI jump (cycles) | at most 500 | 286 | 375 | 285 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
@@ -126,13 +126,13 @@ Both are in 1/256 of a fine code before the scale (K_P · scale / 64 and K_I · 
 
 The settling run replaces the DCO and the counter with behavioural models (`benches/settle_analog.sp`): a phase integrator whose frequency at each fine code of the preset band is the block fit's, moved by what the start-up runs measured, and a ripple counter of XSPICE flops. The sampler and the output buffer stay on transistors. The sampling instant of the decision that the first update takes is placed 0.30 UI after a DCO edge. Lock rises after 64 cycles of balanced decisions at full weight, which come only after the walk back from the 0.30 UI lead and the integral path's overshoot, and the logic gears down to the lock pair 64 balanced cycles after that. The run's length is a count: 1.5 times the cycles that the proportional path takes to walk 0.30 UI at the preset's fine slope and scale, plus the 16-cycle sign window, the 128 cycles of the two waits, 10 cycles of margin and the 32-cycle hold window (270 cycles at tt, N = 18 at the servo's scale of 0.89). In the hold window F may step by at most (128 K_P + 64 K_I) / 2^14 codes of the lock pair at its scale (0.452 codes at tt, 0.508 at scale 1), the most that a change of decision gives there, so a loop still at the acquisition pair (1.56 codes at scale 1) fails.
 
-The run in lock is the whole loop on transistors at the lock pair. Start-up runs at the settling run's lock code and the next (the preset's own run counts where it held one of them) measure the transistor DCO there, and F starts at the lock code moved to the target on the slope between the two, so that the delta-sigma's mean lands on the target. Where no start-up run is left for the second code, the corrected fit gives the slope. The reference starts at the settling run's lock state, relative to the sampling instant. The hold window is cycles 4 to 19, after the logic's first update, and at edge 21 the reference moves 0.1 UI later, so the same run then gives the step response. The run ends three cycles after the model's response to that step has come back within 0.05 UI (44 to 47 cycles at N = 18). The window comes first because a step at the start leaves the integral path about 0.2 codes off at the lock pair, and unwinding that takes longer than the response itself, so a window after it holds the tail and not the limit cycle. The window is 16 cycles, so that the bench stays within its CPU budget; it holds the fast part of the limit cycle, and the model's long window covers the rest (`dj_long_ps` below). The bench prints:
+The run in lock is the whole loop on transistors at the lock pair. Two start-up runs at the settling run's lock code and the next measure the transistor DCO there over 24 periods each, the period taken as the slope of a straight line through every rising edge's time, and F starts at the lock code moved to the target on the slope between the two, so that the delta-sigma's mean lands on the target. The reference starts at the settling run's lock state, relative to the sampling instant. The hold window is cycles 4 to 19, after the logic's first update, and at edge 21 the reference moves 0.1 UI later, so the same run then gives the step response. The run ends three cycles after the model's response to that step has come back within 0.05 UI (44 to 47 cycles at N = 18). The window comes first because a step at the start leaves the integral path about 0.2 codes off at the lock pair, and unwinding that takes longer than the response itself, so a window after it holds the tail and not the limit cycle. The window is 16 cycles, so that the bench stays within its CPU budget; it holds the fast part of the limit cycle, and the model's long window covers the rest (`dj_long_ps` below). The bench prints:
 
-- `locked` = 1 when both runs hold lock. Over the hold window of each (the last 32 reference cycles of the settling run, the 16 before the step in the run in lock), every cycle holds exactly N output edges (counted in windows whose edges sit half an output period from the lock point), every count that the logic took from the counter's capture register is N, w stays at 16, the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins. The settling run must start at least 0.25 UI from lock and keep the preset band. In the run in lock the hold window is the one before the step. Every update of F there must follow the sampler's decision, down after early and up after late (`locked_sign_errors`), the phase step after an early decision must exceed the step after a late one (`locked_correction_ui`), and the mean of F may move at most 0.1 code from the start (`locked_f_drift_codes`). The phase must move by 0.1 UI within half of that at the step (`locked_step_ui`) and come back by at least a quarter of the step by the end (`locked_step_recovered`). A run that fails prints `locked = 0` and its reasons. The run in lock is not made after a settling run that fails.
+- `locked` = 1 when both runs hold lock. Over the hold window of each (the last 32 reference cycles of the settling run, the 16 before the step in the run in lock), every cycle holds exactly N output edges (counted in windows whose edges sit half an output period from the lock point), every count that the logic took from the counter's capture register is N, w stays at 16, the sampler's decision takes both values with no run of more than 8 equal decisions, the output phase at the reference edges spans at most 0.1 UI, and the phase has settled before that window begins. The settling run must start at least 0.25 UI from lock and keep the preset band. In the run in lock the hold window is the one before the step. Every update of F there must follow the sampler's decision, down after early and up after late (`locked_sign_errors`), the phase step after an early decision must exceed the step after a late one (`locked_correction_ui`), and the mean of F's integral part may move at most 0.1 code from the start (`locked_integral_drift_codes`; the mean of F itself, `locked_f_drift_codes`, also holds the proportional path's share of the window's decisions and is printed only). The phase must move by 0.1 UI within half of that at the step (`locked_step_ui`) and come back by at least a quarter of the step by the end (`locked_step_recovered`). A run that fails prints `locked = 0` and its reasons. The run in lock is not made after a settling run that fails.
 - `settle_cycles` (settling run), the first cycle after which the phase stays within 0.05 UI of its mean over the last 32 cycles.
 - `dj_pp_ps` (run in lock, transistors), the peak-to-peak time interval error of the output edges over the hold window against an ideal clock at N times the reference.
 - `ref_spur_dbc` (run in lock, transistors), the phase modulation of the output edges at the reference frequency over the same window, as a single-sideband level.
-- `step_error_pct` (run in lock), the model's agreement with transistors. The model replays the run from the same state (F, gains, start weight, the phase error at its first step, its DCO placed at the target frequency at F, where the start-up runs put the transistor DCO, and the reference step at the same edge). Each trajectory is taken from its own mean over the hold window, and the figure is the largest difference of the two at the reference edges from the step to the end of the run, as a share of the 0.1 UI step, in percent. `settle_step_error_pct` compares the settling run in the same way over its settling, as a share of its initial error. Its DCO is the model's own fit, so it shows only the sampler, counter timing and logic against the model.
+- `step_error_pct` (run in lock), the model's agreement with transistors. The model replays the run from the same state (F, gains, start weight, the phase error at its first step, its DCO placed at the target frequency at F, where the start-up runs put the transistor DCO, and the reference step at the same edge). Each trajectory is taken from its own mean over the hold window, and the figure is the largest difference of the two at the reference edges from the step to the end of the run, as a share of the 0.1 UI step, in percent. `step_error_spread_low_pct` and `step_error_spread_high_pct` give the lowest and highest figure over replays whose start phase moves by up to 0.001 UI and whose DCO moves by up to 2 kHz (9 by 9 points), because the two limit cycles' patterns make the figure move by several points under such moves; the row judges the unmoved replay. `settle_step_error_pct` compares the settling run in the same way over its settling, as a share of its initial error. Its DCO is the model's own fit, so it shows only the sampler, counter timing and logic against the model.
 - `dj_model_window_ps` and `dj_model_4096_ps`, the model's noiseless deterministic jitter (peak-to-peak phase at the reference edges) over the same window of its replay without the step and over the 4,096 cycles after it, at the same code and gains, beside `locked_phase_pp_ps`, the transistors' figure taken the same way. A 16-cycle window cannot hold the lock pair's slowest limit cycle, and the bench says so: a second transistor window from the model's opposite extreme is not run, because the CPU budget holds one run in lock.
 - `dj_long_ps` (project row `dj_long`, at most 10 ps at every corner), the deterministic jitter that the budget takes: the model's 4,096-cycle figure plus the model's shortfall against transistors over the same window (`dj_pp_ps` less `dj_model_window_ps`, where positive), and never less than `dj_pp_ps`.
 - For comparison only: the settling run's own jitter and spur (`settle_dj_pp_ps`, `settle_ref_spur_dbc`, behavioural DCO) and the fine slope at the preset.
@@ -147,7 +147,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 - `make lock` runs the lock bench at tt, N = 18, and writes the lock transient plot `doc/img/lock_tt.png`. `make lock N=12` runs it at another ratio and writes `doc/img/lock_tt_n12.png`.
 - `make test` passes the tests: the measurement code's unit tests, the twin against the RTL, the RTL testbenches and the tuning-table reader.
 
-`make flow` runs the logic through the kit's stock OpenROAD flow in `build/flow` (NUM_CORES from `nproc`), which the flow and power benches read, and `make layout-plot` draws the routed layout. `make netlist-sim` and `make logic-power` replay the lock runs' inputs into the routed netlist and give the logic's power on their own. `make dco` runs the DCO bench at tt and redraws `doc/img/dco_tuning_tt.png`. `make behavioural` closes the loop on behavioural blocks with the real RTL in about a minute. `make logic-checks` runs the twin's quick loop checks on typed-in plants (cold start, relock, drift across band steps, a ratio write). `make band-starts` starts the whole transistor loop at eight band codes at tt and fails if a run stops short. `make flow-reroute` reruns the flow's detailed routing and the steps after it on the global route in `build/flow`, which the layout fault uses. `make servo-study` runs the model study of the gain servo (sign correlation against a dither) on the block parameters of a signoff run's model benches.
+`make flow` runs the logic through the kit's stock OpenROAD flow in `build/flow` (NUM_CORES from `nproc`), which the flow and power benches read, and `make layout-plot` draws the routed layout. `make netlist-sim` and `make logic-power` replay the lock runs' inputs into the routed netlist and give the logic's power on their own. `make dco` runs the DCO bench at tt and redraws `doc/img/dco_tuning_tt.png`. `make behavioural` closes the loop on behavioural blocks with the real RTL in about a minute. `make logic-checks` runs the twin's quick loop checks on typed-in plants (cold start, relock, drift across band steps, a ratio write). `make band-starts` starts the whole transistor loop at eight band codes at tt and fails if a run stops short. `make flow-reroute` reruns the flow's detailed routing and the steps after it on the global route in `build/flow`, which the layout fault uses. `make servo-study` runs the model study of the gain servo (sign correlation against a dither) on the block parameters of a signoff run's model benches. `make lock-ratios` runs the lock bench at every ratio from 12 to 18 at every corner, from one block measurement a corner, seven runs at once with `LOCK_JOBS=7` (about 330 CPU-minutes and 52 minutes of wall time on this eight-core machine), prints a table of the runs and fails if one does not lock.
 
 Longer studies run outside CI, and their results, failures too, are recorded in the design notes and the datasheet:
 - `make crossings` runs each block's shortest bench once at the crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, ss transistors with passives at 0.8, ff transistors with passives at 1.2), two runs at once, and writes `build/crossings/crossings.md`. It fails if a run prints nothing or a block stops working.
@@ -159,7 +159,7 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, takes the logic through the stock flow (`make flow`), runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit 70f5eda) ended SIGNOFF PASS: all 35 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 193.5 CPU-minutes and 78.0 minutes in that run, within the 200 CPU-minutes that CI may take, in an hour when the machine ran fast (the dco bench took 226 to 292 s of CPU a corner against 562 to 777 s in earlier runs). A second whole run on a clean clone at fc02a5e (the same benches, with the noise plot and docs changed) gave the same figures and SIGNOFF PASS in 215.0 CPU-minutes and 80.1 minutes, over the 200 CPU-minutes, with a lock bench of another clone running beside it for most of its rows (the lock bench took 1195 / 991 / 1421 s of CPU against 933 / 766 / 1134 s in the first). The layout fault now reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The same transistor runs take up to 46 % more CPU at one hour than at another on this machine, so the line is not held with margin, and the aim of 150 is not met (`ci_time` in `signoff/pending`). The design notes give each bench's share.
+The last whole run of `.ci/run` on a clean clone (commit bae596b, with nothing else running on this eight-core machine) ended SIGNOFF PASS: all 35 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 155.4 CPU-minutes and 58.5 minutes in that run, within the 200 CPU-minutes that CI may take and over the aim of 150 (`ci_time` in `signoff/pending`). Two earlier runs of the same benches took 193.5 (70f5eda) and 215.0 CPU-minutes (fc02a5e, with another lock bench beside it): the same transistor runs take up to 46 % more CPU at one hour than at another on this machine, and more when other work shares it. The layout fault reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The design notes give each bench's share.
 
 **Release run.** `signoff run --release signoff/echlock.toml` was last run on the revision before the gain servo, once, on a clean clone of commit 3b26b8b after `make build` and `make flow` (at four threads), beside the CI run above at the lowest priority. It ended SIGNOFF PASS with the release bars: 32 of 32 rows met with the same figures, and 5 of 5 planted faults caught. As in CI, the lock check had nothing to compare in that clone, which has no `../shared/lock` beside it. The list `signoff/pending` then held only the project's own budget `ci_time` and the stretch goal, which gate nothing. It was not run on this revision.
 

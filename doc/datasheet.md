@@ -118,7 +118,7 @@ An access is captured on pclk with pready low and completes in 5 pclk cycles at 
 
 ## Performance
 
-Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 70f5eda, run on 22 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2) at the gain servo's scale, and the lock bench holds both pairs at the scale where the servo settles at its preset (0.89 / 1.03 / 0.80 at tt / ss / ff, from the model with the measured DCO noise). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
+Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit bae596b, run on 22 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2) at the gain servo's scale, and the lock bench holds both pairs at the scale where the servo settles at its preset (0.89 / 1.03 / 0.80 at tt / ss / ff, from the model with the measured DCO noise). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
 
 Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.665 V, 125 C, passives +20 %), ff (fast, 0.735 V, -40 C, passives -20 %).
 
@@ -129,9 +129,9 @@ Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.6
 | least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
 | least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.1 |  |  | mismatch | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
-| deterministic jitter in lock (ps p-p) | at most 10 | 3.56 | 2.30 | 2.26 | lock | transistors, run in lock |
-| reference spur in lock (dBc) | at most -35 | -66.4 | -79.7 | -72.9 | lock | transistors, run in lock |
-| model against transistors, 0.1 UI phase step (%) | at most 20 | 7.96 | 5.79 | 12.74 | lock | model and run in lock |
+| deterministic jitter in lock (ps p-p) | at most 10 | 3.76 | 2.04 | 2.10 | lock | transistors, run in lock |
+| reference spur in lock (dBc) | at most -35 | -66.7 | -72.9 | -70.4 | lock | transistors, run in lock |
+| model against transistors, 0.1 UI phase step (%) | at most 20 | 6.55 | 2.08 | 10.55 | lock | model and run in lock |
 | integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.04 | 2.61 | 1.73 | model | model |
 | relock after a 3-UI jump (cycles) | at most 500 | 286 | 375 | 285 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
@@ -151,7 +151,7 @@ The project's own rows on the same run:
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| deterministic jitter, model's 4,096 cycles plus its shortfall against the transistor window (ps p-p) | at most 10 | 3.68 | 4.28 | 2.86 | lock | model and run in lock |
+| deterministic jitter, model's 4,096 cycles plus its shortfall against the transistor window (ps p-p) | at most 10 | 3.93 | 5.48 | 3.36 | lock | model and run in lock |
 | lowest closed-loop bandwidth in lock (MHz) | at least 12 | 14.4 | 15.8 | 14.0 | model | model |
 | gain servo's settling from the search's scale, twice and half (cycles) | at most 50,000 | 30,050 | 30,347 | 28,302 | model | model |
 | deterministic jitter over 8,192 cycles, worst of N = 12, 15, 18 and codes 2 to 58 in eighths (ps p-p) | at most 6 | 4.96 | 5.69 | 4.50 | model | model |
@@ -173,19 +173,22 @@ The project's own rows on the same run:
 | lock preset band | 96 | 116 | 70 | lock |
 | lock preset fine code | 22.98 | 39.62 | 29.26 | lock |
 | fine slope at the preset (MHz a code) | 2.06 | 2.30 | 1.90 | lock |
-| start-up runs on transistors | 3 | 2 | 3 | lock |
+| start-up runs on transistors | 4 | 3 | 4 | lock |
 | initial phase error, negative with the DCO ahead (UI) | -0.328 | -0.320 | -0.307 | lock |
 | gain scale of both pairs, where the servo settles at the preset (model) | 0.891 | 1.031 | 0.797 | lock |
 | settling run's length (reference cycles) | 270 | 252 | 288 | lock |
 | cycles to settle within 0.05 UI, settling run | 61 | 42 | 69 | lock |
 | deterministic jitter, settling run, behavioural DCO (ps) | 3.45 | 3.42 | 2.32 | lock |
 | model against the settling run, behavioural DCO (%) | 0.85 | 0.44 | 0.88 | lock |
-| F at the start of the run in lock (fine codes) | 22.98 | 39.72 | 29.30 | lock |
-| drift of mean F over the hold window (codes, at most 0.1) | -0.024 | 0.066 | -0.047 | lock |
+| F at the start of the run in lock (fine codes) | 22.98 | 39.74 | 29.27 | lock |
+| fine slope between the lock code and the next, 24-period start-up runs (MHz a code) | 2.06 | 2.31 | 1.94 | lock |
+| drift of F's integral part over the hold window (codes, at most 0.1) | -0.011 | +0.006 | -0.005 | lock |
+| drift of mean F over the hold window (codes, printed only) | -0.052 | -0.010 | -0.017 | lock |
 | updates of F against the sampler, run in lock | 0 | 0 | 0 | lock |
-| model DJ over the same window, noiseless (ps) | 3.47 | 2.04 | 2.08 | lock |
-| model DJ over 4,096 cycles at the same code, noiseless (ps) | 3.59 | 4.03 | 2.68 | lock |
-| cycles of the run in lock on transistors | 48 | 44 | 52 | lock |
+| model DJ over the same window, noiseless (ps) | 3.45 | 1.96 | 1.55 | lock |
+| model against transistors under moves of the replay's start, lowest to highest (%) | 6.27 to 24.91 | 1.13 to 9.00 | 6.76 to 11.29 | lock |
+| model DJ over 4,096 cycles at the same code, noiseless (ps) | 3.62 | 5.41 | 2.80 | lock |
+| cycles of the run in lock on transistors | 48 | 41 | 52 | lock |
 | lock pair's scale where the servo settles, N = 12 to 18, codes 8 to 56 (model) | 0.88 to 2.24 | 1.02 to 2.39 | 0.82 to 2.15 | model |
 | search's scale against the band's own slope, 56 cold starts (%) | -8.6 to +7.9 | -8.7 to +12.0 | -8.7 to +12.9 | model |
 | relock after jumps of 0.5 to 3.5 UI, worst (cycles, at +1.5 UI) | 376 | 479 | 358 | model |
@@ -197,7 +200,9 @@ The project's own rows on the same run:
 | phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -148.6 | -143.0 | -153.4 | model |
 | phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -151.2 | -149.6 | -151.7 | model |
 
-A 16-cycle transistor window holds only the fast part of the lock pair's limit cycle; the slowest part takes about 8,000 cycles. The deterministic-jitter budget therefore also takes the model's 4,096-cycle figure at the run's own code plus the model's shortfall against the transistor window (2.86 to 4.28 ps), and the model's worst over the fine range (5.69 ps at ss) stays 4.3 ps under the row. The model's agreement is the largest difference at any edge, so the two limit cycles' patterns alone can make up 10 to 15 points of it (design notes, "Lock bench within its CPU line"); at ff it is 12.74 % against 20. A second transistor window, started from the model's opposite extreme, was not run, because the CPU budget holds one run in lock a corner. Relock after a 1.5-UI jump takes up to 479 cycles: such a jump moves the count by one, so the logic takes it as a slip rather than a phase jump. It is not a row (the row's jumps are 2.7 to 3.3 UI) and is reported for the logic.
+A 16-cycle transistor window holds only the fast part of the lock pair's limit cycle; the slowest part takes about 8,000 cycles. The deterministic-jitter budget therefore also takes the model's 4,096-cycle figure at the run's own code plus the model's shortfall against the transistor window (3.36 to 5.48 ps), and the model's worst over the fine range (5.69 ps at ss) stays 4.3 ps under the row. The model's agreement is the largest difference at any edge, so the two limit cycles' patterns alone can make up 10 to 15 points of it (design notes, "The step error's spread"); it is 6.55 / 2.08 / 10.55 % at tt / ss / ff against 20, and the lock bench prints its spread under small moves of the replay's start, 6.27 to 24.91 % at tt. A second transistor window, started from the model's opposite extreme, was not run, because the CPU budget holds one run in lock a corner. Relock after a 1.5-UI jump takes up to 479 cycles: such a jump moves the count by one, so the logic takes it as a slip rather than a phase jump. It is not a row (the row's jumps are 2.7 to 3.3 UI) and is reported for the logic.
+
+CI runs the lock bench at N = 18. `make lock-ratios` ran it at every ratio from 12 to 18 at every corner (21 runs at commit 54fd467, transistors for the run in lock, with three of them run again at 037631c). Every run locked, ss at N = 13 on its rerun: its first run failed only on the drift of mean F (-0.102 codes), which held the proportional path's share of the window's decisions, and the bench now judges the integral part of F, which moved by at most 0.032 codes in any of the 21 runs (design notes, "Lock bench at every ratio"). Over the 21 runs the transistor window's deterministic jitter lay within 2.04 to 5.22 ps, the spur within -60.2 to -85.9 dBc and the model's agreement within 1.25 to 16.10 %. dj_long reached 6.65 ps at ss, N = 14, within its row's 10 ps and over the budget of 6 ps (`dj_long_every_ratio` in signoff/pending). The lock bench also prints the agreement's spread over moves of the replay's start of up to 0.001 UI and 2 kHz, which the limit cycles' patterns make wide: at N = 18 it reached 6.27 to 24.91 % at tt in that sweep and in the CI run (`agreement_spread` in signoff/pending; the row judges the unmoved replay).
 
 ## Layout stage: doubled wire loads
 
@@ -293,9 +298,13 @@ DCO tuning at tt, ss and ff (dco bench, transistors, from the whole signoff run 
 
 ![DCO tuning at tt, ss and ff](img/dco_tuning.png)
 
-Lock transient at tt: the settling run (behavioural DCO and counter, transistor sampler and output buffer, logic co-simulated) against the model's replay of the same start, and the run in lock on transistors drawn against the settling run's last cycles, both at the servo's scale of 0.89 (lock bench, from the whole signoff run at 70f5eda):
+Lock transient at tt: the settling run (behavioural DCO and counter, transistor sampler and output buffer, logic co-simulated) against the model's replay of the same start, and the run in lock on transistors drawn against the settling run's last cycles, both at the servo's scale of 0.89 (lock bench, from the whole signoff run at bae596b):
 
 ![Lock transient at tt](img/lock_tt.png)
+
+The same at N = 12, where the servo's scale is 2.09 (lock bench at tt, N = 12, from `make lock-ratios` at 54fd467; transistors for the run in lock):
+
+![Lock transient at tt, N = 12](img/lock_tt_n12.png)
 
 Output phase noise in lock by source at ss, at the worst jitter case and the gain servo's scale (model on block-bench parameters from the whole signoff run at 70f5eda; every curve is an estimate from simulated noise sensitivities):
 

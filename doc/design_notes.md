@@ -750,6 +750,22 @@ The whole `.ci/run` on a clean clone at 70f5eda (the scaled gains and the servo,
 
 A second whole `.ci/run` on a clean clone at fc02a5e (the same benches; the noise plot script, its test and docs changed) gave the same figures in every row and SIGNOFF PASS, 35 of 35 rows and 6 of 6 faults, in 215.0 CPU-minutes and 80.1 minutes of wall time, over the 200 CPU-minutes. A lock bench of another clone ran beside it for most of its rows (load about 8 on eight cores), and its lock benches took 1195 / 991 / 1421 s of CPU against 933 / 766 / 1134 s in the run at 70f5eda; the rows took 1761 s of wall time and the faults 1863 s.
 
+### Whole CI run at bae596b
+
+The whole `.ci/run` on a clean clone at bae596b (the lock code's 24-period start-up runs, the F match judged on F's integral part, the step error's spread printed, the servo record shared in the model) ended SIGNOFF PASS: 35 of 35 rows met and 6 of 6 planted faults caught, in 155.4 CPU-minutes and 58.5 minutes of wall time, with nothing else running on this eight-core machine. The rows took 1255 s of wall time and the faults 1525 s. Against the run at 70f5eda only the lock bench's figures moved (every key that another bench prints is the same): DJ 3.76 / 2.04 / 2.10 ps, dj_long 3.93 / 5.48 / 3.36 ps, spur -66.7 / -72.9 / -70.4 dBc, step error 6.55 / 2.08 / 10.55 % (spread 6.27 to 24.91, 1.13 to 9.00 and 6.76 to 11.29), integral drift -0.011 / +0.006 / -0.005 codes at tt / ss / ff, the same as the sweep's N = 18 runs in "Lock bench at every ratio".
+
+| bench | CPU in this run | source of the figure |
+|---|---|---|
+| flow | 41.6 min, of it detailed routing 32.6 | the flow's own step logs |
+| lock | 834 / 644 / 1006 s (blocks 71 / 66 / 77, start-up runs 46 / 33 / 55, settling 208 / 180 / 245, in lock 509 / 366 / 629) | the bench's own lines |
+| dco | 199 / 256 / 206 s | the bench's own CPU line |
+| mismatch | 282 s | the bench's own CPU line |
+| model | block decks 75 / 71 / 79 s and model 23 / 26 / 23 s | blocks.json `cpu_s` and `model_cpu_s` |
+| power | 192 s | the bench's `cpu_s` |
+| fine span | 17 / 15 / 15 s | the bench's own CPU line |
+
+The lock bench took 11 to 18 % less CPU than at 70f5eda, though its start-up runs at the lock code grew from 12 / 12 / 14 s to 32 / 27 / 39 s at tt / ss / ff: the machine ran faster with nothing beside the run. The line of 200 CPU-minutes is met; the aim of 150 is not (`ci_time`).
+
 ### Release run
 
 `signoff run --release signoff/echlock.toml` on a clean clone of 3b26b8b, after `make build` and `make flow NUM_CORES=4`, ran beside the whole CI run at the lowest priority and ended SIGNOFF PASS: 32 of 32 rows in 1976 s and 5 of 5 faults in 1697 s, with the CI run's figures. The layout fault's copy again ran the flow at NUM_CORES = 1.
