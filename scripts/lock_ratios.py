@@ -41,6 +41,7 @@ def run_one(out, corner, ratio):
     """One lock bench run at corner and ratio, from the corner's measured blocks."""
     folder = out / corner / f"n{ratio}"
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "figures.json").unlink(missing_ok=True)     # a run that stops must not leave an earlier run's figures
     os.environ["SIGNOFF_CORNER"] = corner
     header, netlist, vdd = corner_header(corner, folder)
     blocks_json = out / corner / "blocks" / "blocks.json"
