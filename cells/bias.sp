@@ -1,11 +1,13 @@
 .subckt bias vdd vss en vbp
-* reference branch, about 20 uA at tt
-Ndiode vbp vbp vdd vdd pmos_lvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n    ; header reference, the header is 60 times this device
-Rref vbp nr {20e3*rscale}
-Nen nr en vss vss nmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n    ; cuts the reference current while disabled
+* Reference branch, about 80 uA at tt. The header carries this branch's relative current
+* noise into the ring, and that share falls as one over the branch current: 80 uA puts
+* it 6 dB under a 20 uA branch for 0.04 mW more.
+Ndiode vbp vbp vdd vdd pmos_lvt l=20n nfin=8 asej=5.83e-15 adej=5.83e-15 psej=486n pdej=486n    ; header reference, the header is 45 times this device
+Rref vbp nr {5e3*rscale}    ; sets the current with the diode's drop, 0.4 V across it at tt
+Nen nr en vss vss nmos_rvt l=20n nfin=16 asej=1.17e-14 adej=1.17e-14 psej=918n pdej=918n    ; cuts the reference current while disabled, a few mV across it when on
 Cw_nr nr vss {cwire}
 
 * disable
 Noff vbp en vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n    ; pulls vbp to vdd so the header turns off
-Cvbp vbp vss {20e-15*cscale}                    ; holds vbp against the header gate kick
+Cvbp vbp vss {40e-15*cscale}                    ; holds vbp against the header gate kick
 .ends
