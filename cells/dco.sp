@@ -2,10 +2,13 @@
 * the three ring nodes so that every code keeps the stage delays balanced. A node that
 * carries most of the load alone stops swinging rail to rail.
 *
-* Ring, header, fixed loads, band unit cells and varactors are three times the width of
-* the first unit-cell design, at the same frequencies. The ring's own noise then falls by
-* 4.8 dB for three times its current, and a wire load on a band unit's inner node is a
-* third of the share of the unit that it was. The taps keep their sizes.
+* Ring, header, fixed loads and varactors are three times the width of the first
+* unit-cell design, and the band unit cells four times. The ring's own noise then falls
+* as one over its current, 4.8 dB for three times the current. At three times, the units
+* put the range 20 % higher at its bottom, because the wire and keeper on each unit's
+* inner node did not grow with it; at four times the range sits where it was, and a wire
+* load on a unit's inner node is a quarter of the share of the unit that it was. The taps
+* keep their sizes.
 .subckt dco vdd vss vbp en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 ck_out ck_smp ck_cnt
 
 * Every device carries source and drain junctions of nfin fin pitches (27 nm) by half a
@@ -55,8 +58,8 @@ Nt2pc ck_cnt u_ck_cnt vdd vdd pmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 
 Nt2nc ck_cnt u_ck_cnt vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 
 * BAND BANK
-* Bit b switches 2^b unit cells on each ring node. A unit cell is an 18-fin PMOS MOS
-* capacitor behind a 3-fin slvt NMOS switch, with its own keeper and its own local
+* Bit b switches 2^b unit cells on each ring node. A unit cell is a 24-fin PMOS MOS
+* capacitor behind a 4-fin slvt NMOS switch, with its own keeper and its own local
 * net. Each bit is written as one device of m = 2^b for each unit device, with 2^b wire
 * loads on the shared inner node, which is the same circuit as 2^b separate cells.
 * Switch, junction and wire capacitance then scale with the bit weight, so the band
@@ -70,107 +73,107 @@ Nt2nc ck_cnt u_ck_cnt vss vss nmos_lvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 
 Nbdp0 xb0 band0 vdd vdd pmos_rvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n    ; input driver, sized to the switch and keeper gates
 Nbdn0 xb0 band0 vss vss nmos_rvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
 Cw_xb0 xb0 vss {cwire}
-Nbs0n1 n1 xb0 mb0n1 vss nmos_slvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n    ; three fins a unit for the 18-fin capacitor, the RC of the earlier 1.8-fin switch on 8.5 fins
+Nbs0n1 n1 xb0 mb0n1 vss nmos_slvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n    ; four fins a unit for the 24-fin capacitor, the RC of the earlier 1.8-fin switch on 8.5 fins
 Nbk0n1 mb0n1 xb0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc0n1 vdd mb0n1 vdd vdd pmos_lvt l=20n nfin=18 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n    ; unit capacitor, puts the bottom of the range near 2.5 GHz at ff
+Nbc0n1 vdd mb0n1 vdd vdd pmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n    ; unit capacitor, puts the bottom of the range near 2.5 GHz at ff
 Cw_mb0n1 mb0n1 vss {cwire}
-Nbs0n2 n2 xb0 mb0n2 vss nmos_slvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs0n2 n2 xb0 mb0n2 vss nmos_slvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk0n2 mb0n2 xb0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc0n2 vdd mb0n2 vdd vdd pmos_lvt l=20n nfin=18 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc0n2 vdd mb0n2 vdd vdd pmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb0n2 mb0n2 vss {cwire}
-Nbs0n3 n3 xb0 mb0n3 vss nmos_slvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs0n3 n3 xb0 mb0n3 vss nmos_slvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk0n3 mb0n3 xb0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc0n3 vdd mb0n3 vdd vdd pmos_lvt l=20n nfin=18 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc0n3 vdd mb0n3 vdd vdd pmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb0n3 mb0n3 vss {cwire}
 Nbdp1 xb1 band1 vdd vdd pmos_rvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
 Nbdn1 xb1 band1 vss vss nmos_rvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
 Cw_xb1 xb1 vss {cwire}
-Nbs1n1 n1 xb1 mb1n1 vss nmos_slvt l=20n nfin=3 m=2 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs1n1 n1 xb1 mb1n1 vss nmos_slvt l=20n nfin=4 m=2 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk1n1 mb1n1 xb1 vdd vdd pmos_rvt l=20n nfin=1 m=2 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc1n1 vdd mb1n1 vdd vdd pmos_lvt l=20n nfin=18 m=2 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc1n1 vdd mb1n1 vdd vdd pmos_lvt l=20n nfin=24 m=2 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb1n1 mb1n1 vss {2*cwire}    ; one wire load per unit cell
-Nbs1n2 n2 xb1 mb1n2 vss nmos_slvt l=20n nfin=3 m=2 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs1n2 n2 xb1 mb1n2 vss nmos_slvt l=20n nfin=4 m=2 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk1n2 mb1n2 xb1 vdd vdd pmos_rvt l=20n nfin=1 m=2 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc1n2 vdd mb1n2 vdd vdd pmos_lvt l=20n nfin=18 m=2 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc1n2 vdd mb1n2 vdd vdd pmos_lvt l=20n nfin=24 m=2 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb1n2 mb1n2 vss {2*cwire}
-Nbs1n3 n3 xb1 mb1n3 vss nmos_slvt l=20n nfin=3 m=2 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs1n3 n3 xb1 mb1n3 vss nmos_slvt l=20n nfin=4 m=2 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk1n3 mb1n3 xb1 vdd vdd pmos_rvt l=20n nfin=1 m=2 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc1n3 vdd mb1n3 vdd vdd pmos_lvt l=20n nfin=18 m=2 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc1n3 vdd mb1n3 vdd vdd pmos_lvt l=20n nfin=24 m=2 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb1n3 mb1n3 vss {2*cwire}
 Nbdp2 xb2 band2 vdd vdd pmos_rvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
 Nbdn2 xb2 band2 vss vss nmos_rvt l=20n nfin=3 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
 Cw_xb2 xb2 vss {cwire}
-Nbs2n1 n1 xb2 mb2n1 vss nmos_slvt l=20n nfin=3 m=4 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs2n1 n1 xb2 mb2n1 vss nmos_slvt l=20n nfin=4 m=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk2n1 mb2n1 xb2 vdd vdd pmos_rvt l=20n nfin=1 m=4 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc2n1 vdd mb2n1 vdd vdd pmos_lvt l=20n nfin=18 m=4 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc2n1 vdd mb2n1 vdd vdd pmos_lvt l=20n nfin=24 m=4 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb2n1 mb2n1 vss {4*cwire}
-Nbs2n2 n2 xb2 mb2n2 vss nmos_slvt l=20n nfin=3 m=4 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs2n2 n2 xb2 mb2n2 vss nmos_slvt l=20n nfin=4 m=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk2n2 mb2n2 xb2 vdd vdd pmos_rvt l=20n nfin=1 m=4 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc2n2 vdd mb2n2 vdd vdd pmos_lvt l=20n nfin=18 m=4 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc2n2 vdd mb2n2 vdd vdd pmos_lvt l=20n nfin=24 m=4 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb2n2 mb2n2 vss {4*cwire}
-Nbs2n3 n3 xb2 mb2n3 vss nmos_slvt l=20n nfin=3 m=4 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs2n3 n3 xb2 mb2n3 vss nmos_slvt l=20n nfin=4 m=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk2n3 mb2n3 xb2 vdd vdd pmos_rvt l=20n nfin=1 m=4 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc2n3 vdd mb2n3 vdd vdd pmos_lvt l=20n nfin=18 m=4 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc2n3 vdd mb2n3 vdd vdd pmos_lvt l=20n nfin=24 m=4 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb2n3 mb2n3 vss {4*cwire}
 Nbdp3 xb3 band3 vdd vdd pmos_rvt l=20n nfin=6 asej=4.37e-15 adej=4.37e-15 psej=378n pdej=378n
 Nbdn3 xb3 band3 vss vss nmos_rvt l=20n nfin=6 asej=4.37e-15 adej=4.37e-15 psej=378n pdej=378n
 Cw_xb3 xb3 vss {cwire}
-Nbs3n1 n1 xb3 mb3n1 vss nmos_slvt l=20n nfin=3 m=8 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs3n1 n1 xb3 mb3n1 vss nmos_slvt l=20n nfin=4 m=8 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk3n1 mb3n1 xb3 vdd vdd pmos_rvt l=20n nfin=1 m=8 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc3n1 vdd mb3n1 vdd vdd pmos_lvt l=20n nfin=18 m=8 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc3n1 vdd mb3n1 vdd vdd pmos_lvt l=20n nfin=24 m=8 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb3n1 mb3n1 vss {8*cwire}
-Nbs3n2 n2 xb3 mb3n2 vss nmos_slvt l=20n nfin=3 m=8 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs3n2 n2 xb3 mb3n2 vss nmos_slvt l=20n nfin=4 m=8 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk3n2 mb3n2 xb3 vdd vdd pmos_rvt l=20n nfin=1 m=8 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc3n2 vdd mb3n2 vdd vdd pmos_lvt l=20n nfin=18 m=8 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc3n2 vdd mb3n2 vdd vdd pmos_lvt l=20n nfin=24 m=8 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb3n2 mb3n2 vss {8*cwire}
-Nbs3n3 n3 xb3 mb3n3 vss nmos_slvt l=20n nfin=3 m=8 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs3n3 n3 xb3 mb3n3 vss nmos_slvt l=20n nfin=4 m=8 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk3n3 mb3n3 xb3 vdd vdd pmos_rvt l=20n nfin=1 m=8 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc3n3 vdd mb3n3 vdd vdd pmos_lvt l=20n nfin=18 m=8 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc3n3 vdd mb3n3 vdd vdd pmos_lvt l=20n nfin=24 m=8 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb3n3 mb3n3 vss {8*cwire}
 Nbdp4 xb4 band4 vdd vdd pmos_rvt l=20n nfin=12 asej=8.75e-15 adej=8.75e-15 psej=702n pdej=702n
 Nbdn4 xb4 band4 vss vss nmos_rvt l=20n nfin=12 asej=8.75e-15 adej=8.75e-15 psej=702n pdej=702n
 Cw_xb4 xb4 vss {cwire}
-Nbs4n1 n1 xb4 mb4n1 vss nmos_slvt l=20n nfin=3 m=16 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs4n1 n1 xb4 mb4n1 vss nmos_slvt l=20n nfin=4 m=16 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk4n1 mb4n1 xb4 vdd vdd pmos_rvt l=20n nfin=1 m=16 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc4n1 vdd mb4n1 vdd vdd pmos_lvt l=20n nfin=18 m=16 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc4n1 vdd mb4n1 vdd vdd pmos_lvt l=20n nfin=24 m=16 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb4n1 mb4n1 vss {16*cwire}
-Nbs4n2 n2 xb4 mb4n2 vss nmos_slvt l=20n nfin=3 m=16 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs4n2 n2 xb4 mb4n2 vss nmos_slvt l=20n nfin=4 m=16 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk4n2 mb4n2 xb4 vdd vdd pmos_rvt l=20n nfin=1 m=16 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc4n2 vdd mb4n2 vdd vdd pmos_lvt l=20n nfin=18 m=16 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc4n2 vdd mb4n2 vdd vdd pmos_lvt l=20n nfin=24 m=16 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb4n2 mb4n2 vss {16*cwire}
-Nbs4n3 n3 xb4 mb4n3 vss nmos_slvt l=20n nfin=3 m=16 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs4n3 n3 xb4 mb4n3 vss nmos_slvt l=20n nfin=4 m=16 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk4n3 mb4n3 xb4 vdd vdd pmos_rvt l=20n nfin=1 m=16 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc4n3 vdd mb4n3 vdd vdd pmos_lvt l=20n nfin=18 m=16 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc4n3 vdd mb4n3 vdd vdd pmos_lvt l=20n nfin=24 m=16 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb4n3 mb4n3 vss {16*cwire}
 Nbdp5 xb5 band5 vdd vdd pmos_rvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Nbdn5 xb5 band5 vss vss nmos_rvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_xb5 xb5 vss {cwire}
-Nbs5n1 n1 xb5 mb5n1 vss nmos_slvt l=20n nfin=3 m=32 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs5n1 n1 xb5 mb5n1 vss nmos_slvt l=20n nfin=4 m=32 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk5n1 mb5n1 xb5 vdd vdd pmos_rvt l=20n nfin=1 m=32 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc5n1 vdd mb5n1 vdd vdd pmos_lvt l=20n nfin=18 m=32 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc5n1 vdd mb5n1 vdd vdd pmos_lvt l=20n nfin=24 m=32 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb5n1 mb5n1 vss {32*cwire}
-Nbs5n2 n2 xb5 mb5n2 vss nmos_slvt l=20n nfin=3 m=32 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs5n2 n2 xb5 mb5n2 vss nmos_slvt l=20n nfin=4 m=32 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk5n2 mb5n2 xb5 vdd vdd pmos_rvt l=20n nfin=1 m=32 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc5n2 vdd mb5n2 vdd vdd pmos_lvt l=20n nfin=18 m=32 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc5n2 vdd mb5n2 vdd vdd pmos_lvt l=20n nfin=24 m=32 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb5n2 mb5n2 vss {32*cwire}
-Nbs5n3 n3 xb5 mb5n3 vss nmos_slvt l=20n nfin=3 m=32 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs5n3 n3 xb5 mb5n3 vss nmos_slvt l=20n nfin=4 m=32 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk5n3 mb5n3 xb5 vdd vdd pmos_rvt l=20n nfin=1 m=32 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc5n3 vdd mb5n3 vdd vdd pmos_lvt l=20n nfin=18 m=32 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc5n3 vdd mb5n3 vdd vdd pmos_lvt l=20n nfin=24 m=32 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb5n3 mb5n3 vss {32*cwire}
 Nbdp6 xb6 band6 vdd vdd pmos_rvt l=20n nfin=48 asej=3.5e-14 adej=3.5e-14 psej=2646n pdej=2646n
 Nbdn6 xb6 band6 vss vss nmos_rvt l=20n nfin=48 asej=3.5e-14 adej=3.5e-14 psej=2646n pdej=2646n
 Cw_xb6 xb6 vss {cwire}
-Nbs6n1 n1 xb6 mb6n1 vss nmos_slvt l=20n nfin=3 m=64 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs6n1 n1 xb6 mb6n1 vss nmos_slvt l=20n nfin=4 m=64 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk6n1 mb6n1 xb6 vdd vdd pmos_rvt l=20n nfin=1 m=64 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc6n1 vdd mb6n1 vdd vdd pmos_lvt l=20n nfin=18 m=64 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc6n1 vdd mb6n1 vdd vdd pmos_lvt l=20n nfin=24 m=64 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb6n1 mb6n1 vss {64*cwire}
-Nbs6n2 n2 xb6 mb6n2 vss nmos_slvt l=20n nfin=3 m=64 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs6n2 n2 xb6 mb6n2 vss nmos_slvt l=20n nfin=4 m=64 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk6n2 mb6n2 xb6 vdd vdd pmos_rvt l=20n nfin=1 m=64 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc6n2 vdd mb6n2 vdd vdd pmos_lvt l=20n nfin=18 m=64 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc6n2 vdd mb6n2 vdd vdd pmos_lvt l=20n nfin=24 m=64 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb6n2 mb6n2 vss {64*cwire}
-Nbs6n3 n3 xb6 mb6n3 vss nmos_slvt l=20n nfin=3 m=64 asej=2.19e-15 adej=2.19e-15 psej=216n pdej=216n
+Nbs6n3 n3 xb6 mb6n3 vss nmos_slvt l=20n nfin=4 m=64 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nbk6n3 mb6n3 xb6 vdd vdd pmos_rvt l=20n nfin=1 m=64 asej=7.29e-16 adej=7.29e-16 psej=108n pdej=108n    ; minimum size, only has to beat the off switch's leakage at ss and 125 C
-Nbc6n3 vdd mb6n3 vdd vdd pmos_lvt l=20n nfin=18 m=64 asej=1.31e-14 adej=1.31e-14 psej=1026n pdej=1026n
+Nbc6n3 vdd mb6n3 vdd vdd pmos_lvt l=20n nfin=24 m=64 asej=1.75e-14 adej=1.75e-14 psej=1350n pdej=1350n
 Cw_mb6n3 mb6n3 vss {64*cwire}
 
 * FINE BANK
