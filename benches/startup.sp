@@ -5,7 +5,8 @@ startup: bias and DCO from enable to the band search's first trial
 * must have settled. The run goes on to 80 ns after en and writes en, ring node n1 and
 * vbp; benches/startup.py reads the record and prints the figures.
 
-* The run ends 80 ns after en, at 82 ns (the tran line holds that sum).
+* The run ends at 82.2 ns, 80 ns after en crosses mid-supply with some room (the tran
+* line holds that sum).
 .param ten=2n tafter=80n
 
 * SUPPLY
@@ -51,7 +52,7 @@ Cw_cnt_x cnt_x vss {cwire}
 
 .control
 set num_threads=1
-tran 4p 82n uic
+tran 4p 82.2n uic
 * 17 significant digits, so that the solver's smallest steps still print as rising times
 set numdgt=16
 set wr_singlescale

@@ -433,10 +433,12 @@ class LogicTwin:
             self.servo_sum = 0
             self.scale_load = None
         elif pair and not slip and self.servo_enable:
+            # the target holds at N = 12 and falls by 11/8 a step of N above it
+            target = max(self.servo_target - (max(self.ratio - 12, 0) * 11 >> 3), 0)
             if early == (history >> 1) & 1:
-                servo_sum = self.servo_sum + 64 - self.servo_target
+                servo_sum = self.servo_sum + 64 - target
             else:
-                servo_sum = self.servo_sum - 64 - self.servo_target
+                servo_sum = self.servo_sum - 64 - target
             if servo_sum >= SERVO_LIMIT:
                 self.scale_lock = min(self.scale_lock + 1, SCALE_MAX)
                 servo_sum = 0

@@ -119,7 +119,7 @@ module echlock_logic #(
 
   // GAIN SERVO
   echlock_gain_servo servo (
-    .ref_clk, .rst_n(ref_rst_n), .enable(servo_enable), .target(servo_target), .pair, .slip,
+    .ref_clk, .rst_n(ref_rst_n), .enable(servo_enable), .target(servo_target), .ratio, .pair, .slip,
     .early, .early_before, .load(scale_load), .load_value(scale_value), .scale(scale_lock)
   );
 
