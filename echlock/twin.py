@@ -79,6 +79,12 @@ def trial_code(trial):
     return 16 if trial == 9 else 48 if trial == 10 else 32
 
 
+def servo_target_at(target, ratio):
+    """The servo's target correlation (1/64) at ratio N: the register's value holds at N = 12
+    and falls by 11/8 a step of N above it, rounded down and floored at 0 (gain_servo.sv)."""
+    return max(target - (max(ratio - 12, 0) * 11 >> 3), 0)
+
+
 class LogicTwin:
     """Bit-exact twin of the ref_clk side of echlock_logic, one rising edge of ref_clk a step.
 
@@ -433,8 +439,7 @@ class LogicTwin:
             self.servo_sum = 0
             self.scale_load = None
         elif pair and not slip and self.servo_enable:
-            # the target holds at N = 12 and falls by 11/8 a step of N above it
-            target = max(self.servo_target - (max(self.ratio - 12, 0) * 11 >> 3), 0)
+            target = servo_target_at(self.servo_target, self.ratio)
             if early == (history >> 1) & 1:
                 servo_sum = self.servo_sum + 64 - target
             else:

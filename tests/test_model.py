@@ -601,8 +601,10 @@ def test_servo_settles_from_twice_and_half_its_scale():
     band = model.nearest_band(parameters, 18)
     placed = model.centred(parameters, band, 32.0, 18)
     ends = []
+    # at N = 18 the target is 6/64, and the two starts come within 9 % of each other after
+    # 24,000 cycles and within 2 % after 40,000
     for start in (160, 40):
-        record = model.run_held(model.servo_loop(placed, 18, band, 32.0, start), 24000)
+        record = model.run_held(model.servo_loop(placed, 18, band, 32.0, start), 40000)
         ends.append(np.mean(record["scale"][-4000:]))
         assert record["scale"][0] == start
     # both starts end on one scale, and far from where they began

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from echlock.plant import Plant, period_table, typed_in_parameters  # noqa: E402
-from echlock.twin import F_MAX, STATE_NAMES, LogicTwin  # noqa: E402
+from echlock.twin import F_MAX, STATE_NAMES, LogicTwin, servo_target_at  # noqa: E402
 
 LOGIC_RTL = [ROOT / "rtl" / name for name in (
     "reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
@@ -40,6 +40,13 @@ def test_delta_sigma_mean_in_open_loop():
     codes = [twin.step(0, 0).fine_code for _ in range(257)]
     assert set(codes[1:]) == {20, 21}
     assert sum(codes[1:]) == 256 * 20 + 77
+
+
+@pytest.mark.parametrize("target, ratio, expected", [
+    (14, 12, 14), (14, 4, 14), (14, 13, 13), (14, 14, 12), (14, 15, 10), (14, 16, 9), (14, 17, 8),
+    (14, 18, 6), (5, 18, 0), (63, 31, 37), (0, 12, 0)])
+def test_servo_target_falls_with_the_ratio(target, ratio, expected):
+    assert servo_target_at(target, ratio) == expected
 
 
 def test_disabled_outputs_follow_the_registers():
