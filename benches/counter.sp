@@ -4,10 +4,11 @@ counter: DCO cycles per reference period against the edges of ck_cnt
 
 * SEARCH CHECK
 * The band search measures trial bands at fine code 32, far above the target at times.
-* For N = 12 to 18 the highest of them lies at 4.61 GHz at tt, 5.02 GHz at ss and
-* 6.38 GHz at ff (dco bench tuning tables, taken at fine 63 as a bound), and the counter
-* must count right up to 1.2 times that. The supply tells the three corners apart.
-.param fsearch={vdd > 0.72 ? 7.65e9 : (vdd > 0.68 ? 5.55e9 : 6.05e9)}
+* For N = 12 to 18 the highest of them lies at 4.69 GHz at tt, 5.15 GHz at ss and
+* 6.39 GHz at ff (dco bench tuning tables of the DCO at three times the first width,
+* taken at fine 63 as a bound), and the counter must count right up to 1.2 times that.
+* The supply tells the three corners apart.
+.param fsearch={vdd > 0.72 ? 7.7e9 : (vdd > 0.68 ? 5.65e9 : 6.2e9)}
 
 * SUPPLY
 * The supply ramps from zero, so the first point is the trivial one. The TSPC nodes

@@ -313,8 +313,8 @@ script.
      - GAIN_LOCK resets to 64/2, chosen from the model on the block parameters at all
        three corners.
      - The model bench's bandwidth row at every corner over N = 12, 15 and 18 and codes
-       8 to 56 at the reset value. The run with the quieter ring is not made, because the
-       quieter ring is not built.
+       8 to 56 at the reset value, and with the quieter ring in every whole signoff run
+       since it was built (design notes, "Quieter DCO").
 
 Review of the fourth revision
 -----------------------------
@@ -350,8 +350,10 @@ that is not built yet, and are covered when it is.
        ``bandwidth_lowest`` at 12 MHz or more) and the integrated jitter at N = 12, 15 and
        18, codes 8 to 56, at every corner, at the servo's scale; the project rows
        ``servo_settle`` (from the search's scale and from twice and half the settled one)
-       and ``dj_model``; the logic bench's servo cases. The run with the quieter DCO's
-       noise is made with the quieter DCO, which is not built.
+       and ``dj_model``; the logic bench's servo cases. On the quieter DCO the one
+       target of 14/64 put N = 18 at 10.4 to 11.0 MHz, so the target now falls with N
+       (11/8 a step above N = 12), and the same rows hold on the quieter DCO in every
+       whole signoff run since (design notes, "Quieter DCO").
    * - R20
      - The slope from the 64-cycle sums at codes 16 and 48 reads -13 to +16 % off at
        N = 12 and 13, which takes the bandwidth at ff, N = 12 from 21.6 to 28.6 MHz.

@@ -64,7 +64,7 @@ F then moves to the code of equal frequency in the new band on the measured curv
 The loop's gain in lock is K_P times the DCO's gain in Hz a code times the bang-bang gain of the sampler, and the last two move by about 2.2 and 1.6 times over N and the corners. Both gain pairs are therefore multiplied by a gain scale in 1/64, which the filter applies as K_P · scale / 64 (in 1/256 of a code, truncated) and K_I · scale (in 2^-14 of a code, the integral's own step, so a scale below 1 keeps K_I's fraction). Count, sign and integral paths scale alike, so the handover keeps its constant total gain.
 
 - **Search's scale.** At the end of the search both pairs take 2048 over the fine curve's linear term, which is 1 for a slope of 1.95 MHz a code. This scales the gains by the inverse of the DCO's gain. The 64-cycle sums resolve the linear term to about one half cycle, so the scale lies within −8.7 to +12.9 % of the band's own slope (model cold starts, see Performance).
-- **Gain servo.** In the lock pair a servo holds the lock pair's scale where the sampler's decisions two cycles apart (the loop's latency) correlate by SERVO.target / 64. A loop of too little gain leaves the phase error correlated over that lag, and one of too much gain makes it alternate. Each cycle adds 64 − target for equal decisions and takes 64 + target for unequal ones, and at ±2048 the scale steps by 1/64. The servo acts only while the lock pair is in use and the update has no slip, and is frozen otherwise. It holds the scale within 0.5 to 3.98, and it starts again from the search's scale (or from SERVO.manual_scale in manual mode) on every restart. The acquisition pair keeps the search's scale.
+- **Gain servo.** In the lock pair a servo holds the lock pair's scale where the sampler's decisions two cycles apart (the loop's latency) correlate by the target, SERVO.target / 64 at N = 12, lowered by 11/8 of 1/64 for each step of N above 12, rounded down and floored at 0 (14, 13, 12, 10, 9, 8 and 6 at N = 12 to 18 with the reset value). The DCO's limit cycle makes more of that correlation the higher N is, and the lower target at high N keeps the bandwidth in one window over N (design notes, "Quieter DCO"). A loop of too little gain leaves the phase error correlated over that lag, and one of too much gain makes it alternate. Each cycle adds 64 − target for equal decisions and takes 64 + target for unequal ones, and at ±2048 the scale steps by 1/64. The servo acts only while the lock pair is in use and the update has no slip, and is frozen otherwise. It holds the scale within 0.5 to 3.98, and it starts again from the search's scale (or from SERVO.manual_scale in manual mode) on every restart. The acquisition pair keeps the search's scale.
 - **Result.** At the reset target of 14/64 the lock pair's bandwidth lies within 14.0 to 20.4 MHz at N = 12, 15 and 18, codes 8 to 56, at every corner (model), against 3.8 to 20.5 MHz without the servo. The servo settles within about 30,000 reference cycles from twice or half its scale.
 
 ## Modes
@@ -105,7 +105,7 @@ Registers are 16 bits wide at byte addresses on paddr[5:0]. Any other address re
 | 0x18 | GAIN_LOCK | 7:0 | lock K_P, in 1/256 of a fine code | RW | 64 |
 | | | 15:8 | lock K_I, in 1/256 of a fine code | RW | 2 |
 | 0x1C | SERVO | 0 | gain servo enable | RW | 1 |
-| | | 6:1 | target correlation of decisions two cycles apart, in 1/64 | RW | 14 |
+| | | 6:1 | target correlation of decisions two cycles apart at N = 12, in 1/64 (the logic lowers it by 11/8 a step of N above 12) | RW | 14 |
 | | | 7 | reserved, reads 0 | RO | 0 |
 | | | 15:8 | manual scale, both pairs' gain scale in manual mode, in 1/64 (stored as written, used within 0.5 to 3.98) | RW | 64 |
 | 0x20 | SCALE | 7:0 | acquisition pair's gain scale in use, in 1/64 | RO | 64 |

@@ -65,6 +65,27 @@ Gains for the transistor loop came from a cycle-by-cycle sketch of the bang-bang
 - **Bench time and tap loads.** The dco bench took 11 to 14 minutes of CPU a corner as one run on 0.5 fF tap stand-ins. It now puts the output buffer, sampler and counter on the taps and runs the table as four ngspice runs side by side, plus a probe of bands 0 and 127 that sizes every point to 1.3 times its band's period. The real loads more than double the device count, and the range and overlap moved by under 1 % with them. On the reworked cell the bench took 1392 s of CPU and 7.5 minutes of wall time at tt (dco bench run at tt). Cycles that begin within 0.2 ns of a code change are off the window's mean period by up to 1.8e-4, and after 0.25 ns by under 0.4e-4, so points still settle for 0.25 ns.
 - **Block bench windows too short at ss.** The first model run at ss on the reworked cell stopped in the DCO fit ("fewer than two edges" at band 80), because the fit's point windows were sized on the old ss periods and band 0 now runs at 796 ps there (953 ps with doubled wire loads). The bounds were raised to 1150 ps at band 0 and 240 ps at band 127.
 
+## Quieter DCO
+
+The free-running DCO noise at 1 MHz at ss was -83.8 dBc/Hz, and the aim was at most -86.8, 3 dB lower, with the search's first trial still 16 cycles after enable and the analog power within 1.5 mW at tt. Every noise figure here is an estimate from simulated sensitivities (the block benches' ISF and noise decks at the code nearest 4.5 GHz), not simulated noise.
+
+- **Where the noise was.** The block decks at ss on the cells at 076a14b, with the noise groups split finer by a study script outside the tree (same decks, same figure), gave the white part of -83.8 dBc/Hz as: ring NMOS -88.0, ring PMOS -88.1, bias branch -92.3, the header's own channel -94.1, band bank -110.9, the rest under -146. The bias branch and the header, the -90.1 of the earlier figure, were 24 % of it; the ring's own devices the other 76 %. A filter on vbp removes only the bias branch's part, at most 0.7 dB, so the ring had to grow as well.
+- **A low-pass on vbp was not built** (analysis only, no run). The header sees the diode's noise voltage, about 8 nV/sqrt(Hz) at 20 uA (an estimate from its transconductance), and a low-pass of R and C leaves (v^2 + 4kTR)(f_c/f)^2 above its corner. With R = 1 MOhm the resistor's own 129 nV/sqrt(Hz) dominates, and a 10 dB cut at 1 MHz needs about 8 pF, an 8 us time constant and a start-up bypass whose release must not move vbp by more than about 0.1 mV (0.1 % of the header current). The bias branch's share of the noise falls as one over its current instead, so the branch now runs at four times the current (8-fin diode, 5 kOhm, about 60 uA at tt), for about 0.03 mW, with nothing in the path that slows the start.
+- **Attempt 1: ring at twice the width** (ring, header, fixed loads, band unit cells and varactors at twice their fins, bias branch at four times; noise study at ss, not committed): -87.0 dBc/Hz (ring -90.9 / -90.9, header -96.9, bias -98.2). 0.2 dB under the aim, too little margin.
+- **Attempt 2: three times the width** (commit 2ce1df9): -88.5 dBc/Hz at ss in the noise study (ring -92.6 / -92.6, header -98.6, bias -98.1), but the whole range moved up (dco bench at 2ce1df9, transistors): 2.30 to 9.24 GHz at tt, 1.64 to 6.58 at ss and 3.10 to 12.74 at ff, so ff's lowest band missed the 2.9 GHz row, and the model's cold start at ff missed (4000 cycles) with 11 DCO steps that did not lock again, because N = 12 lay under the range. The wire load and the keeper on each unit cell's inner node, and the taps, did not grow with the cell, so a unit at three times its fins added less than three times its period step. Probe decks of the range's ends at ss and ff (study, outside the tree) then compared units of 22, 24 and 27 fins with fixed loads of 180 to 240 fins.
+- **Attempt 3, kept: band unit cells at four times** (24-fin capacitor behind a 4-fin switch), the ring, header, fixed loads and varactors at three times (commit 7e48091, dco bench, transistors): 1.859 to 8.503 GHz at tt, 1.327 to 6.038 at ss and 2.494 to 11.802 at ff, least band overlap 45.4 / 32.5 / 55.4 %, fine step at 4.5 GHz 1.82 to 2.30 MHz as before (the varactors grew with the ring), and a wire load on a unit's inner node is now a quarter of its earlier share of the unit. The model bench at 7e48091 gave -91.2 / -88.8 / -93.0 dBc/Hz at tt / ss / ff, and integrated jitter of 1.19 / 1.52 / 0.99 ps.
+- **Start-up.** With no filter there is no start-up path to add and the wait stays at 16 cycles. A new bench (`startup`, benches/startup.sp with benches/startup.py) enables the bias and the DCO at band 64, fine 32, the search's first trial, and finds when the ring's period stays within 50 ppm (a tenth of a fine step) and vbp within 0.5 mV of their values 80 ns later, in 16-cycle windows. The project row `startup_settle` holds it within 16 reference cycles. In its own run at 7e48091 it settled in 1.01 cycles at ff (transistors).
+- **The gain servo no longer held the window.** On the quieter DCO the limit cycle sets more of the decisions' correlation, the more so at high N, and at the target of 14/64 the servo put N = 18 at 10.4 to 11.0 MHz at every corner (project row `bandwidth_lowest` at least 12) and never settled inside the window (`servo_settle` 65,536 cycles; model bench runs at 7e48091). `make servo-study` on those runs' block parameters gave the correlation of decisions two cycles apart at the window's edges and middle (x 64):
+
+  | N | tt: 12 / 17 / 22 MHz | ss | ff |
+  |---|---|---|---|
+  | 12 | 18.3 / 14.3 / 11.3 | 19.0 / 14.5 / 11.1 | 18.1 / 13.6 / 10.2 |
+  | 15 | 15.7 / 11.0 / 7.5 | 16.3 / 11.9 / 8.6 | 14.2 / 9.7 / 6.6 |
+  | 18 | 11.3 / 6.0 / 2.7 | 12.1 / 7.1 / 4.5 | 9.9 / 5.1 / 1.9 |
+
+  No single target lies in every window with margin, so the servo's target now falls with N: the register's target holds at N = 12, and the logic takes 11/8 for each step of N above 12, rounded down (14, 13, 12, 10, 9, 8, 6 at N = 12 to 18), in the RTL (gain_servo.sv) and the twin alike. A slope of 19/16 (7 at N = 18) left ff at N = 18 at 12.57 MHz and its servo settling at 57,689 cycles; 11/8 gave a lowest bandwidth of 15.74 / 18.09 / 12.59 MHz and settling within 17,485 / 48,408 / 31,603 cycles at tt / ss / ff (model rows on the block parameters of the runs at 7e48091, twin at 11/8). The margins are thin at N = 18: ff's lowest case sits 0.6 MHz over the row and ss's settling 1,600 cycles under it, because the correlation at one bandwidth differs by corner at N = 18 (5.1 to 7.1 / 64 at 17 MHz), which a target by N cannot follow.
+- **The model test of the servo from twice and half its scale** ran 24,000 cycles at N = 18; at the new target of 6/64 the two starts end 9.2 % apart there and 1.3 % apart after 40,000 cycles (typed-in plant with -86 dBc/Hz), so the test now runs 40,000.
+
 ## Singular matrix
 
 - **The whole loop stopped with a singular matrix, named at a band capacitor.** Every start-up deck of the whole loop at ff stopped between 0.08 and 0.71 ns (eight band codes at fine 32), and the review of the first loop also saw a stop at tt. ngspice named the internal drain of a band capacitor, a fixed MOS load or a counter device, and those nodes were innocent. A scratch build of the kit's BSIM-CMG source that prints out-of-range terminal voltages (not kept) showed the Newton iterates of one time point running away on nodes that carry only their wire load, about 0.12 fF at ff: the counter's toggle stage in the whole loop, the tap outputs in a deck of the DCO alone. They reached -1.6 V and then hundreds of volts, until the gate tunnelling current overflowed and the solution turned to NaN. The cause was that the cells gave no junction areas, so no source or drain had a junction diode or diffusion capacitance. Every device of the counter, sampler, output buffer and DCO taps now carries its junctions (nfin fin pitches of 27 nm by half a 54 nm gate pitch). With them all eight start-up decks run to 10 ns at tt and ff (`make band-starts`, `scripts/band_starts.py`, transistors), and the DCO alone runs 15 of 15 band codes at ff against 2 of 15 before. The dco bench moved by under 0.1 % (tt 1.957 to 7.830 GHz, ff 2.527 to 10.18 GHz, fine step 1.80 and 1.63 MHz, runs of the dco bench at tt and ff on the new cells).
@@ -134,6 +155,8 @@ The layout stage on this kit is a study with the wire load on every local net do
 The band search measures trial bands at fine code 32, some far above the target. From the dco bench's tuning tables, the highest trial over N = 12 to 18 is 4.61 GHz at tt, 5.02 GHz at ss and 5.98 GHz at ff (taken at fine 63 as a bound), and the highest band that the search can select stays under 4.7 GHz. The counter bench now also counts at 1.2 times that trial at each corner (5.55, 6.05 and 7.2 GHz), and with the junctions it counts right at every point of every corner (counter bench runs at tt, ss and ff), so the counter needed no other change.
 
 - **The reworked DCO moved the highest trial at ff.** From the tuning tables of the whole signoff run on the reworked cell (dco bench, transistors), a binary search over the bands at N = 12 to 18, bounded at fine 63, reaches 4.58 GHz at tt, 4.94 GHz at ss and 6.38 GHz at ff. The counter bench's checks at 5.55, 6.05 and 7.2 GHz therefore still lie above every trial, but at ff with 13 % margin in place of the 20 % the bench was sized for. The ff check now lies at 7.65 GHz, and the counter bench at ff counts right there (`signoff sim ... counter --corner ff`: count_errors 0, search_count_ok 1, capture setup 59.9 ps and hold 63.8 ps).
+
+- **The quieter DCO moved the highest trial again.** From the dco bench's tuning tables at 7e48091 the same search reaches 4.69 GHz at tt, 5.15 GHz at ss and 6.39 GHz at ff, so the checks at 5.55 and 6.05 GHz lay under 1.2 times the trial at tt and ss. The checks now lie at 5.65, 6.2 and 7.7 GHz, and the counter bench counts right there at every corner (`signoff sim ... counter --corner X` with the new checks: count_errors 0, search_count_ok 1; capture setup 91.6 / 71.2 / 66.6 ps and hold 95.5 / 75.8 / 71.4 ps at tt / ss / ff).
 
 ## Loop logic
 
