@@ -98,6 +98,7 @@ Every row of the specification is met, and so is the stretch row of integrated j
 | block benches | `benches/blocks/*.sp`, `echlock/blocks.py`, `echlock/noise.py` | run inside the model bench, and the first two inside the lock bench: a DCO period fit with each tap loaded by the input stage of the gate it drives, the sampler's delay, offset and timing noise, the ring's impulse sensitivity from 21 charge kicks, and device noise from .noise at 8 bias points across the cycle |
 | power | `benches/power.py`, `echlock/power.py`, `benches/logic_power.py` | at tt, N = 18: the block decks and one start-up run give the preset, then the whole loop on transistors at the lock pair from the DCO's sampled phase, each analog block on its own supply source, over ten locked cycles with the lock bench's hold checks; the logic's power from OpenROAD's report_power on the routed netlist with its parasitics and the kit's TT Liberty, with the activity of the bench's own Icarus replay of the run in lock into that netlist |
 | flow | `benches/flow.py`, `flow/config.mk`, `flow/constraint.sdc`, `scripts/netlist_sim.py`, `benches/netlist_replay.sv` | reads the stock OpenROAD flow's reports of the routed logic (`make flow`, part of the build): violations after detailed routing, worst setup and hold slack at the slow and fast corners with a 5 % derate, the cell count and core area; then replays the logic inputs of the tt lock runs (`tests/cases/lock_inputs_tt_n18*.txt`, written by `scripts/lock_inputs.py`) into the routed netlist and the RTL in Icarus and compares every output each cycle (project row `logic_netlist`) |
+| startup | `benches/startup.sp`, `benches/startup.py` | the bias and the DCO enabled at band 64, fine 32 (the band search's first trial) with the taps loaded, 80 ns from enable; the reference cycles until the ring's period in 16-cycle windows stays within 50 ppm and vbp within 0.5 mV of their final values (project row `startup_settle`, at most the sequencer's wait of 16) |
 | sampler, counter, outbuf | `benches/*.sp` | each block on its own, held at every corner by the project rows `sampler_resolution` (decisions 2 and 10 ps either side of the sampling instant), `counter_count` (no miscount from 2.6 GHz up to 1.2 times the highest frequency that the band search measures) and `outbuf_swing` and `outbuf_duty` (at 4.5 GHz into 20 fF) |
 
 **Block benches.** The DCO fit takes the period at fine code 0 as a cubic spline of the unit cells that the band code switches out, with each bit's weight fitted. The fine span is measured in bands 64, 96, 120 and 127, and the fine curve's shape comes from band 96 with a bow that grows toward band 127. All 27 points run in one transient with the codes stepped by PWL, up from band 0. The DCO phase noise combines each ring node's impulse sensitivity with the device noise at 8 bias points, as 1/f^2 and 1/f^3 parts. ngspice's devices are silent in transient, so every noise figure is an estimate from these simulated sensitivities.

@@ -120,19 +120,22 @@ The mismatch bench runs the dco bench's band table at tt for seeds 1 to 8, with 
 
 ## Crossings
 
-Each block's shortest bench was run once at four crossings of the corners (`make crossings`, transistors): ss at -40 C, ff at 0.665 V and 125 C, ss transistors with passives at 0.8, and ff transistors with passives at 1.2. The counter and buffer decks hold no resistor, so their passive cases move cscale alone. Every block worked at every crossing. The dco bench at ss with the passives at 0.8 first did not run through, and was rerun after the fix below.
+Each block's shortest bench was run once at four crossings of the corners (`make crossings`, transistors): ss at -40 C, ff at 0.665 V and 125 C, ss transistors with passives at 0.8, and ff transistors with passives at 1.2. The counter and buffer decks hold no resistor, so their passive cases move cscale alone. Every block worked at every crossing. The figures below are of `make crossings` on the quieter DCO (dco bench at e7e303f, counter bench with the checks of 1dd4570; sampler and output buffer unchanged since the earlier runs, which they repeat).
 
 | block | ss, -40 C | ff, 0.665 V, 125 C | ss, passives 0.8 | ff, passives 1.2 |
 |---|---|---|---|---|
-| dco: range (GHz), least overlap | 1.640 to 6.878, 40.7 % | 1.742 to 8.280, 45.8 % | 1.283 to 5.827, 29.0 % (rerun, see below) | 2.380 to 10.975, 55.5 % |
-| dco: fine slope ratio, codes 4 to 59 | 1.087 | 1.027 | 1.013 | 1.045 |
-| sampler: ±2 and ±10 ps decisions, offset in lock | all resolved, 22.4 ps | all resolved, 18.4 ps | all resolved, 24.7 ps | all resolved, 14.8 ps |
-| counter: count errors up to its highest check | 0 to 6.1 GHz | 0 to 6.1 GHz | 0 to 6.1 GHz | 0 to 7.2 GHz |
+| dco: range (GHz), least overlap | 1.732 to 7.228, 43.7 % | 1.746 to 8.631, 44.8 % | 1.353 to 6.121, 32.7 % | 2.371 to 11.432, 55.1 % |
+| dco: fine step at 4.5 GHz (MHz), fine span over a band step | 2.02, 1.78 | 2.20, 1.81 | 2.22, 1.49 | 1.89, 2.23 |
+| dco: fine slope ratio, codes 4 to 59 | 1.072 | 1.019 | 1.009 | 1.123 |
+| sampler: ±2 and ±10 ps decisions, offset in lock | all resolved, 22.4 ps | all resolved, 18.3 ps | all resolved, 24.7 ps | all resolved, 14.7 ps |
+| counter: count errors up to its search check | 0 to 6.2 GHz | 0 to 6.2 GHz | 0 to 6.2 GHz | 0 to 7.7 GHz |
 | outbuf: swing, duty cycle at 4.5 GHz | 100 %, 49.7 % | 100 %, 50.0 % | 100 %, 50.2 % | 100 %, 49.6 % |
 
-The counter bench picks its highest check from the supply, so at 0.665 V the fast and hot case checks the slow corner's 6.05 GHz. Whether that covers the band search's highest trial at this crossing was not checked.
+The counter bench picks its search check from the supply, so at 0.665 V the fast and hot case checks the slow corner's 6.2 GHz. Whether that covers the band search's highest trial at this crossing was not checked. Every band stayed in order at every crossing.
 
-- **The dco bench stopped at ss with the passives at 0.8.** One of its four runs (bands 32 to 63) cut its time step below the record's print resolution at 36.3 ns, so the record holds repeated time points, and the bench's reader rejects a record whose time does not rise. The first attempt, at the lowest priority beside the whole signoff run, had reached the bench's 60-minute time-out. The record was printed at the 10 digits that `.spiceinit` sets, and the solver's steps of about 1e-21 s at 36.3 ns printed as equal times. The dco deck now prints 17 significant digits (`set numdgt=16` before `wrdata`), and the same failed run then gives a record that the strict reader accepts (11 steps under 1e-18 s, the smallest 9.3e-22 s). Rerun on the Gray-order bench (`scripts/crossings.py --blocks dco --cases slow_passives_low`), the dco at ss with passives at 0.8 gives 1.283 to 5.827 GHz, 29.0 % least overlap, a fine step of 2.24 MHz, a fine span over a band step of 1.41, no disordered band and a fine slope ratio of 1.013 (transistors), so it meets its rows there too.
+On the DCO before the quieter one, the earlier runs of `make crossings` (the case with the passives at 0.8 rerun on the Gray-order bench) gave 1.640 to 6.878 GHz and 40.7 %, 1.742 to 8.280 GHz and 45.8 %, 1.283 to 5.827 GHz and 29.0 %, and 2.380 to 10.975 GHz and 55.5 %.
+
+- **The dco bench stopped at ss with the passives at 0.8** on the DCO before the quieter one. One of its four runs (bands 32 to 63) cut its time step below the record's print resolution at 36.3 ns, so the record held repeated time points, and the bench's reader rejects a record whose time does not rise. The first attempt, at the lowest priority beside the whole signoff run, had reached the bench's 60-minute time-out. The record was printed at the 10 digits that `.spiceinit` sets, and the solver's steps of about 1e-21 s at 36.3 ns printed as equal times. The dco deck now prints 17 significant digits (`set numdgt=16` before `wrdata`), and the same failed run then gave a record that the strict reader accepts (11 steps under 1e-18 s, the smallest 9.3e-22 s), and the rerun met its rows.
 
 ## Doubled wire loads
 
