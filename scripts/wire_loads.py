@@ -19,10 +19,15 @@ CWIRE = "0.3e-15"
 
 # ROWS AND CORNERS
 
-def load_rows(path, benches):
-    """The rows whose figures these benches print, with the corners that each row holds."""
+def load_rows(path, benches, corners=None):
+    """The rows whose figures these benches print, with the corners that each row holds.
+
+    A row without its own corners holds the file's corners, or the corners given (the
+    configuration's own rows take the corners of the limits file that it includes).
+    """
     document = tomllib.loads(Path(path).read_text())
-    corners = [corner["name"] for corner in document.get("corner", [])]
+    if corners is None:
+        corners = [corner["name"] for corner in document.get("corner", [])]
     rows = []
     for spec in document.get("spec", []):
         bench = spec["figure"].split(".", 1)[0]
@@ -226,6 +231,8 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
 
     rows = load_rows(ROOT / LIMITS, args.only)
+    corners = [corner["name"] for corner in tomllib.loads((ROOT / LIMITS).read_text()).get("corner", [])]
+    rows += load_rows(ROOT / CONFIG, args.only, corners)   # the project's own rows on the same benches
     pairs = bench_corners(rows)
     out_root = ROOT / args.out
     baseline = ROOT / args.baseline

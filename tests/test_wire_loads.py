@@ -112,6 +112,15 @@ def test_rows_and_corners_of_the_limits():
     assert pairs[0][0] == "lock"
 
 
+def test_project_rows_take_the_limits_corners():
+    rows = wire_loads.load_rows(wire_loads.ROOT / wire_loads.CONFIG, wire_loads.BENCHES, ["tt", "ss", "ff"])
+    by_name = {row["name"]: row for row in rows}
+    assert by_name["servo_settle"]["corners"] == ["tt", "ss", "ff"]
+    assert by_name["dj_long"]["bench"] == "lock"
+    assert "range_low" not in by_name and "startup_settle" not in by_name
+    assert wire_loads.load_rows(wire_loads.ROOT / wire_loads.CONFIG, wire_loads.BENCHES)[0]["corners"] == []
+
+
 def test_report_only_exits_non_zero_on_a_missing_figure(tmp_path):
     baseline = tmp_path / "base"
     lines = [f"range_low,{corner},1.5,GHz,schematic" for corner in ("tt", "ss", "ff")]

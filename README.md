@@ -152,7 +152,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 
 Longer studies run outside CI, and their results, failures too, are recorded in the design notes and the datasheet:
 - `make crossings` runs each block's shortest bench once at the crossings of the corners (ss at -40 C, ff at 0.665 V and 125 C, ss transistors with passives at 0.8, ff transistors with passives at 1.2), two runs at once, and writes `build/crossings/crossings.md`. It fails if a run prints nothing or a block stops working.
-- `make wire-loads` reruns the lock, model, dco and mismatch benches at every corner of their rows with the wire load doubled (cwire = 0.3 fF), `WIRE_JOBS` runs at once, and writes `build/wire_loads/wire_loads.md` with each row's figure and margin at 0.15 fF (from the whole signoff run in `WIRE_BASELINE`) and at 0.3 fF.
+- `make wire-loads` reruns the lock, model, dco and mismatch benches at every corner of their rows with the wire load doubled (cwire = 0.3 fF), `WIRE_JOBS` runs at once, and writes `build/wire_loads/wire_loads.md` with the figure and margin of each row on those benches, the specification's and the project's own, at 0.15 fF (from the whole signoff run in `WIRE_BASELINE`) and at 0.3 fF.
 - `make plots` draws the datasheet's plots from the run folders of a whole signoff run.
 - `make dj-step-check` runs the locking deck at tt at a 4 ps and a 1.1 ps step, 32 reference cycles each from a 0.05 UI lead, and compares the peak-to-peak time interval error over the last ten cycles (about 50 minutes on one core).
 
