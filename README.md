@@ -53,37 +53,39 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit bae596b), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.89 / 1.03 / 0.80 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
+These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit e7e303f; the commits after it changed the counter bench's check frequencies, the wire-load study's script and documents), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.64 / 0.92 / 0.83 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lowest frequency of the slowest band (GHz) | at most 2.9 | 1.808 | 1.257 | 2.506 | dco | transistors |
-| highest frequency of the fastest band (GHz) | at least 4.6 | 8.127 | 5.748 | 11.335 | dco | transistors |
-| least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
-| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.1 |  |  | mismatch | transistors |
+| lowest frequency of the slowest band (GHz) | at most 2.9 | 1.859 | 1.327 | 2.494 | dco | transistors |
+| highest frequency of the fastest band (GHz) | at least 4.6 | 8.503 | 6.038 | 11.802 | dco | transistors |
+| least overlap of adjacent bands (%) | at least 10 | 45.4 | 32.5 | 55.4 | dco | transistors |
+| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.4 |  |  | mismatch | transistors |
+| free-running DCO phase noise at 1 MHz (dBc/Hz, estimate; aim at most -86.8 at ss) | printed | -91.2 | -88.8 | -93.0 | model | block benches |
+| cycles from enable until the ring has settled (project row) | at most 16 | 1.36 | 1.88 | 1.01 | startup | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
-| deterministic jitter in lock (ps p-p) | at most 10 | 3.76 | 2.04 | 2.10 | lock | transistors, run in lock |
-| deterministic jitter, model's 4,096 cycles plus its shortfall (ps p-p, project row) | at most 10 | 3.93 | 5.48 | 3.36 | lock | model and run in lock |
-| reference spur in lock (dBc) | at most -35 | -66.7 | -72.9 | -70.4 | lock | transistors, run in lock |
-| model against transistors, 0.1 UI phase step (%) | at most 20 | 6.55 | 2.08 | 10.55 | lock | model and run in lock |
-| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.04 | 2.61 | 1.73 | model | model |
-| relock after a 3-UI jump (cycles) | at most 500 | 286 | 375 | 285 | model | model |
+| deterministic jitter in lock (ps p-p) | at most 10 | 2.76 | 3.48 | 2.91 | lock | transistors, run in lock |
+| deterministic jitter, model's 4,096 cycles plus its shortfall (ps p-p, project row) | at most 10 | 3.02 | 3.63 | 3.11 | lock | model and run in lock |
+| reference spur in lock (dBc) | at most -35 | -62.2 | -63.6 | -69.5 | lock | transistors, run in lock |
+| model against transistors, 0.1 UI phase step (%) | at most 20 | 6.01 | 10.79 | 6.09 | lock | model and run in lock |
+| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 1.19 | 1.52 | 0.99 | model | model |
+| relock after a 3-UI jump (cycles) | at most 500 | 244 | 248 | 243 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
-| total loop gain through the handover (% off) | at most 20 | 1.51 | 1.84 | 1.77 | model | model |
-| cold start, search and lock (cycles) | at most 2000 | 1229 | 1231 | 1201 | model | model |
-| closed-loop bandwidth (MHz) | at most 25 | 20.3 | 20.3 | 20.4 | model | model |
-| lowest closed-loop bandwidth (MHz, project row) | at least 12 | 14.4 | 15.8 | 14.0 | model | model |
-| gain servo's settling from the search's scale, twice and half (cycles, project row) | at most 50,000 | 30,050 | 30,347 | 28,302 | model | model |
-| deterministic jitter over 8,192 cycles, worst of 360 codes and ratios (ps p-p, project row) | at most 6 | 4.96 | 5.69 | 4.50 | model | model |
-| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.279 |  |  | power | transistors (analog, 0.408) and the kit's Liberty (logic, 0.870) |
+| total loop gain through the handover (% off) | at most 20 | 1.51 | 1.59 | 1.57 | model | model |
+| cold start, search and lock (cycles) | at most 2000 | 1080 | 1100 | 1076 | model | model |
+| closed-loop bandwidth (MHz) | at most 25 | 18.8 | 20.4 | 18.4 | model | model |
+| lowest closed-loop bandwidth (MHz, project row) | at least 12 | 15.7 | 18.1 | 12.6 | model | model |
+| gain servo's settling from the search's scale, twice and half (cycles, project row) | at most 50,000 | 17,485 | 48,408 | 31,603 | model | model |
+| deterministic jitter over 8,192 cycles, worst of 360 codes and ratios (ps p-p, project row) | at most 6 | 3.67 | 4.80 | 3.31 | model | model |
+| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.763 |  |  | power | transistors (analog, 0.897) and the kit's Liberty (logic, 0.866) |
 | logic bench failures | 0 | 0 |  |  | logic | RTL |
 | unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
 | violations after detailed routing | 0 | 0 |  |  | flow | routed logic, stock flow |
-| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.132 / 0.863 |  |  | flow | routed logic, kit's Liberty |
-| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.056 / 0.018 |  |  | flow | routed logic, kit's Liberty |
+| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.112 / 0.855 |  |  | flow | routed logic, kit's Liberty |
+| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.061 / 0.024 |  |  | flow | routed logic, kit's Liberty |
 | routed netlist against the RTL on the lock runs' inputs (mismatches, project row) | 0 | 0 |  |  | flow | Icarus |
 
-Every row of the specification is met, and so is the stretch row of integrated jitter (3.5 ps at ss), because the gain servo holds the lock pair's bandwidth at 14 to 20 MHz at every ratio where it was 4 MHz at N = 12. The flow's rows are judged once, on the flow's own slow and fast corners, and the power row at tt, as the specification states it. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.84 / 1.46 / 2.33, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 906 / 775 / 913 cycles with no failure, model), the sampler's resolution, the counter's count and the output buffer's swing and duty cycle.
+Every row of the specification is met, and so is the stretch row of integrated jitter (3.5 ps at ss) at 1.52 ps. The DCO runs at three times its earlier width with a bias branch at four times its current, which puts its free-running noise at 1 MHz at ss at -88.8 dBc/Hz against -83.8 before (estimate), for 0.49 mW more analog power. The gain servo's target falls with N, so that it holds the lock pair's bandwidth at 12.6 to 20.4 MHz over N = 12, 15 and 18 on the quieter DCO. The flow's rows are judged once, on the flow's own slow and fast corners, and the power row at tt, as the specification states it. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.87 / 1.53 / 2.28, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 865 / 765 / 772 cycles with no failure, model), the settling after enable, the sampler's resolution, the counter's count and the output buffer's swing and duty cycle. The thinnest margins are the lowest bandwidth at ff (12.6 MHz against 12) and the servo's settling at ss (48,408 cycles against 50,000), both at N = 18 (design notes, "Quieter DCO").
 
 ## Benches
 

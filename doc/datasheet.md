@@ -43,7 +43,7 @@ Constraints for the logic's implementation:
 
 1. With rst_n low the DCO is disabled, the band is the BAND register (64 after reset), F is the FINE register (code 32.0) and lock is low.
 2. After rst_n rises the logic leaves reset on the second reference edge. An APB access made before the pclk side has seen that release (about two reference cycles and four pclk cycles) completes with pready and has no effect, so software must wait that long, or read CTRL back, before relying on its first write.
-3. Software sets the ratio N (12 to 18) and, where needed, the two gain pairs (GAIN and GAIN_LOCK) and the gain servo (SERVO), and then sets CTRL.enable. The DCO starts, and the sequencer waits 16 reference cycles.
+3. Software sets the ratio N (12 to 18) and, where needed, the two gain pairs (GAIN and GAIN_LOCK) and the gain servo (SERVO), and then sets CTRL.enable. The DCO starts, and the sequencer waits 16 reference cycles. The bias has no filter on vbp, and the ring's period settles within 50 ppm of its final value 1.0 to 1.9 reference cycles after enable at band 64, fine 32 (startup bench, transistors, every corner).
 4. Band search (auto mode). The band bits are tried MSB first with the fine code held at 32. Each trial waits 2 cycles and sums 64 counts, taken in half DCO cycles with the sampler's decision at both ends of the window, against 128 N. Bands b and b + 1 are both measured and the nearer is kept. Codes 16 and 48 of that band are then measured, which gives the fine curve through three points. If the code that gives N times the reference lies above 56 in band b or below 2 in band b + 1, the other band's codes 16 and 48 are measured too and it is taken instead. The search takes about 740 reference cycles, and about 150 more when it changes band.
 5. Both gain pairs take the search's gain scale, 2048 over the fine curve's linear term (codes 48 less 16, in half DCO cycles of the 64-cycle sums), in 1/64 and within 0.5 to 3.98 (see Loop gain below). Tracking starts at the code interpolated on the curve with the weight w at 0 (frequency loop), with the acquisition pair (GAIN). While the count equals N for M consecutive cycles (M = 8) and the sign sum over 16 cycles stays within the threshold (6), w rises by 1/16 every M cycles, and the total proportional gain stays K_P.
 6. lock rises when w has been 16 (phase loop) for 64 cycles with no slip and with the sign sum over 16 cycles within the threshold in each of them. An unbalanced cycle starts the wait again, so a phase still slewing at full weight is not taken as lock. Once lock is high, only a slip (or a restart) takes it down. STATUS.cal_done is set when the search ends.
@@ -118,194 +118,216 @@ An access is captured on pclk with pready low and completes in 5 pclk cycles at 
 
 ## Performance
 
-Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit bae596b, run on 22 December 2026), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2) at the gain servo's scale, and the lock bench holds both pairs at the scale where the servo settles at its preset (0.89 / 1.03 / 0.80 at tt / ss / ff, from the model with the measured DCO noise). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
+Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit e7e303f, run on 22 December 2026; the commits after it changed the counter bench's check frequencies, the wire-load study's script and documents), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2) at the gain servo's scale, and the lock bench holds both pairs at the scale where the servo settles at its preset (0.64 / 0.92 / 0.83 at tt / ss / ff, from the model with the measured DCO noise). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
 
 Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.665 V, 125 C, passives +20 %), ff (fast, 0.735 V, -40 C, passives -20 %).
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lowest frequency of the slowest band (GHz) | at most 2.9 | 1.808 | 1.257 | 2.506 | dco | transistors |
-| highest frequency of the fastest band (GHz) | at least 4.6 | 8.127 | 5.748 | 11.335 | dco | transistors |
-| least overlap of adjacent bands (%) | at least 10 | 44.0 | 29.1 | 56.1 | dco | transistors |
-| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.1 |  |  | mismatch | transistors |
+| lowest frequency of the slowest band (GHz) | at most 2.9 | 1.859 | 1.327 | 2.494 | dco | transistors |
+| highest frequency of the fastest band (GHz) | at least 4.6 | 8.503 | 6.038 | 11.802 | dco | transistors |
+| least overlap of adjacent bands (%) | at least 10 | 45.4 | 32.5 | 55.4 | dco | transistors |
+| least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.4 |  |  | mismatch | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
-| deterministic jitter in lock (ps p-p) | at most 10 | 3.76 | 2.04 | 2.10 | lock | transistors, run in lock |
-| reference spur in lock (dBc) | at most -35 | -66.7 | -72.9 | -70.4 | lock | transistors, run in lock |
-| model against transistors, 0.1 UI phase step (%) | at most 20 | 6.55 | 2.08 | 10.55 | lock | model and run in lock |
-| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 2.04 | 2.61 | 1.73 | model | model |
-| relock after a 3-UI jump (cycles) | at most 500 | 286 | 375 | 285 | model | model |
+| deterministic jitter in lock (ps p-p) | at most 10 | 2.76 | 3.48 | 2.91 | lock | transistors, run in lock |
+| reference spur in lock (dBc) | at most -35 | -62.2 | -63.6 | -69.5 | lock | transistors, run in lock |
+| model against transistors, 0.1 UI phase step (%) | at most 20 | 6.01 | 10.79 | 6.09 | lock | model and run in lock |
+| integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 5 at ss (stretch 3.5) | 1.19 | 1.52 | 0.99 | model | model |
+| relock after a 3-UI jump (cycles) | at most 500 | 244 | 248 | 243 | model | model |
 | handovers in that relock | at least 2 | 2 | 2 | 2 | model | model |
-| total loop gain through the handover (% off) | at most 20 | 1.51 | 1.84 | 1.77 | model | model |
-| cold start, search and lock (cycles) | at most 2000 | 1229 | 1231 | 1201 | model | model |
-| closed-loop bandwidth (MHz) | at most 25 | 20.3 | 20.3 | 20.4 | model | model |
+| total loop gain through the handover (% off) | at most 20 | 1.51 | 1.59 | 1.57 | model | model |
+| cold start, search and lock (cycles) | at most 2000 | 1080 | 1100 | 1076 | model | model |
+| closed-loop bandwidth (MHz) | at most 25 | 18.8 | 20.4 | 18.4 | model | model |
 | logic bench failures | 0 | 0 |  |  | logic | RTL |
 | unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
-| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.279 | | | power | transistors (analog, 0.408) and the kit's Liberty (logic, 0.870) |
+| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.763 | | | power | transistors (analog, 0.897) and the kit's Liberty (logic, 0.866) |
 | violations after detailed routing | 0 | 0 | | | flow | routed logic |
-| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.132 / 0.863 | | | flow | routed logic, kit's Liberty |
-| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.056 / 0.018 | | | flow | routed logic, kit's Liberty |
+| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.112 / 0.855 | | | flow | routed logic, kit's Liberty |
+| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.061 / 0.024 | | | flow | routed logic, kit's Liberty |
 
-Every row is met at every corner, and so is the stretch row (3.5 ps of integrated jitter at ss) at 2.61 ps. The gain servo holds the lock pair's bandwidth at 14.0 to 20.4 MHz over N = 12 to 18, codes 8 to 56 and the corners, where the lock pair at one scale gave 3.8 to 4.3 MHz at N = 12 and 4.47 ps at ss. The DCO still dominates the jitter in lock. The flow's rows are judged once, on the flow's own slow and fast corners.
+Every row is met at every corner, and so is the stretch row (3.5 ps of integrated jitter at ss) at 1.52 ps. The DCO's free-running noise at 1 MHz at ss is -88.8 dBc/Hz (estimate), 5.0 dB under the -83.8 of the DCO before, from a ring at three times its width and a bias branch at four times its current. The gain servo, whose target now falls with N, holds the lock pair's bandwidth at 12.6 to 20.4 MHz over N = 12, 15 and 18, codes 8 to 56 and the corners. Its thinnest margins are at N = 18: the lowest bandwidth at ff (12.6 MHz against 12) and the servo's settling at ss (48,408 cycles against 50,000). The flow's rows are judged once, on the flow's own slow and fast corners.
 
 The project's own rows on the same run:
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| deterministic jitter, model's 4,096 cycles plus its shortfall against the transistor window (ps p-p) | at most 10 | 3.93 | 5.48 | 3.36 | lock | model and run in lock |
-| lowest closed-loop bandwidth in lock (MHz) | at least 12 | 14.4 | 15.8 | 14.0 | model | model |
-| gain servo's settling from the search's scale, twice and half (cycles) | at most 50,000 | 30,050 | 30,347 | 28,302 | model | model |
-| deterministic jitter over 8,192 cycles, worst of N = 12, 15, 18 and codes 2 to 58 in eighths (ps p-p) | at most 6 | 4.96 | 5.69 | 4.50 | model | model |
-| least fine span over a band step, bands 31/32, 63/64, 95/96 | at least 1.1 | 1.84 | 1.46 | 2.33 | fine_span | transistors |
-| lock again after a DCO step of +-1 % or +-3 % in lock (cycles) | at most 2000 | 906 | 775 | 913 | model | model |
+| deterministic jitter, model's 4,096 cycles plus its shortfall against the transistor window (ps p-p) | at most 10 | 3.02 | 3.63 | 3.11 | lock | model and run in lock |
+| lowest closed-loop bandwidth in lock (MHz) | at least 12 | 15.7 | 18.1 | 12.6 | model | model |
+| gain servo's settling from the search's scale, twice and half (cycles) | at most 50,000 | 17,485 | 48,408 | 31,603 | model | model |
+| deterministic jitter over 8,192 cycles, worst of N = 12, 15, 18 and codes 2 to 58 in eighths (ps p-p) | at most 6 | 3.67 | 4.80 | 3.31 | model | model |
+| least fine span over a band step, bands 31/32, 63/64, 95/96 | at least 1.1 | 1.87 | 1.53 | 2.28 | fine_span | transistors |
+| lock again after a DCO step of +-1 % or +-3 % in lock (cycles) | at most 2000 | 865 | 765 | 772 | model | model |
 | DCO steps that end in cal_fail or no lock (of 84) | 0 | 0 | 0 | 0 | model | model |
 | sampler resolves 2 and 10 ps either side of its instant | 1 | 1 | 1 | 1 | sampler | transistors |
 | counter miscounts up to 1.2 times the highest search trial | 0 | 0 | 0 | 0 | counter | transistors |
 | output swing at 4.5 GHz into 20 fF (% of supply) | at least 90 | 100.0 | 99.9 | 100.0 | outbuf | transistors |
 | output duty cycle at 4.5 GHz into 20 fF (%) | 45 to 55 | 49.8 | 50.0 | 49.7 | outbuf | transistors |
+| reference cycles from enable until the ring's period and vbp have settled, band 64 at fine 32 | at most 16 | 1.36 | 1.88 | 1.01 | startup | transistors |
 | routed netlist against the RTL on the lock runs' inputs (mismatches) | 0 | 0 | | | flow | Icarus |
 
 | other figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| fine step at 4.5 GHz (MHz) | 2.06 | 2.31 | 1.86 | dco |
-| least fine span over a band step, every band | 1.79 | 1.41 | 2.28 | dco |
-| fine slope ratio, codes 4 to 59, band 96 | 1.015 | 1.023 | 1.048 | dco |
+| fine step at 4.5 GHz (MHz) | 2.00 | 2.28 | 1.81 | dco |
+| least fine span over a band step, every band | 1.83 | 1.48 | 2.24 | dco |
+| fine slope ratio, codes 4 to 59, band 96 | 1.028 | 1.058 | 1.050 | dco |
 | band steps that do not rise | 0 | 0 | 0 | dco |
-| lock preset band | 96 | 116 | 70 | lock |
-| lock preset fine code | 22.98 | 39.62 | 29.26 | lock |
-| fine slope at the preset (MHz a code) | 2.06 | 2.30 | 1.90 | lock |
-| start-up runs on transistors | 4 | 3 | 4 | lock |
-| initial phase error, negative with the DCO ahead (UI) | -0.328 | -0.320 | -0.307 | lock |
-| gain scale of both pairs, where the servo settles at the preset (model) | 0.891 | 1.031 | 0.797 | lock |
-| settling run's length (reference cycles) | 270 | 252 | 288 | lock |
-| cycles to settle within 0.05 UI, settling run | 61 | 42 | 69 | lock |
-| deterministic jitter, settling run, behavioural DCO (ps) | 3.45 | 3.42 | 2.32 | lock |
-| model against the settling run, behavioural DCO (%) | 0.85 | 0.44 | 0.88 | lock |
-| F at the start of the run in lock (fine codes) | 22.98 | 39.74 | 29.27 | lock |
-| fine slope between the lock code and the next, 24-period start-up runs (MHz a code) | 2.06 | 2.31 | 1.94 | lock |
-| drift of F's integral part over the hold window (codes, at most 0.1) | -0.011 | +0.006 | -0.005 | lock |
-| drift of mean F over the hold window (codes, printed only) | -0.052 | -0.010 | -0.017 | lock |
+| lock preset band | 94 | 114 | 71 | lock |
+| lock preset fine code | 35.36 | 37.55 | 8.45 | lock |
+| start-up runs on transistors | 3 | 3 | 4 | lock |
+| gain scale of both pairs, where the servo settles at the preset (model) | 0.641 | 0.922 | 0.828 | lock |
+| cycles to settle within 0.05 UI, settling run | 77 | 50 | 70 | lock |
+| deterministic jitter, settling run, behavioural DCO (ps) | 3.48 | 3.52 | 3.39 | lock |
+| model against the settling run, behavioural DCO (%) | 0.62 | 0.32 | 0.63 | lock |
+| F at the start of the run in lock (fine codes) | 35.36 | 37.47 | 8.44 | lock |
+| fine slope between the lock code and the next, 24-period start-up runs (MHz a code) | 2.00 | 2.28 | 1.87 | lock |
+| drift of F's integral part over the hold window (codes, at most 0.1) | +0.003 | +0.005 | -0.012 | lock |
+| drift of mean F over the hold window (codes, printed only) | -0.007 | -0.009 | -0.025 | lock |
 | updates of F against the sampler, run in lock | 0 | 0 | 0 | lock |
-| model DJ over the same window, noiseless (ps) | 3.45 | 1.96 | 1.55 | lock |
-| model against transistors under moves of the replay's start, lowest to highest (%) | 6.27 to 24.91 | 1.13 to 9.00 | 6.76 to 11.29 | lock |
-| model DJ over 4,096 cycles at the same code, noiseless (ps) | 3.62 | 5.41 | 2.80 | lock |
-| cycles of the run in lock on transistors | 48 | 41 | 52 | lock |
-| lock pair's scale where the servo settles, N = 12 to 18, codes 8 to 56 (model) | 0.88 to 2.24 | 1.02 to 2.39 | 0.82 to 2.15 | model |
-| search's scale against the band's own slope, 56 cold starts (%) | -8.6 to +7.9 | -8.7 to +12.0 | -8.7 to +12.9 | model |
-| relock after jumps of 0.5 to 3.5 UI, worst (cycles, at +1.5 UI) | 376 | 479 | 358 | model |
-| DCO phase noise at 1 MHz, free running (dBc/Hz, estimate) | -86.0 | -83.8 | -87.6 | model |
-| rms error at the sampler in a noisy model lock, at the widest case (ps) | 2.09 | 2.65 | 1.76 | model |
-| phase noise at 1 MHz in lock, estimate: DCO (dBc/Hz) | -108.0 | -106.1 | -109.2 | model |
-| phase noise at 1 MHz in lock, estimate: bang-bang (dBc/Hz) | -114.0 | -111.8 | -115.3 | model |
-| phase noise at 1 MHz in lock, estimate: reference (dBc/Hz) | -128.0 | -128.0 | -128.0 | model |
+| model DJ over the same window, noiseless (ps) | 2.58 | 3.53 | 2.18 | lock |
+| model against transistors under moves of the replay's start, lowest to highest (%) | 5.35 to 7.67 | 1.40 to 11.52 | 5.55 to 11.34 | lock |
+| model DJ over 4,096 cycles at the same code, noiseless (ps) | 2.83 | 3.63 | 2.38 | lock |
+| cycles of the run in lock on transistors | 56 | 45 | 50 | lock |
+| lock pair's scale where the servo settles, N = 12, 15, 18, codes 8 to 56 (model) | 0.66 to 1.25 | 0.77 to 1.39 | 0.55 to 1.17 | model |
+| search's scale against the band's own slope, 56 cold starts (%) | -10.8 to +10.6 | -16.1 to +12.5 | -12.9 to +11.8 | model |
+| relock after jumps of 0.5 to 3.5 UI, worst (cycles, at +1.5 UI) | 350 | 364 | 358 | model |
+| DCO phase noise at 1 MHz, free running (dBc/Hz, estimate) | -91.2 | -88.8 | -93.0 | model |
+| ring frequency and vbp after enable, band 64 at fine 32 (GHz, V) | 3.120, 0.306 | 2.230, 0.291 | 4.213, 0.327 | startup |
+| phase noise at 1 MHz in lock, estimate: DCO (dBc/Hz) | -112.7 | -110.8 | -113.9 | model |
+| phase noise at 1 MHz in lock, estimate: bang-bang (dBc/Hz) | -118.7 | -116.4 | -120.2 | model |
+| phase noise at 1 MHz in lock, estimate: reference (dBc/Hz) | -127.9 | -127.9 | -127.9 | model |
 | phase noise at 1 MHz in lock, estimate: sampler (dBc/Hz) | -148.6 | -143.0 | -153.4 | model |
-| phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -151.2 | -149.6 | -151.7 | model |
+| phase noise at 1 MHz in lock, estimate: delta-sigma (dBc/Hz) | -150.6 | -149.6 | -151.2 | model |
 
-A 16-cycle transistor window holds only the fast part of the lock pair's limit cycle; the slowest part takes about 8,000 cycles. The deterministic-jitter budget therefore also takes the model's 4,096-cycle figure at the run's own code plus the model's shortfall against the transistor window (3.36 to 5.48 ps), and the model's worst over the fine range (5.69 ps at ss) stays 4.3 ps under the row. The model's agreement is the largest difference at any edge, so the two limit cycles' patterns alone can make up 10 to 15 points of it (design notes, "The step error's spread"); it is 6.55 / 2.08 / 10.55 % at tt / ss / ff against 20, and the lock bench prints its spread under small moves of the replay's start, 6.27 to 24.91 % at tt. A second transistor window, started from the model's opposite extreme, was not run, because the CPU budget holds one run in lock a corner. Relock after a 1.5-UI jump takes up to 479 cycles: such a jump moves the count by one, so the logic takes it as a slip rather than a phase jump. It is not a row (the row's jumps are 2.7 to 3.3 UI) and is reported for the logic.
+A 16-cycle transistor window holds only the fast part of the lock pair's limit cycle; the slowest part takes about 8,000 cycles. The deterministic-jitter budget therefore also takes the model's 4,096-cycle figure at the run's own code plus the model's shortfall against the transistor window (3.02 to 3.63 ps), and the model's worst over the fine range (4.80 ps at ss) stays 5.2 ps under the row. The model's agreement is the largest difference at any edge, so the two limit cycles' patterns alone can make up 10 to 15 points of it (design notes, "The step error's spread"); it is 6.01 / 10.79 / 6.09 % at tt / ss / ff against 20, and the lock bench prints its spread under small moves of the replay's start, at most 11.52 % (ss) in this run. A second transistor window, started from the model's opposite extreme, was not run, because the CPU budget holds one run in lock a corner. Relock after a 1.5-UI jump takes up to 364 cycles: such a jump moves the count by one, so the logic takes it as a slip rather than a phase jump. It is not a row (the row's jumps are 2.7 to 3.3 UI) and is reported for the logic.
 
-CI runs the lock bench at N = 18. `make lock-ratios` ran it at every ratio from 12 to 18 at every corner (21 runs at commit 54fd467, transistors for the run in lock, with three of them run again at 037631c). Every run locked, ss at N = 13 on its rerun: its first run failed only on the drift of mean F (-0.102 codes), which held the proportional path's share of the window's decisions, and the bench now judges the integral part of F, which moved by at most 0.032 codes in any of the 21 runs (design notes, "Lock bench at every ratio"). Over the 21 runs the transistor window's deterministic jitter lay within 2.04 to 5.22 ps, the spur within -60.2 to -85.9 dBc and the model's agreement within 1.25 to 16.10 %. dj_long reached 6.65 ps at ss, N = 14, within its row's 10 ps and over the budget of 6 ps (`dj_long_every_ratio` in signoff/pending). The lock bench also prints the agreement's spread over moves of the replay's start of up to 0.001 UI and 2 kHz, which the limit cycles' patterns make wide: at N = 18 it reached 6.27 to 24.91 % at tt in that sweep and in the CI run (`agreement_spread` in signoff/pending; the row judges the unmoved replay).
+CI runs the lock bench at N = 18. On the DCO before the quieter one, `make lock-ratios` ran it at every ratio from 12 to 18 at every corner (21 runs at commit 54fd467, transistors for the run in lock, with three of them run again at 037631c). Every run locked, ss at N = 13 on its rerun: its first run failed only on the drift of mean F (-0.102 codes), which held the proportional path's share of the window's decisions, and the bench now judges the integral part of F, which moved by at most 0.032 codes in any of the 21 runs (design notes, "Lock bench at every ratio"). Over the 21 runs the transistor window's deterministic jitter lay within 2.04 to 5.22 ps, the spur within -60.2 to -85.9 dBc and the model's agreement within 1.25 to 16.10 %. dj_long reached 6.65 ps at ss, N = 14, within its row's 10 ps and over the budget of 6 ps (`dj_long_every_ratio` in signoff/pending). The lock bench also prints the agreement's spread over moves of the replay's start of up to 0.001 UI and 2 kHz, which the limit cycles' patterns make wide: at N = 18 it reached 6.27 to 24.91 % at tt in that sweep. The sweep was not rerun on the quieter DCO (`agreement_spread` and `dj_long_every_ratio` in signoff/pending; the row judges the unmoved replay).
 
 ## Layout stage: doubled wire loads
 
-No analog block is drawn on this kit, so the layout stage is a study with the wire load on every local net doubled to 0.3 fF (`make wire-loads`). The table below is of the previous revision, before the lock gain pair, the dco bench's input-stage tap loads and the lock bench's run at the lock pair (whole signoff run at commit 1556b32 for 0.15 fF). The study was not rerun on this revision, so the rows that this revision takes at the lock pair (bandwidth, integrated jitter, deterministic jitter, spur and the model's agreement) have no 0.3 fF figure yet, and the figures below for them are of the acquisition pair. The table gives each row's figure and its margin to the limit (in the row's unit, positive when met) at 0.15 fF and at 0.3 fF from `signoff sim --at cwire=0.3e-15` runs of the same benches on 21 December 2026 (lock and model benches at commit 6f8f839, dco and mismatch benches at 1556b32; up to 1556b32 the code behind the lock and model benches changed only in letting a period window count with two edges of one polarity, which the block bench's two-period windows do not use, and in the dco table runs' priority).
+No analog block is drawn on this kit, so the layout stage is a study with the wire load on every local net doubled to 0.3 fF (`make wire-loads`, which reruns the lock, model, dco and mismatch benches with `signoff sim --at cwire=0.3e-15`). The table gives every row on those benches, the specification's and the project's own, with its figure and its margin to the limit (in the row's unit, positive when met) at 0.15 fF, from the whole CI run at e7e303f, and at 0.3 fF, from the study's runs on the same code (`make wire-loads` started at e7e303f on 22 December 2026, beside that CI run; its folders are `build/wire_loads/BENCH_CORNER`). The dco, mismatch and lock figures are transistor runs, and the model figures the model on block-bench parameters from the same wire load. The margin change is the margin at 0.3 fF less the margin at 0.15 fF.
 
-| row | corner | limit | 0.15 fF | margin | 0.3 fF | margin |
-|---|---|---|---|---|---|---|
-| lock_typical | tt | at least 1 | 1 | 0 | 1 | 0 |
-| lock | tt | at least 1 | 1 | 0 | 1 | 0 |
-| lock | ss | at least 1 | 1 | 0 | 1 | 0 |
-| lock | ff | at least 1 | 1 | 0 | 1 | 0 |
-| range_low | tt | at most 2.9 GHz | 1.808 | 1.092 | 1.532 | 1.368 |
-| range_low | ss | at most 2.9 GHz | 1.257 | 1.643 | 1.05 | 1.85 |
-| range_low | ff | at most 2.9 GHz | 2.506 | 0.3941 | 2.161 | 0.7389 |
-| range_high | tt | at least 4.6 GHz | 8.127 | 3.527 | 8.068 | 3.468 |
-| range_high | ss | at least 4.6 GHz | 5.748 | 1.148 | 5.704 | 1.104 |
-| range_high | ff | at least 4.6 GHz | 11.34 | 6.735 | 11.26 | 6.66 |
-| band_overlap | tt | at least 10 % | 44.01 | 34.01 | 30.88 | 20.88 |
-| band_overlap | ss | at least 10 % | 29.07 | 19.07 | 10.37 | 0.3667 |
-| band_overlap | ff | at least 10 % | 56.1 | 46.1 | 46.76 | 36.76 |
-| band_overlap_mismatch | tt | at least 10 % | 23.25 | 13.25 | 5.703 | -4.297 |
-| ref_spur | tt | at most -35 dBc | -71.49 | 36.49 | -72.05 | 37.05 |
-| ref_spur | ss | at most -35 dBc | -61.59 | 26.59 | -76.94 | 41.94 |
-| ref_spur | ff | at most -35 dBc | -66.91 | 31.91 | -63.22 | 28.22 |
-| dj_limit_cycle | tt | at most 10 ps | 8.167 | 1.833 | 7.119 | 2.881 |
-| dj_limit_cycle | ss | at most 10 ps | 10.18 | -0.176 | 7.972 | 2.028 |
-| dj_limit_cycle | ff | at most 10 ps | 5.701 | 4.299 | 6.66 | 3.34 |
-| jitter_integrated | ss | at most 5 ps | 2.701 | 2.299 | 2.752 | 2.248 |
-| jitter_integrated_stretch (stretch) | ss | at most 3.5 ps | 2.701 | 0.799 | 2.752 | 0.748 |
-| relock | tt | at most 500 cycles | 358 | 142 | 358 | 142 |
-| relock | ss | at most 500 cycles | 354 | 146 | 364 | 136 |
-| relock | ff | at most 500 cycles | 342 | 158 | 342 | 158 |
-| relock_handover | tt | at least 2 | 2 | 0 | 2 | 0 |
-| relock_handover | ss | at least 2 | 2 | 0 | 2 | 0 |
-| relock_handover | ff | at least 2 | 2 | 0 | 2 | 0 |
-| loop_gain | tt | at most 20 % | 1.64 | 18.36 | 1.68 | 18.32 |
-| loop_gain | ss | at most 20 % | 1.61 | 18.39 | 1.61 | 18.39 |
-| loop_gain | ff | at most 20 % | 1.73 | 18.27 | 1.59 | 18.41 |
-| cold_start | tt | at most 2000 cycles | 1260 | 740 | 1278 | 722 |
-| cold_start | ss | at most 2000 cycles | 1335 | 665 | 1313 | 687 |
-| cold_start | ff | at most 2000 cycles | 1278 | 722 | 1295 | 705 |
-| bandwidth | tt | at most 25 MHz | 53.62 | -28.62 | 53.62 | -28.62 |
-| bandwidth | ss | at most 25 MHz | 52.15 | -27.15 | 52.18 | -27.18 |
-| bandwidth | ff | at most 25 MHz | 55.03 | -30.03 | 54.57 | -29.57 |
-| model_agreement | tt | at most 20 % | 0.99 | 19.01 | 0.63 | 19.37 |
-| model_agreement | ss | at most 20 % | 0.7 | 19.3 | 0.57 | 19.43 |
-| model_agreement | ff | at most 20 % | 1 | 19 | 12.91 | 7.09 |
+| Row | Corner | Limit | Unit | 0.15 fF | Margin | 0.3 fF | Margin | Margin change |
+|---|---|---|---|---|---|---|---|---|
+| lock_typical | tt | at least 1 |  | 1 | 0 | 1 | 0 | 0 |
+| lock | tt | at least 1 |  | 1 | 0 | 1 | 0 | 0 |
+| lock | ss | at least 1 |  | 1 | 0 | 1 | 0 | 0 |
+| lock | ff | at least 1 |  | 1 | 0 | 0 | -1 | -1 |
+| range_low | tt | at most 2.9 | GHz | 1.859 | 1.041 | 1.748 | 1.152 | 0.1109 |
+| range_low | ss | at most 2.9 | GHz | 1.327 | 1.573 | 1.238 | 1.662 | 0.08851 |
+| range_low | ff | at most 2.9 | GHz | 2.494 | 0.4058 | 2.365 | 0.5347 | 0.1288 |
+| range_high | tt | at least 4.6 | GHz | 8.503 | 3.903 | 8.48 | 3.88 | -0.02275 |
+| range_high | ss | at least 4.6 | GHz | 6.038 | 1.438 | 6.022 | 1.422 | -0.01624 |
+| range_high | ff | at least 4.6 | GHz | 11.8 | 7.202 | 11.77 | 7.173 | -0.0287 |
+| band_overlap | tt | at least 10 | % | 45.39 | 35.39 | 39.9 | 29.9 | -5.483 |
+| band_overlap | ss | at least 10 | % | 32.48 | 22.48 | 25.02 | 15.02 | -7.46 |
+| band_overlap | ff | at least 10 | % | 55.4 | 45.4 | 52.23 | 42.23 | -3.165 |
+| band_overlap_mismatch | tt | at least 10 | % | 23.38 | 13.38 | 17.59 | 7.585 | -5.792 |
+| ref_spur | tt | at most -35 | dBc | -62.18 | 27.18 | -70.97 | 35.97 | 8.79 |
+| ref_spur | ss | at most -35 | dBc | -63.62 | 28.62 | -66.09 | 31.09 | 2.47 |
+| ref_spur | ff | at most -35 | dBc | -69.49 | 34.49 | -72.4 | 37.4 | 2.91 |
+| dj_limit_cycle | tt | at most 10 | ps | 2.763 | 7.237 | 3.065 | 6.935 | -0.302 |
+| dj_limit_cycle | ss | at most 10 | ps | 3.481 | 6.519 | 2.838 | 7.162 | 0.643 |
+| dj_limit_cycle | ff | at most 10 | ps | 2.91 | 7.09 | 3.354 | 6.646 | -0.444 |
+| jitter_integrated | ss | at most 5 | ps | 1.52 | 3.48 | 1.556 | 3.444 | -0.036 |
+| jitter_integrated_stretch (stretch) | ss | at most 3.5 | ps | 1.52 | 1.98 | 1.556 | 1.944 | -0.036 |
+| relock | tt | at most 500 | cycles | 244 | 256 | 243 | 257 | 1 |
+| relock | ss | at most 500 | cycles | 248 | 252 | 249 | 251 | -1 |
+| relock | ff | at most 500 | cycles | 243 | 257 | 245 | 255 | -2 |
+| relock_handover | tt | at least 2 |  | 2 | 0 | 2 | 0 | 0 |
+| relock_handover | ss | at least 2 |  | 2 | 0 | 2 | 0 | 0 |
+| relock_handover | ff | at least 2 |  | 2 | 0 | 2 | 0 | 0 |
+| loop_gain | tt | at most 20 | % | 1.51 | 18.49 | 1.61 | 18.39 | -0.1 |
+| loop_gain | ss | at most 20 | % | 1.59 | 18.41 | 1.74 | 18.26 | -0.15 |
+| loop_gain | ff | at most 20 | % | 1.57 | 18.43 | 1.68 | 18.32 | -0.11 |
+| cold_start | tt | at most 2000 | cycles | 1080 | 920 | 1091 | 909 | -11 |
+| cold_start | ss | at most 2000 | cycles | 1100 | 900 | 1194 | 806 | -94 |
+| cold_start | ff | at most 2000 | cycles | 1076 | 924 | 1090 | 910 | -14 |
+| bandwidth | tt | at most 25 | MHz | 18.82 | 6.18 | 18.75 | 6.25 | 0.07 |
+| bandwidth | ss | at most 25 | MHz | 20.35 | 4.65 | 21.32 | 3.68 | -0.97 |
+| bandwidth | ff | at most 25 | MHz | 18.38 | 6.62 | 18.65 | 6.35 | -0.27 |
+| model_agreement | tt | at most 20 | % | 6.01 | 13.99 | 7.06 | 12.94 | -1.05 |
+| model_agreement | ss | at most 20 | % | 10.79 | 9.21 | 20.48 | -0.48 | -9.69 |
+| model_agreement | ff | at most 20 | % | 6.09 | 13.91 | 11.6 | 8.4 | -5.51 |
+| dj_long | tt | at most 10 | ps | 3.016 | 6.984 | 3.591 | 6.409 | -0.575 |
+| dj_long | ss | at most 10 | ps | 3.632 | 6.368 | 3.141 | 6.859 | 0.491 |
+| dj_long | ff | at most 10 | ps | 3.109 | 6.891 | 3.354 | 6.646 | -0.245 |
+| dco_step | tt | at most 2000 | cycles | 865 | 1135 | 856 | 1144 | 9 |
+| dco_step | ss | at most 2000 | cycles | 765 | 1235 | 779 | 1221 | -14 |
+| dco_step | ff | at most 2000 | cycles | 772 | 1228 | 868 | 1132 | -96 |
+| dco_step_failures | tt | at most 0 |  | 0 | 0 | 0 | 0 | 0 |
+| dco_step_failures | ss | at most 0 |  | 0 | 0 | 0 | 0 | 0 |
+| dco_step_failures | ff | at most 0 |  | 0 | 0 | 0 | 0 | 0 |
+| bandwidth_lowest | tt | at least 12 | MHz | 15.74 | 3.74 | 15.16 | 3.16 | -0.58 |
+| bandwidth_lowest | ss | at least 12 | MHz | 18.09 | 6.09 | 17.75 | 5.75 | -0.34 |
+| bandwidth_lowest | ff | at least 12 | MHz | 12.59 | 0.59 | 13.33 | 1.33 | 0.74 |
+| servo_settle | tt | at most 50000 | cycles | 1.748e+04 | 3.252e+04 | 7665 | 4.234e+04 | 9820 |
+| servo_settle | ss | at most 50000 | cycles | 4.841e+04 | 1592 | 5.006e+04 | -64 | -1656 |
+| servo_settle | ff | at most 50000 | cycles | 3.16e+04 | 1.84e+04 | 3.156e+04 | 1.844e+04 | 46 |
+| dj_model | tt | at most 6 | ps | 3.669 | 2.331 | 3.649 | 2.351 | 0.02 |
+| dj_model | ss | at most 6 | ps | 4.803 | 1.197 | 4.966 | 1.034 | -0.163 |
+| dj_model | ff | at most 6 | ps | 3.313 | 2.687 | 3.331 | 2.669 | -0.018 |
 
-The 0.3 fF figures are transistor runs for dco, mismatch and lock, and the model on block-bench parameters at 0.3 fF for the model rows. What the doubled wire loads change:
-- The DCO keeps its range and its band order at every corner. The least band overlap at ss falls from 29.1 to 10.4 %, at the bottom of the range (bands 1 and 2, near 1.05 GHz), so the row keeps only 0.4 points of margin there.
-- The lock bench locks at every corner, and the deterministic jitter stays at 6.7 to 8.0 ps. The model agreement at ff moves to 12.9 %.
-- The model's rows hold as at 0.15 fF, with cold start at 1278 to 1313 cycles, and the bandwidth stays missed.
-- The least band overlap under mismatch falls from 23.2 to 5.7 % (seed 3, bands 63/64), under the row's 10 % (mismatch bench at 0.3 fF, transistors). The worst seed and bands are the same as at 0.15 fF, the major carry, so that carry is where a drawn layout must keep its wire loads near the estimate. The cause has not been analysed further.
+What the doubled wire loads change on this revision:
+- **Carry margin.** The least band overlap falls by 3.2 to 7.5 points and stays at 39.9 / 25.0 / 52.2 % at tt / ss / ff, and under mismatch at tt from 23.4 to 17.6 % (seed 3, bands 63/64, the major carry), against the row's 10 %. On the DCO before, the same study gave 10.4 % at ss and 5.7 % under mismatch (the table of the earlier revision, whole signoff run at 1556b32 and its study). The band unit cells are four times their first width while the wire load on each cell's inner node is not, so the wire adds a quarter of its earlier share to the band step. Every band stays in order, and the range holds at every corner at both loads (the bottom falls by 0.09 to 0.13 GHz, the top by under 0.03).
+- **Lock at ff misses at 0.3 fF.** The run in lock held the phase within 0.013 UI, but its hold window began while the loop, at the servo's scale of 0.58 there (K_P 37), was still walking the 0.022 UI between the settling run's lock point and the transistors', so the sampler gave ten equal decisions in a row against the bench's limit of eight, and the bench gives no lock. The settling run, the window's DJ (3.35 ps) and the step response were within their rows. At 0.15 fF the preset's scale is 0.83 and the run locked.
+- **The model's agreement at ss** moves from 10.8 to 20.5 %, 0.5 points over its row, within the spread that the replay's start gives (design notes, "The step error's spread").
+- **The servo's settling at ss** moves from 48,408 to 50,064 cycles, 64 over the project row: its case moves to N = 15 code 56, which settles at a scale of 0.95 to 0.98 against the window's top at 1.04, and the scale's wander takes it out now and then. The lowest bandwidth moves the other way at ff (12.6 to 13.3 MHz).
+- The other rows hold, with the deterministic jitter within 2.8 to 3.6 ps, the spur under -66 dBc, the integrated jitter at 1.56 ps and cold start within 1,194 cycles.
+
+The three misses stand in signoff/pending as the study's (`wire_loads_lock_ff`, `wire_loads_agreement_ss` and `wire_loads_servo_settle_ss`).
 
 ## Power
 
-Supply power in lock at tt, N = 18 (power bench in the whole CI run at 3b26b8b; `signoff sim signoff/echlock.toml power --corner tt` at 60c43cf gave the same figures). Each analog block is on its own supply source over ten locked reference cycles of the whole loop on transistors, and the logic's figure comes from OpenROAD's report_power on the routed netlist with its extracted parasitics and the kit's TT Liberty, with the activity of the netlist's own replay of the lock run's inputs (pclk at 500 MHz, STATUS, FINE and BAND polled every 16 reference cycles).
+Supply power in lock at tt, N = 18 (power bench in the whole CI run at e7e303f). Each analog block is on its own supply source over ten locked reference cycles of the whole loop on transistors, and the logic's figure comes from OpenROAD's report_power on the routed netlist with its extracted parasitics and the kit's TT Liberty, with the activity of the netlist's own replay of the lock run's inputs (pclk at 500 MHz, STATUS, FINE and BAND polled every 16 reference cycles).
 
-| part | power (mW) | source |
-|---|---|---|
-| bias | 0.010 | transistors |
-| DCO with its three taps | 0.288 | transistors |
-| sampler | 0.002 | transistors |
-| counter | 0.029 | transistors |
-| output buffer into 20 fF | 0.080 | transistors |
-| logic | 0.757 | kit's Liberty, routed netlist |
-| total | 1.165 | at most 12 |
+| part | power (mW) | before the quieter DCO (60c43cf) | source |
+|---|---|---|---|
+| bias | 0.040 | 0.010 | transistors |
+| DCO with its three taps | 0.746 | 0.288 | transistors |
+| sampler | 0.002 | 0.002 | transistors |
+| counter | 0.029 | 0.029 | transistors |
+| output buffer into 20 fF | 0.080 | 0.080 | transistors |
+| analog part | 0.897 | 0.408 | transistors, budget at most 1.5 |
+| logic | 0.866 | 0.757 | kit's Liberty, routed netlist |
+| total | 1.763 | 1.165 | at most 12 |
+
+The DCO's power grew by 2.6 times for three times the width: the ring draws its current at the same frequency, and the taps kept their sizes. The logic's figure moved with the gain servo's RTL, which came after 60c43cf.
 
 ## Logic layout
 
-The logic top is the one layout on this kit. It goes through the kit's stock OpenROAD flow scripts (`make flow`, `flow/config.mk` and `flow/constraint.sdc`), with synthesis at the slow corner and timing and repair at the slow and fast corners with a 5 % derate. The constraints give ref_clk 4 ns and pclk 2 ns, keep half a reference period for count, early and the falling-edge flops, and exclude only the first flops of the APB crossing's synchronisers from hold timing. Figures of `make flow` and the flow bench in the whole CI run at 3b26b8b (the same as at 60c43cf), from the flow's own reports:
+The logic top is the one layout on this kit. It goes through the kit's stock OpenROAD flow scripts (`make flow`, `flow/config.mk` and `flow/constraint.sdc`), with synthesis at the slow corner and timing and repair at the slow and fast corners with a 5 % derate. The constraints give ref_clk 4 ns and pclk 2 ns, keep half a reference period for count, early and the falling-edge flops, and exclude only the first flops of the APB crossing's synchronisers from hold timing. Figures of `make flow` and the flow bench in the whole CI run at e7e303f, with the gain servo's RTL, from the flow's own reports, beside those of the CI run at 3b26b8b, before the servo:
 
-| figure | value |
-|---|---|
-| violations after detailed routing | 0 |
-| worst setup slack, slow / fast corner (ns) | 0.058 / 0.864 |
-| worst hold slack, slow / fast corner (ns) | 0.056 / 0.019 |
-| standard cells | 10,631, of them 956 flops |
-| core area (um2) | 2,038 (64 % utilisation) |
-| routed netlist against the RTL, lock runs' inputs | 434 reference cycles, 0 mismatches |
+| figure | e7e303f | 3b26b8b |
+|---|---|---|
+| violations after detailed routing | 0 | 0 |
+| worst setup slack, slow / fast corner (ns) | 0.112 / 0.855 | 0.058 / 0.864 |
+| worst hold slack, slow / fast corner (ns) | 0.061 / 0.024 | 0.056 / 0.019 |
+| standard cells (the flow bench's count) | 13,120 | 10,631, of them 956 flops |
+| core area (um2) | 2,527 | 2,038 (64 % utilisation) |
+| routed netlist against the RTL, lock runs' inputs | 434 reference cycles, 0 mismatches | 434 reference cycles, 0 mismatches |
 
 ![Routed logic, routing layers M2 to M7](img/logic_layout.png)
 
-The picture shows the routing layers M2 (blue), M3 (red), M4 (green), M5 (orange), M6 (violet) and M7 (grey), drawn from the flow's GDS by `make layout-plot` after `make flow` at cd7c1af, which gave the same figures as the CI run.
+The picture shows the routing layers M2 (blue), M3 (red), M4 (green), M5 (orange), M6 (violet) and M7 (grey), drawn from the flow's GDS by `make layout-plot` after `make flow` at cd7c1af, which gave the same figures as the CI run at 3b26b8b; it was not redrawn for the servo's RTL.
 
 ## Crossings
 
-Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings`): ss at -40 C, ff at 0.665 V and 125 C, and each transistor corner with the passives moved the other way. Every block worked at every crossing, and the DCO held its range and band overlap rows there (29.0 % least overlap at ss with the passives at 0.8, the lowest of the four). The figures are in the design notes.
+Each block's shortest bench was also run once at the crossings that the specification's ranges allow (`make crossings` on the quieter DCO, at e7e303f with the counter checks of 1dd4570): ss at -40 C, ff at 0.665 V and 125 C, and each transistor corner with the passives moved the other way. Every block worked at every crossing, and the DCO held its range and band overlap rows there (32.7 % least overlap at ss with the passives at 0.8, the lowest of the four; 1.353 to 6.121 GHz there). The figures are in the design notes.
 
 ## Plots
 
-DCO tuning at tt, ss and ff (dco bench, transistors, from the whole signoff run at 2788c63):
+DCO tuning at tt, ss and ff (dco bench, transistors, from the whole CI run at e7e303f):
 
 ![DCO tuning at tt, ss and ff](img/dco_tuning.png)
 
-Lock transient at tt: the settling run (behavioural DCO and counter, transistor sampler and output buffer, logic co-simulated) against the model's replay of the same start, and the run in lock on transistors drawn against the settling run's last cycles, both at the servo's scale of 0.89 (lock bench, from the whole signoff run at bae596b):
+Lock transient at tt: the settling run (behavioural DCO and counter, transistor sampler and output buffer, logic co-simulated) against the model's replay of the same start, and the run in lock on transistors drawn against the settling run's last cycles, both at the servo's scale of 0.64 (lock bench, from the whole CI run at e7e303f):
 
 ![Lock transient at tt](img/lock_tt.png)
 
-The same at N = 12, where the servo's scale is 2.09 (lock bench at tt, N = 12, from `make lock-ratios` at 54fd467; transistors for the run in lock):
+The same at N = 12 on the DCO before the quieter one, where the servo's scale was 2.09 (lock bench at tt, N = 12, from `make lock-ratios` at 54fd467; transistors for the run in lock; not redrawn on the quieter DCO):
 
 ![Lock transient at tt, N = 12](img/lock_tt_n12.png)
 
-Output phase noise in lock by source at ss, at the worst jitter case and the gain servo's scale (model on block-bench parameters from the whole signoff run at 70f5eda; every curve is an estimate from simulated noise sensitivities):
+Output phase noise in lock by source at ss, at the worst jitter case and the gain servo's scale (model on block-bench parameters from the whole CI run at e7e303f; every curve is an estimate from simulated noise sensitivities):
 
 ![Phase noise by source at ss](img/noise_ss.png)

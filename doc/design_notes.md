@@ -141,6 +141,13 @@ On the DCO before the quieter one, the earlier runs of `make crossings` (the cas
 
 The layout stage on this kit is a study with the wire load on every local net doubled to 0.3 fF (`make wire-loads`, `signoff sim --at cwire=0.3e-15`, transistors and the model on block-bench parameters from the same setting). The baseline is the whole signoff run at commit b6f244e. The datasheet has the table of every row's margin.
 
+### On the quieter DCO
+
+`make wire-loads` at e7e303f (beside the whole CI run at that commit, whose run is the baseline at 0.15 fF) reran the lock, model, dco and mismatch benches at 0.3 fF on the DCO at three times its width with band unit cells at four times; the datasheet has the whole table, now with the project's own rows on those benches. The carry margin holds: least overlap 39.9 / 25.0 / 52.2 % at tt / ss / ff (45.4 / 32.5 / 55.4 at 0.15 fF) and 17.6 % under mismatch at tt (seed 3, bands 63/64; 23.4 at 0.15 fF), where the DCO before gave 10.4 % at ss and 5.7 % under mismatch at 0.3 fF. The range holds at both loads at every corner. Three figures miss at 0.3 fF, and stand in signoff/pending as the study's:
+- **Lock at ff.** The run in lock's phase stayed within 0.013 UI, but the settling run's lock point lay 0.022 UI from the transistors', and at the servo's scale of 0.58 there (K_P 37, the preset at band 74 code 21) the loop walks that at about 0.001 UI a cycle, so the hold window (cycles 4 to 19) held ten equal decisions in a row, against the bench's eight. At 0.15 fF the preset's scale is 0.83 and the run locked. A hold window placed after the walk, or a reference placed at the transistors' lock point, would tell a walk from a slip; neither was tried.
+- **The model's agreement at ss**: 20.48 %, within the spread that the replay's start gives.
+- **The servo's settling at ss**: 50,064 cycles, 64 over, from twice the settled scale at N = 15 code 56, which settles at 0.95 to 0.98 against the window's top at 1.04.
+
 - **Band overlap at ss with doubled wire loads.** On the Gray-order dco bench (commit 1556b32) the dco bench at ss with 0.3 fF gives 10.37 %, so the row holds by 0.37 points there; the first study's 9.97 % below was read on the binary-order bench, whose settling error at the carries moved it. The first study: the dco bench at ss with 0.3 fF gave a least overlap of 9.97 % against the row's 10 %, with every band in order and a fine span over a band step of 1.11 (dco bench run at 0.3 fF, transistors). At 0.15 fF it is 29.1 %. tt keeps 30.8 % and ff 46.8 %. Raising the varactors' size widens the fine span but also the fine step, which sets the limit cycle.
 - **The model's cold start misses at tt and ss.** With the block-bench parameters at 0.3 fF, one cold-start case at tt and one at ss do not lock within the model's 4000 cycles, while ff holds at 1278 cycles. The cause is the block bench's DCO fit, not the DCO. The fit's period model puts false gaps at the carries of bit 3 and above (overlaps of -18 to -129 % at tt and -22 to -214 % at ss), where the dco bench at the same setting finds 31 to 45 % (tt) and 10 to 32 % (ss) at the same carries, with every band in order (blocks.json of the model runs against the dco bench's tables at 0.3 fF). The fit takes the low bits' weights from steps on top of band 96 alone, and on the unit-cell bank those weights no longer add up across the range. The fit must measure the bits' weights at more than one band before the model can stand for the wire-load study.
 - **Rerun on the new fit and the two-run lock bench.** With the DCO fit of "Block benches for the model" and the lock bench of "Lock bench in two runs", every row except bandwidth holds at 0.3 fF at every corner (model and lock benches with `--at cwire=0.3e-15`, `make wire-loads`). The cold start is 1278 / 1313 / 1295 cycles at tt / ss / ff, the lock benches lock at all three corners with 7.12 / 7.97 / 6.66 ps of deterministic jitter, and the model agreement is 0.63 / 0.57 / 12.91 %. The datasheet has the whole table. The entries below record the first study.
