@@ -74,7 +74,9 @@ The free-running DCO noise at 1 MHz at ss was -83.8 dBc/Hz, and the aim was at m
 - **Attempt 1: ring at twice the width** (ring, header, fixed loads, band unit cells and varactors at twice their fins, bias branch at four times; noise study at ss, not committed): -87.0 dBc/Hz (ring -90.9 / -90.9, header -96.9, bias -98.2). 0.2 dB under the aim, too little margin.
 - **Attempt 2: three times the width** (commit 2ce1df9): -88.5 dBc/Hz at ss in the noise study (ring -92.6 / -92.6, header -98.6, bias -98.1), but the whole range moved up (dco bench at 2ce1df9, transistors): 2.30 to 9.24 GHz at tt, 1.64 to 6.58 at ss and 3.10 to 12.74 at ff, so ff's lowest band missed the 2.9 GHz row, and the model's cold start at ff missed (4000 cycles) with 11 DCO steps that did not lock again, because N = 12 lay under the range. The wire load and the keeper on each unit cell's inner node, and the taps, did not grow with the cell, so a unit at three times its fins added less than three times its period step. Probe decks of the range's ends at ss and ff (study, outside the tree) then compared units of 22, 24 and 27 fins with fixed loads of 180 to 240 fins.
 - **Attempt 3, kept: band unit cells at four times** (24-fin capacitor behind a 4-fin switch), the ring, header, fixed loads and varactors at three times (commit 7e48091, dco bench, transistors): 1.859 to 8.503 GHz at tt, 1.327 to 6.038 at ss and 2.494 to 11.802 at ff, least band overlap 45.4 / 32.5 / 55.4 %, fine step at 4.5 GHz 1.82 to 2.30 MHz as before (the varactors grew with the ring), and a wire load on a unit's inner node is now a quarter of its earlier share of the unit. The model bench at 7e48091 gave -91.2 / -88.8 / -93.0 dBc/Hz at tt / ss / ff, and integrated jitter of 1.19 / 1.52 / 0.99 ps.
-- **Start-up.** With no filter there is no start-up path to add and the wait stays at 16 cycles. A new bench (`startup`, benches/startup.sp with benches/startup.py) enables the bias and the DCO at band 64, fine 32, the search's first trial, and finds when the ring's period stays within 50 ppm (a tenth of a fine step) and vbp within 0.5 mV of their values 80 ns later, in 16-cycle windows. The project row `startup_settle` holds it within 16 reference cycles. In its own run at 7e48091 it settled in 1.01 cycles at ff (transistors).
+- **Start-up.** With no filter there is no start-up path to add and the wait stays at 16 cycles. A new bench (`startup`, benches/startup.sp with benches/startup.py) enables the bias and the DCO at band 64, fine 32, the search's first trial, and finds when the ring's period stays within 50 ppm (a tenth of a fine step) and vbp within 0.5 mV of their values 80 ns later, in 16-cycle windows. The project row `startup_settle` holds it within 16 reference cycles. In the whole CI run at e7e303f it settled in 1.36 / 1.88 / 1.01 cycles at tt / ss / ff (transistors), with the ring at 3.120 / 2.230 / 4.213 GHz and vbp at 0.306 / 0.291 / 0.327 V 80 ns after enable. The bench took 117 s of CPU at ss at a 4 ps step in its own run at 3960c8c.
+- **Power.** The power bench in the whole CI run at e7e303f gives the analog part at 0.897 mW at tt (bias 0.040, DCO with its taps 0.746), against 0.408 before and the budget of 1.5, and 1.763 mW in all with the logic's 0.866.
+- **Figures of the whole CI run at e7e303f** (model on block-bench parameters, estimates from simulated sensitivities): free-running noise at 1 MHz -91.2 / -88.8 / -93.0 dBc/Hz at tt / ss / ff, integrated jitter 1.19 / 1.52 / 0.99 ps, against 2.04 / 2.61 / 1.73 ps before. The DCO in lock at 1 MHz fell from -106.1 to -110.8 dBc/Hz at ss, and the bang-bang part from -111.8 to -116.4.
 - **The gain servo no longer held the window.** On the quieter DCO the limit cycle sets more of the decisions' correlation, the more so at high N, and at the target of 14/64 the servo put N = 18 at 10.4 to 11.0 MHz at every corner (project row `bandwidth_lowest` at least 12) and never settled inside the window (`servo_settle` 65,536 cycles; model bench runs at 7e48091). `make servo-study` on those runs' block parameters gave the correlation of decisions two cycles apart at the window's edges and middle (x 64):
 
   | N | tt: 12 / 17 / 22 MHz | ss | ff |
