@@ -53,7 +53,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit e7e303f; the commits after it changed the counter bench's check frequencies, the wire-load study's script and documents), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.64 / 0.92 / 0.83 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
+These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 8118304, whose figures are the same as those of the run at e7e303f), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.64 / 0.92 / 0.83 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -162,7 +162,7 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, takes the logic through the stock flow (`make flow`), runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit bae596b, with nothing else running on this eight-core machine) ended SIGNOFF PASS: all 35 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 155.4 CPU-minutes and 58.5 minutes in that run, within the 200 CPU-minutes that CI may take and over the aim of 150 (`ci_time` in `signoff/pending`). Two earlier runs of the same benches took 193.5 (70f5eda) and 215.0 CPU-minutes (fc02a5e, with another lock bench beside it): the same transistor runs take up to 46 % more CPU at one hour than at another on this machine, and more when other work shares it. The layout fault reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The design notes give each bench's share.
+The last whole run of `.ci/run` on a clean clone (commit 8118304, with nothing else running on this eight-core machine) ended SIGNOFF PASS: all 36 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 308.5 CPU-minutes and 110.7 minutes in that run, over the 200 CPU-minutes that CI may take and the aim of 150 (`ci_time` in `signoff/pending`). On this machine the same work costs about 1.8 times the CPU of the machine of the earlier runs: the model bench's block decks on the cells of bae596b took 130 s of CPU at ss here against 71 s in the run at bae596b, which took 155.4 CPU-minutes in all. The lock bench grew most (1840 / 1350 / 1965 s at tt / ss / ff against 834 / 644 / 1006), because the servo's scale at N = 18 on the quieter DCO is lower and its runs are longer. The layout fault reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The design notes give each bench's share.
 
 **Release run.** `signoff run --release signoff/echlock.toml` was last run on the revision before the gain servo, once, on a clean clone of commit 3b26b8b after `make build` and `make flow` (at four threads), beside the CI run above at the lowest priority. It ended SIGNOFF PASS with the release bars: 32 of 32 rows met with the same figures, and 5 of 5 planted faults caught. As in CI, the lock check had nothing to compare in that clone, which has no `../shared/lock` beside it. The list `signoff/pending` then held only the project's own budget `ci_time` and the stretch goal, which gate nothing. It was not run on this revision.
 

@@ -801,6 +801,14 @@ The whole `.ci/run` on a clean clone at bae596b (the lock code's 24-period start
 
 The lock bench took 11 to 18 % less CPU than at 70f5eda, though its start-up runs at the lock code grew from 12 / 12 / 14 s to 32 / 27 / 39 s at tt / ss / ff: the machine ran faster with nothing beside the run. The line of 200 CPU-minutes is met; the aim of 150 is not (`ci_time`).
 
+### Whole CI run at e7e303f
+
+The whole `.ci/run` on a clean clone at e7e303f (the quieter DCO, the start-up bench and the servo's target by N) ended SIGNOFF PASS: 36 of 36 rows met and 6 of 6 planted faults caught. It took 308.3 CPU-minutes and 118.6 minutes of wall time, because it shared the machine with `make wire-loads` (three benches at once), `make crossings` and, in its last 35 minutes, the next CI run: the same block decks of the lock bench took 164 / 164 / 172 s of CPU against 71 / 66 / 77 s in the quiet run at bae596b. The lock bench took 1772 / 1434 / 1910 s (settling 442 / 364 / 455, in lock 1086 / 834 / 1177 s at 19.1 / 18.5 / 23.5 s a cycle), the rows 2649 s of wall time and the faults 3084 s. The servo's scale at the lock bench's preset fell to 0.64 / 0.92 / 0.83, so the settling run walks longer and the run in lock holds 56 / 45 / 50 cycles against 48 / 41 / 52 before. This run does not measure the CI's CPU on a quiet machine; the next one does.
+
+### Whole CI run at 8118304
+
+The whole `.ci/run` on a clean clone at 8118304 (e7e303f with the counter bench's new checks, the wire-load script's project rows and documents), with nothing else running for all but its first 35 minutes, ended SIGNOFF PASS: 36 of 36 rows met, with every figure the same as at e7e303f, and 6 of 6 planted faults caught, in 308.5 CPU-minutes and 110.7 minutes of wall time. The rows took 2622 s of wall time. The line of 200 CPU-minutes is not met on this machine. The same work costs about 1.8 times the CPU here: the model bench's block decks on the unchanged cells of bae596b took 130 s of CPU at ss (model bench at 076a14b in this session) against 71 s in the quiet run at bae596b. The lock bench took 1840 / 1350 / 1965 s at tt / ss / ff (blocks 144 / 138 / 155, start-up runs 80 / 74 / 126, settling 486 / 383 / 520, in lock 1131 / 755 / 1164 s at 19.8 / 16.4 / 22.8 s a cycle), 2.07 times the run at bae596b: about 1.8 of that is the machine and the rest the longer runs at the servo's lower scale (the run in lock holds 56 / 45 / 50 cycles against 48 / 41 / 52). The start-up bench adds about 2 CPU-minutes a corner. Divided by the factor of 1.8, the run would come to about 170 CPU-minutes on the earlier machine, an estimate from these ratios, not a run.
+
 ### Release run
 
 `signoff run --release signoff/echlock.toml` on a clean clone of 3b26b8b, after `make build` and `make flow NUM_CORES=4`, ran beside the whole CI run at the lowest priority and ended SIGNOFF PASS: 32 of 32 rows in 1976 s and 5 of 5 faults in 1697 s, with the CI run's figures. The layout fault's copy again ran the flow at NUM_CORES = 1.
