@@ -164,6 +164,6 @@ The project needs `signoff`, the command that judges every row of the specificat
 
 The last whole run of `.ci/run` on a clean clone (commit 8118304, with nothing else running on this eight-core machine) ended SIGNOFF PASS: all 36 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 308.5 CPU-minutes and 110.7 minutes in that run, over the 200 CPU-minutes that CI may take and the aim of 150 (`ci_time` in `signoff/pending`). On this machine the same work costs about 1.8 times the CPU of the machine of the earlier runs: the model bench's block decks on the cells of bae596b took 130 s of CPU at ss here against 71 s in the run at bae596b, which took 155.4 CPU-minutes in all. The lock bench grew most (1840 / 1350 / 1965 s at tt / ss / ff against 834 / 644 / 1006), because the servo's scale at N = 18 on the quieter DCO is lower and its runs are longer. The layout fault reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The design notes give each bench's share.
 
-**Release run.** `signoff run --release signoff/echlock.toml` was last run on the revision before the gain servo, once, on a clean clone of commit 3b26b8b after `make build` and `make flow` (at four threads), beside the CI run above at the lowest priority. It ended SIGNOFF PASS with the release bars: 32 of 32 rows met with the same figures, and 5 of 5 planted faults caught. As in CI, the lock check had nothing to compare in that clone, which has no `../shared/lock` beside it. The list `signoff/pending` then held only the project's own budget `ci_time` and the stretch goal, which gate nothing. It was not run on this revision.
+**Release run.** `signoff run --release signoff/echlock.toml` was last run on the revision before the gain servo, once, on a clean clone of commit 3b26b8b after `make build` and `make flow` (at four threads), beside the CI run at 3b26b8b at the lowest priority. It ended SIGNOFF PASS with the release bars: 32 of 32 rows met with the same figures, and 5 of 5 planted faults caught. As in CI, the lock check had nothing to compare in that clone, which has no `../shared/lock` beside it. The list `signoff/pending` then held only the project's own budget `ci_time` and the stretch goal, which gate nothing. It was not run on this revision.
 
 The design notes (`doc/design_notes.md`) keep each design failure with its cause and fix and the timing runs, and `doc/design_review.rst` keeps the review findings and what covers each.
