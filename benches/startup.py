@@ -28,16 +28,6 @@ SEARCH_WAIT = 64e-9       # 16 reference cycles from en to the search's first co
 REFERENCE_PERIOD = 4e-9
 
 
-def mean_over(t, v, start, stop):
-    """Time average of v over [start, stop], trapezoids with both ends interpolated."""
-    if not (t[0] <= start < stop <= t[-1]):
-        raise ValueError(f"[{start:.4e}, {stop:.4e}] lies outside the record")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
-
-
 def figures(table, vdd):
     """Settling figures of one record: {name: value}. Raises ValueError on a record it cannot judge."""
     for name in ("time", "v(en)", "v(xdco.n1)", "v(vbp)"):
@@ -62,7 +52,7 @@ def figures(table, vdd):
     starts = edges[0:count * WINDOW:WINDOW]
     stops = edges[WINDOW:count * WINDOW + 1:WINDOW]
     periods = (stops - starts) / WINDOW
-    levels = np.array([mean_over(t, table["v(vbp)"], a, b) for a, b in zip(starts, stops)])
+    levels = np.array([waves.mean_over(t, table["v(vbp)"], a, b) for a, b in zip(starts, stops)])
 
     off = (np.abs(periods / periods[-1] - 1) > PERIOD_TOL) | (np.abs(levels - levels[-1]) > VBP_TOL)
     off[-1] = False

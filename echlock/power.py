@@ -3,6 +3,8 @@ import re
 
 import numpy as np
 
+from echlock import waves
+
 BLOCKS = ("bias", "dco", "sampler", "counter", "outbuf")
 SUPPLY_RAMP = "pwl(0 0 20p {vdd})"   # as the loop deck's own supply
 
@@ -108,11 +110,7 @@ def average_power_mw(time, voltage, current, start, stop):
         raise ValueError(f"the waveform from {time[0]:.4e} to {time[-1]:.4e} s does not cover the window "
                          f"{start:.4e} to {stop:.4e} s")
 
-    delivered = -voltage * current
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    p = np.concatenate(([np.interp(start, time, delivered)], delivered[inside], [np.interp(stop, time, delivered)]))
-    average = float(np.trapezoid(p, t)) / (stop - start) * 1e3
+    average = waves.mean_over(time, -voltage * current, start, stop) * 1e3
     if not average > 0:
         raise ValueError(f"the source delivers {average:.4g} mW: its current has the wrong sign or its block draws none")
     return average

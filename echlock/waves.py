@@ -112,6 +112,18 @@ def window_frequencies(edges, starts, stops):
     return (count - 1) / (edges[last - 1] - edges[first])
 
 
+def mean_over(t, v, start, stop):
+    """Time average of v over [start, stop]: trapezoids between the samples, both ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"[{start:.4e}, {stop:.4e}] lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(values, times)) / (stop - start)
+
+
 def levels_at(t, v, instants, level):
     """1 where v is above level at each instant, else 0, interpolated between samples."""
     t = _vector(t, "t")

@@ -159,3 +159,21 @@ def test_levels_at_rejects_instants_outside_the_record():
         waves.levels_at(t, np.zeros(11), [2e-9], 0.35)
     with pytest.raises(ValueError):
         waves.levels_at(t, np.zeros(10), [0.5e-9], 0.35)
+
+
+def test_mean_over_a_ramp_and_a_step_window():
+    t = np.linspace(0.0, 10.0, 11)
+    # v = t: the mean over [2.5, 6.5] is 4.5, with both ends between samples
+    assert waves.mean_over(t, t, 2.5, 6.5) == pytest.approx(4.5)
+    # a level that doubles halfway through the window
+    v = np.where(t < 5, 1.0, 2.0)
+    assert waves.mean_over(t, v, 6.0, 8.0) == pytest.approx(2.0)
+    assert waves.mean_over(t, v, 0.0, 4.0) == pytest.approx(1.0)
+
+
+def test_mean_over_outside_the_record_fails():
+    t = np.linspace(0.0, 10.0, 11)
+    with pytest.raises(ValueError, match="outside the record"):
+        waves.mean_over(t, t, -1.0, 5.0)
+    with pytest.raises(ValueError, match="outside the record"):
+        waves.mean_over(t, t, 6.0, 5.0)
