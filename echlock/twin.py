@@ -10,20 +10,20 @@ STAGE_TARGET, STAGE_SEARCH, STAGE_LAND, STAGE_WALK = range(4)
 
 TRIAL_CYCLES = 66
 LAST_TRIAL = 10
-CLIP_LIMIT = 16
+CLIP_RISE = 3                   # clip level, up 3 a clipped cycle and down 1 a cycle without
+CLIP_LIMIT = 48
 ERROR_LIMIT = 2
 STEP_LIMIT = 7
 ACQUIRE_SHIFT = 4
 ACQUIRE_CYCLES = 63
 RUN_MIN = 3
+COUNT_LIMIT = 7
 CURVE_SHIFT = 3
 TOP_NEAR = 61 * 256
 BOTTOM_NEAR = 2 * 256
 REACH_TOP = 56 * 256
 LOCK_CYCLES = 64
 PAIR_CYCLES = 64
-HISTORY_TOP = 1 << 63
-HISTORY_MASK = (1 << 64) - 1
 SCALE_ONE = 64                  # gain scale in 1/64
 SCALE_MIN = 32
 SCALE_MAX = 255
@@ -164,6 +164,7 @@ class LogicTwin:
         self.sigma = 0
         self.fine_code = self.integral >> (8 + EXTRA)
         self.gains = (0, 0, 0, 0)       # K_P, K_I of GAIN, then of GAIN_LOCK, each scaled
+        self.acquire_seen = None        # GAIN and the acquisition scale at the last edge
 
         # sequencer
         self.state = DISABLED
@@ -190,10 +191,8 @@ class LogicTwin:
         self.walk = 0
         self.target = 0
         self.up = 0
-        self.clip_high_history = 0
-        self.clip_low_history = 0
-        self.clip_high_total = 0
-        self.clip_low_total = 0
+        self.clip_high_level = 0
+        self.clip_low_level = 0
         self.slow_run = 0
         self.fast_run = 0
         self.steps = 0
@@ -287,10 +286,15 @@ class LogicTwin:
         ratio = self.ratio
         pair = self.pair
 
-        # scaled gains, registered from the scales before this edge
+        # scaled gains, registered from the gains and scales before this edge: the
+        # acquisition pair's in the edge after they change, the lock pair's otherwise
         gains = self.gains
-        self.gains = (scaled_gains(self.k_p, self.k_i, self.scale_acquire)
-                      + scaled_gains(self.k_p_lock, self.k_i_lock, self.scale_lock))
+        acquire = (self.k_p, self.k_i, self.scale_acquire)
+        if acquire != self.acquire_seen:
+            self.gains = scaled_gains(*acquire) + gains[2:]
+        else:
+            self.gains = gains[:2] + scaled_gains(self.k_p_lock, self.k_i_lock, self.scale_lock)
+        self.acquire_seen = acquire
 
         # falling edge before this rising edge
         self.count_fall = count & 63
@@ -353,7 +357,8 @@ class LogicTwin:
         sign_four = 4 - 2 * early_four
         sign_sum = 16 - 2 * (early + self.early_ones)
         w_active = 0 if slip or weight_zero else w_state
-        count_term = 0 if jump else (16 - w_active) * k_p * error * 8
+        # the count term's error is limited to +-7
+        count_term = 0 if jump else (16 - w_active) * k_p * max(min(error, COUNT_LIMIT), -COUNT_LIMIT) * 8
         integral_term = k_i << k_i_shift
         if early:
             integral_term = -integral_term
@@ -472,8 +477,7 @@ class LogicTwin:
         return self.band, fine_code
 
     def clear_histories(self):
-        self.clip_high_history = self.clip_low_history = 0
-        self.clip_high_total = self.clip_low_total = 0
+        self.clip_high_level = self.clip_low_level = 0
         self.slow_run = self.fast_run = 0
 
     def sequence(self, state, restart, early, count_delta, count_valid, count_slow, count_fast,
@@ -528,17 +532,12 @@ class LogicTwin:
             if not self.manual and not entry:
                 if gear:
                     clip_high = clip_low = False
-                # nothing to record and nothing in the window is the usual case in lock
-                if clip_high or clip_low or self.clip_high_history or self.clip_low_history:
-                    top = HISTORY_TOP
-                    clip_high_total = self.clip_high_total + clip_high - (1 if self.clip_high_history & top else 0)
-                    clip_low_total = self.clip_low_total + clip_low - (1 if self.clip_low_history & top else 0)
-                    self.clip_high_history = ((self.clip_high_history << 1) | clip_high) & HISTORY_MASK
-                    self.clip_low_history = ((self.clip_low_history << 1) | clip_low) & HISTORY_MASK
-                    self.clip_high_total = clip_high_total
-                    self.clip_low_total = clip_low_total
-                else:
-                    clip_high_total = clip_low_total = 0
+                # each level rises by 3 a clipped cycle and falls by 1 a cycle without
+                high = self.clip_high_level
+                low = self.clip_low_level
+                self.clip_high_level = high + CLIP_RISE if clip_high else max(high - 1, 0)
+                self.clip_low_level = low + CLIP_RISE if clip_low else max(low - 1, 0)
+                clip_high_total, clip_low_total = self.clip_high_level, self.clip_low_level
 
                 # count errors of one sign with the integral at that end, however far apart
                 integral = self.integral >> EXTRA

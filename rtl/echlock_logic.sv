@@ -57,7 +57,7 @@ module echlock_logic #(
   logic        servo_enable;
   logic [5:0]  servo_target;
   logic [7:0]  manual_scale, scale_acquire, scale_lock, scale_value;
-  logic        scale_load;
+  logic        scale_load, gain_change, acquire_change;
 
   echlock_registers #(
     .CTRL_RESET      (CTRL_RESET),
@@ -73,7 +73,7 @@ module echlock_logic #(
     .enable, .mode, .ratio, .k_p, .k_i, .k_p_lock, .k_i_lock, .m, .threshold, .w_start,
     .band_override, .fine_override, .servo_enable, .servo_target, .manual_scale, .restart,
     .lock, .cal_done, .cal_fail, .w, .band_steps, .slip_count, .pair, .band, .f_current,
-    .scale_acquire, .scale_lock
+    .scale_acquire, .scale_lock, .gain_change
   );
 
   // SEQUENCER
@@ -101,11 +101,13 @@ module echlock_logic #(
   );
 
   // LOOP FILTER
+  assign acquire_change = gain_change || (scale_load && scale_value != scale_acquire);
+
   echlock_loop_filter #(
     .F_RESET (FINE_RESET[13:0])
   ) filter (
     .ref_clk, .rst_n(ref_rst_n), .early, .count,
-    .ratio, .k_p, .k_i, .k_p_lock, .k_i_lock, .scale_acquire, .scale_lock, .pair, .k_i_shift, .m, .threshold,
+    .ratio, .k_p, .k_i, .k_p_lock, .k_i_lock, .scale_acquire, .scale_lock, .acquire_change, .pair, .k_i_shift, .m, .threshold,
     .hold, .land, .f_load, .w_load, .weight_zero, .jump_check,
     .count_delta, .count_valid, .slip, .jump, .count_slow, .count_fast,
     .clip_high, .clip_low, .balanced, .early_before, .integral, .proportional, .f_current, .w, .fine

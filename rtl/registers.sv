@@ -55,7 +55,8 @@ module echlock_registers #(
   input  logic [6:0]  band,
   input  logic [13:0] f_current,
   input  logic [7:0]  scale_acquire,
-  input  logic [7:0]  scale_lock
+  input  logic [7:0]  scale_lock,
+  output logic        gain_change      // a write to GAIN changes its value in this edge
 );
 
   localparam logic [5:0] ADDR_CTRL      = 6'h00;
@@ -217,6 +218,7 @@ module echlock_registers #(
   assign write_fine      = serving && hold_write && (hold_addr == ADDR_FINE);
   assign write_servo     = serving && hold_write && (hold_addr == ADDR_SERVO);
 
+  assign gain_change  = write_gain && (hold_data != {k_i, k_p});
   assign auto_mode    = (mode == 2'd0) || (mode == 2'd3);
   assign ctrl_restart = hold_data[8] || (hold_data[2:1] != mode) || (hold_data[7:3] != ratio);
 

@@ -19,6 +19,7 @@ module tb_loop_filter;
   logic [7:0]  scale_acquire = 8'd64;
   logic [7:0]  scale_lock = 8'd64;
   logic        pair = 1'b0;
+  logic        acquire_change;
   logic [2:0]  k_i_shift = '0;
   logic [5:0]  m = 6'd8;
   logic [4:0]  threshold = 5'd6;
@@ -41,6 +42,12 @@ module tb_loop_filter;
   int failures = 0;
 
   echlock_loop_filter dut (.*);
+
+  // As the register block does, a change of GAIN or of the acquisition scale is
+  // flagged in the edge that takes it, and the products follow one edge later.
+  logic [23:0] acquire_last = '0;
+  always @(posedge ref_clk) acquire_last <= {k_p, k_i, scale_acquire};
+  assign acquire_change = ({k_p, k_i, scale_acquire} != acquire_last);
 
   always #(PERIOD / 2) ref_clk = ~ref_clk;
 
@@ -274,7 +281,12 @@ module tb_loop_filter;
     repeat (3) cycle(1'b0, ratio - 5);
     check(dut.i_state == 20'(63 * 16384) && dut.f_full == 20'(63 * 16384), "F clips at 63.0");
     check(fine == thermometer(63), "fine code 63 at the top");
-    restart(32 * 256, 0, 255, 255);
+    // The count term's error is limited to 7, so the largest error moves the
+    // integral by 7 times 128 K_P, plus the integral step.
+    restart(32 * 256, 0, 255, 0);
+    cycle(1'b0, 0);
+    check(dut.i_state == 20'(32 * 16384 + 7 * 128 * 255), "count error limited to 7 below N");
+    restart(56 * 256, 0, 255, 255);
     cycle(1'b0, 0);
     check(dut.i_state == 20'(63 * 16384) && dut.f_full == 20'(63 * 16384), "largest count error below N clips at 63.0");
     restart(0, 0, 255, 0);
@@ -299,8 +311,8 @@ module tb_loop_filter;
       steps = 0;
       for (cycle_index = 0; cycle_index < 200; cycle_index++) begin
         w_before = w;
-        // the scaled gains are registered, so K_P for the slip below is set one edge early
-        if (cycle_index == 199) k_p = 8'd16;
+        // the scaled gains follow a change two edges later, so K_P for the slip below is set early
+        if (cycle_index == 198) k_p = 8'd16;
         cycle(cycle_index % 2, ratio);
         if (w != w_before) begin
           check(w == w_before + 1, $sformatf("w steps by one, %0d to %0d", w_before, w));

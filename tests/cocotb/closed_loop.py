@@ -8,6 +8,8 @@ from apb import CTRL, PCLK_PERIOD_PS, REF_PERIOD_PS, ApbMaster, PreadyWatch, sta
 from echlock.plant import Plant, typed_in_parameters
 from echlock.twin import LogicTwin
 
+COUNT_DELAY_PS = 150
+
 BAND_RESET = 64
 FINE_RESET = 0x2000
 
@@ -125,13 +127,14 @@ class LoopBench:
         return LogicTwin(**values, band_reset=BAND_RESET, fine_reset=FINE_RESET)
 
     async def loop(self):
-        # The count for the next rising edge is driven at this rising edge,
-        # and early at the falling edge. No flop samples either pin on the
-        # edge at which it changes.
+        # The count for the next rising edge is driven 150 ps after this rising
+        # edge, as the counter's capture register moves, and early at the
+        # falling edge. No flop samples either pin on the edge at which it changes.
         dut = self.dut
         registers = dut.registers
         while True:
             await RisingEdge(dut.ref_clk)
+            await Timer(COUNT_DELAY_PS, unit="ps")
             dut.count.value = self.plant.pending[1]
 
             await FallingEdge(dut.ref_clk)

@@ -40,7 +40,8 @@ module registers_harness (
   input  logic [6:0]  band,
   input  logic [13:0] f_current,
   input  logic [7:0]  scale_acquire,
-  input  logic [7:0]  scale_lock
+  input  logic [7:0]  scale_lock,
+  output logic        gain_change
 );
 
   logic p_rst_n;
