@@ -104,13 +104,13 @@ module echlock_sequencer #(
   logic        up_q;
 
   // saturation record
-  logic [5:0]  clip_high_level, clip_low_level;
+  logic [5:0]  clip_high_level, clip_low_level;   // in the slope register while it is idle
   logic [1:0]  slow_run, fast_run;   // count errors of one sign with the integral at that end
   logic [2:0]  steps_q;
   logic        record_valid;      // a band step since the last lock
   logic        record_up;         // its direction
   logic        restore_q;         // after a phase jump
-  logic [13:0] anchor_q;          // integral at the phase jump, or at the last sign change
+  logic [13:0] anchor_q;          // integral at the phase jump or the last sign change, in the accumulator
   logic        armed_q;           // sign changed since the band step
   logic        early_last;
   logic [2:0]  run_length;        // equal signs since the last change
@@ -246,18 +246,12 @@ module echlock_sequencer #(
   assign band_offset = AW'((delta_q > 14'sd0) ? delta_q : 14'sd1) <<< 25;
   assign walk_target = up_q ? acc_walked - band_offset : acc_walked + band_offset;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      acc_q   <= '0;
-      slope_q <= '0;
-    end else if (solver_active) begin
-      slope_q <= slope_next;
-      if (walking)
-        acc_q <= (bit_q == 4'd0) ? walk_target : acc_walked <<< 1;
-      else
-        acc_q <= acc_doubled;
-    end
-  end
+  // The solver's registers are idle in TRACK, so they also hold the
+  // saturation levels (slope) and the acquisition's anchor (accumulator).
+  assign clip_high_level = slope_q[5:0];
+  assign clip_low_level  = slope_q[11:6];
+  assign anchor_q        = acc_q[13:0];
+
 
   // GAIN SCALE
   // The search's scale is 2^11 over the fine curve's linear term, clamped to
@@ -444,23 +438,21 @@ module echlock_sequencer #(
       stage_q         <= STAGE_TARGET;
       x_q             <= '0;
       up_q            <= 1'b0;
-      clip_high_level <= '0;
-      clip_low_level  <= '0;
+      acc_q           <= '0;
+      slope_q         <= '0;
       slow_run        <= '0;
       fast_run        <= '0;
       steps_q         <= '0;
       record_valid    <= 1'b0;
       record_up       <= 1'b0;
       restore_q       <= 1'b0;
-      anchor_q        <= '0;
       armed_q         <= 1'b0;
     end else if (idle) begin
       // DISABLED, WAIT AND RESTART
       band_q          <= band_override;
       entry_q         <= 1'b0;
       timer_q         <= '0;
-      clip_high_level <= '0;
-      clip_low_level  <= '0;
+      slope_q[11:0]   <= '0;
       slow_run        <= '0;
       fast_run        <= '0;
       steps_q         <= '0;
@@ -483,6 +475,14 @@ module echlock_sequencer #(
         timer_q <= (state_q == WAIT && !restart) ? timer_q + 7'd1 : 7'd0;
       end
     end else begin
+      if (solver_active) begin
+        slope_q <= slope_next;
+        if (walking)
+          acc_q <= (bit_q == 4'd0) ? walk_target : acc_walked <<< 1;
+        else
+          acc_q <= acc_doubled;
+      end
+
       case (state_q)
 
         // BAND SEARCH AND FINE CURVE
@@ -532,8 +532,9 @@ module echlock_sequencer #(
             upper_q <= other_up;
             other_q <= 1'b1;
           end else if (bit_q == 4'd0) begin
-            state_q <= TRACK;
-            entry_q <= 1'b1;
+            state_q       <= TRACK;
+            entry_q       <= 1'b1;
+            slope_q[11:0] <= '0;
           end else begin
             trial_q <= bit_q - 4'd1;
           end
@@ -544,20 +545,19 @@ module echlock_sequencer #(
           entry_q <= 1'b0;
           if (gear_q != 6'd0 && early != early_last) begin
             armed_q <= 1'b1;
-            if (!restore_q) anchor_q <= integral;
+            if (!restore_q) acc_q[13:0] <= integral;
           end
           if (acquire_land) begin
             timer_q <= '0;
           end else if (jump) begin
             timer_q   <= 7'(ACQUIRE_CYCLES);
-            restore_q <= 1'b1;
-            anchor_q  <= integral;
+            restore_q   <= 1'b1;
+            acc_q[13:0] <= integral;
           end else if (gear_q != 6'd0) begin
             timer_q <= timer_q - 7'd1;
           end
           if (tracking_auto) begin
-            clip_high_level <= clip_high_next;
-            clip_low_level  <= clip_low_next;
+            slope_q[11:0]   <= {clip_low_next, clip_high_next};
             slow_run        <= slow_next;
             fast_run        <= fast_next;
           end
@@ -609,8 +609,7 @@ module echlock_sequencer #(
               timer_q         <= 7'(ACQUIRE_CYCLES);
               restore_q       <= 1'b0;
               armed_q         <= 1'b0;
-              clip_high_level <= '0;
-              clip_low_level  <= '0;
+              slope_q[11:0]   <= '0;
               slow_run        <= '0;
               fast_run        <= '0;
             end
