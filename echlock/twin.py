@@ -102,9 +102,10 @@ class LogicTwin:
 
     Pin timing, as the RTL samples it:
 
-    * ``count`` is taken on the falling edge of ref_clk and used at the next
-      rising edge, so ``step(early, count)`` is given the capture register's
-      value at the falling edge just before the rising edge that it models.
+    * ``count`` is taken as it stands at the rising edge, 100 to 200 ps after
+      the capture register moved at the edge before, so ``step(early, count)``
+      is given the capture register's value just before the rising edge that
+      it models.
     * ``early`` is sampled on the rising edge itself. The sampler retimes its
       decision on the reference's falling edge, so the value at a rising edge
       is the decision taken at the previous rising edge of the reference.
@@ -296,7 +297,7 @@ class LogicTwin:
             self.gains = gains[:2] + scaled_gains(self.k_p_lock, self.k_i_lock, self.scale_lock)
         self.acquire_seen = acquire
 
-        # falling edge before this rising edge
+        # capture register as it stands at this edge
         self.count_fall = count & 63
         self.count_fall_valid = 1
 

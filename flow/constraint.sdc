@@ -5,9 +5,8 @@ set ref_period  4000
 set ref_half    [expr {$ref_period / 2}]
 set pclk_period 2000
 
-# The falling edge of ref_clk is used: the count is captured on it, and the paths from the
-# falling-edge flops and from early end on the next rising edge. The waveform therefore
-# states the half period explicitly.
+# early is retimed on the falling edge of ref_clk and ends on the next rising edge. The
+# waveform therefore states the half period explicitly.
 create_clock -name ref_clk -period $ref_period -waveform [list 0 $ref_half] [get_ports ref_clk]
 create_clock -name pclk -period $pclk_period [get_ports pclk]
 
@@ -42,10 +41,10 @@ set_input_delay -clock pclk 0 [get_ports presetn]
 set_false_path -from [get_ports {rst_n presetn}]
 
 # ANALOG SIDE
-# count moves 100 to 200 ps after the rising edge and is taken on the falling edge, so it has
-# half a period less 200 ps. early is retimed on the falling edge and used on the next rising
-# edge, again half a period. The sampler gives no retiming delay of its own, so early gets
-# the count capture's window after its edge.
+# count moves 100 to 200 ps after the rising edge and holds until the next one, where the
+# update takes it, so it has a period less 200 ps and 100 ps of hold. early is retimed on the
+# falling edge and used on the next rising edge, half a period. The sampler gives no retiming
+# delay of its own, so early gets the count capture's window after its edge.
 set_input_delay -clock ref_clk -max 200 [get_ports {count[*]}]
 set_input_delay -clock ref_clk -min 100 [get_ports {count[*]}]
 set_input_delay -clock ref_clk -clock_fall -max 200 [get_ports early]

@@ -36,7 +36,7 @@ The IP is two parts that the chip team places side by side. The analog top `echl
 
 Constraints for the logic's implementation:
 - ref_clk is 250 MHz. pclk is asynchronous to it and may run at up to 500 MHz. The APB crossing goes through two-flop synchronisers on a four-phase handshake, so only those synchronisers' first flops may be excluded from timing.
-- count[5:0] changes 100 to 200 ps after the reference's rising edge, and the logic takes it on the falling edge. early changes on the falling edge, and the logic uses it at the next rising edge. Both inputs, and the paths from the logic's falling-edge flops, therefore have half a reference period (2 ns), which the constraints must state. The logic's flow takes early to change 100 to 200 ps after the falling edge, as the count does after the rising edge, gives lock half a reference period to the chip's logic and the APB ports half a pclk period on each side, and loads each output with 2 fF.
+- count[5:0] changes 100 to 200 ps after the reference's rising edge and holds until the next one, where the logic's update takes it, so it has a reference period less 200 ps and at least 100 ps of hold. early changes on the falling edge, and the logic uses it at the next rising edge, so its paths have half a reference period (2 ns), which the constraints must state. The logic's flow takes early to change 100 to 200 ps after the falling edge, as the count does after the rising edge, gives lock half a reference period to the chip's logic and the APB ports half a pclk period on each side, and loads each output with 2 fF.
 - band[6:0] and fine[62:0] feed the DCO's code drivers directly. A code may change in any reference cycle, and the DCO settles within 0.25 ns.
 
 ## Start-up sequence
