@@ -813,6 +813,50 @@ The whole `.ci/run` on a clean clone at 8118304 (e7e303f with the counter bench'
 
 `signoff run --release signoff/echlock.toml` on a clean clone of 3b26b8b, after `make build` and `make flow NUM_CORES=4`, ran beside the whole CI run at the lowest priority and ended SIGNOFF PASS: 32 of 32 rows in 1976 s and 5 of 5 faults in 1697 s, with the CI run's figures. The layout fault's copy again ran the flow at NUM_CORES = 1.
 
+## Lean logic
+
+The logic had grown to 12,807 routed cells and 1,090 flops with the gain servo, and the stock flow took about 42 CPU-minutes, with the layout fault rerunning its routing on one core for about 28 more. The lean controller keeps every output of the twin bit for bit wherever a cheaper structure gives the same integers, and changes behaviour only in three places, which the twin follows.
+
+### What changed
+
+- **Solver.** The parabola's value Q was carried in five 46-bit registers (Q, the target and three shifted increments). Taking bit b raises Q by K 2^b, with K = L 2^12 + 2 C U + C 2^b > 0, because the curvature is limited to an eighth of the linear term. The search now keeps the residual T − Q times 2^(13−b) in one 41-bit accumulator and compares its bits from 13 up with K, so the search needs a 29-bit subtraction, a 27-bit slope register (L 2^12 + 2 C U) and C 2^b from a shifter. The residual saturates at ±2^40, where every remaining bit is taken (K < 2^26) or none is. The walk to a band step's integral adds K for every bit of W, doubling as it goes, and gives Q(W) − Q(0) in the same register. Decisions and cycle counts are those of the old solver.
+- **Sums and registers shared by phase.** The band sum at code 32 lives in the chosen band's register (the other band's sum is that register less or plus delta), the sum at code 16 waits in the linear term's register, the code of a trial is decoded from the trial number, the K_I gear shares the trial timer, the solver's bit shares the trial number, the walked integral shares the solved code, and the saturation levels and the acquisition's anchor use the solver's registers, which are idle in tracking. None of these changes an output.
+- **Divider.** The search's scale is 2^11 over L clamped to 32 to 255, so only L from 9 to 64 needs a quotient, and that is eight bits with a 7-bit remainder.
+- **Loop filter on one edge.** The count is taken as it stands at the rising edge (it moves 100 to 200 ps after the edge before), with the previous capture in a register, so the falling-edge pipeline of 88 flops is gone. Both decisions' integral values are formed side by side and early selects between them, as before. The proportional part for both decisions comes from one 10-by-5 product B = K_P w, as A t + 4 B and A (t − 2) − 4 B with A = 16 K_P − B, where t is 4, 2, 0 or −2, in place of two 10-by-8 products. F, the proportional part's top 12 bits and a 6-bit code register replace the 18-bit proportional register, the output adder and the 63 thermometer flops; the thermometer is decoded from the code register.
+- **Scaled gains.** One K_P and one K_I multiplier serve both pairs. The acquisition pair's products are taken in the edge after its gains or scale change (a GAIN write that changes the value, or a scale load to a new value), and the lock pair's in every other edge. Both scales load together only with the lock pair out of use. A GAIN write in the same edge as a servo step delays the lock pair's products by one edge; the twin follows that rule from the register values it is given.
+- **Behaviour that changed.** The 64-cycle clip histories became two 6-bit levels that rise by 3 a clipped cycle and fall by 1 a cycle without, with the limit at 48: 16 clipped cycles in a row still step the band, and a limit cycle that clips less than a quarter of the time still does not. The count term's error is limited to ±7 (a 10-by-4 product), which only a frequency far outside the band reaches. The scaled gains' timing is the rule above.
+- **Adders on the kit's full adder.** The flow now maps adders onto the kit's full adder. The earlier note held it back for the half-period paths, but those now hold only F's own adder after early's select.
+
+### Cells by module
+
+Synthesis of the stock flow with the hierarchy kept (`make synth` of the stock flow with SYNTH_HIERARCHICAL = 1), before and after:
+
+| module | cells before (flops) | cells, ABC adders (flops) | cells, full adders |
+|---|---|---|---|
+| sequencer | 6,227 (593) | 4,665 (226) | 4,096 |
+| loop filter | 5,205 (288) | 3,623 (147) | 2,603 |
+| registers, lock detector and resets | 923 (190) | 943 (190) | 990 |
+| gain servo | 416 (20) | 478 (20) | 279 |
+| total | 12,771 (1,091) | 9,709 (583) | 7,968 (583) |
+
+The "before" column is the RTL at 8118304 with the flow's settings of then (ABC adders).
+
+### Runs
+
+| run | cells (flow bench) | flops | setup slack slow / fast (ns) | hold slack slow / fast (ns) | violations | netlist mismatches | flow CPU (min) |
+|---|---|---|---|---|---|---|---|
+| CI run at 8118304, before | 13,120 | 1,090 | 0.112 / 0.855 | 0.061 / 0.024 | 0 | 0 | not recorded (about 42 on the machine of the run at bae596b) |
+| lean RTL, ABC adders, `make flow NUM_CORES=6` at a77fd5d beside three model benches | 9,960 | 582 | 0.211 / 0.868 | 0.035 / 0.021 | 0 | 0 | 32.3, of it detailed routing 24.5 |
+| lean RTL, full adders, stock flow at NUM_CORES = 8 on the RTL of 109d4e7 | 8,732 | 582 | 0.080 / 0.838 | 0.035 / 0.023 | 0 | not run | 27.4, of it detailed routing 18.8 |
+
+The logic's power from `make logic-power` on the full-adder netlist above is 0.486 mW at tt (sequential 0.211, combinational 0.126, clock 0.149), against 0.866 mW in the CI run at 8118304.
+
+The logic bench gave 0 failures and its one listed miss (the old ss drift case at 6e-6), `make test` passed, and the model bench at tt, ss and ff (`signoff sim ... model` at a77fd5d) gave every model row exactly as in the CI run at 8118304 (cold start 1080 / 1100 / 1076, relock 244 / 248 / 243, DCO steps 865 / 765 / 772 cycles, lowest bandwidth 15.74 / 18.09 / 12.59 MHz, servo settling 17,485 / 48,408 / 31,603 cycles, dj_model 3.67 / 4.80 / 3.31 ps).
+
+### Budgets not met
+
+The lean logic's budgets are at most 5,000 cells and 600 flops after the flow, logic power at most 0.4 mW at tt and the flow within 20 CPU-minutes at eight threads. The flops are met. Three attempts are recorded above at the cells and the flow's CPU (the exact solver and shared registers, the shared multipliers and single-edge filter, the full adders), and they leave 8,732 cells and 27.4 CPU-minutes. What is left is arithmetic that the sequencer does once a trial or a band step in its own adders (the curve, the band choice, the scale, the landing code and the solver's three adders, about 3,000 cells with the muxes), and it would take one shared adder and more cycles a step. A band step's solver cannot take more cycles without a longer saturation before the landing, which the drift cases of the logic bench hold lock through now, so that change waits for its own runs. The power follows the flops and the clock tree; clock gating of the registers that are idle in tracking was not tried.
+
 ## Logic netlist and power
 
 The routed logic is checked against its RTL by replaying the logic inputs of the tt lock runs into both, and its power is taken from OpenROAD with the activity of the netlist's replay. `make netlist-sim` does the first and `make logic-power` the second, both from the flow's results folder as it stands (`FLOW_RESULTS`, by default `build/flow/results/asap7/echlock_logic/base`). Neither runs the flow.
