@@ -295,7 +295,7 @@ The DCO's power grew by 2.6 times for three times the width: the ring draws its 
 
 ## Logic layout
 
-The logic top is the one layout on this kit. It goes through the kit's stock OpenROAD flow scripts (`make flow`, `flow/config.mk` and `flow/constraint.sdc`), with synthesis at the slow corner and timing and repair at the slow and fast corners with a 5 % derate. The constraints give ref_clk 4 ns and pclk 2 ns, keep half a reference period for count, early and the falling-edge flops, and exclude only the first flops of the APB crossing's synchronisers from hold timing. Figures of `make flow` and the flow bench in the whole CI run at e7e303f, with the gain servo's RTL, from the flow's own reports, beside those of the CI run at 3b26b8b, before the servo:
+The logic top is the one layout on this kit. It goes through the kit's stock OpenROAD flow scripts (`make flow`, `flow/config.mk` and `flow/constraint.sdc`), with synthesis at the slow corner and timing and repair at the slow and fast corners with a 5 % derate. The constraints give ref_clk 4 ns and pclk 2 ns, keep half a reference period for early and a period less 200 ps for count, and exclude only the first flops of the APB crossing's synchronisers from hold timing. Figures of `make flow` and the flow bench in the whole CI run at e7e303f, with the gain servo's RTL, from the flow's own reports, beside those of the CI run at 3b26b8b, before the servo:
 
 | figure | e7e303f | 3b26b8b |
 |---|---|---|
