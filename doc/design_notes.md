@@ -849,6 +849,17 @@ The "before" column is the RTL at 8118304 with the flow's settings of then (ABC 
 | lean RTL, ABC adders, `make flow NUM_CORES=6` at a77fd5d beside three model benches | 9,960 | 582 | 0.211 / 0.868 | 0.035 / 0.021 | 0 | 0 | 32.3, of it detailed routing 24.5 |
 | lean RTL, full adders, stock flow at NUM_CORES = 8 on the RTL of 109d4e7 | 8,732 | 582 | 0.080 / 0.838 | 0.035 / 0.023 | 0 | not run | 27.4, of it detailed routing 18.8 |
 
+Flow settings on the full-adder RTL of 5425514 (stock flow at NUM_CORES = 8, one run at a time, flow bench after each; CPU is the user time of every step's log):
+
+| run | change in `flow/config.mk` | CPU (s), of it detailed routing | cells | setup slack slow (ns) | violations, mismatches |
+|---|---|---|---|---|---|
+| base | none | 1753, 1167 | 8,732 | 0.080 | 0, 0 |
+| top layer M5 | MAX_ROUTING_LAYER = M5 | 2116, 1460 | 8,724 | 0.114 | 0, 0 |
+| denser | CORE_UTILIZATION 65, PLACE_DENSITY 0.77 | 1924, 1373 | 8,693 | 0.088 | 0, 0 |
+| no second pin access | DETAILED_ROUTE_ARGS with the stock arguments and `-no_pin_access` | 1571, 976 | 8,732 | 0.080 | 0, 0 |
+
+Detailed routing then reuses the pin access that global routing kept in the database, and every figure of the flow bench is the same, so `flow/config.mk` now sets it. The layout fault's patch was rebased onto it.
+
 The logic's power from `make logic-power` on the full-adder netlist above is 0.486 mW at tt (sequential 0.211, combinational 0.126, clock 0.149), against 0.866 mW in the CI run at 8118304.
 
 The logic bench gave 0 failures and its one listed miss (the old ss drift case at 6e-6), `make test` passed, and the model bench at tt, ss and ff (`signoff sim ... model` at a77fd5d) gave every model row exactly as in the CI run at 8118304 (cold start 1080 / 1100 / 1076, relock 244 / 248 / 243, DCO steps 865 / 765 / 772 cycles, lowest bandwidth 15.74 / 18.09 / 12.59 MHz, servo settling 17,485 / 48,408 / 31,603 cycles, dj_model 3.67 / 4.80 / 3.31 ps).
