@@ -51,17 +51,17 @@ Constraints for the logic's implementation:
 
 The model puts the cold start, from reset to lock, within 1,500 reference cycles (6 µs) at every corner, and the results table gives the worst case.
 
-In lock, a cycle whose count differs from N is a slip: w returns to 0 at once, lock falls, the STATUS slip count counts it, and the update of F in that cycle already uses the acquisition pair. A count that differs from N by 2 or more is taken as a phase jump, so it adds no count term to F, and K_I is geared up by 16 until the phase returns. The loop also returns to the acquisition pair at once on a band step, a phase jump, a K_I gear, a restart (which a write of the ratio or the mode gives) and any loss of lock. It comes back to the lock pair after 64 balanced cycles with lock high that follow the last of these, so after a band step that lock rides through, the lock pair is back 64 cycles after the decisions are balanced again, which is 64 to 128 cycles after the K_I gear ends in the model and the logic bench.
+In lock, a cycle whose count differs from N is a slip: w returns to 0 at once, lock falls, the STATUS slip count counts it, and the update of F in that cycle already uses the acquisition pair. A count that differs from N by 2 or more is taken as a phase jump, so it adds no count term to F, and K_I is geared up by 16 until the phase returns. The count term takes N − c limited to ±7, which only a frequency far outside the band reaches. The loop also returns to the acquisition pair at once on a band step, a phase jump, a K_I gear, a restart (which a write of the ratio or the mode gives) and any loss of lock. It comes back to the lock pair after 64 balanced cycles with lock high that follow the last of these, so after a band step that lock rides through, the lock pair is back 64 cycles after the decisions are balanced again, which is 64 to 128 cycles after the K_I gear ends in the model and the logic bench.
 
 Saturation is judged on F's integral part at every w, including the frequency loop at w = 0. The band steps by one toward an end of the fine range when either of these holds:
-- the integral clipped at that end in 16 of the last 64 cycles, not counting cycles with K_I geared;
+- the integral's clip level at that end reached 48, where each clipped cycle adds 3 and each other cycle takes 1 (so 16 clipped cycles in a row, or more than a quarter of the cycles over a longer stretch), not counting cycles with K_I geared;
 - two count errors of one sign came in a row, each with the integral within two codes of the end that the error points to (code 61 or above for a slow DCO, code 2 or below for a fast one), however far apart they are. An error of the other sign, or one that finds the integral away from that end, starts the count again.
 
 F then moves to the code of equal frequency in the new band on the measured curve, 30 reference cycles after the saturation, and K_I is geared up by 16 until the phase returns. STATUS.cal_fail is set, with w held at 0 and lock low until a restart, when without lock in between the band steps reverse (saturation at the top of band b and then at the bottom of band b + 1, or the reverse), when band 0 or 127 saturates toward its end, or when the loop saturates again after seven band steps in one direction. In the logic bench (RTL) a DCO step of −3 % in lock at ff, N = 12 from code 60 takes five band steps and locks again.
 
 ## Loop gain
 
-The loop's gain in lock is K_P times the DCO's gain in Hz a code times the bang-bang gain of the sampler, and the last two move by about 2.2 and 1.6 times over N and the corners. Both gain pairs are therefore multiplied by a gain scale in 1/64, which the filter applies as K_P · scale / 64 (in 1/256 of a code, truncated) and K_I · scale (in 2^-14 of a code, the integral's own step, so a scale below 1 keeps K_I's fraction). Count, sign and integral paths scale alike, so the handover keeps its constant total gain.
+The loop's gain in lock is K_P times the DCO's gain in Hz a code times the bang-bang gain of the sampler, and the last two move by about 2.2 and 1.6 times over N and the corners. Both gain pairs are therefore multiplied by a gain scale in 1/64, which the filter applies as K_P · scale / 64 (in 1/256 of a code, truncated) and K_I · scale (in 2^-14 of a code, the integral's own step, so a scale below 1 keeps K_I's fraction). Count, sign and integral paths scale alike, so the handover keeps its constant total gain. The scaled acquisition pair takes effect in the second edge after a GAIN write or a scale load that changes it, and the scaled lock pair in the edge after a servo step or a GAIN_LOCK write, one edge later when that edge takes the acquisition pair.
 
 - **Search's scale.** At the end of the search both pairs take 2048 over the fine curve's linear term, which is 1 for a slope of 1.95 MHz a code. This scales the gains by the inverse of the DCO's gain. The 64-cycle sums resolve the linear term to about one half cycle, so the scale lies within −8.7 to +12.9 % of the band's own slope (model cold starts, see Performance).
 - **Gain servo.** In the lock pair a servo holds the lock pair's scale where the sampler's decisions two cycles apart (the loop's latency) correlate by the target, SERVO.target / 64 at N = 12, lowered by 11/8 of 1/64 for each step of N above 12, rounded down and floored at 0 (14, 13, 12, 10, 9, 8 and 6 at N = 12 to 18 with the reset value). The DCO's limit cycle makes more of that correlation the higher N is, and the lower target at high N keeps the bandwidth in one window over N (design notes, "Quieter DCO"). A loop of too little gain leaves the phase error correlated over that lag, and one of too much gain makes it alternate. Each cycle adds 64 − target for equal decisions and takes 64 + target for unequal ones, and at ±2048 the scale steps by 1/64. The servo acts only while the lock pair is in use and the update has no slip, and is frozen otherwise. It holds the scale within 0.5 to 3.98, and it starts again from the search's scale (or from SERVO.manual_scale in manual mode) on every restart. The acquisition pair keeps the search's scale.

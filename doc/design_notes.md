@@ -839,7 +839,7 @@ Synthesis of the stock flow with the hierarchy kept (`make synth` of the stock f
 | gain servo | 416 (20) | 478 (20) | 279 |
 | total | 12,771 (1,091) | 9,709 (583) | 7,968 (583) |
 
-The "before" column is the RTL at 8118304 with the flow's settings of then (ABC adders).
+The "before" column is the RTL of 5d0c385, which is that of 8118304, with the flow's settings of then (ABC adders). The later columns are the RTL of 109d4e7.
 
 ### Runs
 
@@ -847,7 +847,8 @@ The "before" column is the RTL at 8118304 with the flow's settings of then (ABC 
 |---|---|---|---|---|---|---|---|
 | CI run at 8118304, before | 13,120 | 1,090 | 0.112 / 0.855 | 0.061 / 0.024 | 0 | 0 | not recorded (about 42 on the machine of the run at bae596b) |
 | lean RTL, ABC adders, `make flow NUM_CORES=6` at a77fd5d beside three model benches | 9,960 | 582 | 0.211 / 0.868 | 0.035 / 0.021 | 0 | 0 | 32.3, of it detailed routing 24.5 |
-| lean RTL, full adders, stock flow at NUM_CORES = 8 on the RTL of 109d4e7 | 8,732 | 582 | 0.080 / 0.838 | 0.035 / 0.023 | 0 | not run | 27.4, of it detailed routing 18.8 |
+| lean RTL, full adders, stock flow at NUM_CORES = 8 on the RTL of 109d4e7 | 8,732 | 582 | 0.080 / 0.838 | 0.035 / 0.023 | 0 | 0 | 27.4, of it detailed routing 18.8 |
+| final RTL (d2851b1, the accumulator's saturation from its top two bits), `make flow` at c349256 with the pin access reused, beside a flow of the settings study | 8,627 | 582 | 0.123 / 0.845 | 0.040 / 0.021 | 0 | 0 | 33.9, of it detailed routing 24.9 |
 
 Flow settings on the full-adder RTL of 5425514 (stock flow at NUM_CORES = 8, one run at a time, flow bench after each; CPU is the user time of every step's log):
 
@@ -860,7 +861,7 @@ Flow settings on the full-adder RTL of 5425514 (stock flow at NUM_CORES = 8, one
 
 Detailed routing then reuses the pin access that global routing kept in the database, and every figure of the flow bench is the same, so `flow/config.mk` now sets it. The layout fault's patch was rebased onto it.
 
-The logic's power from `make logic-power` on the full-adder netlist above is 0.486 mW at tt (sequential 0.211, combinational 0.126, clock 0.149), against 0.866 mW in the CI run at 8118304.
+The logic's power from `make logic-power` at tt is 0.628 mW on the lean netlist with ABC adders (sequential 0.221, combinational 0.203, clock 0.204), 0.486 mW on the full-adder netlist of 109d4e7 (0.211, 0.126, 0.149) and 0.476 mW on the final netlist (0.211, 0.120, 0.146), against 0.866 mW in the CI run at 8118304.
 
 The logic bench gave 0 failures and its one listed miss (the old ss drift case at 6e-6), `make test` passed, and the model bench at tt, ss and ff (`signoff sim ... model` at a77fd5d) gave every model row exactly as in the CI run at 8118304 (cold start 1080 / 1100 / 1076, relock 244 / 248 / 243, DCO steps 865 / 765 / 772 cycles, lowest bandwidth 15.74 / 18.09 / 12.59 MHz, servo settling 17,485 / 48,408 / 31,603 cycles, dj_model 3.67 / 4.80 / 3.31 ps).
 
