@@ -233,8 +233,9 @@ module echlock_sequencer #(
 
   // search: the residual less K where the bit is taken, then doubled
   assign acc_searched  = take ? {residual_left[27:0], acc_now[12:0]} : acc_now;
-  assign acc_doubled   = (acc_searched[AW-1] == acc_searched[AW-2]) ? acc_searched <<< 1
-                       : acc_searched[AW-1] ? ACC_MIN : ACC_MAX;
+  assign acc_doubled   = (acc_searched > (ACC_MAX >>> 1)) ? ACC_MAX
+                       : (acc_searched < (ACC_MIN >>> 1)) ? ACC_MIN
+                       : acc_searched <<< 1;
 
   // walk: K added where the bit is taken, doubled before every bit but the last
   assign acc_walked    = take ? acc_now + AW'(step_now) : acc_now;
