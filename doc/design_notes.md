@@ -848,7 +848,8 @@ The "before" column is the RTL of 5d0c385, which is that of 8118304, with the fl
 | CI run at 8118304, before | 13,120 | 1,090 | 0.112 / 0.855 | 0.061 / 0.024 | 0 | 0 | not recorded (about 42 on the machine of the run at bae596b) |
 | lean RTL, ABC adders, `make flow NUM_CORES=6` at a77fd5d beside three model benches | 9,960 | 582 | 0.211 / 0.868 | 0.035 / 0.021 | 0 | 0 | 32.3, of it detailed routing 24.5 |
 | lean RTL, full adders, stock flow at NUM_CORES = 8 on the RTL of 109d4e7 | 8,732 | 582 | 0.080 / 0.838 | 0.035 / 0.023 | 0 | 0 | 27.4, of it detailed routing 18.8 |
-| final RTL (d2851b1, the accumulator's saturation from its top two bits), `make flow` at c349256 with the pin access reused, beside a flow of the settings study | 8,627 | 582 | 0.123 / 0.845 | 0.040 / 0.021 | 0 | 0 | 33.9, of it detailed routing 24.9 |
+| the accumulator's saturation from its top two bits (d2851b1), `make flow` at c349256 with the pin access reused, beside a flow of the settings study | 8,627 | 582 | 0.123 / 0.845 | 0.040 / 0.021 | 0 | 0 | 33.9, of it detailed routing 24.9 |
+| the same in the flow of a whole `.ci/run` at 59ff988, stopped after its flow, beside two single-core flows of the settings study | 8,627 | 582 | 0.123 / 0.845 | 0.040 / 0.021 | 0 | 0 | 36.4, of it detailed routing 25.9 |
 
 Flow settings on the full-adder RTL of 5425514 (stock flow at NUM_CORES = 8, one run at a time, flow bench after each; CPU is the user time of every step's log):
 
@@ -861,13 +862,15 @@ Flow settings on the full-adder RTL of 5425514 (stock flow at NUM_CORES = 8, one
 
 Detailed routing then reuses the pin access that global routing kept in the database, and every figure of the flow bench is the same, so `flow/config.mk` now sets it. The layout fault's patch was rebased onto it.
 
-The logic's power from `make logic-power` at tt is 0.628 mW on the lean netlist with ABC adders (sequential 0.221, combinational 0.203, clock 0.204), 0.486 mW on the full-adder netlist of 109d4e7 (0.211, 0.126, 0.149) and 0.476 mW on the final netlist (0.211, 0.120, 0.146), against 0.866 mW in the CI run at 8118304.
+- **A smaller netlist that routed slower.** Taking the accumulator's saturation from its top two bits in place of two 41-bit comparisons (d2851b1) cut 105 cells, but its routed netlist needed six passes of detailed routing (1537, 261, 159, 8, 8 and 0 violations) against four (1554, 143, 97 and 0), and the flow took 33.9 and 36.4 CPU-minutes in the two runs above against 26.2. The comparisons are back (9e557ea), so the RTL is that of 5425514, and the flow is the run without a second pin access in the table above.
+
+The logic's power from `make logic-power` at tt is 0.628 mW on the lean netlist with ABC adders (sequential 0.221, combinational 0.203, clock 0.204), 0.486 mW on the full-adder netlist of 109d4e7 (0.211, 0.126, 0.149) and 0.476 mW on the netlist of d2851b1 (0.211, 0.120, 0.146), against 0.866 mW in the CI run at 8118304.
 
 The logic bench gave 0 failures and its one listed miss (the old ss drift case at 6e-6), `make test` passed, and the model bench at tt, ss and ff (`signoff sim ... model` at a77fd5d) gave every model row exactly as in the CI run at 8118304 (cold start 1080 / 1100 / 1076, relock 244 / 248 / 243, DCO steps 865 / 765 / 772 cycles, lowest bandwidth 15.74 / 18.09 / 12.59 MHz, servo settling 17,485 / 48,408 / 31,603 cycles, dj_model 3.67 / 4.80 / 3.31 ps).
 
 ### Budgets not met
 
-The lean logic's budgets are at most 5,000 cells and 600 flops after the flow, logic power at most 0.4 mW at tt and the flow within 20 CPU-minutes at eight threads. The flops are met. Three attempts are recorded above at the cells and the flow's CPU (the exact solver and shared registers, the shared multipliers and single-edge filter, the full adders), and they leave 8,732 cells and 27.4 CPU-minutes. What is left is arithmetic that the sequencer does once a trial or a band step in its own adders (the curve, the band choice, the scale, the landing code and the solver's three adders, about 3,000 cells with the muxes), and it would take one shared adder and more cycles a step. A band step's solver cannot take more cycles without a longer saturation before the landing, which the drift cases of the logic bench hold lock through now, so that change waits for its own runs. The power follows the flops and the clock tree; clock gating of the registers that are idle in tracking was not tried.
+The lean logic's budgets are at most 5,000 cells and 600 flops after the flow, logic power at most 0.4 mW at tt and the flow within 20 CPU-minutes at eight threads. The flops are met. Three attempts are recorded above at the cells and the flow's CPU (the exact solver and shared registers, the shared multipliers and single-edge filter, the full adders), and with the flow settings they leave 8,732 cells and 26.2 CPU-minutes. Of the cells, 550 are tie cells for the set inputs of the kit's only flop with an asynchronous reset, 358 tap cells, 552 repair buffers (148 of them hold buffers on the register crossing) and about 1,500 inverters beside the full adders. What is left in the logic is arithmetic that the sequencer does once a trial or a band step in its own adders (the curve, the band choice, the scale, the landing code and the solver's three adders), and it would take one shared adder and more cycles a step. A band step's solver cannot take more cycles without a longer saturation before the landing, which the drift cases of the logic bench hold lock through now, so that change waits for its own runs. The power follows the flops and the clock tree (0.36 of the 0.486 mW). The kit's integrated clock gates are on the platform's do-not-use list of the stock flow, so the registers that are idle in tracking were not gated.
 
 ## Logic netlist and power
 
