@@ -859,6 +859,12 @@ Flow settings on the full-adder RTL of 5425514 (stock flow at NUM_CORES = 8, one
 | top layer M5 | MAX_ROUTING_LAYER = M5 | 2116, 1460 | 8,724 | 0.114 | 0, 0 |
 | denser | CORE_UTILIZATION 65, PLACE_DENSITY 0.77 | 1924, 1373 | 8,693 | 0.088 | 0, 0 |
 | no second pin access | DETAILED_ROUTE_ARGS with the stock arguments and `-no_pin_access` | 1571, 976 | 8,732 | 0.080 | 0, 0 |
+| sparser, no second pin access | as above, CORE_UTILIZATION 50, PLACE_DENSITY 0.60 | 1783, 1249 | 8,813 | 0.091 | 0, 0 |
+| padded, no second pin access | as above, CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1 | 1670, 1181 | 8,724 | 0.083 | 0, 0 |
+| base at NUM_CORES = 1 | none | 1680, 1169 | 8,732 | 0.080 | 0, 0 |
+| no second pin access at NUM_CORES = 1 | as the fourth row | 1522, 1012 | 8,732 | 0.080 | 0, 0 |
+
+The routed netlist and layout (`6_final.v`, `6_final.def`) are byte for byte the same in the base runs and the runs without a second pin access, at eight threads and at one. Every change of the core or the top layer left more violations after the first routing pass (1,581 to 1,837 against 1,554) and cost more routing CPU. Detailed routing costs about the same CPU at one thread and at eight. The machine carried other work in most of these runs, which moves a step's CPU by about 15 %; the saving of the fourth row is also the pin-access step that drops out of the routing log (159 s at eight threads, 154 s at one). ROUTING_LAYER_ADJUSTMENT (fixed by the platform's global-route script), other top layers, placement's routability and timing drive and seeds were not tried.
 
 Detailed routing then reuses the pin access that global routing kept in the database, and every figure of the flow bench is the same, so `flow/config.mk` now sets it. The layout fault's patch was rebased onto it.
 
