@@ -53,7 +53,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 8118304, whose figures are the same as those of the run at e7e303f), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.64 / 0.92 / 0.83 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
+These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 454ac0d, the lean logic; every figure but the logic's is the same as in the runs at 8118304 and e7e303f), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.64 / 0.92 / 0.83 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -77,12 +77,12 @@ These figures come from one whole `signoff run signoff/echlock.toml` of this des
 | lowest closed-loop bandwidth (MHz, project row) | at least 12 | 15.7 | 18.1 | 12.6 | model | model |
 | gain servo's settling from the search's scale, twice and half (cycles, project row) | at most 50,000 | 17,485 | 48,408 | 31,603 | model | model |
 | deterministic jitter over 8,192 cycles, worst of 360 codes and ratios (ps p-p, project row) | at most 6 | 3.67 | 4.80 | 3.31 | model | model |
-| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.763 |  |  | power | transistors (analog, 0.897) and the kit's Liberty (logic, 0.866) |
+| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.383 |  |  | power | transistors (analog, 0.897) and the kit's Liberty (logic, 0.486) |
 | logic bench failures | 0 | 0 |  |  | logic | RTL |
 | unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
 | violations after detailed routing | 0 | 0 |  |  | flow | routed logic, stock flow |
-| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.112 / 0.855 |  |  | flow | routed logic, kit's Liberty |
-| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.061 / 0.024 |  |  | flow | routed logic, kit's Liberty |
+| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.080 / 0.838 |  |  | flow | routed logic, kit's Liberty |
+| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.035 / 0.023 |  |  | flow | routed logic, kit's Liberty |
 | routed netlist against the RTL on the lock runs' inputs (mismatches, project row) | 0 | 0 |  |  | flow | Icarus |
 
 Every row of the specification is met, and so is the stretch row of integrated jitter (3.5 ps at ss) at 1.52 ps. The DCO runs at three times its earlier width with a bias branch at four times its current, which puts its free-running noise at 1 MHz at ss at -88.8 dBc/Hz against -83.8 before (estimate), for 0.49 mW more analog power. The gain servo's target falls with N, so that it holds the lock pair's bandwidth at 12.6 to 20.4 MHz over N = 12, 15 and 18 on the quieter DCO. The flow's rows are judged once, on the flow's own slow and fast corners, and the power row at tt, as the specification states it. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.87 / 1.53 / 2.28, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 865 / 765 / 772 cycles with no failure, model), the settling after enable, the sampler's resolution, the counter's count and the output buffer's swing and duty cycle. The thinnest margins are the lowest bandwidth at ff (12.6 MHz against 12) and the servo's settling at ss (48,408 cycles against 50,000), both at N = 18 (design notes, "Quieter DCO").
@@ -162,7 +162,7 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, takes the logic through the stock flow (`make flow`), runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit 8118304, with nothing else running on this eight-core machine) ended SIGNOFF PASS: all 36 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 308.5 CPU-minutes and 110.7 minutes in that run, over the 200 CPU-minutes that CI may take and the aim of 150 (`ci_time` in `signoff/pending`). On this machine the same work costs about 1.8 times the CPU of the machine of the earlier runs: the model bench's block decks on the cells of bae596b took 130 s of CPU at ss here against 71 s in the run at bae596b, which took 155.4 CPU-minutes in all. The lock bench grew most (1840 / 1350 / 1965 s at tt / ss / ff against 834 / 644 / 1006), because the servo's scale at N = 18 on the quieter DCO is lower and its runs are longer. The layout fault reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The design notes give each bench's share.
+The last whole run of `.ci/run` on a clean clone (commit 454ac0d, the lean logic, on this eight-core machine, with nothing else running) ended SIGNOFF PASS: all 36 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 147.1 CPU-minutes and 52.9 minutes in that run, within the aim of 150 CPU-minutes and 80 minutes. The run at 8118304, before the lean logic, took 308.5 CPU-minutes and 110.7 minutes on a machine that ran the same work at about 1.8 times the CPU. The aim counts as met only after two such runs, and one has been made, so `ci_time` stays in `signoff/pending`. The layout fault reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The design notes give each bench's share.
 
 **Release run.** `signoff run --release signoff/echlock.toml` was last run on the revision before the gain servo, once, on a clean clone of commit 3b26b8b after `make build` and `make flow` (at four threads), beside the CI run at 3b26b8b at the lowest priority. It ended SIGNOFF PASS with the release bars: 32 of 32 rows met with the same figures, and 5 of 5 planted faults caught. As in CI, the lock check had nothing to compare in that clone, which has no `../shared/lock` beside it. The list `signoff/pending` then held only the project's own budget `ci_time` and the stretch goal, which gate nothing. It was not run on this revision.
 

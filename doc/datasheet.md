@@ -118,7 +118,7 @@ An access is captured on pclk with pready low and completes in 5 pclk cycles at 
 
 ## Performance
 
-Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 8118304, run on 22 December 2026, whose figures are the same as those of the run at e7e303f), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2) at the gain servo's scale, and the lock bench holds both pairs at the scale where the servo settles at its preset (0.64 / 0.92 / 0.83 at tt / ss / ff, from the model with the measured DCO noise). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
+Every figure below comes from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 454ac0d, run on 23 December 2026, with the lean logic; every figure but the logic's is the same as in the runs at 8118304 and e7e303f), from the bench named in each row. Circuit figures come from transistor-level schematics with junction areas and 0.15 fF of wire load on every local net (no layout is drawn on this kit). Model figures come from the z-domain model, with its parameters taken from block benches on the same schematics at the same corner. In lock the loop runs at the lock pair (K_P 64, K_I 2) at the gain servo's scale, and the lock bench holds both pairs at the scale where the servo settles at its preset (0.64 / 0.92 / 0.83 at tt / ss / ff, from the model with the measured DCO noise). The lock bench's runs are noiseless, so their jitter is deterministic jitter only. The lock bench settles the loop with a behavioural DCO and counter beside the transistor sampler, output buffer and logic, through the gear shift to the lock pair, and then runs the whole loop on transistors alone at the lock pair from that lock state, with F matched to the transistor DCO: a 16-cycle hold window and then a 0.1 UI reference step, as the specification allows where the whole loop on transistors would take over 30 minutes a corner. The jitter, spur and model-agreement rows come from that run in lock. Every random jitter and phase noise figure is an estimate from simulated noise sensitivities.
 
 Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.665 V, 125 C, passives +20 %), ff (fast, 0.735 V, -40 C, passives -20 %).
 
@@ -140,10 +140,10 @@ Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.6
 | closed-loop bandwidth (MHz) | at most 25 | 18.8 | 20.4 | 18.4 | model | model |
 | logic bench failures | 0 | 0 |  |  | logic | RTL |
 | unknown outputs after reset | 0 | 0 |  |  | logic | RTL |
-| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.763 | | | power | transistors (analog, 0.897) and the kit's Liberty (logic, 0.866) |
+| supply power in lock at N = 18 (mW) | at most 12 at tt | 1.383 | | | power | transistors (analog, 0.897) and the kit's Liberty (logic, 0.486) |
 | violations after detailed routing | 0 | 0 | | | flow | routed logic |
-| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.112 / 0.855 | | | flow | routed logic, kit's Liberty |
-| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.061 / 0.024 | | | flow | routed logic, kit's Liberty |
+| worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.080 / 0.838 | | | flow | routed logic, kit's Liberty |
+| worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.035 / 0.023 | | | flow | routed logic, kit's Liberty |
 
 Every row is met at every corner, and so is the stretch row (3.5 ps of integrated jitter at ss) at 1.52 ps. The DCO's free-running noise at 1 MHz at ss is -88.8 dBc/Hz (estimate), 5.0 dB under the -83.8 of the DCO before, from a ring at three times its width and a bias branch at four times its current. The gain servo, whose target now falls with N, holds the lock pair's bandwidth at 12.6 to 20.4 MHz over N = 12, 15 and 18, codes 8 to 56 and the corners. Its thinnest margins are at N = 18: the lowest bandwidth at ff (12.6 MHz against 12) and the servo's settling at ss (48,408 cycles against 50,000). The flow's rows are judged once, on the flow's own slow and fast corners.
 
@@ -278,7 +278,7 @@ The three misses stand in signoff/pending as the study's (`wire_loads_lock_ff`, 
 
 ## Power
 
-Supply power in lock at tt, N = 18 (power bench in the whole CI run at e7e303f). Each analog block is on its own supply source over ten locked reference cycles of the whole loop on transistors, and the logic's figure comes from OpenROAD's report_power on the routed netlist with its extracted parasitics and the kit's TT Liberty, with the activity of the netlist's own replay of the lock run's inputs (pclk at 500 MHz, STATUS, FINE and BAND polled every 16 reference cycles).
+Supply power in lock at tt, N = 18 (power bench in the whole CI run at 454ac0d; the analog figures are those of the run at e7e303f). Each analog block is on its own supply source over ten locked reference cycles of the whole loop on transistors, and the logic's figure comes from OpenROAD's report_power on the routed netlist with its extracted parasitics and the kit's TT Liberty, with the activity of the netlist's own replay of the lock run's inputs (pclk at 500 MHz, STATUS, FINE and BAND polled every 16 reference cycles).
 
 | part | power (mW) | before the quieter DCO (60c43cf) | source |
 |---|---|---|---|
@@ -288,27 +288,29 @@ Supply power in lock at tt, N = 18 (power bench in the whole CI run at e7e303f).
 | counter | 0.029 | 0.029 | transistors |
 | output buffer into 20 fF | 0.080 | 0.080 | transistors |
 | analog part | 0.897 | 0.408 | transistors, budget at most 1.5 |
-| logic | 0.866 | 0.757 | kit's Liberty, routed netlist |
-| total | 1.763 | 1.165 | at most 12 |
+| logic | 0.486 | 0.757 | kit's Liberty, routed netlist |
+| total | 1.383 | 1.165 | at most 12 |
 
-The DCO's power grew by 2.6 times for three times the width: the ring draws its current at the same frequency, and the taps kept their sizes. The logic's figure moved with the gain servo's RTL, which came after 60c43cf.
+The DCO's power grew by 2.6 times for three times the width: the ring draws its current at the same frequency, and the taps kept their sizes. The logic took 0.866 mW with the gain servo's RTL (CI run at 8118304) and takes 0.486 mW as the lean logic, with 582 flops in place of 1,090 (design notes, "Lean logic"). Its budget of 0.4 mW is not met.
 
 ## Logic layout
 
-The logic top is the one layout on this kit. It goes through the kit's stock OpenROAD flow scripts (`make flow`, `flow/config.mk` and `flow/constraint.sdc`), with synthesis at the slow corner and timing and repair at the slow and fast corners with a 5 % derate. The constraints give ref_clk 4 ns and pclk 2 ns, keep half a reference period for early and a period less 200 ps for count, and exclude only the first flops of the APB crossing's synchronisers from hold timing. Figures of `make flow` and the flow bench in the whole CI run at e7e303f, with the gain servo's RTL, from the flow's own reports, beside those of the CI run at 3b26b8b, before the servo:
+The logic top is the one layout on this kit. It goes through the kit's stock OpenROAD flow scripts (`make flow`, `flow/config.mk` and `flow/constraint.sdc`), with synthesis at the slow corner and timing and repair at the slow and fast corners with a 5 % derate. The constraints give ref_clk 4 ns and pclk 2 ns, keep half a reference period for early and a period less 200 ps for count, and exclude only the first flops of the APB crossing's synchronisers from hold timing. Figures of `make flow` and the flow bench in the whole CI run at 454ac0d, with the lean logic, from the flow's own reports, beside those of the CI run at e7e303f, with the gain servo's RTL before it was made lean:
 
-| figure | e7e303f | 3b26b8b |
+| figure | 454ac0d | e7e303f |
 |---|---|---|
 | violations after detailed routing | 0 | 0 |
-| worst setup slack, slow / fast corner (ns) | 0.112 / 0.855 | 0.058 / 0.864 |
-| worst hold slack, slow / fast corner (ns) | 0.061 / 0.024 | 0.056 / 0.019 |
-| standard cells (the flow bench's count) | 13,120 | 10,631, of them 956 flops |
-| core area (um2) | 2,527 | 2,038 (64 % utilisation) |
+| worst setup slack, slow / fast corner (ns) | 0.080 / 0.838 | 0.112 / 0.855 |
+| worst hold slack, slow / fast corner (ns) | 0.035 / 0.023 | 0.061 / 0.024 |
+| standard cells (the flow bench's count) | 8,732, of them 582 flops | 13,120, of them 1,090 flops |
+| core area (um2) | 1,497 | 2,527 |
 | routed netlist against the RTL, lock runs' inputs | 434 reference cycles, 0 mismatches | 434 reference cycles, 0 mismatches |
+
+The flow maps adders onto the kit's full adder, and detailed routing reuses the pin access of the global route. The budgets of the lean logic, 5,000 cells and 20 CPU-minutes for the flow, are not met (design notes, "Lean logic").
 
 ![Routed logic, routing layers M2 to M7](img/logic_layout.png)
 
-The picture shows the routing layers M2 (blue), M3 (red), M4 (green), M5 (orange), M6 (violet) and M7 (grey), drawn from the flow's GDS by `make layout-plot` after `make flow` at cd7c1af, which gave the same figures as the CI run at 3b26b8b; it was not redrawn for the servo's RTL.
+The picture shows the routing layers M2 (blue), M3 (red), M4 (green), M5 (orange), M6 (violet) and M7 (grey), drawn from the flow's GDS by `make layout-plot` after `make flow` at cd7c1af, which gave the same figures as the CI run at 3b26b8b; it was not redrawn for the servo's RTL or the lean logic.
 
 ## Crossings
 

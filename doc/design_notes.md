@@ -809,6 +809,23 @@ The whole `.ci/run` on a clean clone at e7e303f (the quieter DCO, the start-up b
 
 The whole `.ci/run` on a clean clone at 8118304 (e7e303f with the counter bench's new checks, the wire-load script's project rows and documents), with nothing else running for all but its first 35 minutes, ended SIGNOFF PASS: 36 of 36 rows met, with every figure the same as at e7e303f, and 6 of 6 planted faults caught, in 308.5 CPU-minutes and 110.7 minutes of wall time. The rows took 2622 s of wall time. The line of 200 CPU-minutes is not met on this machine. The same work costs about 1.8 times the CPU here: the model bench's block decks on the unchanged cells of bae596b took 130 s of CPU at ss (model bench at 076a14b in this session) against 71 s in the quiet run at bae596b. The lock bench took 1840 / 1350 / 1965 s at tt / ss / ff (blocks 144 / 138 / 155, start-up runs 80 / 74 / 126, settling 486 / 383 / 520, in lock 1131 / 755 / 1164 s at 19.8 / 16.4 / 22.8 s a cycle), 2.07 times the run at bae596b: about 1.8 of that is the machine and the rest the longer runs at the servo's lower scale (the run in lock holds 56 / 45 / 50 cycles against 48 / 41 / 52). The start-up bench adds about 2 CPU-minutes a corner. Divided by the factor of 1.8, the run would come to about 170 CPU-minutes on the earlier machine, an estimate from these ratios, not a run.
 
+### Whole CI run at 454ac0d
+
+The whole `.ci/run` on a clean clone at 454ac0d (the lean logic, the flow with full adders and the global route's pin access reused), with nothing else running on this eight-core machine, ended SIGNOFF PASS: 36 of 36 rows met and 6 of 6 planted faults caught, in 147.1 CPU-minutes and 52.9 minutes of wall time. The rows took 1540 s of wall time and the faults 882 s. Every figure but the logic's is the same as at 8118304; the flow gave 8,732 cells, 0 violations, setup slack 0.080 / 0.838 ns and hold slack 0.035 / 0.023 ns, and the power bench 1.383 mW (analog 0.897, logic 0.486).
+
+| bench | CPU in this run | line (architecture, "Benches and run time") | source |
+|---|---|---|---|
+| lock | 1067 / 864 / 1126 s (blocks 90 / 103 / 95, start-up runs 49 / 51 / 76, settling 318 / 252 / 332, in lock 610 / 459 / 622) | 18 a corner | the bench's own lines |
+| dco | 220 / 274 / 182 s | 5 a corner | the bench's own line |
+| mismatch | 282 s | 5 | the bench's own line |
+| model | block decks 75 / 76 / 77 s and model 25 / 23 / 25 s | 3 a corner | blocks.json and `model_cpu_s` |
+| fine span | 17 / 15 / 16 s | part of 3 a corner | the bench's own line |
+| power | about 190 s (block decks 42, start-up run 7, run in lock 140, the logic's replay and report_power) | 4 | the bench's own lines |
+| flow | 26.9 min (user time of the flow's step logs) | 15 | the flow's own logs |
+| faults | 882 s of wall time; the layout fault's build about 12 minutes on one core | 20 in all | signoff's log and the fault folders' times |
+
+The startup, sampler, counter, outbuf and logic benches and the build and tests print no CPU of their own, so they are not in the table; they make up the rest of the 147.1.
+
 ### Release run
 
 `signoff run --release signoff/echlock.toml` on a clean clone of 3b26b8b, after `make build` and `make flow NUM_CORES=4`, ran beside the whole CI run at the lowest priority and ended SIGNOFF PASS: 32 of 32 rows in 1976 s and 5 of 5 faults in 1697 s, with the CI run's figures. The layout fault's copy again ran the flow at NUM_CORES = 1.
