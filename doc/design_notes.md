@@ -826,6 +826,10 @@ The whole `.ci/run` on a clean clone at 454ac0d (the lean logic, the flow with f
 
 The startup, sampler, counter, outbuf and logic benches and the build and tests print no CPU of their own, so they are not in the table; they make up the rest of the 147.1.
 
+### Whole CI run at 359e9ce
+
+A second whole `.ci/run` on a clean clone at 359e9ce (454ac0d with documents only), with nothing else running, ended SIGNOFF PASS: 36 of 36 rows and 6 of 6 faults, in 132.2 CPU-minutes and 46.3 minutes of wall time (rows 1388 s of wall time). Both runs meet the aim of 150 CPU-minutes and 80 minutes, so `ci_time` is off the pending list. The bench-by-bench CPU of this run was not tabulated.
+
 ### Release run
 
 `signoff run --release signoff/echlock.toml` on a clean clone of 3b26b8b, after `make build` and `make flow NUM_CORES=4`, ran beside the whole CI run at the lowest priority and ended SIGNOFF PASS: 32 of 32 rows in 1976 s and 5 of 5 faults in 1697 s, with the CI run's figures. The layout fault's copy again ran the flow at NUM_CORES = 1.
