@@ -298,6 +298,7 @@ def loop_deck(header, netlist, t_ref, t_stop, vdd, step=MAX_STEP, analog=TRANSIS
               probes=()):
     logic_out = [f"w{k}" for k in reversed(range(5))] + [f"band{k}" for k in reversed(range(7))]
     logic_out += [f"fine{k}" for k in reversed(range(63))] + ["lock", "en_logic"]
+    logic_out += [f"dtc{k}" for k in reversed(range(10))]
     values = {
         "HEADER": header,
         "NETLIST": netlist,

@@ -23,7 +23,8 @@ xanalog vdd 0 ref en band0 band1 band2 band3 band4 band5 band6
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
 + fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47
 + fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62
-+ ref_clk early count0 count1 count2 count3 count4 count5 clk_out @ANALOG@
++ ref_clk early count0 count1 count2 count3 count4 count5 clk_out
++ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 @ANALOG@
 cload clk_out 0 {20f*cscale}
 
 * WIRE LOADS
@@ -36,6 +37,16 @@ cw_count3 count3 0 {cwire}
 cw_count2 count2 0 {cwire}
 cw_count1 count1 0 {cwire}
 cw_count0 count0 0 {cwire}
+cw_dtc9 dtc9 0 {cwire}
+cw_dtc8 dtc8 0 {cwire}
+cw_dtc7 dtc7 0 {cwire}
+cw_dtc6 dtc6 0 {cwire}
+cw_dtc5 dtc5 0 {cwire}
+cw_dtc4 dtc4 0 {cwire}
+cw_dtc3 dtc3 0 {cwire}
+cw_dtc2 dtc2 0 {cwire}
+cw_dtc1 dtc1 0 {cwire}
+cw_dtc0 dtc0 0 {cwire}
 cw_band6 band6 0 {cwire}
 cw_band5 band5 0 {cwire}
 cw_band4 band4 0 {cwire}

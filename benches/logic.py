@@ -46,6 +46,7 @@ SUITES = [
         module="cases_registers",
         cases=["reg_reset_and_fields"]
         + per_pclk("reg_stream")
+        + per_pclk("reg_dtc_code_edge")
         + per_pclk("reg_presetn_idle")
         + per_pclk("reg_presetn_access")
         + per_pclk("reg_rst_n_idle")

@@ -26,6 +26,7 @@ module netlist_replay;
   localparam logic [5:0] ADDR_FINE      = 6'h10;
   localparam logic [5:0] ADDR_STATUS    = 6'h14;
   localparam logic [5:0] ADDR_GAIN_LOCK = 6'h18;
+  localparam logic [5:0] ADDR_DTC       = 6'h24;
 
   // DUT
   logic        ref_clk = 1'b0, rst_n = 1'b0, early = 1'b0;
@@ -36,11 +37,12 @@ module netlist_replay;
   wire  [6:0]  band;
   wire  [62:0] fine;
   wire         en, lock;
+  wire  [9:0]  dtc_code;
   wire  [15:0] prdata;
   wire         pready;
 
   echlock_logic dut (
-    .ref_clk, .rst_n, .early, .count, .band, .fine, .en, .lock,
+    .ref_clk, .rst_n, .early, .count, .band, .fine, .en, .lock, .dtc_code,
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready
   );
 
@@ -166,7 +168,7 @@ module netlist_replay;
         track_edge = ref_cycle + ENABLE_WAIT;
         last_edge = track_edge + row_count - 1;
       end
-      $fwrite(dump, "ref %0d %b %b %b %b\n", ref_cycle, band, fine, en, lock);
+      $fwrite(dump, "ref %0d %b %b %b %b %b\n", ref_cycle, band, fine, en, lock, dtc_code);
     end
   end
 
@@ -233,6 +235,7 @@ module netlist_replay;
     write_checked(ADDR_HANDOVER, handover_word, handover_read);
     write_checked(ADDR_BAND, band_word, {9'd0, band_word[6:0]});
     access(1'b1, ADDR_FINE, fine_word);
+    write_checked(ADDR_DTC, 16'h02A5, 16'h02A5);
     write_checked(ADDR_CTRL, ctrl_word, {8'd0, ctrl_word[7:0]});
 
     // software polls the status in lock

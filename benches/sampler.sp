@@ -21,13 +21,19 @@ Nck_p ck_smp ck_src vdd vdd pmos_rvt l=20n nfin=4
 Nck_n ck_smp ck_src vss vss nmos_rvt l=20n nfin=4
 Cw_ck_smp ck_smp vss {cwire}
 
-xdut vdd vss ref ck_smp ref_clk early sampler
+xdut vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
+
+* DTC AT THE INTEGER MODE'S CODE
+xdtc vdd vss ref_dtc vss vss vss vss vss vss vss vss vss vss ref_dly dtc
+Cw_ref_dly ref_dly vss {cwire}
 
 * LOADS
-* ref_clk drives a copy of the counter retimer input, early a logic input.
-Nload_p load_b ref_clk vdd vdd pmos_rvt l=20n nfin=2
-Nload_n load_b ref_clk vss vss nmos_rvt l=20n nfin=2
+* ref_clk drives a logic input, ref_dly a copy of the counter's reference buffer, early a
+* logic input.
+Cref_clk ref_clk vss {1f*cscale}
 Cw_ref_clk ref_clk vss {cwire}
+Nload_p load_b ref_dly vdd vdd pmos_rvt l=20n nfin=2
+Nload_n load_b ref_dly vss vss nmos_rvt l=20n nfin=2
 Cw_load_b load_b vss {cwire}
 Cearly early vss {1f*cscale}
 
@@ -45,11 +51,32 @@ let tlow = tref_c - 0.1n
 let maxstep = 0.5p
 set failures = 0
 
+* DTC DELAY
+* The stand-in DCO repeats every 222 ps, so the bracket below must lie within one of its
+* periods. It is centred on the DTC's output edge, found first.
+alterparam shift = 0
+reset
+tran $&maxstep $&tstop 0 $&maxstep
+let tref_first = -1
+let tdly_first = -1
+meas tran tref_first when v(ref)=half rise=1 td=$&tlow
+meas tran tdly_first when v(ref_dly)=half rise=1 td=$&tlow
+if tref_first lt 0 or tdly_first lt tref_first
+  let sum = $failures + 1
+  set failures = $&sum
+end
+let dtc_edge = tdly_first - tref_first
+set dtc_edge = $&dtc_edge
+* Vectors made in the constant plot outlast every later run.
+setplot const
+
 * BISECTION FOR THE SAMPLING INSTANT
 * early = 1 when ck_smp rises well before ref (DCO leads), 0 when well after. Ten steps
 * leave the instant within 0.07 ps, under 4 % of the closest check below.
-set lead = -60e-12
-set lag = 80e-12
+let lead_start = $dtc_edge - 70p
+let lag_start = $dtc_edge + 70p
+set lead = $&lead_start
+set lag = $&lag_start
 repeat 10
   let mid = ($lead + $lag)/2
   alterparam shift = $&mid

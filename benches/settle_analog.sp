@@ -1,4 +1,4 @@
-* Analog part of the settling run: behavioural DCO and counter, transistor sampler and
+* Analog part of the settling run: behavioural DCO and counter, transistor sampler, DTC and
 * output buffer. The DCO's frequency is the block bench's fit for the preset band, moved to
 * what the transistor start-up runs measured there.
 .subckt echlock_settle vdd vss ref en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
@@ -8,6 +8,7 @@
 + fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59
 + fine60 fine61 fine62
 + ref_clk early count0 count1 count2 count3 count4 count5 clk_out
++ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9
 
 * DCO
 * Each thermometer bit of the fine bank adds its own step, so every code gets the fitted
@@ -22,15 +23,16 @@ rck_out ck ck_out {100*rscale}
 rck_smp ck ck_smp {100*rscale}
 rck_cnt ck ck_cnt {100*rscale}
 
-* SAMPLER AND OUTPUT BUFFER
-xsampler vdd vss ref ck_smp ref_clk early sampler
+* SAMPLER, DTC AND OUTPUT BUFFER
+xsampler vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
+xdtc vdd vss ref_dtc dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 ref_dly dtc
 xoutbuf vdd vss ck_out clk_out outbuf
 
 * COUNTER
-* Ripple counter on the DCO's rising edges, reference retimed on the DCO's falling edge and
-* captured on the retimed edge, as in the transistor counter. Only one Icarus co-simulation
+* Ripple counter on the DCO's rising edges, the DTC's output retimed on the DCO's falling
+* edge and captured on the retimed edge, as in the transistor counter. Only one Icarus co-simulation
 * can run in an ngspice process, so it is built from XSPICE flops.
-atoevent [ck_cnt ref_clk] [ck_d ref_d] settle_event
+atoevent [ck_cnt ref_dly] [ck_d ref_d] settle_event
 ainvck ck_d ck_n settle_inverter
 adffbit0 count_n0 ck_d NULL NULL bit0 count_n0 settle_count_flop
 adffbit1 count_n1 count_n0 NULL NULL bit1 count_n1 settle_count_flop
@@ -52,6 +54,7 @@ atoanalog [capture0 capture1 capture2 capture3 capture4 capture5]
 Cw_ck_out ck_out vss {cwire}
 Cw_ck_smp ck_smp vss {cwire}
 Cw_ck_cnt ck_cnt vss {cwire}
+Cw_ref_dly ref_dly vss {cwire}
 .ends echlock_settle
 
 * The event bridges have one threshold, so that a sample taken mid-edge is never unknown.

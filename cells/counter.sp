@@ -81,7 +81,7 @@ Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
 .ends counter_nand3
 
-.subckt counter vdd vss ck_cnt ref_clk count0 count1 count2 count3 count4 count5
+.subckt counter vdd vss ck_cnt ref_dly count0 count1 count2 count3 count4 count5
 
 * CLOCK
 * ckb clocks the retimer on the falling edge of ck_cnt, ck clocks the counter on the rising edge.
@@ -90,8 +90,16 @@ Nckb_n ckb ck_cnt vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej
 Nck_p ck ckb vdd vdd pmos_rvt l=20n nfin=6 asej=4.37e-15 adej=4.37e-15 psej=378n pdej=378n        $ six fins drive the 42 clock fins of the counter
 Nck_n ck ckb vss vss nmos_rvt l=20n nfin=6 asej=4.37e-15 adej=4.37e-15 psej=378n pdej=378n
 
+* REFERENCE BUFFER
+* The capture's reference is the DTC's output, as the sampling flop's, so every count is
+* N plus the code accumulator's carry. Two small inverters keep the load on the DTC low.
+Nrdb_p ref_dly_b ref_dly vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nrdb_n ref_dly_b ref_dly vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
+Nrcap_p ref_cap ref_dly_b vdd vdd pmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n   $ four fins into the retimer, as the reference buffer before
+Nrcap_n ref_cap ref_dly_b vss vss nmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
+
 * RETIMER
-xretime ref_clk ckb refr_b vdd vss counter_dff
+xretime ref_cap ckb refr_b vdd vss counter_dff
 Ncap_p cap refr_b vdd vdd pmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n   $ four fins drive the 42 clock fins of the capture register
 Ncap_n cap refr_b vss vss nmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 
@@ -125,6 +133,8 @@ xcap4 qb4 cap count4 vdd vss counter_dff
 xcap5 qb5 cap count5 vdd vss counter_dff
 
 * WIRES
+Cw_ref_dly_b ref_dly_b vss {cwire}
+Cw_ref_cap ref_cap vss {cwire}
 Cw_ckb ckb vss {cwire}
 Cw_ck ck vss {cwire}
 Cw_refr_b refr_b vss {cwire}

@@ -5,6 +5,7 @@
 + fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59
 + fine60 fine61 fine62
 + ref_clk early count0 count1 count2 count3 count4 count5 clk_out
++ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9
 
 * BLOCKS
 xbias vdd vss en vbp bias
@@ -15,8 +16,9 @@ xdco vdd vss vbp en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 
 + fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59
 + fine60 fine61 fine62
 + ck_out ck_smp ck_cnt dco
-xsampler vdd vss ref ck_smp ref_clk early sampler
-xcounter vdd vss ck_cnt ref_clk count0 count1 count2 count3 count4 count5 counter
+xsampler vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
+xdtc vdd vss ref_dtc dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 ref_dly dtc
+xcounter vdd vss ck_cnt ref_dly count0 count1 count2 count3 count4 count5 counter
 xoutbuf vdd vss ck_out clk_out outbuf
 
 * WIRES
@@ -24,4 +26,5 @@ Cw_vbp vbp vss {cwire}
 Cw_ck_out ck_out vss {cwire}
 Cw_ck_smp ck_smp vss {cwire}
 Cw_ck_cnt ck_cnt vss {cwire}
+Cw_ref_dly ref_dly vss {cwire}
 .ends echlock_analog

@@ -23,33 +23,34 @@ Cw_b b vss {cwire}
 Cw_c c vss {cwire}
 .ends sampler_dff
 
-.subckt sampler vdd vss ref ck_smp ref_clk early
+.subckt sampler vdd vss ref ck_smp ref_clk early ref_dtc ref_dly
 
 * REFERENCE BUFFER
-* refb clocks the retiming flop on the falling edge of ref. The sampling flop and
-* ref_clk have separate drivers, so the load on ref_clk cannot move the sampling instant.
-Nrefb_p refb ref vdd vdd pmos_rvt l=20n nfin=6 asej=4.37e-15 adej=4.37e-15 psej=378n pdej=378n      $ six fins drive 23 fins of the three loads below
+* refb clocks the retiming flop on the falling edge of ref. The DTC's input and ref_clk
+* have separate drivers, so the load on ref_clk cannot move the sampling instant.
+Nrefb_p refb ref vdd vdd pmos_rvt l=20n nfin=6 asej=4.37e-15 adej=4.37e-15 psej=378n pdej=378n      $ six fins drive the loads below and the retimer's clock
 Nrefb_n refb ref vss vss nmos_rvt l=20n nfin=6 asej=4.37e-15 adej=4.37e-15 psej=378n pdej=378n
-Nsmp_p ref_smp refb vdd vdd pmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n  $ sharp sampling edge into 7 clock fins
-Nsmp_n ref_smp refb vss vss nmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
+Ndtc_p ref_dtc refb vdd vdd pmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n  $ sharp edge into the DTC
+Ndtc_n ref_dtc refb vss vss nmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nclk_p ref_clk refb vdd vdd pmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n  $ drives the counter retimer and the logic
 Nclk_n ref_clk refb vss vss nmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 
 * SAMPLING FLOP
-xsample ck_smp ref_smp sample_b vdd vss sampler_dff
+* Clocked by the DTC's output alone, which moves the sampling instant.
+xsample ck_smp ref_dly sample_b vdd vss sampler_dff
 Nsample_p sample sample_b vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 Nsample_n sample sample_b vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 
 * RETIMING FLOP
 * It samples half a reference period after the sampling flop, which still drives
-* sample then because ref_smp falls one inverter after refb rises.
+* sample then because ref_dly falls after refb rises, through the DTC.
 xretime sample refb early_b vdd vss sampler_dff
 Nearly_p early early_b vdd vdd pmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 Nearly_n early early_b vss vss nmos_rvt l=20n nfin=2 asej=1.46e-15 adej=1.46e-15 psej=162n pdej=162n
 
 * WIRES
 Cw_refb refb vss {cwire}
-Cw_ref_smp ref_smp vss {cwire}
+Cw_ref_dtc ref_dtc vss {cwire}
 Cw_sample_b sample_b vss {cwire}
 Cw_sample sample vss {cwire}
 Cw_early_b early_b vss {cwire}

@@ -375,3 +375,80 @@ that is not built yet, and are covered when it is.
        N = 12 on each corner's plant (lock must not rise while the decisions are
        one-sided and must hold 2,000 cycles once up), and the twin's and RTL's tests of
        the lock pair's return after a band step.
+
+Review of the fifth revision
+----------------------------
+
+The fractional mode's plan (the DTC's place and budgets, the code accumulator, the gain's
+calibration, the count rule, its rows and bench lines) was given to one reviewer who had
+no part in it, who ran a harness of the model's plant and twin with a DTC in the sampling
+path and a minimal fractional datapath in Yosys. No circuit was run in that review. The
+analog part is built now: the DTC, its place in the sampling and count paths, and the
+integer loop with both in its path. The logic's fractional mode is not built, so the items
+that it covers are pending and stand in ``signoff/pending`` (``fractional_logic``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - Fractional lock at N = 15 with the count captured on ref_clk: the accumulator's
+       carry and the counter's extra cycle fall in different reference cycles for runs of
+       up to 23,756 cycles, which no carry window can tell from a slip.
+     - blocking
+     - The counter's capture takes its reference from the DTC's output through its own
+       buffer, so every count is N plus the code accumulator's carry.
+     - Built: the counter bench counts with the capture on the DTC's output at code 0
+       and at code 1023 at every corner (project row ``counter_count``), and the lock
+       and power benches run the loop with the DTC in both paths. Pending: the model's
+       slip row over the listed α and the count check in the fractional transistor run.
+   * - R26
+     - The logic's outputs change 47 to 73 ps after ref_clk's rising edge while that edge
+       is still inside the DTC, which moves the sampling instant of the edge in flight by
+       up to half a UI at α = 1/2.
+     - major
+     - The DTC's code changes on ref_clk's falling edge only, the DTC times rising
+       edges only, and the flow constrains the code as an output of half a period.
+     - Built: the DTC register's flops take the falling edge (logic bench case
+       ``reg_dtc_code_edge`` checks every change against the falling edges), the flow's
+       constraint on ``dtc_code``, and the dtc bench's switching runs at α = 1/2 and in
+       steps of a 64th of a period (project row ``dtc_switch``, every edge within
+       0.2 ps of the static table). Pending: the fractional transistor run at α = 1/2.
+   * - R27
+     - A 2 ps INL bow and a 1 % gain error together gave −32.5 dBc at N = 17,
+       α = 63/64, because errors at the spur's frequency add by amplitude.
+     - major
+     - G's residual at most 0.3 %, and the INL after a straight-line gain fit and one
+       offset for each coarse segment at most 0.4 ps.
+     - Built: the dtc bench prints the raw INL, the INL after the fit and the segment
+       table, and its fundamental, at every corner (project row ``dtc_inl``). Pending:
+       the model's fractional spur row with the measured INL and the calibrations'
+       residuals.
+   * - R28
+     - A gain error of the DTC keeps the decisions from balancing, so fractional lock
+       never rises from the plan's ±40 % spread, and a write of α from 1/64 to 63/64
+       at ff, N = 12 sets cal_fail.
+     - major
+     - G is measured in integer lock at the nearest integer ratio before any fractional
+       lock wait, then tracked by LMS, and a write of α restarts the search and the
+       calibration.
+     - Pending: the model's fractional cold start from G at −40 % and +40 %, and the
+       logic bench's case of the write of α.
+   * - R29
+     - The bench lines summed to more than the CI line of 150 CPU-minutes.
+     - major
+     - Every line is set from a recorded run, so that the table with the build and the
+       faults sums to the CI line.
+     - The whole CI run's bench times against the lines in ``signoff/echlock.toml``
+       (design notes, "DTC in the loop"). The fractional transistor bench is not built.
+   * - R30
+     - A minimal fractional datapath came to 1,172 cells and 192 flops, against the
+       plan's 600 cells.
+     - minor
+     - About 1,200 cells for the fractional mode, 6,200 in all.
+     - Pending: the flow's cell count on the fractional RTL.

@@ -387,8 +387,8 @@ def measure_dco(folder, header, netlist, vdd):
 
 SAMPLER_STEP = 1e-12
 SAMPLER_ITERATIONS = 10     # 0.07 ps from a 70 ps bracket
-SAMPLER_FIGURES = ["delay", "threshold_high", "threshold_low", "slew_refb", "slew_ref_smp",
-                   "slew_x", "noise_refb", "noise_ref_smp", "noise_x", "failures"]
+SAMPLER_FIGURES = ["delay", "threshold_high", "threshold_low", "slew_refb", "slew_ref_dtc",
+                   "slew_x", "noise_refb", "noise_ref_dtc", "noise_x", "failures"]
 
 
 def echoed(log, prefix, names):
@@ -420,10 +420,10 @@ def sampler_figures(values):
         raise RunFailed(f"the sampler deck reports {values['failures']:.0f} failed runs or measurements")
     delay_high = values["delay"]
     spread = values["threshold_low"] - values["threshold_high"]
-    if not 0 < delay_high + spread / 2 < 100e-12:
+    if not 0 < delay_high + spread / 2 < 450e-12:
         raise RunFailed(f"sampling instant {1e12 * (delay_high + spread / 2):.2f} ps after ref is implausible")
-    slews = [values["slew_refb"], values["slew_ref_smp"], values["slew_x"]]
-    noises = [values["noise_refb"], values["noise_ref_smp"], values["noise_x"]]
+    slews = [values["slew_refb"], values["slew_ref_dtc"], values["slew_x"]]
+    noises = [values["noise_refb"], values["noise_ref_dtc"], values["noise_x"]]
     if any(slew == 0 for slew in slews) or any(noise <= 0 for noise in noises):
         raise RunFailed("a slew or noise figure of the sampler is zero")
     parts = [noise / abs(slew) for noise, slew in zip(noises, slews)]
@@ -431,7 +431,7 @@ def sampler_figures(values):
         "delay_s": delay_high + spread / 2,
         "offset_s": -spread / 2,
         "noise_rms_s": float(np.sqrt(np.sum(np.square(parts)))),
-    }, dict(zip(["refb", "ref_smp", "flop"], parts))
+    }, dict(zip(["refb", "ref_dtc", "flop"], parts))
 
 
 def measure_sampler(folder, header, netlist, vdd):

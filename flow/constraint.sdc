@@ -41,11 +41,12 @@ set_input_delay -clock pclk 0 [get_ports presetn]
 set_false_path -from [get_ports {rst_n presetn}]
 
 # ANALOG SIDE
-# count moves 100 to 200 ps after the rising edge and holds until the next one, where the
-# update takes it, so it has a period less 200 ps and 100 ps of hold. early is retimed on the
+# count is captured on the DTC's output, so it moves 100 to 1500 ps after the rising edge (the
+# DTC's longest delay at ss and one DCO period of capture) and holds until the next one, where
+# the update takes it, so it has a period less 1500 ps and 100 ps of hold. early is retimed on the
 # falling edge and used on the next rising edge, half a period. The sampler gives no retiming
 # delay of its own, so early gets the count capture's window after its edge.
-set_input_delay -clock ref_clk -max 200 [get_ports {count[*]}]
+set_input_delay -clock ref_clk -max 1500 [get_ports {count[*]}]
 set_input_delay -clock ref_clk -min 100 [get_ports {count[*]}]
 set_input_delay -clock ref_clk -clock_fall -max 200 [get_ports early]
 set_input_delay -clock ref_clk -clock_fall -min 100 [get_ports early]
@@ -56,6 +57,10 @@ set_output_delay -clock ref_clk -max 250 [get_ports {band[*] fine[*] en}]
 set_output_delay -clock ref_clk -min 0 [get_ports {band[*] fine[*] en}]
 set_output_delay -clock ref_clk -max $ref_half [get_ports lock]
 set_output_delay -clock ref_clk -min 0 [get_ports lock]
+# The DTC code leaves on the falling edge, while no timing edge is inside the DTC, and must
+# settle 1 ns before the rising edge that the DTC times, so it is given half a period less 1 ns.
+set_output_delay -clock ref_clk -max 1000 [get_ports {dtc_code[*]}]
+set_output_delay -clock ref_clk -min 0 [get_ports {dtc_code[*]}]
 
 # APB
 # The bus is given half of pclk on each side of the port.

@@ -20,7 +20,8 @@ module cosim_loop #(
   output wire [11:0] out_codes,   // w[4:0], band[6:0]
   output wire [30:0] out_fine_high,
   output wire [31:0] out_fine_low,
-  output wire [1:0]  out_status   // lock, en
+  output wire [1:0]  out_status,  // lock, en
+  output wire [9:0]  out_dtc      // DTC code
 );
 
   // The logic starts in manual band mode with the loop closed, from the
@@ -33,7 +34,7 @@ module cosim_loop #(
 
   // The outputs are split because d_cosim with Icarus stalls on any port
   // wider than 32 bits. In a SPICE port list they still read as one vector,
-  // w4 first, then band6 to band0, fine62 to fine0, lock and en.
+  // w4 first, then band6 to band0, fine62 to fine0, lock, en, and dtc9 to dtc0.
   wire [6:0]  band;
   wire [62:0] fine;
   wire        en, lock;
@@ -62,6 +63,7 @@ module cosim_loop #(
     .early   (in_vec[6]),
     .count   (in_vec[5:0]),
     .band, .fine, .en, .lock,
+    .dtc_code (out_dtc),
     .pclk    (1'b0),
     .presetn (1'b0),
     .psel    (1'b0),

@@ -10,6 +10,7 @@ module echlock_logic #(
   parameter logic [15:0] BAND_RESET      = 16'h0040,
   parameter logic [15:0] FINE_RESET      = 16'h2000,
   parameter logic [15:0] SERVO_RESET     = 16'h401D,  // manual scale 1, target 14/64, servo on
+  parameter logic [15:0] DTC_RESET       = 16'h0000,
   parameter int          ENABLE_WAIT     = 16
 ) (
   // analog side
@@ -21,6 +22,7 @@ module echlock_logic #(
   output logic [62:0] fine,
   output logic        en,
   output logic        lock,
+  output logic [9:0]  dtc_code,     // changes on the falling edge of ref_clk
 
   // APB
   input  logic        pclk,
@@ -66,14 +68,15 @@ module echlock_logic #(
     .HANDOVER_RESET  (HANDOVER_RESET),
     .BAND_RESET      (BAND_RESET),
     .FINE_RESET      (FINE_RESET),
-    .SERVO_RESET     (SERVO_RESET)
+    .SERVO_RESET     (SERVO_RESET),
+    .DTC_RESET       (DTC_RESET)
   ) registers (
     .pclk, .p_rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .ref_clk, .ref_rst_n,
     .enable, .mode, .ratio, .k_p, .k_i, .k_p_lock, .k_i_lock, .m, .threshold, .w_start,
     .band_override, .fine_override, .servo_enable, .servo_target, .manual_scale, .restart,
     .lock, .cal_done, .cal_fail, .w, .band_steps, .slip_count, .pair, .band, .f_current,
-    .scale_acquire, .scale_lock, .gain_change
+    .scale_acquire, .scale_lock, .gain_change, .dtc_code
   );
 
   // SEQUENCER

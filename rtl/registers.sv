@@ -9,7 +9,8 @@ module echlock_registers #(
   parameter logic [15:0] HANDOVER_RESET  = 16'h0188,  // start weight 0, threshold 6, M 8
   parameter logic [15:0] BAND_RESET      = 16'h0040,
   parameter logic [15:0] FINE_RESET      = 16'h2000,
-  parameter logic [15:0] SERVO_RESET     = 16'h401D   // manual scale 1, target 14/64, servo on
+  parameter logic [15:0] SERVO_RESET     = 16'h401D,  // manual scale 1, target 14/64, servo on
+  parameter logic [15:0] DTC_RESET       = 16'h0000
 ) (
   // APB, pclk domain
   input  logic        pclk,
@@ -56,7 +57,8 @@ module echlock_registers #(
   input  logic [13:0] f_current,
   input  logic [7:0]  scale_acquire,
   input  logic [7:0]  scale_lock,
-  output logic        gain_change      // a write to GAIN changes its value in this edge
+  output logic        gain_change,     // a write to GAIN changes its value in this edge
+  output logic [9:0]  dtc_code         // changes on the falling edge of ref_clk only
 );
 
   localparam logic [5:0] ADDR_CTRL      = 6'h00;
@@ -68,6 +70,7 @@ module echlock_registers #(
   localparam logic [5:0] ADDR_GAIN_LOCK = 6'h18;
   localparam logic [5:0] ADDR_SERVO     = 6'h1C;
   localparam logic [5:0] ADDR_SCALE     = 6'h20;
+  localparam logic [5:0] ADDR_DTC       = 6'h24;
 
   function automatic logic [4:0] clamp_weight(input logic [4:0] value);
     return (value > 5'd16) ? 5'd16 : value;
@@ -206,7 +209,7 @@ module echlock_registers #(
   logic [15:0] servo_value;
   logic [15:0] read_value;
   logic        write_ctrl, write_gain, write_gain_lock, write_handover, write_band, write_fine;
-  logic        write_servo;
+  logic        write_servo, write_dtc;
   logic        ctrl_restart;
   logic        auto_mode;
 
@@ -217,6 +220,7 @@ module echlock_registers #(
   assign write_band      = serving && hold_write && (hold_addr == ADDR_BAND);
   assign write_fine      = serving && hold_write && (hold_addr == ADDR_FINE);
   assign write_servo     = serving && hold_write && (hold_addr == ADDR_SERVO);
+  assign write_dtc       = serving && hold_write && (hold_addr == ADDR_DTC);
 
   assign gain_change  = write_gain && (hold_data != {k_i, k_p});
   assign auto_mode    = (mode == 2'd0) || (mode == 2'd3);
@@ -271,6 +275,17 @@ module echlock_registers #(
     end
   end
 
+  // DTC CODE
+  // The DTC times the rising edge of the reference, so its code changes only
+  // on the falling edge, when no timing edge is inside the cell. The write
+  // strobe is held from the rising edge, half a period before.
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      dtc_code <= DTC_RESET[9:0];
+    else if (write_dtc)
+      dtc_code <= hold_data[9:0];
+  end
+
   // READ DATA
   // Captured in the ref_clk domain in the same edge that raises the
   // acknowledge, so the pclk side never samples a moving value.
@@ -292,6 +307,7 @@ module echlock_registers #(
       ADDR_GAIN_LOCK: read_value = gain_lock_value;
       ADDR_SERVO:     read_value = servo_value;
       ADDR_SCALE:     read_value = {scale_lock, scale_acquire};
+      ADDR_DTC:       read_value = {6'd0, dtc_code};
       default:        read_value = '0;
     endcase
   end

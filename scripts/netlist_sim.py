@@ -22,7 +22,7 @@ TESTBENCH = ROOT / "benches" / "netlist_replay.sv"
 DEFAULT_RESULTS = "build/flow/results/asap7/echlock_logic/base"
 DEFAULT_OUTPUT = "build/flow/netlist_sim"
 SHOWN = 5
-LINE = {"ref": re.compile(r"^ref (\d+) ([01xz]{7}) ([01xz]{63}) ([01xz]) ([01xz])$"),
+LINE = {"ref": re.compile(r"^ref (\d+) ([01xz]{7}) ([01xz]{63}) ([01xz]) ([01xz]) ([01xz]{10})$"),
         "apb": re.compile(r"^apb (\d+) ([0-9a-fxzXZ]{4}) ([01xz])$")}
 
 

@@ -263,10 +263,10 @@ SAMPLER_LOG = """sampler_delay = 1.54E-11
 sampler_threshold_high = 6.6E-12
 sampler_threshold_low = 5.8E-12
 sampler_slew_refb = -1.0E+11
-sampler_slew_ref_smp = 1.5E+11
+sampler_slew_ref_dtc = 1.5E+11
 sampler_slew_x = -1.2E+11
 sampler_noise_refb = 0.001
-sampler_noise_ref_smp = 0.003
+sampler_noise_ref_dtc = 0.003
 sampler_noise_x = 0.0024
 sampler_failures = 0
 """

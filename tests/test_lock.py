@@ -693,8 +693,8 @@ def test_deck_fill():
     assert "pulse(0 {vdd} 3.400000e-09 2.000e-11 2.000e-11 1.980000e-09 4.000000e-09)" in deck
     assert "in_low=0.3325 in_high=0.3325" in deck and "out_high=0.665 out_undef=0.3325" in deck
     xanalog = next(line for line in circuit(deck) if line.startswith("xanalog "))
-    # supply, ref and en, band and fine bits, ref_clk and early, count, clk_out
-    assert len(xanalog.split()) == 2 + 4 + 7 + 63 + 2 + 6 + 1
+    # supply, ref and en, band and fine bits, ref_clk and early, count, clk_out, DTC code
+    assert len(xanalog.split()) == 2 + 4 + 7 + 63 + 2 + 6 + 1 + 10
 
 
 def test_deck_fill_rejects_a_name_left_over_or_unused(tmp_path):

@@ -19,7 +19,7 @@ def dump_lines(cycles=CYCLES, flip=None, unknown=None):
         ones = 20 + cycle % 3
         fine = "0" * (63 - ones) + "1" * ones
         lock = int(cycle >= 8)
-        fields = [band, fine, "1", str(lock)]
+        fields = [band, fine, "1", str(lock), f"{0x2A5 if cycle > 4 else 0:010b}"]
         if flip == cycle:
             fields[1] = fine[:-30] + ("1" if fine[-30] == "0" else "0") + fine[-29:]
         if unknown == cycle:

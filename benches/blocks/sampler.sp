@@ -28,19 +28,26 @@ nck_p ck_smp ck_pulse vdd vdd pmos_rvt l=20n nfin=4
 nck_n ck_smp ck_pulse vss vss nmos_rvt l=20n nfin=4
 cw_ck_smp ck_smp vss {cwire}
 
-xdut vdd vss ref ck_smp ref_clk early sampler
+xdut vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
+
+* DTC AT THE INTEGER MODE'S CODE
+* The DTC clocks the sampling flop, at code 0 (the reset value) in integer mode.
+xdtc vdd vss ref_dtc vss vss vss vss vss vss vss vss vss vss ref_dly dtc
+cw_ref_dly ref_dly vss {cwire}
 
 * LOADS
-* ref_clk drives a copy of the counter retimer input, early a logic input.
-nload_p load_b ref_clk vdd vdd pmos_rvt l=20n nfin=2
-nload_n load_b ref_clk vss vss nmos_rvt l=20n nfin=2
+* ref_clk drives a logic input, ref_dly a copy of the counter's reference buffer, early a
+* logic input.
+cref_clk ref_clk vss {1f*cscale}
 cw_ref_clk ref_clk vss {cwire}
+nload_p load_b ref_dly vdd vdd pmos_rvt l=20n nfin=2
+nload_n load_b ref_dly vss vss nmos_rvt l=20n nfin=2
 cw_load_b load_b vss {cwire}
 cearly early vss {1f*cscale}
 
 * HOLDS FOR THE NOISE RUNS
 * Open in the transients. A noise run closes one of them to put a stage at its trip
-* point: refb for the second buffer stage, ck_smp for the data stage of the flop.
+* point: refb for the DTC's input buffer, ck_smp for the data stage of the flop.
 vhold_refb hold_refb 0 dc 0 ac 1
 rhold_refb hold_refb xdut.refb 1e12 noisy=0
 vhold_ck hold_ck 0 dc 0 ac 1
@@ -59,18 +66,41 @@ let half = vsupply_c/2
 let maxstep = @STEP@
 set failures = 0
 
+* DTC DELAY
+* The stand-in DCO repeats every 222 ps, so the bracket below must lie within one of its
+* periods. It is centred on the DTC's output edge, found first.
+alterparam shift = 0
+reset
+let tstop = tref_c + 550p
+tran $&maxstep $&tstop 0 $&maxstep
+let tlow = tref_c - 100p
+let tref_first = -1
+let tdly_first = -1
+meas tran tref_first when v(ref)=half rise=1 td=$&tlow
+meas tran tdly_first when v(ref_dly)=half rise=1 td=$&tlow
+if tref_first lt 0 or tdly_first lt tref_first
+  let sum = $failures + 1
+  set failures = $&sum
+end
+let dtc_edge = tdly_first - tref_first
+set dtc_edge = $&dtc_edge
+* Vectors made in the constant plot outlast every later run.
+setplot const
+
 * SAMPLING INSTANT AFTER EACH PREVIOUS DECISION
-* sample = 1 when ck_smp rises well before the sampling instant (DCO leads). It is
-* read 100 ps after the reference edge, the previous decision just before that edge.
+* sample = 1 when ck_smp rises well before the sampling instant (DCO leads). It is read
+* 100 ps after the bracket's end, the previous decision 100 ps before the reference edge.
 foreach side 0.25 -0.25
   alterparam prior = $side
-  set lead = -20e-12
-  set lag = 50e-12
+  let lead = $dtc_edge - 35p
+  let lag = $dtc_edge + 35p
+  set lead = $&lead
+  set lag = $&lag
   repeat @ITERATIONS@
     let mid = ($lead + $lag)/2
     alterparam shift = $&mid
     reset
-    let tstop = tref_c + 100p
+    let tstop = tref_c + $dtc_edge + 135p
     tran $&maxstep $&tstop 0 $&maxstep
     let last = time[length(time)-1]
     let tread = tstop - 1p
@@ -104,11 +134,11 @@ end
 
 * INSTANT, SLEWS AND TRIP VOLTAGES AT THE THRESHOLD
 * The trip voltages are read where each stage's output crosses mid-rail. The data
-* stage of the flop is read on the DCO edge before, while ref_smp is still low.
+* stage of the flop is read on the DCO edge before, while ref_dly is still low.
 alterparam prior = 0.25
 alterparam shift = $threshold_high
 reset
-let tstop = tref_c + 100p
+let tstop = tref_c + $dtc_edge + 135p
 tran $&maxstep $&tstop 0 $&maxstep
 let tlow = tref_c - 100p
 let tref_edge = -1
@@ -119,11 +149,11 @@ let x_cross = -1
 meas tran tref_edge when v(ref)=half rise=1 td=$&tlow
 meas tran tck_edge when v(ck_smp)=half rise=1 td=$&tlow
 meas tran refb_fall when v(xdut.refb)=half fall=1 td=$&tlow
-meas tran smp_rise when v(xdut.ref_smp)=half rise=1 td=$&tlow
+meas tran smp_rise when v(ref_dtc)=half rise=1 td=$&tlow
 let tx_low = tck_edge - 1/4.5e9 - 20p
 meas tran x_cross when v(xdut.xsample.x)=half fall=1 td=$&tx_low
 let drefb = deriv(v(xdut.refb))
-let dsmp = deriv(v(xdut.ref_smp))
+let dsmp = deriv(v(ref_dtc))
 let dx = deriv(v(xdut.xsample.x))
 let slew_refb = 1
 let slew_smp = -1
@@ -150,7 +180,7 @@ echo sampler_delay = $&delay
 echo sampler_threshold_high = $threshold_high
 echo sampler_threshold_low = $threshold_low
 echo sampler_slew_refb = $&slew_refb
-echo sampler_slew_ref_smp = $&slew_smp
+echo sampler_slew_ref_dtc = $&slew_smp
 echo sampler_slew_x = $&slew_x
 set trip_ref_v = $&trip_ref
 set trip_refb_v = $&trip_refb
@@ -170,8 +200,8 @@ destroy $curplot
 alter vref_dc dc = 0
 alter vhold_refb dc = $trip_refb_v
 alter rhold_refb = 1e-3
-noise v(xdut.ref_smp) vhold_refb dec 10 1e4 1e11
-echo sampler_noise_ref_smp = $&onoise_total
+noise v(ref_dtc) vhold_refb dec 10 1e4 1e11
+echo sampler_noise_ref_dtc = $&onoise_total
 destroy $curplot
 destroy $curplot
 alter rhold_refb = 1e12

@@ -4,6 +4,8 @@ closed loop with the logic co-simulated
 .include ROOT/cells/echlock_analog.sp
 
 * SUPPLY AND START
+* The DCO is enabled here rather than by the logic's en, because the start-up runs hold
+* the reference low and the logic leaves reset only on its edges.
 vsupply vdd 0 pwl(0 0 20p {vdd})
 ven en_src 0 pwl(0 0 50p 0 70p {vdd})
 ren en_src en {100*rscale}
@@ -14,8 +16,18 @@ vref ref_src 0 pulse(0 {vdd} 1.000000e-06 2.000e-11 2.000e-11 1.980000e-09 4.000
 rref ref_src ref {100*rscale}
 
 * ANALOG
-xanalog vdd 0 ref en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 ref_clk early count0 count1 count2 count3 count4 count5 clk_out echlock_analog
+* The whole analog part on transistors, or the settling run's part with a behavioural DCO
+* and counter.
+xanalog vdd 0 ref en band0 band1 band2 band3 band4 band5 band6
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
++ fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
++ fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47
++ fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62
++ ref_clk early count0 count1 count2 count3 count4 count5 clk_out
++ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 echlock_analog
 cload clk_out 0 {20f*cscale}
+
+* WIRE LOADS
 cw_ref_clk ref_clk 0 {cwire}
 cw_early early 0 {cwire}
 cw_clk_out clk_out 0 {cwire}
@@ -25,6 +37,16 @@ cw_count3 count3 0 {cwire}
 cw_count2 count2 0 {cwire}
 cw_count1 count1 0 {cwire}
 cw_count0 count0 0 {cwire}
+cw_dtc9 dtc9 0 {cwire}
+cw_dtc8 dtc8 0 {cwire}
+cw_dtc7 dtc7 0 {cwire}
+cw_dtc6 dtc6 0 {cwire}
+cw_dtc5 dtc5 0 {cwire}
+cw_dtc4 dtc4 0 {cwire}
+cw_dtc3 dtc3 0 {cwire}
+cw_dtc2 dtc2 0 {cwire}
+cw_dtc1 dtc1 0 {cwire}
+cw_dtc0 dtc0 0 {cwire}
 cw_band6 band6 0 {cwire}
 cw_band5 band5 0 {cwire}
 cw_band4 band4 0 {cwire}
@@ -97,12 +119,18 @@ cw_fine1 fine1 0 {cwire}
 cw_fine0 fine0 0 {cwire}
 
 * LOGIC
-aadc [rst_src ref_clk early count5 count4 count3 count2 count1 count0] [d_rst_src d_ref_clk d_early d_count5 d_count4 d_count3 d_count2 d_count1 d_count0] to_logic
+* The bridges switch at one threshold, mid-supply, so that no edge is sampled as unknown.
+aadc [rst_src ref_clk early count5 count4 count3 count2 count1 count0]
++ [d_rst_src d_ref_clk d_early d_count5 d_count4 d_count3 d_count2 d_count1 d_count0] to_logic
 .model to_logic adc_bridge(in_low=0.3500 in_high=0.3500 rise_delay=1p fall_delay=1p)
-alogic [d_rst_src d_ref_clk d_early d_count5 d_count4 d_count3 d_count2 d_count1 d_count0] [d_w4 d_w3 d_w2 d_w1 d_w0 d_band6 d_band5 d_band4 d_band3 d_band2 d_band1 d_band0 d_fine62 d_fine61 d_fine60 d_fine59 d_fine58 d_fine57 d_fine56 d_fine55 d_fine54 d_fine53 d_fine52 d_fine51 d_fine50 d_fine49 d_fine48 d_fine47 d_fine46 d_fine45 d_fine44 d_fine43 d_fine42 d_fine41 d_fine40 d_fine39 d_fine38 d_fine37 d_fine36 d_fine35 d_fine34 d_fine33 d_fine32 d_fine31 d_fine30 d_fine29 d_fine28 d_fine27 d_fine26 d_fine25 d_fine24 d_fine23 d_fine22 d_fine21 d_fine20 d_fine19 d_fine18 d_fine17 d_fine16 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_lock d_en_logic] loop_logic
+alogic [d_rst_src d_ref_clk d_early d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
++ [d_w4 d_w3 d_w2 d_w1 d_w0 d_band6 d_band5 d_band4 d_band3 d_band2 d_band1 d_band0 d_fine62 d_fine61 d_fine60 d_fine59 d_fine58 d_fine57 d_fine56 d_fine55 d_fine54 d_fine53 d_fine52 d_fine51 d_fine50 d_fine49 d_fine48 d_fine47 d_fine46 d_fine45 d_fine44 d_fine43 d_fine42 d_fine41 d_fine40 d_fine39 d_fine38 d_fine37 d_fine36 d_fine35 d_fine34 d_fine33 d_fine32 d_fine31 d_fine30 d_fine29 d_fine28 d_fine27 d_fine26 d_fine25 d_fine24 d_fine23 d_fine22 d_fine21 d_fine20 d_fine19 d_fine18 d_fine17 d_fine16 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_lock d_en_logic d_dtc9 d_dtc8 d_dtc7 d_dtc6 d_dtc5 d_dtc4 d_dtc3 d_dtc2 d_dtc1 d_dtc0] loop_logic
 .model loop_logic d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=5e-12
-adac [d_w4 d_w3 d_w2 d_w1 d_w0 d_band6 d_band5 d_band4 d_band3 d_band2 d_band1 d_band0 d_fine62 d_fine61 d_fine60 d_fine59 d_fine58 d_fine57 d_fine56 d_fine55 d_fine54 d_fine53 d_fine52 d_fine51 d_fine50 d_fine49 d_fine48 d_fine47 d_fine46 d_fine45 d_fine44 d_fine43 d_fine42 d_fine41 d_fine40 d_fine39 d_fine38 d_fine37 d_fine36 d_fine35 d_fine34 d_fine33 d_fine32 d_fine31 d_fine30 d_fine29 d_fine28 d_fine27 d_fine26 d_fine25 d_fine24 d_fine23 d_fine22 d_fine21 d_fine20 d_fine19 d_fine18 d_fine17 d_fine16 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_lock d_en_logic] [w4 w3 w2 w1 w0 band6 band5 band4 band3 band2 band1 band0 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lock en_logic] from_logic
+adac [d_w4 d_w3 d_w2 d_w1 d_w0 d_band6 d_band5 d_band4 d_band3 d_band2 d_band1 d_band0 d_fine62 d_fine61 d_fine60 d_fine59 d_fine58 d_fine57 d_fine56 d_fine55 d_fine54 d_fine53 d_fine52 d_fine51 d_fine50 d_fine49 d_fine48 d_fine47 d_fine46 d_fine45 d_fine44 d_fine43 d_fine42 d_fine41 d_fine40 d_fine39 d_fine38 d_fine37 d_fine36 d_fine35 d_fine34 d_fine33 d_fine32 d_fine31 d_fine30 d_fine29 d_fine28 d_fine27 d_fine26 d_fine25 d_fine24 d_fine23 d_fine22 d_fine21 d_fine20 d_fine19 d_fine18 d_fine17 d_fine16 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_lock d_en_logic d_dtc9 d_dtc8 d_dtc7 d_dtc6 d_dtc5 d_dtc4 d_dtc3 d_dtc2 d_dtc1 d_dtc0]
++ [w4 w3 w2 w1 w0 band6 band5 band4 band3 band2 band1 band0 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 lock en_logic dtc9 dtc8 dtc7 dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0] from_logic
 .model from_logic dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=15p t_fall=15p)
+
+* OBSERVED LOGIC OUTPUTS
 r_w4 w4 0 {1e6*rscale}
 r_w3 w3 0 {1e6*rscale}
 r_w2 w2 0 {1e6*rscale}
@@ -113,12 +141,13 @@ r_en_logic en_logic 0 {1e6*rscale}
 
 .options method=trap klu
 .tran 4.000e-12 3.000000e-09 0 4.000e-12 uic
+
 .control
 run
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk_out) v(ref) v(early) v(xanalog.ck_smp)
+wrdata waves.txt v(clk_out) v(ref) v(early) v(xanalog.ck_smp) 
 echo lock_run_done
 .endc
 .end

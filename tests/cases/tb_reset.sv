@@ -18,12 +18,13 @@ module tb_reset;
   logic        en, lock, en_enabled, lock_enabled;
   logic [15:0] prdata, prdata_enabled;
   logic        pready, pready_enabled;
+  logic [9:0]  dtc_code, dtc_code_enabled;
 
   int unknowns = 0;
   int samples = 0;
 
   echlock_logic dut (
-    .ref_clk, .rst_n, .early, .count, .band, .fine, .en, .lock,
+    .ref_clk, .rst_n, .early, .count, .band, .fine, .en, .lock, .dtc_code,
     .pclk, .presetn, .psel(1'b0), .penable(1'b0), .pwrite(1'b0),
     .paddr(6'd0), .pwdata(16'd0), .prdata, .pready
   );
@@ -31,7 +32,7 @@ module tb_reset;
   // a second top that starts the band search straight out of reset
   echlock_logic #(.CTRL_RESET(16'h0091)) dut_enabled (
     .ref_clk, .rst_n, .early, .count, .band(band_enabled), .fine(fine_enabled),
-    .en(en_enabled), .lock(lock_enabled),
+    .en(en_enabled), .lock(lock_enabled), .dtc_code(dtc_code_enabled),
     .pclk, .presetn, .psel(1'b0), .penable(1'b0), .pwrite(1'b0),
     .paddr(6'd0), .pwdata(16'd0), .prdata(prdata_enabled), .pready(pready_enabled)
   );
@@ -40,9 +41,9 @@ module tb_reset;
   always #(PCLK_PERIOD / 2) pclk = ~pclk;
 
   // Each output bit that is x or z at a sample counts once.
-  function automatic int unknown_bits(input logic [89:0] value);
+  function automatic int unknown_bits(input logic [99:0] value);
     int total = 0;
-    for (int k = 0; k < 90; k++) if (value[k] !== 1'b0 && value[k] !== 1'b1) total++;
+    for (int k = 0; k < 100; k++) if (value[k] !== 1'b0 && value[k] !== 1'b1) total++;
     return total;
   endfunction
 
@@ -54,9 +55,9 @@ module tb_reset;
     repeat (1000) begin
       @(posedge ref_clk);
       #(REF_PERIOD / 4);
-      unknowns += unknown_bits({band, fine, en, lock, prdata, pready});
+      unknowns += unknown_bits({band, fine, en, lock, dtc_code, prdata, pready});
       unknowns += unknown_bits({band_enabled, fine_enabled, en_enabled, lock_enabled,
-                                prdata_enabled, pready_enabled});
+                                dtc_code_enabled, prdata_enabled, pready_enabled});
       samples++;
       count = count + 6'd18;
       early = ~early;

@@ -12,11 +12,11 @@ REF_PERIOD_PS = 4000
 # phase of ref_clk during a case.
 PCLK_PERIOD_PS = {10: 99_994, 100: 9_974, 500: 1_998}
 
-CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, SERVO, SCALE = (
-    0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C, 0x20)
+CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, SERVO, SCALE, DTC = (
+    0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C, 0x20, 0x24)
 
 RESET_VALUES = {CTRL: 0x0090, GAIN: 0x10C0, HANDOVER: 0x0188, BAND: 0x0040, FINE: 0x2000, GAIN_LOCK: 0x0240,
-                SERVO: 0x401D}
+                SERVO: 0x401D, DTC: 0x0000}
 SCALE_RESET = 0x4040     # both scales at 1 until a search or a manual entry loads them
 
 # Register outputs of each writable register, as (signal, low bit, width).
@@ -28,6 +28,7 @@ REGISTER_FIELDS = {
     BAND: (("band_override", 0, 7),),
     FINE: (("fine_override", 0, 14),),
     SERVO: (("servo_enable", 0, 1), ("servo_target", 1, 6), ("manual_scale", 8, 8)),
+    DTC: (("dtc_code", 0, 10),),
 }
 
 ABORTED = "aborted"
@@ -52,6 +53,8 @@ def stored_value(addr, data):
         return data & 0x3FFF
     if addr == SERVO:
         return data & 0xFF7F
+    if addr == DTC:
+        return data & 0x03FF
     raise ValueError(f"no register at {addr:#04x}")
 
 

@@ -2,10 +2,11 @@ import random
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ClockCycles, FallingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, Timer, ValueChange
 
 from apb import (
-    ABORTED, BAND, CTRL, FINE, GAIN, GAIN_LOCK, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, RESET_VALUES, SCALE, SERVO,
+    ABORTED, BAND, CTRL, DTC, FINE, GAIN, GAIN_LOCK, HANDOVER, PCLK_PERIOD_PS, REF_PERIOD_PS, RESET_VALUES, SCALE,
+    SERVO,
     STATUS, ApbMaster, PreadyWatch, RegisterMonitor, gives_restart, start_clocks, stored_value,
 )
 
@@ -66,7 +67,7 @@ class Bench:
         await ClockCycles(self.dut.ref_clk, count)
 
     def expected_read(self, addr):
-        if addr in (CTRL, GAIN, HANDOVER, GAIN_LOCK, SERVO):
+        if addr in (CTRL, GAIN, HANDOVER, GAIN_LOCK, SERVO, DTC):
             return {self.registers[addr]}
         if addr == BAND:
             return set(BAND_WORDS)
@@ -128,7 +129,7 @@ async def start(dut, pclk_mhz, seed):
 
 
 def random_write(rng, registers):
-    addr = rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, GAIN_LOCK, SERVO])
+    addr = rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, GAIN_LOCK, SERVO, DTC])
     while True:
         data = rng.randrange(0, 1 << 16)
         if addr == CTRL:
@@ -143,7 +144,7 @@ def random_write(rng, registers):
 async def reg_reset_and_fields(dut):
     bench = await start(dut, 100, seed=11)
     bench.holds_model("after reset")
-    for addr in (CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, SERVO, SCALE, 0x24, 0x3C, 0x02):
+    for addr in (CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, SERVO, SCALE, DTC, 0x28, 0x3C, 0x02):
         await bench.read(addr)
 
     t0 = get_sim_time("ps")
@@ -177,7 +178,7 @@ async def reg_reset_and_fields(dut):
     bench.check(expected == 7, "restart rule table changed")
 
     t1 = get_sim_time("ps")
-    for addr in (STATUS, SCALE, 0x24, 0x3C, 0x02, 0x05):
+    for addr in (STATUS, SCALE, 0x28, 0x3C, 0x02, 0x05):
         await bench.master.write(addr, 0xFFFF)
     await bench.ref_cycles(8)
     bench.unchanged_since(t1, "writes to read-only or unused addresses")
@@ -199,7 +200,7 @@ async def reg_stream(dut, pclk_mhz):
             expected[addr].append(bench.registers[addr])
             restarts += restart
         else:
-            await bench.read(rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, SERVO, SCALE, 0x24]))
+            await bench.read(rng.choice([CTRL, GAIN, HANDOVER, BAND, FINE, STATUS, GAIN_LOCK, SERVO, SCALE, DTC, 0x28]))
     await bench.ref_cycles(10)
     for addr in RESET_VALUES:
         seen = bench.monitor.values_since(addr, t0)
@@ -209,6 +210,40 @@ async def reg_stream(dut, pclk_mhz):
     cycles = bench.master.cycles
     dut._log.info("pclk %d MHz: %d to %d pclk cycles an access, setup to pready, mean %.1f",
                   pclk_mhz, min(cycles), max(cycles), sum(cycles) / len(cycles))
+    bench.finish()
+
+
+async def code_changes(dut, record):
+    """Records each change of the DTC code with the level of ref_clk just after it."""
+    while True:
+        await ValueChange(dut.dtc_code)
+        await Timer(1, unit="ps")
+        record.append((get_sim_time("ps"), int(dut.ref_clk.value)))
+
+
+@cocotb.test()
+@cocotb.parametrize(pclk_mhz=PCLK_MHZ)
+async def reg_dtc_code_edge(dut, pclk_mhz):
+    """The DTC code takes each written value on a falling edge of ref_clk, never on a rising one."""
+    bench = await start(dut, pclk_mhz, seed=300 + pclk_mhz)
+    falls = []
+
+    async def falling_edges():
+        while True:
+            await FallingEdge(dut.ref_clk)
+            falls.append(get_sim_time("ps"))
+
+    cocotb.start_soon(falling_edges())
+    changes = []
+    cocotb.start_soon(code_changes(dut, changes))
+    written = [0x3FF, 0x000, 0x2AA, 0x155, 0x201, 0x1FE]
+    for data in written:
+        await bench.write(DTC, data | 0xFC00)
+        await bench.read(DTC)
+    await bench.ref_cycles(4)
+    bench.check(len(changes) == len(written), f"{len(changes)} code changes for {len(written)} writes")
+    for when, level in changes:
+        bench.check(level == 0 and (when - 1) in falls, f"code changed at {when - 1} ps, not on a falling edge")
     bench.finish()
 
 

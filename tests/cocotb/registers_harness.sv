@@ -41,7 +41,8 @@ module registers_harness (
   input  logic [13:0] f_current,
   input  logic [7:0]  scale_acquire,
   input  logic [7:0]  scale_lock,
-  output logic        gain_change
+  output logic        gain_change,
+  output logic [9:0]  dtc_code
 );
 
   logic p_rst_n;

@@ -21,14 +21,15 @@ The IP is delivered as transistor-level SPICE subcircuits (`cells/`), synthesisa
 
 ## Integration
 
-The IP is two parts that the chip team places side by side. The analog top `echlock_analog` (`cells/echlock_analog.sp`) holds the bias, DCO, sampler, counter and output buffer. The logic top `echlock_logic` (`rtl/echlock_logic.sv`) holds the registers, sequencer, loop filter and lock detector, and is synthesised with the chip's logic.
+The IP is two parts that the chip team places side by side. The analog top `echlock_analog` (`cells/echlock_analog.sp`) holds the bias, DCO, sampler, DTC, counter and output buffer. The logic top `echlock_logic` (`rtl/echlock_logic.sv`) holds the registers, sequencer, loop filter and lock detector, and is synthesised with the chip's logic.
 
 | analog pin | logic pin | signal |
 |---|---|---|
 | ref | | 250 MHz reference in, buffered inside the sampler |
 | ref_clk | ref_clk | reference after the sampler's buffer, clocks the logic |
 | early | early | sampler decision, 1 when the DCO leads the reference, retimed on the reference's falling edge |
-| count0 to count5 | count[5:0] | free-running count of DCO cycles, captured 100 to 200 ps after each reference rising edge |
+| count0 to count5 | count[5:0] | free-running count of DCO cycles, captured on the DTC's output, 100 to 1,500 ps after each reference rising edge |
+| dtc0 to dtc9 | dtc_code[9:0] | DTC code, dtc9 the most significant bit; changes on ref_clk's falling edge only |
 | en | en | DCO and bias enable |
 | band0 to band6 | band[6:0] | band code, a 1 removes that bit's capacitance |
 | fine0 to fine62 | fine[62:0] | thermometer fine code, fine0 first |
@@ -36,8 +37,9 @@ The IP is two parts that the chip team places side by side. The analog top `echl
 
 Constraints for the logic's implementation:
 - ref_clk is 250 MHz. pclk is asynchronous to it and may run at up to 500 MHz. The APB crossing goes through two-flop synchronisers on a four-phase handshake, so only those synchronisers' first flops may be excluded from timing.
-- count[5:0] changes 100 to 200 ps after the reference's rising edge and holds until the next one, where the logic's update takes it, so it has a reference period less 200 ps and at least 100 ps of hold. early changes on the falling edge, and the logic uses it at the next rising edge, so its paths have half a reference period (2 ns), which the constraints must state. The logic's flow takes early to change 100 to 200 ps after the falling edge, as the count does after the rising edge, gives lock half a reference period to the chip's logic and the APB ports half a pclk period on each side, and loads each output with 2 fF.
+- count[5:0] changes 100 to 1,500 ps after the reference's rising edge (the DTC's longest delay at ss and one DCO period of capture) and holds until the next one, where the logic's update takes it, so it has a reference period less 1,500 ps and at least 100 ps of hold. early changes on the falling edge, and the logic uses it at the next rising edge, so its paths have half a reference period (2 ns), which the constraints must state. The logic's flow takes early to change 100 to 200 ps after the falling edge, as the count does after the rising edge, gives lock half a reference period to the chip's logic and the APB ports half a pclk period on each side, and loads each output with 2 fF.
 - band[6:0] and fine[62:0] feed the DCO's code drivers directly. A code may change in any reference cycle, and the DCO settles within 0.25 ns.
+- dtc_code[9:0] leaves the logic on ref_clk's falling edge, when no timing edge is inside the DTC, and must settle 1 ns before the next rising edge. The flow constrains it as an output of half a period less 1 ns. Logic that drives the DTC's code from the rising edge would move the sampling instant of the edge in flight (design review R26).
 
 ## Start-up sequence
 
@@ -110,8 +112,10 @@ Registers are 16 bits wide at byte addresses on paddr[5:0]. Any other address re
 | | | 15:8 | manual scale, both pairs' gain scale in manual mode, in 1/64 (stored as written, used within 0.5 to 3.98) | RW | 64 |
 | 0x20 | SCALE | 7:0 | acquisition pair's gain scale in use, in 1/64 | RO | 64 |
 | | | 15:8 | lock pair's gain scale in use (the servo's), in 1/64 | RO | 64 |
+| 0x24 | DTC | 9:0 | DTC code in integer mode, taken on ref_clk's falling edge | RW | 0 |
+| | | 15:10 | reserved, reads 0 | RO | 0 |
 
-The pair flag took the top bit of the slip count, which now saturates at 15 in place of 31. Every other STATUS field keeps its bits, and a count of 15 still tells repeated slips from a single one. The reset values of GAIN, GAIN_LOCK and SERVO are the logic top's parameters GAIN_RESET, GAIN_LOCK_RESET and SERVO_RESET. The gains in use are the register values times the scales in SCALE.
+The pair flag took the top bit of the slip count, which now saturates at 15 in place of 31. Every other STATUS field keeps its bits, and a count of 15 still tells repeated slips from a single one. The reset values of GAIN, GAIN_LOCK, SERVO and DTC are the logic top's parameters GAIN_RESET, GAIN_LOCK_RESET, SERVO_RESET and DTC_RESET. The gains in use are the register values times the scales in SCALE.
 
 An access is captured on pclk with pready low and completes in 5 pclk cycles at 10 MHz, 6 at 100 MHz and 11 to 17 at 500 MHz (logic bench). pclk and ref_clk are asynchronous. presetn alone never writes or replays an access, and rst_n alone resets the registers and replays nothing.
 
