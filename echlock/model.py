@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from echlock import blocks, linear
+from echlock import blocks, linear, noise as phase_noise
 from echlock.twin import SCALE_MAX, SCALE_MIN, SCALE_ONE, clamp_scale, scaled_gains
 
 F_REF_HZ = 250e6
@@ -1009,7 +1009,10 @@ def rows(parameters, seed=1):
     figures["jitter_worst_code"] = jitter["code"]
     for name, level in jitter["at_1mhz"].items():
         figures[f"pn_1mhz_{name}_dbc"] = round(level, 1)
-    figures["pn_1mhz_dco_free_dbc"] = round(float(parameters["noise"]["white_dbc_1mhz"]), 1)
+    free = parameters["noise"]
+    figures["pn_1mhz_dco_free_dbc"] = round(float(free["white_dbc_1mhz"]), 1)
+    figures["pn_1mhz_dco_free_total_dbc"] = round(
+        phase_noise.total_dbc(free["white_dbc_1mhz"], free["flicker_dbc_1mhz"]), 1)
     for name, level in parameters["noise"].get("sources", {}).items():
         figures["pn_1mhz_dco_" + re.sub(r"\W+", "_", name).strip("_").lower() + "_dbc"] = round(float(level), 1)
     figures["bandwidth_mhz"] = round(bandwidth["bandwidth_mhz"], 2)

@@ -74,3 +74,13 @@ def dbc(ratio):
     if not ratio > 0:
         raise ValueError("a phase noise level must be positive")
     return float(10 * np.log10(ratio))
+
+
+def total_dbc(*levels):
+    """Levels in dBc/Hz at one offset, added as powers."""
+    values = np.asarray(levels, dtype=float)
+    if values.size == 0:
+        raise ValueError("no levels to add")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a phase noise level is not finite")
+    return dbc(float(np.sum(10 ** (values / 10))))

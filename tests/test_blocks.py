@@ -445,6 +445,19 @@ def test_phase_noise_refuses_bad_input():
         noise.gamma_stats(phases + 1, np.ones(12))
 
 
+def test_total_adds_powers_not_decibels():
+    assert noise.total_dbc(-90.0, -90.0) == pytest.approx(-86.99, abs=0.005)
+    assert noise.total_dbc(-88.8, -94.6) == pytest.approx(-87.79, abs=0.01)
+    assert noise.total_dbc(-94.6, -88.8) == pytest.approx(noise.total_dbc(-88.8, -94.6))
+    assert noise.total_dbc(-88.8) == pytest.approx(-88.8)
+
+
+@pytest.mark.parametrize("levels", [(), (-88.8, float("nan")), (-88.8, float("-inf")), ("white",)])
+def test_total_refuses_garbled_levels(levels):
+    with pytest.raises(ValueError):
+        noise.total_dbc(*levels)
+
+
 def test_gamma_stats():
     phases = np.arange(36) / 36
     rms, dc = noise.gamma_stats(phases, 0.2 + np.cos(2 * np.pi * phases))
