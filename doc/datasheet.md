@@ -61,11 +61,11 @@ F then moves to the code of equal frequency in the new band on the measured curv
 
 ## Loop gain
 
-The loop's gain in lock is K_P times the DCO's gain in Hz a code times the bang-bang gain of the sampler, and the last two move by about 2.2 and 1.6 times over N and the corners. Both gain pairs are therefore multiplied by a gain scale in 1/64, which the filter applies as K_P · scale / 64 (in 1/256 of a code, truncated) and K_I · scale (in 2^-14 of a code, the integral's own step, so a scale below 1 keeps K_I's fraction). Count, sign and integral paths scale alike, so the handover keeps its constant total gain. The scaled acquisition pair takes effect in the second edge after a GAIN write or a scale load that changes it, and the scaled lock pair in the edge after a servo step or a GAIN_LOCK write, one edge later when that edge takes the acquisition pair.
+The loop's gain in lock is K_P times the DCO's gain in Hz a code times the bang-bang gain of the sampler, and the last two move with N and the corner. On the DCO before the quieter one, the DCO's gain at ss fell from 2.3 MHz a code at N = 18 to 1.05 at N = 12, and the error at the sampler, which sets the bang-bang gain, rose from 2.0 to 4.6 ps rms (model on block-bench parameters from schematics, model bench runs at 53a9de1). Both gain pairs are therefore multiplied by a gain scale in 1/64, which the filter applies as K_P · scale / 64 (in 1/256 of a code, truncated) and K_I · scale (in 2^-14 of a code, the integral's own step, so a scale below 1 keeps K_I's fraction). Count, sign and integral paths scale alike, so the handover keeps its constant total gain. The scaled acquisition pair takes effect in the second edge after a GAIN write or a scale load that changes it, and the scaled lock pair in the edge after a servo step or a GAIN_LOCK write, one edge later when that edge takes the acquisition pair.
 
-- **Search's scale.** At the end of the search both pairs take 2048 over the fine curve's linear term, which is 1 for a slope of 1.95 MHz a code. This scales the gains by the inverse of the DCO's gain. The 64-cycle sums resolve the linear term to about one half cycle, so the scale lies within −8.7 to +12.9 % of the band's own slope (model cold starts, see Performance).
+- **Search's scale.** At the end of the search both pairs take 2048 over the fine curve's linear term, which is 1 for a slope of 1.95 MHz a code. This scales the gains by the inverse of the DCO's gain. The 64-cycle sums resolve the linear term to about one half cycle, so over the model's 56 cold starts a corner the scale lies within −16.1 to +12.5 % of the band's own slope (model on block-bench parameters from schematics, whole CI run at 8118304).
 - **Gain servo.** In the lock pair a servo holds the lock pair's scale where the sampler's decisions two cycles apart (the loop's latency) correlate by the target, SERVO.target / 64 at N = 12, lowered by 11/8 of 1/64 for each step of N above 12, rounded down and floored at 0 (14, 13, 12, 10, 9, 8 and 6 at N = 12 to 18 with the reset value). The DCO's limit cycle makes more of that correlation the higher N is, and the lower target at high N keeps the bandwidth in one window over N (design notes, "Quieter DCO"). A loop of too little gain leaves the phase error correlated over that lag, and one of too much gain makes it alternate. Each cycle adds 64 − target for equal decisions and takes 64 + target for unequal ones, and at ±2048 the scale steps by 1/64. The servo acts only while the lock pair is in use and the update has no slip, and is frozen otherwise. It holds the scale within 0.5 to 3.98, and it starts again from the search's scale (or from SERVO.manual_scale in manual mode) on every restart. The acquisition pair keeps the search's scale.
-- **Result.** At the reset target of 14/64 the lock pair's bandwidth lies within 14.0 to 20.4 MHz at N = 12, 15 and 18, codes 8 to 56, at every corner (model), against 3.8 to 20.5 MHz without the servo. The servo settles within about 30,000 reference cycles from twice or half its scale.
+- **Result.** At the reset target, lowered with N as above, the lock pair's bandwidth lies within 12.6 to 20.4 MHz at N = 12, 15 and 18, codes 8 to 56, at every corner, with the servo's scale at 0.55 to 1.39. From the search's scale and from twice and half its settled scale, the servo holds the bandwidth inside 12 to 22 MHz after 17,485 / 48,408 / 31,603 reference cycles at tt / ss / ff, in the case nearest an edge of that window. These figures come from the model on block-bench parameters from schematics in the whole CI run at 8118304, and the CI runs at 454ac0d and 359e9ce gave the same. Without the servo, on the DCO before the quieter one, the lock pair spanned 3.8 to 20.5 MHz (model on block-bench parameters from schematics, model bench runs at a27ca51).
 
 ## Modes
 
