@@ -1,5 +1,7 @@
 PYTHON := .venv/bin/python
 SIGNOFF := PATH="$(CURDIR)/.venv/bin:$$PATH" signoff
+# a progress line on stderr every 45 s from the ngspice logs under the folders named before --
+PROGRESS := $(PYTHON) scripts/progress.py
 LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer.sv \
 	rtl/lock_detector.sv rtl/gain_servo.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
@@ -64,7 +66,7 @@ layout-plot:
 # tt lock on transistors at ratio N, then the lock transient plot
 N ?= 18
 lock: build
-	ECHLOCK_RATIO=$(N) $(SIGNOFF) sim signoff/echlock.toml lock --corner tt
+	ECHLOCK_RATIO=$(N) $(PROGRESS) build/signoff/echlock.sim.lock -- env $(SIGNOFF) sim signoff/echlock.toml lock --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/echlock.sim.lock/spec/lock/tt/lock --ratio $(N)
 
 # the lock bench at every ratio and corner from one block measurement a corner, outside CI
@@ -72,7 +74,8 @@ LOCK_RATIOS ?= 12 13 14 15 16 17 18
 LOCK_CORNERS ?= tt ss ff
 LOCK_JOBS ?= 4
 lock-ratios: build
-	$(PYTHON) scripts/lock_ratios.py --ratios $(LOCK_RATIOS) --corners $(LOCK_CORNERS) --jobs $(LOCK_JOBS)
+	$(PROGRESS) build/lock_ratios -- $(PYTHON) scripts/lock_ratios.py --ratios $(LOCK_RATIOS) --corners $(LOCK_CORNERS) \
+		--jobs $(LOCK_JOBS)
 
 dco: build
 	$(SIGNOFF) sim signoff/echlock.toml dco --corner tt
@@ -93,14 +96,15 @@ band-starts: build
 CROSSING_BLOCKS ?= dco sampler counter outbuf
 CROSSING_JOBS ?= 2
 crossings: venv
-	$(PYTHON) scripts/crossings.py --blocks $(CROSSING_BLOCKS) --jobs $(CROSSING_JOBS)
+	$(PROGRESS) build/crossings -- $(PYTHON) scripts/crossings.py --blocks $(CROSSING_BLOCKS) --jobs $(CROSSING_JOBS)
 
 # every row bench again with cwire doubled, against a whole signoff run
 WIRE_BENCHES ?= lock model dco mismatch
 WIRE_JOBS ?= 4
 WIRE_BASELINE ?= build/signoff/echlock
 wire-loads: build
-	$(PYTHON) scripts/wire_loads.py --only $(WIRE_BENCHES) --jobs $(WIRE_JOBS) --baseline $(WIRE_BASELINE)
+	$(PROGRESS) build/wire_loads -- $(PYTHON) scripts/wire_loads.py --only $(WIRE_BENCHES) --jobs $(WIRE_JOBS) \
+		--baseline $(WIRE_BASELINE)
 
 # datasheet plots from the run folders of a signoff run
 RUNS ?= build/signoff/echlock/spec
@@ -125,7 +129,7 @@ dj-step-check: build
 # the whole loop on transistors, settling and holding lock at one corner, outside CI
 CORNER ?= tt
 lock-whole: build
-	$(PYTHON) scripts/lock_whole.py --corner $(CORNER)
+	$(PROGRESS) build/lock_whole -- $(PYTHON) scripts/lock_whole.py --corner $(CORNER)
 
 # RTL against the routed netlist on the lock run's inputs, from the flow's results as they are
 FLOW_RESULTS ?= build/flow/results/asap7/echlock_logic/base
