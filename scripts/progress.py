@@ -14,6 +14,8 @@ from pathlib import Path
 EVERY_S = 45
 ACTIVE_S = 90           # a log unchanged for longer is taken as finished
 TAIL_BYTES = 8192
+LONGEST_S = 1e-3        # no transient here runs this long, so a larger value is a noise sweep's frequency
+CLOSING = "Simulation executed from .control section"
 GENERIC_LOGS = {"ngspice", "run"}
 
 REACHED = re.compile(r"Reference value\s*:\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*[\r\n]")
@@ -39,13 +41,17 @@ def tail(path, size=TAIL_BYTES):
         return handle.read().decode("utf-8", errors="replace")
 
 
-def reached(log):
-    """The last whole time point that ngspice reported in log, or None."""
-    found = REACHED.findall(tail(log))
+def reached(text):
+    """The last whole time point that ngspice reported in a log's text, or None."""
+    found = REACHED.findall(text)
     if not found:
         return None
     value = float(found[-1])
     return value if math.isfinite(value) and value >= 0 else None
+
+
+def finished(text):
+    return text.rfind(CLOSING) > text.rfind("Reference value")
 
 
 def stop_time(log):
@@ -67,13 +73,15 @@ def label(log, root):
     return name
 
 
-def where(log):
+def where(log, text):
     """How far the run of one ngspice log has got."""
-    time_point = reached(log)
+    time_point = reached(text)
     if time_point is None:
         return "running, no time point in its log yet"
     stop = stop_time(log)
     if stop is None or stop <= 0:
+        if time_point > LONGEST_S:
+            return "in an analysis other than a transient"
         return f"at {time_point * 1e9:.1f} ns"
     if time_point > stop * 1.001:
         return f"past its transient of {stop * 1e9:.1f} ns"
@@ -104,8 +112,9 @@ def report(roots, began, now):
             if path.suffix != ".log" or now - modified > ACTIVE_S:
                 continue
             try:
-                if "Reference value" in tail(path):
-                    lines.append(f"{stamp} {label(path, root)}: {where(path)}")
+                text = tail(path)
+                if "Reference value" in text and not finished(text):
+                    lines.append(f"{stamp} {label(path, root)}: {where(path, text)}")
             except (OSError, ValueError):
                 continue
     if lines:

@@ -60,6 +60,18 @@ def test_noise_sweep_after_the_transient(tmp_path):
     assert lines_of(tmp_path)[0].endswith("settle: past its transient of 30.0 ns")
 
 
+def test_frequency_of_a_noise_sweep_is_not_a_time(tmp_path):
+    run_folder(tmp_path, stop="tran $&maxstep $&tstop 0 $&maxstep", log=" Reference value :  1.00000e+04\r")
+    assert lines_of(tmp_path)[0].endswith("settle: in an analysis other than a transient")
+
+
+def test_finished_run_is_left_out(tmp_path):
+    run_folder(tmp_path, log=LOG + "\r\nNo. of Data Rows : 827\nlock_run_done\n"
+               "Note: Simulation executed from .control section \n")
+    [line] = lines_of(tmp_path)
+    assert "no ngspice run active; last written spec/lock/tt/lock/settle/" in line
+
+
 def test_old_logs_are_left_out(tmp_path):
     folder = run_folder(tmp_path)
     old = time.time() - 3600
