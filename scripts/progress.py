@@ -15,7 +15,7 @@ EVERY_S = 45
 ACTIVE_S = 90           # a log unchanged for longer is taken as finished
 TAIL_BYTES = 8192
 LONGEST_S = 1e-3        # no transient here runs this long, so a larger value is a noise sweep's frequency
-CLOSING = "Simulation executed from .control section"
+CLOSING = re.compile(r"ngspice-\d+ done|Simulation executed from \.control section")
 GENERIC_LOGS = {"ngspice", "run"}
 
 REACHED = re.compile(r"Reference value\s*:\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*[\r\n]")
@@ -51,7 +51,8 @@ def reached(text):
 
 
 def finished(text):
-    return text.rfind(CLOSING) > text.rfind("Reference value")
+    closings = [match.start() for match in CLOSING.finditer(text)]
+    return bool(closings) and closings[-1] > text.rfind("Reference value")
 
 
 def stop_time(log):

@@ -65,9 +65,10 @@ def test_frequency_of_a_noise_sweep_is_not_a_time(tmp_path):
     assert lines_of(tmp_path)[0].endswith("settle: in an analysis other than a transient")
 
 
-def test_finished_run_is_left_out(tmp_path):
-    run_folder(tmp_path, log=LOG + "\r\nNo. of Data Rows : 827\nlock_run_done\n"
-               "Note: Simulation executed from .control section \n")
+@pytest.mark.parametrize("closing", ["lock_run_done\nNote: Simulation executed from .control section \n",
+                                     "sampler_done\nngspice-45 done\n"])
+def test_finished_run_is_left_out(tmp_path, closing):
+    run_folder(tmp_path, log=LOG + "\r\nNo. of Data Rows : 827\n" + closing)
     [line] = lines_of(tmp_path)
     assert "no ngspice run active; last written spec/lock/tt/lock/settle/" in line
 
