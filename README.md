@@ -61,7 +61,8 @@ These figures come from one whole `signoff run signoff/echlock.toml` of this des
 | highest frequency of the fastest band (GHz) | at least 4.6 | 8.503 | 6.038 | 11.802 | dco | transistors |
 | least overlap of adjacent bands (%) | at least 10 | 45.4 | 32.5 | 55.4 | dco | transistors |
 | least overlap over 8 mismatch seeds (%) | at least 10 at tt | 23.4 |  |  | mismatch | transistors |
-| free-running DCO phase noise at 1 MHz (dBc/Hz, estimate; aim at most -86.8 at ss) | printed | -91.2 | -88.8 | -93.0 | model | block benches |
+| free-running DCO phase noise at 1 MHz, white part (dBc/Hz, estimate; aim at most -86.8 at ss) | printed | -91.2 | -88.8 | -93.0 | model | block benches |
+| free-running DCO phase noise at 1 MHz, total with flicker (dBc/Hz, estimate; model bench runs at bdb217b and 98bdec0) | printed | -89.7 | -87.8 | -91.1 | model | block benches |
 | cycles from enable until the ring has settled (project row) | at most 16 | 1.36 | 1.88 | 1.01 | startup | transistors |
 | lock from a preset phase error | locked | locked | locked | locked | lock | settling run and run in lock |
 | deterministic jitter in lock (ps p-p) | at most 10 | 2.76 | 3.48 | 2.91 | lock | transistors, run in lock |
@@ -85,7 +86,7 @@ These figures come from one whole `signoff run signoff/echlock.toml` of this des
 | worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.035 / 0.023 |  |  | flow | routed logic, kit's Liberty |
 | routed netlist against the RTL on the lock runs' inputs (mismatches, project row) | 0 | 0 |  |  | flow | Icarus |
 
-Every row of the specification is met, and so is the stretch row of integrated jitter (3.5 ps at ss) at 1.52 ps. The DCO runs at three times its earlier width with a bias branch at four times its current, which puts its free-running noise at 1 MHz at ss at -88.8 dBc/Hz against -83.8 before (estimate), for 0.49 mW more analog power. The gain servo's target falls with N, so that it holds the lock pair's bandwidth at 12.6 to 20.4 MHz over N = 12, 15 and 18 on the quieter DCO. The flow's rows are judged once, on the flow's own slow and fast corners, and the power row at tt, as the specification states it. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.87 / 1.53 / 2.28, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 865 / 765 / 772 cycles with no failure, model), the settling after enable, the sampler's resolution, the counter's count and the output buffer's swing and duty cycle. The thinnest margins are the lowest bandwidth at ff (12.6 MHz against 12) and the servo's settling at ss (48,408 cycles against 50,000), both at N = 18 (design notes, "Quieter DCO").
+Every row of the specification is met, and so is the stretch row of integrated jitter (3.5 ps at ss) at 1.52 ps. The DCO runs at three times its earlier width with a bias branch at four times its current, which puts the white part of its free-running noise at 1 MHz at ss at -88.8 dBc/Hz against -83.8 before (estimate), for 0.49 mW more analog power. The total with flicker is -87.8 dBc/Hz there (model bench run at ss at bdb217b), still 1.0 dB under the aim of -86.8. The gain servo's target falls with N, so that it holds the lock pair's bandwidth at 12.6 to 20.4 MHz over N = 12, 15 and 18 on the quieter DCO. The flow's rows are judged once, on the flow's own slow and fast corners, and the power row at tt, as the specification states it. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.87 / 1.53 / 2.28, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 865 / 765 / 772 cycles with no failure, model), the settling after enable, the sampler's resolution, the counter's count and the output buffer's swing and duty cycle. The thinnest margins are the lowest bandwidth at ff (12.6 MHz against 12) and the servo's settling at ss (48,408 cycles against 50,000), both at N = 18 (design notes, "Quieter DCO").
 
 ## Benches
 

@@ -145,7 +145,7 @@ Corners: tt (typical transistors, 0.70 V, 25 C, passives nominal), ss (slow, 0.6
 | worst setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.080 / 0.838 | | | flow | routed logic, kit's Liberty |
 | worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.035 / 0.023 | | | flow | routed logic, kit's Liberty |
 
-Every row is met at every corner, and so is the stretch row (3.5 ps of integrated jitter at ss) at 1.52 ps. The DCO's free-running noise at 1 MHz at ss is -88.8 dBc/Hz (estimate), 5.0 dB under the -83.8 of the DCO before, from a ring at three times its width and a bias branch at four times its current. The gain servo, whose target now falls with N, holds the lock pair's bandwidth at 12.6 to 20.4 MHz over N = 12, 15 and 18, codes 8 to 56 and the corners. Its thinnest margins are at N = 18: the lowest bandwidth at ff (12.6 MHz against 12) and the servo's settling at ss (48,408 cycles against 50,000). The flow's rows are judged once, on the flow's own slow and fast corners.
+Every row is met at every corner, and so is the stretch row (3.5 ps of integrated jitter at ss) at 1.52 ps. The white part of the DCO's free-running noise at 1 MHz at ss is -88.8 dBc/Hz (estimate), 5.0 dB under the -83.8 of the DCO before, from a ring at three times its width and a bias branch at four times its current. With its flicker part the total is -87.8 dBc/Hz (estimate, model bench run at ss at bdb217b, whose other figures equal this run's), 1.0 dB under the aim of -86.8. The gain servo, whose target now falls with N, holds the lock pair's bandwidth at 12.6 to 20.4 MHz over N = 12, 15 and 18, codes 8 to 56 and the corners. Its thinnest margins are at N = 18: the lowest bandwidth at ff (12.6 MHz against 12) and the servo's settling at ss (48,408 cycles against 50,000). The flow's rows are judged once, on the flow's own slow and fast corners.
 
 The project's own rows on the same run:
 
@@ -190,7 +190,8 @@ The project's own rows on the same run:
 | lock pair's scale where the servo settles, N = 12, 15, 18, codes 8 to 56 (model) | 0.66 to 1.25 | 0.77 to 1.39 | 0.55 to 1.17 | model |
 | search's scale against the band's own slope, 56 cold starts (%) | -10.8 to +10.6 | -16.1 to +12.5 | -12.9 to +11.8 | model |
 | relock after jumps of 0.5 to 3.5 UI, worst (cycles, at +1.5 UI) | 350 | 364 | 358 | model |
-| DCO phase noise at 1 MHz, free running (dBc/Hz, estimate) | -91.2 | -88.8 | -93.0 | model |
+| DCO phase noise at 1 MHz, free running, white part (dBc/Hz, estimate) | -91.2 | -88.8 | -93.0 | model |
+| DCO phase noise at 1 MHz, free running, total with flicker (dBc/Hz, estimate; model bench runs at bdb217b and 98bdec0) | -89.7 | -87.8 | -91.1 | model |
 | ring frequency and vbp after enable, band 64 at fine 32 (GHz, V) | 3.120, 0.306 | 2.230, 0.291 | 4.213, 0.327 | startup |
 | phase noise at 1 MHz in lock, estimate: DCO (dBc/Hz) | -112.7 | -110.8 | -113.9 | model |
 | phase noise at 1 MHz in lock, estimate: bang-bang (dBc/Hz) | -118.7 | -116.4 | -120.2 | model |
