@@ -88,6 +88,18 @@ The free-running DCO noise at 1 MHz at ss was -83.8 dBc/Hz, and the aim was at m
   No single target lies in every window with margin, so the servo's target now falls with N: the register's target holds at N = 12, and the logic takes 11/8 for each step of N above 12, rounded down (14, 13, 12, 10, 9, 8, 6 at N = 12 to 18), in the RTL (gain_servo.sv) and the twin alike. A slope of 19/16 (7 at N = 18) left ff at N = 18 at 12.57 MHz and its servo settling at 57,689 cycles; 11/8 gave a lowest bandwidth of 15.74 / 18.09 / 12.59 MHz and settling within 17,485 / 48,408 / 31,603 cycles at tt / ss / ff (model rows on the block parameters of the runs at 7e48091, twin at 11/8). The margins are thin at N = 18: ff's lowest case sits 0.6 MHz over the row and ss's settling 1,600 cycles under it, because the correlation at one bandwidth differs by corner at N = 18 (5.1 to 7.1 / 64 at 17 MHz), which a target by N cannot follow.
 - **The model test of the servo from twice and half its scale** ran 24,000 cycles at N = 18; at the new target of 6/64 the two starts end 9.2 % apart there and 1.3 % apart after 40,000 cycles (typed-in plant with -86 dBc/Hz), so the test now runs 40,000.
 
+### Free-running noise with its flicker part
+
+The model bench printed only the white (1/f^2) part of the free-running DCO noise at 1 MHz (`pn_1mhz_dco_free_dbc`), and the README and the datasheet quoted it as the free-running noise. The block benches also give the flicker (1/f^3) part at 1 MHz, which the linearised loop already adds in lock. The bench now prints the total as well (`pn_1mhz_dco_free_total_dbc`), the two parts added as powers (`echlock.noise.total_dbc`, whose test holds two equal parts at +3.01 dB and -88.8 with -94.6 dBc/Hz at -87.79). The old figure keeps its name and its value.
+
+| corner | white part | flicker part | total with flicker |
+|---|---|---|---|
+| tt | -91.2 | -95.0 | -89.7 |
+| ss | -88.8 | -94.6 | -87.8 |
+| ff | -93.0 | -95.8 | -91.1 |
+
+The figures are in dBc/Hz at 1 MHz, estimates from simulated sensitivities, from `signoff sim signoff/echlock.toml model --corner X` (model on block-bench parameters from schematics) at bdb217b for ss and at 98bdec0, which changed documents only, for tt and ff. Every row figure of these runs equals the whole CI run at 8118304. The aim of -86.8 dBc/Hz at ss was set on the white part, and the total meets it by 1.0 dB against 2.0. The runs took 88, 86 and 97 s of wall time at ss, tt and ff, and the tt and ff runs 113 and 125 s of CPU.
+
 ## Singular matrix
 
 - **The whole loop stopped with a singular matrix, named at a band capacitor.** Every start-up deck of the whole loop at ff stopped between 0.08 and 0.71 ns (eight band codes at fine 32), and the review of the first loop also saw a stop at tt. ngspice named the internal drain of a band capacitor, a fixed MOS load or a counter device, and those nodes were innocent. A scratch build of the kit's BSIM-CMG source that prints out-of-range terminal voltages (not kept) showed the Newton iterates of one time point running away on nodes that carry only their wire load, about 0.12 fF at ff: the counter's toggle stage in the whole loop, the tap outputs in a deck of the DCO alone. They reached -1.6 V and then hundreds of volts, until the gate tunnelling current overflowed and the solution turned to NaN. The cause was that the cells gave no junction areas, so no source or drain had a junction diode or diffusion capacitance. Every device of the counter, sampler, output buffer and DCO taps now carries its junctions (nfin fin pitches of 27 nm by half a 54 nm gate pitch). With them all eight start-up decks run to 10 ns at tt and ff (`make band-starts`, `scripts/band_starts.py`, transistors), and the DCO alone runs 15 of 15 band codes at ff against 2 of 15 before. The dco bench moved by under 0.1 % (tt 1.957 to 7.830 GHz, ff 2.527 to 10.18 GHz, fine step 1.80 and 1.63 MHz, runs of the dco bench at tt and ff on the new cells).
@@ -968,3 +980,23 @@ The bench's CPU, from its own lines (`cpu_s` counts the bench and every process 
 | 5bbd203 | 1 | 1.48 | 61.6 | 9.8 | 172.3 | 11.87 | 251.3 |
 
 The first two versions missed the line of 6 CPU-minutes (7.6 and 6.3 minutes). The first ran 0.8 of a reference period past edge 14 to read its decision, and both took the lock bench's second start-up run and its reference at 3.2 ns. The second start-up run only compares band 95, and at tt it leaves the preset where the first puts it. The present bench took 5.1 and 4.2 minutes. The first three runs shared the machine with OpenROAD runs and a lock bench (load 5 to 8 on eight cores), and the last had a load of 2 to 4. The line holds while a reference period of the run in lock costs under about 20 s of CPU, an estimate from these runs' block and start-up times, and the lock bench has seen up to 33 s a cycle in lock (at ff). The bench adds 4 to 5 CPU-minutes to the CI run.
+
+## Progress lines for long targets
+
+`make lock` in a fresh clone ran 15 minutes with no line on the terminal between the build and its rows. We checked where the output goes:
+- `signoff sim` shows nothing of a command bench while it runs. It writes the bench's stdout and stderr to `command.log` in the run's folder as they come, and prints a one-line summary of the figures and the rows' verdicts when the bench ends. A probe bench in a scratch configuration outside the tree, printing a line every 2 s for 10 s, put its first byte on a pseudo-terminal after 10.8 s. A line without " = " on the bench's stdout was not taken as a figure, but it would not reach the terminal either, so the benches print nothing new.
+- ngspice in batch mode writes "Reference value : t" to its log about every 0.25 s of CPU in every analysis, separated by carriage returns, in the decks that the lock bench and the block benches start themselves (`ngspice.log`, `NAME.log`). In a .noise sweep the value is the frequency. A run ends with "ngspice-45 done" or "Note: Simulation executed from .control section". The decks that signoff runs itself (sampler, counter, outbuf, startup) write no such lines to `run.log`.
+
+`scripts/progress.py` therefore wraps the target's command. It runs the command with the same arguments, environment, output and exit status, and every 45 s prints to stderr one line for each ngspice log under the target's folder that has changed since the start and has not closed, with the time reached against the stop time of the `.tran` line in the deck beside it. Where no such log is open it names the file written last and its age. An error in the reader ends only that report, and the wait for the command never depends on it. The Makefile wraps `make lock` (build/signoff/echlock.sim.lock), `lock-ratios` (build/lock_ratios), `crossings` (build/crossings), `wire-loads` (build/wire_loads) and `lock-whole` (build/lock_whole).
+
+Runs, all `make lock` at tt, N = 18, on a pseudo-terminal and stopped before the rows:
+- At ac8e0bd, stopped after 83 s. Its one line listed the DCO fit at 100 % after it had ended, and gave the sampler deck's noise sweep as a time (1e4 s). Runs that have closed are now left out, and a value over 1 ms with no plain stop time is called an analysis other than a transient (6a79d2b).
+- At 6a79d2b, stopped after 136 s. The settling run stood at 59.4 and then 233.2 of 1230.4 ns, about one reference cycle a second. The lines still listed the noise and sampler decks, which had ended with "ngspice-45 done" and not with the note, so that line now closes a run too (d1f3007).
+- At d1f3007, stopped by an interrupt after 100 s, which ended make, signoff, the bench and ngspice and left no process behind:
+
+  ```
+  progress 0:46 spec/lock/tt/blocks/dco_fit: 24.0 of 33.9 ns (71 %)
+  progress 1:31 spec/lock/tt/lock/start: 0.9 of 3.0 ns (29 %)
+  ```
+
+`make lock-ratios`, `crossings`, `wire-loads` and `lock-whole` were not run under the wrapper (15 to 60 CPU-minutes each). Their commands are unchanged apart from the wrapper (`make -n`), and the reader walks their folders in the same way.
