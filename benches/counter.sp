@@ -94,8 +94,8 @@ foreach freq 2.6e9 4.5e9 4.55e9 6.1e9 $&fsearch_c
   let slot = $point + 1
   set slot = $&slot
   set periods = $point_periods[$slot]
-  * the run ends 0.2 ns after the last sampling edge of ref_clk
-  let run_end = tref_c + ($periods - 0.5)/fref_c + 0.2n
+  * the run ends 0.1 ns after the last rising edge of ref_clk
+  let run_end = tref_c + $periods/fref_c + 0.1n
   set tstop = $&run_end
   tran $&maxstep $tstop 0 $&maxstep
   let last = time[length(time)-1]
@@ -115,13 +115,12 @@ foreach freq 2.6e9 4.5e9 4.55e9 6.1e9 $&fsearch_c
   let previous_edge = -1
   let k = 2
   while k le $periods
-    * read count on the falling edge of ref_clk, 2 ns before the logic takes it
-    let tsample = -1
+    * read count 50 ps before the rising edge of ref_clk where the logic registers it
+    let tsample = tref_c + k/fref_c - 50p
     let tcapture = -1
-    meas tran tsample when v(ref_clk)=half fall=$&k
-    let tsearch = tsample - 0.75/fref_c
+    let tsearch = tsample - 0.99/fref_c
     meas tran tcapture when v(xdut.cap)=half rise=1 td=$&tsearch
-    if tsample lt 0 or tcapture lt tsearch
+    if tcapture lt tsearch or tcapture gt tsample
       echo counter at $freq has no capture in period $&k
       let bad = bad + 1
     end

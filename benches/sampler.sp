@@ -1,6 +1,6 @@
 sampler: decision against the offset of the ck_smp edge from the reference edge
 
-.param fck=4.5e9 tedge=25p tref=1n shift=0
+.param fck=4.5e9 tedge=25p tref=2n shift=0
 
 * SUPPLY
 * The supply ramps from zero, so the first point is the trivial one. The TSPC nodes

@@ -715,14 +715,16 @@ def corner_name(header):
     return name
 
 
-def measure(folder, header, netlist, vdd, noise=True):
+def measure(folder, header, netlist, vdd, noise=True, dtc=False):
     """Plant parameters at the corner of header and netlist, from the block decks.
 
     The DCO fit and the sampler run side by side, then the ISF and noise decks at
     the codes that put the fitted DCO nearest TARGET_HZ. Every figure comes from
     transistor-level simulation, and the phase noise is an estimate from simulated
     sensitivities (echlock.noise). With noise=False the ISF and noise decks are not
-    run and the parameters hold no noise entry.
+    run and the parameters hold no noise entry. With dtc=True the DTC's gain, segment
+    table, INL and jitter are measured as well (echlock.dtc), and the DTC's jitter at
+    its longest delay joins the sampler's timing noise, a bound for the code in use.
     """
     folder = Path(folder)
     header, netlist = str(header), str(netlist)
@@ -730,11 +732,16 @@ def measure(folder, header, netlist, vdd, noise=True):
         if not Path(path).is_file():
             raise RunFailed(f"{path}: no such file")
 
+    dtc_run = None
     with ThreadPoolExecutor(max_workers=2) as pool:
         dco_run = pool.submit(measure_dco, folder / "dco_fit", header, netlist, vdd)
         sampler_run = pool.submit(measure_sampler, folder / "sampler", header, netlist, vdd)
+        if dtc:
+            from echlock import dtc as dtc_bench
+            dtc_run = pool.submit(dtc_bench.parameters, folder / "dtc", header, netlist, vdd)
         dco, dco_info = dco_run.result()
         sampler, sampler_info = sampler_run.result()
+        dtc_parameters = dtc_run.result() if dtc else None
 
     parameters = {"corner": corner_name(header), "dco": dco, "sampler": sampler}
     information = {
@@ -744,6 +751,14 @@ def measure(folder, header, netlist, vdd, noise=True):
         "dco_periods_s": dco_info["periods_s"],
         "cpu_s": {"dco_fit": dco_info["cpu_s"], "sampler": sampler_info["cpu_s"]},
     }
+    if dtc:
+        jitter = float(dtc_parameters["jitter_s"])
+        if not np.isfinite(jitter) or jitter <= 0:
+            raise RunFailed(f"the DTC's jitter {jitter!r} s is not usable")
+        information["cpu_s"]["dtc"] = dtc_parameters.pop("cpu_s")
+        information["sampler_noise_parts_s"]["dtc"] = jitter
+        sampler["noise_rms_s"] = float(np.hypot(sampler["noise_rms_s"], jitter))
+        parameters["dtc"] = dtc_parameters
 
     if noise:
         band, code, reached = codes_for(dco, TARGET_HZ)

@@ -201,7 +201,9 @@ class Outputs(NamedTuple):
 class EquationLogic:
     """The loop update at a held weight, written as the loop equation.
 
-    F is an integral part, which takes the count path 2 K_P (1 - w) (N - c) and
+    F is an integral part, which takes the count path 2 K_P (1 - w) (N - c), with
+    the count registered an edge before it is used and the first three differences
+    after the start left out, and
     K_I s, plus a proportional part K_P ((1 - w) (mean of the last four s) + w s).
     A count error of two or more is a phase jump that adds no count term. Integers
     are those of the RTL, in 2^-14 of a code, so this matches the twin bit for bit
@@ -217,7 +219,8 @@ class EquationLogic:
         self.integral = int(round(f_code * 256)) << (FRACTION_BITS - 8)
         self.proportional = 0
         self.signs = []
-        self.count_last = None
+        self.count_in, self.count_in_valid = 0, 0
+        self.count_last, self.count_last_valid = 0, 0
         self.big_last = False
         self.sigma = 0
         self.fine_code = self.integral >> FRACTION_BITS
@@ -228,10 +231,12 @@ class EquationLogic:
 
     def step(self, early, count):
         sign = -1 if early else 1
-        error = 0 if self.count_last is None else self.ratio - (count - self.count_last) % 64
+        used, used_valid = self.count_in, self.count_in_valid >> 1
+        self.count_in, self.count_in_valid = count, ((self.count_in_valid << 1) | 1) & 3
+        error = self.ratio - (used - self.count_last) % 64 if self.count_last_valid else 0
         big = abs(error) >= 2
         jump = big and not self.big_last
-        self.count_last = count
+        self.count_last, self.count_last_valid = used, used_valid
         self.big_last = big
         w = 0 if error else self.w
         self.signs = ([sign] + self.signs)[:4]
@@ -538,17 +543,19 @@ def noiseless_lag(parameters, ratio, band, code, k_p, k_i, cycles, lag=0.0, scal
 
     integral, sigma = logic.integral, 0
     signs = []
-    count_last, big_last = None, False
+    count_in, count_in_valid, count_last, count_last_valid, big_last = 0, 0, 0, 0, False
     out = np.zeros(cycles)
     for n in range(cycles):
         early, count = pins
 
         # LOGIC
         sign = -1 if early else 1
-        error = 0 if count_last is None else ratio - (count - count_last) % 64
+        used, used_valid = count_in, count_in_valid >> 1
+        count_in, count_in_valid = count, ((count_in_valid << 1) | 1) & 3
+        error = ratio - (used - count_last) % 64 if count_last_valid else 0
         big = error >= 2 or error <= -2
         jump = big and not big_last
-        count_last, big_last = count, big
+        count_last, count_last_valid, big_last = used, used_valid, big
         w = 0 if error else 16
         signs = ([sign] + signs)[:4]
         sign_four = sum(signs) + 4 - len(signs)

@@ -102,10 +102,11 @@ class LogicTwin:
 
     Pin timing, as the RTL samples it:
 
-    * ``count`` is taken as it stands at the rising edge, 100 to 200 ps after
+    * ``count`` is taken as it stands at the rising edge, up to 1.5 ns after
       the capture register moved at the edge before, so ``step(early, count)``
       is given the capture register's value just before the rising edge that
-      it models.
+      it models. It is registered there and used in the update at the next
+      rising edge.
     * ``early`` is sampled on the rising edge itself. The sampler retimes its
       decision on the reference's falling edge, so the value at a rising edge
       is the decision taken at the previous rising edge of the reference.
@@ -115,7 +116,7 @@ class LogicTwin:
     The first ``step`` models the first rising edge after the one at which the
     synchronised reset is released (the third rising edge after rst_n rises
     while ref_clk is stopped), so a falling edge with the logic out of reset
-    comes before it. The first count difference after reset is never used.
+    comes before it. The first three count differences after reset are never used.
 
     Closed around :class:`echlock.plant.Plant`::
 
@@ -151,6 +152,8 @@ class LogicTwin:
         fine_reset = fine_override if fine_reset is None else fine_reset
 
         # loop filter
+        self.count_in = 0
+        self.count_in_valid = 0
         self.count_fall = 0
         self.count_fall_valid = 0
         self.count_prev = 0
@@ -297,9 +300,12 @@ class LogicTwin:
             self.gains = gains[:2] + scaled_gains(self.k_p_lock, self.k_i_lock, self.scale_lock)
         self.acquire_seen = acquire
 
-        # capture register as it stands at this edge
-        self.count_fall = count & 63
-        self.count_fall_valid = 1
+        # count register, which took the capture at the edge before; the first
+        # difference after reset stays unused, so validity starts an edge later
+        self.count_fall = self.count_in
+        self.count_fall_valid = self.count_in_valid >> 1
+        self.count_in = count & 63
+        self.count_in_valid = ((self.count_in_valid << 1) | 1) & 3
 
         # SEQUENCER CONTROLS
         hold = 1

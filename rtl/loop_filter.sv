@@ -75,16 +75,22 @@ module echlock_loop_filter #(
   logic [5:0]              hold_timer;
   logic [7:0]              sigma_delta;
   logic [5:0]              code_q;
+  logic [5:0]              count_in;
+  logic [1:0]              count_in_valid;   // bit 1: a capture before this one, as the first difference after reset
   logic [5:0]              count_last;
   logic                    count_last_valid;
 
   // COUNT ERROR
-  // The capture register moves 100 to 200 ps after the rising edge and holds
-  // until the next one, so the update at a rising edge takes it as it stands,
-  // and the value before is kept for the count difference. Both values of
-  // every term that depends on early are formed beside each other, so early
-  // only selects between finished values of F. The sampler retimes early on
-  // the reference's falling edge, so the paths from early have half a period.
+  // The capture register takes its reference from the DTC's output, so it
+  // moves up to 1.5 ns after the rising edge. The count is registered at the
+  // next rising edge and used in the update after it, because the update's
+  // path from the count is longer than what is left of the period. The value
+  // before is kept for the count difference. Both values of every term that
+  // depends on early are formed beside each other, so early only selects
+  // between finished values of F. The sampler retimes early on the
+  // reference's falling edge, so the paths from early have half a period.
+  // The first difference after reset is never used, as before the count
+  // register, so the first two differences that reach the update are not.
   /* verilator lint_off UNUSEDSIGNAL */
   logic [5:0]        count_fall;      // the capture at this edge, for the co-simulation trace
   /* verilator lint_on UNUSEDSIGNAL */
@@ -93,7 +99,7 @@ module echlock_loop_filter #(
   logic              slip_now, big_now, jump_now;
 
   assign count_fall = count;
-  assign delta_now  = count - count_last;
+  assign delta_now  = count_in - count_last;
   assign error_now  = count_last_valid ? $signed({3'b000, ratio}) - $signed({2'b00, delta_now}) : 8'sd0;
   assign slip_now   = (error_now != 8'sd0);
   assign big_now    = (error_now >= 8'sd2) || (error_now <= -8'sd2);
@@ -273,6 +279,8 @@ module echlock_loop_filter #(
   // REGISTERS
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
+      count_in         <= '0;
+      count_in_valid   <= 2'b00;
       count_last       <= '0;
       count_last_valid <= 1'b0;
       big_last         <= 1'b0;
@@ -285,8 +293,10 @@ module echlock_loop_filter #(
       sigma_delta      <= '0;
       code_q           <= I_RESET[FW-1 -: 6];
     end else begin
-      count_last       <= count;
-      count_last_valid <= 1'b1;
+      count_in         <= count;
+      count_in_valid   <= {count_in_valid[0], 1'b1};
+      count_last       <= count_in;
+      count_last_valid <= count_in_valid[1];
       big_last         <= count_last_valid && big_now;
       early_history    <= {early_history[13:0], early};
       i_state          <= i_next;

@@ -233,17 +233,19 @@ def test_equation_terms_by_hand():
     start = 32 << 14
     out = logic.step(1, 0)
     assert out.f - start == 64 * 16 * (-1) + 192 * 4 * 16 * (-1)
-    # a count error of one takes w to 0 and adds 2 K_P (N - c) to I
+    # a count error of one takes w to 0 and adds 2 K_P (N - c) to I, an edge after the capture
     logic = model.EquationLogic(18, 90, 32.0, 16)
-    logic.step(0, 0)
+    for count in (0, 18, 35):
+        logic.step(0, count)
     before = logic.integral
-    logic.step(0, 17)
+    logic.step(0, 53)
     assert logic.integral - before == 16 * 192 * 8 * 1 + 64 * 16
     # a count error of three is a jump, with no count term
     logic = model.EquationLogic(18, 90, 32.0, 16)
-    logic.step(0, 0)
+    for count in (0, 18, 33):
+        logic.step(0, count)
     before = logic.integral
-    logic.step(0, 15)
+    logic.step(0, 51)
     assert logic.integral - before == 64 * 16
 
 

@@ -84,7 +84,8 @@ def test_wrapper_trace_and_first_update(tmp_path):
     assert integral[5] == f[4] - 16 * 64
     assert [row[2] for row in rows[:6]] == [0, 0, 0, 0, 16, 16]
     assert all(row[4] == 95 for row in rows)
-    assert [row[6] for row in rows[3:]] == [18] * 7
+    # the count register holds the first capture after reset from the fifth edge
+    assert [row[6] for row in rows[4:]] == [18] * 6
     assert all(row[7] == 1 for row in rows)
 
 

@@ -64,8 +64,11 @@ def test_frequency_path_step():
     for _ in range(6):
         count = (count + 18) % 64
         twin.step(0, count)
-    before = twin.integral
     count = (count + 19) % 64
+    twin.step(0, count)
+    # the count is registered at this edge and used at the next
+    before = twin.integral
+    count = (count + 18) % 64
     twin.step(0, count)
     assert twin.integral - before == -32 * 64
 
@@ -140,7 +143,7 @@ def test_phase_jump_takes_no_count_term(jump):
     assert twin.lock
     plant.jump(jump)
     early, count = plant.pins()
-    for _ in range(3):
+    for _ in range(4):
         before = twin.integral
         out = twin.step(early, count)
         early, count = plant.step(out.band, out.fine_code, out.en)
@@ -168,11 +171,13 @@ def test_two_large_count_errors_in_a_row_act():
     for _ in range(6):
         count = (count + 15) % 64
         twin.step(0, count)
+    count = (count + 12) % 64
+    twin.step(0, count)
     before = twin.integral
     count = (count + 12) % 64
     twin.step(0, count)
     assert twin.jump == 1 and twin.integral == before
-    count = (count + 12) % 64
+    count = (count + 15) % 64
     twin.step(0, count)
     assert twin.jump == 0 and twin.integral - before == 16 * 16 * 8 * 3
 

@@ -3,8 +3,8 @@ sampler timing: sampling instant after each previous decision, slews and noise a
 .include @HEADER@
 .include @NETLIST@
 
-.param fck=4.5e9 tedge=25p tref=1n shift=0 prior=0.25
-.param tgap={3/fck - prior/fck}
+.param fck=4.5e9 tedge=25p tref=5.5n shift=0 prior=0.25
+.param tgap={18/fck - prior/fck}
 
 * SUPPLY
 * The ramp from 0 V gives the transient a trivial first point, because the TSPC nodes
@@ -16,6 +16,8 @@ vgnd vss 0 0
 * REFERENCE, 20 ps edges behind the source impedance
 * The edge at tref - tgap sets the previous decision, with ck_smp a quarter period
 * ahead of (prior = 0.25) or behind (prior = -0.25) its position at the edge at tref.
+* The edges are a reference period apart, as in the loop, because the DTC's delay
+* depends on how long its nodes have had to settle since the edge before.
 vref ref_pulse 0 pulse(0 {vdd} {tref - tgap} 20p 20p {tgap/2 - 20p} {tgap})
 vref_dc ref_src ref_pulse dc 0 ac 1
 rref ref_src ref {100*rscale} noisy=0
@@ -23,7 +25,7 @@ cw_ref ref vss {cwire}
 
 * CLOCK, A DCO TAP STAND-IN
 * The source falls at tref + shift, and ck_smp rises one inverter later.
-vck ck_pulse 0 pulse({vdd} 0 {tref + shift - 4/fck} {tedge} {tedge} {0.5/fck - tedge} {1/fck})
+vck ck_pulse 0 pulse({vdd} 0 {tref + shift - 22/fck} {tedge} {tedge} {0.5/fck - tedge} {1/fck})
 nck_p ck_smp ck_pulse vdd vdd pmos_rvt l=20n nfin=4
 nck_n ck_smp ck_pulse vss vss nmos_rvt l=20n nfin=4
 cw_ck_smp ck_smp vss {cwire}
@@ -71,7 +73,7 @@ set failures = 0
 * periods. It is centred on the DTC's output edge, found first.
 alterparam shift = 0
 reset
-let tstop = tref_c + 550p
+let tstop = tref_c + 1.5n
 tran $&maxstep $&tstop 0 $&maxstep
 let tlow = tref_c - 100p
 let tref_first = -1

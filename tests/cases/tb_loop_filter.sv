@@ -96,7 +96,8 @@ module tb_loop_filter;
 
   // One reference cycle: the capture register moves 150 ps after the rising
   // edge, early moves 20 ps after the falling edge, and the filter takes both
-  // at the next rising edge. Returns 10 ps after that edge.
+  // at the next rising edge. It uses early at once and the count at the edge
+  // after. Returns 10 ps after that edge.
   task automatic cycle(input logic sample_early, input int count_step);
     #(140);
     count = count + 6'(count_step);
@@ -135,7 +136,7 @@ module tb_loop_filter;
   // equation evaluated in real arithmetic, as an integral and a proportional part
   task automatic random_updates(input int kp, input int ki, input int w_start);
     int sign_history [4];
-    int s, c, w_used, n_ratio;
+    int s, c, c_used, w_used, n_ratio;
     logic e;
     real expected, part_integral, part_proportional;
 
@@ -143,12 +144,13 @@ module tb_loop_filter;
     n_ratio = ratio;
     part_integral = i_value();
     for (int k = 0; k < 4; k++) sign_history[k] = 1;
+    c_used = n_ratio;
     for (int k = 0; k < 300; k++) begin
       e = random_draw(2);
       c = n_ratio + ((random_draw(5) == 0) ? random_draw(3) - 1 : 0);
       s = e ? -1 : 1;
-      w_used = (c != n_ratio) ? 0 : w;
-      part_integral = part_integral + (16 - w_used) / 16.0 * 2 * kp / 256.0 * (n_ratio - c) + ki / 256.0 * s;
+      w_used = (c_used != n_ratio) ? 0 : w;
+      part_integral = part_integral + (16 - w_used) / 16.0 * 2 * kp / 256.0 * (n_ratio - c_used) + ki / 256.0 * s;
       if (part_integral < 0.0) part_integral = 0.0;
       if (part_integral > 63.0) part_integral = 63.0;
       part_proportional = kp / 256.0 * ((16 - w_used) / 16.0 * (s + sign_history[0] + sign_history[1] + sign_history[2]) / 4.0
@@ -165,6 +167,7 @@ module tb_loop_filter;
       sign_history[2] = sign_history[1];
       sign_history[1] = sign_history[0];
       sign_history[0] = s;
+      c_used = c;
     end
   endtask
 
@@ -197,7 +200,7 @@ module tb_loop_filter;
     #(10);
     previous = i_value();
     repeat (2) cycle(1'b0, ratio);
-    check(i_value() == previous, "first count difference after reset does not act");
+    check(i_value() == previous, "first count differences after reset do not act");
     check(w == 5'd0, "no slip seen on the first difference");
 
     // THERMOMETER
@@ -246,14 +249,17 @@ module tb_loop_filter;
     check(change == 10.0 / 256.0, $sformatf("integral change %f after late", change));
 
     // FREQUENCY PATH
-    // w = 0, k_p = 16: one count above N moves F by -2 k_p / 256.
+    // w = 0, k_p = 16: one count above N moves F by -2 k_p / 256, an edge later.
     restart(32 * 256, 0, 16, 0);
     previous = f_value();
     cycle(1'b0, ratio + 1);
+    check(f_value() == previous, "count above N waits an edge");
+    cycle(1'b0, ratio);
     change = f_value() - previous;
     check(change == -32.0 / 256.0, $sformatf("count above N gives change %f", change));
     previous = f_value();
     cycle(1'b0, ratio - 2);
+    cycle(1'b0, ratio);
     change = f_value() - previous;
     check(change == 64.0 / 256.0, $sformatf("two counts below N give change %f", change));
 
@@ -285,9 +291,11 @@ module tb_loop_filter;
     // integral by 7 times 128 K_P, plus the integral step.
     restart(32 * 256, 0, 255, 0);
     cycle(1'b0, 0);
+    cycle(1'b0, ratio);
     check(dut.i_state == 20'(32 * 16384 + 7 * 128 * 255), "count error limited to 7 below N");
     restart(56 * 256, 0, 255, 255);
     cycle(1'b0, 0);
+    cycle(1'b0, ratio);
     check(dut.i_state == 20'(63 * 16384) && dut.f_full == 20'(63 * 16384), "largest count error below N clips at 63.0");
     restart(0, 0, 255, 0);
     // early signs make the proportional part negative, so F itself reaches zero
@@ -324,13 +332,17 @@ module tb_loop_filter;
       end
       check(steps == 16 && w == 5'd16, $sformatf("w reaches 16 in %0d steps", steps));
 
-      // Slip at full weight: F moves by the full frequency change and w drops.
-      previous = f_value();
+      // Slip at full weight: F moves by the full frequency change and w drops
+      // in the update that takes the count.
       cycle(1'b1, ratio + 1);
+      check(w == 5'd16, "w holds while the count waits an edge");
+      previous = f_value();
+      cycle(1'b1, ratio);
       change = f_value() - previous;
       check(w == 5'd0, "slip sets w to 0 at once");
-      // 2 k_p (-1 + (s[n] - s[n-4]) / 8) with s[n-4] = +1 and s[n] = -1
-      check(change == -40.0 / 256.0, $sformatf("slip update %f at full weight", change));
+      // count term -2 k_p, and the proportional part goes from k_p s[n-1] at full weight
+      // to k_p (s[n] + s[n-1] + s[n-2] + s[n-3]) / 4 = k_p (-1 - 1 - 1 + 1) / 4
+      check(change == -24.0 / 256.0, $sformatf("slip update %f at full weight", change));
     end
 
     // GAIN PAIR
@@ -349,11 +361,12 @@ module tb_loop_filter;
     cycle(1'b0, ratio);
     change = f_value() - previous;
     check(change == 102.0 / 256.0, $sformatf("lock pair change %f after late", change));
-    previous = f_value();
     cycle(1'b0, ratio - 1);
+    previous = f_value();
+    cycle(1'b0, ratio);
     change = f_value() - previous;
     // Acquisition pair at w = 0: count term 2 16, integral 4, and the
-    // proportional part goes from 48 (lock pair, w = 16) to 16 (1 + 1 - 1 + 1) / 4.
+    // proportional part goes from 48 (lock pair, w = 16) to 16 (1 + 1 + 1 - 1) / 4.
     check(change == -4.0 / 256.0, $sformatf("slip update %f with the lock pair set", change));
     pair = 1'b0;
     k_p_lock = '0;
