@@ -1,6 +1,6 @@
 sampler: decision against the offset of the ck_smp edge from the reference edge
 
-.param fck=4.5e9 tedge=25p tref=2n shift=0
+.param fck=4.5e9 tedge=25p tref=1n shift=0
 
 * SUPPLY
 * The supply ramps from zero, so the first point is the trivial one. The TSPC nodes
@@ -23,8 +23,14 @@ Cw_ck_smp ck_smp vss {cwire}
 
 xdut vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
 
-* DTC AT THE INTEGER MODE'S CODE
-xdtc vdd vss ref_dtc vss vss vss vss vss vss vss vss vss vss ref_dly dtc
+* DTC OUTPUT STAGE
+* The DTC's two output inverters stand in for it, so that the flop sees the DTC's edge.
+* The DTC's own delay moves the sampling instant and not the flop's resolution.
+Nstand1_p stand_b ref_dtc vdd vdd pmos_rvt l=20n nfin=4
+Nstand1_n stand_b ref_dtc vss vss nmos_rvt l=20n nfin=4
+Nstand2_p ref_dly stand_b vdd vdd pmos_rvt l=20n nfin=4
+Nstand2_n ref_dly stand_b vss vss nmos_rvt l=20n nfin=4
+Cw_stand_b stand_b vss {cwire}
 Cw_ref_dly ref_dly vss {cwire}
 
 * LOADS
@@ -51,9 +57,9 @@ let tlow = tref_c - 0.1n
 let maxstep = 0.5p
 set failures = 0
 
-* DTC DELAY
+* CLOCK EDGE
 * The stand-in DCO repeats every 222 ps, so the bracket below must lie within one of its
-* periods. It is centred on the DTC's output edge, found first.
+* periods. It is centred on the flop's clock edge, found first.
 alterparam shift = 0
 reset
 tran $&maxstep $&tstop 0 $&maxstep
@@ -65,16 +71,16 @@ if tref_first lt 0 or tdly_first lt tref_first
   let sum = $failures + 1
   set failures = $&sum
 end
-let dtc_edge = tdly_first - tref_first
-set dtc_edge = $&dtc_edge
+let clock_edge = tdly_first - tref_first
+set clock_edge = $&clock_edge
 * Vectors made in the constant plot outlast every later run.
 setplot const
 
 * BISECTION FOR THE SAMPLING INSTANT
 * early = 1 when ck_smp rises well before ref (DCO leads), 0 when well after. Ten steps
 * leave the instant within 0.07 ps, under 4 % of the closest check below.
-let lead_start = $dtc_edge - 70p
-let lag_start = $dtc_edge + 70p
+let lead_start = $clock_edge - 70p
+let lag_start = $clock_edge + 70p
 set lead = $&lead_start
 set lag = $&lag_start
 repeat 10

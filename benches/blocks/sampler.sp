@@ -3,8 +3,8 @@ sampler timing: sampling instant after each previous decision, slews and noise a
 .include @HEADER@
 .include @NETLIST@
 
-.param fck=4.5e9 tedge=25p tref=5.5n shift=0 prior=0.25
-.param tgap={18/fck - prior/fck}
+.param fck=4.5e9 tedge=25p tref=1n shift=0 prior=0.25
+.param tgap={3/fck - prior/fck}
 
 * SUPPLY
 * The ramp from 0 V gives the transient a trivial first point, because the TSPC nodes
@@ -16,8 +16,6 @@ vgnd vss 0 0
 * REFERENCE, 20 ps edges behind the source impedance
 * The edge at tref - tgap sets the previous decision, with ck_smp a quarter period
 * ahead of (prior = 0.25) or behind (prior = -0.25) its position at the edge at tref.
-* The edges are a reference period apart, as in the loop, because the DTC's delay
-* depends on how long its nodes have had to settle since the edge before.
 vref ref_pulse 0 pulse(0 {vdd} {tref - tgap} 20p 20p {tgap/2 - 20p} {tgap})
 vref_dc ref_src ref_pulse dc 0 ac 1
 rref ref_src ref {100*rscale} noisy=0
@@ -25,16 +23,22 @@ cw_ref ref vss {cwire}
 
 * CLOCK, A DCO TAP STAND-IN
 * The source falls at tref + shift, and ck_smp rises one inverter later.
-vck ck_pulse 0 pulse({vdd} 0 {tref + shift - 22/fck} {tedge} {tedge} {0.5/fck - tedge} {1/fck})
+vck ck_pulse 0 pulse({vdd} 0 {tref + shift - 4/fck} {tedge} {tedge} {0.5/fck - tedge} {1/fck})
 nck_p ck_smp ck_pulse vdd vdd pmos_rvt l=20n nfin=4
 nck_n ck_smp ck_pulse vss vss nmos_rvt l=20n nfin=4
 cw_ck_smp ck_smp vss {cwire}
 
 xdut vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
 
-* DTC AT THE INTEGER MODE'S CODE
-* The DTC clocks the sampling flop, at code 0 (the reset value) in integer mode.
-xdtc vdd vss ref_dtc vss vss vss vss vss vss vss vss vss vss ref_dly dtc
+* DTC OUTPUT STAGE
+* The DTC's two output inverters stand in for it, so that the flop sees the DTC's edge
+* and the edges a few DCO periods apart run through no delay line. The block bench
+* adds the DTC's own delay at code 0 from its own deck.
+nstand1_p stand_b ref_dtc vdd vdd pmos_rvt l=20n nfin=4
+nstand1_n stand_b ref_dtc vss vss nmos_rvt l=20n nfin=4
+nstand2_p ref_dly stand_b vdd vdd pmos_rvt l=20n nfin=4
+nstand2_n ref_dly stand_b vss vss nmos_rvt l=20n nfin=4
+cw_stand_b stand_b vss {cwire}
 cw_ref_dly ref_dly vss {cwire}
 
 * LOADS
@@ -68,24 +72,29 @@ let half = vsupply_c/2
 let maxstep = @STEP@
 set failures = 0
 
-* DTC DELAY
+* CLOCK EDGE
 * The stand-in DCO repeats every 222 ps, so the bracket below must lie within one of its
-* periods. It is centred on the DTC's output edge, found first.
+* periods. It is centred on the flop's clock edge, found first with the delay of the
+* output stage that stands in for the DTC.
 alterparam shift = 0
 reset
-let tstop = tref_c + 1.5n
+let tstop = tref_c + 300p
 tran $&maxstep $&tstop 0 $&maxstep
 let tlow = tref_c - 100p
 let tref_first = -1
+let tdtc_first = -1
 let tdly_first = -1
 meas tran tref_first when v(ref)=half rise=1 td=$&tlow
+meas tran tdtc_first when v(ref_dtc)=half rise=1 td=$&tlow
 meas tran tdly_first when v(ref_dly)=half rise=1 td=$&tlow
-if tref_first lt 0 or tdly_first lt tref_first
+if tref_first lt 0 or tdtc_first lt tref_first or tdly_first lt tdtc_first
   let sum = $failures + 1
   set failures = $&sum
 end
-let dtc_edge = tdly_first - tref_first
-set dtc_edge = $&dtc_edge
+let clock_edge = tdly_first - tref_first
+set clock_edge = $&clock_edge
+let stand_in = tdly_first - tdtc_first
+echo sampler_stand_in = $&stand_in
 * Vectors made in the constant plot outlast every later run.
 setplot const
 
@@ -94,15 +103,15 @@ setplot const
 * 100 ps after the bracket's end, the previous decision 100 ps before the reference edge.
 foreach side 0.25 -0.25
   alterparam prior = $side
-  let lead = $dtc_edge - 35p
-  let lag = $dtc_edge + 35p
+  let lead = $clock_edge - 35p
+  let lag = $clock_edge + 35p
   set lead = $&lead
   set lag = $&lag
   repeat @ITERATIONS@
     let mid = ($lead + $lag)/2
     alterparam shift = $&mid
     reset
-    let tstop = tref_c + $dtc_edge + 135p
+    let tstop = tref_c + $clock_edge + 135p
     tran $&maxstep $&tstop 0 $&maxstep
     let last = time[length(time)-1]
     let tread = tstop - 1p
@@ -140,7 +149,7 @@ end
 alterparam prior = 0.25
 alterparam shift = $threshold_high
 reset
-let tstop = tref_c + $dtc_edge + 135p
+let tstop = tref_c + $clock_edge + 135p
 tran $&maxstep $&tstop 0 $&maxstep
 let tlow = tref_c - 100p
 let tref_edge = -1

@@ -9,17 +9,22 @@ The analog blocks are hand-written SPICE on the kit's BSIM-CMG devices, simulate
 ```
                  +-------------+   ref_clk               +-----------------------+
 ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz  |
-                 |  TSPC flop, |   early                 |  sequencer, band      |
-                 |  retiming   |------------------------>|  search, loop filter, |
+                 | buffer, TSPC|   early                 |  sequencer, band      |
+                 | flop, retime|------------------------>|  search, loop filter, |
                  +-------------+                         |  handover, lock       |
-                        ^ ck_smp        count[5:0]       |  detector, registers  |<--> APB (pclk)
-                        |          +-------------+------>|                       |
-+------+  vbp   +---------------+  |   counter   |       +-----------------------+
-| bias |------->|      DCO      |->| retimer,    |             |           |
-+------+        | 3-stage ring, |  | 6-bit TSPC, |             | band[6:0] | fine[62:0]
-                | 7-bit bands,  |  | capture     |             v           v
-                | 63-unit fine  |  +-------------+        (DCO code inputs, one driver each)
-                +---------------+  ck_cnt
+          ck_smp ^  | ref_dtc ^ ref_dly                  |  detector, registers  |<--> APB (pclk)
+                 |  v         |     dtc_code[9:0]        |                       |
+                 | +-------------+<----------------------|                       |
+                 | |     DTC     |                       |                       |
+                 | +-------------+      count[5:0]       |                       |
+                 |       | ref_dly   +-------------+---->|                       |
+                 |       +---------->|   counter   |     +-----------------------+
++------+  vbp   +---------------+    | retimer,    |            |           |
+| bias |------->|      DCO      |--->| 6-bit TSPC, |            | band[6:0] | fine[62:0]
++------+        | 3-stage ring, |    | capture     |            v           v
+                | 7-bit bands,  |    +-------------+       (DCO code inputs, one driver each)
+                | 63-unit fine  |     ck_cnt
+                +---------------+
                         | ck_out
                         v
                  +-------------+
@@ -31,16 +36,17 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 |---|---|---|
 | bias | `cells/bias.sp` | current mirror from a resistor, feeding the ring's PMOS header |
 | dco | `cells/dco.sp` | three lightly starved stages, 7-bit band bank of equal unit cells (switched MOS capacitors) in binary groups, 63-unit fine bank through a resistor DAC with unequal resistors into varactors for a linear fine curve, three equal taps |
-| sampler | `cells/sampler.sp` | reference buffer, TSPC sampling flop on the reference's rising edge, retiming flop on its falling edge |
-| counter | `cells/counter.sp` | reference retimed on the DCO's falling edge, free-running 6-bit synchronous TSPC counter, capture register |
+| sampler | `cells/sampler.sp` | reference buffer, TSPC sampling flop on the DTC's rising edge, retiming flop on the reference's falling edge |
+| DTC | `cells/dtc.sp` | 10-bit digital-to-time converter on the reference into the sampling flop and the counter's capture, a line of identical nodes loaded by switched units |
+| counter | `cells/counter.sp` | DTC's output retimed on the DCO's falling edge, free-running 6-bit synchronous TSPC counter, capture register |
 | outbuf | `cells/outbuf.sp` | four tapered inverters into 20 fF |
-| analog top | `cells/echlock_analog.sp` | the five blocks wired together |
+| analog top | `cells/echlock_analog.sp` | the six blocks wired together |
 | logic top | `rtl/echlock_logic.sv` | the loop logic with the IP's logic pins |
 | sequencer | `rtl/sequencer.sv` | enable, band search, fine curve, start code, band steps, cal_fail, modes |
 | loop filter | `rtl/loop_filter.sv` | count error and phase-jump rule, proportional and integral parts with the handover weighting, delta-sigma modulator, thermometer decoder |
 | lock detector | `rtl/lock_detector.sv` | lock flag after balanced decisions, slip count and the choice of gain pair |
 | gain servo | `rtl/gain_servo.sv` | the lock pair's gain scale from the correlation of decisions two cycles apart |
-| registers | `rtl/registers.sv` | APB completer with a four-phase handshake into the ref_clk domain |
+| registers | `rtl/registers.sv` | APB completer with a four-phase handshake into the ref_clk domain, and the DTC's code on ref_clk's falling edge |
 | reset synchroniser | `rtl/reset_sync.sv` | asynchronous assertion, synchronous release |
 | co-simulation wrapper | `rtl/cosim_loop.sv` | the logic top in manual mode with its presets as register reset values, for d_cosim |
 | logic twin | `echlock/twin.py` | bit-exact Python twin of the logic's ref_clk side, held to the RTL on every cycle by the logic bench |

@@ -1000,3 +1000,24 @@ Runs, all `make lock` at tt, N = 18, on a pseudo-terminal and stopped before the
   ```
 
 `make lock-ratios`, `crossings`, `wire-loads` and `lock-whole` were not run under the wrapper (15 to 60 CPU-minutes each). Their commands are unchanged apart from the wrapper (`make -n`), and the reader walks their folders in the same way.
+
+## DTC in the loop
+
+The DTC's output clocks the sampling flop and, through two small inverters of the counter's own, the counter's retimer. The sampler keeps the reference buffer, ref_clk and the retiming flop on the undelayed reference, and gains a 4-fin driver (`ref_dtc`) for the DTC's input in place of the flop's old clock driver. The logic drives the code from a new register, DTC (0x24), whose flops take ref_clk's falling edge, so the code never moves while a rising edge is inside the line. In integer mode the code is the register's value, 0 after reset.
+
+### Failure: the count's path with the capture on the DTC's output
+
+The first flow run with the capture on the DTC's output (count constrained to settle 1.5 ns after the rising edge, the DTC's longest delay at ss and one DCO period of capture) gave a setup slack of -0.461 ns at the slow corner (flow at 083f241). The lean logic took the count straight into the update, and its path from the count port through the count error, the 10-by-4 product, the integral's adders, the clamps and the delta-sigma into the code register is 3.05 ns at the slow corner. With the count at 200 ps that had left 0.8 ns; with the count at 1.5 ns it cannot close, and with a DTC in fractional use the count comes later still.
+
+The count is now registered at the rising edge and used at the next one (`count_in` in `rtl/loop_filter.sv`, 6 flops and 2 of validity). This adds one reference cycle to the count path only, and the twin, the model's equation loop (`EquationLogic`, `noiseless_lag`) and the unit tests follow it. The first count difference after reset stays unused as before, so the first three that reach the update are not; the first version left only two unused, and the replay of a start in lock took the counter's first, empty capture as a phase jump (`test_replay_at_the_lock_pair_gears_down_on_time`). The directed loop filter testbench checks the count's effect an edge later, and its real-valued model takes the count an edge late.
+
+After the change (flow at 7ca08ea, on eight threads beside other work): setup slack 0.117 / 0.829 ns and hold slack 0.046 / 0.022 ns at the slow and fast corners, no routing violations, 8,786 cells (8,732 before the DTC register and the count register), 1,514 µm², 30.0 CPU-minutes of the flow's steps, and the netlist replay of both lock inputs with 0 mismatches. The logic bench gave 0 failures and its one listed miss, as before.
+
+The model's rows with the count register, on block parameters from a stand-in DTC of four inverters (model bench's rows run from Python at 7ca08ea's RTL, tt / ss / ff): cold start 1,081 / 1,152 / 1,092 cycles, relock 247 / 248 / 243, DCO steps 811 / 690 / 805 with no failure, lowest bandwidth 15.57 / 17.46 / 13.29 MHz, servo settling 16,822 / 48,577 / 31,551 cycles and model DJ 3.69 / 4.83 / 3.33 ps. The whole CI run below gives them with the DTC itself.
+
+### Benches with the DTC in the path
+
+- **Sampler's block deck.** The sampling instant's bisection moves a stand-in DCO edge that repeats every 222 ps, so the bracket must lie within one DCO period. With the DTC's delay inside the deck, a bracket wide enough for every corner held two or three instants. The deck also sets the flop's previous decision three DCO periods before the measured edge, which a line of 600 ps or more cannot pass unchanged; with the edges a reference period apart the deck took 6.5 CPU-minutes at tt. The deck now clocks the flop through a copy of the DTC's two output inverters, centres its bracket on that edge, and the block bench replaces the copy's delay with the DTC's own at code 0 from a one-transient deck (`benches/blocks/dtc_edge.sp`, 22 s at tt), loaded with the flop's clock and the counter's buffer.
+- **Sampler bench.** It clocks the flop through the same copy of the DTC's output stage, because its row is the flop's resolution.
+- **Counter bench.** Every frequency point runs at code 0 and at code 1023, with the flop's clock load on the DTC's output. The count is read 50 ps before the next rising edge of ref_clk, where the logic now registers it, because at ss code 1023 captures after ref_clk's falling edge.
+- **Lock and power benches.** The analog top carries the DTC, the co-simulated logic drives its code, and the settling run's analog part has the DTC on transistors beside the sampler. The power bench gives the DTC's own supply power. It starts the reference earlier by whole DCO periods less the sampler's delay, which now holds the DTC's.
