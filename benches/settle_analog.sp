@@ -28,23 +28,7 @@ xsampler vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
 xoutbuf vdd vss ck_out clk_out outbuf
 
 * DTC
-* An ideal delay line and a copy of the DTC's two output inverters stand in for the DTC,
-* whose line on transistors took the settling run from 5.5 to 27 CPU-minutes at tt. The
-* delay is the DTC's own at its code (the block bench's, at the loop's step) less the
-* copy's. The code pins take no part. An inverter of the line's input size loads ref_dtc.
-Ndtc_load_p dtc_load ref_dtc vdd vdd pmos_rvt l=20n nfin=2
-Ndtc_load_n dtc_load ref_dtc vss vss nmos_rvt l=20n nfin=2
-Edtc_in dtc_line_in vss ref_dtc vss 1
-Rdtc_in dtc_line_in dtc_line_a 50
-Tdtc dtc_line_a vss dtc_line_b vss z0=50 td=@DTC_DELAY@
-Rdtc_end dtc_line_b vss 50
-Edtc_out dtc_delayed vss dtc_line_b vss 2
-Ndtc_out1_p dtc_out_b dtc_delayed vdd vdd pmos_rvt l=20n nfin=4
-Ndtc_out1_n dtc_out_b dtc_delayed vss vss nmos_rvt l=20n nfin=4
-Ndtc_out2_p ref_dly dtc_out_b vdd vdd pmos_rvt l=20n nfin=4
-Ndtc_out2_n ref_dly dtc_out_b vss vss nmos_rvt l=20n nfin=4
-Cw_dtc_load dtc_load vss {cwire}
-Cw_dtc_out_b dtc_out_b vss {cwire}
+@DTC@
 
 * COUNTER
 * Ripple counter on the DCO's rising edges, the DTC's output retimed on the DCO's falling

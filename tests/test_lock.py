@@ -1623,5 +1623,20 @@ def test_settling_run_carries_the_dtc_delay(tmp_path):
     from benches import lock as bench
 
     periods = 1 / (4.4e9 + 2.1e6 * np.arange(64))
-    path, _ = bench.settle_analog(tmp_path, periods, 0.7, dtc_line_s=5.9e-10)
-    assert "td=5.900000e-10" in path.read_text()
+    path, _ = bench.settle_analog(tmp_path, periods, 0.7, dtc_line_s=5.9e-10, t_ref=3.2e-9)
+    assert "vdtc dtc_src vss pulse(0 {vdd} 3.790000e-09 " in path.read_text()
+
+
+def test_run_in_lock_takes_the_dtc_stand_in(tmp_path):
+    from benches import lock as bench
+
+    path, name = bench.lock_analog(tmp_path, 5.9e-10, 3.2e-9, 3.2e-9 + 20 / F_REF, (5, 2e-11))
+    text = path.read_text()
+    assert name == "echlock_lock" and ".subckt echlock_lock " in text and ".ends echlock_lock" in text
+    assert not any(line.startswith("xdtc ") for line in text.splitlines())
+    assert "xsampler " in text and "xcounter " in text and "xdco " in text
+    # the copy of the reference moves with the reference's step, later by the DTC's delay
+    reference = bench.reference_source(3.2e-9 + 5.9e-10, 3.2e-9 + 5.9e-10 + 20 / F_REF, (5, 2e-11))
+    assert reference.split("\n")[0] in text
+    with pytest.raises(bench.RunFailed):
+        bench.lock_analog(tmp_path, 0.0, 3.2e-9, 3.2e-9 + 20 / F_REF)
