@@ -107,10 +107,12 @@ RUNS ?= build/signoff/echlock/spec
 DCO_RUNS ?= $(RUNS)/dco/tt $(RUNS)/dco/ss $(RUNS)/dco/ff
 LOCK_RUN ?= $(RUNS)/lock/tt/lock
 MODEL_RUN ?= $(RUNS)/model/ss
+DTC_RUNS ?= $(RUNS)/dtc/tt $(RUNS)/dtc/ss $(RUNS)/dtc/ff
 plots: venv
 	$(PYTHON) scripts/plot_tuning.py $(DCO_RUNS)
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)
 	$(PYTHON) scripts/plot_noise.py $(MODEL_RUN)
+	$(PYTHON) scripts/plot_dtc.py $(DTC_RUNS)
 
 # sign and dither correlation of the lock pair against its bandwidth, from model bench runs
 SERVO_BLOCKS ?= $(RUNS)/model/tt/blocks/blocks.json $(RUNS)/model/ss/blocks/blocks.json \
