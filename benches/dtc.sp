@@ -14,22 +14,35 @@ vgnd vss 0 0
 
 * REFERENCE
 * A 4-fin inverter as in the analog top, so its source is the inverted reference.
-vref ref_src 0 pwl(@REFERENCE@)
+vref ref_pulse 0 pwl(@REFERENCE@)
+rref ref_pulse ref_src {100*rscale}
 Nrefp ref_in ref_src vdd_top vdd_top pmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nrefn ref_in ref_src vss vss nmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Cw_ref_in ref_in vss {cwire}
 
 * CODES
-vcode0 code0 0 pwl(@CODE0@)
-vcode1 code1 0 pwl(@CODE1@)
-vcode2 code2 0 pwl(@CODE2@)
-vcode3 code3 0 pwl(@CODE3@)
-vcode4 code4 0 pwl(@CODE4@)
-vcode5 code5 0 pwl(@CODE5@)
-vcode6 code6 0 pwl(@CODE6@)
-vcode7 code7 0 pwl(@CODE7@)
-vcode8 code8 0 pwl(@CODE8@)
-vcode9 code9 0 pwl(@CODE9@)
+* Each bit through 100 Ohm, a logic output's drive. Ideal sources on the gates stopped the
+* run with 'timestep too small' at code changes.
+vcode0 code0_src 0 pwl(@CODE0@)
+rcode0 code0_src code0 {100*rscale}
+vcode1 code1_src 0 pwl(@CODE1@)
+rcode1 code1_src code1 {100*rscale}
+vcode2 code2_src 0 pwl(@CODE2@)
+rcode2 code2_src code2 {100*rscale}
+vcode3 code3_src 0 pwl(@CODE3@)
+rcode3 code3_src code3 {100*rscale}
+vcode4 code4_src 0 pwl(@CODE4@)
+rcode4 code4_src code4 {100*rscale}
+vcode5 code5_src 0 pwl(@CODE5@)
+rcode5 code5_src code5 {100*rscale}
+vcode6 code6_src 0 pwl(@CODE6@)
+rcode6 code6_src code6 {100*rscale}
+vcode7 code7_src 0 pwl(@CODE7@)
+rcode7 code7_src code7 {100*rscale}
+vcode8 code8_src 0 pwl(@CODE8@)
+rcode8 code8_src code8 {100*rscale}
+vcode9 code9_src 0 pwl(@CODE9@)
+rcode9 code9_src code9 {100*rscale}
 
 xdtc vdd vss ref_in code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_out dtc
 
@@ -51,7 +64,7 @@ set filetype=binary
 tran @STEP@ @STOP@ 0 @STEP@ uic
 let last = time[length(time)-1]
 echo @NAME@_last = $&last
-let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9))/vdd_c
+let code = (v(code0_src) + 2*v(code1_src) + 4*v(code2_src) + 8*v(code3_src) + 16*v(code4_src) + 32*v(code5_src) + 64*v(code6_src) + 128*v(code7_src) + 256*v(code8_src) + 512*v(code9_src))/vdd_c
 rusage all
 write @NAME@.raw v(ref_in) v(ref_out) code i(vdtc)
 echo @NAME@_done

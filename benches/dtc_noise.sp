@@ -9,11 +9,13 @@ dtc noise: current noise into each node of the delay line at bias points along i
 vdtc vdd 0 pwl(0 0 50p {vdd})
 vtop vdd_top 0 pwl(0 0 50p {vdd})
 vgnd vss 0 0
-vref ref_src 0 pwl(@REFERENCE@)
+vref ref_pulse 0 pwl(@REFERENCE@)
+rref ref_pulse ref_src {100*rscale} noisy=0
 Nrefp ref_in ref_src vdd_top vdd_top pmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nrefn ref_in ref_src vss vss nmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Cw_ref_in ref_in vss {cwire}
-vcode code 0 {vdd}
+vcode code_src 0 {vdd}
+rcode code_src code {100*rscale} noisy=0
 
 xdtc vdd vss ref_in code code code code code code code code code code ref_out dtc
 
