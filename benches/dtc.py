@@ -14,7 +14,7 @@ import dco  # noqa: E402
 from echlock import blocks, dtc  # noqa: E402
 
 WORKERS = 3
-PIECES = 3          # the static sweep in three transients side by side
+PIECES = 6          # the static sweep in six transients, three at a time, so that a rerun is short
 
 # SWITCHING
 # G is taken as 464 codes in a DCO period of 250 ps (0.54 ps a code, tt) at every corner.
@@ -112,7 +112,9 @@ def main():
     print(f"dtc_power_code = {power_code}")
     print(f"dtc_gain_ps = {figures['gain_s'] * 1e12:.6g}")
     print(f"dtc_delay0_ps = {table[0] * 1e12:.6g}")
-    print(f"# static sweep of {dtc.CODES} codes in {PIECES} transients, {len(switching['codes'])} switched cycles "
+    steps = sorted({piece["step_s"] for piece in pieces} | {switching["step_s"]})
+    print(f"# static sweep of {dtc.CODES} codes in {PIECES} transients at steps of "
+          f"{', '.join(f'{step * 1e12:g}' for step in steps)} ps, {len(switching['codes'])} switched cycles "
           f"(worst at code {switching['codes'][worst_error]}), power worst at code {power_code}, jitter at code "
           f"{dtc.CODES - 1} from {len(noise['nodes'])} nodes; {seconds:.0f} s of CPU, "
           f"{time.monotonic() - began:.0f} s wall")

@@ -26,7 +26,9 @@ CODE_DELAY = 70e-12
 CODE_EDGE = 20e-12
 REFERENCE_EDGE = 10e-12
 START = 3e-9           # the line settles from the supply ramp within 2 ns at ss
-STEP = 3e-12
+# A 3 ps step holds adjacent steps within about 0.03 ps of finer runs. The same deck stops
+# with 'timestep too small' at the odd code change, and then runs again at the next step.
+STEPS = [3e-12, 2.8e-12]
 
 # NOISE
 # Each node of the chain is held, with the node that drives it, at its voltages at
@@ -422,10 +424,19 @@ def run_sweep(folder, header, netlist, vdd, codes, name="sweep"):
     """One transient through codes, one reference cycle each; delays, the codes read back and energies."""
     codes = [int(code) for code in codes]
     stop = stop_time(len(codes))
-    values = {"HEADER": header, "NETLIST": netlist, "NAME": name, "STEP": f"{STEP:.3e}",
-              "STOP": f"{stop:.6e}", "REFERENCE": reference_pwl(len(codes), vdd)}
+    values = {"HEADER": header, "NETLIST": netlist, "NAME": name, "STOP": f"{stop:.6e}",
+              "REFERENCE": reference_pwl(len(codes), vdd)}
     values.update({f"CODE{bit}": pwl for bit, pwl in enumerate(code_pwls(codes, vdd))})
-    seconds = blocks.ngspice(folder, blocks.fill(SWEEP_DECK, values), name, f"{name}_done")
+    seconds = 0.0
+    for attempt, step in enumerate(STEPS):
+        values["STEP"] = f"{step:.3e}"
+        try:
+            seconds += blocks.ngspice(folder, blocks.fill(SWEEP_DECK, values), name, f"{name}_done")
+            break
+        except blocks.RunFailed as error:
+            seconds += error.cpu_s
+            if "Timestep too small" not in str(error) or attempt == len(STEPS) - 1:
+                raise blocks.RunFailed(str(error), seconds) from None
     log = (Path(folder) / f"{name}.log").read_text()
     if blocks.echoed(log, name, ["last"])["last"] < stop - 1e-12:
         raise blocks.RunFailed(f"{name} stopped short of {stop:.4e} s", seconds)
@@ -443,7 +454,8 @@ def run_sweep(folder, header, netlist, vdd, codes, name="sweep"):
         first = int(np.argmax(read != np.array(codes)))
         raise ValueError(f"{name}: cycle {first} holds code {read[first]}, not {codes[first]}")
     energies = cycle_energy(t, table["i(vdtc)"], vdd, inputs, np.append(inputs[1:], t[-1]))
-    return {"codes": codes, "delays_s": delays.tolist(), "energies_j": energies.tolist(), "cpu_s": seconds}
+    return {"codes": codes, "delays_s": delays.tolist(), "energies_j": energies.tolist(), "cpu_s": seconds,
+            "step_s": step}
 
 
 def run_noise(folder, header, netlist, vdd):
@@ -452,7 +464,7 @@ def run_noise(folder, header, netlist, vdd):
     after = START - PERIOD / 4
     holds, control = noise_deck(nodes, vdd, after)
     stop = START + PERIOD / 2
-    values = {"HEADER": header, "NETLIST": netlist, "STEP": f"{STEP / 2:.3e}", "STOP": f"{stop:.6e}",
+    values = {"HEADER": header, "NETLIST": netlist, "STEP": f"{STEPS[0]:.3e}", "STOP": f"{stop:.6e}",
               "REFERENCE": reference_pwl(1, vdd), "HOLDS": holds, "CONTROL": control}
     seconds = blocks.ngspice(folder, blocks.fill(NOISE_DECK, values), "dtc_noise", "dtc_noise_done")
     log = (Path(folder) / "dtc_noise.log").read_text()
