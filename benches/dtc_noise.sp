@@ -6,8 +6,12 @@ dtc noise: current noise into each node of the delay line at bias points along i
 * SUPPLIES, REFERENCE AND CODE
 * One rising edge at code 1023, the longest delay, from uic with the supplies ramped
 * from 0 V as in the sweep deck.
-vdtc vdd 0 pwl(0 0 50p {vdd})
-vtop vdd_top 0 pwl(0 0 50p {vdd})
+* The ramps hold 0 V in an operating point, so the noise runs step vdtc_dc and vtop_dc
+* to vdd.
+vdtc vdd_ramp 0 pwl(0 0 50p {vdd})
+vdtc_dc vdd vdd_ramp 0
+vtop top_ramp 0 pwl(0 0 50p {vdd})
+vtop_dc vdd_top top_ramp 0
 vgnd vss 0 0
 vref ref_pulse 0 pwl(@REFERENCE@)
 rref ref_pulse ref_src {100*rscale} noisy=0

@@ -116,6 +116,18 @@ def read_raw(path):
     return {name: table[:, column].copy() for column, name in enumerate(names)}
 
 
+def distinct_times(table):
+    """The table without repeated time points, which ngspice writes at the stop time.
+
+    Time that runs backwards is garbled and fails.
+    """
+    steps = np.diff(table["time"])
+    if np.any(steps < 0):
+        raise ValueError("time runs backwards in the record")
+    keep = np.concatenate(([True], steps > 0))
+    return {name: values[keep] for name, values in table.items()}
+
+
 # EDGES AND DELAYS
 
 def rising_edges(t, v, vdd):
@@ -358,7 +370,7 @@ def noise_deck(nodes, vdd, after):
                   f"rh{number} h{number} {node_path(node)} 1e12 noisy=0",
                   f"hs{number} s{number} 0 vh{number} 1"]
 
-    lines = []
+    lines = [f"alter vdtc_dc dc = {vdd:.4f}", f"alter vtop_dc dc = {vdd:.4f}"]
     for index, (node, driver, edge) in enumerate(nodes):
         path, source = node_path(node), node_path(driver)
         start_level = (1 - NOISE_START) * vdd if edge == "fall" else NOISE_START * vdd
@@ -444,6 +456,7 @@ def run_sweep(folder, header, netlist, vdd, codes, name="sweep"):
     missing = {"time", "v(ref_in)", "v(ref_out)", "code", "i(vdtc)"} - set(table)
     if missing:
         raise ValueError(f"{name}.raw lacks {sorted(missing)}")
+    table = distinct_times(table)
     t = table["time"]
     inputs = rising_edges(t, table["v(ref_in)"], vdd)
     if inputs.size != len(codes):

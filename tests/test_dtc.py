@@ -248,3 +248,10 @@ def test_raw_file_round_trip(tmp_path):
         dtc.read_raw(path)
     with pytest.raises(ValueError):
         dtc.read_raw(tmp_path / "none.raw")
+
+
+def test_repeated_time_points_dropped():
+    table = {"time": np.array([0.0, 1.0, 2.0, 2.0]), "v": np.array([0.0, 0.1, 0.2, 0.2])}
+    assert list(dtc.distinct_times(table)["time"]) == [0.0, 1.0, 2.0]
+    with pytest.raises(ValueError):
+        dtc.distinct_times({"time": np.array([0.0, 2.0, 1.0]), "v": np.zeros(3)})
