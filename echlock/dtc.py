@@ -26,6 +26,7 @@ CODE_DELAY = 70e-12
 CODE_EDGE = 20e-12
 REFERENCE_EDGE = 10e-12
 START = 3e-9           # the line settles from the supply ramp within 2 ns at ss
+SETTLED = START - 1e-9
 # A 3 ps step holds adjacent steps within about 0.03 ps of finer runs. The same deck stops
 # with 'timestep too small' at the odd code change, and then runs again at the next step.
 STEPS = [3e-12, 2.8e-12]
@@ -461,7 +462,10 @@ def run_sweep(folder, header, netlist, vdd, codes, name="sweep"):
     inputs = rising_edges(t, table["v(ref_in)"], vdd)
     if inputs.size != len(codes):
         raise ValueError(f"{name}: {inputs.size} reference edges for {len(codes)} codes")
-    delays = cycle_delays(inputs, rising_edges(t, table["v(ref_out)"], vdd), stop)
+    # The supplies' ramp from 0 V can raise ref_out once before the line settles, so edges
+    # before SETTLED are left out; an edge between SETTLED and the first reference edge fails.
+    outputs = rising_edges(t, table["v(ref_out)"], vdd)
+    delays = cycle_delays(inputs, outputs[outputs > SETTLED], stop)
     read = codes_at(t, table["code"], inputs)
     if list(read) != codes:
         first = int(np.argmax(read != np.array(codes)))
