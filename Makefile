@@ -6,7 +6,7 @@ LOGIC_RTL := rtl/reset_sync.sv rtl/registers.sv rtl/loop_filter.sv rtl/sequencer
 	rtl/lock_detector.sv rtl/gain_servo.sv rtl/echlock_logic.sv
 RTL := $(LOGIC_RTL) rtl/cosim_loop.sv
 
-.PHONY: all venv build test flow layout-plot lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff netlist-sim logic-power servo-study flow-reroute clean
+.PHONY: all venv build test dtc-sweep flow layout-plot lock dco behavioural logic-checks band-starts dj-step-check lock-whole crossings wire-loads plots signoff netlist-sim logic-power servo-study flow-reroute clean
 
 all: build test
 
@@ -106,15 +106,22 @@ wire-loads: build
 	$(PROGRESS) build/wire_loads -- $(PYTHON) scripts/wire_loads.py --only $(WIRE_BENCHES) --jobs $(WIRE_JOBS) \
 		--baseline $(WIRE_BASELINE)
 
-# datasheet plots from the run folders of a signoff run
+# every code of the DTC at each corner, about 70 CPU-minutes a corner, outside CI
+DTC_CORNERS ?= tt ss ff
+dtc-sweep: build
+	$(PROGRESS) build/dtc_sweep -- $(PYTHON) scripts/dtc_sweep.py --corners $(DTC_CORNERS)
+
+# datasheet plots from the run folders of a signoff run and of make dtc-sweep
 RUNS ?= build/signoff/echlock/spec
 DCO_RUNS ?= $(RUNS)/dco/tt $(RUNS)/dco/ss $(RUNS)/dco/ff
 LOCK_RUN ?= $(RUNS)/lock/tt/lock
 MODEL_RUN ?= $(RUNS)/model/ss
+DTC_RUNS ?= build/dtc_sweep/tt/dtc build/dtc_sweep/ss/dtc build/dtc_sweep/ff/dtc
 plots: venv
 	$(PYTHON) scripts/plot_tuning.py $(DCO_RUNS)
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)
 	$(PYTHON) scripts/plot_noise.py $(MODEL_RUN)
+	$(PYTHON) scripts/plot_dtc.py $(DTC_RUNS)
 
 # sign and dither correlation of the lock pair against its bandwidth, from model bench runs
 SERVO_BLOCKS ?= $(RUNS)/model/tt/blocks/blocks.json $(RUNS)/model/ss/blocks/blocks.json \
