@@ -52,7 +52,7 @@ def main(argv):
     from echlock import blocks, model
 
     if mode == "model":
-        parameters = blocks.measure(folder / "blocks", header, netlist, vdd, dtc=True)
+        parameters = blocks.measure(folder / "blocks", header, netlist, vdd)
         model.check_parameters(parameters)
         start = time.process_time()
         figures = model.rows(parameters)
