@@ -45,8 +45,8 @@ SPREAD_FREQUENCY_HZ = 2e3   # and its DCO by up to this
 SPREAD_POINTS = 9       # points of each on a grid from -most to +most
 RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
-BLOCK_DECKS = {"dco_fit", "sampler", "dtc_edge", "dco_isf", "dco_noise"}
-NOISELESS_DECKS = {"dco_fit", "sampler", "dtc_edge"}      # the power bench's, without the noise decks
+BLOCK_DECKS = {"dco_fit", "sampler", "dco_isf", "dco_noise"}
+NOISELESS_DECKS = {"dco_fit", "sampler"}      # the power bench's, without the noise decks
 NOISELESS = {"white_dbc_1mhz": -300.0, "flicker_dbc_1mhz": -300.0, "sources": {}}   # model runs without DCO noise
 
 # GAINS
@@ -227,61 +227,8 @@ def presets(start, parameters, ratio=RATIO, start_runs=START_RUNS):
                 periods=[period(chosen, code) for code in range(64)])
 
 
-def dtc_stand_in(dtc_line_s, t_ref, t_stop, reference_step=None):
-    """Netlist lines that stand in for the DTC's line in the loop runs on the lock's reference.
-
-    A copy of the reference, later by dtc_line_s, runs through copies of the sampler's two
-    reference buffers and the DTC's two output inverters to ref_dly. dtc_line_s is the
-    DTC's delay at its code less that of the copy of its output stage (sampler
-    parameters, at the loop's step), so ref_dly moves as the DTC's output would. An
-    inverter of the line's input size loads the sampler's ref_dtc, and the code pins take
-    no part.
-    """
-    if dtc_line_s is None or not 0 < dtc_line_s < 2e-9:
-        raise RunFailed(f"the DTC's stand-in delay {dtc_line_s!r} s is not usable")
-    source = reference_source(t_ref + dtc_line_s, t_stop + dtc_line_s, reference_step)
-    lines = [
-        "Ndtc_load_p dtc_load ref_dtc vdd vdd pmos_rvt l=20n nfin=2",
-        "Ndtc_load_n dtc_load ref_dtc vss vss nmos_rvt l=20n nfin=2",
-        f"vdtc dtc_src vss {source}",
-        "Rdtc_src dtc_src dtc_ref {100*rscale}",
-    ]
-    for name, output, source_node, fins in (("refb", "dtc_refb", "dtc_ref", 6), ("in", "dtc_in", "dtc_refb", 4),
-                                             ("in_load", "dtc_in_load", "dtc_in", 2), ("out1", "dtc_out_b", "dtc_in", 4),
-                                             ("out2", "ref_dly", "dtc_out_b", 4)):
-        lines.append(f"Ndtc_{name}_p {output} {source_node} vdd vdd pmos_rvt l=20n nfin={fins}")
-        lines.append(f"Ndtc_{name}_n {output} {source_node} vss vss nmos_rvt l=20n nfin={fins}")
-    lines += [f"Cw_{net} {net} vss {{cwire}}" for net in ("dtc_load", "dtc_ref", "dtc_refb", "dtc_in",
-                                                         "dtc_in_load", "dtc_out_b")]
-    return "\n".join(lines)
-
-
-def lock_analog(folder, dtc_line_s, t_ref, t_stop, reference_step=None):
-    """The analog top for the run in lock: every block on transistors, the DTC's line by its stand-in.
-
-    The line on transistors tripled the run in lock's CPU at tt (design notes, "DTC in the
-    loop"). Returns the file and the subcircuit's name.
-    """
-    text = TRANSISTORS[0].read_text()
-    dtc = [line for line in text.splitlines() if line.split()[:1] == ["xdtc"]]
-    if len(dtc) != 1 or dtc[0].split()[-1] != "dtc":
-        raise RunFailed(f"{TRANSISTORS[0]} holds {len(dtc)} DTC instances, needs one")
-    text = text.replace(dtc[0], "* DTC\n" + dtc_stand_in(dtc_line_s, t_ref, t_stop, reference_step))
-    text = text.replace(".subckt echlock_analog ", ".subckt echlock_lock ", 1).replace(".ends echlock_analog",
-                                                                                      ".ends echlock_lock", 1)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "lock_analog.sp"
-    path.write_text(text)
-    return path, "echlock_lock"
-
-
-def settle_analog(folder, periods, vdd, ratio=RATIO, dtc_line_s=None, t_ref=1e-6):
-    """The settling run's analog part, with the DCO's period at each fine code of the preset band.
-
-    The DTC's line is its stand-in (dtc_stand_in) on the reference from t_ref. The
-    start-up runs hold the reference low until t_ref = 1 us.
-    """
+def settle_analog(folder, periods, vdd, ratio=RATIO):
+    """The settling run's analog part, with the DCO's period at each fine code of the preset band."""
     periods = np.asarray(periods, dtype=float)
     if periods.shape != (64,) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise RunFailed("the behavioural DCO needs 64 positive periods, one a fine code")
@@ -292,8 +239,7 @@ def settle_analog(folder, periods, vdd, ratio=RATIO, dtc_line_s=None, t_ref=1e-6
                                            for bit, step in enumerate(np.diff(frequencies))]
     expression = " +\n+ ".join(" + ".join(terms[index:index + 4]) for index in range(0, len(terms), 4))
     values = {"FREQUENCY": expression, "FNOM_GHZ": f"{ratio * F_REF / 1e9:.9f}",
-              "THRESHOLD": f"{vdd / 2:.4f}", "VDD": vdd, "MID": vdd / 2,
-              "DTC": dtc_stand_in(dtc_line_s, t_ref, t_ref + 1e-6)}
+              "THRESHOLD": f"{vdd / 2:.4f}", "VDD": vdd, "MID": vdd / 2}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "settle_analog.sp"
@@ -591,16 +537,11 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
         analog, last_edge, period = TRANSISTORS, preset["last_edge"], preset["waiting"]
     else:
         # the behavioural DCO has its own start-up run, which places the reference as the transistor runs do
-        sampler = parameters["sampler"]
-        analog = settle_analog(settle_folder, preset["periods"], vdd, ratio,
-                               dtc_line_s=sampler.get("dtc_delay_s", 0.0) - sampler.get("stand_in_s", 0.0))
+        analog = settle_analog(settle_folder, preset["periods"], vdd, ratio)
         settle_start = StartRuns(settle_folder, header, netlist, vdd, analog=analog, ratio=ratio)
         last_edge, period = settle_start(band, fine)
         seconds += settle_start.seconds
     t_ref = reference_delay(last_edge, period, sampler_delay, LEAD_UI)
-    if not whole:
-        analog = settle_analog(settle_folder, preset["periods"], vdd, ratio,
-                               dtc_line_s=sampler["dtc_delay_s"] - sampler["stand_in_s"], t_ref=t_ref)
     out_edges, ref_edges, early, run_seconds = locking_run(settle_folder, header, netlist, vdd, band, fine, t_ref,
                                                            cycles, analog=analog, ratio=ratio, scale=scale)
     seconds += run_seconds
@@ -772,13 +713,10 @@ def run_in_lock(folder, header, netlist, vdd, replay, parameters, preset, settle
         raise RunFailed(f"the model settles the step in {model_response} cycles, past the {LOCKED_LONGEST}-cycle run")
 
     locked_folder = folder / "locked"
-    reference_step = (step_edge, STEP_UI / (ratio * F_REF))
-    sampler = parameters["sampler"]
-    analog = lock_analog(locked_folder, sampler["dtc_delay_s"] - sampler["stand_in_s"], t_lock,
-                         t_lock + (cycles + 0.75) / F_REF, reference_step)
     out_edges, ref_edges, early, seconds = locking_run(locked_folder, header, netlist, vdd, band, fine, t_lock,
-                                                       cycles, analog=analog, ratio=ratio, gains=LOCK_PAIR,
-                                                       reference_step=reference_step, scale=scale)
+                                                       cycles, ratio=ratio, gains=LOCK_PAIR,
+                                                       reference_step=(step_edge, STEP_UI / (ratio * F_REF)),
+                                                       scale=scale)
     if ref_edges.size <= step_edge + 2:
         raise RunFailed(f"the run in lock holds {ref_edges.size} reference edges, the step comes at {step_edge}")
 

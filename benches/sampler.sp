@@ -21,16 +21,9 @@ Nck_p ck_smp ck_src vdd vdd pmos_rvt l=20n nfin=4
 Nck_n ck_smp ck_src vss vss nmos_rvt l=20n nfin=4
 Cw_ck_smp ck_smp vss {cwire}
 
-xdut vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
+* The DTC is not in the path yet, so the sampler's DTC driver clocks the flop.
+xdut vdd vss ref ck_smp ref_clk early ref_dly ref_dly sampler
 
-* DTC OUTPUT STAGE
-* The DTC's two output inverters stand in for it, so that the flop sees the DTC's edge.
-* The DTC's own delay moves the sampling instant and not the flop's resolution.
-Nstand1_p stand_b ref_dtc vdd vdd pmos_rvt l=20n nfin=4
-Nstand1_n stand_b ref_dtc vss vss nmos_rvt l=20n nfin=4
-Nstand2_p ref_dly stand_b vdd vdd pmos_rvt l=20n nfin=4
-Nstand2_n ref_dly stand_b vss vss nmos_rvt l=20n nfin=4
-Cw_stand_b stand_b vss {cwire}
 Cw_ref_dly ref_dly vss {cwire}
 
 * LOADS

@@ -16,8 +16,11 @@ xdco vdd vss vbp en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 
 + fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59
 + fine60 fine61 fine62
 + ck_out ck_smp ck_cnt dco
-xsampler vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
-xdtc vdd vss ref_dtc dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 ref_dly dtc
+* The DTC is not in the path yet: its delay at code 0 moves the sampling instant a sixth
+* of a reference period after the logic's update (design notes, "DTC in the loop"). The
+* sampler's DTC driver clocks the sampling flop and the counter's capture directly, and
+* the code pins connect to nothing inside.
+xsampler vdd vss ref ck_smp ref_clk early ref_dly ref_dly sampler
 xcounter vdd vss ck_cnt ref_dly count0 count1 count2 count3 count4 count5 counter
 xoutbuf vdd vss ck_out clk_out outbuf
 

@@ -383,9 +383,11 @@ The fractional mode's plan (the DTC's place and budgets, the code accumulator, t
 calibration, the count rule, its rows and bench lines) was given to one reviewer who had
 no part in it, who ran a harness of the model's plant and twin with a DTC in the sampling
 path and a minimal fractional datapath in Yosys. No circuit was run in that review. The
-analog part is built now: the DTC, its place in the sampling and count paths, and the
-integer loop with both in its path. The logic's fractional mode is not built, so the items
-that it covers are pending and stand in ``signoff/pending`` (``fractional_logic``).
+DTC is built and its ports are in the sampler, the counter, the analog top and the logic,
+but it is not yet in the loop's path: its delay at code 0 puts the sampling instant a sixth
+of a reference period after the logic's update, and the model's rows do not hold with it
+(``dtc_in_path``). The logic's fractional mode is not built, so the items that it covers are
+pending and stand in ``signoff/pending`` (``fractional_logic``).
 
 .. list-table::
    :header-rows: 1
@@ -404,9 +406,9 @@ that it covers are pending and stand in ``signoff/pending`` (``fractional_logic`
      - The counter's capture takes its reference from the DTC's output through its own
        buffer, so every count is N plus the code accumulator's carry.
      - Built: the counter bench counts with the capture on the DTC's output at code 0
-       and at code 1023 at every corner (project row ``counter_count``), and the lock
-       and power benches run the loop with the DTC in both paths. Pending: the model's
-       slip row over the listed α and the count check in the fractional transistor run.
+       and at code 1023 at every corner (project row ``counter_count``). Pending: the DTC
+       in the analog top's path (``dtc_in_path``), the model's slip row over the listed α
+       and the count check in the fractional transistor run.
    * - R26
      - The logic's outputs change 47 to 73 ps after ref_clk's rising edge while that edge
        is still inside the DTC, which moves the sampling instant of the edge in flight by
@@ -417,8 +419,9 @@ that it covers are pending and stand in ``signoff/pending`` (``fractional_logic`
      - Built: the DTC register's flops take the falling edge (logic bench case
        ``reg_dtc_code_edge`` checks every change against the falling edges), the flow's
        constraint on ``dtc_code``, and the dtc bench's switching runs at α = 1/2 and in
-       steps of a 64th of a period (project row ``dtc_switch``, every edge within
-       0.2 ps of the static table). Pending: the fractional transistor run at α = 1/2.
+       steps of a 64th of a period (every edge within 0.2 ps of the static table at tt and
+       ff, ``make dtc-sweep``, outside CI, ``dtc_rows``). Pending: the fractional
+       transistor run at α = 1/2.
    * - R27
      - A 2 ps INL bow and a 1 % gain error together gave −32.5 dBc at N = 17,
        α = 63/64, because errors at the spur's frequency add by amplitude.
@@ -426,9 +429,9 @@ that it covers are pending and stand in ``signoff/pending`` (``fractional_logic`
      - G's residual at most 0.3 %, and the INL after a straight-line gain fit and one
        offset for each coarse segment at most 0.4 ps.
      - Built: the dtc bench prints the raw INL, the INL after the fit and the segment
-       table, and its fundamental, at every corner (project row ``dtc_inl``). Pending:
-       the model's fractional spur row with the measured INL and the calibrations'
-       residuals.
+       table, and its fundamental, at every corner (``make dtc-sweep``, outside CI,
+       ``dtc_rows``). Pending: the model's fractional spur row with the measured INL and
+       the calibrations' residuals.
    * - R28
      - A gain error of the DTC keeps the decisions from balancing, so fractional lock
        never rises from the plan's ±40 % spread, and a write of α from 1/64 to 63/64
@@ -444,8 +447,9 @@ that it covers are pending and stand in ``signoff/pending`` (``fractional_logic`
      - major
      - Every line is set from a recorded run, so that the table with the build and the
        faults sums to the CI line.
-     - The whole CI run's bench times against the lines in ``signoff/echlock.toml``
-       (design notes, "DTC in the loop"). The fractional transistor bench is not built.
+     - The whole CI run's bench times against the lines in ``signoff/echlock.toml``.
+       The DTC's sweep is outside CI (``dtc_rows``), and the fractional transistor bench
+       is not built.
    * - R30
      - A minimal fractional datapath came to 1,172 cells and 192 flops, against the
        plan's 600 cells.

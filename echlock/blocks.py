@@ -386,10 +386,9 @@ def measure_dco(folder, header, netlist, vdd):
 # SAMPLER
 
 SAMPLER_STEP = 1e-12
-DTC_EDGE_STEP = 4e-12       # the lock and power benches' step
 SAMPLER_ITERATIONS = 10     # 0.07 ps from a 70 ps bracket
 SAMPLER_FIGURES = ["delay", "threshold_high", "threshold_low", "slew_refb", "slew_ref_dtc",
-                   "slew_x", "noise_refb", "noise_ref_dtc", "noise_x", "stand_in", "failures"]
+                   "slew_x", "noise_refb", "noise_ref_dtc", "noise_x", "failures"]
 
 
 def echoed(log, prefix, names):
@@ -416,8 +415,6 @@ def sampler_figures(values):
     after 0). The timing noise is the integrated noise voltage at each switching node
     over that node's slew: the two reference buffer stages move the sampling edge,
     the data stage of the flop moves the DCO edge it sees, and the three add in power.
-    The deck clocks the flop through a copy of the DTC's output stage, whose delay
-    (stand_in) the caller replaces with the DTC's own.
     """
     if values["failures"] != 0:
         raise RunFailed(f"the sampler deck reports {values['failures']:.0f} failed runs or measurements")
@@ -425,8 +422,6 @@ def sampler_figures(values):
     spread = values["threshold_low"] - values["threshold_high"]
     if not 0 < delay_high + spread / 2 < 100e-12:
         raise RunFailed(f"sampling instant {1e12 * (delay_high + spread / 2):.2f} ps after ref is implausible")
-    if not 0 < values["stand_in"] < delay_high + spread / 2:
-        raise RunFailed(f"the DTC's stand-in output stage takes {values['stand_in']!r} s")
     slews = [values["slew_refb"], values["slew_ref_dtc"], values["slew_x"]]
     noises = [values["noise_refb"], values["noise_ref_dtc"], values["noise_x"]]
     if any(slew == 0 for slew in slews) or any(noise <= 0 for noise in noises):
@@ -439,31 +434,13 @@ def sampler_figures(values):
     }, dict(zip(["refb", "ref_dtc", "flop"], parts))
 
 
-def measure_dtc_edge(folder, header, netlist, vdd):
-    """The DTC's delay at code 0, from its input to its output with the flop and counter loads.
-
-    The deck runs at the loop runs' time step. The line's seventy stages each carry the
-    step's error, so at 1 ps its delay came 2.7 ps shorter than in the loop runs at 4 ps
-    (tt), and a power bench run placed the reference 0.017 UI early by it.
-    """
-    values = {"HEADER": header, "NETLIST": netlist, "STEP": f"{DTC_EDGE_STEP:.3e}"}
-    seconds = ngspice(folder, fill(DECKS / "dtc_edge.sp", values), "dtc_edge", "dtc_edge_done")
-    figures = echoed((Path(folder) / "dtc_edge.log").read_text(), "dtc_edge", ["delay", "last"])
-    if figures["last"] < 6.5e-9 - 1e-12:
-        raise RunFailed(f"the DTC edge deck stopped at {figures['last']:.4e} s", seconds)
-    if not 0 < figures["delay"] < 2e-9:
-        raise RunFailed(f"the DTC's delay at code 0 of {figures['delay']!r} s is implausible", seconds)
-    return figures["delay"], seconds
-
-
 def measure_sampler(folder, header, netlist, vdd):
     values = {"HEADER": header, "NETLIST": netlist, "STEP": f"{SAMPLER_STEP:.3e}",
               "ITERATIONS": SAMPLER_ITERATIONS}
     seconds = ngspice(folder, fill(DECKS / "sampler.sp", values), "sampler", "sampler_done")
     log = (Path(folder) / "sampler.log").read_text()
-    values = echoed(log, "sampler", SAMPLER_FIGURES)
-    sampler, parts = sampler_figures(values)
-    return sampler, {"noise_parts_s": parts, "cpu_s": seconds, "stand_in_s": values["stand_in"]}
+    sampler, parts = sampler_figures(echoed(log, "sampler", SAMPLER_FIGURES))
+    return sampler, {"noise_parts_s": parts, "cpu_s": seconds}
 
 
 # OPERATING CODES
@@ -759,26 +736,20 @@ def measure(folder, header, netlist, vdd, noise=True, dtc=False):
     with ThreadPoolExecutor(max_workers=2) as pool:
         dco_run = pool.submit(measure_dco, folder / "dco_fit", header, netlist, vdd)
         sampler_run = pool.submit(measure_sampler, folder / "sampler", header, netlist, vdd)
-        edge_run = pool.submit(measure_dtc_edge, folder / "dtc_edge", header, netlist, vdd)
         if dtc:
             from echlock import dtc as dtc_bench
             dtc_run = pool.submit(dtc_bench.parameters, folder / "dtc", header, netlist, vdd)
         dco, dco_info = dco_run.result()
         sampler, sampler_info = sampler_run.result()
-        dtc_delay, edge_seconds = edge_run.result()
         dtc_parameters = dtc_run.result() if dtc else None
 
-    # the sampling instant through the DTC at code 0, in place of its stand-in output stage
-    sampler["delay_s"] = sampler["delay_s"] - sampler_info["stand_in_s"] + dtc_delay
-    sampler["dtc_delay_s"], sampler["stand_in_s"] = dtc_delay, sampler_info["stand_in_s"]
     parameters = {"corner": corner_name(header), "dco": dco, "sampler": sampler}
     information = {
         "sampler_noise_parts_s": sampler_info["noise_parts_s"],
-        "dtc_delay_code0_s": dtc_delay,
         "dco_step_s": dco_info["step_s"],
         "dco_points": [list(point) for point in dco_info["points"]],
         "dco_periods_s": dco_info["periods_s"],
-        "cpu_s": {"dco_fit": dco_info["cpu_s"], "sampler": sampler_info["cpu_s"], "dtc_edge": edge_seconds},
+        "cpu_s": {"dco_fit": dco_info["cpu_s"], "sampler": sampler_info["cpu_s"]},
     }
     if dtc:
         jitter = float(dtc_parameters["jitter_s"])

@@ -269,7 +269,6 @@ sampler_slew_x = -1.2E+11
 sampler_noise_refb = 0.001
 sampler_noise_ref_dtc = 0.003
 sampler_noise_x = 0.0024
-sampler_stand_in = 8.0E-12
 sampler_failures = 0
 """
 
@@ -288,13 +287,6 @@ def test_sampler_offset_follows_the_previous_decision():
     sampler, _ = blocks.sampler_figures(blocks.echoed(swapped, "sampler", blocks.SAMPLER_FIGURES))
     assert sampler["offset_s"] == pytest.approx(-0.4e-12)
     assert sampler["delay_s"] == pytest.approx(15.8e-12)
-
-
-def test_sampler_refuses_a_stand_in_outside_its_instant():
-    for stand_in in ("0.0", "-2.0E-12", "2.0E-11"):
-        garbled = SAMPLER_LOG.replace("stand_in = 8.0E-12", f"stand_in = {stand_in}")
-        with pytest.raises(blocks.RunFailed):
-            blocks.sampler_figures(blocks.echoed(garbled, "sampler", blocks.SAMPLER_FIGURES))
 
 
 def test_sampler_refuses_failures_and_missing_lines():
@@ -624,8 +616,7 @@ def fake_blocks(monkeypatch):
     monkeypatch.setattr(blocks, "measure_dco", deck("dco_fit", ({"period_s": 2.2e-10}, {
         "points": [(0, 0)], "periods_s": [2.2e-10], "step_s": 4e-12, "cpu_s": 60.0})))
     monkeypatch.setattr(blocks, "measure_sampler", deck("sampler", ({"delay_s": 1.5e-11}, {
-        "noise_parts_s": {}, "cpu_s": 30.0, "stand_in_s": 8e-12})))
-    monkeypatch.setattr(blocks, "measure_dtc_edge", deck("dtc_edge", (3.0e-10, 5.0)))
+        "noise_parts_s": {}, "cpu_s": 30.0})))
     monkeypatch.setattr(blocks, "codes_for", lambda dco, frequency: (96, 32, True))
     monkeypatch.setattr(blocks, "measure_isf", deck("dco_isf", ({}, {"gamma": {}, "period_s": 2.2e-10, "cpu_s": 1.0})))
     monkeypatch.setattr(blocks, "measure_noise", deck("dco_noise", ({}, {"period_s": 2.2e-10, "cpu_s": 2.0})))
@@ -633,8 +624,8 @@ def fake_blocks(monkeypatch):
     return ran
 
 
-@pytest.mark.parametrize("noise, decks", [(False, ["dco_fit", "sampler", "dtc_edge"]),
-                                          (True, ["dco_fit", "sampler", "dtc_edge", "dco_isf", "dco_noise"])])
+@pytest.mark.parametrize("noise, decks", [(False, ["dco_fit", "sampler"]),
+                                          (True, ["dco_fit", "sampler", "dco_isf", "dco_noise"])])
 def test_measure_runs_the_noise_decks_only_when_asked(tmp_path, monkeypatch, noise, decks):
     ran = fake_blocks(monkeypatch)
     header = tmp_path / "header.spice"
@@ -645,32 +636,4 @@ def test_measure_runs_the_noise_decks_only_when_asked(tmp_path, monkeypatch, noi
     written = json.loads((tmp_path / "blocks.json").read_text())
     assert sorted(written["information"]["cpu_s"]) == sorted(decks)
     assert written["information"]["cpu_s"]["dco_fit"] == 60.0
-    # the DTC's delay at code 0 takes the place of its stand-in output stage
-    assert parameters["sampler"]["delay_s"] == pytest.approx(1.5e-11 - 8e-12 + 3.0e-10)
 
-
-# DTC EDGE
-
-def fake_edge_deck(monkeypatch, log):
-    def run(folder, deck, name, done, niceness=0):
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / f"{name}.log").write_text(log)
-        return 3.0
-    monkeypatch.setattr(blocks, "ngspice", run)
-
-
-def test_dtc_edge_reads_its_delay(tmp_path, monkeypatch):
-    fake_edge_deck(monkeypatch, "dtc_edge_delay = 3.25E-10\ndtc_edge_last = 6.5E-09\ndtc_edge_done\n")
-    assert blocks.measure_dtc_edge(tmp_path, "h.sp", "n.sp", VDD) == (pytest.approx(3.25e-10), 3.0)
-
-
-@pytest.mark.parametrize("log", [
-    "dtc_edge_delay = 3.25E-10\ndtc_edge_last = 5.0E-09\n",       # stopped short
-    "dtc_edge_delay = -1.0E-12\ndtc_edge_last = 6.5E-09\n",       # no edge after the input's
-    "dtc_edge_delay = 3.25E-10\n",                                # a line missing
-    "dtc_edge_delay = 3.25E-10x\ndtc_edge_last = 6.5E-09\n",      # garbled
-])
-def test_dtc_edge_refuses_a_bad_run(tmp_path, monkeypatch, log):
-    fake_edge_deck(monkeypatch, log)
-    with pytest.raises(blocks.RunFailed):
-        blocks.measure_dtc_edge(tmp_path, "h.sp", "n.sp", VDD)

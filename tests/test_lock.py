@@ -771,7 +771,7 @@ def test_behavioural_dco_frequency_at_each_code(tmp_path, code):
     from benches import lock as bench
 
     periods = 1 / (4.4e9 + 2.1e6 * np.arange(64) + 3e3 * np.arange(64) ** 2)
-    path, name = bench.settle_analog(tmp_path, periods, 0.665, dtc_line_s=5.9e-10)
+    path, name = bench.settle_analog(tmp_path, periods, 0.665)
     assert name == "echlock_settle"
     text = path.read_text()
     assert "@" not in text
@@ -790,7 +790,7 @@ def test_behavioural_dco_rejects_a_bad_curve(tmp_path, periods):
     from benches import lock as bench
 
     with pytest.raises(bench.RunFailed):
-        bench.settle_analog(tmp_path, periods, 0.7, dtc_line_s=5.9e-10)
+        bench.settle_analog(tmp_path, periods, 0.7)
 
 
 def test_phase_record_reads_back(tmp_path):
@@ -942,7 +942,7 @@ def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0
     from benches import lock as bench
     from echlock import model
 
-    parameters = dict(plant_parameters(), sampler={"delay_s": 15e-12, "dtc_delay_s": 6.0e-10, "stand_in_s": 8e-12}, noise=MEASURED_NOISE)
+    parameters = dict(plant_parameters(), sampler={"delay_s": 15e-12}, noise=MEASURED_NOISE)
     starts = []
     records = {}
     calls = {} if calls is None else calls
@@ -1167,19 +1167,19 @@ def test_block_cpu_and_noiseless_parameters(tmp_path):
     from benches import lock as bench
 
     path = tmp_path / "blocks.json"
-    decks = {"dco_fit": 100.5, "sampler": 20.0, "dtc_edge": 7.0, "dco_isf": 12.0, "dco_noise": 30.5}
+    decks = {"dco_fit": 100.5, "sampler": 20.0, "dco_isf": 12.0, "dco_noise": 30.5}
     path.write_text(json.dumps({"information": {"cpu_s": decks}}))
-    assert bench.block_cpu(path) == pytest.approx(170.0)
-    for cpu in ({"dco_fit": 100.5, "sampler": 20.0, "dtc_edge": 7.0}, dict(decks, sampler="x"),
-                dict(decks, dco_fine_span=3), dict(decks, dco_fit=-1)):
+    assert bench.block_cpu(path) == pytest.approx(163.0)
+    for cpu in ({"dco_fit": 100.5, "sampler": 20.0}, dict(decks, sampler="x"), dict(decks, dco_fine_span=3),
+                dict(decks, dco_fit=-1)):
         path.write_text(json.dumps({"information": {"cpu_s": cpu}}))
         with pytest.raises(bench.RunFailed):
             bench.block_cpu(path)
     with pytest.raises(bench.RunFailed):
         bench.block_cpu(tmp_path / "missing.json")
-    # the power bench runs the three decks without noise, and the lock bench's set fails there
-    path.write_text(json.dumps({"information": {"cpu_s": {"dco_fit": 100.5, "sampler": 20.0, "dtc_edge": 7.0}}}))
-    assert bench.block_cpu(path, bench.NOISELESS_DECKS) == pytest.approx(127.5)
+    # the power bench runs the two decks without noise, and the lock bench's set fails there
+    path.write_text(json.dumps({"information": {"cpu_s": {"dco_fit": 100.5, "sampler": 20.0}}}))
+    assert bench.block_cpu(path, bench.NOISELESS_DECKS) == pytest.approx(120.5)
     with pytest.raises(bench.RunFailed):
         bench.block_cpu(path)
     path.write_text(json.dumps({"information": {"cpu_s": decks}}))
@@ -1609,34 +1609,3 @@ def test_bench_needs_the_measured_noise(monkeypatch, tmp_path, noise):
         bench.run(tmp_path, "h.sp", "n.sp", 0.7, unusable, replay)
     assert starts == []
 
-
-@pytest.mark.parametrize("line", [None, 0.0, -1e-12, 2.5e-9])
-def test_settling_run_refuses_an_unusable_dtc_delay(tmp_path, line):
-    from benches import lock as bench
-
-    periods = 1 / (4.4e9 + 2.1e6 * np.arange(64))
-    with pytest.raises(bench.RunFailed):
-        bench.settle_analog(tmp_path, periods, 0.7, dtc_line_s=line)
-
-
-def test_settling_run_carries_the_dtc_delay(tmp_path):
-    from benches import lock as bench
-
-    periods = 1 / (4.4e9 + 2.1e6 * np.arange(64))
-    path, _ = bench.settle_analog(tmp_path, periods, 0.7, dtc_line_s=5.9e-10, t_ref=3.2e-9)
-    assert "vdtc dtc_src vss pulse(0 {vdd} 3.790000e-09 " in path.read_text()
-
-
-def test_run_in_lock_takes_the_dtc_stand_in(tmp_path):
-    from benches import lock as bench
-
-    path, name = bench.lock_analog(tmp_path, 5.9e-10, 3.2e-9, 3.2e-9 + 20 / F_REF, (5, 2e-11))
-    text = path.read_text()
-    assert name == "echlock_lock" and ".subckt echlock_lock " in text and ".ends echlock_lock" in text
-    assert not any(line.startswith("xdtc ") for line in text.splitlines())
-    assert "xsampler " in text and "xcounter " in text and "xdco " in text
-    # the copy of the reference moves with the reference's step, later by the DTC's delay
-    reference = bench.reference_source(3.2e-9 + 5.9e-10, 3.2e-9 + 5.9e-10 + 20 / F_REF, (5, 2e-11))
-    assert reference.split("\n")[0] in text
-    with pytest.raises(bench.RunFailed):
-        bench.lock_analog(tmp_path, 0.0, 3.2e-9, 3.2e-9 + 20 / F_REF)

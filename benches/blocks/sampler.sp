@@ -28,18 +28,10 @@ nck_p ck_smp ck_pulse vdd vdd pmos_rvt l=20n nfin=4
 nck_n ck_smp ck_pulse vss vss nmos_rvt l=20n nfin=4
 cw_ck_smp ck_smp vss {cwire}
 
-xdut vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
-
-* DTC OUTPUT STAGE
-* The DTC's two output inverters stand in for it, so that the flop sees the DTC's edge
-* and the edges a few DCO periods apart run through no delay line. The block bench
-* adds the DTC's own delay at code 0 from its own deck.
-nstand1_p stand_b ref_dtc vdd vdd pmos_rvt l=20n nfin=4
-nstand1_n stand_b ref_dtc vss vss nmos_rvt l=20n nfin=4
-nstand2_p ref_dly stand_b vdd vdd pmos_rvt l=20n nfin=4
-nstand2_n ref_dly stand_b vss vss nmos_rvt l=20n nfin=4
-cw_stand_b stand_b vss {cwire}
+* The DTC is not in the path yet, so the sampler's DTC driver clocks the flop.
+xdut vdd vss ref ck_smp ref_clk early ref_dly ref_dly sampler
 cw_ref_dly ref_dly vss {cwire}
+
 
 * LOADS
 * ref_clk drives a logic input, ref_dly a copy of the counter's reference buffer, early a
@@ -74,27 +66,22 @@ set failures = 0
 
 * CLOCK EDGE
 * The stand-in DCO repeats every 222 ps, so the bracket below must lie within one of its
-* periods. It is centred on the flop's clock edge, found first with the delay of the
-* output stage that stands in for the DTC.
+* periods. It is centred on the flop's clock edge, found first.
 alterparam shift = 0
 reset
 let tstop = tref_c + 300p
 tran $&maxstep $&tstop 0 $&maxstep
 let tlow = tref_c - 100p
 let tref_first = -1
-let tdtc_first = -1
 let tdly_first = -1
 meas tran tref_first when v(ref)=half rise=1 td=$&tlow
-meas tran tdtc_first when v(ref_dtc)=half rise=1 td=$&tlow
 meas tran tdly_first when v(ref_dly)=half rise=1 td=$&tlow
-if tref_first lt 0 or tdtc_first lt tref_first or tdly_first lt tdtc_first
+if tref_first lt 0 or tdly_first lt tref_first
   let sum = $failures + 1
   set failures = $&sum
 end
 let clock_edge = tdly_first - tref_first
 set clock_edge = $&clock_edge
-let stand_in = tdly_first - tdtc_first
-echo sampler_stand_in = $&stand_in
 * Vectors made in the constant plot outlast every later run.
 setplot const
 
@@ -160,11 +147,11 @@ let x_cross = -1
 meas tran tref_edge when v(ref)=half rise=1 td=$&tlow
 meas tran tck_edge when v(ck_smp)=half rise=1 td=$&tlow
 meas tran refb_fall when v(xdut.refb)=half fall=1 td=$&tlow
-meas tran smp_rise when v(ref_dtc)=half rise=1 td=$&tlow
+meas tran smp_rise when v(ref_dly)=half rise=1 td=$&tlow
 let tx_low = tck_edge - 1/4.5e9 - 20p
 meas tran x_cross when v(xdut.xsample.x)=half fall=1 td=$&tx_low
 let drefb = deriv(v(xdut.refb))
-let dsmp = deriv(v(ref_dtc))
+let dsmp = deriv(v(ref_dly))
 let dx = deriv(v(xdut.xsample.x))
 let slew_refb = 1
 let slew_smp = -1
@@ -211,7 +198,7 @@ destroy $curplot
 alter vref_dc dc = 0
 alter vhold_refb dc = $trip_refb_v
 alter rhold_refb = 1e-3
-noise v(ref_dtc) vhold_refb dec 10 1e4 1e11
+noise v(ref_dly) vhold_refb dec 10 1e4 1e11
 echo sampler_noise_ref_dtc = $&onoise_total
 destroy $curplot
 destroy $curplot

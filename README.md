@@ -15,8 +15,9 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
           ck_smp ^  | ref_dtc ^ ref_dly                  |  detector, registers  |<--> APB (pclk)
                  |  v         |     dtc_code[9:0]        |                       |
                  | +-------------+<----------------------|                       |
-                 | |     DTC     |                       |                       |
-                 | +-------------+      count[5:0]       |                       |
+                 | | DTC, not in |                       |                       |
+                 | | the path yet|      count[5:0]       |                       |
+                 | +-------------+                       |                       |
                  |       | ref_dly   +-------------+---->|                       |
                  |       +---------->|   counter   |     +-----------------------+
 +------+  vbp   +---------------+    | retimer,    |            |           |
@@ -36,11 +37,11 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 |---|---|---|
 | bias | `cells/bias.sp` | current mirror from a resistor, feeding the ring's PMOS header |
 | dco | `cells/dco.sp` | three lightly starved stages, 7-bit band bank of equal unit cells (switched MOS capacitors) in binary groups, 63-unit fine bank through a resistor DAC with unequal resistors into varactors for a linear fine curve, three equal taps |
-| sampler | `cells/sampler.sp` | reference buffer, TSPC sampling flop on the DTC's rising edge, retiming flop on the reference's falling edge |
-| DTC | `cells/dtc.sp` | 10-bit digital-to-time converter on the reference into the sampling flop and the counter's capture, a line of identical nodes loaded by switched units |
-| counter | `cells/counter.sp` | DTC's output retimed on the DCO's falling edge, free-running 6-bit synchronous TSPC counter, capture register |
+| sampler | `cells/sampler.sp` | reference buffer, a driver for the DTC, TSPC sampling flop on its clock port (the DTC's output, or the driver while the DTC is not in the path), retiming flop on the reference's falling edge |
+| DTC | `cells/dtc.sp` (written by `scripts/dtc_cell.py`) | 10-bit digital-to-time converter for the fractional mode, a line of identical nodes loaded by switched varactors; not yet in the analog top's path |
+| counter | `cells/counter.sp` | the sampling flop's clock retimed on the DCO's falling edge through the counter's own buffer, free-running 6-bit synchronous TSPC counter, capture register |
 | outbuf | `cells/outbuf.sp` | four tapered inverters into 20 fF |
-| analog top | `cells/echlock_analog.sp` | the six blocks wired together |
+| analog top | `cells/echlock_analog.sp` | the five blocks wired together, and the DTC's code pins |
 | logic top | `rtl/echlock_logic.sv` | the loop logic with the IP's logic pins |
 | sequencer | `rtl/sequencer.sv` | enable, band search, fine curve, start code, band steps, cal_fail, modes |
 | loop filter | `rtl/loop_filter.sv` | count error and phase-jump rule, proportional and integral parts with the handover weighting, delta-sigma modulator, thermometer decoder |

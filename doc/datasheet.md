@@ -21,15 +21,15 @@ The IP is delivered as transistor-level SPICE subcircuits (`cells/`), synthesisa
 
 ## Integration
 
-The IP is two parts that the chip team places side by side. The analog top `echlock_analog` (`cells/echlock_analog.sp`) holds the bias, DCO, sampler, DTC, counter and output buffer. The logic top `echlock_logic` (`rtl/echlock_logic.sv`) holds the registers, sequencer, loop filter and lock detector, and is synthesised with the chip's logic.
+The IP is two parts that the chip team places side by side. The analog top `echlock_analog` (`cells/echlock_analog.sp`) holds the bias, DCO, sampler, counter and output buffer, and the DTC's code pins. The DTC (`cells/dtc.sp`) is delivered beside it and is not yet in its path (see DTC). The logic top `echlock_logic` (`rtl/echlock_logic.sv`) holds the registers, sequencer, loop filter and lock detector, and is synthesised with the chip's logic.
 
 | analog pin | logic pin | signal |
 |---|---|---|
 | ref | | 250 MHz reference in, buffered inside the sampler |
 | ref_clk | ref_clk | reference after the sampler's buffer, clocks the logic |
 | early | early | sampler decision, 1 when the DCO leads the reference, retimed on the reference's falling edge |
-| count0 to count5 | count[5:0] | free-running count of DCO cycles, captured on the DTC's output, 100 to 1,500 ps after each reference rising edge |
-| dtc0 to dtc9 | dtc_code[9:0] | DTC code, dtc9 the most significant bit; changes on ref_clk's falling edge only |
+| count0 to count5 | count[5:0] | free-running count of DCO cycles, captured on the sampling flop's clock (`ref_dly`) after each reference rising edge |
+| dtc0 to dtc9 | dtc_code[9:0] | DTC code, dtc9 the most significant bit; changes on ref_clk's falling edge only; connects to nothing inside the analog top until the DTC is in the path |
 | en | en | DCO and bias enable |
 | band0 to band6 | band[6:0] | band code, a 1 removes that bit's capacitance |
 | fine0 to fine62 | fine[62:0] | thermometer fine code, fine0 first |
@@ -37,9 +37,41 @@ The IP is two parts that the chip team places side by side. The analog top `echl
 
 Constraints for the logic's implementation:
 - ref_clk is 250 MHz. pclk is asynchronous to it and may run at up to 500 MHz. The APB crossing goes through two-flop synchronisers on a four-phase handshake, so only those synchronisers' first flops may be excluded from timing.
-- count[5:0] changes 100 to 1,500 ps after the reference's rising edge (the DTC's longest delay at ss and one DCO period of capture) and holds until the next one, where the logic's update takes it, so it has a reference period less 1,500 ps and at least 100 ps of hold. early changes on the falling edge, and the logic uses it at the next rising edge, so its paths have half a reference period (2 ns), which the constraints must state. The logic's flow takes early to change 100 to 200 ps after the falling edge, as the count does after the rising edge, gives lock half a reference period to the chip's logic and the APB ports half a pclk period on each side, and loads each output with 2 fF.
+- count[5:0] changes 100 to 200 ps after the reference's rising edge and holds until the next one, where the logic registers it for the update at the edge after. The flow constrains it to settle within 1,500 ps, which leaves room for the DTC's longest delay at ss and one DCO period of capture, with at least 100 ps of hold. early changes on the falling edge, and the logic uses it at the next rising edge, so its paths have half a reference period (2 ns), which the constraints must state. The logic's flow takes early to change 100 to 200 ps after the falling edge, as the count does after the rising edge, gives lock half a reference period to the chip's logic and the APB ports half a pclk period on each side, and loads each output with 2 fF.
 - band[6:0] and fine[62:0] feed the DCO's code drivers directly. A code may change in any reference cycle, and the DCO settles within 0.25 ns.
 - dtc_code[9:0] leaves the logic on ref_clk's falling edge, when no timing edge is inside the DTC, and must settle 1 ns before the next rising edge. The flow constrains it as an output of half a period less 1 ns. Logic that drives the DTC's code from the rising edge would move the sampling instant of the edge in flight (design review R26).
+
+## DTC
+
+The DTC (`cells/dtc.sp`) is to delay the reference edge that clocks the sampling flop and, through the counter's own buffer, the counter's capture, for the fractional mode. The reference buffer, ref_clk and the retiming flop stay on the undelayed reference, so the logic's clock never moves with the delay. The delay rises by one unit a code from its value at code 0, on a line of identical nodes loaded by switched varactors, so the DTC is monotonic by construction.
+
+The DTC is not yet in the analog top's path. Its delay at code 0 (602.6 ps at tt) puts the sampling instant a sixth of a reference period after the logic's update, and with it the model misses the cold start, the lowest bandwidth and the servo's settling at tt (design notes, "DTC in the loop"). Until its delay at code 0 is a small part of the period, the sampler's DTC driver clocks the sampling flop and the counter directly, and the DTC register (0x24) drives only the logic's dtc_code pins. The fractional mode is not built yet.
+
+| pin | direction | function |
+|---|---|---|
+| ref_in | in | reference from the sampler's DTC driver (`ref_dtc`), rising edge timed |
+| code0 to code9 | in | code, code9 the most significant bit |
+| ref_out | out | delayed reference (`ref_dly`) into the sampling flop's clock and the counter's buffer |
+| vdd, vss | supply | as the analog top |
+
+The code must change only between the reference's falling edge and 1 ns before its next rising edge, when no timed edge is inside the line. The logic's DTC register changes on ref_clk's falling edge.
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| range, code 1023 less code 0 (ps) | 560.6 | SSRANGE | 547.0 | at least 480 where fastest |
+| largest step between adjacent codes (ps) | 0.587 | SSSTEP | 0.909 | at most 1 where slowest |
+| monotonic over 1,024 codes | yes | SSMONO | yes | yes |
+| INL after a straight-line gain fit and one offset for each segment of 32 codes (ps) | 0.071 | SSINL | 0.270 | at most 0.4 |
+| raw INL after the gain fit only (ps) | 0.073 | SSRAW | 0.294 | |
+| edge with the code switched on the falling edge, against the static table (ps) | 0.000 | SSSW | 0.000 | within 0.2 |
+| jitter at code 1023 (ps rms, estimate) | 0.61 | SSJIT | 0.41 | at most 0.3, not met |
+| supply power, worst of codes 0, 512 and 1023 (µW) | 68.8 | | 90.7 | at most 200 at tt |
+| gain (ps a code) | 0.548 | SSGAIN | 0.535 | |
+| delay at code 0 (ps) | 602.6 | SSD0 | 452.0 | |
+
+All figures are from transistors: the dtc bench (`benches/dtc.py`) at 6401953 for tt and ff, and `make dtc-sweep` at c869da2 for ss, on the same cell. The sweep of every code takes about 70 CPU-minutes a corner and runs outside CI, which holds the coarse carries (project row `dtc_carry`). The jitter is an estimate from .noise at bias points along every node's edge, and its budget is not met (design notes, "DTC").
+
+![DTC delay and INL against code at tt, ss and ff](img/dtc.png)
 
 ## Start-up sequence
 

@@ -1001,9 +1001,61 @@ Runs, all `make lock` at tt, N = 18, on a pseudo-terminal and stopped before the
 
 `make lock-ratios`, `crossings`, `wire-loads` and `lock-whole` were not run under the wrapper (15 to 60 CPU-minutes each). Their commands are unchanged apart from the wrapper (`make -n`), and the reader walks their folders in the same way.
 
+## DTC
+
+The DTC delays the reference edge that clocks the sampling flop and the counter's capture. It is one cell, `cells/dtc.sp`, written by `scripts/dtc_cell.py`, which holds its sizes.
+
+### Architecture
+
+A coarse tap selection with a switched-load fine delay cannot keep the fine range equal to a coarse step at every corner, so such a DTC is either not monotonic at the coarse steps or has steps over 1 ps there. Every code is therefore a load on a line of identical nodes:
+- The line is a chain of inverters. Every second node is a loaded node, and a split inverter between loaded nodes gives each of them the same input edge and the same next load, so that their delays add.
+- Each loaded node carries 64 units of NMOS inversion varactor (10 lvt fins a unit). The varactors' source and drain go to a control line from their own driver, so no unit is switched in series and no node floats, and a code change shares no charge. Every loaded node falls on the timed rising edge, where the varactor's inversion charge is removed.
+- The fine node carries the six low bits in binary groups of 1 to 32 units and one unit that is never switched. Code bit j of the four high bits switches 2^(j-6) whole loaded nodes of 64 units each. A coarse carry then moves exactly one unit, because identical nodes add, so the line is monotonic by construction and needs no decoder.
+- A lead node and a tail node, never switched, give every switched node a loaded node on either side.
+- 192 devices in all.
+
+### Figures
+
+Every code in one static sweep at 250 MHz (six transients of about 170 codes, at a 3 ps step), the code changed after the reference's falling edge, with the switching runs (codes a half and a 64th of a DCO period apart), power at codes 0, 512 and 1023, and device noise from .noise at bias points along every node's edge at code 1023. Transistors, `benches/dtc.py`:
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| range, code 1023 less code 0 (ps) | 560.6 | SSRANGE | 547.0 | at least 480 where fastest |
+| largest step (ps) | 0.587 | SSSTEP | 0.909 | at most 1 where slowest |
+| monotonic | yes | SSMONO | yes | yes |
+| INL after the gain fit and 32 segment offsets (ps) | 0.071 | SSINL | 0.270 | at most 0.4 |
+| raw INL after the gain fit only (ps) | 0.073 | SSRAW | 0.294 | printed |
+| switching error against the static table (ps) | 0.000 | SSSW | 0.000 | at most 0.2 |
+| jitter at code 1023 (ps rms, estimate) | 0.61 | SSJIT | 0.41 | at most 0.3 |
+| power, worst of codes 0, 512, 1023 (µW) | 68.8 | | 90.7 | at most 200 at tt |
+| gain (ps a code) | 0.548 | SSGAIN | 0.535 | |
+| delay at code 0 (ps) | 602.6 | SSD0 | 452.0 | |
+| CPU (s) | 3,833 | SSCPU | 4,237 | line about 60 a corner |
+
+Runs: tt and ff are `signoff sim signoff/echlock.toml dtc --corner tt` and `--corner ff` at 6401953, before the bench left the CI configuration; ss is `make dtc-sweep DTC_CORNERS=ss` at c869da2 (the same cell and bench). The jitter is an estimate (`echlock.dtc.node_jitter`): for each node of the edge, the noise current densities from .noise at bias points spread from the edge's start to its crossing give the charge noise before the crossing, white noise over the window and flicker integrated over its band, and that charge over the node's discharge current is the node's timing noise. The nodes add in power.
+
+### Attempts and failures
+
+- **Jitter.** The line misses its 0.3 ps at every corner. Four attempts were made while the cell was built: skewed and wider split inverters, lvt varactors, and every width doubled. Their runs were not kept apart from the cell's history, and from them the line reaches 0.3 ps at ss only at several times the power budget of 0.2 mW. It stays pending (`dtc_jitter`).
+- **Bench time.** The sweep takes about 70 CPU-minutes a corner against a line of about one, because every code is a whole reference cycle of a 192-device line at a 3 ps step, and a coarser step put the simulator's grid error into the INL. The sweep is therefore `make dtc-sweep`, outside CI, and CI holds the coarse carries in the dtc_carries bench (project row `dtc_carry`) with the planted coarse-load fault. The budgets stay pending as rows of CI (`dtc_rows`).
+- **Convergence.** Static sweeps stopped with a time step too small at code changes, until the code bits and the reference came through 100 Ohm, and a piece that stops short reruns at a 2.8 ps step. The noise deck's operating points needed the supplies at vdd.
+- **Delay at code 0.** 602.6 ps at tt and about 800 ps at ss. It moves the sampling instant only, but it made the count arrive too late for the lean logic's update (DTC in the loop, below), and the line's 36 stages carry the simulator's step error into the loop runs.
+
 ## DTC in the loop
 
-The DTC's output clocks the sampling flop and, through two small inverters of the counter's own, the counter's retimer. The sampler keeps the reference buffer, ref_clk and the retiming flop on the undelayed reference, and gains a 4-fin driver (`ref_dtc`) for the DTC's input in place of the flop's old clock driver. The logic drives the code from a new register, DTC (0x24), whose flops take ref_clk's falling edge, so the code never moves while a rising edge is inside the line. In integer mode the code is the register's value, 0 after reset.
+The DTC's output was to clock the sampling flop and, through two small inverters of the counter's own, the counter's retimer. The sampler keeps the reference buffer, ref_clk and the retiming flop on the undelayed reference, and has a 4-fin driver (`ref_dtc`) for the DTC's input in place of the flop's old clock driver, and a port for the flop's clock (`ref_dly`). The logic drives the code from a new register, DTC (0x24), whose flops take ref_clk's falling edge, so the code never moves while a rising edge is inside the line.
+
+The DTC is not in the analog top's path yet. In `cells/echlock_analog.sp` the sampler's DTC driver clocks the sampling flop and the counter's capture directly, through the same ports, and the code pins connect to nothing inside. The failures below took it out.
+
+### Failure: the loop's rows with the DTC's delay at code 0
+
+With the DTC in the path at code 0, the model bench at tt (`signoff sim signoff/echlock.toml model --corner tt` at c869da2's analog top, with the sampler's delay through the DTC, 619.6 ps) missed three rows that CI holds: cold start 4,000 cycles (a case with no lock within the record, against 2,000), the lowest bandwidth at the servo's scale 11.41 MHz (against 12) and the servo's settling 59,121 cycles (against 50,000). With a stand-in of four inverters in place of the DTC (43 ps), the same rows at the same RTL were 1,081 cycles, 15.57 MHz and 16,822 cycles.
+
+Cause: the logic updates F at the rising edge, and the DCO takes the new code about 0.1 ns later. With the sampling instant 20 ps after the edge, each sample sees the DCO at one code for the whole period. At 620 ps it sees the next code for the last 0.52 ns of the period, about an eighth of the next update, which changes the loop's latency, the correlation that the servo holds and the bandwidth at that correlation. The DTC's delay at code 0 (602.6 ps at tt, about 800 ps at ss) is set by its line of 36 loaded and split stages, not by its range.
+
+The DTC therefore stays out of the path until its delay at code 0 is a small part of the period (under about 100 ps), or until the logic and the servo's target allow for the delay. It stays pending (`dtc_in_path`). Two more findings came from the same integration:
+- **Run time.** The settling run with the DTC's line on transistors took 27 minutes at tt against 5.5, and the run in lock on transistors was about three times as long, so the lock bench would have taken about 48 CPU-minutes a corner.
+- **Step error.** The line's delay depends on the simulator's step: 600.3 ps at 1 ps and 602.9 ps at the loop runs' 4 ps (one-edge deck at tt), 604.0 ps in the power bench's run. A power bench run that placed the reference from the 1 ps figure started 3.7 ps early, and its sampler took twelve equal decisions in a row.
 
 ### Failure: the count's path with the capture on the DTC's output
 
@@ -1013,11 +1065,10 @@ The count is now registered at the rising edge and used at the next one (`count_
 
 After the change (flow at 7ca08ea, on eight threads beside other work): setup slack 0.117 / 0.829 ns and hold slack 0.046 / 0.022 ns at the slow and fast corners, no routing violations, 8,786 cells (8,732 before the DTC register and the count register), 1,514 µm², 30.0 CPU-minutes of the flow's steps, and the netlist replay of both lock inputs with 0 mismatches. The logic bench gave 0 failures and its one listed miss, as before.
 
-The model's rows with the count register, on block parameters from a stand-in DTC of four inverters (model bench's rows run from Python at 7ca08ea's RTL, tt / ss / ff): cold start 1,081 / 1,152 / 1,092 cycles, relock 247 / 248 / 243, DCO steps 811 / 690 / 805 with no failure, lowest bandwidth 15.57 / 17.46 / 13.29 MHz, servo settling 16,822 / 48,577 / 31,551 cycles and model DJ 3.69 / 4.83 / 3.33 ps. The whole CI run below gives them with the DTC itself.
+The model's rows with the count register, on block parameters from a stand-in DTC of four inverters (model bench's rows run from Python at 7ca08ea's RTL, tt / ss / ff): cold start 1,081 / 1,152 / 1,092 cycles, relock 247 / 248 / 243, DCO steps 811 / 690 / 805 with no failure, lowest bandwidth 15.57 / 17.46 / 13.29 MHz, servo settling 16,822 / 48,577 / 31,551 cycles and model DJ 3.69 / 4.83 / 3.33 ps. The whole CI run gives them on the analog top without the DTC.
 
-### Benches with the DTC in the path
+### Benches for the DTC's ports
 
-- **Sampler's block deck.** The sampling instant's bisection moves a stand-in DCO edge that repeats every 222 ps, so the bracket must lie within one DCO period. With the DTC's delay inside the deck, a bracket wide enough for every corner held two or three instants. The deck also sets the flop's previous decision three DCO periods before the measured edge, which a line of 600 ps or more cannot pass unchanged; with the edges a reference period apart the deck took 6.5 CPU-minutes at tt. The deck now clocks the flop through a copy of the DTC's two output inverters, centres its bracket on that edge, and the block bench replaces the copy's delay with the DTC's own at code 0 from a one-transient deck (`benches/blocks/dtc_edge.sp`, 22 s at tt), loaded with the flop's clock and the counter's buffer.
-- **Sampler bench.** It clocks the flop through the same copy of the DTC's output stage, because its row is the flop's resolution.
-- **Counter bench.** Every frequency point runs at code 0 and at code 1023, with the flop's clock load on the DTC's output. The count is read 50 ps before the next rising edge of ref_clk, where the logic now registers it, because at ss code 1023 captures after ref_clk's falling edge.
-- **Lock and power benches.** The analog top carries the DTC, the co-simulated logic drives its code, and the settling run's analog part has the DTC on transistors beside the sampler. The power bench gives the DTC's own supply power. It starts the reference earlier by whole DCO periods less the sampler's delay, which now holds the DTC's.
+- **Sampler's block deck and sampler bench.** Both clock the flop from the sampler's DTC driver through the `ref_dly` port, as the analog top does, with a copy of the counter's buffer as its load, and centre the sampling instant's bracket on the flop's clock edge, which they find first. The stand-in DCO repeats every 222 ps, so the bracket must lie within one of its periods.
+- **Counter bench.** The counter's capture is on the DTC's output at code 0 and at code 1023 at every corner, with the flop's clock load on the DTC's output, so that every count is N plus the accumulator's carry once the DTC is in the path. The count is read 50 ps before the next rising edge of ref_clk, where the logic registers it, because at ss code 1023 captures after ref_clk's falling edge.
+- **Lock and power benches.** The co-simulated logic drives the analog top's code pins. Two stand-ins for the DTC in these benches (an ideal delay copy of the reference in the settling run and in the run in lock, and the DTC's delay taken from a one-edge deck) were built and taken out with the DTC.
