@@ -39,9 +39,11 @@ def main():
         codes = np.array(result["codes"])
         colour = f"C{index}"
         upper.plot(codes, np.array(result["delays_s"]) * 1e12, color=colour, linewidth=1, label=name)
-        lower.plot(codes, np.array(result["inl_raw_s"]) * 1e12, color=colour, linewidth=0.6, alpha=0.45)
+        # the first run's INL is drawn on top, so that a noisier corner does not hide it
+        lower.plot(codes, np.array(result["inl_raw_s"]) * 1e12, color=colour, linewidth=0.6, alpha=0.45,
+                   zorder=10 - 2 * index)
         lower.plot(codes, np.array(result["inl_s"]) * 1e12, color=colour, linewidth=0.8,
-                   label=f"{name}, after the segment table")
+                   label=f"{name}, after the segment table", zorder=11 - 2 * index)
 
     upper.set_ylabel("delay (ps)")
     upper.set_title(f"DTC, transistors, dtc bench at {', '.join(names)}", fontsize=10)

@@ -968,3 +968,75 @@ The bench's CPU, from its own lines (`cpu_s` counts the bench and every process 
 | 5bbd203 | 1 | 1.48 | 61.6 | 9.8 | 172.3 | 11.87 | 251.3 |
 
 The first two versions missed the line of 6 CPU-minutes (7.6 and 6.3 minutes). The first ran 0.8 of a reference period past edge 14 to read its decision, and both took the lock bench's second start-up run and its reference at 3.2 ns. The second start-up run only compares band 95, and at tt it leaves the preset where the first puts it. The present bench took 5.1 and 4.2 minutes. The first three runs shared the machine with OpenROAD runs and a lock bench (load 5 to 8 on eight cores), and the last had a load of 2 to 4. The line holds while a reference period of the run in lock costs under about 20 s of CPU, an estimate from these runs' block and start-up times, and the lock bench has seen up to 33 s a cycle in lock (at ff). The bench adds 4 to 5 CPU-minutes to the CI run.
+
+## DTC
+
+The DTC delays the reference's rising edge into the sampling flop and the counter's capture by a 10-bit code, for the fractional mode (architecture, "Fractional mode"). It is a delay line of identical loaded nodes (`cells/dtc.sp`, written by `scripts/dtc_cell.py`, 192 devices). Every loaded node is driven by an inverter, falls on the timed edge and carries 64 units of NMOS inversion varactor (lvt, 10 fins a unit), and a split inverter between loaded nodes gives every loaded node the same input slope. A varactor's source and drain go to a control line. A low line puts its units in the delay, because the varactor is inverted while the falling node lies above its threshold, and a high line leaves only the overlap and fringe capacitance.
+
+- The fine node carries code0 to code5 as binary groups of 1 to 32 units and one unit that is never switched, so that it matches a coarse node. Coarse bit j (code6 to code9) switches 2^(j-6) whole nodes. A coarse carry then trades whole nodes against the fine node and is one unit step, with no decoder.
+- Every control line has its own driver, one fin a unit, behind two inverters a bit. No line is shared between nodes, so the charge that one node's edge puts on a line never reaches another node.
+- A lead node before the fine node and a tail node after the last coarse node are never switched. Every switched node then has a loaded node on either side, and a carry moves a block of loaded nodes without changing the ends of the line.
+- MOS varactors are used because their capacitance tracks the inverters over the corners. The unit is 0.53 ps at ff and 0.58 ps at ss (ratio 1.08), where an ideal capacitor's +-20 % spread alone would give 1.5.
+- The timed edge's devices (the driver's NMOS, 8 fins, and the split inverter's PMOS, 8 fins) are wider than the others (6 and 3 fins), which shortened the delay at code 0 by 15 %.
+- The output is a 4-fin inverter behind a 4-fin inverter. It drives the sampling flop's clock (7 fins), the counter's 2-fin capture buffer and the wire.
+
+| pin | direction | what it carries |
+|---|---|---|
+| vdd, vss | supply | 0.7 V |
+| ref_in | input | the reference from a 4-fin inverter; its rising edge is timed |
+| code0 to code9 | input | static CMOS code, code9 the MSB; changes only after the reference's falling edge |
+| ref_out | output | the delayed reference; its rising edge is timed |
+
+The logic corrects the DTC with a gain and one offset for each segment of 32 codes (segment = code >> 5). `echlock.dtc.parameters()` gives the model these figures at a corner: the gain (s a code), the delay at code 0, the 32 segment offsets, the INL after them and the jitter. It runs the first and last code of every segment (64 reference cycles) in one transient beside the noise deck, about 3 and 2 CPU-minutes at tt, so its INL table holds those 64 codes only.
+
+### Bench
+
+`benches/dtc.py` (bench dtc) runs every code at 250 MHz in three transients side by side, codes 0 to 341, 342 to 682 and 683 to 1023, one reference cycle a code. The code changes 70 ps after the reference's falling edge, as ref_clk's flops change it. A fourth transient holds codes 0, 512 and 1023 for three cycles each for the power, then alternates codes 400 and 632 for eight cycles (a half DCO period at G = 464, across the MSB's carry) and steps from 470 by a 64th of a period for 12 cycles. Every rising edge of ref_out must come within its reference cycle and alone in it, or the run fails, and every switched edge is held against the static table of its code. The noise deck runs at code 1023. `benches/dtc_carries.py` (bench dtc_carries) runs both sides of the carries 31/32, 63/64, 127/128, 255/256, 511/512 and 767/768 in one transient, and the coarse-load fault is aimed at it.
+
+### Jitter estimate
+
+The jitter is an estimate from simulated noise, not from a transient with noise. The noise deck runs one rising edge at code 1023. For every node of the line it then holds the node, the node that drives it and the node after it at their voltages at four instants spread from 5 % of the swing to mid-rail, and reads the short-circuit noise current into the node by .noise (sparse solver, rshunt 1 GOhm). At mid-rail it reads the current that moves the node. A charge q on a node before its crossing moves the crossing by q over that current. The white part is the density at 1 GHz, which adds S/2 a second of the window. The flicker part is taken from the density at 1 MHz as K/f, constant over the window, and integrated from 10 kHz to 125 MHz. The nodes are taken as independent and their parts add in power. The white part sets the figure at every corner, and flicker adds under 1 %.
+
+### Failures and attempts
+
+- **The first cell took 3.5 s of CPU a reference cycle.** It had 32-unit nodes (31 coarse nodes, 287 devices), which puts a sweep of every code near an hour of CPU a corner at a 5 ps step (10 cycles at code 1023, tt). The nodes now carry 64 units (the fine node six bits, the coarse nodes from code6), which halves the line to 17 switched nodes and 178 devices. A coarse carry is still one unit step, and every carry still falls at a segment boundary.
+- **No operating point at ff.** With the varactors' bulk on vss the operating point failed with a singular matrix at their internal drains. The bulk now goes to the control line, as the DCO's MOS loads tie theirs. With the lead and tail nodes it failed again at ff, so the decks start from uic with the supplies ramped from 0 V, and the first reference edge comes 3 ns in.
+- **'Timestep too small' at a reference or code edge.** A 5 ps edge on the reference's source stopped a run at tt, and a later sweep stopped at a code change 977 ns in, with the code source's branch named. The reference's source edge is now 10 ps (ref_in still rises in a few picoseconds behind its 4-fin inverter), and every code bit and the reference's source drive their gates through 100 Ohm.
+- **Steps that followed the time grid.** At a 5 ps maximum step the steps between adjacent codes swung from 0.30 to 1.05 ps with a period of 9 codes, which is 5 ps over the gain of 0.55 ps. The edges slide over the time grid by one gain a code, and the error of the fast nodes (ref_out rises in about 4 ps) follows their phase on the grid. trtol = 1 and reltol = 1e-4 changed nothing, a 2 ps step stopped with 'timestep too small', and breakpoints every 2 ps over the timed edge gave steps within +-0.016 ps at 5.1 s a cycle. A 3 ps step gives 0.51 to 0.57 ps (codes 60 to 73, tt) at 2.9 s a cycle, and the bench uses it.
+- **The MSB's carry stepped back.** With the fine node first and the last coarse node next to the output stage, the step from 511 to 512 was -0.29 ps at ss and -0.22 ps at ff (carries run at a 3 ps step). A node's delay depends on whether the node before it is loaded, through the slope it hands on. A carry moves the block of loaded nodes, and at the MSB's carry the last loaded node went from the middle of the line to its end, where the output stage took its slope in place of a driver. The lead and tail nodes make both ends like the middle, and the carries then stepped by 0.55 to 0.56 ps at tt and 0.56 to 0.59 ps at ss.
+- **The noise deck's operating point failed at one held node.** With a node and its driver held near mid-rail, the stages after it sat near their trip points, and the operating point did not converge at one of 36 nodes. The node after the one measured is now held too.
+- **Jitter over its budget.** The estimate at code 1023 is far above 0.3 ps at every corner, and highest at ss, where the split inverters give two thirds of it (the current that moves a split node at its crossing is only 30 uA at ss, because the split trips while the slow loaded node has barely turned its PMOS on). Attempts, each from the noise deck at tt, the first three with the node after the measured one left free:
+  1. Drivers of 8 fins and split inverters of 4 fins, rvt varactors of 11 fins a unit: 0.56 ps.
+  2. Skewed inverters (driver NMOS 8 and PMOS 6 fins, split PMOS 8 and NMOS 3 fins): 0.56 ps; with a split PMOS of 12 fins, 0.55 ps. The split node's current at its crossing rose only from 53 to 62 uA, because a stronger PMOS trips earlier on the falling node, where its overdrive is smaller.
+  3. lvt varactors of 8 fins a unit on the skewed inverters: 0.52 ps, with the range at ff down to 441 ps. The cell keeps lvt varactors at 10 fins (range 547 ps at ff), 0.61 ps.
+  4. Every width doubled (drivers, split inverters, varactors and control drivers): the loaded nodes' part fell by the square root of two, and the power at code 1023 rose from 69 to 136 uW at tt.
+
+  The square of a node's timing noise goes as its delay over the current that moves it, and the power as the charge moved, so at a fixed range the product of the jitter's square and the power is fixed. A line of this kind reaches 0.3 ps at ss only at several times the power budget of 0.2 mW, and the delay at code 0 (about as long as the range, because an off varactor keeps about half the capacitance of an on one) doubles the noise it integrates. The budget stays unmet and pending with the attempts above. A DTC with little fixed delay, one slow ramp into a single comparator, is the next candidate for it.
+
+### Figures
+
+Transistor-level schematic, bench dtc (`signoff sim signoff/echlock.toml dtc --corner CORNER --out build/sim_CORNER`). The ff and tt runs are at commit 6401953. The ss runs are those of commit f4bc2ad, whose last step stopped on ref_out's edge from the supplies' ramp before the first reference edge; their decks and cell are those of 6401953, and the figures below are the same runs read again by the bench's code at 6401953.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| range, code 1023 less code 0 (ps) | at least 480 | 560.6 | 591.4 | 547.0 |
+| largest step between adjacent codes (ps) | at most 1 | 0.587 | 0.610 | 0.909 |
+| least step (ps) | | 0.507 | 0.543 | 0.313 |
+| monotonic | 1 | 1 | 1 | 1 |
+| INL after the gain fit and the segment table (ps) | at most 0.4 | 0.071 | 0.097 | 0.270 |
+| INL after the gain fit alone (ps) | printed | 0.073 | 0.106 | 0.294 |
+| first harmonic over codes 0 to 1023, after the table / gain fit alone (ps) | printed | 0.000002 / 0.0018 | 0.00002 / 0.0018 | 0.00002 / 0.012 |
+| switched edge against the static table (ps) | at most 0.2 | 0.0000001 | 0.004 | 0.0001 |
+| jitter at code 1023 (ps rms, estimate) | at most 0.3 | 0.610 | 1.035 | 0.410 |
+| power at 250 MHz, worst of codes 0, 512 and 1023 (uW) | at most 200 at tt | 68.8 (code 1023) | 55.7 (code 1023) | 90.7 (code 1023) |
+| gain (ps a code) | | 0.548 | 0.578 | 0.535 |
+| delay at code 0 (ps) | | 602.6 | 782.9 | 452.0 |
+| CPU of the bench (minutes) | about 1 | 63.9 | 68.6 (the sweeps alone) | 70.6 |
+
+Every budget is met at every corner but the jitter. At ff the steps spread from 0.31 to 0.91 ps where ss gives 0.54 to 0.61 ps. The edges at ff are the fastest, and the 3 ps step resolves them least well, so part of the spread and of the INL at ff is the bench's own grid error (see "Steps that followed the time grid"). The INL after the table and its first harmonic are far inside the spur budget. The raw INL is already small, because the segment table has little to take out of a line whose carries are one unit step.
+
+The bench takes 64 to 71 CPU-minutes a corner against its line of about one. Every code is a whole reference cycle of a 192-device line on a 3 ps step (about 1,330 time points a cycle, 2.5 to 3.5 s of CPU), and a coarser step puts the grid error into the INL. The bench therefore does not fit the CI budget, and the short dtc_carries bench carries the fault.
+
+The carries bench (`signoff sim signoff/echlock.toml dtc_carries --corner CORNER`, at 6401953) gives a least carry step of 0.547 / 0.552 / 0.313 ps at tt / ss / ff (row `dtc_carry`, at least 0.1 ps), in 46 to 57 s of CPU a corner. With the coarse-load fault (`tests/faults/dtc_coarse_load.patch`, the varactor of the second bit-7 node at 32 units) applied to a scratch clone at 2466223, the step from 127 to 128 is -16.30 / -16.96 / -15.98 ps, so the row fails at every corner.
+
+Not run: the whole `signoff run` with the DTC's benches, the bench with doubled wire loads, mismatch, the DTC inside the analog top, and `echlock.dtc.parameters()` end to end (its sweep and noise functions are the bench's own).
