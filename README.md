@@ -95,7 +95,7 @@ Every row of the specification is met, and so is the stretch row of integrated j
 | dco | `benches/dco.py`, `benches/dco.sp` | ngspice runs side by side through every band, up in Gray order at fine 0 and back down at fine 63 so that one band bit changes between points, with a settling time for each change and each tap loaded by the input stage of the gate it drives, and a fine sweep in band 96; the range, the least band overlap, the band steps that do not rise (`bands_disordered`), the fine step at 4.5 GHz, the fine span over a band step and the largest over the smallest fine slope between codes 4 and 59 (`fine_slope_ratio`) |
 | mismatch | `benches/mismatch.py` | the lowest carry of each band bit (bands 0/1, 1/2, 3/4, 7/8, 15/16, 31/32 and 63/64) at tt for seeds 1 to 8, with a threshold offset (delvtrand) drawn for every transistor instance from a Gaussian of 25 mV one sigma (sigma over root m for a device of m unit transistors); the least band overlap over every seed |
 | fine span | `benches/fine_span.py` | bands 31/32, 63/64 and 95/96 at fine 0 and 63 in one run; the least fine span over a band step (project row `fine_span`), the short bench that the varactor fault is aimed at |
-| dtc | `benches/dtc.py`, `benches/dtc.sp`, `benches/dtc_noise.sp`, `echlock/dtc.py` | every code of the DTC at 250 MHz in three transients side by side, the code switched after the reference's falling edge (codes a half and a 64th of a DCO period apart), power at codes 0, 512 and 1023, and device noise from .noise at bias points along every node's edge at code 1023; range, step, monotonic, INL after the gain fit and the segment table, raw INL, its fundamental, switching error, jitter (estimate) and power |
+| dtc | `benches/dtc.py`, `benches/dtc.sp`, `benches/dtc_noise.sp`, `echlock/dtc.py` | every code of the DTC at 250 MHz in six transients, three at a time, the code switched after the reference's falling edge (codes a half and a 64th of a DCO period apart), power at codes 0, 512 and 1023, and device noise from .noise at bias points along every node's edge at code 1023; range, step, monotonic, INL after the gain fit and the segment table, raw INL, its fundamental, switching error, jitter (estimate) and power |
 | dtc carries | `benches/dtc_carries.py` | both sides of the DTC's coarse carries in one transient; the least carry step (project row `dtc_carry`), the short bench that the coarse-load fault is aimed at |
 | model | `benches/loop.py model` | the block benches, then the model's rows and the DCO steps in lock (project rows `dco_step` and `dco_step_failures`) |
 | lock | `benches/loop.py lock`, `benches/lock.py`, `benches/lock.sp`, `benches/settle_analog.sp` | the DCO fit and sampler decks, the loop with the logic co-simulated at N = 18 (or the ratio in `ECHLOCK_RATIO`) settling from a phase error of at least a quarter output period with a behavioural DCO and counter, then the whole loop on transistors at the lock pair, started 0.1 UI off that lock state with F matched to the transistor DCO, and the model's replay of both runs |

@@ -987,11 +987,11 @@ The DTC delays the reference's rising edge into the sampling flop and the counte
 | code0 to code9 | input | static CMOS code, code9 the MSB; changes only after the reference's falling edge |
 | ref_out | output | the delayed reference; its rising edge is timed |
 
-The logic corrects the DTC with a gain and one offset for each segment of 32 codes (segment = code >> 5). `echlock.dtc.parameters()` gives the model these figures at a corner: the gain (s a code), the delay at code 0, the 32 segment offsets, the INL after them and the jitter. It runs the first and last code of every segment (64 reference cycles) in one transient beside the noise deck, about 3 and 2 CPU-minutes at tt, so its INL table holds those 64 codes only.
+The logic corrects the DTC with a gain and one offset for each segment of 32 codes (segment = code >> 5). `echlock.dtc.parameters()` gives the model these figures at a corner: the gain (s a code), the delay at code 0, the 32 segment offsets, the INL after them and the jitter. It runs the first and last code of every segment (64 reference cycles) in one transient beside the noise deck, 6.1 CPU-minutes in all at tt, so its INL table holds those 64 codes only. At tt at 2466223 it gave a gain of 0.5479 ps, 602.56 ps at code 0, an INL of at most 0.057 ps over its 64 codes and 0.610 ps of jitter, against 0.5479 ps, 602.56 ps, 0.071 ps over every code and 0.610 ps from the bench.
 
 ### Bench
 
-`benches/dtc.py` (bench dtc) runs every code at 250 MHz in three transients side by side, codes 0 to 341, 342 to 682 and 683 to 1023, one reference cycle a code. The code changes 70 ps after the reference's falling edge, as ref_clk's flops change it. A fourth transient holds codes 0, 512 and 1023 for three cycles each for the power, then alternates codes 400 and 632 for eight cycles (a half DCO period at G = 464, across the MSB's carry) and steps from 470 by a 64th of a period for 12 cycles. Every rising edge of ref_out must come within its reference cycle and alone in it, or the run fails, and every switched edge is held against the static table of its code. The noise deck runs at code 1023. `benches/dtc_carries.py` (bench dtc_carries) runs both sides of the carries 31/32, 63/64, 127/128, 255/256, 511/512 and 767/768 in one transient, and the coarse-load fault is aimed at it.
+`benches/dtc.py` (bench dtc) runs every code at 250 MHz, one reference cycle a code, in six transients of 170 or 171 codes, three at a time. A transient that stops with 'timestep too small' runs again at a 2.8 ps step in place of 3 ps (none did in the runs below). The code changes 70 ps after the reference's falling edge, as ref_clk's flops change it. A further transient holds codes 0, 512 and 1023 for three cycles each for the power, then alternates codes 400 and 632 for eight cycles (a half DCO period at G = 464, across the MSB's carry) and steps from 470 by a 64th of a period for 12 cycles. Every rising edge of ref_out must come within its reference cycle and alone in it, or the run fails, and every switched edge is held against the static table of its code. The noise deck runs at code 1023. `benches/dtc_carries.py` (bench dtc_carries) runs both sides of the carries 31/32, 63/64, 127/128, 255/256, 511/512 and 767/768 in one transient, and the coarse-load fault is aimed at it.
 
 ### Jitter estimate
 
@@ -1008,7 +1008,7 @@ The jitter is an estimate from simulated noise, not from a transient with noise.
 - **Jitter over its budget.** The estimate at code 1023 is far above 0.3 ps at every corner, and highest at ss, where the split inverters give two thirds of it (the current that moves a split node at its crossing is only 30 uA at ss, because the split trips while the slow loaded node has barely turned its PMOS on). Attempts, each from the noise deck at tt, the first three with the node after the measured one left free:
   1. Drivers of 8 fins and split inverters of 4 fins, rvt varactors of 11 fins a unit: 0.56 ps.
   2. Skewed inverters (driver NMOS 8 and PMOS 6 fins, split PMOS 8 and NMOS 3 fins): 0.56 ps; with a split PMOS of 12 fins, 0.55 ps. The split node's current at its crossing rose only from 53 to 62 uA, because a stronger PMOS trips earlier on the falling node, where its overdrive is smaller.
-  3. lvt varactors of 8 fins a unit on the skewed inverters: 0.52 ps, with the range at ff down to 441 ps. The cell keeps lvt varactors at 10 fins (range 547 ps at ff), 0.61 ps.
+  3. lvt varactors of 8 fins a unit on the skewed inverters: 0.52 ps, with the range at ff down to 441 ps. The cell keeps lvt varactors at 10 fins (range 547 ps at ff), 0.61 ps in the bench with the node after held.
   4. Every width doubled (drivers, split inverters, varactors and control drivers): the loaded nodes' part fell by the square root of two, and the power at code 1023 rose from 69 to 136 uW at tt.
 
   The square of a node's timing noise goes as its delay over the current that moves it, and the power as the charge moved, so at a fixed range the product of the jitter's square and the power is fixed. A line of this kind reaches 0.3 ps at ss only at several times the power budget of 0.2 mW, and the delay at code 0 (about as long as the range, because an off varactor keeps about half the capacitance of an on one) doubles the noise it integrates. The budget stays unmet and pending with the attempts above. A DTC with little fixed delay, one slow ramp into a single comparator, is the next candidate for it.
@@ -1035,8 +1035,8 @@ Transistor-level schematic, bench dtc (`signoff sim signoff/echlock.toml dtc --c
 
 Every budget is met at every corner but the jitter. At ff the steps spread from 0.31 to 0.91 ps where ss gives 0.54 to 0.61 ps. The edges at ff are the fastest, and the 3 ps step resolves them least well, so part of the spread and of the INL at ff is the bench's own grid error (see "Steps that followed the time grid"). The INL after the table and its first harmonic are far inside the spur budget. The raw INL is already small, because the segment table has little to take out of a line whose carries are one unit step.
 
-The bench takes 64 to 71 CPU-minutes a corner against its line of about one. Every code is a whole reference cycle of a 192-device line on a 3 ps step (about 1,330 time points a cycle, 2.5 to 3.5 s of CPU), and a coarser step puts the grid error into the INL. The bench therefore does not fit the CI budget, and the short dtc_carries bench carries the fault.
+The bench takes 64 to 71 CPU-minutes a corner against its line of about one. Every code is a whole reference cycle of a 192-device line on a 3 ps step (about 1,330 time points a cycle, 3.5 to 3.9 s of CPU), and a coarser step puts the grid error into the INL. The bench therefore does not fit the CI budget, and the short dtc_carries bench carries the fault.
 
-The carries bench (`signoff sim signoff/echlock.toml dtc_carries --corner CORNER`, at 6401953) gives a least carry step of 0.547 / 0.552 / 0.313 ps at tt / ss / ff (row `dtc_carry`, at least 0.1 ps), in 46 to 57 s of CPU a corner. With the coarse-load fault (`tests/faults/dtc_coarse_load.patch`, the varactor of the second bit-7 node at 32 units) applied to a scratch clone at 2466223, the step from 127 to 128 is -16.30 / -16.96 / -15.98 ps, so the row fails at every corner.
+The carries bench (`signoff sim signoff/echlock.toml dtc_carries --corner CORNER`, at 2466223) gives a least carry step of 0.547 / 0.552 / 0.313 ps at tt / ss / ff (row `dtc_carry`, at least 0.1 ps), in 46 to 57 s of CPU a corner. With the coarse-load fault (`tests/faults/dtc_coarse_load.patch`, the varactor of the second bit-7 node at 32 units) applied to a scratch clone at 2466223, the step from 127 to 128 is -16.30 / -16.96 / -15.98 ps, so the row fails at every corner.
 
-Not run: the whole `signoff run` with the DTC's benches, the bench with doubled wire loads, mismatch, the DTC inside the analog top, and `echlock.dtc.parameters()` end to end (its sweep and noise functions are the bench's own).
+Not run: the whole `signoff run` with the DTC's benches, the dtc bench at ss on the final bench code (its runs were read again, see above), the benches with doubled wire loads, mismatch, and the DTC inside the analog top.
