@@ -58,18 +58,18 @@ The code must change only between the reference's falling edge and 1 ns before i
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| range, code 1023 less code 0 (ps) | 560.6 | SSRANGE | 547.0 | at least 480 where fastest |
-| largest step between adjacent codes (ps) | 0.587 | SSSTEP | 0.909 | at most 1 where slowest |
-| monotonic over 1,024 codes | yes | SSMONO | yes | yes |
-| INL after a straight-line gain fit and one offset for each segment of 32 codes (ps) | 0.071 | SSINL | 0.270 | at most 0.4 |
-| raw INL after the gain fit only (ps) | 0.073 | SSRAW | 0.294 | |
-| edge with the code switched on the falling edge, against the static table (ps) | 0.000 | SSSW | 0.000 | within 0.2 |
-| jitter at code 1023 (ps rms, estimate) | 0.61 | SSJIT | 0.41 | at most 0.3, not met |
-| supply power, worst of codes 0, 512 and 1023 (µW) | 68.8 | | 90.7 | at most 200 at tt |
-| gain (ps a code) | 0.548 | SSGAIN | 0.535 | |
-| delay at code 0 (ps) | 602.6 | SSD0 | 452.0 | |
+| range, code 1023 less code 0 (ps) | 560.6 | 591.4 | 547.0 | at least 480 where fastest |
+| largest step between adjacent codes (ps) | 0.587 | 0.610 | 0.909 | at most 1 where slowest |
+| monotonic over 1,024 codes | yes | yes | yes | yes |
+| INL after a straight-line gain fit and one offset for each segment of 32 codes (ps) | 0.071 | 0.097 | 0.270 | at most 0.4 |
+| raw INL after the gain fit only (ps) | 0.073 | 0.106 | 0.294 | |
+| edge with the code switched on the falling edge, against the static table (ps) | 0.000 | 0.004 | 0.000 | within 0.2 |
+| jitter at code 1023 (ps rms, estimate) | 0.61 | 1.035 | 0.41 | at most 0.3, not met |
+| supply power, worst of codes 0, 512 and 1023 (µW) | 68.8 | 55.7 | 90.7 | at most 200 at tt |
+| gain (ps a code) | 0.548 | 0.578 | 0.535 | |
+| delay at code 0 (ps) | 602.6 | 782.9 | 452.0 | |
 
-All figures are from transistors: the dtc bench (`benches/dtc.py`) at 6401953 for tt and ff, and `make dtc-sweep` at c869da2 for ss, on the same cell. The sweep of every code takes about 70 CPU-minutes a corner and runs outside CI, which holds the coarse carries (project row `dtc_carry`). The jitter is an estimate from .noise at bias points along every node's edge, and its budget is not met (design notes, "DTC").
+All figures are from transistors: the dtc bench (`benches/dtc.py`) at 6401953 for tt and ff, and for ss the same bench's runs at f4bc2ad, read again after its last step had stopped on an edge of the supply ramp (design notes, "DTC"), on the same cell. The sweep of every code takes about 70 CPU-minutes a corner and runs outside CI, which holds the coarse carries (project row `dtc_carry`). The jitter is an estimate from .noise at bias points along every node's edge, and its budget is not met (design notes, "DTC").
 
 ![DTC delay and INL against code at tt, ss and ff](img/dtc.png)
 

@@ -1003,43 +1003,79 @@ Runs, all `make lock` at tt, N = 18, on a pseudo-terminal and stopped before the
 
 ## DTC
 
-The DTC delays the reference edge that clocks the sampling flop and the counter's capture. It is one cell, `cells/dtc.sp`, written by `scripts/dtc_cell.py`, which holds its sizes.
+The DTC delays the reference's rising edge into the sampling flop and the counter's capture by a 10-bit code, for the fractional mode (architecture, "Fractional mode"). It is a delay line of identical loaded nodes (`cells/dtc.sp`, written by `scripts/dtc_cell.py`, 192 devices). Every loaded node is driven by an inverter, falls on the timed edge and carries 64 units of NMOS inversion varactor (lvt, 10 fins a unit), and a split inverter between loaded nodes gives every loaded node the same input slope. A varactor's source and drain go to a control line. A low line puts its units in the delay, because the varactor is inverted while the falling node lies above its threshold, and a high line leaves only the overlap and fringe capacitance.
 
-### Architecture
+- The fine node carries code0 to code5 as binary groups of 1 to 32 units and one unit that is never switched, so that it matches a coarse node. Coarse bit j (code6 to code9) switches 2^(j-6) whole nodes. A coarse carry then trades whole nodes against the fine node and is one unit step, with no decoder.
+- Every control line has its own driver, one fin a unit, behind two inverters a bit. No line is shared between nodes, so the charge that one node's edge puts on a line never reaches another node.
+- A lead node before the fine node and a tail node after the last coarse node are never switched. Every switched node then has a loaded node on either side, and a carry moves a block of loaded nodes without changing the ends of the line.
+- MOS varactors are used because their capacitance tracks the inverters over the corners. The unit is 0.53 ps at ff and 0.58 ps at ss (ratio 1.08), where an ideal capacitor's +-20 % spread alone would give 1.5.
+- The timed edge's devices (the driver's NMOS, 8 fins, and the split inverter's PMOS, 8 fins) are wider than the others (6 and 3 fins), which shortened the delay at code 0 by 15 %.
+- The output is a 4-fin inverter behind a 4-fin inverter. It drives the sampling flop's clock (7 fins), the counter's 2-fin capture buffer and the wire.
 
-A coarse tap selection with a switched-load fine delay cannot keep the fine range equal to a coarse step at every corner, so such a DTC is either not monotonic at the coarse steps or has steps over 1 ps there. Every code is therefore a load on a line of identical nodes:
-- The line is a chain of inverters. Every second node is a loaded node, and a split inverter between loaded nodes gives each of them the same input edge and the same next load, so that their delays add.
-- Each loaded node carries 64 units of NMOS inversion varactor (10 lvt fins a unit). The varactors' source and drain go to a control line from their own driver, so no unit is switched in series and no node floats, and a code change shares no charge. Every loaded node falls on the timed rising edge, where the varactor's inversion charge is removed.
-- The fine node carries the six low bits in binary groups of 1 to 32 units and one unit that is never switched. Code bit j of the four high bits switches 2^(j-6) whole loaded nodes of 64 units each. A coarse carry then moves exactly one unit, because identical nodes add, so the line is monotonic by construction and needs no decoder.
-- A lead node and a tail node, never switched, give every switched node a loaded node on either side.
-- 192 devices in all.
+| pin | direction | what it carries |
+|---|---|---|
+| vdd, vss | supply | 0.7 V |
+| ref_in | input | the reference from a 4-fin inverter; its rising edge is timed |
+| code0 to code9 | input | static CMOS code, code9 the MSB; changes only after the reference's falling edge |
+| ref_out | output | the delayed reference; its rising edge is timed |
+
+The logic corrects the DTC with a gain and one offset for each segment of 32 codes (segment = code >> 5). `echlock.dtc.parameters()` gives the model these figures at a corner: the gain (s a code), the delay at code 0, the 32 segment offsets, the INL after them and the jitter. It runs the first and last code of every segment (64 reference cycles) in one transient beside the noise deck, 6.1 CPU-minutes in all at tt, so its INL table holds those 64 codes only. At tt at 2466223 it gave a gain of 0.5479 ps, 602.56 ps at code 0, an INL of at most 0.057 ps over its 64 codes and 0.610 ps of jitter, against 0.5479 ps, 602.56 ps, 0.071 ps over every code and 0.610 ps from the bench.
+
+### Bench
+
+`benches/dtc.py` (bench dtc) runs every code at 250 MHz, one reference cycle a code, in six transients of 170 or 171 codes, three at a time. A transient that stops with 'timestep too small' runs again at a 2.8 ps step in place of 3 ps (none did in the runs below). The code changes 70 ps after the reference's falling edge, as ref_clk's flops change it. A further transient holds codes 0, 512 and 1023 for three cycles each for the power, then alternates codes 400 and 632 for eight cycles (a half DCO period at G = 464, across the MSB's carry) and steps from 470 by a 64th of a period for 12 cycles. Every rising edge of ref_out must come within its reference cycle and alone in it, or the run fails, and every switched edge is held against the static table of its code. The noise deck runs at code 1023. `benches/dtc_carries.py` (bench dtc_carries) runs both sides of the carries 31/32, 63/64, 127/128, 255/256, 511/512 and 767/768 in one transient, and the coarse-load fault is aimed at it.
+
+### Jitter estimate
+
+The jitter is an estimate from simulated noise, not from a transient with noise. The noise deck runs one rising edge at code 1023. For every node of the line it then holds the node, the node that drives it and the node after it at their voltages at four instants spread from 5 % of the swing to mid-rail, and reads the short-circuit noise current into the node by .noise (sparse solver, rshunt 1 GOhm). At mid-rail it reads the current that moves the node. A charge q on a node before its crossing moves the crossing by q over that current. The white part is the density at 1 GHz, which adds S/2 a second of the window. The flicker part is taken from the density at 1 MHz as K/f, constant over the window, and integrated from 10 kHz to 125 MHz. The nodes are taken as independent and their parts add in power. The white part sets the figure at every corner, and flicker adds under 1 %.
+
+### Failures and attempts
+
+- **The first cell took 3.5 s of CPU a reference cycle.** It had 32-unit nodes (31 coarse nodes, 287 devices), which puts a sweep of every code near an hour of CPU a corner at a 5 ps step (10 cycles at code 1023, tt). The nodes now carry 64 units (the fine node six bits, the coarse nodes from code6), which halves the line to 17 switched nodes and 178 devices. A coarse carry is still one unit step, and every carry still falls at a segment boundary.
+- **No operating point at ff.** With the varactors' bulk on vss the operating point failed with a singular matrix at their internal drains. The bulk now goes to the control line, as the DCO's MOS loads tie theirs. With the lead and tail nodes it failed again at ff, so the decks start from uic with the supplies ramped from 0 V, and the first reference edge comes 3 ns in.
+- **'Timestep too small' at a reference or code edge.** A 5 ps edge on the reference's source stopped a run at tt, and a later sweep stopped at a code change 977 ns in, with the code source's branch named. The reference's source edge is now 10 ps (ref_in still rises in a few picoseconds behind its 4-fin inverter), and every code bit and the reference's source drive their gates through 100 Ohm.
+- **Steps that followed the time grid.** At a 5 ps maximum step the steps between adjacent codes swung from 0.30 to 1.05 ps with a period of 9 codes, which is 5 ps over the gain of 0.55 ps. The edges slide over the time grid by one gain a code, and the error of the fast nodes (ref_out rises in about 4 ps) follows their phase on the grid. trtol = 1 and reltol = 1e-4 changed nothing, a 2 ps step stopped with 'timestep too small', and breakpoints every 2 ps over the timed edge gave steps within +-0.016 ps at 5.1 s a cycle. A 3 ps step gives 0.51 to 0.57 ps (codes 60 to 73, tt) at 2.9 s a cycle, and the bench uses it.
+- **The MSB's carry stepped back.** With the fine node first and the last coarse node next to the output stage, the step from 511 to 512 was -0.29 ps at ss and -0.22 ps at ff (carries run at a 3 ps step). A node's delay depends on whether the node before it is loaded, through the slope it hands on. A carry moves the block of loaded nodes, and at the MSB's carry the last loaded node went from the middle of the line to its end, where the output stage took its slope in place of a driver. The lead and tail nodes make both ends like the middle, and the carries then stepped by 0.55 to 0.56 ps at tt and 0.56 to 0.59 ps at ss.
+- **The noise deck's operating point failed at one held node.** With a node and its driver held near mid-rail, the stages after it sat near their trip points, and the operating point did not converge at one of 36 nodes. The node after the one measured is now held too.
+- **Jitter over its budget.** The estimate at code 1023 is far above 0.3 ps at every corner, and highest at ss, where the split inverters give two thirds of it (the current that moves a split node at its crossing is only 30 uA at ss, because the split trips while the slow loaded node has barely turned its PMOS on). Attempts, each from the noise deck at tt, the first three with the node after the measured one left free:
+  1. Drivers of 8 fins and split inverters of 4 fins, rvt varactors of 11 fins a unit: 0.56 ps.
+  2. Skewed inverters (driver NMOS 8 and PMOS 6 fins, split PMOS 8 and NMOS 3 fins): 0.56 ps; with a split PMOS of 12 fins, 0.55 ps. The split node's current at its crossing rose only from 53 to 62 uA, because a stronger PMOS trips earlier on the falling node, where its overdrive is smaller.
+  3. lvt varactors of 8 fins a unit on the skewed inverters: 0.52 ps, with the range at ff down to 441 ps. The cell keeps lvt varactors at 10 fins (range 547 ps at ff), 0.61 ps in the bench with the node after held.
+  4. Every width doubled (drivers, split inverters, varactors and control drivers): the loaded nodes' part fell by the square root of two, and the power at code 1023 rose from 69 to 136 uW at tt.
+
+  The square of a node's timing noise goes as its delay over the current that moves it, and the power as the charge moved, so at a fixed range the product of the jitter's square and the power is fixed. A line of this kind reaches 0.3 ps at ss only at several times the power budget of 0.2 mW, and the delay at code 0 (about as long as the range, because an off varactor keeps about half the capacitance of an on one) doubles the noise it integrates. The budget stays unmet and pending with the attempts above. A DTC with little fixed delay, one slow ramp into a single comparator, is the next candidate for it.
 
 ### Figures
 
-Every code in one static sweep at 250 MHz (six transients of about 170 codes, at a 3 ps step), the code changed after the reference's falling edge, with the switching runs (codes a half and a 64th of a DCO period apart), power at codes 0, 512 and 1023, and device noise from .noise at bias points along every node's edge at code 1023. Transistors, `benches/dtc.py`:
+Transistor-level schematic, bench dtc (`signoff sim signoff/echlock.toml dtc --corner CORNER --out build/sim_CORNER`). The ff and tt runs are at commit 6401953. The ss runs are those of commit f4bc2ad, whose last step stopped on ref_out's edge from the supplies' ramp before the first reference edge; their decks and cell are those of 6401953, and the figures below are the same runs read again by the bench's code at 6401953.
 
-| figure | tt | ss | ff | budget |
+| figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| range, code 1023 less code 0 (ps) | 560.6 | SSRANGE | 547.0 | at least 480 where fastest |
-| largest step (ps) | 0.587 | SSSTEP | 0.909 | at most 1 where slowest |
-| monotonic | yes | SSMONO | yes | yes |
-| INL after the gain fit and 32 segment offsets (ps) | 0.071 | SSINL | 0.270 | at most 0.4 |
-| raw INL after the gain fit only (ps) | 0.073 | SSRAW | 0.294 | printed |
-| switching error against the static table (ps) | 0.000 | SSSW | 0.000 | at most 0.2 |
-| jitter at code 1023 (ps rms, estimate) | 0.61 | SSJIT | 0.41 | at most 0.3 |
-| power, worst of codes 0, 512, 1023 (µW) | 68.8 | | 90.7 | at most 200 at tt |
-| gain (ps a code) | 0.548 | SSGAIN | 0.535 | |
-| delay at code 0 (ps) | 602.6 | SSD0 | 452.0 | |
-| CPU (s) | 3,833 | SSCPU | 4,237 | line about 60 a corner |
+| range, code 1023 less code 0 (ps) | at least 480 | 560.6 | 591.4 | 547.0 |
+| largest step between adjacent codes (ps) | at most 1 | 0.587 | 0.610 | 0.909 |
+| least step (ps) | | 0.507 | 0.543 | 0.313 |
+| monotonic | 1 | 1 | 1 | 1 |
+| INL after the gain fit and the segment table (ps) | at most 0.4 | 0.071 | 0.097 | 0.270 |
+| INL after the gain fit alone (ps) | printed | 0.073 | 0.106 | 0.294 |
+| first harmonic over codes 0 to 1023, after the table / gain fit alone (ps) | printed | 0.000002 / 0.0018 | 0.00002 / 0.0018 | 0.00002 / 0.012 |
+| switched edge against the static table (ps) | at most 0.2 | 0.0000001 | 0.004 | 0.0001 |
+| jitter at code 1023 (ps rms, estimate) | at most 0.3 | 0.610 | 1.035 | 0.410 |
+| power at 250 MHz, worst of codes 0, 512 and 1023 (uW) | at most 200 at tt | 68.8 (code 1023) | 55.7 (code 1023) | 90.7 (code 1023) |
+| gain (ps a code) | | 0.548 | 0.578 | 0.535 |
+| delay at code 0 (ps) | | 602.6 | 782.9 | 452.0 |
+| CPU of the bench (minutes) | about 1 | 63.9 | 68.6 (the sweeps alone) | 70.6 |
 
-Runs: tt and ff are `signoff sim signoff/echlock.toml dtc --corner tt` and `--corner ff` at 6401953, before the bench left the CI configuration; ss is `make dtc-sweep DTC_CORNERS=ss` at c869da2 (the same cell and bench). The jitter is an estimate (`echlock.dtc.node_jitter`): for each node of the edge, the noise current densities from .noise at bias points spread from the edge's start to its crossing give the charge noise before the crossing, white noise over the window and flicker integrated over its band, and that charge over the node's discharge current is the node's timing noise. The nodes add in power.
+Every budget is met at every corner but the jitter. At ff the steps spread from 0.31 to 0.91 ps where ss gives 0.54 to 0.61 ps. The edges at ff are the fastest, and the 3 ps step resolves them least well, so part of the spread and of the INL at ff is the bench's own grid error (see "Steps that followed the time grid"). The INL after the table and its first harmonic are far inside the spur budget. The raw INL is already small, because the segment table has little to take out of a line whose carries are one unit step.
 
-### Attempts and failures
+The bench takes 64 to 71 CPU-minutes a corner against its line of about one. Every code is a whole reference cycle of a 192-device line on a 3 ps step (about 1,330 time points a cycle, 3.5 to 3.9 s of CPU), and a coarser step puts the grid error into the INL. The bench therefore does not fit the CI budget, and the short dtc_carries bench carries the fault.
 
-- **Jitter.** The line misses its 0.3 ps at every corner. Four attempts were made while the cell was built: skewed and wider split inverters, lvt varactors, and every width doubled. Their runs were not kept apart from the cell's history, and from them the line reaches 0.3 ps at ss only at several times the power budget of 0.2 mW. It stays pending (`dtc_jitter`).
-- **Bench time.** The sweep takes about 70 CPU-minutes a corner against a line of about one, because every code is a whole reference cycle of a 192-device line at a 3 ps step, and a coarser step put the simulator's grid error into the INL. The sweep is therefore `make dtc-sweep`, outside CI, and CI holds the coarse carries in the dtc_carries bench (project row `dtc_carry`) with the planted coarse-load fault. The budgets stay pending as rows of CI (`dtc_rows`).
-- **Convergence.** Static sweeps stopped with a time step too small at code changes, until the code bits and the reference came through 100 Ohm, and a piece that stops short reruns at a 2.8 ps step. The noise deck's operating points needed the supplies at vdd.
-- **Delay at code 0.** 602.6 ps at tt and about 800 ps at ss. It moves the sampling instant only, but it made the count arrive too late for the lean logic's update (DTC in the loop, below), and the line's 36 stages carry the simulator's step error into the loop runs.
+The carries bench (`signoff sim signoff/echlock.toml dtc_carries --corner CORNER`, at 2466223) gives a least carry step of 0.547 / 0.552 / 0.313 ps at tt / ss / ff (row `dtc_carry`, at least 0.1 ps), in 46 to 57 s of CPU a corner. With the coarse-load fault (`tests/faults/dtc_coarse_load.patch`, the varactor of the second bit-7 node at 32 units) applied to a scratch clone at 2466223, the step from 127 to 128 is -16.30 / -16.96 / -15.98 ps, so the row fails at every corner.
+
+Not run: the whole `signoff run` with the DTC's benches, the dtc bench at ss on the final bench code (its runs were read again, see above), the benches with doubled wire loads and mismatch. The DTC inside the analog top is in "DTC in the loop", below.
+
+### Outside CI
+
+The sweep of every code takes about 70 CPU-minutes a corner, so it left the CI configuration and runs as `make dtc-sweep` (`scripts/dtc_sweep.py`), which takes signoff's netlist and header from the short dtc_carries run at each corner, runs the same bench and checks the same budgets. CI keeps the dtc_carries bench, its row `dtc_carry` and the coarse-load fault. The budgets stay pending as rows of CI (`dtc_rows`), and the jitter as a figure (`dtc_jitter`).
 
 ## DTC in the loop
 
