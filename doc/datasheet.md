@@ -69,7 +69,7 @@ The code must change only between the reference's falling edge and 1 ns before i
 | gain (ps a code) | 0.548 | 0.578 | 0.535 | |
 | delay at code 0 (ps) | 602.6 | 782.9 | 452.0 | |
 
-All figures are from transistors: the dtc bench (`benches/dtc.py`) at 6401953 for tt and ff, and for ss the same bench's runs at f4bc2ad, read again after its last step had stopped on an edge of the supply ramp (design notes, "DTC"), on the same cell. The sweep of every code takes about 70 CPU-minutes a corner and runs outside CI, which holds the coarse carries (project row `dtc_carry`). The jitter is an estimate from .noise at bias points along every node's edge, and its budget is not met (design notes, "DTC").
+All figures are from transistors: the dtc bench (`benches/dtc.py`) at 6401953 for tt and ff, and `make dtc-sweep DTC_CORNERS=ss` at c869da2 for ss (the same cell and bench), which gave the same figures as the earlier ss runs read again (design notes, "DTC"). The sweep of every code takes about 70 CPU-minutes a corner and runs outside CI, which holds the coarse carries (project row `dtc_carry`). The jitter is an estimate from .noise at bias points along every node's edge, and its budget is not met (design notes, "DTC").
 
 ![DTC delay and INL against code at tt, ss and ff](img/dtc.png)
 
