@@ -1075,9 +1075,9 @@ Not run: the whole `signoff run` with the DTC's benches, the dtc bench at ss on 
 
 ### Outside CI
 
-`make dtc-sweep DTC_CORNERS=ss` at c869da2 ran the bench at ss cleanly: range 591.4 ps, largest step 0.610 ps, least step 0.543 ps, monotonic, INL 0.097 ps after the segment table and 0.106 ps after the gain fit alone, switching error 0.004 ps, jitter 1.035 ps (estimate), power 55.7 uW at code 1023, gain 0.578 ps a code, delay at code 0 782.9 ps, in 4,117 s of CPU and 1,519 s of wall time. These are the figures of the runs read again above, and the sweep reported the jitter as its one budget missed (exit status 1).
-
 The sweep of every code takes about 70 CPU-minutes a corner, so it left the CI configuration and runs as `make dtc-sweep` (`scripts/dtc_sweep.py`), which takes signoff's netlist and header from the short dtc_carries run at each corner, runs the same bench and checks the same budgets. CI keeps the dtc_carries bench, its row `dtc_carry` and the coarse-load fault. The budgets stay pending as rows of CI (`dtc_rows`), and the jitter as a figure (`dtc_jitter`).
+
+`make dtc-sweep DTC_CORNERS=ss` at c869da2 ran the bench at ss cleanly: range 591.4 ps, largest step 0.610 ps, least step 0.543 ps, monotonic, INL 0.097 ps after the segment table and 0.106 ps after the gain fit alone, switching error 0.004 ps, jitter 1.035 ps (estimate), power 55.7 uW at code 1023, gain 0.578 ps a code, delay at code 0 782.9 ps, in 4,117 s of CPU and 1,519 s of wall time. These are the figures of the runs read again above, and the sweep reported the jitter as its one budget missed (exit status 1).
 
 ## DTC in the loop
 
