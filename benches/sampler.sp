@@ -27,12 +27,10 @@ xdut vdd vss ref ck_smp ref_clk early ref_dly ref_dly sampler
 Cw_ref_dly ref_dly vss {cwire}
 
 * LOADS
-* ref_clk drives a logic input, ref_dly a copy of the counter's reference buffer, early a
-* logic input.
-Cref_clk ref_clk vss {1f*cscale}
+* ref_clk drives a copy of the counter's reference buffer, early a logic input.
 Cw_ref_clk ref_clk vss {cwire}
-Nload_p load_b ref_dly vdd vdd pmos_rvt l=20n nfin=2
-Nload_n load_b ref_dly vss vss nmos_rvt l=20n nfin=2
+Nload_p load_b ref_clk vdd vdd pmos_rvt l=20n nfin=2
+Nload_n load_b ref_clk vss vss nmos_rvt l=20n nfin=2
 Cw_load_b load_b vss {cwire}
 Cearly early vss {1f*cscale}
 

@@ -32,7 +32,7 @@ xoutbuf vdd vss ck_out clk_out outbuf
 * Ripple counter on the DCO's rising edges, the reference retimed on the DCO's falling
 * edge and captured on the retimed edge, as in the transistor counter. Only one Icarus co-simulation
 * can run in an ngspice process, so it is built from XSPICE flops.
-atoevent [ck_cnt ref_dly] [ck_d ref_d] settle_event
+atoevent [ck_cnt ref_clk] [ck_d ref_d] settle_event
 ainvck ck_d ck_n settle_inverter
 adffbit0 count_n0 ck_d NULL NULL bit0 count_n0 settle_count_flop
 adffbit1 count_n1 count_n0 NULL NULL bit1 count_n1 settle_count_flop

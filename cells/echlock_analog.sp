@@ -18,10 +18,10 @@ xdco vdd vss vbp en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 
 + ck_out ck_smp ck_cnt dco
 * The DTC is not in the path yet: its delay at code 0 moves the sampling instant a sixth
 * of a reference period after the logic's update (design notes, "DTC in the loop"). The
-* sampler's DTC driver clocks the sampling flop and the counter's capture directly, and
-* the code pins connect to nothing inside.
+* sampler's DTC driver clocks the sampling flop alone, the counter's capture takes ref_clk
+* through its own buffer, and the code pins connect to nothing inside.
 xsampler vdd vss ref ck_smp ref_clk early ref_dly ref_dly sampler
-xcounter vdd vss ck_cnt ref_dly count0 count1 count2 count3 count4 count5 counter
+xcounter vdd vss ck_cnt ref_clk count0 count1 count2 count3 count4 count5 counter
 xoutbuf vdd vss ck_out clk_out outbuf
 
 * WIRES

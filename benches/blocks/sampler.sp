@@ -34,12 +34,10 @@ cw_ref_dly ref_dly vss {cwire}
 
 
 * LOADS
-* ref_clk drives a logic input, ref_dly a copy of the counter's reference buffer, early a
-* logic input.
-cref_clk ref_clk vss {1f*cscale}
+* ref_clk drives a copy of the counter's reference buffer, early a logic input.
 cw_ref_clk ref_clk vss {cwire}
-nload_p load_b ref_dly vdd vdd pmos_rvt l=20n nfin=2
-nload_n load_b ref_dly vss vss nmos_rvt l=20n nfin=2
+nload_p load_b ref_clk vdd vdd pmos_rvt l=20n nfin=2
+nload_n load_b ref_clk vss vss nmos_rvt l=20n nfin=2
 cw_load_b load_b vss {cwire}
 cearly early vss {1f*cscale}
 
