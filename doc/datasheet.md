@@ -28,7 +28,7 @@ The IP is two parts that the chip team places side by side. The analog top `echl
 | ref | | 250 MHz reference in, buffered inside the sampler |
 | ref_clk | ref_clk | reference after the sampler's buffer, clocks the logic |
 | early | early | sampler decision, 1 when the DCO leads the reference, retimed on the reference's falling edge |
-| count0 to count5 | count[5:0] | free-running count of DCO cycles, captured on the sampling flop's clock (`ref_dly`) after each reference rising edge |
+| count0 to count5 | count[5:0] | free-running count of DCO cycles, captured on ref_clk through the counter's own buffer after each reference rising edge (on the DTC's output once the DTC is in the path) |
 | dtc0 to dtc9 | dtc_code[9:0] | DTC code, dtc9 the most significant bit; changes on ref_clk's falling edge only; connects to nothing inside the analog top until the DTC is in the path |
 | en | en | DCO and bias enable |
 | band0 to band6 | band[6:0] | band code, a 1 removes that bit's capacitance |
@@ -45,7 +45,7 @@ Constraints for the logic's implementation:
 
 The DTC (`cells/dtc.sp`) is to delay the reference edge that clocks the sampling flop and, through the counter's own buffer, the counter's capture, for the fractional mode. The reference buffer, ref_clk and the retiming flop stay on the undelayed reference, so the logic's clock never moves with the delay. The delay rises by one unit a code from its value at code 0, on a line of identical nodes loaded by switched varactors, so the DTC is monotonic by construction.
 
-The DTC is not yet in the analog top's path. Its delay at code 0 (602.6 ps at tt) puts the sampling instant a sixth of a reference period after the logic's update, and with it the model misses the cold start, the lowest bandwidth and the servo's settling at tt (design notes, "DTC in the loop"). Until its delay at code 0 is a small part of the period, the sampler's DTC driver clocks the sampling flop and the counter directly, and the DTC register (0x24) drives only the logic's dtc_code pins. The fractional mode is not built yet.
+The DTC is not yet in the analog top's path. Its delay at code 0 (602.6 ps at tt) puts the sampling instant a sixth of a reference period after the logic's update, and with it the model misses the cold start, the lowest bandwidth and the servo's settling at tt (design notes, "DTC in the loop"). Until its delay at code 0 is a small part of the period, the sampler's DTC driver clocks the sampling flop, the counter takes ref_clk through its own buffer, and the DTC register (0x24) drives only the logic's dtc_code pins. The fractional mode is not built yet.
 
 | pin | direction | function |
 |---|---|---|

@@ -1083,7 +1083,9 @@ The sweep of every code takes about 70 CPU-minutes a corner, so it left the CI c
 
 The DTC's output was to clock the sampling flop and, through two small inverters of the counter's own, the counter's retimer. The sampler keeps the reference buffer, ref_clk and the retiming flop on the undelayed reference, and has a 4-fin driver (`ref_dtc`) for the DTC's input in place of the flop's old clock driver, and a port for the flop's clock (`ref_dly`). The logic drives the code from a new register, DTC (0x24), whose flops take ref_clk's falling edge, so the code never moves while a rising edge is inside the line.
 
-The DTC is not in the analog top's path yet. In `cells/echlock_analog.sp` the sampler's DTC driver clocks the sampling flop and the counter's capture directly, through the same ports, and the code pins connect to nothing inside. The failures below took it out.
+The DTC is not in the analog top's path yet. In `cells/echlock_analog.sp` the sampler's DTC driver clocks the sampling flop through the same port, the counter's capture takes ref_clk through the counter's own buffer, and the code pins connect to nothing inside. The failures below took it out.
+
+With the counter's buffer on the flop's clock as well (the DTC's place, with the DTC out), the whole CI run at 70614f0 gave no lock at tt: the run in lock held its phase within 0.0087 UI with no count error and no F step over the lock pair's, but its hold window's decisions moved the phase back by -0.0027 UI (`locked_correction_ui`, which must be positive), where the runs before had held it. The extra load slows the flop's clock edge, and the run in lock then stood at another point of the limit cycle. The counter's capture went back to ref_clk, through its own buffer, so that the flop's clock carries its load of before (63f319f). That run was stopped before its faults; its lock bench at ss and ff locked.
 
 ### Failure: the loop's rows with the DTC's delay at code 0
 
@@ -1108,5 +1110,5 @@ The model's rows with the count register, on block parameters from a stand-in DT
 ### Benches for the DTC's ports
 
 - **Sampler's block deck and sampler bench.** Both clock the flop from the sampler's DTC driver through the `ref_dly` port, as the analog top does, with a copy of the counter's buffer as its load, and centre the sampling instant's bracket on the flop's clock edge, which they find first. The stand-in DCO repeats every 222 ps, so the bracket must lie within one of its periods.
-- **Counter bench.** The counter's capture is on the DTC's output at code 0 and at code 1023 at every corner, with the flop's clock load on the DTC's output, so that every count is N plus the accumulator's carry once the DTC is in the path. The count is read 50 ps before the next rising edge of ref_clk, where the logic registers it, because at ss code 1023 captures after ref_clk's falling edge.
+- **Counter bench.** The counter's capture is on the DTC's output at code 0 and at code 1023 at every corner, with the flop's clock load on the DTC's output, so that every count will be N plus the accumulator's carry once the DTC is in the path. In the analog top it takes ref_clk until then. The count is read 50 ps before the next rising edge of ref_clk, where the logic registers it, because at ss code 1023 captures after ref_clk's falling edge.
 - **Lock and power benches.** The co-simulated logic drives the analog top's code pins. Two stand-ins for the DTC in these benches (an ideal delay copy of the reference in the settling run and in the run in lock, and the DTC's delay taken from a one-edge deck) were built and taken out with the DTC.
