@@ -1085,7 +1085,7 @@ The DTC's output was to clock the sampling flop and, through two small inverters
 
 The DTC is not in the analog top's path yet. In `cells/echlock_analog.sp` the sampler's DTC driver clocks the sampling flop through the same port, the counter's capture takes ref_clk through the counter's own buffer, and the code pins connect to nothing inside. The failures below took it out.
 
-With the counter's buffer on the flop's clock as well (the DTC's place, with the DTC out), the whole CI run at 70614f0 gave no lock at tt: the run in lock held its phase within 0.0087 UI with no count error and no F step over the lock pair's, but its hold window's decisions moved the phase back by -0.0027 UI (`locked_correction_ui`, which must be positive), where the runs before had held it. The extra load slows the flop's clock edge, and the run in lock then stood at another point of the limit cycle. The counter's capture went back to ref_clk, through its own buffer, so that the flop's clock carries its load of before (63f319f). That run was stopped before its faults; its lock bench at ss and ff locked.
+With the counter's buffer on the flop's clock as well (the DTC's place, with the DTC out), the whole CI run at 70614f0 gave no lock at tt: the run in lock held its phase within 0.0087 UI with no count error and no F step over the lock pair's, but its hold window's decisions moved the phase back by -0.0027 UI (`locked_correction_ui`, which must be positive), where the runs before had held it. The extra load on the flop's clock is the one change of that run's tt transistor loop besides the count register, which acts only on count errors; no run isolated it. The counter's capture went back to ref_clk, through its own buffer, so that the flop's clock carries its load of before (63f319f). That run was stopped before its faults; its lock bench at ss and ff locked.
 
 ### Failure: the loop's rows with the DTC's delay at code 0
 
