@@ -405,10 +405,11 @@ pending and stand in ``signoff/pending`` (``fractional_logic``).
      - blocking
      - The counter's capture takes its reference from the DTC's output through its own
        buffer, so every count is N plus the code accumulator's carry.
-     - Built: the counter bench counts with the capture on the DTC's output at code 0
-       and at code 1023 at every corner (project row ``counter_count``). Pending: the DTC
-       in the analog top's path (``dtc_in_path``), the model's slip row over the listed α
-       and the count check in the fractional transistor run.
+     - Built: the counter's own reference buffer, for the DTC's output. The counter
+       bench with its capture on the DTC's output counted right at tt and ss but stopped on
+       its time step at ff, so it waits with the DTC. Pending: the DTC in the analog top's
+       path and that bench (``dtc_in_path``), the model's slip row over the listed α and
+       the count check in the fractional transistor run.
    * - R26
      - The logic's outputs change 47 to 73 ps after ref_clk's rising edge while that edge
        is still inside the DTC, which moves the sampling instant of the edge in flight by

@@ -1110,5 +1110,5 @@ The model's rows with the count register, on block parameters from a stand-in DT
 ### Benches for the DTC's ports
 
 - **Sampler's block deck and sampler bench.** Both clock the flop from the sampler's DTC driver through the `ref_dly` port, as the analog top does, with a copy of the counter's buffer as its load, and centre the sampling instant's bracket on the flop's clock edge, which they find first. The stand-in DCO repeats every 222 ps, so the bracket must lie within one of its periods.
-- **Counter bench.** The counter's capture is on the DTC's output at code 0 and at code 1023 at every corner, with the flop's clock load on the DTC's output, so that every count will be N plus the accumulator's carry once the DTC is in the path. In the analog top it takes ref_clk until then. The count is read 50 ps before the next rising edge of ref_clk, where the logic registers it, because at ss code 1023 captures after ref_clk's falling edge.
+- **Counter bench.** A version with the counter's capture on the DTC's output at code 0 and at code 1023 counted right at tt and ss (runs at b17f5bb's cell), but in the whole CI run at 63f319f it stopped with a time step too small on the DCO stand-in's node at ff, at 2.6, 4.55 and 7.7 GHz. The bench went back to its reference stand-in on the counter's input, as the analog top has it while the DTC is out of the path. The count with the capture on the DTC's output stays pending with the DTC (`dtc_in_path`). The count is read 50 ps before the next rising edge of ref_clk, where the logic registers it, because at ss code 1023 captures after ref_clk's falling edge.
 - **Lock and power benches.** The co-simulated logic drives the analog top's code pins. Two stand-ins for the DTC in these benches (an ideal delay copy of the reference in the settling run and in the run in lock, and the DTC's delay taken from a one-edge deck) were built and taken out with the DTC.
