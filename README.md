@@ -60,7 +60,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the integration of the analog
 
 ## Results
 
-These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 454ac0d, the lean logic; every figure but the logic's is the same as in the runs at 8118304 and e7e303f), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.64 / 0.92 / 0.83 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
+The whole CI run at 63f319f, with the DTC's ports, its register and the count register, gave the figures in the design notes ("Whole CI run at 63f319f"); the DTC is not in the loop's path (datasheet, "DTC"). These figures come from one whole `signoff run signoff/echlock.toml` of this design on a clean clone, the run that CI makes (`.ci/run` at commit 454ac0d, the lean logic; every figure but the logic's is the same as in the runs at 8118304 and e7e303f), from the bench named in each row. Circuit figures come from transistor-level schematics (no analog layout is drawn on this kit), the logic's layout figures from the kit's stock OpenROAD flow on its Liberty, and model figures from the z-domain model with its parameters taken from block benches on the same schematics at the same corner. Random jitter is an estimate from simulated noise sensitivities, and the lock runs are noiseless, so their jitter is deterministic jitter only. In lock the loop runs at the lock gain pair (K_P 64, K_I 2) at the gain servo's scale. The lock bench settles with a behavioural DCO and counter and then holds lock on transistors alone at the lock pair, both at the scale where the servo settles at its preset (0.64 / 0.92 / 0.83 at tt / ss / ff), where a 0.1 UI reference step gives the model's agreement (see Lock bench below). The datasheet gives the other figures, the margins with doubled wire loads and the plots.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|

@@ -842,6 +842,19 @@ The startup, sampler, counter, outbuf and logic benches and the build and tests 
 
 A second whole `.ci/run` on a clean clone at 359e9ce (454ac0d with documents only), with nothing else running, ended SIGNOFF PASS: 36 of 36 rows and 6 of 6 faults, in 132.2 CPU-minutes and 46.3 minutes of wall time (rows 1388 s of wall time). Both runs meet the aim of 150 CPU-minutes and 80 minutes, so `ci_time` is off the pending list. The bench-by-bench CPU of this run was not tabulated.
 
+### Whole CI run at 63f319f
+
+`.ci/run` on a clean clone of 63f319f (DTC's ports, register and carries bench, count register, DTC out of the path), eight cores, beside a DTC sweep for part of the time: 36 of 37 rows passed. counter_count gave no value at ff: the counter bench with its capture on the DTC's output stopped with a time step too small on the DCO stand-in's node at 2.6, 4.55 and 7.7 GHz. The bench went back to its reference stand-in at cb3346c, which counted right at tt, ss and ff in its own runs (`signoff sim signoff/echlock.toml counter --corner C` at cb3346c); no whole CI run was made on it. CI_TIME_LINE
+
+Figures of that run (tt / ss / ff), transistors unless named:
+- Lock bench: locked at every corner; DJ 3.65 / 3.30 / 2.88 ps; reference spur -68.2 / -67.7 / -67.7 dBc; model agreement 6.57 / 9.97 / 5.86 % (spread 5.24 to 14.94 / 7.22 to 10.13 / 5.65 to 13.22 %); dj_long 4.51 / 3.65 / 2.99 ps; correction in the hold window 0.0057 / 0.0040 / 0.0017 UI; 903 / 703 / 967 s of CPU.
+- Model: cold start 1,125 / 1,091 / 1,076 cycles, relock 245 / 250 / 243, DCO steps 855 / 838 / 831, lowest bandwidth 15.0 / 17.86 / 13.17 MHz, servo settling 8,628 / 49,390 / 34,552 cycles, model DJ 3.67 / 4.79 / 3.31 ps, integrated jitter 1.19 / 1.52 / 1.00 ps (estimate), DCO at 1 MHz free-running -91.2 / -88.8 / -93.0 dBc/Hz (white part) and -89.7 / -87.8 / -91.1 dBc/Hz (total with flicker).
+- Power at tt: analog 0.898 mW, logic 0.416 mW, total 1.313 mW.
+- Flow: 8,786 cells, 1,514 µm², no routing violations, netlist replay 0 mismatches.
+- dtc_carries: 35 / 36 / 35 s of CPU a corner.
+
+The servo's settling at ss (49,390 cycles against the project row's 50,000) is closer to its row than in the runs before (48,408 at 8118304).
+
 ### Release run
 
 `signoff run --release signoff/echlock.toml` on a clean clone of 3b26b8b, after `make build` and `make flow NUM_CORES=4`, ran beside the whole CI run at the lowest priority and ended SIGNOFF PASS: 32 of 32 rows in 1976 s and 5 of 5 faults in 1697 s, with the CI run's figures. The layout fault's copy again ran the flow at NUM_CORES = 1.
