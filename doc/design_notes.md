@@ -844,7 +844,7 @@ A second whole `.ci/run` on a clean clone at 359e9ce (454ac0d with documents onl
 
 ### Whole CI run at 63f319f
 
-`.ci/run` on a clean clone of 63f319f (DTC's ports, register and carries bench, count register, DTC out of the path), eight cores, beside a DTC sweep for part of the time: 36 of 37 rows passed. counter_count gave no value at ff: the counter bench with its capture on the DTC's output stopped with a time step too small on the DCO stand-in's node at 2.6, 4.55 and 7.7 GHz. The bench went back to its reference stand-in at cb3346c, which counted right at tt, ss and ff in its own runs (`signoff sim signoff/echlock.toml counter --corner C` at cb3346c); no whole CI run was made on it. CI_TIME_LINE
+`.ci/run` on a clean clone of 63f319f (DTC's ports, register and carries bench, count register, DTC out of the path), eight cores, beside a DTC sweep for part of the time: 36 of 37 rows passed. counter_count gave no value at ff: the counter bench with its capture on the DTC's output stopped with a time step too small on the DCO stand-in's node at 2.6, 4.55 and 7.7 GHz. The bench went back to its reference stand-in at cb3346c, which counted right at tt, ss and ff in its own runs (`signoff sim signoff/echlock.toml counter --corner C` at cb3346c); no whole CI run was made on it. The run took 149.6 CPU-minutes and 52.1 minutes of wall time as `.ci/run` printed them, caught all 7 planted faults (the DTC's coarse-load fault among them, 845 s of wall for the faults), and ended in SIGNOFF FAIL on counter_count alone.
 
 Figures of that run (tt / ss / ff), transistors unless named:
 - Lock bench: locked at every corner; DJ 3.65 / 3.30 / 2.88 ps; reference spur -68.2 / -67.7 / -67.7 dBc; model agreement 6.57 / 9.97 / 5.86 % (spread 5.24 to 14.94 / 7.22 to 10.13 / 5.65 to 13.22 %); dj_long 4.51 / 3.65 / 2.99 ps; correction in the hold window 0.0057 / 0.0040 / 0.0017 UI; 903 / 703 / 967 s of CPU.
