@@ -33,7 +33,7 @@ def wire(net, count=1):
 def loaded_nodes():
     """(node, [(control, units, code bit or None)]) in chain order.
 
-    The fine node comes first, behind a lead node, and a tail node follows the last
+    The fine node comes first, behind a head node, and a tail node follows the last
     coarse node. Both are never switched, so every switched node has a loaded node on
     either side, and a carry moves a block of loaded nodes without changing the ends.
     """

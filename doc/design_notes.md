@@ -1020,7 +1020,7 @@ The DTC delays the reference's rising edge into the sampling flop and the counte
 
 - The fine node carries code0 to code5 as binary groups of 1 to 32 units and one unit that is never switched, so that it matches a coarse node. Coarse bit j (code6 to code9) switches 2^(j-6) whole nodes. A coarse carry then trades whole nodes against the fine node and is one unit step, with no decoder.
 - Every control line has its own driver, one fin a unit, behind two inverters a bit. No line is shared between nodes, so the charge that one node's edge puts on a line never reaches another node.
-- A lead node before the fine node and a tail node after the last coarse node are never switched. Every switched node then has a loaded node on either side, and a carry moves a block of loaded nodes without changing the ends of the line.
+- A head node before the fine node and a tail node after the last coarse node are never switched. Every switched node then has a loaded node on either side, and a carry moves a block of loaded nodes without changing the ends of the line.
 - MOS varactors are used because their capacitance tracks the inverters over the corners. The unit is 0.53 ps at ff and 0.58 ps at ss (ratio 1.08), where an ideal capacitor's +-20 % spread alone would give 1.5.
 - The timed edge's devices (the driver's NMOS, 8 fins, and the split inverter's PMOS, 8 fins) are wider than the others (6 and 3 fins), which shortened the delay at code 0 by 15 %.
 - The output is a 4-fin inverter behind a 4-fin inverter. It drives the sampling flop's clock (7 fins), the counter's 2-fin capture buffer and the wire.
@@ -1045,10 +1045,10 @@ The jitter is an estimate from simulated noise, not from a transient with noise.
 ### Failures and attempts
 
 - **The first cell took 3.5 s of CPU a reference cycle.** It had 32-unit nodes (31 coarse nodes, 287 devices), which puts a sweep of every code near an hour of CPU a corner at a 5 ps step (10 cycles at code 1023, tt). The nodes now carry 64 units (the fine node six bits, the coarse nodes from code6), which halves the line to 17 switched nodes and 178 devices. A coarse carry is still one unit step, and every carry still falls at a segment boundary.
-- **No operating point at ff.** With the varactors' bulk on vss the operating point failed with a singular matrix at their internal drains. The bulk now goes to the control line, as the DCO's MOS loads tie theirs. With the lead and tail nodes it failed again at ff, so the decks start from uic with the supplies ramped from 0 V, and the first reference edge comes 3 ns in.
+- **No operating point at ff.** With the varactors' bulk on vss the operating point failed with a singular matrix at their internal drains. The bulk now goes to the control line, as the DCO's MOS loads tie theirs. With the head and tail nodes it failed again at ff, so the decks start from uic with the supplies ramped from 0 V, and the first reference edge comes 3 ns in.
 - **'Timestep too small' at a reference or code edge.** A 5 ps edge on the reference's source stopped a run at tt, and a later sweep stopped at a code change 977 ns in, with the code source's branch named. The reference's source edge is now 10 ps (ref_in still rises in a few picoseconds behind its 4-fin inverter), and every code bit and the reference's source drive their gates through 100 Ohm.
 - **Steps that followed the time grid.** At a 5 ps maximum step the steps between adjacent codes swung from 0.30 to 1.05 ps with a period of 9 codes, which is 5 ps over the gain of 0.55 ps. The edges slide over the time grid by one gain a code, and the error of the fast nodes (ref_out rises in about 4 ps) follows their phase on the grid. trtol = 1 and reltol = 1e-4 changed nothing, a 2 ps step stopped with 'timestep too small', and breakpoints every 2 ps over the timed edge gave steps within +-0.016 ps at 5.1 s a cycle. A 3 ps step gives 0.51 to 0.57 ps (codes 60 to 73, tt) at 2.9 s a cycle, and the bench uses it.
-- **The MSB's carry stepped back.** With the fine node first and the last coarse node next to the output stage, the step from 511 to 512 was -0.29 ps at ss and -0.22 ps at ff (carries run at a 3 ps step). A node's delay depends on whether the node before it is loaded, through the slope it hands on. A carry moves the block of loaded nodes, and at the MSB's carry the last loaded node went from the middle of the line to its end, where the output stage took its slope in place of a driver. The lead and tail nodes make both ends like the middle, and the carries then stepped by 0.55 to 0.56 ps at tt and 0.56 to 0.59 ps at ss.
+- **The MSB's carry stepped back.** With the fine node first and the last coarse node next to the output stage, the step from 511 to 512 was -0.29 ps at ss and -0.22 ps at ff (carries run at a 3 ps step). A node's delay depends on whether the node before it is loaded, through the slope it hands on. A carry moves the block of loaded nodes, and at the MSB's carry the last loaded node went from the middle of the line to its end, where the output stage took its slope in place of a driver. The head and tail nodes make both ends like the middle, and the carries then stepped by 0.55 to 0.56 ps at tt and 0.56 to 0.59 ps at ss.
 - **The noise deck's operating point failed at one held node.** With a node and its driver held near mid-rail, the stages after it sat near their trip points, and the operating point did not converge at one of 36 nodes. The node after the one measured is now held too.
 - **Jitter over its budget.** The estimate at code 1023 is far above 0.3 ps at every corner, and highest at ss, where the split inverters give two thirds of it (the current that moves a split node at its crossing is only 30 uA at ss, because the split trips while the slow loaded node has barely turned its PMOS on). Attempts, each from the noise deck at tt, the first three with the node after the measured one left free:
   1. Drivers of 8 fins and split inverters of 4 fins, rvt varactors of 11 fins a unit: 0.56 ps.
