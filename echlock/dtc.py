@@ -264,11 +264,15 @@ def ramp_codes(first, codes_per_period, cycles):
 
 # NOISE
 
-def chain(netlist):
-    """(node, driving node, edge) of the delay line from ref_in to ref_out in the dtc subcircuit.
+RAMP = "ramp"
 
-    Each stage is the PMOS whose gate is the node before and whose source is vdd. The
-    reference rises, so the edges alternate from a fall at the first node.
+
+def chain(netlist):
+    """(node, driving node, edge) of the timed path from ref_in to ref_out in the dtc subcircuit.
+
+    The first node is the ramp, which the reference's inverter drives. Each later stage
+    is the PMOS whose gate is the node before and whose source is vdd. The reference
+    rises, so the edges alternate from a fall at the ramp.
     """
     body = re.search(r"(?ms)^\.subckt\s+dtc\b.*?^\.ends", netlist)
     if not body:
@@ -278,7 +282,9 @@ def chain(netlist):
         fields = line.split()
         if len(fields) >= 6 and fields[0][:1].upper() == "N" and fields[5].startswith("pmos") and fields[3] == "vdd":
             stages.setdefault(fields[2], []).append(fields[1])
-    nodes, node = [], "ref_in"
+    if RAMP not in stages.get("ref_in", []):
+        raise ValueError(f"ref_in drives no {RAMP} node")
+    nodes, node = [(RAMP, "ref_in", "fall")], RAMP
     while node != "ref_out":
         following = stages.get(node, [])
         if len(following) != 1:
@@ -362,6 +368,8 @@ def noise_deck(nodes, vdd, after):
 
     The node after the one measured is held too. Left free, it and the stages after it
     sit near their trip points, and the operating point failed to converge there.
+    ref_in is held at every point, because the source behind it sits at its level of
+    time 0 in an operating point, and the comparator's NAND takes ref_in as its enable.
     """
     held = sorted({node for node, _, _ in nodes} | {driver for _, driver, _ in nodes})
     number_of = {node: number for number, node in enumerate(held)}
@@ -401,6 +409,14 @@ def noise_deck(nodes, vdd, after):
                 f"alter rh{hold} = 1e-3",
                 f"alter rh{drive} = 1e-3",
             ]
+            if "ref_in" not in (node, driver):
+                lines += [
+                    "let vr = -1",
+                    "meas tran vr find v(ref_in) at=$&at",
+                    "set vr_v = $&vr",
+                    f"alter vh{number_of['ref_in']} dc = $vr_v",
+                    f"alter rh{number_of['ref_in']} = 1e-3",
+                ]
             if after_node:
                 lines += [
                     "let va = -1",
@@ -426,6 +442,8 @@ def noise_deck(nodes, vdd, after):
                     "destroy $curplot",
                 ]
             lines += [f"alter rh{hold} = 1e12", f"alter rh{drive} = 1e12"]
+            if "ref_in" not in (node, driver):
+                lines.append(f"alter rh{number_of['ref_in']} = 1e12")
             if after_node:
                 lines.append(f"alter rh{number_of[after_node]} = 1e12")
     return "\n".join(holds), "\n".join(lines)

@@ -169,22 +169,26 @@ def test_switching_schedules():
 
 CELL = """
 .subckt dtc vdd vss ref_in code0 ref_out
-Nin1p in_b ref_in vdd vdd pmos_rvt l=20n nfin=2
-Nin1n in_b ref_in vss vss nmos_rvt l=20n nfin=2
-Nd1p x1 in_b vdd vdd pmos_rvt l=20n nfin=6
-Nd1n x1 in_b vss vss nmos_rvt l=20n nfin=8
-Nv1 c1 x1 c1 c1 nmos_lvt l=20n nfin=10
-Nl1p c1 code0 vdd vdd pmos_rvt l=20n nfin=1
-Nout2p ref_out x1 vdd vdd pmos_rvt l=20n nfin=4
-Nout2n ref_out x1 vss vss nmos_rvt l=20n nfin=4
+Nramp_p ramp ref_in vdd vdd pmos_rvt l=20n nfin=24
+Nramp_n ramp ref_in vss vss nmos_rvt l=20n nfin=8
+Ncap0 y0 ramp y0 y0 nmos_lvt l=20n nfin=8
+Noff0 y0 sel0 ramp ramp pmos_rvt l=20n nfin=1
+Nrefbp ref_b ref_in vdd vdd pmos_rvt l=20n nfin=1
+Ncmp0p a0 ramp vdd vdd pmos_slvt l=20n nfin=4
+Ncmp1pa a1 a0 vdd vdd pmos_rvt l=20n nfin=2
+Ncmp1pb a1 ref_in vdd vdd pmos_rvt l=20n nfin=2
+Nout_p ref_out a1 vdd vdd pmos_rvt l=20n nfin=6
 .ends
 """
 
 
 def test_chain_follows_the_stages():
-    assert dtc.chain(CELL) == [("in_b", "ref_in", "fall"), ("x1", "in_b", "rise"), ("ref_out", "x1", "fall")]
+    assert dtc.chain(CELL) == [("ramp", "ref_in", "fall"), ("a0", "ramp", "rise"), ("a1", "a0", "fall"),
+                               ("ref_out", "a1", "rise")]
     with pytest.raises(ValueError):
-        dtc.chain(CELL.replace("Nout2p ref_out x1", "Nout2p other x1"))
+        dtc.chain(CELL.replace("Nout_p ref_out a1", "Nout_p other a1"))
+    with pytest.raises(ValueError):
+        dtc.chain(CELL.replace("Nramp_p ramp ref_in", "Nramp_p ramp other"))
     with pytest.raises(ValueError):
         dtc.chain("* no cell\n")
 

@@ -38,7 +38,7 @@ ref ------------>|   sampler   |------------------------>|  loop logic, 250 MHz 
 | bias | `cells/bias.sp` | current mirror from a resistor, feeding the ring's PMOS header |
 | dco | `cells/dco.sp` | three lightly starved stages, 7-bit band bank of equal unit cells (switched MOS capacitors) in binary groups, 63-unit fine bank through a resistor DAC with unequal resistors into varactors for a linear fine curve, three equal taps |
 | sampler | `cells/sampler.sp` | reference buffer, a driver for the DTC, TSPC sampling flop on its clock port (the DTC's output, or the driver while the DTC is not in the path), retiming flop on the reference's falling edge |
-| DTC | `cells/dtc.sp` (written by `scripts/dtc_cell.py`) | 10-bit digital-to-time converter for the fractional mode, a line of identical nodes loaded by switched varactors; not yet in the analog top's path |
+| DTC | `cells/dtc.sp` | 10-bit digital-to-time converter for the fractional mode, one ramp node loaded by binary groups of switched MOS capacitors; not yet in the analog top's path |
 | counter | `cells/counter.sp` | the reference (ref_clk, or the DTC's output once the DTC is in the path) through the counter's own buffer, retimed on the DCO's falling edge, free-running 6-bit synchronous TSPC counter, capture register |
 | outbuf | `cells/outbuf.sp` | four tapered inverters into 20 fF |
 | analog top | `cells/echlock_analog.sp` | the five blocks wired together, and the DTC's code pins |
