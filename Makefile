@@ -106,7 +106,7 @@ wire-loads: build
 	$(PROGRESS) build/wire_loads -- $(PYTHON) scripts/wire_loads.py --only $(WIRE_BENCHES) --jobs $(WIRE_JOBS) \
 		--baseline $(WIRE_BASELINE)
 
-# every code of the DTC at each corner, about 70 CPU-minutes a corner, outside CI
+# every code of the DTC at each corner, about 40 CPU-minutes a corner, outside CI
 DTC_CORNERS ?= tt ss ff
 dtc-sweep: build
 	$(PROGRESS) build/dtc_sweep -- $(PYTHON) scripts/dtc_sweep.py --corners $(DTC_CORNERS)

@@ -1016,14 +1016,17 @@ Runs, all `make lock` at tt, N = 18, on a pseudo-terminal and stopped before the
 
 ## DTC
 
-The DTC delays the reference's rising edge into the sampling flop and the counter's capture by a 10-bit code, for the fractional mode (architecture, "Fractional mode"). It is a delay line of identical loaded nodes (`cells/dtc.sp`, written by `scripts/dtc_cell.py`, 192 devices). Every loaded node is driven by an inverter, falls on the timed edge and carries 64 units of NMOS inversion varactor (lvt, 10 fins a unit), and a split inverter between loaded nodes gives every loaded node the same input slope. A varactor's source and drain go to a control line. A low line puts its units in the delay, because the varactor is inverted while the falling node lies above its threshold, and a high line leaves only the overlap and fringe capacitance.
+The DTC delays the reference's rising edge into the sampling flop and the counter's capture by a 10-bit code, for the fractional mode (architecture, "Fractional mode"). It is one ramp node loaded by binary groups of switched MOS capacitors, followed by a comparator (`cells/dtc.sp`, hand-written, 85 devices). On the reference's rising edge an 8-fin NMOS discharges the ramp from vdd, and the comparator's first inverter turns the ramp's crossing of about mid-rail into ref_out's rising edge. The delay is the charge of the ramp's load at the crossing over the NMOS's current, so it grows by one unit of capacitance a code and is monotonic by construction.
 
-- The fine node carries code0 to code5 as binary groups of 1 to 32 units and one unit that is never switched, so that it matches a coarse node. Coarse bit j (code6 to code9) switches 2^(j-6) whole nodes. A coarse carry then trades whole nodes against the fine node and is one unit step, with no decoder.
-- Every control line has its own driver, one fin a unit, behind two inverters a bit. No line is shared between nodes, so the charge that one node's edge puts on a line never reaches another node.
-- A head node before the fine node and a tail node after the last coarse node are never switched. Every switched node then has a loaded node on either side, and a carry moves a block of loaded nodes without changing the ends of the line.
-- MOS varactors are used because their capacitance tracks the inverters over the corners. The unit is 0.53 ps at ff and 0.58 ps at ss (ratio 1.08), where an ideal capacitor's +-20 % spread alone would give 1.5.
-- The timed edge's devices (the driver's NMOS, 8 fins, and the split inverter's PMOS, 8 fins) are wider than the others (6 and 3 fins), which shortened the delay at code 0 by 15 %.
-- The output is a 4-fin inverter behind a 4-fin inverter. It drives the sampling flop's clock (7 fins), the counter's 2-fin capture buffer and the wire.
+- A unit is 8 fins of rvt NMOS capacitor (gate on the ramp, channel and bulk on the group's node y), 1 fin of NMOS switch from y to vss and an eighth of a fin of PMOS follower from y to the ramp. Bit k is a group of exactly 2^k units (fins scaled by 2^k), except that the followers of bits 0 to 2 cannot go below 1 fin.
+- A code bit high holds y at vss, and the inverted capacitor loads the ramp. A code bit low ties y to the ramp through the follower, so y follows the ramp and the capacitor carries no charge. A capacitor with a floating y would couple y below ground as the ramp falls and turn its switch on again, and a capacitor with y tied to a supply keeps its overlap, 0.023 fF a fin against about 0.06 fF inverted (AC runs at tt), which is why the old line's off varactors kept half their load.
+- An off unit leaves its switches' gate and junction capacitance on the ramp, about a tenth of an on unit. With the fixed load (driver, comparator and wire) this puts the ramp's delay at code 0 near 60 ps at tt.
+- Every y net carries its wire load to vss, which an off group puts on the ramp and an on group does not. A coupling of the same size from the ramp to y (`Cc_y`, {cwire}) makes an on group gain exactly what an off group loses, so the binary weights hold at any wire load.
+- The on switch is 1 fin a unit, so that every group's time constant through it is the same (about 3 ps). A group that lags the ramp takes less charge at a fast ramp than at a slow one, and unequal time constants would show at the carries.
+- The ramp's PMOS is 24 fins, so that the ramp is back at vdd well within the reference's low half at ss at code 1023, also after a code change has pulled it down through a group's capacitor.
+- The comparator is a 4-fin slvt inverter, a NAND with ref_in and a 6-fin output inverter. The NAND keeps ref_out low while the reference is low, so a dip of the ramp at a code change cannot make an edge. The output drives the sampling flop's clock (7 fins), the counter's 2-fin capture buffer and the wire.
+- An early-current path linearises the comparator (see below). A 200-fin MOS capacitor is held at vss while the reference is low and is connected to the ramp on its rising edge through a 1-fin NMOS.
+- The ten code bits each pass two inverters (1 fin, then 1 fin up to 32 fins for bit 9), so the code pins load the logic with 2 fins.
 
 | pin | direction | what it carries |
 |---|---|---|
@@ -1032,65 +1035,62 @@ The DTC delays the reference's rising edge into the sampling flop and the counte
 | code0 to code9 | input | static CMOS code, code9 the MSB; changes only after the reference's falling edge |
 | ref_out | output | the delayed reference; its rising edge is timed |
 
-The logic corrects the DTC with a gain and one offset for each segment of 32 codes (segment = code >> 5). `echlock.dtc.parameters()` gives the model these figures at a corner: the gain (s a code), the delay at code 0, the 32 segment offsets, the INL after them and the jitter. It runs the first and last code of every segment (64 reference cycles) in one transient beside the noise deck, 6.1 CPU-minutes in all at tt, so its INL table holds those 64 codes only. At tt at 2466223 it gave a gain of 0.5479 ps, 602.56 ps at code 0, an INL of at most 0.057 ps over its 64 codes and 0.610 ps of jitter, against 0.5479 ps, 602.56 ps, 0.071 ps over every code and 0.610 ps from the bench.
+The logic corrects the DTC with a gain and one offset for each segment of 32 codes (segment = code >> 5). `echlock.dtc.parameters()` gives the model these figures at a corner from the first and last code of every segment and the noise deck.
+
+### Linearity of a ramp into a comparator
+
+The ramp itself is linear in the number of units on: its crossing time at mid-rail rose by 74.4 to 75.1 ps for every 128 codes at tt (first prototype). The comparator is not. Its delay after the ramp's crossing grows about as the square root of the ramp's duration (from 11 ps at code 0 to 46 ps at code 1023, tt), because its first stage's output is charged by a current that grows with the ramp's overshoot. The segment table removes an offset a segment but not a gain, and the gain in segment 0 was 4.4 % above the gain of the whole range, which gave an INL after the table of 0.53 ps at tt (codes 0 to 95 and both ends of every segment).
+
+The early-current path cancels it. The precharged-low capacitor draws a fixed charge from the ramp with a time constant of about 100 ps, so it shortens a short ramp more per unit than a long one, and the delay's gain then falls at low codes as the comparator's rises. At 200 fins and a 1-fin NMOS the INL after the table fell to 0.069 ps at tt and 0.097 ps at ff (same partial sweep), and the delay at code 0 fell from 96 to 91 ps at tt, because the path also adds current at the start of the ramp.
 
 ### Bench
 
-`benches/dtc.py` (bench dtc) runs every code at 250 MHz, one reference cycle a code, in six transients of 170 or 171 codes, three at a time. A transient that stops with 'timestep too small' runs again at a 2.8 ps step in place of 3 ps (none did in the runs below). The code changes 70 ps after the reference's falling edge, as ref_clk's flops change it. A further transient holds codes 0, 512 and 1023 for three cycles each for the power, then alternates codes 400 and 632 for eight cycles (a half DCO period at G = 464, across the MSB's carry) and steps from 470 by a 64th of a period for 12 cycles. Every rising edge of ref_out must come within its reference cycle and alone in it, or the run fails, and every switched edge is held against the static table of its code. The noise deck runs at code 1023. `benches/dtc_carries.py` (bench dtc_carries) runs both sides of the carries 31/32, 63/64, 127/128, 255/256, 511/512 and 767/768 in one transient, and the coarse-load fault is aimed at it.
+`benches/dtc.py` (bench dtc, run by `make dtc-sweep`) and `benches/dtc_carries.py` (bench dtc_carries, row `dtc_carry`) are unchanged in their figures and schedules. Every code runs for one reference cycle at 250 MHz in six transients, the code changes 70 ps after the reference's falling edge, and a further transient holds codes 0, 512 and 1023 for the power and then switches codes a half DCO period apart and in steps of a 64th of a period. The decks keep the 3 ps step. Against a 1 ps step (codes 0 to 2, 60 to 64, 511, 512 and 1023 at tt) every delay was 0.12 to 0.19 ps longer and every step between adjacent codes within 0.013 ps, at 2.3 s of CPU a reference cycle for 3 ps against 5.6 s for 1 ps.
 
 ### Jitter estimate
 
-The jitter is an estimate from simulated noise, not from a transient with noise. The noise deck runs one rising edge at code 1023. For every node of the line it then holds the node, the node that drives it and the node after it at their voltages at four instants spread from 5 % of the swing to mid-rail, and reads the short-circuit noise current into the node by .noise (sparse solver, rshunt 1 GOhm). At mid-rail it reads the current that moves the node. A charge q on a node before its crossing moves the crossing by q over that current. The white part is the density at 1 GHz, which adds S/2 a second of the window. The flicker part is taken from the density at 1 MHz as K/f, constant over the window, and integrated from 10 kHz to 125 MHz. The nodes are taken as independent and their parts add in power. The white part sets the figure at every corner, and flicker adds under 1 %.
+The jitter is an estimate from simulated noise, not from a transient with noise. The noise deck runs one rising edge at code 1023 and follows the timed path ramp, a0 (comparator's first stage), a1 (NAND) and ref_out. For each node it holds the node, its driver, the node after it and ref_in at their voltages at four instants from 5 % of the swing to mid-rail, and reads the short-circuit noise current into the node by .noise (sparse solver, rshunt 1 GOhm). At mid-rail it reads the current that moves the node. For the ramp this is the driver's, switches' and early path's current noise integrated over the ramp, divided by the current at the crossing, which is the ramp's capacitance times its slope at the comparator's trip. The comparator's stages add their own parts, and the parts add in power. ref_in is held because the reference's source sits at its level of time 0 in an operating point, which would disable the NAND. The estimate leaves out the ramp's kT/C at the end of its precharge (about 0.1 ps at code 1023, tt, from kT/C over the slope).
+
+At tt the ramp gives 0.33 ps and the comparator's first stage dominates. Its input moves at 0.5 mV/ps at code 1023, so its own current noise over its slow transition moves its crossing by several picoseconds in this estimate. The budget of 0.3 ps is not met.
 
 ### Failures and attempts
 
-- **The first cell took 3.5 s of CPU a reference cycle.** It had 32-unit nodes (31 coarse nodes, 287 devices), which puts a sweep of every code near an hour of CPU a corner at a 5 ps step (10 cycles at code 1023, tt). The nodes now carry 64 units (the fine node six bits, the coarse nodes from code6), which halves the line to 17 switched nodes and 178 devices. A coarse carry is still one unit step, and every carry still falls at a segment boundary.
-- **No operating point at ff.** With the varactors' bulk on vss the operating point failed with a singular matrix at their internal drains. The bulk now goes to the control line, as the DCO's MOS loads tie theirs. With the head and tail nodes it failed again at ff, so the decks start from uic with the supplies ramped from 0 V, and the first reference edge comes 3 ns in.
-- **'Timestep too small' at a reference or code edge.** A 5 ps edge on the reference's source stopped a run at tt, and a later sweep stopped at a code change 977 ns in, with the code source's branch named. The reference's source edge is now 10 ps (ref_in still rises in a few picoseconds behind its 4-fin inverter), and every code bit and the reference's source drive their gates through 100 Ohm.
-- **Steps that followed the time grid.** At a 5 ps maximum step the steps between adjacent codes swung from 0.30 to 1.05 ps with a period of 9 codes, which is 5 ps over the gain of 0.55 ps. The edges slide over the time grid by one gain a code, and the error of the fast nodes (ref_out rises in about 4 ps) follows their phase on the grid. trtol = 1 and reltol = 1e-4 changed nothing, a 2 ps step stopped with 'timestep too small', and breakpoints every 2 ps over the timed edge gave steps within +-0.016 ps at 5.1 s a cycle. A 3 ps step gives 0.51 to 0.57 ps (codes 60 to 73, tt) at 2.9 s a cycle, and the bench uses it.
-- **The MSB's carry stepped back.** With the fine node first and the last coarse node next to the output stage, the step from 511 to 512 was -0.29 ps at ss and -0.22 ps at ff (carries run at a 3 ps step). A node's delay depends on whether the node before it is loaded, through the slope it hands on. A carry moves the block of loaded nodes, and at the MSB's carry the last loaded node went from the middle of the line to its end, where the output stage took its slope in place of a driver. The head and tail nodes make both ends like the middle, and the carries then stepped by 0.55 to 0.56 ps at tt and 0.56 to 0.59 ps at ss.
-- **The noise deck's operating point failed at one held node.** With a node and its driver held near mid-rail, the stages after it sat near their trip points, and the operating point did not converge at one of 36 nodes. The node after the one measured is now held too.
-- **Jitter over its budget.** The estimate at code 1023 is far above 0.3 ps at every corner, and highest at ss, where the split inverters give two thirds of it (the current that moves a split node at its crossing is only 30 uA at ss, because the split trips while the slow loaded node has barely turned its PMOS on). Attempts, each from the noise deck at tt, the first three with the node after the measured one left free:
-  1. Drivers of 8 fins and split inverters of 4 fins, rvt varactors of 11 fins a unit: 0.56 ps.
-  2. Skewed inverters (driver NMOS 8 and PMOS 6 fins, split PMOS 8 and NMOS 3 fins): 0.56 ps; with a split PMOS of 12 fins, 0.55 ps. The split node's current at its crossing rose only from 53 to 62 uA, because a stronger PMOS trips earlier on the falling node, where its overdrive is smaller.
-  3. lvt varactors of 8 fins a unit on the skewed inverters: 0.52 ps, with the range at ff down to 441 ps. The cell keeps lvt varactors at 10 fins (range 547 ps at ff), 0.61 ps in the bench with the node after held.
-  4. Every width doubled (drivers, split inverters, varactors and control drivers): the loaded nodes' part fell by the square root of two, and the power at code 1023 rose from 69 to 136 uW at tt.
-
-  The square of a node's timing noise goes as its delay over the current that moves it, and the power as the charge moved, so at a fixed range the product of the jitter's square and the power is fixed. A line of this kind reaches 0.3 ps at ss only at several times the power budget of 0.2 mW, and the delay at code 0 (about as long as the range, because an off varactor keeps about half the capacitance of an on one) doubles the noise it integrates. The budget stays unmet and pending with the attempts above. A DTC with little fixed delay, one slow ramp into a single comparator, is the next candidate for it.
+- **A weak precharge.** With a 2-fin PMOS the ramp was still at 0.39 V at the next rising edge at code 1023, and delays fell with code above 512. The PMOS is now 24 fins.
+- **Two edges in a cycle.** With three inverters as the comparator, the code change from 31 to 32 pulled the ramp below the trip while the reference was low, through bit 5's capacitor, and ref_out gave an extra edge. The NAND with ref_in now holds ref_out low in the low half.
+- **Carries 1.4 to 2.6 units too large.** Each group's y net carries 0.15 fF of wire, which an off group adds to the ramp, so each carry gained one wire load a lower group (511 to 512 was 2.3 ps at tt against a gain of 0.63 ps). The coupling `Cc_y` cancels it, and the carries then stepped by 0.61 to 0.73 ps at tt.
+- **Comparator bow.** INL after the table 0.53 ps at tt (see above). A wider or slvt first stage and a smaller NAND took it from about 1.0 ps to 0.55 ps (estimate from ten codes), a latch PMOS from a1 to a0 gave 0.57 ps, and a Schmitt trigger as the first stage gave 0.64 ps. The early-current path gave 0.04 ps on the same estimate.
+- **Gain bent upwards at ss.** With slvt on switches the INL after the table at ss was 0.93 ps, worst in the top segment. The off groups' switches leaked from the ramp at 125 C, and fewer off groups at high codes left less leakage, so the gain rose there; the ramp also sat 4 mV below vdd at the edge. rvt switches and rvt capacitors brought the estimate to 0.13 ps at ss.
+- **Jitter.** With the first stage at 4, 12 and 24 fins (the rvt bank) the estimate at tt was 4.07, 3.41 and 2.79 ps, the ramp's part 0.33 ps in each. A wider first stage also changes the comparator's bow that the early-current path cancels, and no run checked the INL with it, so the cell keeps 4 fins. Meeting 0.3 ps needs a steeper ramp at the comparator's trip, as in a constant-slope DTC, where the code sets the ramp's start and not its slope.
 
 ### Figures
 
-Transistor-level schematic, bench dtc (`signoff sim signoff/echlock.toml dtc --corner CORNER --out build/sim_CORNER`). The ff and tt runs are at commit 6401953. The ss runs are those of commit f4bc2ad, whose last step stopped on ref_out's edge from the supplies' ramp before the first reference edge; their decks and cell are those of 6401953, and the figures below are the same runs read again by the bench's code at 6401953.
+All figures are from transistor-level schematics. The every-code sweep of the final cell (`make dtc-sweep`) had not finished when these notes were written, so the table gives the carries bench on the final cell and, marked (p), a prototype run of the same devices: one transient of ten codes (0, 64, 128, 256 ... 896, 1023) through the sweep's deck and `echlock.dtc.run_sweep` at a 3 ps step, with the INL after the table from a spline through those ten delays. The (p) runs are the source of no limit and must be replaced by the sweep's figures.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| range, code 1023 less code 0 (ps) | at least 480 | 560.6 | 591.4 | 547.0 |
-| largest step between adjacent codes (ps) | at most 1 | 0.587 | 0.610 | 0.909 |
-| least step (ps) | | 0.507 | 0.543 | 0.313 |
-| monotonic | 1 | 1 | 1 | 1 |
-| INL after the gain fit and the segment table (ps) | at most 0.4 | 0.071 | 0.097 | 0.270 |
-| INL after the gain fit alone (ps) | printed | 0.073 | 0.106 | 0.294 |
-| first harmonic over codes 0 to 1023, after the table / gain fit alone (ps) | printed | 0.000002 / 0.0018 | 0.00002 / 0.0018 | 0.00002 / 0.012 |
-| switched edge against the static table (ps) | at most 0.2 | 0.0000001 | 0.004 | 0.0001 |
-| jitter at code 1023 (ps rms, estimate) | at most 0.3 | 0.610 | 1.035 | 0.410 |
-| power at 250 MHz, worst of codes 0, 512 and 1023 (uW) | at most 200 at tt | 68.8 (code 1023) | 55.7 (code 1023) | 90.7 (code 1023) |
-| gain (ps a code) | | 0.548 | 0.578 | 0.535 |
-| delay at code 0 (ps) | | 602.6 | 782.9 | 452.0 |
-| CPU of the bench (minutes) | about 1 | 63.9 | 68.6 (the sweeps alone) | 70.6 |
+| delay at code 0 (ps) (p) | aim 100 at tt | 90.9 | 126.5 | 66.8 |
+| range, code 1023 less code 0 (ps) (p) | at least 480 | 589.6 | 694.2 | 526.9 |
+| gain (ps a code) (p) | | 0.576 | 0.679 | 0.515 |
+| INL after the gain fit and the segment table, spline estimate (ps) (p) | at most 0.4 | 0.049 | 0.129 | 0.126 |
+| INL after the gain fit alone, spline estimate (ps) (p) | printed | 0.32 | 0.64 | 1.17 |
+| least carry step, 31/32 ... 767/768 (ps), dtc_carries at 5a6be8d | at least 0.1 | 0.540 | 0.612 | 0.519 |
+| largest carry step (ps), same runs | | 0.592 | 0.696 | 0.566 |
+| jitter at code 1023 (ps rms, estimate), noise deck at 5a6be8d's bank with the rvt switches | at most 0.3 | 4.07 | not run | not run |
+| CPU of dtc_carries (s) | | 25 | 25 | 23 |
 
-Every budget is met at every corner but the jitter. At ff the steps spread from 0.31 to 0.91 ps where ss gives 0.54 to 0.61 ps. The edges at ff are the fastest, and the 3 ps step resolves them least well, so part of the spread and of the INL at ff is the bench's own grid error (see "Steps that followed the time grid"). The INL after the table and its first harmonic are far inside the spur budget. The raw INL is already small, because the segment table has little to take out of a line whose carries are one unit step.
+The grid check (codes 0 to 1023 above, tt, 3 ps against 1 ps) gave the same delay at code 0 (90.94 ps) and range (589.6 ps) as the (p) run. Largest step, monotonic, switching error, power and the sweep's CPU come only from the sweep. Earlier prototypes with lvt capacitors and slvt switches drew at most 50.8 uW at tt (worst over their codes), and the sweep's cost at a 3 ps step is about 2.3 s of CPU a reference cycle, 40 CPU-minutes for the 1,030 cycles of a corner.
 
-The bench takes 64 to 71 CPU-minutes a corner against its line of about one. Every code is a whole reference cycle of a 192-device line on a 3 ps step (about 1,330 time points a cycle, 3.5 to 3.9 s of CPU), and a coarser step puts the grid error into the INL. The bench therefore does not fit the CI budget, and the short dtc_carries bench carries the fault.
+With the coarse-load fault applied to a scratch clone of 5a6be8d, dtc_carries gave a step from 127 to 128 of -39.1 / -47.1 / -34.2 ps at tt / ss / ff, so the row fails at every corner.
 
-The carries bench (`signoff sim signoff/echlock.toml dtc_carries --corner CORNER`, at 2466223) gives a least carry step of 0.547 / 0.552 / 0.313 ps at tt / ss / ff (row `dtc_carry`, at least 0.1 ps), in 46 to 57 s of CPU a corner. With the coarse-load fault (`tests/faults/dtc_coarse_load.patch`, the varactor of the second bit-7 node at 32 units) applied to a scratch clone at 2466223, the step from 127 to 128 is -16.30 / -16.96 / -15.98 ps, so the row fails at every corner.
-
-Not run: the whole `signoff run` with the DTC's benches, the dtc bench at ss on the final bench code (its runs were read again, see above), the benches with doubled wire loads and mismatch. The DTC inside the analog top is in "DTC in the loop", below.
+Not run: the every-code sweep at ss and ff (tt was running), the noise deck at ss and ff, the whole `signoff run`, the benches with doubled wire loads and mismatch, and the DTC inside the analog top.
 
 ### Outside CI
 
-The sweep of every code takes about 70 CPU-minutes a corner, so it left the CI configuration and runs as `make dtc-sweep` (`scripts/dtc_sweep.py`), which takes signoff's netlist and header from the short dtc_carries run at each corner, runs the same bench and checks the same budgets. CI keeps the dtc_carries bench, its row `dtc_carry` and the coarse-load fault. The budgets stay pending as rows of CI (`dtc_rows`), and the jitter as a figure (`dtc_jitter`).
+The sweep of every code takes about 40 CPU-minutes a corner and runs as `make dtc-sweep` (`scripts/dtc_sweep.py`), which takes signoff's netlist and header from the short dtc_carries run at each corner, runs the same bench and checks the same budgets. CI keeps the dtc_carries bench, its row `dtc_carry` and the coarse-load fault (`tests/faults/dtc_coarse_load.patch`, bit 7's capacitor at 512 fins in place of 1024).
 
-`make dtc-sweep DTC_CORNERS=ss` at c869da2 ran the bench at ss cleanly: range 591.4 ps, largest step 0.610 ps, least step 0.543 ps, monotonic, INL 0.097 ps after the segment table and 0.106 ps after the gain fit alone, switching error 0.004 ps, jitter 1.035 ps (estimate), power 55.7 uW at code 1023, gain 0.578 ps a code, delay at code 0 782.9 ps, in 4,117 s of CPU and 1,519 s of wall time. These are the figures of the runs read again above, and the sweep reported the jitter as its one budget missed (exit status 1).
+### Previous design
+
+The DTC before this one was a line of 18 nodes loaded by switched varactors (192 devices), written by a script. It met range, step, monotonic, INL, switching and power, but every node was in the path at code 0 and an off varactor kept half its capacitance, so its delay at code 0 was 602.6 / 782.9 / 452.0 ps at tt / ss / ff (dtc bench at 6401953, transistors). That kept it out of the loop's path ("DTC in the loop"), its jitter estimate was 0.61 / 1.03 / 0.41 ps with the split inverters' part largest, and its sweep took 64 to 71 CPU-minutes a corner and made the loop's transistor runs three times slower.
 
 ## DTC in the loop
 
