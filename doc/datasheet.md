@@ -43,9 +43,9 @@ Constraints for the logic's implementation:
 
 ## DTC
 
-The DTC (`cells/dtc.sp`) is to delay the reference edge that clocks the sampling flop and, through the counter's own buffer, the counter's capture, for the fractional mode. The reference buffer, ref_clk and the retiming flop stay on the undelayed reference, so the logic's clock never moves with the delay. The delay rises by one unit a code from its value at code 0, on a line of identical nodes loaded by switched varactors, so the DTC is monotonic by construction.
+The DTC (`cells/dtc.sp`) is to delay the reference edge that clocks the sampling flop and, through the counter's own buffer, the counter's capture, for the fractional mode. The reference buffer, ref_clk and the retiming flop stay on the undelayed reference, so the logic's clock never moves with the delay. On the reference's rising edge one node ramps down from vdd under a fixed current, loaded by binary groups of identical switched MOS capacitors, and a comparator turns its crossing into the output's rising edge. The delay rises by one capacitor unit a code, so the DTC is monotonic by construction.
 
-The DTC is not yet in the analog top's path. Its delay at code 0 (602.6 ps at tt) puts the sampling instant a sixth of a reference period after the logic's update, and with it the model misses the cold start, the lowest bandwidth and the servo's settling at tt (design notes, "DTC in the loop"). Until its delay at code 0 is a small part of the period, the sampler's DTC driver clocks the sampling flop, the counter takes ref_clk through its own buffer, and the DTC register (0x24) drives only the logic's dtc_code pins. The fractional mode is not built yet.
+The DTC is not yet in the analog top's path. With it in the path at code 0 the model's rows and the lock bench at tt hold, but its transistor runs do not yet fit the CI run's CPU (design notes, "The ramp DTC in the path"). Until then the sampler's DTC driver clocks the sampling flop, the counter takes ref_clk through its own buffer, and the DTC register (0x24) drives only the logic's dtc_code pins. The fractional mode is not built yet.
 
 | pin | direction | function |
 |---|---|---|
@@ -54,22 +54,23 @@ The DTC is not yet in the analog top's path. Its delay at code 0 (602.6 ps at tt
 | ref_out | out | delayed reference (`ref_dly`) into the sampling flop's clock and the counter's buffer |
 | vdd, vss | supply | as the analog top |
 
-The code must change only between the reference's falling edge and 1 ns before its next rising edge, when no timed edge is inside the line. The logic's DTC register changes on ref_clk's falling edge.
+The code must change only between the reference's falling edge and 1 ns before its next rising edge. The logic's DTC register changes on ref_clk's falling edge. ref_out is held low while the reference is low, so a code change never makes an edge.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| range, code 1023 less code 0 (ps) | 560.6 | 591.4 | 547.0 | at least 480 where fastest |
-| largest step between adjacent codes (ps) | 0.587 | 0.610 | 0.909 | at most 1 where slowest |
-| monotonic over 1,024 codes | yes | yes | yes | yes |
-| INL after a straight-line gain fit and one offset for each segment of 32 codes (ps) | 0.071 | 0.097 | 0.270 | at most 0.4 |
-| raw INL after the gain fit only (ps) | 0.073 | 0.106 | 0.294 | |
-| edge with the code switched on the falling edge, against the static table (ps) | 0.000 | 0.004 | 0.000 | within 0.2 |
-| jitter at code 1023 (ps rms, estimate) | 0.61 | 1.035 | 0.41 | at most 0.3, not met |
-| supply power, worst of codes 0, 512 and 1023 (µW) | 68.8 | 55.7 | 90.7 | at most 200 at tt |
-| gain (ps a code) | 0.548 | 0.578 | 0.535 | |
-| delay at code 0 (ps) | 602.6 | 782.9 | 452.0 | |
+| range, code 1023 less code 0 (ps) | 589.6 | @SS_RANGE@ | @FF_RANGE@ | at least 480 where fastest |
+| largest step between adjacent codes (ps) | 0.686 | @SS_STEP@ | @FF_STEP@ | at most 1 where slowest |
+| monotonic over 1,024 codes | yes | @SS_MONO@ | @FF_MONO@ | yes |
+| INL after a straight-line gain fit and one offset for each segment of 32 codes (ps) | 0.051 | @SS_INL@ | @FF_INL@ | at most 0.4 |
+| raw INL after the gain fit only (ps) | 0.325 | @SS_RAW@ | @FF_RAW@ | |
+| edge with the code switched on the falling edge, against the static table (ps) | 0.007 | @SS_SW@ | @FF_SW@ | within 0.2 |
+| jitter at code 1023 (ps rms, estimate) | 4.07 | @SS_JIT@ | @FF_JIT@ | at most 0.3, not met |
+| supply power, worst of codes 0, 512 and 1023 (µW) | 45.9 | @SS_POW@ | @FF_POW@ | at most 200 at tt |
+| gain (ps a code) | 0.577 | @SS_GAIN@ | @FF_GAIN@ | |
+| delay at code 0 (ps) | 90.9 | @SS_D0@ | @FF_D0@ | |
+| least carry step, dtc_carries bench (ps) | 0.540 | 0.612 | 0.519 | at least 0.1 (project row) |
 
-All figures are from transistors: the dtc bench (`benches/dtc.py`) at 6401953 for tt and ff, and `make dtc-sweep DTC_CORNERS=ss` at c869da2 for ss (the same cell and bench), which gave the same figures as the earlier ss runs read again (design notes, "DTC"). The sweep of every code takes about 70 CPU-minutes a corner and runs outside CI, which holds the coarse carries (project row `dtc_carry`). The jitter is an estimate from .noise at bias points along every node's edge, and its budget is not met (design notes, "DTC").
+All figures are from transistors. The tt column comes from `make dtc-sweep DTC_CORNERS=tt` on the cell of 674ba36 (run at 75d86b9, whose DTC bench differs only in the noise deck's code being a parameter), @SSFF_SOURCE@ and the carries from the dtc_carries bench at 5a6be8d. The sweep of every code takes about 43 CPU-minutes a corner and runs outside CI, which holds the coarse carries (project row `dtc_carry`). The jitter is an estimate from .noise at bias points along the ramp and the comparator's stages. Its budget is not met, and the comparator's first stage, which sees the slow ramp, sets most of it (design notes, "DTC").
 
 ![DTC delay and INL against code at tt, ss and ff](img/dtc.png)
 

@@ -1080,9 +1080,11 @@ All figures are from transistor-level schematics. The every-code sweep of the fi
 
 The grid check (codes 0 to 1023 above, tt, 3 ps against 1 ps) gave the same delay at code 0 (90.94 ps) and range (589.6 ps) as the (p) run. Largest step, monotonic, switching error, power and the sweep's CPU come only from the sweep. Earlier prototypes with lvt capacitors and slvt switches drew at most 50.8 uW at tt (worst over their codes), and the sweep's cost at a 3 ps step is about 2.3 s of CPU a reference cycle, 40 CPU-minutes for the 1,030 cycles of a corner.
 
+The every-code sweep at tt (`make dtc-sweep DTC_CORNERS=tt` at 75d86b9, the cell of 674ba36 with the noise deck's code as a parameter) gave range 589.6 ps, largest step 0.686 ps and least 0.539 ps, monotonic, INL 0.051 ps after the segment table and 0.325 ps after the gain fit alone, switching error 0.007 ps (worst at code 512), jitter 4.07 ps (estimate), power 45.9 uW at code 1023, gain 0.577 ps a code and 90.9 ps at code 0, in 2,576 s of CPU and 924 s of wall time. It reported the jitter as its one budget missed. @SSFF_SWEEP@
+
 With the coarse-load fault applied to a scratch clone of 5a6be8d, dtc_carries gave a step from 127 to 128 of -39.1 / -47.1 / -34.2 ps at tt / ss / ff, so the row fails at every corner.
 
-Not run: the every-code sweep at ss and ff (tt was running), the noise deck at ss and ff, the whole `signoff run`, the benches with doubled wire loads and mismatch, and the DTC inside the analog top.
+Not run: @SSFF_NOTRUN@ the whole `signoff run`, the benches with doubled wire loads and mismatch, and the DTC inside the analog top.
 
 ### Outside CI
 
@@ -1096,7 +1098,7 @@ The DTC before this one was a line of 18 nodes loaded by switched varactors (192
 
 The DTC's output was to clock the sampling flop and, through two small inverters of the counter's own, the counter's retimer. The sampler keeps the reference buffer, ref_clk and the retiming flop on the undelayed reference, and has a 4-fin driver (`ref_dtc`) for the DTC's input in place of the flop's old clock driver, and a port for the flop's clock (`ref_dly`). The logic drives the code from a new register, DTC (0x24), whose flops take ref_clk's falling edge, so the code never moves while a rising edge is inside the line.
 
-The DTC is not in the analog top's path yet. In `cells/echlock_analog.sp` the sampler's DTC driver clocks the sampling flop through the same port, the counter's capture takes ref_clk through the counter's own buffer, and the code pins connect to nothing inside. The failures below took it out.
+The DTC is not in the analog top's path yet. In `cells/echlock_analog.sp` the sampler's DTC driver clocks the sampling flop through the same port, the counter's capture takes ref_clk through the counter's own buffer, and the code pins connect to nothing inside. The failures below took the line DTC out, and the ramp DTC's integration below waits on CPU.
 
 With the counter's buffer on the flop's clock as well (the DTC's place, with the DTC out), the whole CI run at 70614f0 gave no lock at tt: the run in lock held its phase within 0.0087 UI with no count error and no F step over the lock pair's, but its hold window's decisions moved the phase back by -0.0027 UI (`locked_correction_ui`, which must be positive), where the runs before had held it. The extra load on the flop's clock is the one change of that run's tt transistor loop besides the count register, which acts only on count errors; no run isolated it. The counter's capture went back to ref_clk, through its own buffer, so that the flop's clock carries its load of before (63f319f). That run was stopped before its faults; its lock bench at ss and ff locked.
 
@@ -1119,6 +1121,22 @@ The count is now registered at the rising edge and used at the next one (`count_
 After the change (flow at 7ca08ea, on eight threads beside other work): setup slack 0.117 / 0.829 ns and hold slack 0.046 / 0.022 ns at the slow and fast corners, no routing violations, 8,786 cells (8,732 before the DTC register and the count register), 1,514 µm², 30.0 CPU-minutes of the flow's steps, and the netlist replay of both lock inputs with 0 mismatches. The logic bench gave 0 failures and its one listed miss, as before.
 
 The model's rows with the count register, on block parameters from a stand-in DTC of four inverters (model bench's rows run from Python at 7ca08ea's RTL, tt / ss / ff): cold start 1,081 / 1,152 / 1,092 cycles, relock 247 / 248 / 243, DCO steps 811 / 690 / 805 with no failure, lowest bandwidth 15.57 / 17.46 / 13.29 MHz, servo settling 16,822 / 48,577 / 31,551 cycles and model DJ 3.69 / 4.83 / 3.33 ps. The whole CI run gives them on the analog top without the DTC.
+
+### The ramp DTC in the path (commits 4de5d71 and 75d86b9)
+
+The ramp DTC's short delay at code 0 made a second integration worth trying. It was built on its own line of commits, 4de5d71 and 75d86b9 (after d9aa52f), and none of it is in the product yet, because its CPU does not fit the CI run. What those commits hold:
+- **Analog top.** The sampler's DTC driver feeds the DTC, the DTC's output clocks the sampling flop and, through the counter's own buffer, the counter's capture, and dtc0 to dtc9 drive the code.
+- **Plant.** The count is taken at the sampling instant (floor of the DCO phase there plus half a cycle), as a capture on the DTC's output gives it, so the count boundary stays half a DCO period from the lock point at any delay. Two unit tests had bounds that the capture's new place crossed by a hair: the search's measured slope (2.32 counts off against a bound of 2, now 3) and the manual-mode end code (62 at the last cycle with F at 62.93 on average, now the tail's mean).
+- **Block and loop decks.** The sampler block deck and the sampler bench clock the flop through the DTC at code 0. The settling run, whose DCO and counter are behavioural, holds an ideal line and two inverters for the DTC, sized from the sampler block deck. The DTC's jitter at code 0 joins the sampler's timing noise in the model, and the power bench puts the DTC on its own supply.
+
+Findings, each from one run:
+- **Cause of the model's misses with the old line.** Python runs of the model's functions on the tt block parameters of the model bench at 3ac80d8, with the sampler's delay moved by 600 ps: with the count at the reference edge, as the plant had it, cold start took 2,188 cycles at worst (the row's limit is 2,000). With the count at the sampling instant it took 1,104 cycles. So the cold-start miss came from the plant, not the circuit. The lowest bandwidth at the servo's scale (N = 12, 15, 18 at codes 8, 32, 56) fell from 15.0 MHz at the sampler's own delay to 12.05 MHz at 600 ps more, and stayed at 15.06 MHz at 100 ps more. The bandwidth's loss is the delay's own, because over the delay the sample sees the DCO at the code of the next update. A delay at code 0 near 100 ps leaves the model's rows as they were.
+- **Model bench at tt** (`signoff sim signoff/echlock.toml model --corner tt` on 7be1904 with the sampler block deck's clock-edge window that 75d86b9 commits, analog top with the ramp DTC, sampling instant 116.5 ps after the reference): every row met. Cold start took 1,086 cycles, relock 247, the lowest bandwidth was 15.09 MHz and servo settling 10,144 cycles. Model DJ was 3.76 ps and integrated jitter 1.193 ps (estimate).
+- **Lock bench at tt** (same tree, with the transistor DTC in the settling run too): locked, with DJ 2.25 ps, spur -75.5 dBc, model agreement 5.86 % (spread 3.42 to 6.45 %) and dj_long 3.08 ps, and no count error. It took 2,800 s of CPU against 903 s in the CI run at 63f319f. The settling run took 1,284 s with the DTC on transistors, which is why 75d86b9 gives it the ideal line. That line has not run clean: the lock bench at ss and at ff on 75d86b9 stopped in the settling run's start-up runs with a time step too small on the line's output source, 1.66 ns in at ss and 0.95 ns at ff, before the reference's first edge, and was not run at tt. The run in lock took 1,229 s, 22.3 s a cycle over 54 cycles, about twice the run without the DTC, on a machine with eight runs at once.
+- **DTC jitter at code 0**, the integer mode's: 0.363 ps at tt (noise deck at code 0, estimate), against 0.039 ps for the sampler's own stages. The comparator's first stage gives 0.33 ps of it.
+- **Counter bench with the capture on the ramp DTC's output.** At ff the runs stopped with a time step too small on ck_cnt or ck_src where the DTC's output fired (3.3 ps step, xmu 0.4), and the sources through 100 Ohm did not change that. In scratch runs at ff (the deck with its sources through 100 Ohm), plain trap stopped at 4.55 GHz and gear at 2.6 GHz, but a 1.5 ps step with xmu 0.4 counted right at every point and both codes (fmax 7.7 GHz). At 1.5 ps the bench takes about 20 CPU-minutes a corner, 6 of its 28 counts in 4.8 minutes at each corner before the runs were stopped.
+
+The DTC stays out of the product's path (`dtc_in_path`) until its transistor runs fit the CI line. Its run in lock roughly doubles, and its counter bench needs a finer step, which adds about an hour of CPU to a run that took 132 to 150 CPU-minutes. The next steps are a counter bench that holds at a coarser step (the DCO stand-in's edge rate or the capture's load) and a shorter run in lock.
 
 ### Benches for the DTC's ports
 
