@@ -384,8 +384,8 @@ calibration, the count rule, its rows and bench lines) was given to one reviewer
 no part in it, who ran a harness of the model's plant and twin with a DTC in the sampling
 path and a minimal fractional datapath in Yosys. No circuit was run in that review. The
 DTC is built and its ports are in the sampler, the counter, the analog top and the logic,
-but it is not yet in the loop's path: its delay at code 0 puts the sampling instant a sixth
-of a reference period after the logic's update, and the model's rows do not hold with it
+but it is not yet in the loop's path. The ramp DTC's delay at code 0 is short enough for
+the model's rows, but its transistor runs in the loop do not yet fit the CI run's CPU
 (``dtc_in_path``). The logic's fractional mode is not built, so the items that it covers are
 pending and stand in ``signoff/pending`` (``fractional_logic``).
 
@@ -406,8 +406,9 @@ pending and stand in ``signoff/pending`` (``fractional_logic``).
      - The counter's capture takes its reference from the DTC's output through its own
        buffer, so every count is N plus the code accumulator's carry.
      - Built: the counter's own reference buffer, for the DTC's output. The counter
-       bench with its capture on the DTC's output counted right at tt and ss but stopped on
-       its time step at ff, so it waits with the DTC. Pending: the DTC in the analog top's
+       bench with its capture on the ramp DTC's output stopped on its time step at ff at
+       3.3 ps and counted right there at 1.5 ps, which costs about 20 CPU-minutes a
+       corner, so it waits with the DTC. Pending: the DTC in the analog top's
        path and that bench (``dtc_in_path``), the model's slip row over the listed α and
        the count check in the fractional transistor run.
    * - R26
@@ -420,8 +421,8 @@ pending and stand in ``signoff/pending`` (``fractional_logic``).
      - Built: the DTC register's flops take the falling edge (logic bench case
        ``reg_dtc_code_edge`` checks every change against the falling edges), the flow's
        constraint on ``dtc_code``, and the dtc bench's switching runs at α = 1/2 and in
-       steps of a 64th of a period (every edge within 0.2 ps of the static table at tt and
-       ff, ``make dtc-sweep``, outside CI, ``dtc_rows``). Pending: the fractional
+       steps of a 64th of a period (every edge within 0.007 ps of the static table at
+       tt on the ramp DTC, ``make dtc-sweep``, outside CI, ``dtc_rows``). Pending: the fractional
        transistor run at α = 1/2.
    * - R27
      - A 2 ps INL bow and a 1 % gain error together gave −32.5 dBc at N = 17,
