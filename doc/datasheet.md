@@ -58,19 +58,19 @@ The code must change only between the reference's falling edge and 1 ns before i
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| range, code 1023 less code 0 (ps) | 589.6 | @SS_RANGE@ | @FF_RANGE@ | at least 480 where fastest |
-| largest step between adjacent codes (ps) | 0.686 | @SS_STEP@ | @FF_STEP@ | at most 1 where slowest |
-| monotonic over 1,024 codes | yes | @SS_MONO@ | @FF_MONO@ | yes |
-| INL after a straight-line gain fit and one offset for each segment of 32 codes (ps) | 0.051 | @SS_INL@ | @FF_INL@ | at most 0.4 |
-| raw INL after the gain fit only (ps) | 0.325 | @SS_RAW@ | @FF_RAW@ | |
-| edge with the code switched on the falling edge, against the static table (ps) | 0.007 | @SS_SW@ | @FF_SW@ | within 0.2 |
-| jitter at code 1023 (ps rms, estimate) | 4.07 | @SS_JIT@ | @FF_JIT@ | at most 0.3, not met |
-| supply power, worst of codes 0, 512 and 1023 (µW) | 45.9 | @SS_POW@ | @FF_POW@ | at most 200 at tt |
-| gain (ps a code) | 0.577 | @SS_GAIN@ | @FF_GAIN@ | |
-| delay at code 0 (ps) | 90.9 | @SS_D0@ | @FF_D0@ | |
+| range, code 1023 less code 0 (ps) | 589.6 | 694.2 | 526.9 | at least 480 where fastest |
+| largest step between adjacent codes (ps) | 0.686 | 0.793 | 0.613 | at most 1 where slowest |
+| monotonic over 1,024 codes | yes | yes | yes | yes |
+| INL after a straight-line gain fit and one offset for each segment of 32 codes (ps) | 0.051 | 0.168 | 0.150 | at most 0.4 |
+| raw INL after the gain fit only (ps) | 0.325 | 0.672 | 1.170 | |
+| edge with the code switched on the falling edge, against the static table (ps) | 0.007 | 0.041 | 0.004 | within 0.2 |
+| jitter at code 1023 (ps rms, estimate) | 4.07 | 8.49 | 2.70 | at most 0.3, not met |
+| supply power, worst of codes 0, 512 and 1023 (µW) | 45.9 | 36.8 | 60.6 | at most 200 at tt |
+| gain (ps a code) | 0.577 | 0.679 | 0.516 | |
+| delay at code 0 (ps) | 90.9 | 126.5 | 66.8 | |
 | least carry step, dtc_carries bench (ps) | 0.540 | 0.612 | 0.519 | at least 0.1 (project row) |
 
-All figures are from transistors. The tt column comes from `make dtc-sweep DTC_CORNERS=tt` on the cell of 674ba36 (run at 75d86b9, whose DTC bench differs only in the noise deck's code being a parameter), @SSFF_SOURCE@ and the carries from the dtc_carries bench at 5a6be8d. The sweep of every code takes about 43 CPU-minutes a corner and runs outside CI, which holds the coarse carries (project row `dtc_carry`). The jitter is an estimate from .noise at bias points along the ramp and the comparator's stages. Its budget is not met, and the comparator's first stage, which sees the slow ramp, sets most of it (design notes, "DTC").
+All figures are from transistors. The tt column comes from `make dtc-sweep DTC_CORNERS=tt` on the cell of 674ba36 (run at 75d86b9, whose DTC bench differs only in the noise deck's code being a parameter), the ss and ff columns from `make dtc-sweep DTC_CORNERS="ss ff"` on the same tree, and the carries from the dtc_carries bench at 5a6be8d. The sweep of every code takes 43 to 47 CPU-minutes a corner and runs outside CI, which holds the coarse carries (project row `dtc_carry`). The jitter is an estimate from .noise at bias points along the ramp and the comparator's stages. Its budget is not met, and the comparator's first stage, which sees the slow ramp, sets most of it (design notes, "DTC").
 
 ![DTC delay and INL against code at tt, ss and ff](img/dtc.png)
 

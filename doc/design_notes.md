@@ -1080,11 +1080,11 @@ All figures are from transistor-level schematics. The every-code sweep of the fi
 
 The grid check (codes 0 to 1023 above, tt, 3 ps against 1 ps) gave the same delay at code 0 (90.94 ps) and range (589.6 ps) as the (p) run. Largest step, monotonic, switching error, power and the sweep's CPU come only from the sweep. Earlier prototypes with lvt capacitors and slvt switches drew at most 50.8 uW at tt (worst over their codes), and the sweep's cost at a 3 ps step is about 2.3 s of CPU a reference cycle, 40 CPU-minutes for the 1,030 cycles of a corner.
 
-The every-code sweep at tt (`make dtc-sweep DTC_CORNERS=tt` at 75d86b9, the cell of 674ba36 with the noise deck's code as a parameter) gave range 589.6 ps, largest step 0.686 ps and least 0.539 ps, monotonic, INL 0.051 ps after the segment table and 0.325 ps after the gain fit alone, switching error 0.007 ps (worst at code 512), jitter 4.07 ps (estimate), power 45.9 uW at code 1023, gain 0.577 ps a code and 90.9 ps at code 0, in 2,576 s of CPU and 924 s of wall time. It reported the jitter as its one budget missed. @SSFF_SWEEP@
+The every-code sweep at tt (`make dtc-sweep DTC_CORNERS=tt` at 75d86b9, the cell of 674ba36 with the noise deck's code as a parameter) gave range 589.6 ps, largest step 0.686 ps and least 0.539 ps, monotonic, INL 0.051 ps after the segment table and 0.325 ps after the gain fit alone, switching error 0.007 ps (worst at code 512), jitter 4.07 ps (estimate), power 45.9 uW at code 1023, gain 0.577 ps a code and 90.9 ps at code 0, in 2,576 s of CPU and 924 s of wall time. It reported the jitter as its one budget missed. The sweeps at ss and ff (`make dtc-sweep DTC_CORNERS="ss ff"` on the same tree) gave range 694.2 / 526.9 ps, largest step 0.793 / 0.613 ps and least 0.538 / 0.475 ps, monotonic, INL 0.168 / 0.150 ps after the segment table and 0.672 / 1.170 ps after the gain fit alone, switching error 0.041 / 0.004 ps, jitter 8.49 / 2.70 ps (estimate), power 36.8 / 60.6 uW at code 1023, gain 0.679 / 0.516 ps a code and 126.5 / 66.8 ps at code 0, in 2,819 / 2,806 s of CPU and 1,277 / 975 s of wall time. Both reported the jitter as their one budget missed. Every budget but the jitter is met at every corner, and the jitter at ss is the worst, because the comparator's first stage is slowest there.
 
 With the coarse-load fault applied to a scratch clone of 5a6be8d, dtc_carries gave a step from 127 to 128 of -39.1 / -47.1 / -34.2 ps at tt / ss / ff, so the row fails at every corner.
 
-Not run: @SSFF_NOTRUN@ the whole `signoff run`, the benches with doubled wire loads and mismatch, and the DTC inside the analog top.
+Not run: the benches with doubled wire loads and mismatch. The DTC inside the analog top is in "The ramp DTC in the path".
 
 ### Outside CI
 
