@@ -571,7 +571,7 @@ def noiseless_lag(parameters, ratio, band, code, k_p, k_i, cycles, lag=0.0, scal
         step = dco_cycles[fine]
         phase += step
         instant = phase + delay / (t_ref / step)
-        pending = (1 if instant - math.floor(instant) < 0.5 else 0, math.floor(phase + 0.5) % 64)
+        pending = (1 if instant - math.floor(instant) < 0.5 else 0, math.floor(instant + 0.5) % 64)
         out[n] = (n + 1) * ratio - phase - delay / table[fine]
     return out
 

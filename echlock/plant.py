@@ -87,12 +87,12 @@ class Plant:
       when the DCO's rising edge came before that instant (the DCO led). Its
       retiming flop moves on the reference's falling edge, so the logic
       samples that decision at its rising edge t_{k+1}.
-    * The counter retimes the reference on the DCO's falling edge and captures
-      its free-running count there, 100 to 200 ps after t_k. The logic takes
-      the capture on its falling edge and uses it at t_{k+1}. With the DCO
-      phase phi in cycles (rising edges at whole cycles), the capture is
+    * The counter takes the DTC's output, as the sampling flop does, retimes it
+      on the DCO's falling edge and captures its free-running count there. The
+      logic registers the capture at t_{k+1}. With the DCO phase phi at the
+      sampling instant in cycles (rising edges at whole cycles), the capture is
       floor(phi + 0.5) mod 64, so the count boundary lies half a DCO period
-      from the lock point.
+      from the lock point at any delay of the DTC.
 
     ``step`` therefore returns the sampler decision and the count capture made
     at the reference edge t_k that began the step, which are the pin values
@@ -154,7 +154,7 @@ class Plant:
         """Sampler decision and count capture at the current reference edge."""
         phase = self.phase + (self.delay + instant_noise) / period
         early = 1 if phase - math.floor(phase) < 0.5 else 0
-        count = math.floor(self.phase + 0.5) % 64
+        count = math.floor(self.phase + self.delay / period + 0.5) % 64
         return early, count
 
     def set_phase(self, phase_ui, band, fine_code):

@@ -547,7 +547,10 @@ def test_search_linear_is_what_the_search_measures():
         out = twin.step(early, count)
         early, count = plant.step(out.band, out.fine_code, out.en)
     measured = twin.sum48 - twin.sum16
-    assert abs(measured - model.search_linear(parameters, twin.band)) <= 2
+    # Each sum's captures may each fall a count apart, and each window's first cycle may still
+    # run at the code before it, which moves a sum by a cycle's share of the linear term.
+    linear = model.search_linear(parameters, twin.band)
+    assert abs(measured - linear) < 3
     # 2048 over the linear term, so a slope twice as steep halves the scale
     assert model.search_scale(parameters, twin.band) == 2048 // round(model.search_linear(parameters, twin.band))
     assert twin.scale_acquire == 2048 // measured

@@ -229,7 +229,9 @@ def test_manual_mode_never_steps_the_band():
     _, outputs = closed_loop(twin, plant, 3000)
     assert {out.band for out in outputs} == {94}
     assert all(out.state == "track" and not out.cal_fail for out in outputs[2:])
-    assert outputs[-1].fine_code == 63
+    # the sign term still dithers F a code below its limit now and then
+    tail = [out.fine_code for out in outputs[-500:]]
+    assert max(tail) == 63 and sum(tail) / len(tail) > 62.5
 
 
 def test_open_loop_holds_the_codes():
