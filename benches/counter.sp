@@ -1,6 +1,6 @@
-counter: DCO cycles per reference period against the edges of ck_cnt
+counter: DCO cycles per reference period against the edges of ck_cnt, captured on the DTC's output
 
-.param fck=4.5e9 fref=250e6 tedge=25p tref=0.6n
+.param fck=4.5e9 fref=250e6 tedge=25p tref=0.6n code=0
 
 * SEARCH CHECK
 * The band search measures trial bands at fine code 32, far above the target at times.
@@ -22,13 +22,30 @@ Nck_p ck_cnt ck_src vdd vdd pmos_rvt l=20n nfin=4
 Nck_n ck_cnt ck_src vss vss nmos_rvt l=20n nfin=4
 Cw_ck_cnt ck_cnt vss {cwire}
 
-* REFERENCE, A SAMPLER OUTPUT STAND-IN
+* REFERENCE, THE SAMPLER'S TWO OUTPUTS
+* ref_clk stands in for the logic's clock, and ref_dtc for the sampler's driver of the DTC.
 vref ref_src 0 pulse({vdd} 0 {tref} 20p 20p {0.5/fref-20p} {1/fref})
 Nref_p ref_clk ref_src vdd vdd pmos_rvt l=20n nfin=4
 Nref_n ref_clk ref_src vss vss nmos_rvt l=20n nfin=4
 Cw_ref_clk ref_clk vss {cwire}
+Ndtc_p ref_dtc ref_src vdd vdd pmos_rvt l=20n nfin=4
+Ndtc_n ref_dtc ref_src vss vss nmos_rvt l=20n nfin=4
+Cw_ref_dtc ref_dtc vss {cwire}
 
-xdut vdd vss ck_cnt ref_clk count0 count1 count2 count3 count4 count5 counter
+* DTC
+* Every code bit on one source, so that code 0 and 1 give the DTC's shortest and longest delay.
+vcode code_pin 0 {code*vdd}
+xdtc vdd vss ref_dtc code_pin code_pin code_pin code_pin code_pin code_pin code_pin code_pin code_pin code_pin
++ ref_dly dtc
+Cw_ref_dly ref_dly vss {cwire}
+
+* SAMPLING FLOP CLOCK LOAD
+* The flop's seven clock fins, as the gates of an inverter of four fins a side.
+Nsl_p sl ref_dly vdd vdd pmos_rvt l=20n nfin=4
+Nsl_n sl ref_dly vss vss nmos_rvt l=20n nfin=4
+Cw_sl sl vss {cwire}
+
+xdut vdd vss ck_cnt ref_dly count0 count1 count2 count3 count4 count5 counter
 
 * LOGIC INPUT LOAD
 Cl0 count0 vss {1f*cscale}
@@ -64,18 +81,23 @@ set point = 0
 * periods in point_periods and checks the count of each after the second. The two
 * highest points check 3 counts, at least 66 DCO edges, so every carry of the 6-bit
 * counter comes at least once at the highest frequency.
+* Each point runs at the DTC's shortest and longest delay, code 0 and code 1023.
 set point_periods = ( 4 4 6 5 5 )
+set capture_setup = 1e9
+set capture_hold = 1e9
 foreach freq 2.6e9 4.5e9 4.55e9 6.1e9 $&fsearch_c
+  let bad = 0
+  foreach code 0 1
   alterparam fck = $freq
+  alterparam code = $code
   reset
   let slot = $point + 1
   set slot = $&slot
   set periods = $point_periods[$slot]
-  * the run ends 0.2 ns after the last sampling edge of ref_clk
-  let run_end = tref_c + ($periods - 0.5)/fref_c + 0.2n
+  * the run ends 0.1 ns after the last rising edge of ref_clk
+  let run_end = tref_c + $periods/fref_c + 0.1n
   set tstop = $&run_end
   tran $&maxstep $tstop 0 $&maxstep
-  let bad = 0
   let last = time[length(time)-1]
   if last lt $tstop - 1p
     echo counter run at $freq stopped at $&last
@@ -93,13 +115,12 @@ foreach freq 2.6e9 4.5e9 4.55e9 6.1e9 $&fsearch_c
   let previous_edge = -1
   let k = 2
   while k le $periods
-    * read count where the logic registers it, on the falling edge of ref_clk
-    let tsample = -1
+    * read count 50 ps before the rising edge of ref_clk where the logic registers it
+    let tsample = tref_c + k/fref_c - 50p
     let tcapture = -1
-    meas tran tsample when v(ref_clk)=half fall=$&k
-    let tsearch = tsample - 0.75/fref_c
+    let tsearch = tsample - 0.99/fref_c
     meas tran tcapture when v(xdut.cap)=half rise=1 td=$&tsearch
-    if tsample lt 0 or tcapture lt tsearch
+    if tcapture lt tsearch or tcapture gt tsample
       echo counter at $freq has no capture in period $&k
       let bad = bad + 1
     end
@@ -124,7 +145,7 @@ foreach freq 2.6e9 4.5e9 4.55e9 6.1e9 $&fsearch_c
         let counted = counted + 64
       end
       let expected = edge - previous_edge
-      echo counter at $freq period $&k counted $&counted expected $&expected
+      echo counter at $freq code $code period $&k counted $&counted expected $&expected
       if counted ne expected
         let bad = bad + 1
       end
@@ -145,9 +166,14 @@ foreach freq 2.6e9 4.5e9 4.55e9 6.1e9 $&fsearch_c
   end
   let setup_ps = (tcapture - tprev)*1e12
   let hold_ps = (tnext - tcapture)*1e12
-  echo counter at $freq captures $&setup_ps ps after a counter change and $&hold_ps ps before the next
-  set capture_setup = $&setup_ps
-  set capture_hold = $&hold_ps
+  echo counter at $freq code $code captures $&setup_ps ps after a counter change and $&hold_ps ps before the next
+  if setup_ps lt $capture_setup
+    set capture_setup = $&setup_ps
+  end
+  if hold_ps lt $capture_hold
+    set capture_hold = $&hold_ps
+  end
+  end
 
   if bad eq 0 and $freq gt $fmax_ok
     set fmax_ok = $freq

@@ -55,8 +55,9 @@ def locked_run(folder, header, netlist, vdd, preset, sampler_delay):
     band, fine = preset["band"], preset["fine"]
     t_ref = lock_bench.reference_delay(preset["last_edge"], preset["waiting"], sampler_delay, 0.0)
     # Whole DCO periods earlier than in the lock bench, so that the reference keeps its
-    # place on the DCO's phase while the run is half a reference period shorter.
-    t_ref -= math.floor(EARLIER / preset["waiting"]) * preset["waiting"]
+    # place on the DCO's phase while the run is half a reference period shorter. The
+    # sampler's delay through the DTC already starts the reference that much earlier.
+    t_ref -= math.floor((EARLIER - sampler_delay) / preset["waiting"]) * preset["waiting"]
     if not 1.0e-9 < t_ref < 2.0e-9:
         raise BenchFailed(f"the reference starts at {t_ref:.4e} s, not between 1 and 2 ns")
     t_stop = t_ref + (WINDOW_FIRST + WINDOW_CYCLES + TAIL) / F_REF

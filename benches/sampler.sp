@@ -21,16 +21,20 @@ Nck_p ck_smp ck_src vdd vdd pmos_rvt l=20n nfin=4
 Nck_n ck_smp ck_src vss vss nmos_rvt l=20n nfin=4
 Cw_ck_smp ck_smp vss {cwire}
 
-* The DTC is not in the path yet, so the sampler's DTC driver clocks the flop.
-xdut vdd vss ref ck_smp ref_clk early ref_dly ref_dly sampler
+xdut vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
 
+* DTC AT CODE 0
+xdtc vdd vss ref_dtc vss vss vss vss vss vss vss vss vss vss ref_dly dtc
+Cw_ref_dtc ref_dtc vss {cwire}
 Cw_ref_dly ref_dly vss {cwire}
 
 * LOADS
-* ref_clk drives a copy of the counter's reference buffer, early a logic input.
+* ref_clk drives a logic input, ref_dly a copy of the counter's reference buffer, early a
+* logic input.
+Cref_clk ref_clk vss {1f*cscale}
 Cw_ref_clk ref_clk vss {cwire}
-Nload_p load_b ref_clk vdd vdd pmos_rvt l=20n nfin=2
-Nload_n load_b ref_clk vss vss nmos_rvt l=20n nfin=2
+Nload_p load_b ref_dly vdd vdd pmos_rvt l=20n nfin=2
+Nload_n load_b ref_dly vss vss nmos_rvt l=20n nfin=2
 Cw_load_b load_b vss {cwire}
 Cearly early vss {1f*cscale}
 

@@ -1,4 +1,4 @@
-* Analog part of the settling run: behavioural DCO and counter, transistor sampler and
+* Analog part of the settling run: behavioural DCO and counter, transistor sampler, DTC and
 * output buffer. The DCO's frequency is the block bench's fit for the preset band, moved to
 * what the transistor start-up runs measured there.
 .subckt echlock_settle vdd vss ref en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
@@ -24,15 +24,17 @@ rck_smp ck ck_smp {100*rscale}
 rck_cnt ck ck_cnt {100*rscale}
 
 * SAMPLER AND OUTPUT BUFFER
-xsampler vdd vss ref ck_smp ref_clk early ref_dly ref_dly sampler
+xsampler vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
 xoutbuf vdd vss ck_out clk_out outbuf
 
+* DTC AT CODE 0
+xdtc vdd vss ref_dtc vss vss vss vss vss vss vss vss vss vss ref_dly dtc
 
 * COUNTER
-* Ripple counter on the DCO's rising edges, the reference retimed on the DCO's falling
+* Ripple counter on the DCO's rising edges, the DTC's output retimed on the DCO's falling
 * edge and captured on the retimed edge, as in the transistor counter. Only one Icarus co-simulation
 * can run in an ngspice process, so it is built from XSPICE flops.
-atoevent [ck_cnt ref_clk] [ck_d ref_d] settle_event
+atoevent [ck_cnt ref_dly] [ck_d ref_d] settle_event
 ainvck ck_d ck_n settle_inverter
 adffbit0 count_n0 ck_d NULL NULL bit0 count_n0 settle_count_flop
 adffbit1 count_n1 count_n0 NULL NULL bit1 count_n1 settle_count_flop
@@ -54,6 +56,7 @@ atoanalog [capture0 capture1 capture2 capture3 capture4 capture5]
 Cw_ck_out ck_out vss {cwire}
 Cw_ck_smp ck_smp vss {cwire}
 Cw_ck_cnt ck_cnt vss {cwire}
+Cw_ref_dtc ref_dtc vss {cwire}
 Cw_ref_dly ref_dly vss {cwire}
 .ends echlock_settle
 

@@ -16,12 +16,12 @@ xdco vdd vss vbp en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 
 + fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59
 + fine60 fine61 fine62
 + ck_out ck_smp ck_cnt dco
-* The DTC is not in the path yet: its delay at code 0 moves the sampling instant a sixth
-* of a reference period after the logic's update (design notes, "DTC in the loop"). The
-* sampler's DTC driver clocks the sampling flop alone, the counter's capture takes ref_clk
-* through its own buffer, and the code pins connect to nothing inside.
-xsampler vdd vss ref ck_smp ref_clk early ref_dly ref_dly sampler
-xcounter vdd vss ck_cnt ref_clk count0 count1 count2 count3 count4 count5 counter
+* The DTC's output clocks the sampling flop and, through the counter's own buffer, the
+* counter's capture, so that every count holds at any code. ref_clk and the retiming flop
+* stay on the undelayed reference.
+xsampler vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
+xdtc vdd vss ref_dtc dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 ref_dly dtc
+xcounter vdd vss ck_cnt ref_dly count0 count1 count2 count3 count4 count5 counter
 xoutbuf vdd vss ck_out clk_out outbuf
 
 * WIRES
@@ -29,5 +29,6 @@ Cw_vbp vbp vss {cwire}
 Cw_ck_out ck_out vss {cwire}
 Cw_ck_smp ck_smp vss {cwire}
 Cw_ck_cnt ck_cnt vss {cwire}
+Cw_ref_dtc ref_dtc vss {cwire}
 Cw_ref_dly ref_dly vss {cwire}
 .ends echlock_analog

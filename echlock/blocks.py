@@ -420,7 +420,7 @@ def sampler_figures(values):
         raise RunFailed(f"the sampler deck reports {values['failures']:.0f} failed runs or measurements")
     delay_high = values["delay"]
     spread = values["threshold_low"] - values["threshold_high"]
-    if not 0 < delay_high + spread / 2 < 100e-12:
+    if not 0 < delay_high + spread / 2 < 400e-12:
         raise RunFailed(f"sampling instant {1e12 * (delay_high + spread / 2):.2f} ps after ref is implausible")
     slews = [values["slew_refb"], values["slew_ref_dtc"], values["slew_x"]]
     noises = [values["noise_refb"], values["noise_ref_dtc"], values["noise_x"]]

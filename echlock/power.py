@@ -5,7 +5,7 @@ import numpy as np
 
 from echlock import waves
 
-BLOCKS = ("bias", "dco", "sampler", "counter", "outbuf")
+BLOCKS = ("bias", "dco", "sampler", "dtc", "counter", "outbuf")
 SUPPLY_RAMP = "pwl(0 0 20p {vdd})"   # as the loop deck's own supply
 
 

@@ -28,16 +28,21 @@ nck_p ck_smp ck_pulse vdd vdd pmos_rvt l=20n nfin=4
 nck_n ck_smp ck_pulse vss vss nmos_rvt l=20n nfin=4
 cw_ck_smp ck_smp vss {cwire}
 
-* The DTC is not in the path yet, so the sampler's DTC driver clocks the flop.
-xdut vdd vss ref ck_smp ref_clk early ref_dly ref_dly sampler
+xdut vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
+
+* DTC AT CODE 0
+* Integer mode holds one code, so the sampling instant takes the DTC's delay at code 0.
+xdtc vdd vss ref_dtc vss vss vss vss vss vss vss vss vss vss ref_dly dtc
+cw_ref_dtc ref_dtc vss {cwire}
 cw_ref_dly ref_dly vss {cwire}
 
-
 * LOADS
-* ref_clk drives a copy of the counter's reference buffer, early a logic input.
+* ref_clk drives a logic input, ref_dly a copy of the counter's reference buffer, early a
+* logic input.
+cref_clk ref_clk vss {1f*cscale}
 cw_ref_clk ref_clk vss {cwire}
-nload_p load_b ref_clk vdd vdd pmos_rvt l=20n nfin=2
-nload_n load_b ref_clk vss vss nmos_rvt l=20n nfin=2
+nload_p load_b ref_dly vdd vdd pmos_rvt l=20n nfin=2
+nload_n load_b ref_dly vss vss nmos_rvt l=20n nfin=2
 cw_load_b load_b vss {cwire}
 cearly early vss {1f*cscale}
 
@@ -64,10 +69,12 @@ set failures = 0
 
 * CLOCK EDGE
 * The stand-in DCO repeats every 222 ps, so the bracket below must lie within one of its
-* periods. It is centred on the flop's clock edge, found first.
+* periods. It is centred on the flop's clock edge, found first. The edge at tref - tgap
+* must clear the DTC before tref - 100 ps, so the DTC's delay at code 0 must stay under
+* about 500 ps.
 alterparam shift = 0
 reset
-let tstop = tref_c + 300p
+let tstop = tref_c + 600p
 tran $&maxstep $&tstop 0 $&maxstep
 let tlow = tref_c - 100p
 let tref_first = -1
@@ -143,13 +150,15 @@ let refb_fall = -1
 let smp_rise = -1
 let x_cross = -1
 meas tran tref_edge when v(ref)=half rise=1 td=$&tlow
-meas tran tck_edge when v(ck_smp)=half rise=1 td=$&tlow
+* The stand-in DCO's edge before the sampling one lies 222 ps earlier.
+let tck_low = tref_c + $clock_edge - 100p
+meas tran tck_edge when v(ck_smp)=half rise=1 td=$&tck_low
 meas tran refb_fall when v(xdut.refb)=half fall=1 td=$&tlow
-meas tran smp_rise when v(ref_dly)=half rise=1 td=$&tlow
+meas tran smp_rise when v(ref_dtc)=half rise=1 td=$&tlow
 let tx_low = tck_edge - 1/4.5e9 - 20p
 meas tran x_cross when v(xdut.xsample.x)=half fall=1 td=$&tx_low
 let drefb = deriv(v(xdut.refb))
-let dsmp = deriv(v(ref_dly))
+let dsmp = deriv(v(ref_dtc))
 let dx = deriv(v(xdut.xsample.x))
 let slew_refb = 1
 let slew_smp = -1
@@ -196,7 +205,7 @@ destroy $curplot
 alter vref_dc dc = 0
 alter vhold_refb dc = $trip_refb_v
 alter rhold_refb = 1e-3
-noise v(ref_dly) vhold_refb dec 10 1e4 1e11
+noise v(ref_dtc) vhold_refb dec 10 1e4 1e11
 echo sampler_noise_ref_dtc = $&onoise_total
 destroy $curplot
 destroy $curplot
