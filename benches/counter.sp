@@ -17,14 +17,17 @@ vsup vdd 0 pwl(0 0 50p {vdd})
 vgnd vss 0 0
 
 * CLOCK, A DCO TAP STAND-IN
-vck ck_src 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {0.5/fck-tedge} {1/fck})
+* Sources drive gates through 100 Ohm, a driver's output resistance.
+vck ck_pulse 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {0.5/fck-tedge} {1/fck})
+rck ck_pulse ck_src {100*rscale}
 Nck_p ck_cnt ck_src vdd vdd pmos_rvt l=20n nfin=4
 Nck_n ck_cnt ck_src vss vss nmos_rvt l=20n nfin=4
 Cw_ck_cnt ck_cnt vss {cwire}
 
 * REFERENCE, THE SAMPLER'S TWO OUTPUTS
 * ref_clk stands in for the logic's clock, and ref_dtc for the sampler's driver of the DTC.
-vref ref_src 0 pulse({vdd} 0 {tref} 20p 20p {0.5/fref-20p} {1/fref})
+vref ref_pulse 0 pulse({vdd} 0 {tref} 20p 20p {0.5/fref-20p} {1/fref})
+rref ref_pulse ref_src {100*rscale}
 Nref_p ref_clk ref_src vdd vdd pmos_rvt l=20n nfin=4
 Nref_n ref_clk ref_src vss vss nmos_rvt l=20n nfin=4
 Cw_ref_clk ref_clk vss {cwire}
@@ -67,8 +70,9 @@ Cl5 count5 vss {1f*cscale}
 * and a vector made there is gone after the next one.
 let half = vsupply/2
 let margin = 0.4*vsupply
-* one step limit for every frequency, 1/50 of the 6.1 GHz period
-let maxstep = 3.3p
+* One step limit for every frequency, 1/100 of the 6.1 GHz period. At 3.3 ps the runs at ff
+* stopped with a time step too small where the DTC's output fired.
+let maxstep = 1.5p
 set errors = 0
 set fmax_ok = 0
 set search_errors = 0

@@ -4,8 +4,8 @@ dtc noise: current noise into each node of the delay line at bias points along i
 .include @NETLIST@
 
 * SUPPLIES, REFERENCE AND CODE
-* One rising edge at code 1023, the longest delay, from uic with the supplies ramped
-* from 0 V as in the sweep deck.
+* One rising edge with every code bit at @CODE@ (code 1023, the longest delay, or code 0,
+* the integer mode's), from uic with the supplies ramped from 0 V as in the sweep deck.
 * The ramps hold 0 V in an operating point, so the noise runs step vdtc_dc and vtop_dc
 * to vdd.
 vdtc vdd_ramp 0 pwl(0 0 50p {vdd})
@@ -18,7 +18,7 @@ rref ref_pulse ref_src {100*rscale} noisy=0
 Nrefp ref_in ref_src vdd_top vdd_top pmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Nrefn ref_in ref_src vss vss nmos_rvt l=20n nfin=4 asej=2.92e-15 adej=2.92e-15 psej=270n pdej=270n
 Cw_ref_in ref_in vss {cwire}
-vcode code_src 0 {vdd}
+vcode code_src 0 {@CODE@*vdd}
 rcode code_src code {100*rscale} noisy=0
 
 xdtc vdd vss ref_in code code code code code code code code code code ref_out dtc

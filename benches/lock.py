@@ -45,7 +45,7 @@ SPREAD_FREQUENCY_HZ = 2e3   # and its DCO by up to this
 SPREAD_POINTS = 9       # points of each on a grid from -most to +most
 RTL = ["reset_sync.sv", "registers.sv", "loop_filter.sv", "sequencer.sv", "lock_detector.sv", "gain_servo.sv",
        "echlock_logic.sv", "cosim_loop.sv"]
-BLOCK_DECKS = {"dco_fit", "sampler", "dco_isf", "dco_noise"}
+BLOCK_DECKS = {"dco_fit", "sampler", "dco_isf", "dco_noise", "dtc_noise"}
 NOISELESS_DECKS = {"dco_fit", "sampler"}      # the power bench's, without the noise decks
 NOISELESS = {"white_dbc_1mhz": -300.0, "flicker_dbc_1mhz": -300.0, "sources": {}}   # model runs without DCO noise
 
@@ -227,8 +227,13 @@ def presets(start, parameters, ratio=RATIO, start_runs=START_RUNS):
                 periods=[period(chosen, code) for code in range(64)])
 
 
-def settle_analog(folder, periods, vdd, ratio=RATIO):
-    """The settling run's analog part, with the DCO's period at each fine code of the preset band."""
+def settle_analog(folder, periods, vdd, ratio=RATIO, dtc_line_s=None):
+    """The settling run's analog part, with the DCO's period at each fine code of the preset band.
+
+    dtc_line_s is the ideal delay that stands in for the DTC at code 0 (sampler parameters).
+    """
+    if dtc_line_s is None or not 0 < dtc_line_s < 1e-9:
+        raise RunFailed(f"the settling run's DTC delay {dtc_line_s!r} s is not usable")
     periods = np.asarray(periods, dtype=float)
     if periods.shape != (64,) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise RunFailed("the behavioural DCO needs 64 positive periods, one a fine code")
@@ -239,7 +244,7 @@ def settle_analog(folder, periods, vdd, ratio=RATIO):
                                            for bit, step in enumerate(np.diff(frequencies))]
     expression = " +\n+ ".join(" + ".join(terms[index:index + 4]) for index in range(0, len(terms), 4))
     values = {"FREQUENCY": expression, "FNOM_GHZ": f"{ratio * F_REF / 1e9:.9f}",
-              "THRESHOLD": f"{vdd / 2:.4f}", "VDD": vdd, "MID": vdd / 2}
+              "THRESHOLD": f"{vdd / 2:.4f}", "VDD": vdd, "MID": vdd / 2, "DTC_DELAY": f"{dtc_line_s:.6e}"}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "settle_analog.sp"
@@ -537,7 +542,8 @@ def settling_run(folder, header, netlist, vdd, parameters, replay, preset, ratio
         analog, last_edge, period = TRANSISTORS, preset["last_edge"], preset["waiting"]
     else:
         # the behavioural DCO has its own start-up run, which places the reference as the transistor runs do
-        analog = settle_analog(settle_folder, preset["periods"], vdd, ratio)
+        analog = settle_analog(settle_folder, preset["periods"], vdd, ratio,
+                               dtc_line_s=parameters["sampler"].get("dtc_line_s"))
         settle_start = StartRuns(settle_folder, header, netlist, vdd, analog=analog, ratio=ratio)
         last_edge, period = settle_start(band, fine)
         seconds += settle_start.seconds

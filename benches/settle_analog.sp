@@ -1,4 +1,4 @@
-* Analog part of the settling run: behavioural DCO and counter, transistor sampler, DTC and
+* Analog part of the settling run: behavioural DCO, counter and DTC, transistor sampler and
 * output buffer. The DCO's frequency is the block bench's fit for the preset band, moved to
 * what the transistor start-up runs measured there.
 .subckt echlock_settle vdd vss ref en band0 band1 band2 band3 band4 band5 band6 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
@@ -28,7 +28,23 @@ xsampler vdd vss ref ck_smp ref_clk early ref_dtc ref_dly sampler
 xoutbuf vdd vss ck_out clk_out outbuf
 
 * DTC AT CODE 0
-xdtc vdd vss ref_dtc vss vss vss vss vss vss vss vss vss vss ref_dly dtc
+* An ideal line and two inverters stand in for the DTC, whose 85 devices on transistors
+* took the settling run from about 5 to over 20 CPU-minutes at tt. The line's delay is the
+* DTC's at code 0 less the inverters' (sampler block deck). An inverter of the DTC's input
+* fins loads ref_dtc.
+Ndtc_load_p dtc_load ref_dtc vdd vdd pmos_rvt l=20n nfin=27
+Ndtc_load_n dtc_load ref_dtc vss vss nmos_rvt l=20n nfin=12
+Edtc_in dtc_line_in vss ref_dtc vss 1
+Rdtc_in dtc_line_in dtc_line_a 50
+Tdtc dtc_line_a vss dtc_line_b vss z0=50 td=@DTC_DELAY@
+Rdtc_end dtc_line_b vss 50
+Edtc_out dtc_delayed vss dtc_line_b vss 2
+Ndtc_out1_p dtc_out_b dtc_delayed vdd vdd pmos_rvt l=20n nfin=4
+Ndtc_out1_n dtc_out_b dtc_delayed vss vss nmos_rvt l=20n nfin=4
+Ndtc_out2_p ref_dly dtc_out_b vdd vdd pmos_rvt l=20n nfin=4
+Ndtc_out2_n ref_dly dtc_out_b vss vss nmos_rvt l=20n nfin=4
+Cw_dtc_load dtc_load vss {cwire}
+Cw_dtc_out_b dtc_out_b vss {cwire}
 
 * COUNTER
 * Ripple counter on the DCO's rising edges, the DTC's output retimed on the DCO's falling

@@ -388,7 +388,7 @@ def measure_dco(folder, header, netlist, vdd):
 SAMPLER_STEP = 1e-12
 SAMPLER_ITERATIONS = 10     # 0.07 ps from a 70 ps bracket
 SAMPLER_FIGURES = ["delay", "threshold_high", "threshold_low", "slew_refb", "slew_ref_dtc",
-                   "slew_x", "noise_refb", "noise_ref_dtc", "noise_x", "failures"]
+                   "slew_x", "noise_refb", "noise_ref_dtc", "noise_x", "dtc_line", "failures"]
 
 
 def echoed(log, prefix, names):
@@ -415,6 +415,8 @@ def sampler_figures(values):
     after 0). The timing noise is the integrated noise voltage at each switching node
     over that node's slew: the two reference buffer stages move the sampling edge,
     the data stage of the flop moves the DCO edge it sees, and the three add in power.
+    dtc_line_s is the ideal delay that stands in for the DTC at code 0 in the settling
+    run: the DTC's delay less that of a copy of the stand-in's two output inverters.
     """
     if values["failures"] != 0:
         raise RunFailed(f"the sampler deck reports {values['failures']:.0f} failed runs or measurements")
@@ -422,6 +424,8 @@ def sampler_figures(values):
     spread = values["threshold_low"] - values["threshold_high"]
     if not 0 < delay_high + spread / 2 < 400e-12:
         raise RunFailed(f"sampling instant {1e12 * (delay_high + spread / 2):.2f} ps after ref is implausible")
+    if not 0 < values["dtc_line"] < 1e-9:
+        raise RunFailed(f"the DTC's delay less its stand-in's output stage, {values['dtc_line']!r} s, is implausible")
     slews = [values["slew_refb"], values["slew_ref_dtc"], values["slew_x"]]
     noises = [values["noise_refb"], values["noise_ref_dtc"], values["noise_x"]]
     if any(slew == 0 for slew in slews) or any(noise <= 0 for noise in noises):
@@ -431,6 +435,7 @@ def sampler_figures(values):
         "delay_s": delay_high + spread / 2,
         "offset_s": -spread / 2,
         "noise_rms_s": float(np.sqrt(np.sum(np.square(parts)))),
+        "dtc_line_s": values["dtc_line"],
     }, dict(zip(["refb", "ref_dtc", "flop"], parts))
 
 
@@ -725,6 +730,8 @@ def measure(folder, header, netlist, vdd, noise=True, dtc=False):
     run and the parameters hold no noise entry. With dtc=True the DTC's gain, segment
     table, INL and jitter are measured as well (echlock.dtc), and the DTC's jitter at
     its longest delay joins the sampler's timing noise, a bound for the code in use.
+    Otherwise, with noise, the DTC's jitter at code 0, where the integer mode holds it,
+    joins the sampler's timing noise.
     """
     folder = Path(folder)
     header, netlist = str(header), str(netlist)
@@ -761,12 +768,23 @@ def measure(folder, header, netlist, vdd, noise=True, dtc=False):
         parameters["dtc"] = dtc_parameters
 
     if noise:
+        from echlock import dtc as dtc_bench
         band, code, reached = codes_for(dco, TARGET_HZ)
         with ThreadPoolExecutor(max_workers=2) as pool:
             isf_run = pool.submit(measure_isf, folder / "dco_isf", header, netlist, vdd, band, code, 1 / TARGET_HZ)
             noise_run = pool.submit(measure_noise, folder / "dco_noise", header, netlist, vdd, band, code)
+            dtc_noise_run = None if dtc else pool.submit(dtc_bench.run_noise, folder / "dtc_noise", header,
+                                                         netlist, vdd, longest=False)
             sensitivity, isf_info = isf_run.result()
             sources, noise_info = noise_run.result()
+            dtc_noise = None if dtc else dtc_noise_run.result()
+        if dtc_noise is not None:
+            jitter = float(dtc_noise["jitter_s"])
+            if not np.isfinite(jitter) or jitter <= 0:
+                raise RunFailed(f"the DTC's jitter at code 0 {jitter!r} s is not usable")
+            information["sampler_noise_parts_s"]["dtc_code0"] = jitter
+            information["cpu_s"]["dtc_noise"] = dtc_noise["cpu_s"]
+            sampler["noise_rms_s"] = float(np.hypot(sampler["noise_rms_s"], jitter))
         if abs(isf_info["period_s"] / noise_info["period_s"] - 1) > 0.01:
             raise RunFailed("the ISF and noise decks run the ring at different periods")
         parameters["noise"] = dco_noise(sensitivity, sources, 1 / isf_info["period_s"])

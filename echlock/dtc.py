@@ -493,14 +493,15 @@ def run_sweep(folder, header, netlist, vdd, codes, name="sweep"):
             "step_s": step}
 
 
-def run_noise(folder, header, netlist, vdd):
-    """Timing noise of the rising edge at code 1023 from the noise deck."""
+def run_noise(folder, header, netlist, vdd, longest=True):
+    """Timing noise of the rising edge at code 1023 (longest) or code 0 from the noise deck."""
     nodes = chain(Path(netlist).read_text())
     after = START - PERIOD / 4
     holds, control = noise_deck(nodes, vdd, after)
     stop = START + PERIOD / 2
     values = {"HEADER": header, "NETLIST": netlist, "STEP": f"{STEPS[0]:.3e}", "STOP": f"{stop:.6e}",
-              "REFERENCE": reference_pwl(1, vdd), "HOLDS": holds, "CONTROL": control}
+              "REFERENCE": reference_pwl(1, vdd), "HOLDS": holds, "CONTROL": control,
+              "CODE": 1 if longest else 0}
     seconds = blocks.ngspice(folder, blocks.fill(NOISE_DECK, values), "dtc_noise", "dtc_noise_done")
     log = (Path(folder) / "dtc_noise.log").read_text()
     if blocks.echoed(log, "dtc_noise", ["last"])["last"] < stop - 1e-12:

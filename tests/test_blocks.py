@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from echlock import blocks, model, noise
+from echlock import blocks, dtc, model, noise
 from echlock.plant import period_table
 
 VDD = 0.7
@@ -269,6 +269,7 @@ sampler_slew_x = -1.2E+11
 sampler_noise_refb = 0.001
 sampler_noise_ref_dtc = 0.003
 sampler_noise_x = 0.0024
+sampler_dtc_line = 7.45E-11
 sampler_failures = 0
 """
 
@@ -280,6 +281,7 @@ def test_sampler_figures():
     assert sampler["offset_s"] == pytest.approx(0.4e-12)
     assert parts["refb"] == pytest.approx(1e-14)
     assert sampler["noise_rms_s"] == pytest.approx(np.sqrt(1e-14**2 + 2e-14**2 + 2e-14**2))
+    assert sampler["dtc_line_s"] == pytest.approx(74.5e-12)
 
 
 def test_sampler_offset_follows_the_previous_decision():
@@ -301,6 +303,10 @@ def test_sampler_refuses_failures_and_missing_lines():
         blocks.echoed(SAMPLER_LOG.replace("0.0024", "0.0024V"), "sampler", blocks.SAMPLER_FIGURES)
     with pytest.raises(blocks.RunFailed):
         blocks.echoed(SAMPLER_LOG + "sampler_delay = 1E-11\n", "sampler", blocks.SAMPLER_FIGURES)
+    # a stand-in stage slower than the DTC itself
+    behind = SAMPLER_LOG.replace("dtc_line = 7.45E-11", "dtc_line = -3E-12")
+    with pytest.raises(blocks.RunFailed):
+        blocks.sampler_figures(blocks.echoed(behind, "sampler", blocks.SAMPLER_FIGURES))
 
 
 # IMPULSE SENSITIVITY
@@ -608,24 +614,25 @@ def fake_blocks(monkeypatch):
     ran = []
 
     def deck(name, result):
-        def run(*arguments):
+        def run(*arguments, **options):
             ran.append(name)
             return result
         return run
 
     monkeypatch.setattr(blocks, "measure_dco", deck("dco_fit", ({"period_s": 2.2e-10}, {
         "points": [(0, 0)], "periods_s": [2.2e-10], "step_s": 4e-12, "cpu_s": 60.0})))
-    monkeypatch.setattr(blocks, "measure_sampler", deck("sampler", ({"delay_s": 1.5e-11}, {
+    monkeypatch.setattr(blocks, "measure_sampler", deck("sampler", ({"delay_s": 1.5e-11, "noise_rms_s": 4e-13}, {
         "noise_parts_s": {}, "cpu_s": 30.0})))
     monkeypatch.setattr(blocks, "codes_for", lambda dco, frequency: (96, 32, True))
     monkeypatch.setattr(blocks, "measure_isf", deck("dco_isf", ({}, {"gamma": {}, "period_s": 2.2e-10, "cpu_s": 1.0})))
     monkeypatch.setattr(blocks, "measure_noise", deck("dco_noise", ({}, {"period_s": 2.2e-10, "cpu_s": 2.0})))
     monkeypatch.setattr(blocks, "dco_noise", lambda sensitivity, sources, frequency: {"white_dbc_1mhz": -100.0})
+    monkeypatch.setattr(dtc, "run_noise", deck("dtc_noise", {"jitter_s": 3e-13, "cpu_s": 3.0}))
     return ran
 
 
 @pytest.mark.parametrize("noise, decks", [(False, ["dco_fit", "sampler"]),
-                                          (True, ["dco_fit", "sampler", "dco_isf", "dco_noise"])])
+                                          (True, ["dco_fit", "sampler", "dco_isf", "dco_noise", "dtc_noise"])])
 def test_measure_runs_the_noise_decks_only_when_asked(tmp_path, monkeypatch, noise, decks):
     ran = fake_blocks(monkeypatch)
     header = tmp_path / "header.spice"
@@ -636,4 +643,6 @@ def test_measure_runs_the_noise_decks_only_when_asked(tmp_path, monkeypatch, noi
     written = json.loads((tmp_path / "blocks.json").read_text())
     assert sorted(written["information"]["cpu_s"]) == sorted(decks)
     assert written["information"]["cpu_s"]["dco_fit"] == 60.0
+    # with noise the DTC's jitter at code 0 joins the sampler's in power
+    assert parameters["sampler"]["noise_rms_s"] == pytest.approx(5e-13 if noise else 4e-13)
 

@@ -771,10 +771,11 @@ def test_behavioural_dco_frequency_at_each_code(tmp_path, code):
     from benches import lock as bench
 
     periods = 1 / (4.4e9 + 2.1e6 * np.arange(64) + 3e3 * np.arange(64) ** 2)
-    path, name = bench.settle_analog(tmp_path, periods, 0.665)
+    path, name = bench.settle_analog(tmp_path, periods, 0.665, dtc_line_s=74.5e-12)
     assert name == "echlock_settle"
     text = path.read_text()
     assert "@" not in text
+    assert "td=7.450000e-11" in text
     expression = frequency_expression(text)
     for bit in range(63):
         expression = expression.replace(f"v(fine{bit}) ", f"{0.665 if bit < code else 0.0} ")
@@ -790,7 +791,15 @@ def test_behavioural_dco_rejects_a_bad_curve(tmp_path, periods):
     from benches import lock as bench
 
     with pytest.raises(bench.RunFailed):
-        bench.settle_analog(tmp_path, periods, 0.7)
+        bench.settle_analog(tmp_path, periods, 0.7, dtc_line_s=74.5e-12)
+
+
+@pytest.mark.parametrize("line", [None, 0.0, -1e-12, 2e-9, float("nan")])
+def test_settling_run_needs_a_usable_dtc_delay(tmp_path, line):
+    from benches import lock as bench
+
+    with pytest.raises(bench.RunFailed):
+        bench.settle_analog(tmp_path, 1 / (4.4e9 + 2.1e6 * np.arange(64)), 0.7, dtc_line_s=line)
 
 
 def test_phase_record_reads_back(tmp_path):
@@ -942,7 +951,7 @@ def fake_bench(monkeypatch, tmp_path, lock_start=0.0, drift=0.0, settle_start=-0
     from benches import lock as bench
     from echlock import model
 
-    parameters = dict(plant_parameters(), sampler={"delay_s": 15e-12}, noise=MEASURED_NOISE)
+    parameters = dict(plant_parameters(), sampler={"delay_s": 15e-12, "dtc_line_s": 74.5e-12}, noise=MEASURED_NOISE)
     starts = []
     records = {}
     calls = {} if calls is None else calls
@@ -1167,9 +1176,9 @@ def test_block_cpu_and_noiseless_parameters(tmp_path):
     from benches import lock as bench
 
     path = tmp_path / "blocks.json"
-    decks = {"dco_fit": 100.5, "sampler": 20.0, "dco_isf": 12.0, "dco_noise": 30.5}
+    decks = {"dco_fit": 100.5, "sampler": 20.0, "dco_isf": 12.0, "dco_noise": 30.5, "dtc_noise": 7.5}
     path.write_text(json.dumps({"information": {"cpu_s": decks}}))
-    assert bench.block_cpu(path) == pytest.approx(163.0)
+    assert bench.block_cpu(path) == pytest.approx(170.5)
     for cpu in ({"dco_fit": 100.5, "sampler": 20.0}, dict(decks, sampler="x"), dict(decks, dco_fine_span=3),
                 dict(decks, dco_fit=-1)):
         path.write_text(json.dumps({"information": {"cpu_s": cpu}}))

@@ -36,6 +36,24 @@ xdtc vdd vss ref_dtc vss vss vss vss vss vss vss vss vss vss ref_dly dtc
 cw_ref_dtc ref_dtc vss {cwire}
 cw_ref_dly ref_dly vss {cwire}
 
+* SETTLING RUN'S STAND-IN
+* The settling run delays ref_dtc on an ideal line into two inverters that drive the flop.
+* Their copy here, fed through an ideal buffer that leaves ref_dtc's load alone and loaded
+* as ref_dly is, gives the line's delay: the DTC's less the copy's.
+ecopy copy_in vss ref_dtc vss 1
+ncopy1_p copy_b copy_in vdd vdd pmos_rvt l=20n nfin=4
+ncopy1_n copy_b copy_in vss vss nmos_rvt l=20n nfin=4
+ncopy2_p copy_out copy_b vdd vdd pmos_rvt l=20n nfin=4
+ncopy2_n copy_out copy_b vss vss nmos_rvt l=20n nfin=4
+ncopy_flop_p copy_flop copy_out vdd vdd pmos_rvt l=20n nfin=3
+ncopy_flop_n copy_flop copy_out vss vss nmos_rvt l=20n nfin=4
+ncopy_load_p copy_load copy_out vdd vdd pmos_rvt l=20n nfin=2
+ncopy_load_n copy_load copy_out vss vss nmos_rvt l=20n nfin=2
+cw_copy_b copy_b vss {cwire}
+cw_copy_out copy_out vss {cwire}
+cw_copy_flop copy_flop vss {cwire}
+cw_copy_load copy_load vss {cwire}
+
 * LOADS
 * ref_clk drives a logic input, ref_dly a copy of the counter's reference buffer, early a
 * logic input.
@@ -79,14 +97,18 @@ tran $&maxstep $&tstop 0 $&maxstep
 let tlow = tref_c - 100p
 let tref_first = -1
 let tdly_first = -1
+let tcopy_first = -1
 meas tran tref_first when v(ref)=half rise=1 td=$&tlow
 meas tran tdly_first when v(ref_dly)=half rise=1 td=$&tlow
-if tref_first lt 0 or tdly_first lt tref_first
+meas tran tcopy_first when v(copy_out)=half rise=1 td=$&tlow
+if tref_first lt 0 or tdly_first lt tref_first or tcopy_first lt tref_first
   let sum = $failures + 1
   set failures = $&sum
 end
 let clock_edge = tdly_first - tref_first
 set clock_edge = $&clock_edge
+let dtc_line = tdly_first - tcopy_first
+echo sampler_dtc_line = $&dtc_line
 * Vectors made in the constant plot outlast every later run.
 setplot const
 
