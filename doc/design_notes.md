@@ -855,6 +855,10 @@ Figures of that run (tt / ss / ff), transistors unless named:
 
 The servo's settling at ss (49,390 cycles against the project row's 50,000) is closer to its row than in the runs before (48,408 at 8118304).
 
+### Whole CI run at 674ba36
+
+`.ci/run` on a clean clone of 674ba36 (the ramp DTC, out of the path) ended SIGNOFF PASS: 37 of 37 rows (2,988 s) and 7 of 7 planted faults (1,915 s). It printed 286.5 CPU-minutes and 101.3 minutes of wall time, over the aim of 150 and 80. It shared this eight-core machine with the DTC's three sweeps, two lock benches and three counter benches at low priority, and the runs at 454ac0d and 359e9ce took 147.1 and 132.2 CPU-minutes alone. The run's bench-by-bench CPU was not tabulated.
+
 ### Release run
 
 `signoff run --release signoff/echlock.toml` on a clean clone of 3b26b8b, after `make build` and `make flow NUM_CORES=4`, ran beside the whole CI run at the lowest priority and ended SIGNOFF PASS: 32 of 32 rows in 1976 s and 5 of 5 faults in 1697 s, with the CI run's figures. The layout fault's copy again ran the flow at NUM_CORES = 1.
