@@ -458,3 +458,22 @@ pending and stand in ``signoff/pending`` (``fractional_logic``).
      - minor
      - About 1,200 cells for the fractional mode, 6,200 in all.
      - Pending: the flow's cell count on the fractional RTL.
+
+Finding from the project's runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - ``outbuf_duty`` drives the buffer from an ideal 50 % clock. From the DCO's tap,
+       clk_out is below 45 % at every corner.
+     - minor
+     - The row names its 50 % drive.
+     - No bench. One-off runs at each corner (design notes, "Crossings").

@@ -93,7 +93,7 @@ The whole CI run at 63f319f, with the DTC's ports, its register and the count re
 | worst hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.035 / 0.023 |  |  | flow | routed logic, kit's Liberty |
 | routed netlist against the RTL on the lock runs' inputs (mismatches, project row) | 0 | 0 |  |  | flow | Icarus |
 
-Every row of the specification is met, and so is the stretch row of integrated jitter (3.5 ps at ss) at 1.52 ps. The DCO runs at three times its earlier width with a bias branch at four times its current, which puts the white part of its free-running noise at 1 MHz at ss at -88.8 dBc/Hz against -83.8 before (estimate), for 0.49 mW more analog power. The total with flicker is -87.8 dBc/Hz there (model bench run at ss at bdb217b), still 1.0 dB under the aim of -86.8. The gain servo's target falls with N, so that it holds the lock pair's bandwidth at 12.6 to 20.4 MHz over N = 12, 15 and 18 on the quieter DCO. The flow's rows are judged once, on the flow's own slow and fast corners, and the power row at tt, as the specification states it. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.87 / 1.53 / 2.28, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 865 / 765 / 772 cycles with no failure, model), the settling after enable, the sampler's resolution, the counter's count and the output buffer's swing and duty cycle. The thinnest margins are the lowest bandwidth at ff (12.6 MHz against 12) and the servo's settling at ss (48,408 cycles against 50,000), both at N = 18 (design notes, "Quieter DCO").
+Every row of the specification is met, and so is the stretch row of integrated jitter (3.5 ps at ss) at 1.52 ps. The DCO runs at three times its earlier width with a bias branch at four times its current, which puts the white part of its free-running noise at 1 MHz at ss at -88.8 dBc/Hz against -83.8 before (estimate), for 0.49 mW more analog power. The total with flicker is -87.8 dBc/Hz there (model bench run at ss at bdb217b), still 1.0 dB under the aim of -86.8. The gain servo's target falls with N, so that it holds the lock pair's bandwidth at 12.6 to 20.4 MHz over N = 12, 15 and 18 on the quieter DCO. The flow's rows are judged once, on the flow's own slow and fast corners, and the power row at tt, as the specification states it. The project's own rows on the same run are also met at every corner: the fine span over a band step (1.87 / 1.53 / 2.28, at least 1.1), the DCO steps of +-1 % and +-3 % in lock (lock again after at most 865 / 765 / 772 cycles with no failure, model), the settling after enable, the sampler's resolution, the counter's count and the output buffer's swing and its duty cycle from a 50 % drive. The thinnest margins are the lowest bandwidth at ff (12.6 MHz against 12) and the servo's settling at ss (48,408 cycles against 50,000), both at N = 18 (design notes, "Quieter DCO").
 
 ## Benches
 
@@ -111,7 +111,7 @@ Every row of the specification is met, and so is the stretch row of integrated j
 | power | `benches/power.py`, `echlock/power.py`, `benches/logic_power.py` | at tt, N = 18: the block decks and one start-up run give the preset, then the whole loop on transistors at the lock pair from the DCO's sampled phase, each analog block on its own supply source, over ten locked cycles with the lock bench's hold checks; the logic's power from OpenROAD's report_power on the routed netlist with its parasitics and the kit's TT Liberty, with the activity of the bench's own Icarus replay of the run in lock into that netlist |
 | flow | `benches/flow.py`, `flow/config.mk`, `flow/constraint.sdc`, `scripts/netlist_sim.py`, `benches/netlist_replay.sv` | reads the stock OpenROAD flow's reports of the routed logic (`make flow`, part of the build): violations after detailed routing, worst setup and hold slack at the slow and fast corners with a 5 % derate, the cell count and core area; then replays the logic inputs of the tt lock runs (`tests/cases/lock_inputs_tt_n18*.txt`, written by `scripts/lock_inputs.py`) into the routed netlist and the RTL in Icarus and compares every output each cycle (project row `logic_netlist`) |
 | startup | `benches/startup.sp`, `benches/startup.py` | the bias and the DCO enabled at band 64, fine 32 (the band search's first trial) with the taps loaded, 80 ns from enable; the reference cycles until the ring's period in 16-cycle windows stays within 50 ppm and vbp within 0.5 mV of their final values (project row `startup_settle`, at most the sequencer's wait of 16) |
-| sampler, counter, outbuf | `benches/*.sp` | each block on its own, held at every corner by the project rows `sampler_resolution` (decisions 2 and 10 ps either side of the sampling instant), `counter_count` (no miscount from 2.6 GHz up to 1.2 times the highest frequency that the band search measures) and `outbuf_swing` and `outbuf_duty` (at 4.5 GHz into 20 fF) |
+| sampler, counter, outbuf | `benches/*.sp` | each block on its own, held at every corner by the project rows `sampler_resolution` (decisions 2 and 10 ps either side of the sampling instant), `counter_count` (no miscount from 2.6 GHz up to 1.2 times the highest frequency that the band search measures) and `outbuf_swing` and `outbuf_duty` (at 4.5 GHz into 20 fF, the buffer driven by a 50 % clock through an inverter that stands in for the DCO's tap) |
 
 **Block benches.** The DCO fit takes the period at fine code 0 as a cubic spline of the unit cells that the band code switches out, with each bit's weight fitted. The fine span is measured in bands 64, 96, 120 and 127, and the fine curve's shape comes from band 96 with a bow that grows toward band 127. All 27 points run in one transient with the codes stepped by PWL, up from band 0. The DCO phase noise combines each ring node's impulse sensitivity with the device noise at 8 bias points, as 1/f^2 and 1/f^3 parts. ngspice's devices are silent in transient, so every noise figure is an estimate from these simulated sensitivities.
 

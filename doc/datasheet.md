@@ -198,9 +198,11 @@ The project's own rows on the same run:
 | sampler resolves 2 and 10 ps either side of its instant | 1 | 1 | 1 | 1 | sampler | transistors |
 | counter miscounts up to 1.2 times the highest search trial | 0 | 0 | 0 | 0 | counter | transistors |
 | output swing at 4.5 GHz into 20 fF (% of supply) | at least 90 | 100.0 | 99.9 | 100.0 | outbuf | transistors |
-| output duty cycle at 4.5 GHz into 20 fF (%) | 45 to 55 | 49.8 | 50.0 | 49.7 | outbuf | transistors |
+| output buffer's duty cycle from a 50 % drive, 4.5 GHz into 20 fF (%) | 45 to 55 | 49.8 | 50.0 | 49.7 | outbuf | transistors |
 | reference cycles from enable until the ring's period and vbp have settled, band 64 at fine 32 | at most 16 | 1.36 | 1.88 | 1.01 | startup | transistors |
 | routed netlist against the RTL on the lock runs' inputs (mismatches) | 0 | 0 | | | flow | Icarus |
+
+Driven by the DCO's tap, clk_out's duty cycle at 4.5 GHz is below 45 % at every corner (44.1 / 44.8 / 43.4 % at tt / ss / ff, transistors, design notes, "Crossings"), because ring node n1 is high for less than half of each period. It fails the buffer's row there, and the IP has no duty-cycle corrector.
 
 | other figure | tt | ss | ff | bench |
 |---|---|---|---|---|

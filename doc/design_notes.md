@@ -143,7 +143,9 @@ Each block's shortest bench was run once at four crossings of the corners (`make
 | dco: fine slope ratio, codes 4 to 59 | 1.072 | 1.019 | 1.009 | 1.123 |
 | sampler: ±2 and ±10 ps decisions, offset in lock | all resolved, 22.4 ps | all resolved, 18.3 ps | all resolved, 24.7 ps | all resolved, 14.7 ps |
 | counter: count errors up to its search check | 0 to 6.2 GHz | 0 to 6.2 GHz | 0 to 6.2 GHz | 0 to 7.7 GHz |
-| outbuf: swing, duty cycle at 4.5 GHz | 100 %, 49.7 % | 100 %, 50.0 % | 100 %, 50.2 % | 100 %, 49.6 % |
+| outbuf: swing, duty cycle from a 50 % drive at 4.5 GHz | 100 %, 49.7 % | 100 %, 50.0 % | 100 %, 50.2 % | 100 %, 49.6 % |
+
+The outbuf bench drives the buffer from a 50 % clock through a 4-fin inverter, which stands in for the DCO's tap. The datasheet's duty cycle of clk_out driven from the tap itself, and ring node n1's 43.5 / 44.7 / 42.6 % at tt / ss / ff at mid-supply, come from one-off transients at 7507265, not a bench: the bias, the DCO and the output buffer into 20 fF with the startup deck's tap loads, band 94 / 114 / 70 at fine 32 (4.49 to 4.50 GHz), over 66 periods from 15 ns after the supply ramp (transistors).
 
 The counter bench picks its search check from the supply, so at 0.665 V the fast and hot case checks the slow corner's 6.2 GHz. Whether that covers the band search's highest trial at this crossing was not checked. Every band stayed in order at every crossing.
 
