@@ -172,7 +172,7 @@ Longer studies run outside CI, and their results, failures too, are recorded in 
 
 The project needs `signoff`, the command that judges every row of the specification on the project's own benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list `signoff/pending`, which names each row, part and fault of the specification that is not built or not met yet, with its reason. CI (`.ci/run`) builds everything, runs `make test`, takes the logic through the stock flow (`make flow`), runs `signoff run signoff/echlock.toml` whole and prints `signoff/pending`.
 
-The last whole run of `.ci/run` on a clean clone (commit 454ac0d, the lean logic, on this eight-core machine, with nothing else running) ended SIGNOFF PASS: all 36 rows met, and the six planted faults caught, the layout fault and the servo's sign fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 147.1 CPU-minutes and 52.9 minutes in that run, within the aim of 150 CPU-minutes and 80 minutes. The run at 8118304, before the lean logic, took 308.5 CPU-minutes and 110.7 minutes on a machine that ran the same work at about 1.8 times the CPU. A second whole run on a clean clone of 359e9ce (454ac0d with documents) also ended SIGNOFF PASS with the same figures, in 132.2 CPU-minutes and 46.3 minutes, so the aim holds in both runs and `ci_time` is off `signoff/pending`. The layout fault reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The design notes give each bench's share.
+The last whole run of `.ci/run` on a clean clone (commit aa185e3, on this eight-core machine, with nothing else running) ended SIGNOFF PASS: all 37 rows met, and the seven planted faults caught, the layout fault, the servo's sign fault and the DTC's coarse-load fault among them. `.ci/run` prints its own CPU time (user and system, children included) and wall time at its end: 275.5 CPU-minutes and 93.5 minutes in that run, over the aim of 150 CPU-minutes and 80 minutes, so `ci_time` stands in `signoff/pending`. The lock decks took about twice the CPU that the same decks took in the run at 63f319f, which took 149.6 CPU-minutes and 52.1 minutes on a faster machine, and the run at 8118304 took 308.5 and 110.7 on a machine of this one's speed. The layout fault reruns the flow from its global route (`make flow-reroute`) on the one core that signoff gives a fault. The design notes give each bench's share.
 
 **Release run.** `signoff run --release signoff/echlock.toml` was last run on the revision before the gain servo, once, on a clean clone of commit 3b26b8b after `make build` and `make flow` (at four threads), beside the CI run at 3b26b8b at the lowest priority. It ended SIGNOFF PASS with the release bars: 32 of 32 rows met with the same figures, and 5 of 5 planted faults caught. As in CI, the lock check had nothing to compare in that clone, which has no `../shared/lock` beside it. The list `signoff/pending` then held only the project's own budget `ci_time` and the stretch goal, which gate nothing. It was not run on this revision.
 
