@@ -865,7 +865,7 @@ The servo's settling at ss (49,390 cycles against the project row's 50,000) is c
 
 `.ci/run` on a clean clone of aa185e3 (674ba36 with documents), with an empty HOME and nothing else running on this eight-core machine, ended SIGNOFF PASS: 37 of 37 rows (2,968 s of wall time) and 7 of 7 planted faults (1,732 s), 784 tests passed. It printed 275.5 CPU-minutes and 93.5 minutes of wall time, over the aim of 150 and 80, so `ci_time` is back on the pending list.
 
-- **The machine, not the work.** The lock bench took 1854 / 1345 / 1991 s of CPU at tt / ss / ff (blocks 155 / 143 / 155, start-up runs 69 / 57 / 95, settling 407 / 334 / 435, in lock 1224 / 811 / 1308 s at 21.5 / 16.9 / 25.6 s a cycle), 2.05 / 1.91 / 2.06 times the same decks at 63f319f (903 / 703 / 967 s, the analog top unchanged since, because the DTC is not in it), and within 1.3 % of the run at 8118304 on a machine of this one's speed. The whole run took 1.84 times the 149.6 CPU-minutes of the run at 63f319f.
+- **The machine, not the work.** The lock bench took 1854 / 1345 / 1991 s of CPU at tt / ss / ff (blocks 155 / 143 / 155, start-up runs 69 / 57 / 95, settling 407 / 334 / 435, in lock 1224 / 811 / 1308 s at 21.5 / 16.9 / 25.6 s a cycle), 2.05 / 1.91 / 2.06 times the same decks at 63f319f (903 / 703 / 967 s in a run that shared the machine with a DTC sweep for part of its time), and within 1.3 % of the run at 8118304 on a machine of this one's speed. The analog top is unchanged since 63f319f, because the DTC is not in it. The whole run took 1.84 times the 149.6 CPU-minutes of the run at 63f319f.
 - **Wall time.** The venv, build and tests took about 2 minutes, the flow 13, the rows 49.5 (the lock bench at tt alone 30.5) and the faults 29. The layout fault's detailed routing on one core took 24 minutes of the faults' 29.
 - **What the total needs.** At this machine's speed the lock benches take 86 CPU-minutes of the 275.5. The run within the aim needs the lock bench's CPU cut, which is not done.
 
